@@ -1,0 +1,42 @@
+# moth-inject
+PYTHON ?= .venv/bin/python
+CORNER ?= tt_25c
+CONFIG = signoff/mdll.toml
+
+.PHONY: all venv test unit signoff pending blocks loop plots lock
+
+all: test
+
+# Set up Python
+venv: .venv/bin/python
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Run the measurement tests, then the whole sign-off, then the open list
+test: venv unit signoff pending
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Run one bench at one corner while working
+blocks: venv
+	$(PYTHON) benches/run.py blocks $(CORNER)
+
+loop: venv
+	$(PYTHON) benches/run.py loop $(CORNER)
+
+plots: venv
+	.venv/bin/pip install -q -r requirements-plots.txt
+	$(PYTHON) doc/plots.py
+
+lock:
+	signoff lock

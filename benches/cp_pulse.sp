@@ -1,0 +1,77 @@
+* Charge pump pulses into the loop filter
+.include header.spice
+.include cells.spice
+
+.param vpre=0.325 vstart=0.45 edge=10p acq=0
+.param tpreset=2n tup=3n tdown=4n tboth=5n tquiet=6n window=1n
+
+* Supply
+Vsupply vdd 0 {vdd}
+
+* Bias the pump from unit diodes
+Ibias_n vdd vbncp 5u
+Nbias_n vbncp vbncp 0 0 nmos_rvt nfin=2
+Ibias_p vbpcp 0 5u
+Nbias_p vbpcp vbpcp vdd vdd pmos_rvt nfin=2
+
+* Drive the controls through kit cells
+Ven_in en_in 0 {vdd}
+Vacq_in acq_in 0 {acq*vdd}
+Vpreset_in preset_in 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+edge} 0)
+Xen_buffer 0 vdd en_in en BUFx2_ASAP7_75t_R
+Xacq_buffer 0 vdd acq_in acq BUFx2_ASAP7_75t_R
+Xpreset_buffer 0 vdd preset_in preset BUFx2_ASAP7_75t_R
+
+* Pulse UP and DN 20 ps wide at half swing
+* Each line and its complement come from an INVx2 fed by opposite ramps, as from a PFD.
+Vup_in up_in 0 pwl(0 {vdd} {tup} {vdd} {tup+edge} 0 {tup+2*edge} 0 {tup+3*edge} {vdd}
++ {tboth} {vdd} {tboth+edge} 0 {tboth+2*edge} 0 {tboth+3*edge} {vdd})
+Vupb_in upb_in 0 pwl(0 0 {tup} 0 {tup+edge} {vdd} {tup+2*edge} {vdd} {tup+3*edge} 0
++ {tboth} 0 {tboth+edge} {vdd} {tboth+2*edge} {vdd} {tboth+3*edge} 0)
+Vdn_in dn_in 0 pwl(0 {vdd} {tdown} {vdd} {tdown+edge} 0 {tdown+2*edge} 0 {tdown+3*edge} {vdd}
++ {tboth} {vdd} {tboth+edge} 0 {tboth+2*edge} 0 {tboth+3*edge} {vdd})
+Vdnb_in dnb_in 0 pwl(0 0 {tdown} 0 {tdown+edge} {vdd} {tdown+2*edge} {vdd} {tdown+3*edge} 0
++ {tboth} 0 {tboth+edge} {vdd} {tboth+2*edge} {vdd} {tboth+3*edge} 0)
+Xup_inverter 0 vdd up_in up INVx2_ASAP7_75t_R
+Xupb_inverter 0 vdd upb_in upb INVx2_ASAP7_75t_R
+Xdn_inverter 0 vdd dn_in dn INVx2_ASAP7_75t_R
+Xdnb_inverter 0 vdd dnb_in dnb INVx2_ASAP7_75t_R
+
+* Pump into the filter through a current probe
+Vpreset vpre 0 {vpre}
+Vpump_supply pump_vdd 0 {vdd}
+Xpump pump_vdd 0 up upb dn dnb vbpcp vbncp acq preset vpre en pump cp
+Vsense pump vctrl 0
+Xfilter vdd 0 vctrl acq lpf
+
+* Start away from the preset voltage
+.ic v(vctrl)={vstart} v(pump)={vstart} v(xfilter.zero)={vstart}
+
+* Help the operating point
+* The ff_m40c operating point fails without the 1 TOhm shunts and extra iterations.
+.nodeset v(vbncp)=0.36 v(vbpcp)={vdd-0.38}
+.options itl1=1000 rshunt=1e12
+
+* Relax the absolute tolerances
+* The default 1 uV and 1 pA stall the step at 1 fs on the kit cells' parasitic nodes.
+.options vntol=1e-5 abstol=1e-10
+
+* Measure preset settling
+.meas tran vctrl_preset find v(vctrl) at={tpreset}
+
+* Measure the pulse widths at the pump
+.meas tran up_width trig v(up) val={vdd/2} rise=1 targ v(up) val={vdd/2} fall=1
+.meas tran dn_width trig v(dn) val={vdd/2} rise=1 targ v(dn) val={vdd/2} fall=1
+
+* Measure the charge in each window
+.meas tran q_up integ i(vsense) from={tup-0.1n} to={tup-0.1n+window}
+.meas tran q_down integ i(vsense) from={tdown-0.1n} to={tdown-0.1n+window}
+.meas tran q_both integ i(vsense) from={tboth-0.1n} to={tboth-0.1n+window}
+.meas tran q_quiet integ i(vsense) from={tquiet-0.1n} to={tquiet-0.1n+window}
+
+* Measure the pump's supply current at rest
+.meas tran pump_current avg i(vpump_supply) from={tquiet-0.1n} to={tquiet-0.1n+window}
+
+.save v(vctrl) v(up) v(upb) v(dn) v(dnb) i(vsense) i(vpump_supply) v(xpump.dump) v(xpump.down_gate) v(xfilter.zero)
+.tran 0.5p {tquiet-0.1n+window}
+.end

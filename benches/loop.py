@@ -1,0 +1,327 @@
+"""Closed-loop bench"""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as waveforms  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "pfd", "cp", "lpf", "ipd", "clkbuf"]
+LEAVES = {"ring": ["ring_stage", "inj_mux"], "divider": ["tspc23", "div23"]}
+LEVELS = {"ring": "circuits/ring.sp", "divider": "circuits/divider.sp"}
+RING_REPORT = Path("/work/notes/report-ring.md")
+
+NDIV = 15
+TRIM = "100000"
+PHASE_ERROR = 10e-12
+JUDGED = 16
+INJECTIONS = 32
+LEAD_CYCLES = 2
+FIRST_INJECTION = 9.6e-9
+WINDOW = (0.20, 0.45)
+
+
+def ref_period(corner):
+    return 1.0 / corner["params"]["fref_hz"]
+
+
+# ---- waveform helpers
+
+def edges(vectors, name, level, edge="rise"):
+    return waveforms.crossings(vectors["time"], vectors[name], level, edge)
+
+
+def nearest(times, target):
+    if len(times) == 0:
+        raise spice.SimulationError("no edge to pair with")
+    return times[np.argmin(np.abs(times - target))]
+
+
+# ---- deck set-up
+
+def behavioural_set(behavioural):
+    chosen = set(behavioural)
+    unknown = chosen - set(BLOCKS)
+    if unknown:
+        raise ValueError(f"no stand-in for {sorted(unknown)}")
+    return chosen
+
+
+def write_cells(folder, behavioural):
+    """Keep only the leaves of transistor blocks, so a leaf under edit cannot stop the run."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return
+    leaves = [leaf for block in BLOCKS if block not in behavioural
+              for leaf in LEAVES.get(block, [block])]
+    missing = [leaf for leaf in leaves if not (ROOT / "circuits" / f"{leaf}.sp").exists()]
+    if missing:
+        raise spice.SimulationError(f"no transistor leaf for {missing}")
+    parts = [(ROOT / "circuits" / f"{leaf}.sp").read_text() for leaf in leaves]
+    parts += [spice.kit_cell(name) for name in spice.KIT_USED]
+    (Path(folder) / "cells.spice").write_text("* cells\n" + "\n".join(parts))
+
+
+def write_core(folder, behavioural, band):
+    """The core with its stand-ins swapped in, and its instance with the codes tied off."""
+    lines = ["* core for this run"]
+    for block in BLOCKS:
+        if block in behavioural:
+            lines.append(f".include model/behavioural/{block}.sp")
+        elif block in LEVELS:
+            lines.append(f".include {LEVELS[block]}")
+    core = (ROOT / "circuits" / "mdll_core.sp").read_text()
+    for block in behavioural:
+        core = re.sub(rf"(?im)^(x\S+ .*) {block}[ \t]*$", rf"\1 {block}_model", core)
+    lines.append(core)
+    tie = {"1": "high", "0": "low"}
+    trim = " ".join(tie[bit] for bit in TRIM)
+    bands = " ".join(tie[bit] for bit in band)
+    select = " ".join(tie[bit] for bit in format(NDIV - 8, "03b"))
+    lines.append(f"xcore vdd 0 refin iref vpre {trim} {bands} {select}\n"
+                 "+ start low preset start high low clkout early slip mdll_core")
+    if "ring" not in behavioural:
+        lines += ["* Kick stage 0 only. A full set of running phases as the initial state latches the ring.",
+                  ".ic v(xcore.p0)=0 v(xcore.n0)={vdd}"]
+    (Path(folder) / "core.spice").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, name, **params):
+    """Run the loop deck and return its vectors with the CPU time it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _, raw = spice.bench("loop.sp", folder, name, **params)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return spice.read_raw(raw), cpu
+
+
+# ---- lock point
+
+def ring_table():
+    """Bands and tuning points from the ring report, as {band: [(vctrl, f_hz), ...]}."""
+    if not RING_REPORT.exists():
+        return {}
+    table = {}
+    for line in RING_REPORT.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 3 or not re.fullmatch(r"[01]{5}", cells[0]):
+            continue
+        numbers = []
+        for cell in cells[1:]:
+            try:
+                numbers.append(float(cell))
+            except ValueError:
+                break
+        if len(numbers) >= 2:
+            table[cells[0]] = numbers
+    return table
+
+
+def lock_point(target):
+    """Band whose tabled frequency at the preset voltage is nearest the target, and the table."""
+    table = ring_table()
+    if not table:
+        return "00000", table
+    band = min(table, key=lambda code: abs(table[code][1] * 1e9 - target))
+    return band, table
+
+
+def next_band(table, band, measured, target):
+    """Band nearest the target once the table is scaled by what the deck measured in this band."""
+    scale = measured / (table[band][1] * 1e9)
+    return min(table, key=lambda code: abs(table[code][1] * 1e9 * scale - target))
+
+
+# ---- passes
+
+def tune(folder, corner, low=0.25, high=0.40):
+    """Pass 0: ring frequency at three preset voltages; the voltage that puts N ring cycles in T_ref."""
+    period = ref_period(corner)
+    step = 3e-9
+    vectors, cpu = run(folder, "tune", vpre=low, tune_delta=(high - low) / 2, tune_step=step,
+                       stop_time=3 * step)
+    n3 = edges(vectors, "v(xcore.n3)", 0.5 * corner["vdd"])
+    voltages = np.array([low, (low + high) / 2, high])
+    frequencies = []
+    for k in range(3):
+        inside = n3[(n3 > (k + 0.5) * step) & (n3 < (k + 1) * step)]
+        if len(inside) < 3:
+            raise spice.SimulationError(f"the ring does not run at VCTRL = {voltages[k]:.3f} V")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    frequencies = np.array(frequencies)
+    target = NDIV / period
+    fit = np.polyfit(voltages, frequencies, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target]))
+             if abs(root.imag) < 1e-12 and WINDOW[0] <= root.real <= WINDOW[1]]
+    gain = np.polyval(np.polyder(fit), voltages[1]) / frequencies[1]
+    print("  tuning: " + ", ".join(f"{v:.3f} V {f * 1e-9:.4f} GHz" for v, f in zip(voltages, frequencies))
+          + f", K_f {gain:.2f} /V, cpu {cpu:.0f} s", flush=True)
+    preset = float(min(roots, key=lambda root: abs(root - voltages[1]))) if roots else None
+    cost = {"steps": len(vectors["time"]), "cpu_s": cpu, "ref_cycles": vectors["time"][-1] / period}
+    return preset, gain, np.polyval(fit, 0.325), cost
+
+
+def free_run(folder, corner, preset, params):
+    """Pass 1: injection and pump off, VCTRL preset; find the replaced edges and the REF path delay."""
+    period = ref_period(corner)
+    ref_start = FIRST_INJECTION + period + 0.1e-9
+    vectors, cpu = run(folder, "free", vpre=preset, ref_delay=ref_start, start_time=1,
+                       stop_time=ref_start + 0.2e-9, **params)
+    half = 0.5 * corner["vdd"]
+    n3 = edges(vectors, "v(xcore.n3)", half)
+    div = edges(vectors, "v(xcore.div)", half)
+    refp = edges(vectors, "v(xcore.refp)", half)
+    replaced = np.array([n3[n3 < edge][-1] for edge in div if np.any(n3 < edge)])
+    if len(replaced) < 2 or not np.any(replaced >= FIRST_INJECTION):
+        raise spice.SimulationError(f"free run shows {len(replaced)} DIV edges, too few to plan")
+    path = refp[refp > ref_start][0] - (ref_start + 7.5e-12)
+    print(f"  free run: {len(replaced)} replaced edges, REF path {path * 1e12:.1f} ps, "
+          f"ring period {np.median(np.diff(n3)) * 1e12:.2f} ps, cpu {cpu:.0f} s", flush=True)
+    cost = {"steps": len(vectors["time"]), "cpu_s": cpu, "ref_cycles": vectors["time"][-1] / period,
+            "free_error": NDIV * np.median(np.diff(n3[-NDIV:])) - period}
+    return replaced, path, n3[n3 < ref_start], cost
+
+
+def plan(corner, replaced, path):
+    """REF edge timing and the start time for the first injection."""
+    period = ref_period(corner)
+    chosen = replaced[replaced >= FIRST_INJECTION][0]
+    previous = replaced[replaced < chosen][-1]
+    inject = chosen - PHASE_ERROR
+    ref_delay = inject - path - LEAD_CYCLES * period - 7.5e-12
+    start = 0.5 * (previous + chosen)
+    return inject, ref_delay, start
+
+
+def lock_test(corner, vectors, inject, free_error):
+    """Lock figures over the last REF cycles, and the error of every cycle after the first injection."""
+    period = ref_period(corner)
+    half = 0.5 * corner["vdd"]
+    time = vectors["time"]
+    refp = edges(vectors, "v(xcore.refp)", half)
+    refd = edges(vectors, "v(xcore.refd)", half)
+    div = edges(vectors, "v(xcore.div)", half)
+    rise = edges(vectors, "v(clkout)", half)
+    fall = edges(vectors, "v(clkout)", half, "fall")
+    refp = refp[refp > inject - 0.5 * period]
+    refd = refd[refd > inject - 0.5 * period]
+    verdict = waveforms.lock_decision(rise, fall, refp, div, refd, time, vectors["v(xcore.vctrl)"],
+                                    NDIV, cycles=JUDGED)
+    jitter = waveforms.injected_cycle_dj(rise, refp, NDIV, delay=0.0, cycles=JUDGED)
+    judged = refp[-JUDGED - 1:]
+    power = waveforms.power_mw(time, vectors["i(vdd)"], corner["vdd"], judged[0], judged[-1])
+
+    # error of every cycle after the first injection
+    error = np.array([nearest(div, edge) - edge for edge in refd])
+
+    # settling: cycles until the error stays under 1 ps
+    outside = np.nonzero(np.abs(error) >= 1e-12)[0]
+    settle = (outside[-1] + 1) if len(outside) else 0
+
+    # The first correction gives the loop gain g = omega_c T_ref: e1 = e_free - g e0, where e_free
+    # is the preset ring's own error and the mean of the judged cycles is the offset of every e.
+    final = np.mean(error[-JUDGED:])
+    gain = (free_error - (error[1] - final)) / (error[0] - final)
+    bandwidth = gain / period / (2 * np.pi) * 1e-6
+
+    figures = {key: value for key, value in verdict.items() if not isinstance(value, list)}
+    figures.update({
+        "dj_ps": jitter["dj_ps"],
+        "dj_signed_ps": jitter["dj_signed_ps"],
+        "power_mw": power,
+        "first_error_ps": float(error[0] * 1e12),
+        "settle_cycles": float(settle),
+        "bandwidth_mhz": float(bandwidth),
+    })
+    return figures, error
+
+
+def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, injections=INJECTIONS,
+            **params):
+    """Two-pass lock run at N = 15; figures as a dict."""
+    chosen = behavioural_set(behavioural)
+    corner = spice.corner(corner_name)
+    period = ref_period(corner)
+    tag = "model" if chosen == set(BLOCKS) else ("+".join(sorted(chosen)) or "transistors")
+    folder = Path(folder) if folder else spice.workdir(f"loop-{tag}", corner["name"])
+    spice.prepare(folder, corner["name"])
+    target = NDIV * corner["params"]["fref_hz"]
+    found, table = lock_point(target)
+    band = band or found
+    print(f"loop {corner['name']}, stand-ins: {sorted(chosen) or 'none'}, band {band}", flush=True)
+    write_cells(folder, chosen)
+    write_core(folder, chosen, band)
+
+    # find the preset that puts N ring cycles in a REF cycle
+    spent = []
+    gain = np.nan
+    if preset is None:
+        preset, gain, middle, cost = tune(folder, corner)
+        spent.append(cost)
+
+        # The ring bench loads each phase less than the core does, so its band can fall short.
+        if preset is None and band in table:
+            band = next_band(table, band, middle, target)
+            print(f"  moving to band {band}", flush=True)
+            write_core(folder, chosen, band)
+            preset, gain, middle, cost = tune(folder, corner)
+            spent.append(cost)
+        if preset is None:
+            raise spice.SimulationError(f"band {band} does not reach {target * 1e-9:.4f} GHz "
+                                        "inside the control window")
+    print(f"  VCTRL preset {preset:.4f} V", flush=True)
+
+    # find the replaced edges
+    replaced, path, free_n3, cost = free_run(folder, corner, preset, params)
+    spent.append(cost)
+    inject, ref_delay, start = plan(corner, replaced, path)
+    print(f"  first injection at {inject * 1e9:.4f} ns, REF delay {ref_delay * 1e9:.4f} ns, "
+          f"start at {start * 1e9:.3f} ns", flush=True)
+
+    # close the loop
+    stop = inject + (injections - 0.5) * period
+    vectors, cpu = run(folder, "lock", vpre=preset, ref_delay=ref_delay, start_time=start,
+                       stop_time=stop, **params)
+    figures, error = lock_test(corner, vectors, inject, cost["free_error"])
+    figures["free_error_ps"] = float(cost["free_error"] * 1e12)
+
+    # check that both passes agree before the first REF edge
+    half = 0.5 * corner["vdd"]
+    n3 = edges(vectors, "v(xcore.n3)", half)
+    first_ref = ref_delay + path
+    early = free_n3[free_n3 < first_ref]
+    drift = max(abs(nearest(n3, edge) - edge) for edge in early)
+    late = free_n3[(free_n3 >= first_ref) & (free_n3 < inject)]
+    drift_late = max((abs(nearest(n3, edge) - edge) for edge in late), default=0.0)
+    natural = nearest(n3, inject + PHASE_ERROR)
+    refp = edges(vectors, "v(xcore.refp)", half)
+    figures["phase_error_ps"] = float((natural - nearest(refp, inject)) * 1e12)
+    figures["pass_drift_ps"] = float(drift * 1e12)
+    figures["pass_drift_ref_ps"] = float(drift_late * 1e12)
+    figures["preset_v"] = float(preset)
+    figures["kf_per_v"] = float(gain)
+    figures["lock_cpu_s"] = float(cpu)
+    figures["lock_ref_cycles"] = float(stop / period)
+    figures["steps"] = float(len(vectors["time"]) + sum(part["steps"] for part in spent))
+    figures["cpu_s"] = float(cpu + sum(part["cpu_s"] for part in spent))
+    figures["ref_cycles"] = float(stop / period + sum(part["ref_cycles"] for part in spent))
+    np.savetxt(folder / "error.txt", error * 1e12, fmt="%.4f")
+    print("  per-cycle DIV - REFD (ps): " + " ".join(f"{value * 1e12:.2f}" for value in error),
+          flush=True)
+    return figures
+
+
+if __name__ == "__main__":
+    name = sys.argv[1] if len(sys.argv) > 1 else "tt_25c"
+    stand_ins = sys.argv[2].split(",") if len(sys.argv) > 2 and sys.argv[2] else []
+    if stand_ins == ["all"]:
+        stand_ins = BLOCKS
+    folder = ROOT / "build" / "dev" / "loop" / f"{name}-{sys.argv[3]}" if len(sys.argv) > 3 else None
+    for key, value in measure(name, stand_ins, folder).items():
+        print(f"{key} = {value:.6g}")

@@ -1,0 +1,49 @@
+* Reference path delay line sweep
+.include header.spice
+.include cells.spice
+
+* The sweep clocks the line at 1 GHz so that 64 codes fit one run; the line is static between edges.
+.param tref=1n
+.param edge=15p
+.param start={2*tref}
+.param settle={0.45*tref}
+.param cycles=64
+.param step_limit=1p
+
+* supplies
+Vsupply vdd 0 {vdd}
+Vdut vdd_dut 0 {vdd}
+
+* reference through a kit buffer
+Vref ref_source 0 pulse(0 {vdd} {start} {edge} {edge} {tref/2-edge} {tref})
+Xrefbuffer 0 vdd ref_source refin BUFx4_ASAP7_75t_R
+
+* code counter, one code a reference cycle
+* Codes change just after REF falls, so that the local code lines settle before the next rise.
+Vt0 t0_source 0 pulse(0 {vdd} {start-settle+tref} {edge} {edge} {tref-edge} {2*tref})
+Vt1 t1_source 0 pulse(0 {vdd} {start-settle+2*tref} {edge} {edge} {2*tref-edge} {4*tref})
+Vt2 t2_source 0 pulse(0 {vdd} {start-settle+4*tref} {edge} {edge} {4*tref-edge} {8*tref})
+Vt3 t3_source 0 pulse(0 {vdd} {start-settle+8*tref} {edge} {edge} {8*tref-edge} {16*tref})
+Vt4 t4_source 0 pulse(0 {vdd} {start-settle+16*tref} {edge} {edge} {16*tref-edge} {32*tref})
+Vt5 t5_source 0 pulse(0 {vdd} {start-settle+32*tref} {edge} {edge} {32*tref-edge} {64*tref})
+Xt0 0 vdd t0_source t0 BUFx2_ASAP7_75t_R
+Xt1 0 vdd t1_source t1 BUFx2_ASAP7_75t_R
+Xt2 0 vdd t2_source t2 BUFx2_ASAP7_75t_R
+Xt3 0 vdd t3_source t3 BUFx2_ASAP7_75t_R
+Xt4 0 vdd t4_source t4 BUFx2_ASAP7_75t_R
+Xt5 0 vdd t5_source t5 BUFx2_ASAP7_75t_R
+
+Xdut vdd_dut 0 refin t5 t4 t3 t2 t1 t0 refp refn refd refpath
+
+* multiplexer and detector inputs
+Xrefpload 0 vdd refp refp_load INVx2_ASAP7_75t_R
+Xrefnload 0 vdd refn refn_load INVx2_ASAP7_75t_R
+Xrefdload 0 vdd refd refd_load INVx2_ASAP7_75t_R
+
+* The kit cells' micro-ohm parasitic resistors stall Newton at the default abstol and make
+* trap ring. The devices give no truncation error, so the step limit alone sets the timing error.
+.options abstol=1e-10 method=gear
+.save v(refin) v(refp) v(refn) v(refd) i(vdut)
+.tran 0.5p {start+(cycles+0.5)*tref} 0 {step_limit} uic
+.meas tran dut_current avg i(vdut) from={start} to={start+cycles*tref}
+.end

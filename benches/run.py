@@ -1,0 +1,58 @@
+"""Block and loop benches"""
+
+import importlib
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+BLOCK_BENCHES = ["ring", "cp", "divider", "selgen", "refpath", "pfd", "ipd"]
+
+
+def show(figures, printed):
+    for name, value in figures.items():
+        if name in printed:
+            raise spice.SimulationError(f"figure {name} printed twice")
+        printed.add(name)
+        print(f"{name} = {float(value):.6g}", flush=True)
+
+
+def blocks(corner, printed):
+    for name in BLOCK_BENCHES:
+        started = time.time()
+        print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
+        figures = importlib.import_module(name).measure(corner)
+        show({key: value for key, value in figures.items() if not isinstance(value, (list, tuple, dict))}, printed)
+        print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+
+
+def loop(corner, printed):
+    started = time.time()
+    print(f"# loop bench at {corner}", file=sys.stderr, flush=True)
+    figures = importlib.import_module("loop").measure(corner)
+    show({key: value for key, value in figures.items() if not isinstance(value, (list, tuple, dict))}, printed)
+    print(f"# loop done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("blocks", "loop"):
+        print("usage: run.py blocks|loop [corner]", file=sys.stderr)
+        return 2
+    corner = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_CORNER", "tt_25c")
+    os.environ["SIGNOFF_CORNER"] = corner
+    printed = set()
+    try:
+        {"blocks": blocks, "loop": loop}[argv[1]](corner, printed)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

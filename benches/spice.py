@@ -1,0 +1,232 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mdll.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+KIT_CELLS = KIT / "netlist" / "asap7sc7p5t_28_R.sp"
+KIT_USED = ["INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "BUFx24_ASAP7_75t_R"]
+LEAVES = ["ring_stage", "inj_mux", "bias", "cp", "lpf", "pfd", "tspc23", "div23",
+          "selgen", "refpath", "ipd", "clkbuf"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner(name=None):
+    """The corner's process, supply, temperature and parameters, from the locked table."""
+    name = name or os.environ.get("SIGNOFF_CORNER", "tt_25c")
+    table = tomllib.loads(LIMITS.read_text())
+    for entry in table["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"no corner {name} in {LIMITS.name}")
+
+
+def wires():
+    return os.environ.get("MDLL_WIRES", "1")
+
+
+def workdir(name, corner_name=None):
+    """A run folder: inside signoff's own where it gives one, else under build/runs."""
+    given = os.environ.get("SIGNOFF_DIR")
+    base = Path(given) if given else ROOT / "build" / "runs" / (corner_name or corner()["name"])
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header(folder, corner_name=None):
+    """The path of the header: signoff's where it gives one, else one written alike."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given)
+    entry = corner(corner_name)
+    lines = [f"* {entry['name']}",
+             f".include {KIT / 'models' / 'ngspice' / ('7nm_' + entry['process'].upper() + '.pm')}",
+             ".option seed=1",
+             f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    lines.append(f".include {ROOT / 'benches' / ('wires' + wires() + '.sp')}")
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def kit_cell(name):
+    """A kit cell's subcircuits with devices renamed for the OSDI model."""
+    text = KIT_CELLS.read_text()
+    blocks = [found[0] for found in re.finditer(r"(?ms)^\.subckt \S+ .*?^\.ends\b[^\n]*", text)]
+    wanted = [block for block in blocks
+              if re.match(rf"\.subckt (PM_{re.escape(name)}%\S+|{re.escape(name)}) ", block)]
+    if not wanted:
+        raise SimulationError(f"no kit cell {name}")
+    text = re.sub(r"(?m)^M", "NM", "\n".join(wanted))
+    return re.sub(r"(?m)^(NM.*?) [Ww]=\S+", r"\1", text) + "\n"
+
+
+def netlist(folder, kit=()):
+    """The path of the cells: signoff's where it gives one, else the leaves and kit cells."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    parts = [(ROOT / "circuits" / f"{leaf}.sp").read_text() for leaf in LEAVES
+             if (ROOT / "circuits" / f"{leaf}.sp").exists()]
+    parts += [kit_cell(name) for name in kit]
+    path = Path(folder) / "cells.spice"
+    path.write_text("* cells\n" + "\n".join(parts))
+    return path
+
+
+def prepare(folder, corner_name=None):
+    """Write header.spice and cells.spice into a run folder, for decks that include them."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        (folder / "header.spice").write_text(f'.include "{given}"\n')
+    else:
+        header(folder, corner_name)
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        (folder / "cells.spice").write_text(f'.include "{given}"\n')
+    else:
+        netlist(folder, KIT_USED)
+    return folder
+
+
+def bench(template, folder, name=None, minutes=60, **params):
+    """Run a deck of benches/ in a prepared folder, its parameters set by .param lines at its end."""
+    text = (ROOT / "benches" / template).read_text()
+    lines = [f".param {key}={value}" for key, value in params.items()]
+    body, found = re.subn(r"(?im)^\.end\s*$", "\n".join(lines + [".end"]), text, count=1)
+    if not found:
+        raise SimulationError(f"{template} has no .end line")
+    return run(body, folder, name or Path(template).stem, minutes)
+
+
+def _init_dir(folder):
+    init = Path(folder) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {KIT / 'models' / 'osdi' / 'bsimcmg.osdi'}\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    return init
+
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!: measure)|error:(?! measure))|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file|"
+                   r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
+
+
+def run(deck, folder, name="run", minutes=60):
+    """Run a deck in batch mode; return the log text and the raw file's path."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
+    if raw.exists():
+        raw.unlink()
+    control = f".control\nset filetype=binary\nrun\nwrite {raw.name}\nquit\n.endc\n"
+    deck, found = re.subn(r"(?im)^\.end\s*$", control + ".end", deck, count=1)
+    if not found:
+        raise SimulationError(f"{path.name} has no .end line")
+    path.write_text(deck)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(_init_dir(folder)), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path} ran out of time after {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = ERROR.search(text)
+    if found:
+        line = text[found.start():].split("\n", 1)[0]
+        raise SimulationError(f"{path}: {line.strip()}")
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {done.returncode}")
+    if ".tran" in deck.lower() and not raw.exists():
+        raise SimulationError(f"{path}: no raw file was written")
+    return text, raw
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE = re.compile(rf"(?m)^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*({NUMBER})"
+                     r"(?:[ \t]*$|[ \t]+(?:at|from|with|targ)\b)")
+FAILED = re.compile(r"(?mi)^[ \t]*error: measure\s+(\w+)|^[ \t]*\.?meas\w*\s+\w+\s+(\w+)\b.*failed|"
+                    r"^[ \t]*(\w+)[ \t]*=[ \t]*failed\b")
+
+
+def measures(text):
+    """The 'name = value' lines that .meas and print left in a log."""
+    values = {key.lower(): float(value) for key, value in MEASURE.findall(text)}
+
+    # Drop what ngspice reports as failed, wherever the report stands
+    for found in FAILED.finditer(text):
+        values.pop((found[1] or found[2] or found[3]).lower(), None)
+    return values
+
+
+def read_raw(path):
+    """Vectors of the first plot in an ngspice raw file (binary or ASCII), by lower-case name."""
+    data = Path(path).read_bytes()
+    if not data:
+        raise SimulationError(f"{path} is empty")
+    head_end = data.find(b"Binary:\n")
+    binary = head_end >= 0
+    if not binary:
+        head_end = data.find(b"Values:\n")
+        if head_end < 0:
+            raise SimulationError(f"{path} has no data section")
+    head = data[:head_end].decode(errors="replace")
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", head)
+    listing = re.search(r"(?m)^Variables:[ \t]*$", head)
+    if not points or not count or not listing:
+        raise SimulationError(f"{path} has no point count, variable count or variable list")
+    points, count = int(points[1]), int(count[1])
+    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+\S+", head[listing.end():])
+    flags = re.search(r"(?m)^Flags:(.*)$", head)
+    complex_data = bool(flags) and "complex" in flags[1]
+    if count < 1 or len(names) != count:
+        raise SimulationError(f"{path}: {len(names)} variable names for {count} variables")
+    if points < 2:
+        raise SimulationError(f"{path} holds fewer than two points")
+
+    # Refuse a short data section rather than return part of a run
+    if binary:
+        body = data[head_end + len(b"Binary:\n"):]
+        kind = np.dtype(np.complex128 if complex_data else np.float64)
+        if len(body) < points * count * kind.itemsize:
+            raise SimulationError(f"{path} is truncated: {len(body)} bytes of data for "
+                                  f"{points} points of {count} variables")
+        values = np.frombuffer(body, dtype=kind, count=points * count).reshape(points, count)
+    else:
+        try:
+            words = data[head_end + len(b"Values:\n"):].decode().split()
+        except UnicodeDecodeError:
+            raise SimulationError(f"{path} has a garbled data section") from None
+        step = count + 1
+        if len(words) < points * step:
+            raise SimulationError(f"{path} is truncated: {len(words) // step} of {points} points")
+        table = np.array(words[:points * step]).reshape(points, step)
+        try:
+            numbers = table[:, 0].astype(int)
+            values = np.array([[word.split(",")[0] for word in row] for row in table[:, 1:]],
+                              dtype=float)
+        except ValueError:
+            raise SimulationError(f"{path} has a garbled data section") from None
+        if np.any(numbers != np.arange(points)):
+            raise SimulationError(f"{path} has its points out of order")
+    return {name.lower(): values[:, index].real for index, name in enumerate(names)}

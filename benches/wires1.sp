@@ -1,0 +1,2 @@
+* Wire-load scale, single
+.param wirescale=1

@@ -1,0 +1,2 @@
+* Wire-load scale, doubled
+.param wirescale=2
