@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import measure as waveforms
 import spice
 
 CENTRE = 0.325
@@ -36,10 +37,12 @@ def static_figures(vectors):
     """Currents from the DC sweep, in uA, both signs taken as delivered to VCTRL."""
     needed = ["v(v-sweep)", "i(vsense_up)", "i(vsense_down)", "i(vsense_acq_up)",
               "i(vsense_acq_down)", "i(vsense_both)", "i(vsense_off)"]
-    missing = [name for name in needed if name not in vectors]
-    if missing:
-        raise spice.SimulationError(f"cp_match gave no {', '.join(missing)}")
+    waveforms.require(vectors, needed, "cp_match")
     control = vectors["v(v-sweep)"]
+    for name in needed:
+        values = np.asarray(vectors[name], dtype=float)
+        if values.shape != np.shape(control) or not np.all(np.isfinite(values)):
+            raise spice.SimulationError(f"cp_match gave a short or non-finite {name}")
     if control.min() > 0.2001 or control.max() < 0.4499:
         raise spice.SimulationError("cp_match did not sweep the whole control window")
 
@@ -64,9 +67,7 @@ def static_figures(vectors):
 
 def pulse_figures(values, vpre, vdd):
     """Charges in fC, widths in ps, the preset error in mV and the power in uW."""
-    missing = [name for name in PULSE_MEASURES if name not in values]
-    if missing:
-        raise spice.SimulationError(f"cp_pulse measured no {', '.join(missing)}")
+    waveforms.require(values, PULSE_MEASURES, "cp_pulse")
     return {
         "q_up_fc": values["q_up"] * 1e15,
         "q_dn_fc": values["q_down"] * 1e15,
@@ -75,7 +76,7 @@ def pulse_figures(values, vpre, vdd):
         "up_width_ps": values["up_width"] * 1e12,
         "dn_width_ps": values["dn_width"] * 1e12,
         "preset_err_mv": abs(values["vctrl_preset"] - vpre) * 1e3,
-        "power_uw": -values["pump_current"] * vdd * 1e6,
+        "cp_power_uw": -values["pump_current"] * vdd * 1e6,
     }
 
 
@@ -95,25 +96,26 @@ def run_pulse(folder):
 
 def measure(corner_name):
     started = time.time()
-    base = spice.ROOT / "build" / "dev" / "cp" / corner_name
-    log(f"{corner_name}: preparing {base}")
 
     # Prepare one folder a deck, so the two runs share nothing
-    static_folder = spice.prepare(base / "match", corner_name)
-    pulse_folder = spice.prepare(base / "pulse", corner_name)
+    static_folder = spice.prepare(spice.workdir("cp-match", corner_name), corner_name)
+    pulse_folder = spice.prepare(spice.workdir("cp-pulse", corner_name), corner_name)
+    log(f"{corner_name}: running cp_match in {static_folder} and cp_pulse in {pulse_folder}")
 
     # Run the sweep and the transient side by side
-    log(f"{corner_name}: running cp_match and cp_pulse")
     with ThreadPoolExecutor(max_workers=2) as pool:
         static_job = pool.submit(run_static, static_folder)
         pulse_job = pool.submit(run_pulse, pulse_folder)
         vectors, values = static_job.result(), pulse_job.result()
 
-    figures = static_figures(vectors)
-    figures.update(pulse_figures(values, CENTRE, spice.corner(corner_name)["vdd"]))
+    try:
+        figures = static_figures(vectors)
+        figures.update(pulse_figures(values, CENTRE, spice.corner(corner_name)["vdd"]))
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"cp at {corner_name}: {error}") from error
     figures["q_expected_fc"] = figures["icp_up_ua"] * figures["up_width_ps"] * 1e-3
     log(f"{corner_name}: done in {time.time() - started:.0f} s")
-    return figures
+    return {name: float(value) for name, value in figures.items()}
 
 
 if __name__ == "__main__":

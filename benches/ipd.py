@@ -7,10 +7,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import measure as waveforms  # noqa: E402
 import spice  # noqa: E402
 
 STEPS = ("2p", "1p")
@@ -25,17 +24,31 @@ def report(message):
 
 
 def rising(times, wave, level, after):
-    """Times where a wave rises through a level, after a given time."""
-    index = np.where((wave[:-1] < level) & (wave[1:] >= level) & (times[:-1] > after))[0]
-    if index.size == 0:
-        return index.astype(float)
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
+    """Rising crossings of a level after a given time."""
+    edges = waveforms.crossings(times, wave, level, "rise")
+    return edges[edges > after]
+
+
+def edge_skew(vectors, vdd, early, late, after):
+    """Time of the first rising edge of one net against the nearest rising edge of another."""
+    try:
+        waveforms.require(vectors, ["time", f"v({early})", f"v({late})"], "the run")
+        times = vectors["time"]
+        first = rising(times, vectors[f"v({early})"], vdd / 2, after)
+        other = rising(times, vectors[f"v({late})"], vdd / 2, after)
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"{early.upper()} against {late.upper()}: {error}") from error
+    if first.size == 0 or other.size == 0:
+        raise spice.SimulationError(f"no {early.upper()} or {late.upper()} edge after {after:g} s")
+    return first[0] - waveforms.nearest(other, first[0])
 
 
 def level_bit(wave, vdd, name):
     """A logic output read at the end of a run, which must sit near a rail."""
-    value = float(wave[-1])
+    try:
+        value = float(wave[-1])
+    except (IndexError, TypeError, ValueError):
+        raise spice.SimulationError(f"{name} has no final value") from None
     if abs(value) < 0.2 * vdd:
         return 0
     if abs(value - vdd) < 0.2 * vdd:
@@ -67,13 +80,7 @@ class Detector:
         self.runs += 1
         name = f"{self.tag}_early{chop}_{self.runs}"
         vectors = simulate("ipd_early.sp", self.folder, name, chop=chop, offset=f"{offset:.4f}")
-        times = vectors["time"]
-        reference = rising(times, vectors["v(refp)"], self.vdd / 2, 0.5e-9)
-        feedback = rising(times, vectors["v(fbp)"], self.vdd / 2, 0.5e-9)
-        if reference.size == 0 or feedback.size == 0:
-            raise spice.SimulationError(f"{name}: no REFP or FBP edge")
-        nearest = feedback[np.argmin(np.abs(feedback - reference[0]))]
-        skew = (reference[0] - nearest) * 1e12
+        skew = edge_skew(vectors, self.vdd, "refp", "fbp", 0.5e-9) * 1e12
         bit = level_bit(vectors["v(early)"], self.vdd, f"{name} EARLY")
         report(f"{name}: REF {skew:+.2f} ps against FB, EARLY = {bit}")
         return skew, bit
@@ -83,12 +90,7 @@ class Detector:
         self.runs += 1
         name = f"{self.tag}_slip_{self.runs}"
         vectors = simulate("ipd_slip.sp", self.folder, name, skew=f"{skew:.4f}")
-        times = vectors["time"]
-        reference = rising(times, vectors["v(refd)"], self.vdd / 2, 0.2e-9)
-        divided = rising(times, vectors["v(div)"], self.vdd / 2, 0.2e-9)
-        if reference.size == 0 or divided.size == 0:
-            raise spice.SimulationError(f"{name}: no REFD or DIV edge")
-        measured = (divided[0] - reference[0]) * 1e12
+        measured = -edge_skew(vectors, self.vdd, "refd", "div", 0.2e-9) * 1e12
         bit = level_bit(vectors["v(slip)"], self.vdd, f"{name} SLIP")
         report(f"{name}: DIV {measured:+.2f} ps after REFD, SLIP = {bit}")
         return measured, bit
@@ -133,6 +135,18 @@ def slip_edge(detector, sign):
     return edge, int(beyond == 1)
 
 
+def trip_figures(prefix, first, second):
+    """Trip points for CHOP = 0 and 1, their mean, half their difference and the sign check."""
+    (trip0, sign0), (trip1, sign1) = first, second
+    return {
+        f"{prefix}_trip0_ps": trip0,
+        f"{prefix}_trip1_ps": trip1,
+        f"{prefix}_trip_ps": (trip0 + trip1) / 2,
+        f"{prefix}_offset_ps": (trip0 - trip1) / 2,
+        f"{prefix}_sign_ok": float(sign0 and sign1),
+    }
+
+
 def side(folder, vdd, chop, sign):
     detector = Detector(folder, vdd, "side" + "pn"[sign < 0])
     trip, sign_ok = early_trip(detector, chop)
@@ -142,8 +156,7 @@ def side(folder, vdd, chop, sign):
 
 def measure(corner_name):
     started = time.time()
-    base = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "ipd")
-    folder = spice.prepare(base.resolve() / corner_name, corner_name)
+    folder = spice.prepare(spice.workdir("ipd-detector", corner_name), corner_name)
     vdd = float(spice.corner(corner_name)["vdd"])
     report(f"{corner_name} in {folder}")
 
@@ -154,16 +167,13 @@ def measure(corner_name):
         trip0, sign0, edge_pos, pos_ok = first.result()
         trip1, sign1, edge_neg, neg_ok = second.result()
 
-    figures = {
-        "early_trip0_ps": trip0,
-        "early_trip1_ps": trip1,
-        "early_trip_ps": (trip0 + trip1) / 2,
-        "early_offset_ps": (trip0 - trip1) / 2,
-        "early_sign_ok": float(sign0 and sign1),
+    figures = trip_figures("early", (trip0, sign0), (trip1, sign1))
+    figures |= {
         "slip_w_pos_ps": edge_pos,
         "slip_w_neg_ps": edge_neg,
         "slip_ok": float(pos_ok and neg_ok),
     }
+    figures = {name: float(value) for name, value in figures.items()}
     report(f"{corner_name} done in {time.time() - started:.0f} s")
     return figures
 
@@ -185,8 +195,7 @@ def shift_input(folder, millivolts):
 def sampler_offset(corner_name, millivolts):
     """Trip points with one sampler input device offset by a gate source."""
     started = time.time()
-    base = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "ipd")
-    folder = spice.prepare(base.resolve() / f"{corner_name}_shift{millivolts:g}mv", corner_name)
+    folder = spice.prepare(spice.workdir(f"ipd-shift{millivolts:g}mv", corner_name), corner_name)
     shift_input(folder, millivolts)
     vdd = float(spice.corner(corner_name)["vdd"])
     report(f"{corner_name} with {millivolts:g} mV on the sampler input, in {folder}")
@@ -194,34 +203,31 @@ def sampler_offset(corner_name, millivolts):
     # find both trip points at once
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda chop: early_trip(Detector(folder, vdd, "shift"), chop), (0, 1)))
-    (trip0, sign0), (trip1, sign1) = results
     report(f"done in {time.time() - started:.0f} s")
-    return {
-        "shift_trip0_ps": trip0,
-        "shift_trip1_ps": trip1,
-        "shift_trip_ps": (trip0 + trip1) / 2,
-        "shift_offset_ps": (trip0 - trip1) / 2,
-        "shift_sign_ok": float(sign0 and sign1),
-    }
+    return trip_figures("shift", *results)
 
 
-def mux_offset(corner_name, millivolts=50.0):
-    """Delay shift of a mux-like starved REF path with one input device offset."""
-    base = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "ipd")
-    folder = spice.prepare(base.resolve() / f"{corner_name}_mux", corner_name)
-    text, _ = spice.bench("ipd_mux_offset.sp", folder, "mux_offset", minutes=10,
-                          shift=f"{millivolts / 1000:g}")
-    values = spice.measures(text)
+def mux_figures(values):
+    """Edges and delay of the REF path copy, and the delay shift of the offset copy, in ps."""
     names = ("edge_in_ps", "edge_out_ps", "delay_nominal", "delay_shifted")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise spice.SimulationError(f"ipd_mux_offset.sp: no {', '.join(missing)}")
-    figures = {
+    waveforms.require(values, names, "ipd_mux_offset.sp")
+    return {
         "mux_edge_in_ps": values["edge_in_ps"] * 1e12,
         "mux_edge_out_ps": values["edge_out_ps"] * 1e12,
         "mux_delay_ps": values["delay_nominal"] * 1e12,
         "mux_shift_ps": (values["delay_shifted"] - values["delay_nominal"]) * 1e12,
     }
+
+
+def mux_offset(corner_name, millivolts=50.0):
+    """Delay shift of a mux-like starved REF path with one input device offset."""
+    folder = spice.prepare(spice.workdir("ipd-mux", corner_name), corner_name)
+    text, _ = spice.bench("ipd_mux_offset.sp", folder, "mux_offset", minutes=10,
+                          shift=f"{millivolts / 1000:g}")
+    try:
+        figures = mux_figures(spice.measures(text))
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(str(error)) from error
     report(f"{corner_name}: {millivolts:g} mV moves the REF path by {figures['mux_shift_ps']:.2f} ps")
     return figures
 

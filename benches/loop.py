@@ -22,7 +22,7 @@ NDIV = 15
 TRIM = "100000"
 PHASE_ERROR = 10e-12
 JUDGED = 16
-INJECTIONS = 32
+INJECTIONS = 24
 LEAD_CYCLES = 2
 FIRST_INJECTION = 9.6e-9
 WINDOW = (0.20, 0.45)
@@ -104,7 +104,7 @@ def run(folder, name, **params):
 # ---- lock point
 
 def ring_table():
-    """Bands and tuning points from the ring report, as {band: [(vctrl, f_hz), ...]}."""
+    """Band table of the ring report: {band: [GHz at 0.20 V, 0.325 V, 0.45 V]}."""
     if not RING_REPORT.exists():
         return {}
     table = {}
@@ -199,7 +199,7 @@ def plan(corner, replaced, path):
     return inject, ref_delay, start
 
 
-def lock_test(corner, vectors, inject, free_error):
+def lock_test(corner, vectors, inject):
     """Lock figures over the last REF cycles, and the error of every cycle after the first injection."""
     period = ref_period(corner)
     half = 0.5 * corner["vdd"]
@@ -224,12 +224,6 @@ def lock_test(corner, vectors, inject, free_error):
     outside = np.nonzero(np.abs(error) >= 1e-12)[0]
     settle = (outside[-1] + 1) if len(outside) else 0
 
-    # The first correction gives the loop gain g = omega_c T_ref: e1 = e_free - g e0, where e_free
-    # is the preset ring's own error and the mean of the judged cycles is the offset of every e.
-    final = np.mean(error[-JUDGED:])
-    gain = (free_error - (error[1] - final)) / (error[0] - final)
-    bandwidth = gain / period / (2 * np.pi) * 1e-6
-
     figures = {key: value for key, value in verdict.items() if not isinstance(value, list)}
     figures.update({
         "dj_ps": jitter["dj_ps"],
@@ -237,7 +231,6 @@ def lock_test(corner, vectors, inject, free_error):
         "power_mw": power,
         "first_error_ps": float(error[0] * 1e12),
         "settle_cycles": float(settle),
-        "bandwidth_mhz": float(bandwidth),
     })
     return figures, error
 
@@ -288,7 +281,7 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     stop = inject + (injections - 0.5) * period
     vectors, cpu = run(folder, "lock", vpre=preset, ref_delay=ref_delay, start_time=start,
                        stop_time=stop, **params)
-    figures, error = lock_test(corner, vectors, inject, cost["free_error"])
+    figures, error = lock_test(corner, vectors, inject)
     figures["free_error_ps"] = float(cost["free_error"] * 1e12)
 
     # check that both passes agree before the first REF edge
@@ -301,7 +294,17 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     drift_late = max((abs(nearest(n3, edge) - edge) for edge in late), default=0.0)
     natural = nearest(n3, inject + PHASE_ERROR)
     refp = edges(vectors, "v(xcore.refp)", half)
-    figures["phase_error_ps"] = float((natural - nearest(refp, inject)) * 1e12)
+    phase_error = natural - nearest(refp, inject)
+    figures["phase_error_ps"] = float(phase_error * 1e12)
+
+    # The first correction gives the loop gain g = omega_c T_ref. With m the settled error and
+    # c = e0 - m - phase error the offset of the DIV path against the REFD path,
+    # e1 - m = e_free + c - g (e0 - m).
+    settled = np.mean(error[-JUDGED:])
+    offset = error[0] - settled - phase_error
+    gain_per_cycle = (cost["free_error"] + offset - (error[1] - settled)) / (error[0] - settled)
+    figures["bandwidth_mhz"] = float(gain_per_cycle / period / (2 * np.pi) * 1e-6)
+    figures["path_offset_ps"] = float(offset * 1e12)
     figures["pass_drift_ps"] = float(drift * 1e12)
     figures["pass_drift_ref_ps"] = float(drift_late * 1e12)
     figures["preset_v"] = float(preset)

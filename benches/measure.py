@@ -300,3 +300,98 @@ def power_mw(time, current, vdd, t0, t1):
                              [np.interp(t1, time, current)]])
     average = np.trapezoid(values, points) / (t1 - t0)
     return float(-vdd * average * 1e3)
+
+
+# Records
+
+def require(record, names, source):
+    """Refuse a record of vectors or measures that lacks any of the names."""
+    if not hasattr(record, "keys"):
+        raise MeasureError(f"{source} gave no record")
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise MeasureError(f"{source} gave no {', '.join(missing)}")
+    return record
+
+
+# Edge pairing
+
+def following(starts, events, window):
+    """The first event after each start and before start + window, NaN where none falls there."""
+    starts = _series("starts", starts)
+    events = _series("events", events, 0)
+    if np.any(np.diff(events) < 0):
+        raise MeasureError("events go backwards")
+    window = _number("window", window)
+    if window <= 0:
+        raise MeasureError(f"window must be positive, not {window:g}")
+
+    # Take the next event and drop it where it falls outside the window
+    index = np.searchsorted(events, starts, "right")
+    found = np.full(starts.size, np.nan)
+    inside = index < events.size
+    found[inside] = events[index[inside]]
+    found[found >= starts + window] = np.nan
+    return found
+
+
+def nearest(edges, target):
+    """The edge closest to a target time."""
+    edges = _series("edges", edges)
+    target = _number("target", target)
+    return float(edges[np.argmin(np.abs(edges - target))])
+
+
+def delays_after(edges, references):
+    """Time from the latest reference edge before each edge, skipping edges that have none."""
+    edges = _series("edges", edges)
+    references = _edges("references", references)
+    index = np.searchsorted(references, edges, "left") - 1
+    kept = index >= 0
+    if not np.any(kept):
+        raise MeasureError("no edge follows a reference edge")
+    return edges[kept] - references[index[kept]]
+
+
+def pulse_widths(rises, falls):
+    """Time from each rising edge to the first falling edge after it."""
+    rises = _edges("rises", rises)
+    falls = _edges("falls", falls, 0)
+    index = np.searchsorted(falls, rises, "right")
+    kept = index < falls.size
+    if not np.any(kept):
+        raise MeasureError("no rising edge is followed by a falling edge")
+    return falls[index[kept]] - rises[kept]
+
+
+def cycle_counts(edges, clock_edges):
+    """Clock edges inside each interval between successive edges, the interval's start excluded."""
+    edges = _edges("edges", edges, 2)
+    clock = _series("clock_edges", clock_edges, 0)
+    if np.any(np.diff(clock) <= 0):
+        raise MeasureError("clock_edges is not strictly increasing")
+    return np.diff(np.searchsorted(clock, edges, "right")).astype(int)
+
+
+# Pulse area
+
+def high_time(time, signal, swing, t0, t1):
+    """Time a logic signal spends high between t0 and t1, as its integral over the swing."""
+    time = _time("time", time)
+    signal = _series("signal", signal, 2)
+    if signal.size != time.size:
+        raise MeasureError(f"signal has {signal.size} samples for {time.size} time points")
+    swing = _number("swing", swing)
+    t0, t1 = _number("t0", t0), _number("t1", t1)
+    if swing <= 0:
+        raise MeasureError(f"swing must be positive, not {swing:g}")
+    if not time[0] <= t0 < t1 <= time[-1]:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is not inside the record "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+
+    # Integrate over the window with its ends interpolated
+    held = (time > t0) & (time < t1)
+    points = np.concatenate([[t0], time[held], [t1]])
+    values = np.concatenate([[np.interp(t0, time, signal)], signal[held],
+                             [np.interp(t1, time, signal)]])
+    return float(np.trapezoid(values, points) / swing)

@@ -1,10 +1,11 @@
-"""Reference path and clock buffer: delay line step and range, REFP/REFN skew, tree-root edges"""
+"""Reference path and clock buffer benches"""
 
 import sys
 import time
 
 import numpy as np
 
+import measure as waveforms
 import spice
 
 CODES = 64
@@ -12,28 +13,12 @@ CLOCK_NEEDED = ["rise_time", "fall_time", "delay_rise", "delay_fall", "high_time
                 "clkout_low", "clkout_high", "dut_current", "root_current"]
 MID_CODE = 32
 SWEEP_PERIOD = 1e-9
+CLOCK_FREQUENCY = 4.6875e9
+PAIR_WINDOW = 40e-12
 
 
-def crossings(time_points, signal, level, rising=True):
-    """Times where a signal crosses a level in one direction, by linear interpolation."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time_points[index], time_points[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def following(starts, events, window):
-    """The first event after each start, within a window; NaN where none falls in it."""
-    result = np.full(len(starts), np.nan)
-    for k, start in enumerate(starts):
-        found = events[(events > start) & (events < start + window)]
-        if found.size:
-            result[k] = found[0]
-    return result
+def log(message):
+    print(message, file=sys.stderr, flush=True)
 
 
 def line_figures(delays):
@@ -56,38 +41,27 @@ def skew(refp_rises, refn_falls, refp_falls, refn_rises):
     """Worst distance between the half-swing crossings of REFP and REFN, both edges."""
     worst = 0.0
     for first, second in ((refp_rises, refn_falls), (refp_falls, refn_rises)):
+        first = np.asarray(first, dtype=float)
         first = first[np.isfinite(first)]
-        paired = following(first - 20e-12, second, 40e-12)
+        if first.size == 0:
+            raise spice.SimulationError("no REFP edges to pair")
+        paired = waveforms.following(first - PAIR_WINDOW / 2, second, PAIR_WINDOW)
         matched = np.isfinite(paired)
         if not matched.any():
             raise spice.SimulationError("REFP and REFN edges do not pair")
-        worst = max(worst, np.max(np.abs(paired[matched] - first[matched])))
+        worst = max(worst, float(np.max(np.abs(paired[matched] - first[matched]))))
     return worst
 
 
-def clock_buffer(corner_name=None):
-    """Edges, delay and power of the clock buffer driving the tree root at 4.6875 GHz."""
-    folder = spice.prepare(spice.ROOT / f"build/dev/ref/clkbuf-{corner_name or 'tt_25c'}", corner_name)
-    vdd = spice.corner(corner_name)["vdd"]
-
-    # run the buffer at the top frequency
-    print("clkbuf: driving the tree root at 4.6875 GHz", flush=True)
-    began = time.time()
-    text, raw = spice.bench("clkbuf_drive.sp", folder)
-    print(f"clkbuf: run took {time.time() - began:.0f} s", flush=True)
-    values = spice.measures(text)
-    missing = [name for name in CLOCK_NEEDED if name not in values]
-    if missing:
-        raise spice.SimulationError(f"clkbuf_drive.sp: measures missing: {', '.join(missing)}")
-
-    # reduce to figures
-    period = 1 / 4.6875e9
+def clock_figures(values, vdd):
+    """Edges, delays, duty cycle, swing and power of the clock buffer at the tree root."""
+    waveforms.require(values, CLOCK_NEEDED, "clkbuf_drive.sp")
     return {
         "clkbuf_rise_ps": values["rise_time"] * 1e12,
         "clkbuf_fall_ps": values["fall_time"] * 1e12,
         "clkbuf_delay_rise_ps": values["delay_rise"] * 1e12,
         "clkbuf_delay_fall_ps": values["delay_fall"] * 1e12,
-        "clkbuf_duty_pct": values["high_time"] / period * 100,
+        "clkbuf_duty_pct": values["high_time"] * CLOCK_FREQUENCY * 100,
         "clkbuf_inner_rise_ps": values["out_rise_time"] * 1e12,
         "clkbuf_swing_pct": (values["clkout_high"] - values["clkout_low"]) / vdd * 100,
         "clkbuf_power_uw": abs(values["dut_current"]) * vdd * 1e6,
@@ -95,49 +69,68 @@ def clock_buffer(corner_name=None):
     }
 
 
-def measure(corner_name=None):
-    folder = spice.prepare(spice.ROOT / f"build/dev/ref/refpath-{corner_name or 'tt_25c'}", corner_name)
-    vdd = spice.corner(corner_name)["vdd"]
-    tref = SWEEP_PERIOD
-
-    # run the code sweep
-    print(f"refpath: sweeping {CODES} codes", flush=True)
+def clock_buffer(corner_name=None):
+    """Edges, delay and power of the clock buffer driving the tree root at 4.6875 GHz."""
+    folder = spice.prepare(spice.workdir("refpath-clkbuf", corner_name), corner_name)
+    log(f"clkbuf: driving the tree root at 4.6875 GHz in {folder}")
     began = time.time()
-    text, raw = spice.bench("refpath_dcdl.sp", folder)
-    print(f"refpath: sweep took {time.time() - began:.0f} s", flush=True)
-    values = spice.measures(text)
-    if "dut_current" not in values:
-        raise spice.SimulationError("refpath_dcdl.sp: supply current measure is missing")
-    vectors = spice.read_raw(raw)
+    text, raw = spice.bench("clkbuf_drive.sp", folder)
+    log(f"clkbuf: run took {time.time() - began:.0f} s")
+    return clock_figures(spice.measures(text), spice.corner(corner_name)["vdd"])
+
+
+def sweep_figures(vectors, vdd, tref=SWEEP_PERIOD):
+    """Delay line figures and REFD, REFP and REFN timing from the code sweep's vectors."""
+    waveforms.require(vectors, ["time", "v(refin)", "v(refd)", "v(refp)", "v(refn)"],
+                      "refpath_dcdl.sp")
     stamp = vectors["time"]
     half = vdd / 2
 
-    # find each cycle's edges
-    refin_rises = crossings(stamp, vectors["v(refin)"], half)
+    def edges(name, edge="rise"):
+        return waveforms.crossings(stamp, vectors[f"v({name})"], half, edge)
+
+    # Find each cycle's edges
     start = 2 * tref
+    refin_rises = edges("refin")
     first = refin_rises[refin_rises > start - tref / 4]
     if first.size < CODES:
         raise spice.SimulationError(f"only {first.size} reference edges in the sweep")
     first = first[:CODES]
-    refd = following(first, crossings(stamp, vectors["v(refd)"], half), tref / 2)
-    refp = following(first, crossings(stamp, vectors["v(refp)"], half), tref / 2)
-    refin_falls = crossings(stamp, vectors["v(refin)"], half, rising=False)
+    refd = waveforms.following(first, edges("refd"), tref / 2)
+    refp = waveforms.following(first, edges("refp"), tref / 2)
+    refin_falls = edges("refin", "fall")
     refin_falls = refin_falls[refin_falls > start]
-    refp_falls = following(refin_falls, crossings(stamp, vectors["v(refp)"], half, rising=False),
-                           tref / 2)
-    refn_rises = crossings(stamp, vectors["v(refn)"], half)
+    refp_falls = waveforms.following(refin_falls, edges("refp", "fall"), tref / 2)
 
-    # reduce to figures
+    # Reduce to figures
     delays = refd - first
     figures = line_figures(delays)
     figures["refd_delay_mid_ps"] = delays[MID_CODE] * 1e12
     figures["refp_delay_ps"] = float(np.nanmean(refp - first)) * 1e12
     figures["refd_minus_refp_mid_ps"] = figures["refd_delay_mid_ps"] - figures["refp_delay_ps"]
-    refn_falls = crossings(stamp, vectors["v(refn)"], half, rising=False)
-    figures["refp_skew_ps"] = skew(refp, refn_falls, refp_falls, refn_rises) * 1e12
-    figures["power_uw"] = abs(values["dut_current"]) * vdd * 1e6
-    figures.update(clock_buffer(corner_name))
+    figures["refp_skew_ps"] = skew(refp, edges("refn", "fall"), refp_falls, edges("refn")) * 1e12
     return figures
+
+
+def measure(corner_name=None):
+    folder = spice.prepare(spice.workdir("refpath-dcdl", corner_name), corner_name)
+    vdd = spice.corner(corner_name)["vdd"]
+
+    # Run the code sweep
+    log(f"refpath: sweeping {CODES} codes in {folder}")
+    began = time.time()
+    text, raw = spice.bench("refpath_dcdl.sp", folder)
+    log(f"refpath: sweep took {time.time() - began:.0f} s")
+
+    # Reduce to figures
+    try:
+        values = waveforms.require(spice.measures(text), ["dut_current"], "refpath_dcdl.sp")
+        figures = sweep_figures(spice.read_raw(raw), vdd)
+        figures["refpath_power_uw"] = abs(values["dut_current"]) * vdd * 1e6
+        figures.update(clock_buffer(corner_name))
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"refpath at {corner_name}: {error}") from error
+    return {name: float(value) for name, value in figures.items()}
 
 
 if __name__ == "__main__":

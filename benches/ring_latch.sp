@@ -4,7 +4,7 @@ Ring start from the latched state
 .include circuits/ring.sp
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
-.param control=0.325 tstop=2n enable=1 selhold=0 tramp=20p
+.param control=0.325 tstop=2n enable=1 selstart=100p selhold=0 kick=0 tramp=20p step=2p
 
 Vsupply vdd 0 {vdd}
 Vring vdd vddring 0
@@ -30,8 +30,11 @@ Xb2 0 vdd b2_in b2 INVx2_ASAP7_75t_R
 Xb1 0 vdd b1_in b1 INVx2_ASAP7_75t_R
 Xb0 0 vdd b0_in b0 INVx2_ASAP7_75t_R
 
-* select low, or high until selhold when it is set
-Vselect select_in 0 pwl(0 {(selhold > 0 ? 0 : 1)*vdd} {max(selhold, tramp)} {(selhold > 0 ? 0 : 1)*vdd} {max(selhold, tramp)+tramp} {vdd})
+* select low, then high for selhold when it is set
+* SEL rises only after the operating point, because at ff_m40c the operating point with SEL high
+* against the latched ring fails at the IREF node.
+Vselect select_in 0 pwl(0 {vdd} {selstart} {vdd} {selstart+tramp} {(selhold > 0 ? 0 : 1)*vdd}
++ {selstart+selhold} {(selhold > 0 ? 0 : 1)*vdd} {selstart+selhold+tramp} {vdd})
 Xsel 0 vdd select_in sel INVx2_ASAP7_75t_R
 Xselb 0 vdd sel selb INVx2_ASAP7_75t_R
 Xrefp 0 vdd vdd refp INVx2_ASAP7_75t_R
@@ -66,10 +69,16 @@ Vcpn cpn_drain 0 0.35
 Ncppprobe cpp_drain vbpcp vdd vdd pmos_rvt nfin=2
 Vcpp cpp_drain 0 0.35
 
+* upset N0 alone by a short current pulse
+* The pulse breaks the symmetry of the two halves after the operating point, which an
+* unequal .ic on P0 and N0 cannot do because that operating point fails at ff_m40c.
+Ikick 0 n0 pulse(0 {kick} {selstart} 5p 5p 10p 1)
+
 * start from the state that the main inverters hold
 .ic v(p0)=0 v(n0)=0 v(p1)={vdd} v(n1)={vdd} v(p2)=0 v(n2)=0 v(p3)={vdd} v(n3)={vdd}
 
-.options method=trap
+* Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
+.options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
 .save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vbn) v(vbp) v(vctrl) v(vdd) i(vring) i(vbias) i(vcpn) i(vcpp)
-.tran 1p {tstop}
+.tran {step} {tstop} 0 {step}
 .end

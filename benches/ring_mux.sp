@@ -51,7 +51,8 @@ Nload_fbp load_fb fb_p vdd vdd pmos_rvt nfin=6
 .meas tran ref_rise trig v(inp) val={vdd/2} fall=2 targ v(ref_p) val={vdd/2} rise=2
 .meas tran fb_rise trig v(inp) val={vdd/2} fall=2 targ v(fb_p) val={vdd/2} rise=2
 
-.options method=trap
+* Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
+.options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
 .save v(inp) v(inn) v(ref_p) v(ref_n) v(fb_p) v(fb_n)
 .tran 0.5p 1.1n
 .end

@@ -5,11 +5,11 @@ Ring tuning bench
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 .param vc1=0.20 vc2=0.325 vc3=0.45 vc4=0.45
-.param tseg=1.2n tstop=3.6n dvdd=0 enable=1 tramp=20p
-.param t1={tseg} t2={2*tseg} t3={3*tseg}
+.param seg1=1.2n seg2=0.8n seg3=0.8n seg4=0.8n dvdd=0 enable=1 tramp=20p step=2p
+.param t1={seg1} t2={t1+seg2} t3={t2+seg3} tstop={t3+seg4}
 
-* supply, stepped in the fourth segment
-Vsupply vdd 0 pwl(0 {vdd} {t3} {vdd} {t3+tramp} {vdd+dvdd})
+* supply, raised by dvdd in the second segment only
+Vsupply vdd 0 pwl(0 {vdd} {t1} {vdd} {t1+tramp} {vdd+dvdd} {t2} {vdd+dvdd} {t2+tramp} {vdd})
 Vring vdd vddring 0
 Vbias vdd vddbias 0
 
@@ -72,7 +72,8 @@ Vcpp cpp_drain 0 0.35
 * kick the ring off its balanced operating point
 .ic v(p0)=0 v(n0)={vdd}
 
-.options method=trap
+* Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
+.options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
 .save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vbn) v(vbp) v(vctrl) v(vdd) i(vring) i(vbias) i(vcpn) i(vcpp)
-.tran 1p {tstop}
+.tran {step} {tstop} 0 {step}
 .end

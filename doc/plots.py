@@ -1,0 +1,72 @@
+"""Datasheet plots"""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "runs" / "tt_25c"
+WINDOW = (0.20, 0.45)
+
+
+def newest(pattern):
+    found = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
+    if not found:
+        raise SystemExit(f"no {pattern} under {RUNS}: run make blocks and make loop first")
+    return found[-1]
+
+
+def rows(path):
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(stream))
+
+
+def tuning_curves():
+    path = newest("**/ring_bands.csv")
+    print(f"plots: tuning curves from {path.relative_to(ROOT)}", flush=True)
+    table = rows(path)
+    volts = [float(key.split("_")[1]) for key in table[0] if key.startswith("f_")]
+    keys = [key for key in table[0] if key.startswith("f_")]
+    figure, axes = plt.subplots(figsize=(6, 4.2), dpi=110)
+    colours = plt.cm.viridis([index / max(1, len(table) - 1) for index in range(len(table))])
+    for colour, row in zip(colours, table):
+        axes.plot(volts, [float(row[key]) for key in keys], color=colour, linewidth=1, marker=".")
+    axes.axhspan(2.5, 4.6875, color="0.9", zorder=0, label="output range")
+    axes.set_xlim(WINDOW)
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title("Ring tuning, 32 bands, tt_25c, schematic (ring bench)")
+    axes.legend(loc="upper left")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "tuning_curves.png")
+
+
+def lock_transient():
+    path = newest("**/loop_cycles.csv")
+    trace = newest("**/loop_vctrl.csv")
+    print(f"plots: lock transient from {path.relative_to(ROOT)}", flush=True)
+    cycles = rows(path)
+    samples = rows(trace)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=110, sharex=True)
+    top.plot([float(row["time_ns"]) for row in samples], [float(row["vctrl_v"]) for row in samples], linewidth=1)
+    top.set_ylabel("VCTRL (V)")
+    top.set_title("Transistor loop at N = 15, tt_25c, schematic (loop bench)")
+    bottom.plot([float(row["time_ns"]) for row in cycles], [float(row["error_ps"]) for row in cycles], marker="o", markersize=3)
+    bottom.axhspan(-10, 10, color="0.9", zorder=0)
+    bottom.set_ylabel("DIV - REFD (ps)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    wanted = sys.argv[1:] or ["tuning", "lock"]
+    if "tuning" in wanted:
+        tuning_curves()
+    if "lock" in wanted:
+        lock_transient()

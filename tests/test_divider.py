@@ -1,0 +1,105 @@
+"""Divider count and power tests"""
+
+import numpy as np
+import pytest
+
+import divider
+import measure
+from spice import SimulationError
+from test_blocks import logic_wave
+
+PS = 1e-12
+T = 1 / 4.6875e9
+VDD = 0.7
+
+
+def divider_record(divisor=8, cycles=28, skip=None, current=-40e-6, silent=False):
+    """P2 at T, and MOUT high for one cycle every divisor cycles (one interval longer at skip)."""
+    time = np.arange(0.0, cycles * T, 0.5 * PS)
+    clock = T / 4 + T * np.arange(cycles - 1)
+    starts, position = [], 1
+    while position + 1 < cycles - 1:
+        starts.append(position)
+        position += divisor + (1 if len(starts) == skip else 0)
+    rises = clock[starts] + 25 * PS
+    mout = np.zeros(time.size) if silent else logic_wave(time, rises, rises + T, VDD)
+    return {"time": time, "v(p2)": logic_wave(time, clock, clock + T / 2, VDD), "v(mout)": mout,
+            "i(vdut)": np.full(time.size, current)}
+
+
+# Code bits
+
+@pytest.mark.parametrize("code, bits", [(0, (0, 0, 0)), (4, (1, 0, 0)), (1, (0, 0, 1)),
+                                        (6, (1, 1, 0)), (7, (1, 1, 1))])
+def test_code_bits_msb_first(code, bits):
+    assert tuple(divider.code_bits(code).values()) == bits
+    assert list(divider.code_bits(code)) == ["nsel2", "nsel1", "nsel0"]
+
+
+@pytest.mark.parametrize("code", [8, -1, 2.5, True, "7", None])
+def test_code_bits_refuse_a_bad_code(code):
+    with pytest.raises(SimulationError, match="code"):
+        divider.code_bits(code)
+
+
+# Count rule
+
+def test_counts_right_on_an_exact_division():
+    clock = T * np.arange(40)
+    assert divider.counts_right(T * np.array([0.5, 8.5, 16.5]), clock, T, 8)
+
+
+@pytest.mark.parametrize("edges", [[0.5, 9.5, 17.5], [0.5, 8.5, 17.5]])
+def test_counts_right_catches_one_long_interval(edges):
+    assert not divider.counts_right(T * np.array(edges), T * np.arange(40), T, 8)
+
+
+def test_counts_right_catches_a_drifting_span():
+    edges = T * np.array([0.5, 8.56, 16.5])
+    assert not divider.counts_right(edges, T * np.arange(40), T, 8)
+
+
+def test_counts_right_needs_two_intervals():
+    assert not divider.counts_right(T * np.array([0.5, 8.5]), T * np.arange(40), T, 8)
+
+
+# Count record
+
+@pytest.mark.parametrize("divisor", [8, 15])
+def test_count_figures_of_a_clean_record(divisor):
+    right, counts, power = divider.count_figures(divider_record(divisor, 4 * divisor), VDD, T,
+                                                 divisor)
+    assert right
+    assert counts == [divisor] * (len(counts)) and len(counts) >= 2
+    assert power == pytest.approx(VDD * 40e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("skip", [1, 2])
+def test_count_figures_catch_a_swallowed_cycle(skip):
+    right, counts, _ = divider.count_figures(divider_record(skip=skip), VDD, T, 8)
+    assert not right
+    assert counts[skip - 1] == 9
+
+
+def test_count_figures_check_the_divisor():
+    right, _, _ = divider.count_figures(divider_record(8), VDD, T, 9)
+    assert not right
+
+
+def test_count_figures_read_a_silent_output_as_a_miscount():
+    right, counts, power = divider.count_figures(divider_record(silent=True), VDD, T, 8)
+    assert not right and counts == [] and np.isnan(power)
+
+
+def test_count_figures_refuse_a_dead_clock():
+    record = divider_record()
+    record["v(p2)"] = np.zeros(record["time"].size)
+    with pytest.raises(measure.MeasureError, match="no rise edge"):
+        divider.count_figures(record, VDD, T, 8)
+
+
+def test_count_figures_refuse_a_missing_vector():
+    record = divider_record()
+    del record["i(vdut)"]
+    with pytest.raises(measure.MeasureError, match=r"i\(vdut\)"):
+        divider.count_figures(record, VDD, T, 8)
