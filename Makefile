@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending blocks loop plots lock
+.PHONY: all venv test unit signoff pending blocks loop loop-full startup plots lock
 
 all: test
 
@@ -33,6 +33,14 @@ blocks: venv
 
 loop: venv
 	$(PYTHON) benches/run.py loop $(CORNER)
+
+# Run the loop on transistors alone over the whole settling (about an hour a corner)
+loop-full: venv
+	$(PYTHON) benches/loop.py $(CORNER)
+
+# Start the ring from its latched state at every corner
+startup: venv
+	for corner in tt_25c ss_125c ff_m40c; do $(PYTHON) benches/ring.py startup $$corner; done
 
 plots: venv
 	.venv/bin/pip install -q -r requirements-plots.txt

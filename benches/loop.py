@@ -10,13 +10,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as waveforms  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
 BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "pfd", "cp", "lpf", "ipd", "clkbuf"]
 LEAVES = {"ring": ["ring_stage", "inj_mux"], "divider": ["tspc23", "div23"]}
 LEVELS = {"ring": "circuits/ring.sp", "divider": "circuits/divider.sp"}
-RING_REPORT = Path("/work/notes/report-ring.md")
+BAND_TRIES = 3
 
 NDIV = 15
 TRIM = "100000"
@@ -103,39 +104,30 @@ def run(folder, name, **params):
 
 # ---- lock point
 
-def ring_table():
-    """Band table of the ring report: {band: [GHz at 0.20 V, 0.325 V, 0.45 V]}."""
-    if not RING_REPORT.exists():
-        return {}
-    table = {}
-    for line in RING_REPORT.read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 3 or not re.fullmatch(r"[01]{5}", cells[0]):
-            continue
-        numbers = []
-        for cell in cells[1:]:
-            try:
-                numbers.append(float(cell))
-            except ValueError:
-                break
-        if len(numbers) >= 2:
-            table[cells[0]] = numbers
-    return table
+def lock_point(corner, folder, behavioural):
+    """Band and preset that put N ring cycles in a REF cycle, tuned on the core's own ring.
 
-
-def lock_point(target):
-    """Band whose tabled frequency at the preset voltage is nearest the target, and the table."""
-    table = ring_table()
-    if not table:
-        return "00000", table
-    band = min(table, key=lambda code: abs(table[code][1] * 1e9 - target))
-    return band, table
-
-
-def next_band(table, band, measured, target):
-    """Band nearest the target once the table is scaled by what the deck measured in this band."""
-    scale = measured / (table[band][1] * 1e9)
-    return min(table, key=lambda code: abs(table[code][1] * 1e9 * scale - target))
+    The ring bench gives the first band. The core's loads can still move the ring by a few
+    per cent, so a band that misses inside the window is replaced by the one that the bench's
+    tt table, scaled by what the core ran at, points to.
+    """
+    target = NDIV * corner["params"]["fref_hz"]
+    band = ring.lock_band(corner["name"], target)["band"]
+    spent = []
+    for _ in range(BAND_TRIES):
+        write_core(folder, behavioural, f"{band:05b}")
+        preset, gain, middle, cost = tune(folder, corner)
+        spent.append(cost)
+        if preset is not None:
+            return f"{band:05b}", preset, gain, spent
+        scale = middle / (ring.TT_PRESET_GHZ[band] * 1e9)
+        moved = int(ring.nearest_band(target, scale * np.array(ring.TT_PRESET_GHZ) * 1e9))
+        if moved == band:
+            break
+        print(f"  band {band:05b} misses {target * 1e-9:.4f} GHz inside the window, trying {moved:05b}",
+              flush=True)
+        band = moved
+    raise spice.SimulationError(f"no band reaches {target * 1e-9:.4f} GHz inside the control window")
 
 
 # ---- passes
@@ -199,6 +191,21 @@ def plan(corner, replaced, path):
     return inject, ref_delay, start
 
 
+def rehearse(folder, corner, preset, inject, ref_delay, start, params):
+    """Pass 2: the lock run up to the first injection; the phase error that it meets there."""
+    period = ref_period(corner)
+    vectors, cpu = run(folder, "rehearse", vpre=preset, ref_delay=ref_delay, start_time=start,
+                       stop_time=inject + 0.1e-9, **params)
+    half = 0.5 * corner["vdd"]
+    n3 = edges(vectors, "v(xcore.n3)", half)
+    refp = edges(vectors, "v(xcore.refp)", half)
+    error = nearest(n3, inject + PHASE_ERROR) - nearest(refp, inject)
+    print(f"  rehearsal: phase error {error * 1e12:.2f} ps, cpu {cpu:.0f} s",
+          flush=True)
+    cost = {"steps": len(vectors["time"]), "cpu_s": cpu, "ref_cycles": vectors["time"][-1] / period}
+    return error, cost
+
+
 def lock_test(corner, vectors, inject):
     """Lock figures over the last REF cycles, and the error of every cycle after the first injection."""
     period = ref_period(corner)
@@ -220,8 +227,8 @@ def lock_test(corner, vectors, inject):
     # error of every cycle after the first injection
     error = np.array([nearest(div, edge) - edge for edge in refd])
 
-    # settling: cycles until the error stays under 1 ps
-    outside = np.nonzero(np.abs(error) >= 1e-12)[0]
+    # settling: cycles until the error stays within 1 ps of its settled value
+    outside = np.nonzero(np.abs(error - np.mean(error[-JUDGED:])) >= 1e-12)[0]
     settle = (outside[-1] + 1) if len(outside) else 0
 
     figures = {key: value for key, value in verdict.items() if not isinstance(value, list)}
@@ -244,36 +251,28 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     tag = "model" if chosen == set(BLOCKS) else ("+".join(sorted(chosen)) or "transistors")
     folder = Path(folder) if folder else spice.workdir(f"loop-{tag}", corner["name"])
     spice.prepare(folder, corner["name"])
-    target = NDIV * corner["params"]["fref_hz"]
-    found, table = lock_point(target)
-    band = band or found
-    print(f"loop {corner['name']}, stand-ins: {sorted(chosen) or 'none'}, band {band}", flush=True)
     write_cells(folder, chosen)
-    write_core(folder, chosen, band)
 
-    # find the preset that puts N ring cycles in a REF cycle
+    # find the band and the preset that put N ring cycles in a REF cycle
     spent = []
     gain = np.nan
     if preset is None:
-        preset, gain, middle, cost = tune(folder, corner)
-        spent.append(cost)
-
-        # The ring bench loads each phase less than the core does, so its band can fall short.
-        if preset is None and band in table:
-            band = next_band(table, band, middle, target)
-            print(f"  moving to band {band}", flush=True)
-            write_core(folder, chosen, band)
-            preset, gain, middle, cost = tune(folder, corner)
-            spent.append(cost)
-        if preset is None:
-            raise spice.SimulationError(f"band {band} does not reach {target * 1e-9:.4f} GHz "
-                                        "inside the control window")
+        band, preset, gain, spent = lock_point(corner, folder, chosen)
+    write_core(folder, chosen, band)
+    print(f"loop {corner['name']}, stand-ins: {sorted(chosen) or 'none'}, band {band}", flush=True)
     print(f"  VCTRL preset {preset:.4f} V", flush=True)
 
     # find the replaced edges
     replaced, path, free_n3, cost = free_run(folder, corner, preset, params)
     spent.append(cost)
     inject, ref_delay, start = plan(corner, replaced, path)
+
+    # The REF edges and the preset release pull the ring before the first injection, so rehearse
+    # them and shift REF once.
+    error, cost_rehearsal = rehearse(folder, corner, preset, inject, ref_delay, start, params)
+    spent.append(cost_rehearsal)
+    ref_delay += error - PHASE_ERROR
+    inject += error - PHASE_ERROR
     print(f"  first injection at {inject * 1e9:.4f} ns, REF delay {ref_delay * 1e9:.4f} ns, "
           f"start at {start * 1e9:.3f} ns", flush=True)
 
@@ -297,12 +296,17 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     phase_error = natural - nearest(refp, inject)
     figures["phase_error_ps"] = float(phase_error * 1e12)
 
-    # The first correction gives the loop gain g = omega_c T_ref. With m the settled error and
-    # c = e0 - m - phase error the offset of the DIV path against the REFD path,
-    # e1 - m = e_free + c - g (e0 - m).
+    # The error left after the first correction decays by 1 - g a cycle, g = omega_c T_ref.
+    # Without 3 cycles above 0.5 ps, the first correction gives g: with m the settled error and
+    # c = e0 - m - phase error the offset of the DIV path, e1 - m = e_free + c - g (e0 - m).
     settled = np.mean(error[-JUDGED:])
     offset = error[0] - settled - phase_error
-    gain_per_cycle = (cost["free_error"] + offset - (error[1] - settled)) / (error[0] - settled)
+    left = np.abs(error[1:6] - settled)
+    left = left[: np.argmax(left < 0.5e-12)] if np.any(left < 0.5e-12) else left
+    if len(left) >= 3:
+        gain_per_cycle = 1 - np.exp(np.mean(np.diff(np.log(left))))
+    else:
+        gain_per_cycle = (cost["free_error"] + offset - (error[1] - settled)) / (error[0] - settled)
     figures["bandwidth_mhz"] = float(gain_per_cycle / period / (2 * np.pi) * 1e-6)
     figures["path_offset_ps"] = float(offset * 1e12)
     figures["pass_drift_ps"] = float(drift * 1e12)

@@ -19,8 +19,15 @@ WINDOW = (0.20, 0.45)
 PRESET = 0.325
 TARGET_HZ = 4.6875e9
 WORKERS = 2
-STEPS_PER_CYCLE = 50
-CORNER_MARGIN = 1.25
+STEPS_PER_CYCLE = 60
+RETRY_STEP = 0.6
+
+# Fastest frequency of a corner against the tt_25c table, used to pick each band's time step
+CORNER_SPEED = {"tt_25c": 1.05, "ss_125c": 1.05, "ff_m40c": 1.25}
+
+# At ff_m40c a step above 2.25 ps ends in "timestep too small" at the IREF node after the step
+# to 0.45 V in most bands, for a cause not yet found.
+STEP_CEILING = {"ff_m40c": 2.25e-12}
 
 # Each tuning point is a segment of the run, given as (length, measuring window). The first
 # starts from the operating point. The later ones start from a VCTRL step, after which VBP takes
@@ -32,9 +39,9 @@ LOCK_SEGMENTS = ((1.0e-9, 0.5e-9), (1.2e-9, 0.5e-9), (1.1e-9, 0.4e-9), (1.2e-9, 
 PROBE_SEGMENTS = ((1.0e-9, 0.5e-9),)
 KF_STEP = 0.025
 KS_STEP = 0.02
-LOCK_STEP = "2p"
+LOCK_STEP = 2e-12
 
-LOCK_VOLTS = (0.25, 0.30, 0.35, 0.40)
+LOCK_VOLTS = (0.275, 0.30, 0.35, 0.375)
 LOCK_SEARCH = 1
 
 RELEASE_S = 0.3e-9
@@ -226,6 +233,7 @@ class Folders:
     """
 
     def __init__(self, names, corner_name):
+        self.corner_name = corner_name
         self.free = queue.Queue()
         self.first = None
         for name in names:
@@ -251,12 +259,27 @@ def time_step(fastest_hz):
     return quarters * 0.25e-12
 
 
+def run_tune(folders, name, step, **params):
+    """Raw file and step of one ring_tune.sp run, retried once at a finer step if it fails."""
+    try:
+        _, raw = folders.bench("ring_tune.sp", name, step=f"{step:g}", **params)
+    except spice.SimulationError as error:
+        step *= RETRY_STEP
+        print(f"  {name} failed ({str(error).split(': ', 1)[-1]}), rerun at {step * 1e12:.2f} ps",
+              flush=True)
+        _, raw = folders.bench("ring_tune.sp", name, step=f"{step:g}", **params)
+    return raw, step
+
+
 def tune(folders, band, volts, segments, label="tune"):
     """Frequencies of one band at the given control voltages, one segment each."""
-    step = time_step(CORNER_MARGIN * TT_HIGH_GHZ[band] * 1e9)
+    speed = CORNER_SPEED.get(folders.corner_name, max(CORNER_SPEED.values()))
+    step = min(time_step(speed * TT_HIGH_GHZ[band] * 1e9),
+               STEP_CEILING.get(folders.corner_name, 1.0))
+    name = f"{label}{band:02d}"
+    params = {**segment_params(segments, volts), **code_bits(band)}
     for _ in range(2):
-        _, raw = folders.bench("ring_tune.sp", f"{label}{band:02d}", step=f"{step:g}",
-                               **segment_params(segments, volts), **code_bits(band))
+        raw, step = run_tune(folders, name, step, **params)
         try:
             found = segment_frequencies(spice.read_raw(raw), segments)
         except waves.MeasureError as error:
@@ -276,8 +299,8 @@ def tune(folders, band, volts, segments, label="tune"):
 def lock_point(folders, band, control, supply):
     """Gain, supply sensitivity, power, pump current and phases at a band's lock voltage."""
     volts = (control, control, control - KF_STEP, control + KF_STEP)
-    _, raw = folders.bench("ring_tune.sp", "lock", step=LOCK_STEP, dvdd=KS_STEP,
-                           **segment_params(LOCK_SEGMENTS, volts), **code_bits(band))
+    raw, _ = run_tune(folders, "lock", LOCK_STEP, dvdd=KS_STEP,
+                      **segment_params(LOCK_SEGMENTS, volts), **code_bits(band))
     vectors = spice.read_raw(raw)
     try:
         nominal, raised, below, above = segment_frequencies(vectors, LOCK_SEGMENTS)
@@ -404,16 +427,22 @@ def lock_band(corner_name=None, target_hz=TARGET_HZ):
             break
         guess = best
 
-    # tune the chosen band at a few points
-    points = tune(folders, guess, LOCK_VOLTS, LOCK_SEGMENTS, "curve")
+    # tune the chosen band at four more points
+    # The probe at the preset joins the curve, because a chord over 50 mV of the bent curve
+    # misses the preset frequency by 0.5 %.
+    volts = sorted((*LOCK_VOLTS, PRESET))
+    found = dict(zip(LOCK_VOLTS, tune(folders, guess, LOCK_VOLTS, LOCK_SEGMENTS, "curve")))
+    found[PRESET] = probed[guess]
+    points = [found[volt] for volt in volts]
     try:
-        control, gain = lock_control(target_hz, LOCK_VOLTS, points)
+        control, gain = lock_control(target_hz, volts, points)
     except waves.MeasureError as error:
         raise spice.SimulationError(f"band {guess:05b}: {error}") from None
     print(f"ring: band {guess:05b} reaches {target_hz / 1e9:.4g} GHz at {control:.4f} V, "
           f"K_f {gain:.2f} /V ({time.time() - started:.0f} s)", flush=True)
     return {"band": guess, "vctrl": control, "kf_per_v": gain,
-            "points": list(zip(LOCK_VOLTS, points)), "probed": probed,
+            "points": [(volt, float(value)) for volt, value in zip(volts, points)],
+            "probed": {band: float(value) for band, value in sorted(probed.items())},
             "seconds": time.time() - started}
 
 

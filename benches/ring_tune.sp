@@ -5,7 +5,7 @@ Ring tuning bench
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 .param vc1=0.20 vc2=0.325 vc3=0.45 vc4=0.45
-.param seg1=1.2n seg2=0.8n seg3=0.8n seg4=0.8n dvdd=0 enable=1 tramp=20p step=2p
+.param seg1=1.3n seg2=1.4n seg3=1.3n seg4=0 dvdd=0 enable=1 tramp=20p step=2p
 .param t1={seg1} t2={t1+seg2} t3={t2+seg3} tstop={t3+seg4}
 
 * supply, raised by dvdd in the second segment only
@@ -44,24 +44,33 @@ Xrefn 0 vdd 0 refn INVx2_ASAP7_75t_R
 Xbias vddbias 0 iref vctrl en vbp vbn vbpcp vbncp bias
 Xring vddring 0 refp refn sel selb vbp vbn b4 b3 b2 b1 b0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
-* equal phase loads
-* Each load is the device pair of a kit INVx2 without its extracted wiring, which would double the run time.
-Nload_p0n load_p0 p0 0 0 nmos_rvt nfin=6
-Nload_p0p load_p0 p0 vdd vdd pmos_rvt nfin=6
-Nload_p1n load_p1 p1 0 0 nmos_rvt nfin=6
-Nload_p1p load_p1 p1 vdd vdd pmos_rvt nfin=6
-Nload_p2n load_p2 p2 0 0 nmos_rvt nfin=6
-Nload_p2p load_p2 p2 vdd vdd pmos_rvt nfin=6
-Nload_p3n load_p3 p3 0 0 nmos_rvt nfin=6
-Nload_p3p load_p3 p3 vdd vdd pmos_rvt nfin=6
-Nload_n0n load_n0 n0 0 0 nmos_rvt nfin=6
-Nload_n0p load_n0 n0 vdd vdd pmos_rvt nfin=6
-Nload_n1n load_n1 n1 0 0 nmos_rvt nfin=6
-Nload_n1p load_n1 n1 vdd vdd pmos_rvt nfin=6
-Nload_n2n load_n2 n2 0 0 nmos_rvt nfin=6
-Nload_n2p load_n2 n2 vdd vdd pmos_rvt nfin=6
-Nload_n3n load_n3 n3 0 0 nmos_rvt nfin=6
-Nload_n3p load_n3 n3 vdd vdd pmos_rvt nfin=6
+* load each phase as the core does
+* The divider and selgen gates are an slvt pair of 9 and 8 fins on every phase, sized so that the
+* ring runs within 1 % of its speed in the core (band 00010 at 0.325 V, tt). N3 and P3 also carry
+* the ipd's dummy mux inputs and N0 the clkbuf input.
+.param fanout_p=9 fanout_n=8
+Nload_p0p load_p0 p0 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_p0n load_p0 p0 0 0 nmos_slvt nfin={fanout_n}
+Nload_p1p load_p1 p1 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_p1n load_p1 p1 0 0 nmos_slvt nfin={fanout_n}
+Nload_p2p load_p2 p2 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_p2n load_p2 p2 0 0 nmos_slvt nfin={fanout_n}
+Nload_p3p load_p3 p3 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_p3n load_p3 p3 0 0 nmos_slvt nfin={fanout_n}
+Nload_n0p load_n0 n0 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_n0n load_n0 n0 0 0 nmos_slvt nfin={fanout_n}
+Nload_n1p load_n1 n1 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_n1n load_n1 n1 0 0 nmos_slvt nfin={fanout_n}
+Nload_n2p load_n2 n2 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_n2n load_n2 n2 0 0 nmos_slvt nfin={fanout_n}
+Nload_n3p load_n3 n3 vdd vdd pmos_slvt nfin={fanout_p}
+Nload_n3n load_n3 n3 0 0 nmos_slvt nfin={fanout_n}
+Nipd_n3p ipd_n3 n3 vdd vdd pmos_lvt nfin=8
+Nipd_n3n ipd_n3 n3 0 0 nmos_lvt nfin=8
+Nipd_p3p ipd_p3 p3 vdd vdd pmos_lvt nfin=8
+Nipd_p3n ipd_p3 p3 0 0 nmos_lvt nfin=8
+Nclkbuf_p clkbuf_in n0 vdd vdd pmos_rvt nfin=4
+Nclkbuf_n clkbuf_in n0 0 0 nmos_rvt nfin=4
 
 * pump unit probes
 Ncpnprobe cpn_drain vbncp 0 0 nmos_rvt nfin=2

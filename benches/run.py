@@ -12,6 +12,15 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 BLOCK_BENCHES = ["ring", "cp", "divider", "selgen", "refpath", "pfd", "ipd"]
+ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",
+               "supply_pp_ps", "coldstart_us"}
+
+
+def named(block, name):
+    """Row figures keep their names; every other figure carries its block's name."""
+    if name in ROW_FIGURES or name.startswith(f"{block}_"):
+        return name
+    return f"{block}_{name}"
 
 
 def show(figures, printed):
@@ -27,14 +36,14 @@ def blocks(corner, printed):
         started = time.time()
         print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
         figures = importlib.import_module(name).measure(corner)
-        show({key: value for key, value in figures.items() if not isinstance(value, (list, tuple, dict))}, printed)
+        show({named(name, key): value for key, value in figures.items()}, printed)
         print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
 
 def loop(corner, printed):
     started = time.time()
     print(f"# loop bench at {corner}", file=sys.stderr, flush=True)
-    figures = importlib.import_module("loop").measure(corner)
+    figures = importlib.import_module("lock").measure(corner)
     show({key: value for key, value in figures.items() if not isinstance(value, (list, tuple, dict))}, printed)
     print(f"# loop done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 

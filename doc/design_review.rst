@@ -76,3 +76,38 @@ yet, the part is on the open list in ``signoff/pending``.
        first.
      - Loop bench log (``steps``, ``cpu_s``, ``ref_cycles``), recorded in the CPU cost section
        of the datasheet.
+   * - SR-1
+     - breaks start-up
+     - At power-up every stage can hold both outputs equal, alternating low and high round the
+       ring. The main inverters hold this state and the weak cross-coupled pairs cannot upset
+       it, so band search counts no edge. Seen in the ring's start-up bench at every corner: the
+       ring stays latched with SEL low.
+     - Hold SEL high with REFP low and REFN high, then release it. This starts the ring in the
+       same bench. selgen still needs a force input for the sequencer's BIAS state.
+     - ``make startup`` (ring bench from the latched state, every corner). The force input and
+       the sequencer are not built.
+   * - SR-2
+     - breaks the spur or the bandwidth
+     - A switched-capacitor V-to-I draws one packet a REF cycle. A smoothing pole low enough for
+       a −40 dBc spur (about 1 MHz) leaves the 11 MHz loop with 17° of margin. No simulation was
+       run, because that V-to-I was never built.
+     - G is a continuous resistor (R_G = 10 kΩ × rscale) in the bias. A pump DAC set in
+       calibration is to take out the R·C spread.
+     - ``bw_mhz`` and ``spur_dbc`` need the model. The pump DAC is not built.
+   * - SR-3
+     - breaks DJ and spur
+     - Dummy mux inputs copy the real mux's systematic delay but not its random offset. With
+       50 mV on the NMOS of the real mux's REF input the injected edge moves 2.14 ps (tt),
+       2.90 ps (ss) and 1.80 ps (ff), and EARLY sees none of it (ipd bench, review cases).
+     - Sense after the real mux, with injection on and off in turn, and give the real and the
+       sensing paths their own mismatch in the model.
+     - Not built. The trim sensing and the model are on the open list.
+   * - SR-4
+     - breaks DJ after trim
+     - A chopped one-bit sampler splits its decisions evenly over a band as wide as its raw
+       offset. With 25 mV on one sampler input the trip points are −1.10 ps (CHOP = 0) and
+       +0.80 ps (CHOP = 1) at tt, so a fixed tie rule can leave about 1 ps (ipd bench, review
+       cases).
+     - Search with CHOP = 0, repeat the last bits with CHOP = 1 and load the mean code. Model
+       each decision with the raw offset.
+     - Not built. The trim logic and the model are on the open list.

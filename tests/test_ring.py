@@ -57,11 +57,12 @@ def test_segment_params_fill_unused_voltages():
     assert float(params["tstop"]) == pytest.approx(1.8e-9)
 
 
-def test_time_step_gives_fifty_steps_a_cycle():
-    assert ring.time_step(9.3e9) == pytest.approx(2.0 * PS)
-    assert ring.time_step(4.0e9) == pytest.approx(5.0 * PS)
-    assert ring.time_step(3.9e9) == pytest.approx(5.0 * PS)
-    assert ring.time_step(4.1e9) == pytest.approx(4.75 * PS)
+def test_time_step_gives_sixty_steps_a_cycle():
+    assert ring.STEPS_PER_CYCLE == 60
+    assert ring.time_step(9.3e9) == pytest.approx(1.75 * PS)
+    assert ring.time_step(4.0e9) == pytest.approx(4.0 * PS)
+    assert ring.time_step(3.9e9) == pytest.approx(4.25 * PS)
+    assert ring.time_step(4.2e9) == pytest.approx(3.75 * PS)
 
 
 @pytest.mark.parametrize("fastest", [0.0, -1e9, float("nan"), 1e12])
@@ -214,6 +215,13 @@ def test_phase_error_sees_one_late_or_early_edge(shift):
     time_s = grid(2 * NS)
     found = ring.phase_error(phases(time_s, 5e9, {"p2": shift}), 0.5 * NS, 1.9 * NS, SUPPLY)
     assert found == pytest.approx(7.0, abs=0.2)
+
+
+@pytest.mark.parametrize("shifts", [{"n1": 3.0, "p3": -9.0}, {"n1": -9.0, "p3": 3.0}])
+def test_phase_error_keeps_the_worst_edge_in_either_order(shifts):
+    time_s = grid(2 * NS)
+    found = ring.phase_error(phases(time_s, 5e9, shifts), 0.5 * NS, 1.9 * NS, SUPPLY)
+    assert found == pytest.approx(9.0, abs=0.2)
 
 
 def test_phase_error_sees_swapped_phases():

@@ -15,7 +15,7 @@ BSEL SEL VSS V = V(VDD,VSS)*level(V(INJ_EN,VSS))*level(V(arm_level))*level(V(N1,
 BSELB SELB VSS V = V(VDD,VSS)-V(SEL,VSS)
 
 * DIV rises a flip-flop delay after N3 rises in an armed cycle
-Bramp VSS ramp I = 1m*(0.5*(1-tanh((V(ramp)-200)/10))*level(V(N3,VSS))*level(V(arm_level))-V(ramp)*(1-level(V(N3,VSS))))
+Bramp VSS ramp I = 1m*(0.5*(1-tanh((V(ramp)-200)/10))*level(V(N3,VSS))*level(V(arm_level))-0.2*V(ramp)*(1-level(V(N3,VSS))))
 Cramp ramp VSS 1f
 Rramp ramp VSS 1e12
 BDIV DIV VSS V = V(VDD,VSS)*0.5*(1+tanh((V(ramp)-{flop_ps})/3))

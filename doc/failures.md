@@ -1,0 +1,307 @@
+# Design failures
+
+This page keeps the design failures that were met while the first transistor cut of the
+multiplying DLL was built on the ASAP7 kit and simulated in ngspice. Each note gives the symptom
+with the corner and the bench or run where it was seen, then the cause and the fix. Where no fix
+has been made yet, the note says the failure is open and what is still needed.
+
+## Ring and bias
+
+### Ring: no operating point with a band switch off
+
+Every deck with the ring failed its operating point (gmin and source stepping failed, all nodes
+NaN) whenever a band bit was low. With its NMOS switch off, each band capacitor node has no DC
+path at all, and the OSDI BSIM-CMG devices add no gmin across the channel. A 1 GOhm ideal bleed
+resistor ({1e9*rscale}) now ties each capacitor node to VSS, which is negligible at the ring
+frequency.
+
+### Bias: V-to-I without headroom
+
+The first bias moved the summed current by only 25 % across the 0.20 to 0.45 V control window.
+The V-to-I drain sat on a stacked rvt PMOS diode whose gate was 0.57 V below VDD, which left
+0.13 V for the enable switch, the V-to-I device and its resistor. The V-to-I now sinks from a
+separate stacked slvt PMOS summing diode (gate about 0.3 V below VDD), which is mirrored into the
+VBN and VBP diodes.
+
+### Ring: first sizing too slow
+
+Band 00000 reached only 2.6 GHz at VCTRL = 0.45 V (tt), with 39 uA of ring current. The rvt tail
+and head stacks of 6 fins, at VBN near 0.45 V, starved the stage far below the 25 ps needed. The
+stages now use lvt devices and wider stacks (20 head and 16 tail fins) at lower overdrive, and
+three times the summed bias current is fed into the VBN diode.
+
+### Ring: latched start
+
+Started from P0 = N0 = 0, P1 = N1 = VDD, P2 = N2 = 0 and P3 = N3 = VDD with SEL low, the ring
+stays latched at tt with the final sizes (P and N of each stage both at 0.11 V or 0.55 V). The
+all-equal state is held by the main inverters, and the two-fin cross-coupled devices cannot upset
+it once the lvt starving stacks were widened (with rvt stacks and five-fin inverters, two fins were
+enough). This is open, since the ring starts only when SEL is held high for 0.3 ns with REFP low
+and REFN high and then released, so the start-up sequence must open the mux once before band search
+(a stronger cross-coupled pair costs range and was not tried with the final sizes).
+
+### Ring: band code not monotonic
+
+Code 10000 runs faster than 01111 (2.55 against 2.45 GHz at VCTRL = 0.20 V, tt), and 01000 runs
+faster than 00111. Each capacitor node carries its own {cwire*wirescale} (0.15 fF), which does not
+scale with the bit, against a unit capacitor of 0.09 fF, and doubling the switch fins per bit
+(1, 2, 4, 8, 16 instead of 1, 1, 2, 4, 8) did not remove the effect. This is open and needs a unit
+capacitor several times cwire, or unit cells for the upper bits. Adjacent codes still overlap by
+more than 70 %, so band search only loses a step at the carries.
+
+### Ring: measurement window too short at ff
+
+The ring measurement at ff_m40c stopped with "ring not oscillating between 0.3 and 1.2 ns" in band
+11110 or 11111. At ff and -40 C the V-to-I is nearly off at VCTRL = 0.20 V and the slow bands run
+near 1.4 GHz, so a 0.9 ns window held only two crossings of P0 - N0 while the check asked for
+three. The frequency is now taken from two or more crossings (one half period at the least).
+
+### Ring: SEL-release start fails at ff
+
+With selhold = 0.3 or 0.5 ns, benches/ring_latch.sp fails its operating point at ff_m40c ("trouble
+with node iref"), so the ff_m40c measurement stops after the band sweep and the lock run. The
+cause was not found, although the same deck converges at ff with SEL held low, and the tuning bench
+(benches/ring_tune.sp) showed the same marginal convergence at the IREF node during its first
+bring-up. This is open, and a .nodeset on the bias nodes or a real IREF source impedance in the
+bench is the next thing to try.
+
+## Charge pump and filter
+
+### Charge pump: up/down mismatch from the steering switches
+
+The up/down mismatch was 4.6 % at VCTRL = 0.20 V (ss_125c), with the replica node 24 mV above
+VCTRL. The rvt steering switches of 1 and 4 fins dropped up to 0.2 V at 5 uA a fin, which pushed
+the down mirror towards triode, and the slvt mirrors of the matching amplifier gave it a
+systematic offset. Slvt steering switches with twice the fins (8 and 2) and rvt mirrors in the
+matching amplifier at the current density of down_gate brought the mismatch down to 1.4 %
+(ss_125c).
+
+### Charge pump: I_acq mismatch and leakage
+
+With I_acq, the up/down mismatch was 8.5 % and 239 nA flowed into VCTRL with EN = 0 (ss_125c).
+The series switches that selected the I_cp or I_acq mirror were slvt, and an off slvt switch of
+8 fins leaks about a tenth of I_acq when hot. The mirrors are now selected at their gates (pass
+gate to the bias, pull to the rail when off) with no switch in the drain path, which gives 3.7 %
+and 8 nA.
+
+### Loop filter: slow preset
+
+VCTRL was still 17 mV from VPRE after 1 ns of preset (tt_25c). C1 charges through the R1 bypass
+gate, whose lvt 4-fin pair had about 4 kOhm. With a bypass pair of 12 fins and a preset gate of
+16 fins, VCTRL is within 0.07 mV after 2 ns at tt_25c and within 1.3 mV at ss_125c.
+
+### Charge pump: no operating point at ff_m40c
+
+The operating point at ff_m40c failed ("Transient op failed"), depending on which other leaves
+were in the netlist. The bias diodes fed by ideal current sources have a convergence weakness at
+-40 C. Both testbenches (benches/cp_match.sp and benches/cp_pulse.sp) now set a .nodeset on the
+bias lines, itl1 = 1000 and rshunt = 1e12.
+
+## Divider and select generator
+
+### Select generator: SEL gate with a series pull-up
+
+SEL rose 7.6 ps after N1 at tt with two INVx2 loads on SEL, which left under 1 ps of the
+T/4 - 10 ps clearance. SEL was a NOR2 of P1 and the inverted arm signal, so every rising SEL edge
+went through two series PMOS. SEL is now an inverter of P1 whose PMOS source is a supply switched
+by the arm signal and held by a 6 fF capacitor (SELB likewise sits on a switched ground), so each
+edge sees one device.
+
+### Divider: first cell corrupted by its own output
+
+At ss_125c the first cell's q2 rose again about 20 ps after falling, and MOUT stretched to two or
+three cycles. q1 changes just after the clock edge, and its pull-down dragged x2 low during the
+evaluate phase before y2 had discharged. The pseudo-NMOS pull-down of each stage is now gated by
+CKN, so x is frozen while CKP is high.
+
+### Divider: charge sharing through the swallow stack
+
+With the CKN device at the foot, x1 rose from 0.1 V to 0.24 V during the evaluate phase at ss_125c
+and y1 half discharged, which gave a wrong count at N = 8. When q2 rose, it connected x1 to the
+charged internal node of the swallow stack. The CKN device now sits directly under x1, so the
+whole network is cut from x1 while CKP is high.
+
+### Select generator: runt select pulses after the armed cycle
+
+At ss_125c SEL rose to 0.24 V and SELB fell to 0.32 V in the cycle after each select pulse. The
+switched SEL supply was discharged by an nfin=2 lvt device through its 7 fF capacitor, too slowly
+for the 90° between P3 rising and the next window. The disarm devices are now nfin=6 slvt and the
+hold capacitors 5 fF, and the arm flip-flops are clocked by P3/N3 directly to shorten the arm
+path.
+
+## Reference path
+
+### Reference path: replica flip-flop with floating nodes
+
+The operating point failed as soon as a kit buffer drove REFIN. With D tied high, the first two
+TSPC stages of the replica flip-flop left nodes isolated between two off devices at DC. The
+replica now keeps only the output stage, with the precharged node tied high, and the first two
+stages are replaced by their clock load.
+
+### Delay line: steps uneven by 0.3 ps
+
+In the delay line sweep (benches/refpath_dcdl.sp), single steps ranged from 0.8 to 1.4 ps although
+the varactors scale exactly by fins. The devices report no truncation error, so every step ran at
+the 5 ps limit and edge times were interpolated over 5 ps. The sweep now runs with a 1 ps step
+limit and clocks the line at 1 GHz to keep 64 codes within about five minutes.
+
+### Delay line: loaded on both nodes
+
+The line gave 2.1 to 2.5 ps a step at tt with 3 fins a unit, and bit 0 weighed 0.83 of its share.
+The falling node's pmos varactor turns on only below VDD minus its threshold, so the two nodes
+weigh differently, and the one-fin drivers made each fin count 0.36 ps. Only the rising node is
+now loaded, and it is driven by two fins of pull-up.
+
+### Delay line: not monotonic at the major carry
+
+The steps fell from 1.1 to 0.5 ps across the codes, and code 32 came out 0.8 to 5.8 ps earlier
+than code 31. The loaded node was emptied by a one-fin pull-down, so it started the next rising
+edge partly charged (more so at higher codes), and the code lines, driven straight from kit
+buffers, also bounced more on the larger bits. The loaded node now has three fins of pull-down,
+and each bit has a local inverter pair whose last stage scales with the bit's varactors.
+
+## Clock buffer and detector
+
+The clock buffer met no failure of its own beyond the kit-cell stall under "Simulator and kit
+cells" below.
+
+### Detector: reset pulse too long
+
+The UP and DN pulses were 54 ps wide at zero phase error (tt), and 44 ps at ss with lvt devices
+(benches/pfd_phase.sp). Two extra delay inverters and rvt devices made a nine-stage reset loop.
+The delay inverters were dropped (the loop is still five gate delays) and the detector uses slvt
+devices, which gives 28 ps at tt and 37 ps at ss.
+
+## Injection phase detector
+
+### Sampler on the bare dummy outputs
+
+With the NMOS-input StrongARM fed straight from the dummy mux outputs and clocked one inverter
+after a clock dummy, the sampler stayed undecided at the REF edge and resolved on the next FB edge
+instead (tt, benches/ipd_early.sp). The dummy outputs fall when REFP and FBP rise, so both inputs
+had reached 0 V and turned the input pair off by the time the clock rose. Each dummy output now
+passes the chopper and an inverter, so the sampler sees rising ramps, and the clock is made the
+same way (dummy, always-on gate, inverter of twice the width) so that it rises with them.
+
+### Lock window too wide
+
+With four inverters in each W chain, the window edge was 26.1 ps at tt, which scales to about
+36 ps at ss_125c (the chain alone measured 23.9, 33.5 and 17.4 ps at tt, ss and ff). The
+flip-flop adds about 2 ps to the chain, and the inverter delay spreads by a factor of 1.9 from
+ff_m40c to ss_125c, which leaves only a narrow band inside 12 to 26 ps. Two inverters with one
+extra gate on the middle node now give 17.5, 23.8 and 13.4 ps at tt, ss and ff.
+
+### Chopping left part of the sampler offset
+
+With 25 mV on one sampler input device (tt), the trip points were -1.36 ps with CHOP = 0 and
++3.53 ps with CHOP = 1, so the chopped trip point moved by 1.3 ps instead of staying put. Two-fin
+buffers drove both ramps to the rail before the StrongARM had regenerated, so it weighed the
+static offset at full gate drive, and that weight changed with where the FB ramp sat against the
+REF-timed clock. One-fin buffers now slow the ramps, so the sampler decides while both are still
+moving, and the trip points became -1.28 and +0.89 ps.
+
+## Closed loop
+
+### Counter model divided by 79, not 15
+
+In the behavioural loop deck (benches/loop.sp), DIV rose on nine ring cycles in a row and then
+stayed low for about 17 ns. The XSPICE flip-flops and ADC bridges of the divider and select models
+kept their default 1 ns output delays, which are longer than a ring cycle. Every bridge and gate
+delay is now given in picoseconds (1 to 2 ps).
+
+### Select model gave half an injection
+
+ARM sat at 0.35 V, DIV came 40 ps after N3 instead of 20 ps, and the loop locked with 9.4 ps of
+DJ. The digital net `mout` in the select model had the name of the port MOUT (ngspice names ignore
+case), so the ADC bridge wrote onto an analog net and ARM stayed unknown. The digital net was
+renamed `modulus`.
+
+### No operating point with the transistor divider
+
+Every loop deck with the real divider failed its operating point (gmin and source stepping, then
+"Transient op failed"). With the ring phases static, the dynamic nodes of the TSPC first cell have
+no DC solution. The loop deck now starts with `uic` from 0 V, with PRESET holding VCTRL from the
+first picosecond, and the ring is kicked by an initial condition on P0 and N0.
+
+### Transistor ring latched from a full running state
+
+With initial conditions on all eight phases (a snapshot 22.5 degrees into the cycle), N3 and P0
+sat at VDD and the tuning pass found no edge. From 0 V internal nodes the stages settle into the
+latched state of "Ring: latched start" before the set phases can travel round. Only P0 = 0 and
+N0 = VDD are now set, as in the ring bench, and the ring then runs from the first nanosecond.
+
+### Time step collapse in the detector stand-in
+
+The divider swap stopped at 10.34 ns with "Timestep too small" on the PFD stand-in, just as REF
+fell. The cause was not isolated, but the REFD ramp of the refpath stand-in had grown to 1600 V
+during the REF high phase and collapsed with a 1 ps time constant, and the PFD clear came from an
+ideal line delay. Both ramps now stop near 200 ps and the clear delay is an RC of 20 ps / ln 2,
+and the rerun of the same swap locked.
+
+### Transistor ring pulled by the refpath stand-in
+
+With ring, bias, divider, selgen, cp and lpf as transistors and refpath as a stand-in, the first
+injection met a -67 ps phase error instead of +10 ps, REF fell outside the SEL window and VCTRL
+ran to 0.70 V. The stand-in drives REFP and REFN from ideal sources with 2 ps edges, and the REF
+edges before the first injection shifted the ring's N3 edges by up to 132 ps against the free run
+(8.5 ps with the transistor refpath), so the plan from the free run no longer held. The swap order
+now takes refpath together with the ring, and benches/loop.py rehearses the REF edges with
+injection off and shifts REF once before the lock run.
+
+### Ring slower in the core than in the ring bench
+
+In the transistor loop at tt_25c the ring runs about 21 % slower than in the ring bench, with band
+00000 at 0.325 V giving 5.16 GHz against 6.53 GHz in the band table, so the table's lock band
+01010 cannot reach 4.6875 GHz inside the control window. The core loads P2 and N2 with the divider,
+all eight phases with selgen, N3 and P3 with the ipd dummies and N0 with clkbuf, where the ring
+bench (benches/ring_tune.sp) put one INVx2 device pair on each phase. The ring bench now loads
+every phase with an slvt gate pair sized to the core's divider and selgen load, plus the ipd
+dummies on N3 and P3 and the clkbuf input on N0. Band 00010 then reaches 4.688 GHz at 0.325 V in
+the bench, against 4.736 GHz in the core (tt_25c), and benches/loop.py still tunes the preset in
+the deck itself.
+
+### DJ at mid TRIM
+
+At mid TRIM the transistor loop settles at tt with the ring's own N3 edge about 23 ps ahead of
+REFP, so DJ is 22.8 ps. The DIV path (N3 to DIV, about 22 ps in the divider swap) is slower than
+the REFD path (REFP to REFD, 13.2 ps in the refpath bench, less in the core), and at
+the first injection DIV - REFD exceeded the phase error by 28 ps. This is open, and either the
+trim logic must take out about 23 ps of its ±30 ps range, or the REFD path must get a delay that
+matches the DIV path at mid code.
+
+## Simulator and kit cells
+
+### Kit buffers stall the simulator
+
+Decks that hold the extracted kit buffers fail their operating point or stall the transient. The extracted BUFx2 and BUFx4 netlists hold two 10 uOhm
+resistors each (r43 and r44 in BUFx2), and with the input low Newton needs about 18 iterations a
+step, so a lone BUFx2 with its input at 0 V fails its operating point. INVx2 and BUFx24 are not
+affected. Before this was found, the stall was put down to the default abstol of 1 pA against the
+numerical noise on the cells' femtofarad and attofarad nodes, and each bench found its own
+workaround:
+
+- The ring tuning bench (benches/ring_tune.sp) took 90 s for 20 ps with five BUFx2_ASAP7_75t_R
+  cells on the band code (time step near 0.03 ps, many rejected points). The band code, SEL, EN
+  and the reference levels now reach the ring through INVx2_ASAP7_75t_R cells driven by inverted
+  levels.
+- The 7 ns charge pump pulse transient (benches/cp_pulse.sp) ran over 10 minutes with the time
+  step stuck near 1 fs. It sets vntol = 10 uV and abstol = 100 pA, and the run takes 30 to 50 s.
+- The divider and select benches (benches/div_count.sp and benches/sel_timing.sp) stalled at the
+  first time steps, and the DC operating point failed, once the kit buffers drove the blocks. They
+  set abstol to 0.1 nA and start the transient with `uic` from 0 V, since the first cell's dynamic
+  nodes have no DC solution either. The count run also stopped with "timestep too small" at the kit
+  buffer's input at ff_m40c, with a 4 ps maximum step and the ideal PULSE source driving the buffer
+  directly, so its clock sources now drive the buffers through 200 Ω and the maximum step is 2 ps.
+- The reference path, clock buffer and detector benches (benches/refpath_dcdl.sp,
+  benches/clkbuf_drive.sp and benches/pfd_phase.sp) stopped with "Transient op failed, timestep
+  too small" at tt and ff, or stalled later at the input node of a kit buffer with node voltages
+  going to NaN. They set `.options abstol=1e-10 method=gear` and start with `uic`.
+- In the ipd benches the operating point of any deck with more than one kit cell ended in NaN, and
+  a BUFx2 on a clock line stopped the run with a time step of 7.5e-24 s a few ps after the sampler
+  fired. The benches start from zero (`uic`), set `abstol=1e-9 vntol=1e-5`, drive clocks through
+  two INVx2 instead of a BUFx2, and rerun once at a 1 ps step limit if a 2 ps run stalls.
+- The behavioural loop deck (benches/loop.sp) took 45 ms a time step. It drives its stimuli
+  through INVx2 cells only.
+
+Raising the two resistors to 10 mOhm brings Newton back to 2 iterations a step. The kit cells that
+signoff supplies cannot be edited, so the benches keep BUFx2 and BUFx4 off switching nodes instead.
