@@ -116,7 +116,7 @@ def transistor_run(corner, band, preset):
     # jitter and power over the last cycles
     jitter = waves.injected_cycle_dj(rise, refp, loop.NDIV, delay=0.0, cycles=TRANSISTOR_CYCLES // 2)
     power = waves.power_mw(time_s, vectors["i(vdd)"], corner["vdd"], refp[-TRANSISTOR_CYCLES // 2 - 1], refp[-1])
-    write_traces(folder, time_s, vctrl, refd[:-1], errors)
+    loop.write_traces(folder, time_s, vctrl, refd[:-1], errors)
 
     result = {
         "tr_count_ok": float(np.all(counts == loop.NDIV)),
@@ -136,15 +136,6 @@ def transistor_run(corner, band, preset):
         "tr_ref_cycles": float(stop / period + free["ref_cycles"]),
     }
     return result
-
-
-def write_traces(folder, time_s, vctrl, edges, errors):
-    """VCTRL and the per-cycle error, for the datasheet plot."""
-    keep = slice(None, None, max(1, len(time_s) // 4000))
-    rows = "\n".join(f"{t * 1e9:.5f},{v:.6f}" for t, v in zip(time_s[keep], vctrl[keep]))
-    (folder / "loop_vctrl.csv").write_text("time_ns,vctrl_v\n" + rows + "\n")
-    rows = "\n".join(f"{t * 1e9:.5f},{e * 1e12:.4f}" for t, e in zip(edges, errors))
-    (folder / "loop_cycles.csv").write_text("time_ns,error_ps\n" + rows + "\n")
 
 
 def measure(corner_name=None):

@@ -132,7 +132,7 @@ def lock_point(corner, folder, behavioural):
 
 # ---- passes
 
-def tune(folder, corner, low=0.25, high=0.40):
+def tune(folder, corner, low=0.25, high=0.45):
     """Pass 0: ring frequency at three preset voltages; the voltage that puts N ring cycles in T_ref."""
     period = ref_period(corner)
     step = 3e-9
@@ -206,18 +206,23 @@ def rehearse(folder, corner, preset, inject, ref_delay, start, params):
     return error, cost
 
 
+def refd_after(corner, vectors, inject):
+    """REFD edges from the first injection on."""
+    refd = edges(vectors, "v(xcore.refd)", 0.5 * corner["vdd"])
+    return refd[refd > inject - 0.5 * ref_period(corner)]
+
+
 def lock_test(corner, vectors, inject):
     """Lock figures over the last REF cycles, and the error of every cycle after the first injection."""
     period = ref_period(corner)
     half = 0.5 * corner["vdd"]
     time = vectors["time"]
     refp = edges(vectors, "v(xcore.refp)", half)
-    refd = edges(vectors, "v(xcore.refd)", half)
+    refd = refd_after(corner, vectors, inject)
     div = edges(vectors, "v(xcore.div)", half)
     rise = edges(vectors, "v(clkout)", half)
     fall = edges(vectors, "v(clkout)", half, "fall")
     refp = refp[refp > inject - 0.5 * period]
-    refd = refd[refd > inject - 0.5 * period]
     verdict = waveforms.lock_decision(rise, fall, refp, div, refd, time, vectors["v(xcore.vctrl)"],
                                     NDIV, cycles=JUDGED)
     jitter = waveforms.injected_cycle_dj(rise, refp, NDIV, delay=0.0, cycles=JUDGED)
@@ -240,6 +245,15 @@ def lock_test(corner, vectors, inject):
         "settle_cycles": float(settle),
     })
     return figures, error
+
+
+def write_traces(folder, time_s, vctrl, edges, errors):
+    """VCTRL and the per-cycle error, for the datasheet plot."""
+    keep = slice(None, None, max(1, len(time_s) // 4000))
+    rows = "\n".join(f"{t * 1e9:.5f},{v:.6f}" for t, v in zip(time_s[keep], vctrl[keep]))
+    (folder / "loop_vctrl.csv").write_text("time_ns,vctrl_v\n" + rows + "\n")
+    rows = "\n".join(f"{t * 1e9:.5f},{e * 1e12:.4f}" for t, e in zip(edges, errors))
+    (folder / "loop_cycles.csv").write_text("time_ns,error_ps\n" + rows + "\n")
 
 
 def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, injections=INJECTIONS,
@@ -318,7 +332,7 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     figures["steps"] = float(len(vectors["time"]) + sum(part["steps"] for part in spent))
     figures["cpu_s"] = float(cpu + sum(part["cpu_s"] for part in spent))
     figures["ref_cycles"] = float(stop / period + sum(part["ref_cycles"] for part in spent))
-    np.savetxt(folder / "error.txt", error * 1e12, fmt="%.4f")
+    write_traces(folder, vectors["time"], vectors["v(xcore.vctrl)"], refd_after(corner, vectors, inject), error)
     print("  per-cycle DIV - REFD (ps): " + " ".join(f"{value * 1e12:.2f}" for value in error),
           flush=True)
     return figures

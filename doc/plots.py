@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "runs" / "tt_25c"
+RUNS = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build" / "runs" / "tt_25c"
 WINDOW = (0.20, 0.45)
 
 
@@ -30,7 +30,7 @@ def tuning_curves():
     path = newest("**/ring_bands.csv")
     print(f"plots: tuning curves from {path.relative_to(ROOT)}", flush=True)
     table = rows(path)
-    volts = [float(key.split("_")[1]) for key in table[0] if key.startswith("f_")]
+    volts = [float(key.split("_")[1].rstrip("v")) for key in table[0] if key.startswith("f_")]
     keys = [key for key in table[0] if key.startswith("f_")]
     figure, axes = plt.subplots(figsize=(6, 4.2), dpi=110)
     colours = plt.cm.viridis([index / max(1, len(table) - 1) for index in range(len(table))])
@@ -47,15 +47,15 @@ def tuning_curves():
 
 
 def lock_transient():
-    path = newest("**/loop_cycles.csv")
-    trace = newest("**/loop_vctrl.csv")
+    path = newest("loop-transistors/loop_cycles.csv")
+    trace = newest("loop-transistors/loop_vctrl.csv")
     print(f"plots: lock transient from {path.relative_to(ROOT)}", flush=True)
     cycles = rows(path)
     samples = rows(trace)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=110, sharex=True)
     top.plot([float(row["time_ns"]) for row in samples], [float(row["vctrl_v"]) for row in samples], linewidth=1)
     top.set_ylabel("VCTRL (V)")
-    top.set_title("Transistor loop at N = 15, tt_25c, schematic (loop bench)")
+    top.set_title("Whole transistor loop at N = 15, tt_25c, schematic (make loop-full)")
     bottom.plot([float(row["time_ns"]) for row in cycles], [float(row["error_ps"]) for row in cycles], marker="o", markersize=3)
     bottom.axhspan(-10, 10, color="0.9", zorder=0)
     bottom.set_ylabel("DIV - REFD (ps)")
@@ -65,8 +65,5 @@ def lock_transient():
 
 
 if __name__ == "__main__":
-    wanted = sys.argv[1:] or ["tuning", "lock"]
-    if "tuning" in wanted:
-        tuning_curves()
-    if "lock" in wanted:
-        lock_transient()
+    tuning_curves()
+    lock_transient()

@@ -1,0 +1,125 @@
+# moth-inject datasheet
+
+moth-inject multiplies a 312.5 MHz reference by N = 8 to 15 in a four-stage ring oscillator.
+Once every reference cycle a multiplexer inside the ring passes the reference edge in place of
+the ring's own edge, so the ring's phase error is reset every N cycles. A frequency-tracking loop
+(PFD, charge pump and a passive filter) holds the ring at N times the reference, so the edge that
+is replaced and the reference edge coincide. What is left between them after trim is the
+deterministic jitter (DJ) of the injected cycle.
+
+This is a pre-layout design on the ASAP7 predictive kit. Every figure below comes from a
+schematic simulation in ngspice (BSIM-CMG, wire loads of 0.15 fF on every local net, kit cells
+with their extracted parasitics as stimuli and loads) unless it says model. No figure comes from
+an extracted layout, because no block is drawn yet. Random jitter and phase noise are not given
+yet, because the noise budget is not built.
+
+## Operation
+
+The ring has four pseudo-differential current-starved stages closed with a crossover. Stage 0 is
+the injection multiplexer. Each stage carries five binary-weighted switched capacitors on both
+outputs, which give 32 bands (code 00000 is the fastest). Within a band, VCTRL sets the ring's
+current through the bias block, whose V-to-I is a resistor (R_G) in series with a source
+follower. The same bias mirrors a quarter of its summed current into the pump's unit devices, so
+the pump current follows the ring current.
+
+The divider is a chain of three 2/3 cells clocked by the ring pair P2/N2. The first cell uses an
+improved TSPC flip-flop (pseudo-NMOS first stage, N-precharged middle stage, a parallel device
+against charge sharing). selgen retimes the divider's output with the ring phases. SEL is open
+for half a ring period, while N1 is high, which centres it on the replaced FB edge (N3 rising).
+DIV is a flip-flop clocked by that FB edge. REFD passes a replica flip-flop and a 6-bit delay
+line (TRIM), and the PFD compares DIV with REFD.
+
+In tracking mode R1 is shorted and the loop is of first order. Its bandwidth is
+ω_c = K_f·I_cp/C_t, with K_f = (1/f)·df/dVCTRL, I_cp about 20 µA and C_t = C1 + C2 = 275 fF.
+
+## Ports of mdll_core
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V ±5 % |
+| REFIN | in | 312.5 MHz reference |
+| IREF | in | 10 µA bias current into the pin |
+| VPRE | in | preset level for VCTRL (0.325 V) |
+| T5..T0 | in | TRIM code of the REFD delay line (100000 is mid code) |
+| B4..B0 | in | band code (00000 fastest) |
+| NSEL2..NSEL0 | in | N = 8 + 4·NSEL2 + 2·NSEL1 + NSEL0 |
+| INJ_EN | in | injection on; SEL stays low while it is 0 |
+| ACQ | in | acquisition mode: R1 in the filter, I_acq in the pump |
+| PRESET | in | holds VCTRL at VPRE, pump off |
+| CP_EN | in | pump on |
+| BIAS_EN | in | bias on; at 0 the ring and pump stop |
+| CHOP | in | swaps the EARLY sampler's inputs |
+| CLKOUT | out | clock to the clock-tree root (kit BUFx24) |
+| EARLY | out | 1 when the REF edge reaches the mux before the FB edge (already de-chopped) |
+| SLIP | out | 1 when DIV and REFD are more than W apart |
+
+The control window of VCTRL is 0.20 to 0.45 V at every corner.
+
+## Blocks
+
+| block | devices | what it is |
+|---|---|---|
+| ring_stage | 26 | starved lvt inverter pair, cross-coupled pair, 5-bit switched capacitors |
+| inj_mux | 38 | the same stage with a clocked-inverter 2:1 input |
+| bias | 29 | IREF share plus V-to-I (R_G = 10 kΩ), mirrors to VBN, VBP and the pump units |
+| cp | 66 | current-steering pump, replica amplifier, I_acq, PRESET switch |
+| lpf | 4 | C2 = 25 fF parallel with R1 = 150 kΩ and C1 = 250 fF, R1 bypass switch |
+| pfd | 32 | two dynamic resettable flip-flops, reset through five gate delays |
+| tspc23 | 41 | first 2/3 cell, improved TSPC flip-flops |
+| div23 | 52 | 2/3 cells two and three, static flip-flops |
+| selgen | 80 | ARM, SEL/SELB and DIV flip-flops, ring-phase load balance |
+| refpath | 76 | input buffer, REFP/REFN, replica flip-flop, 6-bit varactor delay line |
+| ipd | 45 | dummy mux inputs, chopped StrongARM (EARLY), two-sided window (SLIP) |
+| clkbuf | 4 | two inverters into the kit BUFx24 |
+
+Device counts are the lines of each subcircuit file, with the ipd's own small subcircuits counted
+once.
+
+## Results
+
+RESULTS
+
+## The transistor loop and its CPU cost
+
+The whole loop on transistors at N = 15 holds 665 devices (597 in the IP, 56 in the BUFx24
+clock-tree root and 12 in the stimuli). A lock run at tt_25c (`make loop-full`) took 109,545 time
+steps and 3,674 s of CPU for 34.1 REF cycles, about 108 s a REF cycle on one core with the
+machine shared. It locked from band 00010 at VCTRL = 0.3204 V with exactly 15 CLKOUT edges in
+every judged REF cycle, a largest |DIV − REFD| of 2.48 ps, a shortest CLKOUT half period of
+0.47 T, 22.8 ps of DJ at mid TRIM and 0.45 mW of supply power (schematic, whole transistor run).
+
+Because 40 REF cycles would take over an hour a corner, CI uses the specification's two-run form
+(section 10). The bench `loop` first tunes the core's own ring at three VCTRL levels and finds
+the band and the VCTRL that give 4.6875 GHz. It then runs two decks side by side:
+
+- The settling run keeps the ring, its bias, the divider and selgen as phase models fitted to
+  that tuning run (frequency, K_f and the DIV flip-flop's delay), with every other block on
+  transistors. It starts at the lock point with a 10 ps phase error and runs 26 REF cycles. Its
+  figures start with `settle_`.
+- The transistor run starts the whole IP on transistors at the same lock point and runs ten REF
+  cycles. Its figures start with `tr_`. It must show exactly N CLKOUT edges in every REF cycle, a
+  pump correction of the right sign in every cycle whose error exceeds 1 ps, and an error that
+  halves. DJ and power come from this run.
+
+`locked` is 1 only when the settling run passes the lock test and the transistor run passes its
+own checks.
+
+## Start-up
+
+At power-up the ring can settle with both outputs of every stage equal, alternating low and high
+round the ring. The ring bench (`make startup`) shows that this state holds at every corner with
+SEL low, even after a small current kick on one node. Holding SEL high for 0.3 ns with REFP low
+and REFN high, then releasing it, starts the ring at every corner. The sequencer must therefore
+open the mux once in its BIAS state. That force input and the sequencer are not built yet. The
+loop benches start the ring from a kick on P0 and N0.
+
+## Known limits
+
+- DJ at mid TRIM is far above 5 ps (22.8 ps at tt). The trim logic is to take it out.
+- K_f spreads from about 1 /V (ss_125c) to 3.8 /V (ff_m40c), so the tracking bandwidth moves
+  well outside 8 to 15 MHz. The pump DAC is not built.
+- K_s misses its 0.6 /V budget at ss_125c (0.71 /V) and ff_m40c (−1.02 /V) (ring bench).
+- The ring draws about 0.1 mW, far below its 2 mW share, so its random jitter must be checked
+  once the noise budget exists.
+- The SLIP window grows to 33.6 ps at ss_125c with doubled wire loads (ipd bench, run once).
+- The replica flip-flop in refpath is not a copy of selgen's static DIV flip-flop.
