@@ -164,7 +164,7 @@ def free_run(folder, corner, preset, params):
     period = ref_period(corner)
     ref_start = FIRST_INJECTION + period + 0.1e-9
     vectors, cpu = run(folder, "free", vpre=preset, ref_delay=ref_start, start_time=1,
-                       stop_time=ref_start + 0.2e-9, **params)
+                       stop_time=ref_start + 0.4e-9, **params)
     half = 0.5 * corner["vdd"]
     n3 = edges(vectors, "v(xcore.n3)", half)
     div = edges(vectors, "v(xcore.div)", half)
