@@ -12,10 +12,10 @@ import loop  # noqa: E402
 import measure as waves  # noqa: E402
 import spice  # noqa: E402
 
-# The settling run keeps the pump and filter on transistors and every other block as a model
-# fitted to the core's own tuning run. Phase models of the ring and dividers next to the
-# transistor refpath, pfd and selgen stop ngspice at the first injection (time step too small).
-MODEL = set(loop.BLOCKS) - {"cp", "lpf"}
+# The settling run is the behavioural loop fitted to the core's own tuning run. Phase models of
+# the ring and dividers next to transistor blocks stop ngspice near the first injection (time
+# step too small), so no transistor block stays in it.
+MODEL = set(loop.BLOCKS)
 SETTLE_INJECTIONS = 26
 TRANSISTOR_CYCLES = 10
 PUMP_UA = 20.0
@@ -56,7 +56,7 @@ def lock_point(corner):
 
 
 def settling_run(corner, band, preset, gain, flop):
-    """Lock from a 10 ps phase error with every block but the pump and filter as a model."""
+    """Lock from a 10 ps phase error on the behavioural loop fitted to the core."""
     target = loop.NDIV * corner["params"]["fref_hz"]
     params = {"ring_f0": f"{target:.6g}", "ring_kf": f"{gain:.6g}", "ring_vc0": f"{preset:.6g}",
               "flop_ps": f"{flop * 1e12:.4g}", "pump_ua": f"{PUMP_UA:g}"}

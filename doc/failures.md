@@ -260,6 +260,21 @@ dummies on N3 and P3 and the clkbuf input on N0. Band 00010 then reaches 4.688 G
 the bench, against 4.736 GHz in the core (tt_25c), and benches/loop.py still tunes the preset in
 the deck itself.
 
+### Settling run: phase models next to transistor blocks
+
+The first settling run of the two-run lock bench kept only the ring, bias, divider and selgen as
+models, with refpath, PFD, pump, filter, ipd and clkbuf on transistors. At tt_25c and ff_m40c
+ngspice stopped with "Timestep too small" at the first injection or at the release of PRESET, on
+a branch of the ring or selgen model. A softer logic threshold in the ring model did not help.
+The settling run now keeps every block but the pump and the filter as a model, the combination
+that had locked while the blocks were swapped in one at a time.
+
+### Free run cut before the slow corner's REF edge
+
+At ss_125c the free run stopped 0.2 ns after REF was released, before REFP had risen (the
+REFIN to REFP delay is about 0.2 ns there), so the bench found no REF path delay and failed. The
+free run now goes on for 0.4 ns.
+
 ### DJ at mid TRIM
 
 At mid TRIM the transistor loop settles at tt with the ring's own N3 edge about 23 ps ahead of
