@@ -60,27 +60,20 @@ def settling_run(corner, band, preset, gain, flop):
     target = loop.NDIV * corner["params"]["fref_hz"]
     params = {"ring_f0": f"{target:.6g}", "ring_kf": f"{gain:.6g}", "ring_vc0": f"{preset:.6g}",
               "flop_ps": f"{flop * 1e12:.4g}", "pump_ua": f"{PUMP_UA:g}"}
-    folder = core_folder("lock-settle", corner, MODEL, band)
-    replaced, path, _, free = loop.free_run(folder, corner, preset, params)
-    inject, ref_delay, start = loop.plan(corner, replaced, path)
-    stop = inject + (SETTLE_INJECTIONS - 0.5) / corner["params"]["fref_hz"]
-    vectors, cpu = loop.run(folder, "lock", vpre=preset, ref_delay=ref_delay, start_time=start,
-                            stop_time=stop, **params)
-    figures, error = loop.lock_test(corner, vectors, inject)
-    log("lock: settling run DIV - REFD (ps): " + " ".join(f"{value * 1e12:.2f}" for value in error))
+    folder = spice.workdir("lock-settle", corner["name"])
+    figures = loop.measure(corner["name"], MODEL, folder, band=f"{band:05b}", preset=preset,
+                           injections=SETTLE_INJECTIONS, **params)
     kept = ("locked", "count_ok", "min_half_period_ratio", "max_abs_err_ps", "max_err_step_ps",
-            "vctrl_min_v", "vctrl_max_v", "vctrl_ok", "cycles_judged")
-    result = {f"settle_{key}": float(figures[key]) for key in kept}
-    result["settle_steps"] = float(len(vectors["time"]) + free["steps"])
-    result["settle_cpu_s"] = float(cpu + free["cpu_s"])
-    return result
+            "vctrl_min_v", "vctrl_max_v", "vctrl_ok", "cycles_judged", "steps", "cpu_s")
+    return {f"settle_{key}": float(figures[key]) for key in kept}
 
 
 def transistor_run(corner, band, preset):
     """Ten REF cycles on transistors alone, started at the lock point with a 10 ps phase error."""
     period = 1.0 / corner["params"]["fref_hz"]
     folder = core_folder("lock-transistors", corner, set(), band)
-    replaced, path, _, free = loop.free_run(folder, corner, preset, {})
+    # The transistor refpath needs up to 0.2 ns at ss_125c to pass REF.
+    replaced, path, _, free = loop.free_run(folder, corner, preset, {}, tail=0.4e-9)
     inject, ref_delay, start = loop.plan(corner, replaced, path)
     stop = inject + (TRANSISTOR_CYCLES + 0.5) * period
     vectors, cpu = loop.run(folder, "lock", vpre=preset, ref_delay=ref_delay, start_time=start,

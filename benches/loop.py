@@ -159,12 +159,12 @@ def tune(folder, corner, low=0.25, high=0.45):
     return preset, gain, np.polyval(fit, 0.325), cost
 
 
-def free_run(folder, corner, preset, params):
+def free_run(folder, corner, preset, params, tail=0.2e-9):
     """Pass 1: injection and pump off, VCTRL preset; find the replaced edges and the REF path delay."""
     period = ref_period(corner)
     ref_start = FIRST_INJECTION + period + 0.1e-9
     vectors, cpu = run(folder, "free", vpre=preset, ref_delay=ref_start, start_time=1,
-                       stop_time=ref_start + 0.4e-9, **params)
+                       stop_time=ref_start + tail, **params)
     half = 0.5 * corner["vdd"]
     n3 = edges(vectors, "v(xcore.n3)", half)
     div = edges(vectors, "v(xcore.div)", half)

@@ -40,7 +40,7 @@ def tuning_curves():
     axes.set_xlim(WINDOW)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("Ring tuning, 32 bands, tt_25c, schematic (ring bench)")
+    axes.set_title("Ring tuning, 32 bands, tt_25c, schematic (ring bench)", fontsize=10)
     axes.legend(loc="upper left")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "tuning_curves.png")
@@ -53,9 +53,12 @@ def lock_transient():
     cycles = rows(path)
     samples = rows(trace)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=110, sharex=True)
-    top.plot([float(row["time_ns"]) for row in samples], [float(row["vctrl_v"]) for row in samples], linewidth=1)
-    top.set_ylabel("VCTRL (V)")
-    top.set_title("Whole transistor loop at N = 15, tt_25c, schematic (make loop-full)")
+    # Show VCTRL from the first judged error on, past the start-up ramp of the preset.
+    start = float(cycles[0]["time_ns"]) - 2
+    shown = [row for row in samples if float(row["time_ns"]) >= start]
+    top.plot([float(row["time_ns"]) for row in shown], [1e3 * float(row["vctrl_v"]) for row in shown], linewidth=1)
+    top.set_ylabel("VCTRL (mV)")
+    top.set_title("Whole transistor loop, N = 15, tt_25c, schematic (make loop-full)", fontsize=10)
     bottom.plot([float(row["time_ns"]) for row in cycles], [float(row["error_ps"]) for row in cycles], marker="o", markersize=3)
     bottom.axhspan(-10, 10, color="0.9", zorder=0)
     bottom.set_ylabel("DIV - REFD (ps)")

@@ -92,13 +92,12 @@ Because 40 REF cycles would take over an hour a corner, CI uses the specificatio
 (section 10). The bench `loop` first tunes the core's own ring at three VCTRL levels and finds
 the band and the VCTRL that give 4.6875 GHz. It then runs two decks side by side:
 
-- The settling run keeps the charge pump and the loop filter on transistors and every other
-  block as a model (model/behavioural): the ring as a phase model fitted to that tuning run
-  (frequency and K_f at the lock point), the divider and selgen with the DIV flip-flop's delay
-  from the same run. It starts at the lock point with a 10 ps phase error and runs 26 REF
-  cycles. Its figures start with `settle_`. Phase models of the ring and dividers next to the
-  transistor refpath, PFD and selgen stopped ngspice at the first injection (time step too
-  small), so those blocks are models here too.
+- The settling run is the behavioural loop of model/behavioural, fitted to that tuning run:
+  the ring's frequency and K_f at the lock point and the DIV flip-flop's delay, with a 20 µA
+  pump and the filter's own values. It starts at the lock point with a 10 ps phase error and
+  runs 26 REF cycles. Its figures start with `settle_`. Runs that kept some blocks on
+  transistors next to the phase models stopped ngspice near the first injection (time step too
+  small), so no transistor block stays in this run.
 - The transistor run starts the whole IP on transistors at the same lock point and runs ten REF
   cycles. Its figures start with `tr_`. It must show exactly N CLKOUT edges in every REF cycle, a
   pump correction of the right sign in every cycle whose error exceeds 1 ps, and an error that

@@ -266,8 +266,10 @@ The first settling run of the two-run lock bench kept only the ring, bias, divid
 models, with refpath, PFD, pump, filter, ipd and clkbuf on transistors. At tt_25c and ff_m40c
 ngspice stopped with "Timestep too small" at the first injection or at the release of PRESET, on
 a branch of the ring or selgen model. A softer logic threshold in the ring model did not help.
-The settling run now keeps every block but the pump and the filter as a model, the combination
-that had locked while the blocks were swapped in one at a time.
+Keeping every block but the pump and the filter as a model stopped the same way, on a branch
+of the PFD model at the release of PRESET. The settling run is now the behavioural loop alone,
+fitted to the core's tuning run, and the ten-cycle transistor run carries the transistor
+evidence. The cause inside the models is open.
 
 ### Free run cut before the slow corner's REF edge
 
