@@ -18,6 +18,7 @@ BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "pfd", "cp", "lpf", "i
 LEAVES = {"ring": ["ring_stage", "inj_mux"], "divider": ["tspc23", "div23"]}
 LEVELS = {"ring": "circuits/ring.sp", "divider": "circuits/divider.sp"}
 BAND_TRIES = 3
+RETRY_STEPS = ("1p", "0.7p", "0.45p")
 
 NDIV = 15
 TRIM = "100000"
@@ -94,9 +95,20 @@ def write_core(folder, behavioural, band):
 
 
 def run(folder, name, **params):
-    """Run the loop deck and return its vectors with the CPU time it took."""
+    """Run the loop deck and return its vectors with the CPU time it took.
+
+    The stand-ins' steep edges can collapse ngspice's time step at a source's breakpoint, so a
+    run that stops on "Timestep too small" is run again with a finer step limit.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    _, raw = spice.bench("loop.sp", folder, name, **params)
+    for max_step in RETRY_STEPS:
+        try:
+            _, raw = spice.bench("loop.sp", folder, name, max_step=max_step, **params)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or max_step == RETRY_STEPS[-1]:
+                raise
+            print(f"  {name}: time step collapsed under a {max_step} limit, running again finer", flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return spice.read_raw(raw), cpu

@@ -4,7 +4,7 @@ moth-inject closed loop at N = 15
 .include core.spice
 
 * run timing
-.param ref_delay=1 start_time=1 stop_time=25n vpre=0.325 tune_step=1 tune_delta=0
+.param ref_delay=1 start_time=1 stop_time=25n vpre=0.325 tune_step=1 tune_delta=0 max_step=1p
 
 * phase-model settings, used only by the stand-ins
 .param ring_f0=4.6875g ring_kf=0.95 ring_vc0=0.325 ring_sharpness=8 ring_start=0
@@ -46,5 +46,5 @@ Ctree tree 0 {ctree}
 * XSPICE parts of the stand-ins would otherwise cut trtol to 1 for every device.
 .options xtrtol=7
 * Start from zero (uic), because the dynamic nodes of the TSPC divider leave no operating point.
-.tran 0.5p {stop_time} 0 1p uic
+.tran 0.5p {stop_time} 0 {max_step} uic
 .end
