@@ -25,7 +25,28 @@ loop keeps the ring centred on N times the reference.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from a schematic simulation in ngspice on the ASAP7 models, with 0.15 fF on every
+local net. The model rows are open, because the behavioural model, the noise budget and the
+control logic are not built yet (see `signoff/pending`).
+
+| row | limit | tt_25c | ss_125c | ff_m40c | run |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
+| least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
+| lock at N = 15 | 1 | TT_LOCKED | SS_LOCKED | FF_LOCKED | `loop`, two-run form |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | TT_DJ | SS_DJ | FF_DJ | `loop`, transistor run |
+| power at 4.6875 GHz (mW) | ≤ 8 | TT_POWER | | | `loop`, transistor run |
+| lock, whole transistor loop, 34 REF cycles | 1 | 1 | not run | not run | `make loop-full` |
+| DJ, whole transistor loop, mid TRIM (ps) | ≤ 5 | 22.8 | not run | not run | `make loop-full` |
+| power, whole transistor loop (mW) | ≤ 8 | 0.45 | | | `make loop-full` |
+
+DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
+trim logic, which is not built yet, is to take that out. The bandwidth, spur, random jitter, supply
+jitter, cold start and model agreement rows come from the model and are not measured yet.
+
+![tuning curves](doc/tuning_curves.png)
+![lock transient](doc/lock_transient.png)
 
 ## Running it
 

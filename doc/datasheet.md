@@ -77,7 +77,40 @@ once.
 
 ## Results
 
-RESULTS
+The rows of the specification at each corner. Ring figures are from the `blocks` bench of the
+CI sign-off run. Lock, DJ and power are from the `loop` bench (two-run form) of the same run, and
+the whole transistor loop from `make loop-full` at tt_25c.
+
+| row | limit | tt_25c | ss_125c | ff_m40c | run |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
+| least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
+| lock at N = 15 | 1 | TT_LOCKED | SS_LOCKED | FF_LOCKED | `loop`, two-run form |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | TT_DJ | SS_DJ | FF_DJ | `loop`, transistor run |
+| power at 4.6875 GHz (mW) | ≤ 8 | TT_POWER | | | `loop`, transistor run |
+| lock, whole transistor loop | 1 | 1 | not run | not run | `make loop-full` |
+
+Block figures, from each block's bench (schematic, wire loads ×1):
+
+| figure | tt_25c | ss_125c | ff_m40c | bench |
+|---|---|---|---|---|
+| K_f at the lock point (1/V) | 2.13 | 0.40 | 3.95 | ring |
+| K_s at the lock point (1/V), budget 0.6 | 0.10 | 1.26 | −0.83 | ring |
+| ring power (mW) | 0.092 | 0.070 | 0.126 | ring |
+| pump up/down mismatch over the window (%) | 0.27 | 1.43 | 0.06 | cp |
+| I_cp up at 0.325 V (µA) | 19.6 | 19.2 | 20.0 | cp |
+| divider toggles right up to (GHz) | ≥ 11.25 | ≥ 11.25 | ≥ 11.25 | divider |
+| SEL clearance at N = 15 (ps), target T/4 − 10 ps = 43.3 | 46.0 | 40.8 | 48.9 | selgen |
+| DIV flip-flop delay (ps) | 28.2 | 37.6 | 21.8 | selgen |
+| DCDL step, least to largest (ps) | 1.17 to 1.20 | 1.34 to 1.39 | 1.08 to 1.11 | refpath |
+| DCDL range about mid code (ps) | −38.1, +36.6 | −44.0, +42.1 | −35.2, +33.8 | refpath |
+| PFD reset pulse at zero error (ps) | 28.2 | 37.0 | 22.6 | pfd |
+| SLIP window W (ps), 12 to 26 | 17.5 | 23.8 | 13.3 | ipd |
+| EARLY trip point, chopped (ps) | −0.36 | −0.63 | −0.38 | ipd |
+
+The SEL clearance at ss_125c misses its target by 2.5 ps measured single-ended. Measured between
+the crossings of SEL − SELB and N3 − P3, which the multiplexer switches on, it is 46.6 ps.
 
 ## The transistor loop and its CPU cost
 
@@ -118,9 +151,12 @@ loop benches start the ring from a kick on P0 and N0.
 ## Known limits
 
 - DJ at mid TRIM is far above 5 ps (22.8 ps at tt). The trim logic is to take it out.
-- K_f spreads from about 1 /V (ss_125c) to 3.8 /V (ff_m40c), so the tracking bandwidth moves
-  well outside 8 to 15 MHz. The pump DAC is not built.
-- K_s misses its 0.6 /V budget at ss_125c (0.71 /V) and ff_m40c (−1.02 /V) (ring bench).
+- K_f at the lock point spreads from 0.40 /V (ss_125c, band 00000 at 0.44 V) to 3.95 /V
+  (ff_m40c) in the ring bench, so the tracking bandwidth moves well outside 8 to 15 MHz. The
+  pump DAC is not built.
+- At ss_125c the fastest band reaches 4.71 GHz at the top of the control window, 0.5 % above
+  4.6875 GHz, so the lock point sits at 0.44 V.
+- K_s misses its 0.6 /V budget at ss_125c (1.26 /V) and ff_m40c (−0.83 /V) (ring bench, CI run).
 - The ring draws about 0.1 mW, far below its 2 mW share, so its random jitter must be checked
   once the noise budget exists.
 - The SLIP window grows to 33.6 ps at ss_125c with doubled wire loads (ipd bench, run once).

@@ -277,6 +277,14 @@ At ss_125c the free run stopped 0.2 ns after REF was released, before REFP had r
 REFIN to REFP delay is about 0.2 ns there), so the bench found no REF path delay and failed. The
 free run now goes on for 0.4 ns.
 
+### Settling run outside the lock window at ss_125c
+
+In the CI run the settling half of the two-run form at ss_125c (band 00000, lock point 0.41 V)
+settled with DIV 10.5 ps ahead of REFD, just outside the 10 ps window of the lock test. The
+fastest band reaches only 4.71 GHz at the top of the control window there, so the loop works
+near the end of its range. Open: more ring current at the top of the window (a smaller R_G) or
+a faster fastest band.
+
 ### DJ at mid TRIM
 
 At mid TRIM the transistor loop settles at tt with the ring's own N3 edge about 23 ps ahead of
