@@ -34,14 +34,17 @@ control logic are not built yet (see `signoff/pending`).
 | lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
 | least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
-| lock at N = 15 | 1 | TT_LOCKED | SS_LOCKED | FF_LOCKED | `loop`, two-run form |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | TT_DJ | SS_DJ | FF_DJ | `loop`, transistor run |
-| power at 4.6875 GHz (mW) | ≤ 8 | TT_POWER | | | `loop`, transistor run |
+| lock at N = 15 | 1 | 0 | 0 | 0 | `loop`, two-run form |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.8 | 120.8 | 16.8 | `loop`, transistor run |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, transistor run |
 | lock, whole transistor loop, 34 REF cycles | 1 | 1 | not run | not run | `make loop-full` |
 | DJ, whole transistor loop, mid TRIM (ps) | ≤ 5 | 22.8 | not run | not run | `make loop-full` |
 | power, whole transistor loop (mW) | ≤ 8 | 0.45 | | | `make loop-full` |
 
-DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
+In the CI run the two-run lock reads 0 at every corner. At tt_25c the settling half locks and the
+ten transistor cycles hold exactly 15 CLKOUT edges each, but the transistor loop settles with DIV
+2.5 ps ahead of REFD (a static pump offset), and the correction check expects the error to fall
+under 1 ps, so the row stays open. DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
 trim logic, which is not built yet, is to take that out. The bandwidth, spur, random jitter, supply
 jitter, cold start and model agreement rows come from the model and are not measured yet.
 

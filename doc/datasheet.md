@@ -86,9 +86,9 @@ the whole transistor loop from `make loop-full` at tt_25c.
 | lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
 | least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
-| lock at N = 15 | 1 | TT_LOCKED | SS_LOCKED | FF_LOCKED | `loop`, two-run form |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | TT_DJ | SS_DJ | FF_DJ | `loop`, transistor run |
-| power at 4.6875 GHz (mW) | ≤ 8 | TT_POWER | | | `loop`, transistor run |
+| lock at N = 15 | 1 | 0 | 0 | 0 | `loop`, two-run form |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.8 | 120.8 | 16.8 | `loop`, transistor run |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, transistor run |
 | lock, whole transistor loop | 1 | 1 | not run | not run | `make loop-full` |
 
 Block figures, from each block's bench (schematic, wire loads ×1):
