@@ -285,6 +285,13 @@ fastest band reaches only 4.71 GHz at the top of the control window there, so th
 near the end of its range. Open: more ring current at the top of the window (a smaller R_G) or
 a faster fastest band.
 
+### Correction check against a static offset
+
+In the CI run the ten transistor cycles at tt_25c went from 28.1 ps to 1.6 ps and then settled at
+−2.5 ps, the static offset of the pump and detector. The correction check of the transistor run
+takes zero as the target, so it flagged the settled cycles as wrong-signed and the error as not
+halving, and the lock row reads 0. Open: judge the correction against the settled error.
+
 ### DJ at mid TRIM
 
 At mid TRIM the transistor loop settles at tt with the ring's own N3 edge about 23 ps ahead of
