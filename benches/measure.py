@@ -275,6 +275,17 @@ def lock_decision(clk_rise, clk_fall, ref_edges, div_edges, refd_edges, vctrl_ti
 
 # Power
 
+def _window_integral(time, values, t0, t1):
+    """Trapezoid integral of a record between t0 and t1, its ends interpolated."""
+    if not time[0] <= t0 < t1 <= time[-1]:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is not inside the record "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    held = (time > t0) & (time < t1)
+    points = np.concatenate([[t0], time[held], [t1]])
+    inside = np.concatenate([[np.interp(t0, time, values)], values[held], [np.interp(t1, time, values)]])
+    return np.trapezoid(inside, points)
+
+
 def power_mw(time, current, vdd, t0, t1):
     """Average power that a supply source delivers between t0 and t1, in mW.
 
@@ -289,16 +300,7 @@ def power_mw(time, current, vdd, t0, t1):
     t0, t1 = _number("t0", t0), _number("t1", t1)
     if vdd <= 0:
         raise MeasureError(f"vdd must be positive, not {vdd:g}")
-    if not time[0] <= t0 < t1 <= time[-1]:
-        raise MeasureError(f"window {t0:g} to {t1:g} s is not inside the record "
-                           f"({time[0]:g} to {time[-1]:g} s)")
-
-    # Integrate over the window with its ends interpolated
-    held = (time > t0) & (time < t1)
-    points = np.concatenate([[t0], time[held], [t1]])
-    values = np.concatenate([[np.interp(t0, time, current)], current[held],
-                             [np.interp(t1, time, current)]])
-    average = np.trapezoid(values, points) / (t1 - t0)
+    average = _window_integral(time, current, t0, t1) / (t1 - t0)
     return float(-vdd * average * 1e3)
 
 
@@ -385,16 +387,7 @@ def high_time(time, signal, swing, t0, t1):
     t0, t1 = _number("t0", t0), _number("t1", t1)
     if swing <= 0:
         raise MeasureError(f"swing must be positive, not {swing:g}")
-    if not time[0] <= t0 < t1 <= time[-1]:
-        raise MeasureError(f"window {t0:g} to {t1:g} s is not inside the record "
-                           f"({time[0]:g} to {time[-1]:g} s)")
-
-    # Integrate over the window with its ends interpolated
-    held = (time > t0) & (time < t1)
-    points = np.concatenate([[t0], time[held], [t1]])
-    values = np.concatenate([[np.interp(t0, time, signal)], signal[held],
-                             [np.interp(t1, time, signal)]])
-    return float(np.trapezoid(values, points) / swing)
+    return float(_window_integral(time, signal, t0, t1) / swing)
 
 
 # Correction
