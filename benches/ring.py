@@ -226,11 +226,7 @@ def segment_params(segments, volts):
 
 
 class Folders:
-    """Run folders handed to one run at a time.
-
-    Two runs must never share a folder, because each run rewrites the folder's .spiceinit while
-    the other ngspice may be reading it.
-    """
+    """Run folders handed to one run at a time, one a worker"""
 
     def __init__(self, names, corner_name):
         self.corner_name = corner_name

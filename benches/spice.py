@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -114,13 +115,22 @@ def bench(template, folder, name=None, minutes=60, **params):
     return run(body, folder, name or Path(template).stem, minutes)
 
 
-def _init_dir(folder):
-    init = Path(folder) / "spiceinit"
+def _init_dir(folder, name):
+    """The start-up folder of one run.
+
+    Workers of one bench can share a run folder, so each run reads its own start-up file, and the
+    file is written under another name and moved into place, so no run reads it half written.
+    """
+    init = Path(folder) / "spiceinit" / name
     init.mkdir(parents=True, exist_ok=True)
-    (init / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        f"osdi {KIT / 'models' / 'osdi' / 'bsimcmg.osdi'}\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {KIT / 'models' / 'osdi' / 'bsimcmg.osdi'}\n"
+            f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    target = init / ".spiceinit"
+    if not target.exists() or target.read_text() != text:
+        staged = init / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        staged.write_text(text)
+        os.replace(staged, target)
     return init
 
 
@@ -141,7 +151,7 @@ def run(deck, folder, name="run", minutes=60):
     if not found:
         raise SimulationError(f"{path.name} has no .end line")
     path.write_text(deck)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(_init_dir(folder)), "OMP_NUM_THREADS": "1"}
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(_init_dir(folder, name)), "OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True,

@@ -1,7 +1,9 @@
 """Raw file and log reader tests"""
 
 import math
+import os
 import re
+import threading
 
 import numpy as np
 import pytest
@@ -169,3 +171,40 @@ def test_crossings_agree_with_the_log():
     values = spice.measures(LOG.read_text())
     assert targ - trig == pytest.approx(values["tdel"], rel=1e-5)
     assert trig == pytest.approx(STEP, abs=1e-15)
+
+
+def test_each_run_reads_its_own_start_up_file(tmp_path):
+    first = spice._init_dir(tmp_path, "early")
+    second = spice._init_dir(tmp_path, "slip")
+    assert first != second
+    for folder in (first, second):
+        text = (folder / ".spiceinit").read_text()
+        assert "set num_threads=1" in text and "bsimcmg.osdi" in text
+    assert spice._init_dir(tmp_path, "early") == first
+    assert [path.name for path in first.iterdir()] == [".spiceinit"]
+
+
+def test_start_up_file_is_never_read_half_written(tmp_path):
+    expected = (spice._init_dir(tmp_path, "shared") / ".spiceinit").read_text()
+    target = tmp_path / "spiceinit" / "shared" / ".spiceinit"
+    seen = set()
+
+    # rewrite it from several threads while reading it
+    def rewrite(index):
+        staged = tmp_path / f"stale{index}"
+        for _ in range(200):
+            staged.write_text("stale\n")
+            os.replace(staged, target)
+            spice._init_dir(tmp_path, "shared")
+
+    def read():
+        for _ in range(2000):
+            seen.add(target.read_text())
+
+    workers = [threading.Thread(target=rewrite, args=(index,)) for index in range(2)] + [threading.Thread(target=read)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    assert (seen - {"stale\n"}) <= {expected}
+    assert target.read_text() in (expected, "stale\n")
