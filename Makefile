@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending blocks loop loop-full startup plots lock
+.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup plots lock
 
 all: test
 
@@ -37,6 +37,10 @@ loop: venv
 # Run the loop on transistors alone over the whole settling (about an hour a corner)
 loop-full: venv
 	$(PYTHON) benches/loop.py $(CORNER)
+
+# Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
+step-check: venv
+	$(PYTHON) benches/step_check.py $(CORNER)
 
 # Start the ring from its latched state at every corner
 startup: venv

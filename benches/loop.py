@@ -18,7 +18,8 @@ BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "pfd", "cp", "lpf", "i
 LEAVES = {"ring": ["ring_stage", "inj_mux"], "divider": ["tspc23", "div23"]}
 LEVELS = {"ring": "circuits/ring.sp", "divider": "circuits/divider.sp"}
 BAND_TRIES = 3
-RETRY_STEPS = ("1p", "0.7p", "0.45p")
+STEP = "1p"
+FINER_STEPS = ("0.7p", "0.45p")
 
 NDIV = 15
 TRIM = "100000"
@@ -94,19 +95,24 @@ def write_core(folder, behavioural, band):
     (Path(folder) / "core.spice").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, name, **params):
+def picoseconds(step):
+    return float(step.removesuffix("p"))
+
+
+def run(folder, name, step=STEP, **params):
     """Run the loop deck and return its vectors with the CPU time it took.
 
     The stand-ins' steep edges can collapse ngspice's time step at a source's breakpoint, so a
     run that stops on "Timestep too small" is run again with a finer step limit.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for max_step in RETRY_STEPS:
+    steps = [step] + [finer for finer in FINER_STEPS if picoseconds(finer) < picoseconds(step)]
+    for max_step in steps:
         try:
             _, raw = spice.bench("loop.sp", folder, name, max_step=max_step, **params)
             break
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or max_step == RETRY_STEPS[-1]:
+            if "Timestep too small" not in str(error) or max_step == steps[-1]:
                 raise
             print(f"  {name}: time step collapsed under a {max_step} limit, running again finer", flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -116,7 +122,7 @@ def run(folder, name, **params):
 
 # ---- lock point
 
-def lock_point(corner, folder, behavioural):
+def lock_point(corner, folder, behavioural, step=STEP):
     """Band and preset that put N ring cycles in a REF cycle, tuned on the core's own ring.
 
     The ring bench gives the first band. The core's loads can still move the ring by a few
@@ -128,7 +134,7 @@ def lock_point(corner, folder, behavioural):
     spent = []
     for _ in range(BAND_TRIES):
         write_core(folder, behavioural, f"{band:05b}")
-        preset, gain, middle, cost = tune(folder, corner)
+        preset, gain, middle, cost = tune(folder, corner, step=step)
         spent.append(cost)
         if preset is not None:
             return f"{band:05b}", preset, gain, spent
@@ -144,17 +150,17 @@ def lock_point(corner, folder, behavioural):
 
 # ---- passes
 
-def tune(folder, corner, low=0.25, high=0.45):
+def tune(folder, corner, low=0.25, high=0.45, step=STEP):
     """Pass 0: ring frequency at three preset voltages; the voltage that puts N ring cycles in T_ref."""
     period = ref_period(corner)
-    step = 3e-9
-    vectors, cpu = run(folder, "tune", vpre=low, tune_delta=(high - low) / 2, tune_step=step,
-                       stop_time=3 * step)
+    length = 3e-9
+    vectors, cpu = run(folder, "tune", step, vpre=low, tune_delta=(high - low) / 2, tune_step=length,
+                       stop_time=3 * length)
     n3 = edges(vectors, "v(xcore.n3)", 0.5 * corner["vdd"])
     voltages = np.array([low, (low + high) / 2, high])
     frequencies = []
     for k in range(3):
-        inside = n3[(n3 > (k + 0.5) * step) & (n3 < (k + 1) * step)]
+        inside = n3[(n3 > (k + 0.5) * length) & (n3 < (k + 1) * length)]
         if len(inside) < 3:
             raise spice.SimulationError(f"the ring does not run at VCTRL = {voltages[k]:.3f} V")
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
@@ -171,11 +177,11 @@ def tune(folder, corner, low=0.25, high=0.45):
     return preset, gain, np.polyval(fit, 0.325), cost
 
 
-def free_run(folder, corner, preset, params, tail=0.2e-9):
+def free_run(folder, corner, preset, params, tail=0.4e-9, step=STEP):
     """Pass 1: injection and pump off, VCTRL preset; find the replaced edges and the REF path delay."""
     period = ref_period(corner)
     ref_start = FIRST_INJECTION + period + 0.1e-9
-    vectors, cpu = run(folder, "free", vpre=preset, ref_delay=ref_start, start_time=1,
+    vectors, cpu = run(folder, "free", step, vpre=preset, ref_delay=ref_start, start_time=1,
                        stop_time=ref_start + tail, **params)
     half = 0.5 * corner["vdd"]
     n3 = edges(vectors, "v(xcore.n3)", half)
@@ -203,10 +209,10 @@ def plan(corner, replaced, path):
     return inject, ref_delay, start
 
 
-def rehearse(folder, corner, preset, inject, ref_delay, start, params):
+def rehearse(folder, corner, preset, inject, ref_delay, start, params, step=STEP):
     """Pass 2: the lock run up to the first injection; the phase error that it meets there."""
     period = ref_period(corner)
-    vectors, cpu = run(folder, "rehearse", vpre=preset, ref_delay=ref_delay, start_time=start,
+    vectors, cpu = run(folder, "rehearse", step, vpre=preset, ref_delay=ref_delay, start_time=start,
                        stop_time=inject + 0.1e-9, **params)
     half = 0.5 * corner["vdd"]
     n3 = edges(vectors, "v(xcore.n3)", half)
@@ -269,7 +275,7 @@ def write_traces(folder, time_s, vctrl, edges, errors):
 
 
 def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, injections=INJECTIONS,
-            **params):
+            step=STEP, **params):
     """Two-pass lock run at N = 15; figures as a dict."""
     chosen = behavioural_set(behavioural)
     corner = spice.corner(corner_name)
@@ -283,19 +289,19 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     spent = []
     gain = np.nan
     if preset is None:
-        band, preset, gain, spent = lock_point(corner, folder, chosen)
+        band, preset, gain, spent = lock_point(corner, folder, chosen, step)
     write_core(folder, chosen, band)
     print(f"loop {corner['name']}, stand-ins: {sorted(chosen) or 'none'}, band {band}", flush=True)
     print(f"  VCTRL preset {preset:.4f} V", flush=True)
 
     # find the replaced edges
-    replaced, path, free_n3, cost = free_run(folder, corner, preset, params)
+    replaced, path, free_n3, cost = free_run(folder, corner, preset, params, step=step)
     spent.append(cost)
     inject, ref_delay, start = plan(corner, replaced, path)
 
     # The REF edges and the preset release pull the ring before the first injection, so rehearse
     # them and shift REF once.
-    error, cost_rehearsal = rehearse(folder, corner, preset, inject, ref_delay, start, params)
+    error, cost_rehearsal = rehearse(folder, corner, preset, inject, ref_delay, start, params, step)
     spent.append(cost_rehearsal)
     ref_delay += error - PHASE_ERROR
     inject += error - PHASE_ERROR
@@ -304,7 +310,7 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
 
     # close the loop
     stop = inject + (injections - 0.5) * period
-    vectors, cpu = run(folder, "lock", vpre=preset, ref_delay=ref_delay, start_time=start,
+    vectors, cpu = run(folder, "lock", step, vpre=preset, ref_delay=ref_delay, start_time=start,
                        stop_time=stop, **params)
     figures, error = lock_test(corner, vectors, inject)
     figures["free_error_ps"] = float(cost["free_error"] * 1e12)
@@ -337,6 +343,8 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     figures["path_offset_ps"] = float(offset * 1e12)
     figures["pass_drift_ps"] = float(drift * 1e12)
     figures["pass_drift_ref_ps"] = float(drift_late * 1e12)
+    figures["lock_band"] = float(int(band, 2))
+    figures["cycle_errors_ps"] = (error * 1e12).tolist()
     figures["preset_v"] = float(preset)
     figures["kf_per_v"] = float(gain)
     figures["lock_cpu_s"] = float(cpu)
@@ -357,4 +365,5 @@ if __name__ == "__main__":
         stand_ins = BLOCKS
     folder = ROOT / "build" / "dev" / "loop" / f"{name}-{sys.argv[3]}" if len(sys.argv) > 3 else None
     for key, value in measure(name, stand_ins, folder).items():
-        print(f"{key} = {value:.6g}")
+        if not isinstance(value, list):
+            print(f"{key} = {value:.6g}")

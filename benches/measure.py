@@ -390,27 +390,18 @@ def high_time(time, signal, swing, t0, t1):
     return float(_window_integral(time, signal, t0, t1) / swing)
 
 
-# Correction
+# Step-limit comparison
 
-def correction(errors, steps, floor=1e-12):
-    """Whether the pump moves VCTRL the right way in each cycle, and the error shrinks.
+def cycle_difference(errors, reference):
+    """Largest difference between two runs' per-cycle errors, cycle by cycle, with its cycle.
 
-    errors[k] is DIV - REFD of REF cycle k (positive when DIV is late) and steps[k] the change of
-    VCTRL across that cycle's pump pulse. A late DIV must raise VCTRL. Cycles whose error is under
-    the floor carry no sign. The first cycle holds the start's phase error, so the shrink is judged
-    from the second cycle on: the last error must be under half the second, or under the floor.
+    Both runs start their cycles at the same injection, so cycle k of one is cycle k of the other.
     """
-    errors = _series("errors", errors, 3)
-    steps = _series("steps", steps, 3)
-    if steps.size != errors.size:
-        raise MeasureError(f"{steps.size} VCTRL steps for {errors.size} errors")
-    floor = _number("floor", floor)
-    if floor <= 0:
-        raise MeasureError(f"floor must be positive, not {floor:g}")
-    signed = np.abs(errors) >= floor
-    wrong = signed & (np.sign(steps) != np.sign(errors))
-    shrink = abs(errors[-1]) < max(0.5 * abs(errors[1]), floor)
-    return {"sign_ok": float(not wrong.any() and signed.any()), "shrink_ok": float(shrink),
-            "wrong_sign_cycles": float(wrong.sum()), "signed_cycles": float(signed.sum()),
-            "first_error_ps": float(errors[0] * 1e12), "second_error_ps": float(errors[1] * 1e12),
-            "last_error_ps": float(errors[-1] * 1e12)}
+    errors = _series("errors", errors, 1)
+    reference = _series("reference", reference, 1)
+    if errors.size != reference.size:
+        raise MeasureError(f"{errors.size} cycles against {reference.size} in the reference run")
+    gap = np.abs(errors - reference)
+    worst = int(np.argmax(gap))
+    return {"largest_ps": float(gap[worst] * 1e12), "cycle": float(worst),
+            "signed_ps": float((errors[worst] - reference[worst]) * 1e12)}

@@ -1,5 +1,6 @@
 """Block and loop benches"""
 
+import contextlib
 import importlib
 import os
 import sys
@@ -35,7 +36,8 @@ def blocks(corner, printed):
     for name in BLOCK_BENCHES:
         started = time.time()
         print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
-        figures = importlib.import_module(name).measure(corner)
+        with contextlib.redirect_stdout(sys.stderr):
+            figures = importlib.import_module(name).measure(corner)
         show({named(name, key): value for key, value in figures.items()}, printed)
         print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
@@ -43,7 +45,8 @@ def blocks(corner, printed):
 def loop(corner, printed):
     started = time.time()
     print(f"# loop bench at {corner}", file=sys.stderr, flush=True)
-    figures = importlib.import_module("lock").measure(corner)
+    with contextlib.redirect_stdout(sys.stderr):
+        figures = importlib.import_module("lock").measure(corner)
     show({key: value for key, value in figures.items() if not isinstance(value, (list, tuple, dict))}, printed)
     print(f"# loop done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 

@@ -34,17 +34,22 @@ control logic are not built yet (see `signoff/pending`).
 | lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
 | least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
-| lock at N = 15 | 1 | 0 | 0 | 0 | `loop`, two-run form |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.8 | 120.8 | 16.8 | `loop`, transistor run |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, transistor run |
-| lock, whole transistor loop, 34 REF cycles | 1 | 1 | not run | not run | `make loop-full` |
-| DJ, whole transistor loop, mid TRIM (ps) | ≤ 5 | 22.8 | not run | not run | `make loop-full` |
-| power, whole transistor loop (mW) | ≤ 8 | 0.45 | | | `make loop-full` |
+| lock at N = 15 | 1 | 1 | 0 | 0 | `loop`, whole transistor loop |
+| largest \|DIV − REFD\| over the judged cycles (ps) | ≤ 10 (lock test) | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
 
-In the CI run the two-run lock reads 0 at every corner. At tt_25c the settling half locks and the
-ten transistor cycles hold exactly 15 CLKOUT edges each, but the transistor loop settles with DIV
-2.5 ps ahead of REFD (a static pump offset), and the correction check expects the error to fall
-under 1 ps, so the row stays open. DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
+CI runs the whole loop on transistors at every corner, with a 2 ps step limit that holds
+DIV − REFD within 0.3 ps of a 1 ps run at tt_25c (the datasheet's section on CPU cost). At tt_25c
+the loop settles within two REF cycles to DIV 2.3 ps ahead of REFD, a static offset of the pump
+and detector, and holds it. At ss_125c the lock point sits at 0.41 V near the top of the control
+window, VCTRL runs to 0.66 V and DIV settles 100 ps ahead of REFD. At ff_m40c the error
+alternates between −2.1 and −1.1 ps from cycle to cycle, a step of 1.07 ps against the 1 ps that
+the lock test allows. The loop's gain is highest there (K_f 3.13 /V at the lock point against
+1.84 /V at tt_25c, with about the same pump current), and the pump DAC that is to even it out is not
+built yet. Both corners stay on the open list.
+
+DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
 trim logic, which is not built yet, is to take that out. The bandwidth, spur, random jitter, supply
 jitter, cold start and model agreement rows come from the model and are not measured yet.
 
@@ -79,7 +84,8 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make blocks CORNER=ss_125c` | every block bench at one corner |
-| `make loop-full` | the loop on transistors alone over 40 reference cycles (about an hour a corner) |
+| `make loop-full` | the same whole loop at a 1 ps step limit (about an hour a corner) |
+| `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
 | `make startup` | the ring started from its latched state, at every corner |
 | `make plots` | the plots in `doc/` from the last runs |
 

@@ -78,18 +78,19 @@ once.
 ## Results
 
 The rows of the specification at each corner. Ring figures are from the `blocks` bench of the
-CI sign-off run. Lock, DJ and power are from the `loop` bench (two-run form) of the same run, and
-the whole transistor loop from `make loop-full` at tt_25c.
+CI sign-off run, and lock, DJ and power from the `loop` bench, the whole transistor loop at a
+2 ps step limit (`make loop` at each corner).
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
 | lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
 | least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
-| lock at N = 15 | 1 | 0 | 0 | 0 | `loop`, two-run form |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.8 | 120.8 | 16.8 | `loop`, transistor run |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, transistor run |
-| lock, whole transistor loop | 1 | 1 | not run | not run | `make loop-full` |
+| lock at N = 15 | 1 | 1 | 0 | 0 | `loop`, whole transistor loop |
+| largest \|DIV − REFD\| over the judged cycles (ps), lock test ≤ 10 | | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
+| largest cycle-to-cycle change of DIV − REFD (ps), lock test ≤ 1 | | 0.002 | 0.44 | 1.07 | `loop`, whole transistor loop |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
 
 Block figures, from each block's bench (schematic, wire loads ×1):
 
@@ -115,29 +116,39 @@ the crossings of SEL − SELB and N3 − P3, which the multiplexer switches on, 
 ## The transistor loop and its CPU cost
 
 The whole loop on transistors at N = 15 holds 665 devices (597 in the IP, 56 in the BUFx24
-clock-tree root and 12 in the stimuli). A lock run at tt_25c (`make loop-full`) took 109,545 time
-steps and 3,674 s of CPU for 34.1 REF cycles, about 108 s a REF cycle on one core with the
-machine shared. It locked from band 00010 at VCTRL = 0.3204 V with exactly 15 CLKOUT edges in
-every judged REF cycle, a largest |DIV − REFD| of 2.48 ps, a shortest CLKOUT half period of
-0.47 T, 22.8 ps of DJ at mid TRIM and 0.45 mW of supply power (schematic, whole transistor run).
+clock-tree root and 12 in the stimuli). CI runs it whole at every corner, in the bench `loop`:
 
-Because 40 REF cycles would take over an hour a corner, CI uses the specification's two-run form
-(section 10). The bench `loop` first tunes the core's own ring at three VCTRL levels and finds
-the band and the VCTRL that give 4.6875 GHz. It then runs two decks side by side:
+1. The ring bench finds the band nearest 4.6875 GHz at VCTRL = 0.325 V.
+2. The core's own ring is tuned at three VCTRL levels, and the preset that gives 4.6875 GHz is
+   taken from a quadratic fit.
+3. A free run with injection and pump off finds the FB edges that will be replaced, and a
+   rehearsal of the REF edges up to the first injection sets the REF delay for a 10 ps phase error.
+4. The loop is closed at mid TRIM for 24 REF cycles, and the lock test judges the last 16.
 
-- The settling run is the behavioural loop of model/behavioural, fitted to that tuning run:
-  the ring's frequency and K_f at the lock point and the DIV flip-flop's delay, with a 20 µA
-  pump and the filter's own values. It starts at the lock point with a 10 ps phase error and
-  runs 26 REF cycles. Its figures start with `settle_`. Runs that kept some blocks on
-  transistors next to the phase models stopped ngspice near the first injection (time step too
-  small), so no transistor block stays in this run.
-- The transistor run starts the whole IP on transistors at the same lock point and runs ten REF
-  cycles. Its figures start with `tr_`. It must show exactly N CLKOUT edges in every REF cycle, a
-  pump correction of the right sign in every cycle whose error exceeds 1 ps, and an error that
-  halves. DJ and power come from this run.
+Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
+85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
+about 100 s of CPU a REF cycle, so the CI run uses a 2 ps limit. The table holds the three runs
+made at tt_25c to choose it (`benches/loop.py tt_25c` at each limit, with seven simulations
+sharing the eight cores, so CPU seconds are higher than on an idle machine). Every figure is from
+the schematic.
 
-`locked` is 1 only when the settling run passes the lock test and the transistor run passes its
-own checks.
+| step limit | locked | settled DIV − REFD (ps) | largest difference from the 1 ps run (ps) | DJ (ps) | power (mW) | time steps | CPU (s) | REF cycles |
+|---|---|---|---|---|---|---|---|---|
+| 1 ps | 1 | −2.47 | | 22.86 | 0.449 | 121,471 | 3,828 | 37.8 |
+| 2 ps | 1 | −2.31 | 0.21 (cycle 4) | 22.71 | 0.450 | 61,146 | 2,252 | 37.8 |
+| 3 ps | 1 | −2.38, still moving 0.02 ps a cycle | 0.19 (cycle 6) | 23.06 | 0.450 | 40,768 | 1,637 | 37.8 |
+
+Both coarser limits stay within 0.3 ps of the 1 ps run over the 24 cycles. The 3 ps run never
+settles, though. Its error creeps from −2.83 to −2.38 ps while the 1 ps and 2 ps runs are flat
+from the eighth cycle on, so a longer run would leave the 0.3 ps band. CI therefore uses 2 ps.
+
+`make step-check` repeats the 1 ps and 2 ps runs side by side and fails when DIV − REFD differs by
+more than 0.3 ps in any cycle.
+
+An earlier form of the bench, kept for the record, split the lock into a behavioural settling run
+and ten transistor cycles, because 40 REF cycles at 1 ps took over an hour a corner. Its
+correction check took zero as the target while the transistor loop settles at about −2.5 ps, so
+the lock row read 0 at tt_25c although the loop locked (see the design failures page).
 
 ## Start-up
 

@@ -267,9 +267,9 @@ models, with refpath, PFD, pump, filter, ipd and clkbuf on transistors. At tt_25
 ngspice stopped with "Timestep too small" at the first injection or at the release of PRESET, on
 a branch of the ring or selgen model. A softer logic threshold in the ring model did not help.
 Keeping every block but the pump and the filter as a model stopped the same way, on a branch
-of the PFD model at the release of PRESET. The settling run is now the behavioural loop alone,
-fitted to the core's tuning run, and the ten-cycle transistor run carries the transistor
-evidence. The cause inside the models is open.
+of the PFD model at the release of PRESET. The settling run became the behavioural loop alone,
+and CI now runs the whole loop on transistors instead (see "Correction check against a static
+offset"). The cause inside the models is open.
 
 ### Free run cut before the slow corner's REF edge
 
@@ -289,8 +289,18 @@ a faster fastest band.
 
 In the CI run the ten transistor cycles at tt_25c went from 28.1 ps to 1.6 ps and then settled at
 −2.5 ps, the static offset of the pump and detector. The correction check of the transistor run
-takes zero as the target, so it flagged the settled cycles as wrong-signed and the error as not
-halving, and the lock row reads 0. Open: judge the correction against the settled error.
+took zero as the target, so it flagged the settled cycles as wrong-signed and the error as not
+halving, and the lock row read 0. The two-run form is gone from CI. Device evaluation sets the
+cost of a time step and the step limit sets the number of steps, so a 2 ps limit halves the
+whole loop's CPU time, and the whole transistor loop now runs in CI at every corner with the lock
+test judging its last 16 cycles.
+
+### Coarser step limit drifts at 3 ps
+
+At tt_25c a 3 ps step limit locked the whole transistor loop and stayed within 0.19 ps of the
+1 ps run over 24 cycles, but its settled DIV − REFD crept from −2.83 to −2.38 ps and was still
+moving 0.02 ps a cycle at the end, where the 1 ps and 2 ps runs were flat from the eighth cycle
+on. A longer run would leave the 0.3 ps band, so CI uses 2 ps.
 
 ### DJ at mid TRIM
 
