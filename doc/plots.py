@@ -58,7 +58,7 @@ def lock_transient():
     shown = [row for row in samples if float(row["time_ns"]) >= start]
     top.plot([float(row["time_ns"]) for row in shown], [1e3 * float(row["vctrl_v"]) for row in shown], linewidth=1)
     top.set_ylabel("VCTRL (mV)")
-    top.set_title("Whole transistor loop, N = 15, tt_25c, schematic (make loop-full)", fontsize=10)
+    top.set_title("Whole transistor loop, N = 15, tt_25c, schematic (loop bench, 2 ps step limit)", fontsize=10)
     bottom.plot([float(row["time_ns"]) for row in cycles], [float(row["error_ps"]) for row in cycles], marker="o", markersize=3)
     bottom.axhspan(-10, 10, color="0.9", zorder=0)
     bottom.set_ylabel("DIV - REFD (ps)")

@@ -128,7 +128,7 @@ clock-tree root and 12 in the stimuli). CI runs it whole at every corner, in the
 Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
 85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
 about 100 s of CPU a REF cycle, so the CI run uses a 2 ps limit. The table holds the three runs
-made at tt_25c to choose it (`benches/loop.py tt_25c` at each limit, with seven simulations
+made at tt_25c to choose it (`benches/loop.py tt_25c` with its step limit set to each value, seven simulations
 sharing the eight cores, so CPU seconds are higher than on an idle machine). Every figure is from
 the schematic.
 
@@ -143,12 +143,8 @@ settles, though. Its error creeps from −2.83 to −2.38 ps while the 1 ps and 
 from the eighth cycle on, so a longer run would leave the 0.3 ps band. CI therefore uses 2 ps.
 
 `make step-check` repeats the 1 ps and 2 ps runs side by side and fails when DIV − REFD differs by
-more than 0.3 ps in any cycle.
-
-An earlier form of the bench, kept for the record, split the lock into a behavioural settling run
-and ten transistor cycles, because 40 REF cycles at 1 ps took over an hour a corner. Its
-correction check took zero as the target while the transistor loop settles at about −2.5 ps, so
-the lock row read 0 at tt_25c although the loop locked (see the design failures page).
+more than 0.3 ps in any cycle. The table above comes from the three separate runs, and the target
+itself has not been run yet.
 
 ## Start-up
 
