@@ -26,8 +26,9 @@ loop keeps the ring centred on N times the reference.
 ## Results
 
 Every figure is from a schematic simulation in ngspice on the ASAP7 models, with 0.15 fF on every
-local net. The model rows are open, because the behavioural model, the noise budget and the
-control logic are not built yet (see `signoff/pending`).
+local net, in the CI sign-off run (`make test` on a clean clone). The model rows are open, because
+the behavioural model, the noise budget and the control logic are not built yet (see
+`signoff/pending`).
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
@@ -75,9 +76,10 @@ make test
 ```
 
 `make test` runs the measurement tests, then `signoff run signoff/mdll.toml` whole, then prints
-`signoff/pending`. The last line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed
-off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`,
-and `SIGNOFF FAIL` stops CI.
+`signoff/pending`. It took 2,491 s on 8 cores in the last CI run, over the 30-minute aim, because
+the whole transistor loop takes about 37 minutes of CPU a corner at its 2 ps step limit. The last
+line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 
 Other targets:
 

@@ -78,8 +78,8 @@ once.
 ## Results
 
 The rows of the specification at each corner. Ring figures are from the `blocks` bench of the
-CI sign-off run, and lock, DJ and power from the `loop` bench, the whole transistor loop at a
-2 ps step limit (`make loop` at each corner).
+CI sign-off run, and lock, DJ and power from the `loop` bench of the same run, the whole
+transistor loop at a 2 ps step limit.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
