@@ -157,7 +157,10 @@ loop benches start the ring from a kick on P0 and N0.
 
 ## Known limits
 
-- DJ at mid TRIM is far above 5 ps (22.8 ps at tt). The trim logic is to take it out.
+- DJ at mid TRIM is far above 5 ps (22.7 ps at tt_25c, `loop` bench). The trim logic is to take it out.
+- The whole transistor loop does not lock at ss_125c or ff_m40c (`loop` bench, CI run). At
+  ss_125c VCTRL runs out of the window to 0.66 V. At ff_m40c DIV − REFD alternates by 1.07 ps
+  from cycle to cycle, just over the lock test's 1 ps.
 - K_f at the lock point spreads from 0.40 /V (ss_125c, band 00000 at 0.44 V) to 3.95 /V
   (ff_m40c) in the ring bench, so the tracking bandwidth moves well outside 8 to 15 MHz. The
   pump DAC is not built.
