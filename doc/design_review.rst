@@ -75,8 +75,9 @@ yet, the part is on the open list in ``signoff/pending``.
      - Start from the model's V_c with a 10 ps error, 40 REF cycles in all, and measure the rate
        first.
      - Loop bench log (``steps``, ``cpu_s``, ``ref_cycles``), recorded in the CPU cost section
-       of the datasheet. A 2 ps step limit halves the whole loop's CPU time and holds DIV − REFD
-       against the 1 ps run (``make step-check``), so CI runs the whole transistor loop at every
+       of the datasheet. A 2 ps step limit halves the whole loop's time steps, cuts its CPU time
+       to about 60 % and holds DIV − REFD within 0.21 ps of the 1 ps run at tt_25c
+       (``make step-check`` repeats the pair), so CI runs the whole transistor loop at every
        corner instead of the two-run form.
    * - SR-1
      - breaks start-up

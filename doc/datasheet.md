@@ -128,9 +128,9 @@ clock-tree root and 12 in the stimuli). CI runs it whole at every corner, in the
 Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
 85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
 about 100 s of CPU a REF cycle, so the CI run uses a 2 ps limit. The table holds the three runs
-made at tt_25c to choose it (`benches/loop.py tt_25c` with its step limit set to each value, seven simulations
-sharing the eight cores, so CPU seconds are higher than on an idle machine). Every figure is from
-the schematic.
+made at tt_25c to choose it (`benches/loop.py tt_25c` with its step limit set to each value).
+Seven simulations shared the eight cores, so CPU seconds are higher than on an idle machine.
+Every figure is from the schematic.
 
 | step limit | locked | settled DIV − REFD (ps) | largest difference from the 1 ps run (ps) | DJ (ps) | power (mW) | time steps | CPU (s) | REF cycles |
 |---|---|---|---|---|---|---|---|---|

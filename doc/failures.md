@@ -292,8 +292,8 @@ In the CI run the ten transistor cycles at tt_25c went from 28.1 ps to 1.6 ps an
 took zero as the target, so it flagged the settled cycles as wrong-signed and the error as not
 halving, and the lock row read 0. The two-run form is gone from CI. Device evaluation sets the
 cost of a time step and the step limit sets the number of steps, so a 2 ps limit halves the
-whole loop's CPU time, and the whole transistor loop now runs in CI at every corner with the lock
-test judging its last 16 cycles.
+steps and cuts the CPU time to about 60 %. The whole transistor loop now runs in CI at every
+corner, and the lock test judges its last 16 cycles.
 
 ### Coarser step limit drifts at 3 ps
 
