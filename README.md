@@ -76,7 +76,7 @@ make test
 ```
 
 `make test` runs the measurement tests, then `signoff run signoff/mdll.toml` whole, then prints
-`signoff/pending`. It took 2,491 s on 8 cores in the last CI run, over the 30-minute aim, because
+`signoff/pending`. It took 2,264 s on 8 cores in the last CI run, over the 30-minute aim, because
 the whole transistor loop takes about 37 minutes of CPU a corner at its 2 ps step limit. The last
 line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
