@@ -47,8 +47,8 @@ and detector, and holds it. At ss_125c the lock point sits at 0.41 V near the to
 window, VCTRL runs to 0.66 V and DIV settles 100 ps ahead of REFD. At ff_m40c the error
 alternates between −2.1 and −1.1 ps from cycle to cycle, a step of 1.07 ps against the 1 ps that
 the lock test allows. The loop's gain is highest there (K_f 3.13 /V at the lock point against
-1.84 /V at tt_25c, with about the same pump current), and the pump DAC that is to even it out is not
-built yet. Both corners stay on the open list.
+1.84 /V at tt_25c, with about the same pump current), and the pump DAC that is to even it out is
+not built yet. Both corners stay on the open list.
 
 DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
 trim logic, which is not built yet, is to take that out. The bandwidth, spur, random jitter, supply
