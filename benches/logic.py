@@ -1,0 +1,179 @@
+"""Logic bench"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["rtl/mdll_ctrl.sv"]
+BENCH = ["tb/tb_logic.sv", "tb/mdll_plant.sv"]
+RESET = ["tb/tb_reset.sv"]
+
+CASES = ["cold_n15", "cold_n8", "slow_kf", "fast_kf", "between_bands", "out_of_range",
+         "out_of_range_acq", "phase_jump", "inj_force_off", "ndiv_write", "registers"]
+
+# Warnings that are read and accepted, by tool, code and a piece of the message
+ACCEPTED = [
+    ("verilator", "UNUSEDSIGNAL", "'DIV'",
+     "every count is the prescaler's and selgen retimes every handover to its SEL boundary, "
+     "so DIV is not sampled; the port stays in the architecture's list"),
+    ("yosys", "ABC", "The network is combinational",
+     "ABC's note on the purely combinational part that it maps, not a fault of the netlist"),
+]
+
+
+class LogicError(RuntimeError):
+    """A tool is missing or crashed, or its log can't be read."""
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def accepted(tool, code, message):
+    return any(tool == entry[0] and code == entry[1] and entry[2] in message for entry in ACCEPTED)
+
+
+def lint_findings(log):
+    """Warnings and errors of a Verilator lint log that are not accepted."""
+    findings = []
+    for line in log.splitlines():
+        found = re.match(r"%(Warning|Error)(?:-([A-Z0-9_]+))?: (.*)", line)
+        if not found:
+            continue
+        kind, code, message = found.groups()
+        if kind == "Error" or not accepted("verilator", code or "", message):
+            findings.append(line.strip())
+    return findings
+
+
+def synth_findings(log):
+    """Warnings, errors and inferred latches of a Yosys log that are not accepted.
+
+    A latch cell that survives synthesis fails the script itself (select -assert-none).
+    """
+    if "Printing statistics" not in log or "End of script" not in log:
+        raise LogicError("the synthesis log has no statistics or no end of script")
+    findings = []
+    for line in log.splitlines():
+        text = line.strip()
+        if re.match(r"(ABC: )?(Warning|ERROR|Error)\b", text):
+            tool = "ABC" if text.startswith("ABC:") else ""
+            if not accepted("yosys", tool, text):
+                findings.append(text)
+        elif re.search(r"latch inferred", text, re.IGNORECASE):
+            findings.append(text)
+    return findings
+
+
+def figure(log, name):
+    """The last integer printed as 'name = n'."""
+    values = re.findall(rf"^{name} = (\d+)\s*$", log, re.MULTILINE)
+    if not values:
+        raise LogicError(f"no '{name} = n' line in the log")
+    return int(values[-1])
+
+
+def reset_figures(log):
+    """Unknown output bits of the reset test, which must report all four of its checks."""
+    checks = re.findall(r"^.*: (\d+) unknown output bits$", log, re.MULTILINE)
+    if len(checks) != 4:
+        raise LogicError(f"the reset test reported {len(checks)} of its 4 checks")
+    unknown = figure(log, "unknown_outputs")
+    if unknown != sum(int(count) for count in checks):
+        raise LogicError("the reset test's total disagrees with its checks")
+    return unknown
+
+
+def bench_figures(log, cases=CASES):
+    """Failures of the self-checking bench, with every case run once and the sums agreeing."""
+    results = {}
+    for name, passed, failed in re.findall(r"^case (\w+): (\d+) passed, (\d+) failed$", log, re.MULTILINE):
+        if name in results:
+            raise LogicError(f"case {name} reported twice")
+        results[name] = (int(passed), int(failed))
+    missing = [name for name in cases if name not in results]
+    if missing:
+        raise LogicError(f"cases that did not run: {', '.join(missing)}")
+    if any(passed + failed == 0 for passed, failed in results.values()):
+        raise LogicError("a case made no checks")
+    failures = figure(log, "failures")
+    if figure(log, "cases_run") != len(results) or failures != sum(f for _, f in results.values()):
+        raise LogicError("the bench's totals disagree with its cases")
+    return failures, results
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise LogicError(f"{name} is not installed")
+    return path
+
+
+def run(command, folder, log_name, env=None):
+    """Run one tool in the work folder, keep its log, and return the log's text."""
+    progress(f"logic: {' '.join(command)[:120]}")
+    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / log_name).write_text(text)
+    if result.returncode != 0:
+        raise LogicError(f"{command[0]} exited with {result.returncode}; see {folder / log_name}")
+    return text
+
+
+def measure(corner_name=None):
+    """Lint, synthesis, the reset test and the self-checking bench; no corner bears on them."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ["verilator", "yosys", "iverilog", "vvp"]:
+        tool(name)
+
+    # Lint
+    log = run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", *RTL], folder, "lint.log")
+    findings = lint_findings(log)
+    if findings:
+        raise LogicError("lint: " + "; ".join(findings))
+    progress("logic: lint clean but for the accepted warnings")
+
+    # Synthesise and refuse latches
+    script = (f"read_slang {' '.join(RTL)}; synth -top mdll_ctrl; "
+              "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_*; stat")
+    env = dict(os.environ, TMPDIR="/tmp")
+    log = run(["yosys", "-p", script], folder, "synth.log", env)
+    findings = synth_findings(log)
+    if findings:
+        raise LogicError("synthesis: " + "; ".join(findings))
+    cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
+    progress(f"logic: synthesised with no latch, {cells[-1] if cells else '?'} cells")
+
+    # Reset test
+    run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), *RESET, *RTL], folder, "reset_build.log")
+    log = run(["vvp", "-n", str(folder / "reset.vvp")], folder, "reset.log")
+    unknown = reset_figures(log)
+    progress(f"logic: reset test, {unknown} unknown output bits")
+
+    # Self-checking bench
+    run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), *BENCH, *RTL], folder, "bench_build.log")
+    log = run(["vvp", "-n", str(folder / "bench.vvp")], folder, "bench.log")
+    for line in log.splitlines():
+        if line.startswith(("FAIL", "case", "state", "coldstart", "figures")):
+            progress(f"logic: {line}")
+    failures, _ = bench_figures(log)
+    return {"failures": float(failures), "unknown_outputs": float(unknown)}
+
+
+if __name__ == "__main__":
+    start = time.process_time()
+    try:
+        figures = measure(sys.argv[1] if len(sys.argv) > 1 else None)
+    except LogicError as error:
+        progress(f"logic: {error}")
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    children = os.times()
+    progress(f"logic: {children.children_user + children.children_system + time.process_time() - start:.1f} s CPU")

@@ -1,0 +1,704 @@
+// MDLL control logic
+
+module mdll_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+
+  input  logic       DIV,
+  input  logic       EARLY,
+  input  logic       SLIP,
+  input  logic       CARRY,
+  input  logic [3:0] Q,
+
+  output logic [4:0] BAND,
+  output logic [5:0] TRIM,
+  output logic [4:0] SDLY,
+  output logic [3:0] PDAC,
+  output logic [2:0] NSEL,
+  output logic       INJ_EN,
+  output logic       SKIP,
+  output logic       FORCE,
+  output logic       GCALUP,
+  output logic       GCALDN,
+  output logic       CNT_EN,
+  output logic       ACQ,
+  output logic       PRESET,
+  output logic       CP_EN,
+  output logic       BIAS_EN,
+
+  output logic       LOCKED,
+  output logic       LOL,
+  output logic       CAL_FAIL,
+
+  input  logic [3:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       we,
+  output logic [7:0] rdata
+);
+
+  // Sequencer states, as read in STATUS
+  typedef enum logic [3:0] {
+    S_RESET  = 4'd0,
+    S_BIAS   = 4'd1,
+    S_FORCE  = 4'd2,
+    S_BAND   = 4'd3,
+    S_GAIN   = 4'd4,
+    S_ACQ    = 4'd5,
+    S_INJECT = 4'd6,
+    S_SDLY   = 4'd7,
+    S_TRIM   = 4'd8,
+    S_LOCK   = 4'd9,
+    S_LOCKED = 4'd10,
+    S_LOL    = 4'd11,
+    S_FAIL   = 4'd12,
+    S_PLL    = 4'd13
+  } state_t;
+
+  typedef enum logic [2:0] {
+    P_ENTRY = 3'd0,
+    P_SAR   = 3'd1,
+    P_NEAR  = 3'd2,
+    P_PRE   = 3'd3,
+    P_DOWN  = 3'd4,
+    P_LOW   = 3'd5,
+    P_UP    = 3'd6,
+    P_HIGH  = 3'd7
+  } phase_t;
+
+  // ACQ and TRIM reuse a few phase codes
+  localparam phase_t P_RUN    = P_SAR;
+  localparam phase_t P_EDGE   = P_NEAR;
+  localparam phase_t P_SETTLE = P_SAR;
+  localparam phase_t P_DECIDE = P_NEAR;
+
+  typedef enum logic [1:0] {
+    M_IDLE = 2'd0,
+    M_RUN  = 2'd1,
+    M_WAIT = 2'd2
+  } meter_t;
+
+  typedef struct packed {
+    logic bias;
+    logic force_sel;
+    logic preset;
+    logic cp;
+    logic acq;
+    logic inj;
+    logic skip;
+    logic gcalup;
+    logic gcaldn;
+  } mode_t;
+
+  localparam int BIAS_CYCLES = 32;
+  localparam int ACQ_TIMEOUT = 256;
+  localparam int EDGE_CYCLES = 64;
+  localparam int SETTLE_CYCLES = 10;
+
+  // Gain thresholds
+  // Entry j is 4096 * (I_acq/I_cp) * 0.20 * 1.2^(j + 0.5) for j = -15 to 14, with I_acq/I_cp = 72/256
+  // from the pump's mirror ratio. A 32-cycle count change D beats entry j when 64 D >= N * entry,
+  // so the number of entries beaten, less 15, is how many 1.2x steps g sits above 0.20.
+  function automatic logic [11:0] gain_step_at(input int j);
+    case (j)
+      0: gain_step_at = 16;     1: gain_step_at = 20;     2: gain_step_at = 24;
+      3: gain_step_at = 28;     4: gain_step_at = 34;     5: gain_step_at = 41;
+      6: gain_step_at = 49;     7: gain_step_at = 59;     8: gain_step_at = 70;
+      9: gain_step_at = 85;     10: gain_step_at = 101;   11: gain_step_at = 122;
+      12: gain_step_at = 146;   13: gain_step_at = 175;   14: gain_step_at = 210;
+      15: gain_step_at = 252;   16: gain_step_at = 303;   17: gain_step_at = 363;
+      18: gain_step_at = 436;   19: gain_step_at = 523;   20: gain_step_at = 628;
+      21: gain_step_at = 754;   22: gain_step_at = 904;   23: gain_step_at = 1085;
+      24: gain_step_at = 1302;  25: gain_step_at = 1563;  26: gain_step_at = 1875;
+      27: gain_step_at = 2250;  28: gain_step_at = 2700;  default: gain_step_at = 3240;
+    endcase
+  endfunction
+
+  // Registers
+  logic       ctrl_start, ctrl_manual, ctrl_relock, ctrl_force_off;
+  logic [2:0] nsel;
+  logic [4:0] band_override;
+  logic [5:0] trim_override;
+  logic [3:0] pdac_override;
+  logic [3:0] lock_field, slip_limit;
+  logic       lol, cal_fail, cal_done;
+
+  state_t     state;
+  phase_t     phase;
+  mode_t      mode;
+  logic [4:0] band_code;
+  logic [5:0] trim_code;
+  logic [4:0] sdly_code;
+  logic [3:0] pdac_code;
+
+  // Decode register writes
+  logic write_ctrl, write_ndiv, write_band, write_trim, write_status, write_pdac;
+  logic running, restart, lol_clear;
+
+  assign write_ctrl   = we && addr == 4'd0;
+  assign write_ndiv   = we && addr == 4'd1;
+  assign write_band   = we && addr == 4'd2;
+  assign write_trim   = we && addr == 4'd3;
+  assign write_status = we && addr == 4'd4;
+  assign write_pdac   = we && addr == 4'd6;
+
+  // A write that changes the loop's setting restarts calibration from BAND
+  assign running = state != S_RESET && state != S_BIAS && state != S_FORCE;
+  assign restart = running && ctrl_start && (write_ndiv
+                   || (write_ctrl && wdata[0] && wdata[1] != ctrl_manual)
+                   || (ctrl_manual && (write_band || write_trim || write_pdac)));
+  assign lol_clear = write_status && wdata[1];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ctrl_start     <= 1'b1;
+      ctrl_manual    <= 1'b0;
+      ctrl_relock    <= 1'b0;
+      ctrl_force_off <= 1'b0;
+      nsel           <= 3'd7;
+      band_override  <= 5'd16;
+      trim_override  <= 6'd32;
+      pdac_override  <= 4'd6;
+      lock_field     <= 4'd7;
+      slip_limit     <= 4'd4;
+    end else if (we) begin
+      case (addr)
+        4'd0: {ctrl_force_off, ctrl_relock, ctrl_manual, ctrl_start} <= wdata[3:0];
+        4'd1: nsel <= wdata[2:0];
+        4'd2: band_override <= wdata[4:0];
+        4'd3: trim_override <= wdata[5:0];
+        4'd5: {lock_field, slip_limit} <= wdata;
+        4'd6: pdac_override <= wdata[3:0];
+        default: ;
+      endcase
+    end
+  end
+
+  // Read back
+  always_comb begin
+    case (addr)
+      4'd0:    rdata = {4'd0, ctrl_force_off, ctrl_relock, ctrl_manual, ctrl_start};
+      4'd1:    rdata = {5'd0, nsel};
+      4'd2:    rdata = {3'd0, band_code};
+      4'd3:    rdata = {2'd0, trim_code};
+      4'd4:    rdata = {state, cal_done, cal_fail, lol, LOCKED};
+      4'd5:    rdata = {lock_field, slip_limit};
+      4'd6:    rdata = {4'd0, pdac_code};
+      4'd7:    rdata = {3'd0, sdly_code};
+      default: rdata = 8'd0;
+    endcase
+  end
+
+  // Prescaler upper count, in the CARRY domain
+  // Gray code keeps every sample in the REF domain within one count of the true value.
+  logic [6:0] carry_count, carry_gray;
+  logic [6:0] carry_next;
+
+  assign carry_next = carry_count + 7'd1;
+
+  always_ff @(posedge CARRY or negedge rst_n) begin
+    if (!rst_n) begin
+      carry_count <= '0;
+      carry_gray  <= '0;
+    end else begin
+      carry_count <= carry_next;
+      carry_gray  <= carry_next ^ (carry_next >> 1);
+    end
+  end
+
+  // Synchronise the Gray count
+  logic [6:0] gray_meta, gray_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= carry_gray;
+      gray_sync <= gray_meta;
+    end
+  end
+
+  function automatic logic [6:0] gray_to_binary(input logic [6:0] gray);
+    gray_to_binary[6] = gray[6];
+    for (int i = 5; i >= 0; i--) gray_to_binary[i] = gray_to_binary[i + 1] ^ gray[i];
+  endfunction
+
+  // Whole prescaler count
+  // Q is read straight from the prescaler, which is legal only while it is stopped: the meter
+  // reads it three REF cycles after CNT_EN falls, when both Q and the synchronised count are still.
+  logic [10:0] snapshot;
+  assign snapshot = {gray_to_binary(gray_sync), Q};
+
+  // Targets for the current divide ratio
+  logic [3:0] ratio;
+  logic [6:0] lock_cycles;
+  logic [3:0] slip_threshold;
+
+  assign ratio = 4'd8 + {1'b0, nsel};
+  assign lock_cycles = {1'b0, lock_field, 2'b00} + 7'd4;
+  assign slip_threshold = (slip_limit == 4'd0) ? 4'd1 : slip_limit;
+
+  function automatic logic [10:0] target(input logic [6:0] cycles, input logic [3:0] n);
+    target = 11'(cycles) * 11'(n);
+  endfunction
+
+  function automatic logic [10:0] distance(input logic [10:0] a, input logic [10:0] b);
+    distance = (a > b) ? a - b : b - a;
+  endfunction
+
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    ones = '0;
+    for (int i = 0; i < 16; i++) ones = ones + 5'(bits[i]);
+  endfunction
+
+  // Output mode of each state
+  function automatic mode_t mode_of(input state_t s);
+    mode_of = '0;
+    case (s)
+      S_RESET:  begin mode_of.preset = 1'b1; mode_of.acq = 1'b1; end
+      S_BIAS, S_BAND, S_FAIL:
+                begin mode_of.bias = 1'b1; mode_of.preset = 1'b1; mode_of.acq = 1'b1; end
+      S_FORCE:  begin mode_of.bias = 1'b1; mode_of.preset = 1'b1; mode_of.acq = 1'b1;
+                      mode_of.force_sel = 1'b1; end
+      S_GAIN:   begin mode_of.bias = 1'b1; mode_of.preset = 1'b1; end
+      S_ACQ:    begin mode_of.bias = 1'b1; mode_of.preset = 1'b1; mode_of.acq = 1'b1; end
+      S_LOL, S_PLL:
+                begin mode_of.bias = 1'b1; mode_of.acq = 1'b1; mode_of.cp = 1'b1; end
+      default:  begin mode_of.bias = 1'b1; mode_of.inj = 1'b1; mode_of.cp = 1'b1; end
+    endcase
+  endfunction
+
+  // Sequencer registers
+  meter_t      meter_state;
+  logic [5:0]  meter_timer;
+  logic [10:0] meter_base;
+  logic [8:0]  timer;
+  logic [6:0]  clear_count;
+  logic [14:0] slip_history;
+  logic [4:0]  sar_bit;
+  logic [1:0]  near_step;
+  logic [4:0]  near_center, best_band;
+  logic [10:0] best_count;
+  logic [10:0] low_count;
+  logic        second_pass, retried;
+  logic [5:0]  trim_bit;
+  logic [5:0]  age;
+  logic [4:0]  votes;
+
+  logic        meter_done;
+  logic [10:0] meter_value;
+
+  assign meter_done  = meter_state == M_WAIT && meter_timer == 6'd0;
+  assign meter_value = snapshot - meter_base;
+
+  // Count decisions and gain step
+  logic [10:0] count_error;
+  logic        count_better;
+  logic [11:0] gain_delta;
+  logic [4:0]  gain_beaten;
+  logic signed [5:0] gain_step, pdac_new;
+  logic [4:0]  early_votes;
+  logic        sdly_keep, trim_keep, last_trim_decision;
+  logic [4:0]  band_edge;
+  logic signed [11:0] edge_error;
+
+  assign count_error  = distance(meter_value, target(7'd16, ratio));
+  assign count_better = count_error < distance(best_count, target(7'd16, ratio));
+  assign gain_delta   = {1'b0, meter_value} - {1'b0, low_count};
+  assign early_votes  = votes + 5'(EARLY);
+  assign edge_error   = $signed({1'b0, meter_value}) - $signed({1'b0, target(7'(EDGE_CYCLES), ratio)});
+
+  always_comb begin
+    gain_beaten = '0;
+    for (int j = 0; j < 30; j++)
+      if (18'(gain_delta) * 18'd64 >= 18'(ratio) * 18'(gain_step_at(j))) gain_beaten = gain_beaten + 5'd1;
+  end
+
+  assign gain_step = 6'sd15 - $signed({1'b0, gain_beaten});
+  assign pdac_new  = $signed({2'b00, pdac_code}) + gain_step;
+
+  // Keep a search bit on a majority of its decisions
+  // EARLY means the sampled edge came first. SDLY keeps a bit that leaves the sampler ahead of
+  // the injected edge, and TRIM keeps a bit while the ring's own edge is still early.
+  assign sdly_keep = early_votes <= 5'd8;
+
+  // The last three TRIM bits take 24 decisions, the first three 8
+  assign last_trim_decision = (trim_bit > 6'd4) ? age == 6'd15 : age == 6'd47;
+  assign trim_keep = (trim_bit > 6'd4) ? early_votes > 5'd4 : early_votes > 5'd12;
+
+  // A loop that times out with the ring two or more counts off target in 64 cycles has V_c pinned
+  // at a window end, because a loop that is not pinned holds the count to N a cycle. The sign of the
+  // error says which end, so the ring steps to the neighbouring band on that side.
+  assign band_edge = edge_error[11] ? band_code - 5'd1 : band_code + 5'd1;
+
+  task automatic go(input state_t s, input phase_t p);
+    state <= s;
+    phase <= p;
+    mode  <= mode_of(s);
+    timer <= '0;
+  endtask
+
+  task automatic start_count(input logic [5:0] cycles);
+    meter_state <= M_RUN;
+    meter_timer <= cycles - 6'd1;
+    meter_base  <= snapshot;
+    CNT_EN      <= 1'b1;
+  endtask
+
+  task automatic fail();
+    go(S_FAIL, P_ENTRY);
+    cal_fail <= 1'b1;
+  endtask
+
+  task automatic start_band();
+    go(S_BAND, P_ENTRY);
+    cal_fail <= 1'b0;
+    cal_done <= 1'b0;
+    retried  <= 1'b0;
+    CNT_EN   <= 1'b0;
+    if (meter_state == M_RUN) begin
+      meter_state <= M_WAIT;
+      meter_timer <= 6'd2;
+    end
+  endtask
+
+  task automatic start_gain(input logic pass);
+    go(S_GAIN, P_PRE);
+    second_pass <= pass;
+  endtask
+
+  task automatic start_acq();
+    go(S_ACQ, P_PRE);
+    clear_count <= '0;
+  endtask
+
+  task automatic start_trim_step(input logic [5:0] code, input logic [5:0] bit_mask);
+    go(S_TRIM, P_SETTLE);
+    trim_code <= code;
+    trim_bit  <= bit_mask;
+  endtask
+
+  task automatic start_lock();
+    go(S_LOCK, P_ENTRY);
+    clear_count  <= '0;
+    slip_history <= '0;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= S_RESET;
+      phase        <= P_ENTRY;
+      mode         <= mode_of(S_RESET);
+      band_code    <= 5'd16;
+      trim_code    <= 6'd32;
+      sdly_code    <= 5'd16;
+      pdac_code    <= 4'd6;
+      lol          <= 1'b0;
+      cal_fail     <= 1'b0;
+      cal_done     <= 1'b0;
+      meter_state  <= M_IDLE;
+      meter_timer  <= '0;
+      meter_base   <= '0;
+      CNT_EN       <= 1'b0;
+      timer        <= '0;
+      clear_count  <= '0;
+      slip_history <= '0;
+      sar_bit      <= '0;
+      near_step    <= '0;
+      near_center  <= '0;
+      best_band    <= '0;
+      best_count   <= '0;
+      low_count    <= '0;
+      second_pass  <= 1'b0;
+      retried      <= 1'b0;
+      trim_bit     <= '0;
+      age          <= '0;
+      votes        <= '0;
+    end else begin
+      timer <= timer + 9'd1;
+
+      // Run the prescaler meter
+      case (meter_state)
+        M_RUN:
+          if (meter_timer == 6'd0) begin
+            CNT_EN      <= 1'b0;
+            meter_state <= M_WAIT;
+            meter_timer <= 6'd2;
+          end else begin
+            meter_timer <= meter_timer - 6'd1;
+          end
+        M_WAIT:
+          if (meter_timer == 6'd0) meter_state <= M_IDLE;
+          else meter_timer <= meter_timer - 6'd1;
+        default: ;
+      endcase
+
+      if (lol_clear) lol <= 1'b0;
+
+      case (state)
+        S_RESET:
+          if (ctrl_start) go(S_BIAS, P_ENTRY);
+
+        // Let the bias settle, then break a latched ring
+        S_BIAS:
+          if (timer == 9'(BIAS_CYCLES - 1)) go(S_FORCE, P_ENTRY);
+
+        S_FORCE:
+          if (timer == 9'(ratio) + 9'd1) start_band();
+
+        // Search the band on 8-cycle counts at the preset V_c
+        S_BAND:
+          case (phase)
+            P_ENTRY:
+              if (ctrl_manual) begin
+                band_code <= band_override;
+                trim_code <= trim_override;
+                pdac_code <= pdac_override;
+                start_acq();
+              end else if (meter_state == M_IDLE || meter_done) begin
+                band_code <= 5'b10000;
+                sar_bit   <= 5'b10000;
+                phase     <= P_SAR;
+                start_count(6'd8);
+              end
+            P_SAR:
+              if (meter_done) begin
+                if (sar_bit == 5'b00001) begin
+                  near_center <= (meter_value < target(7'd8, ratio)) ? band_code & ~sar_bit : band_code;
+                  band_code   <= (meter_value < target(7'd8, ratio)) ? band_code & ~sar_bit : band_code;
+                  near_step   <= 2'd0;
+                  best_count  <= 11'h7ff;
+                  phase       <= P_NEAR;
+                  start_count(6'd16);
+                end else begin
+                  band_code <= ((meter_value < target(7'd8, ratio)) ? band_code & ~sar_bit : band_code)
+                               | (sar_bit >> 1);
+                  sar_bit   <= sar_bit >> 1;
+                  start_count(6'd8);
+                end
+              end
+
+            // Count the band found and its neighbours over 16 cycles, keep the nearest
+            P_NEAR:
+              if (meter_done) begin
+                if (near_step == 2'd0 || count_better) begin
+                  best_band  <= band_code;
+                  best_count <= meter_value;
+                end
+                if (near_step == 2'd0 && near_center != 5'd0) begin
+                  band_code <= near_center - 5'd1;
+                  near_step <= 2'd1;
+                  start_count(6'd16);
+                end else if (near_step != 2'd2 && near_center != 5'd31) begin
+                  band_code <= near_center + 5'd1;
+                  near_step <= 2'd2;
+                  start_count(6'd16);
+                end else begin
+                  phase <= P_PRE;
+                end
+              end
+
+            // Keep the winner; a rail band more than an eighth off target cannot reach it
+            default: begin
+              band_code <= best_band;
+              if ((best_band == 5'd0 && best_count + target(7'd2, ratio) < target(7'd16, ratio))
+                  || (best_band == 5'd31 && best_count > target(7'd16, ratio) + target(7'd2, ratio)))
+                fail();
+              else
+                start_gain(1'b0);
+            end
+          endcase
+
+        // Measure g from two 32-cycle counts about the preset V_c
+        S_GAIN:
+          case (phase)
+            P_PRE: begin
+              phase       <= P_DOWN;
+              mode.preset <= 1'b0;
+              mode.gcaldn <= 1'b1;
+            end
+            P_DOWN: begin
+              phase       <= P_LOW;
+              mode.gcaldn <= 1'b0;
+              start_count(6'd32);
+            end
+            P_LOW:
+              if (meter_done) begin
+                low_count   <= meter_value;
+                phase       <= P_UP;
+                timer       <= '0;
+                mode.gcalup <= 1'b1;
+              end
+            P_UP:
+              if (timer == 9'd1) begin
+                phase       <= P_HIGH;
+                mode.gcalup <= 1'b0;
+                start_count(6'd32);
+              end
+            default:
+              if (meter_done) begin
+                if (gain_delta[11] || gain_delta == '0 || pdac_new < 0 || pdac_new > 15) begin
+                  fail();
+                end else begin
+                  pdac_code <= 4'(pdac_new);
+                  if (!second_pass && (gain_step > 1 || gain_step < -1)) start_gain(1'b1);
+                  else start_acq();
+                end
+              end
+          endcase
+
+        // Acquire as a PLL until SLIP stays clear
+        S_ACQ:
+          case (phase)
+            P_PRE: begin
+              phase       <= P_RUN;
+              timer       <= '0;
+              mode.preset <= 1'b0;
+              mode.cp     <= 1'b1;
+            end
+            P_RUN: begin
+              clear_count <= SLIP ? 7'd0 : clear_count + 7'd1;
+              if (!SLIP && clear_count + 7'd1 >= lock_cycles) begin
+                go(S_INJECT, P_ENTRY);
+              end else if (timer == 9'(ACQ_TIMEOUT - 1)) begin
+                phase <= P_EDGE;
+                start_count(6'(EDGE_CYCLES));
+              end
+            end
+            default:
+              if (meter_done) begin
+                if (!retried && (edge_error >= 2 || edge_error <= -2)
+                    && !(band_code == 5'd0 && edge_error[11])
+                    && !(band_code == 5'd31 && !edge_error[11])) begin
+                  band_code <= band_edge;
+                  retried   <= 1'b1;
+                  start_acq();
+                end else begin
+                  fail();
+                end
+              end
+          endcase
+
+        // Injection and R1 shorted from the same edge
+        S_INJECT:
+          if (timer == 9'd1) begin
+            if (ctrl_manual) begin
+              start_lock();
+            end else begin
+              go(S_SDLY, P_ENTRY);
+              sdly_code <= 5'b10000;
+              sar_bit   <= 5'b10000;
+              age       <= '0;
+              votes     <= '0;
+            end
+          end
+
+        // Search SDLY with injection every cycle
+        // EARLY answers for the sampler delay set two edges before, so the first sample is dropped.
+        S_SDLY: begin
+          age <= age + 6'd1;
+          if (age != 6'd0) votes <= early_votes;
+          if (age == 6'd16) begin
+            age   <= '0;
+            votes <= '0;
+            if (sar_bit == 5'b00001) begin
+              sdly_code <= sdly_keep ? sdly_code : sdly_code & ~sar_bit;
+              start_trim_step(6'b100000, 6'b100000);
+            end else begin
+              sdly_code <= (sdly_keep ? sdly_code : sdly_code & ~sar_bit) | (sar_bit >> 1);
+              sar_bit   <= sar_bit >> 1;
+            end
+          end
+        end
+
+        // Search TRIM on the skipped cycles with V_c held
+        S_TRIM:
+          case (phase)
+            P_SETTLE:
+              if (timer == 9'(SETTLE_CYCLES - 1)) begin
+                phase     <= P_DECIDE;
+                age       <= '0;
+                votes     <= '0;
+                mode.skip <= 1'b1;
+                mode.cp   <= 1'b0;
+              end
+            default: begin
+              // Only odd ages carry a skipped cycle's decision
+              age <= age + 6'd1;
+              if (age[0]) votes <= early_votes;
+              if (last_trim_decision) begin
+                if (trim_bit == 6'b000001) begin
+                  trim_code <= trim_keep ? trim_code : trim_code & ~trim_bit;
+                  cal_done  <= 1'b1;
+                  start_lock();
+                end else begin
+                  start_trim_step((trim_keep ? trim_code : trim_code & ~trim_bit) | (trim_bit >> 1),
+                                  trim_bit >> 1);
+                end
+              end
+            end
+          endcase
+
+        // Count clear cycles to lock, and watch for slips
+        S_LOCK, S_LOCKED: begin
+          slip_history <= {slip_history[13:0], SLIP};
+          clear_count  <= SLIP ? 7'd0 : clear_count + 7'd1;
+          if (ones({slip_history, SLIP}) >= 5'(slip_threshold)) begin
+            go(S_LOL, P_ENTRY);
+            lol <= 1'b1;
+          end else if (state == S_LOCK && !SLIP && clear_count + 7'd1 >= lock_cycles) begin
+            go(S_LOCKED, P_ENTRY);
+          end
+        end
+
+        S_LOL:
+          if (ctrl_relock) start_band();
+
+        // Injection returns only on a clear cycle
+        S_PLL:
+          if (!ctrl_force_off && !SLIP) begin
+            if (cal_done || ctrl_manual) start_lock();
+            else go(S_INJECT, P_ENTRY);
+          end
+
+        default: ;
+      endcase
+
+      // Turn injection off on request, with ACQ from the same edge
+      if (ctrl_force_off && (state == S_INJECT || state == S_SDLY || state == S_TRIM
+                             || state == S_LOCK || state == S_LOCKED))
+        go(S_PLL, P_ENTRY);
+
+      if (restart) start_band();
+
+      if (!ctrl_start) begin
+        go(S_RESET, P_ENTRY);
+        CNT_EN <= 1'b0;
+        if (meter_state == M_RUN) begin
+          meter_state <= M_WAIT;
+          meter_timer <= 6'd2;
+        end
+      end
+    end
+  end
+
+  // Outputs
+  assign BAND     = band_code;
+  assign TRIM     = trim_code;
+  assign SDLY     = sdly_code;
+  assign PDAC     = pdac_code;
+  assign NSEL     = nsel;
+  assign BIAS_EN  = mode.bias;
+  assign FORCE    = mode.force_sel;
+  assign PRESET   = mode.preset;
+  assign CP_EN    = mode.cp;
+  assign ACQ      = mode.acq;
+  assign INJ_EN   = mode.inj;
+  assign SKIP     = mode.skip;
+  assign GCALUP   = mode.gcalup;
+  assign GCALDN   = mode.gcaldn;
+  assign LOCKED   = state == S_LOCKED;
+  assign LOL      = lol;
+  assign CAL_FAIL = cal_fail;
+
+endmodule
