@@ -65,7 +65,7 @@ def synth_findings(log):
             tool = "ABC" if text.startswith("ABC:") else ""
             if not accepted("yosys", tool, text):
                 findings.append(text)
-        elif re.search(r"latch inferred", text, re.IGNORECASE):
+        elif text.startswith("Latch inferred"):
             findings.append(text)
     return findings
 
