@@ -14,7 +14,7 @@ BENCH = ["tb/tb_logic.sv", "tb/mdll_plant.sv"]
 RESET = ["tb/tb_reset.sv"]
 
 CASES = ["cold_n15", "cold_n8", "slow_kf", "fast_kf", "between_bands", "out_of_range",
-         "out_of_range_acq", "phase_jump", "inj_force_off", "ndiv_write", "registers"]
+         "out_of_range_acq", "phase_jump", "inj_force_off", "ndiv_write", "manual", "registers"]
 
 # Warnings that are read and accepted, by tool, code and a piece of the message
 ACCEPTED = [

@@ -683,6 +683,8 @@ module mdll_ctrl (
   end
 
   // Outputs
+  // Every mode output comes straight from a flop, so INJ_EN and ACQ change on one REF edge and
+  // selgen retimes INJ_EN to the SEL boundary that follows it.
   assign BAND     = band_code;
   assign TRIM     = trim_code;
   assign SDLY     = sdly_code;

@@ -273,6 +273,31 @@ module tb_logic;
     end_case();
   endtask
 
+  // Manual codes, and a manual write while running
+  task automatic manual_mode();
+    begin_case("manual", 1.0, 1.0, 0.0, 23);
+    wait_settled(3000);
+    check(LOCKED === 1'b1, "locks");
+    write_register(4'd2, 8'd3);
+    write_register(4'd6, 8'd5);
+    write_register(4'd3, 8'd36);
+    check(BAND == 5'd2 && TRIM != 6'd36, "overrides unused in automatic mode");
+    write_register(4'd0, 8'b0000_0011);
+    check(dut.state == 3, "manual mode restarts from BAND");
+    foreach (state_cycles[i]) state_cycles[i] = 0;
+    lock_cycle = -1;
+    wait_settled(1000);
+    check(BAND == 5'd3 && PDAC == 4'd5 && TRIM == 6'd36, "written codes in use");
+    check(state_cycles[4] == 0 && state_cycles[7] == 0 && state_cycles[8] == 0, "no GAIN, SDLY or TRIM");
+    check_locked("manual codes");
+    write_register(4'd2, 8'd2);
+    check(dut.state == 3, "a manual BAND write restarts from BAND");
+    lock_cycle = -1;
+    wait_settled(1000);
+    check(BAND == 5'd2 && LOCKED === 1'b1, "relocks in the written band");
+    end_case();
+  endtask
+
   // Writes to unmapped addresses and read-only fields
   logic [7:0]  earlier [16];
   logic [7:0]  later [16];
@@ -318,6 +343,7 @@ module tb_logic;
     phase_jump();
     force_off();
     ndiv_write();
+    manual_mode();
     register_writes();
     $display("cases_run = %0d", cases_run);
     $display("failures = %0d", total_failures);
