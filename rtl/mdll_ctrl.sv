@@ -70,6 +70,7 @@ module mdll_ctrl (
   localparam phase_t P_EDGE   = P_NEAR;
   localparam phase_t P_SETTLE = P_SAR;
   localparam phase_t P_DECIDE = P_NEAR;
+  localparam phase_t P_JUDGE  = P_ENTRY;
 
   typedef enum logic [1:0] {
     M_IDLE = 2'd0,
@@ -280,6 +281,7 @@ module mdll_ctrl (
   logic [4:0]  near_center, best_band;
   logic [10:0] best_count;
   logic [10:0] low_count;
+  logic [11:0] gain_delta;
   logic        second_pass, retried;
   logic [5:0]  trim_bit;
   logic [5:0]  age;
@@ -294,7 +296,6 @@ module mdll_ctrl (
   // Count decisions and gain step
   logic [10:0] count_error;
   logic        count_better;
-  logic [11:0] gain_delta;
   logic [4:0]  gain_beaten;
   logic signed [5:0] gain_step, pdac_new;
   logic [4:0]  early_votes;
@@ -304,7 +305,6 @@ module mdll_ctrl (
 
   assign count_error  = distance(meter_value, target(7'd16, ratio));
   assign count_better = count_error < distance(best_count, target(7'd16, ratio));
-  assign gain_delta   = {1'b0, meter_value} - {1'b0, low_count};
   assign early_votes  = votes + 5'(EARLY);
   assign edge_error   = $signed({1'b0, meter_value}) - $signed({1'b0, target(7'(EDGE_CYCLES), ratio)});
 
@@ -409,6 +409,7 @@ module mdll_ctrl (
       best_band    <= '0;
       best_count   <= '0;
       low_count    <= '0;
+      gain_delta   <= '0;
       second_pass  <= 1'b0;
       retried      <= 1'b0;
       trim_bit     <= '0;
@@ -535,15 +536,20 @@ module mdll_ctrl (
                 mode.gcalup <= 1'b0;
                 start_count(6'd32);
               end
-            default:
+            P_HIGH:
               if (meter_done) begin
-                if (gain_delta[11] || gain_delta == '0 || pdac_new < 0 || pdac_new > 15) begin
-                  fail();
-                end else begin
-                  pdac_code <= 4'(pdac_new);
-                  if (!second_pass && (gain_step > 1 || gain_step < -1)) start_gain(1'b1);
-                  else start_acq();
-                end
+                gain_delta <= {1'b0, meter_value} - {1'b0, low_count};
+                phase      <= P_JUDGE;
+              end
+
+            // Judge from the registered count change, which keeps the comparators off the meter's path
+            default:
+              if (gain_delta[11] || gain_delta == '0 || pdac_new < 0 || pdac_new > 15) begin
+                fail();
+              end else begin
+                pdac_code <= 4'(pdac_new);
+                if (!second_pass && (gain_step > 1 || gain_step < -1)) start_gain(1'b1);
+                else start_acq();
               end
           endcase
 

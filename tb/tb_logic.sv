@@ -275,13 +275,15 @@ module tb_logic;
 
   // Manual codes, and a manual write while running
   task automatic manual_mode();
+    logic [14:0] codes;
     begin_case("manual", 1.0, 1.0, 0.0, 23);
     wait_settled(3000);
     check(LOCKED === 1'b1, "locks");
+    codes = {BAND, PDAC, TRIM};
     write_register(4'd2, 8'd3);
     write_register(4'd6, 8'd5);
     write_register(4'd3, 8'd36);
-    check(BAND == 5'd2 && TRIM != 6'd36, "overrides unused in automatic mode");
+    check(codes === {BAND, PDAC, TRIM} && LOCKED === 1'b1, "overrides unused in automatic mode");
     write_register(4'd0, 8'b0000_0011);
     check(dut.state == 3, "manual mode restarts from BAND");
     foreach (state_cycles[i]) state_cycles[i] = 0;
