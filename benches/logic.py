@@ -125,51 +125,63 @@ def run(command, folder, log_name, env=None):
     return text
 
 
-def measure(corner_name=None):
-    """Lint, synthesis, the reset test and the self-checking bench; no corner bears on them."""
+def sweep_cases():
+    return [f"{gain}_n{n}_s{seed}" for n in range(8, 16) for seed in range(30, 36)
+            for gain in ["tt", "slow", "fast"]]
+
+
+def measure(corner_name=None, sweep=False):
+    """Lint, synthesis, the reset test and the self-checking bench; no corner bears on them.
+
+    With sweep, only the self-checking bench runs, over cold starts at every N.
+    """
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     for name in ["verilator", "yosys", "iverilog", "vvp"]:
         tool(name)
 
-    # Lint
-    log = run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", *RTL], folder, "lint.log")
-    findings = lint_findings(log)
-    if findings:
-        raise LogicError("lint: " + "; ".join(findings))
-    progress("logic: lint clean but for the accepted warnings")
+    if not sweep:
+        # Lint
+        log = run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", *RTL], folder, "lint.log")
+        findings = lint_findings(log)
+        if findings:
+            raise LogicError("lint: " + "; ".join(findings))
+        progress("logic: lint clean but for the accepted warnings")
 
-    # Synthesise and refuse latches
-    script = (f"read_slang {' '.join(RTL)}; synth -top mdll_ctrl; "
-              "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_*; stat")
-    env = dict(os.environ, TMPDIR="/tmp")
-    log = run(["yosys", "-p", script], folder, "synth.log", env)
-    findings = synth_findings(log)
-    if findings:
-        raise LogicError("synthesis: " + "; ".join(findings))
-    cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
-    progress(f"logic: synthesised with no latch, {cells[-1] if cells else '?'} cells")
+        # Synthesise and refuse latches
+        script = (f"read_slang {' '.join(RTL)}; synth -top mdll_ctrl; "
+                  "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_*; stat")
+        env = dict(os.environ, TMPDIR="/tmp")
+        log = run(["yosys", "-p", script], folder, "synth.log", env)
+        findings = synth_findings(log)
+        if findings:
+            raise LogicError("synthesis: " + "; ".join(findings))
+        cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
+        progress(f"logic: synthesised with no latch, {cells[-1] if cells else '?'} cells")
 
-    # Reset test
-    run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), *RESET, *RTL], folder, "reset_build.log")
-    log = run(["vvp", "-n", str(folder / "reset.vvp")], folder, "reset.log")
-    unknown = reset_figures(log)
-    progress(f"logic: reset test, {unknown} unknown output bits")
+        # Reset test
+        run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), *RESET, *RTL], folder, "reset_build.log")
+        log = run(["vvp", "-n", str(folder / "reset.vvp")], folder, "reset.log")
+        unknown = reset_figures(log)
+        progress(f"logic: reset test, {unknown} unknown output bits")
 
     # Self-checking bench
     run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), *BENCH, *RTL], folder, "bench_build.log")
-    log = run(["vvp", "-n", str(folder / "bench.vvp")], folder, "bench.log")
+    command = ["vvp", "-n", str(folder / "bench.vvp")] + (["+sweep"] if sweep else [])
+    log = run(command, folder, "sweep.log" if sweep else "bench.log")
     for line in log.splitlines():
         if line.startswith(("FAIL", "case", "state", "coldstart", "figures")):
             progress(f"logic: {line}")
-    failures, _ = bench_figures(log)
+    failures, _ = bench_figures(log, sweep_cases() if sweep else CASES)
+    if sweep:
+        return {"sweep_failures": float(failures)}
     return {"failures": float(failures), "unknown_outputs": float(unknown)}
 
 
 if __name__ == "__main__":
     start = time.process_time()
     try:
-        figures = measure(sys.argv[1] if len(sys.argv) > 1 else None)
+        figures = measure(sweep=sys.argv[1:] == ["sweep"])
     except LogicError as error:
         progress(f"logic: {error}")
         sys.exit(1)

@@ -334,19 +334,33 @@ module tb_logic;
     end_case();
   endtask
 
+  // Cold starts at every N over three tuning gains and six seeds (+sweep, outside CI)
+  task automatic sweep();
+    for (int n = 0; n < 8; n++)
+      for (int seed = 30; seed < 36; seed++) begin
+        cold_start($sformatf("tt_n%0d_s%0d", 8 + n, seed), n, 1.0, seed, 1'b1);
+        cold_start($sformatf("slow_n%0d_s%0d", 8 + n, seed), n, 0.19, seed, 1'b0);
+        cold_start($sformatf("fast_n%0d_s%0d", 8 + n, seed), n, 1.85, seed, 1'b0);
+      end
+  endtask
+
   initial begin
-    cold_start("cold_n15", 7, 1.0, 1, 1'b1);
-    cold_start("cold_n8", 0, 1.0, 2, 1'b1);
-    cold_start("slow_kf", 7, 0.19, 3, 1'b0);
-    cold_start("fast_kf", 7, 1.85, 4, 1'b0);
-    between_bands();
-    out_of_range("out_of_range", 0.6, 0.0);
-    out_of_range("out_of_range_acq", 4.6875 / (5.0367 * 1.06), 0.12);
-    phase_jump();
-    force_off();
-    ndiv_write();
-    manual_mode();
-    register_writes();
+    if ($test$plusargs("sweep")) begin
+      sweep();
+    end else begin
+      cold_start("cold_n15", 7, 1.0, 1, 1'b1);
+      cold_start("cold_n8", 0, 1.0, 2, 1'b1);
+      cold_start("slow_kf", 7, 0.19, 3, 1'b0);
+      cold_start("fast_kf", 7, 1.85, 4, 1'b0);
+      between_bands();
+      out_of_range("out_of_range", 0.6, 0.0);
+      out_of_range("out_of_range_acq", 4.6875 / (5.0367 * 1.06), 0.12);
+      phase_jump();
+      force_off();
+      ndiv_write();
+      manual_mode();
+      register_writes();
+    end
     $display("cases_run = %0d", cases_run);
     $display("failures = %0d", total_failures);
     $finish;
