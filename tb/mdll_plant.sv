@@ -63,7 +63,10 @@ module mdll_plant (
   real    frequency_scale = 1.0;   // every band
   real    tuning_scale = 1.0;      // V_c reach about the preset, so K_f too
   real    band_step = 0.0;         // above zero, bands in even steps in place of the table
-  real    pump_base = 3.0e-6;      // I_cp at PDAC = 0; each code is 1.2x
+  // I_cp at PDAC = 0, each code 1.2x more
+  // With tuning scales of 1.85, 1 and 0.19 (K_f of 3.95, 2.13 and 0.40 /V, the ring bench's spread),
+  // 3 uA puts g = 0.20 near codes 2, 5 and 14.
+  real    pump_base = 3.0e-6;
   real    acq_ratio = 0.27;        // I_acq / I_cp
   real    mux_mismatch_ps = 2.5;   // FB input against REF input
   real    sampler_offset_ps = 3.0;
