@@ -271,7 +271,7 @@ module mdll_ctrl (
 
   // Sequencer registers
   meter_t      meter_state;
-  logic [5:0]  meter_timer;
+  logic [6:0]  meter_timer;
   logic [10:0] meter_base;
   logic [8:0]  timer;
   logic [6:0]  clear_count;
@@ -290,7 +290,7 @@ module mdll_ctrl (
   logic        meter_done;
   logic [10:0] meter_value;
 
-  assign meter_done  = meter_state == M_WAIT && meter_timer == 6'd0;
+  assign meter_done  = meter_state == M_WAIT && meter_timer == 7'd0;
   assign meter_value = snapshot - meter_base;
 
   // Count decisions and gain step
@@ -338,9 +338,9 @@ module mdll_ctrl (
     timer <= '0;
   endtask
 
-  task automatic start_count(input logic [5:0] cycles);
+  task automatic start_count(input logic [6:0] cycles);
     meter_state <= M_RUN;
-    meter_timer <= cycles - 6'd1;
+    meter_timer <= cycles - 7'd1;
     meter_base  <= snapshot;
     CNT_EN      <= 1'b1;
   endtask
@@ -358,7 +358,7 @@ module mdll_ctrl (
     CNT_EN   <= 1'b0;
     if (meter_state == M_RUN) begin
       meter_state <= M_WAIT;
-      meter_timer <= 6'd2;
+      meter_timer <= 7'd2;
     end
   endtask
 
@@ -421,16 +421,16 @@ module mdll_ctrl (
       // Run the prescaler meter
       case (meter_state)
         M_RUN:
-          if (meter_timer == 6'd0) begin
+          if (meter_timer == 7'd0) begin
             CNT_EN      <= 1'b0;
             meter_state <= M_WAIT;
-            meter_timer <= 6'd2;
+            meter_timer <= 7'd2;
           end else begin
-            meter_timer <= meter_timer - 6'd1;
+            meter_timer <= meter_timer - 7'd1;
           end
         M_WAIT:
-          if (meter_timer == 6'd0) meter_state <= M_IDLE;
-          else meter_timer <= meter_timer - 6'd1;
+          if (meter_timer == 7'd0) meter_state <= M_IDLE;
+          else meter_timer <= meter_timer - 7'd1;
         default: ;
       endcase
 
@@ -460,7 +460,7 @@ module mdll_ctrl (
                 band_code <= 5'b10000;
                 sar_bit   <= 5'b10000;
                 phase     <= P_SAR;
-                start_count(6'd8);
+                start_count(7'd8);
               end
             P_SAR:
               if (meter_done) begin
@@ -470,12 +470,12 @@ module mdll_ctrl (
                   near_step   <= 2'd0;
                   best_count  <= 11'h7ff;
                   phase       <= P_NEAR;
-                  start_count(6'd16);
+                  start_count(7'd16);
                 end else begin
                   band_code <= ((meter_value < target(7'd8, ratio)) ? band_code & ~sar_bit : band_code)
                                | (sar_bit >> 1);
                   sar_bit   <= sar_bit >> 1;
-                  start_count(6'd8);
+                  start_count(7'd8);
                 end
               end
 
@@ -489,11 +489,11 @@ module mdll_ctrl (
                 if (near_step == 2'd0 && near_center != 5'd0) begin
                   band_code <= near_center - 5'd1;
                   near_step <= 2'd1;
-                  start_count(6'd16);
+                  start_count(7'd16);
                 end else if (near_step != 2'd2 && near_center != 5'd31) begin
                   band_code <= near_center + 5'd1;
                   near_step <= 2'd2;
-                  start_count(6'd16);
+                  start_count(7'd16);
                 end else begin
                   phase <= P_PRE;
                 end
@@ -521,7 +521,7 @@ module mdll_ctrl (
             P_DOWN: begin
               phase       <= P_LOW;
               mode.gcaldn <= 1'b0;
-              start_count(6'd32);
+              start_count(7'd32);
             end
             P_LOW:
               if (meter_done) begin
@@ -534,7 +534,7 @@ module mdll_ctrl (
               if (timer == 9'd1) begin
                 phase       <= P_HIGH;
                 mode.gcalup <= 1'b0;
-                start_count(6'd32);
+                start_count(7'd32);
               end
             P_HIGH:
               if (meter_done) begin
@@ -568,7 +568,7 @@ module mdll_ctrl (
                 go(S_INJECT, P_ENTRY);
               end else if (timer == 9'(ACQ_TIMEOUT - 1)) begin
                 phase <= P_EDGE;
-                start_count(6'(EDGE_CYCLES));
+                start_count(7'(EDGE_CYCLES));
               end
             end
             default:
@@ -682,7 +682,7 @@ module mdll_ctrl (
         CNT_EN <= 1'b0;
         if (meter_state == M_RUN) begin
           meter_state <= M_WAIT;
-          meter_timer <= 6'd2;
+          meter_timer <= 7'd2;
         end
       end
     end
