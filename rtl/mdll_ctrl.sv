@@ -71,6 +71,7 @@ module mdll_ctrl (
   localparam phase_t P_SETTLE = P_SAR;
   localparam phase_t P_DECIDE = P_NEAR;
   localparam phase_t P_JUDGE  = P_ENTRY;
+  localparam phase_t P_RETURN = P_SAR;
 
   typedef enum logic [1:0] {
     M_IDLE = 2'd0,
@@ -282,7 +283,8 @@ module mdll_ctrl (
   logic [10:0] best_count;
   logic [10:0] low_count;
   logic [11:0] gain_delta;
-  logic        second_pass, retried;
+  logic        second_pass, refine, retried;
+  logic [3:0]  pdac_first, pdac_next;
   logic [5:0]  trim_bit;
   logic [5:0]  age;
   logic [4:0]  votes;
@@ -311,7 +313,8 @@ module mdll_ctrl (
   always_comb begin
     gain_beaten = '0;
     for (int j = 0; j < 30; j++)
-      if (18'(gain_delta) * 18'd64 >= 18'(ratio) * 18'(gain_step_at(j))) gain_beaten = gain_beaten + 5'd1;
+      if (18'(gain_delta) * (second_pass ? 18'd32 : 18'd64) >= 18'(ratio) * 18'(gain_step_at(j)))
+        gain_beaten = gain_beaten + 5'd1;
   end
 
   assign gain_step = 6'sd15 - $signed({1'b0, gain_beaten});
@@ -355,6 +358,7 @@ module mdll_ctrl (
     cal_fail <= 1'b0;
     cal_done <= 1'b0;
     retried  <= 1'b0;
+    refine   <= 1'b0;
     CNT_EN   <= 1'b0;
     if (meter_state == M_RUN) begin
       meter_state <= M_WAIT;
@@ -362,14 +366,22 @@ module mdll_ctrl (
     end
   endtask
 
-  task automatic start_gain(input logic pass);
+  // The second pass runs about the V_c that ACQ reached, at the first pass's code
+  task automatic start_gain(input logic at_lock);
     go(S_GAIN, P_PRE);
-    second_pass <= pass;
+    second_pass <= at_lock;
+    if (at_lock) begin
+      mode.preset <= 1'b0;
+      pdac_code   <= pdac_first;
+    end else begin
+      pdac_first  <= pdac_code;
+    end
   endtask
 
-  task automatic start_acq();
+  task automatic start_acq(input logic from_preset);
     go(S_ACQ, P_PRE);
     clear_count <= '0;
+    if (!from_preset) mode.preset <= 1'b0;
   endtask
 
   task automatic start_trim_step(input logic [5:0] code, input logic [5:0] bit_mask);
@@ -411,7 +423,10 @@ module mdll_ctrl (
       low_count    <= '0;
       gain_delta   <= '0;
       second_pass  <= 1'b0;
+      refine       <= 1'b0;
       retried      <= 1'b0;
+      pdac_first   <= '0;
+      pdac_next    <= '0;
       trim_bit     <= '0;
       age          <= '0;
       votes        <= '0;
@@ -455,7 +470,7 @@ module mdll_ctrl (
                 band_code <= band_override;
                 trim_code <= trim_override;
                 pdac_code <= pdac_override;
-                start_acq();
+                start_acq(1'b1);
               end else if (meter_state == M_IDLE || meter_done) begin
                 band_code <= 5'b10000;
                 sar_bit   <= 5'b10000;
@@ -510,7 +525,9 @@ module mdll_ctrl (
             end
           endcase
 
-        // Measure g from two 32-cycle counts about the preset V_c
+        // Measure g from two counts about the preset V_c, or about the lock point
+        // The pass about the lock point counts over 64 cycles at the first pass's code, which keeps
+        // its V_c steps as small as the first pass's and doubles the count change.
         S_GAIN:
           case (phase)
             P_PRE: begin
@@ -521,7 +538,7 @@ module mdll_ctrl (
             P_DOWN: begin
               phase       <= P_LOW;
               mode.gcaldn <= 1'b0;
-              start_count(7'd32);
+              start_count(second_pass ? 7'd64 : 7'd32);
             end
             P_LOW:
               if (meter_done) begin
@@ -534,7 +551,7 @@ module mdll_ctrl (
               if (timer == 9'd1) begin
                 phase       <= P_HIGH;
                 mode.gcalup <= 1'b0;
-                start_count(7'd32);
+                start_count(second_pass ? 7'd64 : 7'd32);
               end
             P_HIGH:
               if (meter_done) begin
@@ -542,14 +559,29 @@ module mdll_ctrl (
                 phase      <= P_JUDGE;
               end
 
+            // Step V_c back to the lock point at the measuring code, then take the new code
+            P_RETURN: begin
+              mode.gcaldn <= 1'b0;
+              pdac_code   <= pdac_next;
+              start_acq(1'b0);
+            end
+
             // Judge from the registered count change, which keeps the comparators off the meter's path
+            // K_f moves along the tuning curve, so the first pass is refined about the lock point when
+            // its reading is far off or when the kept band's count puts the lock point more than one
+            // V_c step from the preset.
             default:
               if (gain_delta[11] || gain_delta == '0 || pdac_new < 0 || pdac_new > 15) begin
                 fail();
+              end else if (second_pass) begin
+                pdac_next   <= 4'(pdac_new);
+                phase       <= P_RETURN;
+                mode.gcaldn <= 1'b1;
               end else begin
                 pdac_code <= 4'(pdac_new);
-                if (!second_pass && (gain_step > 1 || gain_step < -1)) start_gain(1'b1);
-                else start_acq();
+                refine    <= gain_step > 1 || gain_step < -1
+                             || 13'(distance(best_count, target(7'd16, ratio))) * 13'd4 > 13'(gain_delta);
+                start_acq(1'b1);
               end
           endcase
 
@@ -565,7 +597,12 @@ module mdll_ctrl (
             P_RUN: begin
               clear_count <= SLIP ? 7'd0 : clear_count + 7'd1;
               if (!SLIP && clear_count + 7'd1 >= lock_cycles) begin
-                go(S_INJECT, P_ENTRY);
+                if (refine) begin
+                  refine <= 1'b0;
+                  start_gain(1'b1);
+                end else begin
+                  go(S_INJECT, P_ENTRY);
+                end
               end else if (timer == 9'(ACQ_TIMEOUT - 1)) begin
                 phase <= P_EDGE;
                 start_count(7'(EDGE_CYCLES));
@@ -578,7 +615,8 @@ module mdll_ctrl (
                     && !(band_code == 5'd31 && !edge_error[11])) begin
                   band_code <= band_edge;
                   retried   <= 1'b1;
-                  start_acq();
+                  refine    <= 1'b1;
+                  start_acq(1'b1);
                 end else begin
                   fail();
                 end
