@@ -139,7 +139,7 @@ module tb_logic;
   endtask
 
   // Checks of a loop that should be locked and trimmed
-  task automatic check_locked(input string where, input logic judge_gain = 1'b1);
+  task automatic check_locked(input string where);
     real low, high, dj;
     integer slips;
     check(LOCKED === 1'b1, {where, ": LOCKED"});
@@ -148,9 +148,8 @@ module tb_logic;
     high = plant.frequency(BAND, 0.45);
     check(target_ghz() > low && target_ghz() < high, {where, ": band reaches the target"});
     check(plant.v_c > 0.20 && plant.v_c < 0.45, {where, ": V_c inside the window"});
-    if (judge_gain)
-      check(plant.gain >= 0.148 && plant.gain <= 0.259,
-            $sformatf("%s: g = %.3f in 0.148 to 0.259", where, plant.gain));
+    check(plant.gain >= 0.148 && plant.gain <= 0.259,
+          $sformatf("%s: g = %.3f in 0.148 to 0.259", where, plant.gain));
     slips = 0;
     repeat (100) begin
       @(posedge clk);
@@ -193,10 +192,7 @@ module tb_logic;
     check(plant.frequency(first_band, 0.45) < target_ghz(), "band kept at first falls short of the target");
     wait_settled(4000);
     check(first_band != BAND, "ACQ stepped one band after its timeout");
-
-    // Lock lands near the foot of the new band, outside the middle 60 % of the window where
-    // GAIN's reading at the preset holds, so g is logged here and judged in the cold starts.
-    check_locked("after the band step", 1'b0);
+    check_locked("after the band step");
     end_case();
   endtask
 
