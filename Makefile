@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup plots lock
+.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup logic logic-sweep plots lock
 
 all: test
 
@@ -41,6 +41,14 @@ loop-full: venv
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv
 	$(PYTHON) benches/step_check.py $(CORNER)
+
+# Lint, synthesise and simulate the control logic
+logic: venv
+	$(PYTHON) benches/logic.py
+
+# Cold-start the logic at every N over three tuning gains
+logic-sweep: venv
+	$(PYTHON) benches/logic.py sweep
 
 # Start the ring from its latched state at every corner
 startup: venv
