@@ -1,0 +1,209 @@
+"""Model parameters from block figures"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FILTER = ROOT / "circuits" / "lpf.sp"
+BANDS = 32
+CODES = 16
+RESET_CODE = 4
+DAC_STEP = 1.2
+WINDOW = (0.20, 0.45)
+POINTS = (0.200, 0.325, 0.450)
+
+REQUIRED = ["ring_ks_per_v", "ring_mux_delay_ps", "ring_lock_ghz", "cp_icp_up_ua", "cp_icp_dn_ua",
+            "cp_iacq_ua", "pfd_reset_ps", "selgen_div_tff_ps", "selgen_sel_gate_ps",
+            "refpath_refd_minus_refp_mid_ps", "refpath_clkbuf_delay_rise_ps",
+            "refpath_dcdl_lsb_mean_ps", "refpath_dcdl_range_lo_ps", "refpath_dcdl_range_hi_ps"]
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class FitError(ValueError):
+    pass
+
+
+# Figures
+
+def read_figures(text):
+    """The 'name = value' lines of a bench log; comment and progress lines are skipped."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        found = LINE.match(line)
+        if not found or line.lstrip().startswith("#"):
+            continue
+        name, value = found[1], found[2]
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise FitError(f"line {number}: {name} = {value} is not a number") from None
+    if not figures:
+        raise FitError("no figures found")
+    return figures
+
+
+def _figure(figures, name):
+    if name not in figures:
+        raise FitError(f"figure {name} is missing")
+    try:
+        value = float(figures[name])
+    except (TypeError, ValueError):
+        raise FitError(f"figure {name} is not a number") from None
+    if not math.isfinite(value):
+        raise FitError(f"figure {name} is not finite")
+    return value
+
+
+def _positive(figures, name):
+    value = _figure(figures, name)
+    if value <= 0:
+        raise FitError(f"figure {name} must be positive, not {value:g}")
+    return value
+
+
+# Tuning curve
+
+def quadratic(voltages, frequencies):
+    """Coefficients (highest power first) of the parabola through three tuning points."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.shape != (3,) or frequencies.shape != (3,):
+        raise FitError("a tuning curve needs exactly three points")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
+        raise FitError("a tuning point is not finite")
+    if np.any(np.diff(voltages) <= 0):
+        raise FitError("tuning voltages must rise")
+    if np.any(frequencies <= 0):
+        raise FitError("tuning frequencies must be positive")
+    return np.polyfit(voltages, frequencies, 2)
+
+
+def lock_voltage(coefficients, target, window=WINDOW):
+    """The control voltage inside the window where the parabola meets the target, or None."""
+    roots = np.roots(np.asarray(coefficients, dtype=float) - np.array([0.0, 0.0, target]))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-9 and window[0] <= root.real <= window[1]
+              and np.polyval(np.polyder(coefficients), root.real) > 0]
+    return min(inside) if inside else None
+
+
+def gain(coefficients, voltage):
+    """K_f = (1/f) df/dV at a control voltage."""
+    return float(np.polyval(np.polyder(coefficients), voltage) / np.polyval(coefficients, voltage))
+
+
+# Loop filter
+
+def _value(text):
+    found = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip(), re.I)
+    if not found:
+        raise FitError(f"cannot read the value {text!r}")
+    return float(found[1]) * SUFFIX[(found[2] or "").lower()] if found[2] else float(found[1])
+
+
+def filter_values(corner_params, path=FILTER):
+    """C1, C2 and R1 of the loop filter's netlist at a corner's rscale and cscale."""
+    text = Path(path).read_text()
+    values = {}
+    for name, scale in (("C1", "cscale"), ("C2", "cscale"), ("R1", "rscale")):
+        found = re.search(rf"(?mi)^{name}\s+\S+\s+\S+\s+\{{\s*(\S+?)\s*\*\s*{scale}\s*\}}", text)
+        if not found:
+            raise FitError(f"{Path(path).name} has no {name} scaled by {scale}")
+        values[name.lower()] = _value(found[1]) * float(corner_params[scale])
+    return values
+
+
+# Pump DAC
+
+def pump_table(figures):
+    """I_cp up, down and I_acq (A) for every PDAC code, and a note on where they came from."""
+    up = _positive(figures, "cp_icp_up_ua") * 1e-6
+    down = _positive(figures, "cp_icp_dn_ua") * 1e-6
+    acquire = _positive(figures, "cp_iacq_ua") * 1e-6
+    names = [f"cp_icp_code{code:02d}_ua" for code in range(CODES)]
+    given = [name for name in names if name in figures]
+    if given and len(given) < CODES:
+        missing = sorted(set(names) - set(given))
+        raise FitError(f"pump DAC figures incomplete, missing {', '.join(missing)}")
+    if given:
+        currents = np.array([_positive(figures, name) for name in names]) * 1e-6
+        if np.any(np.diff(currents) <= 0):
+            raise FitError("pump DAC currents do not rise with the code")
+        scale = currents / currents[RESET_CODE]
+        note = "pump: I_cp per PDAC code from the pump bench's code figures"
+    else:
+        scale = DAC_STEP ** (np.arange(CODES) - RESET_CODE)
+        note = (f"pump: no PDAC figures, so I_cp = {up * 1e6:.2f} uA (up) and {down * 1e6:.2f} uA "
+                f"(down) is taken as code {RESET_CODE} and scaled by {DAC_STEP} a code")
+    # Up and down keep the measured ratio, and I_acq follows the code.
+    return {"up": up * scale, "down": down * scale, "acquire": acquire * scale, "note": note}
+
+
+# Everything
+
+def parameters(figures, corner):
+    """Model parameters from the block figures of one corner."""
+    values = {name: _figure(figures, name) for name in REQUIRED}
+    for name in ("ring_mux_delay_ps", "ring_lock_ghz", "pfd_reset_ps", "selgen_div_tff_ps",
+                 "refpath_clkbuf_delay_rise_ps", "refpath_dcdl_lsb_mean_ps"):
+        _positive(figures, name)
+
+    # Tuning table per band
+    bands = {}
+    for band in range(BANDS):
+        names = [f"ring_band{band:02d}_{point}_ghz" for point in ("lo", "preset", "hi")]
+        present = [name in figures for name in names]
+        if not any(present):
+            continue
+        if not all(present):
+            raise FitError(f"band {band:02d} lacks " + ", ".join(n for n, p in zip(names, present) if not p))
+        frequencies = [_positive(figures, name) * 1e9 for name in names]
+        bands[band] = {"points": frequencies, "curve": quadratic(POINTS, frequencies)}
+    if not bands:
+        raise FitError("no band of the ring's tuning table is given")
+
+    # Filter at the corner's passive spread
+    params = corner["params"]
+    passive = filter_values(params)
+    pump = pump_table(figures)
+
+    # The mux delay is kept as a share of the cycle, so it scales with the ring's period.
+    mux = values["ring_mux_delay_ps"] * 1e-12 * values["ring_lock_ghz"] * 1e9
+    if not 0 < mux < 0.25:
+        raise FitError(f"the mux delay is {mux:.3f} of a cycle, outside 0 to 0.25")
+    lsb = values["refpath_dcdl_lsb_mean_ps"] * 1e-12
+    return {
+        "bands": bands,
+        "ks": values["ring_ks_per_v"],
+        "kf_bench": figures.get("ring_kf_per_v"),
+        "lock_band": int(figures["ring_lock_band"]) if "ring_lock_band" in figures else None,
+        "mux": mux,
+        "div_flop": values["selgen_div_tff_ps"] * 1e-12,
+        "sel_gate": values["selgen_sel_gate_ps"] * 1e-12,
+        "refd_delay": values["refpath_refd_minus_refp_mid_ps"] * 1e-12,
+        "clkbuf_delay": values["refpath_clkbuf_delay_rise_ps"] * 1e-12,
+        "trim_lsb": lsb,
+        "trim_range": (values["refpath_dcdl_range_lo_ps"] * 1e-12, values["refpath_dcdl_range_hi_ps"] * 1e-12),
+        "pfd_reset": values["pfd_reset_ps"] * 1e-12,
+        "pump": pump,
+        "c1": passive["c1"], "c2": passive["c2"], "r1": passive["r1"],
+        "vdd": float(corner["vdd"]),
+        "fref": float(params["fref_hz"]),
+        "notes": [pump["note"]],
+    }
+
+
+def lock_bands(model, n, window=WINDOW):
+    """Bands whose tuning curve reaches N f_ref inside the window, with the lock voltage."""
+    target = n * model["fref"]
+    found = {}
+    for band, entry in sorted(model["bands"].items()):
+        voltage = lock_voltage(entry["curve"], target, window)
+        if voltage is not None:
+            found[band] = voltage
+    return found

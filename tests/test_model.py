@@ -1,0 +1,230 @@
+"""Behavioural loop model tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+import model
+from measure import MeasureError
+
+import fit
+
+FREF = 312.5e6
+CORNER = {"name": "tt_25c", "vdd": 0.7,
+          "params": {"rscale": 1.0, "cscale": 1.0, "fref_hz": FREF}}
+
+
+def figures(**changes):
+    """A whole set of block figures as the block benches print them."""
+    values = {
+        "ring_ks_per_v": 0.104, "ring_kf_per_v": 2.13, "ring_mux_delay_ps": 18.42,
+        "ring_lock_ghz": 4.69, "ring_lock_band": 2, "cp_icp_up_ua": 19.6, "cp_icp_dn_ua": 19.58,
+        "cp_iacq_ua": 2.48, "pfd_reset_ps": 28.2, "selgen_div_tff_ps": 28.2,
+        "selgen_sel_gate_ps": 4.78, "refpath_refd_minus_refp_mid_ps": 13.2,
+        "refpath_clkbuf_delay_rise_ps": 41.2, "refpath_dcdl_lsb_mean_ps": 1.18,
+        "refpath_dcdl_range_lo_ps": -38.1, "refpath_dcdl_range_hi_ps": 36.6,
+        "ring_band02_lo_ghz": 2.896, "ring_band02_preset_ghz": 4.686, "ring_band02_hi_ghz": 5.540,
+        "ring_band31_lo_ghz": 1.540, "ring_band31_preset_ghz": 2.557, "ring_band31_hi_ghz": 3.047,
+    }
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+# Closed-loop bandwidth
+
+def test_bandwidth_of_g_020_matches_the_hand_value():
+    # cos(wT) = (1 + 0.64 - 0.08) / 1.6 = 0.975, w T = 0.224073 rad, f = 0.224073 / 2 pi * 312.5 MHz
+    print("g = 0.20 against 11.145 MHz by hand")
+    assert model.closed_loop_3db(0.20, FREF) == pytest.approx(11.1446e6, rel=1e-4)
+
+
+def test_bandwidth_window_ends():
+    print("g = 0.148 and 0.259 against the 8 and 15 MHz ends")
+    assert model.closed_loop_3db(0.148, FREF) == pytest.approx(8.0e6, rel=0.01)
+    assert model.closed_loop_3db(0.259, FREF) == pytest.approx(15.0e6, rel=0.01)
+
+
+def test_bandwidth_is_where_the_response_falls_by_3_db():
+    for g in (0.05, 0.2, 0.29, 0.7):
+        width = model.closed_loop_3db(g, FREF)
+        z = np.exp(2j * math.pi * width / FREF)
+        assert abs(g / (z - 1 + g)) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_bandwidth_above_g_of_1_is_half_the_reference():
+    assert model.closed_loop_3db(1.3, FREF) == pytest.approx(FREF / 2)
+
+
+@pytest.mark.parametrize("g", [0.0, -0.1, 2.0, 2.5, float("nan"), None, "fast"])
+def test_bandwidth_refuses_an_unstable_or_garbled_g(g):
+    with pytest.raises(MeasureError):
+        model.closed_loop_3db(g, FREF)
+
+
+# g from settling
+
+@pytest.mark.parametrize("g", [0.2, 0.45, 1.3])
+def test_gain_from_a_known_decay(g):
+    print(f"decay of a first-order loop with g = {g}")
+    errors = 3e-12 + 5e-12 * (1 - g) ** np.arange(14)
+    assert model.settling_gain(errors) == pytest.approx(g, rel=1e-9)
+
+
+def test_gain_ignores_the_settled_offset_and_sign():
+    errors = -7e-12 - 2e-12 * 0.8 ** np.arange(12)
+    assert model.settling_gain(errors) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_gain_stops_at_the_noise_floor():
+    errors = 5e-12 * 0.8 ** np.arange(40)
+    errors[25:] = errors[25] + 1e-16 * (-1) ** np.arange(15)
+    assert model.settling_gain(errors) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_gain_from_the_first_correction():
+    errors = np.array([0.0, 0.0, -5e-12, 1e-12, 0.2e-12]) + 2e-12
+    assert model.step_gain(errors, 2) == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [
+    np.zeros(10), [1e-12, 2e-12], [1e-12, 0.5e-12, 0.8e-12, 0.1e-12, 0.6e-12, 0.0],
+    [1e-12, float("nan"), 0.2e-12, 0.1e-12], None, "errors",
+])
+def test_gain_refuses_a_record_without_a_decay(errors):
+    with pytest.raises(MeasureError):
+        model.settling_gain(errors)
+
+
+def test_code_choice_takes_the_nearest_g_from_either_side():
+    currents = 1.2 ** (np.arange(16) - 4)
+    assert model.pick_code(0.2, 4, currents) == 4
+    assert model.pick_code(0.2 * 1.2 ** 2, 4, currents) == 2
+    assert model.pick_code(0.2 / 1.2 ** 3, 4, currents) == 7
+    assert model.pick_code(10.0, 4, currents) == 0
+    assert model.pick_code(0.001, 4, currents) == 15
+
+
+# TIE
+
+def test_tie_of_a_known_sine():
+    print("edges moved by a 3 ps sine at 20 MHz: 6 ps peak to peak")
+    period = 1 / (15 * FREF)
+    count = np.arange(int(4 * 15 * FREF / 20e6))
+    ideal = 1e-9 + count * period
+    edges = ideal + 3e-12 * np.sin(2 * math.pi * 20e6 * ideal + 0.3)
+    assert model.tie_pp(edges, 1e-9, 1e-9 + 2 / 20e6) == pytest.approx(6e-12, rel=1e-3)
+
+
+def test_tie_removes_a_frequency_offset():
+    edges = np.arange(200) * 213.3e-12 * 1.001
+    assert model.tie_pp(edges, 0, 1) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [3e-9, 2e-9, 4e-9, 5e-9], None, [1e-9, float("inf"), 2e-9]])
+def test_tie_refuses_bad_edges(edges):
+    with pytest.raises(MeasureError):
+        model.tie_pp(edges, 0, 1)
+
+
+def test_tie_refuses_an_empty_window():
+    with pytest.raises(MeasureError):
+        model.tie_pp(np.arange(10) * 1e-10, 5e-9, 6e-9)
+
+
+# Per-cycle error
+
+def test_cycle_errors_pair_div_with_the_nearest_refd():
+    time = np.linspace(0, 10e-9, 100001)
+    refd = 0.7 * ((time % 3.2e-9) > 1e-9)
+    div = 0.7 * (((time - 4e-12) % 3.2e-9) > 1e-9)
+    errors, edges = model.cycle_errors(time, refd, div, 0.35)
+    assert errors == pytest.approx([4e-12] * edges.size, abs=0.2e-12)
+
+
+# Fit
+
+def test_quadratic_through_three_points():
+    print("parabola through (0.2, 3), (0.325, 5), (0.45, 6) GHz")
+    curve = fit.quadratic(fit.POINTS, [3e9, 5e9, 6e9])
+    assert np.polyval(curve, list(fit.POINTS)) == pytest.approx([3e9, 5e9, 6e9], rel=1e-12)
+    # second difference 6 - 2*5 + 3 = -1 GHz over 0.125 V steps
+    assert curve[0] == pytest.approx(-1e9 / (2 * 0.125 ** 2), rel=1e-9)
+
+
+def test_lock_voltage_and_gain():
+    curve = fit.quadratic(fit.POINTS, [3e9, 5e9, 6e9])
+    voltage = fit.lock_voltage(curve, 5e9)
+    assert voltage == pytest.approx(0.325, abs=1e-9)
+    assert fit.gain(curve, voltage) == pytest.approx((6e9 - 3e9) / 0.25 / 5e9, rel=1e-9)
+    assert fit.lock_voltage(curve, 7e9) is None
+
+
+@pytest.mark.parametrize("points", [[3e9, 5e9], [3e9, -5e9, 6e9], [3e9, float("nan"), 6e9]])
+def test_quadratic_refuses_bad_points(points):
+    with pytest.raises(fit.FitError):
+        fit.quadratic(fit.POINTS[: len(points)] if len(points) < 3 else fit.POINTS, points)
+
+
+def test_parameters_from_figures():
+    model_parameters = fit.parameters(figures(), CORNER)
+    assert sorted(model_parameters["bands"]) == [2, 31]
+    assert model_parameters["c1"] == pytest.approx(250e-15)
+    assert model_parameters["c2"] == pytest.approx(25e-15)
+    assert model_parameters["r1"] == pytest.approx(150e3)
+    assert model_parameters["mux"] == pytest.approx(18.42e-12 * 4.69e9)
+    assert model_parameters["pump"]["up"][4] == pytest.approx(19.6e-6)
+    assert model_parameters["pump"]["up"][0] == pytest.approx(19.6e-6 / 1.2 ** 4)
+    assert "scaled by 1.2" in model_parameters["notes"][0]
+
+
+def test_passives_follow_the_corner_scales():
+    corner = {"name": "ss", "vdd": 0.665, "params": {"rscale": 1.2, "cscale": 0.8, "fref_hz": FREF}}
+    model_parameters = fit.parameters(figures(), corner)
+    assert model_parameters["c1"] == pytest.approx(200e-15)
+    assert model_parameters["r1"] == pytest.approx(180e3)
+
+
+def test_pump_dac_figures_are_used_when_given():
+    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** code for code in range(16)}
+    model_parameters = fit.parameters(figures(**codes), CORNER)
+    assert model_parameters["pump"]["up"][9] == pytest.approx(19.6e-6 * 1.2 ** 5, rel=1e-9)
+    assert "code figures" in model_parameters["notes"][0]
+
+
+def test_pump_dac_figures_must_be_whole_and_rising():
+    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** code for code in range(15)}
+    with pytest.raises(fit.FitError, match="code15"):
+        fit.parameters(figures(**codes), CORNER)
+    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** (15 - code) for code in range(16)}
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.parameters(figures(**codes), CORNER)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cp_icp_up_ua": None}, "cp_icp_up_ua is missing"),
+    ({"pfd_reset_ps": float("nan")}, "not finite"),
+    ({"cp_iacq_ua": -2.0}, "positive"),
+    ({"ring_band02_hi_ghz": None}, "band 02 lacks"),
+    ({"ring_mux_delay_ps": "fast"}, "not a number"),
+])
+def test_parameters_refuse_missing_or_garbled_figures(changes, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.parameters(figures(**changes), CORNER)
+
+
+def test_read_figures_from_a_bench_log():
+    text = "# ring bench\nring: lock run\nring_ks_per_v = 0.104274\n  band 00 at 0.2 V: 3 GHz\ncp_icp_up_ua = 19.5971\n"
+    assert fit.read_figures(text) == {"ring_ks_per_v": 0.104274, "cp_icp_up_ua": 19.5971}
+
+
+@pytest.mark.parametrize("text", ["", "# only comments\n", "cp_icp_up_ua = twenty\n"])
+def test_read_figures_refuses_garbled_logs(text):
+    with pytest.raises(fit.FitError):
+        fit.read_figures(text)
+
+
+def test_lock_bands_keep_only_bands_reaching_the_target():
+    model_parameters = fit.parameters(figures(), CORNER)
+    assert list(fit.lock_bands(model_parameters, 15)) == [2]
+    assert list(fit.lock_bands(model_parameters, 8)) == [31]
