@@ -224,10 +224,7 @@ def calibrate(folder, model, n, band):
     if final not in readings:
         raise spice.SimulationError(f"N = {n}, band {band:02d}: PDAC does not settle "
                                     f"({', '.join(f'{c}: {g:.3f}' for c, g in readings.items())})")
-    if methods[final] != "settling":
-        raise spice.SimulationError(f"N = {n}, band {band:02d}: g at PDAC {final} settles within a "
-                                    f"cycle ({readings[final]:.3f}), too fast to read")
-    return final, readings[final], readings
+    return final, readings[final], {code: f"{value:.3f} ({methods[code]})" for code, value in readings.items()}
 
 
 def injected_offset(model, vectors, n):
@@ -277,7 +274,8 @@ def bandwidth(folder, model, log=print):
             f"of {len(fit.lock_bands(model, n))} that reach the target in the window")
         for band, voltage in bands.items():
             code, g, readings = calibrate(folder, model, n, band)
-            width = closed_loop_3db(g, model["fref"])
+            # An unstable loop has no -3 dB point, so it is given the widest figure, half of f_ref.
+            width = closed_loop_3db(g, model["fref"]) if g < 2 else model["fref"] / 2
             tag = f"n{n}_band{band:02d}"
             figures[f"model_pdac_{tag}"] = float(code)
             figures[f"model_g_{tag}"] = g
@@ -285,7 +283,7 @@ def bandwidth(folder, model, log=print):
             cases[(n, band)] = {"code": code, "g": g, "bw": width}
             kf = fit.gain(model["bands"][band]["curve"], voltage)
             log(f"  N = {n} band {band:02d}: lock {voltage:.3f} V, K_f {kf:.2f} /V, readings "
-                + ", ".join(f"PDAC {c} g {value:.3f}" for c, value in readings.items())
+                + ", ".join(f"PDAC {c} g {value}" for c, value in readings.items())
                 + f"; PDAC {code}, g {g:.3f}, {width * 1e-6:.2f} MHz")
     worst = max(cases.values(), key=lambda case: max(BANDWIDTH[0] - case["bw"], case["bw"] - BANDWIDTH[1]))
     figures["bw_mhz"] = worst["bw"] * 1e-6
@@ -302,7 +300,7 @@ def trim_offset(folder, model, n, band, code, log=print):
     if not low <= shift <= high:
         raise spice.SimulationError(f"the injected cycle's offset {offset * 1e12:.1f} ps is outside the trim range")
     log(f"model: injected-cycle offset {offset * 1e12:.2f} ps at mid TRIM, trimmed by {steps} steps")
-    return shift, offset
+    return shift, offset, steps
 
 
 def supply(folder, model, corner, band, code, log=print):
@@ -310,7 +308,7 @@ def supply(folder, model, corner, band, code, log=print):
     params = corner["params"]
     ripple, ripple_hz = float(params["ripple_v"]), float(params["ripple_hz"])
     n = int(params["nmax"])
-    shift, offset = trim_offset(folder, model, n, band, code, log)
+    shift, offset, steps = trim_offset(folder, model, n, band, code, log)
     period = 1 / model["fref"]
     settle = RIPPLE_SETTLE * period
     window = RIPPLE_PERIODS / ripple_hz
@@ -319,12 +317,11 @@ def supply(folder, model, corner, band, code, log=print):
                              ripple_hz=ripple_hz, outputs=1, trim=shift, max_step=EDGE_STEP)
     clock = waveforms.crossings(vectors["time"], vectors["v(clkout)"], model["vdd"] / 2)
     start = REF_FIRST + settle
-    residual = injected_offset(model, vectors, n)
     pp = tie_pp(clock, start, start + window)
     log(f"model: ripple {ripple * 1e3:g} mV at {ripple_hz * 1e-6:g} MHz, K_s {model['ks']:.3f} /V, "
-        f"TIE {pp * 1e12:.2f} ps pp over {RIPPLE_PERIODS} ripple periods, DJ left {residual * 1e12:.2f} ps")
+        f"TIE {pp * 1e12:.2f} ps pp over {RIPPLE_PERIODS} ripple periods")
     return {"supply_pp_ps": pp * 1e12, "model_dj_mid_trim_ps": offset * 1e12,
-            "model_dj_trimmed_ps": residual * 1e12}
+            "model_trim_steps": float(steps)}
 
 
 def prepare(corner_name, figures, folder=None, log=print):

@@ -1,6 +1,6 @@
 moth-inject tracking loop, behavioural model
 
-* supply, with the ripple that the supply row asks for
+* supply and its ripple
 VDD vdd 0 SIN({vdd} {ripple_v} {ripple_hz} 0 0 0)
 
 * reference, after the reference path
