@@ -33,6 +33,7 @@ RIPPLE_SETTLE = 12
 MAX_STEP = 20e-12
 EDGE_STEP = 2e-12
 NOISE_FLOOR = 0.02e-12
+FAST_G = 0.8
 
 
 # Measurements
@@ -134,15 +135,17 @@ def equilibrium(model, n):
 
 
 def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple=0.0, ripple_hz=2e7,
-               outputs=0, trim=0.0, max_step=MAX_STEP, vctrl=None):
+               outputs=0, trim=0.0, max_step=MAX_STEP):
     """The model deck of one case, its parameters at the end."""
     entry = model["bands"][band]
     target = equilibrium(model, n)
-    start_voltage = vctrl if vctrl is not None else fit.lock_voltage(entry["curve"], target, (0.0, 0.7))
+    start_voltage = fit.lock_voltage(entry["curve"], target, (0.0, 0.7))
     if start_voltage is None:
         raise spice.SimulationError(f"band {band:02d} does not reach {target * 1e-9:.4f} GHz")
     frequency = float(np.polyval(entry["curve"], start_voltage))
-    start = 0.5 - model["mux"] - frequency * (REF_FIRST - model["div_flop"] + model["refd_delay"])
+
+    # Start the ring where the first REF edge finds it at the loop's settled offset
+    start = 0.5 - model["mux"] - frequency * (REF_FIRST - model["div_flop"] + model["refd_delay"] + trim)
     pump = model["pump"]
     lo, preset, hi = entry["points"]
     values = {
@@ -153,7 +156,7 @@ def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple
         "clkbuf_delay": model["clkbuf_delay"], "phase_start": start, "outputs": outputs,
         "div_flop": model["div_flop"], "sel_gate": model["sel_gate"], "pfd_reset": model["pfd_reset"],
         "icp_up": pump["up"][code], "icp_dn": pump["down"][code], "iacq": pump["acquire"][code],
-        "c1": model["c1"], "c2": model["c2"], "r1": model["r1"],
+        "c1": model["c1"], "c2": model["c2"], "r1": model["r1"], "ron": model["ron"],
         "stop_time": REF_FIRST + (cycles + 0.3) / model["fref"], "max_step": max_step,
     }
     text = (MODEL / "loop.sp").read_text()
@@ -193,16 +196,20 @@ def gain_at(folder, model, n, band, code):
 
     The cycle right after the step carries a fast term of the filter (the pump's charge
     reaches C1 through the bypass switch while the injection is still under way), so the
-    decay is read from the second cycle on. Where g is near 1 the error is gone within a
-    cycle or two, and g is read from the first correction instead.
+    decay is read from the second cycle on. Where the first correction takes more than FAST_G
+    of the step, what is left after it is mostly that fast term, so g is read from the first
+    correction instead.
     """
     name = f"gain-n{n}-band{band:02d}-code{code:02d}"
     _, errors, _ = run_case(folder, name, model, n, band, code, SETTLE_CYCLES + GAIN_CYCLES,
                             ref_step=GAIN_STEP, step_at=SETTLE_CYCLES)
+    first = step_gain(errors, SETTLE_CYCLES)
+    if first > FAST_G:
+        return first, "first cycle"
     try:
         return settling_gain(errors[SETTLE_CYCLES + 2:]), "settling"
     except waveforms.MeasureError:
-        return step_gain(errors, SETTLE_CYCLES), "first cycle"
+        return first, "first cycle"
 
 
 def calibrate(folder, model, n, band):
@@ -275,7 +282,7 @@ def bandwidth(folder, model, log=print):
         for band, voltage in bands.items():
             code, g, readings = calibrate(folder, model, n, band)
             # An unstable loop has no -3 dB point, so it is given the widest figure, half of f_ref.
-            width = closed_loop_3db(g, model["fref"]) if g < 2 else model["fref"] / 2
+            width = closed_loop_3db(g, model["fref"]) if 0 < g < 2 else model["fref"] / 2
             tag = f"n{n}_band{band:02d}"
             figures[f"model_pdac_{tag}"] = float(code)
             figures[f"model_g_{tag}"] = g
@@ -324,6 +331,51 @@ def supply(folder, model, corner, band, code, log=print):
             "model_trim_steps": float(steps)}
 
 
+BYPASS_PROBE = """loop filter bypass at {voltage} V
+.include header.spice
+.include cells.spice
+{cell}
+VDD vdd 0 {{vdd}}
+VCTRL vctrl 0 {voltage}
+VZERO zero 0 {shifted}
+VACQ acq 0 0
+xfilter vdd 0 vctrl acq zero lpf_probe
+.control
+op
+print i(vzero)
+.endc
+.end
+"""
+
+
+def bypass_resistance(folder, corner_name, voltage=0.325, offset=1e-3):
+    """On-resistance (ohm) of the filter's R1 bypass, from a DC run of the lpf cell.
+
+    The cell is copied with its internal node brought out, so a source can hold it 1 mV from
+    VCTRL. R1 is taken off in parallel.
+    """
+    cell = (ROOT / "circuits" / "lpf.sp").read_text()
+    cell, found = re.subn(r"(?m)^\.subckt lpf VDD VSS VCTRL ACQ\s*$", ".subckt lpf_probe VDD VSS VCTRL ACQ zero", cell)
+    if not found:
+        raise spice.SimulationError("circuits/lpf.sp does not open with the expected .subckt line")
+    cell = re.sub(r"(?m)^\.ends\b.*$", ".ends lpf_probe", cell)
+    probe = Path(folder) / "bypass"
+    spice.prepare(probe, corner_name)
+    deck = BYPASS_PROBE.format(voltage=voltage, shifted=voltage + offset, cell=cell)
+    text, _ = spice.run(deck, probe, "bypass", minutes=2)
+    found = re.search(rf"i\(vzero\)\s*=\s*({spice.NUMBER})", text)
+    if not found:
+        raise spice.SimulationError("the bypass run printed no current")
+    current = abs(float(found[1]))
+    if current <= 0:
+        raise spice.SimulationError("the bypass run carried no current")
+    resistance = offset / current
+    r1 = fit.filter_values(spice.corner(corner_name)["params"])["r1"]
+    if resistance >= r1:
+        raise spice.SimulationError(f"the bypass reads {resistance:.0f} ohm, not below R1")
+    return 1 / (1 / resistance - 1 / r1)
+
+
 def prepare(corner_name, figures, folder=None, log=print):
     corner = spice.corner(corner_name)
     try:
@@ -335,6 +387,11 @@ def prepare(corner_name, figures, folder=None, log=print):
     folder = Path(folder) if folder else spice.workdir("model", corner["name"])
     folder.mkdir(parents=True, exist_ok=True)
     compile_models(folder)
+
+    # Take the bypass switch's resistance from the cell
+    # It sets how fast the pump's charge on C2 reaches C1, which shows in the settling.
+    model["ron"] = bypass_resistance(folder, corner["name"])
+    log(f"model: R1 bypass {model['ron']:.0f} ohm at 0.325 V (lpf cell, DC)")
     return corner, model, folder
 
 

@@ -29,7 +29,7 @@ Npfd vdd 0 refd div up upb dn dnb pfdmodel
 Ncp vdd 0 up dn acq preset vpre cp_en vctrl cpmodel
 .model cpmodel cp iup={icp_up} idn={icp_dn} iacq_up={iacq} iacq_dn={iacq} vnominal={vdd}
 Nlpf 0 vctrl zero acq lpfmodel
-.model lpfmodel lpf c1={c1} c2={c2} r1={r1} vnominal={vdd}
+.model lpfmodel lpf c1={c1} c2={c2} r1={r1} ron={ron} vnominal={vdd}
 
 .ic v(vctrl)={vctrl_start} v(zero)={vctrl_start}
 .options method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-20 vntol=1e-9
