@@ -112,6 +112,16 @@ def cycle_errors(time_points, refd, div, level):
     return nearest - refd_edges, refd_edges
 
 
+def worst_case(widths, window=BANDWIDTH):
+    """The case whose bandwidth lies furthest outside the window, or nearest its ends inside it."""
+    if not widths:
+        raise waveforms.MeasureError("no bandwidth to judge")
+    low, high = window
+    distance = {key: max(low - waveforms._number(f"bandwidth of {key}", width),
+                         width - high) for key, width in widths.items()}
+    return max(distance, key=distance.get)
+
+
 def pick_code(g, code, currents, target=TARGET_G):
     """The PDAC code whose g, scaled from g read at code, lies nearest the target."""
     scaled = g * np.asarray(currents) / currents[code]
@@ -292,8 +302,9 @@ def bandwidth(folder, model, log=print):
             log(f"  N = {n} band {band:02d}: lock {voltage:.3f} V, K_f {kf:.2f} /V, readings "
                 + ", ".join(f"PDAC {c} g {value}" for c, value in readings.items())
                 + f"; PDAC {code}, g {g:.3f}, {width * 1e-6:.2f} MHz")
-    worst = max(cases.values(), key=lambda case: max(BANDWIDTH[0] - case["bw"], case["bw"] - BANDWIDTH[1]))
-    figures["bw_mhz"] = worst["bw"] * 1e-6
+    worst = worst_case({key: case["bw"] for key, case in cases.items()})
+    figures["bw_mhz"] = cases[worst]["bw"] * 1e-6
+    log(f"model: worst bandwidth {figures['bw_mhz']:.2f} MHz at N = {worst[0]}, band {worst[1]:02d}")
     return figures, cases
 
 
@@ -348,16 +359,16 @@ print i(vzero)
 """
 
 
-def bypass_resistance(folder, corner_name, voltage=0.325, offset=1e-3):
+def bypass_resistance(folder, corner_name, voltage=0.325, offset=1e-3, path=ROOT / "circuits" / "lpf.sp"):
     """On-resistance (ohm) of the filter's R1 bypass, from a DC run of the lpf cell.
 
     The cell is copied with its internal node brought out, so a source can hold it 1 mV from
     VCTRL. R1 is taken off in parallel.
     """
-    cell = (ROOT / "circuits" / "lpf.sp").read_text()
+    cell = Path(path).read_text()
     cell, found = re.subn(r"(?m)^\.subckt lpf VDD VSS VCTRL ACQ\s*$", ".subckt lpf_probe VDD VSS VCTRL ACQ zero", cell)
-    if not found:
-        raise spice.SimulationError("circuits/lpf.sp does not open with the expected .subckt line")
+    if not found or not re.search(r"(?m)^\S+ VCTRL \S+ zero ", cell):
+        raise spice.SimulationError(f"{Path(path).name} has no lpf cell with a bypass onto zero")
     cell = re.sub(r"(?m)^\.ends\b.*$", ".ends lpf_probe", cell)
     probe = Path(folder) / "bypass"
     spice.prepare(probe, corner_name)

@@ -228,3 +228,43 @@ def test_lock_bands_keep_only_bands_reaching_the_target():
     model_parameters = fit.parameters(figures(), CORNER)
     assert list(fit.lock_bands(model_parameters, 15)) == [2]
     assert list(fit.lock_bands(model_parameters, 8)) == [31]
+
+
+# Filter bypass
+
+def test_bypass_refuses_a_filter_without_the_expected_cell(tmp_path):
+    garbled = tmp_path / "lpf.sp"
+    garbled.write_text("* Loop filter\n.subckt lpf VDD VSS VCTRL\nR1 VCTRL 0 1k\n.ends lpf\n")
+    with pytest.raises(model.spice.SimulationError, match="no lpf cell"):
+        model.bypass_resistance(tmp_path, "tt_25c", path=garbled)
+
+
+# Whole model
+
+def test_model_answers_a_reference_step_with_the_right_sign(tmp_path):
+    print("20 ps REF step on the model at tt_25c, band 02, N = 15")
+    errors = model.step_response("tt_25c", figures(), tmp_path, log=print)
+    settled = errors[-1]
+
+    # DIV is early by the whole step in the step's cycle, then the loop corrects it upwards
+    assert errors[0] - settled == pytest.approx(-20e-12, abs=0.5e-12)
+    assert errors[1] - settled > 2e-12
+    assert np.all(np.diff(errors[1:8]) < 0)
+    assert abs(errors[-1] - errors[-2]) < 0.1e-12
+
+
+# Worst case
+
+@pytest.mark.parametrize("widths, worst", [
+    ({"a": 20e6, "b": 5e6}, "a"), ({"a": 5e6, "b": 20e6}, "b"),
+    ({"a": 7e6, "b": 16.5e6}, "b"), ({"a": 16.5e6, "b": 7e6}, "a"),
+    ({"a": 9e6, "b": 11e6, "c": 14.5e6}, "c"), ({"a": 14.5e6, "b": 11e6, "c": 9e6}, "a"),
+])
+def test_worst_case_is_furthest_from_the_window(widths, worst):
+    assert model.worst_case(widths) == worst
+
+
+@pytest.mark.parametrize("widths", [{}, {"a": float("nan")}, {"a": None}])
+def test_worst_case_refuses_missing_bandwidths(widths):
+    with pytest.raises(MeasureError):
+        model.worst_case(widths)
