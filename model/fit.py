@@ -177,6 +177,12 @@ def parameters(figures, corner):
     if not 0 < mux < 0.25:
         raise FitError(f"the mux delay is {mux:.3f} of a cycle, outside 0 to 0.25")
     lsb = values["refpath_dcdl_lsb_mean_ps"] * 1e-12
+
+    # Note a transistor divider that miscounts, which the model's divider does not copy
+    notes = [pump["note"]]
+    for name in ("divider_div_count_ok", "selgen_sel_div_count_ok"):
+        if name in figures and _figure(figures, name) != 1:
+            notes.append(f"{name} = {figures[name]:g}: the transistor divider miscounts here, the model's does not")
     return {
         "bands": bands,
         "ks": values["ring_ks_per_v"],
@@ -194,7 +200,7 @@ def parameters(figures, corner):
         "c1": passive["c1"], "c2": passive["c2"], "r1": passive["r1"],
         "vdd": float(corner["vdd"]),
         "fref": float(params["fref_hz"]),
-        "notes": [pump["note"]],
+        "notes": notes,
     }
 
 

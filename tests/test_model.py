@@ -268,3 +268,9 @@ def test_worst_case_is_furthest_from_the_window(widths, worst):
 def test_worst_case_refuses_missing_bandwidths(widths):
     with pytest.raises(MeasureError):
         model.worst_case(widths)
+
+
+def test_parameters_note_a_miscounting_divider():
+    notes = fit.parameters(figures(divider_div_count_ok=0), CORNER)["notes"]
+    assert any("divider_div_count_ok" in note for note in notes)
+    assert len(fit.parameters(figures(divider_div_count_ok=1), CORNER)["notes"]) == 1
