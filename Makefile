@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup logic logic-sweep plots lock
+.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup logic logic-sweep model plots lock
 
 all: test
 
@@ -41,6 +41,10 @@ loop-full: venv
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv
 	$(PYTHON) benches/step_check.py $(CORNER)
+
+# Run the model on the block figures of the last sign-off run
+model: venv
+	$(PYTHON) benches/model.py $(CORNER) build/signoff/mdll/spec/blocks/$(CORNER)/command.log
 
 # Lint, synthesise and simulate the control logic
 logic: venv

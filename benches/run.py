@@ -33,13 +33,25 @@ def show(figures, printed):
 
 
 def blocks(corner, printed):
+    collected = {}
     for name in BLOCK_BENCHES:
         started = time.time()
         print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
         with contextlib.redirect_stdout(sys.stderr):
             figures = importlib.import_module(name).measure(corner)
-        show({named(name, key): value for key, value in figures.items()}, printed)
+        found = {named(name, key): value for key, value in figures.items()}
+        show(found, printed)
+        collected.update(found)
         print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+
+    # Fit the model to this run's figures and run it
+    started = time.time()
+    print(f"# model at {corner}", file=sys.stderr, flush=True)
+    with contextlib.redirect_stdout(sys.stderr):
+        found = importlib.import_module("model").measure(
+            corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True))
+    show(found, printed)
+    print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
 
 def loop(corner, printed):
@@ -60,7 +72,7 @@ def main(argv):
     printed = set()
     try:
         {"blocks": blocks, "loop": loop}[argv[1]](corner, printed)
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0
