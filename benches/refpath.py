@@ -6,6 +6,7 @@ import time
 import numpy as np
 
 import measure as waveforms
+import selgen
 import spice
 
 CODES = 64
@@ -112,6 +113,30 @@ def sweep_figures(vectors, vdd, tref=SWEEP_PERIOD):
     return figures
 
 
+def path_difference(div_path_ps, refd_path_ps):
+    """Injected-cycle error at mid TRIM, in ps, positive when the DIV path is the slower.
+
+    The DIV path runs from the replaced ring edge (N3 rising through VDD/2) through the select
+    generator's flip-flop to DIV rising through VDD/2. The REFD path runs from REFP rising through
+    VDD/2 to REFD rising through VDD/2 at TRIM 100000. The tracking loop lines DIV up with REFD,
+    so REF's edge reaches the multiplexer this much after the ring's own edge would have.
+    """
+    div_path = waveforms._number("div_path_ps", div_path_ps)
+    refd_path = waveforms._number("refd_path_ps", refd_path_ps)
+    if div_path <= 0 or refd_path <= 0:
+        raise waveforms.MeasureError("a path delay must be positive")
+    return div_path - refd_path
+
+
+def div_path(corner_name):
+    """The select generator's DIV path delay, from its own bench deck at N = 8."""
+    folder = spice.prepare(spice.workdir("refpath-div", corner_name), corner_name)
+    label, frequency, code = selgen.RUNS[0]
+    log(f"refpath: timing the DIV path in {folder}")
+    return selgen.run(folder, spice.corner(corner_name)["name"], "div_path", frequency,
+                      code)["div_path"]
+
+
 def measure(corner_name=None):
     folder = spice.prepare(spice.workdir("refpath-dcdl", corner_name), corner_name)
     vdd = spice.corner(corner_name)["vdd"]
@@ -127,6 +152,9 @@ def measure(corner_name=None):
         values = waveforms.require(spice.measures(text), ["dut_current"], "refpath_dcdl.sp")
         figures = sweep_figures(spice.read_raw(raw), vdd)
         figures["refpath_power_uw"] = abs(values["dut_current"]) * vdd * 1e6
+        figures["div_path_ps"] = div_path(corner_name)
+        figures["path_difference_mid_ps"] = path_difference(figures["div_path_ps"],
+                                                            figures["refd_minus_refp_mid_ps"])
         figures.update(clock_buffer(corner_name))
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"refpath at {corner_name}: {error}") from error

@@ -14,28 +14,35 @@
 Vsupply vdd 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
-* reference through a kit buffer
-Vref ref_source 0 pulse(0 {vdd} {start} {edge} {edge} {tref/2-edge} {tref})
-Xrefbuffer 0 vdd ref_source refin BUFx4_ASAP7_75t_R
+* reference through a kit inverter
+* One cycle runs ahead of the sweep, so the flip-flop copy has been reset once before the first code.
+Vref ref_source 0 pulse({vdd} 0 {start-tref} {edge} {edge} {tref/2-edge} {tref})
+Xrefbuffer 0 vdd ref_source refin INVx2_ASAP7_75t_R
 
-* code counter, one code a reference cycle
+* code counter, one code a reference cycle, through kit inverters
 * Codes change just after REF falls, so that the local code lines settle before the next rise.
-Vt0 t0_source 0 pulse(0 {vdd} {start-settle+tref} {edge} {edge} {tref-edge} {2*tref})
-Vt1 t1_source 0 pulse(0 {vdd} {start-settle+2*tref} {edge} {edge} {2*tref-edge} {4*tref})
-Vt2 t2_source 0 pulse(0 {vdd} {start-settle+4*tref} {edge} {edge} {4*tref-edge} {8*tref})
-Vt3 t3_source 0 pulse(0 {vdd} {start-settle+8*tref} {edge} {edge} {8*tref-edge} {16*tref})
-Vt4 t4_source 0 pulse(0 {vdd} {start-settle+16*tref} {edge} {edge} {16*tref-edge} {32*tref})
-Vt5 t5_source 0 pulse(0 {vdd} {start-settle+32*tref} {edge} {edge} {32*tref-edge} {64*tref})
-Xt0 0 vdd t0_source t0 BUFx2_ASAP7_75t_R
-Xt1 0 vdd t1_source t1 BUFx2_ASAP7_75t_R
-Xt2 0 vdd t2_source t2 BUFx2_ASAP7_75t_R
-Xt3 0 vdd t3_source t3 BUFx2_ASAP7_75t_R
-Xt4 0 vdd t4_source t4 BUFx2_ASAP7_75t_R
-Xt5 0 vdd t5_source t5 BUFx2_ASAP7_75t_R
+Vt0 t0_source 0 pulse({vdd} 0 {start-settle+tref} {edge} {edge} {tref-edge} {2*tref})
+Vt1 t1_source 0 pulse({vdd} 0 {start-settle+2*tref} {edge} {edge} {2*tref-edge} {4*tref})
+Vt2 t2_source 0 pulse({vdd} 0 {start-settle+4*tref} {edge} {edge} {4*tref-edge} {8*tref})
+Vt3 t3_source 0 pulse({vdd} 0 {start-settle+8*tref} {edge} {edge} {8*tref-edge} {16*tref})
+Vt4 t4_source 0 pulse({vdd} 0 {start-settle+16*tref} {edge} {edge} {16*tref-edge} {32*tref})
+Vt5 t5_source 0 pulse({vdd} 0 {start-settle+32*tref} {edge} {edge} {32*tref-edge} {64*tref})
+Xt0 0 vdd t0_source t0 INVx2_ASAP7_75t_R
+Xt1 0 vdd t1_source t1 INVx2_ASAP7_75t_R
+Xt2 0 vdd t2_source t2 INVx2_ASAP7_75t_R
+Xt3 0 vdd t3_source t3 INVx2_ASAP7_75t_R
+Xt4 0 vdd t4_source t4 INVx2_ASAP7_75t_R
+Xt5 0 vdd t5_source t5 INVx2_ASAP7_75t_R
 
 Xdut vdd_dut 0 refin t5 t4 t3 t2 t1 t0 refp refn refd refpath
 
-* multiplexer and detector inputs
+* multiplexer REF inputs, as the gates of inj_mux
+Nmuxrefpn 0 refp 0 0 nmos_lvt nfin=8
+Nmuxrefpp vdd refp vdd vdd pmos_lvt nfin=8
+Nmuxrefnn 0 refn 0 0 nmos_lvt nfin=8
+Nmuxrefnp vdd refn vdd vdd pmos_lvt nfin=8
+
+* detector inputs
 Xrefpload 0 vdd refp refp_load INVx2_ASAP7_75t_R
 Xrefnload 0 vdd refn refn_load INVx2_ASAP7_75t_R
 Xrefdload 0 vdd refd refd_load INVx2_ASAP7_75t_R

@@ -12,6 +12,19 @@ from divider import code_bits, progress
 SETTLE_CYCLES = 2
 NETS = ["p1", "n1", "p3", "n3", "sel", "selb", "div", "mout"]
 RUNS = [("n8", 4.6875e9, 0), ("n15", 4.6875e9, 7), ("n8_slow", 2.5e9, 0)]
+FAST = 4.6875e9
+SKIP_RUN = "n8"
+SKIP_AFTER = 1
+SKIP_COUNTED = 4
+SKIP_RETIME = 1
+RELEASES = [("release_low", 6.3), ("release_high", 6.75)]
+RELEASE_CYCLES = 10
+FORCE_CODE = 0
+STOPPED_CYCLES = 10
+FORCE_AT = 1.5e-9
+FULL_WIDTH = 0.4
+LEAD = 20e-12
+OPEN_SETTLE = 100e-12
 
 
 def clearance(select_edges, feedback_edges):
@@ -61,6 +74,8 @@ def timing(vectors, period, vdd, divisor):
     if len(divide) < 2 or len(modulus) < 2:
         raise spice.SimulationError("too few DIV or MOUT edges")
     widths = waveforms.pulse_widths(edges("sel", "rise"), edges("sel", "fall"))
+    # The DIV path runs from the replaced ring edge (N3 rising through VDD/2) to DIV rising
+    # through VDD/2; the reference path bench times REFP to REFD alike.
     delays = waveforms.delays_after(divide, n3_rising)
     counts = waveforms.cycle_counts(divide, n3_rising)
     power = waveforms.power_mw(time, vectors["i(vdut)"], vdd, modulus[-2], modulus[-1])
@@ -71,23 +86,41 @@ def timing(vectors, period, vdd, divisor):
             "width": float(np.mean(widths)) * 1e12,
             "half_period": period / 2 * 1e12,
             "tff": float(np.max(delays)) * 1e12,
+            "div_path": float(np.mean(delays)) * 1e12,
             "count_ok": bool(np.all(counts == divisor)),
             "counts": counts.tolist(),
             "power": power / 1e3}
 
 
 def run(folder, corner_name, label, frequency, code):
-    """Run the select deck; return its timing in picoseconds and its supply power."""
+    """Run the select deck; return its timing in picoseconds and its supply power.
+
+    In the SKIP run, SKIP rises after SKIP_AFTER REF cycles and the run goes on long enough to
+    count SKIP_COUNTED REF cycles after it.
+    """
     divisor = 8 + code
     period = 1 / frequency
-    text, raw = spice.bench("sel_timing.sp", folder, label, freq=frequency,
-                            cycles=2 * divisor + 8, maxstep="1p" if frequency > 3e9 else "2p",
+    cycles, extra = 2 * divisor + 8, {}
+    if label == SKIP_RUN:
+        cycles = (SKIP_AFTER + SKIP_RETIME + SKIP_COUNTED + 2) * divisor + 8
+        extra["skip_at"] = f"{(SKIP_AFTER * divisor + 8.4) * period:g}"
+    text, raw = spice.bench("sel_timing.sp", folder, label, freq=frequency, cycles=cycles,
+                            maxstep="1p" if frequency > 3e9 else "2p", **extra,
                             **code_bits(code))
+    vdd = spice.corner(corner_name)["vdd"]
     try:
         waveforms.require(spice.measures(text), ["supply"], label)
-        result = timing(spice.read_raw(raw), period, spice.corner(corner_name)["vdd"], divisor)
+        vectors = spice.read_raw(raw)
+        result = timing(vectors, period, vdd, divisor)
+        if label == SKIP_RUN:
+            result["skip"] = skip_result(vectors, period, vdd)
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"{label}: {error}") from error
+    if "skip" in result:
+        skip = result["skip"]
+        progress(f"  {label}: {skip['pulses']} SEL pulses in {skip['cycles']} REF cycles after "
+                 f"SKIP, alternating {skip['alternates']}, every cycle before it "
+                 f"{skip['before_every_cycle']}, narrowest SEL {skip['min_width']:.2f} T")
     progress(f"  {label}: clearance {result['clear']:.1f} ps against {result['target']:.1f} ps "
              f"(pair {result['clear_pair']:.1f} ps, gate {result['gate']:.1f} ps), "
              f"SEL width {result['width']:.1f} ps, DIV counts {result['counts']}, "
@@ -110,17 +143,155 @@ def summary(results):
             "sel_width_error_ps": max(abs(entry["width"] - entry["half_period"])
                                       for entry in results.values()),
             "div_tff_ps": max(entry["tff"] for entry in results.values()),
+            "div_path_ps": fast["div_path"],
             "sel_div_count_ok": float(all(entry["count_ok"] for entry in results.values())),
             "div_power_mw": fast["power"] * 1e3}
 
 
-def measure(corner_name):
+def skip_pattern(div_edges, sel_rises, period, switch, counted=SKIP_COUNTED, retime=SKIP_RETIME):
+    """SEL pulses in a fixed number of REF cycles after SKIP rises, and whether they alternate.
+
+    A REF cycle counts as injected when a SEL rising edge falls in the ring period before its DIV
+    edge. The count starts retime REF cycles after the first DIV edge that follows the switch.
+    """
+    divide = waveforms._edges("div_edges", div_edges, 2)
+    rises = waveforms._series("sel_rises", sel_rises, 0)
+    later = np.flatnonzero(divide > waveforms._number("switch", switch))
+    if later.size < retime + counted:
+        raise spice.SimulationError(f"{later.size} DIV edges after SKIP rises, "
+                                    f"{retime + counted} are needed")
+    before = divide[:later[0]]
+    judged = divide[later[0] + retime:later[0] + retime + counted]
+
+    def injected(edges):
+        return np.array([np.any((rises > edge - period) & (rises <= edge)) for edge in edges])
+
+    pattern = injected(judged)
+    alternates = bool(np.all(pattern[1:] != pattern[:-1]))
+    return {"pulses": int(pattern.sum()), "cycles": int(judged.size),
+            "before_every_cycle": bool(before.size > 0 and injected(before).all()),
+            "alternates": alternates,
+            "ok": alternates and int(pattern.sum()) * 2 == judged.size}
+
+
+def skip_result(vectors, period, vdd):
+    """SKIP figures of a run whose SKIP rises mid-run: the pattern and the narrowest SEL pulse."""
+    waveforms.require(vectors, ["time", "v(sel)", "v(div)", "v(skip)"], "the skip run")
+    time = vectors["time"]
+    rises = waveforms.crossings(time, vectors["v(sel)"], vdd / 2, "rise")
+    falls = waveforms.crossings(time, vectors["v(sel)"], vdd / 2, "fall")
+    rises = rises[rises > SETTLE_CYCLES * period]
+    divide = waveforms.crossings(time, vectors["v(div)"], vdd / 2, "rise")
+    switched = waveforms.crossings(time, vectors["v(skip)"], vdd / 2, "rise")[0]
+    result = skip_pattern(divide, rises, period, switched)
+    result["min_width"] = float(np.min(waveforms.pulse_widths(rises, falls))) / period
+    result["ok"] = (result["ok"] and result["before_every_cycle"]
+                    and result["min_width"] >= FULL_WIDTH)
+    return result
+
+
+def force_open(time, force, sel, selb, vdd):
+    """Delay from FORCE rising to SEL open (SEL high and SELB low), and whether it stays open."""
+    waveforms._time("time", time)
+    level = vdd / 2
+    asserted = waveforms.crossings(time, force, level, "rise")[-1]
+    if np.interp(asserted - LEAD, time, sel) > 0.2 * vdd:
+        raise spice.SimulationError("SEL is already open when FORCE rises")
+    opened = waveforms.following([asserted], waveforms.crossings(time, sel, level, "rise"), 1e-9)[0]
+    if not np.isfinite(opened):
+        raise spice.SimulationError("FORCE does not open SEL")
+
+    # Judge both levels from 100 ps after SEL opens
+    later = time > opened + OPEN_SETTLE
+    held = bool(np.asarray(sel)[later].min() > 0.9 * vdd and np.asarray(selb)[later].max() < 0.1 * vdd)
+    return {"delay": float(opened - asserted), "held": held}
+
+
+def force_stopped(folder, corner_name):
+    """FORCE against a stopped ring whose phases hold the latched levels."""
+    period = 1 / FAST
+    text, raw = spice.bench("sel_timing.sp", folder, "force_stopped", freq=FAST,
+                            cycles=STOPPED_CYCLES, stopped=1, injen=0,
+                            force_at=f"{FORCE_AT:g}", **code_bits(FORCE_CODE))
+    try:
+        vectors = waveforms.require(spice.read_raw(raw),
+                                    ["time", "v(force)", "v(sel)", "v(selb)"], "force_stopped")
+        result = force_open(vectors["time"], vectors["v(force)"], vectors["v(sel)"],
+                            vectors["v(selb)"], spice.corner(corner_name)["vdd"])
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"force_stopped: {error}") from error
+    progress(f"  force_stopped: SEL open {result['delay'] * 1e12:.1f} ps after FORCE, "
+             f"held {result['held']} (period {period * 1e12:.0f} ps)")
+    return result
+
+
+def release_timing(time, force, sel, p1, vdd, hold_from):
+    """Where SEL closes after FORCE falls: delay from the release and from the P1 edge before it.
+
+    SEL must stay open from hold_from to the release and close exactly once after it.
+    """
+    level = vdd / 2
+    released = waveforms.crossings(time, force, level, "fall")[-1]
+    sel = np.asarray(sel, dtype=float)
+    held = (time > hold_from) & (time < released)
+    if not np.any(held) or sel[held].min() < 0.8 * vdd:
+        raise spice.SimulationError("SEL does not stay open while FORCE is held")
+    falls = waveforms.crossings(time, sel, level, "fall")
+    falls = falls[falls > hold_from]
+    if falls.size != 1 or np.any(waveforms.crossings(time, sel, level, "rise") > falls[0]):
+        raise spice.SimulationError(f"SEL closes {falls.size} times after the release")
+    p1_rises = waveforms.crossings(time, p1, level, "rise")
+    return {"delay": float(falls[0] - released),
+            "gate": float(waveforms.delays_after(falls, p1_rises)[0])}
+
+
+def release_run(folder, corner_name, label, release_cycles):
+    """FORCE held on a running ring with INJ_EN low, then released at a fraction of a cycle."""
+    period = 1 / FAST
+    release = release_cycles * period
+    text, raw = spice.bench("sel_timing.sp", folder, label, freq=FAST, cycles=RELEASE_CYCLES,
+                            injen=0, force_at="1p", release_at=f"{release:g}",
+                            **code_bits(FORCE_CODE))
+    try:
+        vectors = waveforms.require(spice.read_raw(raw),
+                                    ["time", "v(force)", "v(sel)", "v(p1)"], label)
+        result = release_timing(vectors["time"], vectors["v(force)"], vectors["v(sel)"],
+                                vectors["v(p1)"], spice.corner(corner_name)["vdd"],
+                                SETTLE_CYCLES * period)
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"{label}: {error}") from error
+    progress(f"  {label}: SEL closes {result['delay'] * 1e12:.1f} ps after the release, "
+             f"{result['gate'] * 1e12:.1f} ps after P1 rises")
+    return result
+
+
+def control_figures(skip, stopped, releases, gate_ps):
+    """SKIP and FORCE figures; a release counts as retimed when SEL closes one gate after P1."""
+    retimed = all(entry["gate"] * 1e12 <= gate_ps + 5 and entry["delay"] > 0
+                  for entry in releases)
+    return {"skip_pulses": float(skip["pulses"]),
+            "skip_ref_cycles": float(skip["cycles"]),
+            "skip_ok": float(skip["ok"]),
+            "force_open_ps": stopped["delay"] * 1e12,
+            "force_open_ok": float(stopped["held"]),
+            "release_delay_max_ps": max(entry["delay"] for entry in releases) * 1e12,
+            "release_gate_ps": max(entry["gate"] for entry in releases) * 1e12,
+            "release_retimed": float(retimed)}
+
+
+def measure(corner_name, workers=1):
     folder = spice.prepare(spice.workdir("selgen-timing", corner_name), corner_name)
-    progress(f"selgen at {corner_name}: {', '.join(label for label, _, _ in RUNS)} in {folder}")
-    with ThreadPoolExecutor(2) as pool:
-        results = dict(zip([label for label, _, _ in RUNS],
-                           pool.map(lambda entry: run(folder, corner_name, *entry), RUNS)))
-    return {name: float(value) for name, value in summary(results).items()}
+    progress(f"selgen at {corner_name}: {', '.join(label for label, _, _ in RUNS)}, skip, "
+             f"force_stopped, {', '.join(label for label, _ in RELEASES)} in {folder}")
+    with ThreadPoolExecutor(workers) as pool:
+        timed = pool.map(lambda entry: run(folder, corner_name, *entry), RUNS)
+        stopped = pool.submit(force_stopped, folder, corner_name)
+        releases = pool.map(lambda entry: release_run(folder, corner_name, *entry), RELEASES)
+        results = dict(zip([label for label, _, _ in RUNS], timed))
+        figures = summary(results)
+        figures.update(control_figures(results[SKIP_RUN]["skip"], stopped.result(),
+                                       list(releases), figures["sel_gate_ps"]))
+    return {name: float(value) for name, value in figures.items()}
 
 
 if __name__ == "__main__":

@@ -7,29 +7,79 @@
 Ninputn refbar REFIN VSS VSS nmos_rvt nfin=3
 Ninputp refbar REFIN VDD VDD pmos_rvt nfin=3
 
-* replica clock
-* ring-like edge for the replica flip-flop
-Nearlyn early refbar VSS VSS nmos_rvt nfin=2
-Nearlyp early refbar VDD VDD pmos_rvt nfin=2
-Nclockbarn clockbar early VSS VSS nmos_rvt nfin=2
-Nclockbarp clockbar early VDD VDD pmos_rvt nfin=2
-Nclockn clock clockbar VSS VSS nmos_rvt nfin=2
-Nclockp clock clockbar VDD VDD pmos_rvt nfin=2
+* replica ring phase
+* A copy of the pass gate and REFP driver, loaded like REFP by the multiplexer's REF inputs, so
+* the flip-flop copy is clocked on the edge shape that the ring phases have at the multiplexer.
+Nphasepassn phasepassed VDD refbar VSS nmos_rvt nfin=2
+Nphasepassp phasepassed VSS refbar VDD pmos_rvt nfin=2
+Nphasen phase phasepassed VSS VSS nmos_rvt nfin=1
+Nphasep phase phasepassed VDD VDD pmos_rvt nfin=1
+* multiplexer REF input load
+Nphaseloadn VSS phase VSS VSS nmos_lvt nfin=12
+Nphaseloadp VDD phase VDD VDD pmos_lvt nfin=12
 
-* replica flip-flop clock load
-* stands for the clock devices of the two stages ahead (two pmos, one nmos, two fins each)
-Nclockloadp VDD clock VDD VDD pmos_rvt nfin=4
-Nclockloadn VSS clock VSS VSS nmos_rvt nfin=2
+* flip-flop copy, clock
+* From here to Q this is the select generator's DIV flip-flop, device for device.
+Nckbp ckb phase VDD VDD pmos_lvt nfin=1
+Nckbn ckb phase VSS VSS nmos_lvt nfin=1
+Nckdp ckd ckb VDD VDD pmos_lvt nfin=1
+Nckdn ckd ckb VSS VSS nmos_lvt nfin=1
 
-* replica flip-flop, output stage
-* The pull-up takes the early clock instead of the precharged node, so the output stage
-* rearms in every low phase of REF without a reset device. Its rising path is the flip-flop's own,
-* with the precharged node held high as it is when D is high.
-Noutputp qbar early VDD VDD pmos_rvt nfin=2
-Noutputn1 qbar clock outputmid VSS nmos_rvt nfin=2
-Noutputn2 outputmid VDD VSS VSS nmos_rvt nfin=2
-Nqn q qbar VSS VSS nmos_rvt nfin=2
-Nqp q qbar VDD VDD pmos_rvt nfin=2
+* flip-flop copy, data held high like ARM before the DIV edge
+Ndatap data VSS VDD VDD pmos_lvt nfin=2
+Ndatan data VSS VSS VSS nmos_lvt nfin=2
+
+* flip-flop copy, master
+Nmastergaten master ckb data VSS nmos_lvt nfin=1
+Nmastergatep master ckd data VDD pmos_lvt nfin=1
+Nmasterinvp masterb master VDD VDD pmos_lvt nfin=1
+Nmasterinvn masterb master VSS VSS nmos_lvt nfin=1
+Nmasterkeepp1 masterhigh masterb VDD VDD pmos_lvt nfin=1
+Nmasterkeepp2 master ckb masterhigh VDD pmos_lvt nfin=1
+Nmasterkeepn2 master ckd masterlow VSS nmos_lvt nfin=1
+Nmasterkeepn1 masterlow masterb VSS VSS nmos_lvt nfin=1
+
+* flip-flop copy, slave
+Nslavegaten slave ckd masterb VSS nmos_lvt nfin=1
+Nslavegatep slave ckb masterb VDD pmos_lvt nfin=1
+Nqp q slave VDD VDD pmos_lvt nfin=3
+Nqn q slave VSS VSS nmos_lvt nfin=3
+Nslavekeepp1 slavehigh q VDD VDD pmos_lvt nfin=1
+Nslavekeepp2 slave ckd slavehigh VDD pmos_lvt nfin=1
+Nslavekeepn2 slave ckb slavelow VSS nmos_lvt nfin=1
+Nslavekeepn1 slavelow q VSS VSS nmos_lvt nfin=1
+* Q returns low by a reset of the slave after REF falls, because D stays high. The select
+* generator carries the same device, held off, on its slave node.
+Nslavereset slave resetb VDD VDD pmos_lvt nfin=2
+
+* Q load, as DIV drives the detector and the phase detector
+Nqloadn VSS q VSS VSS nmos_slvt nfin=3
+Nqloadp VDD q VDD VDD pmos_slvt nfin=3
+
+* reset pulse after REF falls
+* The pulse starts six inverters after REF falls, once the slave has closed, and lasts three.
+Nreset1n reset1 refbar VSS VSS nmos_rvt nfin=1
+Nreset1p reset1 refbar VDD VDD pmos_rvt nfin=1
+Nreset2n reset2 reset1 VSS VSS nmos_rvt nfin=1
+Nreset2p reset2 reset1 VDD VDD pmos_rvt nfin=1
+Nreset3n reset3 reset2 VSS VSS nmos_rvt nfin=1
+Nreset3p reset3 reset2 VDD VDD pmos_rvt nfin=1
+Nreset4n reset4 reset3 VSS VSS nmos_rvt nfin=1
+Nreset4p reset4 reset3 VDD VDD pmos_rvt nfin=1
+Nreset5n reset5 reset4 VSS VSS nmos_rvt nfin=1
+Nreset5p reset5 reset4 VDD VDD pmos_rvt nfin=1
+Nreset6n reset6 reset5 VSS VSS nmos_rvt nfin=1
+Nreset6p reset6 reset5 VDD VDD pmos_rvt nfin=1
+Nreset7n reset7 reset6 VSS VSS nmos_rvt nfin=1
+Nreset7p reset7 reset6 VDD VDD pmos_rvt nfin=1
+Nreset8n reset8 reset7 VSS VSS nmos_rvt nfin=1
+Nreset8p reset8 reset7 VDD VDD pmos_rvt nfin=1
+Nreset9n reset9 reset8 VSS VSS nmos_rvt nfin=1
+Nreset9p reset9 reset8 VDD VDD pmos_rvt nfin=1
+Nresetbp1 resetb reset6 VDD VDD pmos_rvt nfin=1
+Nresetbp2 resetb reset9 VDD VDD pmos_rvt nfin=1
+Nresetbn1 resetb reset6 resetmid VSS nmos_rvt nfin=2
+Nresetbn2 resetmid reset9 VSS VSS nmos_rvt nfin=2
 
 * delay line, first stage
 * one fin keeps the flip-flop output lightly loaded
@@ -87,16 +137,18 @@ Nrefdn REFD linec VSS VSS nmos_slvt nfin=3
 Nrefdp REFD linec VDD VDD pmos_slvt nfin=3
 
 * balance delay for the injected edge
-* A copy of the line held at mid code. It has two inverters fewer than the replica clock and
-* line, so at mid code REFD trails REFP by about the divider flip-flop's own delay.
+* A copy of the line held at mid code, so at mid code REFD trails REFP by the flip-flop copy's
+* delay, which is the DIV flip-flop's delay after the replaced ring edge.
 Nbalance1n balance1 refbar VSS VSS nmos_rvt nfin=2
 Nbalance1p balance1 refbar VDD VDD pmos_rvt nfin=2
 Nbalancean balancea balance1 VSS VSS nmos_slvt nfin=1
 Nbalanceap balancea balance1 VDD VDD pmos_slvt nfin=1
 Nbalancebn balanceb balancea VSS VSS nmos_slvt nfin=3
 Nbalancebp balanceb balancea VDD VDD pmos_slvt nfin=2
-Nbalanceon VDD balanceb VDD VDD pmos_slvt nfin=292
-Nbalanceoff VSS balanceb VSS VDD pmos_slvt nfin=186
+* Twenty fins more than mid code are on, because the copy's extra inverters and the pass gate
+* put REFD about 4 ps late on the DIV path at every corner.
+Nbalanceon VDD balanceb VDD VDD pmos_slvt nfin=312
+Nbalanceoff VSS balanceb VSS VDD pmos_slvt nfin=166
 * sharpens the slow edge before the split
 Nbalancecn balancec balanceb VSS VSS nmos_slvt nfin=2
 Nbalancecp balancec balanceb VDD VDD pmos_slvt nfin=2
@@ -123,11 +175,29 @@ Nalignnp REFP REFN VDD VDD pmos_rvt nfin=1
 
 * wire loads
 Crefbar refbar VSS {cwire*wirescale}
-Cearly early VSS {cwire*wirescale}
-Cclockbar clockbar VSS {cwire*wirescale}
-Cclock clock VSS {cwire*wirescale}
-Cqbar qbar VSS {cwire*wirescale}
-Coutputmid outputmid VSS {cwire*wirescale}
+Cphasepassed phasepassed VSS {cwire*wirescale}
+Cphase phase VSS {cwire*wirescale}
+Cckb ckb VSS {cwire*wirescale}
+Cckd ckd VSS {cwire*wirescale}
+Cdata data VSS {cwire*wirescale}
+Cmaster master VSS {cwire*wirescale}
+Cmasterb masterb VSS {cwire*wirescale}
+Cmasterhigh masterhigh VSS {cwire*wirescale}
+Cmasterlow masterlow VSS {cwire*wirescale}
+Cslave slave VSS {cwire*wirescale}
+Cslavehigh slavehigh VSS {cwire*wirescale}
+Cslavelow slavelow VSS {cwire*wirescale}
+Creset1 reset1 VSS {cwire*wirescale}
+Creset2 reset2 VSS {cwire*wirescale}
+Creset3 reset3 VSS {cwire*wirescale}
+Creset4 reset4 VSS {cwire*wirescale}
+Creset5 reset5 VSS {cwire*wirescale}
+Creset6 reset6 VSS {cwire*wirescale}
+Creset7 reset7 VSS {cwire*wirescale}
+Creset8 reset8 VSS {cwire*wirescale}
+Creset9 reset9 VSS {cwire*wirescale}
+Cresetb resetb VSS {cwire*wirescale}
+Cresetmid resetmid VSS {cwire*wirescale}
 Cq q VSS {cwire*wirescale}
 Clinea linea VSS {cwire*wirescale}
 Clineb lineb VSS {cwire*wirescale}

@@ -1,6 +1,6 @@
 * Select and DIV generator
 
-.subckt selgen VDD VSS P0 P1 P2 P3 N0 N1 N2 N3 MOUT INJ_EN SEL SELB DIV
+.subckt selgen VDD VSS P0 P1 P2 P3 N0 N1 N2 N3 MOUT INJ_EN SKIP FORCE SEL SELB DIV
 
 * The arm flip-flops take P3 and N3 as their clock pair, which saves two inverters on the arm path.
 * arm flip-flop, master
@@ -39,17 +39,104 @@ Narmslavekeepn2 armslave N3 armslavelow VSS nmos_lvt nfin=1
 * weak keeper
 Narmslavekeepn1 armslavelow arm VSS VSS nmos_lvt nfin=1
 
-* enabled mod pulse, inverted
-* light load
-Nenablep1 enableb MOUT VDD VDD pmos_rvt nfin=1
-* light load
-Nenablep2 enableb INJ_EN VDD VDD pmos_rvt nfin=1
-* series pair
-Nenablen1 enableb MOUT enablemid VSS nmos_rvt nfin=2
-* series pair
-Nenablen2 enablemid INJ_EN VSS VSS nmos_rvt nfin=2
+* skip phase, toggled as ARM falls
+* ARM falls one ring cycle after the armed flip-flop has sampled, so the phase is steady long
+* before the next mod pulse.
+* light clock load on ARM
+Narmbp armb arm VDD VDD pmos_lvt nfin=1
+* light clock load on ARM
+Narmbn armb arm VSS VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nskipmastergaten skipmaster arm phaseb VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nskipmastergatep skipmaster armb phaseb VDD pmos_lvt nfin=1
+Nskipmasterinvp skipmasterb skipmaster VDD VDD pmos_lvt nfin=1
+Nskipmasterinvn skipmasterb skipmaster VSS VSS nmos_lvt nfin=1
+* weak keeper
+Nskipmasterkeepp1 skipmasterhigh skipmasterb VDD VDD pmos_lvt nfin=1
+Nskipmasterkeepp2 skipmaster arm skipmasterhigh VDD pmos_lvt nfin=1
+Nskipmasterkeepn2 skipmaster armb skipmasterlow VSS nmos_lvt nfin=1
+Nskipmasterkeepn1 skipmasterlow skipmasterb VSS VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nskipslavegaten skipslave armb skipmasterb VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nskipslavegatep skipslave arm skipmasterb VDD pmos_lvt nfin=1
+Nskipslaveinvp phase skipslave VDD VDD pmos_lvt nfin=1
+Nskipslaveinvn phase skipslave VSS VSS nmos_lvt nfin=1
+* weak keeper
+Nskipslavekeepp1 skipslavehigh phase VDD VDD pmos_lvt nfin=1
+Nskipslavekeepp2 skipslave armb skipslavehigh VDD pmos_lvt nfin=1
+Nskipslavekeepn2 skipslave arm skipslavelow VSS nmos_lvt nfin=1
+Nskipslavekeepn1 skipslavelow phase VSS VSS nmos_lvt nfin=1
+* feeds the toggle
+Nphasebp phaseb phase VDD VDD pmos_rvt nfin=1
+Nphasebn phaseb phase VSS VSS nmos_rvt nfin=1
 
-* Retime INJ_EN with ARM on P3, so that SEL can never open or close on an INJ_EN edge.
+* allow, low on the skipped cycles
+Nallowp1 allow SKIP VDD VDD pmos_rvt nfin=1
+Nallowp2 allow phase VDD VDD pmos_rvt nfin=1
+Nallown1 allow SKIP allowmid VSS nmos_rvt nfin=2
+Nallown2 allowmid phase VSS VSS nmos_rvt nfin=2
+
+* held force, retimed as P1 falls
+* The flip-flop changes while P1 is low, so a released FORCE hands SEL to the armed window
+* and SEL closes on P1 as it does after an injection. Its output has half a ring period to
+* settle before P1 rises.
+* minimum transmission gate
+Nforcemastergaten forcemaster P1 FORCE VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nforcemastergatep forcemaster N1 FORCE VDD pmos_lvt nfin=1
+Nforcemasterinvp forcemasterb forcemaster VDD VDD pmos_lvt nfin=1
+Nforcemasterinvn forcemasterb forcemaster VSS VSS nmos_lvt nfin=1
+* weak keeper
+Nforcemasterkeepp1 forcemasterhigh forcemasterb VDD VDD pmos_lvt nfin=1
+Nforcemasterkeepp2 forcemaster P1 forcemasterhigh VDD pmos_lvt nfin=1
+Nforcemasterkeepn2 forcemaster N1 forcemasterlow VSS nmos_lvt nfin=1
+Nforcemasterkeepn1 forcemasterlow forcemasterb VSS VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nforceslavegaten forceslave N1 forcemasterb VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nforceslavegatep forceslave P1 forcemasterb VDD pmos_lvt nfin=1
+Nforceslaveinvp forced forceslave VDD VDD pmos_lvt nfin=1
+Nforceslaveinvn forced forceslave VSS VSS nmos_lvt nfin=1
+* weak keeper
+Nforceslavekeepp1 forceslavehigh forced VDD VDD pmos_lvt nfin=1
+Nforceslavekeepp2 forceslave N1 forceslavehigh VDD pmos_lvt nfin=1
+Nforceslavekeepn2 forceslave P1 forceslavelow VSS nmos_lvt nfin=1
+Nforceslavekeepn1 forceslavelow forced VSS VSS nmos_lvt nfin=1
+
+* direct force, FORCE or its held copy
+* FORCE reaches SEL without a ring edge, because a latched ring gives none.
+Ndirectxp1 directx FORCE directxmid VDD pmos_rvt nfin=2
+Ndirectxp2 directxmid forced VDD VDD pmos_rvt nfin=2
+Ndirectxn1 directx FORCE VSS VSS nmos_rvt nfin=1
+Ndirectxn2 directx forced VSS VSS nmos_rvt nfin=1
+* drives the gates of 24 and 12 fin rail switches
+Ndirectp direct directx VDD VDD pmos_lvt nfin=6
+Ndirectn direct directx VSS VSS nmos_lvt nfin=6
+* drives the gates of 24 and 12 fin rail switches
+Ndirectbp directb direct VDD VDD pmos_lvt nfin=6
+Ndirectbn directb direct VSS VSS nmos_lvt nfin=6
+
+* enabled mod pulse or held force, inverted
+* light load
+Nenablep1 enablehigh MOUT VDD VDD pmos_rvt nfin=1
+* light load
+Nenablep2 enablehigh INJ_EN VDD VDD pmos_rvt nfin=1
+* light load
+Nenablep3 enablehigh allow VDD VDD pmos_rvt nfin=1
+* a held force keeps the window armed until P1 rises
+Nenablep4 enableb forced enablehigh VDD pmos_rvt nfin=2
+* series stack
+Nenablen1 enableb MOUT enablemid VSS nmos_rvt nfin=3
+* series stack
+Nenablen2 enablemid INJ_EN enablelow VSS nmos_rvt nfin=3
+* series stack
+Nenablen3 enablelow allow VSS VSS nmos_rvt nfin=3
+Nenablen4 enableb forced VSS VSS nmos_rvt nfin=1
+
+* Retime INJ_EN, SKIP and the held force with ARM on P3, so that SEL can never open or close
+* on their edges.
 * armed flip-flop, master
 * minimum transmission gate
 Narmedmastergaten armedmaster N3 enableb VSS nmos_lvt nfin=1
@@ -95,35 +182,61 @@ Narmedn armed armedb VSS VSS nmos_lvt nfin=4
 * SEL supply, high while armed
 * sources the whole SEL rising edge
 Nselsupplyp selsupply armedb VDD VDD pmos_slvt nfin=16
-* drops the supply before the next window opens
-Nselsupplyn selsupply armedb VSS VSS nmos_slvt nfin=6
+* drops the supply before the next window opens, unless forced
+Nselsupplyn1 selsupply armedb selsupplylow VSS nmos_slvt nfin=12
+Nselsupplyn2 selsupplylow directb VSS VSS nmos_slvt nfin=12
 * Hold the switched supply with a small capacitor, so the SEL edge does not wait on the supply device.
 Cselsupplyhold selsupply VSS {5f*cscale}
 
-* SELB ground, low while armed
+* SEL ground, low unless forced
+* sinks the whole SEL falling edge
+Nselgroundn selground directb VSS VSS nmos_slvt nfin=24
+* lifts the ground while forced
+Nselgroundp selground directb VDD VDD pmos_slvt nfin=2
+* hold the switched ground
+Cselgroundhold selground VSS {5f*cscale}
+
+* SELB ground, low while armed or forced
 * sinks the whole SELB falling edge
 Nselbgroundn selbground armed VSS VSS nmos_slvt nfin=16
+* sinks the ground while forced
+Nselbgroundforce selbground direct VSS VSS nmos_slvt nfin=2
 * lifts the ground before the next window opens
-Nselbgroundp selbground armed VDD VDD pmos_slvt nfin=6
+Nselbgroundp1 selbground armed selbgroundhigh VDD pmos_slvt nfin=12
+Nselbgroundp2 selbgroundhigh direct VDD VDD pmos_slvt nfin=12
 * hold the switched ground
 Cselbgroundhold selbground VSS {5f*cscale}
 
+* SELB supply, high unless forced
+* sources the whole SELB rising edge
+Nselbsupplyp selbsupply direct VDD VDD pmos_slvt nfin=24
+* drops the supply while forced
+Nselbsupplyn selbsupply direct VSS VSS nmos_slvt nfin=2
+* hold the switched supply
+Cselbsupplyhold selbsupply VSS {5f*cscale}
+
 * SEL, inverted P1 on the armed supply
-* The gate's supply is switched instead of a series device, so the SEL edges see one transistor of delay.
+* The gate's rails are switched instead of series devices, so the SEL edges see one transistor of delay.
 * drives two multiplexer select gates fast
 Nselp SEL P1 selsupply VDD pmos_slvt nfin=12
 * as fast as the rising edge
-Nseln SEL P1 VSS VSS nmos_slvt nfin=10
+Nseln SEL P1 selground VSS nmos_slvt nfin=10
 * holds SEL low while disarmed
-Nselhold SEL armedb VSS VSS nmos_lvt nfin=2
+Nselhold1 SEL armedb selholdmid VSS nmos_lvt nfin=4
+Nselhold2 selholdmid directb VSS VSS nmos_lvt nfin=4
+* opens SEL whatever the ring does
+Nselforce SEL directb VDD VDD pmos_lvt nfin=4
 
 * SELB, inverted N1 on the armed ground
 * drives two multiplexer select gates fast
 Nselbn SELB N1 selbground VSS nmos_slvt nfin=12
 * as fast as the falling edge
-Nselbp SELB N1 VDD VDD pmos_slvt nfin=10
+Nselbp SELB N1 selbsupply VDD pmos_slvt nfin=10
 * holds SELB high while disarmed
-Nselbhold SELB armed VDD VDD pmos_lvt nfin=2
+Nselbhold1 SELB armed selbholdmid VDD pmos_lvt nfin=4
+Nselbhold2 selbholdmid direct VDD VDD pmos_lvt nfin=4
+* opens SELB whatever the ring does
+Nselbforce SELB direct VSS VSS nmos_lvt nfin=4
 
 * div flip-flop
 * drives four clock gates
@@ -170,6 +283,8 @@ Ndivslavekeepp2 divslave divckd divslavehigh VDD pmos_lvt nfin=1
 Ndivslavekeepn2 divslave divckb divslavelow VSS nmos_lvt nfin=1
 * weak keeper
 Ndivslavekeepn1 divslavelow DIV VSS VSS nmos_lvt nfin=1
+* off device, the drain load of the reset in the reference path's copy of this flip-flop
+Ndivslavedummy divslave VDD VDD VDD pmos_lvt nfin=2
 * div flip-flop, wire loads
 Cdivckb divckb VSS {cwire*wirescale}
 Cdivckd divckd VSS {cwire*wirescale}
@@ -183,31 +298,32 @@ Cdivslavelow divslavelow VSS {cwire*wirescale}
 CDIV DIV VSS {cwire*wirescale}
 
 * ring phase balance
-* Load every ring phase like P1 and N1 (22 fins), so that the selgen and divider loads do not skew the ring's phases.
+* Load every ring phase like P1 and N1 (26 fins with the force clocks), so that the selgen and
+* divider loads do not skew the ring's phases.
 * P0 carries no other load
-Nbalancep0p balancep0 P0 VDD VDD pmos_slvt nfin=12
+Nbalancep0p balancep0 P0 VDD VDD pmos_slvt nfin=14
 * P0 carries no other load
-Nbalancep0n balancep0 P0 VSS VSS nmos_slvt nfin=10
+Nbalancep0n balancep0 P0 VSS VSS nmos_slvt nfin=12
 * N0 carries no other load
-Nbalancen0p balancen0 N0 VDD VDD pmos_slvt nfin=12
+Nbalancen0p balancen0 N0 VDD VDD pmos_slvt nfin=14
 * N0 carries no other load
-Nbalancen0n balancen0 N0 VSS VSS nmos_slvt nfin=10
+Nbalancen0n balancen0 N0 VSS VSS nmos_slvt nfin=12
 * tops up the divider's 16 fins on P2
-Nbalancep2p balancep2 P2 VDD VDD pmos_slvt nfin=3
+Nbalancep2p balancep2 P2 VDD VDD pmos_slvt nfin=5
 * tops up the divider's 16 fins on P2
-Nbalancep2n balancep2 P2 VSS VSS nmos_slvt nfin=3
+Nbalancep2n balancep2 P2 VSS VSS nmos_slvt nfin=5
 * tops up the divider's 16 fins on N2
-Nbalancen2p balancen2 N2 VDD VDD pmos_slvt nfin=3
+Nbalancen2p balancen2 N2 VDD VDD pmos_slvt nfin=5
 * tops up the divider's 16 fins on N2
-Nbalancen2n balancen2 N2 VSS VSS nmos_slvt nfin=3
+Nbalancen2n balancen2 N2 VSS VSS nmos_slvt nfin=5
 * tops up the arm clocks' 10 fins on P3
-Nbalancep3p balancep3 P3 VDD VDD pmos_slvt nfin=6
+Nbalancep3p balancep3 P3 VDD VDD pmos_slvt nfin=8
 * tops up the arm clocks' 10 fins on P3
-Nbalancep3n balancep3 P3 VSS VSS nmos_slvt nfin=6
+Nbalancep3n balancep3 P3 VSS VSS nmos_slvt nfin=8
 * tops up the arm and div clocks' 12 fins on N3
-Nbalancen3p balancen3 N3 VDD VDD pmos_slvt nfin=5
+Nbalancen3p balancen3 N3 VDD VDD pmos_slvt nfin=7
 * tops up the arm and div clocks' 12 fins on N3
-Nbalancen3n balancen3 N3 VSS VSS nmos_slvt nfin=5
+Nbalancen3n balancen3 N3 VSS VSS nmos_slvt nfin=7
 
 * wire loads
 Carmmaster armmaster VSS {cwire*wirescale}
@@ -220,6 +336,32 @@ Carmslavelow armslavelow VSS {cwire*wirescale}
 Carm arm VSS {cwire*wirescale}
 Cenableb enableb VSS {cwire*wirescale}
 Cenablemid enablemid VSS {cwire*wirescale}
+Cenablelow enablelow VSS {cwire*wirescale}
+Cenablehigh enablehigh VSS {cwire*wirescale}
+Carmb armb VSS {cwire*wirescale}
+Cskipmaster skipmaster VSS {cwire*wirescale}
+Cskipmasterb skipmasterb VSS {cwire*wirescale}
+Cskipmasterhigh skipmasterhigh VSS {cwire*wirescale}
+Cskipmasterlow skipmasterlow VSS {cwire*wirescale}
+Cskipslave skipslave VSS {cwire*wirescale}
+Cskipslavehigh skipslavehigh VSS {cwire*wirescale}
+Cskipslavelow skipslavelow VSS {cwire*wirescale}
+Cphase phase VSS {cwire*wirescale}
+Cphaseb phaseb VSS {cwire*wirescale}
+Callow allow VSS {cwire*wirescale}
+Callowmid allowmid VSS {cwire*wirescale}
+Cforcemaster forcemaster VSS {cwire*wirescale}
+Cforcemasterb forcemasterb VSS {cwire*wirescale}
+Cforcemasterhigh forcemasterhigh VSS {cwire*wirescale}
+Cforcemasterlow forcemasterlow VSS {cwire*wirescale}
+Cforceslave forceslave VSS {cwire*wirescale}
+Cforceslavehigh forceslavehigh VSS {cwire*wirescale}
+Cforceslavelow forceslavelow VSS {cwire*wirescale}
+Cforced forced VSS {cwire*wirescale}
+Cdirectb directb VSS {cwire*wirescale}
+Cdirectx directx VSS {cwire*wirescale}
+Cdirectxmid directxmid VSS {cwire*wirescale}
+Cdirect direct VSS {cwire*wirescale}
 Carmedmaster armedmaster VSS {cwire*wirescale}
 Carmedmasterb armedmasterb VSS {cwire*wirescale}
 Carmedslave armedslave VSS {cwire*wirescale}
@@ -231,6 +373,12 @@ Carmedb armedb VSS {cwire*wirescale}
 Carmed armed VSS {cwire*wirescale}
 Cselsupply selsupply VSS {cwire*wirescale}
 Cselbground selbground VSS {cwire*wirescale}
+Cselsupplylow selsupplylow VSS {cwire*wirescale}
+Cselground selground VSS {cwire*wirescale}
+Cselbsupply selbsupply VSS {cwire*wirescale}
+Cselbgroundhigh selbgroundhigh VSS {cwire*wirescale}
+Cselholdmid selholdmid VSS {cwire*wirescale}
+Cselbholdmid selbholdmid VSS {cwire*wirescale}
 CSEL SEL VSS {cwire*wirescale}
 CSELB SELB VSS {cwire*wirescale}
 Cbalancep0 balancep0 VSS {cwire*wirescale}

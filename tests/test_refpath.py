@@ -153,3 +153,17 @@ def test_clock_figures_refuse_a_missing_measure():
     del values["root_current"]
     with pytest.raises(measure.MeasureError, match="root_current"):
         refpath.clock_figures(values, VDD)
+
+
+# Path difference at mid TRIM
+
+@pytest.mark.parametrize("div_path, refd_path, expected", [(31.0, 25.0, 6.0), (25.0, 31.0, -6.0)])
+def test_path_difference_is_positive_when_div_is_slower(div_path, refd_path, expected):
+    assert refpath.path_difference(div_path, refd_path) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("div_path, refd_path", [(float("nan"), 30.0), (30.0, None),
+                                                 (-5.0, 30.0), (30.0, 0.0)])
+def test_path_difference_refuses_a_bad_delay(div_path, refd_path):
+    with pytest.raises(measure.MeasureError):
+        refpath.path_difference(div_path, refd_path)

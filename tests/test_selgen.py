@@ -71,6 +71,7 @@ def test_timing_of_a_clean_record(divisor):
     assert result["width"] == pytest.approx(T / 2 / PS, abs=0.01)
     assert result["half_period"] == pytest.approx(T / 2 / PS, abs=1e-9)
     assert result["tff"] == pytest.approx(28, abs=0.01)
+    assert result["div_path"] == pytest.approx(28, abs=0.01)
     assert result["count_ok"] is True
     assert result["counts"] == [divisor] * len(result["counts"]) and result["counts"]
     assert result["power"] == pytest.approx(VDD * 50e-6, rel=1e-6)
@@ -107,8 +108,8 @@ def test_timing_refuses_a_missing_net():
 
 def run_result(clear, clear_pair, gate, width, tff, count_ok=True, target=43.3, power=4e-5):
     return {"clear": clear, "clear_pair": clear_pair, "gate": gate, "target": target,
-            "width": width, "half_period": 106.7, "tff": tff, "count_ok": count_ok,
-            "power": power}
+            "width": width, "half_period": 106.7, "tff": tff, "div_path": tff - 1.0,
+            "count_ok": count_ok, "power": power}
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -128,6 +129,7 @@ def test_summary_picks_the_worst_run(swap):
     assert figures["sel_margin_ps"] == pytest.approx(44.0 - 43.3)
     assert figures["sel_width_error_ps"] == pytest.approx(12.0)
     assert figures["div_tff_ps"] == pytest.approx(30.5)
+    assert figures["div_path_ps"] == pytest.approx(second["tff"] - 1.0)
     assert figures["sel_div_count_ok"] == 1.0
     assert figures["div_power_mw"] == pytest.approx(0.04)
 
@@ -142,3 +144,132 @@ def test_summary_fails_the_count_on_one_run():
 def test_summary_refuses_a_missing_run():
     with pytest.raises(measure.MeasureError, match="n15, n8_slow"):
         selgen.summary({"n8": run_result(46.0, 48.8, 4.8, 103.4, 28.2)})
+
+
+# SKIP
+
+def skip_edges(pattern, period=T, divisor=8, before=2):
+    """DIV edges every divisor ring periods, SEL rising a quarter period ahead where injected."""
+    divide = period * divisor * (1 + np.arange(before + len(pattern)))
+    injected = np.concatenate([np.ones(before, dtype=bool), np.asarray(pattern, dtype=bool)])
+    return divide, divide[injected] - period / 4, divide[before - 1] + period
+
+
+@pytest.mark.parametrize("first", [1, 0])
+def test_skip_pattern_counts_every_other_cycle(first):
+    pattern = [first, 1 - first] * 3
+    divide, rises, switch = skip_edges([1] + pattern)
+    result = selgen.skip_pattern(divide, rises, T, switch, counted=6, retime=1)
+    assert result["pulses"] == 3
+    assert result["cycles"] == 6
+    assert result["alternates"] and result["before_every_cycle"] and result["ok"]
+
+
+@pytest.mark.parametrize("pattern", [[1, 1, 0, 1, 0, 1], [0, 1, 0, 0, 1, 0]])
+def test_skip_pattern_catches_a_repeat(pattern):
+    divide, rises, switch = skip_edges([1] + pattern)
+    result = selgen.skip_pattern(divide, rises, T, switch, counted=6, retime=1)
+    assert not result["alternates"]
+    assert not result["ok"]
+
+
+def test_skip_pattern_catches_no_skip():
+    divide, rises, switch = skip_edges([1] * 7)
+    result = selgen.skip_pattern(divide, rises, T, switch, counted=6, retime=1)
+    assert result["pulses"] == 6 and not result["ok"]
+
+
+def test_skip_pattern_catches_a_missing_injection_before_skip():
+    divide, rises, switch = skip_edges([1, 0, 1, 0, 1, 0, 1])
+    result = selgen.skip_pattern(divide, rises[1:], T, switch, counted=6, retime=1)
+    assert not result["before_every_cycle"]
+
+
+def test_skip_pattern_refuses_a_short_run():
+    divide, rises, switch = skip_edges([1, 0, 1])
+    with pytest.raises(SimulationError, match="DIV edges after SKIP"):
+        selgen.skip_pattern(divide, rises, T, switch, counted=6, retime=1)
+
+
+# FORCE
+
+def force_record(asserted=400 * PS, opened=450 * PS, sel_before=False, selb_low=True):
+    time = np.arange(0.0, 1000 * PS, 0.5 * PS)
+    force = logic_wave(time, [asserted], [], VDD)
+    sel = logic_wave(time, [50 * PS if sel_before else opened], [], VDD)
+    selb = logic_wave(time, [], [opened if selb_low else 2000 * PS], VDD)
+    return time, force, sel, selb
+
+
+def test_force_open_times_sel_from_force():
+    result = selgen.force_open(*force_record(), VDD)
+    assert result["delay"] == pytest.approx(50 * PS, abs=0.1 * PS)
+    assert result["held"]
+
+
+@pytest.mark.parametrize("asserted, opened", [(300 * PS, 420 * PS), (400 * PS, 460 * PS)])
+def test_force_open_follows_the_edges(asserted, opened):
+    result = selgen.force_open(*force_record(asserted, opened), VDD)
+    assert result["delay"] == pytest.approx(opened - asserted, abs=0.1 * PS)
+
+
+def test_force_open_refuses_sel_open_before_force():
+    with pytest.raises(SimulationError, match="already open"):
+        selgen.force_open(*force_record(sel_before=True), VDD)
+
+
+def test_force_open_catches_selb_left_high():
+    assert not selgen.force_open(*force_record(selb_low=False), VDD)["held"]
+
+
+def test_force_open_refuses_a_sel_that_never_opens():
+    time, force, sel, selb = force_record()
+    with pytest.raises(measure.MeasureError, match="no rise edge"):
+        selgen.force_open(time, force, np.zeros(time.size), selb, VDD)
+
+
+def release_record(release=1300 * PS, closes=(1420 * PS,), p1_rise=1415 * PS, opened=60 * PS):
+    time = np.arange(0.0, 2000 * PS, 0.5 * PS)
+    force = logic_wave(time, [20 * PS], [release], VDD)
+    sel = logic_wave(time, [opened], list(closes), VDD)
+    if len(closes) > 1:
+        sel = logic_wave(time, [opened, closes[0] + 50 * PS], list(closes), VDD)
+    p1 = logic_wave(time, [p1_rise - T, p1_rise], [p1_rise - T / 2, p1_rise + T / 2], VDD)
+    return time, force, sel, p1
+
+
+def test_release_timing_measures_from_release_and_p1():
+    result = selgen.release_timing(*release_record(), VDD, 100 * PS)
+    assert result["delay"] == pytest.approx(120 * PS, abs=0.1 * PS)
+    assert result["gate"] == pytest.approx(5 * PS, abs=0.1 * PS)
+
+
+def test_release_timing_refuses_two_closings():
+    with pytest.raises(SimulationError, match="closes 2 times"):
+        selgen.release_timing(*release_record(closes=(1420 * PS, 1700 * PS)), VDD, 100 * PS)
+
+
+def test_release_timing_refuses_sel_closed_while_forced():
+    with pytest.raises(SimulationError, match="stay open"):
+        selgen.release_timing(*release_record(opened=500 * PS), VDD, 100 * PS)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_control_figures_take_the_worst_release(swap):
+    releases = [{"delay": 300 * PS, "gate": 4 * PS}, {"delay": 200 * PS, "gate": 9 * PS}]
+    if swap:
+        releases.reverse()
+    skip = {"pulses": 2, "cycles": 4, "ok": True}
+    figures = selgen.control_figures(skip, {"delay": 50 * PS, "held": True}, releases, 5.0)
+    assert figures["release_delay_max_ps"] == pytest.approx(300)
+    assert figures["release_gate_ps"] == pytest.approx(9)
+    assert figures["release_retimed"] == 1.0
+    assert figures["skip_pulses"] == 2.0 and figures["skip_ok"] == 1.0
+    assert figures["force_open_ps"] == pytest.approx(50)
+
+
+def test_control_figures_catch_a_release_off_p1():
+    releases = [{"delay": 300 * PS, "gate": 4 * PS}, {"delay": 200 * PS, "gate": 60 * PS}]
+    figures = selgen.control_figures({"pulses": 2, "cycles": 4, "ok": True},
+                                     {"delay": 50 * PS, "held": True}, releases, 5.0)
+    assert figures["release_retimed"] == 0.0
