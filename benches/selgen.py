@@ -182,7 +182,8 @@ def skip_result(vectors, period, vdd):
     falls = waveforms.crossings(time, vectors["v(sel)"], vdd / 2, "fall")
     rises = rises[rises > SETTLE_CYCLES * period]
     divide = waveforms.crossings(time, vectors["v(div)"], vdd / 2, "rise")
-    switched = waveforms.crossings(time, vectors["v(skip)"], vdd / 2, "rise")[0]
+    divide = divide[divide > (SETTLE_CYCLES + 1) * period]
+    switched = waveforms.crossings(time, vectors["v(skip)"], vdd / 2, "rise")[-1]
     result = skip_pattern(divide, rises, period, switched)
     result["min_width"] = float(np.min(waveforms.pulse_widths(rises, falls))) / period
     result["ok"] = (result["ok"] and result["before_every_cycle"]

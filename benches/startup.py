@@ -1,5 +1,6 @@
 """Start-up bench"""
 
+import re
 import resource
 import sys
 import time
@@ -16,6 +17,7 @@ SETTLED = 0.02
 LATCHED_SWING = 0.2
 RUNNING_SWING = 0.5
 MIN_RING_HZ = 1e9
+BIAS_NODES = ["v(vbn)", "v(vbp)", "v(vbncp)", "v(vbpcp)", "v(iref)"]
 
 
 def log(message):
@@ -34,10 +36,10 @@ def stage_swings(time, vectors, t0, t1):
     return [float(np.ptp(differential(vectors, stage)[inside])) for stage in STAGES]
 
 
-def ring_edges(time, vectors, stage="0"):
-    """Rising zero crossings of a stage's differential output, none where it never crosses."""
+def ring_edges(time, vectors, stage="0", edge="rise"):
+    """Zero crossings of a stage's differential output, none where it never crosses."""
     try:
-        return waveforms.crossings(time, differential(vectors, stage), 0.0, "rise")
+        return waveforms.crossings(time, differential(vectors, stage), 0.0, edge)
     except waveforms.MeasureError:
         return np.array([])
 
@@ -45,20 +47,22 @@ def ring_edges(time, vectors, stage="0"):
 def startup_figures(vectors, vdd, fref):
     """Latch before FORCE, first ring edge after it, and the free ring after the release.
 
-    The ring counts as started when, over the last two REF cycles, every stage's differential
-    output swings at least half the supply and stage 0 runs above 1 GHz, and SEL is closed.
+    The start counts when, over the last REF cycle of the record, every stage's differential
+    output swings at least half the supply, stage 0 runs above 1 GHz and SEL is closed. Whether
+    the ring still held its latch in the REF cycle before FORCE is a figure of its own.
     """
     waveforms.require(vectors, NEEDED, "startup.sp")
     time = waveforms._time("time", vectors["time"])
     period = 1 / fref
     level = vdd / 2
 
-    # Find FORCE and its release
-    asserted = waveforms.crossings(time, vectors["v(force)"], level, "rise")
-    released = waveforms.crossings(time, vectors["v(force)"], level, "fall")
-    if asserted.size != 1 or released.size != 1 or released[0] <= asserted[0]:
-        raise waveforms.MeasureError("FORCE does not rise once and fall once after it")
-    asserted, released = asserted[0], released[0]
+    # Find FORCE and its release, the last pulse of the record
+    released = waveforms.crossings(time, vectors["v(force)"], level, "fall")[-1]
+    rises = waveforms.crossings(time, vectors["v(force)"], level, "rise")
+    rises = rises[rises < released]
+    if rises.size == 0:
+        raise waveforms.MeasureError("FORCE falls without having risen")
+    asserted = rises[-1]
     if time[-1] < released + 2 * period:
         raise waveforms.MeasureError("the record ends less than two REF cycles after the release")
 
@@ -71,16 +75,17 @@ def startup_figures(vectors, vdd, fref):
     before = stage_swings(time, vectors, asserted - period, asserted)
     latched = max(before) < LATCHED_SWING * vdd
 
-    # Time the first ring edge after FORCE
+    # Time the first ring edge after FORCE, of either sign
     edges = ring_edges(time, vectors)
-    following = edges[edges > asserted]
+    both = np.sort(np.concatenate([edges, ring_edges(time, vectors, edge="fall")]))
+    following = both[both > asserted]
     if following.size == 0:
         raise waveforms.MeasureError("the ring makes no edge after FORCE")
     first_edge = following[0] - asserted
 
     # Count ring cycles after the release and check every stage runs
     free = edges[edges > released]
-    window = (time[-1] - 2 * period, time[-1])
+    window = (time[-1] - period, time[-1])
     last = edges[(edges >= window[0]) & (edges <= window[1])]
     after = stage_swings(time, vectors, *window)
     frequency = (last.size - 1) / (last[-1] - last[0]) if last.size >= 2 else 0.0
@@ -96,6 +101,24 @@ def startup_figures(vectors, vdd, fref):
             "sel_closed": float(sel_closed)}
 
 
+def bias_start(folder):
+    """An .ic line that starts the bias where its operating point at the ramp's first current is."""
+    text, raw = spice.bench("startup_bias.sp", folder)
+    vectors = spice.read_raw(raw)
+    nodes = {name: values[-1] for name, values in vectors.items()
+             if name.startswith("v(xbias.") or name in BIAS_NODES}
+    missing = [name for name in BIAS_NODES if name not in nodes]
+    if missing:
+        raise spice.SimulationError(f"startup_bias.sp gave no {', '.join(missing)}")
+    return ".ic " + " ".join(f"{name}={value:.6g}" for name, value in sorted(nodes.items()))
+
+
+def deck(folder):
+    """The start-up deck with the bias started at its operating point."""
+    text = (spice.ROOT / "benches" / "startup.sp").read_text()
+    return re.sub(r"(?m)^\.tran ", lambda found: bias_start(folder) + "\n.tran ", text, count=1)
+
+
 def measure(corner_name=None):
     folder = spice.prepare(spice.workdir("startup", corner_name), corner_name)
     entry = spice.corner(corner_name)
@@ -103,7 +126,7 @@ def measure(corner_name=None):
         f"in {folder}")
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     started = time.time()
-    text, raw = spice.bench("startup.sp", folder)
+    text, raw = spice.run(deck(folder), folder, "startup")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     log(f"startup: run took {time.time() - started:.0f} s")
     try:

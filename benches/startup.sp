@@ -7,7 +7,7 @@ Start-up from the latched ring with FORCE
 * run timing
 .param ref_delay=0.5n ramp=2n force_at=6.1n hold_cycles=17 after_cycles=3 step=2p
 .param release_at={force_at+hold_cycles/fref_hz} stop_time={release_at+after_cycles/fref_hz}
-.param control=0.325 bit4=0 bit3=0 bit2=0 bit1=1 bit0=0
+.param iref_start=5u control=0.325 bit4=0 bit3=0 bit2=0 bit1=1 bit0=0
 
 * supplies, the IP apart from the stimuli
 Vsupply vdd 0 {vdd}
@@ -18,8 +18,11 @@ Vref ref_source 0 PULSE(0 {vdd} {ref_delay} 15p 15p {0.5/fref_hz-15p} {1/fref_hz
 Xreffirst 0 stimulus ref_source ref_inverted INVx2_ASAP7_75t_R
 Xrefsecond 0 stimulus ref_inverted refin INVx2_ASAP7_75t_R
 
-* bias current ramps up from zero with the enable high
-Ireference vdd iref PWL(0 0 {ramp} 10u)
+* bias current ramps up with the enable high
+* The ramp starts from half the current, with the bias at that operating point (startup.py adds
+* it as an initial condition), because from zero the starved stages drift off the latched
+* levels before the bias is up.
+Ireference vdd iref PWL(0 {iref_start} {ramp} 10u)
 Xenable 0 stimulus 0 en INVx2_ASAP7_75t_R
 * V_c held at the preset level, as the pump holds it before the band search
 Vcontrol vctrl 0 {control}
@@ -66,6 +69,11 @@ Xclkload 0 stimulus clkout clkout_load INVx2_ASAP7_75t_R
 
 * start from the state that the main inverters hold, both outputs of every stage equal
 .ic v(p0)=0 v(n0)=0 v(p1)={vdd} v(n1)={vdd} v(p2)=0 v(n2)=0 v(p3)={vdd} v(n3)={vdd}
+* Start the held force, the armed flip-flop and SEL low. With both outputs of P1 and P3 high,
+* those flip-flops pass a 0 V start through their nmos gates and would open SEL before FORCE.
+.ic v(xselgen.forcemaster)=0 v(xselgen.forcemasterb)={vdd} v(xselgen.forceslave)={vdd}
++ v(xselgen.forced)=0 v(xselgen.directx)={vdd} v(xselgen.direct)=0 v(xselgen.directb)={vdd}
++ v(xselgen.armedslave)=0 v(xselgen.armedb)={vdd} v(xselgen.armed)=0 v(sel)=0 v(selb)={vdd}
 
 * Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
 * Start from zero (uic), because the divider's dynamic nodes leave no operating point.

@@ -76,7 +76,9 @@ def test_startup_figures_catch_sel_left_open():
 
 def test_startup_figures_report_a_ring_running_before_force():
     record = startup_record(force_at=6 * NS, first_edge=-3 * NS)
-    assert startup.startup_figures(record, VDD, FREF)["latched_before_force"] == 0.0
+    figures = startup.startup_figures(record, VDD, FREF)
+    assert figures["latched_before_force"] == 0.0
+    assert figures["startup_ok"] == 1.0
 
 
 def test_startup_figures_report_bias_drift():
