@@ -2,10 +2,13 @@
 
 import os
 import re
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from collections import namedtuple
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -13,10 +16,16 @@ import measure as waveforms  # noqa: E402
 import spice  # noqa: E402
 
 STEPS = ("2p", "1p")
-EARLY_SPAN_PS = 10.0
+CODES = 32
+OFFSETS_MV = (0.0, 25.0, -25.0)
+EDGE_DEVICES = ("Nrefpn", "Nrefnp")
+KNOB_SPAN = {1: 100.0, 0: 3.0}
+EDGE_RESOLUTION_PS = 0.1
 SLIP_SPAN_PS = (10.0, 40.0)
 RESOLUTION_PS = 0.1
 MARGIN_PS = 5.0
+
+Sample = namedtuple("Sample", "bit mux_ps clock_ps")
 
 
 def report(message):
@@ -41,6 +50,25 @@ def edge_skew(vectors, vdd, early, late, after):
     if first.size == 0 or other.size == 0:
         raise spice.SimulationError(f"no {early.upper()} or {late.upper()} edge after {after:g} s")
     return first[0] - waveforms.nearest(other, first[0])
+
+
+def stage_edges(vectors, vdd, after):
+    """The REFP edge, then the stage-0 crossing and the sampler clock edge after it, in ps."""
+    names = ["time", "v(refp)", "v(p0)", "v(n0)", "v(xdut.clk)"]
+    try:
+        waveforms.require(vectors, names, "the run")
+        times = vectors["time"]
+        refp = rising(times, vectors["v(refp)"], vdd / 2, after)
+        if refp.size == 0:
+            raise waveforms.MeasureError(f"no REFP edge after {after:g} s")
+        split = waveforms.crossings(times, vectors["v(p0)"] - vectors["v(n0)"], 0.0, "fall")
+        split = split[split > refp[0]]
+        clock = rising(times, vectors["v(xdut.clk)"], vdd / 2, refp[0])
+        if split.size == 0 or clock.size == 0:
+            raise waveforms.MeasureError("no P0/N0 crossing or sampler clock edge after REFP")
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"stage-0 edges: {error}") from error
+    return (split[0] - refp[0]) * 1e12, (clock[0] - refp[0]) * 1e12
 
 
 def level_bit(wave, vdd, name):
@@ -74,16 +102,22 @@ class Detector:
         self.tag = tag
         self.vdd = vdd
         self.runs = 0
+        self.samples = {}
 
-    def early(self, chop, offset):
-        """EARLY and the measured REFP-to-FBP skew (ps) for one REF edge."""
+    def sample(self, inject, code, skew=0.0, shift_mv=0.0):
+        """EARLY, the REFP-to-stage-0 delay and the REFP-to-sampler-clock delay (ps) for one edge."""
+        key = (inject, code, round(skew, 4), round(shift_mv, 3))
+        if key in self.samples:
+            return self.samples[key]
         self.runs += 1
-        name = f"{self.tag}_early{chop}_{self.runs}"
-        vectors = simulate("ipd_early.sp", self.folder, name, chop=chop, offset=f"{offset:.4f}")
-        skew = edge_skew(vectors, self.vdd, "refp", "fbp", 0.5e-9) * 1e12
-        bit = level_bit(vectors["v(early)"], self.vdd, f"{name} EARLY")
-        report(f"{name}: REF {skew:+.2f} ps against FB, EARLY = {bit}")
-        return skew, bit
+        name = f"{self.tag}_{'on' if inject else 'off'}{code}_{self.runs}"
+        vectors = simulate("ipd_early.sp", self.folder, name, inject=inject, code=code,
+                           skew=f"{skew:.4f}", refshift=f"{shift_mv / 1000:.5f}")
+        mux, clock = stage_edges(vectors, self.vdd, 0.2e-9)
+        bit = level_bit(vectors.get("v(early)"), self.vdd, f"{name} EARLY")
+        report(f"{name}: stage 0 at {mux:.2f} ps, clock at {clock:.2f} ps, EARLY = {bit}")
+        self.samples[key] = Sample(bit, mux, clock)
+        return self.samples[key]
 
     def slip(self, skew):
         """SLIP and the measured DIV-to-REFD skew (ps) for one pair of edges."""
@@ -96,23 +130,150 @@ class Detector:
         return measured, bit
 
 
-def early_trip(detector, chop):
-    """Sign check at both ends of the span, then the trip point by bisection."""
-    low_skew, low_bit = detector.early(chop, -EARLY_SPAN_PS)
-    high_skew, high_bit = detector.early(chop, EARLY_SPAN_PS)
-    sign_ok = low_bit == 1 and high_bit == 0
-    if not sign_ok:
-        report(f"CHOP = {chop}: EARLY reads {low_bit} early and {high_bit} late")
-        return float("nan"), 0
-    low, high = -EARLY_SPAN_PS, EARLY_SPAN_PS
-    while high - low > RESOLUTION_PS:
-        middle = (low + high) / 2
-        skew, bit = detector.early(chop, middle)
-        if bit:
-            low, low_skew = middle, skew
+def split_code(sample_at, codes=CODES):
+    """The lowest SDLY code at which EARLY reads 0, with the samples at it and one code below.
+
+    None where EARLY does not read 1 at code 0 and 0 at the last code.
+    """
+    low, high = sample_at(0), sample_at(codes - 1)
+    if low.bit != 1 or high.bit != 0:
+        report(f"EARLY reads {low.bit} at code 0 and {high.bit} at code {codes - 1}")
+        return None
+    lower, upper = 0, codes - 1
+    while upper - lower > 1:
+        middle = (lower + upper) // 2
+        sample = sample_at(middle)
+        if sample.bit:
+            lower, low = middle, sample
         else:
-            high, high_skew = middle, skew
-    return (low_skew + high_skew) / 2, 1
+            upper, high = middle, sample
+    return upper, low, high
+
+
+def flip_edge(sample_at, span, resolution=EDGE_RESOLUTION_PS):
+    """The stage-0 delay (ps) at which EARLY turns to 1 as a knob delays the edge from 0 to span.
+
+    The sample at knob 0 must read 0 and the one at span must read 1, else None.
+    """
+    start, end = sample_at(0.0), sample_at(span)
+    if start.bit != 0 or end.bit != 1:
+        report(f"EARLY reads {start.bit} at knob 0 and {end.bit} at knob {span:g}")
+        return None
+    if end.mux_ps <= start.mux_ps:
+        raise spice.SimulationError("the knob does not delay the stage-0 edge")
+    lower, upper, low, high = 0.0, span, start, end
+    while high.mux_ps - low.mux_ps > resolution:
+        middle = (lower + upper) / 2
+        sample = sample_at(middle)
+        if sample.bit:
+            upper, high = middle, sample
+        else:
+            lower, low = middle, sample
+    return (low.mux_ps + high.mux_ps) / 2
+
+
+def split_figures(prefix, found, flip):
+    """Split code, interpolated SDLY delay, stage-0 delay and the sampler's own offset, in ps.
+
+    The clock at the split code lands after the edge; the edge moved later by the knob until
+    EARLY turns, and the same clock moved earlier by that much is the interpolated delay.
+    """
+    names = ("code", "delay_ps", "below_ps", "at_ps", "mux_ps", "sampler_ps", "ok")
+    if found is None or flip is None:
+        return {f"{prefix}_{name}": (0.0 if name == "ok" else float("nan")) for name in names}
+    code, below, at = found
+    delay = at.clock_ps - (flip - at.mux_ps)
+    inside = below.clock_ps - 1e-3 <= delay <= at.clock_ps + 1e-3
+    return {
+        f"{prefix}_code": float(code),
+        f"{prefix}_delay_ps": delay,
+        f"{prefix}_below_ps": below.clock_ps,
+        f"{prefix}_at_ps": at.clock_ps,
+        f"{prefix}_mux_ps": at.mux_ps,
+        f"{prefix}_sampler_ps": at.clock_ps - flip,
+        f"{prefix}_ok": float(inside),
+    }
+
+
+def early_split(detector, inject, shift_mv):
+    """EARLY's split against SDLY, then its fine position from a knob on the edge alone.
+
+    With injection on the knob is a further threshold shift on the mux's edge devices, so
+    REFP stays one net; with injection off it is the FB edge's own timing.
+    """
+    found = split_code(lambda code: detector.sample(inject, code, shift_mv=shift_mv))
+    if found is None:
+        return split_figures("x", None, None)
+    code = found[0]
+    if inject:
+        flip = flip_edge(lambda knob: detector.sample(1, code, shift_mv=shift_mv + knob),
+                         KNOB_SPAN[1])
+    else:
+        flip = flip_edge(lambda knob: detector.sample(0, code, skew=knob, shift_mv=shift_mv),
+                         KNOB_SPAN[0])
+    return split_figures("x", found, flip)
+
+
+def case_name(inject, shift_mv):
+    sign = "" if shift_mv == 0 else ("_p" if shift_mv > 0 else "_m") + f"{abs(shift_mv):g}"
+    return f"early_{'on' if inject else 'off'}{sign}"
+
+
+def shift_edge_devices(folder, devices=EDGE_DEVICES):
+    """Rewrite the folder's cells so the mux's edge devices take a threshold shift refshift (V).
+
+    delvtrand raises a device's drive in this kit's model, so it is written as -refshift,
+    and a positive refshift raises |Vth|.
+    """
+    cells = Path(folder) / "cells.spice"
+    text = cells.read_text()
+    included = re.match(r'\.include "(.+)"\s*$', text.strip())
+    if included:
+        text = Path(included[1]).read_text()
+    for device in devices:
+        text, found = re.subn(rf"(?im)^({re.escape(device)}\s.*?)\s*$", r"\1 delvtrand={-refshift}",
+                              text, count=1)
+        if not found:
+            raise spice.SimulationError(f"no mux device {device} in the cells")
+    cells.write_text(".param refshift=0\n" + text)
+
+
+def sdly_figures(delays):
+    """LSB spread and monotonicity of the sampler delay from its 32 code delays (ps)."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size != CODES or not np.all(np.isfinite(delays)):
+        raise waveforms.MeasureError(f"{delays.size} sampler delays for {CODES} codes")
+    steps = np.diff(delays)
+    return {
+        "sdly_lsb_min_ps": float(steps.min()),
+        "sdly_lsb_max_ps": float(steps.max()),
+        "sdly_lsb_mean_ps": float((delays[-1] - delays[0]) / (CODES - 1)),
+        "sdly_monotonic": float(np.all(steps > 0)),
+    }
+
+
+def code_delays(vectors, vdd):
+    """REFP-to-sampler-clock delay (ps) of each REFP edge in a code sweep."""
+    try:
+        waveforms.require(vectors, ["time", "v(refp)", "v(xdut.clk)"], "the code sweep")
+        times = vectors["time"]
+        refp = waveforms.crossings(times, vectors["v(refp)"], vdd / 2, "rise")
+        clock = waveforms.crossings(times, vectors["v(xdut.clk)"], vdd / 2, "rise")
+        return [waveforms.following([edge], clock, 0.5e-9)[0] * 1e12 - edge * 1e12
+                for edge in refp]
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"code sweep: {error}") from error
+
+
+def sdly_sweep(folder, vdd):
+    vectors = simulate("ipd_sdly.sp", folder, "sdly_sweep")
+    delays = code_delays(vectors, vdd)
+    try:
+        figures = sdly_figures(delays)
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(str(error)) from error
+    report(f"SDLY LSB {figures['sdly_lsb_min_ps']:.3f} to {figures['sdly_lsb_max_ps']:.3f} ps")
+    return figures
 
 
 def slip_edge(detector, sign):
@@ -135,109 +296,49 @@ def slip_edge(detector, sign):
     return edge, int(beyond == 1)
 
 
-def trip_figures(prefix, first, second):
-    """Trip points for CHOP = 0 and 1, their mean, half their difference and the sign check."""
-    (trip0, sign0), (trip1, sign1) = first, second
-    return {
-        f"{prefix}_trip0_ps": trip0,
-        f"{prefix}_trip1_ps": trip1,
-        f"{prefix}_trip_ps": (trip0 + trip1) / 2,
-        f"{prefix}_offset_ps": (trip0 - trip1) / 2,
-        f"{prefix}_sign_ok": float(sign0 and sign1),
-    }
-
-
-def side(folder, vdd, chop, sign):
-    detector = Detector(folder, vdd, "side" + "pn"[sign < 0])
-    trip, sign_ok = early_trip(detector, chop)
-    edge, edge_ok = slip_edge(detector, sign)
-    return trip, sign_ok, edge, edge_ok
-
-
 def measure(corner_name):
     started = time.time()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = spice.prepare(spice.workdir("ipd-detector", corner_name), corner_name)
+    shift_edge_devices(folder)
     vdd = float(spice.corner(corner_name)["vdd"])
     report(f"{corner_name} in {folder}")
 
-    # run both CHOP values and both window sides two at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(side, folder, vdd, 0, +1)
-        second = pool.submit(side, folder, vdd, 1, -1)
-        trip0, sign0, edge_pos, pos_ok = first.result()
-        trip1, sign1, edge_neg, neg_ok = second.result()
+    # sweep the sampler delay
+    figures = sdly_sweep(folder, vdd)
 
-    figures = trip_figures("early", (trip0, sign0), (trip1, sign1))
+    # find EARLY's split with injection on and off, with each mux offset
+    detector = Detector(folder, vdd, "early")
+    for inject in (1, 0):
+        for shift_mv in OFFSETS_MV:
+            prefix = case_name(inject, shift_mv)
+            report(f"{prefix}: injection {'on' if inject else 'off'}, {shift_mv:+g} mV on the mux")
+            found = early_split(detector, inject, shift_mv)
+            figures |= {name.replace("x_", prefix + "_", 1): value for name, value in found.items()}
+
+    # take the range from the runs that share REFP with the mux
+    figures["sdly_range_lo_ps"] = detector.sample(1, 0).clock_ps
+    figures["sdly_range_hi_ps"] = detector.sample(1, CODES - 1).clock_ps
+
+    # find the lock window on both sides
+    window = Detector(folder, vdd, "slip")
+    edge_pos, pos_ok = slip_edge(window, +1)
+    edge_neg, neg_ok = slip_edge(window, -1)
     figures |= {
         "slip_w_pos_ps": edge_pos,
         "slip_w_neg_ps": edge_neg,
         "slip_ok": float(pos_ok and neg_ok),
     }
     figures = {name: float(value) for name, value in figures.items()}
-    report(f"{corner_name} done in {time.time() - started:.0f} s")
-    return figures
-
-
-def shift_input(folder, millivolts):
-    """Rewrite the folder's cells with a gate source on one sampler input device."""
-    cells = Path(folder) / "cells.spice"
-    text = cells.read_text()
-    included = re.match(r'\.include "(.+)"\s*$', text.strip())
-    if included:
-        text = Path(included[1]).read_text()
-    text, found = re.subn(r"(?im)^(NINP\s+\S+\s+)(\S+)(.*)$",
-                          rf"\1\2_shift\3\nVinput_shift \2_shift \2 {millivolts}m", text, count=1)
-    if not found:
-        raise spice.SimulationError("no sampler input device NINP in the cells")
-    cells.write_text(text)
-
-
-def sampler_offset(corner_name, millivolts):
-    """Trip points with one sampler input device offset by a gate source."""
-    started = time.time()
-    folder = spice.prepare(spice.workdir(f"ipd-shift{millivolts:g}mv", corner_name), corner_name)
-    shift_input(folder, millivolts)
-    vdd = float(spice.corner(corner_name)["vdd"])
-    report(f"{corner_name} with {millivolts:g} mV on the sampler input, in {folder}")
-
-    # find both trip points at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda chop: early_trip(Detector(folder, vdd, "shift"), chop), (0, 1)))
-    report(f"done in {time.time() - started:.0f} s")
-    return trip_figures("shift", *results)
-
-
-def mux_figures(values):
-    """Edges and delay of the REF path copy, and the delay shift of the offset copy, in ps."""
-    names = ("edge_in_ps", "edge_out_ps", "delay_nominal", "delay_shifted")
-    waveforms.require(values, names, "ipd_mux_offset.sp")
-    return {
-        "mux_edge_in_ps": values["edge_in_ps"] * 1e12,
-        "mux_edge_out_ps": values["edge_out_ps"] * 1e12,
-        "mux_delay_ps": values["delay_nominal"] * 1e12,
-        "mux_shift_ps": (values["delay_shifted"] - values["delay_nominal"]) * 1e12,
-    }
-
-
-def mux_offset(corner_name, millivolts=50.0):
-    """Delay shift of a mux-like starved REF path with one input device offset."""
-    folder = spice.prepare(spice.workdir("ipd-mux", corner_name), corner_name)
-    text, _ = spice.bench("ipd_mux_offset.sp", folder, "mux_offset", minutes=10,
-                          shift=f"{millivolts / 1000:g}")
-    try:
-        figures = mux_figures(spice.measures(text))
-    except waveforms.MeasureError as error:
-        raise spice.SimulationError(str(error)) from error
-    report(f"{corner_name}: {millivolts:g} mV moves the REF path by {figures['mux_shift_ps']:.2f} ps")
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    report(f"{corner_name} done in {time.time() - started:.0f} s, {cpu:.0f} CPU s in ngspice")
     return figures
 
 
 if __name__ == "__main__":
     arguments = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
     corner_name = arguments[0] if arguments else os.environ.get("SIGNOFF_CORNER", "tt_25c")
-    if "--cases" in sys.argv:
-        figures = mux_offset(corner_name) | sampler_offset(corner_name, 25.0)
-    else:
-        figures = measure(corner_name)
+    figures = measure(corner_name)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

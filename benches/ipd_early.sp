@@ -3,46 +3,70 @@ IPD EARLY sampler bench
 .include header.spice
 .include cells.spice
 
-.param chop=0 offset=0 tstep_max=6p
+.param inject=1 code=0 skew=0 control=0.325 tstep_max=2p
 .param tref={1/fref_hz}
 .param tfb={tref/nmax}
 .param tedge=15p
-.param t0={5*tfb}
+.param t0=300p
 
-* supplies
+* supplies and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vcontrol vctrl 0 {control}
+Ireference vdd iref 10u
+Xenable vss vdd vss en INVx2_ASAP7_75t_R
+Xbias vdd vss iref vctrl en vbp vbn vbpcp vbncp bias
 
-* FB clock at nmax times the reference
-Vfb fb_src 0 PULSE(0 {vdd} 0 {tedge} {tedge} {tfb/2-tedge} {tfb})
-Xfb_mid vss vdd fb_src fb_mid INVx2_ASAP7_75t_R
-Xfbp vss vdd fb_mid fbp INVx2_ASAP7_75t_R
-Xfbn vss vdd fb_src fbn INVx2_ASAP7_75t_R
+* static levels through kit inverters
+Xlow vss vdd vdd low INVx2_ASAP7_75t_R
+Vsel sel_src 0 {(1-inject)*vdd}
+Xsel vss vdd sel_src sel INVx2_ASAP7_75t_R
+Vselb selb_src 0 {inject*vdd}
+Xselb vss vdd selb_src selb INVx2_ASAP7_75t_R
 
-* REF edge moved by offset (ps) against the sixth FB edge
-Vref ref_src 0 PULSE(0 {vdd} {t0+offset*1p} {tedge} {tedge} {tref/2-tedge} {tref})
-Xref_mid vss vdd ref_src ref_mid INVx2_ASAP7_75t_R
-Xrefp vss vdd ref_mid refp INVx2_ASAP7_75t_R
-Xrefn vss vdd ref_src refn INVx2_ASAP7_75t_R
+* SDLY code, bit k high where code has it
+Vs4 s4_src 0 {(1-floor(code/16)+2*floor(code/32))*vdd}
+Vs3 s3_src 0 {(1-floor(code/8)+2*floor(code/16))*vdd}
+Vs2 s2_src 0 {(1-floor(code/4)+2*floor(code/8))*vdd}
+Vs1 s1_src 0 {(1-floor(code/2)+2*floor(code/4))*vdd}
+Vs0 s0_src 0 {(1-code+2*floor(code/2))*vdd}
+Xs4 vss vdd s4_src sdly4 INVx2_ASAP7_75t_R
+Xs3 vss vdd s3_src sdly3 INVx2_ASAP7_75t_R
+Xs2 vss vdd s2_src sdly2 INVx2_ASAP7_75t_R
+Xs1 vss vdd s1_src sdly1 INVx2_ASAP7_75t_R
+Xs0 vss vdd s0_src sdly0 INVx2_ASAP7_75t_R
 
-* static controls
-Vchop chop_src 0 {chop*vdd}
-Xchop vss vdd chop_src chop BUFx2_ASAP7_75t_R
-Vlow low_src 0 0
-Xrefd vss vdd low_src refd BUFx2_ASAP7_75t_R
-Xdiv vss vdd low_src div BUFx2_ASAP7_75t_R
+* REF edge at t0, each side through one kit inverter
+Vrefp_src refp_src 0 PULSE({vdd} 0 {t0} {tedge} {tedge} {tref/2-tedge} {tref})
+Vrefn_src refn_src 0 PULSE(0 {vdd} {t0} {tedge} {tedge} {tref/2-tedge} {tref})
+Xrefp vss vdd refp_src refp INVx2_ASAP7_75t_R
+Xrefn vss vdd refn_src refn INVx2_ASAP7_75t_R
+
+* ring edges at nmax times REF, FBP rising skew (ps) after REFP
+Vfbp_src fbp_src 0 PULSE({vdd} 0 {t0+skew*1p-tfb} {tedge} {tedge} {tfb/2-tedge} {tfb})
+Vfbn_src fbn_src 0 PULSE(0 {vdd} {t0+skew*1p-tfb} {tedge} {tedge} {tfb/2-tedge} {tfb})
+Xfbp vss vdd fbp_src fbp INVx2_ASAP7_75t_R
+Xfbn vss vdd fbn_src fbn INVx2_ASAP7_75t_R
+
+* stage 0 and its next stage
+Xmux vdd vss fbp fbn refp refn sel selb p0 n0 vbp vbn low low low low low inj_mux
+Xnext vdd vss p0 n0 p1 n1 vbp vbn low low low low low ring_stage
+Cp0 p0 vss {cwire*wirescale}
+Cn0 n0 vss {cwire*wirescale}
+
+* REFD and DIV held low
+Xrefd vss vdd vdd refd INVx2_ASAP7_75t_R
+Xdiv vss vdd vdd div INVx2_ASAP7_75t_R
 
 * detector
-Xdut vdd vss fbp fbn refp refn refd div chop early slip ipd
+Xdut vdd vss p0 n0 refp refn refd div sdly4 sdly3 sdly2 sdly1 sdly0 early slip ipd
 
 * logic inputs as loads
-Xearly_load vss vdd early early_load BUFx2_ASAP7_75t_R
-Xslip_load vss vdd slip slip_load BUFx2_ASAP7_75t_R
+Xearly_load vss vdd early early_load INVx2_ASAP7_75t_R
+Xslip_load vss vdd slip slip_load INVx2_ASAP7_75t_R
 
-* The kit cells' operating point does not converge, so start from zero (uic) and let the
-* supplies and clocks settle for five FB cycles before the REF edge. BUFx2 on a clock line
-* stops the run with a time step too small, so clocks pass two INVx2 instead.
-.options abstol=1e-9 vntol=1e-5 itl1=1000
-.save v(fbp) v(refp) v(early) v(xdut.inp) v(xdut.inm) v(xdut.clk) v(xdut.outp) v(xdut.outn)
-.tran 1p {t0+600p} 0 {tstep_max} uic
+* Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
+.options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
+.save v(refp) v(fbp) v(p0) v(n0) v(early) v(xdut.clk)
+.tran 1p {t0+300p} 0 {tstep_max}
 .end

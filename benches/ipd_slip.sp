@@ -23,20 +23,19 @@ Vdiv div_src 0 PULSE(0 {vdd} {t0+skew*1p} {tedge} {tedge} {tfb-tedge} {tref})
 Xdiv_mid vss vdd div_src div_mid INVx2_ASAP7_75t_R
 Xdiv vss vdd div_mid div INVx2_ASAP7_75t_R
 
-* sampler inputs held still
-Vlow low_src 0 0
-Xfbp vss vdd low_src fbp BUFx2_ASAP7_75t_R
-Xfbn vss vdd low_src fbn BUFx2_ASAP7_75t_R
-Xrefp vss vdd low_src refp BUFx2_ASAP7_75t_R
-Xrefn vss vdd low_src refn BUFx2_ASAP7_75t_R
-Xchop vss vdd low_src chop BUFx2_ASAP7_75t_R
+* stage-0 outputs and REF held still, SDLY at 0
+Xp0 vss vdd vdd p0 INVx2_ASAP7_75t_R
+Xn0 vss vdd vss n0 INVx2_ASAP7_75t_R
+Xrefp vss vdd vdd refp INVx2_ASAP7_75t_R
+Xrefn vss vdd vss refn INVx2_ASAP7_75t_R
+Xcode vss vdd vdd low INVx2_ASAP7_75t_R
 
 * detector
-Xdut vdd vss fbp fbn refp refn refd div chop early slip ipd
+Xdut vdd vss p0 n0 refp refn refd div low low low low low early slip ipd
 
 * logic inputs as loads
-Xearly_load vss vdd early early_load BUFx2_ASAP7_75t_R
-Xslip_load vss vdd slip slip_load BUFx2_ASAP7_75t_R
+Xearly_load vss vdd early early_load INVx2_ASAP7_75t_R
+Xslip_load vss vdd slip slip_load INVx2_ASAP7_75t_R
 
 * The kit cells' operating point does not converge, so start from zero (uic).
 .options abstol=1e-9 vntol=1e-5 itl1=1000

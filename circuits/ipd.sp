@@ -8,22 +8,6 @@ NP Y A VDD VDD pmos_rvt nfin=1
 NN Y A VSS VSS nmos_rvt nfin=1
 .ends ipd_inv
 
-* dummy mux input
-.subckt ipd_dummy VDD VSS IN OUT
-* The select devices are held on and the starving devices are left out, because ipd has no
-* bias port. The input load and the input edge response stay those of inj_mux.
-* select switch as in inj_mux
-NPS up VSS VDD VDD pmos_lvt nfin=8
-* input device as in inj_mux
-NPI OUT IN up VDD pmos_lvt nfin=8
-* input device as in inj_mux
-NNI OUT IN dn VSS nmos_lvt nfin=8
-* select switch as in inj_mux
-NNS dn VDD VSS VSS nmos_lvt nfin=8
-Cup up VSS {cwire*wirescale}
-Cdn dn VSS {cwire*wirescale}
-.ends ipd_dummy
-
 * transmission gate
 .subckt ipd_tg VDD VSS A B ON OFF
 * one fin, drives a gate or two
@@ -53,55 +37,114 @@ Cs s VSS {cwire*wirescale}
 Csf sf VSS {cwire*wirescale}
 .ends ipd_dff
 
-.subckt ipd VDD VSS FBP FBN REFP REFN REFD DIV CHOP EARLY SLIP
+* data line, a copy of the sampler delay at code 0
+.subckt ipd_line VDD VSS IN OUT
+* as the sampler delay's first stage
+NAN a IN VSS VSS nmos_slvt nfin=1
+NAP a IN VDD VDD pmos_slvt nfin=1
+* as the loaded node and its drive
+NBN b a VSS VSS nmos_slvt nfin=3
+NBP b a VDD VDD pmos_slvt nfin=2
+* two codes of extra load put the split near code 5 at tt, leaving the codes above for
+* the slower bands' longer mux delay
+NEXTRA VDD b VDD VDD pmos_slvt nfin=12
+* code varactors held off, 155 fins as bits 4 to 0
+NOFF VSS b VSS VDD pmos_slvt nfin=155
+* as the last stage
+NCN OUT b VSS VSS nmos_slvt nfin=1
+NCP OUT b VDD VDD pmos_slvt nfin=1
+* the clock driver's gate
+NLOADN VSS OUT VSS VSS nmos_rvt nfin=4
+NLOADP VDD OUT VDD VDD pmos_rvt nfin=4
+Ca a VSS {cwire*wirescale}
+Cb b VSS {cwire*wirescale}
+Cout OUT VSS {cwire*wirescale}
+.ends ipd_line
 
-* dummy mux inputs, N side for load balance only
-Xfbp VDD VSS FBP fbd ipd_dummy
-Xfbn VDD VSS FBN fbn_load ipd_dummy
-Xrefp VDD VSS REFP refd_ramp ipd_dummy
-Xrefn VDD VSS REFN refn_load ipd_dummy
+.subckt ipd VDD VSS P0 N0 REFP REFN REFD DIV SDLY4 SDLY3 SDLY2 SDLY1 SDLY0 EARLY SLIP
 
-* sampler clock from a third dummy on REFP
-Xckdummy VDD VSS REFP ck_ramp ipd_dummy
-* always on, twice a chopper gate for twice its load
-NCKTN ck_ramp VDD ck_pass VSS nmos_rvt nfin=2
-* always on, twice a chopper gate for twice its load
-NCKTP ck_ramp VSS ck_pass VDD pmos_rvt nfin=2
-* twice the data buffer for twice its load, so clock and data ramps line up
-NCKP clk ck_pass VDD VDD pmos_rvt nfin=4
-* twice the data buffer for twice its load
-NCKN clk ck_pass VSS VSS nmos_rvt nfin=4
-Xclkb VDD VSS clk clkb ipd_inv
+* stage-0 input buffers
+* The devices and fins of a ring_stage input (pmos_lvt 5, nmos_lvt 5), so P0 and N0 see the
+* gate load of one more ring stage. They also keep the sampler's kickback off the ring.
+NBPP pb P0 VDD VDD pmos_lvt nfin=5
+NBPN pb P0 VSS VSS nmos_lvt nfin=5
+NBMP mb N0 VDD VDD pmos_lvt nfin=5
+NBMN mb N0 VSS VSS nmos_lvt nfin=5
 
-* hold CHOP while the sampler evaluates
-Xchop_in VDD VSS CHOP chop_l clkb clk ipd_tg
-Xchop_b VDD VSS chop_l chop_lb ipd_inv
-Xchop VDD VSS chop_lb chop ipd_inv
-Xchop_hold VDD VSS chop chop_l clk clkb ipd_tg
+* data lines
+* The P0 line feeds the inm side, so EARLY is high when the delayed REFP comes before P0 falls.
+* Each line is a copy of the sampler delay with every code bit off, so the sampler delay at code 0
+* tracks the data path over corners and SDLY spans only the mux delay and the sampler's offset.
+Xpline VDD VSS pb inm ipd_line
+Xmline VDD VSS mb inp ipd_line
 
-* swap the dummy outputs
-Xin_fb_p VDD VSS fbd xp chop_lb chop ipd_tg
-Xin_ref_m VDD VSS refd_ramp xm chop_lb chop ipd_tg
-Xin_ref_p VDD VSS refd_ramp xp chop chop_lb ipd_tg
-Xin_fb_m VDD VSS fbd xm chop chop_lb ipd_tg
+* REFN balance load
+* one fin, the same gate load as the delay line puts on REFP
+NBALN refn_load REFN VSS VSS nmos_slvt nfin=1
+NBALP refn_load REFN VDD VDD pmos_slvt nfin=1
 
-* buffer both ramps like the clock
-* one fin, slow ramps so the sampler decides mid-ramp
-NBPP inp xp VDD VDD pmos_rvt nfin=1
-* one fin, slow ramps so the sampler decides mid-ramp
-NBPN inp xp VSS VSS nmos_rvt nfin=1
-* mirror of the other side
-NBMP inm xm VDD VDD pmos_rvt nfin=1
-* mirror of the other side
-NBMN inm xm VSS VSS nmos_rvt nfin=1
+* sampler delay, first stage
+* one fin keeps the load on REFP small
+NLINEAN linea REFP VSS VSS nmos_slvt nfin=1
+NLINEAP linea REFP VDD VDD pmos_slvt nfin=1
+
+* code drivers
+* The last inverter of each bit scales with its varactors, so the bounce that the varactor charge
+* puts on the local code line is the same fraction for every bit.
+NCODE0N code0b SDLY0 VSS VSS nmos_rvt nfin=1
+NCODE0P code0b SDLY0 VDD VDD pmos_rvt nfin=1
+NLOCAL0N local0 code0b VSS VSS nmos_rvt nfin=1
+NLOCAL0P local0 code0b VDD VDD pmos_rvt nfin=1
+NCODE1N code1b SDLY1 VSS VSS nmos_rvt nfin=1
+NCODE1P code1b SDLY1 VDD VDD pmos_rvt nfin=1
+NLOCAL1N local1 code1b VSS VSS nmos_rvt nfin=2
+NLOCAL1P local1 code1b VDD VDD pmos_rvt nfin=2
+NCODE2N code2b SDLY2 VSS VSS nmos_rvt nfin=1
+NCODE2P code2b SDLY2 VDD VDD pmos_rvt nfin=1
+NLOCAL2N local2 code2b VSS VSS nmos_rvt nfin=4
+NLOCAL2P local2 code2b VDD VDD pmos_rvt nfin=4
+NCODE3N code3b SDLY3 VSS VSS nmos_rvt nfin=1
+NCODE3P code3b SDLY3 VDD VDD pmos_rvt nfin=1
+NLOCAL3N local3 code3b VSS VSS nmos_rvt nfin=8
+NLOCAL3P local3 code3b VDD VDD pmos_rvt nfin=8
+NCODE4N code4b SDLY4 VSS VSS nmos_rvt nfin=1
+NCODE4P code4b SDLY4 VDD VDD pmos_rvt nfin=1
+NLOCAL4N local4 code4b VSS VSS nmos_rvt nfin=16
+NLOCAL4P local4 code4b VDD VDD pmos_rvt nfin=16
+
+* sampler delay, loaded node
+* Five fins a code keep the LSB under 1.5 ps at ss.
+* The varactors load only the rising node, where a pmos varactor with its code line high is
+* inverted over the first half of the swing. Three fins of pull-down empty the node within the
+* REF low phase, because a node left partly charged shortens the next delay.
+NLINEBN lineb linea VSS VSS nmos_slvt nfin=3
+NLINEBP lineb linea VDD VDD pmos_slvt nfin=2
+NLINEB4 local4 lineb local4 VDD pmos_slvt nfin=80
+NLINEB3 local3 lineb local3 VDD pmos_slvt nfin=40
+NLINEB2 local2 lineb local2 VDD pmos_slvt nfin=20
+NLINEB1 local1 lineb local1 VDD pmos_slvt nfin=10
+NLINEB0 local0 lineb local0 VDD pmos_slvt nfin=5
+
+* sampler clock
+* one fin keeps the slow node's load small
+NLINECN linec lineb VSS VSS nmos_slvt nfin=1
+NLINECP linec lineb VDD VDD pmos_slvt nfin=1
+* four fins for the tail and the four reset devices
+NCKP clk linec VDD VDD pmos_rvt nfin=4
+NCKN clk linec VSS VSS nmos_rvt nfin=4
 
 * StrongARM sampler
 * tail as wide as one input device
 NTAIL tail clk VSS VSS nmos_rvt nfin=4
-* wide pair integrates the ramp difference quickly
+* wide pair integrates the edge difference quickly
 NINP dn inp tail VSS nmos_rvt nfin=4
-* wide pair integrates the ramp difference quickly
+* wide pair integrates the edge difference quickly
 NINM dp inm tail VSS nmos_rvt nfin=4
+* keep both sides on the tail
+* The edge passes during evaluation and turns one input device off. Without these the latch
+* side on that device floats and a close decision stalls half way for hundreds of ps.
+NKN dn clk tail VSS nmos_rvt nfin=1
+NKP dp clk tail VSS nmos_rvt nfin=1
 * half the pair, regenerates within 10 ps
 NLN outn outp dn VSS nmos_rvt nfin=2
 * half the pair, regenerates within 10 ps
@@ -119,27 +162,21 @@ NRDN dn clk VDD VDD pmos_rvt nfin=1
 * reset in the REF low half, one fin is ample
 NRDP dp clk VDD VDD pmos_rvt nfin=1
 
-* undo the swap at the outputs
-Xset_p VDD VSS outp setb chop_lb chop ipd_tg
-Xset_n VDD VSS outn setb chop chop_lb ipd_tg
-Xrst_n VDD VSS outn rstb chop_lb chop ipd_tg
-Xrst_p VDD VSS outp rstb chop chop_lb ipd_tg
-
 * hold the decision for the REF cycle
 * minimum NAND latch, it has a REF cycle to settle
-NSA1 q setb VDD VDD pmos_rvt nfin=1
+NSA1 q outp VDD VDD pmos_rvt nfin=1
 * minimum NAND latch
 NSA2 q qb VDD VDD pmos_rvt nfin=1
 * minimum NAND latch
-NSA3 q setb sa VSS nmos_rvt nfin=1
+NSA3 q outp sa VSS nmos_rvt nfin=1
 * minimum NAND latch
 NSA4 sa qb VSS VSS nmos_rvt nfin=1
 * minimum NAND latch
-NSB1 qb rstb VDD VDD pmos_rvt nfin=1
+NSB1 qb outn VDD VDD pmos_rvt nfin=1
 * minimum NAND latch
 NSB2 qb q VDD VDD pmos_rvt nfin=1
 * minimum NAND latch
-NSB3 qb rstb sb VSS nmos_rvt nfin=1
+NSB3 qb outn sb VSS nmos_rvt nfin=1
 * minimum NAND latch
 NSB4 sb q VSS VSS nmos_rvt nfin=1
 
@@ -178,28 +215,30 @@ NSL3 SLIP div_seen sl VSS nmos_rvt nfin=2
 NSL4 sl ref_seen VSS VSS nmos_rvt nfin=2
 
 * wire loads
-Cfbd fbd VSS {cwire*wirescale}
-Cfbn_load fbn_load VSS {cwire*wirescale}
-Crefd_ramp refd_ramp VSS {cwire*wirescale}
-Crefn_load refn_load VSS {cwire*wirescale}
-Cck_ramp ck_ramp VSS {cwire*wirescale}
-Cck_pass ck_pass VSS {cwire*wirescale}
-Cxp xp VSS {cwire*wirescale}
-Cxm xm VSS {cwire*wirescale}
-Cclk clk VSS {cwire*wirescale}
-Cclkb clkb VSS {cwire*wirescale}
-Cchop_l chop_l VSS {cwire*wirescale}
-Cchop_lb chop_lb VSS {cwire*wirescale}
-Cchop chop VSS {cwire*wirescale}
+Cpb pb VSS {cwire*wirescale}
+Cmb mb VSS {cwire*wirescale}
 Cinp inp VSS {cwire*wirescale}
 Cinm inm VSS {cwire*wirescale}
+Crefn_load refn_load VSS {cwire*wirescale}
+Clinea linea VSS {cwire*wirescale}
+Ccode0b code0b VSS {cwire*wirescale}
+Clocal0 local0 VSS {cwire*wirescale}
+Ccode1b code1b VSS {cwire*wirescale}
+Clocal1 local1 VSS {cwire*wirescale}
+Ccode2b code2b VSS {cwire*wirescale}
+Clocal2 local2 VSS {cwire*wirescale}
+Ccode3b code3b VSS {cwire*wirescale}
+Clocal3 local3 VSS {cwire*wirescale}
+Ccode4b code4b VSS {cwire*wirescale}
+Clocal4 local4 VSS {cwire*wirescale}
+Clineb lineb VSS {cwire*wirescale}
+Clinec linec VSS {cwire*wirescale}
+Cclk clk VSS {cwire*wirescale}
 Ctail tail VSS {cwire*wirescale}
 Cdn dn VSS {cwire*wirescale}
 Cdp dp VSS {cwire*wirescale}
 Coutn outn VSS {cwire*wirescale}
 Coutp outp VSS {cwire*wirescale}
-Csetb setb VSS {cwire*wirescale}
-Crstb rstb VSS {cwire*wirescale}
 Cq q VSS {cwire*wirescale}
 Cqb qb VSS {cwire*wirescale}
 Csa sa VSS {cwire*wirescale}

@@ -12,18 +12,11 @@ VDD = 0.7
 
 
 class FakeDetector:
-    """Answers like the detector, from a trip point and a window half-width in ps."""
+    """Answers SLIP like the detector, from a window half-width in ps."""
 
-    def __init__(self, trip=-0.36, window=17.47, early_sign=1, slip_beyond=1):
-        self.trip, self.window = trip, window
-        self.early_sign, self.slip_beyond = early_sign, slip_beyond
+    def __init__(self, window=17.47, slip_beyond=1):
+        self.window, self.slip_beyond = window, slip_beyond
         self.calls = []
-
-    def early(self, chop, offset):
-        self.calls.append(("early", chop, offset))
-        skew = offset + 0.01
-        bit = int(skew < self.trip) if self.early_sign > 0 else int(skew > self.trip)
-        return skew, bit
 
     def slip(self, skew):
         self.calls.append(("slip", skew))
@@ -89,21 +82,7 @@ def test_edge_skew_refuses_a_missing_net():
         ipd.edge_skew(record, VDD, "refp", "fbp", 500 * PS)
 
 
-# Bisection
-
-@pytest.mark.parametrize("trip", [-0.36, 4.2, -7.9])
-def test_early_trip_finds_the_trip_point(trip):
-    result, sign_ok = ipd.early_trip(FakeDetector(trip=trip), 0)
-    assert sign_ok == 1
-    assert result == pytest.approx(trip, abs=ipd.RESOLUTION_PS)
-
-
-def test_early_trip_refuses_a_swapped_sign():
-    detector = FakeDetector(early_sign=-1)
-    result, sign_ok = ipd.early_trip(detector, 1)
-    assert sign_ok == 0 and np.isnan(result)
-    assert len(detector.calls) == 2
-
+# Lock window
 
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("window", [17.47, 11.0, 38.0])
@@ -147,14 +126,6 @@ def detector_vectors(first, second, bit, names):
             f"v({names[2]})": np.full(time.size, level)}
 
 
-def test_detector_early_reads_skew_and_bit(monkeypatch):
-    vectors = detector_vectors(1000 * PS, 1003 * PS, 1, ("refp", "fbp", "early"))
-    monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: vectors)
-    skew, bit = ipd.Detector("folder", VDD, "test").early(0, -3.0)
-    assert skew == pytest.approx(-3.0, abs=1e-6)
-    assert bit == 1
-
-
 def test_detector_slip_reads_div_after_refd(monkeypatch):
     vectors = detector_vectors(500 * PS, 520 * PS, 1, ("refd", "div", "slip"))
     monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: vectors)
@@ -193,58 +164,280 @@ def test_simulate_passes_on_other_failures(monkeypatch, message, steps):
     assert seen == steps
 
 
-# Sampler input offset
 
-def test_shift_input_puts_a_source_on_the_gate(tmp_path):
-    (tmp_path / "cells.spice").write_text("NINP a inp tail VSS nmos_slvt nfin=4\nNINM b inm tail "
-                                          "VSS nmos_slvt nfin=4\n")
-    ipd.shift_input(tmp_path, 25.0)
+# Stage-0 and clock edges
+
+def stage_record(refp, split, clock):
+    time = np.arange(0.0, 1200 * PS, 0.5 * PS)
+    rest = logic_wave(time, [split], [], VDD)
+    return {"time": time,
+            "v(refp)": logic_wave(time, [refp], [refp + 400 * PS], VDD),
+            "v(p0)": VDD - rest, "v(n0)": rest,
+            "v(xdut.clk)": logic_wave(time, [clock], [clock + 400 * PS], VDD)}
+
+
+@pytest.mark.parametrize("split, clock", [(418.3, 447.9), (447.9, 418.3)])
+def test_stage_edges_from_refp(split, clock):
+    record = stage_record(400 * PS, split * PS, clock * PS)
+    mux, sampler = ipd.stage_edges(record, VDD, 300 * PS)
+    assert mux == pytest.approx(split - 400, abs=1e-3)
+    assert sampler == pytest.approx(clock - 400, abs=1e-3)
+
+
+def test_stage_edges_take_the_crossing_after_refp():
+    record = stage_record(400 * PS, 418 * PS, 450 * PS)
+    early = logic_wave(record["time"], [350 * PS, 418 * PS], [380 * PS], VDD)
+    record["v(p0)"], record["v(n0)"] = VDD - early, early
+    assert ipd.stage_edges(record, VDD, 300 * PS)[0] == pytest.approx(18.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("net", ["v(xdut.clk)", "v(refp)", "v(p0)"])
+def test_stage_edges_refuse_a_missing_edge(net):
+    record = stage_record(400 * PS, 418 * PS, 450 * PS)
+    record[net] = np.full(record["time"].size, VDD if net == "v(p0)" else 0.0)
+    if net == "v(p0)":
+        record["v(n0)"] = np.zeros(record["time"].size)
+    with pytest.raises(SimulationError, match="stage-0 edges"):
+        ipd.stage_edges(record, VDD, 300 * PS)
+
+
+def test_stage_edges_refuse_a_missing_net():
+    record = stage_record(400 * PS, 418 * PS, 450 * PS)
+    del record["v(n0)"]
+    with pytest.raises(SimulationError, match="v\\(n0\\)"):
+        ipd.stage_edges(record, VDD, 300 * PS)
+
+
+# Split against SDLY
+
+class FakeSampler:
+    """EARLY of a sampler whose clock moves by lsb a code and which flips at a given delay."""
+
+    def __init__(self, flip=50.9, first=44.0, lsb=1.25, mux=18.3):
+        self.flip, self.first, self.lsb, self.mux = flip, first, lsb, mux
+        self.codes = []
+
+    def __call__(self, code):
+        self.codes.append(code)
+        clock = self.first + code * self.lsb
+        return ipd.Sample(int(clock < self.flip), self.mux, clock)
+
+
+@pytest.mark.parametrize("flip, code", [(50.9, 6), (44.5, 1), (82.7, 31), (63.0, 16)])
+def test_split_code_finds_the_first_code_that_reads_late(flip, code):
+    sampler = FakeSampler(flip=flip)
+    found, below, at = ipd.split_code(sampler)
+    assert found == code
+    assert below.bit == 1 and at.bit == 0
+    assert below.clock_ps == pytest.approx(44.0 + (code - 1) * 1.25)
+    assert at.clock_ps == pytest.approx(44.0 + code * 1.25)
+    assert len(sampler.codes) <= 7
+
+
+@pytest.mark.parametrize("flip", [43.0, 90.0])
+def test_split_code_refuses_a_split_outside_the_range(flip):
+    sampler = FakeSampler(flip=flip)
+    assert ipd.split_code(sampler) is None
+    assert sampler.codes == [0, 31]
+
+
+def test_split_code_refuses_a_swapped_sign():
+    def swapped(code):
+        return ipd.Sample(int(code > 10), 18.0, 44.0 + code)
+
+    assert ipd.split_code(swapped) is None
+
+
+# Fine split from the edge knob
+
+def knob_sampler(threshold, gain=0.03, mux=18.3):
+    """EARLY turns to 1 once the knob has delayed the edge past a threshold (ps)."""
+    def sample(knob):
+        delay = mux + gain * knob
+        return ipd.Sample(int(delay > threshold), delay, 52.0)
+    return sample
+
+
+@pytest.mark.parametrize("threshold", [18.9, 19.6, 20.7])
+def test_flip_edge_finds_the_edge_delay(threshold):
+    flip = ipd.flip_edge(knob_sampler(threshold), 100.0)
+    assert flip == pytest.approx(threshold, abs=ipd.EDGE_RESOLUTION_PS)
+
+
+@pytest.mark.parametrize("threshold", [18.0, 22.0])
+def test_flip_edge_refuses_a_flip_outside_the_span(threshold):
+    assert ipd.flip_edge(knob_sampler(threshold), 100.0) is None
+
+
+def test_flip_edge_refuses_a_knob_that_speeds_the_edge():
+    def sample(knob):
+        return ipd.Sample(int(knob > 50), 18.3 - 0.03 * knob, 52.0)
+
+    with pytest.raises(SimulationError, match="knob"):
+        ipd.flip_edge(sample, 100.0)
+
+
+# Split figures
+
+def test_split_figures_interpolate_inside_the_lsb():
+    found = (6, ipd.Sample(1, 18.30, 50.50), ipd.Sample(0, 18.30, 51.75))
+    figures = ipd.split_figures("early_on", found, 18.75)
+    assert figures["early_on_code"] == 6
+    assert figures["early_on_delay_ps"] == pytest.approx(51.30)
+    assert figures["early_on_below_ps"] == pytest.approx(50.50)
+    assert figures["early_on_at_ps"] == pytest.approx(51.75)
+    assert figures["early_on_mux_ps"] == pytest.approx(18.30)
+    assert figures["early_on_sampler_ps"] == pytest.approx(33.00)
+    assert figures["early_on_ok"] == 1.0
+
+
+def test_split_figures_flag_a_flip_beyond_the_lsb():
+    found = (6, ipd.Sample(1, 18.30, 50.50), ipd.Sample(0, 18.30, 51.75))
+    assert ipd.split_figures("early_on", found, 20.0)["early_on_ok"] == 0.0
+
+
+@pytest.mark.parametrize("found, flip", [(None, 18.75), ((6, None, None), None)])
+def test_split_figures_without_a_split(found, flip):
+    figures = ipd.split_figures("early_off", found, flip)
+    assert figures["early_off_ok"] == 0.0
+    assert np.isnan(figures["early_off_code"]) and np.isnan(figures["early_off_delay_ps"])
+
+
+class FakeDetector2:
+    """Samples of a sampler that flips 33 ps after the stage-0 edge."""
+
+    def __init__(self):
+        self.calls = []
+
+    def sample(self, inject, code, skew=0.0, shift_mv=0.0):
+        self.calls.append((inject, code, skew, shift_mv))
+        mux = 18.3 + 0.03 * shift_mv + skew + (0.0 if inject else 0.4)
+        clock = 44.0 + 1.25 * code
+        return ipd.Sample(int(clock - mux < 33.0), mux, clock)
+
+
+@pytest.mark.parametrize("inject, shift_mv, mux", [(1, 0.0, 18.3), (1, 25.0, 19.05),
+                                                   (1, -25.0, 17.55), (0, 0.0, 18.7)])
+def test_early_split_moves_with_the_edge(inject, shift_mv, mux):
+    detector = FakeDetector2()
+    figures = ipd.early_split(detector, inject, shift_mv)
+    assert figures["x_delay_ps"] == pytest.approx(mux + 33.0, abs=ipd.EDGE_RESOLUTION_PS)
+    assert figures["x_code"] == np.ceil((mux + 33.0 - 44.0) / 1.25)
+    assert figures["x_ok"] == 1.0
+    assert all(call[0] == inject for call in detector.calls)
+    if inject:
+        assert all(call[2] == 0.0 for call in detector.calls)
+    else:
+        assert all(call[3] == shift_mv for call in detector.calls)
+
+
+def test_case_names():
+    assert ipd.case_name(1, 0.0) == "early_on"
+    assert ipd.case_name(1, 25.0) == "early_on_p25"
+    assert ipd.case_name(0, -25.0) == "early_off_m25"
+
+
+# Detector runs
+
+def test_detector_sample_reads_and_caches(monkeypatch):
+    record = stage_record(400 * PS, 418.3 * PS, 450 * PS)
+    record["v(early)"] = np.full(record["time"].size, VDD)
+    runs = []
+
+    def simulate(deck, folder, name, **parameters):
+        runs.append(parameters)
+        return record
+
+    monkeypatch.setattr(ipd, "simulate", simulate)
+    detector = ipd.Detector("folder", VDD, "test")
+    sample = detector.sample(1, 7, shift_mv=25.0)
+    assert sample == (1, pytest.approx(18.3, abs=1e-3), pytest.approx(50.0, abs=1e-3))
+    assert runs[0]["code"] == 7 and runs[0]["inject"] == 1 and runs[0]["refshift"] == "0.02500"
+    assert detector.sample(1, 7, shift_mv=25.0) is sample
+    assert len(runs) == 1
+
+
+def test_detector_sample_refuses_an_undecided_early(monkeypatch):
+    record = stage_record(400 * PS, 418.3 * PS, 450 * PS)
+    record["v(early)"] = np.full(record["time"].size, VDD / 2)
+    monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: record)
+    with pytest.raises(SimulationError, match="EARLY"):
+        ipd.Detector("folder", VDD, "test").sample(0, 3)
+
+
+# Mux threshold shift
+
+MUX_CELLS = ("Nrefpp OUTP REFP refpup VDD pmos_lvt nfin=8\n"
+             "Nrefpn OUTP REFP refpdn VSS nmos_lvt nfin=8\n"
+             "Nrefnp OUTN REFN refnup VDD pmos_lvt nfin=8\n"
+             "Nrefnn OUTN REFN refndn VSS nmos_lvt nfin=8\n")
+
+
+def test_shift_edge_devices_adds_the_shift(tmp_path):
+    (tmp_path / "cells.spice").write_text(MUX_CELLS)
+    ipd.shift_edge_devices(tmp_path)
     lines = (tmp_path / "cells.spice").read_text().splitlines()
-    assert lines[0] == "NINP a inp_shift tail VSS nmos_slvt nfin=4"
-    assert lines[1] == "Vinput_shift inp_shift inp 25.0m"
-    assert lines[2].startswith("NINM b inm ")
+    assert lines[0] == ".param refshift=0"
+    assert lines[1] == "Nrefpp OUTP REFP refpup VDD pmos_lvt nfin=8"
+    assert lines[2] == "Nrefpn OUTP REFP refpdn VSS nmos_lvt nfin=8 delvtrand={-refshift}"
+    assert lines[3] == "Nrefnp OUTN REFN refnup VDD pmos_lvt nfin=8 delvtrand={-refshift}"
+    assert lines[4] == "Nrefnn OUTN REFN refndn VSS nmos_lvt nfin=8"
 
 
-def test_shift_input_refuses_cells_without_the_device(tmp_path):
-    (tmp_path / "cells.spice").write_text("NINM b inm tail VSS nmos_slvt nfin=4\n")
-    with pytest.raises(SimulationError, match="NINP"):
-        ipd.shift_input(tmp_path, 25.0)
+def test_shift_edge_devices_follows_an_include(tmp_path):
+    (tmp_path / "given.spice").write_text(MUX_CELLS)
+    (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "given.spice"}"\n')
+    ipd.shift_edge_devices(tmp_path)
+    assert "Nrefpn OUTP REFP refpdn VSS nmos_lvt nfin=8 delvtrand={-refshift}" in \
+        (tmp_path / "cells.spice").read_text()
 
 
-# Figures
-
-@pytest.mark.parametrize("first, second, offset", [(-0.12, -0.63, 0.255), (-0.63, -0.12, -0.255)])
-def test_trip_figures_mean_and_half_difference(first, second, offset):
-    figures = ipd.trip_figures("early", (first, 1), (second, 1))
-    assert figures["early_trip0_ps"] == first
-    assert figures["early_trip1_ps"] == second
-    assert figures["early_trip_ps"] == pytest.approx(-0.375)
-    assert figures["early_offset_ps"] == pytest.approx(offset)
-    assert figures["early_sign_ok"] == 1.0
+def test_shift_edge_devices_refuses_cells_without_a_device(tmp_path):
+    (tmp_path / "cells.spice").write_text(MUX_CELLS.replace("Nrefnp", "Nother"))
+    with pytest.raises(SimulationError, match="Nrefnp"):
+        ipd.shift_edge_devices(tmp_path)
 
 
-@pytest.mark.parametrize("signs", [(0, 1), (1, 0)])
-def test_trip_figures_fail_the_sign_on_either_chop(signs):
-    figures = ipd.trip_figures("shift", (-1.1, signs[0]), (0.8, signs[1]))
-    assert figures["shift_sign_ok"] == 0.0
+# Sampler delay sweep
+
+def test_sdly_figures_known_steps():
+    steps = np.full(31, 1.25)
+    steps[15], steps[20] = 1.10, 1.40
+    delays = 44.0 + np.concatenate([[0.0], np.cumsum(steps)])
+    figures = ipd.sdly_figures(delays)
+    assert figures["sdly_lsb_min_ps"] == pytest.approx(1.10)
+    assert figures["sdly_lsb_max_ps"] == pytest.approx(1.40)
+    assert figures["sdly_lsb_mean_ps"] == pytest.approx((delays[-1] - 44.0) / 31)
+    assert figures["sdly_monotonic"] == 1.0
+    swapped = 44.0 + np.concatenate([[0.0], np.cumsum(steps[::-1])])
+    assert ipd.sdly_figures(swapped)["sdly_lsb_max_ps"] == pytest.approx(1.40)
+    assert ipd.sdly_figures(swapped)["sdly_lsb_min_ps"] == pytest.approx(1.10)
 
 
-MUX = {"edge_in_ps": 25.0e-12, "edge_out_ps": 19.9e-12, "delay_nominal": 30.0e-12,
-       "delay_shifted": 32.14e-12}
+def test_sdly_figures_catch_a_step_back():
+    delays = 44.0 + 1.25 * np.arange(32.0)
+    delays[16] = delays[15] - 0.2
+    assert ipd.sdly_figures(delays)["sdly_monotonic"] == 0.0
 
 
-def test_mux_figures_scale_and_sign():
-    figures = ipd.mux_figures(MUX)
-    assert figures["mux_edge_in_ps"] == pytest.approx(25.0)
-    assert figures["mux_edge_out_ps"] == pytest.approx(19.9)
-    assert figures["mux_delay_ps"] == pytest.approx(30.0)
-    assert figures["mux_shift_ps"] == pytest.approx(2.14)
-    swapped = dict(MUX, delay_nominal=32.14e-12, delay_shifted=30.0e-12)
-    assert ipd.mux_figures(swapped)["mux_shift_ps"] == pytest.approx(-2.14)
+@pytest.mark.parametrize("delays", [44.0 + np.arange(31.0), np.array([44.0] * 31 + [np.nan])])
+def test_sdly_figures_refuse_a_short_or_broken_sweep(delays):
+    with pytest.raises(ipd.waveforms.MeasureError, match="32 codes"):
+        ipd.sdly_figures(delays)
 
 
-def test_mux_figures_refuse_a_missing_measure():
-    values = dict(MUX)
-    del values["delay_shifted"]
-    with pytest.raises(ipd.waveforms.MeasureError, match="delay_shifted"):
-        ipd.mux_figures(values)
+def test_code_delays_pair_each_refp_edge():
+    time = np.arange(0.0, 2000 * PS, 0.5 * PS)
+    refp = np.array([400.0, 900.0, 1400.0]) * PS
+    clock = refp + np.array([44.0, 45.3, 46.5]) * PS
+    record = {"time": time, "v(refp)": logic_wave(time, refp, refp + 250 * PS, VDD),
+              "v(xdut.clk)": logic_wave(time, clock, clock + 250 * PS, VDD)}
+    assert ipd.code_delays(record, VDD) == pytest.approx([44.0, 45.3, 46.5], abs=1e-3)
+
+
+def test_code_delays_refuse_a_missing_clock():
+    time = np.arange(0.0, 1000 * PS, 0.5 * PS)
+    record = {"time": time, "v(refp)": logic_wave(time, [400 * PS], [650 * PS], VDD),
+              "v(xdut.clk)": np.zeros(time.size)}
+    with pytest.raises(SimulationError, match="code sweep"):
+        ipd.code_delays(record, VDD)
