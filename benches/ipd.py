@@ -71,6 +71,23 @@ def stage_edges(vectors, vdd, after):
     return (split[0] - refp[0]) * 1e12, (clock[0] - refp[0]) * 1e12
 
 
+def fired(vectors, vdd, name, after):
+    """Refuse a run in which neither sampler output fell after a given time.
+
+    Both outputs sit high in reset, so an output low after the REF edge is the decision.
+    """
+    try:
+        waveforms.require(vectors, ["time", "v(xdut.outp)", "v(xdut.outn)"], name)
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(str(error)) from error
+    later = vectors["time"] > after
+    if not np.any(later):
+        raise spice.SimulationError(f"{name}: the run ends before {after:g} s")
+    lowest = min(np.min(vectors["v(xdut.outp)"][later]), np.min(vectors["v(xdut.outn)"][later]))
+    if lowest > vdd / 2:
+        raise spice.SimulationError(f"{name}: the sampler did not decide")
+
+
 def level_bit(wave, vdd, name):
     """A logic output read at the end of a run, which must sit near a rail."""
     try:
@@ -114,6 +131,7 @@ class Detector:
         vectors = simulate("ipd_early.sp", self.folder, name, inject=inject, code=code,
                            skew=f"{skew:.4f}", refshift=f"{shift_mv / 1000:.5f}")
         mux, clock = stage_edges(vectors, self.vdd, 0.2e-9)
+        fired(vectors, self.vdd, name, 0.2e-9)
         bit = level_bit(vectors.get("v(early)"), self.vdd, f"{name} EARLY")
         report(f"{name}: stage 0 at {mux:.2f} ps, clock at {clock:.2f} ps, EARLY = {bit}")
         self.samples[key] = Sample(bit, mux, clock)

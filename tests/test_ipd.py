@@ -339,8 +339,17 @@ def test_case_names():
 
 # Detector runs
 
+def decided(record, side="v(xdut.outn)"):
+    """Sampler outputs high in reset, one of them falling after the clock."""
+    time = record["time"]
+    record["v(xdut.outp)"] = np.full(time.size, VDD)
+    record["v(xdut.outn)"] = np.full(time.size, VDD)
+    record[side] = logic_wave(time, [], [460 * PS], VDD) if side else record["v(xdut.outn)"]
+    return record
+
+
 def test_detector_sample_reads_and_caches(monkeypatch):
-    record = stage_record(400 * PS, 418.3 * PS, 450 * PS)
+    record = decided(stage_record(400 * PS, 418.3 * PS, 450 * PS))
     record["v(early)"] = np.full(record["time"].size, VDD)
     runs = []
 
@@ -358,11 +367,31 @@ def test_detector_sample_reads_and_caches(monkeypatch):
 
 
 def test_detector_sample_refuses_an_undecided_early(monkeypatch):
-    record = stage_record(400 * PS, 418.3 * PS, 450 * PS)
+    record = decided(stage_record(400 * PS, 418.3 * PS, 450 * PS), "v(xdut.outp)")
     record["v(early)"] = np.full(record["time"].size, VDD / 2)
     monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: record)
     with pytest.raises(SimulationError, match="EARLY"):
         ipd.Detector("folder", VDD, "test").sample(0, 3)
+
+
+def test_fired_sees_either_output(monkeypatch):
+    for side in ("v(xdut.outp)", "v(xdut.outn)"):
+        ipd.fired(decided(stage_record(400 * PS, 418 * PS, 450 * PS), side), VDD, "run", 200 * PS)
+
+
+def test_fired_refuses_a_sampler_that_never_decides(monkeypatch):
+    record = decided(stage_record(400 * PS, 418 * PS, 450 * PS), None)
+    record["v(early)"] = np.zeros(record["time"].size)
+    monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: record)
+    with pytest.raises(SimulationError, match="did not decide"):
+        ipd.Detector("folder", VDD, "test").sample(1, 3)
+
+
+def test_fired_refuses_a_missing_output():
+    record = decided(stage_record(400 * PS, 418 * PS, 450 * PS))
+    del record["v(xdut.outp)"]
+    with pytest.raises(SimulationError, match="outp"):
+        ipd.fired(record, VDD, "run", 200 * PS)
 
 
 # Mux threshold shift
@@ -441,3 +470,29 @@ def test_code_delays_refuse_a_missing_clock():
               "v(xdut.clk)": np.zeros(time.size)}
     with pytest.raises(SimulationError, match="code sweep"):
         ipd.code_delays(record, VDD)
+
+
+def sweep_record(steps):
+    time = np.arange(0.0, 17000 * PS, 0.5 * PS)
+    refp = (400.0 + 500.0 * np.arange(32)) * PS
+    clock = refp + (40.0 + np.concatenate([[0.0], np.cumsum(steps)])) * PS
+    return {"time": time, "v(refp)": logic_wave(time, refp, refp + 250 * PS, VDD),
+            "v(xdut.clk)": logic_wave(time, clock, clock + 250 * PS, VDD)}
+
+
+def test_sdly_sweep_reads_the_code_steps(monkeypatch):
+    steps = np.full(31, 1.05)
+    steps[7] = 1.20
+    monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: sweep_record(steps))
+    figures = ipd.sdly_sweep("folder", VDD)
+    assert figures["sdly_lsb_max_ps"] == pytest.approx(1.20, abs=1e-3)
+    assert figures["sdly_lsb_min_ps"] == pytest.approx(1.05, abs=1e-3)
+    assert figures["sdly_monotonic"] == 1.0
+
+
+def test_sdly_sweep_refuses_a_short_sweep(monkeypatch):
+    record = sweep_record(np.full(31, 1.05))
+    record["v(refp)"][record["time"] > 15000 * PS] = 0.0
+    monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: record)
+    with pytest.raises(SimulationError, match="32 codes"):
+        ipd.sdly_sweep("folder", VDD)
