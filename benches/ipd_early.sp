@@ -68,8 +68,10 @@ Xslip_load vss vdd slip slip_load INVx2_ASAP7_75t_R
 * Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
 .options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
 
-* Start the EARLY latch in one state, because the operating point can stall in its middle
-* (seen at ff_m40c). The first decision overwrites it.
+* Guide the operating point to the sampler's reset state and one state of the EARLY latch,
+* because Newton can stall in the latches' middle (seen at ff_m40c). The first decision
+* overwrites the latch.
+.nodeset v(xdut.outp)={vdd} v(xdut.outn)={vdd} v(xdut.dn)={vdd} v(xdut.dp)={vdd}
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
 
 .save v(refp) v(fbp) v(p0) v(n0) v(early) v(xdut.clk) v(xdut.outp) v(xdut.outn)
