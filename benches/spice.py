@@ -14,7 +14,7 @@ LIMITS = ROOT / "signoff" / "mdll.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 KIT_CELLS = KIT / "netlist" / "asap7sc7p5t_28_R.sp"
 KIT_USED = ["INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "BUFx24_ASAP7_75t_R"]
-LEAVES = ["ring_stage", "inj_mux", "bias", "cp", "lpf", "pfd", "tspc23", "div23",
+LEAVES = ["ring_stage", "inj_mux", "bias", "cp", "lpf", "pfd", "tspc23", "div23", "prescale",
           "selgen", "refpath", "ipd", "clkbuf"]
 
 
