@@ -99,10 +99,11 @@ def worst(values):
 
 # Frames
 
-def gate_edges(time_s, enable, vdd, frames):
-    """EN rise and fall of each frame, one pair a frame."""
+def gate_edges(time_s, enable, vdd, frames, after=0.0):
+    """EN rise and fall of each frame after a start-up time, one pair a frame."""
     rises = waves.crossings(time_s, enable, vdd / 2, "rise")
     falls = waves.crossings(time_s, enable, vdd / 2, "fall")
+    rises, falls = rises[rises > after], falls[falls > after]
     if rises.size != frames or falls.size != frames:
         raise waves.MeasureError(f"EN opens {rises.size} and closes {falls.size} times, "
                                  f"{frames} gates are expected")
@@ -126,7 +127,8 @@ def frame_figures(vectors, clock, vdd, frame, frames, tref):
     """Count, ring count, error, cleared word and held edges of each frame of one run."""
     waves.require(vectors, ["time", clock, "v(cnt_en)", *OUTPUTS], "prescale deck")
     time_s = vectors["time"]
-    rises, falls = gate_edges(time_s, vectors["v(cnt_en)"], vdd, frames)
+    # Skip the first half REF period, where a deck started from 0 V lifts EN for a moment.
+    rises, falls = gate_edges(time_s, vectors["v(cnt_en)"], vdd, frames, tref / 2)
     clock_edges = waves.crossings(time_s, vectors[clock], vdd / 2, "rise")
     try:
         carry_rises = waves.crossings(time_s, vectors["v(carry)"], vdd / 2, "rise")
@@ -213,7 +215,7 @@ def measure(corner_name=None):
 
         # take the prescaler's supply over the first gate at the fastest setting
         if setting == "fast":
-            rise, fall = gate_edges(vectors["time"], vectors["v(cnt_en)"], vdd, FRAMES)
+            rise, fall = gate_edges(vectors["time"], vectors["v(cnt_en)"], vdd, FRAMES, TREF / 2)
             figures["power_uw"] = 1e3 * waves.power_mw(vectors["time"], -vectors["i(vcount)"],
                                                        vdd, rise[0], fall[0])
 

@@ -34,5 +34,7 @@ Xload_carry 0 stimulus carry load_carry INVx2_ASAP7_75t_R
 * Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
 .options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
 .save v(ck) v(cnt_en) v(clr) v(q3) v(q2) v(q1) v(q0) v(carry) i(vcount)
-.tran {step} {tstop} 0 {step}
+* Start from 0 V (uic), because at ff_m40c Newton finds no operating point for the latches and
+* kit cells with the clock source at 0 V. The first frame's clear sets every latch.
+.tran {step} {tstop} 0 {step} uic
 .end

@@ -149,6 +149,16 @@ def test_gate_edges_refuse_a_missing_gate():
         prescale.gate_edges(vectors["time"], vectors["v(cnt_en)"], VDD, 2)
 
 
+def test_gate_edges_skip_a_start_up_pulse():
+    vectors = counter_record(5e9)
+    enable = np.where(vectors["time"] < 50 * PS, VDD, vectors["v(cnt_en)"])
+    enable[0] = 0.0
+    with pytest.raises(MeasureError, match="2 gates"):
+        prescale.gate_edges(vectors["time"], enable, VDD, 2)
+    rises, _ = prescale.gate_edges(vectors["time"], enable, VDD, 2, TREF / 2)
+    assert rises == pytest.approx([TREF, FRAME + TREF], abs=1 * PS)
+
+
 def test_gate_edges_refuse_an_inverted_enable():
     vectors = counter_record(5e9)
     with pytest.raises(MeasureError, match="alternate"):
