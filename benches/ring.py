@@ -18,30 +18,35 @@ BANDS = 32
 WINDOW = (0.20, 0.45)
 PRESET = 0.325
 TARGET_HZ = 4.6875e9
+DIVIDES = (8, 15)
 WORKERS = 2
 STEPS_PER_CYCLE = 60
 RETRY_STEP = 0.6
 
 # Fastest frequency of a corner against the tt_25c table, used to pick each band's time step
-CORNER_SPEED = {"tt_25c": 1.05, "ss_125c": 1.05, "ff_m40c": 1.25}
+CORNER_SPEED = {"tt_25c": 1.05, "ss_125c": 0.75, "ff_m40c": 1.2}
 
 # At ff_m40c a step above 2.25 ps ends in "timestep too small" at the IREF node after the step
 # to 0.45 V in most bands, for a cause not yet found.
 STEP_CEILING = {"ff_m40c": 2.25e-12}
 
 # Each tuning point is a segment of the run, given as (length, measuring window). The first
-# starts from the operating point. The later ones start from a VCTRL step, after which VBP takes
-# about 0.7 ns to settle to 0.1 %, and each window holds at least 1.5 periods of the slowest
-# band at ss_125c so that whole periods are counted.
+# starts from 0 V, because the divider's dynamic nodes leave no operating point, and the bias
+# takes about 1.1 ns to come up; in a lock run it also waits for the pump bias, which settles
+# last. The later ones start from a VCTRL step, after which VBP takes about 0.7 ns to settle to
+# 0.1 %. Each window holds at least one rise and one fall of the slowest band at ff_m40c.
 TUNE_VOLTS = (WINDOW[0], PRESET, WINDOW[1])
-TUNE_SEGMENTS = ((1.3e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
-LOCK_SEGMENTS = ((1.0e-9, 0.5e-9), (1.2e-9, 0.5e-9), (1.1e-9, 0.4e-9), (1.2e-9, 0.5e-9))
-PROBE_SEGMENTS = ((1.0e-9, 0.5e-9),)
+TUNE_SEGMENTS = ((2.4e-9, 1.2e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
+CURVE_SEGMENTS = ((2.2e-9, 0.8e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
+LOCK_SEGMENTS = ((3.6e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
+PROBE_SEGMENTS = ((2.0e-9, 0.8e-9),)
 KF_STEP = 0.025
 KS_STEP = 0.02
 LOCK_STEP = 2e-12
 
 LOCK_VOLTS = (0.25, 0.30, 0.375, 0.45)
+CORE_VOLTS = (0.25, 0.35, 0.45)
+CORE_SEGMENTS = ((2.4e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
 LOCK_SEARCH = 1
 
 RELEASE_S = 0.3e-9
@@ -51,13 +56,14 @@ START_AFTER_S = 1.0e-9
 PHASES = {"p0": 0, "n1": 45, "p2": 90, "n3": 135, "n0": 180, "p1": 225, "n2": 270, "p3": 315}
 
 # Frequencies of the tt_25c band table at 0.325 V and 0.45 V, GHz, for the first guess of
-# lock_band and for the time step of each band
-TT_PRESET_GHZ = (6.53, 6.17, 5.96, 5.63, 5.61, 5.33, 5.15, 4.93, 5.02, 4.79, 4.66, 4.47, 4.46,
-                 4.26, 4.14, 3.98, 4.13, 3.98, 3.89, 3.72, 3.71, 3.59, 3.52, 3.40, 3.46, 3.34,
-                 3.24, 3.14, 3.13, 3.04, 2.99, 2.90)
-TT_HIGH_GHZ = (7.74, 7.30, 7.08, 6.70, 6.67, 6.33, 6.15, 5.86, 5.97, 5.69, 5.56, 5.31, 5.29,
-               5.07, 4.96, 4.74, 4.93, 4.73, 4.64, 4.47, 4.46, 4.28, 4.20, 4.05, 4.12, 3.98,
-               3.90, 3.77, 3.77, 3.64, 3.58, 3.48)
+# lock_band and for the time step of each band, from the ring bench's sweep at tt_25c with
+# the core's loads (schematic)
+TT_PRESET_GHZ = (7.54, 7.19, 6.85, 6.54, 6.26, 5.99, 5.73, 5.50, 5.28, 5.08, 4.88, 4.70, 4.53,
+                 4.38, 4.23, 4.09, 3.95, 3.83, 3.71, 3.60, 3.49, 3.39, 3.30, 3.21, 3.13, 3.05,
+                 2.96, 2.89, 2.82, 2.75, 2.69, 2.63)
+TT_HIGH_GHZ = (8.75, 8.35, 7.97, 7.61, 7.28, 6.98, 6.68, 6.41, 6.17, 5.93, 5.71, 5.50, 5.30, 5.12,
+               4.95, 4.79, 4.63, 4.49, 4.35, 4.23, 4.10, 3.99, 3.88, 3.77, 3.67, 3.58, 3.49, 3.40,
+               3.31, 3.23, 3.16, 3.09)
 
 
 # Segments
@@ -292,10 +298,10 @@ def tune(folders, band, volts, segments, label="tune"):
     return found
 
 
-def lock_point(folders, band, control, supply):
+def lock_point(folders, band, control, supply, name="lock"):
     """Gain, supply sensitivity, power, pump current and phases at a band's lock voltage."""
     volts = (control, control, control - KF_STEP, control + KF_STEP)
-    raw, _ = run_tune(folders, "lock", LOCK_STEP, dvdd=KS_STEP,
+    raw, _ = run_tune(folders, name, LOCK_STEP, dvdd=KS_STEP,
                       **segment_params(LOCK_SEGMENTS, volts), **code_bits(band))
     vectors = spice.read_raw(raw)
     try:
@@ -313,8 +319,8 @@ def lock_point(folders, band, control, supply):
         }
     except waves.MeasureError as error:
         raise spice.SimulationError(f"lock run: {error}") from None
-    print(f"ring: lock run {nominal / 1e9:.3f} GHz, K_f {figures['kf_per_v']:.2f} /V, "
-          f"K_s {figures['ks_per_v']:.2f} /V", flush=True)
+    print(f"ring: lock run band {band:05b} at {control:.4f} V, {nominal / 1e9:.3f} GHz, "
+          f"K_f {figures['kf_per_v']:.2f} /V, K_s {figures['ks_per_v']:.2f} /V", flush=True)
     return figures
 
 
@@ -330,6 +336,49 @@ def mux_skew(folders, band):
     print(f"ring: mux delays ref {values['ref_rise'] * 1e12:.2f}/{values['ref_fall'] * 1e12:.2f} ps, "
           f"fb {values['fb_rise'] * 1e12:.2f}/{values['fb_fall'] * 1e12:.2f} ps", flush=True)
     return max(abs(rise), abs(fall)) * 1e12, values["ref_rise"] * 1e12
+
+
+def code_order(low, preset, high):
+    """Whether every band runs slower than the one below it at all three points, and the
+    largest step between neighbours at the preset, in per cent of the slower one."""
+    columns = [np.asarray(column, dtype=float) for column in (low, preset, high)]
+    if any(column.ndim != 1 or column.size < 2 for column in columns):
+        raise waves.MeasureError("a band table needs two or more bands")
+    if len({column.size for column in columns}) != 1:
+        raise waves.MeasureError("band table columns differ in length")
+    if not all(np.all(np.isfinite(column)) and np.all(column > 0) for column in columns):
+        raise waves.MeasureError("the band table holds a frequency that is not positive and finite")
+    falling = all(np.all(np.diff(column) < 0) for column in columns)
+    steps = 100 * np.abs(np.diff(columns[1])) / np.minimum(columns[1][:-1], columns[1][1:])
+    return {"monotonic": float(falling), "step_max_pct": float(np.max(steps))}
+
+
+def window_place(control):
+    """Place of a control voltage in the window, 0 at its low end and 1 at its high end."""
+    if not np.isfinite(control):
+        raise waves.MeasureError("no control voltage")
+    return float((control - WINDOW[0]) / (WINDOW[1] - WINDOW[0]))
+
+
+def target_curve(folders, target, table):
+    """Band that the band search keeps for target, and the control voltage that reaches it.
+
+    The search keeps the band whose preset frequency is nearest the target. Its curve is tuned at
+    four more points, and the preset point of the sweep joins them.
+    """
+    low, preset, high = (np.array(column) for column in zip(*table))
+    band = nearest_band(target, preset, low, high)
+    found = dict(zip(LOCK_VOLTS, tune(folders, band, LOCK_VOLTS, CURVE_SEGMENTS, f"curve{target / 1e9:.2f}g")))
+    found[PRESET] = table[band][1]
+    volts = sorted(found)
+    try:
+        control, gain = lock_control(target, volts, [found[volt] for volt in volts])
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"band {band:05b} for {target / 1e9:.4g} GHz: {error}") from None
+    place = window_place(control)
+    print(f"ring: {target / 1e9:.4g} GHz in band {band:05b} at {control:.4f} V, place {place:.2f}, "
+          f"K_f {gain:.2f} /V", flush=True)
+    return {"band": band, "vctrl": control, "place": place, "kf_curve_per_v": gain}
 
 
 def write_bands(path, table):
@@ -357,42 +406,55 @@ def measure(corner_name=None):
     with ThreadPoolExecutor(WORKERS) as pool:
         table = list(pool.map(lambda band: tune(folders, band, TUNE_VOLTS, TUNE_SEGMENTS),
                               range(BANDS)))
-    low, preset, high = (np.array(column) for column in zip(*table))
     write_bands(folders.first / "ring_bands.csv", table)
+    figures = table_figures(folders, table, supply)
+    figures["measure_s"] = time.time() - started
+    return figures
 
-    # pick the lock band and its voltage
-    band = nearest_band(TARGET_HZ, preset, low, high)
-    try:
-        control, _ = lock_control(TARGET_HZ, TUNE_VOLTS, table[band])
-    except waves.MeasureError:
-        control = PRESET
-    print(f"ring: lock point band {band:05b}, VCTRL {control:.3f} V", flush=True)
 
-    # run the lock point and the mux check together
+def table_figures(folders, table, supply):
+    """Range, band order, lock points and mux check from a swept band table."""
+    corner_name = folders.corner_name
+    low, preset, high = (np.array(column) for column in zip(*table))
+
+    # lock points of the lowest and highest output frequency, two runs at once
+    reference = spice.corner(corner_name)["params"]["fref_hz"]
+    targets = {divide: divide * reference for divide in DIVIDES}
     with ThreadPoolExecutor(WORKERS) as pool:
-        skew = pool.submit(mux_skew, folders, band)
-        point = lock_point(folders, band, control, supply)
-        skew, mux_delay = skew.result()
+        curves = dict(zip(targets, pool.map(
+            lambda divide: target_curve(folders, targets[divide], table), targets)))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        points = dict(zip(targets, pool.map(
+            lambda divide: lock_point(folders, curves[divide]["band"], curves[divide]["vctrl"],
+                                      supply, f"lock{divide}"), targets)))
+    skew, mux_delay = mux_skew(folders, curves[DIVIDES[-1]]["band"])
 
     try:
         bands = waves.band_table(low, high)
     except waves.MeasureError as error:
         raise spice.SimulationError(f"band table: {error}") from None
+    top = DIVIDES[-1]
     figures = {
         "fmin_ghz": bands["fmin"] / 1e9,
         "fmax_ghz": bands["fmax"] / 1e9,
         "overlap_pct": bands["overlap_pct"],
         "span_min_pct": float(np.min(100 * (high - low) / low)),
-        "lock_band": float(band),
-        "lock_vctrl": control,
-        **point,
-        "mux_skew_ps": skew,
-        "mux_delay_ps": mux_delay,
+        **code_order(low, preset, high),
+        "lock_band": float(curves[top]["band"]),
+        "lock_vctrl": curves[top]["vctrl"],
+        **points[top],
     }
+    for divide in DIVIDES:
+        curve, point = curves[divide], points[divide]
+        figures |= {f"n{divide}_band": float(curve["band"]), f"n{divide}_vctrl": curve["vctrl"],
+                    f"n{divide}_place": curve["place"], f"n{divide}_kf_per_v": point["kf_per_v"],
+                    f"n{divide}_ks_per_v": point["ks_per_v"], f"n{divide}_ghz": point["lock_ghz"],
+                    f"n{divide}_power_mw": point["power_mw"]}
+    figures["mux_skew_ps"] = skew
+    figures["mux_delay_ps"] = mux_delay
     for index, row in enumerate(table):
         for key, value in zip(("lo", "preset", "hi"), row):
             figures[f"band{index:02d}_{key}_ghz"] = value / 1e9
-    figures["measure_s"] = time.time() - started
     return figures
 
 
@@ -427,7 +489,7 @@ def lock_band(corner_name=None, target_hz=TARGET_HZ):
     # The probe at the preset joins the curve, because a chord over 50 mV of the bent curve
     # misses the preset frequency by 0.5 %.
     volts = sorted((*LOCK_VOLTS, PRESET))
-    found = dict(zip(LOCK_VOLTS, tune(folders, guess, LOCK_VOLTS, LOCK_SEGMENTS, "curve")))
+    found = dict(zip(LOCK_VOLTS, tune(folders, guess, LOCK_VOLTS, CURVE_SEGMENTS, "curve")))
     found[PRESET] = probed[guess]
     points = [found[volt] for volt in volts]
     try:
@@ -440,6 +502,55 @@ def lock_band(corner_name=None, target_hz=TARGET_HZ):
             "points": [(volt, float(value)) for volt, value in zip(volts, points)],
             "probed": {band: float(value) for band, value in sorted(probed.items())},
             "seconds": time.time() - started}
+
+
+def core_frequencies(corner_name, band):
+    """The core's own ring frequency in a band at CORE_VOLTS, from the loop bench's tune pass."""
+    import loop
+
+    corner = spice.corner(corner_name)
+    folder = spice.prepare(spice.workdir("ring-core", corner_name), corner_name)
+    loop.write_cells(folder, set())
+    loop.write_core(folder, set(), f"{band:05b}")
+    length = 3e-9
+    low, high = CORE_VOLTS[0], CORE_VOLTS[-1]
+    vectors, _ = loop.run(folder, "tune", vpre=low, tune_delta=(high - low) / 2, tune_step=length,
+                          stop_time=3 * length)
+    n3 = loop.edges(vectors, "v(xcore.n3)", 0.5 * corner["vdd"])
+    found = []
+    for k, volt in enumerate(CORE_VOLTS):
+        inside = n3[(n3 > (k + 0.5) * length) & (n3 < (k + 1) * length)]
+        if len(inside) < 3:
+            raise spice.SimulationError(f"the core's ring does not run at VCTRL = {volt:.3f} V")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def core_check(corner_name=None, band=None):
+    """The ring bench's tuning in the lock band against the core's own, in per cent."""
+    corner_name = corner_of(corner_name)
+    started = time.time()
+    corner = spice.corner(corner_name)
+    target = corner["params"]["nmax"] * corner["params"]["fref_hz"]
+    band = lock_band(corner_name, target)["band"] if band is None else int(band)
+    folders = Folders(["ring-check"], corner_name)
+    print(f"ring: band {band:05b} on the ring bench and in the core at {corner_name}", flush=True)
+
+    # run the core and the ring bench at the same voltages at once
+    with ThreadPoolExecutor(WORKERS) as pool:
+        core = pool.submit(core_frequencies, corner_name, band)
+        bench = tune(folders, band, CORE_VOLTS, CORE_SEGMENTS, "check")
+        core = core.result()
+    figures = {"check_band": float(band)}
+    for volt, ours, theirs in zip(CORE_VOLTS, bench, core):
+        label = f"{round(volt * 1000):d}mv"
+        figures[f"check_bench_{label}_ghz"] = ours / 1e9
+        figures[f"check_core_{label}_ghz"] = theirs / 1e9
+        figures[f"check_diff_{label}_pct"] = 100 * (ours - theirs) / theirs
+        print(f"  {volt:.3f} V: bench {ours / 1e9:.4f} GHz, core {theirs / 1e9:.4f} GHz, "
+              f"{100 * (ours - theirs) / theirs:+.2f} %", flush=True)
+    figures["check_s"] = time.time() - started
+    return figures
 
 
 def startup(corner_name=None):
@@ -479,10 +590,9 @@ def startup(corner_name=None):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    action = measure
-    if arguments and arguments[0] in ("startup", "lock_band"):
-        action = startup if arguments.pop(0) == "startup" else lock_band
-    result = action(arguments[0] if arguments else None)
+    actions = {"startup": startup, "lock_band": lock_band, "core_check": core_check}
+    action = actions[arguments.pop(0)] if arguments and arguments[0] in actions else measure
+    result = action(*arguments) if arguments else action()
     for name, value in result.items():
         if isinstance(value, (list, dict)):
             print(f"{name} = {value}")

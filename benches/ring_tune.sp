@@ -2,6 +2,8 @@ Ring tuning bench
 .include header.spice
 .include cells.spice
 .include circuits/ring.sp
+.include circuits/divider.sp
+.include benches/ring_loads.sp
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 .param vc1=0.20 vc2=0.325 vc3=0.45 vc4=0.45
@@ -34,9 +36,7 @@ Xb2 0 vdd b2_in b2 INVx2_ASAP7_75t_R
 Xb1 0 vdd b1_in b1 INVx2_ASAP7_75t_R
 Xb0 0 vdd b0_in b0 INVx2_ASAP7_75t_R
 
-* select held low and reference held still
-Xsel 0 vdd vdd sel INVx2_ASAP7_75t_R
-Xselb 0 vdd 0 selb INVx2_ASAP7_75t_R
+* reference held still
 Xrefp 0 vdd vdd refp INVx2_ASAP7_75t_R
 Xrefn 0 vdd 0 refn INVx2_ASAP7_75t_R
 
@@ -44,33 +44,8 @@ Xrefn 0 vdd 0 refn INVx2_ASAP7_75t_R
 Xbias vddbias 0 iref vctrl en vbp vbn vbpcp vbncp bias
 Xring vddring 0 refp refn sel selb vbp vbn b4 b3 b2 b1 b0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
-* load each phase as the core does
-* The divider and selgen gates are an slvt pair of 9 and 8 fins on every phase, sized so that the
-* ring runs within 1 % of its speed in the core (band 00010 at 0.325 V, tt). N3 and P3 also carry
-* the ipd's dummy mux inputs and N0 the clkbuf input.
-.param fanout_p=9 fanout_n=8
-Nload_p0p load_p0 p0 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_p0n load_p0 p0 0 0 nmos_slvt nfin={fanout_n}
-Nload_p1p load_p1 p1 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_p1n load_p1 p1 0 0 nmos_slvt nfin={fanout_n}
-Nload_p2p load_p2 p2 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_p2n load_p2 p2 0 0 nmos_slvt nfin={fanout_n}
-Nload_p3p load_p3 p3 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_p3n load_p3 p3 0 0 nmos_slvt nfin={fanout_n}
-Nload_n0p load_n0 n0 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_n0n load_n0 n0 0 0 nmos_slvt nfin={fanout_n}
-Nload_n1p load_n1 n1 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_n1n load_n1 n1 0 0 nmos_slvt nfin={fanout_n}
-Nload_n2p load_n2 n2 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_n2n load_n2 n2 0 0 nmos_slvt nfin={fanout_n}
-Nload_n3p load_n3 n3 vdd vdd pmos_slvt nfin={fanout_p}
-Nload_n3n load_n3 n3 0 0 nmos_slvt nfin={fanout_n}
-Nipd_n3p ipd_n3 n3 vdd vdd pmos_lvt nfin=8
-Nipd_n3n ipd_n3 n3 0 0 nmos_lvt nfin=8
-Nipd_p3p ipd_p3 p3 vdd vdd pmos_lvt nfin=8
-Nipd_p3n ipd_p3 p3 0 0 nmos_lvt nfin=8
-Nclkbuf_p clkbuf_in n0 vdd vdd pmos_rvt nfin=4
-Nclkbuf_n clkbuf_in n0 0 0 nmos_rvt nfin=4
+* real next stages, SEL and SELB from selgen with injection off
+Xloads vdd 0 p0 p1 p2 p3 n0 n1 n2 n3 refp refn sel selb ring_loads
 
 * pump unit probes
 Ncpnprobe cpn_drain vbncp 0 0 nmos_rvt nfin=2
@@ -78,11 +53,14 @@ Vcpn cpn_drain 0 0.35
 Ncppprobe cpp_drain vbpcp vdd vdd pmos_rvt nfin=2
 Vcpp cpp_drain 0 0.35
 
-* kick the ring off its balanced operating point
+* Start from 0 V (uic), because the divider's dynamic nodes leave no operating point. Kick
+* stage 0 only, and start selgen disarmed, so SEL stays low from the first edge.
 .ic v(p0)=0 v(n0)={vdd}
+.ic v(xloads.xselgen.armedslave)=0 v(xloads.xselgen.armedb)={vdd} v(xloads.xselgen.armed)=0
+.ic v(sel)=0 v(selb)={vdd}
 
 * Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
 .options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
-.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vbn) v(vbp) v(vctrl) v(vdd) i(vring) i(vbias) i(vcpn) i(vcpp)
-.tran {step} {tstop} 0 {step}
+.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vbn) v(vbp) v(vbncp) v(vbpcp) v(vctrl) v(vdd) i(vring) i(vbias) i(vcpn) i(vcpp)
+.tran {step} {tstop} 0 {step} uic
 .end

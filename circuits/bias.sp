@@ -21,7 +21,8 @@ Nvienable sum EN vidrain VSS nmos_slvt nfin=16
 * V-to-I, wide slvt device so that its gate-source drop stays small at 0.2 V
 Nvi vidrain VCTRL visource VSS nmos_slvt nfin=16
 * transconductance resistor
-Rgain visource VSS {1e+04*rscale}
+* 5 kOhm rather than 10 kOhm, so the fastest band still gains speed at the top of the window at ss.
+Rgain visource VSS {5e+03*rscale}
 
 * summing diode, slvt to leave headroom for the V-to-I, stacked like its mirrors
 Nsuma summid sum VDD VDD pmos_slvt nfin=16
@@ -29,23 +30,26 @@ Nsumb sum sum summid VDD pmos_slvt nfin=16
 * pull the summing gate high when disabled
 Nsumoff sum EN VDD VDD pmos_rvt nfin=1
 
-* mirror into the NMOS diode, 3 times the summed current, stacked against supply pull
-Nmirrora mirrormid sum VDD VDD pmos_slvt nfin=48
-Nmirrorb VBN sum mirrormid VDD pmos_slvt nfin=48
-* VBN diode, the stacked tail device scaled down
-Nbna VBN VBN bnmid VSS nmos_lvt nfin=10
-Nbnb bnmid VBN VSS VSS nmos_lvt nfin=10
+* mirror into the NMOS diode, 3 times the summed current
+* One device rather than a stack, because its output conductance lifts the ring current with
+* VDD by about as much as the ring's own delay falls, so K_s stays small.
+Nmirror VBN sum VDD VDD pmos_slvt nfin=24
+* VBN diode, the stacked slvt tail device scaled down
+Nbna VBN VBN bnmid VSS nmos_slvt nfin=10
+Nbnb bnmid VBN VSS VSS nmos_slvt nfin=10
 * hold VBN low when disabled
 Nbnoff VBN ENB VSS VSS nmos_rvt nfin=1
 * hold VBN against kickback from the tails
 Cbn VBN VSS {40e-15*cscale}
 
-* copy of the VBN diode current into the VBP diode
-Nmna mnmid VBN VSS VSS nmos_lvt nfin=10
-Nmnb VBP VBN mnmid VSS nmos_lvt nfin=10
-* VBP diode, the stacked head device scaled down
-Nbpa bpmid VBP VDD VDD pmos_lvt nfin=12
-Nbpb VBP VBP bpmid VDD pmos_lvt nfin=12
+* copy of 1.2 times the VBN diode current into the VBP diode
+Nmna mnmid VBN VSS VSS nmos_slvt nfin=12
+Nmnb VBP VBN mnmid VSS nmos_slvt nfin=12
+* VBP diode, the stacked slvt head device scaled down
+* It is wide for a small source-gate drop, which keeps VBP high enough for the copy above to
+* stay in saturation at ss, where its supply sensitivity would otherwise double.
+Nbpa bpmid VBP VDD VDD pmos_slvt nfin=36
+Nbpb VBP VBP bpmid VDD pmos_slvt nfin=36
 * hold VBP high when disabled
 Nbpoff VBP EN VDD VDD pmos_rvt nfin=1
 * tie VBP to VDD so that the heads follow supply ripple
@@ -74,7 +78,6 @@ Cwvidrain vidrain VSS {cwire*wirescale}
 Cwvisource visource VSS {cwire*wirescale}
 Cwsummid summid VSS {cwire*wirescale}
 Cwsum sum VSS {cwire*wirescale}
-Cwmirrormid mirrormid VSS {cwire*wirescale}
 Cwcpnmid cpnmid VSS {cwire*wirescale}
 Cwbpmid bpmid VSS {cwire*wirescale}
 Cwmnmid mnmid VSS {cwire*wirescale}

@@ -2,79 +2,59 @@
 
 .subckt inj_mux VDD VSS FBP FBN REFP REFN SEL SELB OUTP OUTN VBP VBN B4 B3 B2 B1 B0
 
-* head and tail sources, two in series against flicker noise, wide for low overdrive
-Nheadpa headpmid VBP VDD VDD pmos_lvt nfin=20
-Nheadpb headp VBP headpmid VDD pmos_lvt nfin=20
-Ntailpa tailpmid VBN VSS VSS nmos_lvt nfin=16
-Ntailpb tailp VBN tailpmid VSS nmos_lvt nfin=16
-* reference branch, on while SEL is high, wider than the stage inverter to offset the stack
-Nrefswpp refpup SELB headp VDD pmos_lvt nfin=8
-Nrefpp OUTP REFP refpup VDD pmos_lvt nfin=8
-Nrefpn OUTP REFP refpdn VSS nmos_lvt nfin=8
-Nrefswpn refpdn SEL tailp VSS nmos_lvt nfin=8
+* head and tail sources, two in series against flicker noise, slvt for headroom at ss
+* The heads are three times the tails' fins, so VBP sits high enough for the bias copy that
+* sets it to stay saturated.
+Nheadpa headpmid VBP VDD VDD pmos_slvt nfin=48
+Nheadpb headp VBP headpmid VDD pmos_slvt nfin=48
+Ntailpa tailpmid VBN VSS VSS nmos_slvt nfin=16
+Ntailpb tailp VBN tailpmid VSS nmos_slvt nfin=16
+* reference branch, on while SEL is high, 1.6 times the stage inverter to offset the stack
+Nrefswpp refpup SELB headp VDD pmos_lvt nfin=13
+Nrefpp OUTP REFP refpup VDD pmos_lvt nfin=13
+Nrefpn OUTP REFP refpdn VSS nmos_lvt nfin=13
+Nrefswpn refpdn SEL tailp VSS nmos_lvt nfin=13
 * feedback branch, a copy of the reference branch for equal delay
-Nfbswpp fbpup SEL headp VDD pmos_lvt nfin=8
-Nfbpp OUTP FBP fbpup VDD pmos_lvt nfin=8
-Nfbpn OUTP FBP fbpdn VSS nmos_lvt nfin=8
-Nfbswpn fbpdn SELB tailp VSS nmos_lvt nfin=8
+Nfbswpp fbpup SEL headp VDD pmos_lvt nfin=13
+Nfbpp OUTP FBP fbpup VDD pmos_lvt nfin=13
+Nfbpn OUTP FBP fbpdn VSS nmos_lvt nfin=13
+Nfbswpn fbpdn SELB tailp VSS nmos_lvt nfin=13
 * cross-coupled pair, strong enough to break the all-equal latched state
 Nlatchpp OUTP OUTN headp VDD pmos_lvt nfin=2
 Nlatchpn OUTP OUTN tailp VSS nmos_lvt nfin=2
-* band capacitors on OUTP, switch fins scaled with the capacitor
-* Each capacitor node keeps a 1 GOhm bleed to VSS, because with its switch off the node
-* has no DC path and the operating point fails.
-Nswitchp4 OUTP B4 capp4 VSS nmos_rvt nfin=16
-Cbandp4 capp4 VSS {1.44e-15*cscale}
-Rbleedp4 capp4 VSS {1e9*rscale}
-Nswitchp3 OUTP B3 capp3 VSS nmos_rvt nfin=8
-Cbandp3 capp3 VSS {0.72e-15*cscale}
-Rbleedp3 capp3 VSS {1e9*rscale}
-Nswitchp2 OUTP B2 capp2 VSS nmos_rvt nfin=4
-Cbandp2 capp2 VSS {0.36e-15*cscale}
-Rbleedp2 capp2 VSS {1e9*rscale}
-Nswitchp1 OUTP B1 capp1 VSS nmos_rvt nfin=2
-Cbandp1 capp1 VSS {0.18e-15*cscale}
-Rbleedp1 capp1 VSS {1e9*rscale}
-Nswitchp0 OUTP B0 capp0 VSS nmos_rvt nfin=1
-Cbandp0 capp0 VSS {0.09e-15*cscale}
-Rbleedp0 capp0 VSS {1e9*rscale}
+* band capacitors on OUTP, binary counts of one unit
+Xbandp4 VDD VSS OUTP B4 band_unit units=16
+Xbandp3 VDD VSS OUTP B3 band_unit units=8
+Xbandp2 VDD VSS OUTP B2 band_unit units=4
+Xbandp1 VDD VSS OUTP B1 band_unit units=2
+Xbandp0 VDD VSS OUTP B0 band_unit units=1
 
-* head and tail sources, two in series against flicker noise, wide for low overdrive
-Nheadna headnmid VBP VDD VDD pmos_lvt nfin=20
-Nheadnb headn VBP headnmid VDD pmos_lvt nfin=20
-Ntailna tailnmid VBN VSS VSS nmos_lvt nfin=16
-Ntailnb tailn VBN tailnmid VSS nmos_lvt nfin=16
-* reference branch, on while SEL is high, wider than the stage inverter to offset the stack
-Nrefswnp refnup SELB headn VDD pmos_lvt nfin=8
-Nrefnp OUTN REFN refnup VDD pmos_lvt nfin=8
-Nrefnn OUTN REFN refndn VSS nmos_lvt nfin=8
-Nrefswnn refndn SEL tailn VSS nmos_lvt nfin=8
+* head and tail sources, two in series against flicker noise, slvt for headroom at ss
+* The heads are three times the tails' fins, so VBP sits high enough for the bias copy that
+* sets it to stay saturated.
+Nheadna headnmid VBP VDD VDD pmos_slvt nfin=48
+Nheadnb headn VBP headnmid VDD pmos_slvt nfin=48
+Ntailna tailnmid VBN VSS VSS nmos_slvt nfin=16
+Ntailnb tailn VBN tailnmid VSS nmos_slvt nfin=16
+* reference branch, on while SEL is high, 1.6 times the stage inverter to offset the stack
+Nrefswnp refnup SELB headn VDD pmos_lvt nfin=13
+Nrefnp OUTN REFN refnup VDD pmos_lvt nfin=13
+Nrefnn OUTN REFN refndn VSS nmos_lvt nfin=13
+Nrefswnn refndn SEL tailn VSS nmos_lvt nfin=13
 * feedback branch, a copy of the reference branch for equal delay
-Nfbswnp fbnup SEL headn VDD pmos_lvt nfin=8
-Nfbnp OUTN FBN fbnup VDD pmos_lvt nfin=8
-Nfbnn OUTN FBN fbndn VSS nmos_lvt nfin=8
-Nfbswnn fbndn SELB tailn VSS nmos_lvt nfin=8
+Nfbswnp fbnup SEL headn VDD pmos_lvt nfin=13
+Nfbnp OUTN FBN fbnup VDD pmos_lvt nfin=13
+Nfbnn OUTN FBN fbndn VSS nmos_lvt nfin=13
+Nfbswnn fbndn SELB tailn VSS nmos_lvt nfin=13
 * cross-coupled pair, strong enough to break the all-equal latched state
 Nlatchnp OUTN OUTP headn VDD pmos_lvt nfin=2
 Nlatchnn OUTN OUTP tailn VSS nmos_lvt nfin=2
-* band capacitors on OUTN, switch fins scaled with the capacitor
-* Each capacitor node keeps a 1 GOhm bleed to VSS, because with its switch off the node
-* has no DC path and the operating point fails.
-Nswitchn4 OUTN B4 capn4 VSS nmos_rvt nfin=16
-Cbandn4 capn4 VSS {1.44e-15*cscale}
-Rbleedn4 capn4 VSS {1e9*rscale}
-Nswitchn3 OUTN B3 capn3 VSS nmos_rvt nfin=8
-Cbandn3 capn3 VSS {0.72e-15*cscale}
-Rbleedn3 capn3 VSS {1e9*rscale}
-Nswitchn2 OUTN B2 capn2 VSS nmos_rvt nfin=4
-Cbandn2 capn2 VSS {0.36e-15*cscale}
-Rbleedn2 capn2 VSS {1e9*rscale}
-Nswitchn1 OUTN B1 capn1 VSS nmos_rvt nfin=2
-Cbandn1 capn1 VSS {0.18e-15*cscale}
-Rbleedn1 capn1 VSS {1e9*rscale}
-Nswitchn0 OUTN B0 capn0 VSS nmos_rvt nfin=1
-Cbandn0 capn0 VSS {0.09e-15*cscale}
-Rbleedn0 capn0 VSS {1e9*rscale}
+* band capacitors on OUTN, binary counts of one unit
+Xbandn4 VDD VSS OUTN B4 band_unit units=16
+Xbandn3 VDD VSS OUTN B3 band_unit units=8
+Xbandn2 VDD VSS OUTN B2 band_unit units=4
+Xbandn1 VDD VSS OUTN B1 band_unit units=2
+Xbandn0 VDD VSS OUTN B0 band_unit units=1
 
 * wire loads
 CwOUTP OUTP VSS {cwire*wirescale}
@@ -87,11 +67,6 @@ Cwrefpup refpup VSS {cwire*wirescale}
 Cwrefpdn refpdn VSS {cwire*wirescale}
 Cwfbpup fbpup VSS {cwire*wirescale}
 Cwfbpdn fbpdn VSS {cwire*wirescale}
-Cwcapp4 capp4 VSS {cwire*wirescale}
-Cwcapp3 capp3 VSS {cwire*wirescale}
-Cwcapp2 capp2 VSS {cwire*wirescale}
-Cwcapp1 capp1 VSS {cwire*wirescale}
-Cwcapp0 capp0 VSS {cwire*wirescale}
 Cwheadnmid headnmid VSS {cwire*wirescale}
 Cwheadn headn VSS {cwire*wirescale}
 Cwtailnmid tailnmid VSS {cwire*wirescale}
@@ -100,10 +75,5 @@ Cwrefnup refnup VSS {cwire*wirescale}
 Cwrefndn refndn VSS {cwire*wirescale}
 Cwfbnup fbnup VSS {cwire*wirescale}
 Cwfbndn fbndn VSS {cwire*wirescale}
-Cwcapn4 capn4 VSS {cwire*wirescale}
-Cwcapn3 capn3 VSS {cwire*wirescale}
-Cwcapn2 capn2 VSS {cwire*wirescale}
-Cwcapn1 capn1 VSS {cwire*wirescale}
-Cwcapn0 capn0 VSS {cwire*wirescale}
 
 .ends inj_mux

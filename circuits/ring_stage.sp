@@ -1,66 +1,58 @@
 * Ring delay stage
 
+* Band capacitor units
+* A bit is a count of identical units, each with a one-fin switch, its capacitor and its own
+* wire, drawn side by side, so the band code stays monotonic whatever the parasitics are.
+.subckt band_unit VDD VSS OUT B units=1
+Nswitch OUT B cap VSS nmos_rvt nfin={units}
+Cband cap VSS {units*0.2e-15*cscale}
+* Keep a 1 GOhm bleed to VSS, because with the switch off the node has no DC path and the
+* operating point fails.
+Rbleed cap VSS {1e9*rscale}
+Cwcap cap VSS {units*cwire*wirescale}
+.ends band_unit
+
 .subckt ring_stage VDD VSS INP INN OUTP OUTN VBP VBN B4 B3 B2 B1 B0
 
-* head and tail sources, two in series against flicker noise, wide for low overdrive
-Nheadpa headpmid VBP VDD VDD pmos_lvt nfin=20
-Nheadpb headp VBP headpmid VDD pmos_lvt nfin=20
-Ntailpa tailpmid VBN VSS VSS nmos_lvt nfin=16
-Ntailpb tailp VBN tailpmid VSS nmos_lvt nfin=16
-* inverter for OUTP, sized from delay runs for 5 GHz in band 00000 at ss
-Ninvpp OUTP INP headp VDD pmos_lvt nfin=5
-Ninvpn OUTP INP tailp VSS nmos_lvt nfin=5
+* head and tail sources, two in series against flicker noise, slvt for headroom at ss
+* The heads are three times the tails' fins, so VBP sits high enough for the bias copy that
+* sets it to stay saturated.
+Nheadpa headpmid VBP VDD VDD pmos_slvt nfin=48
+Nheadpb headp VBP headpmid VDD pmos_slvt nfin=48
+Ntailpa tailpmid VBN VSS VSS nmos_slvt nfin=16
+Ntailpb tailp VBN tailpmid VSS nmos_slvt nfin=16
+* inverter for OUTP, eight fins so band 00000 passes 5 GHz at ss with the core's loads
+Ninvpp OUTP INP headp VDD pmos_lvt nfin=8
+Ninvpn OUTP INP tailp VSS nmos_lvt nfin=8
 * cross-coupled pair, strong enough to break the all-equal latched state
 Nlatchpp OUTP OUTN headp VDD pmos_lvt nfin=2
 Nlatchpn OUTP OUTN tailp VSS nmos_lvt nfin=2
-* band capacitors on OUTP, switch fins scaled with the capacitor
-* Each capacitor node keeps a 1 GOhm bleed to VSS, because with its switch off the node
-* has no DC path and the operating point fails.
-Nswitchp4 OUTP B4 capp4 VSS nmos_rvt nfin=16
-Cbandp4 capp4 VSS {1.44e-15*cscale}
-Rbleedp4 capp4 VSS {1e9*rscale}
-Nswitchp3 OUTP B3 capp3 VSS nmos_rvt nfin=8
-Cbandp3 capp3 VSS {0.72e-15*cscale}
-Rbleedp3 capp3 VSS {1e9*rscale}
-Nswitchp2 OUTP B2 capp2 VSS nmos_rvt nfin=4
-Cbandp2 capp2 VSS {0.36e-15*cscale}
-Rbleedp2 capp2 VSS {1e9*rscale}
-Nswitchp1 OUTP B1 capp1 VSS nmos_rvt nfin=2
-Cbandp1 capp1 VSS {0.18e-15*cscale}
-Rbleedp1 capp1 VSS {1e9*rscale}
-Nswitchp0 OUTP B0 capp0 VSS nmos_rvt nfin=1
-Cbandp0 capp0 VSS {0.09e-15*cscale}
-Rbleedp0 capp0 VSS {1e9*rscale}
+* band capacitors on OUTP, binary counts of one unit
+Xbandp4 VDD VSS OUTP B4 band_unit units=16
+Xbandp3 VDD VSS OUTP B3 band_unit units=8
+Xbandp2 VDD VSS OUTP B2 band_unit units=4
+Xbandp1 VDD VSS OUTP B1 band_unit units=2
+Xbandp0 VDD VSS OUTP B0 band_unit units=1
 
-* head and tail sources, two in series against flicker noise, wide for low overdrive
-Nheadna headnmid VBP VDD VDD pmos_lvt nfin=20
-Nheadnb headn VBP headnmid VDD pmos_lvt nfin=20
-Ntailna tailnmid VBN VSS VSS nmos_lvt nfin=16
-Ntailnb tailn VBN tailnmid VSS nmos_lvt nfin=16
-* inverter for OUTN, sized from delay runs for 5 GHz in band 00000 at ss
-Ninvnp OUTN INN headn VDD pmos_lvt nfin=5
-Ninvnn OUTN INN tailn VSS nmos_lvt nfin=5
+* head and tail sources, two in series against flicker noise, slvt for headroom at ss
+* The heads are three times the tails' fins, so VBP sits high enough for the bias copy that
+* sets it to stay saturated.
+Nheadna headnmid VBP VDD VDD pmos_slvt nfin=48
+Nheadnb headn VBP headnmid VDD pmos_slvt nfin=48
+Ntailna tailnmid VBN VSS VSS nmos_slvt nfin=16
+Ntailnb tailn VBN tailnmid VSS nmos_slvt nfin=16
+* inverter for OUTN, eight fins so band 00000 passes 5 GHz at ss with the core's loads
+Ninvnp OUTN INN headn VDD pmos_lvt nfin=8
+Ninvnn OUTN INN tailn VSS nmos_lvt nfin=8
 * cross-coupled pair, strong enough to break the all-equal latched state
 Nlatchnp OUTN OUTP headn VDD pmos_lvt nfin=2
 Nlatchnn OUTN OUTP tailn VSS nmos_lvt nfin=2
-* band capacitors on OUTN, switch fins scaled with the capacitor
-* Each capacitor node keeps a 1 GOhm bleed to VSS, because with its switch off the node
-* has no DC path and the operating point fails.
-Nswitchn4 OUTN B4 capn4 VSS nmos_rvt nfin=16
-Cbandn4 capn4 VSS {1.44e-15*cscale}
-Rbleedn4 capn4 VSS {1e9*rscale}
-Nswitchn3 OUTN B3 capn3 VSS nmos_rvt nfin=8
-Cbandn3 capn3 VSS {0.72e-15*cscale}
-Rbleedn3 capn3 VSS {1e9*rscale}
-Nswitchn2 OUTN B2 capn2 VSS nmos_rvt nfin=4
-Cbandn2 capn2 VSS {0.36e-15*cscale}
-Rbleedn2 capn2 VSS {1e9*rscale}
-Nswitchn1 OUTN B1 capn1 VSS nmos_rvt nfin=2
-Cbandn1 capn1 VSS {0.18e-15*cscale}
-Rbleedn1 capn1 VSS {1e9*rscale}
-Nswitchn0 OUTN B0 capn0 VSS nmos_rvt nfin=1
-Cbandn0 capn0 VSS {0.09e-15*cscale}
-Rbleedn0 capn0 VSS {1e9*rscale}
+* band capacitors on OUTN, binary counts of one unit
+Xbandn4 VDD VSS OUTN B4 band_unit units=16
+Xbandn3 VDD VSS OUTN B3 band_unit units=8
+Xbandn2 VDD VSS OUTN B2 band_unit units=4
+Xbandn1 VDD VSS OUTN B1 band_unit units=2
+Xbandn0 VDD VSS OUTN B0 band_unit units=1
 
 * wire loads
 CwOUTP OUTP VSS {cwire*wirescale}
@@ -69,19 +61,9 @@ Cwheadpmid headpmid VSS {cwire*wirescale}
 Cwheadp headp VSS {cwire*wirescale}
 Cwtailpmid tailpmid VSS {cwire*wirescale}
 Cwtailp tailp VSS {cwire*wirescale}
-Cwcapp4 capp4 VSS {cwire*wirescale}
-Cwcapp3 capp3 VSS {cwire*wirescale}
-Cwcapp2 capp2 VSS {cwire*wirescale}
-Cwcapp1 capp1 VSS {cwire*wirescale}
-Cwcapp0 capp0 VSS {cwire*wirescale}
 Cwheadnmid headnmid VSS {cwire*wirescale}
 Cwheadn headn VSS {cwire*wirescale}
 Cwtailnmid tailnmid VSS {cwire*wirescale}
 Cwtailn tailn VSS {cwire*wirescale}
-Cwcapn4 capn4 VSS {cwire*wirescale}
-Cwcapn3 capn3 VSS {cwire*wirescale}
-Cwcapn2 capn2 VSS {cwire*wirescale}
-Cwcapn1 capn1 VSS {cwire*wirescale}
-Cwcapn0 capn0 VSS {cwire*wirescale}
 
 .ends ring_stage

@@ -273,3 +273,50 @@ def test_write_bands(tmp_path):
     rows = list(csv.reader(path.open()))
     assert rows[0] == ["band", "code", "f_0.200v_ghz", "f_0.325v_ghz", "f_0.450v_ghz"]
     assert rows[2] == ["1", "00001", "3.9000", "6.2000", "7.3000"]
+
+
+# Band order
+
+def test_code_order_of_a_falling_table():
+    preset = np.array([5.0e9, 4.8e9, 4.5e9])
+    found = ring.code_order(0.6 * preset, preset, 1.2 * preset)
+    assert found["monotonic"] == 1.0
+    assert found["step_max_pct"] == pytest.approx(100 * 0.3 / 4.5)
+
+
+@pytest.mark.parametrize("preset", [[5.0e9, 4.5e9, 4.6e9], [4.6e9, 4.5e9, 5.0e9]])
+def test_code_order_sees_a_band_out_of_order_either_way(preset):
+    preset = np.array(preset)
+    found = ring.code_order(0.6 * preset, preset, 1.2 * preset)
+    assert found["monotonic"] == 0.0
+    assert found["step_max_pct"] == pytest.approx(100 * 0.5 / 4.5)
+
+
+def test_code_order_checks_the_window_ends_too():
+    preset = np.array([5.0e9, 4.8e9, 4.5e9])
+    high = 1.2 * preset
+    high[1] = 1.3 * preset[0]
+    assert ring.code_order(0.6 * preset, preset, high)["monotonic"] == 0.0
+
+
+@pytest.mark.parametrize("low, preset, high", [
+    ([3e9], [4e9], [5e9]),
+    ([3e9, 2e9], [4e9, 3e9, 2e9], [5e9, 4e9]),
+    ([3e9, np.nan], [4e9, 3e9], [5e9, 4e9]),
+    ([3e9, 0.0], [4e9, 3e9], [5e9, 4e9]),
+])
+def test_code_order_refuses_a_garbled_table(low, preset, high):
+    with pytest.raises(MeasureError):
+        ring.code_order(low, preset, high)
+
+
+def test_window_place_of_known_voltages():
+    assert ring.window_place(0.20) == pytest.approx(0.0)
+    assert ring.window_place(0.325) == pytest.approx(0.5)
+    assert ring.window_place(0.40) == pytest.approx(0.8)
+    assert ring.window_place(0.45) == pytest.approx(1.0)
+
+
+def test_window_place_refuses_no_voltage():
+    with pytest.raises(MeasureError):
+        ring.window_place(float("nan"))
