@@ -17,7 +17,7 @@ def measure(corner_name=None):
     corner = spice.corner(corner_name)
     started = time.time()
     folder = spice.workdir("loop-transistors", corner["name"])
-    figures = loop.measure(corner["name"], (), folder, step=STEP)
+    figures = loop.measure(corner["name"], folder, step=STEP)
     figures["step_limit_ps"] = loop.picoseconds(STEP)
     figures["measure_s"] = time.time() - started
     return figures

@@ -1,7 +1,6 @@
 """Closed-loop bench"""
 
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -12,9 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as waveforms  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
+import cp  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
 
 ROOT = spice.ROOT
-BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "pfd", "cp", "lpf", "ipd", "clkbuf"]
+BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "prescale", "pfd", "cp", "lpf", "ipd",
+          "clkbuf"]
 LEAVES = {"ring": ["ring_stage", "inj_mux"], "divider": ["tspc23", "div23"]}
 LEVELS = {"ring": "circuits/ring.sp", "divider": "circuits/divider.sp"}
 BAND_TRIES = 3
@@ -23,6 +27,8 @@ FINER_STEPS = ("0.7p", "0.45p")
 
 NDIV = 15
 TRIM = "100000"
+SDLY = "10000"
+PUMP_CODE = 6
 PHASE_ERROR = 10e-12
 JUDGED = 16
 INJECTIONS = 24
@@ -49,20 +55,11 @@ def nearest(times, target):
 
 # ---- deck set-up
 
-def behavioural_set(behavioural):
-    chosen = set(behavioural)
-    unknown = chosen - set(BLOCKS)
-    if unknown:
-        raise ValueError(f"no stand-in for {sorted(unknown)}")
-    return chosen
-
-
-def write_cells(folder, behavioural):
-    """Keep only the leaves of transistor blocks, so a leaf under edit cannot stop the run."""
+def write_cells(folder):
+    """The leaves of the core and the kit cells, where signoff gives no netlist."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return
-    leaves = [leaf for block in BLOCKS if block not in behavioural
-              for leaf in LEAVES.get(block, [block])]
+    leaves = [leaf for block in BLOCKS for leaf in LEAVES.get(block, [block])]
     missing = [leaf for leaf in leaves if not (ROOT / "circuits" / f"{leaf}.sp").exists()]
     if missing:
         raise spice.SimulationError(f"no transistor leaf for {missing}")
@@ -71,27 +68,28 @@ def write_cells(folder, behavioural):
     (Path(folder) / "cells.spice").write_text("* cells\n" + "\n".join(parts))
 
 
-def write_core(folder, behavioural, band):
-    """The core with its stand-ins swapped in, and its instance with the codes tied off."""
-    lines = ["* core for this run"]
-    for block in BLOCKS:
-        if block in behavioural:
-            lines.append(f".include model/behavioural/{block}.sp")
-        elif block in LEVELS:
-            lines.append(f".include {LEVELS[block]}")
-    core = (ROOT / "circuits" / "mdll_core.sp").read_text()
-    for block in behavioural:
-        core = re.sub(rf"(?im)^(x\S+ .*) {block}[ \t]*$", rf"\1 {block}_model", core)
-    lines.append(core)
+def bits(code, width):
     tie = {"1": "high", "0": "low"}
-    trim = " ".join(tie[bit] for bit in TRIM)
-    bands = " ".join(tie[bit] for bit in band)
-    select = " ".join(tie[bit] for bit in format(NDIV - 8, "03b"))
-    lines.append(f"xcore vdd 0 refin iref vpre {trim} {bands} {select}\n"
-                 "+ start low preset start high low clkout early slip mdll_core")
-    if "ring" not in behavioural:
-        lines += ["* Kick stage 0 only. A full set of running phases as the initial state latches the ring.",
-                  ".ic v(xcore.p0)=0 v(xcore.n0)={vdd}"]
+    return " ".join(tie[bit] for bit in format(code, f"0{width}b"))
+
+
+def write_core(folder, band, pump=PUMP_CODE):
+    """The core, and its instance with the codes tied off."""
+    lines = ["* core for this run"]
+    lines += [f".include {LEVELS[block]}" for block in BLOCKS if block in LEVELS]
+    lines.append((ROOT / "circuits" / "mdll_core.sp").read_text())
+    lines.append(f"xcore vdd 0 refin iref vpre {bits(int(TRIM, 2), 6)} {bits(int(band, 2), 5)} "
+                 f"{bits(NDIV - 8, 3)}\n+ {bits(pump, 4)} {bits(int(SDLY, 2), 5)}\n"
+                 "+ start low low low low low low preset start high\n"
+                 "+ clkout early slip q3 q2 q1 q0 carry mdll_core")
+    lines += ["* Kick stage 0 only. A full set of running phases as the initial state latches the ring.",
+              ".ic v(xcore.p0)=0 v(xcore.n0)={vdd}",
+              "* Start selgen's held force, its armed flip-flop and SEL low. From 0 V they come up",
+              "* set, which opens SEL, and the static REF of the early passes would then hold the ring.",
+              ".ic v(xcore.xselgen.forcemaster)=0 v(xcore.xselgen.forcemasterb)={vdd}",
+              "+ v(xcore.xselgen.forceslave)={vdd} v(xcore.xselgen.forced)=0 v(xcore.xselgen.directx)={vdd}",
+              "+ v(xcore.xselgen.direct)=0 v(xcore.xselgen.directb)={vdd} v(xcore.xselgen.armedslave)=0",
+              "+ v(xcore.xselgen.armedb)={vdd} v(xcore.xselgen.armed)=0 v(xcore.sel)=0 v(xcore.selb)={vdd}"]
     (Path(folder) / "core.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -122,7 +120,7 @@ def run(folder, name, step=STEP, **params):
 
 # ---- lock point
 
-def lock_point(corner, folder, behavioural, step=STEP):
+def lock_point(corner, folder, step=STEP):
     """Band and preset that put N ring cycles in a REF cycle, tuned on the core's own ring.
 
     The ring bench gives the first band. The core's loads can still move the ring by a few
@@ -133,7 +131,7 @@ def lock_point(corner, folder, behavioural, step=STEP):
     band = ring.lock_band(corner["name"], target)["band"]
     spent = []
     for _ in range(BAND_TRIES):
-        write_core(folder, behavioural, f"{band:05b}")
+        write_core(folder, f"{band:05b}")
         preset, gain, middle, cost = tune(folder, corner, step=step)
         spent.append(cost)
         if preset is not None:
@@ -274,24 +272,33 @@ def write_traces(folder, time_s, vctrl, edges, errors):
     (folder / "loop_cycles.csv").write_text("time_ns,error_ps\n" + rows + "\n")
 
 
-def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, injections=INJECTIONS,
-            step=STEP, **params):
-    """Two-pass lock run at N = 15; figures as a dict."""
-    chosen = behavioural_set(behavioural)
+def choose_pump(corner, gain):
+    """The pump code nearest g = 0.20 from the core's K_f, the pump bench's table and C_t."""
+    filter_values = fit.filter_values(corner["params"])
+    table = np.array(cp.pump_table(corner["name"])) * 1e-6
+    code, g = waveforms.pump_code(gain, table, filter_values["c1"] + filter_values["c2"],
+                                  ref_period(corner))
+    print(f"  pump code {code}: I_cp {table[code] * 1e6:.2f} uA, g {g:.3f}", flush=True)
+    return code, g
+
+
+def measure(corner_name, folder=None, band=None, preset=None, injections=INJECTIONS, step=STEP,
+            **params):
+    """Lock run at N = 15 on transistors; figures as a dict."""
     corner = spice.corner(corner_name)
     period = ref_period(corner)
-    tag = "model" if chosen == set(BLOCKS) else ("+".join(sorted(chosen)) or "transistors")
-    folder = Path(folder) if folder else spice.workdir(f"loop-{tag}", corner["name"])
+    folder = Path(folder) if folder else spice.workdir("loop-transistors", corner["name"])
     spice.prepare(folder, corner["name"])
-    write_cells(folder, chosen)
+    write_cells(folder)
 
     # find the band and the preset that put N ring cycles in a REF cycle
     spent = []
     gain = np.nan
     if preset is None:
-        band, preset, gain, spent = lock_point(corner, folder, chosen, step)
-    write_core(folder, chosen, band)
-    print(f"loop {corner['name']}, stand-ins: {sorted(chosen) or 'none'}, band {band}", flush=True)
+        band, preset, gain, spent = lock_point(corner, folder, step)
+    pump, pump_gain = choose_pump(corner, gain) if np.isfinite(gain) else (PUMP_CODE, np.nan)
+    write_core(folder, band, pump)
+    print(f"loop {corner['name']}, band {band}, pump code {pump}", flush=True)
     print(f"  VCTRL preset {preset:.4f} V", flush=True)
 
     # find the replaced edges
@@ -347,6 +354,8 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
     figures["cycle_errors_ps"] = (error * 1e12).tolist()
     figures["preset_v"] = float(preset)
     figures["kf_per_v"] = float(gain)
+    figures["pump_code"] = float(pump)
+    figures["pump_gain"] = float(pump_gain)
     figures["lock_cpu_s"] = float(cpu)
     figures["lock_ref_cycles"] = float(stop / period)
     figures["steps"] = float(len(vectors["time"]) + sum(part["steps"] for part in spent))
@@ -360,10 +369,6 @@ def measure(corner_name, behavioural=(), folder=None, band=None, preset=None, in
 
 if __name__ == "__main__":
     name = sys.argv[1] if len(sys.argv) > 1 else "tt_25c"
-    stand_ins = sys.argv[2].split(",") if len(sys.argv) > 2 and sys.argv[2] else []
-    if stand_ins == ["all"]:
-        stand_ins = BLOCKS
-    folder = ROOT / "build" / "dev" / "loop" / f"{name}-{sys.argv[3]}" if len(sys.argv) > 3 else None
-    for key, value in measure(name, stand_ins, folder).items():
+    for key, value in measure(name).items():
         if not isinstance(value, list):
             print(f"{key} = {value:.6g}")

@@ -6,10 +6,6 @@ moth-inject closed loop at N = 15
 * run timing
 .param ref_delay=1 start_time=1 stop_time=25n vpre=0.325 tune_step=1 tune_delta=0 max_step=1p
 
-* phase-model settings, used only by the stand-ins
-.param ring_f0=4.6875g ring_kf=0.95 ring_vc0=0.325 ring_sharpness=8 ring_start=0
-.param flop_ps=20 trim_lsb_ps=1.2 pfd_reset_ps=20 pump_ua=20
-
 * supplies, the IP and its clock tree apart from the stimuli
 VDD vdd 0 {vdd}
 VSTIMULUS stimulus 0 {vdd}
@@ -43,8 +39,6 @@ Ctree tree 0 {ctree}
 
 .save v(xcore.p0) v(refin) v(xcore.refp) v(xcore.refd) v(xcore.div) v(xcore.n3) v(xcore.sel) v(xcore.vctrl)
 + v(clkout) v(start) i(vdd)
-* XSPICE parts of the stand-ins would otherwise cut trtol to 1 for every device.
-.options xtrtol=7
 * Start from zero (uic), because the dynamic nodes of the TSPC divider leave no operating point.
 .tran 0.5p {stop_time} 0 {max_step} uic
 .end

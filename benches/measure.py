@@ -405,3 +405,26 @@ def cycle_difference(errors, reference):
     worst = int(np.argmax(gap))
     return {"largest_ps": float(gap[worst] * 1e12), "cycle": float(worst),
             "signed_ps": float((errors[worst] - reference[worst]) * 1e12)}
+
+
+# Pump code
+
+def loop_gain(kf_per_v, pump_a, capacitance_f, ref_period_s):
+    """Per-cycle gain of the tracking loop, g = K_f I_cp T_ref / C_t."""
+    values = [_number(name, value) for name, value in
+              (("kf_per_v", kf_per_v), ("pump_a", pump_a), ("capacitance_f", capacitance_f),
+               ("ref_period_s", ref_period_s))]
+    if any(value <= 0 for value in values):
+        raise MeasureError("loop gain needs a positive K_f, pump current, capacitance and period")
+    kf, pump, capacitance, period = values
+    return kf * pump * period / capacitance
+
+
+def pump_code(kf_per_v, pump_table_a, capacitance_f, ref_period_s, target=0.20):
+    """The pump code whose loop gain lies nearest the target, with that gain."""
+    table = _series("pump_table_a", pump_table_a, 2)
+    if np.any(table <= 0) or np.any(np.diff(table) <= 0):
+        raise MeasureError("the pump table must rise with the code and stay positive")
+    gains = np.array([loop_gain(kf_per_v, current, capacitance_f, ref_period_s) for current in table])
+    code = int(np.argmin(np.abs(np.log(gains / _number("target", target)))))
+    return code, float(gains[code])

@@ -19,7 +19,7 @@ KEPT = ("locked", "max_abs_err_ps", "dj_ps", "power_mw", "preset_v", "phase_erro
 
 def run(corner_name, step):
     folder = spice.workdir(f"loop-step{step}", corner_name)
-    return loop.measure(corner_name, (), folder, step=step)
+    return loop.measure(corner_name, folder, step=step)
 
 
 def main(corner_name):
