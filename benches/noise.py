@@ -43,6 +43,7 @@ CLKBUF_OFFSETS_S = (-36e-12, -30e-12, -25e-12, -20e-12, -16e-12, -12e-12, -8e-12
 
 # bias points of the cycle for .noise
 NOISE_PHASES = 12
+ASSIGN_PHASES = (0, 6)
 NOISE_SWEEP = (1e3, 1e10, 4)
 FLICKER_AT_HZ = 1e4
 CONTROL_WHITE_AT_HZ = 1e7
@@ -392,16 +393,35 @@ def group_of(device):
     return "other"
 
 
+def device_density(freq, values, white_at):
+    """White density at white_at and flicker density at 1 Hz of one device, A^2/Hz."""
+    total, flicker = values
+    white = np.interp(np.log(white_at), np.log(freq), total - flicker)
+    corner = np.interp(np.log(FLICKER_AT_HZ), np.log(freq), flicker) * FLICKER_AT_HZ
+    return max(float(white), 0.0), float(corner)
+
+
 def densities(freq, devices, white_at):
     """White density at white_at and flicker density at 1 Hz of each group, A^2/Hz."""
     groups = {}
-    for device, (total, flicker) in devices.items():
-        white = np.interp(np.log(white_at), np.log(freq), total - flicker)
-        corner = np.interp(np.log(FLICKER_AT_HZ), np.log(freq), flicker) * FLICKER_AT_HZ
+    for device, values in devices.items():
+        white, flicker = device_density(freq, values, white_at)
         entry = groups.setdefault(group_of(device), [0.0, 0.0])
-        entry[0] += max(white, 0.0)
-        entry[1] += corner
+        entry[0] += white
+        entry[1] += flicker
     return groups
+
+
+def feeding_node(fed):
+    """The node into which each device puts most of its noise, from runs of single nodes."""
+    if not fed:
+        raise spice.SimulationError("no single-node noise runs")
+    devices = set().union(*(set(values) for values in fed.values()))
+    owner = {}
+    for device in devices:
+        best = max(fed, key=lambda node: fed[node].get(device, 0.0))
+        owner[device] = best
+    return owner
 
 
 def node_levels(vectors, anchor, period, phases, nodes):
@@ -424,19 +444,25 @@ def run_node_noise(folder, band, control, kicks):
         raise spice.SimulationError("the CLKOUT bias points fall outside the quiet cycle")
     clk_levels = node_levels(kicks["vectors"], 0.0, 1.0, clk_times, nodes)
 
+    # One run a bias point takes the sum of the ring node currents. Runs at two opposite bias
+    # points take each node alone, to find the node that each device feeds.
     runs, files = [], []
     for index in range(NOISE_PHASES):
         alters = [(f"vforce_{node}", levels[node][index]) for node in nodes]
+        runs.append((alters, "sense_ring", f"ring_{index:02d}.raw"))
+        files.append(("ring", index, f"ring_{index:02d}.raw"))
+    for index in ASSIGN_PHASES:
+        alters = [(f"vforce_{node}", levels[node][index]) for node in nodes]
         for node in RING_NODES:
-            name = f"ring_{index:02d}_{node}.raw"
+            name = f"assign_{index:02d}_{node}.raw"
             runs.append((alters, f"sense_{node}", name))
             alters = []
-            files.append(("ring", index, node, name))
+            files.append(("assign", node, name))
     for index in range(clk_times.size):
         alters = [(f"vforce_{node}", clk_levels[node][index]) for node in nodes]
         name = f"clkbuf_{index:02d}.raw"
         runs.append((alters, "sense_clkout", name))
-        files.append(("clkbuf", index, "clkout", name))
+        files.append(("clkbuf", index, name))
 
     # Refer the bias to VCTRL from VBN and VBP with the ring held at the first bias point.
     alters = [(f"vforce_{node}", levels[node][0]) for node in nodes]
@@ -448,19 +474,31 @@ def run_node_noise(folder, band, control, kicks):
     spice.bench("noise_nodes.sp", folder, "nodes", vc=f"{control:g}", **code_bits(band))
 
     # collect white and flicker densities by group, node and phase
-    ring_noise = {}
-    clkbuf_noise = []
     f0 = 1 / period
-    for kind, index, node, name in files:
+    sums, fed, clkbuf_noise = {}, {}, []
+    for kind, key, name in files:
         freq, devices = read_noise(folder / name)
-        groups = densities(freq, devices, f0)
         if kind == "ring":
-            for group, values in groups.items():
-                ring_noise.setdefault((group, node), np.zeros((NOISE_PHASES, 2)))[index] = values
+            sums[key] = (freq, devices)
+        elif kind == "assign":
+            seen = fed.setdefault(key, {})
+            for device, values in devices.items():
+                seen[device] = max(seen.get(device, 0.0), float(values[0].max()))
         else:
-            clkbuf_noise.append(groups.get("clkbuf", [0.0, 0.0]))
+            clkbuf_noise.append(densities(freq, devices, f0).get("clkbuf", [0.0, 0.0]))
+    owner = feeding_node(fed)
+    ring_noise = {}
+    for index, (freq, devices) in sums.items():
+        for device, values in devices.items():
+            group = group_of(device)
+            if group not in ("stage", "mux"):
+                continue
+            white, flicker = device_density(freq, values, f0)
+            entry = ring_noise.setdefault((group, owner[device]), np.zeros((NOISE_PHASES, 2)))
+            entry[index] += (white, flicker)
     bias = bias_referred(folder)
-    return {"phases": phases, "ring": ring_noise, "clkbuf": np.array(clkbuf_noise), "bias": bias}
+    return {"phases": phases, "ring": ring_noise, "clkbuf": np.array(clkbuf_noise), "bias": bias,
+            "owner": owner}
 
 
 def bias_referred(folder):
@@ -581,7 +619,12 @@ def combine(corner, f0, kf, ring_coefficients, control, bias, clkbuf_sigma, capa
 
     sources = {"ring": ring_out, "refpath": reference_out, "pump": pump_out, "bias": bias_out,
                "clkbuf": clkbuf_out}
+    # every white FM source gathers in the free-running cycles that a TRIM decision sees
+    bias_fm = (2 * np.pi * kf * f0) ** 2 * bias_white
+    sigma_all = budget.cycle_jitter(white + bias_fm, f0)
+    decision = budget.decision_jitter(sigma_all, sigma_ref, NMAX)
     return freq, sources, {"sigma_c": sigma_c, "sigma_ref": float(sigma_ref),
+                           "sigma_all": sigma_all, "decision": decision,
                            "ring_white": white, "ring_flicker": flicker,
                            "pump_white": pump_white, "pump_flicker": pump_flicker,
                            "bias_white": bias_white, "bias_flicker": bias_flicker}
@@ -635,6 +678,8 @@ def measure(corner_name=None, plot_path=None):
         "noise_clkbuf_ps": jitter["clkbuf"],
         "noise_sigma_c_fs": parts["sigma_c"] * 1e15,
         "noise_sigma_ref_fs": parts["sigma_ref"] * 1e15,
+        "noise_sigma_c_all_fs": parts["sigma_all"] * 1e15,
+        "noise_decision_ps": parts["decision"] * 1e12,
         "noise_clkbuf_edge_fs": clkbuf_sigma * 1e15,
         "isf_rms": charge_stage * float(np.sqrt(budget.cycle_mean(stage["phases"], stage["h"] ** 2))),
         "isf_dc": charge_stage * budget.cycle_mean(stage["phases"], stage["h"]),

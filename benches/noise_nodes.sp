@@ -59,6 +59,16 @@ Hsense_n2 sense_n2 0 Vforce_n2 1
 Hsense_n3 sense_n3 0 Vforce_n3 1
 Hsense_clkout sense_clkout 0 Vforce_clkout 1
 
+* sum of the eight ring node currents, so one run a bias point serves every single-node device
+Hsum_p0 sum_p0 0 Vforce_p0 1
+Hsum_p1 sum_p1 sum_p0 Vforce_p1 1
+Hsum_p2 sum_p2 sum_p1 Vforce_p2 1
+Hsum_p3 sum_p3 sum_p2 Vforce_p3 1
+Hsum_n0 sum_n0 sum_p3 Vforce_n0 1
+Hsum_n1 sum_n1 sum_n0 Vforce_n1 1
+Hsum_n2 sum_n2 sum_n1 Vforce_n2 1
+Hsum_n3 sense_ring sum_n2 Vforce_n3 1
+
 * Newton fails from the forced levels and falls back on gmin stepping after itl1 tries, so go
 * there at once.
 .options abstol=1e-10 vntol=1e-5 noopiter

@@ -66,8 +66,8 @@ def kick_shifts(edges, classes, kicks, period, settle):
 
     edges are the crossing times of a free-running oscillator and classes the crossing each one
     is (for example the rising zero crossing of one differential pair). Every class's edges follow
-    t = a_c + n*T + b*n^2 minus the sum of the advances of the kicks before it, n counting the
-    class's own edges. Edges less than settle after a kick are left out while the amplitude
+    t = a_c + n*T + b*c^2 minus the sum of the advances of the kicks before it, n counting the
+    class's own edges and c the periods since the first edge of the record. Edges less than settle after a kick are left out while the amplitude
     recovers. A positive shift means the later edges come earlier.
     """
     edges = _array("edges", edges, 8)
@@ -198,6 +198,17 @@ def cycle_jitter(white_fm, f0):
     if white_fm < 0:
         raise MeasureError("white_fm must not be negative")
     return float(np.sqrt(white_fm / (8 * np.pi ** 2 * f0 ** 3)))
+
+
+def decision_jitter(sigma_c, sigma_ref, cycles):
+    """Timing noise (s rms) of the ring's own edge after free-running cycles from an injection."""
+    sigma_c = _scalar("sigma_c", sigma_c, positive=False)
+    sigma_ref = _scalar("sigma_ref", sigma_ref, positive=False)
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise MeasureError(f"cycles must be a positive integer, not {cycles!r}")
+    if sigma_c < 0 or sigma_ref < 0:
+        raise MeasureError("jitter must not be negative")
+    return float(np.sqrt(sigma_ref ** 2 + cycles * sigma_c ** 2))
 
 
 # Injection and tracking loop

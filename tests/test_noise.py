@@ -303,3 +303,35 @@ def test_quadratic_lock_on_a_known_parabola():
         bench.quadratic_lock(target, volts, frequencies[::-1])
     with pytest.raises(MeasureError):
         bench.quadratic_lock(target, volts[:2], frequencies[:2])
+
+
+def test_feeding_node_picks_the_larger_share_in_either_order():
+    print("bench: each device goes to the node it feeds most")
+    fed = {"p1": {"n.xring.xstage1.ninvpp": 4e-24, "n.xring.xstage1.ninvnp": 1e-27},
+           "n1": {"n.xring.xstage1.ninvpp": 1e-27, "n.xring.xstage1.ninvnp": 3e-24}}
+    owner = bench.feeding_node(fed)
+    assert owner == {"n.xring.xstage1.ninvpp": "p1", "n.xring.xstage1.ninvnp": "n1"}
+    swapped = bench.feeding_node(dict(reversed(list(fed.items()))))
+    assert swapped == owner
+    with pytest.raises(spice.SimulationError):
+        bench.feeding_node({})
+
+
+def test_device_density_splits_white_and_flicker():
+    print("bench: white at the spot frequency, flicker scaled to 1 Hz")
+    freq = np.array([1e4, 4.7e9])
+    flicker = 2e-20 / freq
+    total = flicker + 3e-24
+    white, corner = bench.device_density(freq, (total, flicker), 4.7e9)
+    assert white == pytest.approx(3e-24, rel=1e-9)
+    assert corner == pytest.approx(2e-20, rel=1e-9)
+
+
+def test_decision_jitter_gathers_cycles():
+    print("decision: REF jitter plus N ring cycles, in rss")
+    assert noise.decision_jitter(0.3e-12, 0.4e-12, 15) == pytest.approx(np.sqrt(0.16 + 15 * 0.09) * 1e-12, rel=1e-12)
+    assert noise.decision_jitter(0.6e-12, 0.0, 4) == pytest.approx(1.2e-12, rel=1e-12)
+    with pytest.raises(MeasureError):
+        noise.decision_jitter(0.3e-12, 0.4e-12, 0)
+    with pytest.raises(MeasureError):
+        noise.decision_jitter(None, 0.4e-12, 15)
