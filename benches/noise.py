@@ -583,15 +583,16 @@ def combine(corner, f0, kf, ring_coefficients, control, bias, clkbuf_sigma, capa
 
     # control voltage: pump and filter current on C_t, bias referred to VCTRL
     control_freq, control_devices = control
+    # The pump's noise reaches VCTRL only while its switches conduct. Gating by a duty d scales
+    # a white density by d but a slow (flicker) one by d^2.
     duty = PUMP_ON_S * f_ref
     current = {"cp": [0.0, 0.0], "lpf": [0.0, 0.0]}
-    for device, (total, flick) in control_devices.items():
-        group = group_of(device)
-        weight = 1.0 if group == "lpf" else duty
-        key = "lpf" if group == "lpf" else "cp"
-        current[key][0] += weight * max(np.interp(np.log(CONTROL_WHITE_AT_HZ), np.log(control_freq),
-                                                  total - flick), 0.0)
-        current[key][1] += weight * np.interp(np.log(FLICKER_AT_HZ), np.log(control_freq), flick) * FLICKER_AT_HZ
+    for device, values in control_devices.items():
+        key = "lpf" if group_of(device) == "lpf" else "cp"
+        white_weight, flicker_weight = (1.0, 1.0) if key == "lpf" else (duty, duty ** 2)
+        white_part, flicker_part = device_density(control_freq, values, CONTROL_WHITE_AT_HZ)
+        current[key][0] += white_weight * white_part
+        current[key][1] += flicker_weight * flicker_part
     bias_freq, bias_volts = bias
     bias_white = float(np.interp(np.log(CONTROL_WHITE_AT_HZ), np.log(bias_freq), bias_volts))
     bias_low = float(np.interp(np.log(FLICKER_AT_HZ), np.log(bias_freq), bias_volts))
