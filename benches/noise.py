@@ -21,7 +21,7 @@ NMAX = 15
 STEP = 1e-12
 
 # lock point search
-CURVE_VOLTS = (0.25, 0.325, 0.40)
+CURVE_VOLTS = (0.25, 0.35, 0.45)
 CURVE_SEGMENTS = ((1.0e-9, 0.5e-9), (1.2e-9, 0.5e-9), (1.1e-9, 0.5e-9))
 SEARCHES = 4
 
