@@ -335,3 +335,27 @@ def test_decision_jitter_gathers_cycles():
         noise.decision_jitter(0.3e-12, 0.4e-12, 0)
     with pytest.raises(MeasureError):
         noise.decision_jitter(None, 0.4e-12, 15)
+
+
+def test_kick_source_carries_its_charge():
+    print("bench: each PWL kick integrates to its charge")
+    line = bench.kick_source("p1", "p1", [1e-9, 2e-9], 0.5e-15)
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(2 * 0.5e-15, rel=1e-9)
+    assert line.startswith("Ikick_p1 0 p1 ")
+
+
+def test_differential_edges_of_a_four_stage_sine():
+    print("bench: eight crossing classes of a four-stage differential sine")
+    time_s = np.linspace(0, 10 * PERIOD, 20001)
+    vectors = {"time": time_s}
+    for stage in range(4):
+        phase = 2 * np.pi * (time_s / PERIOD - stage / 8)
+        vectors[f"v(p{stage})"] = 0.35 + 0.3 * np.sin(phase)
+        vectors[f"v(n{stage})"] = 0.35 - 0.3 * np.sin(phase)
+    edges, classes = bench.differential_edges(vectors)
+    assert sorted(set(classes)) == [f"{stage}{edge}" for stage in range(4) for edge in ("fall", "rise")]
+    rises = np.sort(edges[classes == "1rise"])
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, PERIOD), rel=1e-6)
+    assert rises[0] == pytest.approx(PERIOD / 8, rel=1e-4)
