@@ -25,5 +25,6 @@ Xlpf vdd 0 vctrl low lpf
 Vforce vctrl 0 {vc} ac 1
 Hsense sense 0 Vforce 1
 
-.options abstol=1e-10 vntol=1e-5 itl1=1000
+* Shunt every node by 1 TOhm, as in the node-noise deck, for the cold corner's operating point.
+.options abstol=1e-10 vntol=1e-5 itl1=1000 rshunt=1e12
 .end
