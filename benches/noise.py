@@ -44,6 +44,7 @@ CLKBUF_OFFSETS_S = (-36e-12, -30e-12, -25e-12, -20e-12, -16e-12, -12e-12, -8e-12
 # bias points of the cycle for .noise
 NOISE_PHASES = 12
 ASSIGN_PHASES = (0, 6)
+BIAS_NETS = ("iref", "vbn", "vbp", "vbncp", "vbpcp")
 NOISE_SWEEP = (1e3, 1e10, 4)
 FLICKER_AT_HZ = 1e4
 CONTROL_WHITE_AT_HZ = 1e7
@@ -265,7 +266,8 @@ def run_kicks(folder, band, control, period, supply):
     _, raw = spice.bench("noise_ring.sp", folder, "kicks", seg1=f"{stop:g}", vc1=f"{control:g}",
                          step=f"{STEP:g}", **code_bits(band))
     vectors = spice.read_raw(raw)
-    waves.require(vectors, ["time", "v(clkout)"] + [f"v({node})" for node in RING_NODES], "kick run")
+    waves.require(vectors, ["time", "v(clkout)"] + [f"v({node})" for node in RING_NODES]
+                  + [f"v({net})" for net in BIAS_NETS], "kick run")
 
     # fit the shifts from the differential edges
     edges, classes = differential_edges(vectors)
@@ -446,32 +448,45 @@ def run_node_noise(folder, band, control, kicks):
 
     # One run a bias point takes the sum of the ring node currents. Runs at two opposite bias
     # points take each node alone, to find the node that each device feeds.
-    runs, files = [], []
+    points, files = [], []
     for index in range(NOISE_PHASES):
         alters = [(f"vforce_{node}", levels[node][index]) for node in nodes]
-        runs.append((alters, "sense_ring", f"ring_{index:02d}.raw"))
+        runs = [(alters, "sense_ring", f"ring_{index:02d}.raw")]
         files.append(("ring", index, f"ring_{index:02d}.raw"))
-    for index in ASSIGN_PHASES:
-        alters = [(f"vforce_{node}", levels[node][index]) for node in nodes]
-        for node in RING_NODES:
-            name = f"assign_{index:02d}_{node}.raw"
-            runs.append((alters, f"sense_{node}", name))
-            alters = []
-            files.append(("assign", node, name))
+        if index in ASSIGN_PHASES:
+            for node in RING_NODES:
+                name = f"assign_{index:02d}_{node}.raw"
+                runs.append(([], f"sense_{node}", name))
+                files.append(("assign", node, name))
+        if index == 0:
+            runs += [([], "vbn", "bias_vbn.raw"), ([], "vbp", "bias_vbp.raw")]
+        points.append((f"ring{index:02d}", runs))
     for index in range(clk_times.size):
         alters = [(f"vforce_{node}", clk_levels[node][index]) for node in nodes]
         name = f"clkbuf_{index:02d}.raw"
-        runs.append((alters, "sense_clkout", name))
+        points.append((f"clkbuf{index:02d}", [(alters, "sense_clkout", name)]))
         files.append(("clkbuf", index, name))
 
-    # Refer the bias to VCTRL from VBN and VBP with the ring held at the first bias point.
-    alters = [(f"vforce_{node}", levels[node][0]) for node in nodes]
-    bias_runs = [(alters, "vbn", "bias_vbn.raw"), ([], "vbp", "bias_vbp.raw")]
-    commands = noise_commands(runs, "vcontrol", spot=1 / period)
-    commands += noise_commands(bias_runs, "vcontrol", first=len(runs))
-    (folder / "sweeps.spice").write_text(sweep_block(commands))
-    log(f"node noise: {len(runs)} noise runs at {NOISE_PHASES} ring and {clk_times.size} CLKOUT bias points")
-    spice.bench("noise_nodes.sp", folder, "nodes", vc=f"{control:g}", **code_bits(band))
+    # Run each bias point on its own, from gmin stepping first and from the kick run's bias
+    # levels with Newton where that fails, because at ff_m40c each way fails at some points.
+    quiet = (kicks["vectors"]["time"] > anchor) & (kicks["vectors"]["time"] < anchor + period)
+    starts = " ".join(f"v({net})={kicks['vectors'][f'v({net})'][quiet].mean():.4f}" for net in BIAS_NETS)
+    ways = (".options noopiter\n", f".options itl1=200\n.nodeset {starts}\n")
+    log(f"node noise: {len(files)} noise runs at {NOISE_PHASES} ring and {clk_times.size} CLKOUT bias points")
+    for label, runs in points:
+        for attempt, way in enumerate(ways):
+            spot = [run for run in runs if run[1] not in ("vbn", "vbp")]
+            swept = [run for run in runs if run[1] in ("vbn", "vbp")]
+            commands = noise_commands(spot, "vcontrol", spot=1 / period)
+            commands += noise_commands(swept, "vcontrol", first=len(spot))
+            (folder / "sweeps.spice").write_text(way + sweep_block(commands))
+            try:
+                spice.bench("noise_nodes.sp", folder, f"nodes_{label}", vc=f"{control:g}", **code_bits(band))
+                break
+            except spice.SimulationError as error:
+                if attempt + 1 == len(ways):
+                    raise
+                log(f"  {label}: {str(error).split(': ', 1)[-1]}, rerun from the bias levels")
 
     # collect white and flicker densities by group, node and phase
     f0 = 1 / period

@@ -69,8 +69,7 @@ Hsum_n1 sum_n1 sum_n0 Vforce_n1 1
 Hsum_n2 sum_n2 sum_n1 Vforce_n2 1
 Hsum_n3 sense_ring sum_n2 Vforce_n3 1
 
-* Newton fails from the forced levels, so gmin stepping starts at once (noopiter). A 1 TOhm
-* shunt on every node lets it converge at ff_m40c, where it otherwise stalls at IREF, and adds
-* 1.6e-32 A^2/Hz, far below the devices.
-.options abstol=1e-10 vntol=1e-5 noopiter rshunt=1e12
+* A 1 TOhm shunt on every node adds 1.6e-32 A^2/Hz, far below the devices, and helps the
+* operating points at ff_m40c. The solver options come with each run (sweeps.spice).
+.options abstol=1e-10 vntol=1e-5 rshunt=1e12
 .end

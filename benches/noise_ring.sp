@@ -77,6 +77,6 @@ Nipd_p3n ipd_p3 p3 0 0 nmos_lvt nfin=8
 * kick one stage off the balanced operating point
 .ic v(p0)=0 v(n0)={vdd}
 .options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
-.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(clkout) v(vbn) v(vbp)
+.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(clkout) v(vbn) v(vbp) v(iref) v(vbncp) v(vbpcp)
 .tran {step} {tstop} 0 {step}
 .end
