@@ -676,8 +676,8 @@ def measure(corner_name=None, plot_path=None):
     jitter = budget.rj_ps(freq, sources, f0, params["rj_lo_hz"], params["rj_hi_hz"])
     if plot_path:
         budget.plot(freq, sources, plot_path,
-                    f"MDLL output phase noise by source, {corner_name}, N = {NMAX}, "
-                    "schematic estimate (noise bench)")
+                    f"MDLL output phase noise by source, {corner_name}, N = {NMAX}\n"
+                    "estimate from schematic kicks and .noise (noise bench)")
 
     # Gamma on the usual scale, q_max = C*V_DD, from h and the node capacitance the kicks show
     stage = kicks["folded"]["stage"]
