@@ -16,6 +16,7 @@ import measure as waveforms  # noqa: E402
 import spice  # noqa: E402
 
 STEPS = ("2p", "1p")
+OP_FAILED = re.compile(r"op failed|operating point could not", re.IGNORECASE)
 CODES = 32
 OFFSETS_MV = (0.0, 25.0, -25.0)
 EDGE_DEVICES = ("Nrefpn", "Nrefnp")
@@ -101,16 +102,39 @@ def level_bit(wave, vdd, name):
     raise spice.SimulationError(f"{name} undecided at {value:.3f} V")
 
 
+def run_deck(deck, folder, name, options="", **params):
+    """Run a deck of benches/ with its parameters, and with extra option lines where given."""
+    if not options:
+        return spice.bench(deck, folder, name, minutes=10, **params)
+    text = (spice.ROOT / "benches" / deck).read_text()
+    lines = [f".param {key}={value}" for key, value in params.items()] + [options, ".end"]
+    body, found = re.subn(r"(?im)^\.end\s*$", "\n".join(lines), text, count=1)
+    if not found:
+        raise spice.SimulationError(f"{deck} has no .end line")
+    return spice.run(body, folder, name, 10)
+
+
 def simulate(deck, folder, name, **params):
-    """Run a deck, retrying once with a finer step where the kit cells stall it."""
+    """Run a deck, retrying where the kit cells stall it.
+
+    A failed operating point is run once more with noopiter, which goes straight to gmin
+    stepping, and a transient that stops on a time step too small once more with a finer step.
+    """
+    options = ""
     for step in STEPS:
-        try:
-            text, raw = spice.bench(deck, folder, name, minutes=10, tstep_max=step, **params)
-            return spice.read_raw(raw)
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == STEPS[-1]:
-                raise
-            report(f"{name}: time step too small at {step}, retrying finer")
+        while True:
+            try:
+                text, raw = run_deck(deck, folder, name, options, tstep_max=step, **params)
+                return spice.read_raw(raw)
+            except spice.SimulationError as error:
+                if OP_FAILED.search(str(error)) and not options:
+                    report(f"{name}: operating point failed, retrying with noopiter")
+                    options = ".options noopiter"
+                    continue
+                if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                    raise
+                report(f"{name}: time step too small at {step}, retrying finer")
+                break
 
 
 class Detector:

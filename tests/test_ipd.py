@@ -149,6 +149,35 @@ def test_simulate_retries_once_with_a_finer_step(monkeypatch):
     assert steps == ["2p", "1p"]
 
 
+def test_simulate_retries_a_failed_operating_point_with_noopiter(monkeypatch):
+    bodies = []
+
+    def bench(deck, folder, name, minutes, tstep_max, **parameters):
+        raise SimulationError("run.sp: Error: Transient op failed, timestep too small")
+
+    def run(body, folder, name, minutes):
+        bodies.append(body)
+        return "", "run.raw"
+
+    monkeypatch.setattr(ipd.spice, "bench", bench)
+    monkeypatch.setattr(ipd.spice, "run", run)
+    monkeypatch.setattr(ipd.spice, "read_raw", lambda raw: {"raw": raw})
+    assert ipd.simulate("ipd_early.sp", "folder", "run", code=7) == {"raw": "run.raw"}
+    assert len(bodies) == 1
+    assert ".options noopiter\n.end" in bodies[0]
+    assert ".param code=7" in bodies[0]
+
+
+def test_simulate_gives_up_after_a_second_failed_operating_point(monkeypatch):
+    def fail(*arguments, **parameters):
+        raise SimulationError("run.sp: Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(ipd.spice, "bench", fail)
+    monkeypatch.setattr(ipd.spice, "run", fail)
+    with pytest.raises(SimulationError, match="op failed"):
+        ipd.simulate("ipd_early.sp", "folder", "run")
+
+
 @pytest.mark.parametrize("message, steps", [("Timestep too small", ["2p", "1p"]),
                                             ("no such command", ["2p"])])
 def test_simulate_passes_on_other_failures(monkeypatch, message, steps):
