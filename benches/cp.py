@@ -2,7 +2,6 @@
 
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -10,16 +9,18 @@ import measure as waveforms
 import spice
 
 CENTRE = 0.325
+WINDOW_ENDS = (0.20, 0.45)
+CODES = 16
+SHUNT_OHM = 1e10
+MATCH_PROBES = ["up", "down", "acq_up", "acq_down"]
+GCAL_PROBES = ["gcal_up", "gcal_down", "both", "off"]
+PULSE_CODE = 8
 PULSE_MEASURES = ["vctrl_preset", "up_width", "dn_width", "q_up", "q_down", "q_both", "q_quiet",
                   "pump_current"]
 
 
 def log(message):
     print(f"cp: {message}", file=sys.stderr, flush=True)
-
-
-def at_centre(control, current):
-    return float(np.interp(CENTRE, control, current))
 
 
 def mismatch_pct(up, down):
@@ -33,36 +34,84 @@ def mismatch_pct(up, down):
     return float(np.max(100 * np.abs(np.abs(up) - np.abs(down)) / mean))
 
 
-def static_figures(vectors):
-    """Currents from the DC sweep, in uA, both signs taken as delivered to VCTRL."""
-    needed = ["v(v-sweep)", "i(vsense_up)", "i(vsense_down)", "i(vsense_acq_up)",
-              "i(vsense_acq_down)", "i(vsense_both)", "i(vsense_off)"]
-    waveforms.require(vectors, needed, "cp_match")
-    control = vectors["v(v-sweep)"]
+def probe_grid(vectors, probes, vdd, deck):
+    """Probe currents in uA as (code, control point) grids, the shunt's share taken off.
+
+    Positive is current delivered into the pump's VCTRL pin from the probe. Every code must
+    appear at the window ends and the centre, read back from the PDAC lines themselves.
+    """
+    needed = ["v(control)"] + [f"v(pdac{bit})" for bit in range(4)] + [f"i(vsense_{name})" for name in probes]
+    waveforms.require(vectors, needed, deck)
+    size = np.shape(vectors["v(control)"])
     for name in needed:
         values = np.asarray(vectors[name], dtype=float)
-        if values.shape != np.shape(control) or not np.all(np.isfinite(values)):
-            raise spice.SimulationError(f"cp_match gave a short or non-finite {name}")
-    if control.min() > 0.2001 or control.max() < 0.4499:
-        raise spice.SimulationError("cp_match did not sweep the whole control window")
+        if values.shape != size or not np.all(np.isfinite(values)):
+            raise spice.SimulationError(f"{deck} gave a short or non-finite {name}")
+    control = np.asarray(vectors["v(control)"], dtype=float)
+    code = sum((np.asarray(vectors[f"v(pdac{bit})"]) > vdd / 2).astype(int) << bit for bit in range(4))
+    points = sorted(set(np.round(control, 4)))
+    for level in (WINDOW_ENDS[0], CENTRE, WINDOW_ENDS[1]):
+        if not any(abs(point - level) < 1e-4 for point in points):
+            raise spice.SimulationError(f"{deck} has no point at {level} V")
+    grids = {name: np.full((CODES, len(points)), np.nan) for name in probes}
+    for index, (value, setting) in enumerate(zip(control, code)):
+        column = int(np.argmin([abs(point - value) for point in points]))
+        for name in probes:
+            current = vectors[f"i(vsense_{name})"][index] - value / SHUNT_OHM
+            grids[name][setting, column] = current * 1e6
+    for name, grid in grids.items():
+        if np.any(np.isnan(grid)):
+            raise spice.SimulationError(f"{deck} missed a code or control point for {name}")
+    return np.array(points), grids
 
-    # Take the currents out of VCTRL's probes
-    up = -vectors["i(vsense_up)"] * 1e6
-    down = vectors["i(vsense_down)"] * 1e6
-    acq_up = -vectors["i(vsense_acq_up)"] * 1e6
-    acq_down = vectors["i(vsense_acq_down)"] * 1e6
-    both = -vectors["i(vsense_both)"] * 1e6
-    off = -vectors["i(vsense_off)"] * 1e6
 
-    return {
-        "icp_up_ua": at_centre(control, up),
-        "icp_dn_ua": at_centre(control, down),
-        "mismatch_pct": mismatch_pct(up, down),
-        "iacq_ua": (at_centre(control, acq_up) + at_centre(control, acq_down)) / 2,
-        "iacq_mismatch_pct": mismatch_pct(acq_up, acq_down),
-        "inet_both_ua": float(np.max(np.abs(both))),
-        "ioff_na": float(np.max(np.abs(off))) * 1e3,
-    }
+def at_centre(points, grid):
+    column = int(np.argmin(np.abs(points - CENTRE)))
+    return grid[:, column]
+
+
+def step_figures(table):
+    """Worst and least ratio of adjacent codes, and the whole range."""
+    table = np.asarray(table, dtype=float)
+    if table.size != CODES or np.any(~np.isfinite(table)) or np.any(table <= 0):
+        raise spice.SimulationError("the pump table needs 16 positive currents")
+    ratios = table[1:] / table[:-1]
+    return {"icp_step_max": float(ratios.max()), "icp_step_min": float(ratios.min()),
+            "icp_range": float(table[-1] / table[0])}
+
+
+def match_figures(points, grids):
+    """I_cp at every code, steps, I_acq ratio and mismatch at codes 0, 8 and 15."""
+    up, down = grids["up"], grids["down"]
+    table = (at_centre(points, -up) + at_centre(points, down)) / 2
+    figures = {f"icp_code{code:02d}_ua": float(value) for code, value in enumerate(table)}
+    figures.update(step_figures(table))
+    acquisition = (at_centre(points, -grids["acq_up"]) + at_centre(points, grids["acq_down"])) / 2
+    ratio = acquisition / table
+    figures["iacq_icp_ratio"] = float(ratio.min())
+    figures["iacq_icp_ratio_max"] = float(ratio.max())
+    figures["iacq_ua"] = float(acquisition[PULSE_CODE])
+    figures["icp_up_ua"] = float(at_centre(points, -up)[PULSE_CODE])
+    figures["icp_dn_ua"] = float(at_centre(points, down)[PULSE_CODE])
+    for label, code in (("low", 0), ("mid", PULSE_CODE), ("high", CODES - 1)):
+        figures[f"mismatch_{label}_pct"] = mismatch_pct(-up[code], down[code])
+    figures["mismatch_pct"] = max(figures[f"mismatch_{label}_pct"] for label in ("low", "mid", "high"))
+    figures["iacq_mismatch_pct"] = max(mismatch_pct(-grids["acq_up"][code], grids["acq_down"][code])
+                                       for code in (0, PULSE_CODE, CODES - 1))
+    return figures, table
+
+
+def gcal_figures(points, grids, table):
+    """Calibration currents at the mid code, their worst ratio to I_cp, both-on and idle leaks."""
+    gcal_up = at_centre(points, -grids["gcal_up"])
+    gcal_down = at_centre(points, grids["gcal_down"])
+    if np.any(gcal_up <= 0) or np.any(gcal_down <= 0):
+        raise spice.SimulationError("a calibration current flows the wrong way or not at all")
+    return {"gcal_up_ua": float(gcal_up[PULSE_CODE]), "gcal_dn_ua": float(gcal_down[PULSE_CODE]),
+            "gcal_icp_ratio": float((np.minimum(gcal_up, gcal_down) / table).min()),
+            "gcal_mismatch_pct": mismatch_pct(gcal_up, gcal_down),
+            "inet_both_ua": float(np.max(np.abs(grids["both"]))),
+            "ioff_na": float(np.max(np.abs(grids["off"]))) * 1e3}
 
 
 def pulse_figures(values, vpre, vdd):
@@ -80,40 +129,38 @@ def pulse_figures(values, vpre, vdd):
     }
 
 
-def run_static(folder):
+def run_static(deck, corner_name, probes):
     started = time.time()
-    text, raw = spice.bench("cp_match.sp", folder)
-    log(f"static sweep done in {time.time() - started:.0f} s")
-    return spice.read_raw(raw)
+    folder = spice.prepare(spice.workdir(deck.removesuffix(".sp").replace("_", "-"), corner_name), corner_name)
+    _, raw = spice.bench(deck, folder)
+    log(f"{deck} done in {time.time() - started:.0f} s")
+    return probe_grid(spice.read_raw(raw), probes, spice.corner(corner_name)["vdd"], deck)
 
 
-def run_pulse(folder):
-    started = time.time()
-    text, raw = spice.bench("cp_pulse.sp", folder)
-    log(f"pulse transient done in {time.time() - started:.0f} s")
-    return spice.measures(text)
+def pump_table(corner_name):
+    """I_cp in uA at each code, up and down averaged at 0.325 V, from one DC run."""
+    points, grids = run_static("cp_match.sp", corner_name, MATCH_PROBES)
+    return [float(value) for value in (at_centre(points, -grids["up"]) + at_centre(points, grids["down"])) / 2]
 
 
 def measure(corner_name):
     started = time.time()
+    log(f"{corner_name}: static sweeps, then the pulse transient at code {PULSE_CODE}")
 
-    # Prepare one folder a deck, so the two runs share nothing
-    static_folder = spice.prepare(spice.workdir("cp-match", corner_name), corner_name)
+    # Run the decks one after the other on one core
+    points, grids = run_static("cp_match.sp", corner_name, MATCH_PROBES)
+    gcal_points, gcal_grids = run_static("cp_gcal.sp", corner_name, GCAL_PROBES)
     pulse_folder = spice.prepare(spice.workdir("cp-pulse", corner_name), corner_name)
-    log(f"{corner_name}: running cp_match in {static_folder} and cp_pulse in {pulse_folder}")
-
-    # Run the sweep and the transient side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        static_job = pool.submit(run_static, static_folder)
-        pulse_job = pool.submit(run_pulse, pulse_folder)
-        vectors, values = static_job.result(), pulse_job.result()
+    bits = {f"pdac{bit}": PULSE_CODE >> bit & 1 for bit in range(4)}
+    text, _ = spice.bench("cp_pulse.sp", pulse_folder, **bits)
+    log(f"pulse transient done in {time.time() - started:.0f} s")
 
     try:
-        figures = static_figures(vectors)
-        figures.update(pulse_figures(values, CENTRE, spice.corner(corner_name)["vdd"]))
+        figures, table = match_figures(points, grids)
+        figures.update(gcal_figures(gcal_points, gcal_grids, table))
+        figures.update(pulse_figures(spice.measures(text), CENTRE, spice.corner(corner_name)["vdd"]))
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"cp at {corner_name}: {error}") from error
-    figures["q_expected_fc"] = figures["icp_up_ua"] * figures["up_width_ps"] * 1e-3
     log(f"{corner_name}: done in {time.time() - started:.0f} s")
     return {name: float(value) for name, value in figures.items()}
 

@@ -3,6 +3,7 @@
 .include cells.spice
 
 .param vpre=0.325 vstart=0.45 edge=10p acq=0
+.param pdac3=1 pdac2=0 pdac1=0 pdac0=0
 .param tpreset=2n tup=3n tdown=4n tboth=5n tquiet=6n window=1n
 
 * Supply
@@ -22,6 +23,18 @@ Xen_buffer 0 vdd en_in en BUFx2_ASAP7_75t_R
 Xacq_buffer 0 vdd acq_in acq BUFx2_ASAP7_75t_R
 Xpreset_buffer 0 vdd preset_in preset BUFx2_ASAP7_75t_R
 
+* Hold the code and the calibration lines through kit inverters
+* Each source gives the inverse of its line, and the inverter restores it.
+Vpdac3_in pdac3_in 0 {(1-pdac3)*vdd}
+Vpdac2_in pdac2_in 0 {(1-pdac2)*vdd}
+Vpdac1_in pdac1_in 0 {(1-pdac1)*vdd}
+Vpdac0_in pdac0_in 0 {(1-pdac0)*vdd}
+Xpdac3 0 vdd pdac3_in pdac3 INVx2_ASAP7_75t_R
+Xpdac2 0 vdd pdac2_in pdac2 INVx2_ASAP7_75t_R
+Xpdac1 0 vdd pdac1_in pdac1 INVx2_ASAP7_75t_R
+Xpdac0 0 vdd pdac0_in pdac0 INVx2_ASAP7_75t_R
+Xgcal_low 0 vdd vdd gcal_low INVx2_ASAP7_75t_R
+
 * Pulse UP and DN 20 ps wide at half swing
 * Each line and its complement come from an INVx2 fed by opposite ramps, as from a PFD.
 Vup_in up_in 0 pwl(0 {vdd} {tup} {vdd} {tup+edge} 0 {tup+2*edge} 0 {tup+3*edge} {vdd}
@@ -40,7 +53,8 @@ Xdnb_inverter 0 vdd dnb_in dnb INVx2_ASAP7_75t_R
 * Pump into the filter through a current probe
 Vpreset vpre 0 {vpre}
 Vpump_supply pump_vdd 0 {vdd}
-Xpump pump_vdd 0 up upb dn dnb vbpcp vbncp acq preset vpre en pump cp
+Xpump pump_vdd 0 up upb dn dnb vbpcp vbncp pdac3 pdac2 pdac1 pdac0 gcal_low gcal_low
++ acq preset vpre en pump cp
 Vsense pump vctrl 0
 Xfilter vdd 0 vctrl acq lpf
 

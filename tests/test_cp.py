@@ -7,16 +7,46 @@ import cp
 import measure
 from spice import SimulationError
 
-CONTROL = np.linspace(0.20, 0.45, 11)
+VDD = 0.7
+POINTS = np.array([0.20, 0.325, 0.45])
+TABLE = 4.0 * 1.2 ** np.arange(16)
 
 
-def sweep(up=20e-6, down=19.6e-6, acq_up=2.5e-6, acq_down=2.4e-6, both=0.05e-6, off=0.1e-9):
-    """Probe currents as ngspice gives them, the pushing probes negative."""
-    flat = np.ones(CONTROL.size)
-    return {"v(v-sweep)": CONTROL.copy(), "i(vsense_up)": -up * flat,
-            "i(vsense_down)": down * flat, "i(vsense_acq_up)": -acq_up * flat,
-            "i(vsense_acq_down)": acq_down * flat, "i(vsense_both)": -both * flat,
-            "i(vsense_off)": -off * flat}
+def grid_vectors(currents, probes):
+    """A DC run as ngspice leaves it: control inside, code outside, probes in A.
+
+    currents maps a probe to a function of (code, control) giving the pump's current in uA,
+    positive into VCTRL; the probe reads the shunt's share on top.
+    """
+    codes = np.repeat(np.arange(16), POINTS.size)
+    control = np.tile(POINTS, 16)
+    vectors = {"v(control)": control}
+    for bit in range(4):
+        vectors[f"v(pdac{bit})"] = np.where(codes >> bit & 1, VDD, 0.0)
+    for name in probes:
+        values = np.array([currents[name](code, level) for code, level in zip(codes, control)])
+        vectors[f"i(vsense_{name})"] = values * 1e-6 + control / cp.SHUNT_OHM
+    return vectors
+
+
+def match_vectors(up_scale=1.0, down_scale=1.0, acq=0.1, slope=0.0):
+    def level(code, control):
+        return TABLE[code] * (1 + slope * (control - 0.325))
+    return grid_vectors({
+        "up": lambda code, control: -up_scale * level(code, control),
+        "down": lambda code, control: down_scale * level(code, control),
+        "acq_up": lambda code, control: -acq * level(code, control),
+        "acq_down": lambda code, control: acq * level(code, control),
+    }, cp.MATCH_PROBES)
+
+
+def gcal_vectors(up=0.275, down=0.275, both=0.02, off=0.5e-3):
+    return grid_vectors({
+        "gcal_up": lambda code, control: -up * TABLE[code],
+        "gcal_down": lambda code, control: down * TABLE[code],
+        "both": lambda code, control: both * (1 if code % 2 else -1),
+        "off": lambda code, control: off,
+    }, cp.GCAL_PROBES)
 
 
 # Up/down mismatch
@@ -39,52 +69,125 @@ def test_mismatch_refuses_bad_input(up, down, message):
         cp.mismatch_pct(up, down)
 
 
-# DC sweep
+# Probe grid
 
-def test_static_figures_of_a_known_sweep():
-    figures = cp.static_figures(sweep())
-    assert figures["icp_up_ua"] == pytest.approx(20.0)
-    assert figures["icp_dn_ua"] == pytest.approx(19.6)
-    assert figures["mismatch_pct"] == pytest.approx(100 * 0.4 / 19.8)
-    assert figures["iacq_ua"] == pytest.approx(2.45)
-    assert figures["iacq_mismatch_pct"] == pytest.approx(100 * 0.1 / 2.45)
-    assert figures["inet_both_ua"] == pytest.approx(0.05)
-    assert figures["ioff_na"] == pytest.approx(0.1)
+def test_probe_grid_takes_off_the_shunt_and_sorts_codes():
+    points, grids = cp.probe_grid(match_vectors(), cp.MATCH_PROBES, VDD, "cp_match")
+    assert points == pytest.approx(POINTS)
+    assert grids["down"][:, 1] == pytest.approx(TABLE, rel=1e-9)
+    assert grids["up"][5, 0] == pytest.approx(-TABLE[5], rel=1e-9)
 
 
-def test_static_figures_read_the_centre_of_the_window():
-    vectors = sweep()
-    vectors["i(vsense_up)"] = -(10e-6 + 40e-6 * (CONTROL - 0.20))
-    assert cp.static_figures(vectors)["icp_up_ua"] == pytest.approx(10.0 + 40 * 0.125)
+def test_probe_grid_reads_the_code_from_the_pdac_lines():
+    vectors = match_vectors()
+    vectors["v(pdac3)"] = VDD - vectors["v(pdac3)"]
+    points, grids = cp.probe_grid(vectors, cp.MATCH_PROBES, VDD, "cp_match")
+    assert grids["down"][0, 1] == pytest.approx(TABLE[8], rel=1e-9)
 
 
-def test_static_figures_take_the_worst_leak_of_either_sign():
-    vectors = sweep()
-    vectors["i(vsense_off)"] = np.linspace(-2e-9, 5e-9, CONTROL.size)
-    assert cp.static_figures(vectors)["ioff_na"] == pytest.approx(5.0)
-    vectors["i(vsense_off)"] = -vectors["i(vsense_off)"]
-    assert cp.static_figures(vectors)["ioff_na"] == pytest.approx(5.0)
+def test_probe_grid_refuses_a_missing_probe():
+    vectors = match_vectors()
+    del vectors["i(vsense_acq_down)"]
+    with pytest.raises(measure.MeasureError, match="acq_down"):
+        cp.probe_grid(vectors, cp.MATCH_PROBES, VDD, "cp_match")
 
 
-def test_static_figures_refuse_a_missing_probe():
-    vectors = sweep()
-    del vectors["i(vsense_down)"]
-    with pytest.raises(measure.MeasureError, match="vsense_down"):
-        cp.static_figures(vectors)
+def test_probe_grid_refuses_a_garbled_probe():
+    vectors = match_vectors()
+    vectors["i(vsense_up)"] = vectors["i(vsense_up)"].copy()
+    vectors["i(vsense_up)"][7] = np.nan
+    with pytest.raises(SimulationError, match="vsense_up"):
+        cp.probe_grid(vectors, cp.MATCH_PROBES, VDD, "cp_match")
 
 
-@pytest.mark.parametrize("size, value", [(11, np.nan), (10, 0.0)])
-def test_static_figures_refuse_a_garbled_probe(size, value):
-    vectors = sweep()
-    vectors["i(vsense_both)"] = np.full(size, value)
-    with pytest.raises(SimulationError, match="vsense_both"):
-        cp.static_figures(vectors)
+def test_probe_grid_refuses_a_missing_code():
+    vectors = {name: values[:-3] for name, values in match_vectors().items()}
+    with pytest.raises(SimulationError, match="missed a code"):
+        cp.probe_grid(vectors, cp.MATCH_PROBES, VDD, "cp_match")
 
 
-def test_static_figures_refuse_a_short_sweep():
-    vectors = {name: values[:6] for name, values in sweep().items()}
-    with pytest.raises(SimulationError, match="whole control window"):
-        cp.static_figures(vectors)
+def test_probe_grid_refuses_a_missing_window_end():
+    vectors = match_vectors()
+    vectors["v(control)"] = np.where(vectors["v(control)"] > 0.4, 0.4, vectors["v(control)"])
+    with pytest.raises(SimulationError, match="0.45"):
+        cp.probe_grid(vectors, cp.MATCH_PROBES, VDD, "cp_match")
+
+
+# Code steps
+
+def test_step_figures_of_a_geometric_table():
+    figures = cp.step_figures(TABLE)
+    assert figures["icp_step_max"] == pytest.approx(1.2)
+    assert figures["icp_step_min"] == pytest.approx(1.2)
+    assert figures["icp_range"] == pytest.approx(1.2 ** 15)
+
+
+@pytest.mark.parametrize("where", [3, 11])
+def test_step_figures_find_the_worst_step_anywhere(where):
+    table = TABLE.copy()
+    table[where + 1:] *= 1.1
+    figures = cp.step_figures(table)
+    assert figures["icp_step_max"] == pytest.approx(1.32)
+    assert figures["icp_step_min"] == pytest.approx(1.2)
+
+
+def test_step_figures_show_a_step_down():
+    table = TABLE.copy()
+    table[8] = table[6]
+    assert cp.step_figures(table)["icp_step_min"] < 1.0
+
+
+@pytest.mark.parametrize("table", [TABLE[:15], np.append(TABLE[:15], np.nan), -TABLE])
+def test_step_figures_refuse_a_bad_table(table):
+    with pytest.raises(SimulationError, match="16 positive"):
+        cp.step_figures(table)
+
+
+# Static figures
+
+def test_match_figures_of_a_known_sweep():
+    points, grids = cp.probe_grid(match_vectors(down_scale=0.98), cp.MATCH_PROBES, VDD, "cp_match")
+    figures, table = cp.match_figures(points, grids)
+    assert figures["icp_code00_ua"] == pytest.approx(4.0 * 0.99)
+    assert figures["icp_code15_ua"] == pytest.approx(TABLE[15] * 0.99)
+    assert table == pytest.approx(TABLE * 0.99)
+    assert figures["icp_up_ua"] == pytest.approx(TABLE[8])
+    assert figures["icp_dn_ua"] == pytest.approx(TABLE[8] * 0.98)
+    assert figures["mismatch_pct"] == pytest.approx(100 * 0.02 / 0.99)
+    assert figures["iacq_icp_ratio"] == pytest.approx(0.1 / 0.99)
+    assert figures["iacq_ua"] == pytest.approx(0.1 * TABLE[8])
+    assert figures["icp_step_max"] == pytest.approx(1.2)
+
+
+def test_match_figures_read_the_centre_of_the_window():
+    points, grids = cp.probe_grid(match_vectors(slope=2.0), cp.MATCH_PROBES, VDD, "cp_match")
+    figures, _ = cp.match_figures(points, grids)
+    assert figures["icp_code03_ua"] == pytest.approx(TABLE[3])
+
+
+@pytest.mark.parametrize("code, label", [(0, "low"), (8, "mid"), (15, "high")])
+def test_match_figures_take_mismatch_at_each_checked_code(code, label):
+    points, grids = cp.probe_grid(match_vectors(), cp.MATCH_PROBES, VDD, "cp_match")
+    grids["down"][code, 2] *= 1.04
+    figures, _ = cp.match_figures(points, grids)
+    assert figures[f"mismatch_{label}_pct"] == pytest.approx(100 * 0.04 / 1.02)
+    assert figures["mismatch_pct"] == pytest.approx(100 * 0.04 / 1.02)
+
+
+def test_gcal_figures_of_a_known_sweep():
+    points, grids = cp.probe_grid(gcal_vectors(down=0.27), cp.GCAL_PROBES, VDD, "cp_gcal")
+    figures = cp.gcal_figures(points, grids, TABLE)
+    assert figures["gcal_up_ua"] == pytest.approx(0.275 * TABLE[8])
+    assert figures["gcal_dn_ua"] == pytest.approx(0.27 * TABLE[8])
+    assert figures["gcal_icp_ratio"] == pytest.approx(0.27)
+    assert figures["inet_both_ua"] == pytest.approx(0.02)
+    assert figures["ioff_na"] == pytest.approx(0.5)
+
+
+def test_gcal_figures_refuse_a_reversed_current():
+    points, grids = cp.probe_grid(gcal_vectors(up=-0.275), cp.GCAL_PROBES, VDD, "cp_gcal")
+    with pytest.raises(SimulationError, match="wrong way"):
+        cp.gcal_figures(points, grids, TABLE)
 
 
 # Pulse transient
