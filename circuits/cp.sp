@@ -216,20 +216,20 @@ Nreplica_down2 replica_down down_gate replica_down_mid VSS nmos_rvt nfin=5
 * one reference unit of tail current a half, low-threshold pairs for input range
 * The N-input and P-input halves drive one output, because neither pair alone covers
 * 0.20 to 0.45 V at 0.665 V. The tails follow the code, so the loop's two poles move
-* together and its margin holds from code 0 to code 15. The diode side of each half is
-* the + input.
+* together and its margin holds from code 0 to code 15. Four-fin loads carry the top code's
+* tail without leaving saturation. The diode side of each half is the + input.
 Nmatch_ntail1 match_ntail_mid tail_ref VSS VSS nmos_rvt nfin=5
 Nmatch_ntail2 match_ntail tail_ref match_ntail_mid VSS nmos_rvt nfin=5
 Nmatch_nplus match_nmirror replica match_ntail VSS nmos_slvt nfin=2
 Nmatch_nminus down_gate VCTRL match_ntail VSS nmos_slvt nfin=2
-Nmatch_nload_diode match_nmirror match_nmirror VDD VDD pmos_rvt nfin=1
-Nmatch_nload down_gate match_nmirror VDD VDD pmos_rvt nfin=1
+Nmatch_nload_diode match_nmirror match_nmirror VDD VDD pmos_rvt nfin=4
+Nmatch_nload down_gate match_nmirror VDD VDD pmos_rvt nfin=4
 Nmatch_ptail1 match_ptail_mid up_ref VDD VDD pmos_rvt nfin=5
 Nmatch_ptail2 match_ptail up_ref match_ptail_mid VDD pmos_rvt nfin=5
 Nmatch_pplus match_pmirror replica match_ptail VDD pmos_slvt nfin=2
 Nmatch_pminus down_gate VCTRL match_ptail VDD pmos_slvt nfin=2
-Nmatch_pload_diode match_pmirror match_pmirror VSS VSS nmos_rvt nfin=1
-Nmatch_pload down_gate match_pmirror VSS VSS nmos_rvt nfin=1
+Nmatch_pload_diode match_pmirror match_pmirror VSS VSS nmos_rvt nfin=4
+Nmatch_pload down_gate match_pmirror VSS VSS nmos_rvt nfin=4
 * Set the matching loop's dominant pole
 * also holds down_gate against the kicks of the steering switches
 Cmatch down_gate VSS {200f*cscale}
