@@ -56,8 +56,8 @@ START_AFTER_S = 1.0e-9
 PHASES = {"p0": 0, "n1": 45, "p2": 90, "n3": 135, "n0": 180, "p1": 225, "n2": 270, "p3": 315}
 
 # Frequencies of the tt_25c band table at 0.325 V and 0.45 V, GHz, for the first guess of
-# lock_band and for the time step of each band, from the ring bench's sweep at tt_25c with
-# the core's loads (schematic)
+# lock_band and for the time step of each band, taken from the band sweep of
+# `benches/ring.py tt_25c` on this revision's circuits with the core's loads (schematic)
 TT_PRESET_GHZ = (7.54, 7.19, 6.85, 6.54, 6.26, 5.99, 5.73, 5.50, 5.28, 5.08, 4.88, 4.70, 4.53,
                  4.38, 4.23, 4.09, 3.95, 3.83, 3.71, 3.60, 3.49, 3.39, 3.30, 3.21, 3.13, 3.05,
                  2.96, 2.89, 2.82, 2.75, 2.69, 2.63)
@@ -512,6 +512,13 @@ def core_frequencies(corner_name, band):
     folder = spice.prepare(spice.workdir("ring-core", corner_name), corner_name)
     loop.write_cells(folder, set())
     loop.write_core(folder, set(), f"{band:05b}")
+
+    # start selgen disarmed as on the ring bench
+    # From 0 V the core's selgen can come up armed with SEL high, and the ring then holds the
+    # latched state with no edge to disarm it.
+    with open(folder / "core.spice", "a") as handle:
+        handle.write(".ic v(xcore.xselgen.armedslave)=0 v(xcore.xselgen.armedb)={vdd} "
+                     "v(xcore.xselgen.armed)=0 v(xcore.sel)=0 v(xcore.selb)={vdd}\n")
     length = 3e-9
     low, high = CORE_VOLTS[0], CORE_VOLTS[-1]
     vectors, _ = loop.run(folder, "tune", vpre=low, tune_delta=(high - low) / 2, tune_step=length,
