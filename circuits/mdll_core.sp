@@ -19,7 +19,7 @@ xprescale VDD VSS P2 CNT_EN VSS Q3 Q2 Q1 Q0 CARRY prescale
 
 * tracking loop
 xpfd VDD VSS REFD DIV UP UPB DN DNB pfd
-xcp VDD VSS UP UPB DN DNB VBPCP VBNCP ACQ PRESET VPRE CP_EN VCTRL cp
+xcp VDD VSS UP UPB DN DNB VBPCP VBNCP PDAC3 PDAC2 PDAC1 PDAC0 GCALUP GCALDN ACQ PRESET VPRE CP_EN VCTRL cp
 xlpf VDD VSS VCTRL ACQ lpf
 
 * injection detector on the mux output
