@@ -44,7 +44,7 @@ step-check: venv
 
 # Run the model on the block figures of the last sign-off run
 model: venv
-	$(PYTHON) benches/model.py $(CORNER) build/signoff/mdll/spec/blocks/$(CORNER)/command.log
+	$(PYTHON) benches/behavioural.py $(CORNER) build/signoff/mdll/spec/blocks/$(CORNER)/command.log
 
 # Lint, synthesise and simulate the control logic
 logic: venv
@@ -56,7 +56,7 @@ logic-sweep: venv
 
 # Start the ring from its latched state at every corner
 startup: venv
-	for corner in tt_25c ss_125c ff_m40c; do $(PYTHON) benches/ring.py startup $$corner; done
+	for corner in tt_25c ss_125c ff_m40c; do $(PYTHON) benches/startup.py $$corner; done
 
 plots: venv
 	.venv/bin/pip install -q -r requirements-plots.txt

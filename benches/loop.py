@@ -13,8 +13,8 @@ import ring  # noqa: E402
 import spice  # noqa: E402
 import cp  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import fit  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit  # noqa: E402
 
 ROOT = spice.ROOT
 BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "prescale", "pfd", "cp", "lpf", "ipd",

@@ -49,10 +49,6 @@ CORE_VOLTS = (0.25, 0.35, 0.45)
 CORE_SEGMENTS = ((2.4e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
 LOCK_SEARCH = 1
 
-RELEASE_S = 0.3e-9
-KICK_A = 10e-6
-START_AFTER_S = 1.0e-9
-
 PHASES = {"p0": 0, "n1": 45, "p2": 90, "n3": 135, "n0": 180, "p1": 225, "n2": 270, "p3": 315}
 
 # Frequencies of the tt_25c band table at 0.325 V and 0.45 V, GHz, for the first guess of
@@ -203,20 +199,6 @@ def phase_error(vectors, start, stop, supply):
             worst = max(worst, abs(error))
     return worst
 
-
-def oscillates(time_s, differential, after, supply):
-    """True when the differential phase swings by more than the supply after a given time."""
-    time_s = np.asarray(time_s, dtype=float)
-    differential = np.asarray(differential, dtype=float)
-    if time_s.size < 2 or time_s.shape != differential.shape:
-        raise waves.MeasureError("waveform and time differ in length or are too short")
-    late = time_s >= after
-    if np.count_nonzero(late) < 2:
-        raise waves.MeasureError(f"the record ends before {after:g} s")
-    return bool(np.ptp(differential[late]) > supply)
-
-
-# Runs
 
 def code_bits(band):
     return {f"bit{k}": (band >> k) & 1 for k in range(5)}
@@ -560,44 +542,9 @@ def core_check(corner_name=None, band=None):
     return figures
 
 
-def startup(corner_name=None):
-    """Whether the ring leaves the latched state, held, kicked and after a SEL pulse."""
-    corner_name = corner_of(corner_name)
-    supply = spice.corner(corner_name)["vdd"]
-    started = time.time()
-    folders = Folders(["ring-startup", "ring-startup-2"], corner_name)
-    cases = {"latched": {}, "latched_kick": {"kick": f"{KICK_A:g}"},
-             "sel_release": {"selhold": f"{RELEASE_S:g}"}}
-    print(f"ring: start-up from the latched state at {corner_name}", flush=True)
-
-    # run each case from the same latched state
-    def run(name):
-        _, raw = folders.bench("ring_latch.sp", name, **cases[name])
-        vectors = spice.read_raw(raw)
-        time_s = vectors["time"]
-        differential = vectors["v(p0)"] - vectors["v(n0)"]
-        try:
-            moving = oscillates(time_s, differential, START_AFTER_S, supply)
-            found = window_frequency(time_s, differential, START_AFTER_S, time_s[-1]) if moving else 0.0
-        except waves.MeasureError as error:
-            raise spice.SimulationError(f"start-up {name}: {error}") from None
-        print(f"  {name}: {'oscillates at %.3f GHz' % (found / 1e9) if moving else 'stays latched'}",
-              flush=True)
-        return float(moving), found / 1e9
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(cases, pool.map(run, cases)))
-    figures = {}
-    for name, (moving, found) in results.items():
-        figures[f"{name}_start"] = moving
-        figures[f"{name}_ghz"] = found
-    figures["startup_s"] = time.time() - started
-    return figures
-
-
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    actions = {"startup": startup, "lock_band": lock_band, "core_check": core_check}
+    actions = {"lock_band": lock_band, "core_check": core_check}
     action = actions[arguments.pop(0)] if arguments and arguments[0] in actions else measure
     result = action(*arguments) if arguments else action()
     for name, value in result.items():

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-BLOCK_BENCHES = ["ring", "prescale", "noise", "divider", "selgen", "refpath", "cp", "pfd", "ipd"]
+BLOCK_BENCHES = ["ring", "prescale", "startup", "noise", "selgen", "ipd", "divider", "refpath", "cp", "pfd"]
 WORKERS = 2
 ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",
                "supply_pp_ps", "coldstart_us"}
@@ -55,7 +55,7 @@ def blocks(corner, printed):
                 collected.update(found)
         started = time.time()
         print(f"# model at {corner}", file=sys.stderr, flush=True)
-        model = importlib.import_module("model").measure(
+        model = importlib.import_module("behavioural").measure(
             corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True))
         print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
     show(collected, printed)

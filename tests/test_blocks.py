@@ -1,5 +1,7 @@
 """Edge pairing and pulse area tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -230,7 +232,10 @@ def test_measure_runs_in_the_signoff_folder(block, prefix, tmp_path, monkeypatch
     prepared = []
 
     def prepare(folder, corner_name=None):
+        # The ipd bench rewrites the mux in the cells before its first run
         prepared.append((folder, corner_name))
+        cells = spice.ROOT / "circuits" / "inj_mux.sp"
+        (Path(folder) / "cells.spice").write_text(cells.read_text())
         return folder
 
     def bench(*arguments, **parameters):

@@ -5,10 +5,10 @@ import math
 import numpy as np
 import pytest
 
-import model
+import behavioural as model
 from measure import MeasureError
 
-import fit
+from model import fit
 
 FREF = 312.5e6
 CORNER = {"name": "tt_25c", "vdd": 0.7,

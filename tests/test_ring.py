@@ -241,29 +241,6 @@ def test_phase_error_refuses_a_missing_phase_or_short_window():
         ring.phase_error(vectors, 0.5 * NS, 1.9 * NS, SUPPLY)
 
 
-# Start-up
-
-def test_oscillates_only_after_the_given_time():
-    time_s = grid(2 * NS)
-    wave = np.where(time_s < 1.2 * NS, 0.0, differential(time_s, 4e9))
-    assert ring.oscillates(time_s, wave, 1.0 * NS, SUPPLY)
-    assert not ring.oscillates(time_s, np.where(time_s < 0.9 * NS, wave[::-1], 0.01), 1.0 * NS, SUPPLY)
-
-
-def test_oscillates_needs_more_than_a_supply_swing():
-    time_s = grid(2 * NS)
-    assert not ring.oscillates(time_s, 0.4 * differential(time_s, 4e9), 1.0 * NS, SUPPLY)
-    assert ring.oscillates(time_s, differential(time_s, 4e9), 1.0 * NS, SUPPLY)
-
-
-def test_oscillates_refuses_a_short_record():
-    time_s = grid(1 * NS)
-    with pytest.raises(MeasureError):
-        ring.oscillates(time_s, differential(time_s, 4e9), 2 * NS, SUPPLY)
-    with pytest.raises(MeasureError):
-        ring.oscillates(time_s, differential(time_s, 4e9)[1:], 0.5 * NS, SUPPLY)
-
-
 # Band table file
 
 def test_write_bands(tmp_path):

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import fit  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit  # noqa: E402
 import measure as waveforms  # noqa: E402
 import spice  # noqa: E402
 
@@ -439,7 +439,7 @@ def measure(corner_name, figures, folder=None, log=print):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        print("usage: model.py CORNER FIGURES_FILE", file=sys.stderr)
+        print("usage: behavioural.py CORNER FIGURES_FILE", file=sys.stderr)
         sys.exit(2)
     started = time.time()
     try:

@@ -45,7 +45,7 @@ turns them into model parameters.
 Run the model at one corner from a blocks bench log:
 
 ```
-.venv/bin/python benches/model.py tt_25c build/signoff/mdll/spec/blocks/tt_25c/command.log
+.venv/bin/python benches/behavioural.py tt_25c build/signoff/mdll/spec/blocks/tt_25c/command.log
 ```
 
 The bench reads g from the settling after a 5 ps REF phase step, first at PDAC 0 and then at the
@@ -53,7 +53,7 @@ code nearest g = 0.20, and gives the closed-loop −3 dB frequency of g/(z − 1
 whose lock point lies in the middle 60 % of the control window, at N = 8 and 15. `bw_mhz` is the
 case furthest from 8 to 15 MHz. `supply_pp_ps` is the TIE peak-to-peak at CLKOUT over two periods
 of the corner's supply ripple at N = 15, with the model first trimmed to the nearest TRIM step.
-`step_response` in benches/model.py gives DIV − REFD of every REF cycle after the corner's REF
+`step_response` in benches/behavioural.py gives DIV − REFD of every REF cycle after the corner's REF
 phase step, for the comparison with the transistor loop.
 
 ## What it leaves out
