@@ -19,7 +19,7 @@ from model import fit  # noqa: E402
 ROOT = spice.ROOT
 BLOCKS = ["refpath", "ring", "bias", "divider", "selgen", "prescale", "pfd", "cp", "lpf", "ipd",
           "clkbuf"]
-LEAVES = {"ring": ["ring_stage", "inj_mux"], "divider": ["tspc23", "div23"]}
+LEAVES = {"ring": ["band_unit", "ring_stage", "inj_mux"], "divider": ["tspc23", "div23"]}
 LEVELS = {"ring": "circuits/ring.sp", "divider": "circuits/divider.sp"}
 BAND_TRIES = 3
 STEP = "1p"

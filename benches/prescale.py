@@ -166,9 +166,11 @@ def run_deck(template, folder, name, step, **params):
     try:
         _, raw = spice.bench(template, folder, name, step=f"{step:g}", **params)
     except spice.SimulationError as error:
+        where = spice.collapsed(error)
+        if where is None:
+            raise
         step *= RETRY_STEP
-        progress(f"  {name} failed ({str(error).split(': ', 1)[-1]}), "
-                 f"rerun at {step * 1e12:.2f} ps")
+        progress(f"  {name}: the time step collapsed{where}, running again at {step * 1e12:.2f} ps")
         _, raw = spice.bench(template, folder, name, step=f"{step:g}", **params)
     return spice.read_raw(raw)
 

@@ -14,7 +14,7 @@ LIMITS = ROOT / "signoff" / "mdll.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 KIT_CELLS = KIT / "netlist" / "asap7sc7p5t_28_R.sp"
 KIT_USED = ["INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "BUFx24_ASAP7_75t_R"]
-LEAVES = ["ring_stage", "inj_mux", "bias", "cp", "lpf", "pfd", "tspc23", "div23", "prescale",
+LEAVES = ["band_unit", "ring_stage", "inj_mux", "bias", "cp", "lpf", "pfd", "tspc23", "div23", "prescale",
           "selgen", "refpath", "ipd", "clkbuf"]
 
 
@@ -169,6 +169,17 @@ def run(deck, folder, name="run", minutes=60):
     if ".tran" in deck.lower() and not raw.exists():
         raise SimulationError(f"{path}: no raw file was written")
     return text, raw
+
+
+def collapsed(error):
+    """Where a transient's time step collapsed, or None for any other failure."""
+    text = str(error)
+    if "Timestep too small" not in text:
+        return None
+    when = re.search(r"time = ([-+0-9.eE]+)", text)
+    node = re.search(r'node "([^"]+)"', text)
+    place = f" at {float(when[1]) * 1e9:.3f} ns" if when else ""
+    return place + (f" near node {node[1]}" if node else "")
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

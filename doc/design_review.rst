@@ -5,7 +5,8 @@ The plan was read before any design work by reviewers who had no part in it, eac
 concrete cases through it by hand. The eight faults below (DR-1 to DR-8) were fixed in the plan
 before the first circuit was drawn. A second reading of the plan and the specification later
 found four more cases (SR-1 to SR-4), each checked here by the shortest simulation that could
-show it, or by the reasoning given where no circuit exists yet.
+show it. The first transistor loop was then reviewed with its netlists and runs, which gave
+DR-9 to DR-16, and a reader of the revised plan found DR-17 to DR-21.
 
 The last column names the bench or run that covers each finding today. Where nothing covers it
 yet, the part is on the open list in ``signoff/pending``.
@@ -25,8 +26,9 @@ yet, the part is on the open list in ``signoff/pending``.
        whatever TRIM is. Trim runs to a rail and injection is turned off.
      - EARLY compares FB with REFP through dummy mux inputs. TRIM moves REFD only, by 6-bit
        successive approximation.
-     - ipd bench (``early_sign_ok`` at every corner). Trim convergence from both rails needs the
-       model and the logic, which are not built.
+     - Superseded by DR-14: EARLY samples the real mux output. Trim from both rails runs in the
+       logic bench around its plant (``cold_n15``, ``cold_n8`` and the sweep of
+       ``make logic-sweep``). Trim in the ngspice model is not built.
    * - DR-2
      - breaks lock and loss-of-lock detection
      - SLIP sampled from the PFD outputs is set at zero error by the reset pulse, and a fast
@@ -47,27 +49,31 @@ yet, the part is on the open list in ``signoff/pending``.
        point.
      - I_cp is mirrored from the ring's current, so K_f·I_cp depends on G alone. G is now a
        continuous resistor (see SR-2), with a calibrated pump DAC for the R·C spread.
-     - ``bw_mhz`` comes from the model, which is not built. The pump DAC is not built.
+     - Superseded by DR-9: the pump DAC is set from the loop's own gain. ``bw_mhz`` (model,
+       blocks bench, every corner).
    * - DR-5
      - breaks lock, hangs the sequencer
      - Band search keeps a band whose reach stops short of the target, and acquisition has no
        timeout.
      - Count both neighbours and keep the nearest. Time out acquisition, step one band, retry
        once, then CAL_FAIL.
-     - Logic bench, not built.
+     - Logic bench cases ``between_bands``, ``out_of_range`` and ``out_of_range_acq``.
    * - DR-6
      - breaks the fail-safe state
      - Clearing INJ_EN without setting ACQ leaves a type-II loop with R1 shorted, which
        oscillates near 23 MHz.
      - Every path that clears INJ_EN sets ACQ at the same SEL boundary or parks the loop.
-     - Logic bench, not built.
+     - Logic bench case ``inj_force_off`` and a check on every REF edge that injection is never
+       off with the pump on and R1 shorted. The planted bug ``logic_force_off_acq`` is caught by
+       it.
    * - DR-7
      - breaks DJ and spur
      - A 5-bit DCDL cannot give both a fine LSB and ±30 ps. The DJ budget left out the sampler
        offset and the mux mismatch.
      - 6-bit DCDL, chopped sampler, DJ budgeted as a linear sum of 4 ps.
      - refpath bench (``dcdl_lsb_min_ps``, ``dcdl_lsb_max_ps``, ``dcdl_range_lo_ps``,
-       ``dcdl_range_hi_ps``). ``dj_seed_ps`` needs the model, not built.
+       ``dcdl_range_hi_ps``). Chopping was dropped by DR-14. ``dj_seed_ps`` needs trim in the
+       model, not built.
    * - DR-8
      - misses the CI time aim
      - Settling from 30 ps, the step response and the mismatch seeds in one transistor run take
@@ -87,8 +93,10 @@ yet, the part is on the open list in ``signoff/pending``.
        ring stays latched with SEL low.
      - Hold SEL high with REFP low and REFN high, then release it. This starts the ring in the
        same bench. selgen still needs a force input for the sequencer's BIAS state.
-     - ``make startup`` (ring bench from the latched state, every corner). The force input and
-       the sequencer are not built.
+     - selgen bench (``force_open_ok``: FORCE opens SEL against a held latched ring, every
+       corner), start-up bench (``startup_ok``, every corner), logic bench (cold starts from a
+       latched ring in the plant). The start-up bench does not yet hold the latch until FORCE
+       (see DR-18).
    * - SR-2
      - breaks the spur or the bandwidth
      - A switched-capacitor V-to-I draws one packet a REF cycle. A smoothing pole low enough for
@@ -104,7 +112,9 @@ yet, the part is on the open list in ``signoff/pending``.
        2.90 ps (ss) and 1.80 ps (ff), and EARLY sees none of it (ipd bench, review cases).
      - Sense after the real mux, with injection on and off in turn, and give the real and the
        sensing paths their own mismatch in the model.
-     - Not built. The trim sensing and the model are on the open list.
+     - EARLY samples the real mux output (DR-14). The ipd bench moves the real mux's REF input
+       by ±25 mV and shows the split follow it at every corner. Independent draws in the model
+       are not built.
    * - SR-4
      - breaks DJ after trim
      - A chopped one-bit sampler splits its decisions evenly over a band as wide as its raw
@@ -113,4 +123,91 @@ yet, the part is on the open list in ``signoff/pending``.
        cases).
      - Search with CHOP = 0, repeat the last bits with CHOP = 1 and load the mean code. Model
        each decision with the raw offset.
-     - Not built. The trim logic and the model are on the open list.
+     - Superseded by DR-14: SDLY and TRIM are searched with the same sampler on the same mux
+       output, so no chopping is needed.
+   * - DR-9
+     - breaks loop bandwidth at every corner
+     - The lock transient at tt decays by 0.51 a cycle (g = 0.49), and K_f spreads 0.40 to
+       3.95 /V over corners while I_cp stays near 20 µA, so g spans 0.07 to 1.15.
+     - Pump DAC PDAC[3:0] in ×1.2 steps, set in calibration from the loop's own gain.
+     - cp bench (I_cp at all 16 codes, ``cp_icp_code00_ua`` to ``cp_icp_code15_ua``),
+       ``bw_mhz`` (model, blocks bench), the loop bench's pump code and its own g
+       (``pump_code``, ``pump_gain``, ``bandwidth_mhz``) at every corner.
+   * - DR-10
+     - breaks range and lock at ss
+     - The fastest band reached 4.71 GHz at ss, so the lock point sat at the window top.
+     - fmax ≥ 5.0 GHz at ss and both lock points in the middle 60 % of the window.
+     - ring bench (``fmax_ghz``, ``ring_n8_*`` and ``ring_n15_*`` with their place in the window,
+       every corner). Doubled wire loads are not run.
+   * - DR-11
+     - breaks DJ, leaves trim no headroom
+     - At mid TRIM the DIV path was about 23 ps slower than the REFD path.
+     - REFD passes a copy of selgen's DIV flip-flop.
+     - refpath bench (``refpath_path_difference_mid_ps``) and selgen bench
+       (``selgen_div_path_ps``) at every corner; loop bench ``dj_ps`` at mid TRIM.
+   * - DR-12
+     - ring rows judged on a stand-in
+     - The ring bench loaded each phase with a gate pair matched at one point.
+     - The ring bench carries the core's divider, selgen, prescaler, ipd and clkbuf.
+     - ring bench (``benches/ring_loads.sp``); ``benches/ring.py core_check`` against the core.
+   * - DR-13
+     - thins supply jitter
+     - K_s was 1.26 /V at ss and −0.83 /V at ff against a 0.6 /V budget.
+     - Hold the budget in the bias.
+     - ring bench (``ring_n8_ks_per_v`` and ``ring_n15_ks_per_v`` at the two lock points) and
+       ``supply_pp_ps`` (model) at every corner. The budget is still missed at two lock points
+       (``doc/attempts/ring-1.md``).
+   * - DR-14
+     - breaks DJ and spur
+     - Dummy mux inputs miss the real mux's offset, and a chopped sampler leaves a dead band.
+     - EARLY samples the real mux output at REFP through SDLY. SDLY is searched with injection
+       on, then TRIM on the skipped cycles.
+     - ipd bench (the split against SDLY with injection on and off, with ±25 mV on the mux,
+       every corner); logic bench (trim in ``cold_n15``). ``dj_seed_ps`` is not built.
+   * - DR-15
+     - lock_typical read 0 in CI
+     - The correction check took zero as its target while the loop settled at −2.5 ps.
+     - Whole transistor loop in CI with a coarser step, judged about its own settled error.
+     - ``lock_typical`` and ``lock_corners`` (loop bench); the step-limit table in the datasheet.
+   * - DR-16
+     - risks random jitter
+     - The ring draws 0.1 mW of its 2 mW share.
+     - The noise budget decides.
+     - ``rj_ps`` with its share by source (``noise_ring_ps``, ``noise_vc_ps``,
+       ``noise_refpath_ps``, ``noise_clkbuf_ps``), estimate, blocks bench, every corner.
+   * - DR-17
+     - breaks loop bandwidth at ss or ff
+     - A 3-bit DAC in ×1.25 steps spans 4.8, and the measured spread needs 7.9.
+     - PDAC[3:0] in ×1.2 steps over ×15; bw_mhz as the sampled loop's closed-loop −3 dB.
+     - cp bench (worst adjacent step ``cp_icp_step_max`` and range ``cp_icp_range``, every
+       corner); ``bw_mhz`` (model).
+   * - DR-18
+     - breaks start-up
+     - FORCE retimed by the ring never reaches SEL from a latched ring.
+     - FORCE opens SEL directly, only its release is retimed; held N + 2 REF cycles after the
+       bias settles.
+     - selgen bench (``force_open_ok``, release timing), start-up bench (``startup_ok``), logic
+       bench (FORCE length in every cold start).
+   * - DR-19
+     - breaks loop bandwidth at ss
+     - A DIV count changes too little at ss for ten counts, and REF duty moves a half-period pulse.
+     - Counts from a transistor prescaler of a ring phase; GCAL pulses timed rising edge to
+       rising edge.
+     - prescale bench (count against the ring's own frequency, ``prescale_count_error_worst``,
+       every corner); logic bench (g after calibration within 0.148 to 0.259 in every case and
+       in the sweep).
+   * - DR-20
+     - breaks DJ on silicon
+     - A TRIM decision carries REF and free-running ring jitter, and a re-centring loop shows
+       0.64 of the offset.
+     - V_c held during the SKIP decisions; 24 decisions for the last three TRIM steps; a random
+       timing term in the model's sampler.
+     - logic bench (held V_c and decision counts in the trim states, plant with 2 ps rms on
+       skipped decisions); the jitter bench gives the term (``noise_decision_ps``). The ngspice
+       model's sampler is not built.
+   * - DR-21
+     - breaks cold start
+     - The cold-start budget left out a band count, a GAIN retry and every handover.
+     - Budget in REF cycles with every handover.
+     - logic bench (REF cycles of each state and the total, every case). ``coldstart_us`` from the
+       model with the logic co-simulated is not built.

@@ -5,32 +5,67 @@ Once every reference cycle a multiplexer inside the ring passes the reference ed
 the ring's own edge, so the ring's phase error is reset every N cycles. A frequency-tracking loop
 (PFD, charge pump and a passive filter) holds the ring at N times the reference, so the edge that
 is replaced and the reference edge coincide. What is left between them after trim is the
-deterministic jitter (DJ) of the injected cycle.
+deterministic jitter (DJ) of the injected cycle. The control logic mdll_ctrl starts the ring,
+finds the band, sets the pump gain, trims the injection timing and watches the lock.
 
 This is a pre-layout design on the ASAP7 predictive kit. Every figure below comes from a
 schematic simulation in ngspice (BSIM-CMG, wire loads of 0.15 fF on every local net, kit cells
 with their extracted parasitics as stimuli and loads) unless it says model. No figure comes from
-an extracted layout, because no block is drawn yet. Random jitter and phase noise are not given
-yet, because the noise budget is not built.
+an extracted layout, because no block is drawn yet. Random jitter and phase noise are estimates
+from the ring's simulated impulse sensitivity and .noise device densities, because ngspice has
+no periodic noise analysis and its devices are silent in a transient.
 
 ## Operation
 
 The ring has four pseudo-differential current-starved stages closed with a crossover. Stage 0 is
-the injection multiplexer. Each stage carries five binary-weighted switched capacitors on both
-outputs, which give 32 bands (code 00000 is the fastest). Within a band, VCTRL sets the ring's
-current through the bias block, whose V-to-I is a resistor (R_G) in series with a source
-follower. The same bias mirrors a quarter of its summed current into the pump's unit devices, so
-the pump current follows the ring current.
+the injection multiplexer. Each stage carries five switched-capacitor bits on both outputs, each
+bit a count of identical units with its own switch and wire, which gives 32 bands in monotonic
+order (code 00000 is the fastest). Within a band, VCTRL sets the ring's current through the bias
+block, whose V-to-I is a resistor (R_G = 5 kΩ) under a source follower. The same bias mirrors its
+summed current into the pump's unit devices, so the pump current follows the ring current.
 
 The divider is a chain of three 2/3 cells clocked by the ring pair P2/N2. The first cell uses an
 improved TSPC flip-flop (pseudo-NMOS first stage, N-precharged middle stage, a parallel device
-against charge sharing). selgen retimes the divider's output with the ring phases. SEL is open
-for half a ring period, while N1 is high, which centres it on the replaced FB edge (N3 rising).
-DIV is a flip-flop clocked by that FB edge. REFD passes a replica flip-flop and a 6-bit delay
-line (TRIM), and the PFD compares DIV with REFD.
+against charge sharing). selgen retimes the divider's output with the ring phases and opens SEL
+for half a ring period, centred on the replaced FB edge (N3 rising). DIV is a flip-flop clocked
+by that FB edge. REFD passes a copy of that flip-flop, then a 6-bit delay line (TRIM), so the two
+paths into the PFD match at mid TRIM.
 
-In tracking mode R1 is shorted and the loop is of first order. Its bandwidth is
-ω_c = K_f·I_cp/C_t, with K_f = (1/f)·df/dVCTRL, I_cp about 20 µA and C_t = C1 + C2 = 275 fF.
+In tracking mode R1 is shorted and the loop is sampled and of first order. Each REF cycle removes
+the fraction g = K_f·I_cp·T_ref/C_t of the frequency error, with K_f = (1/f)·df/dVCTRL and
+C_t = C1 + C2 = 275 fF. PDAC[3:0] sets I_cp in ×1.2 steps over ×15 (4 to 60 µA at tt_25c), and
+the calibration keeps the code nearest g = 0.20, an 11.1 MHz closed-loop bandwidth. In
+acquisition mode (ACQ = 1) R1 is in and the pump runs at I_acq = 0.10·I_cp.
+
+A prescaler counts a ring phase (P2) while CNT_EN is high, started and stopped on ring edges, so
+the logic can count ring cycles against REF cycles. EARLY samples the mux's output (P0/N0) at
+REFP delayed by SDLY, and SLIP flags DIV and REFD more than a window W apart.
+
+## Calibration and lock
+
+mdll_ctrl runs in the REF domain and steps through these states after reset. Cycle counts are
+from the logic bench at N = 15 with its REF-cycle plant at the tt_25c tuning.
+
+| state | what happens | REF cycles |
+|---|---|---|
+| BIAS | bias on, VCTRL preset | 32 |
+| FORCE | SEL held open for N + 2 cycles, which starts a latched ring | 17 |
+| BAND | successive approximation on 8-cycle counts, then the band found and its neighbours counted over 16 cycles, the nearest kept | 114 |
+| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20 | 75 |
+| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 32 cycles; times out after 256 | 65 |
+| INJECT | injection on and R1 shorted at a SEL boundary | 2 |
+| SDLY | SDLY searched with injection every cycle, 16 decisions a step | 85 |
+| TRIM | TRIM searched on the skipped cycles (SKIP on), 10 cycles of settling, then VCTRL held while 8 (first three steps) or 24 (last three) decisions are taken | 252 |
+| LOCK | SLIP clear for the lock count | 32 |
+| total | | 676 (2.16 µs) |
+
+Where the first GAIN reading is far from the target, or the lock point lies more than one VCTRL
+step from the preset, a second GAIN pass runs after ACQ about the lock point with 64-cycle counts.
+This costs up to 889 cycles (2.84 µs) in the logic bench's sweep of N = 8 to 15 at K_f of 0.40
+and 3.95 /V. SLIP in 4 of 16 cycles sets LOL (sticky), and CTRL.relock starts again from BAND. A
+band search that ends short of the target on band 0 or 31, or an acquisition that times out twice,
+sets CAL_FAIL. Every path that turns injection off sets ACQ on the same REF edge, so the loop
+never runs as a second-order loop with R1 shorted.
 
 ## Ports of mdll_core
 
@@ -43,131 +78,87 @@ In tracking mode R1 is shorted and the loop is of first order. Its bandwidth is
 | T5..T0 | in | TRIM code of the REFD delay line (100000 is mid code) |
 | B4..B0 | in | band code (00000 fastest) |
 | NSEL2..NSEL0 | in | N = 8 + 4·NSEL2 + 2·NSEL1 + NSEL0 |
+| PDAC3..PDAC0 | in | pump code, I_cp × 1.2 a step |
+| SDLY4..SDLY0 | in | sampler delay code of EARLY |
 | INJ_EN | in | injection on; SEL stays low while it is 0 |
+| SKIP | in | drops every other injection, retimed like INJ_EN |
+| FORCE | in | opens SEL at once, with no ring edge needed; its release is retimed by the ring |
+| GCALUP, GCALDN | in | steer 0.275·I_cp onto VCTRL while the pump's loop path is off (CP_EN = 0) |
+| CNT_EN | in | counts ring cycles in the prescaler |
 | ACQ | in | acquisition mode: R1 in the filter, I_acq in the pump |
 | PRESET | in | holds VCTRL at VPRE, pump off |
-| CP_EN | in | pump on |
+| CP_EN | in | pump's loop path on |
 | BIAS_EN | in | bias on; at 0 the ring and pump stop |
-| CHOP | in | swaps the EARLY sampler's inputs |
 | CLKOUT | out | clock to the clock-tree root (kit BUFx24) |
-| EARLY | out | 1 when the REF edge reaches the mux before the FB edge (already de-chopped) |
+| EARLY | out | 1 when REFP delayed by SDLY reaches the sampler before the stage-0 edge |
 | SLIP | out | 1 when DIV and REFD are more than W apart |
+| Q3..Q0, CARRY | out | prescaler count; CARRY rises once every 16 counts |
 
-The control window of VCTRL is 0.20 to 0.45 V at every corner.
+The control window of VCTRL is 0.20 to 0.45 V at every corner. The prescaler's clear input is
+tied off in the core, because the logic takes each count as the difference of two readings.
+
+## Registers of mdll_ctrl
+
+| addr | register | fields |
+|---|---|---|
+| 0 | CTRL | bit 0 start (resets to 1, so a cold start begins by itself), bit 1 manual, bit 2 relock, bit 3 inj_force_off |
+| 1 | NDIV | NSEL[2:0], N = 8 + NSEL (resets to 7, N = 15) |
+| 2 | BAND | band in use (read), override (write, used in manual mode) |
+| 3 | TRIM | trim code in use (read), override (write, used in manual mode) |
+| 4 | STATUS | bit 0 locked, bit 1 lol (write 1 to clear), bit 2 cal_fail, bit 3 cal_done, bits 7:4 state |
+| 5 | LOCKCFG | bits 7:4 lock count, 4·(field + 1) REF cycles (resets to 7, 32 cycles); bits 3:0 slip limit in 16 cycles (resets to 4) |
+| 6 | PDAC | pump code in use (read), override (write, used in manual mode; resets to 6) |
+| 7 | SDLY | sampler delay code in use (read only) |
+
+Unmapped addresses read 0 and ignore writes, and read-only fields ignore writes. A write to
+NDIV, a change of CTRL.manual, or a write to BAND, TRIM or PDAC in manual mode restarts the
+sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
 ## Blocks
 
-| block | devices | what it is |
+| block | transistors | what it is |
 |---|---|---|
-| ring_stage | 26 | starved lvt inverter pair, cross-coupled pair, 5-bit switched capacitors |
-| inj_mux | 38 | the same stage with a clocked-inverter 2:1 input |
-| bias | 29 | IREF share plus V-to-I (R_G = 10 kΩ), mirrors to VBN, VBP and the pump units |
-| cp | 66 | current-steering pump, replica amplifier, I_acq, PRESET switch |
+| band_unit | 1 | one band capacitor unit: switch, 0.2 fF and its own wire |
+| ring_stage | 16 + 10 units | starved lvt inverter pair with slvt heads and tails, cross-coupled pair, 5-bit band |
+| inj_mux | 28 + 10 units | the same stage with a clocked-inverter 2:1 input |
+| bias | 28 | IREF share plus V-to-I (R_G = 5 kΩ), mirrors to VBN, VBP and the pump units |
+| cp | 158 | current-steering pump with a 4-bit ×1.2 DAC, replica amplifier, I_acq, GCAL legs, PRESET switch |
 | lpf | 4 | C2 = 25 fF parallel with R1 = 150 kΩ and C1 = 250 fF, R1 bypass switch |
 | pfd | 32 | two dynamic resettable flip-flops, reset through five gate delays |
 | tspc23 | 41 | first 2/3 cell, improved TSPC flip-flops |
 | div23 | 52 | 2/3 cells two and three, static flip-flops |
-| selgen | 80 | ARM, SEL/SELB and DIV flip-flops, ring-phase load balance |
-| refpath | 76 | input buffer, REFP/REFN, replica flip-flop, 6-bit varactor delay line |
-| ipd | 45 | dummy mux inputs, chopped StrongARM (EARLY), two-sided window (SLIP) |
+| prescale | 145 | EN retimed on ring edges, four static toggle flip-flops, CARRY |
+| selgen | 144 | ARM, SKIP, held-force, armed and DIV flip-flops, switched SEL/SELB rails, phase-load balance |
+| refpath | 116 | input buffer, REFP/REFN, copy of the DIV flip-flop, 6-bit varactor delay line |
+| ipd | 84 + 18 cells | ring-stage input copies, 5-bit sampler delay, StrongARM (EARLY), two-sided window (SLIP) |
 | clkbuf | 4 | two inverters into the kit BUFx24 |
-
-Device counts are the lines of each subcircuit file, with the ipd's own small subcircuits counted
-once.
 
 ## Results
 
-The rows of the specification at each corner. Ring figures are from the `blocks` bench of the
-CI sign-off run, and lock, DJ and power from the `loop` bench of the same run, the whole
-transistor loop at a 2 ps step limit.
+RESULTS
 
-| row | limit | tt_25c | ss_125c | ff_m40c | run |
-|---|---|---|---|---|---|
-| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
-| highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
-| least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
-| lock at N = 15 | 1 | 1 | 0 | 0 | `loop`, whole transistor loop |
-| largest \|DIV − REFD\| over the judged cycles (ps), lock test ≤ 10 | | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
-| largest cycle-to-cycle change of DIV − REFD (ps), lock test ≤ 1 | | 0.002 | 0.44 | 1.07 | `loop`, whole transistor loop |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
+## Random jitter by source
 
-Block figures, from each block's bench (schematic, wire loads ×1):
+NOISE
 
-| figure | tt_25c | ss_125c | ff_m40c | bench |
-|---|---|---|---|---|
-| K_f at the lock point (1/V) | 2.13 | 0.40 | 3.95 | ring |
-| K_s at the lock point (1/V), budget 0.6 | 0.10 | 1.26 | −0.83 | ring |
-| ring power (mW) | 0.092 | 0.070 | 0.126 | ring |
-| pump up/down mismatch over the window (%) | 0.27 | 1.43 | 0.06 | cp |
-| I_cp up at 0.325 V (µA) | 19.6 | 19.2 | 20.0 | cp |
-| divider toggles right up to (GHz) | ≥ 11.25 | ≥ 11.25 | ≥ 11.25 | divider |
-| SEL clearance at N = 15 (ps), target T/4 − 10 ps = 43.3 | 46.0 | 40.8 | 48.9 | selgen |
-| DIV flip-flop delay (ps) | 28.2 | 37.6 | 21.8 | selgen |
-| DCDL step, least to largest (ps) | 1.17 to 1.20 | 1.34 to 1.39 | 1.08 to 1.11 | refpath |
-| DCDL range about mid code (ps) | −38.1, +36.6 | −44.0, +42.1 | −35.2, +33.8 | refpath |
-| PFD reset pulse at zero error (ps) | 28.2 | 37.0 | 22.6 | pfd |
-| SLIP window W (ps), 12 to 26 | 17.5 | 23.8 | 13.3 | ipd |
-| EARLY trip point, chopped (ps) | −0.36 | −0.63 | −0.38 | ipd |
-
-The SEL clearance at ss_125c misses its target by 2.5 ps measured single-ended. Measured between
-the crossings of SEL − SELB and N3 − P3, which the multiplexer switches on, it is 46.6 ps.
+![phase noise by source](phase_noise.png)
 
 ## The transistor loop and its CPU cost
 
-The whole loop on transistors at N = 15 holds 665 devices (597 in the IP, 56 in the BUFx24
-clock-tree root and 12 in the stimuli). CI runs it whole at every corner, in the bench `loop`:
-
-1. The ring bench finds the band nearest 4.6875 GHz at VCTRL = 0.325 V.
-2. The core's own ring is tuned at three VCTRL levels, and the preset that gives 4.6875 GHz is
-   taken from a quadratic fit.
-3. A free run with injection and pump off finds the FB edges that will be replaced, and a
-   rehearsal of the REF edges up to the first injection sets the REF delay for a 10 ps phase error.
-4. The loop is closed at mid TRIM for 24 REF cycles, and the lock test judges the last 16.
-
-Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
-85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
-about 100 s of CPU a REF cycle, so the CI run uses a 2 ps limit. The table holds the three runs
-made at tt_25c to choose it (`benches/loop.py tt_25c` with its step limit set to each value).
-Seven simulations shared the eight cores, so CPU seconds are higher than on an idle machine.
-Every figure is from the schematic.
-
-| step limit | locked | settled DIV − REFD (ps) | largest difference from the 1 ps run (ps) | DJ (ps) | power (mW) | time steps | CPU (s) | REF cycles |
-|---|---|---|---|---|---|---|---|---|
-| 1 ps | 1 | −2.47 | | 22.86 | 0.449 | 121,471 | 3,828 | 37.8 |
-| 2 ps | 1 | −2.31 | 0.21 (cycle 4) | 22.71 | 0.450 | 61,146 | 2,252 | 37.8 |
-| 3 ps | 1 | −2.38, still moving 0.02 ps a cycle | 0.19 (cycle 6) | 23.06 | 0.450 | 40,768 | 1,637 | 37.8 |
-
-Both coarser limits stay within 0.3 ps of the 1 ps run over the 24 cycles. The 3 ps run never
-settles, though. Its error creeps from −2.83 to −2.38 ps while the 1 ps and 2 ps runs are flat
-from the eighth cycle on, so a longer run would leave the 0.3 ps band. CI therefore uses 2 ps.
-
-`make step-check` repeats the 1 ps and 2 ps runs side by side and fails when DIV − REFD differs by
-more than 0.3 ps in any cycle. The table above comes from the three separate runs, and the target
-itself has not been run yet.
+CPUCOST
 
 ## Start-up
 
 At power-up the ring can settle with both outputs of every stage equal, alternating low and high
-round the ring. The ring bench (`make startup`) shows that this state holds at every corner with
-SEL low, even after a small current kick on one node. Holding SEL high for 0.3 ns with REFP low
-and REFN high, then releasing it, starts the ring at every corner. The sequencer must therefore
-open the mux once in its BIAS state. That force input and the sequencer are not built yet. The
-loop benches start the ring from a kick on P0 and N0.
+round the ring, and then it gives selgen no edge. FORCE opens SEL directly, so stage 0 follows
+REF and the ring leaves that state, and only FORCE's release is retimed by the ring. The selgen
+bench shows FORCE opening SEL against a held latched ring at every corner (38 to 68 ps), and the
+start-up bench (`make startup`) shows the ring running after the release at every corner with the
+bias ramping and selgen in the loop. The start-up bench does not yet hold the latched state until
+FORCE, though: the ring leaves it by itself at tt_25c, and a short SEL pulse at power-up opens the
+mux at ss_125c. The loop benches start the ring from a kick on P0 and N0, with selgen's flip-flops
+started disarmed.
 
 ## Known limits
 
-- DJ at mid TRIM is far above 5 ps (22.7 ps at tt_25c, `loop` bench). The trim logic is to take it out.
-- The whole transistor loop does not lock at ss_125c or ff_m40c (`loop` bench, CI run). At
-  ss_125c VCTRL runs out of the window to 0.66 V. At ff_m40c DIV − REFD alternates by 1.07 ps
-  from cycle to cycle, just over the lock test's 1 ps.
-- K_f at the lock point spreads from 0.40 /V (ss_125c, band 00000 at 0.44 V) to 3.95 /V
-  (ff_m40c) in the ring bench, so the tracking bandwidth moves well outside 8 to 15 MHz. The
-  pump DAC is not built.
-- At ss_125c the fastest band reaches 4.71 GHz at the top of the control window, 0.5 % above
-  4.6875 GHz, so the lock point sits at 0.44 V.
-- K_s misses its 0.6 /V budget at ss_125c (1.26 /V) and ff_m40c (−0.83 /V) (ring bench, CI run).
-- The ring draws about 0.1 mW, far below its 2 mW share, so its random jitter must be checked
-  once the noise budget exists.
-- The SLIP window grows to 33.6 ps at ss_125c with doubled wire loads (ipd bench, run once).
-- The replica flip-flop in refpath is not a copy of selgen's static DIV flip-flop.
+KNOWN

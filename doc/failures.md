@@ -65,6 +65,37 @@ cause was not found, although the same deck converges at ff with SEL held low, a
 bring-up. This is open, and a .nodeset on the bias nodes or a real IREF source impedance in the
 bench is the next thing to try.
 
+### Ring: band 10000 faster than 01111
+
+The band code was not monotonic at any corner. Each switched capacitor node carried its own
+0.15 fF of wire, which made the low bits too heavy against their binary weight. Every bit is now
+a count of identical units (circuits/band_unit.sp), each with its own switch, capacitor and wire.
+
+### Ring: fastest band short of 5 GHz at ss_125c
+
+With lvt stacks and 5-fin inverters the ring was drive-limited, and the bias ran out of headroom
+(VBN 0.525 V), so the fastest band reached 4.71 GHz at ss_125c. The stage inverters are now 8 fins
+with slvt heads and tails, and the bias diodes are slvt.
+
+### Ring: `m=` ignored by the kit's transistors
+
+On a subcircuit instance, ngspice's `m=` multiplies R and C but not the OSDI BSIM-CMG devices. The
+band unit takes a `units` parameter that scales fins, capacitance and wire together instead.
+
+### Ring: SEL high from a 0 V start
+
+Decks that start from 0 V (`uic`) brought selgen up armed, with its held force set, so SEL was
+high, stage 0 followed the static REF of the early passes, and the ring held a latched state. This
+was seen in the ring bench at ss_125c band 31 and in the loop bench's tune pass at tt_25c. The
+ring, start-up and loop decks now give selgen's flip-flops and SEL an initial condition.
+
+### Ring: supply sensitivity above budget
+
+K_s is 0.84 /V at ss_125c (4.6875 GHz) and -1.24 /V at ff_m40c (2.5 GHz) against the 0.6 /V
+budget. At ss the head current rises with VDD about three times as fast as the tail current; at
+ff the fixed share from IREF carries most of the current and does not follow VDD. This is open
+(doc/attempts/ring-1.md).
+
 ## Charge pump and filter
 
 ### Charge pump: up/down mismatch from the steering switches
@@ -96,6 +127,31 @@ The operating point at ff_m40c failed ("Transient op failed"), depending on whic
 were in the netlist. The bias diodes fed by ideal current sources have a convergence weakness at
 -40 C. Both testbenches (benches/cp_match.sp and benches/cp_pulse.sp) now set a .nodeset on the
 bias lines, itl1 = 1000 and rshunt = 1e12.
+
+### Pump DAC: mirrors lost ratio with the code
+
+Single-device mirrors in the DAC chain lost 3 to 12 % of each switched ratio as the next diode's
+voltage moved with the code (the 7 to 8 step was 1.32). Every mirror and diode is now two devices
+in series, and the fin ratios sit a few per cent above the ideal ones.
+
+### Pump: matching amplifier starved at the top code
+
+One-fin loads in the matching amplifier starved at the top code's 8.75 uA tail and left the
+replica 47 mV above VCTRL at 0.45 V (ss_125c), an 11.5 % up/down mismatch. The loads are now 4 fins
+(0.98 %).
+
+### Pump: one acquisition ratio cannot serve both the count and the margin
+
+The gain count needs a steered current of at least 0.26 I_cp, and the acquisition loop needs its
+crossover under f_ref/10 with 55 degrees of margin. With the present filter no single ratio does
+both (doc/attempts/cp-1.md). The calibration current has its own legs at 0.275 I_cp, and I_acq is
+0.10 I_cp, where the worst margin is 38 degrees with the PFD's delay. The 55 degree target is open.
+
+### Pump: short-pulse charges lopsided
+
+The pump bench's pulse charges differ by 18 % at tt_25c (0.346 against 0.410 fC) and 0.217 against
+0.396 fC at ff_m40c, and the charge with both pulses on rose to 0.04 to 0.07 fC. Charge injection
+from the 24-fin steering switches is the likely cause. This is open.
 
 ## Divider and select generator
 
@@ -129,6 +185,26 @@ for the 90° between P3 rising and the next window. The disarm devices are now n
 hold capacitors 5 fF, and the arm flip-flops are clocked by P3/N3 directly to shorten the arm
 path.
 
+### Select generator: held-force keepers on the wrong clock phase
+
+The held-force flip-flop's keepers were gated by the opposite phase and fought its transmission
+gates, so the held force took about 100 ps to fall and SEL closed 28 to 54 ps after P1. Each
+keeper is now gated on the same phases as its own gate.
+
+### Select generator: FORCE released on P2
+
+Releasing FORCE on P2 left 3/8 of a ring period for the flip-flop and the rail-switch buffers at
+4.69 GHz. The release is now retimed on P1 falling, with half a period of budget, and `direct` and
+`directb` are buffered by 6-fin inverters.
+
+### Start-up bench: the ring leaves the latched state before FORCE
+
+In the start-up bench the ring does not stay latched until FORCE at any corner. At tt_25c it
+leaves the latched state by itself within about 0.75 ns, and at ss_125c a 180 ps SEL pulse opens
+the mux early. The selgen bench shows FORCE opening SEL against a held latched ring, but the
+start-up bench does not yet show FORCE breaking a latch on its own. This is open
+(doc/attempts/startup-1.md).
+
 ## Reference path
 
 ### Reference path: replica flip-flop with floating nodes
@@ -159,6 +235,17 @@ than code 31. The loaded node was emptied by a one-fin pull-down, so it started 
 edge partly charged (more so at higher codes), and the code lines, driven straight from kit
 buffers, also bounced more on the larger bits. The loaded node now has three fins of pull-down,
 and each bit has a local inverter pair whose last stage scales with the bit's varactors.
+
+### Reference path: replica not reset before code 0
+
+The REFD flip-flop copy read 0.27 ps short at code 0 because it had not been reset before the
+first edge. The sweep's REF now starts one cycle early.
+
+### Prescaler: no operating point at ff_m40c
+
+The prescaler's margin deck found no operating point at ff_m40c, because its latches are bistable
+and the clock source starts at 0 V. The deck now starts from 0 V (`uic`) and the first frame's
+clear sets every latch.
 
 ## Clock buffer and detector
 
@@ -199,6 +286,35 @@ buffers drove both ramps to the rail before the StrongARM had regenerated, so it
 static offset at full gate drive, and that weight changed with where the FB ramp sat against the
 REF-timed clock. One-fin buffers now slow the ramps, so the sampler decides while both are still
 moving, and the trip points became -1.28 and +0.89 ps.
+
+### Sampler: StrongARM stall on a close decision
+
+When the sampled edge passes during evaluation it turns one input device off, that side of the
+latch floats, and a close decision stalled at 0.35 and 0.53 V for over 300 ps (tt_25c). Clocked
+1-fin keepers to the tail fixed it at tt_25c and ff_m40c. At ss_125c a decision within about 1 ps
+of the split still depends on the operating point, and the injection-off split fails the bench's
+consistency check. This is open (doc/attempts/ipd-1.md).
+
+### Sampler delay too long at code 0
+
+The varactor line's off-state varactors alone gave about 19 ps, so code 0 took 45 ps against an
+18 ps mux delay. The data path now passes a copy of the line at code 0.
+
+### Sampler delay sweep: false steps
+
+The code changed 125 ps before the REFP edge, and the MSB's 16-fin local driver had not settled,
+which gave steps of 0.91 and 2.0 ps at ss_125c. The code now changes 150 ps after each edge.
+
+### Threshold shift sign
+
+In this kit's BSIM-CMG a positive delvtrand raises the drive: a 1-fin nmos_lvt at 0.35 V went from
+6.39 to 8.53 uA with +25 mV. The ipd bench writes a threshold shift as its negative.
+
+### Sampler input no longer a ring-stage copy
+
+The sampler's inputs on P0 and N0 copy the ring stage input as it was (5 fins), but the ring's
+stage inputs are now 8 fins. The stage-0 load is therefore 3 fins lighter than one stage input.
+This is open.
 
 ## Closed loop
 
@@ -310,6 +426,41 @@ the REFD path (REFP to REFD, 13.2 ps in the refpath bench, less in the core), an
 the first injection DIV - REFD exceeded the phase error by 28 ps. This is open, and either the
 trim logic must take out about 23 ps of its ±30 ps range, or the REFD path must get a delay that
 matches the DIV path at mid code.
+
+### Loop model: PFD reset width short
+
+The model PFD's reset width read 22.8 ps against the bench's 28.2 ps. The smooth positive-part
+floor leaked a small set into both states every cycle, so the reset ramp never emptied. The
+floor is now 1e-30, the states settle to 0 or 1 on their own, and the ramp holds until both fall.
+
+### Loop model: g read from the first cycle after the step
+
+The pump's charge moves from C2 to C1 through the bypass while the injection is still under way,
+so the first cycle's decay ratio read 0.40 against 0.52. The model reads the decay from the second
+cycle on, and from the first correction where g is above 0.8 (near dead-beat).
+
+### Logic: GAIN measured at the preset
+
+With the gain measured about the preset, the logic bench's sweep set g to 0.27 to 0.29 where the
+lock point sat 25 to 40 mV from the preset, because K_f changes about 2:1 across the window. A
+second pass at the chosen code ran off the window at the slow tuning gain. The second pass now
+runs after ACQ, about the lock point, at the first pass's code with 64-cycle counts.
+
+### Logic: Icarus gaps
+
+Icarus 13 gave X values or a segfault when an element of an unpacked array was an automatic
+task's output argument, and it has no `inside` and no unpacked array parameters. The logic reads
+into a scalar and copies, uses explicit comparisons and a case function for the gain table.
+
+### Jitter bench: operating points from forced levels
+
+The jitter bench's .noise points failed Newton from the forced cycle levels, and at ff_m40c gmin
+and source stepping failed on IREF. Every node now has a 1 TOhm shunt, the runs use `noopiter`,
+and a point that fails starts again from the kick run's bias levels.
+
+### ngspice: a device with nfin=0
+
+A device with nfin=0 makes ngspice crash with exit code -11.
 
 ## Simulator and kit cells
 
