@@ -9,18 +9,20 @@ loop keeps the ring centred on N times the reference.
 
 ```
  REFIN ──► refpath ──────────── REFP/REFN (clean edge) ─────────────┐
-  312.5 MHz  │ replica flip-flop + 6-bit DCDL (T5..T0)               ▼
+  312.5 MHz  │ copy of the DIV flip-flop + 6-bit DCDL (TRIM)         ▼
              └──► REFD ─► pfd ─UP/DN─► cp ─► lpf ─► VCTRL ─► bias ─► VBP/VBN ──┐
-                           ▲                               VBPCP/VBNCP ─► cp   │
+                           ▲       (PDAC, GCAL, ACQ)       VBPCP/VBNCP ─► cp   │
                            │ DIV                                               ▼
                       selgen ◄── divider (3 × 2/3, N = 8 + NSEL) ◄── ring phases
-                           │ SEL/SELB                                          │
+                           │ SEL/SELB (INJ_EN, SKIP, FORCE)                    │
    ┌───────────────────────▼───────────────────────────────────────────────────┘
    │ ring: inj_mux ─► stage 1 ─► stage 2 ─► stage 3 ─┐  pseudo-differential, crossover,
    │          ▲ FB (P/N swapped)                     │  32 switched-capacitor bands B4..B0
    │          └──────────────────────────────────────┘
    └─► clkbuf ─► CLKOUT ─► clock-tree root (kit BUFx24 and 30 fF)
- ipd: FB against REFP through dummy mux inputs ─► EARLY; DIV against REFD ─► SLIP
+ prescale: ring phase P2 counted for band search and gain calibration ─► Q3..Q0, CARRY
+ ipd: mux output P0/N0 sampled at REFP + SDLY ─► EARLY; DIV against REFD ─► SLIP
+ mdll_ctrl (SystemVerilog, REF domain): start-up, band search, pump gain, trim, lock, registers
 ```
 
 ## Results
@@ -60,8 +62,9 @@ jitter, cold start and model agreement rows come from the model and are not meas
 ## Running it
 
 You need the machine's tools: `ngspice` (45, with the OSDI BSIM-CMG model of the kit), the ASAP7
-kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Python packages
-go into `.venv` on the first `make`.
+kit under `$PDK_ROOT`, `openvaf` for the model's Verilog-A, Icarus Verilog, Verilator and Yosys
+(with its built-in `read_slang`) for the logic, Python 3.11 and `signoff`, the project's sign-off
+command. Python packages go into `.venv` on the first `make`.
 
 Run the main job, the whole loop at the typical corner with its results:
 
@@ -88,7 +91,10 @@ Other targets:
 | `make blocks CORNER=ss_125c` | every block bench at one corner |
 | `make loop-full` | the same whole loop at a 1 ps step limit (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
-| `make startup` | the ring started from its latched state, at every corner |
+| `make startup` | the start-up bench (latched ring, bias ramp, FORCE) at every corner |
+| `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
+| `make logic-sweep` | 144 cold starts of the logic around its plant (N = 8 to 15, three tuning gains) |
+| `make model CORNER=ss_125c` | the behavioural model on the last sign-off run's block figures |
 | `make plots` | the plots in `doc/` from the last runs |
 
 ## Documents
