@@ -462,6 +462,19 @@ and a point that fails starts again from the kick run's bias levels.
 
 A device with nfin=0 makes ngspice crash with exit code -11.
 
+### Whole loop with the pump DAC: static offset above the lock test
+
+With the pump DAC, the re-sized ring and bias, the copied DIV flip-flop, the sampler on the mux
+output and the prescaler in the core, the whole transistor loop (loop bench, 2 ps step limit)
+locked at none of the three corners. At tt_25c (band 01010, preset 0.323 V, PDAC 3 for
+g = 0.207) DIV - REFD settled with g of about 0.2 towards +14.3 ps, past the lock test's 10 ps,
+and DJ was 14.5 ps at mid TRIM. At ff_m40c (PDAC 0, g = 0.265) it settled towards +33 ps. The
+offset scales about as 1/I_cp (0.14 fC at tt_25c, 0.20 fC at ff_m40c), which points at the pump's
+charge injection from its 24-fin steering switches, which does not scale with the code (the pump
+bench's short pulses already differ by 18 % at tt_25c). At ss_125c (band 00101, PDAC 7) DIV settled
+321 ps ahead of REFD after the rehearsal met a -40 ps phase error, which looks like injection on
+the wrong FB edge. This is open.
+
 ## Simulator and kit cells
 
 ### Kit buffers stall the simulator
