@@ -44,7 +44,7 @@ step-check: venv
 
 # Run the model on the block figures of the last sign-off run
 model: venv
-	$(PYTHON) benches/model.py $(CORNER) build/signoff/mdll/spec/blocks/$(CORNER)/command.log
+	$(PYTHON) benches/behavioural.py $(CORNER) build/signoff/mdll/spec/blocks/$(CORNER)/command.log
 
 # Lint, synthesise and simulate the control logic
 logic: venv

@@ -486,7 +486,7 @@ def run_node_noise(folder, band, control, kicks):
             except spice.SimulationError as error:
                 if attempt + 1 == len(ways):
                     raise
-                log(f"  {label}: {str(error).split(': ', 1)[-1]}, rerun from the bias levels")
+                log(f"  {label}: the operating point failed, rerun from the bias levels")
 
     # collect white and flicker densities by group, node and phase
     f0 = 1 / period

@@ -260,8 +260,11 @@ def run_tune(folders, name, step, **params):
     try:
         _, raw = folders.bench("ring_tune.sp", name, step=f"{step:g}", **params)
     except spice.SimulationError as error:
+        where = spice.collapsed(error)
+        if where is None:
+            raise
         step *= RETRY_STEP
-        print(f"  {name} failed ({str(error).split(': ', 1)[-1]}), rerun at {step * 1e12:.2f} ps",
+        print(f"  {name}: the time step collapsed{where}, running again at {step * 1e12:.2f} ps",
               flush=True)
         _, raw = folders.bench("ring_tune.sp", name, step=f"{step:g}", **params)
     return raw, step

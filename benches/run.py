@@ -5,6 +5,7 @@ import importlib
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -12,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-BLOCK_BENCHES = ["ring", "cp", "divider", "selgen", "refpath", "pfd", "ipd"]
+BLOCK_BENCHES = ["ring", "noise", "divider", "selgen", "refpath", "cp", "pfd", "ipd"]
+WORKERS = 2
 ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",
                "supply_pp_ps", "coldstart_us"}
 
@@ -32,26 +34,32 @@ def show(figures, printed):
         print(f"{name} = {float(value):.6g}", flush=True)
 
 
-def blocks(corner, printed):
-    collected = {}
-    for name in BLOCK_BENCHES:
-        started = time.time()
-        print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
-        with contextlib.redirect_stdout(sys.stderr):
-            figures = importlib.import_module(name).measure(corner)
-        found = {named(name, key): value for key, value in figures.items()}
-        show(found, printed)
-        collected.update(found)
-        print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-
-    # Fit the model to this run's figures and run it
+def block(name, corner):
     started = time.time()
-    print(f"# model at {corner}", file=sys.stderr, flush=True)
+    print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
+    figures = importlib.import_module(name).measure(corner)
+    print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return {named(name, key): value for key, value in figures.items()}
+
+
+def blocks(corner, printed):
+    # Run the block benches two at a time, then the model on their figures
+    collected = {}
     with contextlib.redirect_stdout(sys.stderr):
-        found = importlib.import_module("model").measure(
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(block, name, corner) for name in BLOCK_BENCHES]
+            for job in jobs:
+                found = job.result()
+                if set(found) & set(collected):
+                    raise spice.SimulationError(f"figures {sorted(set(found) & set(collected))} come from two benches")
+                collected.update(found)
+        started = time.time()
+        print(f"# model at {corner}", file=sys.stderr, flush=True)
+        model = importlib.import_module("behavioural").measure(
             corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True))
-    show(found, printed)
-    print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+        print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    show(collected, printed)
+    show(model, printed)
 
 
 def loop(corner, printed):

@@ -171,6 +171,17 @@ def run(deck, folder, name="run", minutes=60):
     return text, raw
 
 
+def collapsed(error):
+    """Where a transient's time step collapsed, or None for any other failure."""
+    text = str(error)
+    if "Timestep too small" not in text:
+        return None
+    when = re.search(r"time = ([-+0-9.eE]+)", text)
+    node = re.search(r'node "([^"]+)"', text)
+    place = f" at {float(when[1]) * 1e9:.3f} ns" if when else ""
+    return place + (f" near node {node[1]}" if node else "")
+
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"(?m)^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*({NUMBER})"
                      r"(?:[ \t]*$|[ \t]+(?:at|from|with|targ)\b)")

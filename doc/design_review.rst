@@ -5,7 +5,8 @@ The plan was read before any design work by reviewers who had no part in it, eac
 concrete cases through it by hand. The eight faults below (DR-1 to DR-8) were fixed in the plan
 before the first circuit was drawn. A second reading of the plan and the specification later
 found four more cases (SR-1 to SR-4), each checked here by the shortest simulation that could
-show it, or by the reasoning given where no circuit exists yet.
+show it. The first transistor loop was then reviewed with its netlists and runs, which gave
+DR-9 to DR-16, and a reader of the revised plan found DR-17 to DR-21.
 
 The last column names the bench or run that covers each finding today. Where nothing covers it
 yet, the part is on the open list in ``signoff/pending``.
@@ -25,8 +26,9 @@ yet, the part is on the open list in ``signoff/pending``.
        whatever TRIM is. Trim runs to a rail and injection is turned off.
      - EARLY compares FB with REFP through dummy mux inputs. TRIM moves REFD only, by 6-bit
        successive approximation.
-     - ipd bench (``early_sign_ok`` at every corner). Trim convergence from both rails needs the
-       model and the logic, which are not built.
+     - ipd bench (``early_sign_ok`` at every corner). Trim from both rails runs in the logic
+       bench around its plant (``cold_n15``, ``cold_n8`` and the sweep of ``make logic-sweep``).
+       Trim in the ngspice model is not built.
    * - DR-2
      - breaks lock and loss-of-lock detection
      - SLIP sampled from the PFD outputs is set at zero error by the reset pulse, and a fast
@@ -47,27 +49,30 @@ yet, the part is on the open list in ``signoff/pending``.
        point.
      - I_cp is mirrored from the ring's current, so K_f·I_cp depends on G alone. G is now a
        continuous resistor (see SR-2), with a calibrated pump DAC for the R·C spread.
-     - ``bw_mhz`` comes from the model, which is not built. The pump DAC is not built.
+     - ``bw_mhz`` (model, blocks bench, every corner). The pump DAC of DR-9 is not in the
+       circuits yet, so the model calibrates a stand-in DAC.
    * - DR-5
      - breaks lock, hangs the sequencer
      - Band search keeps a band whose reach stops short of the target, and acquisition has no
        timeout.
      - Count both neighbours and keep the nearest. Time out acquisition, step one band, retry
        once, then CAL_FAIL.
-     - Logic bench, not built.
+     - Logic bench cases ``between_bands``, ``out_of_range`` and ``out_of_range_acq``.
    * - DR-6
      - breaks the fail-safe state
      - Clearing INJ_EN without setting ACQ leaves a type-II loop with R1 shorted, which
        oscillates near 23 MHz.
      - Every path that clears INJ_EN sets ACQ at the same SEL boundary or parks the loop.
-     - Logic bench, not built.
+     - Logic bench case ``inj_force_off`` and a check on every REF edge that injection is never
+       off with the pump on and R1 shorted. The planted bug ``logic_force_off_acq`` is caught by
+       it.
    * - DR-7
      - breaks DJ and spur
      - A 5-bit DCDL cannot give both a fine LSB and ±30 ps. The DJ budget left out the sampler
        offset and the mux mismatch.
      - 6-bit DCDL, chopped sampler, DJ budgeted as a linear sum of 4 ps.
      - refpath bench (``dcdl_lsb_min_ps``, ``dcdl_lsb_max_ps``, ``dcdl_range_lo_ps``,
-       ``dcdl_range_hi_ps``). ``dj_seed_ps`` needs the model, not built.
+       ``dcdl_range_hi_ps``). ``dj_seed_ps`` needs trim in the model, not built.
    * - DR-8
      - misses the CI time aim
      - Settling from 30 ps, the step response and the mismatch seeds in one transistor run take
@@ -87,8 +92,9 @@ yet, the part is on the open list in ``signoff/pending``.
        ring stays latched with SEL low.
      - Hold SEL high with REFP low and REFN high, then release it. This starts the ring in the
        same bench. selgen still needs a force input for the sequencer's BIAS state.
-     - ``make startup`` (ring bench from the latched state, every corner). The force input and
-       the sequencer are not built.
+     - ``make startup`` (ring bench from the latched state, every corner). The sequencer pulses
+       FORCE (logic bench, cold starts from a latched ring in the plant), but selgen has no
+       force input yet (see DR-18).
    * - SR-2
      - breaks the spur or the bandwidth
      - A switched-capacitor V-to-I draws one packet a REF cycle. A smoothing pole low enough for
@@ -104,7 +110,7 @@ yet, the part is on the open list in ``signoff/pending``.
        2.90 ps (ss) and 1.80 ps (ff), and EARLY sees none of it (ipd bench, review cases).
      - Sense after the real mux, with injection on and off in turn, and give the real and the
        sensing paths their own mismatch in the model.
-     - Not built. The trim sensing and the model are on the open list.
+     - Not in the circuits yet (DR-14). Independent draws in the model are not built.
    * - SR-4
      - breaks DJ after trim
      - A chopped one-bit sampler splits its decisions evenly over a band as wide as its raw
@@ -113,4 +119,89 @@ yet, the part is on the open list in ``signoff/pending``.
        cases).
      - Search with CHOP = 0, repeat the last bits with CHOP = 1 and load the mean code. Model
        each decision with the raw offset.
-     - Not built. The trim logic and the model are on the open list.
+     - Superseded by DR-14 in the plan and in the logic (SDLY, then TRIM with SKIP). The
+       sampler of DR-14 is not in the circuits yet.
+   * - DR-9
+     - breaks loop bandwidth at every corner
+     - The lock transient at tt decays by 0.51 a cycle (g = 0.49), and K_f spreads 0.40 to
+       3.95 /V over corners while I_cp stays near 20 µA, so g spans 0.07 to 1.15.
+     - Pump DAC PDAC[3:0] in ×1.2 steps, set in calibration from the loop's own gain.
+     - ``bw_mhz`` (model, blocks bench, every corner, with a stand-in DAC of ×1.2 steps about
+       the pump bench's I_cp); the loop bench's own g (``bandwidth_mhz``); the logic bench
+       (PDAC chosen in every case). The pump DAC is not in the circuits yet.
+   * - DR-10
+     - breaks range and lock at ss
+     - The fastest band reached 4.71 GHz at ss, so the lock point sat at the window top.
+     - fmax ≥ 5.0 GHz at ss and both lock points in the middle 60 % of the window.
+     - ring bench (``fmax_ghz`` at every corner). The re-sized ring is not landed yet, and the
+       lock points' place in the window is not printed.
+   * - DR-11
+     - breaks DJ, leaves trim no headroom
+     - At mid TRIM the DIV path was about 23 ps slower than the REFD path.
+     - REFD passes a copy of selgen's DIV flip-flop.
+     - Loop bench ``dj_ps`` at mid TRIM (every corner). The copy of the DIV flip-flop is not
+       landed yet.
+   * - DR-12
+     - ring rows judged on a stand-in
+     - The ring bench loaded each phase with a gate pair matched at one point.
+     - The ring bench carries the core's divider, selgen, prescaler, ipd and clkbuf.
+     - Not landed yet: the ring bench still carries the stand-in gate load.
+   * - DR-13
+     - thins supply jitter
+     - K_s was 1.26 /V at ss and −0.83 /V at ff against a 0.6 /V budget.
+     - Hold the budget in the bias.
+     - ring bench (``ring_ks_per_v`` at the lock point) and ``supply_pp_ps`` (model) at every
+       corner. The budget is still missed at ss_125c and ff_m40c.
+   * - DR-14
+     - breaks DJ and spur
+     - Dummy mux inputs miss the real mux's offset, and a chopped sampler leaves a dead band.
+     - EARLY samples the real mux output at REFP through SDLY. SDLY is searched with injection
+       on, then TRIM on the skipped cycles.
+     - logic bench (SDLY then TRIM with SKIP in ``cold_n15`` and ``cold_n8``). The sampler on
+       the real mux output is not landed yet, and ``dj_seed_ps`` is not built.
+   * - DR-15
+     - lock_typical read 0 in CI
+     - The correction check took zero as its target while the loop settled at −2.5 ps.
+     - Whole transistor loop in CI with a coarser step, judged about its own settled error.
+     - ``lock_typical`` and ``lock_corners`` (loop bench); the step-limit table in the datasheet.
+   * - DR-16
+     - risks random jitter
+     - The ring draws 0.1 mW of its 2 mW share.
+     - The noise budget decides.
+     - ``rj_ps`` with its share by source (``noise_ring_ps``, ``noise_vc_ps``,
+       ``noise_refpath_ps``, ``noise_clkbuf_ps``), estimate, blocks bench, every corner.
+   * - DR-17
+     - breaks loop bandwidth at ss or ff
+     - A 3-bit DAC in ×1.25 steps spans 4.8, and the measured spread needs 7.9.
+     - PDAC[3:0] in ×1.2 steps over ×15; bw_mhz as the sampled loop's closed-loop −3 dB.
+     - ``bw_mhz`` (model, with the stand-in DAC) and the logic bench's PDAC choice. The 4-bit
+       DAC is not in the circuits yet.
+   * - DR-18
+     - breaks start-up
+     - FORCE retimed by the ring never reaches SEL from a latched ring.
+     - FORCE opens SEL directly, only its release is retimed; held N + 2 REF cycles after the
+       bias settles.
+     - logic bench (FORCE held N + 2 cycles after BIAS in every cold start, and the plant's ring
+       stays latched until then). selgen's force input is not landed yet.
+   * - DR-19
+     - breaks loop bandwidth at ss
+     - A DIV count changes too little at ss for ten counts, and REF duty moves a half-period pulse.
+     - Counts from a transistor prescaler of a ring phase; GCAL pulses timed rising edge to
+       rising edge.
+     - logic bench (g after calibration within 0.148 to 0.259 in every case and in the sweep,
+       with prescaler counts in the plant). The transistor prescaler is not landed yet.
+   * - DR-20
+     - breaks DJ on silicon
+     - A TRIM decision carries REF and free-running ring jitter, and a re-centring loop shows
+       0.64 of the offset.
+     - V_c held during the SKIP decisions; 24 decisions for the last three TRIM steps; a random
+       timing term in the model's sampler.
+     - logic bench (held V_c and decision counts in the trim states, plant with 2 ps rms on
+       skipped decisions); the jitter bench gives the term (``noise_decision_ps``). The ngspice
+       model's sampler is not built.
+   * - DR-21
+     - breaks cold start
+     - The cold-start budget left out a band count, a GAIN retry and every handover.
+     - Budget in REF cycles with every handover.
+     - logic bench (REF cycles of each state and the total, every case). ``coldstart_us`` from the
+       model with the logic co-simulated is not built.

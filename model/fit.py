@@ -134,7 +134,9 @@ def pump_table(figures):
         currents = np.array([_positive(figures, name) for name in names]) * 1e-6
         if np.any(np.diff(currents) <= 0):
             raise FitError("pump DAC currents do not rise with the code")
-        scale = currents / currents[RESET_CODE]
+        # The single up, down and I_acq figures come from one code, so keep their ratios to
+        # the mean of up and down, and take the currents from the code table.
+        scale = currents / ((up + down) / 2)
         note = "pump: I_cp per PDAC code from the pump bench's code figures"
     else:
         scale = DAC_STEP ** (np.arange(CODES) - RESET_CODE)

@@ -5,10 +5,10 @@ import math
 import numpy as np
 import pytest
 
-import model
+import behavioural as model
 from measure import MeasureError
 
-import fit
+from model import fit
 
 FREF = 312.5e6
 CORNER = {"name": "tt_25c", "vdd": 0.7,
@@ -188,8 +188,18 @@ def test_passives_follow_the_corner_scales():
 def test_pump_dac_figures_are_used_when_given():
     codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** code for code in range(16)}
     model_parameters = fit.parameters(figures(**codes), CORNER)
-    assert model_parameters["pump"]["up"][9] == pytest.approx(19.6e-6 * 1.2 ** 5, rel=1e-9)
+    assert model_parameters["pump"]["up"][9] == pytest.approx(5e-6 * 1.2 ** 9 * 19.6 / 19.59, rel=1e-9)
+    assert model_parameters["pump"]["down"][0] == pytest.approx(5e-6 * 19.58 / 19.59, rel=1e-9)
     assert "code figures" in model_parameters["notes"][0]
+
+
+def test_pump_dac_table_does_not_depend_on_the_code_of_the_single_figures():
+    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** code for code in range(16)}
+    at_eight = 5.0 * 1.2 ** 8
+    model_parameters = fit.parameters(figures(cp_icp_up_ua=at_eight, cp_icp_dn_ua=at_eight,
+                                              cp_iacq_ua=0.1 * at_eight, **codes), CORNER)
+    assert model_parameters["pump"]["up"][0] == pytest.approx(5e-6, rel=1e-9)
+    assert model_parameters["pump"]["acquire"][15] == pytest.approx(0.5e-6 * 1.2 ** 15, rel=1e-9)
 
 
 def test_pump_dac_figures_must_be_whole_and_rising():
@@ -274,3 +284,28 @@ def test_parameters_note_a_miscounting_divider():
     notes = fit.parameters(figures(divider_div_count_ok=0), CORNER)["notes"]
     assert any("divider_div_count_ok" in note for note in notes)
     assert len(fit.parameters(figures(divider_div_count_ok=1), CORNER)["notes"]) == 1
+
+
+# Bands judged for the bandwidth
+
+def ladder(presets_ghz, lock_band=None):
+    """Bands with straight tuning lines of 4 GHz/V through their presets."""
+    bands = {}
+    for band, preset in enumerate(presets_ghz):
+        points = [preset * 1e9 + 4e9 * (volts - 0.325) for volts in (0.20, 0.325, 0.45)]
+        bands[band] = {"curve": fit.quadratic([0.20, 0.325, 0.45], points), "points": points}
+    return {"fref": FREF, "bands": bands, "lock_band": lock_band}
+
+
+def test_used_bands_are_the_kept_band_and_its_inner_neighbours():
+    # N = 8 is 2.5 GHz; band 2 has its preset there, bands 1 and 3 lock 0.05 V away
+    used = model.used_bands(ladder([2.9, 2.7, 2.5, 2.3, 2.1]), 8)
+    assert sorted(used) == [1, 2, 3]
+    assert used[2] == pytest.approx(0.325)
+    assert used[1] == pytest.approx(0.275)
+    assert used[3] == pytest.approx(0.375)
+
+
+@pytest.mark.parametrize("presets", [[3.0, 2.5, 2.05], [2.05, 2.5, 3.0]])
+def test_used_bands_leave_out_a_neighbour_near_a_window_end(presets):
+    assert sorted(model.used_bands(ladder(presets), 8)) == [1]

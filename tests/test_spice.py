@@ -208,3 +208,20 @@ def test_start_up_file_is_never_read_half_written(tmp_path):
         worker.join()
     assert (seen - {"stale\n"}) <= {expected}
     assert target.read_text() in (expected, "stale\n")
+
+
+# Time step collapse
+
+def test_collapse_gives_its_time_and_node():
+    error = spice.SimulationError('x.sp: doAnalyses: TRAN:  Timestep too small; time = 1.55627e-09, '
+                                  'timestep = 6.25e-24: trouble with node "iref"')
+    assert spice.collapsed(error) == " at 1.556 ns near node iref"
+
+
+def test_collapse_without_detail_is_still_a_collapse():
+    assert spice.collapsed(spice.SimulationError("x.sp: Timestep too small")) == ""
+
+
+def test_other_failures_are_no_collapse():
+    assert spice.collapsed(spice.SimulationError("x.sp: ngspice exited with 1")) is None
+    assert spice.collapsed(spice.SimulationError("x.sp: Error: no such vector v(a)")) is None

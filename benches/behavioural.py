@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import fit  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit  # noqa: E402
 import measure as waveforms  # noqa: E402
 import spice  # noqa: E402
 
@@ -267,19 +267,20 @@ def lock_band(model, n):
 
 
 def used_bands(model, n):
-    """Bands that the band search can keep at N: lock point in the middle 60 % of the window.
+    """Bands that the band search can keep at N, with their lock voltages.
 
-    The search keeps the band whose preset lies nearest N f_ref, or a neighbour of it, so a
-    band that reaches the target only near a window end is never kept while another reaches it
-    nearer the middle. Where no band does, the nearest preset's band stands alone.
+    The search keeps the band whose preset lies nearest N f_ref, or a neighbour of it whose
+    count lies nearer, and the acquisition timeout can step one band. So the kept band and its
+    neighbours are judged, each neighbour where its lock point lies in the middle 60 % of the
+    window.
     """
+    kept = lock_band(model, n)
     low, high = fit.WINDOW
     middle = (low + 0.2 * (high - low), high - 0.2 * (high - low))
-    bands = fit.lock_bands(model, n, middle)
-    if not bands:
-        band = lock_band(model, n)
-        bands = {band: fit.lock_bands(model, n)[band]}
-    return bands
+    bands = {band: voltage for band, voltage in fit.lock_bands(model, n, middle).items()
+             if abs(band - kept) == 1}
+    bands[kept] = fit.lock_bands(model, n)[kept]
+    return dict(sorted(bands.items()))
 
 
 def bandwidth(folder, model, log=print):
@@ -439,7 +440,7 @@ def measure(corner_name, figures, folder=None, log=print):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        print("usage: model.py CORNER FIGURES_FILE", file=sys.stderr)
+        print("usage: behavioural.py CORNER FIGURES_FILE", file=sys.stderr)
         sys.exit(2)
     started = time.time()
     try:

@@ -311,6 +311,41 @@ the first injection DIV - REFD exceeded the phase error by 28 ps. This is open, 
 trim logic must take out about 23 ps of its ±30 ps range, or the REFD path must get a delay that
 matches the DIV path at mid code.
 
+### Loop model: PFD reset width short
+
+The model PFD's reset width read 22.8 ps against the bench's 28.2 ps. The smooth positive-part
+floor leaked a small set into both states every cycle, so the reset ramp never emptied. The
+floor is now 1e-30, the states settle to 0 or 1 on their own, and the ramp holds until both fall.
+
+### Loop model: g read from the first cycle after the step
+
+The pump's charge moves from C2 to C1 through the bypass while the injection is still under way,
+so the first cycle's decay ratio read 0.40 against 0.52. The model reads the decay from the second
+cycle on, and from the first correction where g is above 0.8 (near dead-beat).
+
+### Logic: GAIN measured at the preset
+
+With the gain measured about the preset, the logic bench's sweep set g to 0.27 to 0.29 where the
+lock point sat 25 to 40 mV from the preset, because K_f changes about 2:1 across the window. A
+second pass at the chosen code ran off the window at the slow tuning gain. The second pass now
+runs after ACQ, about the lock point, at the first pass's code with 64-cycle counts.
+
+### Logic: Icarus gaps
+
+Icarus 13 gave X values or a segfault when an element of an unpacked array was an automatic
+task's output argument, and it has no `inside` and no unpacked array parameters. The logic reads
+into a scalar and copies, uses explicit comparisons and a case function for the gain table.
+
+### Jitter bench: operating points from forced levels
+
+The jitter bench's .noise points failed Newton from the forced cycle levels, and at ff_m40c gmin
+and source stepping failed on IREF. Every node now has a 1 TOhm shunt, the runs use `noopiter`,
+and a point that fails starts again from the kick run's bias levels.
+
+### ngspice: a device with nfin=0
+
+A device with nfin=0 makes ngspice crash with exit code -11.
+
 ## Simulator and kit cells
 
 ### Kit buffers stall the simulator
