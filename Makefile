@@ -61,6 +61,7 @@ startup: venv
 plots: venv
 	.venv/bin/pip install -q -r requirements-plots.txt
 	$(PYTHON) doc/plots.py
+	$(PYTHON) benches/noise.py plot tt_25c
 
 lock:
 	signoff lock

@@ -21,14 +21,15 @@ loop keeps the ring centred on N times the reference.
    │          └──────────────────────────────────────┘
    └─► clkbuf ─► CLKOUT ─► clock-tree root (kit BUFx24 and 30 fF)
  ipd: FB against REFP through dummy mux inputs ─► EARLY; DIV against REFD ─► SLIP
+ mdll_ctrl (SystemVerilog, REF domain): start-up, band search, pump gain, trim, lock, registers
 ```
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice on the ASAP7 models, with 0.15 fF on every
-local net, in the CI sign-off run (`make test` on a clean clone). The model rows are open, because
-the behavioural model, the noise budget and the control logic are not built yet (see
-`signoff/pending`).
+Every figure is from the CI sign-off run (`make test` on a clean clone): a schematic simulation
+in ngspice on the ASAP7 models with 0.15 fF on every local net, the behavioural model fed by the
+block benches of the same run, or the control logic's own bench. Random jitter is an estimate.
+Rows that are not met stay open in `signoff/pending`.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
@@ -39,6 +40,11 @@ the behavioural model, the noise budget and the control logic are not built yet 
 | largest \|DIV − REFD\| over the judged cycles (ps) | ≤ 10 (lock test) | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
 | DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
 | power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 17.5 | 10.3 | 62.9 | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 3.0 | 34.6 | 17.0 | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.53 | 1.11 | 2.42 | `blocks`, jitter bench (estimate) |
+| logic bench failures | 0 | 0 | | | `logic`, around its REF-cycle plant |
+| unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
 
 CI runs the whole loop on transistors at every corner, with a 2 ps step limit that holds
 DIV − REFD within 0.3 ps of a 1 ps run at tt_25c (the datasheet's section on CPU cost). At tt_25c
@@ -51,8 +57,11 @@ the lock test allows. The loop's gain is highest there (K_f 3.13 /V at the lock 
 not built yet. Both corners stay on the open list.
 
 DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
-trim logic, which is not built yet, is to take that out. The bandwidth, spur, random jitter, supply
-jitter, cold start and model agreement rows come from the model and are not measured yet.
+control logic (mdll_ctrl) calibrates and trims its REF-cycle plant in its own bench, but it is not
+wired to the circuits yet, and neither are the pump DAC nor the sampler on the mux output that it
+drives. Without the pump DAC the model's bandwidth misses its window at tt_25c and ff_m40c. Cold
+start, spur, DJ over mismatch seeds and the model's agreement with the transistors need the logic
+co-simulated in the model and are not measured yet.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -60,8 +69,9 @@ jitter, cold start and model agreement rows come from the model and are not meas
 ## Running it
 
 You need the machine's tools: `ngspice` (45, with the OSDI BSIM-CMG model of the kit), the ASAP7
-kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Python packages
-go into `.venv` on the first `make`.
+kit under `$PDK_ROOT`, `openvaf` for the model's Verilog-A, Icarus Verilog, Verilator and Yosys
+(with its built-in `read_slang`) for the logic, Python 3.11 and `signoff`, the project's sign-off
+command. Python packages go into `.venv` on the first `make`.
 
 Run the main job, the whole loop at the typical corner with its results:
 
@@ -76,8 +86,9 @@ make test
 ```
 
 `make test` runs the measurement tests, then `signoff run signoff/mdll.toml` whole, then prints
-`signoff/pending`. It took 2,264 s on 8 cores in the last CI run, over the 30-minute aim, because
-the whole transistor loop takes about 37 minutes of CPU a corner at its 2 ps step limit. The last
+`signoff/pending`. It took 2,813 s on 8 cores in the last CI run, over the 30-minute aim, because
+the whole transistor loop takes about 44 minutes a corner at its 2 ps step limit while the block
+benches, the jitter bench and the model run beside it. The last
 line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 
@@ -89,6 +100,9 @@ Other targets:
 | `make loop-full` | the same whole loop at a 1 ps step limit (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
 | `make startup` | the ring started from its latched state, at every corner |
+| `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
+| `make logic-sweep` | 144 cold starts of the logic around its plant (N = 8 to 15, three tuning gains) |
+| `make model CORNER=ss_125c` | the behavioural model on the last sign-off run's block figures |
 | `make plots` | the plots in `doc/` from the last runs |
 
 ## Documents

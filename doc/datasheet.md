@@ -10,8 +10,9 @@ deterministic jitter (DJ) of the injected cycle.
 This is a pre-layout design on the ASAP7 predictive kit. Every figure below comes from a
 schematic simulation in ngspice (BSIM-CMG, wire loads of 0.15 fF on every local net, kit cells
 with their extracted parasitics as stimuli and loads) unless it says model. No figure comes from
-an extracted layout, because no block is drawn yet. Random jitter and phase noise are not given
-yet, because the noise budget is not built.
+an extracted layout, because no block is drawn yet. Random jitter and phase noise are estimates
+from the ring's simulated impulse sensitivity and .noise device densities, because ngspice has
+no periodic noise analysis and its devices are silent in a transient.
 
 ## Operation
 
@@ -55,6 +56,67 @@ In tracking mode R1 is shorted and the loop is of first order. Its bandwidth is
 
 The control window of VCTRL is 0.20 to 0.45 V at every corner.
 
+## Control logic
+
+mdll_ctrl (rtl/mdll_ctrl.sv) is synthesisable SystemVerilog in the REF domain. It drives the
+band, trim, sampler delay and pump codes, N, and the mode lines INJ_EN, SKIP, FORCE, GCALUP,
+GCALDN, CNT_EN, ACQ, PRESET, CP_EN and BIAS_EN, and reads DIV, EARLY, SLIP and a ring-phase
+prescaler (CARRY and Q[3:0]). The circuits here take the band, trim, N and mode lines that the
+core already has. The pump code, the sampler delay, SKIP, FORCE, the calibration steering and the
+prescaler are not in the circuits yet, so the logic is verified around a REF-cycle plant in its
+own bench (`make logic`), and the transistor loop runs from tied-off codes.
+
+### Calibration and lock
+
+After reset mdll_ctrl steps through these states. Cycle counts are from the logic bench at N = 15,
+with its REF-cycle plant at the tt_25c tuning.
+
+| state | what happens | REF cycles |
+|---|---|---|
+| BIAS | bias on, VCTRL preset | 32 |
+| FORCE | SEL held open for N + 2 cycles, which starts a latched ring | 17 |
+| BAND | successive approximation on 8-cycle counts, then the band found and its neighbours counted over 16 cycles, the nearest kept | 114 |
+| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20 | 75 |
+| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 32 cycles; times out after 256 | 65 |
+| INJECT | injection on and R1 shorted at a SEL boundary | 2 |
+| SDLY | SDLY searched with injection every cycle, 16 decisions a step | 85 |
+| TRIM | TRIM searched on the skipped cycles (SKIP on), 10 cycles of settling, then VCTRL held while 8 (first three steps) or 24 (last three) decisions are taken | 252 |
+| LOCK | SLIP clear for the lock count | 32 |
+| total | | 676 (2.16 µs) |
+
+Where the first GAIN reading is far from the target, or the lock point lies more than one VCTRL
+step from the preset, a second GAIN pass runs after ACQ about the lock point with 64-cycle counts.
+This costs up to 889 cycles (2.84 µs) in the logic bench's sweep of N = 8 to 15 at K_f of 0.40
+and 3.95 /V. SLIP in 4 of 16 cycles sets LOL (sticky), and CTRL.relock starts again from BAND. A
+band search that ends short of the target on band 0 or 31, or an acquisition that times out twice,
+sets CAL_FAIL. Every path that turns injection off sets ACQ on the same REF edge, so the loop
+never runs as a second-order loop with R1 shorted.
+
+The logic bench lints the logic with Verilator, synthesises it with Yosys (no latch), runs the
+Icarus reset test (no unknown output after reset) and twelve self-checking cases around the
+plant: cold starts at N = 15 and 8 from a latched ring, slow and fast tuning gains, a target
+between two bands' reach, two targets out of range (CAL_FAIL at band search and after the
+acquisition timeout), a reference phase jump (LOL, then a relock), inj_force_off while locked, a
+write to NDIV while locked, manual mode, and register writes. Every case passes (`logic` bench,
+`failures = 0`, `unknown_outputs = 0`).
+
+### Registers
+
+| addr | register | fields |
+|---|---|---|
+| 0 | CTRL | bit 0 start (resets to 1, so a cold start begins by itself), bit 1 manual, bit 2 relock, bit 3 inj_force_off |
+| 1 | NDIV | NSEL[2:0], N = 8 + NSEL (resets to 7, N = 15) |
+| 2 | BAND | band in use (read), override (write, used in manual mode) |
+| 3 | TRIM | trim code in use (read), override (write, used in manual mode) |
+| 4 | STATUS | bit 0 locked, bit 1 lol (write 1 to clear), bit 2 cal_fail, bit 3 cal_done, bits 7:4 state |
+| 5 | LOCKCFG | bits 7:4 lock count, 4·(field + 1) REF cycles (resets to 7, 32 cycles); bits 3:0 slip limit in 16 cycles (resets to 4) |
+| 6 | PDAC | pump code in use (read), override (write, used in manual mode; resets to 6) |
+| 7 | SDLY | sampler delay code in use (read only) |
+
+Unmapped addresses read 0 and ignore writes, and read-only fields ignore writes. A write to
+NDIV, a change of CTRL.manual, or a write to BAND, TRIM or PDAC in manual mode restarts the
+sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
+
 ## Blocks
 
 | block | devices | what it is |
@@ -77,9 +139,10 @@ once.
 
 ## Results
 
-The rows of the specification at each corner. Ring figures are from the `blocks` bench of the
-CI sign-off run, and lock, DJ and power from the `loop` bench of the same run, the whole
-transistor loop at a 2 ps step limit.
+The rows of the specification at each corner. Ring, model and jitter figures are from the
+`blocks` bench of the CI sign-off run, and lock, DJ and power from the `loop` bench of the same
+run, the whole transistor loop at a 2 ps step limit. The model takes its parameters from the
+block benches of the same run at the same corner.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
@@ -91,6 +154,19 @@ transistor loop at a 2 ps step limit.
 | largest cycle-to-cycle change of DIV − REFD (ps), lock test ≤ 1 | | 0.002 | 0.44 | 1.07 | `loop`, whole transistor loop |
 | DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
 | power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 17.5 | 10.3 | 62.9 | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz, N = 15 (ps pk-pk) | ≤ 50 | 3.0 | 34.6 | 17.0 | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.53 | 1.11 | 2.42 | `blocks`, jitter bench |
+| logic bench failures | 0 | 0 | | | `logic`, REF-cycle plant |
+| unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
+
+The model judges the bandwidth at N = 8 and 15 in the band that the band search keeps and in
+its neighbours, after choosing the pump code nearest g = 0.20. The pump DAC is not in the
+circuits yet, so the model scales the pump bench's I_cp by 1.2 a code about code 4, and code 0
+(9.4 µA at tt_25c) is its floor. At tt_25c N = 8 (bands 30 and 31, g 0.29 and 0.27 at code 0)
+and ff_m40c (g 0.47 to 0.67 at code 0) that floor is still too high, while ss_125c calibrates to
+codes 3 to 12 and meets the window. Cold start, spur, DJ over mismatch seeds and the model's
+agreement with the transistors are not measured yet.
 
 Block figures, from each block's bench (schematic, wire loads ×1):
 
@@ -112,6 +188,27 @@ Block figures, from each block's bench (schematic, wire loads ×1):
 
 The SEL clearance at ss_125c misses its target by 2.5 ps measured single-ended. Measured between
 the crossings of SEL − SELB and N3 − P3, which the multiplexer switches on, it is 46.6 ps.
+
+## Random jitter by source
+
+The jitter bench estimates random jitter from the ring's impulse sensitivity (32 charge kicks of
+0.5 fC in one transient of the ring at its lock point) and .noise device densities at 12 bias
+points of the cycle. Injection resets the ring's phase every REF cycle and the tracking loop
+high-passes VCTRL noise, and the sum is integrated from 10 kHz to 156 MHz. The reference
+source's own jitter is taken as zero, since it belongs to the user, while the reference path
+and the mux are counted. Every figure is an estimate from the CI run's `blocks` bench.
+
+| source (ps rms) | budget | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|---|
+| ring | 1.5 | 0.61 | 0.89 | 0.57 |
+| reference path and mux | 1.0 | 0.25 | 0.36 | 0.23 |
+| pump, filter and bias, through VCTRL | 1.0 | 1.38 | 0.57 | 2.34 |
+| clock buffer | 0.5 | 0.01 | 0.01 | 0.01 |
+| total | 2.1 | 1.53 | 1.11 | 2.42 |
+
+The ring's share stays inside its budget at a tenth of its power share (DR-16), so power is
+better spent on a quieter bias V-to-I, whose noise through K_f sets the total at tt_25c and
+ff_m40c.
 
 ## The transistor loop and its CPU cost
 
@@ -157,17 +254,22 @@ loop benches start the ring from a kick on P0 and N0.
 
 ## Known limits
 
-- DJ at mid TRIM is far above 5 ps (22.7 ps at tt_25c, `loop` bench). The trim logic is to take it out.
+- DJ at mid TRIM is far above 5 ps (22.7 ps at tt_25c, `loop` bench). The trim logic exists
+  but is not wired to the circuits, and the sampler on the mux output is not built into them.
 - The whole transistor loop does not lock at ss_125c or ff_m40c (`loop` bench, CI run). At
   ss_125c VCTRL runs out of the window to 0.66 V. At ff_m40c DIV − REFD alternates by 1.07 ps
   from cycle to cycle, just over the lock test's 1 ps.
 - K_f at the lock point spreads from 0.40 /V (ss_125c, band 00000 at 0.44 V) to 3.95 /V
-  (ff_m40c) in the ring bench, so the tracking bandwidth moves well outside 8 to 15 MHz. The
-  pump DAC is not built.
+  (ff_m40c) in the ring bench, so the tracking bandwidth moves well outside 8 to 15 MHz
+  (model: 17.5 MHz at tt_25c and 62.9 MHz at ff_m40c). The pump DAC is not in the circuits.
 - At ss_125c the fastest band reaches 4.71 GHz at the top of the control window, 0.5 % above
   4.6875 GHz, so the lock point sits at 0.44 V.
 - K_s misses its 0.6 /V budget at ss_125c (1.26 /V) and ff_m40c (−0.83 /V) (ring bench, CI run).
-- The ring draws about 0.1 mW, far below its 2 mW share, so its random jitter must be checked
-  once the noise budget exists.
+- The bias V-to-I's noise through K_f dominates the random-jitter estimate at tt_25c and
+  ff_m40c (1.38 and 2.34 ps against its 1.0 ps budget), so the total at ff_m40c (2.42 ps) is over
+  the 2.1 ps budget, though inside the 3 ps stretch row.
+- A revision with the pump DAC, a re-sized ring, the copied DIV flip-flop, the sampler on the
+  mux output, selgen's SKIP and FORCE and the prescaler was measured block by block, but its whole
+  transistor loop did not lock, so it is not in these circuits (see the design failures).
 - The SLIP window grows to 33.6 ps at ss_125c with doubled wire loads (ipd bench, run once).
 - The replica flip-flop in refpath is not a copy of selgen's static DIV flip-flop.

@@ -346,6 +346,20 @@ and a point that fails starts again from the kick run's bias levels.
 
 A device with nfin=0 makes ngspice crash with exit code -11.
 
+### Whole loop with the pump DAC: static offset above the lock test
+
+A revision of the circuits with the pump DAC (DR-9), a re-sized ring and bias (DR-10, DR-13), a
+copy of the DIV flip-flop in the REFD path (DR-11), the ring bench's real loads (DR-12), the
+sampler on the mux output (DR-14), selgen's SKIP and FORCE (DR-18) and a transistor prescaler
+(DR-19) was built and its blocks measured, but its whole transistor loop (loop bench, 2 ps step
+limit) locked at none of the three corners, so it is not in the circuits here. At tt_25c
+(PDAC 3 for g = 0.207) DIV - REFD settled with g of about 0.2 towards +14.3 ps, past the lock
+test's 10 ps, with 14.5 ps of DJ at mid TRIM. At ff_m40c (PDAC 0) it settled towards +33 ps. The
+offset scales about as 1/I_cp, which points at charge injection from the pump's 24-fin steering
+switches, whose size does not follow the code. At ss_125c DIV settled 321 ps ahead of REFD after
+the rehearsal met a -40 ps phase error, which looks like injection on the wrong FB edge. This is
+open.
+
 ## Simulator and kit cells
 
 ### Kit buffers stall the simulator
