@@ -175,11 +175,14 @@ Ndown_small_pass_p down_gate smallb down_small_gate VDD pmos_rvt nfin=2
 Ndown_small_off down_small_gate smallb VSS VSS nmos_rvt nfin=2
 
 * Steer the currents
-* low-threshold switches, 4.8 times the replica's, keep the drop small at the window ends
-Nup_out VCTRL UPB up_common VDD pmos_slvt nfin=24
-Nup_dump dump UP up_common VDD pmos_slvt nfin=24
-Ndown_out VCTRL DN down_common VSS nmos_slvt nfin=24
-Ndown_dump dump DNB down_common VSS nmos_slvt nfin=24
+* low-threshold switches of eight fins, eight times the replica's: at 24 fins the PFD's 2-fin
+* outputs drove 48 fins a line, and the slow edges left 0.15 fC a REF cycle on VCTRL at lock
+* (22 ps of static offset at code 3, tt_25c); eight fins leave 0.017 fC and still pass the top
+* code at the window ends
+Nup_out VCTRL UPB up_common VDD pmos_slvt nfin=8
+Nup_dump dump UP up_common VDD pmos_slvt nfin=8
+Ndown_out VCTRL DN down_common VSS nmos_slvt nfin=8
+Ndown_dump dump DNB down_common VSS nmos_slvt nfin=8
 
 * Mirror the calibration currents
 * I_gcal is 11/40 = 0.275 of I_cp, just above the 0.26 that the gain count needs at N = 8,
@@ -197,18 +200,18 @@ Ngcal_down_off gcal_down_gate caldnb VSS VSS nmos_rvt nfin=2
 
 * Steer the calibration currents
 * whole REF periods, so the steering switch sets the charge and the gate enables only
-* move the idle leg; switches scaled from the main ones
-Ngcal_up_out VCTRL gcalupb gcal_up_common VDD pmos_slvt nfin=7
-Ngcal_up_dump dump GCALUP gcal_up_common VDD pmos_slvt nfin=7
-Ngcal_down_out VCTRL GCALDN gcal_down_common VSS nmos_slvt nfin=7
-Ngcal_down_dump dump gcaldnb gcal_down_common VSS nmos_slvt nfin=7
+* move the idle leg; switches scaled from the main ones (0.275 of eight fins)
+Ngcal_up_out VCTRL gcalupb gcal_up_common VDD pmos_slvt nfin=2
+Ngcal_up_dump dump GCALUP gcal_up_common VDD pmos_slvt nfin=2
+Ngcal_down_out VCTRL GCALDN gcal_down_common VSS nmos_slvt nfin=2
+Ngcal_down_dump dump gcaldnb gcal_down_common VSS nmos_slvt nfin=2
 
 * Replicate the I_cp path
 * an eighth of the big mirrors, switches at the same density, output switches closed
 Nreplica_up1 replica_up_mid up_ref VDD VDD pmos_rvt nfin=5
 Nreplica_up2 replica_up up_ref replica_up_mid VDD pmos_rvt nfin=5
-Nreplica_up_out replica VSS replica_up VDD pmos_slvt nfin=3
-Nreplica_down_out replica VDD replica_down VSS nmos_slvt nfin=3
+Nreplica_up_out replica VSS replica_up VDD pmos_slvt nfin=1
+Nreplica_down_out replica VDD replica_down VSS nmos_slvt nfin=1
 Nreplica_down1 replica_down_mid down_gate VSS VSS nmos_rvt nfin=5
 Nreplica_down2 replica_down down_gate replica_down_mid VSS nmos_rvt nfin=5
 

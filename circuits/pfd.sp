@@ -3,12 +3,17 @@
 .subckt pfd VDD VSS REF DIV UP UPB DN DNB
 
 * reference side, precharge node
-* slvt, two fins each, to keep the reset pulse under 40 ps at ss
+* slvt, two fins each, to keep the reset pulse under 40 ps at ss (the upper precharge device
+* below is rvt)
 Nrefchargep1 refcharge reset VDD VDD pmos_slvt nfin=2
-Nrefchargep2 refx REF refcharge VDD pmos_slvt nfin=2
+* The upper precharge device and the keeper are regular threshold: after the reset the node
+* floats low for the rest of REF's high half, and two off low-threshold PMOS leaked it up by
+* 0.19 V/ns at ss_125c until UP fired again 1.5 ns after the edge. With these two at rvt the
+* reset switch's own leakage holds it near 0 V; precharge has REF's whole low half.
+Nrefchargep2 refx REF refcharge VDD pmos_rvt nfin=2
 Nrefclear refx reset VSS VSS nmos_slvt nfin=2
 * one-fin keeper holds the precharge node while UP is asserted
-Nrefkeep refx refy VDD VDD pmos_slvt nfin=1
+Nrefkeep refx refy VDD VDD pmos_rvt nfin=1
 
 * reference side, evaluate node
 Nrefyp refy refx VDD VDD pmos_slvt nfin=2
@@ -19,9 +24,10 @@ Nrefupp upinner refy VDD VDD pmos_slvt nfin=2
 
 * divider side, precharge node
 Ndivchargep1 divcharge reset VDD VDD pmos_slvt nfin=2
-Ndivchargep2 divx DIV divcharge VDD pmos_slvt nfin=2
+* regular threshold as on the reference side
+Ndivchargep2 divx DIV divcharge VDD pmos_rvt nfin=2
 Ndivclear divx reset VSS VSS nmos_slvt nfin=2
-Ndivkeep divx divy VDD VDD pmos_slvt nfin=1
+Ndivkeep divx divy VDD VDD pmos_rvt nfin=1
 
 * divider side, evaluate node
 Ndivyp divy divx VDD VDD pmos_slvt nfin=2
