@@ -104,7 +104,9 @@ yet, the part is on the open list in ``signoff/pending``.
        run, because that V-to-I was never built.
      - G is a continuous resistor (R_G = 10 kΩ × rscale) in the bias. A pump DAC set in
        calibration is to take out the R·C spread.
-     - ``bw_mhz`` and ``spur_dbc`` need the model. The pump DAC is not built.
+     - cp bench (I_cp at all 16 codes) and ``bw_mhz`` (model, blocks bench, every corner). R_G is
+       now 5 kΩ, so the fastest band still gains speed at the top of the window at ss (DR-10).
+       ``spur_dbc`` needs trim in the model, not built.
    * - SR-3
      - breaks DJ and spur
      - Dummy mux inputs copy the real mux's systematic delay but not its random offset. With
@@ -132,7 +134,8 @@ yet, the part is on the open list in ``signoff/pending``.
      - Pump DAC PDAC[3:0] in ×1.2 steps, set in calibration from the loop's own gain.
      - cp bench (I_cp at all 16 codes, ``cp_icp_code00_ua`` to ``cp_icp_code15_ua``),
        ``bw_mhz`` (model, blocks bench), the loop bench's pump code and its own g
-       (``pump_code``, ``pump_gain``, ``bandwidth_mhz``) at every corner.
+       (``pump_code``, ``pump_gain``, ``bandwidth_mhz``) at every corner; the logic bench
+       (PDAC chosen in every case).
    * - DR-10
      - breaks range and lock at ss
      - The fastest band reached 4.71 GHz at ss, so the lock point sat at the window top.
@@ -156,14 +159,15 @@ yet, the part is on the open list in ``signoff/pending``.
      - Hold the budget in the bias.
      - ring bench (``ring_n8_ks_per_v`` and ``ring_n15_ks_per_v`` at the two lock points) and
        ``supply_pp_ps`` (model) at every corner. The budget is still missed at two lock points
-       (``doc/attempts/ring-1.md``).
+       (see Ring supply sensitivity, first attempt).
    * - DR-14
      - breaks DJ and spur
      - Dummy mux inputs miss the real mux's offset, and a chopped sampler leaves a dead band.
      - EARLY samples the real mux output at REFP through SDLY. SDLY is searched with injection
        on, then TRIM on the skipped cycles.
      - ipd bench (the split against SDLY with injection on and off, with ±25 mV on the mux,
-       every corner); logic bench (trim in ``cold_n15``). ``dj_seed_ps`` is not built.
+       every corner); logic bench (SDLY then TRIM with SKIP in ``cold_n15`` and ``cold_n8``).
+       ``dj_seed_ps`` is not built.
    * - DR-15
      - lock_typical read 0 in CI
      - The correction check took zero as its target while the loop settled at −2.5 ps.
@@ -180,14 +184,15 @@ yet, the part is on the open list in ``signoff/pending``.
      - A 3-bit DAC in ×1.25 steps spans 4.8, and the measured spread needs 7.9.
      - PDAC[3:0] in ×1.2 steps over ×15; bw_mhz as the sampled loop's closed-loop −3 dB.
      - cp bench (worst adjacent step ``cp_icp_step_max`` and range ``cp_icp_range``, every
-       corner); ``bw_mhz`` (model).
+       corner); ``bw_mhz`` (model); the logic bench's PDAC choice.
    * - DR-18
      - breaks start-up
      - FORCE retimed by the ring never reaches SEL from a latched ring.
      - FORCE opens SEL directly, only its release is retimed; held N + 2 REF cycles after the
        bias settles.
      - selgen bench (``force_open_ok``, release timing), start-up bench (``startup_ok``), logic
-       bench (FORCE length in every cold start).
+       bench (FORCE held N + 2 cycles after BIAS in every cold start, and the plant's ring stays
+       latched until then).
    * - DR-19
      - breaks loop bandwidth at ss
      - A DIV count changes too little at ss for ten counts, and REF duty moves a half-period pulse.
@@ -195,7 +200,7 @@ yet, the part is on the open list in ``signoff/pending``.
        rising edge.
      - prescale bench (count against the ring's own frequency, ``prescale_count_error_worst``,
        every corner); logic bench (g after calibration within 0.148 to 0.259 in every case and
-       in the sweep).
+       in the sweep, with prescaler counts in the plant).
    * - DR-20
      - breaks DJ on silicon
      - A TRIM decision carries REF and free-running ring jitter, and a re-centring loop shows

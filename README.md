@@ -27,10 +27,13 @@ loop keeps the ring centred on N times the reference.
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice on the ASAP7 models, with 0.15 fF on every
-local net, in the CI sign-off run (`make test` on a clean clone). The model rows are open, because
-the behavioural model, the noise budget and the control logic are not built yet (see
-`signoff/pending`).
+Every figure is from the CI sign-off run (`make test` on a clean clone): a schematic simulation
+in ngspice on the ASAP7 models with 0.15 fF on every local net, the behavioural model fed by the
+block benches of the same run, or the control logic's own bench. Random jitter is an estimate.
+Rows that are not met stay open in `signoff/pending`. That run was made on the earlier circuits,
+before the pump DAC, the re-sized ring, the copied DIV flip-flop, the sampler on the mux output,
+SKIP, FORCE and the prescaler were added, and the next CI run will give the figures of the
+present ones.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
@@ -41,6 +44,11 @@ the behavioural model, the noise budget and the control logic are not built yet 
 | largest \|DIV − REFD\| over the judged cycles (ps) | ≤ 10 (lock test) | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
 | DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
 | power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 17.5 | 10.3 | 62.9 | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 3.0 | 34.6 | 17.0 | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.53 | 1.11 | 2.42 | `blocks`, jitter bench (estimate) |
+| logic bench failures | 0 | 0 | | | `logic`, around its REF-cycle plant |
+| unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
 
 CI runs the whole loop on transistors at every corner, with a 2 ps step limit that holds
 DIV − REFD within 0.3 ps of a 1 ps run at tt_25c (the datasheet's section on CPU cost). At tt_25c
@@ -49,12 +57,17 @@ and detector, and holds it. At ss_125c the lock point sits at 0.41 V near the to
 window, VCTRL runs to 0.66 V and DIV settles 100 ps ahead of REFD. At ff_m40c the error
 alternates between −2.1 and −1.1 ps from cycle to cycle, a step of 1.07 ps against the 1 ps that
 the lock test allows. The loop's gain is highest there (K_f 3.13 /V at the lock point against
-1.84 /V at tt_25c, with about the same pump current), and the pump DAC that is to even it out is
-not built yet. Both corners stay on the open list.
+1.84 /V at tt_25c, with about the same pump current). The pump DAC that is to even it out is now
+in the circuits, but the whole loop with it has not been through CI (the datasheet, Known
+limits). Both corners stay on the open list.
 
-DJ at mid TRIM misses its limit because the DIV path runs about 23 ps behind the REFD path. The
-trim logic, which is not built yet, is to take that out. The bandwidth, spur, random jitter, supply
-jitter, cold start and model agreement rows come from the model and are not measured yet.
+DJ at mid TRIM misses its limit because in that run the DIV path ran about 23 ps behind the REFD
+path. REFD now passes a copy of selgen's DIV flip-flop. The control logic (mdll_ctrl) sets the
+pump code and trims SDLY and TRIM around its REF-cycle plant in its own bench, and the core now
+has the pump DAC and the sampler on the mux output that it drives. The logic and the circuits are
+not simulated together yet, so the transistor loop runs at mid TRIM. Cold start, spur, DJ over
+mismatch seeds and the model's agreement with the transistors need the logic co-simulated in the
+model and are not measured yet.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -79,8 +92,9 @@ make test
 ```
 
 `make test` runs the measurement tests, then `signoff run signoff/mdll.toml` whole, then prints
-`signoff/pending`. It took 2,264 s on 8 cores in the last CI run, over the 30-minute aim, because
-the whole transistor loop takes about 37 minutes of CPU a corner at its 2 ps step limit. The last
+`signoff/pending`. It took 2,813 s on 8 cores in the last CI run, over the 30-minute aim, because
+the whole transistor loop takes about 44 minutes a corner at its 2 ps step limit while the block
+benches, the jitter bench and the model run beside it. The last
 line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 

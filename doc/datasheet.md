@@ -41,32 +41,6 @@ A prescaler counts a ring phase (P2) while CNT_EN is high, started and stopped o
 the logic can count ring cycles against REF cycles. EARLY samples the mux's output (P0/N0) at
 REFP delayed by SDLY, and SLIP flags DIV and REFD more than a window W apart.
 
-## Calibration and lock
-
-mdll_ctrl runs in the REF domain and steps through these states after reset. Cycle counts are
-from the logic bench at N = 15 with its REF-cycle plant at the tt_25c tuning.
-
-| state | what happens | REF cycles |
-|---|---|---|
-| BIAS | bias on, VCTRL preset | 32 |
-| FORCE | SEL held open for N + 2 cycles, which starts a latched ring | 17 |
-| BAND | successive approximation on 8-cycle counts, then the band found and its neighbours counted over 16 cycles, the nearest kept | 114 |
-| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20 | 75 |
-| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 32 cycles; times out after 256 | 65 |
-| INJECT | injection on and R1 shorted at a SEL boundary | 2 |
-| SDLY | SDLY searched with injection every cycle, 16 decisions a step | 85 |
-| TRIM | TRIM searched on the skipped cycles (SKIP on), 10 cycles of settling, then VCTRL held while 8 (first three steps) or 24 (last three) decisions are taken | 252 |
-| LOCK | SLIP clear for the lock count | 32 |
-| total | | 676 (2.16 µs) |
-
-Where the first GAIN reading is far from the target, or the lock point lies more than one VCTRL
-step from the preset, a second GAIN pass runs after ACQ about the lock point with 64-cycle counts.
-This costs up to 889 cycles (2.84 µs) in the logic bench's sweep of N = 8 to 15 at K_f of 0.40
-and 3.95 /V. SLIP in 4 of 16 cycles sets LOL (sticky), and CTRL.relock starts again from BAND. A
-band search that ends short of the target on band 0 or 31, or an acquisition that times out twice,
-sets CAL_FAIL. Every path that turns injection off sets ACQ on the same REF edge, so the loop
-never runs as a second-order loop with R1 shorted.
-
 ## Ports of mdll_core
 
 | port | direction | function |
@@ -97,7 +71,52 @@ never runs as a second-order loop with R1 shorted.
 The control window of VCTRL is 0.20 to 0.45 V at every corner. The prescaler's clear input is
 tied off in the core, because the logic takes each count as the difference of two readings.
 
-## Registers of mdll_ctrl
+## Control logic
+
+mdll_ctrl (rtl/mdll_ctrl.sv) is synthesisable SystemVerilog in the REF domain. It drives the
+band, trim, sampler delay and pump codes, N, and the mode lines INJ_EN, SKIP, FORCE, GCALUP,
+GCALDN, CNT_EN, ACQ, PRESET, CP_EN and BIAS_EN, and reads EARLY, SLIP and the prescaler (CARRY
+and Q[3:0]). Each of these lines has its port on mdll_core. The logic has a DIV input too, but
+it does not sample it, because every count comes from the prescaler and selgen retimes every
+handover to its SEL boundary. The logic and the core are not yet simulated together. The logic is
+verified around a REF-cycle plant in its own bench (`make logic`), and the loop bench runs the
+transistor loop from tied-off codes (see The transistor loop and its CPU cost).
+
+### Calibration and lock
+
+After reset mdll_ctrl steps through these states. Cycle counts are from the logic bench at N = 15,
+with its REF-cycle plant at the tt_25c tuning.
+
+| state | what happens | REF cycles |
+|---|---|---|
+| BIAS | bias on, VCTRL preset | 32 |
+| FORCE | SEL held open for N + 2 cycles, which starts a latched ring | 17 |
+| BAND | successive approximation on 8-cycle counts, then the band found and its neighbours counted over 16 cycles, the nearest kept | 114 |
+| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20 | 75 |
+| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 32 cycles; times out after 256 | 65 |
+| INJECT | injection on and R1 shorted at a SEL boundary | 2 |
+| SDLY | SDLY searched with injection every cycle, 16 decisions a step | 85 |
+| TRIM | TRIM searched on the skipped cycles (SKIP on), 10 cycles of settling, then VCTRL held while 8 (first three steps) or 24 (last three) decisions are taken | 252 |
+| LOCK | SLIP clear for the lock count | 32 |
+| total | | 676 (2.16 µs) |
+
+Where the first GAIN reading is far from the target, or the lock point lies more than one VCTRL
+step from the preset, a second GAIN pass runs after ACQ about the lock point with 64-cycle counts.
+This costs up to 889 cycles (2.84 µs) in the logic bench's sweep of N = 8 to 15 at K_f of 0.40
+and 3.95 /V. SLIP in 4 of 16 cycles sets LOL (sticky), and CTRL.relock starts again from BAND. A
+band search that ends short of the target on band 0 or 31, or an acquisition that times out twice,
+sets CAL_FAIL. Every path that turns injection off sets ACQ on the same REF edge, so the loop
+never runs as a second-order loop with R1 shorted.
+
+The logic bench lints the logic with Verilator, synthesises it with Yosys (no latch), runs the
+Icarus reset test (no unknown output after reset) and twelve self-checking cases around the
+plant: cold starts at N = 15 and 8 from a latched ring, slow and fast tuning gains, a target
+between two bands' reach, two targets out of range (CAL_FAIL at band search and after the
+acquisition timeout), a reference phase jump (LOL, then a relock), inj_force_off while locked, a
+write to NDIV while locked, manual mode, and register writes. Every case passes (`logic` bench,
+`failures = 0`, `unknown_outputs = 0`).
+
+### Registers
 
 | addr | register | fields |
 |---|---|---|
@@ -135,17 +154,116 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
 ## Results
 
-RESULTS
+The rows of the specification at each corner. Ring, model and jitter figures are from the
+`blocks` bench of the CI sign-off run, and lock, DJ and power from the `loop` bench of the same
+run, the whole transistor loop at a 2 ps step limit. The model takes its parameters from the
+block benches of the same run at the same corner. That run was made on the earlier circuits,
+before the pump DAC, the re-sized ring, the copied DIV flip-flop, the sampler on the mux output,
+SKIP, FORCE and the prescaler were added, so the figures of this section and of the two that
+follow describe those earlier circuits.
+
+| row | limit | tt_25c | ss_125c | ff_m40c | run |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
+| least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
+| lock at N = 15 | 1 | 1 | 0 | 0 | `loop`, whole transistor loop |
+| largest \|DIV − REFD\| over the judged cycles (ps), lock test ≤ 10 | | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
+| largest cycle-to-cycle change of DIV − REFD (ps), lock test ≤ 1 | | 0.002 | 0.44 | 1.07 | `loop`, whole transistor loop |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 17.5 | 10.3 | 62.9 | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz, N = 15 (ps pk-pk) | ≤ 50 | 3.0 | 34.6 | 17.0 | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.53 | 1.11 | 2.42 | `blocks`, jitter bench |
+| logic bench failures | 0 | 0 | | | `logic`, REF-cycle plant |
+| unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
+
+The model judges the bandwidth at N = 8 and 15 in the band that the band search keeps and in
+its neighbours, after choosing the pump code nearest g = 0.20. The pump DAC was not in that run's
+circuits, so the model scaled the pump bench's I_cp by 1.2 a code about code 4, and code 0
+(9.4 µA at tt_25c) was its floor. At tt_25c N = 8 (bands 30 and 31, g 0.29 and 0.27 at code 0)
+and ff_m40c (g 0.47 to 0.67 at code 0) that floor was still too high, while ss_125c calibrated to
+codes 3 to 12 and met the window. The model now takes I_cp at each code from the pump bench.
+Cold start, spur, DJ over mismatch seeds and the model's agreement with the transistors are not
+measured yet.
+
+Block figures, from each block's bench in the same run (schematic, wire loads ×1):
+
+| figure | tt_25c | ss_125c | ff_m40c | bench |
+|---|---|---|---|---|
+| K_f at the lock point (1/V) | 2.13 | 0.40 | 3.95 | ring |
+| K_s at the lock point (1/V), budget 0.6 | 0.10 | 1.26 | −0.83 | ring |
+| ring power (mW) | 0.092 | 0.070 | 0.126 | ring |
+| pump up/down mismatch over the window (%) | 0.27 | 1.43 | 0.06 | cp |
+| I_cp up at 0.325 V (µA) | 19.6 | 19.2 | 20.0 | cp |
+| divider toggles right up to (GHz) | ≥ 11.25 | ≥ 11.25 | ≥ 11.25 | divider |
+| SEL clearance at N = 15 (ps), target T/4 − 10 ps = 43.3 | 46.0 | 40.8 | 48.9 | selgen |
+| DIV flip-flop delay (ps) | 28.2 | 37.6 | 21.8 | selgen |
+| DCDL step, least to largest (ps) | 1.17 to 1.20 | 1.34 to 1.39 | 1.08 to 1.11 | refpath |
+| DCDL range about mid code (ps) | −38.1, +36.6 | −44.0, +42.1 | −35.2, +33.8 | refpath |
+| PFD reset pulse at zero error (ps) | 28.2 | 37.0 | 22.6 | pfd |
+| SLIP window W (ps), 12 to 26 | 17.5 | 23.8 | 13.3 | ipd |
+
+The SEL clearance at ss_125c misses its target by 2.5 ps measured single-ended. Measured between
+the crossings of SEL − SELB and N3 − P3, which the multiplexer switches on, it is 46.6 ps.
 
 ## Random jitter by source
 
-NOISE
+The jitter bench estimates random jitter from the ring's impulse sensitivity (32 charge kicks of
+0.5 fC in one transient of the ring at its lock point) and .noise device densities at 12 bias
+points of the cycle. Injection resets the ring's phase every REF cycle and the tracking loop
+high-passes VCTRL noise, and the sum is integrated from 10 kHz to 156 MHz. The reference
+source's own jitter is taken as zero, since it belongs to the user, while the reference path
+and the mux are counted. Every figure is an estimate from the CI run's `blocks` bench.
+
+| source (ps rms) | budget | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|---|
+| ring | 1.5 | 0.61 | 0.89 | 0.57 |
+| reference path and mux | 1.0 | 0.25 | 0.36 | 0.23 |
+| pump, filter and bias, through VCTRL | 1.0 | 1.38 | 0.57 | 2.34 |
+| clock buffer | 0.5 | 0.01 | 0.01 | 0.01 |
+| total | 2.1 | 1.53 | 1.11 | 2.42 |
+
+The ring's share stays inside its budget at a tenth of its power share (DR-16), so power is
+better spent on a quieter bias V-to-I, whose noise through K_f sets the total at tt_25c and
+ff_m40c.
 
 ![phase noise by source](phase_noise.png)
 
 ## The transistor loop and its CPU cost
 
-CPUCOST
+CI runs the whole loop on transistors at N = 15 at every corner, in the bench `loop`:
+
+1. The ring bench finds the band nearest 4.6875 GHz at VCTRL = 0.325 V.
+2. The core's own ring is tuned at three VCTRL levels, and the preset that gives 4.6875 GHz is
+   taken from a quadratic fit. The pump code nearest g = 0.20 is chosen from the K_f of that fit,
+   the pump bench's I_cp at every code and C_t.
+3. A free run with injection and pump off finds the FB edges that will be replaced, and a
+   rehearsal of the REF edges up to the first injection sets the REF delay for a 10 ps phase error.
+4. The loop is closed at mid TRIM and SDLY 10000 for 24 REF cycles, and the lock test judges the
+   last 16.
+
+Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
+85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
+about 100 s of CPU a REF cycle, so the CI run uses a 2 ps limit. The table holds the three runs
+made at tt_25c to choose it (`benches/loop.py tt_25c` with its step limit set to each value), on
+the earlier circuits, whose loop held 665 devices (597 in the IP, 56 in the BUFx24
+clock-tree root and 12 in the stimuli). Seven simulations shared the eight cores, so CPU seconds
+are higher than on an idle machine. Every figure is from the schematic.
+
+| step limit | locked | settled DIV − REFD (ps) | largest difference from the 1 ps run (ps) | DJ (ps) | power (mW) | time steps | CPU (s) | REF cycles |
+|---|---|---|---|---|---|---|---|---|
+| 1 ps | 1 | −2.47 | | 22.86 | 0.449 | 121,471 | 3,828 | 37.8 |
+| 2 ps | 1 | −2.31 | 0.21 (cycle 4) | 22.71 | 0.450 | 61,146 | 2,252 | 37.8 |
+| 3 ps | 1 | −2.38, still moving 0.02 ps a cycle | 0.19 (cycle 6) | 23.06 | 0.450 | 40,768 | 1,637 | 37.8 |
+
+Both coarser limits stay within 0.3 ps of the 1 ps run over the 24 cycles. The 3 ps run never
+settles, though. Its error creeps from −2.83 to −2.38 ps while the 1 ps and 2 ps runs are flat
+from the eighth cycle on, so a longer run would leave the 0.3 ps band. CI therefore uses 2 ps.
+
+`make step-check` repeats the 1 ps and 2 ps runs side by side and fails when DIV − REFD differs by
+more than 0.3 ps in any cycle. The table above comes from the three separate runs, and the target
+itself has not been run yet.
 
 ## Start-up
 
@@ -161,4 +279,40 @@ started disarmed.
 
 ## Known limits
 
-KNOWN
+- DJ at mid TRIM is far above 5 ps (22.7 ps at tt_25c, `loop` bench, CI run). REFD now passes a
+  copy of selgen's DIV flip-flop, and mdll_ctrl searches SDLY and TRIM with the sampler on the
+  mux output, but the logic and the circuits are not simulated together, so the loop bench still
+  runs at mid TRIM.
+- The whole transistor loop does not lock at ss_125c or ff_m40c (`loop` bench, CI run). At
+  ss_125c VCTRL runs out of the window to 0.66 V. At ff_m40c DIV − REFD alternates by 1.07 ps
+  from cycle to cycle, just over the lock test's 1 ps.
+- The whole loop of the present circuits has not been through CI. Its first runs (`loop` bench,
+  2 ps step limit, schematic) locked at no corner (see the design failures). At tt_25c and
+  ff_m40c DIV − REFD settled past the lock test's 10 ps, because the pump's 24-fin steering
+  switches, driven from the PFD's 2-fin outputs, left 0.15 fC a REF cycle on VCTRL at lock
+  (22 ps of static offset at PDAC 3, tt_25c, in a PFD and pump deck run outside CI). The switches
+  are now 8 fins. At ss_125c the PFD's reset node floated up by 0.19 V/ns during REF's high half
+  and UP fired again 1.5 ns after each edge, which ran VCTRL to the rail. The PFD's upper
+  precharge devices and keepers are now rvt.
+- K_f at the lock point spread from 0.40 /V (ss_125c, band 00000 at 0.44 V) to 3.95 /V
+  (ff_m40c) in the CI run's ring bench, so with the pump fixed the tracking bandwidth moved well
+  outside 8 to 15 MHz (model: 17.5 MHz at tt_25c and 62.9 MHz at ff_m40c). The pump DAC now lets
+  the calibration set I_cp from the loop's own gain, but at ff_m40c and N = 8 even PDAC 0 leaves
+  g well above 0.20 (see Loop bandwidth, second attempt).
+- At ss_125c the fastest band reached 4.71 GHz at the top of the control window in the CI run,
+  0.5 % above 4.6875 GHz, so the lock point sat at 0.44 V. The re-sized ring, built for 5.0 GHz
+  there (DR-10), has not been through CI.
+- K_s misses its 0.6 /V budget at ss_125c (1.26 /V) and ff_m40c (−0.83 /V) (ring bench, CI run).
+  The re-sized ring with its bias still misses it at two of its six lock points (see Ring supply
+  sensitivity, first attempt).
+- The bias V-to-I's noise through K_f dominates the random-jitter estimate at tt_25c and
+  ff_m40c (1.38 and 2.34 ps against its 1.0 ps budget), so the total at ff_m40c (2.42 ps) is over
+  the 2.1 ps budget, though inside the 3 ps stretch row.
+- The start-up bench does not yet hold the latched ring until FORCE (see Start-up).
+- At ss_125c the sampler's decision within about 1 ps of EARLY's split depends on its operating
+  point before the edge (see ipd, attempt 1: EARLY's split on the real mux output at ss_125c).
+- With I_acq = 0.10·I_cp the acquisition loop's worst phase margin over corners is about 38°
+  with the PFD's half-period delay, against 55°. The figure comes from a calculation, not a
+  simulation (see Acquisition margin with I_acq following PDAC).
+- The SLIP window grew to 33.6 ps at ss_125c with doubled wire loads (ipd bench on the earlier
+  circuits, run once).
