@@ -48,8 +48,9 @@ Xoff vdd 0 high low low high vbpcp vbncp pdac3 pdac2 pdac1 pdac0 low low
 * Help the operating point
 * ff_m40c finds no operating point with 1 TOhm shunts. The 10 GOhm shunts add at most
 * 45 pA to a probe, which the bench takes off. Each code starts from gmin stepping, because
-* a first Newton attempt from the last code rarely converges.
-.options rshunt=1e10 noopiter
+* a first Newton attempt from the last code rarely converges. With the 8-fin steering switches
+* tt_25c needs more than the default 50 iterations at the first point of code 12.
+.options rshunt=1e10 noopiter itl2=500
 
 .save i(vsense_gcal_up) i(vsense_gcal_down) i(vsense_both) i(vsense_off) v(control) v(pdac3) v(pdac2) v(pdac1) v(pdac0)
 * Sweep VCTRL over the window ends and centre inside, the code outside

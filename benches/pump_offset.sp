@@ -70,5 +70,6 @@ Xfilter vdd 0 vctrl acq lpf
 .meas tran q_net integ i(vsense) from={tend-judged*period} to={tend}
 .meas tran vctrl_end find v(vctrl) at={tend}
 .save v(vctrl) i(vsense) v(up) v(dn)
-.tran 0.5p {tend}
+* Start from 0 V, because ff_m40c finds no operating point with the PFD's inverters in the deck
+.tran 0.5p {tend} uic
 .end

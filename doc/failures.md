@@ -462,20 +462,41 @@ and a point that fails starts again from the kick run's bias levels.
 
 A device with nfin=0 makes ngspice crash with exit code -11.
 
-### Whole loop with the pump DAC: static offset above the lock test
+### Whole loop with the pump DAC: static offset from the pump's steering switches
 
 With the pump DAC, the re-sized ring and bias, the copied DIV flip-flop, the sampler on the mux
-output and the prescaler in the core, the whole transistor loop (loop bench, 2 ps step limit)
-locked at none of the three corners. At tt_25c (band 01010, preset 0.323 V, PDAC 3 for
-g = 0.207) DIV - REFD settled with g of about 0.2 towards +14.3 ps, past the lock test's 10 ps,
-and DJ was 14.5 ps at mid TRIM. At ff_m40c (PDAC 0, g = 0.265) it settled towards +33 ps. The
-offset scales about as 1/I_cp (0.14 fC at tt_25c, 0.20 fC at ff_m40c), which points at the pump's
-charge injection from its 24-fin steering switches, which does not scale with the code (the pump
-bench's short pulses already differ by 18 % at tt_25c). At ss_125c (band 00101, PDAC 7) DIV settled
-321 ps ahead of REFD after the rehearsal met a -40 ps phase error, which looks like injection on
-the wrong FB edge. This is open.
+output and the prescaler in the core, the whole transistor loop (loop bench, 2 ps step limit) first
+locked at none of the three corners. At tt_25c (PDAC 3, g = 0.207) DIV - REFD settled towards +14.3
+ps, past the lock test's 10 ps, and at ff_m40c (PDAC 0) towards +33 ps. The pump bench's single
+pulses pointed at charge injection, but they were taken while the pump's matching loop still rang
+after the preset, and a train of 20 equal UP and DN pulses from kit inverters left under 0.001 fC a
+cycle at codes 0, 3 and 7 (a variant of the pump pulse deck, not kept). The PFD and pump deck at
+lock (benches/pump_offset.sp, REF and DIV edges together through the real PFD, in a first form with
+DIV at REF's duty) left -0.15 fC a cycle at PDAC 3, a 22 ps offset. In the same deck with the sizes
+changed, the charge followed the steering switches' size, not the PFD's drive: 24-fin switches left
+-0.164 fC with 6-fin PFD outputs, 12-fin switches -0.051 fC, and 8-fin switches -0.016 fC (+1.7 ps,
+`benches/pump_offset.py tt_25c 3`). The switches are now 8 fins, with the replica's at one fin and
+the calibration legs' at two. The top code loses some headroom at ss_125c (72.5 uA against 79.8 uA
+at 0.325 V, 67 uA against 89 uA at 0.45 V), and the DAC's range there falls from x14.4 to x13.1.
 
-## Simulator and kit cells
+### PFD: the reset node leaked up at ss_125c
+
+At ss_125c the whole loop ran VCTRL to the supply, with DIV settling 321 ps ahead of REFD. The
+PFD's UP rose again about 1.5 ns after every REFD edge and stayed high until the next DIV edge.
+After the reset, the precharge node of each side floats low for the rest of the input's high
+half, and two off slvt PMOS (the upper precharge device and the keeper) leaked it up by 0.19 V/ns
+at 125 C until the evaluate node fell. Those two devices are now rvt on both sides, and the node
+stays within 2 mV of ground. The PFD bench missed this, because its DIV had REF's 50 % duty, so
+both sides fired again together and the net pulse stayed zero. DIV in that bench is now a 0.5 ns
+pulse as selgen gives, and the old PFD then reads a gain of 20 and no dead-zone-free sweep at
+ss_125c.
+
+### Pump calibration sweep: no operating point at code 12
+
+With the 8-fin switches the cp_gcal sweep stopped at tt_25c with "Transient op failed" at
+VCTRL = 0.2 V, code 12, the first point after the jump from code 11 at 0.45 V. Stepping the code
+inside and VCTRL outside moved the failure to ss_125c. The sweep keeps its order and allows 500
+iterations a point instead of 50, which passes at tt_25c in about four times the run time.
 
 ### Kit buffers stall the simulator
 
