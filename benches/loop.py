@@ -31,7 +31,9 @@ SDLY = "10000"
 PUMP_CODE = 6
 PHASE_ERROR = 10e-12
 JUDGED = 16
-INJECTIONS = 24
+# The pump DAC sets g near 0.2, so the first 30 ps take about 16 cycles to settle within a
+# picosecond, and the lock test judges the 16 after them.
+INJECTIONS = 32
 LEAD_CYCLES = 2
 FIRST_INJECTION = 9.6e-9
 WINDOW = (0.20, 0.45)

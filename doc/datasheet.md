@@ -240,7 +240,7 @@ CI runs the whole loop on transistors at N = 15 at every corner, in the bench `l
    the pump bench's I_cp at every code and C_t.
 3. A free run with injection and pump off finds the FB edges that will be replaced, and a
    rehearsal of the REF edges up to the first injection sets the REF delay for a 10 ps phase error.
-4. The loop is closed at mid TRIM and SDLY 10000 for 24 REF cycles, and the lock test judges the
+4. The loop is closed at mid TRIM and SDLY 10000 for 32 REF cycles, and the lock test judges the
    last 16.
 
 Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
