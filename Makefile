@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup logic logic-sweep model plots lock
+.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup pump-offset logic logic-sweep model plots lock
 
 all: test
 
@@ -57,6 +57,10 @@ logic-sweep: venv
 # Start the ring from its latched state at every corner
 startup: venv
 	for corner in tt_25c ss_125c ff_m40c; do $(PYTHON) benches/startup.py $$corner; done
+
+# Run the PFD and pump at lock at one corner (about 15 minutes a code)
+pump-offset: venv
+	$(PYTHON) benches/pump_offset.py $(CORNER)
 
 plots: venv
 	.venv/bin/pip install -q -r requirements-plots.txt

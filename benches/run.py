@@ -77,6 +77,11 @@ def main(argv):
         return 2
     corner = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_CORNER", "tt_25c")
     os.environ["SIGNOFF_CORNER"] = corner
+
+    # Lower the block benches' priority
+    # The whole-loop bench is the longest single run in sign-off and runs beside them.
+    if argv[1] == "blocks":
+        os.nice(10)
     printed = set()
     try:
         {"blocks": blocks, "loop": loop}[argv[1]](corner, printed)

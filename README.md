@@ -106,6 +106,7 @@ Other targets:
 | `make loop-full` | the same whole loop at a 1 ps step limit (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
 | `make startup` | the start-up bench (latched ring, bias ramp, FORCE) at every corner |
+| `make pump-offset CORNER=tt_25c` | the PFD and pump at lock: net charge a REF cycle and the static offset at PDAC 0, 3, 7 and 15 |
 | `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
 | `make logic-sweep` | 144 cold starts of the logic around its plant (N = 8 to 15, three tuning gains) |
 | `make model CORNER=ss_125c` | the behavioural model on the last sign-off run's block figures |

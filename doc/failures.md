@@ -479,6 +479,15 @@ changed, the charge followed the steering switches' size, not the PFD's drive: 2
 the calibration legs' at two. The top code loses some headroom at ss_125c (72.5 uA against 79.8 uA
 at 0.325 V, 67 uA against 89 uA at 0.45 V), and the DAC's range there falls from x14.4 to x13.1.
 
+### Whole loop: 24 REF cycles too short for g near 0.2
+
+With the 8-fin switches and the rvt PFD devices the tt_25c loop (PDAC 3, g = 0.206 from the pump
+table) settled to +0.2 ps, but the lock test failed on a cycle-to-cycle step of 1.96 ps in its 16
+judged cycles. The preset left the free-running ring 16.3 ps short a REF cycle, the first cycles
+after injection fell to -30 ps, and at g of about 0.2 the error was still moving by more than 1 ps
+a cycle at cycle 12 of 24. The old loop's g of 0.49 had settled within 24 cycles. The run now lasts
+32 REF cycles.
+
 ### PFD: the reset node leaked up at ss_125c
 
 At ss_125c the whole loop ran VCTRL to the supply, with DIV settling 321 ps ahead of REFD. The
