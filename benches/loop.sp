@@ -30,8 +30,11 @@ xstart 0 stimulus preset start INVx2_ASAP7_75t_R
 * bias inputs
 IREF vdd iref 10u
 * VPRE steps up twice by tune_delta when the ring is being tuned
-VPRE vpre 0 PWL(0 {vpre} {tune_step} {vpre} {tune_step+20p} {vpre+tune_delta}
+* It reaches the pump through 200 Ohm. An ideal source straight onto the off preset switch stopped
+* the ss_125c lock run at 22.5 ns, with the time step collapsed on the source's branch current.
+VPRE vpre_source 0 PWL(0 {vpre} {tune_step} {vpre} {tune_step+20p} {vpre+tune_delta}
 + {2*tune_step} {vpre+tune_delta} {2*tune_step+20p} {vpre+2*tune_delta})
+RPRE vpre_source vpre 200
 
 * clock tree root
 xroot 0 vdd clkout tree BUFx24_ASAP7_75t_R
