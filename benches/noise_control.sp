@@ -25,6 +25,8 @@ Xlpf vdd 0 vctrl low lpf
 Vforce vctrl 0 {vc} ac 1
 Hsense sense 0 Vforce 1
 
-* Shunt every node by 1 TOhm, as in the node-noise deck, for the cold corner's operating point.
-.options abstol=1e-10 vntol=1e-5 itl1=1000 rshunt=1e12
+* Shunt every node by 10 GOhm for the operating point
+* With the 8-fin steering switches, ff_m40c found no operating point at 1 TOhm (the pump's
+* preset inverter). The shunts move the sensed noise by under 0.1 % at tt_25c and ss_125c.
+.options abstol=1e-10 vntol=1e-5 itl1=1000 rshunt=1e10
 .end
