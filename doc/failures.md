@@ -500,6 +500,16 @@ both sides fired again together and the net pulse stayed zero. DIV in that bench
 pulse as selgen gives, and the old PFD then reads a gain of 20 and no dead-zone-free sweep at
 ss_125c.
 
+### CI run of dbaaf89: the control-noise deck at ff_m40c
+
+The first CI run of the revision (commit dbaaf89, clean clone, empty HOME) locked the whole
+transistor loop at all three corners, but its ff_m40c blocks bench stopped at the control-noise
+deck of the jitter bench with "Transient op failed" at the pump's preset inverter, so no ff_m40c
+block figure was printed and the sign-off ended in FAIL. The deck's 1 TOhm shunts are now 10 GOhm,
+which finds the operating point at ff_m40c and moves the sensed noise by under 0.1 % at tt_25c and
+ss_125c (the same deck run by hand in copies of that run's folders). The blocks bench took 91
+minutes at ff_m40c beside the three loop runs, against its 100-minute limit, which is now 150.
+
 ### Pump calibration sweep: no operating point at code 12
 
 With the 8-fin switches the cp_gcal sweep stopped at tt_25c with "Transient op failed" at
