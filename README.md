@@ -27,47 +27,39 @@ loop keeps the ring centred on N times the reference.
 
 ## Results
 
-Every figure is from the CI sign-off run (`make test` on a clean clone): a schematic simulation
-in ngspice on the ASAP7 models with 0.15 fF on every local net, the behavioural model fed by the
+Every figure is from a CI sign-off run (`make test` on a clean clone): a schematic simulation in
+ngspice on the ASAP7 models with 0.15 fF on every local net, the behavioural model fed by the
 block benches of the same run, or the control logic's own bench. Random jitter is an estimate.
-Rows that are not met stay open in `signoff/pending`. That run was made on the earlier circuits,
-before the pump DAC, the re-sized ring, the copied DIV flip-flop, the sampler on the mux output,
-SKIP, FORCE and the prescaler were added, and the next CI run will give the figures of the
-present ones.
+Rows that are not met stay open in `signoff/pending`. The figures are from the CI run of commit
+dbaaf89, the first of the present circuits. That run ended in SIGNOFF FAIL, because its ff_m40c
+blocks bench stopped at the control-noise deck's operating point (mended since, see the design
+failures), so no ff_m40c block or model figure was printed.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
-| highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
-| least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
-| lock at N = 15 | 1 | 1 | 0 | 0 | `loop`, whole transistor loop |
-| largest \|DIV − REFD\| over the judged cycles (ps) | ≤ 10 (lock test) | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 17.5 | 10.3 | 62.9 | `blocks`, model |
-| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 3.0 | 34.6 | 17.0 | `blocks`, model |
-| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.53 | 1.11 | 2.42 | `blocks`, jitter bench (estimate) |
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | | `blocks`, ring bench |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.53 | | `blocks`, ring bench |
+| least band overlap (%) | ≥ 8 | 93.8 | 32.1 | | `blocks`, ring bench |
+| lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, whole transistor loop |
+| largest \|DIV − REFD\| over the judged cycles (ps) | ≤ 10 (lock test) | 0.50 | 5.02 | 5.01 | `loop`, whole transistor loop |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 3.32 | 1.18 | 5.59 | `loop`, whole transistor loop |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.61 | | | `loop`, whole transistor loop |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.07 | | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 7.3 | 24.6 | | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | | `blocks`, jitter bench (estimate) |
 | logic bench failures | 0 | 0 | | | `logic`, around its REF-cycle plant |
 | unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
 
-CI runs the whole loop on transistors at every corner, with a 2 ps step limit that holds
-DIV − REFD within 0.3 ps of a 1 ps run at tt_25c (the datasheet's section on CPU cost). At tt_25c
-the loop settles within two REF cycles to DIV 2.3 ps ahead of REFD, a static offset of the pump
-and detector, and holds it. At ss_125c the lock point sits at 0.41 V near the top of the control
-window, VCTRL runs to 0.66 V and DIV settles 100 ps ahead of REFD. At ff_m40c the error
-alternates between −2.1 and −1.1 ps from cycle to cycle, a step of 1.07 ps against the 1 ps that
-the lock test allows. The loop's gain is highest there (K_f 3.13 /V at the lock point against
-1.84 /V at tt_25c, with about the same pump current). The pump DAC that is to even it out is now
-in the circuits, but the whole loop with it has not been through CI (the datasheet, Known
-limits). Both corners stay on the open list.
-
-DJ at mid TRIM misses its limit because in that run the DIV path ran about 23 ps behind the REFD
-path. REFD now passes a copy of selgen's DIV flip-flop. The control logic (mdll_ctrl) sets the
-pump code and trims SDLY and TRIM around its REF-cycle plant in its own bench, and the core now
-has the pump DAC and the sampler on the mux output that it drives. The logic and the circuits are
-not simulated together yet, so the transistor loop runs at mid TRIM. Cold start, spur, DJ over
-mismatch seeds and the model's agreement with the transistors need the logic co-simulated in the
-model and are not measured yet.
+CI runs the whole loop on transistors at every corner, with a 2 ps step limit, for 32 REF cycles,
+and the lock test judges the last 16. The loop picks the pump code nearest g = 0.20 from the
+core's K_f and the pump bench's table (PDAC 3 at tt_25c, 7 at ss_125c, 0 at ff_m40c). DIV − REFD
+settles to +0.2 ps at tt_25c, −4.2 ps at ss_125c and +5.0 ps at ff_m40c, the static offsets of
+the pump and detector at those codes. At ff_m40c the lowest code still gives g = 0.26, and its
+offset leaves 5.59 ps of DJ at mid TRIM. The control logic (mdll_ctrl) trims SDLY and TRIM around
+its REF-cycle plant in its own bench, but the logic and the circuits are not simulated together
+yet, so the transistor loop runs at mid TRIM. Cold start, spur, DJ over mismatch seeds and the
+model's agreement with the transistors need the logic co-simulated in the model and are not
+measured yet.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -92,9 +84,9 @@ make test
 ```
 
 `make test` runs the measurement tests, then `signoff run signoff/mdll.toml` whole, then prints
-`signoff/pending`. It took 2,813 s on 8 cores in the last CI run, over the 30-minute aim, because
-the whole transistor loop takes about 44 minutes a corner at its 2 ps step limit while the block
-benches, the jitter bench and the model run beside it. The last
+`signoff/pending`. The run of dbaaf89 took 91 minutes on 8 cores, three times the 30-minute aim,
+because the whole transistor loop takes 69 to 76 minutes a corner at its 2 ps step limit while the
+block benches, at a lower priority, run beside it. The last
 line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 
