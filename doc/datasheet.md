@@ -154,38 +154,40 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
 ## Results
 
-The rows of the specification at each corner. Ring, model and jitter figures are from the
-`blocks` bench of the CI sign-off run, and lock, DJ and power from the `loop` bench of the same
-run, the whole transistor loop at a 2 ps step limit. The model takes its parameters from the
-block benches of the same run at the same corner. That run was made on the earlier circuits,
-before the pump DAC, the re-sized ring, the copied DIV flip-flop, the sampler on the mux output,
-SKIP, FORCE and the prescaler were added, so the figures of this section and of the two that
-follow describe those earlier circuits.
+The rows of the specification at each corner, from the CI sign-off run of commit dbaaf89, the
+first of the present circuits. Ring, model and jitter figures are from its `blocks` bench, and
+lock, DJ and power from its `loop` bench, the whole transistor loop at a 2 ps step limit. The
+model takes its parameters from the block benches of the same run at the same corner. That run
+ended in SIGNOFF FAIL because its ff_m40c blocks bench stopped at the control-noise deck's
+operating point (mended since), so it printed no ff_m40c block or model figure.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.54 | 1.60 | 1.18 | `blocks`, ring bench |
-| highest frequency, fastest band (GHz) | ≥ 4.6875 | 5.95 | 4.71 | 7.04 | `blocks`, ring bench |
-| least band overlap (%) | ≥ 8 | 81.9 | 26.3 | 205 | `blocks`, ring bench |
-| lock at N = 15 | 1 | 1 | 0 | 0 | `loop`, whole transistor loop |
-| largest \|DIV − REFD\| over the judged cycles (ps), lock test ≤ 10 | | 2.31 | 100.5 | 2.11 | `loop`, whole transistor loop |
-| largest cycle-to-cycle change of DIV − REFD (ps), lock test ≤ 1 | | 0.002 | 0.44 | 1.07 | `loop`, whole transistor loop |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 22.7 | 125.0 | 16.9 | `loop`, whole transistor loop |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.45 | | | `loop`, whole transistor loop |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 17.5 | 10.3 | 62.9 | `blocks`, model |
-| supply jitter, 5 mV at 20 MHz, N = 15 (ps pk-pk) | ≤ 50 | 3.0 | 34.6 | 17.0 | `blocks`, model |
-| random jitter, 10 kHz to 156 MHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.53 | 1.11 | 2.42 | `blocks`, jitter bench |
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | | `blocks`, ring bench |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.53 | | `blocks`, ring bench |
+| least band overlap (%) | ≥ 8 | 93.8 | 32.1 | | `blocks`, ring bench |
+| lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, whole transistor loop |
+| largest \|DIV − REFD\| over the judged cycles (ps), lock test ≤ 10 | | 0.50 | 5.02 | 5.01 | `loop`, whole transistor loop |
+| largest cycle-to-cycle change of DIV − REFD (ps), lock test ≤ 1 | | 0.21 | 0.19 | 0.002 | `loop`, whole transistor loop |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 3.32 | 1.18 | 5.59 | `loop`, whole transistor loop |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.61 | | | `loop`, whole transistor loop |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.07 | | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz, N = 15 (ps pk-pk) | ≤ 50 | 7.3 | 24.6 | | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.80 | 1.14 | | `blocks`, jitter bench |
 | logic bench failures | 0 | 0 | | | `logic`, REF-cycle plant |
 | unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
 
-The model judges the bandwidth at N = 8 and 15 in the band that the band search keeps and in
-its neighbours, after choosing the pump code nearest g = 0.20. The pump DAC was not in that run's
-circuits, so the model scaled the pump bench's I_cp by 1.2 a code about code 4, and code 0
-(9.4 µA at tt_25c) was its floor. At tt_25c N = 8 (bands 30 and 31, g 0.29 and 0.27 at code 0)
-and ff_m40c (g 0.47 to 0.67 at code 0) that floor was still too high, while ss_125c calibrated to
-codes 3 to 12 and met the window. The model now takes I_cp at each code from the pump bench.
-Cold start, spur, DJ over mismatch seeds and the model's agreement with the transistors are not
+The loop bench picks the pump code nearest g = 0.20 from the core's K_f and the pump bench's
+table (PDAC 3 at tt_25c, 7 at ss_125c, 0 at ff_m40c). DIV − REFD settles to +0.2, −4.2 and
++5.0 ps, the static offsets of the pump and detector at those codes, and the ff_m40c offset at
+PDAC 0 leaves 5.59 ps of DJ at mid TRIM. The model judges the bandwidth at N = 8 and 15 in the
+band that the band search keeps and in its neighbours, after the same choice of pump code. Cold
+start, spur, DJ over mismatch seeds and the model's agreement with the transistors are not
 measured yet.
+
+The block figures below and the step-limit table further on are from the CI run of 71167e5, on
+the earlier circuits (before the pump DAC, the re-sized ring, the copied DIV flip-flop, the
+sampler on the mux output, SKIP, FORCE and the prescaler).
 
 Block figures, from each block's bench in the same run (schematic, wire loads ×1):
 
@@ -214,19 +216,19 @@ The jitter bench estimates random jitter from the ring's impulse sensitivity (32
 points of the cycle. Injection resets the ring's phase every REF cycle and the tracking loop
 high-passes VCTRL noise, and the sum is integrated from 10 kHz to 156 MHz. The reference
 source's own jitter is taken as zero, since it belongs to the user, while the reference path
-and the mux are counted. Every figure is an estimate from the CI run's `blocks` bench.
+and the mux are counted. Every figure is an estimate from the `blocks` bench of the CI run of
+dbaaf89, which printed none at ff_m40c.
 
 | source (ps rms) | budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| ring | 1.5 | 0.61 | 0.89 | 0.57 |
-| reference path and mux | 1.0 | 0.25 | 0.36 | 0.23 |
-| pump, filter and bias, through VCTRL | 1.0 | 1.38 | 0.57 | 2.34 |
-| clock buffer | 0.5 | 0.01 | 0.01 | 0.01 |
-| total | 2.1 | 1.53 | 1.11 | 2.42 |
+| ring | 1.5 | 0.52 | 0.70 | |
+| reference path and mux | 1.0 | 0.21 | 0.29 | |
+| pump, filter and bias, through VCTRL | 1.0 | 1.71 | 0.85 | |
+| clock buffer | 0.5 | 0.004 | 0.02 | |
+| total | 2.1 | 1.80 | 1.14 | |
 
 The ring's share stays inside its budget at a tenth of its power share (DR-16), so power is
-better spent on a quieter bias V-to-I, whose noise through K_f sets the total at tt_25c and
-ff_m40c.
+better spent on a quieter bias V-to-I, whose noise through K_f sets the total at tt_25c.
 
 ![phase noise by source](phase_noise.png)
 
@@ -279,29 +281,16 @@ started disarmed.
 
 ## Known limits
 
-- DJ at mid TRIM is far above 5 ps (22.7 ps at tt_25c, `loop` bench, CI run). REFD now passes a
-  copy of selgen's DIV flip-flop, and mdll_ctrl searches SDLY and TRIM with the sampler on the
-  mux output, but the logic and the circuits are not simulated together, so the loop bench still
-  runs at mid TRIM.
-- The whole transistor loop does not lock at ss_125c or ff_m40c (`loop` bench, CI run). At
-  ss_125c VCTRL runs out of the window to 0.66 V. At ff_m40c DIV − REFD alternates by 1.07 ps
-  from cycle to cycle, just over the lock test's 1 ps.
-- The whole loop of the present circuits has not been through CI. Its first runs (`loop` bench,
-  2 ps step limit, schematic) locked at no corner (see the design failures). At tt_25c and
-  ff_m40c DIV − REFD settled past the lock test's 10 ps, because the pump's 24-fin steering
-  switches, driven from the PFD's 2-fin outputs, left 0.15 fC a REF cycle on VCTRL at lock
-  (22 ps of static offset at PDAC 3, tt_25c, in a PFD and pump deck run outside CI). The switches
-  are now 8 fins. At ss_125c the PFD's reset node floated up by 0.19 V/ns during REF's high half
-  and UP fired again 1.5 ns after each edge, which ran VCTRL to the rail. The PFD's upper
-  precharge devices and keepers are now rvt.
-- K_f at the lock point spread from 0.40 /V (ss_125c, band 00000 at 0.44 V) to 3.95 /V
-  (ff_m40c) in the CI run's ring bench, so with the pump fixed the tracking bandwidth moved well
-  outside 8 to 15 MHz (model: 17.5 MHz at tt_25c and 62.9 MHz at ff_m40c). The pump DAC now lets
-  the calibration set I_cp from the loop's own gain, but at ff_m40c and N = 8 even PDAC 0 leaves
-  g well above 0.20 (see Loop bandwidth, second attempt).
-- At ss_125c the fastest band reached 4.71 GHz at the top of the control window in the CI run,
-  0.5 % above 4.6875 GHz, so the lock point sat at 0.44 V. The re-sized ring, built for 5.0 GHz
-  there (DR-10), has not been through CI.
+- The CI run of dbaaf89 ended in SIGNOFF FAIL: its ff_m40c blocks bench stopped at the
+  control-noise deck's operating point, so no ff_m40c ring, model or jitter figure was printed.
+  The deck's shunts are now 10 GOhm, which finds that operating point, but this has not been
+  through CI.
+- DJ at mid TRIM is 5.59 ps at ff_m40c (3.32 ps at tt_25c, 1.18 ps at ss_125c, `loop` bench,
+  CI run of dbaaf89), where PDAC 0 still gives g = 0.26 and DIV settles 5.0 ps behind REFD.
+  mdll_ctrl searches SDLY and TRIM with the sampler on the mux output, but the logic and the
+  circuits are not simulated together, so the loop bench runs at mid TRIM.
+- At ff_m40c and N = 8 even PDAC 0 is expected to leave g well above 0.20 (see Loop bandwidth,
+  second attempt); the model's bandwidth there has not been printed by a CI run.
 - K_s misses its 0.6 /V budget at ss_125c (1.26 /V) and ff_m40c (−0.83 /V) (ring bench, CI run).
   The re-sized ring with its bias still misses it at two of its six lock points (see Ring supply
   sensitivity, first attempt).
