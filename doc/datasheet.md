@@ -291,12 +291,12 @@ started disarmed.
   circuits are not simulated together, so the loop bench runs at mid TRIM.
 - At ff_m40c and N = 8 even PDAC 0 is expected to leave g well above 0.20 (see Loop bandwidth,
   second attempt); the model's bandwidth there has not been printed by a CI run.
-- K_s misses its 0.6 /V budget at ss_125c (1.26 /V) and ff_m40c (−0.83 /V) (ring bench, CI run).
-  The re-sized ring with its bias still misses it at two of its six lock points (see Ring supply
-  sensitivity, first attempt).
-- The bias V-to-I's noise through K_f dominates the random-jitter estimate at tt_25c and
-  ff_m40c (1.38 and 2.34 ps against its 1.0 ps budget), so the total at ff_m40c (2.42 ps) is over
-  the 2.1 ps budget, though inside the 3 ps stretch row.
+- K_s misses its 0.6 /V budget at the N = 15 lock point at ss_125c (0.83 /V; 0.45 /V at N = 8,
+  and −0.14 and 0.25 /V at tt_25c, ring bench, CI run of dbaaf89). The bench's attempt is in Ring
+  supply sensitivity, first attempt.
+- The bias V-to-I's noise through K_f dominates the random-jitter estimate at tt_25c (1.71 ps
+  against its 1.0 ps budget, 1.80 ps in all, CI run of dbaaf89), inside the 2.1 ps total budget
+  and the 3 ps stretch row there.
 - The start-up bench does not yet hold the latched ring until FORCE (see Start-up).
 - At ss_125c the sampler's decision within about 1 ps of EARLY's split depends on its operating
   point before the edge (see ipd, attempt 1: EARLY's split on the real mux output at ss_125c).
