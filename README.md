@@ -64,6 +64,9 @@ measured yet.
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
 
+Both plots are drawn by `doc/plots.py` from the tt_25c ring and loop benches of the CI run of
+dbaaf89 (schematic).
+
 ## Running it
 
 You need the machine's tools: `ngspice` (45, with the OSDI BSIM-CMG model of the kit), the ASAP7
