@@ -359,3 +359,58 @@ def test_differential_edges_of_a_four_stage_sine():
     rises = np.sort(edges[classes == "1rise"])
     assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, PERIOD), rel=1e-6)
     assert rises[0] == pytest.approx(PERIOD / 8, rel=1e-4)
+
+
+def band_table(top_hz, ratio, slope):
+    """Tuning points of every band: preset frequency top_hz * ratio**band, bent parabola."""
+    def tune(band):
+        preset = top_hz * ratio ** band
+        return [preset * (1 + slope * (v - 0.325) - 2.0 * (v - 0.325) ** 2) for v in bench.CURVE_VOLTS]
+    return tune
+
+
+def test_preset_frequency_on_a_known_parabola():
+    print("bench: frequency at the preset from three tuning points")
+    volts = np.array(bench.CURVE_VOLTS)
+    frequencies = 4e9 * (1 + 1.5 * (volts - 0.325) - 2.0 * (volts - 0.325) ** 2)
+    assert bench.preset_frequency(volts, frequencies) == pytest.approx(4e9, rel=1e-9)
+    assert bench.preset_frequency(volts, frequencies, preset=0.35) == pytest.approx(
+        4e9 * (1 + 1.5 * 0.025 - 2.0 * 0.025 ** 2), rel=1e-9)
+    with pytest.raises(MeasureError):
+        bench.preset_frequency(volts, frequencies[::-1])
+    with pytest.raises(MeasureError):
+        bench.preset_frequency(volts[:2], frequencies[:2])
+    with pytest.raises(MeasureError):
+        bench.preset_frequency(volts, [4e9, np.nan, 5e9])
+
+
+@pytest.mark.parametrize("top_hz, ratio", [(9.0e9, 0.955), (8.2e9, 0.962), (5.2e9, 0.99)])
+def test_lock_point_takes_the_band_nearest_at_the_preset(monkeypatch, top_hz, ratio):
+    print(f"bench: band search on a table from {top_hz / 1e9:g} GHz, ratio {ratio}")
+    monkeypatch.setattr(bench, "log", lambda message: None)
+    tune = band_table(top_hz, ratio, slope=3.0)
+    tuned = []
+
+    def counted(band):
+        tuned.append(band)
+        return tune(band)
+
+    band, control, gain = bench.lock_point(None, tune=counted)
+    presets = top_hz * ratio ** np.arange(32)
+    expected = int(np.argmin(np.abs(presets - bench.TARGET_HZ)))
+    assert band == expected
+    assert len(tuned) <= bench.SEARCHES
+    assert len(set(tuned)) == len(tuned)
+    assert abs(control - 0.325) < 0.05
+    # the first band tuned reaches the target too, but further from the preset
+    first = tune(tuned[0])
+    if tuned[0] != expected and first[0] <= bench.TARGET_HZ <= first[-1]:
+        assert abs(bench.preset_frequency(bench.CURVE_VOLTS, first) - bench.TARGET_HZ) > \
+            abs(presets[expected] - bench.TARGET_HZ)
+
+
+def test_lock_point_fails_when_no_band_reaches(monkeypatch):
+    print("bench: band search with every band too slow must fail")
+    monkeypatch.setattr(bench, "log", lambda message: None)
+    with pytest.raises(spice.SimulationError):
+        bench.lock_point(None, tune=band_table(3.0e9, 0.99, slope=0.5))
