@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup pump-offset logic logic-sweep model plots lock
+.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
 
 all: test
 
@@ -41,6 +41,14 @@ loop-full: venv
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv
 	$(PYTHON) benches/step_check.py $(CORNER)
+
+# Take the control logic through the stock OpenROAD flow and simulate its routed netlist
+flow: venv
+	$(PYTHON) flow/run.py
+
+# Draw doc/layout.png from the last flow run
+layout:
+	$(PYTHON_EXE) flow/layout_png.py
 
 # Run the model on the block figures of the last sign-off run
 model: venv
