@@ -10,8 +10,8 @@ set_clock_uncertainty 20.0 [get_clocks clk]
 set_clock_transition 20.0 [get_clocks clk]
 
 # Prescaler carry domain
-# CARRY toggles once every 16 ring cycles. The period is 16 cycles at 11.25 GHz, the rate to
-# which the divider and prescaler are tested, above the fastest band at every corner.
+# CARRY rises once every 16 ring cycles. The period is 16 cycles at 11.25 GHz, the highest rate
+# at which the divider bench toggles.
 set carry_period 1422.0
 create_clock -name carry -period $carry_period [get_ports CARRY]
 set_clock_uncertainty 20.0 [get_clocks carry]
@@ -41,7 +41,8 @@ set_input_delay -clock clk -min 0.0 [get_ports {Q[*]}]
 
 # Register port and reset
 # The host drives addr, wdata, we and rst_n from its own REF-domain flip-flops and samples rdata
-# and the status bits on the next edge, with 40 % of the period on each side.
+# and the status bits on the next edge, with 40 % of the period on each side. Its clock is
+# taken at the clk port, without this block's tree, which is the harder case for hold.
 set host_ports [get_ports {addr[*] wdata[*] we rst_n}]
 set_input_delay -clock clk -max [expr {0.40 * $period}] $host_ports
 set_input_delay -clock clk -min 0.0 $host_ports
@@ -50,9 +51,9 @@ set_output_delay -clock clk -max [expr {0.40 * $period}] $status_ports
 set_output_delay -clock clk -min 0.0 $status_ports
 
 # Codes and modes to the analog blocks
-# selgen retimes INJ_EN, SKIP and FORCE, and the divider loads NSEL, as early as two ring
-# cycles at 2.5 GHz before the next REF edge (800 ps), and the prescaler starts and stops on
-# the first ring edge after CNT_EN. Every analog output is held to that quarter period.
+# selgen samples INJ_EN, SKIP and FORCE with the divider's mod pulse, taken as up to two ring
+# cycles at 2.5 GHz (800 ps) ahead of the next REF edge. Every analog output is held to that
+# quarter period, which also covers NSEL at the divider and CNT_EN at the prescaler.
 set analog_ports [get_ports {BAND[*] TRIM[*] SDLY[*] PDAC[*] NSEL[*] INJ_EN SKIP FORCE GCALUP GCALDN
                              CNT_EN ACQ PRESET CP_EN BIAS_EN}]
 set_output_delay -clock clk -max [expr {0.25 * $period}] $analog_ports
