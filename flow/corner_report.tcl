@@ -12,6 +12,6 @@ foreach corner $::env(CORNERS) {
   set handle [open $corner_file a]
   puts $handle "corner $corner"
   close $handle
-  report_checks -path_delay max -corner $corner -group_path_count 1 -format end >> $corner_file
-  report_checks -path_delay min -corner $corner -group_path_count 1 -format end >> $corner_file
+  report_checks -path_delay max -corner $corner -group_path_count 1 -format end -digits 4 >> $corner_file
+  report_checks -path_delay min -corner $corner -group_path_count 1 -format end -digits 4 >> $corner_file
 }

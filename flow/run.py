@@ -78,8 +78,10 @@ def group_slacks(section):
             if check is None:
                 raise FlowError(f"a slack outside any path group: {line.strip()}")
             slack = float(row.group(1))
-            if (slack < 0) != (row.group(2) == "VIOLATED"):
+            if row.group(1).startswith("-") != (row.group(2) == "VIOLATED"):
                 raise FlowError(f"slack and verdict disagree: {line.strip()}")
+            if slack == 0 and row.group(2) == "VIOLATED":
+                raise FlowError(f"a violated path rounds to zero slack: {line.strip()}")
             slacks[check].append(slack)
             check = None
     if check is not None:

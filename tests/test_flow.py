@@ -83,6 +83,8 @@ def test_slack_without_units_fails():
 def test_slack_garbled_fails():
     with pytest.raises(FlowError, match="disagree"):
         flow.corner_slacks(CORNERS.replace("-12.50 (VIOLATED)", "12.50 (VIOLATED)"))
+    with pytest.raises(FlowError, match="rounds to zero"):
+        flow.corner_slacks(CORNERS.replace("-12.50 (VIOLATED)", "-0.00 (VIOLATED)"))
     with pytest.raises(FlowError, match="no slack"):
         flow.corner_slacks(CORNERS.replace("150.02 (MET)", "150.02"))
     with pytest.raises(FlowError):
