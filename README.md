@@ -31,24 +31,36 @@ Every figure is from a CI sign-off run (`make test` on a clean clone): a schemat
 ngspice on the ASAP7 models with 0.15 fF on every local net, the behavioural model fed by the
 block benches of the same run, or the control logic's own bench. Random jitter is an estimate.
 Rows that are not met stay open in `signoff/pending`. The figures are from the CI run of commit
-dbaaf89, the first of the present circuits. That run ended in SIGNOFF FAIL, because its ff_m40c
-blocks bench stopped at the control-noise deck's operating point (mended since, see the design
-failures), so no ff_m40c block or model figure was printed.
+113700d, which printed every block, model and loop row at all three corners and ended in
+SIGNOFF FAIL on one row that was not on the open list, random jitter at ff_m40c (see below).
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | | `blocks`, ring bench |
-| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.53 | | `blocks`, ring bench |
-| least band overlap (%) | ≥ 8 | 93.8 | 32.1 | | `blocks`, ring bench |
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | 1.21 | `blocks`, ring bench |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.53 | 10.20 | `blocks`, ring bench |
+| least band overlap (%) | ≥ 8 | 93.8 | 32.1 | 206.6 | `blocks`, ring bench |
 | lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, whole transistor loop |
 | largest \|DIV − REFD\| over the judged cycles (ps) | ≤ 10 (lock test) | 0.50 | 5.02 | 5.01 | `loop`, whole transistor loop |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 3.32 | 1.18 | 5.59 | `loop`, whole transistor loop |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 3.32 | 1.18 | **5.59** | `loop`, whole transistor loop |
 | power at 4.6875 GHz (mW) | ≤ 8 | 0.61 | | | `loop`, whole transistor loop |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.07 | | `blocks`, model |
-| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 7.3 | 24.6 | | `blocks`, model |
-| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | | `blocks`, jitter bench (estimate) |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.07 | **44.6** | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 7.3 | 24.6 | 10.2 | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | **4.10** | `blocks`, jitter bench (estimate) |
 | logic bench failures | 0 | 0 | | | `logic`, around its REF-cycle plant |
 | unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
+| mdll_ctrl routing violations | 0 | 0 | | | `flow`, routed layout |
+| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.060 / 0.365 | | | `flow`, routed layout, extracted parasitics |
+| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, routed layout, extracted parasitics |
+
+The flow figures are from a `signoff sim signoff/mdll.toml flow` run of commit 61ca7ec, not yet
+from a CI run. Figures in bold miss their row. All three come from the loop gain at ff_m40c. Even the pump DAC's
+lowest code (6.2 µA there) leaves g = 0.57 at N = 8 in the slowest bands and 0.31 at N = 15, where
+calibration aims at 0.20, so the model's bandwidth is 44.6 MHz. The DAC must reach about three
+times lower (six codes of 1.2), which the present range can afford, because ss_125c uses codes 5
+to 8. The jitter bench of that run also locked its ring in band 11, the first band that reaches
+4.6875 GHz, where K_f is 5.3 /V at 0.29 V, while band search settles on band 16 with K_f 3.6 /V at
+0.33 V. The bench now takes the band that band search takes (band 16 at 0.323 V and K_f 3.85 /V in a
+hand run of `benches/noise.py ff_m40c`), which has not yet been through CI.
 
 CI runs the whole loop on transistors at every corner, with a 2 ps step limit, for 32 REF cycles,
 and the lock test judges the last 16. The loop picks the pump code nearest g = 0.20 from the
@@ -65,7 +77,7 @@ measured yet.
 ![lock transient](doc/lock_transient.png)
 
 Both plots are drawn by `doc/plots.py` from the tt_25c ring and loop benches of the CI run of
-dbaaf89 (schematic).
+dbaaf89 (schematic), whose circuits and figures at tt_25c equal those of 113700d.
 
 ## Running it
 
@@ -87,9 +99,11 @@ make test
 ```
 
 `make test` runs the measurement tests, then `signoff run signoff/mdll.toml` whole, then prints
-`signoff/pending`. The run of dbaaf89 took 91 minutes on 8 cores, three times the 30-minute aim,
-because the whole transistor loop takes 69 to 76 minutes a corner at its 2 ps step limit while the
-block benches, at a lower priority, run beside it. The last
+`signoff/pending`. The sign-off of 113700d took 106 minutes on 8 cores, three times the 30-minute
+aim. The whole transistor loop takes 74 to 80 minutes a corner at its 2 ps step limit, and the
+block benches, at a lower priority beside it, took up to 106 minutes at ff_m40c, most of it in the
+ring bench's 32 bands (83 minutes) and the prescaler bench (64 minutes). Other simulations
+shared the machine for the first 40 minutes of that run. The last
 line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 
@@ -103,6 +117,7 @@ Other targets:
 | `make startup` | the start-up bench (latched ring, bias ramp, FORCE) at every corner |
 | `make pump-offset CORNER=tt_25c` | the PFD and pump at lock: net charge a REF cycle and the static offset at PDAC 0, 3, 7 and 15 |
 | `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
+| `make flow` | mdll_ctrl through the stock OpenROAD flow, its slack at both libraries, and its routed netlist in Icarus (about 20 minutes) |
 | `make logic-sweep` | 144 cold starts of the logic around its plant (N = 8 to 15, three tuning gains) |
 | `make model CORNER=ss_125c` | the behavioural model on the last sign-off run's block figures |
 | `make plots` | the plots in `doc/` from the last runs |
@@ -112,3 +127,4 @@ Other targets:
 - [Datasheet](doc/datasheet.md): ports, operation, every figure with the run that made it.
 - [Design review](doc/design_review.rst): faults found in the plan and what covers each.
 - [Design failures](doc/failures.md): each failed attempt with its cause and fix.
+- [Logic layout flow](doc/flow.md): mdll_ctrl through OpenROAD, its constraints, slack and layout.

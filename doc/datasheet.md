@@ -154,60 +154,68 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
 ## Results
 
-The rows of the specification at each corner, from the CI sign-off run of commit dbaaf89, the
-first of the present circuits. Ring, model and jitter figures are from its `blocks` bench, and
-lock, DJ and power from its `loop` bench, the whole transistor loop at a 2 ps step limit. The
-model takes its parameters from the block benches of the same run at the same corner. That run
-ended in SIGNOFF FAIL because its ff_m40c blocks bench stopped at the control-noise deck's
-operating point (mended since), so it printed no ff_m40c block or model figure.
+The rows of the specification at each corner, from the CI sign-off run of commit 113700d. Ring,
+model and jitter figures are from its `blocks` bench, and lock, DJ and power from its `loop`
+bench, the whole transistor loop at a 2 ps step limit. The model takes its parameters from the
+block benches of the same run at the same corner. That run ended in SIGNOFF FAIL on random
+jitter at ff_m40c, which was not on the open list.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | | `blocks`, ring bench |
-| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.53 | | `blocks`, ring bench |
-| least band overlap (%) | ≥ 8 | 93.8 | 32.1 | | `blocks`, ring bench |
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | 1.21 | `blocks`, ring bench |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.53 | 10.20 | `blocks`, ring bench |
+| least band overlap (%) | ≥ 8 | 93.8 | 32.1 | 206.6 | `blocks`, ring bench |
 | lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, whole transistor loop |
 | largest \|DIV − REFD\| over the judged cycles (ps), lock test ≤ 10 | | 0.50 | 5.02 | 5.01 | `loop`, whole transistor loop |
 | largest cycle-to-cycle change of DIV − REFD (ps), lock test ≤ 1 | | 0.21 | 0.19 | 0.002 | `loop`, whole transistor loop |
 | DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | 3.32 | 1.18 | 5.59 | `loop`, whole transistor loop |
 | power at 4.6875 GHz (mW) | ≤ 8 | 0.61 | | | `loop`, whole transistor loop |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.07 | | `blocks`, model |
-| supply jitter, 5 mV at 20 MHz, N = 15 (ps pk-pk) | ≤ 50 | 7.3 | 24.6 | | `blocks`, model |
-| random jitter, 10 kHz to 156 MHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.80 | 1.14 | | `blocks`, jitter bench |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.07 | 44.6 | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz, N = 15 (ps pk-pk) | ≤ 50 | 7.3 | 24.6 | 10.2 | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.80 | 1.14 | 4.10 | `blocks`, jitter bench |
 | logic bench failures | 0 | 0 | | | `logic`, REF-cycle plant |
 | unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test |
+| mdll_ctrl routing violations | 0 | 0 | | | `flow`, routed layout |
+| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.060 / 0.365 | | | `flow`, extracted layout |
+| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, extracted layout |
+
+The three flow rows come from a `signoff sim signoff/mdll.toml flow` run of commit 61ca7ec (see
+the logic layout flow), not yet from a CI run. The routed netlist passes the reset test and the
+twelve cases of the self-checking bench in that run, as the RTL does.
 
 The loop bench picks the pump code nearest g = 0.20 from the core's K_f and the pump bench's
 table (PDAC 3 at tt_25c, 7 at ss_125c, 0 at ff_m40c). DIV − REFD settles to +0.2, −4.2 and
 +5.0 ps, the static offsets of the pump and detector at those codes, and the ff_m40c offset at
 PDAC 0 leaves 5.59 ps of DJ at mid TRIM. The model judges the bandwidth at N = 8 and 15 in the
-band that the band search keeps and in its neighbours, after the same choice of pump code. Cold
-start, spur, DJ over mismatch seeds and the model's agreement with the transistors are not
-measured yet.
-
-The block figures below and the step-limit table further on are from the CI run of 71167e5, on
-the earlier circuits (before the pump DAC, the re-sized ring, the copied DIV flip-flop, the
-sampler on the mux output, SKIP, FORCE and the prescaler).
+band that the band search keeps and in its neighbours, after the same choice of pump code. At
+ff_m40c the lowest code still gives g = 0.57 at N = 8 (bands 30 and 31) and 0.31 at N = 15, so
+the bandwidth reaches 44.6 MHz there, while tt_25c uses codes 0 to 2 and ss_125c codes 5 to 8.
+The jitter bench of that run locked its ring at ff_m40c in band 11, the first band that reaches
+4.6875 GHz, at 0.29 V where K_f is 5.3 /V. Band search settles on band 16 there (K_f 3.6 /V at
+0.33 V), and the bench now takes the band that band search takes (see Known limits). Cold start,
+spur, DJ over mismatch seeds and the model's agreement with the transistors are not measured yet.
 
 Block figures, from each block's bench in the same run (schematic, wire loads ×1):
 
 | figure | tt_25c | ss_125c | ff_m40c | bench |
 |---|---|---|---|---|
-| K_f at the lock point (1/V) | 2.13 | 0.40 | 3.95 | ring |
-| K_s at the lock point (1/V), budget 0.6 | 0.10 | 1.26 | −0.83 | ring |
-| ring power (mW) | 0.092 | 0.070 | 0.126 | ring |
-| pump up/down mismatch over the window (%) | 0.27 | 1.43 | 0.06 | cp |
-| I_cp up at 0.325 V (µA) | 19.6 | 19.2 | 20.0 | cp |
-| divider toggles right up to (GHz) | ≥ 11.25 | ≥ 11.25 | ≥ 11.25 | divider |
-| SEL clearance at N = 15 (ps), target T/4 − 10 ps = 43.3 | 46.0 | 40.8 | 48.9 | selgen |
-| DIV flip-flop delay (ps) | 28.2 | 37.6 | 21.8 | selgen |
+| lock band at 4.6875 GHz | 10 | 5 | 16 | ring |
+| VCTRL at the lock point (V) | 0.321 | 0.325 | 0.329 | ring |
+| K_f at the lock point (1/V) | 2.28 | 1.11 | 3.56 | ring |
+| K_s at the lock point (1/V), budget 0.6 | 0.25 | 0.83 | −0.38 | ring |
+| ring power (mW) | 0.150 | 0.106 | 0.216 | ring |
+| prescaler count error, worst (counts) | 1 | 0 | 1 | prescale |
+| pump up/down mismatch over the window (%) | 1.18 | 2.97 | 0.41 | cp |
+| I_cp up at 0.325 V, PDAC 8 (µA) | 23.4 | 23.3 | 26.2 | cp |
+| I_cp at PDAC 0 and 15 (µA) | 5.49, 80.4 | 5.50, 72.2 | 6.16, 91.1 | cp |
+| I_acq / I_cp | 0.100 | 0.101 | 0.100 | cp |
+| SEL clearance at N = 15 (ps), target T/4 − 10 ps = 43.3 | 48.4 | 46.7 | 49.3 | selgen |
+| DIV flip-flop delay (ps) | 29.2 | 39.2 | 22.7 | selgen |
 | DCDL step, least to largest (ps) | 1.17 to 1.20 | 1.34 to 1.39 | 1.08 to 1.11 | refpath |
 | DCDL range about mid code (ps) | −38.1, +36.6 | −44.0, +42.1 | −35.2, +33.8 | refpath |
-| PFD reset pulse at zero error (ps) | 28.2 | 37.0 | 22.6 | pfd |
+| REFD path against the DIV path at mid TRIM (ps), within ±8 | −2.30 | −2.64 | −1.71 | refpath |
+| PFD reset pulse at zero error (ps) | 27.3 | 35.8 | 21.9 | pfd |
 | SLIP window W (ps), 12 to 26 | 17.5 | 23.8 | 13.3 | ipd |
-
-The SEL clearance at ss_125c misses its target by 2.5 ps measured single-ended. Measured between
-the crossings of SEL − SELB and N3 − P3, which the multiplexer switches on, it is 46.6 ps.
 
 ## Random jitter by source
 
@@ -217,15 +225,16 @@ points of the cycle. Injection resets the ring's phase every REF cycle and the t
 high-passes VCTRL noise, and the sum is integrated from 10 kHz to 156 MHz. The reference
 source's own jitter is taken as zero, since it belongs to the user, while the reference path
 and the mux are counted. Every figure is an estimate from the `blocks` bench of the CI run of
-dbaaf89, which printed none at ff_m40c.
+113700d. At ff_m40c that run's bench locked its ring in band 11 (K_f 5.3 /V) rather than in band
+16, where band search settles (see Results).
 
 | source (ps rms) | budget | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| ring | 1.5 | 0.52 | 0.70 | |
-| reference path and mux | 1.0 | 0.21 | 0.29 | |
-| pump, filter and bias, through VCTRL | 1.0 | 1.71 | 0.85 | |
-| clock buffer | 0.5 | 0.004 | 0.02 | |
-| total | 2.1 | 1.80 | 1.14 | |
+| ring | 1.5 | 0.52 | 0.70 | 0.53 |
+| reference path and mux | 1.0 | 0.21 | 0.29 | 0.21 |
+| pump, filter and bias, through VCTRL | 1.0 | 1.71 | 0.85 | 4.06 |
+| clock buffer | 0.5 | 0.004 | 0.02 | 0.008 |
+| total | 2.1 | 1.80 | 1.14 | 4.10 |
 
 The ring's share stays inside its budget at a tenth of its power share (DR-16), so power is
 better spent on a quieter bias V-to-I, whose noise through K_f sets the total at tt_25c.
@@ -281,21 +290,23 @@ started disarmed.
 
 ## Known limits
 
-- The CI run of dbaaf89 ended in SIGNOFF FAIL: its ff_m40c blocks bench stopped at the
-  control-noise deck's operating point, so no ff_m40c ring, model or jitter figure was printed.
-  The deck's shunts are now 10 GOhm, which finds that operating point, but this has not been
-  through CI.
+- At ff_m40c the pump DAC's lowest code is too strong. It leaves g = 0.57 at N = 8 and 0.31 at
+  N = 15, so the model's bandwidth is 44.6 MHz (limit 15), and the loop's random-jitter share
+  through VCTRL is the largest there (CI run of 113700d). The DAC must reach about three times
+  lower, which the codes unused at ss_125c allow.
 - DJ at mid TRIM is 5.59 ps at ff_m40c (3.32 ps at tt_25c, 1.18 ps at ss_125c, `loop` bench,
-  CI run of dbaaf89), where PDAC 0 still gives g = 0.26 and DIV settles 5.0 ps behind REFD.
+  CI run of 113700d), where PDAC 0 still gives g = 0.26 and DIV settles 5.0 ps behind REFD.
   mdll_ctrl searches SDLY and TRIM with the sampler on the mux output, but the logic and the
   circuits are not simulated together, so the loop bench runs at mid TRIM.
-- At ff_m40c and N = 8 even PDAC 0 is expected to leave g well above 0.20 (see Loop bandwidth,
-  second attempt); the model's bandwidth there has not been printed by a CI run.
-- K_s misses its 0.6 /V budget at the N = 15 lock point at ss_125c (0.83 /V; 0.45 /V at N = 8,
-  and −0.14 and 0.25 /V at tt_25c, ring bench, CI run of dbaaf89). The bench's attempt is in Ring
+- The random-jitter estimate at ff_m40c was 4.10 ps in the CI run of 113700d, with the jitter
+  bench's ring locked in band 11 (K_f 5.3 /V at 0.29 V). The bench now locks in the band that band
+  search chooses (band 16, K_f 3.85 /V in a hand run of `benches/noise.py ff_m40c`), which has
+  not yet been through CI.
+- K_s misses its 0.6 /V budget at the N = 15 lock point at ss_125c (0.83 /V; 0.25 /V at tt_25c and
+  −0.38 /V at ff_m40c, ring bench, CI run of 113700d). The bench's attempt is in Ring
   supply sensitivity, first attempt.
 - The bias V-to-I's noise through K_f dominates the random-jitter estimate at tt_25c (1.71 ps
-  against its 1.0 ps budget, 1.80 ps in all, CI run of dbaaf89), inside the 2.1 ps total budget
+  against its 1.0 ps budget, 1.80 ps in all, CI run of 113700d), inside the 2.1 ps total budget
   and the 3 ps stretch row there.
 - The start-up bench does not yet hold the latched ring until FORCE (see Start-up).
 - At ss_125c the sampler's decision within about 1 ps of EARLY's split depends on its operating

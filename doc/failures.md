@@ -510,6 +510,37 @@ which finds the operating point at ff_m40c and moves the sensed noise by under 0
 ss_125c (the same deck run by hand in copies of that run's folders). The blocks bench took 91
 minutes at ff_m40c beside the three loop runs, against its 100-minute limit, which is now 150.
 
+### Jitter bench: ring locked in the wrong band at ff_m40c
+
+The CI run of 113700d gave 4.10 ps of random jitter at ff_m40c against the 4 ps row, 4.06 ps of
+it through VCTRL. The jitter bench took the first band that reached 4.6875 GHz inside its three
+tuning points (band 11, locked at 0.29 V with K_f = 5.3 /V), while band search, the ring bench
+and the loop bench settle on the band nearest the target at the preset VCTRL (band 16, K_f 3.6 /V
+at 0.33 V). VCTRL noise reaches the output through K_f, so the estimate was made at a worse point
+than the IP runs at. The bench now tunes bands until the target lies between two neighbours at
+the preset and keeps the nearest, as band search does.
+
+### Pump DAC too strong at ff_m40c
+
+In the same run the model's bandwidth at ff_m40c was 44.6 MHz against 8 to 15. There K_f is high
+in the slow bands used at N = 8, and the lowest code (6.2 µA) still gives g = 0.57 at N = 8 and
+0.31 at N = 15, while tt_25c uses codes 0 to 2 and ss_125c codes 5 to 8. The DAC's ×15 span was
+set from the spread measured on the first loop (5.2 to 41 µA), which missed the slow bands at ff.
+The range has to move down by about six codes of 1.2.
+
+### Flow: hold repair stopped on the kit's adder cells
+
+Hold repair after the clock tree stopped with ODB-1200 ("InsertBufferBeforeLoads: Load pin
+'_5018_/SN' is not connected") on an HAxp5 half adder. The kit's half and full adders time their
+SN output from their CON output, so OpenROAD treats SN as a load on the CON net. The flow's
+configuration now leaves ADDER_MAP_FILE empty, so ABC maps the adders from plain cells.
+
+### Flow: reset bound into the CARRY domain
+
+The first maximum-delay bound from rst_n into the prescaler's CARRY domain counted the port's
+1280 ps input delay against a 1422 ps limit and showed −401.6 ps before placement. The bound is
+now the input delay plus one CARRY period, since the prescaler is stopped while rst_n is low.
+
 ### Pump calibration sweep: no operating point at code 12
 
 With the 8-fin switches the cp_gcal sweep stopped at tt_25c with "Transient op failed" at
