@@ -23,7 +23,7 @@ STEP = 1e-12
 # lock point search
 CURVE_VOLTS = (0.25, 0.35, 0.45)
 CURVE_SEGMENTS = ((1.0e-9, 0.5e-9), (1.2e-9, 0.5e-9), (1.1e-9, 0.5e-9))
-SEARCHES = 6
+SEARCHES = 4
 
 # Kicks of 0.5 fC, 2 ps wide. A node holds about 3 fC over its swing, so a few fC would move it
 # out of the linear range. Four kicks a node, folded by stage type, give 24 points of the delay
@@ -148,59 +148,29 @@ def quadratic_lock(target, volts, frequencies):
     return float(roots[0]), float(slope(roots[0]) / target)
 
 
-def preset_frequency(volts, frequencies, preset=ring.PRESET):
-    """Frequency at the preset VCTRL, from the parabola through three tuning points."""
-    volts = np.asarray(volts, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if volts.shape != (3,) or frequencies.shape != (3,):
-        raise waves.MeasureError("three tuning points are needed")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(frequencies))):
-        raise waves.MeasureError("the tuning points hold NaN or infinite values")
-    if np.any(np.diff(volts) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise waves.MeasureError("the tuning points do not rise with VCTRL")
-    return float(np.polyval(np.polyfit(volts, frequencies, 2), preset))
-
-
-def lock_point(folder, tune=None):
-    """Band and VCTRL for 4.6875 GHz with this bench's loads, and K_f there.
-
-    The band is the one that band search settles on, the band whose frequency at the preset lies
-    nearest the target among those that reach it. The first band that reaches the target can lock
-    far from the preset, where K_f and the control noise are larger.
-    """
-    tune = tune or (lambda band: curve(folder, band))
+def lock_point(folder):
+    """Band and VCTRL for 4.6875 GHz with this bench's loads, and K_f there."""
     band = ring.nearest_band(TARGET_HZ / 1e9, ring.TT_PRESET_GHZ)
     tried = {}
     for _ in range(SEARCHES):
-        if band not in tried:
-            tried[band] = tune(band)
-            log(f"band {band:05b} at {', '.join(f'{v:.3f}' for v in CURVE_VOLTS)} V: "
-                + " / ".join(f"{value / 1e9:.3f}" for value in tried[band]) + " GHz")
-        at_preset = preset_frequency(CURVE_VOLTS, tried[band])
+        found = curve(folder, band)
+        tried[band] = found
+        log(f"band {band:05b} at {', '.join(f'{v:.3f}' for v in CURVE_VOLTS)} V: "
+            + " / ".join(f"{value / 1e9:.3f}" for value in found) + " GHz")
+        if found[0] <= TARGET_HZ <= found[-1]:
+            control, gain = quadratic_lock(TARGET_HZ, CURVE_VOLTS, found)
+            return band, control, gain
 
-        # stop once the bands on both sides of the target at the preset are tuned
-        neighbour = band + 1 if at_preset > TARGET_HZ else band - 1
-        if neighbour in tried or not 0 <= neighbour < ring.BANDS:
-            break
-
-        # step towards the target by the tt table's spacing, at least one band
-        scale = at_preset / (ring.TT_PRESET_GHZ[band] * 1e9)
+        # step towards the target by the tt table's spacing
+        scale = found[1] / (ring.TT_PRESET_GHZ[band] * 1e9)
         guess = ring.nearest_band(TARGET_HZ, scale * np.array(ring.TT_PRESET_GHZ) * 1e9)
-        band = guess if guess not in tried else neighbour
-    else:
-        raise spice.SimulationError(f"band search for {TARGET_HZ / 1e9:g} GHz did not end in "
-                                    f"{SEARCHES} tuned bands")
-
-    bands = sorted(tried)
-    presets = [preset_frequency(CURVE_VOLTS, tried[band]) for band in bands]
-    lows = [tried[band][0] for band in bands]
-    highs = [tried[band][-1] for band in bands]
-    band = bands[ring.nearest_band(TARGET_HZ, presets, lows, highs)]
-    if not lows[bands.index(band)] <= TARGET_HZ <= highs[bands.index(band)]:
-        raise spice.SimulationError(f"no band reaches {TARGET_HZ / 1e9:g} GHz inside "
-                                    f"{CURVE_VOLTS[0]} to {CURVE_VOLTS[-1]} V")
-    control, gain = quadratic_lock(TARGET_HZ, CURVE_VOLTS, tried[band])
-    return band, control, gain
+        if guess in tried:
+            guess = band + (1 if found[0] > TARGET_HZ else -1)
+        if not 0 <= guess < ring.BANDS:
+            break
+        band = guess
+    raise spice.SimulationError(f"no band reaches {TARGET_HZ / 1e9:g} GHz inside "
+                                f"{CURVE_VOLTS[0]} to {CURVE_VOLTS[-1]} V")
 
 
 # Kick run
