@@ -53,14 +53,15 @@ SIGNOFF FAIL on one row that was not on the open list, random jitter at ff_m40c 
 | mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, routed layout, extracted parasitics |
 
 The flow figures are from a `signoff sim signoff/mdll.toml flow` run of commit 61ca7ec, not yet
-from a CI run. Figures in bold miss their row. All three come from the loop gain at ff_m40c. Even the pump DAC's
-lowest code (6.2 µA there) leaves g = 0.57 at N = 8 in the slowest bands and 0.31 at N = 15, where
+from a CI run. Figures in bold miss their row, and all three come from the loop gain at ff_m40c.
+Even the pump DAC's lowest code (6.2 µA there) leaves g = 0.57 at N = 8 in the slowest bands and 0.31 at N = 15, where
 calibration aims at 0.20, so the model's bandwidth is 44.6 MHz. The DAC must reach about three
 times lower (six codes of 1.2), which the present range can afford, because ss_125c uses codes 5
 to 8. The jitter bench of that run also locked its ring in band 11, the first band that reaches
 4.6875 GHz, where K_f is 5.3 /V at 0.29 V, while band search settles on band 16 with K_f 3.6 /V at
-0.33 V. The bench now takes the band that band search takes (band 16 at 0.323 V and K_f 3.85 /V in a
-hand run of `benches/noise.py ff_m40c`), which has not yet been through CI.
+0.33 V. Making the bench take the band that band search takes (band 16, at 0.323 V with K_f 3.85 /V)
+failed, because the node-noise run at one of the twelve bias points then finds no operating point,
+so the bench keeps band 11 and the row stays open.
 
 CI runs the whole loop on transistors at every corner, with a 2 ps step limit, for 32 REF cycles,
 and the lock test judges the last 16. The loop picks the pump code nearest g = 0.20 from the

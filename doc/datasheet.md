@@ -192,7 +192,7 @@ ff_m40c the lowest code still gives g = 0.57 at N = 8 (bands 30 and 31) and 0.31
 the bandwidth reaches 44.6 MHz there, while tt_25c uses codes 0 to 2 and ss_125c codes 5 to 8.
 The jitter bench of that run locked its ring at ff_m40c in band 11, the first band that reaches
 4.6875 GHz, at 0.29 V where K_f is 5.3 /V. Band search settles on band 16 there (K_f 3.6 /V at
-0.33 V), and the bench now takes the band that band search takes (see Known limits). Cold start,
+0.33 V), see Known limits. Cold start,
 spur, DJ over mismatch seeds and the model's agreement with the transistors are not measured yet.
 
 Block figures, from each block's bench in the same run (schematic, wire loads ×1):
@@ -299,9 +299,9 @@ started disarmed.
   mdll_ctrl searches SDLY and TRIM with the sampler on the mux output, but the logic and the
   circuits are not simulated together, so the loop bench runs at mid TRIM.
 - The random-jitter estimate at ff_m40c was 4.10 ps in the CI run of 113700d, with the jitter
-  bench's ring locked in band 11 (K_f 5.3 /V at 0.29 V). The bench now locks in the band that band
-  search chooses (band 16, K_f 3.85 /V in a hand run of `benches/noise.py ff_m40c`), which has
-  not yet been through CI.
+  bench's ring locked in band 11 (K_f 5.3 /V at 0.29 V). Locked in band 16, where band search settles
+  (K_f 3.85 /V), the bench's node-noise run at one bias point finds no operating point, so the
+  bench keeps band 11 for now (see Random jitter, attempt 1).
 - K_s misses its 0.6 /V budget at the N = 15 lock point at ss_125c (0.83 /V; 0.25 /V at tt_25c and
   −0.38 /V at ff_m40c, ring bench, CI run of 113700d). The bench's attempt is in Ring
   supply sensitivity, first attempt.

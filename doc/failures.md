@@ -517,8 +517,10 @@ it through VCTRL. The jitter bench took the first band that reached 4.6875 GHz i
 tuning points (band 11, locked at 0.29 V with K_f = 5.3 /V), while band search, the ring bench
 and the loop bench settle on the band nearest the target at the preset VCTRL (band 16, K_f 3.6 /V
 at 0.33 V). VCTRL noise reaches the output through K_f, so the estimate was made at a worse point
-than the IP runs at. The bench now tunes bands until the target lies between two neighbours at
-the preset and keeps the nearest, as band search does.
+than the IP runs at. A bench that tuned bands until the target lay between two neighbours at the
+preset found band 16 (0.323 V, K_f 3.85 /V), but its node-noise run at the seventh of twelve
+bias points then stopped with "Transient op failed" from both of its starting points, so the
+change was taken back and the row stays open (Random jitter, attempt 1).
 
 ### Pump DAC too strong at ff_m40c
 
