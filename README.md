@@ -52,8 +52,8 @@ SIGNOFF FAIL on one row that was not on the open list, random jitter at ff_m40c 
 | mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.060 / 0.365 | | | `flow`, routed layout, extracted parasitics |
 | mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, routed layout, extracted parasitics |
 
-The flow figures are from a `signoff sim signoff/mdll.toml flow` run of commit 61ca7ec, not yet
-from a CI run. Figures in bold miss their row, and all three come from the loop gain at ff_m40c.
+The flow figures are from the CI run of ea77d58, which also printed every other figure of the
+table unchanged. Figures in bold miss their row, and all three come from the loop gain at ff_m40c.
 Even the pump DAC's lowest code (6.2 µA there) leaves g = 0.57 at N = 8 in the slowest bands and 0.31 at N = 15, where
 calibration aims at 0.20, so the model's bandwidth is 44.6 MHz. The DAC must reach about three
 times lower (six codes of 1.2), which the present range can afford, because ss_125c uses codes 5
@@ -100,8 +100,9 @@ make test
 ```
 
 `make test` runs the measurement tests, then `signoff run signoff/mdll.toml` whole, then prints
-`signoff/pending`. The sign-off of 113700d took 106 minutes on 8 cores, three times the 30-minute
-aim. The whole transistor loop takes 74 to 80 minutes a corner at its 2 ps step limit, and the
+`signoff/pending`. The CI run of ea77d58 took 97 minutes on 8 cores, three times the 30-minute
+aim: 81 minutes of benches and 16 of the two planted faults, most of those in the flow's rerun.
+The sign-off of 113700d took 106 minutes. The whole transistor loop takes 74 to 80 minutes a corner at its 2 ps step limit, and the
 block benches, at a lower priority beside it, took up to 106 minutes at ff_m40c, most of it in the
 ring bench's 32 bands (83 minutes) and the prescaler bench (64 minutes). Other simulations
 shared the machine for the first 40 minutes of that run. The last

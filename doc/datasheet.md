@@ -179,8 +179,8 @@ jitter at ff_m40c, which was not on the open list.
 | mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.060 / 0.365 | | | `flow`, extracted layout |
 | mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, extracted layout |
 
-The three flow rows come from a `signoff sim signoff/mdll.toml flow` run of commit 61ca7ec (see
-the logic layout flow), not yet from a CI run. The routed netlist passes the reset test and the
+The three flow rows come from the CI run of ea77d58 (see the logic layout flow), which printed the
+other rows of the table unchanged. The routed netlist passes the reset test and the
 twelve cases of the self-checking bench in that run, as the RTL does.
 
 The loop bench picks the pump code nearest g = 0.20 from the core's K_f and the pump bench's
