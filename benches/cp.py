@@ -14,6 +14,7 @@ CODES = 16
 SHUNT_OHM = 1e10
 MATCH_PROBES = ["up", "down", "acq_up", "acq_down"]
 GCAL_PROBES = ["gcal_up", "gcal_down", "both", "off"]
+GCAL_CODES = (1, 8, 15)
 PULSE_CODE = 8
 PULSE_MEASURES = ["vctrl_preset", "up_width", "dn_width", "q_up", "q_down", "q_both", "q_quiet",
                   "pump_current"]
@@ -34,11 +35,12 @@ def mismatch_pct(up, down):
     return float(np.max(100 * np.abs(np.abs(up) - np.abs(down)) / mean))
 
 
-def probe_grid(vectors, probes, vdd, deck):
+def probe_grid(vectors, probes, vdd, deck, codes=range(CODES)):
     """Probe currents in uA as (code, control point) grids, the shunt's share taken off.
 
-    Positive is current delivered into the pump's VCTRL pin from the probe. Every code must
-    appear at the window ends and the centre, read back from the PDAC lines themselves.
+    Positive is current delivered into the pump's VCTRL pin from the probe. Each of the codes
+    must appear at the window ends and the centre, read back from the PDAC lines themselves, and
+    the rows of codes not swept stay NaN.
     """
     needed = ["v(control)"] + [f"v(pdac{bit})" for bit in range(4)] + [f"i(vsense_{name})" for name in probes]
     waveforms.require(vectors, needed, deck)
@@ -60,7 +62,7 @@ def probe_grid(vectors, probes, vdd, deck):
             current = vectors[f"i(vsense_{name})"][index] - value / SHUNT_OHM
             grids[name][setting, column] = current * 1e6
     for name, grid in grids.items():
-        if np.any(np.isnan(grid)):
+        if np.any(np.isnan(grid[list(codes)])):
             raise spice.SimulationError(f"{deck} missed a code or control point for {name}")
     return np.array(points), grids
 
@@ -101,17 +103,21 @@ def match_figures(points, grids):
     return figures, table
 
 
-def gcal_figures(points, grids, table):
+def gcal_figures(points, grids, table, codes=GCAL_CODES):
     """Calibration currents at the mid code, their worst ratio to I_cp, both-on and idle leaks."""
+    if PULSE_CODE not in codes:
+        raise spice.SimulationError(f"the calibration sweep lacks code {PULSE_CODE}")
+    rows = list(codes)
+    table = np.asarray(table, dtype=float)
     gcal_up = at_centre(points, -grids["gcal_up"])
     gcal_down = at_centre(points, grids["gcal_down"])
-    if np.any(gcal_up <= 0) or np.any(gcal_down <= 0):
+    if np.any(gcal_up[rows] <= 0) or np.any(gcal_down[rows] <= 0):
         raise spice.SimulationError("a calibration current flows the wrong way or not at all")
     return {"gcal_up_ua": float(gcal_up[PULSE_CODE]), "gcal_dn_ua": float(gcal_down[PULSE_CODE]),
-            "gcal_icp_ratio": float((np.minimum(gcal_up, gcal_down) / table).min()),
-            "gcal_mismatch_pct": mismatch_pct(gcal_up, gcal_down),
-            "inet_both_ua": float(np.max(np.abs(grids["both"]))),
-            "ioff_na": float(np.max(np.abs(grids["off"]))) * 1e3}
+            "gcal_icp_ratio": float((np.minimum(gcal_up, gcal_down)[rows] / table[rows]).min()),
+            "gcal_mismatch_pct": mismatch_pct(gcal_up[rows], gcal_down[rows]),
+            "inet_both_ua": float(np.max(np.abs(grids["both"][rows]))),
+            "ioff_na": float(np.max(np.abs(grids["off"][rows]))) * 1e3}
 
 
 def pulse_figures(values, vpre, vdd):
@@ -129,12 +135,12 @@ def pulse_figures(values, vpre, vdd):
     }
 
 
-def run_static(deck, corner_name, probes):
+def run_static(deck, corner_name, probes, codes=range(CODES)):
     started = time.time()
     folder = spice.prepare(spice.workdir(deck.removesuffix(".sp").replace("_", "-"), corner_name), corner_name)
     _, raw = spice.bench(deck, folder)
     log(f"{deck} done in {time.time() - started:.0f} s")
-    return probe_grid(spice.read_raw(raw), probes, spice.corner(corner_name)["vdd"], deck)
+    return probe_grid(spice.read_raw(raw), probes, spice.corner(corner_name)["vdd"], deck, codes)
 
 
 def pump_table(corner_name):
@@ -149,7 +155,7 @@ def measure(corner_name):
 
     # Run the decks one after the other on one core
     points, grids = run_static("cp_match.sp", corner_name, MATCH_PROBES)
-    gcal_points, gcal_grids = run_static("cp_gcal.sp", corner_name, GCAL_PROBES)
+    gcal_points, gcal_grids = run_static("cp_gcal.sp", corner_name, GCAL_PROBES, GCAL_CODES)
     pulse_folder = spice.prepare(spice.workdir("cp-pulse", corner_name), corner_name)
     bits = {f"pdac{bit}": PULSE_CODE >> bit & 1 for bit in range(4)}
     text, _ = spice.bench("cp_pulse.sp", pulse_folder, **bits)

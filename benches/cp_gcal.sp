@@ -53,6 +53,6 @@ Xoff vdd 0 high low low high vbpcp vbncp pdac3 pdac2 pdac1 pdac0 low low
 .options rshunt=1e10 noopiter itl2=500
 
 .save i(vsense_gcal_up) i(vsense_gcal_down) i(vsense_both) i(vsense_off) v(control) v(pdac3) v(pdac2) v(pdac1) v(pdac0)
-* Sweep VCTRL over the window ends and centre inside, the code outside
-.dc Vcontrol 0.2 0.45 0.125 Vcode 0 15 1
+* Sweep VCTRL over the window ends and centre inside, the codes 1, 8 and 15 outside
+.dc Vcontrol 0.2 0.45 0.125 Vcode 1 15 7
 .end

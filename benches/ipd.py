@@ -19,6 +19,9 @@ STEPS = ("2p", "1p")
 OP_FAILED = re.compile(r"op failed|operating point could not", re.IGNORECASE)
 CODES = 32
 OFFSETS_MV = (0.0, 25.0, -25.0)
+# The offsets shift the mux's REF devices. With injection off the edge comes through the FB path,
+# so that case runs unshifted only.
+CASES = [(1, shift_mv) for shift_mv in OFFSETS_MV] + [(0, 0.0)]
 EDGE_DEVICES = ("Nrefpn", "Nrefnp")
 KNOB_SPAN = {1: 100.0, 0: 3.0}
 EDGE_RESOLUTION_PS = 0.1
@@ -351,12 +354,11 @@ def measure(corner_name):
 
     # find EARLY's split with injection on and off, with each mux offset
     detector = Detector(folder, vdd, "early")
-    for inject in (1, 0):
-        for shift_mv in OFFSETS_MV:
-            prefix = case_name(inject, shift_mv)
-            report(f"{prefix}: injection {'on' if inject else 'off'}, {shift_mv:+g} mV on the mux")
-            found = early_split(detector, inject, shift_mv)
-            figures |= {name.replace("x_", prefix + "_", 1): value for name, value in found.items()}
+    for inject, shift_mv in CASES:
+        prefix = case_name(inject, shift_mv)
+        report(f"{prefix}: injection {'on' if inject else 'off'}, {shift_mv:+g} mV on the mux")
+        found = early_split(detector, inject, shift_mv)
+        figures |= {name.replace("x_", prefix + "_", 1): value for name, value in found.items()}
 
     # take the range from the runs that share REFP with the mux
     figures["sdly_range_lo_ps"] = detector.sample(1, 0).clock_ps

@@ -12,19 +12,19 @@ import measure as waves  # noqa: E402
 import spice  # noqa: E402
 
 TREF = 3.2e-9
-PERIODS = 4
-FRAMES = 2
+LEAD = 0.8e-9
+GAP = 1.6e-9
 MODULUS = 16
 BITS = ("v(q0)", "v(q1)", "v(q2)", "v(q3)")
 OUTPUTS = BITS + ("v(carry)",)
 
-# Ring settings as (band, VCTRL, step): band 00000 at the top of the window is the ring's
+# Ring settings as (band, VCTRL, step, gates): band 00000 at the top of the window is the ring's
 # fastest, band 10000 at the preset a mid one.
-SETTINGS = {"fast": (0, 0.45, 2e-12), "mid": (16, 0.325, 3.5e-12)}
+SETTINGS = {"fast": (0, 0.45, 2e-12, 1), "mid": (16, 0.325, 3.5e-12, 1)}
 
 # The kit-driven clock runs at this multiple of the fastest ring frequency of the same run.
 MARGIN = 1.25
-MARGIN_PERIODS = 1
+MARGIN_GATES = 2
 MARGIN_STEP = 2e-12
 
 RETRY_STEP = 0.6
@@ -66,11 +66,16 @@ def edges_between(edges, start, stop):
     return int(np.count_nonzero((edges > start) & (edges <= stop)))
 
 
-def prescaler_count(carry_rises, start, stop, word):
-    """Whole count of a gate: MODULUS for each CARRY rise inside it, plus the word read after."""
+def check_word(word):
     if isinstance(word, bool) or not isinstance(word, (int, np.integer)) or not 0 <= word < MODULUS:
         raise waves.MeasureError(f"Q must be an integer from 0 to {MODULUS - 1}, not {word!r}")
-    return MODULUS * edges_between(carry_rises, start, stop) + int(word)
+    return int(word)
+
+
+def prescaler_count(carry_rises, start, stop, first, last):
+    """Count between two readings as the logic takes it: MODULUS a CARRY rise, plus Q's change."""
+    first, last = check_word(first), check_word(last)
+    return MODULUS * edges_between(carry_rises, start, stop) + last - first
 
 
 def ring_count(clock_edges, start, stop):
@@ -97,16 +102,16 @@ def worst(values):
     return float(values[int(np.argmax(np.abs(values)))])
 
 
-# Frames
+# Gates
 
-def gate_edges(time_s, enable, vdd, frames, after=0.0):
-    """EN rise and fall of each frame after a start-up time, one pair a frame."""
+def gate_edges(time_s, enable, vdd, gates, after=0.0):
+    """EN rise and fall of each gate after a start-up time, one pair a gate."""
     rises = waves.crossings(time_s, enable, vdd / 2, "rise")
     falls = waves.crossings(time_s, enable, vdd / 2, "fall")
     rises, falls = rises[rises > after], falls[falls > after]
-    if rises.size != frames or falls.size != frames:
+    if rises.size != gates or falls.size != gates:
         raise waves.MeasureError(f"EN opens {rises.size} and closes {falls.size} times, "
-                                 f"{frames} gates are expected")
+                                 f"{gates} gates are expected")
     if np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
         raise waves.MeasureError("EN edges do not alternate")
     return rises, falls
@@ -123,12 +128,16 @@ def output_edges(time_s, signal, vdd):
     return np.sort(np.concatenate(found)) if found else np.empty(0)
 
 
-def frame_figures(vectors, clock, vdd, frame, frames, tref):
-    """Count, ring count, error, cleared word and held edges of each frame of one run."""
+def gate_figures(vectors, clock, vdd, gates, gap, lead=LEAD):
+    """Count, ring count, error and held edges of each gate of one run.
+
+    Q is read just before EN rises and again just before the next gate would begin, and the
+    count is the difference, as the logic takes it with the clear tied low.
+    """
     waves.require(vectors, ["time", clock, "v(cnt_en)", *OUTPUTS], "prescale deck")
     time_s = vectors["time"]
-    # Skip the first half REF period, where a deck started from 0 V lifts EN for a moment.
-    rises, falls = gate_edges(time_s, vectors["v(cnt_en)"], vdd, frames, tref / 2)
+    # Skip the first half of the lead, where a deck started from 0 V lifts EN for a moment.
+    rises, falls = gate_edges(time_s, vectors["v(cnt_en)"], vdd, gates, lead / 2)
     clock_edges = waves.crossings(time_s, vectors[clock], vdd / 2, "rise")
     try:
         carry_rises = waves.crossings(time_s, vectors["v(carry)"], vdd / 2, "rise")
@@ -139,17 +148,18 @@ def frame_figures(vectors, clock, vdd, frame, frames, tref):
 
     results = []
     for index, (start, stop) in enumerate(zip(rises, falls)):
-        read = (index + 1) * frame - READ_BEFORE
-        if not stop < read <= time_s[-1]:
-            raise waves.MeasureError(f"gate {index} closes at {stop:g} s, after its read time")
-        word = logic_word(time_s, bits, read, vdd)
-        count = prescaler_count(carry_rises, start, read, word)
+        before, after = start - READ_BEFORE, stop + gap - READ_BEFORE
+        if not stop < after <= time_s[-1]:
+            raise waves.MeasureError(f"gate {index} closes at {stop:g} s and is read at {after:g} s, "
+                                     f"the record ends at {time_s[-1]:g} s")
+        first = logic_word(time_s, bits, before, vdd)
+        last = logic_word(time_s, bits, after, vdd)
+        count = prescaler_count(carry_rises, before, after, first, last)
         expected, edges, frequency = ring_count(clock_edges, start, stop)
-        held = sum(edges_between(found, stop + tref / 2, read) for found in changes)
+        held = sum(edges_between(found, stop + gap / 2, after) for found in changes)
         results.append({"count": float(count), "expected": expected, "edges": float(edges),
                         "error": float(count_error(count, expected)), "ghz": frequency / 1e9,
-                        "cleared": float(logic_word(time_s, bits, start, vdd)),
-                        "held_edges": float(held)})
+                        "first": float(first), "last": float(last), "held_edges": float(held)})
     return results
 
 
@@ -175,16 +185,15 @@ def run_deck(template, folder, name, step, **params):
     return spice.read_raw(raw)
 
 
-def judged(name, vectors, clock, vdd, periods):
-    frame = (periods + 2) * TREF
+def judged(name, vectors, clock, vdd, gates):
     try:
-        results = frame_figures(vectors, clock, vdd, frame, FRAMES, TREF)
+        results = gate_figures(vectors, clock, vdd, gates, GAP)
     except waves.MeasureError as error:
         raise spice.SimulationError(f"{name}: {error}") from None
     for index, found in enumerate(results):
-        progress(f"  {name} gate {index + 1}: count {found['count']:.0f}, ring "
-                 f"{found['expected']:.2f} ({found['edges']:.0f} edges, {found['ghz']:.3f} GHz), "
-                 f"error {found['error']:+.0f}, cleared to {found['cleared']:.0f}, "
+        progress(f"  {name} gate {index + 1}: Q {found['first']:.0f} to {found['last']:.0f}, count "
+                 f"{found['count']:.0f}, ring {found['expected']:.2f} ({found['edges']:.0f} edges, "
+                 f"{found['ghz']:.3f} GHz), error {found['error']:+.0f}, "
                  f"{found['held_edges']:.0f} output edges while held")
     return results
 
@@ -200,39 +209,38 @@ def measure(corner_name=None):
     vdd = spice.corner(corner_name)["vdd"]
     started = cpu_seconds()
     folder = spice.prepare(spice.workdir("prescale", corner_name), corner_name)
-    progress(f"prescale at {corner_name}: {FRAMES} gates of {PERIODS} REF periods a setting")
+    progress(f"prescale at {corner_name}: gates of one REF period, read before and after")
 
-    # count the ring at each setting
+    # Count the ring at each setting
     figures, every = {}, []
-    for setting, (band, control, step) in SETTINGS.items():
+    for setting, (band, control, step, gates) in SETTINGS.items():
         progress(f"  {setting}: band {band:05b}, VCTRL {control} V")
-        vectors = run_deck("prescale.sp", folder, setting, step, vc=control, periods=PERIODS,
-                           tref=TREF, **code_bits(band))
-        results = judged(setting, vectors, "v(p2)", vdd, PERIODS)
+        vectors = run_deck("prescale.sp", folder, setting, step, vc=control, gates=gates,
+                           tref=TREF, lead=LEAD, gap=GAP, **code_bits(band))
+        results = judged(setting, vectors, "v(p2)", vdd, gates)
         figures[f"{setting}_ghz"] = float(np.mean([found["ghz"] for found in results]))
         for index, found in enumerate(results, 1):
             for key in ("count", "expected", "error"):
                 figures[f"{setting}_{key}_{index}"] = found[key]
         every += results
 
-        # take the prescaler's supply over the first gate at the fastest setting
+        # Take the prescaler's supply over the first gate at the fastest setting
         if setting == "fast":
-            rise, fall = gate_edges(vectors["time"], vectors["v(cnt_en)"], vdd, FRAMES, TREF / 2)
+            rise, fall = gate_edges(vectors["time"], vectors["v(cnt_en)"], vdd, gates, LEAD / 2)
             figures["power_uw"] = 1e3 * waves.power_mw(vectors["time"], -vectors["i(vcount)"],
                                                        vdd, rise[0], fall[0])
 
-    # count a kit-driven clock above the fastest ring frequency
+    # Count a kit-driven clock above the fastest ring frequency
     margin_hz = MARGIN * figures["fast_ghz"] * 1e9
     progress(f"  margin: kit clock at {margin_hz / 1e9:.3f} GHz")
     vectors = run_deck("prescale_margin.sp", folder, "margin", MARGIN_STEP, freq=f"{margin_hz:.6g}",
-                       periods=MARGIN_PERIODS, tref=TREF)
-    margin = judged("margin", vectors, "v(ck)", vdd, MARGIN_PERIODS)
+                       gates=MARGIN_GATES, tref=TREF, lead=LEAD, gap=GAP)
+    margin = judged("margin", vectors, "v(ck)", vdd, MARGIN_GATES)
     figures["margin_ghz"] = margin_hz / 1e9
     figures["margin_error"] = worst([found["error"] for found in margin])
     every += margin
 
     figures["count_error_worst"] = worst([found["error"] for found in every])
-    figures["cleared_max"] = max(found["cleared"] for found in every)
     figures["held_edges"] = sum(found["held_edges"] for found in every)
     figures["cpu_s"] = cpu_seconds() - started
     return figures

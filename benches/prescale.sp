@@ -4,8 +4,8 @@ Prescaler count of a running ring phase
 .include circuits/ring.sp
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 vc=0.45
-.param tref=3.2n periods=4 step=2p
-.param frame={(periods+2)*tref} tstop={2*frame}
+.param tref=3.2n lead=0.8n gap=1.6n gates=1 step=2p
+.param tstop={lead+gates*(tref+gap)}
 
 * supplies, the prescaler apart
 Vsupply vdd 0 {vdd}
@@ -35,12 +35,8 @@ Xselb 0 stimulus 0 selb INVx2_ASAP7_75t_R
 Xrefp 0 stimulus stimulus refp INVx2_ASAP7_75t_R
 Xrefn 0 stimulus 0 refn INVx2_ASAP7_75t_R
 
-* Each frame clears for one REF period, counts for the given REF periods and then holds for one.
-* CLR falls on the same REF edge on which EN rises, as the logic may drive them.
-Vclear clear_source 0 PULSE(0 {vdd} 0 15p 15p {tref-15p} {frame})
-Xclear_first 0 stimulus clear_source clear_inverted INVx2_ASAP7_75t_R
-Xclear_second 0 stimulus clear_inverted clr INVx2_ASAP7_75t_R
-Venable enable_source 0 PULSE(0 {vdd} {tref} 15p 15p {periods*tref-15p} {frame})
+* Each gate is one REF period long and begins after lead, the gates a gap apart.
+Venable enable_source 0 PULSE(0 {vdd} {lead} 15p 15p {tref-15p} {tref+gap})
 Xenable_first 0 stimulus enable_source enable_inverted INVx2_ASAP7_75t_R
 Xenable_second 0 stimulus enable_inverted cnt_en INVx2_ASAP7_75t_R
 
@@ -73,8 +69,8 @@ Nipd_p3n ipd_p3 p3 0 0 nmos_lvt nfin=8
 Nclkbuf_p clkbuf_in n0 vdd vdd pmos_rvt nfin=4
 Nclkbuf_n clkbuf_in n0 0 0 nmos_rvt nfin=4
 
-* prescaler on P2, its outputs loaded by kit inputs as the logic loads them
-Xprescale vddcount 0 p2 cnt_en clr q3 q2 q1 q0 carry prescale
+* prescaler on P2, its clear tied low as in the core, its outputs loaded as the logic loads them
+Xprescale vddcount 0 p2 cnt_en 0 q3 q2 q1 q0 carry prescale
 Xload_q3 0 stimulus q3 load_q3 INVx2_ASAP7_75t_R
 Xload_q2 0 stimulus q2 load_q2 INVx2_ASAP7_75t_R
 Xload_q1 0 stimulus q1 load_q1 INVx2_ASAP7_75t_R
@@ -86,6 +82,6 @@ Xload_carry 0 stimulus carry load_carry INVx2_ASAP7_75t_R
 
 * Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
 .options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
-.save v(p2) v(n2) v(cnt_en) v(clr) v(q3) v(q2) v(q1) v(q0) v(carry) i(vcount)
+.save v(p2) v(n2) v(cnt_en) v(q3) v(q2) v(q1) v(q0) v(carry) i(vcount)
 .tran {step} {tstop} 0 {step}
 .end

@@ -13,8 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-BLOCK_BENCHES = ["ring", "prescale", "startup", "noise", "selgen", "ipd", "divider", "refpath", "cp", "pfd"]
-WORKERS = 2
+# Block benches and their wall minutes at ss_125c, the slowest corner
+# The pool starts them longest first, so the short ones fill in at the end. The ring bench runs
+# two decks at a time of its own.
+BLOCK_MINUTES = {"ring": 8, "noise": 6, "ipd": 6, "selgen": 5, "startup": 5, "cp": 5, "refpath": 4,
+                 "prescale": 3, "divider": 3, "pfd": 1}
+BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
+WORKERS = 3
 ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",
                "supply_pp_ps", "coldstart_us"}
 
@@ -43,7 +48,7 @@ def block(name, corner):
 
 
 def blocks(corner, printed):
-    # Run the block benches two at a time, then the model on their figures
+    # Run the block benches, then the model on their figures
     collected = {}
     with contextlib.redirect_stdout(sys.stderr):
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:

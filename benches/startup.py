@@ -19,6 +19,13 @@ RUNNING_SWING = 0.5
 MIN_RING_HZ = 1e9
 BIAS_NODES = ["v(vbn)", "v(vbp)", "v(vbncp)", "v(vbpcp)", "v(iref)"]
 
+# FORCE held and the record after the release, in REF cycles
+# The bench holds FORCE for two REF cycles, because stage 0 follows REF from the first edge on,
+# and judges the ring over the last of 2.5 cycles after the release. The full run holds FORCE
+# for N + 2 cycles at N = 15, as the sequencer does.
+SHORT = {"hold_cycles": 2, "after_cycles": 2.5}
+FULL = {"hold_cycles": 17, "after_cycles": 3}
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -113,30 +120,34 @@ def bias_start(folder):
     return ".ic " + " ".join(f"{name}={value:.6g}" for name, value in sorted(nodes.items()))
 
 
-def deck(folder):
-    """The start-up deck with the bias started at its operating point."""
+def deck(folder, timing):
+    """The start-up deck with the bias started at its operating point and the given timing."""
     text = (spice.ROOT / "benches" / "startup.sp").read_text()
-    return re.sub(r"(?m)^\.tran ", lambda found: bias_start(folder) + "\n.tran ", text, count=1)
+    lines = [bias_start(folder)] + [f".param {name}={value}" for name, value in timing.items()]
+    return re.sub(r"(?m)^\.tran ", lambda found: "\n".join(lines) + "\n.tran ", text, count=1)
 
 
-def measure(corner_name=None):
+def measure(corner_name=None, timing=SHORT):
     folder = spice.prepare(spice.workdir("startup", corner_name), corner_name)
     entry = spice.corner(corner_name)
-    log(f"startup at {entry['name']}: latched ring, bias ramp, FORCE for N + 2 REF cycles, "
-        f"in {folder}")
+    log(f"startup at {entry['name']}: latched ring, bias ramp, FORCE for {timing['hold_cycles']} "
+        f"REF cycles, in {folder}")
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     started = time.time()
-    text, raw = spice.run(deck(folder), folder, "startup")
+    text, raw = spice.run(deck(folder, timing), folder, "startup")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     log(f"startup: run took {time.time() - started:.0f} s")
     try:
         figures = startup_figures(spice.read_raw(raw), entry["vdd"], entry["params"]["fref_hz"])
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"startup at {entry['name']}: {error}") from error
+    figures["force_cycles"] = float(timing["hold_cycles"])
     figures["cpu_s"] = seconds
     return figures
 
 
 if __name__ == "__main__":
-    for name, value in measure(sys.argv[1] if len(sys.argv) > 1 else None).items():
+    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
+    chosen = FULL if "full" in sys.argv[1:] else SHORT
+    for name, value in measure(arguments[0] if arguments else None, chosen).items():
         print(f"{name} = {value:.6g}")

@@ -5,7 +5,7 @@ Start-up from the latched ring with FORCE
 .include circuits/divider.sp
 
 * run timing
-.param ref_delay=0.5n ramp=2n force_at=6.1n hold_cycles=17 after_cycles=3 step=2p
+.param ref_delay=0.5n ramp=2n force_at=6.1n hold_cycles=2 after_cycles=2.5 step=2p
 .param release_at={force_at+hold_cycles/fref_hz} stop_time={release_at+after_cycles/fref_hz}
 .param iref_start=5u control=0.325 bit4=0 bit3=0 bit2=0 bit1=1 bit0=0
 

@@ -12,14 +12,15 @@ POINTS = np.array([0.20, 0.325, 0.45])
 TABLE = 4.0 * 1.2 ** np.arange(16)
 
 
-def grid_vectors(currents, probes):
+def grid_vectors(currents, probes, swept=range(16)):
     """A DC run as ngspice leaves it: control inside, code outside, probes in A.
 
     currents maps a probe to a function of (code, control) giving the pump's current in uA,
     positive into VCTRL; the probe reads the shunt's share on top.
     """
-    codes = np.repeat(np.arange(16), POINTS.size)
-    control = np.tile(POINTS, 16)
+    swept = list(swept)
+    codes = np.repeat(swept, POINTS.size)
+    control = np.tile(POINTS, len(swept))
     vectors = {"v(control)": control}
     for bit in range(4):
         vectors[f"v(pdac{bit})"] = np.where(codes >> bit & 1, VDD, 0.0)
@@ -40,13 +41,13 @@ def match_vectors(up_scale=1.0, down_scale=1.0, acq=0.1, slope=0.0):
     }, cp.MATCH_PROBES)
 
 
-def gcal_vectors(up=0.275, down=0.275, both=0.02, off=0.5e-3):
+def gcal_vectors(up=0.275, down=0.275, both=0.02, off=0.5e-3, swept=cp.GCAL_CODES):
     return grid_vectors({
         "gcal_up": lambda code, control: -up * TABLE[code],
         "gcal_down": lambda code, control: down * TABLE[code],
         "both": lambda code, control: both * (1 if code % 2 else -1),
         "off": lambda code, control: off,
-    }, cp.GCAL_PROBES)
+    }, cp.GCAL_PROBES, swept)
 
 
 # Up/down mismatch
@@ -175,7 +176,8 @@ def test_match_figures_take_mismatch_at_each_checked_code(code, label):
 
 
 def test_gcal_figures_of_a_known_sweep():
-    points, grids = cp.probe_grid(gcal_vectors(down=0.27), cp.GCAL_PROBES, VDD, "cp_gcal")
+    points, grids = cp.probe_grid(gcal_vectors(down=0.27), cp.GCAL_PROBES, VDD, "cp_gcal",
+                                  cp.GCAL_CODES)
     figures = cp.gcal_figures(points, grids, TABLE)
     assert figures["gcal_up_ua"] == pytest.approx(0.275 * TABLE[8])
     assert figures["gcal_dn_ua"] == pytest.approx(0.27 * TABLE[8])
@@ -185,9 +187,34 @@ def test_gcal_figures_of_a_known_sweep():
 
 
 def test_gcal_figures_refuse_a_reversed_current():
-    points, grids = cp.probe_grid(gcal_vectors(up=-0.275), cp.GCAL_PROBES, VDD, "cp_gcal")
+    points, grids = cp.probe_grid(gcal_vectors(up=-0.275), cp.GCAL_PROBES, VDD, "cp_gcal",
+                                  cp.GCAL_CODES)
     with pytest.raises(SimulationError, match="wrong way"):
         cp.gcal_figures(points, grids, TABLE)
+
+
+def test_gcal_sweep_covers_the_ends_and_the_pulse_code():
+    assert cp.GCAL_CODES[0] <= 1 and cp.GCAL_CODES[-1] == 15 and cp.PULSE_CODE in cp.GCAL_CODES
+
+
+def test_gcal_grid_refuses_a_missing_code():
+    vectors = gcal_vectors(swept=(1, 15))
+    with pytest.raises(SimulationError, match="missed a code"):
+        cp.probe_grid(vectors, cp.GCAL_PROBES, VDD, "cp_gcal", cp.GCAL_CODES)
+
+
+@pytest.mark.parametrize("weak", [1, 15])
+def test_gcal_ratio_takes_the_weakest_swept_code(weak):
+    def down(code, control):
+        return (0.2 if code == weak else 0.275) * TABLE[code]
+    vectors = gcal_vectors()
+    vectors["i(vsense_gcal_down)"] = (np.array([down(code, level) for code, level in zip(
+        np.repeat(cp.GCAL_CODES, POINTS.size), np.tile(POINTS, len(cp.GCAL_CODES)))]) * 1e-6
+        + vectors["v(control)"] / cp.SHUNT_OHM)
+    points, grids = cp.probe_grid(vectors, cp.GCAL_PROBES, VDD, "cp_gcal", cp.GCAL_CODES)
+    figures = cp.gcal_figures(points, grids, TABLE)
+    assert figures["gcal_icp_ratio"] == pytest.approx(0.2)
+    assert figures["gcal_mismatch_pct"] == pytest.approx(100 * 0.075 / 0.2375)
 
 
 # Pulse transient

@@ -525,3 +525,9 @@ def test_sdly_sweep_refuses_a_short_sweep(monkeypatch):
     monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: record)
     with pytest.raises(SimulationError, match="32 codes"):
         ipd.sdly_sweep("folder", VDD)
+
+
+def test_cases_shift_the_mux_with_injection_on_only():
+    assert sorted(shift for inject, shift in ipd.CASES if inject) == sorted(ipd.OFFSETS_MV)
+    assert [shift for inject, shift in ipd.CASES if not inject] == [0.0]
+    assert len({ipd.case_name(*case) for case in ipd.CASES}) == len(ipd.CASES)

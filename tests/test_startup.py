@@ -103,3 +103,17 @@ def test_startup_figures_refuse_a_missing_net():
     del record["v(n2)"]
     with pytest.raises(measure.MeasureError, match="v\\(n2\\)"):
         startup.startup_figures(record, VDD, FREF)
+
+
+def test_startup_figures_of_the_short_run():
+    period = 1 / FREF
+    release = 6 * NS + startup.SHORT["hold_cycles"] * period
+    stop = release + startup.SHORT["after_cycles"] * period
+    figures = startup.startup_figures(startup_record(release_at=release, stop=stop), VDD, FREF)
+    assert figures["startup_ok"] == 1.0
+    assert figures["ring_ghz_after_release"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_startup_full_run_holds_force_for_n_plus_two():
+    assert startup.FULL["hold_cycles"] == 15 + 2
+    assert startup.SHORT["hold_cycles"] < startup.FULL["hold_cycles"]
