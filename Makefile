@@ -62,9 +62,9 @@ logic: venv
 logic-sweep: venv
 	$(PYTHON) benches/logic.py sweep
 
-# Start the ring from its latched state at every corner
+# Start the ring from its latched state at every corner, FORCE held N + 2 REF cycles
 startup: venv
-	for corner in tt_25c ss_125c ff_m40c; do $(PYTHON) benches/startup.py $$corner; done
+	for corner in tt_25c ss_125c ff_m40c; do $(PYTHON) benches/startup.py $$corner full || exit 1; done
 
 # Run the PFD and pump at lock at one corner (about 15 minutes a code)
 pump-offset: venv

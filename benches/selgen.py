@@ -25,6 +25,9 @@ FORCE_AT = 1.5e-9
 FULL_WIDTH = 0.4
 LEAD = 20e-12
 OPEN_SETTLE = 100e-12
+# At a 2 ps step limit the n15 run's gate and flip-flop delays moved by under 0.2 ps against
+# 1 ps (tt_25c), at 0.6 of the CPU time.
+MAX_STEP = "2p"
 
 
 def clearance(select_edges, feedback_edges):
@@ -102,10 +105,10 @@ def run(folder, corner_name, label, frequency, code):
     period = 1 / frequency
     cycles, extra = 2 * divisor + 8, {}
     if label == SKIP_RUN:
-        cycles = (SKIP_AFTER + SKIP_RETIME + SKIP_COUNTED + 2) * divisor + 8
+        cycles = (SKIP_AFTER + SKIP_RETIME + SKIP_COUNTED + 1) * divisor + 8
         extra["skip_at"] = f"{(SKIP_AFTER * divisor + 8.4) * period:g}"
     text, raw = spice.bench("sel_timing.sp", folder, label, freq=frequency, cycles=cycles,
-                            maxstep="1p" if frequency > 3e9 else "2p", **extra,
+                            maxstep=MAX_STEP, **extra,
                             **code_bits(code))
     vdd = spice.corner(corner_name)["vdd"]
     try:
@@ -212,7 +215,7 @@ def force_stopped(folder, corner_name):
     """FORCE against a stopped ring whose phases hold the latched levels."""
     period = 1 / FAST
     text, raw = spice.bench("sel_timing.sp", folder, "force_stopped", freq=FAST,
-                            cycles=STOPPED_CYCLES, stopped=1, injen=0,
+                            cycles=STOPPED_CYCLES, stopped=1, injen=0, maxstep=MAX_STEP,
                             force_at=f"{FORCE_AT:g}", **code_bits(FORCE_CODE))
     try:
         vectors = waveforms.require(spice.read_raw(raw),
@@ -251,7 +254,7 @@ def release_run(folder, corner_name, label, release_cycles):
     period = 1 / FAST
     release = release_cycles * period
     text, raw = spice.bench("sel_timing.sp", folder, label, freq=FAST, cycles=RELEASE_CYCLES,
-                            injen=0, force_at="1p", release_at=f"{release:g}",
+                            injen=0, force_at="1p", release_at=f"{release:g}", maxstep=MAX_STEP,
                             **code_bits(FORCE_CODE))
     try:
         vectors = waveforms.require(spice.read_raw(raw),
