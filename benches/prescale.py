@@ -29,7 +29,7 @@ MARGIN_STEP = 2e-12
 
 RETRY_STEP = 0.6
 LOW, HIGH = 0.25, 0.75
-READ_BEFORE = 0.1e-9
+READ_BEFORE = 0.15e-9
 
 
 def progress(text):

@@ -3,7 +3,9 @@ Prescaler count of a kit-driven clock above the ring's speed
 .include cells.spice
 
 .param freq=8.8e9 tref=3.2n lead=0.8n gap=1.6n gates=2 step=1p
-.param tstop={lead+gates*(tref+gap)}
+* The run ends 50 ps before the next gate would open, because a stop on that edge collapsed
+* the time step at ss_125c.
+.param tstop={lead+gates*(tref+gap)-50p}
 
 * supplies, the prescaler apart
 Vsupply vdd 0 {vdd}

@@ -116,7 +116,7 @@ Other targets:
 | `make blocks CORNER=ss_125c` | every block bench at one corner |
 | `make loop-full` | the same whole loop at a 1 ps step limit (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
-| `make startup` | the start-up bench (latched ring, bias ramp, FORCE) at every corner |
+| `make startup` | the start-up bench (latched ring, bias ramp) with FORCE held N + 2 REF cycles, at every corner (about 15 minutes a corner) |
 | `make pump-offset CORNER=tt_25c` | the PFD and pump at lock: net charge a REF cycle and the static offset at PDAC 0, 3, 7 and 15 |
 | `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
 | `make flow` | mdll_ctrl through the stock OpenROAD flow, its slack at both libraries, and its routed netlist in Icarus (about 20 minutes) |

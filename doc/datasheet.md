@@ -282,11 +282,27 @@ At power-up the ring can settle with both outputs of every stage equal, alternat
 round the ring, and then it gives selgen no edge. FORCE opens SEL directly, so stage 0 follows
 REF and the ring leaves that state, and only FORCE's release is retimed by the ring. The selgen
 bench shows FORCE opening SEL against a held latched ring at every corner (38 to 68 ps), and the
-start-up bench (`make startup`) shows the ring running after the release at every corner with the
-bias ramping and selgen in the loop. The start-up bench does not yet hold the latched state until
-FORCE, though: the ring leaves it by itself at tt_25c, and a short SEL pulse at power-up opens the
-mux at ss_125c. The loop benches start the ring from a kick on P0 and N0, with selgen's flip-flops
-started disarmed.
+start-up bench shows the ring running after the release with the bias ramping and selgen in the
+loop. The start-up bench does not yet hold the latched state until FORCE, though: the ring leaves
+it by itself at tt_25c, and a short SEL pulse at power-up opens the mux at ss_125c. The loop
+benches start the ring from a kick on P0 and N0, with selgen's flip-flops started disarmed.
+
+In the `blocks` bench the start-up run holds FORCE for two REF cycles, because stage 0 follows REF
+from the first edge on, and judges the ring over the last of 2.5 REF cycles after the release.
+`make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner. That
+longer run was made once, at tt_25c, on the schematic (`.venv/bin/python benches/startup.py tt_25c
+full` at commit 5cb9f94):
+
+| figure | value |
+|---|---|
+| ring running after the release (startup_ok) | 1 |
+| ring still latched in the REF cycle before FORCE | 0 (it had left the state by itself) |
+| ring frequency after the release (GHz), band 00010 at 0.325 V | 6.84 |
+| SEL closed after the release | 1 |
+| bias drift between FORCE and its release (%) | 0.075 |
+| wall time, CPU (s) | 888, 779 |
+
+The run at ss_125c and ff_m40c has not been made.
 
 ## Known limits
 
