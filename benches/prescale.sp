@@ -5,9 +5,9 @@ Prescaler count of a running ring phase
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 vc=0.45
 .param tref=3.2n lead=0.8n gap=1.6n gates=1 step=2p
-* The run ends 50 ps before the next gate would open, because a stop on that edge collapsed
-* the time step at ss_125c.
-.param tstop={lead+gates*(tref+gap)-50p}
+* The run ends 51 ps before the next gate would open, off the step grid, because a stop on a
+* whole number of steps collapsed the last time step at ss_125c.
+.param tstop={lead+gates*(tref+gap)-51p}
 
 * supplies, the prescaler apart
 Vsupply vdd 0 {vdd}

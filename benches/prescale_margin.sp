@@ -3,9 +3,9 @@ Prescaler count of a kit-driven clock above the ring's speed
 .include cells.spice
 
 .param freq=8.8e9 tref=3.2n lead=0.8n gap=1.6n gates=2 step=1p
-* The run ends 50 ps before the next gate would open, because a stop on that edge collapsed
-* the time step at ss_125c.
-.param tstop={lead+gates*(tref+gap)-50p}
+* The run ends 51 ps before the next gate would open, off the step grid, because a stop on a
+* whole number of steps collapsed the last time step at ss_125c.
+.param tstop={lead+gates*(tref+gap)-51p}
 
 * supplies, the prescaler apart
 Vsupply vdd 0 {vdd}
