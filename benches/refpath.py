@@ -13,7 +13,7 @@ CODES = 64
 CLOCK_NEEDED = ["rise_time", "fall_time", "delay_rise", "delay_fall", "high_time", "out_rise_time",
                 "clkout_low", "clkout_high", "dut_current", "root_current"]
 MID_CODE = 32
-SWEEP_PERIOD = 0.5e-9
+SWEEP_PERIOD = 1e-9
 CLOCK_FREQUENCY = 4.6875e9
 PAIR_WINDOW = 40e-12
 

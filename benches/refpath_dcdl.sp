@@ -2,9 +2,8 @@
 .include header.spice
 .include cells.spice
 
-* The sweep clocks the line at 2 GHz so that 64 codes fit one short run. The line is static
-* between edges, and its slowest edge ends well inside the half period.
-.param tref=0.5n
+* The sweep clocks the line at 1 GHz so that 64 codes fit one run; the line is static between edges.
+.param tref=1n
 .param edge=15p
 .param start={2*tref}
 .param settle={0.45*tref}

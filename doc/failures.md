@@ -244,8 +244,15 @@ first edge. The sweep's REF now starts one cycle early.
 ### Prescaler: no operating point at ff_m40c
 
 The prescaler's margin deck found no operating point at ff_m40c, because its latches are bistable
-and the clock source starts at 0 V. The deck now starts from 0 V (`uic`) and the first frame's
-clear sets every latch.
+and the clock source starts at 0 V. The deck now starts from 0 V (`uic`). Its latches settle to a
+word during the lead before the first gate, since the clear is tied low as in the core.
+
+### Prescaler bench: last time step collapsed at ss_125c
+
+With gates of one REF period, the fast ring run at ss_125c stopped on "Timestep too small" at its
+last time point, both when the run ended on the next gate's edge and 50 ps before it, and the bench
+reran it at a 1.2 ps step. Both stop times were a whole number of 2 ps steps. The runs now end
+51 ps before the next gate, off the step grid, and the fast run at ss_125c completes at 2 ps.
 
 ## Clock buffer and detector
 
