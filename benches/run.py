@@ -14,10 +14,10 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 # Block benches and their wall minutes at ss_125c, the slowest corner
-# The pool starts them longest first, so the short ones fill in at the end. The ring bench runs
-# two decks at a time of its own.
-BLOCK_MINUTES = {"ring": 8, "noise": 6, "ipd": 6, "selgen": 5, "startup": 5, "cp": 5, "refpath": 4,
-                 "prescale": 3, "divider": 3, "pfd": 1}
+# The pool starts them longest first, so the short ones fill in at the end. The ring and divider
+# benches run two decks at a time of their own.
+BLOCK_MINUTES = {"ipd": 11, "selgen": 9, "ring": 8, "refpath": 7, "divider": 6, "noise": 5,
+                 "startup": 4, "cp": 4, "prescale": 3, "pfd": 1}
 BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
 WORKERS = 3
 ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",

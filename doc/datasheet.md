@@ -276,6 +276,43 @@ from the eighth cycle on, so a longer run would leave the 0.3 ps band. CI theref
 more than 0.3 ps in any cycle. The table above comes from the three separate runs, and the target
 itself has not been run yet.
 
+## Block benches and their run time
+
+The `blocks` bench runs the ten block benches at each corner, three at a time and longest first,
+then the model on their figures (`benches/run.py blocks`). The ring bench keeps two decks running
+at a time of its own. The table gives each other bench's wall time and CPU seconds at ss_125c, the
+slowest corner, with each script run alone (`.venv/bin/python benches/NAME.py ss_125c`) on the
+benches of commit f8f0310, schematic. Three whole-loop runs and other simulations shared the
+eight cores (load 9 to 10), so the figures are higher than on an idle machine.
+
+| bench | what it runs | wall (min) | CPU (s) |
+|---|---|---|---|
+| ipd | SDLY sweep, EARLY's split with injection on at 0 and ±25 mV on the mux and off at 0 mV, SLIP both sides | 10.3 | 545 |
+| selgen | N = 8 with SKIP, N = 15, N = 8 at 2.5 GHz, FORCE on a stopped ring, two releases, 2 ps step limit | 9.0 | 465 |
+| refpath | delay line over 64 codes at 1 GHz, the DIV path at N = 8, clock buffer | 6.4 | 381 |
+| noise | ISF kicks and .noise of the ring, pump, bias and reference path | 4.2 | 243 |
+| startup | latched ring, bias ramp, FORCE for two REF cycles | 4.0 | 236 |
+| divider | eight codes at 4.6875 GHz, toggle sweep of codes 0 and 7, two decks at a time | 5.5 | 548 |
+| cp | DC table of 16 codes, calibration currents at codes 1, 8 and 15, pulse transient | 3.6 | 188 |
+| prescale | gates of one REF period on the fastest and a mid band, a kit clock 1.25 times faster | 2.6 | 140 |
+| pfd | phase sweep | 0.9 | 56 |
+
+These benches take 47 CPU minutes at ss_125c, and the ring bench, which stays in `blocks` for the
+model's band table, is expected to take about 8 minutes on two decks. Started longest first on
+three workers, each with a core of its own, the block benches end in about 18 minutes (28 on two
+workers). In CI the three corners run at once beside the ring and loop benches, and the block
+benches run at a lower priority than the loop, so they share what the three loops and the ring
+bench leave of the eight cores. The 20-minute aim a corner is therefore met only where the block
+benches get about four cores a corner. Three corners need about 190 CPU minutes, against roughly
+50 left in 20 minutes beside the loops and the ring bench.
+
+The prescaler bench counts as the core does. Its clear is tied low, CNT_EN is high for one REF
+period, and the count is the difference of the readings just before the gate and just before the
+next. Each count is held against the ring's own frequency over the gate, and a count within one
+of it is the quantisation of a single gate. At ss_125c the fast band (6.72 GHz) counted 22 against
+21.5 cycles, band 10000 counted 10 against 9.67, and the kit clock at 8.40 GHz 27 and 26 against
+26.9, all within one count, with no output edge while stopped.
+
 ## Start-up
 
 At power-up the ring can settle with both outputs of every stage equal, alternating low and high
