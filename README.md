@@ -105,7 +105,9 @@ aim: 81 minutes of benches and 16 of the two planted faults, most of those in th
 The sign-off of 113700d took 106 minutes. The whole transistor loop takes 74 to 80 minutes a corner at its 2 ps step limit, and the
 block benches, at a lower priority beside it, took up to 106 minutes at ff_m40c, most of it in the
 ring bench's 32 bands (83 minutes) and the prescaler bench (64 minutes). Other simulations
-shared the machine for the first 40 minutes of that run. The last
+shared the machine for the first 40 minutes of that run. The block benches other than the ring
+have since been cut to 1 to 10 minutes each at ss_125c, 47 CPU minutes in all, and start longest
+first on three workers (see the datasheet, Block benches and their run time). The last
 line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 
