@@ -290,9 +290,9 @@ eight cores (load 9 to 10), so the figures are higher than on an idle machine.
 | ipd | SDLY sweep, EARLY's split with injection on at 0 and ±25 mV on the mux and off at 0 mV, SLIP both sides | 10.3 | 545 |
 | selgen | N = 8 with SKIP, N = 15, N = 8 at 2.5 GHz, FORCE on a stopped ring, two releases, 2 ps step limit | 9.0 | 465 |
 | refpath | delay line over 64 codes at 1 GHz, the DIV path at N = 8, clock buffer | 6.4 | 381 |
+| divider | eight codes at 4.6875 GHz, toggle sweep of codes 0 and 7, two decks at a time | 5.5 | 548 |
 | noise | ISF kicks and .noise of the ring, pump, bias and reference path | 4.2 | 243 |
 | startup | latched ring, bias ramp, FORCE for two REF cycles | 4.0 | 236 |
-| divider | eight codes at 4.6875 GHz, toggle sweep of codes 0 and 7, two decks at a time | 5.5 | 548 |
 | cp | DC table of 16 codes, calibration currents at codes 1, 8 and 15, pulse transient | 3.6 | 188 |
 | prescale | gates of one REF period on the fastest and a mid band, a kit clock 1.25 times faster | 2.6 | 140 |
 | pfd | phase sweep | 0.9 | 56 |
@@ -303,8 +303,8 @@ three workers, each with a core of its own, the block benches end in about 18 mi
 workers). In CI the three corners run at once beside the ring and loop benches, and the block
 benches run at a lower priority than the loop, so they share what the three loops and the ring
 bench leave of the eight cores. The 20-minute aim a corner is therefore met only where the block
-benches get about four cores a corner. Three corners need about 190 CPU minutes, against roughly
-50 left in 20 minutes beside the loops and the ring bench.
+benches get about four cores a corner. Three corners need about 190 CPU minutes, while the three
+loops and the separate ring benches leave about 50 of the 160 that eight cores give in 20 minutes.
 
 The prescaler bench counts as the core does. Its clear is tied low, CNT_EN is high for one REF
 period, and the count is the difference of the readings just before the gate and just before the
