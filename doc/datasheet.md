@@ -327,19 +327,20 @@ benches start the ring from a kick on P0 and N0, with selgen's flip-flops starte
 In the `blocks` bench the start-up run holds FORCE for two REF cycles, because stage 0 follows REF
 from the first edge on, and judges the ring over the last of 2.5 REF cycles after the release.
 `make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner. That
-longer run was made once, at tt_25c, on the schematic (`.venv/bin/python benches/startup.py tt_25c
-full` at commit 5cb9f94):
+longer run was made once at each corner, on the schematic (`.venv/bin/python benches/startup.py
+CORNER full`, start-up bench of commit 5cb9f94):
 
-| figure | value |
-|---|---|
-| ring running after the release (startup_ok) | 1 |
-| ring still latched in the REF cycle before FORCE | 0 (it had left the state by itself) |
-| ring frequency after the release (GHz), band 00010 at 0.325 V | 6.84 |
-| SEL closed after the release | 1 |
-| bias drift between FORCE and its release (%) | 0.075 |
-| wall time, CPU (s) | 888, 779 |
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| ring running after the release (startup_ok) | 1 | 1 | 1 |
+| ring still latched in the REF cycle before FORCE | 0 | 0 | 0 |
+| ring frequency after the release (GHz), band 00010 at 0.325 V | 6.84 | 5.65 | 7.71 |
+| SEL closed after the release | 1 | 1 | 1 |
+| bias drift between FORCE and its release (%) | 0.075 | 0.023 | 0.141 |
+| wall time, CPU (s) | 888, 779 | 750, 742 | 782, 772 |
 
-The run at ss_125c and ff_m40c has not been made.
+The ring runs after the release at every corner, but it had left the latched state before FORCE
+at all three, ff_m40c included, so the run does not yet show FORCE breaking a held latch.
 
 ## Known limits
 

@@ -201,7 +201,8 @@ Releasing FORCE on P2 left 3/8 of a ring period for the flip-flop and the rail-s
 
 In the start-up bench the ring does not stay latched until FORCE at any corner. At tt_25c it
 leaves the latched state by itself within about 0.75 ns, and at ss_125c a 180 ps SEL pulse opens
-the mux early. The selgen bench shows FORCE opening SEL against a held latched ring, but the
+the mux early. The run with FORCE held 17 REF cycles (`make startup`) found the ring unlatched
+before FORCE at ff_m40c as well. The selgen bench shows FORCE opening SEL against a held latched ring, but the
 start-up bench does not yet show FORCE breaking a latch on its own. This is open
 (doc/attempts/startup-1.md).
 
