@@ -281,21 +281,21 @@ itself has not been run yet.
 The `blocks` bench runs the ten block benches at each corner, three at a time and longest first,
 then the model on their figures (`benches/run.py blocks`). The ring bench keeps two decks running
 at a time of its own. The table gives each other bench's wall time and CPU seconds at ss_125c, the
-slowest corner, with each script run alone (`.venv/bin/python benches/NAME.py ss_125c`) on the
-benches of commit f8f0310, schematic. Three whole-loop runs and other simulations shared the
-eight cores (load 9 to 10), so the figures are higher than on an idle machine.
+slowest corner, and at tt_25c, with each script run alone (`.venv/bin/python benches/NAME.py
+CORNER`) on the benches of commit f8f0310, schematic. Three whole-loop runs and other simulations
+shared the eight cores (load 9 to 10), so the figures are higher than on an idle machine.
 
-| bench | what it runs | wall (min) | CPU (s) |
-|---|---|---|---|
-| ipd | SDLY sweep, EARLY's split with injection on at 0 and ±25 mV on the mux and off at 0 mV, SLIP both sides | 10.3 | 545 |
-| selgen | N = 8 with SKIP, N = 15, N = 8 at 2.5 GHz, FORCE on a stopped ring, two releases, 2 ps step limit | 9.0 | 465 |
-| refpath | delay line over 64 codes at 1 GHz, the DIV path at N = 8, clock buffer | 6.4 | 381 |
-| divider | eight codes at 4.6875 GHz, toggle sweep of codes 0 and 7, two decks at a time | 5.5 | 548 |
-| noise | ISF kicks and .noise of the ring, pump, bias and reference path | 4.2 | 243 |
-| startup | latched ring, bias ramp, FORCE for two REF cycles | 4.0 | 236 |
-| cp | DC table of 16 codes, calibration currents at codes 1, 8 and 15, pulse transient | 3.6 | 188 |
-| prescale | gates of one REF period on the fastest and a mid band, a kit clock 1.25 times faster | 2.6 | 140 |
-| pfd | phase sweep | 0.9 | 56 |
+| bench | what it runs | ss_125c wall (min) | ss_125c CPU (s) | tt_25c wall (min) | tt_25c CPU (s) |
+|---|---|---|---|---|---|
+| ipd | SDLY sweep, EARLY's split with injection on at 0 and ±25 mV on the mux and off at 0 mV, SLIP both sides | 10.3 | 545 | 6.6 | 390 |
+| selgen | N = 8 with SKIP, N = 15, N = 8 at 2.5 GHz, FORCE on a stopped ring, two releases, 2 ps step limit | 9.0 | 465 | 7.5 | 435 |
+| refpath | delay line over 64 codes at 1 GHz, the DIV path at N = 8, clock buffer | 6.4 | 381 | 4.7 | 274 |
+| divider | eight codes at 4.6875 GHz, toggle sweep of codes 0 and 7, two decks at a time | 5.5 | 548 | 3.6 | 382 |
+| noise | ISF kicks and .noise of the ring, pump, bias and reference path | 4.2 | 243 | 3.3 | 190 |
+| startup | latched ring, bias ramp, FORCE for two REF cycles | 4.0 | 236 | 3.5 | 208 |
+| cp | DC table of 16 codes, calibration currents at codes 1, 8 and 15, pulse transient | 3.6 | 188 | 2.8 | 165 |
+| prescale | gates of one REF period on the fastest and a mid band, a kit clock 1.25 times faster | 2.6 | 140 | 1.9 | 116 |
+| pfd | phase sweep | 0.9 | 56 | 0.9 | 53 |
 
 These benches take 47 CPU minutes at ss_125c, and the ring bench, which stays in `blocks` for the
 model's band table, is expected to take about 8 minutes on two decks. Started longest first on
