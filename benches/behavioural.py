@@ -28,6 +28,9 @@ GAIN_STEP = 5e-12
 SETTLE_CYCLES = 5
 GAIN_CYCLES = 14
 STEP_CYCLES = 16
+STEP_SETTLE = 12
+PRE_CYCLES = 2
+SETTLED_ERROR = 0.05e-12
 RIPPLE_PERIODS = 2
 RIPPLE_SETTLE = 12
 MAX_STEP = 20e-12
@@ -407,6 +410,50 @@ def prepare(corner_name, figures, folder=None, log=print):
     return corner, model, folder
 
 
+def vctrl_samples(time_points, vctrl, refd_edges, period):
+    """VCTRL a quarter REF period before each REFD edge.
+
+    The sample is taken ahead of the edge because the pump pulse of an early DIV is already
+    under way at the edge itself, and its spike on C2 would swamp the loop's own change.
+    """
+    time_points = waveforms._time("time", time_points)
+    vctrl = waveforms._series("vctrl", vctrl, 2)
+    edges = waveforms._edges("refd_edges", refd_edges)
+    period = waveforms._number("period", period)
+    if vctrl.size != time_points.size:
+        raise waveforms.MeasureError(f"vctrl has {vctrl.size} samples for {time_points.size} time points")
+    if period <= 0:
+        raise waveforms.MeasureError(f"the REF period must be positive, not {period:g}")
+    instants = edges - period / 4
+    if instants[0] < time_points[0] or edges[-1] > time_points[-1]:
+        raise waveforms.MeasureError("a VCTRL sample falls outside the record")
+    return np.interp(instants, time_points, vctrl)
+
+
+def reference_step(folder, model, n, band, code, step, settle=STEP_SETTLE, cycles=STEP_CYCLES):
+    """The model's answer to a REF phase step after settle cycles in lock.
+
+    DIV - REFD (s) and VCTRL (V, from vctrl_samples) of each REF cycle from the step cycle on,
+    and their means over the PRE_CYCLES cycles before the step. The model must have settled by then.
+    """
+    if settle < PRE_CYCLES + 1:
+        raise waveforms.MeasureError(f"{settle} cycles before the step, at least {PRE_CYCLES + 1} are needed")
+    vectors, errors, refd = run_case(folder, "step", model, n, band, code, settle + cycles,
+                                     ref_step=step, step_at=settle)
+    if errors.size < settle + cycles - 1:
+        raise spice.SimulationError(f"the step run gave {errors.size} REF cycles of {settle + cycles}")
+    vctrl = vctrl_samples(vectors["time"], vectors["v(vctrl)"], refd, 1 / model["fref"])
+
+    # Refuse a record that still drifts before the step
+    before = slice(settle - PRE_CYCLES - 1, settle)
+    drift = np.max(np.abs(np.diff(errors[before])))
+    if drift > SETTLED_ERROR:
+        raise spice.SimulationError(f"DIV - REFD still moves by {drift * 1e12:.3f} ps a cycle before the step")
+    return {"errors_s": errors[settle:], "vctrl_v": vctrl[settle:],
+            "pre_error_s": float(np.mean(errors[settle - PRE_CYCLES:settle])),
+            "pre_vctrl_v": float(np.mean(vctrl[settle - PRE_CYCLES:settle]))}
+
+
 def step_response(corner, figures, folder=None, log=print):
     """DIV - REFD (s) of each REF cycle from a 20 ps REF phase step on, the model locked at N = 15."""
     corner_name = corner if isinstance(corner, str) else corner["name"]
@@ -415,9 +462,7 @@ def step_response(corner, figures, folder=None, log=print):
     band = lock_band(model, n)
     code, _, _ = calibrate(folder, model, n, band)
     step = float(corner["params"]["phase_step_s"])
-    _, errors, _ = run_case(folder, "step", model, n, band, code, SETTLE_CYCLES + STEP_CYCLES,
-                            ref_step=step, step_at=SETTLE_CYCLES)
-    return errors[SETTLE_CYCLES:]
+    return reference_step(folder, model, n, band, code, step)["errors_s"]
 
 
 def measure(corner_name, figures, folder=None, log=print):

@@ -1,0 +1,247 @@
+"""Model side of the step comparison"""
+
+import contextlib
+import sys
+import time
+from collections.abc import Mapping
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit  # noqa: E402
+import behavioural  # noqa: E402
+import cp  # noqa: E402
+import measure  # noqa: E402
+import pfd  # noqa: E402
+import refpath  # noqa: E402
+import ring  # noqa: E402
+import selgen  # noqa: E402
+import spice  # noqa: E402
+
+RESPONSE_KEYS = ("errors_s", "vctrl_v", "pre_error_s", "pre_vctrl_v")
+CORRECTION_FLOOR = 0.05e-12
+SELGEN_RUN = "n15"
+
+
+# Comparison
+
+def loop_gain(errors_s, pre_error_s):
+    """Per-cycle g of the loop from DIV - REFD of each REF cycle, the step cycle first.
+
+    The step cycle carries the step that injection passes straight through, so the decay is read
+    from the first correction on, about the pre-step value, as the least-squares ratio of each
+    cycle to the one before. The largest cycles weigh most, so a tail lost in noise barely moves g.
+    """
+    errors = measure._series("errors_s", errors_s, 4)
+    pre = measure._number("pre_error_s", pre_error_s)
+    response = errors[1:] - pre
+    if abs(response[0]) < CORRECTION_FLOOR:
+        raise measure.MeasureError(f"the first correction is {response[0] * 1e12:.3f} ps, "
+                                   f"below {CORRECTION_FLOOR * 1e12:g} ps")
+    now, after = response[:-1], response[1:]
+    return 1.0 - float(np.dot(now, after) / np.dot(now, now))
+
+
+def _deviations(record, source):
+    """VCTRL's deviation from the step cycle on and DIV - REFD's from the first correction on."""
+    if not isinstance(record, Mapping):
+        raise measure.MeasureError(f"the {source} response is not a record")
+    missing = [key for key in RESPONSE_KEYS if key not in record]
+    if missing:
+        raise measure.MeasureError(f"the {source} response lacks {', '.join(missing)}")
+    errors = measure._series(f"{source} errors_s", record["errors_s"], 2)
+    vctrl = measure._series(f"{source} vctrl_v", record["vctrl_v"], 1)
+    pre_error = measure._number(f"{source} pre_error_s", record["pre_error_s"])
+    pre_vctrl = measure._number(f"{source} pre_vctrl_v", record["pre_vctrl_v"])
+    return vctrl - pre_vctrl, errors[1:] - pre_error
+
+
+def difference_pct(transistor, model, name):
+    """Largest |transistor - model| over the shorter record, in per cent of the transistors' peak."""
+    length = min(transistor.size, model.size)
+    transistor, model = transistor[:length], model[:length]
+    peak = float(np.max(np.abs(transistor)))
+    if not peak > 0:
+        raise measure.MeasureError(f"the transistors' {name} deviation has no peak to compare against")
+    return 100.0 * float(np.max(np.abs(transistor - model))) / peak
+
+
+def step_error(transistor, model):
+    """VCTRL and DIV - REFD differences of the two step responses, and the larger of them."""
+    transistor_vctrl, transistor_div = _deviations(transistor, "transistor")
+    model_vctrl, model_div = _deviations(model, "model")
+    vctrl = difference_pct(transistor_vctrl, model_vctrl, "VCTRL")
+    div = difference_pct(transistor_div, model_div, "DIV - REFD")
+    return {"vctrl_err_pct": vctrl, "div_err_pct": div, "step_err_pct": max(vctrl, div)}
+
+
+# Block figures
+
+def band_figures(band, frequencies):
+    """The band's tuning points in GHz, under the names the fit reads."""
+    values = measure._series(f"band {band:02d} frequencies", frequencies, 3)
+    if values.size != len(fit.POINTS):
+        raise measure.MeasureError(f"band {band:02d} has {values.size} tuning points, not {len(fit.POINTS)}")
+    return {f"ring_band{band:02d}_{point}_ghz": float(value) / 1e9
+            for point, value in zip(("lo", "preset", "hi"), values)}
+
+
+def pump_figures(points, grids, code):
+    """I_cp up and down and I_acq at the pump code, and I_cp at every code, in uA."""
+    if not 0 <= code < cp.CODES:
+        raise measure.MeasureError(f"PDAC code {code!r} is outside 0 to {cp.CODES - 1}")
+    up = cp.at_centre(points, -grids["up"])
+    down = cp.at_centre(points, grids["down"])
+    acquire = (cp.at_centre(points, -grids["acq_up"]) + cp.at_centre(points, grids["acq_down"])) / 2
+    figures = {"cp_icp_up_ua": float(up[code]), "cp_icp_dn_ua": float(down[code]),
+               "cp_iacq_ua": float(acquire[code])}
+    figures |= {f"cp_icp_code{index:02d}_ua": float(value) for index, value in enumerate((up + down) / 2)}
+    return figures
+
+
+def ring_figures(corner_name, band, target_hz, log=print):
+    """The band's tuning, and K_s, K_f and the mux delay at its lock point."""
+    supply = spice.corner(corner_name)["vdd"]
+    folders = ring.Folders(["agree-ring"], corner_name)
+    found = ring.tune(folders, band, fit.POINTS, ring.TUNE_SEGMENTS, "tune")
+    figures = band_figures(band, found)
+    control = fit.lock_voltage(fit.quadratic(fit.POINTS, found), target_hz)
+    if control is None:
+        raise spice.SimulationError(f"band {band:02d} does not reach {target_hz / 1e9:.4f} GHz in the window")
+    point = ring.lock_point(folders, band, control, supply)
+    _, mux_delay = ring.mux_skew(folders, band)
+    figures |= {"ring_lock_band": float(band), "ring_lock_vctrl": control,
+                "ring_ks_per_v": point["ks_per_v"], "ring_kf_per_v": point["kf_per_v"],
+                "ring_lock_ghz": point["lock_ghz"], "ring_mux_delay_ps": mux_delay}
+    log(f"agreement: band {band:02d} {' / '.join(f'{value / 1e9:.3f}' for value in found)} GHz, "
+        f"lock {control:.4f} V, K_f {point['kf_per_v']:.2f} /V, K_s {point['ks_per_v']:.3f} /V, "
+        f"mux {mux_delay:.2f} ps")
+    return figures
+
+
+def pump(corner_name, code, log=print):
+    folder = spice.prepare(spice.workdir("agree-cp", corner_name), corner_name)
+    _, raw = spice.bench("cp_match.sp", folder)
+    vectors = spice.read_raw(raw)
+    points, grids = cp.probe_grid(vectors, cp.MATCH_PROBES, spice.corner(corner_name)["vdd"], "cp_match.sp")
+    figures = pump_figures(points, grids, code)
+    log(f"agreement: PDAC {code}, I_cp up {figures['cp_icp_up_ua']:.2f} uA, down "
+        f"{figures['cp_icp_dn_ua']:.2f} uA, I_acq {figures['cp_iacq_ua']:.2f} uA")
+    return figures
+
+
+def detector(corner_name, log=print):
+    entry = spice.corner(corner_name)
+    folder = spice.prepare(spice.workdir("agree-pfd", corner_name), corner_name)
+    period = 1 / entry["params"]["fref_hz"]
+    _, raw = spice.bench("pfd_phase.sp", folder)
+    found = pfd.figures_from(spice.read_raw(raw), entry["vdd"], period, 2 * period)
+    log(f"agreement: PFD reset {found['reset_ps']:.2f} ps")
+    return {"pfd_reset_ps": found["reset_ps"]}
+
+
+def select(corner_name, log=print):
+    """DIV flip-flop and SEL gate delays at N = 15, 4.6875 GHz."""
+    folder = spice.prepare(spice.workdir("agree-selgen", corner_name), corner_name)
+    label, frequency, code = next(run for run in selgen.RUNS if run[0] == SELGEN_RUN)
+    found = selgen.run(folder, spice.corner(corner_name)["name"], label, frequency, code)
+    log(f"agreement: DIV flip-flop {found['tff']:.2f} ps, SEL gate {found['gate']:.2f} ps")
+    return {"selgen_div_tff_ps": found["tff"], "selgen_sel_gate_ps": found["gate"],
+            "selgen_sel_div_count_ok": float(found["count_ok"])}
+
+
+def reference_path(corner_name, log=print):
+    """REFD after REFP at mid TRIM, the delay line's step and range, and the clock buffer's delay."""
+    vdd = spice.corner(corner_name)["vdd"]
+    folder = spice.prepare(spice.workdir("agree-refpath", corner_name), corner_name)
+    _, raw = spice.bench("refpath_dcdl.sp", folder)
+    line = refpath.sweep_figures(spice.read_raw(raw), vdd)
+    text, _ = spice.bench("clkbuf_drive.sp", folder)
+    clock = refpath.clock_figures(spice.measures(text), vdd)
+    figures = {f"refpath_{name}": line[name] for name in
+               ("refd_minus_refp_mid_ps", "dcdl_lsb_mean_ps", "dcdl_range_lo_ps", "dcdl_range_hi_ps")}
+    figures["refpath_clkbuf_delay_rise_ps"] = clock["clkbuf_delay_rise_ps"]
+    log(f"agreement: REFD after REFP {line['refd_minus_refp_mid_ps']:.2f} ps, DCDL step "
+        f"{line['dcdl_lsb_mean_ps']:.3f} ps, clock buffer {clock['clkbuf_delay_rise_ps']:.2f} ps")
+    return figures
+
+
+def model_figures(corner_name, band, pump_code, log=print):
+    """Block figures that the model needs for one lock band and pump code, one run at a time."""
+    corner = spice.corner(corner_name)
+    band, pump_code = int(band), int(pump_code)
+    target = float(corner["params"]["nmax"]) * float(corner["params"]["fref_hz"])
+    started = time.time()
+    log(f"agreement: block figures for band {band:02d}, PDAC {pump_code} at {corner['name']}")
+
+    # Run the blocks one after another
+    figures = {}
+    steps = [("ring", lambda: ring_figures(corner["name"], band, target, log)),
+             ("cp", lambda: pump(corner["name"], pump_code, log)),
+             ("pfd", lambda: detector(corner["name"], log)),
+             ("selgen", lambda: select(corner["name"], log)),
+             ("refpath", lambda: reference_path(corner["name"], log))]
+    for name, step in steps:
+        began = time.time()
+        try:
+            figures |= step()
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"{name} for the model at {corner['name']}: {error}") from error
+        log(f"agreement: {name} done in {time.time() - began:.0f} s")
+
+    # Check that the fit takes them
+    try:
+        fit.parameters(figures, corner)
+    except fit.FitError as error:
+        raise spice.SimulationError(f"the model's figures at {corner['name']}: {error}") from error
+    log(f"agreement: block figures done in {time.time() - started:.0f} s")
+    return figures
+
+
+# Model response
+
+def model_step(corner_name, figures, band, pump_code, log=print, folder=None):
+    """The model locked at N = 15 in one band at one pump code, answering the corner's REF step."""
+    corner = spice.corner(corner_name)
+    band, pump_code = int(band), int(pump_code)
+    started = time.time()
+    folder = folder or spice.workdir("agree-model", corner["name"])
+    corner, model, folder = behavioural.prepare(corner["name"], figures, folder, log)
+    if band not in model["bands"]:
+        raise spice.SimulationError(f"the figures hold no tuning of band {band:02d}")
+    if not 0 <= pump_code < len(model["pump"]["up"]):
+        raise spice.SimulationError(f"PDAC code {pump_code} is outside the pump table")
+    n = int(corner["params"]["nmax"])
+    step = float(corner["params"]["phase_step_s"])
+
+    response = behavioural.reference_step(folder, model, n, band, pump_code, step)
+    response["g"] = loop_gain(response["errors_s"], response["pre_error_s"])
+    errors = (response["errors_s"] - response["pre_error_s"]) * 1e12
+    vctrl = (response["vctrl_v"] - response["pre_vctrl_v"]) * 1e3
+    log(f"agreement: model at N = {n}, band {band:02d}, PDAC {pump_code}: before the step "
+        f"DIV - REFD {response['pre_error_s'] * 1e12:.2f} ps, VCTRL {response['pre_vctrl_v']:.4f} V; g {response['g']:.3f}")
+    log("agreement: DIV - REFD after the step (ps) " + " ".join(f"{value:.2f}" for value in errors))
+    log("agreement: VCTRL after the step (mV) " + " ".join(f"{value:.2f}" for value in vctrl))
+    log(f"agreement: model step done in {time.time() - started:.0f} s")
+    return response
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        print("usage: agreement.py CORNER BAND PDAC", file=sys.stderr)
+        sys.exit(2)
+    progress = lambda text: print(text, file=sys.stderr, flush=True)  # noqa: E731
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            found = model_figures(sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), progress)
+            answer = model_step(sys.argv[1], found, int(sys.argv[2]), int(sys.argv[3]), progress)
+    except (fit.FitError, spice.SimulationError, measure.MeasureError, OSError) as error:
+        print(f"agreement failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_g = {answer['g']:.6g}")
+    print(f"model_pre_error_ps = {answer['pre_error_s'] * 1e12:.6g}")
+    print(f"model_pre_vctrl_v = {answer['pre_vctrl_v']:.6g}")

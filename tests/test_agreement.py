@@ -1,0 +1,251 @@
+"""Step comparison tests"""
+
+import numpy as np
+import pytest
+
+import agreement
+from measure import MeasureError
+
+from model import fit
+
+PS = 1e-12
+
+
+def decay(g, cycles=7, pre=0.0, first=4 * PS, step=-20 * PS):
+    """DIV - REFD of a first-order loop from the step cycle on."""
+    return np.concatenate([[pre + step], pre + first * (1 - g) ** np.arange(cycles - 1)])
+
+
+def record(g=0.2, cycles=7, pre_error=-4.2 * PS, pre_vctrl=0.321, first=4 * PS, swing=2e-3):
+    """A step response as both runs give it."""
+    vctrl = pre_vctrl + swing * np.concatenate([[0.0], (1 - g) ** np.arange(cycles - 1)])
+    return {"errors_s": decay(g, cycles, pre_error, first), "vctrl_v": vctrl,
+            "pre_error_s": pre_error, "pre_vctrl_v": pre_vctrl}
+
+
+# Loop gain
+
+@pytest.mark.parametrize("g", [0.2, 0.4, 0.1, 1.5])
+def test_loop_gain_of_a_known_decay(g):
+    print(f"first-order decay with g = {g}")
+    assert agreement.loop_gain(decay(g), 0.0) == pytest.approx(g, rel=1e-9)
+
+
+def test_loop_gain_catches_a_factor_of_two():
+    assert agreement.loop_gain(decay(0.2), 0.0) != pytest.approx(0.4, rel=0.1)
+    assert agreement.loop_gain(decay(0.4), 0.0) != pytest.approx(0.2, rel=0.1)
+
+
+def test_loop_gain_skips_the_step_cycle_and_keeps_the_pre_step_value():
+    errors = decay(0.2, pre=-4.2 * PS)
+    errors[0] = 17 * PS
+    assert agreement.loop_gain(errors, -4.2 * PS) == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("first", [4 * PS, -4 * PS])
+def test_loop_gain_holds_for_either_sign_of_the_correction(first):
+    assert agreement.loop_gain(decay(0.25, first=first), 0.0) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_loop_gain_about_the_wrong_value_is_wrong():
+    # Taken about zero, a -4.2 ps offset looks like a loop that hardly corrects
+    assert agreement.loop_gain(decay(0.2, pre=-4.2 * PS), 0.0) < 0.1
+
+
+def test_loop_gain_is_robust_to_the_record_length():
+    print("g = 0.2 with a 0.02 ps alternating ripple, 7 and 16 cycles")
+    ripple = 0.02 * PS * (-1) ** np.arange(16)
+    short = agreement.loop_gain(decay(0.2, 7) + ripple[:7], 0.0)
+    long = agreement.loop_gain(decay(0.2, 16) + ripple, 0.0)
+    assert short == pytest.approx(0.2, abs=0.01)
+    assert long == pytest.approx(0.2, abs=0.01)
+    assert agreement.loop_gain(decay(0.2, 4), 0.0) == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, pre", [
+    (decay(0.2, 3), 0.0),
+    (decay(0.2)[:1], 0.0),
+    (np.array([-20, 0.01, 0.008, 0.006]) * PS, 0.0),
+    (np.where(np.arange(7) == 3, np.nan, decay(0.2)), 0.0),
+    (None, 0.0),
+    (["a", "b", "c", "d"], 0.0),
+    (decay(0.2), None),
+    (decay(0.2), float("nan")),
+    (decay(0.2).reshape(7, 1), 0.0),
+])
+def test_loop_gain_refuses_short_or_garbled_records(errors, pre):
+    with pytest.raises(MeasureError):
+        agreement.loop_gain(errors, pre)
+
+
+# Step error
+
+def test_equal_responses_agree_whatever_their_offsets():
+    transistor = record()
+    model = record(pre_error=1.5 * PS, pre_vctrl=0.318)
+    found = agreement.step_error(transistor, model)
+    assert found["step_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_half_the_response_is_fifty_per_cent():
+    print("model with half the transistors' response")
+    found = agreement.step_error(record(), record(first=2 * PS, swing=1e-3))
+    assert found["vctrl_err_pct"] == pytest.approx(50.0)
+    assert found["div_err_pct"] == pytest.approx(50.0)
+    assert found["step_err_pct"] == pytest.approx(50.0)
+
+
+def test_the_transistors_peak_normalises_the_difference():
+    found = agreement.step_error(record(first=2 * PS, swing=1e-3), record())
+    assert found["div_err_pct"] == pytest.approx(100.0)
+    assert found["vctrl_err_pct"] == pytest.approx(100.0)
+
+
+def test_a_swapped_sign_is_caught():
+    found = agreement.step_error(record(), record(first=-4 * PS, swing=-2e-3))
+    assert found["div_err_pct"] == pytest.approx(200.0)
+    assert found["vctrl_err_pct"] == pytest.approx(200.0)
+
+
+def test_the_step_cycle_of_div_is_not_compared():
+    model = record()
+    model["errors_s"] = model["errors_s"].copy()
+    model["errors_s"][0] += 15 * PS
+    assert agreement.step_error(record(), model)["div_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("slow, larger", [("vctrl", "vctrl_err_pct"), ("div", "div_err_pct")])
+@pytest.mark.parametrize("order", ["transistor first", "model first"])
+def test_the_larger_comparison_is_kept(slow, larger, order):
+    print(f"{larger} is the larger, {order}")
+    transistor = record()
+    model = record(g=0.3)
+    if slow == "vctrl":
+        model["errors_s"] = decay(0.22, pre=model["pre_error_s"])
+    else:
+        model["vctrl_v"] = model["pre_vctrl_v"] + 2e-3 * np.concatenate([[0.0], 0.78 ** np.arange(6)])
+    pair = (transistor, model) if order == "transistor first" else (model, transistor)
+    found = agreement.step_error(*pair)
+    other = "div_err_pct" if larger == "vctrl_err_pct" else "vctrl_err_pct"
+    assert found[larger] > found[other] > 0
+    assert found["step_err_pct"] == found[larger]
+
+
+def test_records_of_unequal_length_compare_over_the_shorter():
+    transistor = record(cycles=7)
+    model = record(cycles=16)
+    model["errors_s"][7:] += 3 * PS
+    model["vctrl_v"][7:] += 1e-3
+    assert agreement.step_error(transistor, model)["step_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert agreement.step_error(model, transistor)["step_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("key", agreement.RESPONSE_KEYS)
+@pytest.mark.parametrize("damage", ["missing", "nan", "none"])
+def test_a_missing_or_garbled_key_fails(key, damage):
+    broken = record()
+    if damage == "missing":
+        del broken[key]
+    elif damage == "nan":
+        broken[key] = broken[key] * np.nan
+    else:
+        broken[key] = None
+    with pytest.raises(MeasureError):
+        agreement.step_error(broken, record())
+    with pytest.raises(MeasureError):
+        agreement.step_error(record(), broken)
+
+
+def test_a_flat_transistor_response_fails():
+    flat = record(first=0.0, swing=0.0)
+    with pytest.raises(MeasureError, match="peak"):
+        agreement.step_error(flat, record())
+
+
+@pytest.mark.parametrize("given", [None, [1, 2, 3], "errors"])
+def test_a_response_that_is_not_a_record_fails(given):
+    with pytest.raises(MeasureError):
+        agreement.step_error(given, record())
+
+
+# Block figures
+
+def test_band_figures_carry_the_fit_names():
+    found = agreement.band_figures(10, [3.1e9, 4.7e9, 5.5e9])
+    assert found == {"ring_band10_lo_ghz": pytest.approx(3.1), "ring_band10_preset_ghz": pytest.approx(4.7),
+                     "ring_band10_hi_ghz": pytest.approx(5.5)}
+
+
+@pytest.mark.parametrize("frequencies", [[3.1e9, 4.7e9], [3.1e9, float("nan"), 5.5e9], None])
+def test_band_figures_refuse_a_short_or_garbled_tuning(frequencies):
+    with pytest.raises(MeasureError):
+        agreement.band_figures(10, frequencies)
+
+
+def pump_grids():
+    """Probe currents in uA as the pump bench reads them: up and acquisition up flow out of VCTRL."""
+    points = np.array([0.2, 0.325, 0.45])
+    table = 5.0 * 1.2 ** np.arange(16)
+    spread = np.array([0.95, 1.0, 1.05])
+    grids = {"up": -1.02 * np.outer(table, spread), "down": 0.98 * np.outer(table, spread),
+             "acq_up": -0.1 * np.outer(table, spread), "acq_down": 0.1 * np.outer(table, spread)}
+    return points, grids, table
+
+
+@pytest.mark.parametrize("code", [3, 7])
+def test_pump_figures_read_the_code_at_the_window_centre(code):
+    points, grids, table = pump_grids()
+    found = agreement.pump_figures(points, grids, code)
+    assert found["cp_icp_up_ua"] == pytest.approx(1.02 * table[code])
+    assert found["cp_icp_dn_ua"] == pytest.approx(0.98 * table[code])
+    assert found["cp_iacq_ua"] == pytest.approx(0.1 * table[code])
+    assert found["cp_icp_code15_ua"] == pytest.approx(table[15])
+
+
+def test_the_fit_puts_the_measured_currents_at_the_pump_code():
+    points, grids, table = pump_grids()
+    pump = fit.pump_table(agreement.pump_figures(points, grids, 3))
+    assert pump["up"][3] == pytest.approx(1.02 * table[3] * 1e-6)
+    assert pump["down"][3] == pytest.approx(0.98 * table[3] * 1e-6)
+    assert pump["acquire"][3] == pytest.approx(0.1 * table[3] * 1e-6)
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_pump_figures_refuse_a_code_outside_the_dac(code):
+    points, grids, _ = pump_grids()
+    with pytest.raises(MeasureError):
+        agreement.pump_figures(points, grids, code)
+
+
+# Model run
+
+def figures():
+    """Block figures of band 10 at tt_25c, PDAC 3, as model_figures gives them."""
+    values = {
+        "ring_ks_per_v": 0.25, "ring_kf_per_v": 2.3, "ring_mux_delay_ps": 18.4, "ring_lock_ghz": 4.6875,
+        "ring_lock_band": 10, "pfd_reset_ps": 27.3, "selgen_div_tff_ps": 29.2, "selgen_sel_gate_ps": 4.8,
+        "refpath_refd_minus_refp_mid_ps": 13.2, "refpath_clkbuf_delay_rise_ps": 41.2,
+        "refpath_dcdl_lsb_mean_ps": 1.18, "refpath_dcdl_range_lo_ps": -38.1, "refpath_dcdl_range_hi_ps": 36.6,
+        "ring_band10_lo_ghz": 3.0, "ring_band10_preset_ghz": 4.735, "ring_band10_hi_ghz": 5.534,
+    }
+    points, grids, _ = pump_grids()
+    values |= agreement.pump_figures(points, grids, 3)
+    return values
+
+
+def test_model_step_answers_the_reference_step(tmp_path):
+    print("20 ps REF step on the model at tt_25c, band 10, PDAC 3")
+    found = agreement.model_step("tt_25c", figures(), 10, 3, log=print, folder=tmp_path)
+    errors = found["errors_s"] - found["pre_error_s"]
+    assert errors.size >= 7 and found["vctrl_v"].size == errors.size
+
+    # DIV is early by the whole step in the step's cycle, then the loop pulls it back
+    assert errors[0] == pytest.approx(-20 * PS, abs=0.5 * PS)
+    assert errors[1] > 1 * PS
+    assert 0.05 < found["g"] < 0.6
+    assert agreement.step_error(found, found)["step_err_pct"] == 0.0
+
+
+def test_model_step_refuses_a_band_without_tuning(tmp_path):
+    with pytest.raises(agreement.spice.SimulationError, match="band 11"):
+        agreement.model_step("tt_25c", figures(), 11, 3, log=print, folder=tmp_path)
