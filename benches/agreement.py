@@ -20,9 +20,18 @@ import ring  # noqa: E402
 import selgen  # noqa: E402
 import spice  # noqa: E402
 
+# The transistor run samples its VCTRL with the model's own sampler
+from behavioural import vctrl_samples  # noqa: E402, F401
+
 RESPONSE_KEYS = ("errors_s", "vctrl_v", "pre_error_s", "pre_vctrl_v")
 CORRECTION_FLOOR = 0.05e-12
 SELGEN_RUN = "n15"
+CLOCK_CYCLES = 2
+
+# One ring run gives the tuning points and K_s. The first segment starts from 0 V and waits for
+# the bias, the later ones for VBP after a VCTRL step.
+RING_VOLTS = (fit.POINTS[1], fit.POINTS[1], fit.POINTS[0], fit.POINTS[2])
+RING_SEGMENTS = ((2.4e-9, 1.2e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
 
 
 # Comparison
@@ -101,27 +110,51 @@ def pump_figures(points, grids, code):
     return figures
 
 
+def ring_run(folders, band):
+    """Frequencies at 0.325 V, at 0.325 V with the supply raised, at 0.200 V and at 0.450 V."""
+    speed = ring.CORNER_SPEED.get(folders.corner_name, max(ring.CORNER_SPEED.values()))
+    step = min(ring.time_step(speed * ring.TT_HIGH_GHZ[band] * 1e9),
+               ring.STEP_CEILING.get(folders.corner_name, 1.0))
+    params = {**ring.segment_params(RING_SEGMENTS, RING_VOLTS), **ring.code_bits(band)}
+    for _ in range(2):
+        raw, step = ring.run_tune(folders, f"band{band:02d}", step, dvdd=ring.KS_STEP, **params)
+        try:
+            found = ring.segment_frequencies(spice.read_raw(raw), RING_SEGMENTS)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"band {band:02d}: {error}") from None
+
+        # Rerun once at a finer step where the band ran faster than its guess
+        needed = ring.time_step(max(found))
+        if needed >= step:
+            return found
+        step = needed
+    return found
+
+
 def ring_figures(corner_name, band, target_hz, log=print):
-    """The band's tuning, and K_s, K_f and the mux delay at its lock point."""
-    supply = spice.corner(corner_name)["vdd"]
+    """The band's tuning, K_s at the preset and the mux delay, from two short runs."""
     folders = ring.Folders(["agree-ring"], corner_name)
-    found = ring.tune(folders, band, fit.POINTS, ring.TUNE_SEGMENTS, "tune")
+    nominal, raised, low, high = ring_run(folders, band)
+    found = [low, nominal, high]
     figures = band_figures(band, found)
-    control = fit.lock_voltage(fit.quadratic(fit.POINTS, found), target_hz)
+    curve = fit.quadratic(fit.POINTS, found)
+    control = fit.lock_voltage(curve, target_hz)
     if control is None:
         raise spice.SimulationError(f"band {band:02d} does not reach {target_hz / 1e9:.4f} GHz in the window")
-    point = ring.lock_point(folders, band, control, supply)
     _, mux_delay = ring.mux_skew(folders, band)
+
+    # The lock frequency is the target, which the fitted curve reaches at the lock voltage.
     figures |= {"ring_lock_band": float(band), "ring_lock_vctrl": control,
-                "ring_ks_per_v": point["ks_per_v"], "ring_kf_per_v": point["kf_per_v"],
-                "ring_lock_ghz": point["lock_ghz"], "ring_mux_delay_ps": mux_delay}
+                "ring_ks_per_v": (raised - nominal) / ring.KS_STEP / nominal,
+                "ring_kf_per_v": fit.gain(curve, control), "ring_lock_ghz": target_hz / 1e9,
+                "ring_mux_delay_ps": mux_delay}
     log(f"agreement: band {band:02d} {' / '.join(f'{value / 1e9:.3f}' for value in found)} GHz, "
-        f"lock {control:.4f} V, K_f {point['kf_per_v']:.2f} /V, K_s {point['ks_per_v']:.3f} /V, "
-        f"mux {mux_delay:.2f} ps")
+        f"lock {control:.4f} V, K_f {figures['ring_kf_per_v']:.2f} /V, K_s {figures['ring_ks_per_v']:.3f} /V "
+        f"at {RING_VOLTS[0]:.3f} V, mux {mux_delay:.2f} ps")
     return figures
 
 
-def pump(corner_name, code, log=print):
+def pump_currents(corner_name, code, log=print):
     folder = spice.prepare(spice.workdir("agree-cp", corner_name), corner_name)
     _, raw = spice.bench("cp_match.sp", folder)
     vectors = spice.read_raw(raw)
@@ -132,7 +165,7 @@ def pump(corner_name, code, log=print):
     return figures
 
 
-def detector(corner_name, log=print):
+def detector_reset(corner_name, log=print):
     entry = spice.corner(corner_name)
     folder = spice.prepare(spice.workdir("agree-pfd", corner_name), corner_name)
     period = 1 / entry["params"]["fref_hz"]
@@ -142,7 +175,7 @@ def detector(corner_name, log=print):
     return {"pfd_reset_ps": found["reset_ps"]}
 
 
-def select(corner_name, log=print):
+def select_delays(corner_name, log=print):
     """DIV flip-flop and SEL gate delays at N = 15, 4.6875 GHz."""
     folder = spice.prepare(spice.workdir("agree-selgen", corner_name), corner_name)
     label, frequency, code = next(run for run in selgen.RUNS if run[0] == SELGEN_RUN)
@@ -152,20 +185,41 @@ def select(corner_name, log=print):
             "selgen_sel_div_count_ok": float(found["count_ok"])}
 
 
+def mid_code_path(vectors, vdd, period=refpath.SWEEP_PERIOD):
+    """REFD's delay less REFP's (ps) at mid TRIM, from a sweep that ends at the mid code.
+
+    REFP's delay is the mean over the codes swept, as on the reference path bench.
+    """
+    measure.require(vectors, ["time", "v(refin)", "v(refd)", "v(refp)"], "refpath_dcdl.sp")
+    stamp = vectors["time"]
+    half = vdd / 2
+    rises = measure.crossings(stamp, vectors["v(refin)"], half)
+    first = rises[rises > 2 * period - period / 4]
+    if first.size < refpath.MID_CODE + 1:
+        raise measure.MeasureError(f"{first.size} reference edges in the sweep, the mid code is edge "
+                                   f"{refpath.MID_CODE + 1}")
+    first = first[:refpath.MID_CODE + 1]
+    refd = measure.following(first[-1:], measure.crossings(stamp, vectors["v(refd)"], half), period / 2)[0]
+    refp = measure.following(first, measure.crossings(stamp, vectors["v(refp)"], half), period / 2)
+    if not np.isfinite(refd) or not np.any(np.isfinite(refp)):
+        raise measure.MeasureError("REFD or REFP does not follow the reference at the mid code")
+    return float((refd - first[-1]) - np.nanmean(refp - first)) * 1e12
+
+
 def reference_path(corner_name, log=print):
-    """REFD after REFP at mid TRIM, the delay line's step and range, and the clock buffer's delay."""
+    """REFD after REFP at mid TRIM and the clock buffer's delay.
+
+    The delay line sweep stops at the mid code, because the model is not trimmed here.
+    """
     vdd = spice.corner(corner_name)["vdd"]
     folder = spice.prepare(spice.workdir("agree-refpath", corner_name), corner_name)
-    _, raw = spice.bench("refpath_dcdl.sp", folder)
-    line = refpath.sweep_figures(spice.read_raw(raw), vdd)
-    text, _ = spice.bench("clkbuf_drive.sp", folder)
+    _, raw = spice.bench("refpath_dcdl.sp", folder, cycles=refpath.MID_CODE + 1)
+    path = mid_code_path(spice.read_raw(raw), vdd)
+    text, _ = spice.bench("clkbuf_drive.sp", folder, cycles=CLOCK_CYCLES)
     clock = refpath.clock_figures(spice.measures(text), vdd)
-    figures = {f"refpath_{name}": line[name] for name in
-               ("refd_minus_refp_mid_ps", "dcdl_lsb_mean_ps", "dcdl_range_lo_ps", "dcdl_range_hi_ps")}
-    figures["refpath_clkbuf_delay_rise_ps"] = clock["clkbuf_delay_rise_ps"]
-    log(f"agreement: REFD after REFP {line['refd_minus_refp_mid_ps']:.2f} ps, DCDL step "
-        f"{line['dcdl_lsb_mean_ps']:.3f} ps, clock buffer {clock['clkbuf_delay_rise_ps']:.2f} ps")
-    return figures
+    log(f"agreement: REFD after REFP {path:.2f} ps at mid TRIM, clock buffer {clock['clkbuf_delay_rise_ps']:.2f} ps")
+    return {"refpath_refd_minus_refp_mid_ps": path,
+            "refpath_clkbuf_delay_rise_ps": clock["clkbuf_delay_rise_ps"]}
 
 
 def model_figures(corner_name, band, pump_code, log=print):
@@ -179,9 +233,9 @@ def model_figures(corner_name, band, pump_code, log=print):
     # Run the blocks one after another
     figures = {}
     steps = [("ring", lambda: ring_figures(corner["name"], band, target, log)),
-             ("cp", lambda: pump(corner["name"], pump_code, log)),
-             ("pfd", lambda: detector(corner["name"], log)),
-             ("selgen", lambda: select(corner["name"], log)),
+             ("cp", lambda: pump_currents(corner["name"], pump_code, log)),
+             ("pfd", lambda: detector_reset(corner["name"], log)),
+             ("selgen", lambda: select_delays(corner["name"], log)),
              ("refpath", lambda: reference_path(corner["name"], log))]
     for name, step in steps:
         began = time.time()

@@ -314,6 +314,8 @@ def bandwidth(folder, model, log=print):
 
 def trim_offset(folder, model, n, band, code, log=print):
     """REFD shift that the trim would set: the DJ of the injected cycle, rounded to TRIM steps."""
+    if model["trim_lsb"] is None:
+        raise spice.SimulationError("the model has no TRIM step: the block figures lack the delay line sweep")
     vectors, _, _ = run_case(folder, "trim", model, n, band, code, 24, outputs=1, max_step=EDGE_STEP)
     offset = injected_offset(model, vectors, n)
     steps = round(offset / model["trim_lsb"])

@@ -17,8 +17,8 @@ POINTS = (0.200, 0.325, 0.450)
 
 REQUIRED = ["ring_ks_per_v", "ring_mux_delay_ps", "ring_lock_ghz", "cp_icp_up_ua", "cp_icp_dn_ua",
             "cp_iacq_ua", "pfd_reset_ps", "selgen_div_tff_ps", "selgen_sel_gate_ps",
-            "refpath_refd_minus_refp_mid_ps", "refpath_clkbuf_delay_rise_ps",
-            "refpath_dcdl_lsb_mean_ps", "refpath_dcdl_range_lo_ps", "refpath_dcdl_range_hi_ps"]
+            "refpath_refd_minus_refp_mid_ps", "refpath_clkbuf_delay_rise_ps"]
+TRIM = ["refpath_dcdl_lsb_mean_ps", "refpath_dcdl_range_lo_ps", "refpath_dcdl_range_hi_ps"]
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -146,13 +146,29 @@ def pump_table(figures):
     return {"up": up * scale, "down": down * scale, "acquire": acquire * scale, "note": note}
 
 
+# Reference path trim
+
+def trim_steps(figures):
+    """TRIM step and range (s) from the delay line sweep, or None for both without the sweep.
+
+    A model that is never trimmed, such as the step comparison's, needs no sweep.
+    """
+    given = [name for name in TRIM if name in figures]
+    if not given:
+        return {"lsb": None, "range": None}
+    if len(given) < len(TRIM):
+        raise FitError(f"TRIM figures incomplete, missing {', '.join(sorted(set(TRIM) - set(given)))}")
+    lsb = _positive(figures, TRIM[0]) * 1e-12
+    return {"lsb": lsb, "range": (_figure(figures, TRIM[1]) * 1e-12, _figure(figures, TRIM[2]) * 1e-12)}
+
+
 # Everything
 
 def parameters(figures, corner):
     """Model parameters from the block figures of one corner."""
     values = {name: _figure(figures, name) for name in REQUIRED}
     for name in ("ring_mux_delay_ps", "ring_lock_ghz", "pfd_reset_ps", "selgen_div_tff_ps",
-                 "refpath_clkbuf_delay_rise_ps", "refpath_dcdl_lsb_mean_ps"):
+                 "refpath_clkbuf_delay_rise_ps"):
         _positive(figures, name)
 
     # Tuning table per band
@@ -178,7 +194,7 @@ def parameters(figures, corner):
     mux = values["ring_mux_delay_ps"] * 1e-12 * values["ring_lock_ghz"] * 1e9
     if not 0 < mux < 0.25:
         raise FitError(f"the mux delay is {mux:.3f} of a cycle, outside 0 to 0.25")
-    lsb = values["refpath_dcdl_lsb_mean_ps"] * 1e-12
+    trim = trim_steps(figures)
 
     # Note a transistor divider that miscounts, which the model's divider does not copy
     notes = [pump["note"]]
@@ -195,8 +211,8 @@ def parameters(figures, corner):
         "sel_gate": values["selgen_sel_gate_ps"] * 1e-12,
         "refd_delay": values["refpath_refd_minus_refp_mid_ps"] * 1e-12,
         "clkbuf_delay": values["refpath_clkbuf_delay_rise_ps"] * 1e-12,
-        "trim_lsb": lsb,
-        "trim_range": (values["refpath_dcdl_range_lo_ps"] * 1e-12, values["refpath_dcdl_range_hi_ps"] * 1e-12),
+        "trim_lsb": trim["lsb"],
+        "trim_range": trim["range"],
         "pfd_reset": values["pfd_reset_ps"] * 1e-12,
         "pump": pump,
         "c1": passive["c1"], "c2": passive["c2"], "r1": passive["r1"],

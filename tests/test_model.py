@@ -223,6 +223,20 @@ def test_parameters_refuse_missing_or_garbled_figures(changes, message):
         fit.parameters(figures(**changes), CORNER)
 
 
+def test_parameters_without_the_delay_line_sweep_have_no_trim():
+    trimless = figures(refpath_dcdl_lsb_mean_ps=None, refpath_dcdl_range_lo_ps=None, refpath_dcdl_range_hi_ps=None)
+    model_parameters = fit.parameters(trimless, CORNER)
+    assert model_parameters["trim_lsb"] is None and model_parameters["trim_range"] is None
+    with pytest.raises(model.spice.SimulationError, match="TRIM"):
+        model.trim_offset("unused", model_parameters, 15, 2, 4)
+    assert fit.parameters(figures(), CORNER)["trim_lsb"] == pytest.approx(1.18e-12)
+
+
+def test_parameters_refuse_part_of_the_trim_figures():
+    with pytest.raises(fit.FitError, match="refpath_dcdl_range_hi_ps"):
+        fit.parameters(figures(refpath_dcdl_range_hi_ps=None), CORNER)
+
+
 def test_read_figures_from_a_bench_log():
     text = "# ring bench\nring: lock run\nring_ks_per_v = 0.104274\n  band 00 at 0.2 V: 3 GHz\ncp_icp_up_ua = 19.5971\n"
     assert fit.read_figures(text) == {"ring_ks_per_v": 0.104274, "cp_icp_up_ua": 19.5971}

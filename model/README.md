@@ -35,7 +35,7 @@ turns them into model parameters.
 | I_acq | `cp_iacq_ua`, scaled with the code |
 | PFD reset width | `pfd_reset_ps` |
 | DIV flip-flop delay, SEL gate delay | `selgen_div_tff_ps`, `selgen_sel_gate_ps` |
-| REFD after REFP | `refpath_refd_minus_refp_mid_ps`, trim steps of `refpath_dcdl_lsb_mean_ps` |
+| REFD after REFP | `refpath_refd_minus_refp_mid_ps`, trim steps of `refpath_dcdl_lsb_mean_ps` and the range `refpath_dcdl_range_lo_ps`, `_hi_ps` (all three, or none for a model that is not trimmed) |
 | CLKOUT delay | `refpath_clkbuf_delay_rise_ps` |
 | C1, C2, R1 | circuits/lpf.sp times `cscale` and `rscale` of the corner |
 | R1 bypass | a DC run of the lpf cell at 0.325 V, at the corner |
@@ -54,7 +54,15 @@ whose lock point lies in the middle 60 % of the control window, at N = 8 and 15.
 case furthest from 8 to 15 MHz. `supply_pp_ps` is the TIE peak-to-peak at CLKOUT over two periods
 of the corner's supply ripple at N = 15, with the model first trimmed to the nearest TRIM step.
 `step_response` in benches/behavioural.py gives DIV − REFD of every REF cycle after the corner's REF
-phase step, for the comparison with the transistor loop.
+phase step.
+
+The loop bench compares the model with the transistor loop through benches/agreement.py. It
+measures only the block figures that the model needs for the loop's own lock band and pump code
+(`model_figures`), locks the model at N = 15 at that code and applies the corner's REF step
+(`model_step`). Both responses are taken about their own pre-step values: DIV − REFD from the first
+correction after the step on, and VCTRL a quarter REF period before each REFD edge, where the pump
+is off. `step_error` gives the larger of the two differences over the transistors' peak, and
+`loop_gain` reads g from the first correction on.
 
 ## What it leaves out
 
