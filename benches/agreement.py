@@ -27,6 +27,7 @@ RESPONSE_KEYS = ("errors_s", "vctrl_v", "pre_error_s", "pre_vctrl_v")
 CORRECTION_FLOOR = 0.05e-12
 SELGEN_RUN = "n15"
 CLOCK_CYCLES = 2
+PATH_CYCLES = 3
 
 # One ring run gives the tuning points and K_s. The first segment starts from 0 V and waits for
 # the bias, the later ones for VBP after a VCTRL step.
@@ -185,36 +186,33 @@ def select_delays(corner_name, log=print):
             "selgen_sel_div_count_ok": float(found["count_ok"])}
 
 
-def mid_code_path(vectors, vdd, period=refpath.SWEEP_PERIOD):
-    """REFD's delay less REFP's (ps) at mid TRIM, from a sweep that ends at the mid code.
-
-    REFP's delay is the mean over the codes swept, as on the reference path bench.
-    """
-    measure.require(vectors, ["time", "v(refin)", "v(refd)", "v(refp)"], "refpath_dcdl.sp")
+def code_path(vectors, vdd, period=refpath.SWEEP_PERIOD, cycles=PATH_CYCLES):
+    """REFD's delay less REFP's (ps), each the mean over the measured REF edges of a run at one code."""
+    measure.require(vectors, ["time", "v(refin)", "v(refd)", "v(refp)"], "refpath_code.sp")
     stamp = vectors["time"]
     half = vdd / 2
     rises = measure.crossings(stamp, vectors["v(refin)"], half)
     first = rises[rises > 2 * period - period / 4]
-    if first.size < refpath.MID_CODE + 1:
-        raise measure.MeasureError(f"{first.size} reference edges in the sweep, the mid code is edge "
-                                   f"{refpath.MID_CODE + 1}")
-    first = first[:refpath.MID_CODE + 1]
-    refd = measure.following(first[-1:], measure.crossings(stamp, vectors["v(refd)"], half), period / 2)[0]
+    if first.size < cycles:
+        raise measure.MeasureError(f"{first.size} reference edges in the run, {cycles} are needed")
+    first = first[:cycles]
+    refd = measure.following(first, measure.crossings(stamp, vectors["v(refd)"], half), period / 2)
     refp = measure.following(first, measure.crossings(stamp, vectors["v(refp)"], half), period / 2)
-    if not np.isfinite(refd) or not np.any(np.isfinite(refp)):
-        raise measure.MeasureError("REFD or REFP does not follow the reference at the mid code")
-    return float((refd - first[-1]) - np.nanmean(refp - first)) * 1e12
+    if not (np.all(np.isfinite(refd)) and np.all(np.isfinite(refp))):
+        raise measure.MeasureError("REFD or REFP misses a reference edge")
+    return float(np.mean(refd - first) - np.mean(refp - first)) * 1e12
 
 
 def reference_path(corner_name, log=print):
     """REFD after REFP at mid TRIM and the clock buffer's delay.
 
-    The delay line sweep stops at the mid code, because the model is not trimmed here.
+    The delay line is held at the mid code rather than swept, because the model is not trimmed here.
     """
     vdd = spice.corner(corner_name)["vdd"]
     folder = spice.prepare(spice.workdir("agree-refpath", corner_name), corner_name)
-    _, raw = spice.bench("refpath_dcdl.sp", folder, cycles=refpath.MID_CODE + 1)
-    path = mid_code_path(spice.read_raw(raw), vdd)
+    bits = {f"bit{bit}": refpath.MID_CODE >> bit & 1 for bit in range(6)}
+    _, raw = spice.bench("refpath_code.sp", folder, cycles=PATH_CYCLES, **bits)
+    path = code_path(spice.read_raw(raw), vdd)
     text, _ = spice.bench("clkbuf_drive.sp", folder, cycles=CLOCK_CYCLES)
     clock = refpath.clock_figures(spice.measures(text), vdd)
     log(f"agreement: REFD after REFP {path:.2f} ps at mid TRIM, clock buffer {clock['clkbuf_delay_rise_ps']:.2f} ps")

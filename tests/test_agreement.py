@@ -253,9 +253,9 @@ def test_model_step_refuses_a_band_without_tuning(tmp_path):
 
 # Reference path at mid TRIM
 
-def sweep_vectors(refd_ps, refp_ps, codes=33, period=1e-9, vdd=0.7, step=1e-12):
+def path_vectors(refd_ps, refp_ps, cycles=3, period=1e-9, vdd=0.7, step=1e-12):
     """Square REFIN and its REFD and REFP copies, delayed by the given amounts (ps)."""
-    time_points = np.arange(0, (codes + 2.5) * period, step)
+    time_points = np.arange(0, (cycles + 2.5) * period, step)
 
     def square(delay):
         phase = ((time_points - delay - period) % period) / period
@@ -266,23 +266,23 @@ def sweep_vectors(refd_ps, refp_ps, codes=33, period=1e-9, vdd=0.7, step=1e-12):
 
 
 @pytest.mark.parametrize("refd, refp", [(45.0, 13.0), (13.0, 45.0)])
-def test_mid_code_path_is_refd_less_refp(refd, refp):
+def test_code_path_is_refd_less_refp(refd, refp):
     print(f"REFD {refd} ps and REFP {refp} ps after REFIN")
-    found = agreement.mid_code_path(sweep_vectors(refd, refp), 0.7)
+    found = agreement.code_path(path_vectors(refd, refp), 0.7)
     assert found == pytest.approx(refd - refp, abs=1.0)
 
 
-def test_mid_code_path_needs_the_mid_code():
-    with pytest.raises(MeasureError, match="mid code"):
-        agreement.mid_code_path(sweep_vectors(45.0, 13.0, codes=20), 0.7)
+def test_code_path_needs_every_measured_cycle():
+    with pytest.raises(MeasureError, match="reference edges"):
+        agreement.code_path(path_vectors(45.0, 13.0, cycles=1), 0.7)
 
 
-def test_mid_code_path_refuses_a_missing_or_stuck_output():
-    vectors = sweep_vectors(45.0, 13.0)
+def test_code_path_refuses_a_missing_or_stuck_output():
+    vectors = path_vectors(45.0, 13.0)
     del vectors["v(refd)"]
     with pytest.raises(MeasureError):
-        agreement.mid_code_path(vectors, 0.7)
-    vectors = sweep_vectors(45.0, 13.0)
+        agreement.code_path(vectors, 0.7)
+    vectors = path_vectors(45.0, 13.0)
     vectors["v(refd)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
-        agreement.mid_code_path(vectors, 0.7)
+        agreement.code_path(vectors, 0.7)
