@@ -29,9 +29,13 @@ SELGEN_RUN = "n15"
 CLOCK_CYCLES = 2
 PATH_CYCLES = 3
 
+# The band is tuned 25 mV either side of the preset, where band search leaves the lock point, so
+# the model's parabola has the local K_f. Through 0.200, 0.325 and 0.450 V it is 5 to 11 % steeper.
+TUNING_VOLTS = (0.300, 0.325, 0.350)
+
 # One ring run gives the tuning points and K_s. The first segment starts from 0 V and waits for
 # the bias, the later ones for VBP after a VCTRL step.
-RING_VOLTS = (fit.POINTS[1], fit.POINTS[1], fit.POINTS[0], fit.POINTS[2])
+RING_VOLTS = (TUNING_VOLTS[1], TUNING_VOLTS[1], TUNING_VOLTS[0], TUNING_VOLTS[2])
 RING_SEGMENTS = ((2.4e-9, 1.2e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
 
 
@@ -89,13 +93,17 @@ def step_error(transistor, model):
 
 # Block figures
 
-def band_figures(band, frequencies):
-    """The band's tuning points in GHz, under the names the fit reads."""
+def band_figures(band, frequencies, volts=TUNING_VOLTS):
+    """The band's tuning points in GHz and their control voltages, under the names the fit reads."""
     values = measure._series(f"band {band:02d} frequencies", frequencies, 3)
-    if values.size != len(fit.POINTS):
-        raise measure.MeasureError(f"band {band:02d} has {values.size} tuning points, not {len(fit.POINTS)}")
-    return {f"ring_band{band:02d}_{point}_ghz": float(value) / 1e9
-            for point, value in zip(("lo", "preset", "hi"), values)}
+    volts = measure._series(f"band {band:02d} voltages", volts, 3)
+    if values.size != 3 or volts.size != 3:
+        raise measure.MeasureError(f"band {band:02d} needs three tuning points, not {values.size} at {volts.size} voltages")
+    figures = {}
+    for point, value, volt in zip(("lo", "preset", "hi"), values, volts):
+        figures[f"ring_band{band:02d}_{point}_ghz"] = float(value) / 1e9
+        figures[f"ring_band{band:02d}_{point}_v"] = float(volt)
+    return figures
 
 
 def pump_figures(points, grids, code):
@@ -112,7 +120,7 @@ def pump_figures(points, grids, code):
 
 
 def ring_run(folders, band):
-    """Frequencies at 0.325 V, at 0.325 V with the supply raised, at 0.200 V and at 0.450 V."""
+    """Frequencies at the preset, at the preset with the supply raised, and 25 mV below and above it."""
     speed = ring.CORNER_SPEED.get(folders.corner_name, max(ring.CORNER_SPEED.values()))
     step = min(ring.time_step(speed * ring.TT_HIGH_GHZ[band] * 1e9),
                ring.STEP_CEILING.get(folders.corner_name, 1.0))
@@ -138,10 +146,11 @@ def ring_figures(corner_name, band, target_hz, log=print):
     nominal, raised, low, high = ring_run(folders, band)
     found = [low, nominal, high]
     figures = band_figures(band, found)
-    curve = fit.quadratic(fit.POINTS, found)
+    curve = fit.quadratic(TUNING_VOLTS, found)
     control = fit.lock_voltage(curve, target_hz)
-    if control is None:
-        raise spice.SimulationError(f"band {band:02d} does not reach {target_hz / 1e9:.4f} GHz in the window")
+    if control is None or not TUNING_VOLTS[0] <= control <= TUNING_VOLTS[-1]:
+        raise spice.SimulationError(f"band {band:02d} does not reach {target_hz / 1e9:.4f} GHz between "
+                                    f"{TUNING_VOLTS[0]:.3f} and {TUNING_VOLTS[-1]:.3f} V")
     _, mux_delay = ring.mux_skew(folders, band)
 
     # The lock frequency is the target, which the fitted curve reaches at the lock voltage.

@@ -161,11 +161,13 @@ def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple
     start = 0.5 - model["mux"] - frequency * (REF_FIRST - model["div_flop"] + model["refd_delay"] + trim)
     pump = model["pump"]
     lo, preset, hi = entry["points"]
+    volt_lo, volt_preset, volt_hi = entry["volts"]
     values = {
         "vdd": model["vdd"], "ripple_v": ripple, "ripple_hz": ripple_hz, "fref_hz": model["fref"],
         "ref_first": REF_FIRST, "refd_delay": model["refd_delay"] + trim, "ref_step": ref_step,
         "step_at": step_at, "vctrl_start": start_voltage, "ndiv": n, "band_lo": lo,
-        "band_preset": preset, "band_hi": hi, "ks": model["ks"], "mux": model["mux"],
+        "band_preset": preset, "band_hi": hi, "band_vlo": volt_lo, "band_vpreset": volt_preset,
+        "band_vhi": volt_hi, "ks": model["ks"], "mux": model["mux"],
         "clkbuf_delay": model["clkbuf_delay"], "phase_start": start, "outputs": outputs,
         "div_flop": model["div_flop"], "sel_gate": model["sel_gate"], "pfd_reset": model["pfd_reset"],
         "icp_up": pump["up"][code], "icp_dn": pump["down"][code], "iacq": pump["acquire"][code],

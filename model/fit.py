@@ -83,6 +83,17 @@ def quadratic(voltages, frequencies):
     return np.polyfit(voltages, frequencies, 2)
 
 
+def band_volts(figures, band):
+    """Control voltages of a band's three tuning points: POINTS unless the figures give their own."""
+    names = [f"ring_band{band:02d}_{point}_v" for point in ("lo", "preset", "hi")]
+    given = [name for name in names if name in figures]
+    if not given:
+        return list(POINTS)
+    if len(given) < len(names):
+        raise FitError(f"band {band:02d} lacks " + ", ".join(name for name in names if name not in given))
+    return [_figure(figures, name) for name in names]
+
+
 def lock_voltage(coefficients, target, window=WINDOW):
     """The control voltage inside the window where the parabola meets the target, or None."""
     roots = np.roots(np.asarray(coefficients, dtype=float) - np.array([0.0, 0.0, target]))
@@ -181,7 +192,8 @@ def parameters(figures, corner):
         if not all(present):
             raise FitError(f"band {band:02d} lacks " + ", ".join(n for n, p in zip(names, present) if not p))
         frequencies = [_positive(figures, name) * 1e9 for name in names]
-        bands[band] = {"points": frequencies, "curve": quadratic(POINTS, frequencies)}
+        volts = band_volts(figures, band)
+        bands[band] = {"points": frequencies, "volts": volts, "curve": quadratic(volts, frequencies)}
     if not bands:
         raise FitError("no band of the ring's tuning table is given")
 

@@ -9,6 +9,7 @@ from measure import MeasureError
 from model import fit
 
 PS = 1e-12
+CORNER = {"name": "tt_25c", "vdd": 0.7, "params": {"rscale": 1.0, "cscale": 1.0, "fref_hz": 312.5e6}}
 
 
 def decay(g, cycles=7, pre=0.0, first=4 * PS, step=-20 * PS):
@@ -171,12 +172,23 @@ def test_a_response_that_is_not_a_record_fails(given):
 # Block figures
 
 def test_band_figures_carry_the_fit_names():
-    found = agreement.band_figures(10, [3.1e9, 4.7e9, 5.5e9])
-    assert found == {"ring_band10_lo_ghz": pytest.approx(3.1), "ring_band10_preset_ghz": pytest.approx(4.7),
-                     "ring_band10_hi_ghz": pytest.approx(5.5)}
+    found = agreement.band_figures(10, [4.5e9, 4.7e9, 4.85e9])
+    assert found == {"ring_band10_lo_ghz": pytest.approx(4.5), "ring_band10_preset_ghz": pytest.approx(4.7),
+                     "ring_band10_hi_ghz": pytest.approx(4.85), "ring_band10_lo_v": pytest.approx(0.300),
+                     "ring_band10_preset_v": pytest.approx(0.325), "ring_band10_hi_v": pytest.approx(0.350)}
 
 
-@pytest.mark.parametrize("frequencies", [[3.1e9, 4.7e9], [3.1e9, float("nan"), 5.5e9], None])
+def test_the_fit_tunes_the_band_through_the_given_voltages():
+    print("a parabola through 4.5, 4.7 and 4.85 GHz at 0.300, 0.325 and 0.350 V")
+    values = figures() | agreement.band_figures(10, [4.5e9, 4.7e9, 4.85e9])
+    model_parameters = fit.parameters(values, CORNER)
+    curve = model_parameters["bands"][10]["curve"]
+    assert model_parameters["bands"][10]["volts"] == pytest.approx([0.300, 0.325, 0.350])
+    assert np.polyval(curve, 0.325) == pytest.approx(4.7e9)
+    assert np.polyval(np.polyder(curve), 0.325) == pytest.approx((4.85e9 - 4.5e9) / 0.05)
+
+
+@pytest.mark.parametrize("frequencies", [[4.5e9, 4.7e9], [4.5e9, float("nan"), 4.85e9], None])
 def test_band_figures_refuse_a_short_or_garbled_tuning(frequencies):
     with pytest.raises(MeasureError):
         agreement.band_figures(10, frequencies)
@@ -226,8 +238,8 @@ def figures():
         "ring_lock_band": 10, "pfd_reset_ps": 27.3, "selgen_div_tff_ps": 29.2, "selgen_sel_gate_ps": 4.8,
         "refpath_refd_minus_refp_mid_ps": 13.2, "refpath_clkbuf_delay_rise_ps": 41.2,
         "refpath_dcdl_lsb_mean_ps": 1.18, "refpath_dcdl_range_lo_ps": -38.1, "refpath_dcdl_range_hi_ps": 36.6,
-        "ring_band10_lo_ghz": 3.0, "ring_band10_preset_ghz": 4.735, "ring_band10_hi_ghz": 5.534,
     }
+    values |= agreement.band_figures(10, [4.43e9, 4.735e9, 4.98e9])
     points, grids, _ = pump_grids()
     values |= agreement.pump_figures(points, grids, 3)
     return values

@@ -232,6 +232,20 @@ def test_parameters_without_the_delay_line_sweep_have_no_trim():
     assert fit.parameters(figures(), CORNER)["trim_lsb"] == pytest.approx(1.18e-12)
 
 
+def test_band_points_default_to_the_fixed_voltages():
+    assert fit.parameters(figures(), CORNER)["bands"][2]["volts"] == pytest.approx(list(fit.POINTS))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"ring_band02_lo_v": 0.3, "ring_band02_preset_v": 0.325}, "ring_band02_hi_v"),
+    ({"ring_band02_lo_v": 0.35, "ring_band02_preset_v": 0.325, "ring_band02_hi_v": 0.3}, "rise"),
+    ({"ring_band02_lo_v": 0.3, "ring_band02_preset_v": "x", "ring_band02_hi_v": 0.35}, "not a number"),
+])
+def test_band_voltages_must_be_whole_and_rising(changes, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.parameters(figures(**changes), CORNER)
+
+
 def test_parameters_refuse_part_of_the_trim_figures():
     with pytest.raises(fit.FitError, match="refpath_dcdl_range_hi_ps"):
         fit.parameters(figures(refpath_dcdl_range_hi_ps=None), CORNER)

@@ -11,7 +11,7 @@ beside transistor blocks. OpenVAF compiles `cross`, `timer`, `transition`, `idtm
 
 | module | file | ports | what it does |
 |---|---|---|---|
-| osc | osc.va | VDD VSS REFP SEL VCTRL P0..P3 N0..N3 CLKOUT PF FX | ring frequency from the band's three tuning points (a parabola in V_c, straight beyond the window), times 1 + K_s·(V_DD − V_DD,nom); while SEL is open the phase is pulled onto REF at the REFP mid crossing; stage 3 takes the new phase only once its outputs are flat; PF and FX carry the excess phase and frequency to the divider |
+| osc | osc.va | VDD VSS REFP SEL VCTRL P0..P3 N0..N3 CLKOUT PF FX | ring frequency from the band's three tuning points (a parabola in V_c, straight beyond the outer two), times 1 + K_s·(V_DD − V_DD,nom); while SEL is open the phase is pulled onto REF at the REFP mid crossing; stage 3 takes the new phase only once its outputs are flat; PF and FX carry the excess phase and frequency to the divider |
 | divider | divider.va | VDD VSS PF FX INJ_EN SEL SELB DIV | divides the phase by N; SEL is open while N1 is high in the armed cycle; DIV rises a flip-flop delay after the ring's own N3 edge, from a copy of the phase taken after the replaced edge |
 | pfd | pfd.va | VDD VSS REFD DIV UP UPB DN DNB | tri-state detector with bistable states and the bench's reset width |
 | cp | cp.va | VDD VSS UP DN ACQ PRESET VPRE EN VCTRL | I_cp up and down at the chosen PDAC code, I_acq while ACQ is high, VCTRL held at VPRE while PRESET is high |
@@ -28,7 +28,7 @@ turns them into model parameters.
 
 | parameter | from |
 |---|---|
-| band table | `ring_bandNN_lo_ghz`, `_preset_ghz`, `_hi_ghz` at 0.200, 0.325 and 0.450 V |
+| band table | `ring_bandNN_lo_ghz`, `_preset_ghz`, `_hi_ghz` at 0.200, 0.325 and 0.450 V, or at the voltages `ring_bandNN_lo_v`, `_preset_v`, `_hi_v` where given |
 | K_s | `ring_ks_per_v` |
 | mux delay | `ring_mux_delay_ps` as a share of the cycle at `ring_lock_ghz` |
 | I_cp per PDAC code | `cp_icp_code00_ua` to `cp_icp_code15_ua`, or `cp_icp_up_ua` and `cp_icp_dn_ua` taken as code 4 and scaled by 1.2 a code (the bench prints which) |
