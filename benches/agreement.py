@@ -30,7 +30,8 @@ CLOCK_CYCLES = 2
 PATH_CYCLES = 3
 
 # The band is tuned 25 mV either side of the preset, where band search leaves the lock point, so
-# the model's parabola has the local K_f. Through 0.200, 0.325 and 0.450 V it is 5 to 11 % steeper.
+# the model's parabola has the local K_f. Through 0.200, 0.325 and 0.450 V it came out 11 to 13 %
+# steeper at the lock point, at tt_25c and ss_125c.
 TUNING_VOLTS = (0.300, 0.325, 0.350)
 
 # One ring run gives the tuning points and K_s. The first segment starts from 0 V and waits for
