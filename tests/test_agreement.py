@@ -298,3 +298,40 @@ def test_code_path_refuses_a_missing_or_stuck_output():
     vectors["v(refd)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
         agreement.code_path(vectors, 0.7)
+
+
+# VCTRL samples
+
+def test_vctrl_is_sampled_a_quarter_period_before_each_refd_edge():
+    print("VCTRL ramp of 1 V/ns read before REFD edges at 1.0, 4.2 and 7.4 ns")
+    time_points = np.linspace(0, 8e-9, 8001)
+    period = 3.2e-9
+    edges = np.array([1.0e-9, 4.2e-9, 7.4e-9])
+    found = agreement.vctrl_samples(time_points, time_points * 1e9, edges, period)
+    assert found == pytest.approx((edges - period / 4) * 1e9)
+
+
+def test_vctrl_samples_miss_the_pump_pulse_at_the_edge():
+    time_points = np.linspace(0, 8e-9, 8001)
+    vctrl = 0.32 - 3e-3 * ((time_points > 4.18e-9) & (time_points < 4.25e-9))
+    found = agreement.vctrl_samples(time_points, vctrl, [1.0e-9, 4.2e-9], 3.2e-9)
+    assert found == pytest.approx([0.32, 0.32])
+
+
+@pytest.mark.parametrize("edges, period", [
+    ([0.5e-9, 4.2e-9], 3.2e-9),
+    ([1.0e-9, 8.5e-9], 3.2e-9),
+    ([4.2e-9, 1.0e-9], 3.2e-9),
+    ([1.0e-9, float("nan")], 3.2e-9),
+    ([1.0e-9, 4.2e-9], 0.0),
+    ([], 3.2e-9),
+])
+def test_vctrl_samples_refuse_edges_outside_the_record_or_garbled(edges, period):
+    time_points = np.linspace(0, 8e-9, 8001)
+    with pytest.raises(MeasureError):
+        agreement.vctrl_samples(time_points, np.full(time_points.size, 0.32), edges, period)
+
+
+def test_vctrl_samples_refuse_a_short_waveform():
+    with pytest.raises(MeasureError):
+        agreement.vctrl_samples(np.linspace(0, 8e-9, 10), np.full(9, 0.32), [4.2e-9], 3.2e-9)
