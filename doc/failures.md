@@ -318,6 +318,18 @@ This is open.
 
 ## Closed loop
 
+### Model: tuning parabola steeper than the ring at the lock point
+
+The model's band is a parabola through its tuning points. Through 0.200, 0.325 and 0.450 V its
+K_f at the N = 15 lock point came out 2.53 /V at tt_25c (band 10) and 1.25 /V at ss_125c (band 5),
+while points 25 mV either side of the preset give 2.27 and 1.11 /V, as the ring bench's lock runs
+do. With the loop bench's pump codes (PDAC 3 and 7) the model's g was 0.30 and 0.27 instead of
+0.27 and 0.24, which alone would put 11 to 13 % into the step comparison. The step comparison now
+tunes the band at 0.300, 0.325 and 0.350 V, and the fit and the model deck take the voltages from
+the figures (`benches/agreement.py tt_25c 10 3` and `ss_125c 5 7` at commit 7a34640, schematic).
+The blocks bench's model still uses the wide points, so its g and bandwidth are high by about as
+much until its band table carries points near each band's lock point. This is open.
+
 ### Counter model divided by 79, not 15
 
 In the behavioural loop deck (benches/loop.sp), DIV rose on nine ring cycles in a row and then
