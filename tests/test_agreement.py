@@ -335,3 +335,10 @@ def test_vctrl_samples_refuse_edges_outside_the_record_or_garbled(edges, period)
 def test_vctrl_samples_refuse_a_short_waveform():
     with pytest.raises(MeasureError):
         agreement.vctrl_samples(np.linspace(0, 8e-9, 10), np.full(9, 0.32), [4.2e-9], 3.2e-9)
+
+
+def test_a_model_still_settling_before_the_step_fails(tmp_path):
+    print("pump mismatch of 4 % leaves the model settling after 4 cycles")
+    _, model, folder = agreement.behavioural.prepare("tt_25c", figures(), tmp_path, log=print)
+    with pytest.raises(agreement.spice.SimulationError, match="still moves"):
+        agreement.behavioural.reference_step(folder, model, 15, 10, 3, 20 * PS, settle=4)
