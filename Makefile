@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending blocks loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
+.PHONY: all venv test unit signoff pending ring blocks loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
 
 all: test
 
@@ -28,6 +28,9 @@ pending:
 	@cat signoff/pending
 
 # Run one bench at one corner while working
+ring: venv
+	$(PYTHON) benches/run.py ring $(CORNER)
+
 blocks: venv
 	$(PYTHON) benches/run.py blocks $(CORNER)
 

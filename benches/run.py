@@ -71,9 +71,18 @@ def loop(corner, printed):
     print(f"# loop done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
 
+def ring(corner, printed):
+    started = time.time()
+    print(f"# ring bench at {corner}", file=sys.stderr, flush=True)
+    with contextlib.redirect_stdout(sys.stderr):
+        figures = importlib.import_module("ring").measure(corner)
+    show(figures, printed)
+    print(f"# ring done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("blocks", "loop"):
-        print("usage: run.py blocks|loop [corner]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("blocks", "loop", "ring"):
+        print("usage: run.py blocks|loop|ring [corner]", file=sys.stderr)
         return 2
     corner = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_CORNER", "tt_25c")
     os.environ["SIGNOFF_CORNER"] = corner
@@ -84,7 +93,7 @@ def main(argv):
         os.nice(10)
     printed = set()
     try:
-        {"blocks": blocks, "loop": loop}[argv[1]](corner, printed)
+        {"blocks": blocks, "loop": loop, "ring": ring}[argv[1]](corner, printed)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
