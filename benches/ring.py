@@ -3,6 +3,7 @@
 import csv
 import os
 import queue
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -40,9 +41,21 @@ TUNE_SEGMENTS = ((2.4e-9, 1.2e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
 CURVE_SEGMENTS = ((2.2e-9, 0.8e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
 LOCK_SEGMENTS = ((3.6e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
 PROBE_SEGMENTS = ((2.0e-9, 0.8e-9),)
+LOCK_START_SEGMENTS = ((1.6e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
 KF_STEP = 0.025
 KS_STEP = 0.02
 LOCK_STEP = 2e-12
+
+# Band sweep by the period law
+# Band 0 and the one-bit bands fix T0 and the bit weights, bands 15 and 31 the bends, and the
+# check bands test the law.
+LAW_BANDS = (0, 1, 2, 4, 8, 16, 15, 31)
+CHECK_BANDS = (21, 10)
+RESIDUAL_LIMIT_PCT = 1.5
+SWEEP_VOLTS = TUNE_VOLTS[::-1]
+SWEEP_SETTLE = (0.5e-9, 0.7e-9, 0.7e-9)
+SWEEP_WINDOW_MIN = 0.3e-9
+BIAS_NODE = re.compile(r"v\((iref|en|vb[np]|vb[np]cp|xbias\.[a-z]+)\)")
 
 LOCK_VOLTS = (0.25, 0.30, 0.375, 0.45)
 CORE_VOLTS = (0.25, 0.35, 0.45)
@@ -243,10 +256,10 @@ def time_step(fastest_hz):
     return quarters * 0.25e-12
 
 
-def run_tune(folders, name, step, **params):
+def run_tune(folders, name, step, start=(), **params):
     """Raw file and step of one ring_tune.sp run, retried once at a finer step if it fails."""
     try:
-        _, raw = folders.bench("ring_tune.sp", name, step=f"{step:g}", **params)
+        _, raw = folders.bench("ring_tune.sp", name, lines=start, step=f"{step:g}", **params)
     except spice.SimulationError as error:
         where = spice.collapsed(error)
         if where is None:
@@ -254,11 +267,11 @@ def run_tune(folders, name, step, **params):
         step *= RETRY_STEP
         print(f"  {name}: the time step collapsed{where}, running again at {step * 1e12:.2f} ps",
               flush=True)
-        _, raw = folders.bench("ring_tune.sp", name, step=f"{step:g}", **params)
+        _, raw = folders.bench("ring_tune.sp", name, lines=start, step=f"{step:g}", **params)
     return raw, step
 
 
-def tune(folders, band, volts, segments, label="tune"):
+def tune(folders, band, volts, segments, label="tune", start=()):
     """Frequencies of one band at the given control voltages, one segment each."""
     speed = CORNER_SPEED.get(folders.corner_name, max(CORNER_SPEED.values()))
     step = min(time_step(speed * TT_HIGH_GHZ[band] * 1e9),
@@ -266,7 +279,7 @@ def tune(folders, band, volts, segments, label="tune"):
     name = f"{label}{band:02d}"
     params = {**segment_params(segments, volts), **code_bits(band)}
     for _ in range(2):
-        raw, step = run_tune(folders, name, step, **params)
+        raw, step = run_tune(folders, name, step, start, **params)
         try:
             found = segment_frequencies(spice.read_raw(raw), segments)
         except waves.MeasureError as error:
@@ -283,15 +296,15 @@ def tune(folders, band, volts, segments, label="tune"):
     return found
 
 
-def lock_point(folders, band, control, supply, name="lock"):
+def lock_point(folders, band, control, supply, name="lock", segments=LOCK_SEGMENTS, start=()):
     """Gain, supply sensitivity, power, pump current and phases at a band's lock voltage."""
     volts = (control, control, control - KF_STEP, control + KF_STEP)
-    raw, _ = run_tune(folders, name, LOCK_STEP, dvdd=KS_STEP,
-                      **segment_params(LOCK_SEGMENTS, volts), **code_bits(band))
+    raw, _ = run_tune(folders, name, LOCK_STEP, start, dvdd=KS_STEP,
+                      **segment_params(segments, volts), **code_bits(band))
     vectors = spice.read_raw(raw)
     try:
-        nominal, raised, below, above = segment_frequencies(vectors, LOCK_SEGMENTS)
-        start, stop = segment_windows(LOCK_SEGMENTS)[0]
+        nominal, raised, below, above = segment_frequencies(vectors, segments)
+        start, stop = segment_windows(segments)[0]
         time_s = vectors["time"]
         figures = {
             "kf_per_v": (above - below) / (2 * KF_STEP) / nominal,
@@ -366,12 +379,37 @@ def target_curve(folders, target, table):
     return {"band": band, "vctrl": control, "place": place, "kf_curve_per_v": gain}
 
 
-def write_bands(path, table):
+def table_guess(target, table):
+    """Band that the band search keeps for target, and the control voltage that its three tuning
+    points give."""
+    low, preset, high = (np.array(column) for column in zip(*table))
+    band = nearest_band(target, preset, low, high)
+    try:
+        control, _ = lock_control(target, TUNE_VOLTS, table[band])
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"band {band:05b} for {target / 1e9:.4g} GHz: {error}") from None
+    return band, control
+
+
+def refined_control(target, control, point):
+    """Control voltage that reaches target, one Newton step from a lock run at control.
+
+    The slope is the lock run's own, taken KF_STEP either side of control.
+    """
+    nominal = point["lock_ghz"] * 1e9
+    slope = point["kf_per_v"] * nominal
+    if not (np.isfinite(nominal) and nominal > 0 and np.isfinite(slope) and slope > 0):
+        raise waves.MeasureError("the lock run does not rise with VCTRL")
+    return float(control + (target - nominal) / slope)
+
+
+def write_bands(path, table, measured):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "code"] + [f"f_{volt:.3f}v_ghz" for volt in TUNE_VOLTS])
+        writer.writerow(["band", "code", "measured"] + [f"f_{volt:.3f}v_ghz" for volt in TUNE_VOLTS])
         for band, row in enumerate(table):
-            writer.writerow([band, f"{band:05b}"] + [f"{value / 1e9:.4f}" for value in row])
+            writer.writerow([band, f"{band:05b}", int(band in measured)]
+                            + [f"{value / 1e9:.4f}" for value in row])
 
 
 def corner_of(corner_name):
@@ -385,16 +423,202 @@ def measure(corner_name=None):
     supply = spice.corner(corner_name)["vdd"]
     started = time.time()
     folders = Folders(["ring-tune", "ring-tune-2"], corner_name)
-    print(f"ring: tuning {BANDS} bands at {corner_name}", flush=True)
+    start = bias_start(folders, SWEEP_VOLTS[0])
 
-    # sweep every band, two runs at once
-    with ThreadPoolExecutor(WORKERS) as pool:
-        table = list(pool.map(lambda band: tune(folders, band, TUNE_VOLTS, TUNE_SEGMENTS),
-                              range(BANDS)))
-    write_bands(folders.first / "ring_bands.csv", table)
+    # tune band 0, the one-bit bands and the check bands
+    bands = LAW_BANDS + CHECK_BANDS
+    print(f"ring: tuning bands {', '.join(str(band) for band in bands)} at {corner_name}", flush=True)
+    measured = sweep(folders, bands, start)
+    try:
+        law = period_law(LAW_BANDS, [periods_of(measured[band]) for band in LAW_BANDS])
+        residual, worst = law_residual(law, bands, [periods_of(measured[band]) for band in bands])
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"period law: {error}") from None
+    print(f"ring: the period law misses band {worst} by {residual:.3f} % "
+          f"(limit {RESIDUAL_LIMIT_PCT:g} %)", flush=True)
+
+    # sweep the other bands where the law misses
+    fitted = residual <= RESIDUAL_LIMIT_PCT
+    if not fitted:
+        print(f"ring: tuning the other {BANDS - len(bands)} bands", flush=True)
+        measured |= sweep(folders, [band for band in range(BANDS) if band not in measured], start)
+    try:
+        table = law_table(law, measured)
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"period law: {error}") from None
+    print(f"ring: measured bands {', '.join(str(band) for band in sorted(measured))}, "
+          f"{'the others from the period law' if fitted else 'no band from the period law'}",
+          flush=True)
+    write_bands(folders.first / "ring_bands.csv", table, measured)
+
     figures = table_figures(folders, table, supply)
+    figures |= {"fitted": float(fitted), "law_residual_pct": residual,
+                "law_worst_band": float(worst), "bands_measured": float(len(measured))}
     figures["measure_s"] = time.time() - started
     return figures
+
+
+def bias_start(folders, volt):
+    """Initial conditions that start a ring_tune.sp run with the bias at its operating point.
+
+    The whole deck has no operating point, so the bias is solved alone at VCTRL = volt.
+    """
+    _, raw = folders.bench("ring_bias.sp", "bias", vc1=f"{volt:g}")
+    vectors = spice.read_raw(raw)
+    nodes = {found[1]: float(values[0]) for name, values in vectors.items()
+             if (found := BIAS_NODE.fullmatch(name))}
+    missing = [node for node in ("vbp", "vbn", "vbpcp", "vbncp", "xbias.sum") if node not in nodes]
+    if missing:
+        raise spice.SimulationError(f"the bias run lost {', '.join(missing)}")
+    supply = spice.corner(folders.corner_name)["vdd"]
+    nodes |= {"vdd": supply, "vddring": supply, "vddbias": supply, "vctrl": volt}
+
+    # Start the select logic disarmed and unforced as well, because with the supply up from the
+    # first step its master latch can come up armed, open SEL and latch the ring.
+    select = "xloads.xselgen"
+    nodes |= {f"{select}.armedmaster": supply, f"{select}.armedmasterb": 0.0,
+              f"{select}.directx": supply, f"{select}.direct": 0.0, f"{select}.directb": supply}
+    print(f"ring: bias at {volt:.3f} V from its operating point, VBP {nodes['vbp']:.4f} V, "
+          f"VBN {nodes['vbn']:.4f} V", flush=True)
+    items = [f"v({node})={value:.6g}" for node, value in nodes.items()]
+    return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def sweep_segments(band):
+    """Segments of a sweep run, one a voltage of SWEEP_VOLTS.
+
+    The windows of TUNE_SEGMENTS hold about 1.5 periods of band 31, so they are shortened in
+    proportion to each band's period.
+    """
+    share = TT_PRESET_GHZ[-1] / TT_PRESET_GHZ[band]
+    windows = dict(zip(TUNE_VOLTS, (window for _, window in TUNE_SEGMENTS)))
+    return tuple((settle + max(SWEEP_WINDOW_MIN, share * windows[volt]),
+                  max(SWEEP_WINDOW_MIN, share * windows[volt]))
+                 for settle, volt in zip(SWEEP_SETTLE, SWEEP_VOLTS))
+
+
+def sweep(folders, bands, start):
+    """Frequencies of each band at the low end, preset and high end of the window, two runs at once.
+
+    Each run starts at the high end, where the bias settles fastest, and steps down.
+    """
+    def one(band):
+        found = tune(folders, band, SWEEP_VOLTS, sweep_segments(band), start=start)
+        return tuple(found[SWEEP_VOLTS.index(volt)] for volt in TUNE_VOLTS)
+
+    # run the fastest bands first, which take the most steps
+    order = sorted(bands, key=lambda band: -TT_HIGH_GHZ[band])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(zip(order, pool.map(one, order)))
+
+
+# Period law
+
+def periods_of(frequencies):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise waves.MeasureError("a band frequency is not positive and finite")
+    return 1.0 / frequencies
+
+
+def code_matrix(bands):
+    """One row a band: 1, then its code bits b0 to b4."""
+    bands = np.asarray(bands)
+    if bands.ndim != 1 or bands.size == 0 or bands.dtype.kind not in "iu":
+        raise waves.MeasureError("bands must be a list of whole band numbers")
+    if np.any((bands < 0) | (bands >= BANDS)):
+        raise waves.MeasureError(f"a band lies outside 0 to {BANDS - 1}")
+    return np.column_stack([np.ones(bands.size)] + [(bands >> bit) & 1 for bit in range(5)]).astype(float)
+
+
+def law_terms(steps, bands):
+    """Columns of the law for each band: the sum S of its one-bit steps, S**2 less the sum of the
+    squared steps, and S**3 less the sum of the cubed steps. Both bends vanish on a one-bit band."""
+    bits = code_matrix(bands)[:, 1:]
+    load = bits @ steps
+    return load, load ** 2 - bits @ steps ** 2, load ** 3 - bits @ steps ** 3
+
+
+def law_periods(law, bands):
+    """Periods of the law for each band, one column a control voltage."""
+    law = np.asarray(law, dtype=float)
+    if law.ndim != 2 or law.shape[0] != 8:
+        raise waves.MeasureError("a period law holds T0, five one-bit steps and two bends")
+    load, square, cube = law_terms(law[1:6], bands)
+    return law[0] + load + law[6] * square + law[7] * cube
+
+
+def period_law(bands, periods):
+    """T0, the one-bit steps D0 to D4 and the bends of T = T0 + S + c2 * Q + c3 * R.
+
+    S is the sum of the steps of a band's bits, Q = S**2 less the sum of their squares and
+    R = S**3 less the sum of their cubes, so band 0 and the one-bit bands are met exactly and the
+    bends, by least squares over the bands with two or more bits set, carry how the period grows
+    faster than the load. periods holds a row for each band and a column for each control voltage,
+    and so does the result.
+    """
+    matrix = code_matrix(bands)
+    bands = [int(band) for band in bands]
+    periods = np.asarray(periods, dtype=float)
+    if periods.ndim == 1:
+        periods = periods[:, None]
+    if periods.ndim != 2 or periods.shape[0] != matrix.shape[0]:
+        raise waves.MeasureError(f"{matrix.shape[0]} bands for {periods.shape[0]} rows of periods")
+    if len(set(bands)) != len(bands):
+        raise waves.MeasureError("a band is given twice")
+    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise waves.MeasureError("a period is not positive and finite")
+    if any(band not in bands for band in (0, 1, 2, 4, 8, 16)):
+        raise waves.MeasureError("band 0 and every one-bit band are needed to fix T0 and every bit weight")
+    shaped = [band for band in bands if bin(band).count("1") >= 2]
+    if len(shaped) < 2:
+        raise waves.MeasureError("two or more bands with two or more bits set are needed for the bends")
+
+    law = np.empty((8, periods.shape[1]))
+    for column in range(periods.shape[1]):
+        found = periods[:, column]
+        base = found[bands.index(0)]
+        steps = np.array([found[bands.index(1 << bit)] - base for bit in range(5)])
+        load, square, cube = law_terms(steps, shaped)
+        rows = [bands.index(band) for band in shaped]
+
+        # weigh each band by its period, so the misses are relative
+        terms = np.column_stack([square, cube]) / found[rows, None]
+        excess = (found[rows] - base - load) / found[rows]
+        if np.linalg.matrix_rank(terms) < 2:
+            raise waves.MeasureError("the bands with two or more bits set do not fix both bends")
+        bends, *_ = np.linalg.lstsq(terms, excess, rcond=None)
+        law[:, column] = [base, *steps, *bends]
+    return law
+
+
+def law_residual(law, bands, periods):
+    """Largest miss of the law against measured periods, in per cent of the period, and its band."""
+    predicted = law_periods(law, bands)
+    periods = np.asarray(periods, dtype=float)
+    if periods.ndim == 1:
+        periods = periods[:, None]
+    if periods.shape != predicted.shape:
+        raise waves.MeasureError(f"periods of shape {periods.shape} for a law of {predicted.shape}")
+    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise waves.MeasureError("a period is not positive and finite")
+    miss = 100 * np.abs(predicted - periods) / periods
+    row = int(np.unravel_index(np.argmax(miss), miss.shape)[0])
+    return float(np.max(miss)), int(np.asarray(bands)[row])
+
+
+def law_table(law, measured):
+    """Every band's frequencies, measured where a band was measured and from the law elsewhere."""
+    table = []
+    for band in range(BANDS):
+        if band in measured:
+            table.append(tuple(float(value) for value in measured[band]))
+            continue
+        periods = law_periods(law, [band])[0]
+        if not np.all(periods > 0):
+            raise waves.MeasureError(f"the law gives band {band} a period that is not positive")
+        table.append(tuple(float(value) for value in 1.0 / periods))
+    return table
 
 
 def table_figures(folders, table, supply):
@@ -405,13 +629,26 @@ def table_figures(folders, table, supply):
     # lock points of the lowest and highest output frequency, two runs at once
     reference = spice.corner(corner_name)["params"]["fref_hz"]
     targets = {divide: divide * reference for divide in DIVIDES}
+    guesses = {divide: table_guess(targets[divide], table) for divide in DIVIDES}
+
+    def point(divide):
+        band, control = guesses[divide]
+        start = bias_start(folders, control)
+        return lock_point(folders, band, control, supply, f"lock{divide}", LOCK_START_SEGMENTS, start)
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        curves = dict(zip(targets, pool.map(
-            lambda divide: target_curve(folders, targets[divide], table), targets)))
-    with ThreadPoolExecutor(WORKERS) as pool:
-        points = dict(zip(targets, pool.map(
-            lambda divide: lock_point(folders, curves[divide]["band"], curves[divide]["vctrl"],
-                                      supply, f"lock{divide}"), targets)))
+        points = dict(zip(targets, pool.map(point, targets)))
+    curves = {}
+    for divide, target in targets.items():
+        band, control = guesses[divide]
+        try:
+            control = refined_control(target, control, points[divide])
+            place = window_place(control)
+        except waves.MeasureError as error:
+            raise spice.SimulationError(f"band {band:05b} for {target / 1e9:.4g} GHz: {error}") from None
+        curves[divide] = {"band": band, "vctrl": control, "place": place}
+        print(f"ring: {target / 1e9:.4g} GHz in band {band:05b} at {control:.4f} V, place {place:.2f}, "
+              f"K_f {points[divide]['kf_per_v']:.2f} /V", flush=True)
     skew, mux_delay = mux_skew(folders, curves[DIVIDES[-1]]["band"])
 
     try:

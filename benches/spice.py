@@ -105,10 +105,13 @@ def prepare(folder, corner_name=None):
     return folder
 
 
-def bench(template, folder, name=None, minutes=60, **params):
-    """Run a deck of benches/ in a prepared folder, its parameters set by .param lines at its end."""
+def bench(template, folder, name=None, minutes=60, lines=(), **params):
+    """Run a deck of benches/ in a prepared folder, its parameters set by .param lines at its end.
+
+    lines are added before the parameters, for example initial conditions.
+    """
     text = (ROOT / "benches" / template).read_text()
-    lines = [f".param {key}={value}" for key, value in params.items()]
+    lines = list(lines) + [f".param {key}={value}" for key, value in params.items()]
     body, found = re.subn(r"(?im)^\.end\s*$", "\n".join(lines + [".end"]), text, count=1)
     if not found:
         raise SimulationError(f"{template} has no .end line")

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import ring
+import spice
 from measure import MeasureError
 
 PS = 1e-12
@@ -246,10 +247,238 @@ def test_phase_error_refuses_a_missing_phase_or_short_window():
 def test_write_bands(tmp_path):
     table = [(4.1e9, 6.5e9, 7.7e9), (3.9e9, 6.2e9, 7.3e9)]
     path = tmp_path / "ring_bands.csv"
-    ring.write_bands(path, table)
+    ring.write_bands(path, table, {0: table[0]})
     rows = list(csv.reader(path.open()))
-    assert rows[0] == ["band", "code", "f_0.200v_ghz", "f_0.325v_ghz", "f_0.450v_ghz"]
-    assert rows[2] == ["1", "00001", "3.9000", "6.2000", "7.3000"]
+    assert rows[0] == ["band", "code", "measured", "f_0.200v_ghz", "f_0.325v_ghz", "f_0.450v_ghz"]
+    assert rows[1][:3] == ["0", "00000", "1"]
+    assert rows[2] == ["1", "00001", "0", "3.9000", "6.2000", "7.3000"]
+
+
+# Period law
+
+T0 = np.array([240e-12, 140e-12, 120e-12])
+WEIGHTS = np.array([[5e-12, 3e-12, 2.5e-12], [10e-12, 6e-12, 5e-12], [20e-12, 12e-12, 10e-12],
+                    [40e-12, 24e-12, 20e-12], [80e-12, 48e-12, 40e-12]])
+BENDS = np.array([[0.6e9, 1.5e9, 1.6e9], [-1.0e18, 2.0e18, 3.0e18]])
+BANDS_MEASURED = ring.LAW_BANDS + ring.CHECK_BANDS
+
+
+def true_periods(bands, weights=WEIGHTS, bends=BENDS):
+    bits = np.array([[(band >> bit) & 1 for bit in range(5)] for band in bands])
+    load = bits @ weights
+    return (T0 + load + bends[0] * (load ** 2 - bits @ weights ** 2)
+            + bends[1] * (load ** 3 - bits @ weights ** 3))
+
+
+def test_code_matrix_rows():
+    matrix = ring.code_matrix([0, 1, 16, 21, 31])
+    assert matrix.tolist() == [[1, 0, 0, 0, 0, 0], [1, 1, 0, 0, 0, 0], [1, 0, 0, 0, 0, 1],
+                               [1, 1, 0, 1, 0, 1], [1, 1, 1, 1, 1, 1]]
+
+
+def test_period_law_known_answer():
+    law = ring.period_law(ring.LAW_BANDS, true_periods(ring.LAW_BANDS))
+    assert law.shape == (8, 3)
+    assert law[0] == pytest.approx(T0, rel=1e-9)
+    assert law[1:6] == pytest.approx(WEIGHTS, rel=1e-9)
+    assert law[6:] == pytest.approx(BENDS, rel=1e-6)
+    assert ring.law_periods(law, [5])[0] == pytest.approx(true_periods([5])[0], rel=1e-9)
+    three = T0 + WEIGHTS[0] + WEIGHTS[1] + BENDS[0] * 2 * WEIGHTS[0] * WEIGHTS[1] \
+        + BENDS[1] * 3 * WEIGHTS[0] * WEIGHTS[1] * (WEIGHTS[0] + WEIGHTS[1])
+    assert ring.law_periods(law, [3])[0] == pytest.approx(three, rel=1e-9)
+
+
+def test_period_law_of_a_straight_law():
+    periods = true_periods(ring.LAW_BANDS, bends=np.zeros((2, 3)))
+    law = ring.period_law(ring.LAW_BANDS, periods)
+    assert law[1:6] == pytest.approx(WEIGHTS, rel=1e-9)
+    assert law[6] == pytest.approx(0.0, abs=1e3)
+    assert law[7] == pytest.approx(0.0, abs=1e12)
+    assert ring.law_periods(law, [21])[0] == pytest.approx(T0 + WEIGHTS[[0, 2, 4]].sum(axis=0), rel=1e-6)
+
+
+def test_period_law_of_one_voltage():
+    law = ring.period_law(ring.LAW_BANDS, true_periods(ring.LAW_BANDS)[:, 0])
+    assert law.shape == (8, 1)
+    assert law[:, 0] == pytest.approx([T0[0], *WEIGHTS[:, 0], *BENDS[:, 0]], rel=1e-6)
+
+
+def test_law_residual_is_zero_on_the_law():
+    law = ring.period_law(ring.LAW_BANDS, true_periods(ring.LAW_BANDS))
+    residual, _ = ring.law_residual(law, BANDS_MEASURED, true_periods(BANDS_MEASURED))
+    assert residual == pytest.approx(0.0, abs=1e-6)
+
+
+def test_law_residual_known_miss():
+    bands = [26, 10]
+    law = ring.period_law(ring.LAW_BANDS, true_periods(ring.LAW_BANDS))
+    measured = true_periods(bands)
+    measured[1, 2] *= 1.02
+    residual, band = ring.law_residual(law, bands, measured)
+    assert residual == pytest.approx(100 * 0.02 / 1.02, rel=1e-6)
+    assert band == 10
+
+
+@pytest.mark.parametrize("bands, misses, worst", [([10, 21], (0.01, 0.03), 21), ([21, 10], (0.03, 0.01), 21),
+                                                  ([10, 21], (-0.03, 0.01), 10), ([21, 10], (0.01, -0.03), 10)])
+def test_law_residual_keeps_the_worst_band_in_either_order(bands, misses, worst):
+    law = ring.period_law(ring.LAW_BANDS, true_periods(ring.LAW_BANDS))
+    measured = true_periods(bands) * (1 + np.array(misses))[:, None]
+    residual, band = ring.law_residual(law, bands, measured)
+    assert residual == pytest.approx(100 * 0.03 / (1 + max(misses, key=abs)), rel=1e-6)
+    assert band == worst
+
+
+def test_law_residual_catches_a_wrong_bit_weight():
+    # band 16 alone built from twice its units
+    wrong = WEIGHTS.copy()
+    wrong[4] *= 2
+    measured = true_periods(BANDS_MEASURED)
+    measured[list(BANDS_MEASURED).index(16)] = true_periods([16], wrong)[0]
+    law = ring.period_law(ring.LAW_BANDS, measured[:len(ring.LAW_BANDS)])
+    residual, band = ring.law_residual(law, BANDS_MEASURED, measured)
+    assert residual > 5 * ring.RESIDUAL_LIMIT_PCT
+    assert band in ring.CHECK_BANDS
+
+
+def test_law_residual_of_a_bit_wrong_in_every_band_stays_small():
+    # every band with the same wrong bit still follows the law, and the gap shows in the table
+    wrong = WEIGHTS.copy()
+    wrong[4] *= 2
+    measured = true_periods(BANDS_MEASURED, wrong)
+    law = ring.period_law(ring.LAW_BANDS, measured[:len(ring.LAW_BANDS)])
+    assert ring.law_residual(law, BANDS_MEASURED, measured)[0] == pytest.approx(0.0, abs=1e-6)
+    table = ring.law_table(law, {})
+    assert 1 / table[16][0] == pytest.approx(true_periods([16], wrong)[0][0], rel=1e-6)
+
+
+@pytest.mark.parametrize("bands, periods", [
+    ((0, 1, 2, 4, 8, 15, 31), true_periods((0, 1, 2, 4, 8, 15, 31))),
+    ((0, 1, 2, 4, 8, 16, 31), true_periods((0, 1, 2, 4, 8, 16, 31))),
+    ((0, 1, 2, 4, 8, 16, 16, 31), true_periods((0, 1, 2, 4, 8, 16, 16, 31))),
+    ((0, 1, 2, 4, 8, 16, 15, 32), np.full((8, 3), 1e-10)),
+    ((0, 1, 2, 4, 8, 16, 15, -1), np.full((8, 3), 1e-10)),
+    (tuple(float(band) for band in ring.LAW_BANDS), true_periods(ring.LAW_BANDS)),
+    (ring.LAW_BANDS, true_periods(ring.LAW_BANDS)[:7]),
+    (ring.LAW_BANDS, np.where(np.eye(8, 3) > 0, np.nan, true_periods(ring.LAW_BANDS))),
+    (ring.LAW_BANDS, -true_periods(ring.LAW_BANDS)),
+    ((), np.empty((0, 3))),
+])
+def test_period_law_refuses(bands, periods):
+    with pytest.raises(MeasureError):
+        ring.period_law(bands, periods)
+
+
+def test_period_law_names_a_missing_bit():
+    bands = (0, 1, 2, 4, 8, 12, 15, 31)
+    with pytest.raises(MeasureError, match="bit weight"):
+        ring.period_law(bands, true_periods(bands))
+
+
+def test_law_periods_refuses_a_short_law():
+    with pytest.raises(MeasureError):
+        ring.law_periods(np.ones((7, 3)), [3])
+
+
+def test_law_residual_refuses_garbled_periods():
+    law = ring.period_law(ring.LAW_BANDS, true_periods(ring.LAW_BANDS))
+    with pytest.raises(MeasureError):
+        ring.law_residual(law, [26, 15], true_periods([26]))
+    with pytest.raises(MeasureError):
+        ring.law_residual(law, [26, 15], np.array([[1e-10, np.nan, 1e-10], [1e-10, 1e-10, 1e-10]]))
+    with pytest.raises(MeasureError):
+        ring.law_residual(law, [26, 15], np.zeros((2, 3)))
+
+
+def test_law_table_keeps_measured_bands_and_fills_the_rest():
+    law = ring.period_law(ring.LAW_BANDS, true_periods(ring.LAW_BANDS))
+    measured = {band: tuple(1 / true_periods([band])[0]) for band in ring.LAW_BANDS}
+    measured[0] = (4.0e9, 7.0e9, 8.0e9)
+    table = ring.law_table(law, measured)
+    assert len(table) == ring.BANDS
+    assert table[0] == (4.0e9, 7.0e9, 8.0e9)
+    assert table[3] == pytest.approx(tuple(1 / true_periods([3])[0]), rel=1e-6)
+    assert table[30] == pytest.approx(tuple(1 / true_periods([30])[0]), rel=1e-9)
+
+
+def test_law_table_refuses_a_period_below_zero():
+    law = np.zeros((8, 3))
+    law[0] = 100e-12
+    law[4:6] = -80e-12
+    with pytest.raises(MeasureError):
+        ring.law_table(law, {})
+
+
+def test_periods_of_frequencies():
+    assert ring.periods_of([4e9, 5e9]) == pytest.approx([250e-12, 200e-12])
+    for garbled in ([4e9, 0.0], [4e9, np.nan], [-4e9, 5e9]):
+        with pytest.raises(MeasureError):
+            ring.periods_of(garbled)
+
+
+# Sweep runs
+
+def test_sweep_segments_scale_with_the_band_period():
+    slowest = ring.sweep_segments(31)
+    windows = dict(zip(ring.TUNE_VOLTS, (window for _, window in ring.TUNE_SEGMENTS)))
+    assert [window for _, window in slowest] == pytest.approx([windows[volt] for volt in ring.SWEEP_VOLTS])
+    assert [length - window for length, window in slowest] == pytest.approx(ring.SWEEP_SETTLE)
+    fastest = ring.sweep_segments(0)
+    share = ring.TT_PRESET_GHZ[-1] / ring.TT_PRESET_GHZ[0]
+    assert fastest[2][1] == pytest.approx(share * windows[0.20])
+    assert all(window == pytest.approx(ring.SWEEP_WINDOW_MIN) for _, window in fastest[:2])
+
+
+def test_sweep_starts_at_the_high_end():
+    assert ring.SWEEP_VOLTS == (0.45, 0.325, 0.20)
+
+
+class RawFolders:
+    """Stands in for Folders, handing back a raw file written by the test"""
+
+    corner_name = "tt_25c"
+
+    def __init__(self, path):
+        self.path = path
+
+    def bench(self, template, name, **params):
+        return "", self.path
+
+
+def write_raw(path, names, values):
+    lines = ["Title: bias", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names) + 1}",
+             "No. Points: 2", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(2):
+        lines.append(f" {point}\t{point * 1e-12:g}")
+        lines += [f"\t{value:g}" for value in values]
+    path.write_text("\n".join(lines) + "\n")
+
+
+BIAS_NAMES = ["v(vbp)", "v(vbn)", "v(vbpcp)", "v(vbncp)", "v(xbias.sum)", "v(n.xbias.nbna#di)", "v(p0)"]
+
+
+def test_bias_start_sets_the_bias_and_the_supplies(tmp_path):
+    path = tmp_path / "bias.raw"
+    write_raw(path, BIAS_NAMES, [0.4317, 0.3187, 0.3508, 0.3446, 0.4697, 0.05, 0.3])
+    lines = ring.bias_start(RawFolders(path), 0.2)
+    text = " ".join(lines)
+    assert all(line.startswith(".ic ") for line in lines)
+    assert "v(vbp)=0.4317" in text and "v(xbias.sum)=0.4697" in text
+    assert "v(vctrl)=0.2" in text and "v(vdd)=0.7" in text
+    assert "v(xloads.xselgen.armedmasterb)=0" in text
+    assert "#" not in text and "v(p0)" not in text
+
+
+def test_bias_start_refuses_a_run_without_the_bias(tmp_path):
+    path = tmp_path / "bias.raw"
+    write_raw(path, BIAS_NAMES[1:], [0.3187, 0.3508, 0.3446, 0.4697, 0.05, 0.3])
+    with pytest.raises(spice.SimulationError):
+        ring.bias_start(RawFolders(path), 0.2)
+    path.write_text("garbage\n")
+    with pytest.raises(spice.SimulationError):
+        ring.bias_start(RawFolders(path), 0.2)
 
 
 # Band order
@@ -297,3 +526,34 @@ def test_window_place_of_known_voltages():
 def test_window_place_refuses_no_voltage():
     with pytest.raises(MeasureError):
         ring.window_place(float("nan"))
+
+
+# Lock point from the table
+
+def test_table_guess_picks_the_band_and_interpolates():
+    table = [(5.0e9, 8.0e9, 9.0e9), (4.0e9, 6.0e9, 7.0e9), (3.0e9, 4.5e9, 5.5e9)]
+    band, control = ring.table_guess(4.6875e9, table)
+    assert band == 2
+    assert control == pytest.approx(0.325 + 0.125 * (4.6875 - 4.5) / 1.0)
+    band, control = ring.table_guess(6.5e9, table)
+    assert band == 1
+    assert control == pytest.approx(0.325 + 0.125 * 0.5)
+
+
+def test_table_guess_refuses_a_target_out_of_reach():
+    with pytest.raises(spice.SimulationError):
+        ring.table_guess(12e9, [(5.0e9, 8.0e9, 9.0e9), (4.0e9, 6.0e9, 7.0e9)])
+
+
+@pytest.mark.parametrize("nominal, target, expected", [(4.6e9, 4.6875e9, 0.30 + 0.0875 / 4.6 / 2.0),
+                                                       (4.8e9, 4.6875e9, 0.30 - 0.1125 / 4.8 / 2.0)])
+def test_refined_control_steps_towards_the_target_either_side(nominal, target, expected):
+    point = {"lock_ghz": nominal / 1e9, "kf_per_v": 2.0}
+    assert ring.refined_control(target, 0.30, point) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("point", [{"lock_ghz": 4.6, "kf_per_v": -2.0}, {"lock_ghz": 4.6, "kf_per_v": 0.0},
+                                   {"lock_ghz": float("nan"), "kf_per_v": 2.0}, {"lock_ghz": 0.0, "kf_per_v": 2.0}])
+def test_refined_control_refuses_a_falling_or_garbled_run(point):
+    with pytest.raises(MeasureError):
+        ring.refined_control(4.6875e9, 0.30, point)
