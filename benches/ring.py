@@ -28,7 +28,7 @@ RETRY_STEP = 0.6
 CORNER_SPEED = {"tt_25c": 1.05, "ss_125c": 0.75, "ff_m40c": 1.2}
 
 # At ff_m40c a step above 2.25 ps ends in "timestep too small" at the IREF node after the step
-# to 0.45 V in most bands, for a cause not yet found.
+# to 0.45 V in most bands, for a cause not yet found, so runs that step VCTRL up stay below it.
 STEP_CEILING = {"ff_m40c": 2.25e-12}
 
 # Each tuning point is a segment of the run, given as (length, measuring window). The first
@@ -274,8 +274,9 @@ def run_tune(folders, name, step, start=(), **params):
 def tune(folders, band, volts, segments, label="tune", start=()):
     """Frequencies of one band at the given control voltages, one segment each."""
     speed = CORNER_SPEED.get(folders.corner_name, max(CORNER_SPEED.values()))
-    step = min(time_step(speed * TT_HIGH_GHZ[band] * 1e9),
-               STEP_CEILING.get(folders.corner_name, 1.0))
+    step = time_step(speed * TT_HIGH_GHZ[band] * 1e9)
+    if any(later > earlier for earlier, later in zip(volts, volts[1:])):
+        step = min(step, STEP_CEILING.get(folders.corner_name, 1.0))
     name = f"{label}{band:02d}"
     params = {**segment_params(segments, volts), **code_bits(band)}
     for _ in range(2):
