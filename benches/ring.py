@@ -53,7 +53,10 @@ LAW_BANDS = (0, 1, 2, 4, 8, 16, 15, 31)
 CHECK_BANDS = (21, 10)
 RESIDUAL_LIMIT_PCT = 1.5
 SWEEP_VOLTS = TUNE_VOLTS[::-1]
-SWEEP_SETTLE = (0.5e-9, 0.7e-9, 0.7e-9)
+# A millivolt on VBP moves the ring by about 0.7 %, and VBP comes within 0.3 mV of its end value
+# 0.4 ns after the start, 0.6 ns after the step to 0.325 V and 0.8 ns after the step to 0.20 V
+# (band 00000, tt_25c), which sets the settling before each window.
+SWEEP_SETTLE = (0.5e-9, 0.7e-9, 0.9e-9)
 SWEEP_WINDOW_MIN = 0.3e-9
 BIAS_NODE = re.compile(r"v\((iref|en|vb[np]|vb[np]cp|xbias\.[a-z]+)\)")
 
