@@ -17,7 +17,7 @@ WINDOW = (0.20, 0.45)
 def newest(pattern):
     found = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
     if not found:
-        raise SystemExit(f"no {pattern} under {RUNS}: run make blocks and make loop first")
+        raise SystemExit(f"no {pattern} under {RUNS}: run the ring and loop benches first")
     return found[-1]
 
 
@@ -32,15 +32,28 @@ def tuning_curves():
     table = rows(path)
     volts = [float(key.split("_")[1].rstrip("v")) for key in table[0] if key.startswith("f_")]
     keys = [key for key in table[0] if key.startswith("f_")]
+    if "measured" not in table[0]:
+        raise SystemExit(f"{path} does not say which bands were measured")
     figure, axes = plt.subplots(figsize=(6, 4.2), dpi=110)
     colours = plt.cm.viridis([index / max(1, len(table) - 1) for index in range(len(table))])
+
+    # draw measured bands solid and the period law's bands dashed
+    labelled = set()
     for colour, row in zip(colours, table):
-        axes.plot(volts, [float(row[key]) for key in keys], color=colour, linewidth=1, marker=".")
+        measured = row["measured"] == "1"
+        label = "measured" if measured else "period law"
+        axes.plot(volts, [float(row[key]) for key in keys], color=colour,
+                  linewidth=1.2 if measured else 0.8, linestyle="-" if measured else "--",
+                  marker="o" if measured else None, markersize=3,
+                  label=None if label in labelled else label)
+        labelled.add(label)
+    count = sum(row["measured"] == "1" for row in table)
     axes.axhspan(2.5, 4.6875, color="0.9", zorder=0, label="output range")
     axes.set_xlim(WINDOW)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("Ring tuning, 32 bands, tt_25c, schematic (ring bench)", fontsize=10)
+    axes.set_title(f"Ring tuning, {len(table)} bands, {count} measured, tt_25c, schematic (ring bench)",
+                   fontsize=10)
     axes.legend(loc="upper left")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "tuning_curves.png")
@@ -68,5 +81,6 @@ def lock_transient():
 
 
 if __name__ == "__main__":
-    tuning_curves()
-    lock_transient()
+    chosen = sys.argv[2:] or ["tuning", "lock"]
+    for name in chosen:
+        {"tuning": tuning_curves, "lock": lock_transient}[name]()
