@@ -27,8 +27,8 @@ RETRY_STEP = 0.6
 # Fastest frequency of a corner against the tt_25c table, used to pick each band's time step
 CORNER_SPEED = {"tt_25c": 1.05, "ss_125c": 0.75, "ff_m40c": 1.2}
 
-# At ff_m40c a step above 2.25 ps ends in "timestep too small" at the IREF node after the step
-# to 0.45 V in most bands, for a cause not yet found, so runs that step VCTRL up stay below it.
+# At ff_m40c a step above 2.25 ps ends in "timestep too small" at the IREF node after a VCTRL
+# step in most bands, up to 0.45 V or down to 0.20 V, for a cause not yet found.
 STEP_CEILING = {"ff_m40c": 2.25e-12}
 
 # Each tuning point is a segment of the run, given as (length, measuring window). The first
@@ -277,9 +277,8 @@ def run_tune(folders, name, step, start=(), **params):
 def tune(folders, band, volts, segments, label="tune", start=()):
     """Frequencies of one band at the given control voltages, one segment each."""
     speed = CORNER_SPEED.get(folders.corner_name, max(CORNER_SPEED.values()))
-    step = time_step(speed * TT_HIGH_GHZ[band] * 1e9)
-    if any(later > earlier for earlier, later in zip(volts, volts[1:])):
-        step = min(step, STEP_CEILING.get(folders.corner_name, 1.0))
+    step = min(time_step(speed * TT_HIGH_GHZ[band] * 1e9),
+               STEP_CEILING.get(folders.corner_name, 1.0))
     name = f"{label}{band:02d}"
     params = {**segment_params(segments, volts), **code_bits(band)}
     for _ in range(2):
