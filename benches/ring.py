@@ -58,6 +58,12 @@ SWEEP_VOLTS = TUNE_VOLTS[::-1]
 # (band 00000, tt_25c), which sets the settling before each window.
 SWEEP_SETTLE = (0.5e-9, 0.7e-9, 0.9e-9)
 SWEEP_WINDOW_MIN = 0.3e-9
+SWEEP_CYCLES = 1.6
+
+# Least frequency at each sweep voltage over the three corners, against TT_PRESET_GHZ, so that
+# each window holds SWEEP_CYCLES periods and so two edges of one direction. At ff_m40c and 0.20 V
+# the ring runs at 0.43 of the table, and a window of one rise and one fall read 3 % high there.
+LEAST_SHARE = {0.45: 0.8, 0.325: 0.75, 0.20: 0.4}
 BIAS_NODE = re.compile(r"v\((iref|en|vb[np]|vb[np]cp|xbias\.[a-z]+)\)")
 
 LOCK_VOLTS = (0.25, 0.30, 0.375, 0.45)
@@ -488,16 +494,12 @@ def bias_start(folders, volt):
 
 
 def sweep_segments(band):
-    """Segments of a sweep run, one a voltage of SWEEP_VOLTS.
-
-    The windows of TUNE_SEGMENTS hold about 1.5 periods of band 31, so they are shortened in
-    proportion to each band's period.
-    """
-    share = TT_PRESET_GHZ[-1] / TT_PRESET_GHZ[band]
-    windows = dict(zip(TUNE_VOLTS, (window for _, window in TUNE_SEGMENTS)))
-    return tuple((settle + max(SWEEP_WINDOW_MIN, share * windows[volt]),
-                  max(SWEEP_WINDOW_MIN, share * windows[volt]))
-                 for settle, volt in zip(SWEEP_SETTLE, SWEEP_VOLTS))
+    """Segments of a sweep run, one a voltage of SWEEP_VOLTS."""
+    segments = []
+    for settle, volt in zip(SWEEP_SETTLE, SWEEP_VOLTS):
+        window = max(SWEEP_WINDOW_MIN, SWEEP_CYCLES / (LEAST_SHARE[volt] * TT_PRESET_GHZ[band] * 1e9))
+        segments.append((settle + window, window))
+    return tuple(segments)
 
 
 def sweep(folders, bands, start):

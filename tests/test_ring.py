@@ -418,15 +418,21 @@ def test_periods_of_frequencies():
 
 # Sweep runs
 
-def test_sweep_segments_scale_with_the_band_period():
-    slowest = ring.sweep_segments(31)
-    windows = dict(zip(ring.TUNE_VOLTS, (window for _, window in ring.TUNE_SEGMENTS)))
-    assert [window for _, window in slowest] == pytest.approx([windows[volt] for volt in ring.SWEEP_VOLTS])
-    assert [length - window for length, window in slowest] == pytest.approx(ring.SWEEP_SETTLE)
-    fastest = ring.sweep_segments(0)
-    share = ring.TT_PRESET_GHZ[-1] / ring.TT_PRESET_GHZ[0]
-    assert fastest[2][1] == pytest.approx(share * windows[0.20])
-    assert all(window == pytest.approx(ring.SWEEP_WINDOW_MIN) for _, window in fastest[:2])
+def test_sweep_segments_hold_enough_cycles_of_the_slowest_corner():
+    for band in (0, 16, 31):
+        segments = ring.sweep_segments(band)
+        assert [length - window for length, window in segments] == pytest.approx(ring.SWEEP_SETTLE)
+        for (_, window), volt in zip(segments, ring.SWEEP_VOLTS):
+            least = ring.LEAST_SHARE[volt] * ring.TT_PRESET_GHZ[band] * 1e9
+            assert window * least >= ring.SWEEP_CYCLES - 1e-9
+            assert window >= ring.SWEEP_WINDOW_MIN
+
+
+def test_sweep_segments_of_known_bands():
+    # band 31 at 0.20 V: 1.6 cycles at 0.4 of 2.63 GHz
+    assert ring.sweep_segments(31)[2][1] == pytest.approx(1.6 / (0.4 * 2.63e9))
+    assert ring.sweep_segments(0)[0][1] == pytest.approx(ring.SWEEP_WINDOW_MIN)
+    assert ring.sweep_segments(0)[2][1] == pytest.approx(1.6 / (0.4 * 7.54e9))
 
 
 def test_sweep_starts_at_the_high_end():
