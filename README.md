@@ -77,8 +77,10 @@ measured yet.
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
 
-Both plots are drawn by `doc/plots.py` from the tt_25c ring and loop benches of the CI run of
-dbaaf89 (schematic), whose circuits and figures at tt_25c equal those of 113700d.
+Both plots are drawn by `doc/plots.py`. The tuning curves come from `signoff sim` of the ring
+bench at tt_25c on commit 70fc4c8 (schematic), where solid curves are the ten tuned bands and
+dashed ones follow the band code's period law. The lock transient comes from the tt_25c loop bench
+of the CI run of dbaaf89 (schematic), whose circuits and figures at tt_25c equal those of 113700d.
 
 ## Running it
 
@@ -105,7 +107,12 @@ aim: 81 minutes of benches and 16 of the two planted faults, most of those in th
 The sign-off of 113700d took 106 minutes. The whole transistor loop takes 74 to 80 minutes a corner at its 2 ps step limit, and the
 block benches, at a lower priority beside it, took up to 106 minutes at ff_m40c, most of it in the
 ring bench's 32 bands (83 minutes) and the prescaler bench (64 minutes). Other simulations
-shared the machine for the first 40 minutes of that run. The last
+shared the machine for the first 40 minutes of that run. The range rows now come from their own
+bench, `ring`, which tunes ten bands and takes the other 22 from the band code's period law (see
+the datasheet). On a machine busy with other simulations, `signoff sim` of it took 9.3 minutes at
+tt_25c and 7.1 at ss_125c (commit 70fc4c8) and 10.2 at ff_m40c (commit 0717d37), against 40 to
+61 minutes for the 32-band sweep in CI. The blocks bench still runs the same ring measurement for
+the model's band table. The last
 line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 
@@ -113,6 +120,7 @@ Other targets:
 
 | target | what it runs |
 |---|---|
+| `make ring CORNER=ss_125c` | the ring tuning bench alone at one corner (the range rows) |
 | `make blocks CORNER=ss_125c` | every block bench at one corner |
 | `make loop-full` | the same whole loop at a 1 ps step limit (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |

@@ -40,6 +40,15 @@ enough). This is open, since the ring starts only when SEL is held high for 0.3 
 and REFN high and then released, so the start-up sequence must open the mux once before band search
 (a stronger cross-coupled pair costs range and was not tried with the final sizes).
 
+### Ring bench: select logic armed when started at the bias operating point
+
+Started with the supply up and the bias at its operating point (band 00000, VCTRL = 0.45 V,
+tt_25c), the ring latched within 0.15 ns, with SEL open and stage 0 following the held
+reference. With the other nodes at 0 V, the master latch of selgen's armed flip-flop handed a
+high to its slave through the open clock pair, and the force path started low, which also pulls
+SEL up through its force device. The ring bench now also starts the armed master high and the
+force path at rest. The design's own power-up state is still open (DR-38).
+
 ### Ring: band code not monotonic
 
 Code 10000 runs faster than 01111 (2.55 against 2.45 GHz at VCTRL = 0.20 V, tt), and 01000 runs
