@@ -31,17 +31,15 @@ CORNER_SPEED = {"tt_25c": 1.05, "ss_125c": 0.75, "ff_m40c": 1.2}
 # step in most bands, up to 0.45 V or down to 0.20 V, for a cause not yet found.
 STEP_CEILING = {"ff_m40c": 2.25e-12}
 
-# Each tuning point is a segment of the run, given as (length, measuring window). The first
-# starts from 0 V, because the divider's dynamic nodes leave no operating point, and the bias
-# takes about 1.1 ns to come up; in a lock run it also waits for the pump bias, which settles
-# last. The later ones start from a VCTRL step, after which VBP takes about 0.7 ns to settle to
-# 0.1 %. Each window holds at least one rise and one fall of the slowest band at ff_m40c.
+# Each tuning point is a segment of the run, given as (length, measuring window). Curve and probe
+# runs start from 0 V, because the divider's dynamic nodes leave no operating point, and the bias
+# takes about 1.1 ns to come up. Sweep and lock runs start with the bias at its operating point,
+# and in a lock run the pump bias settles last. The later segments start from a VCTRL step, after
+# which VBP takes about 0.7 ns to settle to 0.1 %.
 TUNE_VOLTS = (WINDOW[0], PRESET, WINDOW[1])
-TUNE_SEGMENTS = ((2.4e-9, 1.2e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
 CURVE_SEGMENTS = ((2.2e-9, 0.8e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
-LOCK_SEGMENTS = ((3.6e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
+LOCK_SEGMENTS = ((1.6e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
 PROBE_SEGMENTS = ((2.0e-9, 0.8e-9),)
-LOCK_START_SEGMENTS = ((1.6e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
 KF_STEP = 0.025
 KS_STEP = 0.02
 LOCK_STEP = 2e-12
@@ -56,10 +54,11 @@ CHECK_BANDS = (21, 10)
 # the scatter of windows a few cycles long, while a bit built from the wrong count of units
 # misses by several per cent, so the full sweep starts above 1.5 %.
 RESIDUAL_LIMIT_PCT = 1.5
-SWEEP_VOLTS = TUNE_VOLTS[::-1]
+
 # A millivolt on VBP moves the ring by about 0.7 %, and VBP comes within 0.3 mV of its end value
 # 0.4 ns after the start, 0.6 ns after the step to 0.325 V and 0.8 ns after the step to 0.20 V
 # (band 00000, tt_25c), which sets the settling before each window.
+SWEEP_VOLTS = TUNE_VOLTS[::-1]
 SWEEP_SETTLE = (0.5e-9, 0.7e-9, 0.9e-9)
 SWEEP_WINDOW_MIN = 0.3e-9
 SWEEP_CYCLES = 1.6
@@ -68,6 +67,7 @@ SWEEP_CYCLES = 1.6
 # each window holds SWEEP_CYCLES periods and so two edges of one direction. At ff_m40c and 0.20 V
 # the ring runs at 0.43 of the table, and a window of one rise and one fall read 3 % high there.
 LEAST_SHARE = {0.45: 0.8, 0.325: 0.75, 0.20: 0.4}
+
 BIAS_NODE = re.compile(r"v\((iref|en|vb[np]|vb[np]cp|xbias\.[a-z]+)\)")
 
 LOCK_VOLTS = (0.25, 0.30, 0.375, 0.45)
@@ -309,15 +309,15 @@ def tune(folders, band, volts, segments, label="tune", start=()):
     return found
 
 
-def lock_point(folders, band, control, supply, name="lock", segments=LOCK_SEGMENTS, start=()):
+def lock_point(folders, band, control, supply, name="lock", start=()):
     """Gain, supply sensitivity, power, pump current and phases at a band's lock voltage."""
     volts = (control, control, control - KF_STEP, control + KF_STEP)
     raw, _ = run_tune(folders, name, LOCK_STEP, start, dvdd=KS_STEP,
-                      **segment_params(segments, volts), **code_bits(band))
+                      **segment_params(LOCK_SEGMENTS, volts), **code_bits(band))
     vectors = spice.read_raw(raw)
     try:
-        nominal, raised, below, above = segment_frequencies(vectors, segments)
-        start, stop = segment_windows(segments)[0]
+        nominal, raised, below, above = segment_frequencies(vectors, LOCK_SEGMENTS)
+        start, stop = segment_windows(LOCK_SEGMENTS)[0]
         time_s = vectors["time"]
         figures = {
             "kf_per_v": (above - below) / (2 * KF_STEP) / nominal,
@@ -369,27 +369,6 @@ def window_place(control):
     if not np.isfinite(control):
         raise waves.MeasureError("no control voltage")
     return float((control - WINDOW[0]) / (WINDOW[1] - WINDOW[0]))
-
-
-def target_curve(folders, target, table):
-    """Band that the band search keeps for target, and the control voltage that reaches it.
-
-    The search keeps the band whose preset frequency is nearest the target. Its curve is tuned at
-    four more points, and the preset point of the sweep joins them.
-    """
-    low, preset, high = (np.array(column) for column in zip(*table))
-    band = nearest_band(target, preset, low, high)
-    found = dict(zip(LOCK_VOLTS, tune(folders, band, LOCK_VOLTS, CURVE_SEGMENTS, f"curve{target / 1e9:.2f}g")))
-    found[PRESET] = table[band][1]
-    volts = sorted(found)
-    try:
-        control, gain = lock_control(target, volts, [found[volt] for volt in volts])
-    except waves.MeasureError as error:
-        raise spice.SimulationError(f"band {band:05b} for {target / 1e9:.4g} GHz: {error}") from None
-    place = window_place(control)
-    print(f"ring: {target / 1e9:.4g} GHz in band {band:05b} at {control:.4f} V, place {place:.2f}, "
-          f"K_f {gain:.2f} /V", flush=True)
-    return {"band": band, "vctrl": control, "place": place, "kf_curve_per_v": gain}
 
 
 def table_guess(target, table):
@@ -643,7 +622,7 @@ def table_figures(folders, table, supply):
     def point(divide):
         band, control = guesses[divide]
         start = bias_start(folders, control)
-        return lock_point(folders, band, control, supply, f"lock{divide}", LOCK_START_SEGMENTS, start)
+        return lock_point(folders, band, control, supply, f"lock{divide}", start)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         points = dict(zip(targets, pool.map(point, targets)))
