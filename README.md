@@ -112,8 +112,12 @@ bench, `ring`, which tunes ten bands and takes the other 22 from the band code's
 the datasheet). On a machine busy with other simulations, `signoff sim` of it took 9.3 minutes at
 tt_25c and 7.1 at ss_125c (commit 70fc4c8) and 10.2 at ff_m40c (commit 0717d37), against 40 to
 61 minutes for the 32-band sweep in CI. The blocks bench still runs the same ring measurement for
-the model's band table. The last
-line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+the model's band table. The ring bench's planted fault (`tests/faults/ring_msb_units.patch`)
+builds band bit B4 of the ring stages from 32 units. In `signoff sim` at ss_125c on commit 0717d37
+with the patch, it opened a gap of 4.4 % between bands 01111 and 10000 (band_overlap −4.41 %)
+while the period law still held, in 5.2 minutes.
+
+The last line of the sign-off is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in `signoff/pending`, and `SIGNOFF FAIL` stops CI.
 
 Other targets:
