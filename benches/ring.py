@@ -50,7 +50,7 @@ LOCK_STEP = 2e-12
 LAW_BANDS = (0, 1, 2, 4, 8, 16, 15, 31)
 CHECK_BANDS = (21, 10)
 
-# The law misses its check bands by 0.57, 0.63 and 0.99 % at tt_25c, ss_125c and ff_m40c, mostly
+# The law misses its check bands by 0.43, 0.49 and 0.99 % at tt_25c, ss_125c and ff_m40c, mostly
 # the scatter of windows a few cycles long, while a bit built from the wrong count of units
 # misses by several per cent, so the full sweep starts above 1.5 %.
 RESIDUAL_LIMIT_PCT = 1.5

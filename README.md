@@ -78,7 +78,7 @@ measured yet.
 ![lock transient](doc/lock_transient.png)
 
 Both plots are drawn by `doc/plots.py`. The tuning curves come from `signoff sim` of the ring
-bench at tt_25c on commit 70fc4c8 (schematic), where solid curves are the ten tuned bands and
+bench at tt_25c on commit 2335922 (schematic), where solid curves are the ten tuned bands and
 dashed ones follow the band code's period law. The lock transient comes from the tt_25c loop bench
 of the CI run of dbaaf89 (schematic), whose circuits and figures at tt_25c equal those of 113700d.
 
@@ -109,9 +109,9 @@ block benches, at a lower priority beside it, took up to 106 minutes at ff_m40c,
 ring bench's 32 bands (83 minutes) and the prescaler bench (64 minutes). Other simulations
 shared the machine for the first 40 minutes of that run. The range rows now come from their own
 bench, `ring`, which tunes ten bands and takes the other 22 from the band code's period law (see
-the datasheet). On a machine busy with other simulations, `signoff sim` of it took 9.3 minutes at
-tt_25c and 7.1 at ss_125c (commit 70fc4c8) and 10.2 at ff_m40c (commit 0717d37), against 40 to
-61 minutes for the 32-band sweep in CI. The blocks bench still runs the same ring measurement for
+the datasheet). On a machine busy with other simulations, `signoff sim` of it took 6.6 minutes at
+tt_25c and 5.4 at ss_125c (commit 2335922) and 10.2 at ff_m40c (commit 0717d37, the same bench),
+against 40 to 61 minutes for the 32-band sweep in CI. The blocks bench still runs the same ring measurement for
 the model's band table. The ring bench's planted fault (`tests/faults/ring_msb_units.patch`)
 builds band bit B4 of the ring stages from 32 units. In `signoff sim` at ss_125c on commit 0717d37
 with the patch, it opened a gap of 4.4 % between bands 01111 and 10000 (band_overlap −4.41 %)

@@ -231,30 +231,30 @@ T = T0 + S + c2·(S² − Σ b_k·D_k²) + c3·(S³ − Σ b_k·D_k³), with S =
 where T0 is the period of band 00000 and D_k the step of the one-bit band k over it. The bends c2
 and c3, fitted on 01111 and 11111, carry the period's growth faster than its load. Both terms
 vanish on a one-bit band, and without them the plain sum of the steps misses band 11111 by up to
-7.6 % at tt_25c and 9.9 % at ss_125c in the runs of the table below. Where the law misses a check band by more than 1.5 %, the bench tunes all 32 bands
-and prints `fitted = 0`. Each run's `ring_bands.csv` marks the tuned bands.
+7.0 % at tt_25c and 9.6 % at ss_125c in the runs of the table below. Where the law misses a
+check band by more than 1.5 %, the bench tunes all 32 bands and prints `fitted = 0`. Each run's
+`ring_bands.csv` marks the tuned bands.
 
 The table compares `signoff sim` of the ring bench (schematic, wire loads ×1) with the 32-band
-sweep of the CI run of 113700d. The tt_25c and ss_125c runs are on commit 70fc4c8 and the
-ff_m40c run on 0717d37, whose windows hold at least 1.6 periods at the corner where a band runs
-slowest (about 10 % more steps). Wall and CPU times are from a machine that ran other
-simulations on all eight cores.
+sweep of the CI run of 113700d. The tt_25c and ss_125c runs are on commit 2335922 and the
+ff_m40c run on 0717d37, whose ring bench is the same. Wall and CPU times are from a machine that
+ran other simulations on most of its eight cores.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| lowest frequency (GHz), ring bench | 1.398 | 1.431 | 1.197 |
+| lowest frequency (GHz), ring bench | 1.396 | 1.429 | 1.197 |
 | lowest frequency (GHz), 32-band sweep | 1.40 | 1.43 | 1.21 |
 | highest frequency (GHz), ring bench | 8.367 | 6.511 | 10.185 |
 | highest frequency (GHz), 32-band sweep | 8.37 | 6.53 | 10.20 |
-| least band overlap (%), ring bench | 94.3 | 31.5 | 206.3 |
+| least band overlap (%), ring bench | 93.8 | 31.6 | 206.3 |
 | least band overlap (%), 32-band sweep | 93.8 | 32.1 | 206.6 |
-| largest miss of the law on a check band (%) | 0.57 | 0.63 | 0.99 |
-| lock point of 2.5 GHz: band, place in the window, K_f (1/V) | 11111, 0.45, 2.45 | 10101, 0.48, 1.21 | 11111, 0.30, 6.23 |
-| lock point of 4.6875 GHz: band, place in the window, K_f (1/V) | 01010, 0.48, 2.24 | 00101, 0.50, 1.10 | 10000, 0.51, 3.49 |
-| wall time (min) | 9.3 | 7.1 | 10.2 |
-| CPU time (min) | 15.5 | 12.6 | 18.4 |
+| largest miss of the law on a check band (%) | 0.43 | 0.49 | 0.99 |
+| lock point of 2.5 GHz: band, place in the window, K_f (1/V) | 11111, 0.45, 2.46 | 10101, 0.48, 1.21 | 11111, 0.30, 6.23 |
+| lock point of 4.6875 GHz: band, place in the window, K_f (1/V) | 01010, 0.48, 2.25 | 00101, 0.50, 1.11 | 10000, 0.51, 3.49 |
+| wall time (min) | 6.6 | 5.4 | 10.2 |
+| CPU time (min) | 12.9 | 10.3 | 18.4 |
 
-The least overlap lies between two of the three fastest bands (00000 to 00010), which are tuned. A
+The least overlap lies between bands 00000 and 00001 at every corner, both of them tuned. A
 frequency read from a window of two or three cycles scatters by about 0.3 %, because the divider
 and selgen load the phases differently from cycle to cycle, and this scatter sets most of the
 law's miss.
