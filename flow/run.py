@@ -128,6 +128,11 @@ def observed_netlist(netlist):
     return netlist[:header.end()] + probe + netlist[header.end():]
 
 
+def idle_cores():
+    """Cores left idle by the load of the last minute, at least two."""
+    return max(2, (os.cpu_count() or 2) - round(os.getloadavg()[0]))
+
+
 def run(command, folder, log_name, env=None):
     """Run one tool, keep its log, and return the log's text."""
     progress(" ".join(str(part) for part in command)[:160])
@@ -174,7 +179,9 @@ def measure():
         shutil.rmtree(work)
 
     # Run the stock flow to the final report
-    cores = os.environ.get("FLOW_CORES", "2")
+    # It takes the cores that the other benches leave idle, so its rerun for the layout fault,
+    # which runs alone after the rows, routes on most of the machine.
+    cores = os.environ.get("FLOW_CORES") or str(idle_cores())
     env = dict(os.environ, TMPDIR="/tmp")
     started = time.time()
     run(["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",

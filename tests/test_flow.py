@@ -163,3 +163,12 @@ def test_probe_missing_state_bit_fails():
         flow.observed_netlist(NETLIST.replace("\\state[1]$", "\\other[1]$"))
     with pytest.raises(FlowError, match="no module"):
         flow.observed_netlist(NETLIST.replace("module mdll_ctrl", "module other"))
+
+
+# Cores for the flow
+
+@pytest.mark.parametrize("load, expected", [(0.2, 8), (5.4, 3), (7.6, 2), (12.0, 2)])
+def test_idle_cores_follow_the_load(monkeypatch, load, expected):
+    monkeypatch.setattr(flow.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(flow.os, "getloadavg", lambda: (load, 0.0, 0.0))
+    assert flow.idle_cores() == expected
