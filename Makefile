@@ -31,12 +31,13 @@ pending:
 blocks: venv
 	$(PYTHON) benches/run.py blocks $(CORNER)
 
+# Run the loop bench: the fitting pass, the settling run and ten transistor cycles
 loop: venv
 	$(PYTHON) benches/run.py loop $(CORNER)
 
-# Run the loop on transistors alone over the whole settling (about an hour a corner)
+# Run the whole loop on transistors from the tune pass on, at the 2 ps step (about an hour a corner)
 loop-full: venv
-	$(PYTHON) benches/loop.py $(CORNER)
+	$(PYTHON) benches/lock.py --full $(CORNER)
 
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv

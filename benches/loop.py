@@ -75,15 +75,23 @@ def bits(code, width):
     return " ".join(tie[bit] for bit in format(code, f"0{width}b"))
 
 
-def write_core(folder, band, pump=PUMP_CODE):
-    """The core, and its instance with the codes tied off."""
+CONTROLS = "start low low low low low low preset start high"
+
+
+def write_core(folder, band, pump=PUMP_CODE, ratio=NDIV, controls=CONTROLS, extra=()):
+    """The core, and its instance with the codes tied off.
+
+    controls ties INJ_EN, SKIP, FORCE, GCALUP, GCALDN, CNT_EN, ACQ, PRESET, CP_EN and BIAS_EN, and
+    extra lines (sources, initial conditions) follow the instance.
+    """
     lines = ["* core for this run"]
     lines += [f".include {LEVELS[block]}" for block in BLOCKS if block in LEVELS]
     lines.append((ROOT / "circuits" / "mdll_core.sp").read_text())
     lines.append(f"xcore vdd 0 refin iref vpre {bits(int(TRIM, 2), 6)} {bits(int(band, 2), 5)} "
-                 f"{bits(NDIV - 8, 3)}\n+ {bits(pump, 4)} {bits(int(SDLY, 2), 5)}\n"
-                 "+ start low low low low low low preset start high\n"
+                 f"{bits(ratio - 8, 3)}\n+ {bits(pump, 4)} {bits(int(SDLY, 2), 5)}\n"
+                 f"+ {controls}\n"
                  "+ clkout early slip q3 q2 q1 q0 carry mdll_core")
+    lines += list(extra)
     lines += ["* Kick stage 0 only. A full set of running phases as the initial state latches the ring.",
               ".ic v(xcore.p0)=0 v(xcore.n0)={vdd}",
               "* Start selgen's held force, its armed flip-flop and SEL low. From 0 V they come up",
@@ -155,7 +163,7 @@ def tune(folder, corner, low=0.25, high=0.45, step=STEP):
     period = ref_period(corner)
     length = 3e-9
     vectors, cpu = run(folder, "tune", step, vpre=low, tune_delta=(high - low) / 2, tune_step=length,
-                       stop_time=3 * length)
+                       tune_first=length, stop_time=3 * length)
     n3 = edges(vectors, "v(xcore.n3)", 0.5 * corner["vdd"])
     voltages = np.array([low, (low + high) / 2, high])
     frequencies = []

@@ -5,6 +5,7 @@ moth-inject closed loop at N = 15
 
 * run timing
 .param ref_delay=1 start_time=1 stop_time=25n vpre=0.325 tune_step=1 tune_delta=0 max_step=1p
+.param tune_first={tune_step}
 
 * supplies, the IP and its clock tree apart from the stimuli
 VDD vdd 0 {vdd}
@@ -29,11 +30,11 @@ xstart 0 stimulus preset start INVx2_ASAP7_75t_R
 
 * bias inputs
 IREF vdd iref 10u
-* VPRE steps up twice by tune_delta when the ring is being tuned
+* VPRE steps up twice by tune_delta when the ring is being tuned, first at tune_first
 * It reaches the pump through 200 Ohm. An ideal source straight onto the off preset switch stopped
 * the ss_125c lock run at 22.5 ns, with the time step collapsed on the source's branch current.
-VPRE vpre_source 0 PWL(0 {vpre} {tune_step} {vpre} {tune_step+20p} {vpre+tune_delta}
-+ {2*tune_step} {vpre+tune_delta} {2*tune_step+20p} {vpre+2*tune_delta})
+VPRE vpre_source 0 PWL(0 {vpre} {tune_first} {vpre} {tune_first+20p} {vpre+tune_delta}
++ {tune_first+tune_step} {vpre+tune_delta} {tune_first+tune_step+20p} {vpre+2*tune_delta})
 RPRE vpre_source vpre 200
 
 * clock tree root

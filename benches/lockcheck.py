@@ -1,0 +1,87 @@
+"""Loop bench decisions"""
+
+import numpy as np
+
+import measure as waveforms
+from measure import MeasureError
+
+SETTLE_TOLERANCE = 0.1e-12
+SETTLE_HOLD = 3
+NOISE_FLOOR = 0.05e-12
+
+
+def cycle_errors(refd_edges, div_edges, window):
+    """DIV - REFD of each REFD edge (s), paired with the nearest DIV edge within window."""
+    refd = waveforms._edges("refd_edges", refd_edges)
+    div = waveforms._edges("div_edges", div_edges)
+    window = waveforms._number("window", window)
+    nearest = div[np.argmin(np.abs(div[None, :] - refd[:, None]), axis=1)]
+    errors = nearest - refd
+    if np.any(np.abs(errors) > window):
+        worst = int(np.argmax(np.abs(errors)))
+        raise MeasureError(f"REFD edge {worst} has no DIV edge within {window * 1e12:.0f} ps "
+                           f"(nearest {errors[worst] * 1e12:.1f} ps)")
+    return errors
+
+
+def settled_at(errors, tolerance=SETTLE_TOLERANCE, hold=SETTLE_HOLD):
+    """First cycle from which DIV - REFD moves by at most tolerance a cycle, or None.
+
+    The loop counts as settled once the last hold cycle-to-cycle changes, and every change after
+    the returned cycle, stay within tolerance.
+    """
+    errors = waveforms._series("errors", errors, 2)
+    tolerance = waveforms._number("tolerance", tolerance)
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance:g}")
+    if not isinstance(hold, (int, np.integer)) or hold < 1:
+        raise MeasureError(f"hold must be a positive integer, not {hold!r}")
+    moving = np.flatnonzero(np.abs(np.diff(errors)) > tolerance)
+    first = int(moving[-1]) + 1 if moving.size else 0
+    if errors.size - 1 - first < hold:
+        return None
+    return first
+
+
+def cycle_counts(clock_rise, ref_edges, n):
+    """CLKOUT rising edges in each REF cycle between successive ref_edges.
+
+    The counting windows are shifted half a ring cycle away from the CLKOUT edges, because an edge
+    that sits on a REF edge would otherwise fall in either cycle.
+    """
+    rise = waveforms._edges("clock_rise", clock_rise, 2)
+    bounds = waveforms._edges("ref_edges", ref_edges, 2)
+    n = waveforms._ratio(n)
+    period = (bounds[-1] - bounds[0]) / (bounds.size - 1) / n
+    following = rise[rise >= bounds[0]]
+    if following.size == 0:
+        raise MeasureError("no CLKOUT edge after the first REF edge")
+    shift = (following[0] - bounds[0] + period / 2) % period
+    if rise[-1] < bounds[-1] + shift:
+        raise MeasureError("the CLKOUT record ends before the last counted REF cycle")
+    return np.diff(np.searchsorted(rise, bounds + shift, "left")).astype(int)
+
+
+def count_ok(counts, n):
+    """Whether every counted REF cycle holds exactly N ring edges."""
+    counts = waveforms._series("counts", counts, 1)
+    return bool(np.all(counts == waveforms._ratio(n)))
+
+
+def first_correction(step_error, next_error, pre_error, floor=NOISE_FLOOR):
+    """Sign check of the loop's first correction after a REF phase step.
+
+    step_error is DIV - REFD of the step cycle and next_error that of the cycle after it, both
+    about the run's own pre-step value. The step moves REFD and the ring's edge with it, so a
+    loop that corrects takes the next cycle's error to the other side of the pre-step value.
+    Returns 1.0 for the right sign, 0.0 for the wrong one or for no correction above the floor.
+    """
+    step = waveforms._number("step_error", step_error) - waveforms._number("pre_error", pre_error)
+    after = waveforms._number("next_error", next_error) - waveforms._number("pre_error", pre_error)
+    floor = waveforms._number("floor", floor)
+    if abs(step) <= floor:
+        raise MeasureError(f"the step moved DIV - REFD by only {step * 1e12:.3f} ps")
+    if abs(after) <= floor:
+        return 0.0
+    return float(np.sign(after) == -np.sign(step))
+
