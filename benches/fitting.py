@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import cp  # noqa: E402
 import loop  # noqa: E402
 import measure as waveforms  # noqa: E402
 import ring  # noqa: E402
@@ -165,13 +166,14 @@ def measure(corner_name, search=None):
     band = search["band"]
     print(f"fit: N = 15 in band {band:05b}, from the ring bench's search", flush=True)
 
-    # Run the three points, the select deck and the mux deck two at a time
+    # Run the three points, the select deck, the mux deck and the pump table two at a time
     with ThreadPoolExecutor(2) as pool:
         jobs = submit_points(pool, corner, band, 15)
         gate = pool.submit(select_gate, corner, 15 * fref)
         mux = pool.submit(mux_delay, corner, band)
+        table = pool.submit(cp.pump_table, corner["name"])
         fast = fitted_band(pool, corner, band, 15, jobs)
-        gate, mux = gate.result(), mux.result()
+        gate, mux, table = gate.result(), mux.result(), table.result()
     if not fast["runs"]:
         raise spice.SimulationError(f"the core's ring does not run in the N = 15 band {band:05b}")
     if fast["band"] != band:
@@ -191,7 +193,7 @@ def measure(corner_name, search=None):
     model = {"band": band, "volts": [p["volt"] for p in fast["points"]],
              "frequencies": [p["frequency"] for p in fast["points"]],
              "lock_v": fast["lock_v"], "kf_per_v": fast["kf_per_v"], "flop": flop, "mux": mux,
-             "gate": gate}
+             "gate": gate, "pump_table_ua": table}
     return figures, model
 
 

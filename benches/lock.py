@@ -224,7 +224,7 @@ def measure(corner_name=None, with_model=True, log=print):
     found, fitted = fitting.measure(corner["name"], search)
     figures.update(found)
     band = fitted["band"]
-    pump, pump_gain = loop.choose_pump(corner, fitted["kf_per_v"])
+    pump, pump_gain = loop.choose_pump(corner, fitted["kf_per_v"], fitted["pump_table_ua"])
     log(f"loop: band {band:05b} from the ring bench's search, PDAC {pump} from the pump code nearest "
         f"g = 0.20, TRIM {loop.TRIM} and SDLY {loop.SDLY} at mid: the bench's picks, since mdll_ctrl is "
         "not co-simulated with the circuits")

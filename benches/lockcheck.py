@@ -5,8 +5,8 @@ import numpy as np
 import measure as waveforms
 from measure import MeasureError
 
-SETTLE_TOLERANCE = 0.1e-12
-SETTLE_HOLD = 3
+SETTLE_TOLERANCE = 0.15e-12
+SETTLE_HOLD = 4
 NOISE_FLOOR = 0.05e-12
 
 

@@ -282,10 +282,10 @@ def write_traces(folder, time_s, vctrl, edges, errors):
     (folder / "loop_cycles.csv").write_text("time_ns,error_ps\n" + rows + "\n")
 
 
-def choose_pump(corner, gain):
-    """The pump code nearest g = 0.20 from the core's K_f, the pump bench's table and C_t."""
+def choose_pump(corner, gain, table=None):
+    """The pump code nearest g = 0.20 from the core's K_f, the pump bench's table (uA) and C_t."""
     filter_values = fit.filter_values(corner["params"])
-    table = np.array(cp.pump_table(corner["name"])) * 1e-6
+    table = np.array(cp.pump_table(corner["name"]) if table is None else table) * 1e-6
     code, g = waveforms.pump_code(gain, table, filter_values["c1"] + filter_values["c2"],
                                   ref_period(corner))
     print(f"  pump code {code}: I_cp {table[code] * 1e6:.2f} uA, g {g:.3f}", flush=True)

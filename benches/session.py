@@ -88,7 +88,10 @@ class Session:
         return text
 
     def alter(self, target, values):
-        """Set a source's parameter vector, for example alter("@vref[pulse]", [...])."""
+        """Set a source's parameter, for example alter("@vref[pulse]", [...]) or alter("@vpre[dc]", 0.3)."""
+        if isinstance(values, (int, float)):
+            self.command(f"alter {target} = {values:.6e}")
+            return
         listed = " ".join(f"{value:.6e}" for value in values)
         self.command(f"alter {target} = [ {listed} ]")
 

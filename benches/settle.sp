@@ -4,14 +4,15 @@ moth-inject settling run, transistor loop blocks around the model oscillator and
 .include blocks.spice
 
 * run timing, moved while the run is paused
-.param ref_delay=1 start_time=1 inject_time=1 vpre=0.325 max_step=2p stop_time=300n
+.param ref_delay=1 ref_width={0.5/fref_hz-15p} start_time=1 inject_time=1 vpre=0.325 max_step=2p
+.param stop_time=300n
 
 * supplies
 VDD vdd 0 {vdd}
 VSTIMULUS stimulus 0 {vdd}
 
 * reference clock through kit inverters, held low until ref_delay
-VREF ref_source 0 PULSE(0 {vdd} {ref_delay} 15p 15p {0.5/fref_hz-15p} {1/fref_hz})
+VREF ref_source 0 PULSE(0 {vdd} {ref_delay} 15p 15p {ref_width} {1/fref_hz})
 xref_first 0 stimulus ref_source ref_inverted INVx2_ASAP7_75t_R
 xref_second 0 stimulus ref_inverted refin INVx2_ASAP7_75t_R
 
@@ -49,6 +50,7 @@ Ndiv vdd 0 pf fx inject sel selb div divmodel
 * by picoseconds.
 .options method=gear reltol=1e-4
 .save v(refp) v(refd) v(div) v(vctrl) v(xlpf.zero) v(up) v(dn) v(pf) v(fx) v(sel) v(start) v(inject)
++ v(xcp.down_gate) v(vbpcp) v(vbncp)
 * Start from zero (uic), because the pump's and the reference path's dynamic nodes leave no
 * operating point.
 .tran 0.5p {stop_time} 0 {max_step} uic

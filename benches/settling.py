@@ -15,18 +15,24 @@ import measure as waveforms  # noqa: E402
 import session  # noqa: E402
 import spice  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit  # noqa: E402
+
 ROOT = spice.ROOT
 SOURCES = ("osc", "divider")
 NDIV = 15
 MAX_STEP = 5e-12
+FINER_STEP = 2e-12
 PHASE_ERROR = 10e-12
 MAX_CYCLES = 40
 CHECK_EVERY = 4
 FIRST_PAUSE = 1.5e-9
-# REF reaches REFD about 0.2 ns after the source's edge, through two kit inverters and the path.
-REFD_GUESS = 200e-12
+# A short REF pulse times the reference path before the loop starts.
+PROBE = 0.8e-9
+PROBE_WIDTH = 0.3e-9
+# C1 follows a preset step within about 2 ns.
+PRESET_FOLLOW = 2.0e-9
 SOURCE_MID = 7.5e-12
-# The model's edges are about 15 ps wide, so DIV is paired with REFD only inside a quarter period.
 PAIR_WINDOW = 200e-12
 
 
@@ -117,6 +123,11 @@ def next_div(vectors, moment, fitted, f0, count):
     return now + (targets - phase) / frequency
 
 
+def equilibrium(period, refd_after_refp, flop):
+    """Ring frequency that puts DIV on REFD when the REF edge replaces the ring's edge."""
+    return NDIV / (period + refd_after_refp - flop)
+
+
 def refd_delay(vectors, source_edge, vdd):
     """REFP and REFD after a REF source edge (s)."""
     half = 0.5 * vdd
@@ -137,6 +148,19 @@ def sample(vectors, moment, name):
 
 
 def measure(corner_name, fitted, pump, log=print):
+    """The settling run, run once more at a finer step limit where its time step collapses."""
+    try:
+        return settle(corner_name, fitted, pump, MAX_STEP, log)
+    except spice.SimulationError as error:
+        where = spice.collapsed(error)
+        if where is None:
+            raise
+        log(f"settle: the time step collapsed{where} under a {MAX_STEP * 1e12:g} ps limit, "
+            f"running again at {FINER_STEP * 1e12:g} ps")
+        return settle(corner_name, fitted, pump, FINER_STEP, log)
+
+
+def settle(corner_name, fitted, pump, max_step, log=print):
     """Settle the transistor pump, filter, bias, PFD and reference path around the fitted model.
 
     The codes are the bench's picks (band from the ring bench's search, PDAC from the pump code
@@ -152,7 +176,8 @@ def measure(corner_name, fitted, pump, log=print):
     preset = fitted["lock_v"]
     state = rest_state(corner["name"], pump, preset)
     write_blocks(folder, fitted, corner, pump, initial_lines(state))
-    params = {"vpre": f"{preset:.6f}", "max_step": f"{MAX_STEP:g}", "stop_time": f"{FIRST_PAUSE + (MAX_CYCLES + 4) * period:g}"}
+    params = {"vpre": f"{preset:.6f}", "max_step": f"{max_step:g}", "ref_delay": f"{PROBE:g}",
+              "ref_width": f"{PROBE_WIDTH:g}", "stop_time": f"{FIRST_PAUSE + (MAX_CYCLES + 4) * period:g}"}
     deck = (spice.ROOT / "benches" / "settle.sp").read_text()
     lines = [f".param {key}={value}" for key, value in params.items()]
     deck, found = re.subn(r"(?im)^\.end\s*$", "\n".join(lines + [".end"]), deck, count=1)
@@ -160,18 +185,24 @@ def measure(corner_name, fitted, pump, log=print):
         raise spice.SimulationError("settle.sp has no .end line")
 
     with session.Session(deck, folder, "settle", minutes=30) as run:
-        # Pair the first REF edge with a DIV edge, with the pump and injection off
+        # Time the reference path on a short probe edge, then preset VCTRL to the equilibrium
         run.run_to(FIRST_PAUSE)
         vectors = run.vectors()
-        edges = next_div(vectors, FIRST_PAUSE + 0.3e-9, fitted, f0, 2)
-        source = edges[0] - REFD_GUESS - SOURCE_MID
+        path_refp, path_refd = refd_delay(vectors, PROBE, vdd)
+        target = equilibrium(period, path_refd - path_refp, fitted["flop"])
+        curve = fit.quadratic(fitted["volts"], fitted["frequencies"])
+        preset = fit.lock_voltage(curve, target) or preset
+        run.alter("@vpre[dc]", preset)
+
+        # Pair a REF edge with a DIV edge once C1 has followed, with the pump and injection off
+        edges = next_div(vectors, FIRST_PAUSE + PRESET_FOLLOW, fitted, f0, 2)
+        source = edges[0] - path_refd - SOURCE_MID
         run.alter("@vref[pulse]", pulse(vdd, source, 0.5 * period - 15e-12, period))
 
-        # Time the reference path on that edge, then place the next REFD edge at the phase error
-        run.run_to(max(edges[0], source + 2 * REFD_GUESS) + 0.1e-9)
+        # Predict the next DIV edge again and place REFD at the phase error before it
+        run.run_to(max(edges[0], source + SOURCE_MID + path_refd) + 0.1e-9)
         vectors = run.vectors()
-        path_refp, path_refd = refd_delay(vectors, source, vdd)
-        first = edges[1] - PHASE_ERROR
+        first = next_div(vectors, vectors["time"][-1] + 0.5 * period, fitted, f0, 1)[0] - PHASE_ERROR
         moved = first - period - path_refd - SOURCE_MID
         if abs(moved - source) > 0.1e-9:
             raise spice.SimulationError(f"the REF edge moves {abs(moved - source) * 1e12:.0f} ps to "
@@ -181,7 +212,8 @@ def measure(corner_name, fitted, pump, log=print):
         run.alter("@vstart[pulse]", pulse(vdd, switch))
         run.alter("@vinject[pulse]", pulse(vdd, switch))
         log(f"settle: REF path {path_refp * 1e12:.1f} ps to REFP, {path_refd * 1e12:.1f} ps to REFD; "
-            f"first injection at {first * 1e9:.4f} ns with DIV {PHASE_ERROR * 1e12:.0f} ps late")
+            f"VCTRL preset {preset:.4f} V for {target * 1e-9:.4f} GHz; first injection at "
+            f"{first * 1e9:.4f} ns with DIV {PHASE_ERROR * 1e12:.0f} ps late")
 
         # Run on in groups of cycles until the error settles
         cycles, settled, errors = 0, None, np.array([])
@@ -202,8 +234,9 @@ def measure(corner_name, fitted, pump, log=print):
 
     # Take VCTRL and the filter's inner node in the quiet time before the last REFD edge
     quiet = refd[-1] - 0.25 * period
+    held = errors[settled:] if settled is not None else errors[-lockcheck.SETTLE_HOLD:]
     figures = {
-        "settle_error_ps": float(errors[-1] * 1e12),
+        "settle_error_ps": float(np.mean(held) * 1e12),
         "settle_first_error_ps": float(errors[0] * 1e12),
         "settle_vctrl_v": sample(vectors, quiet, "v(vctrl)"),
         "settle_zero_v": sample(vectors, quiet, "v(xlpf.zero)"),
@@ -214,6 +247,7 @@ def measure(corner_name, fitted, pump, log=print):
         "settle_refp_path_ps": path_refp * 1e12,
         "settle_refd_path_ps": path_refd * 1e12,
         "settle_steps": float(steps),
+        "settle_step_limit_ps": max_step * 1e12,
         "settle_cpu_s": cpu,
         "settle_minutes": (time.time() - started) / 60,
     }

@@ -122,24 +122,30 @@ def settling(g, start=10 * PS, settled=-2.5 * PS, cycles=30):
 def test_settled_at_known_answer():
     errors = settling(0.2)
     # changes 2 ps x 0.8^k fall to 0.1 ps or below from k = 14 on
-    assert lockcheck.settled_at(errors) == 14
+    assert lockcheck.settled_at(errors, 0.1 * PS, 3) == 14
 
 
 def test_settled_at_later_for_a_slower_loop():
-    assert lockcheck.settled_at(settling(0.1)) == 22
-    assert lockcheck.settled_at(settling(0.1, cycles=24)) is None
+    assert lockcheck.settled_at(settling(0.1), 0.1 * PS, 3) == 22
+    assert lockcheck.settled_at(settling(0.1, cycles=24), 0.1 * PS, 3) is None
 
 
 def test_settled_at_needs_its_hold_cycles():
     errors = settling(0.2, cycles=17)
-    assert lockcheck.settled_at(errors) is None
-    assert lockcheck.settled_at(settling(0.2, cycles=18)) == 14
+    assert lockcheck.settled_at(errors, 0.1 * PS, 3) is None
+    assert lockcheck.settled_at(settling(0.2, cycles=18), 0.1 * PS, 3) == 14
 
 
 def test_settled_at_sees_a_late_jump():
     errors = settling(0.2)
     errors[-2] += 1 * PS
-    assert lockcheck.settled_at(errors) is None
+    assert lockcheck.settled_at(errors, 0.1 * PS, 3) is None
+
+
+def test_settled_at_bench_tolerance():
+    # changes 2 ps x 0.8^k fall to 0.15 ps or below from k = 12 on, and four must follow
+    assert lockcheck.settled_at(settling(0.2)) == 12
+    assert lockcheck.settled_at(settling(0.2, cycles=16)) is None
 
 
 def test_settled_at_refuses_garbled_input():
