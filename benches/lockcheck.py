@@ -5,8 +5,8 @@ import numpy as np
 import measure as waveforms
 from measure import MeasureError
 
-SETTLE_TOLERANCE = 0.15e-12
-SETTLE_HOLD = 4
+SETTLE_BAND = 0.5e-12
+SETTLE_HOLD = 6
 NOISE_FLOOR = 0.05e-12
 
 
@@ -24,23 +24,25 @@ def cycle_errors(refd_edges, div_edges, window):
     return errors
 
 
-def settled_at(errors, tolerance=SETTLE_TOLERANCE, hold=SETTLE_HOLD):
-    """First cycle from which DIV - REFD moves by at most tolerance a cycle, or None.
+def settled_at(errors, band=SETTLE_BAND, hold=SETTLE_HOLD):
+    """First cycle from which DIV - REFD stays inside a band of the given width, or None.
 
-    The loop counts as settled once the last hold cycle-to-cycle changes, and every change after
-    the returned cycle, stay within tolerance.
+    Every error from the returned cycle on lies within the band, and at least hold cycles do.
+    A band rather than a cycle-to-cycle limit, because the model's phase beside the transistor
+    pump wanders by a few tenths of a picosecond from cycle to cycle.
     """
     errors = waveforms._series("errors", errors, 2)
-    tolerance = waveforms._number("tolerance", tolerance)
-    if tolerance <= 0:
-        raise MeasureError(f"tolerance must be positive, not {tolerance:g}")
-    if not isinstance(hold, (int, np.integer)) or hold < 1:
-        raise MeasureError(f"hold must be a positive integer, not {hold!r}")
-    moving = np.flatnonzero(np.abs(np.diff(errors)) > tolerance)
-    first = int(moving[-1]) + 1 if moving.size else 0
-    if errors.size - 1 - first < hold:
+    band = waveforms._number("band", band)
+    if band <= 0:
+        raise MeasureError(f"band must be positive, not {band:g}")
+    if not isinstance(hold, (int, np.integer)) or hold < 2:
+        raise MeasureError(f"hold must be an integer of at least 2, not {hold!r}")
+    high = np.maximum.accumulate(errors[::-1])[::-1]
+    low = np.minimum.accumulate(errors[::-1])[::-1]
+    inside = np.flatnonzero(high - low <= band)
+    if inside.size == 0 or errors.size - inside[0] < hold:
         return None
-    return first
+    return int(inside[0])
 
 
 def cycle_counts(clock_rise, ref_edges, n):

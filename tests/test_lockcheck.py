@@ -120,32 +120,37 @@ def settling(g, start=10 * PS, settled=-2.5 * PS, cycles=30):
 
 
 def test_settled_at_known_answer():
-    errors = settling(0.2)
-    # changes 2 ps x 0.8^k fall to 0.1 ps or below from k = 14 on
-    assert lockcheck.settled_at(errors, 0.1 * PS, 3) == 14
+    # what is left, 10 ps x 0.8^k, falls to 0.5 ps or below from k = 14 on
+    assert lockcheck.settled_at(settling(0.2)) == 14
+    assert lockcheck.settled_at(settling(0.2, start=-10 * PS)) == 14
 
 
 def test_settled_at_later_for_a_slower_loop():
-    assert lockcheck.settled_at(settling(0.1), 0.1 * PS, 3) == 22
-    assert lockcheck.settled_at(settling(0.1, cycles=24), 0.1 * PS, 3) is None
+    # 10 ps x (0.9^k - 0.9^39) falls to 0.5 ps or below from k = 26 on
+    assert lockcheck.settled_at(settling(0.1, cycles=40)) == 26
 
 
 def test_settled_at_needs_its_hold_cycles():
-    errors = settling(0.2, cycles=17)
-    assert lockcheck.settled_at(errors, 0.1 * PS, 3) is None
-    assert lockcheck.settled_at(settling(0.2, cycles=18), 0.1 * PS, 3) == 14
+    short = np.array([5.0, 0.0, 0.1, 0.0, 0.1, 0.0]) * PS
+    assert lockcheck.settled_at(short) is None
+    assert lockcheck.settled_at(np.append(short, 0.1 * PS)) == 1
+
+
+def test_settled_at_rides_through_noise_inside_the_band():
+    quiet = -2.5 * PS + 0.2 * PS * np.where(np.arange(8) % 2, 1.0, -1.0)
+    assert lockcheck.settled_at(np.concatenate([[10 * PS, 3 * PS], quiet])) == 2
+    assert lockcheck.settled_at(np.concatenate([[10 * PS, 3 * PS], 1.5 * quiet + 1.25 * PS])) is None
 
 
 def test_settled_at_sees_a_late_jump():
     errors = settling(0.2)
     errors[-2] += 1 * PS
-    assert lockcheck.settled_at(errors, 0.1 * PS, 3) is None
+    assert lockcheck.settled_at(errors) is None
 
 
-def test_settled_at_bench_tolerance():
-    # changes 2 ps x 0.8^k fall to 0.15 ps or below from k = 12 on, and four must follow
-    assert lockcheck.settled_at(settling(0.2)) == 12
-    assert lockcheck.settled_at(settling(0.2, cycles=16)) is None
+def test_settled_at_tighter_band():
+    # 10 ps x (0.8^k - 0.8^29) falls to 0.1 ps or below from k = 20 on
+    assert lockcheck.settled_at(settling(0.2), band=0.1 * PS, hold=3) == 20
 
 
 def test_settled_at_refuses_garbled_input():
@@ -154,6 +159,8 @@ def test_settled_at_refuses_garbled_input():
     with pytest.raises(MeasureError):
         lockcheck.settled_at([1 * PS, float("inf"), 0.0, 0.0])
     with pytest.raises(MeasureError):
-        lockcheck.settled_at(settling(0.2), tolerance=0.0)
+        lockcheck.settled_at(settling(0.2), band=0.0)
     with pytest.raises(MeasureError):
-        lockcheck.settled_at(settling(0.2), hold=0)
+        lockcheck.settled_at(settling(0.2), hold=1)
+    with pytest.raises(MeasureError):
+        lockcheck.settled_at(None)
