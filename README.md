@@ -63,8 +63,13 @@ to 8. The jitter bench of that run also locked its ring in band 11, the first ba
 failed, because the node-noise run at one of the twelve bias points then finds no operating point,
 so the bench keeps band 11 and the row stays open.
 
-CI runs the whole loop on transistors at every corner, with a 2 ps step limit, for 32 REF cycles,
-and the lock test judges the last 16. The loop picks the pump code nearest g = 0.20 from the
+The loop rows above come from the whole transistor loop, which that CI run ran at every corner
+with a 2 ps step limit for 32 REF cycles, the lock test judging the last 16. It takes 59 to 80
+minutes a corner, so the `loop` bench now runs the specification's two runs in its place: a
+settling run with the transistor pump, filter, bias, PFD and reference path around the model
+oscillator and divider fitted on the core, then ten REF cycles of the whole core on transistors
+with a 20 ps REF step. The datasheet (The loop bench and its CPU cost) describes both runs and
+gives their figures, and `make loop-full` keeps the whole loop. The whole loop picked the pump code nearest g = 0.20 from the
 core's K_f and the pump bench's table (PDAC 3 at tt_25c, 7 at ss_125c, 0 at ff_m40c). DIV − REFD
 settles to +0.2 ps at tt_25c, −4.2 ps at ss_125c and +5.0 ps at ff_m40c, the static offsets of
 the pump and detector at those codes. At ff_m40c the lowest code still gives g = 0.26, and its
@@ -87,7 +92,7 @@ kit under `$PDK_ROOT`, `openvaf` for the model's Verilog-A, Icarus Verilog, Veri
 (with its built-in `read_slang`) for the logic, Python 3.11 and `signoff`, the project's sign-off
 command. Python packages go into `.venv` on the first `make`.
 
-Run the main job, the whole loop at the typical corner with its results:
+Run the main job, the loop bench at the typical corner with its results (about 25 minutes):
 
 ```
 make loop
@@ -114,7 +119,7 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make blocks CORNER=ss_125c` | every block bench at one corner |
-| `make loop-full` | the same whole loop at a 1 ps step limit (about an hour a corner) |
+| `make loop-full CORNER=tt_25c` | the whole transistor loop at a 2 ps step limit, 32 REF cycles (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
 | `make startup` | the start-up bench (latched ring, bias ramp, FORCE) at every corner |
 | `make pump-offset CORNER=tt_25c` | the PFD and pump at lock: net charge a REF cycle and the static offset at PDAC 0, 3, 7 and 15 |

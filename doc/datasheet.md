@@ -241,22 +241,98 @@ better spent on a quieter bias V-to-I, whose noise through K_f sets the total at
 
 ![phase noise by source](phase_noise.png)
 
-## The transistor loop and its CPU cost
+## The loop bench and its CPU cost
 
-CI runs the whole loop on transistors at N = 15 at every corner, in the bench `loop`:
+The whole loop on transistors takes 59 to 80 minutes a corner, so the `loop` bench uses the two
+runs that the specification allows in its place (section 10, Sign-off check). Each figure carries
+the name of the run that made it.
 
-1. The ring bench finds the band nearest 4.6875 GHz at VCTRL = 0.325 V.
-2. The core's own ring is tuned at three VCTRL levels, and the preset that gives 4.6875 GHz is
-   taken from a quadratic fit. The pump code nearest g = 0.20 is chosen from the K_f of that fit,
-   the pump bench's I_cp at every code and C_t.
-3. A free run with injection and pump off finds the FB edges that will be replaced, and a
-   rehearsal of the REF edges up to the first injection sets the REF delay for a 10 ps phase error.
-4. The loop is closed at mid TRIM and SDLY 10000 for 32 REF cycles, and the lock test judges the
-   last 16.
+1. Fitting pass. The ring bench's lock band search picks the band nearest 4.6875 GHz at
+   VCTRL = 0.325 V. The core then starts from power-up in that band three times, with VCTRL and C1
+   preset to 0.200, 0.325 and 0.450 V, and each run times the ring from 1.0 to 2.0 ns. These
+   points set flo, fpreset and fhi of the model oscillator (model/osc.va), and the DIV edges of the
+   same runs give the DIV delay after N3 for the model divider (model/divider.va). The mux's REF
+   path delay comes from the ring bench's mux deck and the SEL gate delay from the select bench's
+   deck, in the lock band at that corner. The pump code nearest g = 0.20 follows from the fitted
+   K_f, the pump table and C_t. The N = 8 band is seeded from the search's probes and started from
+   power-up the same way, beside the settling run, and its lock point is printed (`fit_n8_*`).
+2. Settling run (`settle_*`). pfd, cp, lpf, bias and refpath run on transistors around the fitted
+   Verilog-A oscillator and divider, at the bench's codes: the lock band, the pump code above, mid
+   TRIM and SDLY 10000. mdll_ctrl is not co-simulated with the circuits yet, so these are the
+   bench's picks rather than the calibration's. A short REF pulse at 0.8 ns times the reference
+   path, VCTRL is then preset to the frequency that puts DIV on REFD, and the first injection
+   meets DIV 10 ps late. The run stops when DIV − REFD has stayed inside a 0.5 ps band for six REF
+   cycles, or after 40 cycles, and `settle_settled` says which. Its settled VCTRL and C1 voltage
+   start the transistor run.
+3. Transistor run (`transistor_*` and the row figures). The whole core (benches/loop.sp with
+   circuits/mdll_core.sp) starts at the settled VCTRL with the pump and bias at their operating
+   point there. It runs free until DIV has risen, then INJ_EN rises, REF is placed so that the
+   first REFD edge comes 10 ps after the next DIV edge, and the pump starts half a REF cycle later.
+   Ten REF cycles follow: one to start, two counted, the 20 ps REF step (the corner's
+   phase_step_s) and six of response.
+
+Both runs are single transients in ngspice's pipe mode, paused to read the waveforms and to move
+REF, the preset and the enables, so no part of a run is simulated twice. The pump's matching loop
+rings for about 30 ns from a cold start, so in both runs the pump and bias nodes start from an
+operating point of the two blocks at the preset (`.ic`). The settling run uses gear with a
+relative tolerance of 1e-4 and a 5 ps step limit, and is run once more at 2 ps if its time step
+collapses. The transistor run keeps the whole loop's 2 ps step limit.
+
+| figure | run | meaning |
+|---|---|---|
+| `locked` | transistor | 1 when both counted REF cycles hold exactly 15 CLKOUT rising edges and the first correction after the step has the right sign |
+| `count_ok`, `sign_ok` | transistor | the two parts of `locked` |
+| `dj_ps` | transistor | injected CLKOUT cycle against the mean cycle, over the counted cycles |
+| `power_mw` | transistor | supply power over the counted cycles |
+| `g_loop` | transistor | 1 − e[k+1]/e[k] over the six response cycles, e taken about the run's own pre-step DIV − REFD (least-squares ratio) |
+| `g_model` | model | the model's g at the same band and pump code |
+| `step_err_pct` | transistor against model | the larger of the VCTRL and DIV − REFD differences of the step responses, each over its transistor peak |
+| `settle_error_ps`, `settle_vctrl_v` | settling | mean DIV − REFD over the settled cycles, and VCTRL a quarter REF cycle before the last REFD edge |
+
+The correction's sign is judged about the mean DIV − REFD of the two counted cycles. A REF step
+that delays REFD takes DIV − REFD of the step cycle below that value, and a loop that corrects
+takes the next cycle above it. A loop that runs but does not lock prints `locked = 0`, and a
+simulation that fails ends the bench with an error.
+
+The table holds `make loop` runs of commit 1efcab7 on this machine (schematic, model where a
+figure says so), with other simulations sharing the cores.
+
+| figure | run | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|---|
+| lock band, PDAC (the bench's picks) | fitting | 01010, 1 | | |
+| core at 0.200 / 0.325 / 0.450 V (GHz) | fitting | 2.641 / 4.738 / 5.537 | | |
+| N = 15 lock point (V), K_f (/V) | fitting | 0.3204, 2.55 | | |
+| N = 8 lock point | fitting | band 11111 does not start | | |
+| DIV after N3, mux REF path, SEL gate (ps) | fitting | 30.23, 21.92, 4.79 | | |
+| REF cycles, settled from cycle | settling | 12, 6 | | |
+| settled DIV − REFD (ps), VCTRL (V) | settling | 4.85, 0.3189 | | |
+| locked (count, sign) | transistor | 1 (1, 1) | | |
+| DIV − REFD, start / counted / step / response (ps) | transistor | −5.5 / 7.1, 11.0 / −11.0 / 13.0, 10.9, 9.7, 8.6, 7.7, 6.9 | | |
+| DJ of the injected cycle, mid TRIM (ps) | transistor | 11.16 | | |
+| power (mW) | transistor | 0.600 | | |
+| g_loop, g_model | transistor, model | 0.452, 0.212 | | |
+| step_err_pct | transistor against model | 89.2 | | |
+| time steps, CPU (s), REF cycles | settling | 10,789, 189, 12 | | |
+| time steps, CPU (s), REF cycles | transistor | 17,612, 828, 11.0 | | |
+| minutes: search, fit, settling, transistor (model beside) | all | 2.9, 4.0, 3.4, 14.1 (12.3) | | |
+| minutes in all | all | 24.3 | | |
+
+At tt_25c the transistor run does not start in lock. The first pumped cycle after the pump
+starts moves VCTRL down by 0.6 mV, about 0.5 mV more than its 7 ps error would, so the counted
+cycles still rise (7.1 and 11.0 ps) and the response falls towards the settling run's 4.85 ps
+after the step. The count and the sign of the first correction hold, but `g_loop` is taken about
+a pre-step value that is still moving and reads 0.45 against the model's 0.21, and the step
+comparison misses by 89 %. DJ follows DIV − REFD at mid TRIM and is not a trimmed figure. See the
+failures page (Transistor run: kick at the pump's start).
+
+`make loop-full` keeps the whole transistor loop at N = 15 from the tune pass on, at the 2 ps
+step limit, for 32 REF cycles, with the lock test on the last 16 (about an hour a corner, run
+outside CI).
 
 Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
 85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
-about 100 s of CPU a REF cycle, so the CI run uses a 2 ps limit. The table holds the three runs
+about 100 s of CPU a REF cycle, so the whole loop and the transistor run use a 2 ps limit. The
+table holds the three runs
 made at tt_25c to choose it (`benches/loop.py tt_25c` with its step limit set to each value), on
 the earlier circuits, whose loop held 665 devices (597 in the IP, 56 in the BUFx24
 clock-tree root and 12 in the stimuli). Seven simulations shared the eight cores, so CPU seconds
@@ -270,7 +346,7 @@ are higher than on an idle machine. Every figure is from the schematic.
 
 Both coarser limits stay within 0.3 ps of the 1 ps run over the 24 cycles. The 3 ps run never
 settles, though. Its error creeps from −2.83 to −2.38 ps while the 1 ps and 2 ps runs are flat
-from the eighth cycle on, so a longer run would leave the 0.3 ps band. CI therefore uses 2 ps.
+from the eighth cycle on, so a longer run would leave the 0.3 ps band. The loops therefore use 2 ps.
 
 `make step-check` repeats the 1 ps and 2 ps runs side by side and fails when DIV − REFD differs by
 more than 0.3 ps in any cycle. The table above comes from the three separate runs, and the target

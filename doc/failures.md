@@ -418,6 +418,51 @@ At tt_25c a 3 ps step limit locked the whole transistor loop and stayed within 0
 moving 0.02 ps a cycle at the end, where the 1 ps and 2 ps runs were flat from the eighth cycle
 on. A longer run would leave the 0.3 ps band, so CI uses 2 ps.
 
+### Settling run: pump's matching loop from a cold start
+
+In the first settling run on the fitted Verilog-A oscillator (tt_25c, PDAC 1) VCTRL rose by about
+0.9 mV every REF cycle whatever the sign of DIV − REFD, and the error ran away. The run started
+from 0 V (`uic`), and the pump's matching loop (Cmatch, 200 fF) rings for about 30 ns from there.
+Both runs of the loop bench now start the pump's and the bias's inner nodes from an operating point
+of the two blocks at the preset VCTRL.
+
+### Settling run: model phase at coarse step limits
+
+With ngspice's default trap and a 5 ps or 10 ps step limit, the settled DIV − REFD of the settling
+run wandered by picoseconds between runs and from cycle to cycle, and at 10 ps the run stopped with
+"Timestep too small" at the reference path's input inverter at 52.9 ns. The deck now uses gear with
+a relative tolerance of 1e-4 at 5 ps, as the model deck does, and is run once more at 2 ps if its
+time step collapses. A wander of about ±0.3 ps a cycle remains, so the settling criterion is a
+0.5 ps band held for six cycles rather than a cycle-to-cycle limit.
+
+### Settling run: slow approach from the plain lock point
+
+Started at the voltage where the core runs at exactly 15 f_ref, the settling run at tt_25c needed
+24 REF cycles, because the loop settles where DIV meets REFD, 1.5 mV lower, at g of about 0.2. A
+short REF pulse at 0.8 ns now times the reference path, and VCTRL is preset to the frequency that
+puts DIV on REFD before the first injection. The run then settled in 12 cycles.
+
+### Fitting pass: N = 8 band 11111 does not start at tt_25c
+
+The core started from power-up in band 11111 with INJ_EN and FORCE low and REF static does not
+oscillate at 0.200, 0.325 or 0.450 V at tt_25c (`make loop` at 1efcab7): SEL opens within 0.5 ns of
+power-up despite the initial conditions on selgen's flip-flops, and the mux then holds stage 0 on
+the static REF. This is DR-38, and it stays open until selgen holds SEL closed while INJ_EN and
+FORCE are low. The bench prints `fit_n8_ring_runs = 0` and goes on, since the ten transistor cycles
+stay at N = 15.
+
+### Transistor run: kick at the pump's start
+
+The transistor run of `make loop` at tt_25c (1efcab7) holds the preset and keeps CP_EN low while
+the ring runs free, and releases both half a REF cycle after the first injection. The first UP and
+DN pulse after that, 1.6 ns later, dropped VCTRL by 0.6 mV against about 0.02 mV for its 7 ps error,
+and the later pulses followed the pump's gain again. The counted cycles therefore still moved (7.1
+and 11.0 ps), g_loop read 0.45 against the model's 0.21 and step_err_pct 89 %. The pump's nodes
+that the preset and CP_EN switch (the I_cp legs' gates and the steering commons) are not at their
+running values when the first pulse comes. Open. The fix to try is to time a REF edge onto the
+first DIV edge from a short pass before the run, so the PFD is idle early and the pump can start
+at least one REF cycle before the first injection.
+
 ### DJ at mid TRIM
 
 At mid TRIM the transistor loop settles at tt with the ring's own N3 edge about 23 ps ahead of
