@@ -24,6 +24,9 @@ BAND_TRIES = 3
 # Each point is a run of its own from power-up with VCTRL and the filter started at the point,
 # because after a preset step C1 follows for over 2 ns. The ring is timed once the bias is up.
 WINDOW = (1.0e-9, 2.0e-9)
+# The slow N = 8 bands run below 2 GHz at 0.200 V and can start late, since SEL may open at
+# power-up (DR-38), so their window is later and longer.
+SLOW_WINDOW = (2.0e-9, 3.5e-9)
 # The divider's first DIV edge after power-up comes near 1.4 ns at 0.45 V and 1.7 ns at 0.325 V
 # (tt_25c), so the fastest point runs on to give the flip-flop delay.
 LONG = 2.6e-9
@@ -57,14 +60,14 @@ def tuning(vectors, vdd, window=WINDOW):
     return {"frequency": 1 / float(np.mean(periods)), "volt": float(np.mean(control)), "flops": flops}
 
 
-def core_run(corner, band, ratio, volt, label, stop=WINDOW[1]):
+def core_run(corner, band, ratio, volt, label, stop=WINDOW[1], window=WINDOW):
     """The core from power-up in one band with VCTRL preset to volt."""
     folder = spice.prepare(spice.workdir(f"loop-fit-{label}", corner["name"]), corner["name"])
     loop.write_cells(folder)
     loop.write_core(folder, f"{band:05b}", ratio=ratio,
                     extra=[f".ic v(xcore.vctrl)={volt} v(xcore.xlpf.zero)={volt}"])
     vectors, cpu = loop.run(folder, "fit", STEP, vpre=volt, stop_time=stop)
-    found = tuning(vectors, corner["vdd"])
+    found = tuning(vectors, corner["vdd"], window)
     if found is None:
         print(f"  fit: the core's ring does not run in band {band:05b} at {volt:.3f} V "
               f"(N = {ratio}, {label})", flush=True)
@@ -72,8 +75,11 @@ def core_run(corner, band, ratio, volt, label, stop=WINDOW[1]):
 
 
 def submit_points(pool, corner, band, ratio):
+    if ratio == 8:
+        return [pool.submit(core_run, corner, band, ratio, volt, f"n{ratio}-{k}", SLOW_WINDOW[1], SLOW_WINDOW)
+                for k, volt in enumerate(VOLTS)]
     return [pool.submit(core_run, corner, band, ratio, volt, f"n{ratio}-{k}",
-                        LONG if (ratio == 15 and k == 2) else WINDOW[1])
+                        LONG if k == 2 else WINDOW[1])
             for k, volt in enumerate(VOLTS)]
 
 

@@ -449,7 +449,9 @@ oscillate at 0.200, 0.325 or 0.450 V at tt_25c (`make loop` at 1efcab7): SEL ope
 power-up despite the initial conditions on selgen's flip-flops, and the mux then holds stage 0 on
 the static REF. This is DR-38, and it stays open until selgen holds SEL closed while INJ_EN and
 FORCE are low. The bench prints `fit_n8_ring_runs = 0` and goes on, since the ten transistor cycles
-stay at N = 15.
+stay at N = 15. At ss_125c (band 10111) the same bench at 1efcab7 also printed 0, wrongly: SEL
+opened there too but closed by 1.5 ns, and the ring then ran, later than the 1.0 to 2.0 ns window
+could show. The N = 8 runs now time the ring from 2.0 to 3.5 ns.
 
 ### Transistor run: kick at the pump's start
 
