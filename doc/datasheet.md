@@ -294,36 +294,38 @@ that delays REFD takes DIV − REFD of the step cycle below that value, and a lo
 takes the next cycle above it. A loop that runs but does not lock prints `locked = 0`, and a
 simulation that fails ends the bench with an error.
 
-The table holds `make loop` runs of commit 1efcab7 on this machine (schematic, model where a
+The table holds `make loop` runs of commit 1efcab7 (ff_m40c: 2006a74, whose change touches only the N = 8 window) on this machine (schematic, model where a
 figure says so), with other simulations sharing the cores.
 
 | figure | run | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| lock band, PDAC (the bench's picks) | fitting | 01010, 1 | | |
-| core at 0.200 / 0.325 / 0.450 V (GHz) | fitting | 2.641 / 4.738 / 5.537 | | |
-| N = 15 lock point (V), K_f (/V) | fitting | 0.3204, 2.55 | | |
-| N = 8 lock point | fitting | band 11111 does not start | | |
-| DIV after N3, mux REF path, SEL gate (ps) | fitting | 30.23, 21.92, 4.79 | | |
-| REF cycles, settled from cycle | settling | 12, 6 | | |
-| settled DIV − REFD (ps), VCTRL (V) | settling | 4.85, 0.3189 | | |
-| locked (count, sign) | transistor | 1 (1, 1) | | |
-| DIV − REFD, start / counted / step / response (ps) | transistor | −5.5 / 7.1, 11.0 / −11.0 / 13.0, 10.9, 9.7, 8.6, 7.7, 6.9 | | |
-| DJ of the injected cycle, mid TRIM (ps) | transistor | 11.16 | | |
-| power (mW) | transistor | 0.600 | | |
-| g_loop, g_model | transistor, model | 0.452, 0.212 | | |
-| step_err_pct | transistor against model | 89.2 | | |
-| time steps, CPU (s), REF cycles | settling | 10,789, 189, 12 | | |
-| time steps, CPU (s), REF cycles | transistor | 17,612, 828, 11.0 | | |
-| minutes: search, fit, settling, transistor (model beside) | all | 2.9, 4.0, 3.4, 14.1 (12.3) | | |
-| minutes in all | all | 24.3 | | |
+| lock band, PDAC (the bench's picks) | fitting | 01010, 1 | 00101, 6 | |
+| core at 0.200 / 0.325 / 0.450 V (GHz) | fitting | 2.641 / 4.738 / 5.537 | 3.611 / 4.701 / 5.093 | |
+| N = 15 lock point (V), K_f (/V) | fitting | 0.3204, 2.55 | 0.3225, 1.29 | |
+| N = 8 lock point | fitting | band 11111 does not start | band 10111, window too short (see failures) | |
+| DIV after N3, mux REF path, SEL gate (ps) | fitting | 30.23, 21.92, 4.79 | 39.36, 22.94, 6.27 | |
+| REF cycles, settled from cycle | settling | 12, 6 | 12, 4 | |
+| settled DIV − REFD (ps), VCTRL (V) | settling | 4.85, 0.3189 | −3.82, 0.3207 | |
+| locked (count, sign) | transistor | 1 (1, 1) | 1 (1, 1) | |
+| DIV − REFD, start / counted / step / response (ps) | transistor | −5.5 / 7.1, 11.0 / −11.0 / 13.0, 10.9, 9.7, 8.6, 7.7, 6.9 | −4.4 / 0.5, −1.4 / −22.4 / 2.3, 0.5, −0.3, −1.0, −1.5, −1.9 | |
+| DJ of the injected cycle, mid TRIM (ps) | transistor | 11.16 | 4.46 | |
+| power (mW) | transistor | 0.600 | 0.521 | |
+| g_loop, g_model | transistor, model | 0.452, 0.212 | 0.528, 0.230 | |
+| step_err_pct | transistor against model | 89.2 | 114.8 | |
+| time steps, CPU (s), REF cycles | settling | 10,789, 189, 12 | 10,522, 108, 12 | |
+| time steps, CPU (s), REF cycles | transistor | 17,612, 828, 11.0 | 17,612, 750, 11.0 | |
+| minutes: search, fit, settling, transistor (model beside) | all | 2.9, 4.0, 3.4, 14.1 (12.3) | 2.8, 3.0, 1.9, 12.7 (11.5) | |
+| minutes in all | all | 24.3 | 20.3 | |
 
-At tt_25c the transistor run does not start in lock. The first pumped cycle after the pump
+The transistor run does not start in lock yet. At tt_25c the first pumped cycle after the pump
 starts moves VCTRL down by 0.6 mV, about 0.5 mV more than its 7 ps error would, so the counted
-cycles still rise (7.1 and 11.0 ps) and the response falls towards the settling run's 4.85 ps
-after the step. The count and the sign of the first correction hold, but `g_loop` is taken about
-a pre-step value that is still moving and reads 0.45 against the model's 0.21, and the step
-comparison misses by 89 %. DJ follows DIV − REFD at mid TRIM and is not a trimmed figure. See the
-failures page (Transistor run: kick at the pump's start).
+cycles still rise (7.1 and 11.0 ps) and the response falls towards the settling run's 4.85 ps after
+the step. At ss_125c the counted cycles sit about 3.5 ps above the settling run's −3.82 ps and the
+response falls towards it in the same way. The count and the sign of the first correction hold, but
+`g_loop` is taken about a pre-step value that is still moving and reads 0.45 and 0.53 against the
+model's 0.21 and 0.23, and the step comparison misses by 89 % and 115 %. DJ follows DIV − REFD at
+mid TRIM and is not a trimmed figure. See the failures page (Transistor run: kick at the pump's
+start).
 
 `make loop-full` keeps the whole transistor loop at N = 15 from the tune pass on, at the 2 ps
 step limit, for 32 REF cycles, with the lock test on the last 16 (about an hour a corner, run
