@@ -24,8 +24,10 @@ BAND_TRIES = 3
 # Each point is a run of its own from power-up with VCTRL and the filter started at the point,
 # because after a preset step C1 follows for over 2 ns. The ring is timed once the bias is up.
 WINDOW = (1.0e-9, 2.0e-9)
-# The slow N = 8 bands run below 2 GHz at 0.200 V and can start late, since SEL may open at
-# power-up (DR-38), so their window is later and longer.
+# At 0.200 V a band can run below 2 GHz (ff_m40c, where the V-to-I is nearly off), so that point
+# is timed over 2 ns. The slow N = 8 bands can also start late, since SEL may open at power-up
+# (DR-38), so their window is later and longer still.
+LOW_WINDOW = (1.0e-9, 3.0e-9)
 SLOW_WINDOW = (2.0e-9, 3.5e-9)
 # The divider's first DIV edge after power-up comes near 1.4 ns at 0.45 V and 1.7 ns at 0.325 V
 # (tt_25c), so the fastest point runs on to give the flip-flop delay.
@@ -78,8 +80,9 @@ def submit_points(pool, corner, band, ratio):
     if ratio == 8:
         return [pool.submit(core_run, corner, band, ratio, volt, f"n{ratio}-{k}", SLOW_WINDOW[1], SLOW_WINDOW)
                 for k, volt in enumerate(VOLTS)]
+    windows = (LOW_WINDOW, WINDOW, WINDOW)
     return [pool.submit(core_run, corner, band, ratio, volt, f"n{ratio}-{k}",
-                        LONG if k == 2 else WINDOW[1])
+                        LONG if k == 2 else windows[k][1], windows[k])
             for k, volt in enumerate(VOLTS)]
 
 
