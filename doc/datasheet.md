@@ -249,7 +249,8 @@ the name of the run that made it.
 
 1. Fitting pass. The ring bench's lock band search picks the band nearest 4.6875 GHz at
    VCTRL = 0.325 V. The core then starts from power-up in that band three times, with VCTRL and C1
-   preset to 0.200, 0.325 and 0.450 V, and each run times the ring from 1.0 to 2.0 ns. These
+   preset to 0.200, 0.325 and 0.450 V, and each run times the ring from 1.0 ns on (to 3.0 ns at
+   0.200 V, where the ring can run below 2 GHz, and to 2.0 ns at the others). These
    points set flo, fpreset and fhi of the model oscillator (model/osc.va), and the DIV edges of the
    same runs give the DIV delay after N3 for the model divider (model/divider.va). The mux's REF
    path delay comes from the ring bench's mux deck and the SEL gate delay from the select bench's
@@ -294,7 +295,7 @@ that delays REFD takes DIV − REFD of the step cycle below that value, and a lo
 takes the next cycle above it. A loop that runs but does not lock prints `locked = 0`, and a
 simulation that fails ends the bench with an error.
 
-The table holds `make loop` runs of commit 1efcab7 (ff_m40c: 2006a74, whose change touches only the N = 8 window) on this machine (schematic, model where a
+The table holds `make loop` runs of commit 1efcab7 (ff_m40c: 26931c8, whose changes touch only the fitting windows) on this machine (schematic, model where a
 figure says so), with other simulations sharing the cores.
 
 | figure | run | tt_25c | ss_125c | ff_m40c |

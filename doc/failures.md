@@ -453,6 +453,12 @@ stay at N = 15. At ss_125c (band 10111) the same bench at 1efcab7 also printed 0
 opened there too but closed by 1.5 ns, and the ring then ran, later than the 1.0 to 2.0 ns window
 could show. The N = 8 runs now time the ring from 2.0 to 3.5 ns.
 
+### Fitting pass: 0.200 V window too short at ff_m40c
+
+The first `make loop` at ff_m40c (2006a74) stopped in the fitting pass with "the core's ring does
+not run in band 10000 at 0.200 V". The ring ran there at about 1.75 GHz, which left one rising
+edge of N3 in the 1.0 to 2.0 ns window. The 0.200 V point is now timed from 1.0 to 3.0 ns.
+
 ### Transistor run: kick at the pump's start
 
 The transistor run of `make loop` at tt_25c (1efcab7) holds the preset and keeps CP_EN low while
