@@ -6,7 +6,10 @@ concrete cases through it by hand. The eight faults below (DR-1 to DR-8) were fi
 before the first circuit was drawn. A second reading of the plan and the specification later
 found four more cases (SR-1 to SR-4), each checked here by the shortest simulation that could
 show it. The first transistor loop was then reviewed with its netlists and runs, which gave
-DR-9 to DR-16, and a reader of the revised plan found DR-17 to DR-21.
+DR-9 to DR-16, and a reader of the revised plan found DR-17 to DR-21. The review of the
+calibrated loop gave DR-22 to DR-46. Those that the split benches and the two-run loop bench
+cover are below; the others wait on the pump, trim, noise and start-up repairs and are listed
+in ``signoff/pending`` through the rows and parts they affect.
 
 The last column names the bench or run that covers each finding today. Where nothing covers it
 yet, the part is on the open list in ``signoff/pending``.
@@ -216,3 +219,51 @@ yet, the part is on the open list in ``signoff/pending``.
      - Budget in REF cycles with every handover.
      - logic bench (REF cycles of each state and the total, every case). ``coldstart_us`` from the
        model with the logic co-simulated is not built.
+   * - DR-22
+     - CI cannot take the circuit faults
+     - A clean-clone CI run took 97 minutes: the whole transistor loop 74 to 80 minutes a corner,
+       the ring bench's 32 bands 83 minutes and the prescaler 64 minutes, and a circuit fault
+       would rerun a bench of that length at every corner.
+     - The specification's two-run form in CI, the whole loop kept as ``make loop-full``. The ring
+       range from ten tuned bands and the band code's period law (``ring`` bench), prescaler gates
+       of one REF cycle, and shorter start-up and select runs in the ``blocks`` bench.
+     - CI time and each bench's and fault's minutes in the README, from the CI run named there;
+       the ring fault ``ring_msb_units`` caught by ``band_overlap``.
+   * - DR-36
+     - four binding rows fail on a split
+     - The range rows read ``blocks.*``, so a separate ring bench would leave them without a
+       figure.
+     - The locked limits read ``ring.fmin_ghz``, ``ring.fmax_ghz`` and ``ring.overlap_pct``; the
+       noise budget stays in the blocks bench beside its calibration.
+     - ``signoff lock`` on the copied limits; the ``ring`` bench at every corner.
+   * - DR-37
+     - model agreement barely judges the loop
+     - Normalised by the transistors' peak of DIV − REFD, the response is the 20 ps step itself,
+       which injection passes straight through.
+     - The response compared is the loop's own, VCTRL's deviation and DIV − REFD from the first
+       correction after the step, each about its own run's pre-step value. The transistor run is
+       ten REF cycles: one to start, two counted, the step and six of response.
+     - ``loop`` bench: ``step_err_pct``, ``vctrl_err_pct``, ``div_err_pct``, ``locked`` (count
+       and sign of the first correction) at every corner. The ten cycles do not yet start in
+       lock (the pump's first pulse moves VCTRL), so ``step_err_pct`` stays on the open list.
+   * - DR-40
+     - CI time unreachable as written
+     - The faults run after the rows, one after another, so the plan's bench caps summed to about
+       73 minutes.
+     - At most 60 minutes with every fault, each fault's minutes recorded.
+     - The README's CI time table, from the CI run named there.
+   * - DR-41
+     - the two-run form loses the loop's own gain
+     - A transistor run started in lock shows its gain only after the step, and either comparison
+       alone could be picked.
+     - ``g_loop`` = 1 − e[k+1]/e[k] over the response beside the model's g at the same code; the
+       larger of the two comparisons is the row's figure.
+     - ``loop`` bench: ``g_loop`` and ``g_model`` at every corner. ``g_loop`` reads about twice
+       the model's g while the transistor run starts off lock.
+   * - DR-42
+     - loop bench over its cap
+     - Ten transistor cycles at N = 8 as well would double the bench.
+     - The fitting pass starts the core in the N = 8 and N = 15 lock bands; the ten transistor
+       cycles stay at N = 15.
+     - ``loop`` bench log (fitting figures at N = 8 and 15). ``make loop-full`` at N = 8 waits on
+       the start-up repair of DR-38 and is on the open list.
