@@ -117,7 +117,8 @@ def run(folder, name, step=STEP, **params):
     steps = [step] + [finer for finer in FINER_STEPS if picoseconds(finer) < picoseconds(step)]
     for max_step in steps:
         try:
-            _, raw = spice.bench("loop.sp", folder, name, max_step=max_step, **params)
+            # The 35 REF cycles of the lock run take an hour of CPU, more on a shared machine.
+            _, raw = spice.bench("loop.sp", folder, name, minutes=240, max_step=max_step, **params)
             break
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or max_step == steps[-1]:

@@ -372,7 +372,29 @@ start).
 
 `make loop-full` keeps the whole transistor loop at N = 15 from the tune pass on, at the 2 ps
 step limit, for 32 REF cycles, with the lock test on the last 16 (about an hour a corner, run
-outside CI).
+outside CI). It picks its band from the ring bench's search and its pump code from the core's K_f
+and the pump table, and runs at mid TRIM and SDLY 10000. The table holds its runs at every corner
+(`benches/lock.py CORNER` of commit 145e077 at the 2 ps step, the whole loop that `make loop-full`
+now runs, on the circuits of this revision; schematic). The three corners ran at once beside other
+simulations, so wall and CPU times are those of a shared machine.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| band, PDAC, g of the pump choice | 01010, 3, 0.206 | 00101, 7, 0.183 | 10000, 0, 0.264 |
+| locked (lock test on the last 16 cycles) | 1 | 1 | 1 |
+| settled DIV − REFD (ps) | +0.22 | −4.17 | +5.01 |
+| largest \|DIV − REFD\| over the judged cycles (ps) | 0.50 | 5.02 | 5.01 |
+| cycles to settle within 1 ps | 14 | 14 | 10 |
+| DJ of the injected cycle, mid TRIM (ps) | 3.32 | 1.18 | 5.59 |
+| power (mW) | 0.609 | 0.530 | 0.774 |
+| time steps | 73,779 | 73,867 | 73,652 |
+| CPU (s), all passes | 3,371 | 3,230 | 3,475 |
+| REF cycles, all passes (lock run) | 45.7 (35.1) | 45.7 (35.1) | 45.6 (35.0) |
+| wall time (min) | 65.5 | 63.4 | 69.0 |
+
+The first attempt at these runs failed at every corner. The lock run stopped after 60 minutes of
+wall time, the run helper's default cap, while the three corners and seven other simulations
+shared the eight cores. The lock run now has a cap of four hours.
 
 Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
 85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
