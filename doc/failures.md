@@ -500,6 +500,14 @@ running values when the first pulse comes. Open. The fix to try is to time a REF
 first DIV edge from a short pass before the run, so the PFD is idle early and the pump can start
 at least one REF cycle before the first injection.
 
+### Whole loop: lock run stopped by the run helper's cap
+
+`make loop-full` at the three corners at once, beside seven other simulations, stopped at every
+corner after 60 minutes of wall time in the lock run, with about 50 minutes of CPU spent. The cap
+was the default of the run helper (benches/spice.py), set for block decks of a few minutes. The
+lock run of the whole loop now has a cap of four hours, and the runs at every corner then ended
+in 63 to 69 minutes.
+
 ### DJ at mid TRIM
 
 At mid TRIM the transistor loop settles at tt with the ring's own N3 edge about 23 ps ahead of
