@@ -64,7 +64,18 @@ def rest_state(corner_name, pump, vctrl):
     """
     folder = spice.prepare(spice.workdir("loop-rest", corner_name), corner_name)
     deck = STATE_PROBE.format(vctrl=f"{vctrl:.6f}", codes=loop.bits(pump, 4))
-    text, _ = spice.run(deck, folder, "rest", minutes=5)
+    try:
+        text, _ = spice.run(deck, folder, "rest", minutes=5)
+    except spice.SimulationError as error:
+        if "Transient op failed" not in str(error):
+            raise
+
+        # Shunt every node by 10 GOhm and try once more
+        # At ff_m40c and PDAC 0 the pump's preset inverter leaves Newton with a singular matrix.
+        # The shunts move floating inner nodes of off stacks, so they are used only where needed.
+        print(f"  pump at rest: no operating point, running again with 10 GOhm shunts", flush=True)
+        deck = deck.replace(".options itl1=1000", ".options itl1=1000 abstol=1e-10 vntol=1e-5 rshunt=1e10")
+        text, _ = spice.run(deck, folder, "rest-shunted", minutes=5)
     state = {name.lower(): float(value) for name, value in STATE.findall(text)}
     if not any(name.startswith("xcp.") for name in state):
         raise spice.SimulationError("the pump's operating point printed no inner node")
