@@ -92,6 +92,11 @@ def first_injection(run, corner, period, path_refd):
         vectors = run.vectors()
         n3 = edges(vectors, "v(xcore.n3)", half)
         div = edges(vectors, "v(xcore.div)", half)
+
+        # Drop DIV rises before the ring's first edge
+        # At ff_m40c DIV crosses mid-supply at power-up, a picosecond in, before any ring edge.
+        if n3.size:
+            div = div[div > n3[0]]
         if div.size and n3.size >= 6:
             break
         if moment > FIRST_PAUSE + period + LOOK_STEP:
