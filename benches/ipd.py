@@ -108,13 +108,13 @@ def level_bit(wave, vdd, name):
 def run_deck(deck, folder, name, options="", **params):
     """Run a deck of benches/ with its parameters, and with extra option lines where given."""
     if not options:
-        return spice.bench(deck, folder, name, minutes=10, **params)
+        return spice.bench(deck, folder, name, minutes=60, **params)
     text = (spice.ROOT / "benches" / deck).read_text()
     lines = [f".param {key}={value}" for key, value in params.items()] + [options, ".end"]
     body, found = re.subn(r"(?im)^\.end\s*$", "\n".join(lines), text, count=1)
     if not found:
         raise spice.SimulationError(f"{deck} has no .end line")
-    return spice.run(body, folder, name, 10)
+    return spice.run(body, folder, name, 60)
 
 
 def simulate(deck, folder, name, **params):

@@ -92,10 +92,6 @@ def main(argv):
     corner = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_CORNER", "tt_25c")
     os.environ["SIGNOFF_CORNER"] = corner
 
-    # Lower the block benches' priority
-    # The whole-loop bench is the longest single run in sign-off and runs beside them.
-    if argv[1] == "blocks":
-        os.nice(10)
     printed = set()
     try:
         {"blocks": blocks, "loop": loop, "ring": ring}[argv[1]](corner, printed)
