@@ -154,6 +154,12 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
 ## Results
 
+The table below holds the rows at each corner as the whole transistor loop and the single blocks
+bench gave them, in the CI sign-off run of commit 113700d. Since then the range rows come from
+their own `ring` bench and the loop rows from the two-run form of the `loop` bench, and the
+README gives those figures. The whole loop's figures are unchanged in `make loop-full` on this
+revision (The loop bench and its CPU cost).
+
 The rows of the specification at each corner, from the CI sign-off run of commit 113700d. Ring,
 model and jitter figures are from its `blocks` bench, and lock, DJ and power from its `loop`
 bench, the whole transistor loop at a 2 ps step limit. The model takes its parameters from the
