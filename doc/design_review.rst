@@ -168,8 +168,8 @@ yet, the part is on the open list in ``signoff/pending``.
      - Dummy mux inputs miss the real mux's offset, and a chopped sampler leaves a dead band.
      - EARLY samples the real mux output at REFP through SDLY. SDLY is searched with injection
        on, then TRIM on the skipped cycles.
-     - ipd bench (the split against SDLY with injection on and off, with ±25 mV on the mux,
-       every corner); logic bench (SDLY then TRIM with SKIP in ``cold_n15`` and ``cold_n8``).
+     - ipd bench (the split against SDLY with injection on and off, and with ±25 mV on the mux's
+       REF devices with injection on, every corner); logic bench (SDLY then TRIM with SKIP in ``cold_n15`` and ``cold_n8``).
        ``dj_seed_ps`` is not built.
    * - DR-15
      - lock_typical read 0 in CI
