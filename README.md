@@ -43,10 +43,10 @@ on commit c4290ca, and the model rows from the runs named in the last column.
 | lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | 1.20 | `ring`, ef98dac |
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.51 | 10.19 | `ring`, ef98dac |
 | least band overlap (%) | ≥ 8 | 93.8 | 31.6 | 206.3 | `ring`, ef98dac |
-| lock at N = 15 | 1 | 1 | 1 | {FF_LOCK} | `loop`, transistor run |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **10.95** | 4.02 | {FF_DJ} | `loop`, transistor run |
+| lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, transistor run |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **10.95** | 4.02 | **21.0** | `loop`, transistor run |
 | power at 4.6875 GHz (mW) | ≤ 8 | 0.60 | | | `loop`, transistor run |
-| model against transistors, 20 ps REF step (%) | ≤ 20 | **87.6** | **99.1** | {FF_STEP} | `loop`, transistor run against model |
+| model against transistors, 20 ps REF step (%) | ≤ 20 | **87.6** | **99.1** | **108.9** | `loop`, transistor run against model |
 | tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.81 | **44.6** | `blocks`, model (tt and ff: CI run of 113700d; ss: `signoff sim` of 68b7f1a) |
 | supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 7.3 | 26.6 | 10.2 | `blocks`, model (as above) |
 | random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | **4.10** | `blocks`, noise budget, estimate (as above) |
