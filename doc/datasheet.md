@@ -348,23 +348,23 @@ figure says so), with other simulations sharing the cores.
 
 | figure | run | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| lock band, PDAC (the bench's picks) | fitting | 01010, 1 | 00101, 6 || 10000, 0 |
-| core at 0.200 / 0.325 / 0.450 V (GHz) | fitting | 2.641 / 4.738 / 5.537 | 3.611 / 4.701 / 5.093 || 1.755 / 4.630 / 5.951 |
-| N = 15 lock point (V), K_f (/V) | fitting | 0.3204, 2.55 | 0.3225, 1.29 || 0.3281, 3.51 |
-| N = 8 lock point | fitting | band 11111 does not start | band 10111, window too short (see failures) || band 11111 does not start |
-| DIV after N3, mux REF path, SEL gate (ps) | fitting | 30.23, 21.92, 4.79 | 39.36, 22.94, 6.27 || 23.68, 22.34, 4.05 |
-| REF cycles, settled from cycle | settling | 12, 6 | 12, 4 || 16, 10 |
-| settled DIV − REFD (ps), VCTRL (V) | settling | 4.85, 0.3189 | −3.82, 0.3207 || 5.32, 0.3272 |
-| locked (count, sign) | transistor | 1 (1, 1) | 1 (1, 1) || 1 (1, 1) |
-| DIV − REFD, start / counted / step / response (ps) | transistor | −5.5 / 7.1, 11.0 / −11.0 / 13.0, 10.9, 9.7, 8.6, 7.7, 6.9 | −4.4 / 0.5, −1.4 / −22.4 / 2.3, 0.5, −0.3, −1.0, −1.5, −1.9 || −7.4 / 13.3, 27.1 / 1.3 / 25.2, 18.3, 16.0, 13.2, 11.5, 10.0 |
-| DJ of the injected cycle, mid TRIM (ps) | transistor | 11.16 | 4.46 || 21.03 |
-| power (mW) | transistor | 0.600 | 0.521 || 0.771 |
-| g_loop, g_model | transistor, model | 0.452, 0.212 | 0.528, 0.230 || −0.036, 0.339 |
-| step_err_pct | transistor against model | 89.2 | 114.8 || 108.9 |
-| time steps, CPU (s), REF cycles | settling | 10,789, 189, 12 | 10,522, 108, 12 || 31,988, 301, 16 |
-| time steps, CPU (s), REF cycles | transistor | 17,612, 828, 11.0 | 17,612, 750, 11.0 || 17,581, 787, 11.0 |
-| minutes: search, fit, settling, transistor (model beside) | all | 2.9, 4.0, 3.4, 14.1 (12.3) | 2.8, 3.0, 1.9, 12.7 (11.5) | |
-| minutes in all | all | 24.3 | 20.3 || 28.4 |
+| lock band, PDAC (the bench's picks) | fitting | 01010, 1 | 00101, 6 | 10000, 0 |
+| core at 0.200 / 0.325 / 0.450 V (GHz) | fitting | 2.641 / 4.738 / 5.537 | 3.611 / 4.701 / 5.093 | 1.755 / 4.630 / 5.951 |
+| N = 15 lock point (V), K_f (/V) | fitting | 0.3204, 2.55 | 0.3225, 1.29 | 0.3281, 3.51 |
+| N = 8 lock point | fitting | band 11111 does not start | band 10111, window too short (see failures) | band 11111 does not start |
+| DIV after N3, mux REF path, SEL gate (ps) | fitting | 30.23, 21.92, 4.79 | 39.36, 22.94, 6.27 | 23.68, 22.34, 4.05 |
+| REF cycles, settled from cycle | settling | 12, 6 | 12, 4 | 16, 10 |
+| settled DIV − REFD (ps), VCTRL (V) | settling | 4.85, 0.3189 | −3.82, 0.3207 | 5.32, 0.3272 |
+| locked (count, sign) | transistor | 1 (1, 1) | 1 (1, 1) | 1 (1, 1) |
+| DIV − REFD, start / counted / step / response (ps) | transistor | −5.5 / 7.1, 11.0 / −11.0 / 13.0, 10.9, 9.7, 8.6, 7.7, 6.9 | −4.4 / 0.5, −1.4 / −22.4 / 2.3, 0.5, −0.3, −1.0, −1.5, −1.9 | −7.4 / 13.3, 27.1 / 1.3 / 25.2, 18.3, 16.0, 13.2, 11.5, 10.0 |
+| DJ of the injected cycle, mid TRIM (ps) | transistor | 11.16 | 4.46 | 21.03 |
+| power (mW) | transistor | 0.600 | 0.521 | 0.771 |
+| g_loop, g_model | transistor, model | 0.452, 0.212 | 0.528, 0.230 | −0.036, 0.339 |
+| step_err_pct | transistor against model | 89.2 | 114.8 | 108.9 |
+| time steps, CPU (s), REF cycles | settling | 10,789, 189, 12 | 10,522, 108, 12 | 31,988, 301, 16 |
+| time steps, CPU (s), REF cycles | transistor | 17,612, 828, 11.0 | 17,612, 750, 11.0 | 17,581, 787, 11.0 |
+| minutes: search, fit, settling, transistor (model beside) | all | 2.9, 4.0, 3.4, 14.1 (12.3) | 2.8, 3.0, 1.9, 12.7 (11.5) | not split |
+| minutes in all | all | 24.3 | 20.3 | 28.4 |
 
 The transistor run does not start in lock yet. At tt_25c the first pumped cycle after the pump
 starts moves VCTRL down by 0.6 mV, about 0.5 mV more than its 7 ps error would, so the counted
