@@ -1,6 +1,7 @@
 """Block and loop benches"""
 
 import contextlib
+import csv
 import importlib
 import os
 import sys
@@ -47,24 +48,49 @@ def block(name, corner):
     return {named(name, key): value for key, value in figures.items()}
 
 
+def cpu_report(corner, runs, path):
+    """Write every deck's CPU seconds to a CSV file and print each bench's sum."""
+    base = spice.rundir(corner)
+    rows = spice.cpu_table(runs, base)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["folder", "deck", "cpu_s", "wall_s", "runs"])
+        for folder, deck, cpu, wall, count in rows:
+            writer.writerow([folder, deck, f"{cpu:.1f}", f"{wall:.1f}", count])
+    benches = {}
+    for folder, _, cpu, _, count in rows:
+        entry = benches.setdefault(Path(folder).parts[0].split("-")[0], [0.0, 0])
+        entry[0] += cpu
+        entry[1] += count
+    for name, (cpu, count) in sorted(benches.items(), key=lambda item: -item[1][0]):
+        print(f"# cpu {name}: {cpu:.0f} s in {count} ngspice runs", file=sys.stderr, flush=True)
+    total = sum(cpu for cpu, _ in benches.values())
+    print(f"# cpu all: {total:.0f} s ({total / 60:.1f} min), table in {path}", file=sys.stderr, flush=True)
+
+
 def blocks(corner, printed):
     # Run the block benches, then the model on their figures
+    began = time.time()
     collected = {}
-    with contextlib.redirect_stdout(sys.stderr):
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = [pool.submit(block, name, corner) for name in BLOCK_BENCHES]
-            for job in jobs:
-                found = job.result()
-                if set(found) & set(collected):
-                    raise spice.SimulationError(f"figures {sorted(set(found) & set(collected))} come from two benches")
-                collected.update(found)
-        started = time.time()
-        print(f"# model at {corner}", file=sys.stderr, flush=True)
-        model = importlib.import_module("behavioural").measure(
-            corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True))
-        print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-    show(collected, printed)
-    show(model, printed)
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+                jobs = [pool.submit(block, name, corner) for name in BLOCK_BENCHES]
+                for job in jobs:
+                    found = job.result()
+                    if set(found) & set(collected):
+                        raise spice.SimulationError(f"figures {sorted(set(found) & set(collected))} come from two benches")
+                    collected.update(found)
+            started = time.time()
+            print(f"# model at {corner}", file=sys.stderr, flush=True)
+            model = importlib.import_module("behavioural").measure(
+                corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True))
+            print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+        show(collected, printed)
+        show(model, printed)
+    finally:
+        print(f"# blocks ended after {time.time() - began:.0f} s", file=sys.stderr, flush=True)
+        cpu_report(corner, spice.RUNS, spice.rundir(corner) / "cpu.csv")
 
 
 def loop(corner, printed):

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -36,11 +37,15 @@ def wires():
     return os.environ.get("MDLL_WIRES", "1")
 
 
+def rundir(corner_name=None):
+    """The folder that holds the run folders: signoff's own where it gives one, else under build/runs."""
+    given = os.environ.get("SIGNOFF_DIR")
+    return Path(given) if given else ROOT / "build" / "runs" / (corner_name or corner()["name"])
+
+
 def workdir(name, corner_name=None):
     """A run folder: inside signoff's own where it gives one, else under build/runs."""
-    given = os.environ.get("SIGNOFF_DIR")
-    base = Path(given) if given else ROOT / "build" / "runs" / (corner_name or corner()["name"])
-    folder = base / name
+    folder = rundir(corner_name) / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -137,6 +142,78 @@ def _init_dir(folder, name):
     return init
 
 
+# CPU seconds of every ngspice run of this process, as (folder, deck, CPU s, wall s)
+RUNS = []
+_RUNS_LOCK = threading.Lock()
+
+
+def _execute(command, folder, environment, minutes):
+    """Run a command to its end; its stdout, stderr, exit code and CPU seconds.
+
+    The process is reaped with wait4 so that its own CPU time can be read, which subprocess.run
+    does not give per process. The code is None where the run was stopped at its time limit.
+    """
+    process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    stopped = threading.Event()
+
+    def stop():
+        stopped.set()
+        process.kill()
+
+    timer = threading.Timer(minutes * 60, stop)
+    timer.daemon = True
+    outputs = {}
+
+    def drain(key, stream):
+        outputs[key] = stream.read()
+
+    readers = [threading.Thread(target=drain, args=(key, stream), daemon=True)
+               for key, stream in (("stdout", process.stdout), ("stderr", process.stderr))]
+    for reader in readers:
+        reader.start()
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    for reader in readers:
+        reader.join()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    process.stdout.close()
+    process.stderr.close()
+    code = None if stopped.is_set() else process.returncode
+    return outputs.get("stdout", ""), outputs.get("stderr", ""), code, usage.ru_utime + usage.ru_stime
+
+
+def _account(folder, name, cpu, wall):
+    with _RUNS_LOCK:
+        RUNS.append((str(folder), name, float(cpu), float(wall)))
+
+
+def cpu_table(runs, base=None):
+    """CPU and wall seconds and run counts by folder and deck, largest CPU first.
+
+    Digits in a run's name are taken as #, so the runs of one deck at several codes or bands
+    add up.
+    """
+    table = {}
+    for folder, name, cpu, wall in runs:
+        place = Path(folder)
+        if base is not None:
+            try:
+                place = place.relative_to(base)
+            except ValueError:
+                pass
+        deck = re.sub(r"\d+", "#", name)
+        entry = table.setdefault((str(place), deck), [0.0, 0.0, 0])
+        entry[0] += cpu
+        entry[1] += wall
+        entry[2] += 1
+    return sorted(((folder, deck, cpu, wall, count) for (folder, deck), (cpu, wall, count) in table.items()),
+                  key=lambda row: -row[2])
+
+
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!: measure)|error:(?! measure))|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
@@ -155,20 +232,19 @@ def run(deck, folder, name="run", minutes=60):
         raise SimulationError(f"{path.name} has no .end line")
     path.write_text(deck)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(_init_dir(folder, name)), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran out of time after {minutes} minutes") from None
-    text = done.stdout + done.stderr
+    started = time.monotonic()
+    stdout, stderr, code, cpu = _execute(["ngspice", "-b", path.name], folder, environment, minutes)
+    _account(folder, name, cpu, time.monotonic() - started)
+    if code is None:
+        raise SimulationError(f"{path} ran out of time after {minutes} minutes")
+    text = stdout + stderr
     log.write_text(text)
     found = ERROR.search(text)
     if found:
         line = text[found.start():].split("\n", 1)[0]
         raise SimulationError(f"{path}: {line.strip()}")
-    if done.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exited with {done.returncode}")
+    if code != 0:
+        raise SimulationError(f"{path}: ngspice exited with {code}")
     if ".tran" in deck.lower() and not raw.exists():
         raise SimulationError(f"{path}: no raw file was written")
     return text, raw

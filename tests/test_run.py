@@ -21,3 +21,17 @@ def test_named_keeps_row_figures_and_prefixes_the_rest():
     assert run.named("ring", "fmax_ghz") == "fmax_ghz"
     assert run.named("prescale", "count_error_worst") == "prescale_count_error_worst"
     assert run.named("noise", "noise_ring_ps") == "noise_ring_ps"
+
+
+def test_cpu_report_sums_each_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    runs = [(str(tmp_path / "cp-match"), "cp_match", 5.0, 6.0), (str(tmp_path / "cp-pulse"), "cp_pulse", 7.0, 7.0),
+            (str(tmp_path / "ring-tune"), "sweep01", 20.0, 21.0)]
+    run.cpu_report("tt_25c", runs, tmp_path / "cpu.csv")
+    lines = (tmp_path / "cpu.csv").read_text().splitlines()
+    assert lines[0] == "folder,deck,cpu_s,wall_s,runs"
+    assert lines[1] == "ring-tune,sweep#,20.0,21.0,1"
+    printed = capsys.readouterr().err
+    assert "# cpu ring: 20 s in 1 ngspice runs" in printed
+    assert "# cpu cp: 12 s in 2 ngspice runs" in printed
+    assert "# cpu all: 32 s" in printed

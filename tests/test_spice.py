@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 import threading
 
 import numpy as np
@@ -225,3 +226,38 @@ def test_collapse_without_detail_is_still_a_collapse():
 def test_other_failures_are_no_collapse():
     assert spice.collapsed(spice.SimulationError("x.sp: ngspice exited with 1")) is None
     assert spice.collapsed(spice.SimulationError("x.sp: Error: no such vector v(a)")) is None
+
+
+# CPU accounting
+
+def test_execute_gives_output_code_and_cpu(tmp_path):
+    command = [sys.executable, "-c",
+               "import sys, time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
+               "print('out'); print('err', file=sys.stderr); sys.exit(3)"]
+    stdout, stderr, code, cpu = spice._execute(command, tmp_path, None, 1)
+    assert (stdout, stderr, code) == ("out\n", "err\n", 3)
+    assert 0.25 < cpu < 0.6
+
+
+def test_execute_stopped_at_its_limit_has_no_code(tmp_path):
+    _, _, code, cpu = spice._execute(["sleep", "5"], tmp_path, None, 0.01)
+    assert code is None
+    assert cpu < 0.1
+
+
+def test_run_out_of_time_fails_and_is_counted(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "RUNS", [])
+    monkeypatch.setattr(spice, "_execute", lambda *arguments: ("", "", None, 2.0))
+    with pytest.raises(SimulationError, match="ran out of time"):
+        spice.run("t\n.end\n", tmp_path, "slow")
+    assert [(name, cpu) for _, name, cpu, _ in spice.RUNS] == [("slow", 2.0)]
+
+
+def test_cpu_table_adds_runs_of_one_deck():
+    runs = [("/b/ring-tune", "sweep03", 10.0, 12.0), ("/b/ring-tune", "sweep17", 30.0, 31.0),
+            ("/b/cp-match", "cp_match", 5.0, 6.0), ("/elsewhere/x", "deck", 1.0, 1.0)]
+    rows = spice.cpu_table(runs, "/b")
+    assert rows[0] == ("ring-tune", "sweep#", 40.0, 43.0, 2)
+    assert rows[1] == ("cp-match", "cp_match", 5.0, 6.0, 1)
+    assert rows[2][0] == "/elsewhere/x"
+    assert spice.cpu_table([]) == []
