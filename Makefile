@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending ring blocks loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
+.PHONY: all venv test unit signoff pending ring blocks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
 
 all: test
 
@@ -33,6 +33,15 @@ ring: venv
 
 blocks: venv
 	$(PYTHON) benches/run.py blocks $(CORNER)
+
+# Run the block sweeps that feed no row or model figure, at one corner
+block-sweeps: ipd selgen refpath divider cp prescale
+
+ipd prescale: venv
+	$(PYTHON) benches/$@.py $(CORNER)
+
+selgen refpath divider cp: venv
+	$(PYTHON) benches/$@.py $(CORNER) full
 
 # Run the loop bench: the fitting pass, the settling run and ten transistor cycles
 loop: venv

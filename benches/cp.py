@@ -150,6 +150,19 @@ def pump_table(corner_name):
 
 
 def measure(corner_name):
+    """The DC table of every code, as the model reads it."""
+    started = time.time()
+    points, grids = run_static("cp_match.sp", corner_name, MATCH_PROBES)
+    try:
+        figures, _ = match_figures(points, grids)
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"cp at {corner_name}: {error}") from error
+    log(f"{corner_name}: done in {time.time() - started:.0f} s")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def full(corner_name):
+    """The DC table, the calibration currents and the pulse transient."""
     started = time.time()
     log(f"{corner_name}: static sweeps, then the pulse transient at code {PULSE_CODE}")
 
@@ -172,6 +185,7 @@ def measure(corner_name):
 
 
 if __name__ == "__main__":
-    corner_name = sys.argv[1] if len(sys.argv) > 1 else "tt_25c"
-    for name, value in measure(corner_name).items():
+    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
+    action = full if "full" in sys.argv[1:] else measure
+    for name, value in action(arguments[0] if arguments else "tt_25c").items():
         print(f"{name} = {value:.6g}")

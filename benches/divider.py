@@ -72,16 +72,25 @@ def run_code(folder, corner_name, code, frequency):
     return right, power
 
 
-def measure(corner_name):
-    folder = spice.prepare(spice.workdir("divider-count", corner_name), corner_name)
-
-    # Count every code at the top frequency
+def counts(folder, corner_name):
+    """Whether every code counts right at the top frequency, and the power at N = 15."""
     progress(f"divider at {corner_name}: eight codes at {FREQUENCY / 1e9} GHz in {folder}")
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda code: run_code(folder, corner_name, code, FREQUENCY),
                                 range(8)))
-    figures = {"div_count_ok": float(all(right for right, _ in results)),
-               "divider_power_mw": results[7][1] * 1e3}
+    return {"div_count_ok": float(all(right for right, _ in results)),
+            "divider_power_mw": results[7][1] * 1e3}
+
+
+def measure(corner_name):
+    folder = spice.prepare(spice.workdir("divider-count", corner_name), corner_name)
+    return {name: float(value) for name, value in counts(folder, corner_name).items()}
+
+
+def full(corner_name):
+    """The count at every code, then the toggle sweep of codes 0 and 7."""
+    folder = spice.prepare(spice.workdir("divider-full", corner_name), corner_name)
+    figures = counts(folder, corner_name)
 
     # Raise the clock until a code miscounts
     progress(f"divider at {corner_name}: toggle sweep, codes {SWEEP_CODES}")
@@ -99,5 +108,7 @@ def measure(corner_name):
 
 
 if __name__ == "__main__":
-    for key, value in measure(sys.argv[1] if len(sys.argv) > 1 else "tt_25c").items():
+    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
+    action = full if "full" in sys.argv[1:] else measure
+    for key, value in action(arguments[0] if arguments else "tt_25c").items():
         print(f"{key} = {value:.6g}")

@@ -16,6 +16,7 @@ MID_CODE = 32
 SWEEP_PERIOD = 1e-9
 CLOCK_FREQUENCY = 4.6875e9
 PAIR_WINDOW = 40e-12
+END_CODES = (0, MID_CODE, CODES - 1)
 
 
 def log(message):
@@ -113,6 +114,44 @@ def sweep_figures(vectors, vdd, tref=SWEEP_PERIOD):
     return figures
 
 
+def end_bits(codes=END_CODES):
+    """Deck parameters that set each bit of the three codes, bit k of the first code as bka."""
+    if len(codes) != 3 or any(isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES
+                              for code in codes):
+        raise spice.SimulationError(f"three codes from 0 to {CODES - 1} are needed, not {codes!r}")
+    return {f"b{bit}{slot}": code >> bit & 1 for slot, code in zip("abc", codes) for bit in range(6)}
+
+
+def end_figures(vectors, vdd, tref=SWEEP_PERIOD):
+    """Delay line step and range and REFD after REFP at mid code, from the run at codes 0, 32 and 63.
+
+    The step is the mean over the whole line and the range runs from the mid code to either end,
+    as the sweep gives them.
+    """
+    waveforms.require(vectors, ["time", "v(refin)", "v(refd)", "v(refp)"], "refpath_ends.sp")
+    stamp = vectors["time"]
+    half = vdd / 2
+    rises = waveforms.crossings(stamp, vectors["v(refin)"], half)
+    first = rises[rises > 2 * tref - tref / 4]
+    if first.size < len(END_CODES):
+        raise waveforms.MeasureError(f"{first.size} reference edges in the run, {len(END_CODES)} are needed")
+    first = first[:len(END_CODES)]
+    refd = waveforms.following(first, waveforms.crossings(stamp, vectors["v(refd)"], half), tref / 2)
+    refp = waveforms.following(first, waveforms.crossings(stamp, vectors["v(refp)"], half), tref / 2)
+    if not (np.all(np.isfinite(refd)) and np.all(np.isfinite(refp))):
+        raise waveforms.MeasureError("REFD or REFP misses a reference edge")
+    lowest, middle, highest = refd - first
+    refp_delay = float(np.mean(refp - first))
+    return {
+        "dcdl_lsb_mean_ps": (highest - lowest) / (CODES - 1) * 1e12,
+        "dcdl_range_lo_ps": (lowest - middle) * 1e12,
+        "dcdl_range_hi_ps": (highest - middle) * 1e12,
+        "refd_delay_mid_ps": middle * 1e12,
+        "refp_delay_ps": refp_delay * 1e12,
+        "refd_minus_refp_mid_ps": (middle - refp_delay) * 1e12,
+    }
+
+
 def path_difference(div_path_ps, refd_path_ps):
     """Injected-cycle error at mid TRIM, in ps, positive when the DIV path is the slower.
 
@@ -138,6 +177,21 @@ def div_path(corner_name):
 
 
 def measure(corner_name=None):
+    """The delay line's ends and middle, REFD after REFP and the clock buffer, as the model reads them."""
+    folder = spice.prepare(spice.workdir("refpath-ends", corner_name), corner_name)
+    vdd = spice.corner(corner_name)["vdd"]
+    log(f"refpath: codes {', '.join(str(code) for code in END_CODES)} in {folder}")
+    _, raw = spice.bench("refpath_ends.sp", folder, **end_bits())
+    try:
+        figures = end_figures(spice.read_raw(raw), vdd)
+        figures.update(clock_buffer(corner_name))
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"refpath at {corner_name}: {error}") from error
+    return {name: float(value) for name, value in figures.items()}
+
+
+def full(corner_name=None):
+    """The delay line over every code, the DIV path at N = 8 and the clock buffer."""
     folder = spice.prepare(spice.workdir("refpath-dcdl", corner_name), corner_name)
     vdd = spice.corner(corner_name)["vdd"]
 
@@ -162,5 +216,7 @@ def measure(corner_name=None):
 
 
 if __name__ == "__main__":
-    for name, value in measure(sys.argv[1] if len(sys.argv) > 1 else None).items():
+    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
+    action = full if "full" in sys.argv[1:] else measure
+    for name, value in action(arguments[0] if arguments else None).items():
         print(f"{name} = {value:.4g}")

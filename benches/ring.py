@@ -75,6 +75,14 @@ CORE_VOLTS = (0.25, 0.35, 0.45)
 CORE_SEGMENTS = ((2.4e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.3e-9, 0.65e-9))
 LOCK_SEARCH = 1
 
+# Rounds of band tuning for the model's table: a first guess, then the bands that surround it
+MODEL_ROUNDS = 4
+
+# Each corner's presets against TT_PRESET_GHZ on the ring bench, for the first guess of the model's
+# bands: the median over the 32-band tables of the blocks bench on 7f83341 at tt_25c and ss_125c,
+# and from band 10000 at 4.6875 GHz at ff_m40c
+PRESET_SHARE = {"tt_25c": 0.97, "ss_125c": 0.75, "ff_m40c": 1.15}
+
 PHASES = {"p0": 0, "n1": 45, "p2": 90, "n3": 135, "n0": 180, "p1": 225, "n2": 270, "p3": 315}
 
 # Frequencies of the tt_25c band table at 0.325 V and 0.45 V, GHz, for the first guess of
@@ -446,6 +454,131 @@ def measure(corner_name=None):
     figures = table_figures(folders, table, supply)
     figures |= {"fitted": float(fitted), "law_residual_pct": residual,
                 "law_worst_band": float(worst), "bands_measured": float(len(measured))}
+    figures["measure_s"] = time.time() - started
+    return figures
+
+
+def tuned_choice(target, measured):
+    """Band that the band search keeps for target among the tuned bands, or None where none reaches it.
+
+    measured maps a band to its frequencies at the low end, preset and high end of the window.
+    """
+    bands = sorted(measured)
+    if not bands:
+        return None
+    low, preset, high = (np.array([measured[band][index] for band in bands]) for index in range(3))
+    if not np.any((low <= target) & (target <= high)):
+        return None
+    return bands[nearest_band(target, preset, low, high)]
+
+
+def falling(measured):
+    """Whether the tuned bands run slower with every higher code, at all three points."""
+    bands = sorted(measured)
+    columns = np.array([measured[band] for band in bands], dtype=float)
+    if columns.ndim != 2 or columns.shape[1] != 3 or not np.all(np.isfinite(columns)):
+        raise waves.MeasureError("each tuned band needs three finite frequencies")
+    return bool(np.all(np.diff(columns, axis=0) < 0))
+
+
+def bands_to_tune(targets, measured, scale):
+    """Bands still to tune so that the kept band of every target and both its neighbours are tuned.
+
+    The presets fall with the code, so once the kept band's neighbours are tuned, no band left out
+    can lie nearer the target. Until then the guess is the tt_25c table scaled by scale, unless
+    the kept band lies within one band of it. The first round tunes the guesses alone, so that
+    the next takes its scale from them.
+    """
+    if not scale > 0:
+        raise waves.MeasureError(f"the table scale must be positive, not {scale!r}")
+    if not measured:
+        return sorted({nearest_band(target, scale * np.array(TT_PRESET_GHZ) * 1e9) for target in targets})
+    wanted = set()
+    for target in targets:
+        band = tuned_choice(target, measured)
+        around = {neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour < BANDS} if band is not None else set()
+        if band is None or not around <= set(measured):
+            guess = nearest_band(target, scale * np.array(TT_PRESET_GHZ) * 1e9)
+            if band is None or abs(guess - band) > 1:
+                band = guess
+        wanted |= {neighbour for neighbour in (band - 1, band, band + 1) if 0 <= neighbour < BANDS}
+    return sorted(wanted - set(measured))
+
+
+def table_scale(measured):
+    """Median ratio of the tuned presets to the tt_25c table."""
+    if not measured:
+        raise waves.MeasureError("no tuned band to scale the table by")
+    return float(np.median([measured[band][1] / (TT_PRESET_GHZ[band] * 1e9) for band in measured]))
+
+
+def model_figures(corner_name=None):
+    """The band table near the N = 8 and N = 15 lock points, and the lock run and mux at N = 15.
+
+    These are the ring figures that the model reads. The bands are tuned as the ring bench tunes
+    them, and the lock run and mux run are the ring bench's own at N = 15.
+    """
+    corner_name = corner_of(corner_name)
+    supply = spice.corner(corner_name)["vdd"]
+    reference = spice.corner(corner_name)["params"]["fref_hz"]
+    started = time.time()
+    folders = Folders(["ring-model", "ring-model-2"], corner_name)
+    start = bias_start(folders, SWEEP_VOLTS[0])
+    targets = {divide: divide * reference for divide in DIVIDES}
+
+    # tune the kept bands and their neighbours, guessing first from the tt table
+    measured = {}
+    scale = PRESET_SHARE.get(corner_name, 1.0)
+    for done in range(MODEL_ROUNDS + 1):
+        wanted = bands_to_tune(targets.values(), measured, scale)
+        if not wanted:
+            break
+        if done == MODEL_ROUNDS:
+            raise spice.SimulationError(f"the lock bands are not surrounded after {MODEL_ROUNDS} rounds")
+        print(f"ring: tuning bands {', '.join(str(band) for band in wanted)} at {corner_name}", flush=True)
+        measured |= sweep(folders, wanted, start)
+        scale = table_scale(measured)
+
+    # tune every band where the codes do not fall in order
+    # Band search then need not keep the nearest tuned band, so the whole table is needed.
+    try:
+        ordered = falling(measured)
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"band table: {error}") from None
+    if not ordered:
+        print("ring: the tuned bands are out of order, tuning every band", flush=True)
+        measured |= sweep(folders, [band for band in range(BANDS) if band not in measured], start)
+    chosen = {}
+    for divide, target in targets.items():
+        band = tuned_choice(target, measured)
+        if band is None:
+            raise spice.SimulationError(f"no band reaches {target / 1e9:.4g} GHz inside the window")
+        chosen[divide] = band
+
+    # lock run and mux run at N = 15
+    top = DIVIDES[-1]
+    band = chosen[top]
+    try:
+        control, _ = lock_control(targets[top], TUNE_VOLTS, measured[band])
+        point = lock_point(folders, band, control, supply, f"lock{top}", bias_start(folders, control))
+        refined = refined_control(targets[top], control, point)
+        place = window_place(refined)
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"band {band:05b} for {targets[top] / 1e9:.4g} GHz: {error}") from None
+    skew, mux_delay = mux_skew(folders, band)
+    print(f"ring: {targets[top] / 1e9:.4g} GHz in band {band:05b} at {refined:.4f} V, place {place:.2f}, "
+          f"K_f {point['kf_per_v']:.2f} /V; {targets[DIVIDES[0]] / 1e9:.4g} GHz in band "
+          f"{chosen[DIVIDES[0]]:05b} ({time.time() - started:.0f} s)", flush=True)
+
+    figures = {"lock_band": float(band), "lock_vctrl": refined, **point,
+               f"n{top}_band": float(band), f"n{top}_vctrl": refined, f"n{top}_place": place,
+               f"n{top}_kf_per_v": point["kf_per_v"], f"n{top}_ks_per_v": point["ks_per_v"],
+               f"n{top}_ghz": point["lock_ghz"], f"n{top}_power_mw": point["power_mw"],
+               f"n{DIVIDES[0]}_band": float(chosen[DIVIDES[0]]),
+               "mux_skew_ps": skew, "mux_delay_ps": mux_delay, "bands_measured": float(len(measured))}
+    for index in sorted(measured):
+        for key, value in zip(("lo", "preset", "hi"), measured[index]):
+            figures[f"band{index:02d}_{key}_ghz"] = value / 1e9
     figures["measure_s"] = time.time() - started
     return figures
 

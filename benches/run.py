@@ -17,9 +17,12 @@ import spice  # noqa: E402
 # Block benches and their wall minutes at ss_125c, the slowest corner
 # The pool starts them longest first, so the short ones fill in at the end. The ring and divider
 # benches run two decks at a time of their own.
-BLOCK_MINUTES = {"ipd": 11, "selgen": 9, "ring": 8, "refpath": 7, "divider": 6, "noise": 5,
-                 "startup": 4, "cp": 4, "prescale": 3, "pfd": 1}
+BLOCK_MINUTES = {"noise": 5, "ring": 4, "selgen": 3, "divider": 2, "refpath": 1, "cp": 1, "pfd": 1}
 BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
+
+# The ring bench's own entry tunes every band for the range rows, while the model needs only
+# the bands about its two lock points.
+BLOCK_ENTRY = {"ring": "model_figures"}
 WORKERS = 3
 ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",
                "supply_pp_ps", "coldstart_us"}
@@ -43,7 +46,7 @@ def show(figures, printed):
 def block(name, corner):
     started = time.time()
     print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
-    figures = importlib.import_module(name).measure(corner)
+    figures = getattr(importlib.import_module(name), BLOCK_ENTRY.get(name, "measure"))(corner)
     print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
     return {named(name, key): value for key, value in figures.items()}
 

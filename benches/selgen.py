@@ -95,16 +95,16 @@ def timing(vectors, period, vdd, divisor):
             "power": power / 1e3}
 
 
-def run(folder, corner_name, label, frequency, code):
+def run(folder, corner_name, label, frequency, code, skip=False):
     """Run the select deck; return its timing in picoseconds and its supply power.
 
-    In the SKIP run, SKIP rises after SKIP_AFTER REF cycles and the run goes on long enough to
-    count SKIP_COUNTED REF cycles after it.
+    With skip, SKIP rises after SKIP_AFTER REF cycles and the run goes on long enough to count
+    SKIP_COUNTED REF cycles after it.
     """
     divisor = 8 + code
     period = 1 / frequency
     cycles, extra = 2 * divisor + 8, {}
-    if label == SKIP_RUN:
+    if skip:
         cycles = (SKIP_AFTER + SKIP_RETIME + SKIP_COUNTED + 1) * divisor + 8
         extra["skip_at"] = f"{(SKIP_AFTER * divisor + 8.4) * period:g}"
     text, raw = spice.bench("sel_timing.sp", folder, label, freq=frequency, cycles=cycles,
@@ -115,7 +115,7 @@ def run(folder, corner_name, label, frequency, code):
         waveforms.require(spice.measures(text), ["supply"], label)
         vectors = spice.read_raw(raw)
         result = timing(vectors, period, vdd, divisor)
-        if label == SKIP_RUN:
+        if skip:
             result["skip"] = skip_result(vectors, period, vdd)
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"{label}: {error}") from error
@@ -283,12 +283,21 @@ def control_figures(skip, stopped, releases, gate_ps):
             "release_retimed": float(retimed)}
 
 
-def measure(corner_name, workers=1):
+def measure(corner_name):
+    """SEL and DIV timing from the three timing runs, as the model reads them."""
     folder = spice.prepare(spice.workdir("selgen-timing", corner_name), corner_name)
+    progress(f"selgen at {corner_name}: {', '.join(label for label, _, _ in RUNS)} in {folder}")
+    results = {label: run(folder, corner_name, label, frequency, code) for label, frequency, code in RUNS}
+    return {name: float(value) for name, value in summary(results).items()}
+
+
+def full(corner_name, workers=1):
+    """The timing runs with SKIP in the N = 8 run, FORCE on a stopped ring and two releases."""
+    folder = spice.prepare(spice.workdir("selgen-full", corner_name), corner_name)
     progress(f"selgen at {corner_name}: {', '.join(label for label, _, _ in RUNS)}, skip, "
              f"force_stopped, {', '.join(label for label, _ in RELEASES)} in {folder}")
     with ThreadPoolExecutor(workers) as pool:
-        timed = pool.map(lambda entry: run(folder, corner_name, *entry), RUNS)
+        timed = pool.map(lambda entry: run(folder, corner_name, *entry, skip=entry[0] == SKIP_RUN), RUNS)
         stopped = pool.submit(force_stopped, folder, corner_name)
         releases = pool.map(lambda entry: release_run(folder, corner_name, *entry), RELEASES)
         results = dict(zip([label for label, _, _ in RUNS], timed))
@@ -299,5 +308,7 @@ def measure(corner_name, workers=1):
 
 
 if __name__ == "__main__":
-    for key, value in measure(sys.argv[1] if len(sys.argv) > 1 else "tt_25c").items():
+    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
+    action = full if "full" in sys.argv[1:] else measure
+    for key, value in action(arguments[0] if arguments else "tt_25c").items():
         print(f"{key} = {value:.6g}")

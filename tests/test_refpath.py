@@ -167,3 +167,71 @@ def test_path_difference_is_positive_when_div_is_slower(div_path, refd_path, exp
 def test_path_difference_refuses_a_bad_delay(div_path, refd_path):
     with pytest.raises(measure.MeasureError):
         refpath.path_difference(div_path, refd_path)
+
+
+# Delay line ends
+
+def ends_record(delays, refp_delay=140 * PS, drop_refd=None):
+    """REFIN at 1 GHz from 2 ns for three codes, REFD late by each code's delay."""
+    time = np.arange(0.0, 5.5 * TREF, 1 * PS)
+    rises = 2 * TREF + TREF * np.arange(3)
+    falls = rises + TREF / 2
+    refd_rises, refd_falls = rises + np.asarray(delays), falls + 160 * PS
+    if drop_refd is not None:
+        refd_rises[drop_refd] += 0.7 * TREF
+        refd_falls[drop_refd] += 0.7 * TREF
+    return {"time": time,
+            "v(refin)": logic_wave(time, rises, falls, VDD, 15 * PS),
+            "v(refd)": logic_wave(time, refd_rises, refd_falls, VDD, 15 * PS),
+            "v(refp)": logic_wave(time, rises + refp_delay, falls + refp_delay, VDD, 15 * PS)}
+
+
+def test_end_figures_match_the_sweep_of_an_even_line():
+    delays = line_delays()
+    ends = refpath.end_figures(ends_record(delays[list(refpath.END_CODES)]), VDD)
+    swept = refpath.line_figures(delays)
+    for name in ("dcdl_lsb_mean_ps", "dcdl_range_lo_ps", "dcdl_range_hi_ps"):
+        assert ends[name] == pytest.approx(swept[name], abs=0.01)
+    assert ends["dcdl_range_lo_ps"] == pytest.approx(-38.4, abs=0.01)
+    assert ends["refd_delay_mid_ps"] == pytest.approx(150 + 32 * 1.2, abs=0.01)
+    assert ends["refd_minus_refp_mid_ps"] == pytest.approx(150 + 32 * 1.2 - 140, abs=0.01)
+
+
+def test_end_figures_keep_the_sign_of_each_end():
+    # A line that gets faster with the code gives a negative step and swapped ends
+    delays = line_delays(first=230 * PS, step=-1.2 * PS)
+    ends = refpath.end_figures(ends_record(delays[list(refpath.END_CODES)]), VDD)
+    assert ends["dcdl_lsb_mean_ps"] == pytest.approx(-1.2, abs=0.01)
+    assert ends["dcdl_range_lo_ps"] == pytest.approx(38.4, abs=0.01)
+    assert ends["dcdl_range_hi_ps"] == pytest.approx(-37.2, abs=0.01)
+
+
+def test_end_figures_refuse_a_missing_refd_edge_or_net():
+    delays = line_delays()[list(refpath.END_CODES)]
+    with pytest.raises(measure.MeasureError, match="misses"):
+        refpath.end_figures(ends_record(delays, drop_refd=1), VDD)
+    record = ends_record(delays)
+    del record["v(refp)"]
+    with pytest.raises(measure.MeasureError):
+        refpath.end_figures(record, VDD)
+
+
+def test_end_figures_refuse_a_short_run():
+    record = ends_record(line_delays()[list(refpath.END_CODES)])
+    short = record["time"] < 3.4 * TREF
+    with pytest.raises(measure.MeasureError, match="reference edges"):
+        refpath.end_figures({name: values[short] for name, values in record.items()}, VDD)
+
+
+def test_end_bits_set_each_code():
+    bits = refpath.end_bits((0, 32, 63))
+    assert [bits[f"b{bit}a"] for bit in range(6)] == [0] * 6
+    assert [bits[f"b{bit}b"] for bit in range(6)] == [0, 0, 0, 0, 0, 1]
+    assert [bits[f"b{bit}c"] for bit in range(6)] == [1] * 6
+    assert refpath.end_bits((1, 2, 4))["b0a"] == 1 and refpath.end_bits((1, 2, 4))["b2c"] == 1
+
+
+@pytest.mark.parametrize("codes", [(0, 32), (0, 32, 64), (0, 32, -1), (0, 32.0, 63)])
+def test_end_bits_refuse_bad_codes(codes):
+    with pytest.raises(SimulationError):
+        refpath.end_bits(codes)

@@ -563,3 +563,91 @@ def test_refined_control_steps_towards_the_target_either_side(nominal, target, e
 def test_refined_control_refuses_a_falling_or_garbled_run(point):
     with pytest.raises(MeasureError):
         ring.refined_control(4.6875e9, 0.30, point)
+
+
+# Model's band table
+
+def fake_table(scale, span=(0.7, 1.2)):
+    """Every band's (low, preset, high) in Hz: the tt_25c presets scaled, the window ends about them."""
+    return {band: (span[0] * scale * preset * 1e9, scale * preset * 1e9, span[1] * scale * preset * 1e9)
+            for band, preset in enumerate(ring.TT_PRESET_GHZ)}
+
+
+def test_tuned_choice_takes_the_nearest_reaching_band():
+    table = fake_table(1.0)
+    measured = {band: table[band] for band in (9, 10, 11)}
+    assert ring.tuned_choice(4.6875e9, measured) == 11
+    assert ring.tuned_choice(4.88e9, measured) == 10
+    assert ring.tuned_choice(4.6875e9, {}) is None
+    assert ring.tuned_choice(20e9, measured) is None
+
+
+def test_tuned_choice_in_either_order_of_tuning():
+    table = fake_table(1.0)
+    forward = {band: table[band] for band in (9, 10, 11)}
+    backward = {band: table[band] for band in (11, 10, 9)}
+    assert ring.tuned_choice(4.79e9, forward) == ring.tuned_choice(4.79e9, backward) == 10
+
+
+def test_bands_to_tune_guesses_from_the_scaled_table_first():
+    # 4.6875 GHz lies nearest band 11 at tt_25c and nearest band 5 at 0.78 of it (5.99 GHz)
+    assert ring.bands_to_tune([4.6875e9], {}, 1.0) == [11]
+    assert ring.bands_to_tune([4.6875e9], {}, 0.78) == [5]
+    assert ring.bands_to_tune([2.5e9, 4.6875e9], {}, 1.0) == [11, 31]
+
+
+def test_bands_to_tune_surrounds_the_guess_once_it_is_tuned():
+    table = fake_table(1.0)
+    assert ring.bands_to_tune([4.6875e9], {11: table[11]}, 1.0) == [10, 12]
+    assert ring.bands_to_tune([2.5e9], {31: table[31]}, 1.0) == [30]
+
+
+def test_bands_to_tune_adds_the_missing_neighbour():
+    table = fake_table(1.0)
+    measured = {band: table[band] for band in (11, 12)}
+    assert ring.bands_to_tune([4.6875e9], measured, 1.0) == [10]
+    measured[10] = table[10]
+    assert ring.bands_to_tune([4.6875e9], measured, 1.0) == []
+
+
+def test_bands_to_tune_refuses_a_bad_scale():
+    with pytest.raises(MeasureError):
+        ring.bands_to_tune([4.6875e9], {}, 0.0)
+
+
+@pytest.mark.parametrize("scale, prior", [(0.78, 1.0), (0.78, 0.75), (1.0, 0.75), (1.0, 1.05), (1.2, 1.0),
+                                          (0.6, 1.2)])
+def test_tuning_rounds_find_the_band_of_the_whole_table(scale, prior):
+    table = fake_table(scale)
+    targets = [2.5e9, 4.6875e9]
+    measured, guess = {}, prior
+    for _ in range(ring.MODEL_ROUNDS):
+        wanted = ring.bands_to_tune(targets, measured, guess)
+        if not wanted:
+            break
+        measured |= {band: table[band] for band in wanted}
+        guess = ring.table_scale(measured)
+    assert ring.bands_to_tune(targets, measured, guess) == []
+    low, preset, high = (np.array([table[band][index] for band in range(ring.BANDS)]) for index in range(3))
+    for target in targets:
+        whole = ring.nearest_band(target, preset, low, high)
+        assert ring.tuned_choice(target, measured) == whole
+        assert {band for band in (whole - 1, whole + 1) if 0 <= band < ring.BANDS} <= set(measured)
+    assert len(measured) <= 9
+
+
+def test_table_scale_of_known_bands():
+    table = fake_table(0.8)
+    assert ring.table_scale({band: table[band] for band in (3, 20)}) == pytest.approx(0.8)
+    with pytest.raises(MeasureError):
+        ring.table_scale({})
+
+
+def test_falling_sees_a_band_out_of_order():
+    table = fake_table(1.0)
+    measured = {band: table[band] for band in (4, 5, 6)}
+    assert ring.falling(measured)
+    measured[5] = (table[5][0], table[3][1], table[5][2])
+    assert not ring.falling(measured)
+    with pytest.raises(MeasureError):
+        ring.falling({4: (1e9, np.nan, 2e9), 5: (1e9, 1.5e9, 2e9)})

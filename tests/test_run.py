@@ -1,5 +1,6 @@
 """Block bench schedule tests"""
 
+import importlib
 import importlib.util
 
 import run
@@ -35,3 +36,10 @@ def test_cpu_report_sums_each_bench(tmp_path, monkeypatch, capsys):
     assert "# cpu ring: 20 s in 1 ngspice runs" in printed
     assert "# cpu cp: 12 s in 2 ngspice runs" in printed
     assert "# cpu all: 32 s" in printed
+
+
+def test_every_block_entry_exists():
+    for name in run.BLOCK_BENCHES:
+        module = importlib.import_module(name)
+        assert callable(getattr(module, run.BLOCK_ENTRY.get(name, "measure"))), name
+    assert set(run.BLOCK_ENTRY) <= set(run.BLOCK_BENCHES)
