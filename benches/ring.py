@@ -79,9 +79,8 @@ LOCK_SEARCH = 1
 MODEL_ROUNDS = 4
 
 # Each corner's presets against TT_PRESET_GHZ on the ring bench, for the first guess of the model's
-# bands: the median over the 32-band tables of the blocks bench on 7f83341 at tt_25c and ss_125c,
-# and from band 10000 at 4.6875 GHz at ff_m40c
-PRESET_SHARE = {"tt_25c": 0.97, "ss_125c": 0.75, "ff_m40c": 1.15}
+# bands: the median over the 32-band table of the blocks bench on 7f83341 at each corner
+PRESET_SHARE = {"tt_25c": 0.97, "ss_125c": 0.75, "ff_m40c": 1.17}
 
 PHASES = {"p0": 0, "n1": 45, "p2": 90, "n3": 135, "n0": 180, "p1": 225, "n2": 270, "p3": 315}
 
@@ -496,13 +495,16 @@ def bands_to_tune(targets, measured, scale):
     wanted = set()
     for target in targets:
         band = tuned_choice(target, measured)
-        around = {neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour < BANDS} if band is not None else set()
-        if band is None or not around <= set(measured):
+        if band is None or not neighbours(band) <= set(measured):
             guess = nearest_band(target, scale * np.array(TT_PRESET_GHZ) * 1e9)
             if band is None or abs(guess - band) > 1:
                 band = guess
-        wanted |= {neighbour for neighbour in (band - 1, band, band + 1) if 0 <= neighbour < BANDS}
+        wanted |= neighbours(band) | {band}
     return sorted(wanted - set(measured))
+
+
+def neighbours(band):
+    return {other for other in (band - 1, band + 1) if 0 <= other < BANDS}
 
 
 def table_scale(measured):

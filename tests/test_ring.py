@@ -651,3 +651,9 @@ def test_falling_sees_a_band_out_of_order():
     assert not ring.falling(measured)
     with pytest.raises(MeasureError):
         ring.falling({4: (1e9, np.nan, 2e9), 5: (1e9, 1.5e9, 2e9)})
+
+
+def test_neighbours_stop_at_the_ends():
+    assert ring.neighbours(0) == {1}
+    assert ring.neighbours(31) == {30}
+    assert ring.neighbours(10) == {9, 11}

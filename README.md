@@ -123,7 +123,8 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make ring CORNER=ss_125c` | the ring tuning bench alone at one corner (the range rows) |
-| `make blocks CORNER=ss_125c` | every block bench at one corner, then the model and the noise budget |
+| `make blocks CORNER=ss_125c` | the block figures that the model reads at one corner, then the model and the noise budget |
+| `make block-sweeps CORNER=ss_125c` | the block sweeps that feed no row at one corner: detector, select generator, delay line, divider, pump and prescaler (each also alone, for example `make ipd`) |
 | `make loop-full CORNER=tt_25c` | the whole transistor loop at a 2 ps step limit, 32 REF cycles (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
 | `make startup` | the start-up bench (latched ring, bias ramp) with FORCE held N + 2 REF cycles, at every corner (about 15 minutes a corner) |

@@ -427,33 +427,64 @@ itself has not been run yet.
 
 ## Block benches and their run time
 
-The `blocks` bench runs the ten block benches at each corner, three at a time and longest first,
-then the model on their figures (`benches/run.py blocks`). The ring bench keeps two decks running
-at a time of its own. The table gives each other bench's wall time and CPU seconds at ss_125c, the
-slowest corner, and at tt_25c, with each script run alone (`.venv/bin/python benches/NAME.py
-CORNER`) on the benches of commit f8f0310, schematic. Three whole-loop runs and other simulations
-shared the eight cores (load 9 to 10), so the figures are higher than on an idle machine.
+The `blocks` bench measures the block figures that the model reads at one corner, then runs the
+model and the noise budget on them (`benches/run.py blocks`). Seven block benches run three at a
+time, longest first, and the ring and divider benches keep two decks running at a time of their
+own.
 
-| bench | what it runs | ss_125c wall (min) | ss_125c CPU (s) | tt_25c wall (min) | tt_25c CPU (s) |
-|---|---|---|---|---|---|
-| ipd | SDLY sweep, EARLY's split with injection on at 0 and ±25 mV on the mux and off at 0 mV, SLIP both sides | 10.3 | 545 | 6.6 | 390 |
-| selgen | N = 8 with SKIP, N = 15, N = 8 at 2.5 GHz, FORCE on a stopped ring, two releases, 2 ps step limit | 9.0 | 465 | 7.5 | 435 |
-| refpath | delay line over 64 codes at 1 GHz, the DIV path at N = 8, clock buffer | 6.4 | 381 | 4.7 | 274 |
-| divider | eight codes at 4.6875 GHz, toggle sweep of codes 0 and 7, two decks at a time | 5.5 | 548 | 3.6 | 382 |
-| noise | ISF kicks and .noise of the ring, pump, bias and reference path | 4.2 | 243 | 3.3 | 190 |
-| startup | latched ring, bias ramp, FORCE for two REF cycles | 4.0 | 236 | 3.5 | 208 |
-| cp | DC table of 16 codes, calibration currents at codes 1, 8 and 15, pulse transient | 3.6 | 188 | 2.8 | 165 |
-| prescale | gates of one REF period on the fastest and a mid band, a kit clock 1.25 times faster | 2.6 | 140 | 1.9 | 116 |
-| pfd | phase sweep | 0.9 | 56 | 0.9 | 53 |
+| bench | what it runs in `blocks` | what the model or a row reads |
+|---|---|---|
+| ring | the bands about the lock points of 2.5 and 4.6875 GHz, each at 0.45, 0.325 and 0.20 V, then the lock run and the mux run in the 4.6875 GHz band | band table, lock band, K_s, lock frequency, mux delay |
+| selgen | N = 8 and 15 at 4.6875 GHz, N = 8 at 2.5 GHz | DIV flip-flop and SEL gate delays, the worst of the three runs |
+| noise | ISF kicks and .noise of the ring, pump, bias and reference path | `rj_ps` |
+| divider | eight codes at 4.6875 GHz | count check |
+| cp | DC table of the 16 codes | I_cp at every code, I_acq |
+| refpath | the delay line at codes 0, 32 and 63 in one run at 1 GHz, and the clock buffer | DCDL step and range, REFD after REFP at the mid code, buffer delay |
+| pfd | phase sweep | reset pulse at zero error |
 
-These benches take 47 CPU minutes at ss_125c, and the ring bench, which stays in `blocks` for the
-model's band table, is expected to take about 8 minutes on two decks. Started longest first on
-three workers, each with a core of its own, the block benches end in about 18 minutes (28 on two
-workers). In CI the three corners run at once beside the ring and loop benches, and the block
-benches run at a lower priority than the loop, so they share what the three loops and the ring
-bench leave of the eight cores. The 20-minute aim a corner is therefore met only where the block
-benches get about four cores a corner. Three corners need about 190 CPU minutes, while the three
-loops and the separate ring benches leave about 50 of the 160 that eight cores give in 20 minutes.
+The ring bench first tunes one guessed band for each lock point, read from the tt_25c table
+scaled to the corner. It then tunes the neighbours of the band that band search would keep among
+the tuned bands, until that band has both its neighbours tuned. Because the presets fall with the
+code, no band left out can lie nearer the target, so the model gets the same kept band and
+neighbours that it would take from all 32 bands. Where the tuned bands do not fall in code order,
+all 32 are tuned. Each band is tuned by the same run as in the `ring` bench, and the lock and mux
+runs are that bench's own, so a band that both benches tune gives the same figures.
+
+The delay line's step is the mean over the whole line, and its range runs from the mid code to
+either end, so codes 0, 32 and 63 give all three. The run clocks the line at 1 GHz and changes the
+code just after REF falls, as the 64-code sweep does.
+
+### Sweeps outside the blocks bench
+
+The sweeps that feed no row and no model figure are make targets. `make block-sweeps CORNER=...`
+runs all of them, and each bench also runs alone (`make ipd`, `make selgen`, `make refpath`,
+`make divider`, `make cp`, `make prescale`). `make startup` holds FORCE for N + 2 cycles at every
+corner, and `benches/startup.py CORNER` runs the two-cycle start-up. The figures below come from
+the blocks bench of commit 7f83341, which still ran these sweeps (`benches/run.py blocks CORNER`,
+schematic).
+
+| figure | tt_25c | ss_125c | ff_m40c | bench |
+|---|---|---|---|---|
+| SLIP window W on both sides (ps), 12 to 26 | 17.5 | 23.8 | 13.3 | ipd |
+| SDLY step, least to largest (ps) | 0.98 to 1.14 | 1.20 to 1.24 | 0.92 to 1.01 | ipd |
+| EARLY's split inside one SDLY step, injection on at 0, +25 and −25 mV | 1, 1, 1 | 0, 1, 1 | 1, 1, 1 | ipd |
+| EARLY's split inside one SDLY step, injection off | 1 | 0 | 0 | ipd |
+| SKIP gives every other SEL pulse (skip_ok) | 1 | 1 | 1 | selgen |
+| FORCE opens SEL on a stopped ring (ps) | 49.6 | 68.2 | 38.0 | selgen |
+| FORCE's release retimed by P1 | 1 | 1 | 1 | selgen |
+| DCDL step, least to largest (ps) | 1.17 to 1.20 | 1.34 to 1.39 | 1.08 to 1.11 | refpath |
+| REFD path against the DIV path at mid TRIM (ps), within ±8 | −2.14 | −2.55 | −1.51 | refpath |
+| highest step of the toggle sweep that codes 0 and 7 pass (GHz) | 11.25 | 11.25 | 11.25 | divider |
+| pump up/down mismatch over the window (%) | 1.18 | 2.97 | 0.41 | cp |
+| least GCAL current against I_cp | 0.274 | 0.270 | 0.274 | cp |
+| prescaler count error, worst (counts) | −1 | −1 | 1 | prescale |
+| ring running after a two-cycle FORCE (startup_ok) | 1 | 1 | 1 | startup |
+
+The divider passed every step of its toggle sweep, so 11.25 GHz is a lower bound. EARLY's
+interpolated split fell below the delay of the code under its split code at ss_125c (by 0.25 ps
+with injection on at 0 mV and 0.31 ps with it off) and at ff_m40c (by 0.04 ps with injection
+off). At ss_125c the sampler's decision near the split depends on its state before the edge (see
+Known limits), and the ff_m40c case has not been examined.
 
 The prescaler bench counts as the core does. Its clear is tied low, CNT_EN is high for one REF
 period, and the count is the difference of the readings just before the gate and just before the
@@ -461,6 +492,75 @@ next. Each count is held against the ring's own frequency over the gate, and a c
 of it is the quantisation of a single gate. At ss_125c the fast band (6.72 GHz) counted 22 against
 21.5 cycles, band 10000 counted 10 against 9.67, and the kit clock at 8.40 GHz 27 and 26 against
 26.9, all within one count, with no output edge while stopped.
+
+### Run time
+
+The table gives each bench's CPU seconds, summed over its own ngspice runs from the `cpu.csv`
+that the blocks bench writes, before (commit 7f83341, ten benches) and after the cut (commit
+dfb9d4a), schematic. CPU seconds of one deck grow with the machine's load. At tt_25c and ff_m40c
+the two commits ran side by side, on a machine otherwise nearly idle at tt_25c and beside other
+simulations at ff_m40c (load about 10). At ss_125c the run before the cut shared the eight cores
+with other simulations and a second blocks bench (load 25 to 30), and the run after it had a
+lighter load (10 to 20). The noise bench did not change, so its CPU shows the load. Under the load of the ss_125c run, the tt_25c bench of
+7f83341 took 39.4 CPU minutes and 22.2 minutes of wall time.
+
+| bench | tt_25c, before | tt_25c, after | ss_125c, before | ss_125c, after | ff_m40c, before | ff_m40c, after |
+|---|---|---|---|---|---|---|
+| ring | 408 | 197 | 594 | 221 | 570 | 308 |
+| selgen | 173 | 106 | 346 | 102 | 187 | 113 |
+| noise | 104 | 92 | 136 | 99 | 188 | 192 |
+| divider | 220 | 110 | 289 | 105 | 210 | 107 |
+| refpath | 175 | 16 | 228 | 15 | 168 | 15 |
+| cp | 94 | 29 | 85 | 29 | 84 | 31 |
+| pfd | 30 | 27 | 29 | 26 | 29 | 30 |
+| ipd | 166 | – | 391 | – | 169 | – |
+| startup | 123 | – | 113 | – | 121 | – |
+| prescale | 63 | – | 57 | – | 120 | – |
+| model | 9 | 7 | 9 | 9 | 7 | 5 |
+| all (CPU min) | 26.1 | 9.7 | 37.9 | 10.1 | 30.9 | 13.4 |
+| whole bench, wall (min) | 7.5 | 3.0 | 22.0 | 6.4 | 11.8 | 6.5 |
+
+The bench now takes 10 to 13 CPU minutes a corner against 26 to 38 before, and 3.0 to 6.5 minutes
+of wall time with three workers. Its longest bench is the ring (2.5 to 6.4 minutes), then the
+noise bench and selgen. The ring tunes 5 bands at tt_25c, 6 at ff_m40c and 8 at ss_125c, where the
+first guess of the 4.6875 GHz band was one band off.
+
+### Figures before and after the cut
+
+Every figure that a row or the model reads, at the commits of the table above
+(`benches/run.py blocks CORNER`). Model figures come from the model, the others from the
+schematic.
+
+| figure | tt_25c before | tt_25c after | ss_125c before | ss_125c after | ff_m40c before | ff_m40c after |
+|---|---|---|---|---|---|---|
+| tracking bandwidth, worst case (MHz), model | 10.28 | 10.26 | 10.81 | 10.52 | 44.32 | 44.53 |
+| supply jitter, 5 mV at 20 MHz (ps pk-pk), model | 8.42 | 8.42 | 26.59 | 27.05 | 8.55 | 8.55 |
+| random jitter (ps rms), estimate | 1.797 | 1.797 | 1.138 | 1.138 | 4.103 | 4.103 |
+| injected-cycle offset at mid TRIM (ps), model | −2.00 | −2.00 | −2.39 | −2.38 | −1.39 | −1.39 |
+| lock band at 4.6875 GHz | 10 | 10 | 5 | 5 | 16 | 16 |
+| K_s at the lock run (1/V) | 0.284 | 0.284 | 0.903 | 0.917 | −0.322 | −0.322 |
+| frequency of the lock run (GHz) | 4.7029 | 4.7029 | 4.6858 | 4.7041 | 4.7240 | 4.7240 |
+| mux delay (ps) | 21.92 | 21.92 | 22.94 | 22.94 | 22.34 | 22.34 |
+| DIV flip-flop delay (ps) | 29.37 | 29.37 | 39.16 | 39.16 | 22.66 | 22.66 |
+| SEL gate delay (ps) | 4.94 | 4.94 | 6.37 | 6.37 | 4.05 | 4.05 |
+| PFD reset pulse (ps) | 27.34 | 27.34 | 35.85 | 35.85 | 21.92 | 21.92 |
+| I_cp up at PDAC 8 (µA) | 23.43 | 23.43 | 23.35 | 23.35 | 26.24 | 26.24 |
+| REFD after REFP at mid TRIM (ps) | 31.50 | 31.50 | 41.71 | 41.70 | 24.13 | 24.13 |
+| DCDL step, mean (ps) | 1.184 | 1.184 | 1.366 | 1.364 | 1.096 | 1.095 |
+| DCDL range about mid code (ps) | −38.06, +36.56 | −38.06, +36.53 | −44.00, +42.08 | −43.98, +41.96 | −35.20, +33.83 | −35.20, +33.82 |
+| clock buffer delay (ps) | 41.16 | 41.16 | 55.54 | 55.54 | 31.19 | 31.19 |
+
+The pump, PFD and select generator runs give the same values as before, and so do the mux run at
+every corner and the lock run wherever the lock band was tuned before. The delay line's three codes stay within
+0.12 ps of the sweep, a tenth of a TRIM step. The model uses the bands 01001 to 01011, 11110 and
+11111 at tt_25c, 00100 to 00110 and 10100 to 10110 at ss_125c, and 01111 to 10001, 11110 and
+11111 at ff_m40c. Those that the old bench took from the period law are now tuned, and their
+tuning points move by at most 0.31, 0.63 and 0.28 % at the three corners, inside the 1.5 % that
+the law may miss a tuned band by (Ring tuning range). At ss_125c the lock band 00101 came from the
+law before, so its lock run sits 3.6 mV higher, K_s moves by 1.5 % and the lock frequency by
+0.4 %. The model's g in that band moves by 2.4 % and the worst bandwidth by 2.7 %, against the
+10 % allowed for g's measurement in the bandwidth budget. No pump code changed at any corner. The
+ff_m40c bandwidth misses its row before and after the cut (see Known limits).
 
 ## Start-up
 
@@ -473,9 +573,9 @@ loop. The start-up bench does not yet hold the latched state until FORCE, though
 it by itself at tt_25c, and a short SEL pulse at power-up opens the mux at ss_125c. The loop
 benches start the ring from a kick on P0 and N0, with selgen's flip-flops started disarmed.
 
-In the `blocks` bench the start-up run holds FORCE for two REF cycles, because stage 0 follows REF
-from the first edge on, and judges the ring over the last of 2.5 REF cycles after the release.
-`make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner. That
+The short start-up run (`benches/startup.py CORNER`) holds FORCE for two REF cycles, because stage
+0 follows REF from the first edge on, and judges the ring over the last of 2.5 REF cycles after the
+release. `make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner. That
 longer run was made once at each corner, on the schematic (`.venv/bin/python benches/startup.py
 CORNER full`, start-up bench of commit 5cb9f94):
 

@@ -28,7 +28,7 @@ turns them into model parameters.
 
 | parameter | from |
 |---|---|
-| band table | `ring_bandNN_lo_ghz`, `_preset_ghz`, `_hi_ghz` at 0.200, 0.325 and 0.450 V, or at the voltages `ring_bandNN_lo_v`, `_preset_v`, `_hi_v` where given |
+| band table | `ring_bandNN_lo_ghz`, `_preset_ghz`, `_hi_ghz` at 0.200, 0.325 and 0.450 V, or at the voltages `ring_bandNN_lo_v`, `_preset_v`, `_hi_v` where given; the blocks bench gives the band that band search keeps at N = 8 and 15 and both its neighbours |
 | K_s | `ring_ks_per_v` |
 | mux delay | `ring_mux_delay_ps` as a share of the cycle at `ring_lock_ghz` |
 | I_cp per PDAC code | `cp_icp_code00_ua` to `cp_icp_code15_ua`, or `cp_icp_up_ua` and `cp_icp_dn_ua` taken as code 4 and scaled by 1.2 a code (the bench prints which) |
