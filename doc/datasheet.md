@@ -520,10 +520,13 @@ lighter load (10 to 20). The noise bench did not change, so its CPU shows the lo
 | all (CPU min) | 26.1 | 9.7 | 37.9 | 10.1 | 30.9 | 13.4 |
 | whole bench, wall (min) | 7.5 | 3.0 | 22.0 | 6.4 | 11.8 | 6.5 |
 
-The bench now takes 10 to 13 CPU minutes a corner against 26 to 38 before, and 3.0 to 6.5 minutes
-of wall time with three workers. Its longest bench is the ring (2.5 to 6.4 minutes), then the
-noise bench and selgen. The ring tunes 5 bands at tt_25c, 6 at ff_m40c and 8 at ss_125c, where the
-first guess of the 4.6875 GHz band was one band off.
+The bench now takes 10 to 13 CPU minutes a corner against 26 to 38 before, and 6.2 to 6.5 minutes
+of wall time with three workers under that load. Commit a4a054d, which sets the first band guess
+at ff_m40c from that corner's own table, gave the same figures at ss_125c and ff_m40c in two runs
+side by side on a quiet machine: 9.7 and 11.3 CPU minutes, 3.2 and 3.7 minutes of wall time. Its
+ring bench tunes 5 bands at tt_25c and ff_m40c and 8 at ss_125c, where the first guess of the
+4.6875 GHz band is one band off. The ring is the longest bench (2.5 to 6.4 minutes), then the noise
+bench and selgen.
 
 ### Figures before and after the cut
 
