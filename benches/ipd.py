@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import sys
 import time
 from collections import namedtuple
@@ -343,7 +342,6 @@ def slip_edge(detector, sign):
 
 def measure(corner_name):
     started = time.time()
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = spice.prepare(spice.workdir("ipd-detector", corner_name), corner_name)
     shift_edge_devices(folder)
     vdd = float(spice.corner(corner_name)["vdd"])
@@ -374,9 +372,7 @@ def measure(corner_name):
         "slip_ok": float(pos_ok and neg_ok),
     }
     figures = {name: float(value) for name, value in figures.items()}
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
-    report(f"{corner_name} done in {time.time() - started:.0f} s, {cpu:.0f} CPU s in ngspice")
+    report(f"{corner_name} done in {time.time() - started:.0f} s")
     return figures
 
 

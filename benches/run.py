@@ -15,14 +15,17 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 # Block benches and their wall minutes, the most of the three corners in the runs of dfb9d4a
+# (ipd, startup and prescale from 7f83341, selgen's control runs added)
 # The pool starts them longest first, so the short ones fill in at the end. The ring and divider
 # benches run two decks at a time of their own.
-BLOCK_MINUTES = {"ring": 6, "noise": 6, "selgen": 4, "divider": 2, "cp": 1, "refpath": 1, "pfd": 1}
+BLOCK_MINUTES = {"ring": 6, "noise": 6, "ipd": 6, "selgen": 5, "startup": 3, "divider": 2, "prescale": 2,
+                 "cp": 1, "refpath": 1, "pfd": 1}
 BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
 
 # The ring bench's own entry tunes every band for the range rows, while the model needs only
-# the bands about its two lock points.
-BLOCK_ENTRY = {"ring": "model_figures"}
+# the bands about its two lock points. The detector, prescaler, start-up and select control runs
+# stay in, since the review's checks read them at every corner.
+BLOCK_ENTRY = {"ring": "model_figures", "selgen": "full"}
 
 WORKERS = 3
 ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",

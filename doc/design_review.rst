@@ -37,7 +37,7 @@ yet, the part is on the open list in ``signoff/pending``.
      - SLIP sampled from the PFD outputs is set at zero error by the reset pulse, and a fast
        ring is never flagged.
      - Two-sided window on the PFD inputs, W held in 12 to 26 ps.
-     - ipd bench, ``make ipd`` (``slip_ok``, ``slip_w_pos_ps``, ``slip_w_neg_ps`` at every corner).
+     - ipd bench (also ``make ipd``; ``slip_ok``, ``slip_w_pos_ps``, ``slip_w_neg_ps`` at every corner).
    * - DR-3
      - breaks DJ and spur
      - A SEL window one ring period wide holds two FB edges, so one SEL edge lands on an FB
@@ -96,7 +96,7 @@ yet, the part is on the open list in ``signoff/pending``.
        ring stays latched with SEL low.
      - Hold SEL high with REFP low and REFN high, then release it. This starts the ring in the
        same bench. selgen still needs a force input for the sequencer's BIAS state.
-     - selgen bench, ``make selgen`` (``force_open_ok``: FORCE opens SEL against a held latched
+     - selgen bench (also ``make selgen``; ``force_open_ok``: FORCE opens SEL against a held latched
        ring, every corner), start-up bench (``startup_ok``, every corner), logic bench (cold
        starts from a latched ring in the plant). The start-up bench does not yet hold the latch
        until FORCE (see DR-18).
@@ -168,7 +168,7 @@ yet, the part is on the open list in ``signoff/pending``.
      - Dummy mux inputs miss the real mux's offset, and a chopped sampler leaves a dead band.
      - EARLY samples the real mux output at REFP through SDLY. SDLY is searched with injection
        on, then TRIM on the skipped cycles.
-     - ipd bench, ``make ipd`` (the split against SDLY with injection on and off, and with ±25 mV
+     - ipd bench (also ``make ipd``; the split against SDLY with injection on and off, and with ±25 mV
        on the mux's REF devices with injection on, every corner); logic bench (SDLY then TRIM with SKIP in ``cold_n15`` and ``cold_n8``).
        ``dj_seed_ps`` is not built.
    * - DR-15
@@ -193,7 +193,7 @@ yet, the part is on the open list in ``signoff/pending``.
      - FORCE retimed by the ring never reaches SEL from a latched ring.
      - FORCE opens SEL directly, only its release is retimed; held N + 2 REF cycles after the
        bias settles.
-     - selgen bench, ``make selgen`` (``force_open_ok``, release timing), start-up bench
+     - selgen bench (also ``make selgen``; ``force_open_ok``, release timing), start-up bench
        (``startup_ok``), logic bench (FORCE held N + 2 cycles after BIAS in every cold start, and
        the plant's ring stays latched until then).
    * - DR-19
@@ -201,7 +201,7 @@ yet, the part is on the open list in ``signoff/pending``.
      - A DIV count changes too little at ss for ten counts, and REF duty moves a half-period pulse.
      - Counts from a transistor prescaler of a ring phase; GCAL pulses timed rising edge to
        rising edge.
-     - prescale bench, ``make prescale`` (count against the ring's own frequency,
+     - prescale bench (also ``make prescale``; count against the ring's own frequency,
        ``prescale_count_error_worst``, every corner); logic bench (g after calibration within
        0.148 to 0.259 in every case and in the sweep, with prescaler counts in the plant).
    * - DR-20
@@ -227,8 +227,9 @@ yet, the part is on the open list in ``signoff/pending``.
      - The specification's two-run form in CI, the whole loop kept as ``make loop-full``. The ring
        range from ten tuned bands and the band code's period law (``ring`` bench), prescaler gates
        of one REF cycle, and shorter start-up and select runs in the ``blocks`` bench. The
-       ``blocks`` bench now runs only the block figures that the model reads, and the detector,
-       prescaler, start-up and the other select runs are make targets (``make block-sweeps``).
+       ``blocks`` bench tunes only the bands about the lock points, and the delay line's,
+       divider's and pump's sweeps that no row or check reads are make targets
+       (``make block-sweeps``).
      - CI time and each bench's and fault's minutes in the README, from the CI run named there;
        the ring fault ``ring_msb_units`` caught by ``band_overlap``.
    * - DR-36

@@ -428,14 +428,18 @@ itself has not been run yet.
 ## Block benches and their run time
 
 The `blocks` bench measures the block figures that the model reads at one corner, then runs the
-model and the noise budget on them (`benches/run.py blocks`). Seven block benches run three at a
-time, longest first, and the ring and divider benches keep two decks running at a time of their
-own.
+model and the noise budget on them (`benches/run.py blocks`). It also runs the detector,
+prescaler, start-up and select control cases that the design review's checks read at every
+corner. Ten block benches run three at a time, longest first, and the ring and divider benches
+keep two decks running at a time of their own.
 
 | bench | what it runs in `blocks` | what the model or a row reads |
 |---|---|---|
 | ring | the bands about the lock points of 2.5 and 4.6875 GHz, each at 0.45, 0.325 and 0.20 V, then the lock run and the mux run in the 4.6875 GHz band | band table, lock band, K_s, lock frequency, mux delay |
-| selgen | N = 8 and 15 at 4.6875 GHz, N = 8 at 2.5 GHz | DIV flip-flop and SEL gate delays, the worst of the three runs |
+| selgen | N = 8 (with SKIP) and 15 at 4.6875 GHz, N = 8 at 2.5 GHz, FORCE on a stopped ring and two releases | DIV flip-flop and SEL gate delays, the worst of the three runs; `skip_ok`, `force_open_ok`, release timing |
+| ipd | EARLY against SDLY with injection on and off and ±25 mV on the mux's REF devices, the SLIP window, the SDLY sweep | the review's checks (SLIP window, EARLY split, SDLY step) |
+| startup | the latched ring released by a two-cycle FORCE, and the bias ramp | `startup_ok` |
+| prescale | counts over gates of one REF cycle in three bands | `prescale_count_error_worst` |
 | noise | ISF kicks and .noise of the ring, pump, bias and reference path | `rj_ps` |
 | divider | eight codes at 4.6875 GHz | count check |
 | cp | DC table of the 16 codes | I_cp at every code, I_acq |
@@ -456,12 +460,13 @@ code just after REF falls, as the 64-code sweep does.
 
 ### Sweeps outside the blocks bench
 
-The sweeps that feed no row and no model figure are make targets. `make block-sweeps CORNER=...`
-runs all of them, and each bench also runs alone (`make ipd`, `make selgen`, `make refpath`,
-`make divider`, `make cp`, `make prescale`). `make startup` holds FORCE for N + 2 cycles at every
-corner, and `benches/startup.py CORNER` runs the two-cycle start-up. The figures below come from
-the blocks bench of commit 7f83341, which still ran these sweeps (`benches/run.py blocks CORNER`,
-schematic).
+The sweeps that feed no row, no model figure and no review check are make targets: the delay
+line's 64 codes, the divider's toggle sweep and the pump's pulse and match runs. `make
+block-sweeps CORNER=...` runs them with the detector, select and prescaler benches, and each bench
+also runs alone (`make ipd`, `make selgen`, `make refpath`, `make divider`, `make cp`, `make
+prescale`). `make startup` holds FORCE for N + 2 cycles at every corner. The figures below come
+from the blocks bench of commit 7f83341, which ran every one of these (`benches/run.py blocks
+CORNER`, schematic).
 
 | figure | tt_25c | ss_125c | ff_m40c | bench |
 |---|---|---|---|---|
