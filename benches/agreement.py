@@ -141,8 +141,11 @@ def ring_run(folders, band):
     return found
 
 
-def ring_figures(corner_name, band, target_hz, log=print):
-    """The band's tuning, K_s at the preset and the mux delay, from two short runs."""
+def ring_figures(corner_name, band, target_hz, log=print, mux_delay=None):
+    """The band's tuning, K_s at the preset and the mux delay (ps), from two short runs.
+
+    A mux delay already measured in this band is taken as given.
+    """
     folders = ring.Folders(["agree-ring"], corner_name)
     nominal, raised, low, high = ring_run(folders, band)
     found = [low, nominal, high]
@@ -152,7 +155,8 @@ def ring_figures(corner_name, band, target_hz, log=print):
     if control is None or not TUNING_VOLTS[0] <= control <= TUNING_VOLTS[-1]:
         raise spice.SimulationError(f"band {band:02d} does not reach {target_hz / 1e9:.4f} GHz between "
                                     f"{TUNING_VOLTS[0]:.3f} and {TUNING_VOLTS[-1]:.3f} V")
-    _, mux_delay = ring.mux_skew(folders, band)
+    if mux_delay is None:
+        _, mux_delay = ring.mux_skew(folders, band)
 
     # The lock frequency is the target, which the fitted curve reaches at the lock voltage.
     figures |= {"ring_lock_band": float(band), "ring_lock_vctrl": control,
@@ -165,11 +169,14 @@ def ring_figures(corner_name, band, target_hz, log=print):
     return figures
 
 
-def pump_currents(corner_name, code, log=print):
-    folder = spice.prepare(spice.workdir("agree-cp", corner_name), corner_name)
-    _, raw = spice.bench("cp_match.sp", folder)
-    vectors = spice.read_raw(raw)
-    points, grids = cp.probe_grid(vectors, cp.MATCH_PROBES, spice.corner(corner_name)["vdd"], "cp_match.sp")
+def pump_currents(corner_name, code, log=print, grid=None):
+    """I_cp and I_acq at the code, from the matching deck's grids where given or from a run of it."""
+    if grid is None:
+        folder = spice.prepare(spice.workdir("agree-cp", corner_name), corner_name)
+        _, raw = spice.bench("cp_match.sp", folder)
+        vectors = spice.read_raw(raw)
+        grid = cp.probe_grid(vectors, cp.MATCH_PROBES, spice.corner(corner_name)["vdd"], "cp_match.sp")
+    points, grids = grid
     figures = pump_figures(points, grids, code)
     log(f"agreement: PDAC {code}, I_cp up {figures['cp_icp_up_ua']:.2f} uA, down "
         f"{figures['cp_icp_dn_ua']:.2f} uA, I_acq {figures['cp_iacq_ua']:.2f} uA")
@@ -186,11 +193,15 @@ def detector_reset(corner_name, log=print):
     return {"pfd_reset_ps": found["reset_ps"]}
 
 
-def select_delays(corner_name, log=print):
-    """DIV flip-flop and SEL gate delays at N = 15, 4.6875 GHz."""
-    folder = spice.prepare(spice.workdir("agree-selgen", corner_name), corner_name)
-    label, frequency, code = next(run for run in selgen.RUNS if run[0] == SELGEN_RUN)
-    found = selgen.run(folder, spice.corner(corner_name)["name"], label, frequency, code)
+def select_delays(corner_name, log=print, found=None):
+    """DIV flip-flop and SEL gate delays at N = 15, 4.6875 GHz, from the select deck's run where given."""
+    if found is None:
+        folder = spice.prepare(spice.workdir("agree-selgen", corner_name), corner_name)
+        label, frequency, code = next(run for run in selgen.RUNS if run[0] == SELGEN_RUN)
+        found = selgen.run(folder, spice.corner(corner_name)["name"], label, frequency, code)
+    missing = [key for key in ("tff", "gate", "count_ok") if key not in found]
+    if missing:
+        raise measure.MeasureError(f"the select run lacks {', '.join(missing)}")
     log(f"agreement: DIV flip-flop {found['tff']:.2f} ps, SEL gate {found['gate']:.2f} ps")
     return {"selgen_div_tff_ps": found["tff"], "selgen_sel_gate_ps": found["gate"],
             "selgen_sel_div_count_ok": float(found["count_ok"])}
@@ -230,20 +241,33 @@ def reference_path(corner_name, log=print):
             "refpath_clkbuf_delay_rise_ps": clock["clkbuf_delay_rise_ps"]}
 
 
-def model_figures(corner_name, band, pump_code, log=print):
-    """Block figures that the model needs for one lock band and pump code, one run at a time."""
+def model_figures(corner_name, band, pump_code, log=print, fitted=None):
+    """Block figures that the model needs for one lock band and pump code, one run at a time.
+
+    fitted is the fitting pass's record. Its mux delay (where measured in this band), select run
+    and pump grids come from the same decks at the same corner, so they are not run again.
+    """
     corner = spice.corner(corner_name)
     band, pump_code = int(band), int(pump_code)
     target = float(corner["params"]["nmax"]) * float(corner["params"]["fref_hz"])
+    fitted = fitted or {}
+    mux = fitted["mux"] * 1e12 if fitted.get("mux_band") == band else None
+    select = fitted.get("select")
+    if select is not None and not same_select_run(select):
+        select = None
+    grid = fitted.get("pump_grid")
     started = time.time()
-    log(f"agreement: block figures for band {band:02d}, PDAC {pump_code} at {corner['name']}")
+    reused = [name for name, value in (("mux delay", mux), ("select run", select), ("pump grids", grid))
+              if value is not None]
+    log(f"agreement: block figures for band {band:02d}, PDAC {pump_code} at {corner['name']}"
+        + (f", with the fitting pass's {', '.join(reused)}" if reused else ""))
 
     # Run the blocks one after another
     figures = {}
-    steps = [("ring", lambda: ring_figures(corner["name"], band, target, log)),
-             ("cp", lambda: pump_currents(corner["name"], pump_code, log)),
+    steps = [("ring", lambda: ring_figures(corner["name"], band, target, log, mux)),
+             ("cp", lambda: pump_currents(corner["name"], pump_code, log, grid)),
              ("pfd", lambda: detector_reset(corner["name"], log)),
-             ("selgen", lambda: select_delays(corner["name"], log)),
+             ("selgen", lambda: select_delays(corner["name"], log, select)),
              ("refpath", lambda: reference_path(corner["name"], log))]
     for name, step in steps:
         began = time.time()
@@ -260,6 +284,15 @@ def model_figures(corner_name, band, pump_code, log=print):
         raise spice.SimulationError(f"the model's figures at {corner['name']}: {error}") from error
     log(f"agreement: block figures done in {time.time() - started:.0f} s")
     return figures
+
+
+def same_select_run(found):
+    """Whether a select run was made at the n15 run's frequency and code."""
+    _, frequency, code = next(run for run in selgen.RUNS if run[0] == SELGEN_RUN)
+    try:
+        return abs(float(found["frequency"]) - frequency) <= 1e-6 * frequency and int(found["code"]) == code
+    except (KeyError, TypeError, ValueError):
+        return False
 
 
 # Model response

@@ -145,7 +145,16 @@ def run_static(deck, corner_name, probes, codes=range(CODES)):
 
 def pump_table(corner_name):
     """I_cp in uA at each code, up and down averaged at 0.325 V, from one DC run."""
-    points, grids = run_static("cp_match.sp", corner_name, MATCH_PROBES)
+    return table_from(*match_grid(corner_name))
+
+
+def match_grid(corner_name):
+    """The matching deck's probe points and current grids."""
+    return run_static("cp_match.sp", corner_name, MATCH_PROBES)
+
+
+def table_from(points, grids):
+    """I_cp in uA at each code from the matching deck's grids."""
     return [float(value) for value in (at_centre(points, -grids["up"]) + at_centre(points, grids["down"])) / 2]
 
 

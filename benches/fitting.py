@@ -19,6 +19,7 @@ from model import fit  # noqa: E402
 
 STEP = "2p"
 VOLTS = fit.POINTS
+SELECT_CODE = 7
 BAND_TRIES = 3
 
 # Each point is a run of its own from power-up with VCTRL and the filter started at the point,
@@ -133,10 +134,11 @@ def mux_delay(corner, band):
     return delay_ps * 1e-12
 
 
-def select_gate(corner, frequency):
-    """The select gate delay (s) at N = 15 and the lock frequency, from the select bench's deck."""
+def select_timing(corner, frequency):
+    """The select bench's n15 run at the lock frequency (ps), whose SEL gate delay the model takes."""
     folder = spice.prepare(spice.workdir("loop-fit-selgen", corner["name"]), corner["name"])
-    return selgen.run(folder, corner["name"], "n15", frequency, 7)["gate"] * 1e-12
+    return selgen.run(folder, corner["name"], "n15", frequency, SELECT_CODE) | {"frequency": frequency,
+                                                                               "code": SELECT_CODE}
 
 
 def slow_band(corner, search):
@@ -175,14 +177,15 @@ def measure(corner_name, search=None):
     band = search["band"]
     print(f"fit: N = 15 in band {band:05b}, from the ring bench's search", flush=True)
 
-    # Run the three points, the select deck, the mux deck and the pump table two at a time
-    with ThreadPoolExecutor(2) as pool:
+    # Run the three points, the select deck, the mux deck and the pump table three at a time
+    with ThreadPoolExecutor(3) as pool:
         jobs = submit_points(pool, corner, band, 15)
-        gate = pool.submit(select_gate, corner, 15 * fref)
+        select = pool.submit(select_timing, corner, 15 * fref)
         mux = pool.submit(mux_delay, corner, band)
-        table = pool.submit(cp.pump_table, corner["name"])
+        grid = pool.submit(cp.match_grid, corner["name"])
         fast = fitted_band(pool, corner, band, 15, jobs)
-        gate, mux, table = gate.result(), mux.result(), table.result()
+        select, mux, grid = select.result(), mux.result(), grid.result()
+    gate, table, mux_band = select["gate"] * 1e-12, cp.table_from(*grid), band
     if not fast["runs"]:
         raise spice.SimulationError(f"the core's ring does not run in the N = 15 band {band:05b}")
     if fast["band"] != band:
@@ -202,7 +205,8 @@ def measure(corner_name, search=None):
     model = {"band": band, "volts": [p["volt"] for p in fast["points"]],
              "frequencies": [p["frequency"] for p in fast["points"]],
              "lock_v": fast["lock_v"], "kf_per_v": fast["kf_per_v"], "flop": flop, "mux": mux,
-             "gate": gate, "pump_table_ua": table}
+             "gate": gate, "pump_table_ua": table, "mux_band": mux_band, "select": select,
+             "pump_grid": grid}
     return figures, model
 
 

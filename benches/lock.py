@@ -4,6 +4,7 @@ import re
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,13 +36,30 @@ CYCLES = STEP_CYCLE + RESPONSE + 1
 # edge from 1.5 ns on.
 FIRST_PAUSE = 1.5e-9
 LOOK_STEP = 0.5e-9
-# INJ_EN is raised this long before the first injection, so selgen's retiming arms that cycle.
+# INJ_EN is raised at least this long before the first injection, so selgen's retiming arms that
+# cycle.
 ARM_LEAD = 1.0e-9
-# The first REFD edge follows its DIV edge, so the PFD, whose DN is held by the DIV edges of the
-# free run, ends the pair idle when the pump starts half a cycle later.
+# The early REFD edge follows its DIV edge, so the PFD, whose DN is held by the DIV edges of the
+# free run, ends the pair idle.
 START_LAG = 10e-12
+# The pump's mirror chain comes up about 3 to 4 ns after power-up with the preset held (up_ref in
+# a pump and bias deck), so the pump is not started before 4 ns.
+PUMP_EARLIEST = 4.0e-9
+# Start the pump right after the early pair rather than later in the cycle. Its mirror gates are
+# switched on at the start and the dump node sags by about 60 mV for 3 ns, so a pulse 1.6 ns
+# after the start moved VCTRL by about 0.4 mV, and a pulse 3 ns after it by about 0.1 mV.
+PUMP_AFTER = 0.1e-9
+# The early REF pulse is short, so it has fallen by the pump's start and REF can be placed again
+# without a step in the source.
+EARLY_WIDTH = 0.3e-9
+SOURCE_LEAD = 20e-12
 SOURCE_MID = settling.SOURCE_MID
 PAIR_WINDOW = 200e-12
+# The run ends this long after the last REFD edge, which leaves room for its DIV edge.
+TAIL = PAIR_WINDOW + 50e-12
+# The stepped run and its twin are one transient up to the step, so their cycles before it agree
+# to well within this.
+TWIN_MATCH = 0.05e-12
 
 CONTROLS = "inject low low low low low low run_preset run_start high"
 SOURCES = [
@@ -79,11 +97,10 @@ def deck(folder, preset, stop):
     return text
 
 
-def first_injection(run, corner, period, path_refd):
-    """Pause after power-up until the ring runs and DIV has risen; plan the first injection.
+def free_run(run, corner, period):
+    """Pause after power-up until the ring runs and DIV has risen.
 
-    Returns the DIV edge that the first injection replaces (predicted from the free-running ring)
-    and the REF source delay that puts REFD START_LAG after it.
+    Returns the pause, the DIV rises after the ring's first edge, the N3 rises and the ring period.
     """
     half = 0.5 * corner["vdd"]
     moment = FIRST_PAUSE
@@ -103,60 +120,118 @@ def first_injection(run, corner, period, path_refd):
             raise spice.SimulationError(f"no DIV edge from the core by {moment * 1e9:.2f} ns")
         moment += LOOK_STEP
     ring_period = float(np.median(np.diff(n3[-5:])))
+    return float(vectors["time"][-1]), div, n3, ring_period
+
+
+def early_edge(now, div, ring_period, path_refd, earliest=PUMP_EARLIEST):
+    """The predicted DIV edge that the early REF edge follows, and that edge's REF source time.
+
+    The early REFD lands START_LAG after the edge. The edge is the first one whose REF source
+    comes after the pause and after which the pump does not start before earliest.
+    """
+    if len(div) == 0:
+        raise spice.SimulationError("no DIV edge to plan the start from")
     step = NDIV * ring_period
-    now = vectors["time"][-1]
-    chosen = div[-1] + step * np.arange(1, 4)
-    chosen = float(chosen[chosen > now + ARM_LEAD][0])
-    source = chosen + START_LAG - path_refd - SOURCE_MID
-    return now, chosen, source, ring_period
+    if not step > 0:
+        raise spice.SimulationError(f"the ring period is {ring_period * 1e12:.2f} ps")
+    candidates = div[-1] + step * np.arange(1, 8)
+    sources = candidates + START_LAG - path_refd - SOURCE_MID
+    usable = (sources > now + SOURCE_LEAD) & (candidates + START_LAG + PUMP_AFTER >= earliest)
+    if not np.any(usable):
+        raise spice.SimulationError(f"no DIV edge within seven cycles of {now * 1e9:.3f} ns "
+                                    "leaves room for the early REF edge")
+    index = int(np.argmax(usable))
+    return float(candidates[index]), float(sources[index])
 
 
-def transistor_run(corner, band, pump, settled, log=print):
-    """Ten REF cycles of the whole core on transistors, started in lock from the settling run."""
-    started = time.time()
+def next_edge(n3, div_edge, now, ring_period):
+    """Predicted time of the DIV edge after div_edge.
+
+    DIV follows every Nth N3 rise by the flip-flop delay. The ring's phase is taken from its last
+    N3 rise, because the early REF edge moves the ring's edges by a few picoseconds even with
+    injection off.
+    """
+    n3 = np.asarray(n3, dtype=float)
+    before = n3[n3 < div_edge]
+    if before.size == 0:
+        raise spice.SimulationError("no N3 edge before the early DIV edge")
+    flop = div_edge - before[-1]
+    if not 0 < flop < ring_period:
+        raise spice.SimulationError(f"the early DIV edge is {flop * 1e12:.1f} ps after its N3 edge")
+    since = n3[(n3 > before[-1]) & (n3 <= now)]
+    left = NDIV - since.size
+    if left < 1:
+        raise spice.SimulationError(f"{since.size} N3 edges since the early DIV edge, the next one is due")
+    latest = since[-1] if since.size else before[-1]
+    return float(latest + left * ring_period + flop)
+
+
+def drive(corner, folder, text, name, path_refd, target, stepped, log=print):
+    """One transient of the whole core from power-up, started in lock, with or without the REF step.
+
+    The stepped run and its twin make the same pauses and the same plan from the same waveforms,
+    so they are one run up to the step.
+    """
     vdd = corner["vdd"]
     half = 0.5 * vdd
     period = 1 / corner["params"]["fref_hz"]
-    step_size = float(corner["params"]["phase_step_s"])
-    folder = spice.prepare(spice.workdir("loop-transistor", corner["name"]), corner["name"])
-    loop.write_cells(folder)
-    vctrl, zero = settled["settle_vctrl_v"], settled["settle_zero_v"]
-    state = settling.rest_state(corner["name"], pump, vctrl)
-    loop.write_core(folder, f"{band:05b}", pump, NDIV, CONTROLS,
-                    SOURCES + [f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={zero:.6f}"]
-                    + settling.initial_lines(state, "xcore."))
-    limit = FIRST_PAUSE + (CYCLES + 3) * period
-    path_refd = settled["settle_refd_path_ps"] * 1e-12
+    step_size = float(corner["params"]["phase_step_s"]) if stepped else 0.0
+    say = log if stepped else (lambda text: None)
+    with session.Session(text, folder, name, minutes=40) as run:
+        # Free-run to a DIV edge, then place the early REF pulse after a later one
+        now, div, n3, ring_period = free_run(run, corner, period)
+        due, early = early_edge(now, div, ring_period, path_refd)
+        run.alter("@vref[pulse]", [0.0, vdd, early, 15e-12, 15e-12, EARLY_WIDTH, 2.0])
+        say(f"transistor: free run to {now * 1e9:.3f} ns, ring period {ring_period * 1e12:.2f} ps; "
+            f"early REFD due {START_LAG * 1e12:.0f} ps after the DIV edge at {due * 1e9:.4f} ns")
 
-    with session.Session(deck(folder, vctrl, limit), folder, "transistor", minutes=40) as run:
-        # Free-run to a DIV edge, then arm injection and place REF
-        now, chosen, source, ring_period = first_injection(run, corner, period, path_refd)
-        refd_first = source + SOURCE_MID + path_refd
-        run.alter("@vinject[pulse]", [0.0, vdd, now + 50e-12, 15e-12, 15e-12, 1.0, 2.0])
-        run.alter("@vref[pulse]", ref_pulse(vdd, source, period))
-        run.alter("@vrun[pulse]", [0.0, vdd, refd_first + 0.5 * period, 15e-12, 15e-12, 1.0, 2.0])
-        log(f"transistor: free run to {now * 1e9:.3f} ns, ring period {ring_period * 1e12:.2f} ps; "
-            f"first injection on the DIV edge due at {chosen * 1e9:.4f} ns")
-
-        # Check that the PFD is idle when the pump starts
-        run.run_to(refd_first + 0.5 * period - 20e-12)
+        # Check that the early pair has left the PFD idle
+        refd_due = early + SOURCE_MID + path_refd
+        run.run_to(max(refd_due + PUMP_AFTER, early + EARLY_WIDTH + 50e-12))
         vectors = run.vectors()
+        now = float(vectors["time"][-1])
         up, dn = vectors["v(xcore.up)"][-1], vectors["v(xcore.dn)"][-1]
         if max(up, dn) > half:
-            raise spice.SimulationError(f"the PFD is not idle when the pump starts (UP {up:.2f} V, "
+            raise spice.SimulationError(f"the PFD is not idle after the early pair (UP {up:.2f} V, "
                                         f"DN {dn:.2f} V)")
+        div = edges(vectors, "v(xcore.div)", half)
+        paired = div[np.abs(div - due) < PAIR_WINDOW]
+        if paired.size != 1:
+            raise spice.SimulationError(f"{paired.size} DIV edges near the early one due at {due * 1e9:.4f} ns")
+
+        # Start the pump and injection, and place REF so the first injection meets the settled error
+        n3 = edges(vectors, "v(xcore.n3)", half)
+        ring_period = float(np.median(np.diff(n3[-5:])))
+        chosen = next_edge(n3, float(paired[0]), now, ring_period)
+        if chosen - now < ARM_LEAD:
+            raise spice.SimulationError(f"INJ_EN would rise only {(chosen - now) * 1e12:.0f} ps before "
+                                        "the first injection")
+        source = chosen - target - path_refd - SOURCE_MID
+        run.alter("@vref[pulse]", ref_pulse(vdd, source, period))
+        run.alter("@vrun[pulse]", [0.0, vdd, now + SOURCE_LEAD, 15e-12, 15e-12, 1.0, 2.0])
+        run.alter("@vinject[pulse]", [0.0, vdd, now + SOURCE_LEAD, 15e-12, 15e-12, 1.0, 2.0])
+        say(f"transistor: early DIV edge {(paired[0] - due) * 1e12:+.2f} ps from its prediction; "
+            f"pump and INJ_EN on at {now * 1e9:.3f} ns, first injection on the DIV edge due at "
+            f"{chosen * 1e9:.4f} ns with DIV {target * 1e12:+.2f} ps from REFD")
 
         # Step the REF phase while REF is low before the step edge
         run.run_to(source + (STEP_CYCLE - 0.25) * period)
-        run.alter("@vref[pulse]", ref_pulse(vdd, source + step_size, period))
+        if stepped:
+            run.alter("@vref[pulse]", ref_pulse(vdd, source + step_size, period))
 
-        # Run the response
-        stop = source + (CYCLES - 0.5) * period
+        # Run the response to just after the last DIV edge
+        stop = source + SOURCE_MID + path_refd + float(corner["params"]["phase_step_s"]) \
+            + (CYCLES - 1) * period + TAIL
         run.run_to(stop)
-        vectors = run.vectors()
-        cpu, steps = run.cpu_seconds(), run.steps()
+        return {"vectors": run.vectors(), "cpu_s": run.cpu_seconds(), "steps": run.steps(),
+                "source": source, "begin": now, "stop": stop}
 
-    # Pair DIV with REFD from the first injection on
+
+def cycles_of(found, corner):
+    """REFP and REFD edges, DIV - REFD and VCTRL of each REF cycle from the first injection on."""
+    half = 0.5 * corner["vdd"]
+    period = 1 / corner["params"]["fref_hz"]
+    vectors, source = found["vectors"], found["source"]
     refp = edges(vectors, "v(xcore.refp)", half)
     refd = edges(vectors, "v(xcore.refd)", half)
     div = edges(vectors, "v(xcore.div)", half)
@@ -165,7 +240,59 @@ def transistor_run(corner, band, pump, settled, log=print):
         raise spice.SimulationError(f"{refd.size} REFD edges in a run of {CYCLES} REF cycles")
     refp, refd = refp[:CYCLES], refd[:CYCLES]
     errors = lockcheck.cycle_errors(refd, div, PAIR_WINDOW)
-    vctrl_at = behavioural.vctrl_samples(vectors["time"], vectors["v(xcore.vctrl)"], refd, period)
+    vctrl = behavioural.vctrl_samples(vectors["time"], vectors["v(xcore.vctrl)"], refd, period)
+    return refp, refd, errors, vctrl
+
+
+def transistor_run(corner, band, pump, settled, log=print):
+    """Ten REF cycles of the whole core on transistors, started in lock from the settling run.
+
+    An unstepped twin runs beside, and the step response is the stepped run less the twin, so the
+    pump's settling after its start and any drift of the loop from the settled point drop out.
+    """
+    started = time.time()
+    vdd = corner["vdd"]
+    half = 0.5 * vdd
+    period = 1 / corner["params"]["fref_hz"]
+    vctrl, zero = settled["settle_vctrl_v"], settled["settle_zero_v"]
+    state = settling.rest_state(corner["name"], pump, vctrl)
+    folders = [spice.prepare(spice.workdir(name, corner["name"]), corner["name"])
+               for name in ("loop-transistor", "loop-transistor-twin")]
+    for folder in folders:
+        loop.write_cells(folder)
+        loop.write_core(folder, f"{band:05b}", pump, NDIV, CONTROLS,
+                        SOURCES + [f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={zero:.6f}"]
+                        + settling.initial_lines(state, "xcore."))
+    limit = PUMP_EARLIEST + (CYCLES + 4) * period
+    path_refd = settled["settle_refd_path_ps"] * 1e-12
+    target = settled["settle_error_ps"] * 1e-12
+    text = deck(folders[0], vctrl, limit)
+
+    # Run the stepped run and its twin at once
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(drive, corner, folder, text, name, path_refd, target, stepped, log)
+                for folder, name, stepped in zip(folders, ("transistor", "twin"), (True, False))]
+        found, twin = [job.result() for job in jobs]
+    vectors = found["vectors"]
+    refp, refd, errors, vctrl_at = cycles_of(found, corner)
+    _, _, twin_errors, twin_vctrl = cycles_of(twin, corner)
+    if np.max(np.abs(errors[:STEP_CYCLE] - twin_errors[:STEP_CYCLE])) > TWIN_MATCH:
+        raise spice.SimulationError("the stepped run and its twin part before the step: DIV - REFD "
+                                    + " against ".join(" ".join(f"{e * 1e12:.3f}" for e in run[:STEP_CYCLE])
+                                                       for run in (errors, twin_errors)) + " ps")
+    pump_start_vctrl = float(np.interp(found["begin"], vectors["time"], vectors["v(xcore.vctrl)"]))
+
+    # Log VCTRL and the PFD's high times in each REF cycle
+    ends = np.minimum(refd + 0.5 * period, vectors["time"][-1])
+    highs = {name: [waveforms.high_time(vectors["time"], vectors[f"v(xcore.{name})"], vdd,
+                                        edge - 0.5 * period, end) for edge, end in zip(refd, ends)]
+             for name in ("up", "dn")}
+    log(f"transistor: VCTRL (mV) {pump_start_vctrl * 1e3:.3f} at the pump's start, then before each REFD "
+        + " ".join(f"{value * 1e3:.3f}" for value in vctrl_at))
+    log("transistor: UP / DN high (ps) " + " ".join(f"{up * 1e12:.1f}/{dn * 1e12:.1f}"
+                                                   for up, dn in zip(highs["up"], highs["dn"])))
+    log("transistor: twin DIV - REFD (ps) " + " ".join(f"{e * 1e12:.2f}" for e in twin_errors)
+        + "; VCTRL (mV) " + " ".join(f"{value * 1e3:.3f}" for value in twin_vctrl))
 
     # Count ring edges and time the injected cycle over the counted cycles
     rise = edges(vectors, "v(clkout)", half)
@@ -179,11 +306,13 @@ def transistor_run(corner, band, pump, settled, log=print):
     merged = merged[(merged > bounds[0]) & (merged < bounds[-1])]
     shortest = float(np.diff(merged).min() / (period / NDIV))
 
-    # Judge the first correction and the loop gain about the pre-step value
+    # Judge the first correction about the pre-step value, and take the response against the twin
     pre = float(np.mean(errors[COUNTED[0]:COUNTED[-1] + 1]))
     pre_vctrl = float(np.mean(vctrl_at[COUNTED[0]:COUNTED[-1] + 1]))
     sign = lockcheck.first_correction(errors[STEP_CYCLE], errors[STEP_CYCLE + 1], pre)
-    gain = agreement.loop_gain(errors[STEP_CYCLE:], pre)
+    response = {"errors_s": (errors - twin_errors)[STEP_CYCLE:], "vctrl_v": (vctrl_at - twin_vctrl)[STEP_CYCLE:],
+                "pre_error_s": 0.0, "pre_vctrl_v": 0.0}
+    gain = agreement.loop_gain(response["errors_s"], 0.0)
 
     figures = {
         "locked": float(count_ok and sign == 1.0),
@@ -196,21 +325,25 @@ def transistor_run(corner, band, pump, settled, log=print):
         "min_half_period_ratio": shortest,
         "transistor_start_error_ps": float(errors[0] * 1e12),
         "transistor_pre_error_ps": float(pre * 1e12),
+        "transistor_counted_spread_ps": float(np.ptp(errors[COUNTED[0]:COUNTED[-1] + 1]) * 1e12),
         "transistor_step_error_ps": float(errors[STEP_CYCLE] * 1e12),
         "transistor_first_correction_ps": float((errors[STEP_CYCLE + 1] - pre) * 1e12),
         "transistor_pre_vctrl_v": pre_vctrl,
-        "transistor_refp_path_ps": float((refp[0] - source - SOURCE_MID) * 1e12),
-        "transistor_steps": float(steps),
-        "transistor_cpu_s": cpu,
-        "transistor_ref_cycles": float(stop / period),
+        "transistor_pump_start_vctrl_v": pump_start_vctrl,
+        "transistor_twin_drift_ps": float((twin_errors[-1] - pre) * 1e12),
+        "transistor_refp_path_ps": float((refp[0] - found["source"] - SOURCE_MID) * 1e12),
+        "transistor_steps": float(found["steps"]),
+        "transistor_cpu_s": found["cpu_s"],
+        "transistor_twin_cpu_s": twin["cpu_s"],
+        "transistor_ref_cycles": float(found["stop"] / period),
         "transistor_minutes": (time.time() - started) / 60,
     }
-    response = {"errors_s": errors[STEP_CYCLE:], "vctrl_v": vctrl_at[STEP_CYCLE:],
-                "pre_error_s": pre, "pre_vctrl_v": pre_vctrl}
     log("transistor: DIV - REFD (ps) " + " ".join(f"{e * 1e12:.2f}" for e in errors)
         + f"; counts {counts.tolist()}, first correction {figures['transistor_first_correction_ps']:+.2f} ps "
-        f"after a {figures['transistor_step_error_ps'] - figures['transistor_pre_error_ps']:+.2f} ps step cycle, "
-        f"g_loop {gain:.3f}, DJ {jitter['dj_ps']:.2f} ps, {power:.3f} mW, {steps} steps, {cpu:.0f} s CPU")
+        f"after a {figures['transistor_step_error_ps'] - figures['transistor_pre_error_ps']:+.2f} ps step cycle; "
+        "against the twin (ps) " + " ".join(f"{e * 1e12:.2f}" for e in response["errors_s"])
+        + f", g_loop {gain:.3f}, DJ {jitter['dj_ps']:.2f} ps, {power:.3f} mW, {found['steps']} steps, "
+        f"{found['cpu_s']:.0f} s CPU")
     return figures, response
 
 
@@ -243,7 +376,7 @@ def measure(corner_name=None, with_model=True, log=print):
             side["slow"] = fitting.slow_check(corner["name"], search)
             if with_model:
                 begun = time.time()
-                side["figures"] = agreement.model_figures(corner["name"], band, pump, log=log)
+                side["figures"] = agreement.model_figures(corner["name"], band, pump, log=log, fitted=fitted)
                 side["step"] = agreement.model_step(corner["name"], side["figures"], band, pump, log=log)
                 side["minutes"] = (time.time() - begun) / 60
         except Exception as error:  # noqa: BLE001

@@ -79,8 +79,13 @@ class Session:
 
     def run_to(self, moment):
         """Run on to the first time point past moment (s) and pause there."""
-        verb = "resume" if self.started else "run"
-        text = self.command("delete all", f"stop when time > {moment:.6e}", verb)
+        # Clear the last stop only once running
+        # "delete all" also drops the deck's .save lines, and before the first run that would
+        # make ngspice keep every node and device vector.
+        if self.started:
+            text = self.command("delete all", f"stop when time > {moment:.6e}", "resume")
+        else:
+            text = self.command(f"stop when time > {moment:.6e}", "run")
         self.started = True
         if "condition met" not in text:
             self._save()

@@ -137,7 +137,7 @@ def _init_dir(folder, name):
     return init
 
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!: measure)|error:(?! measure))|simulation\(s\) aborted|"
+ERROR = re.compile(r"^[ \t]*((Error|ERROR|Fatal|FATAL)\b(?!: measure)|error:(?! measure))|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
 

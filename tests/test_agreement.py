@@ -229,6 +229,42 @@ def test_pump_figures_refuse_a_code_outside_the_dac(code):
         agreement.pump_figures(points, grids, code)
 
 
+def test_given_pump_grids_give_the_currents_without_a_run():
+    points, grids, table = pump_grids()
+    found = agreement.pump_currents("tt_25c", 7, log=lambda text: None, grid=(points, grids))
+    assert found["cp_icp_up_ua"] == pytest.approx(1.02 * table[7])
+    assert found["cp_icp_dn_ua"] == pytest.approx(0.98 * table[7])
+
+
+def test_the_table_from_the_grids_averages_up_and_down():
+    import cp
+    points, grids, table = pump_grids()
+    assert cp.table_from(points, grids) == pytest.approx(table.tolist())
+
+
+# Select run reuse
+
+SELECT = {"tff": 29.2, "gate": 4.8, "count_ok": True, "frequency": 4.6875e9, "code": 7}
+
+
+def test_a_given_select_run_gives_the_delays():
+    found = agreement.select_delays("tt_25c", log=lambda text: None, found=SELECT)
+    assert found == {"selgen_div_tff_ps": 29.2, "selgen_sel_gate_ps": 4.8, "selgen_sel_div_count_ok": 1.0}
+
+
+def test_a_given_select_run_without_a_delay_fails():
+    with pytest.raises(MeasureError):
+        agreement.select_delays("tt_25c", log=lambda text: None,
+                                found={key: value for key, value in SELECT.items() if key != "tff"})
+
+
+@pytest.mark.parametrize("changed, same", [({}, True), ({"frequency": 2.5e9}, False), ({"code": 0}, False),
+                                           ({"frequency": "fast"}, False), ({"code": None}, False)])
+def test_only_the_n15_run_is_taken_again(changed, same):
+    assert agreement.same_select_run(SELECT | changed) is same
+    assert agreement.same_select_run({key: value for key, value in SELECT.items() if key != "code"}) is False
+
+
 # Model run
 
 def figures():

@@ -13,6 +13,7 @@ import spice  # noqa: E402
 VDD = 0.7
 RING = 214e-12
 PERIOD = 3.2e-9
+PATH = 160e-12
 
 
 class Record:
@@ -34,22 +35,84 @@ class Record:
         return {"time": self.time[kept], "v(xcore.n3)": self.n3[kept], "v(xcore.div)": self.div[kept]}
 
 
-def first(record):
-    return lock.first_injection(record, {"vdd": VDD}, PERIOD, 160e-12)
+def free(record):
+    return lock.free_run(record, {"vdd": VDD}, PERIOD)
 
 
-def test_first_injection_follows_the_divided_edge():
-    _, chosen, _, ring = first(Record([1.2e-9]))
+def test_free_run_stops_at_the_first_divided_edge():
+    now, div, _, ring = free(Record([1.2e-9]))
     assert ring == pytest.approx(RING, rel=1e-2)
-    assert chosen == pytest.approx(1.2e-9 + lock.NDIV * RING, abs=5e-12)
+    assert now == pytest.approx(lock.FIRST_PAUSE, abs=2e-12)
+    assert div[-1] == pytest.approx(1.2e-9, abs=2e-12)
 
 
 def test_power_up_rise_before_the_ring_is_not_a_div_edge():
-    # A DIV rise at 1 ps, before the ring's first edge, must not set the first injection
-    _, chosen, _, _ = first(Record([1e-12, 1.657e-9]))
-    assert chosen == pytest.approx(1.657e-9 + lock.NDIV * RING, abs=5e-12)
+    # A DIV rise at 1 ps, before the ring's first edge, must not count
+    now, div, _, _ = free(Record([1e-12, 1.657e-9]))
+    assert now == pytest.approx(lock.FIRST_PAUSE + lock.LOOK_STEP, abs=2e-12)
+    assert div.tolist() == pytest.approx([1.657e-9], abs=2e-12)
 
 
 def test_no_div_edge_fails():
     with pytest.raises(spice.SimulationError):
-        first(Record([1e-12]))
+        free(Record([1e-12]))
+
+
+def test_early_edge_is_the_first_after_the_pump_may_start():
+    # DIV at 1.2 ns and every 15 ring periods (3.21 ns): 4.41 ns is the first edge after 4 ns
+    edge, source = lock.early_edge(1.5e-9, np.array([1.2e-9]), RING, PATH)
+    assert edge == pytest.approx(1.2e-9 + lock.NDIV * RING, abs=1e-15)
+    assert source + lock.SOURCE_MID + PATH == pytest.approx(edge + lock.START_LAG, abs=1e-15)
+
+
+def test_early_edge_waits_for_the_pump():
+    # With the pump held to 5 ns the early edge moves one DIV cycle on
+    edge, _ = lock.early_edge(1.5e-9, np.array([1.2e-9]), RING, PATH, earliest=5e-9)
+    assert edge == pytest.approx(1.2e-9 + 2 * lock.NDIV * RING, abs=1e-15)
+
+
+def test_early_edge_leaves_room_to_set_the_source():
+    # An edge 0.1 ns after the pause is too close for a REF path of 160 ps
+    edge, source = lock.early_edge(4.5e-9, np.array([4.6e-9 - lock.NDIV * RING]), RING, PATH)
+    assert edge == pytest.approx(4.6e-9 + lock.NDIV * RING, abs=1e-15)
+    assert source > 4.5e-9
+
+
+@pytest.mark.parametrize("div, ring", [(np.array([]), RING), (np.array([1.2e-9]), 0.0),
+                                       (np.array([1.2e-9]), np.nan)])
+def test_early_edge_refuses_no_div_edge_or_a_bad_period(div, ring):
+    with pytest.raises(spice.SimulationError):
+        lock.early_edge(1.5e-9, div, ring, PATH)
+
+
+def ring_edges(start, count, period=RING):
+    return start + period * np.arange(count)
+
+
+def test_next_edge_counts_n_ring_cycles_from_the_early_edge():
+    n3 = ring_edges(1.0e-9, 40)
+    div_edge = n3[10] + 25e-12
+    now = n3[14] + 10e-12
+    assert lock.next_edge(n3, div_edge, now, RING) == pytest.approx(n3[10 + lock.NDIV] + 25e-12, abs=1e-15)
+
+
+def test_next_edge_follows_the_latest_ring_phase():
+    # The ring's edges after the early REF edge come 5 ps late, and the prediction moves with them
+    n3 = ring_edges(1.0e-9, 20)
+    n3[12:] += 5e-12
+    div_edge = n3[10] + 25e-12
+    now = n3[16] + 10e-12
+    expected = n3[10] + lock.NDIV * RING + 25e-12 + 5e-12
+    assert lock.next_edge(n3, div_edge, now, RING) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("count, div_edge, now", [
+    (40, 0.9e-9, 2e-9),
+    (11, 1.0e-9 + 10 * RING + 300e-12, 4e-9),
+    (40, 1.0e-9 + 10 * RING + 25e-12, 1.0e-9 + 26 * RING),
+])
+def test_next_edge_refuses_a_div_edge_it_cannot_place(count, div_edge, now):
+    # no N3 edge before DIV, a ring that stopped before DIV, or the next DIV edge already past
+    with pytest.raises(spice.SimulationError):
+        lock.next_edge(ring_edges(1.0e-9, count), div_edge, now, RING)
+
