@@ -52,6 +52,12 @@ PUMP_AFTER = 0.1e-9
 # The early REF pulse is short, so it has fallen by the pump's start and REF can be placed again
 # without a step in the source.
 EARLY_WIDTH = 0.3e-9
+# Time the ring again this long after the pump's start. The start moves VCTRL by up to 0.4 mV
+# (ff_m40c), which slowed the ring by 0.4 ps a period and put the first injection 4 ps off the
+# settled error when it was planned from the ring before the start. The falling REFP edge of the
+# early pulse moves the ring's edges by up to 4 ps, so only the ring edges after it are timed.
+RETIME = 1.5e-9
+TIMED = 4
 SOURCE_LEAD = 20e-12
 SOURCE_MID = settling.SOURCE_MID
 PAIR_WINDOW = 200e-12
@@ -144,6 +150,19 @@ def early_edge(now, div, ring_period, path_refd, earliest=PUMP_EARLIEST):
     return float(candidates[index]), float(sources[index])
 
 
+def ring_period_after(n3, since, intervals=TIMED):
+    """Mean of the ring's last periods, all after since.
+
+    An even number of periods, because the ring's periods alternate by about 1 ps.
+    """
+    n3 = np.asarray(n3, dtype=float)
+    later = n3[n3 > since]
+    if later.size < intervals + 1:
+        raise spice.SimulationError(f"{later.size} N3 edges after {since * 1e9:.4f} ns, "
+                                    f"{intervals + 1} are needed to time the ring")
+    return float((later[-1] - later[-1 - intervals]) / intervals)
+
+
 def next_edge(n3, div_edge, now, ring_period):
     """Predicted time of the DIV edge after div_edge.
 
@@ -199,20 +218,31 @@ def drive(corner, folder, text, name, path_refd, target, stepped, log=print):
         if paired.size != 1:
             raise spice.SimulationError(f"{paired.size} DIV edges near the early one due at {due * 1e9:.4f} ns")
 
-        # Start the pump and injection, and place REF so the first injection meets the settled error
+        # Start the pump, then time the ring again after the early REFP edge has fallen
+        begin = now
+        run.alter("@vrun[pulse]", [0.0, vdd, begin + SOURCE_LEAD, 15e-12, 15e-12, 1.0, 2.0])
+        run.run_to(begin + RETIME)
+        vectors = run.vectors()
+        now = float(vectors["time"][-1])
+        falls = edges(vectors, "v(xcore.refp)", half, "fall")
+        falls = falls[falls > early]
+        if falls.size == 0:
+            raise spice.SimulationError(f"REFP has not fallen {RETIME * 1e9:.1f} ns after the pump's start")
         n3 = edges(vectors, "v(xcore.n3)", half)
-        ring_period = float(np.median(np.diff(n3[-5:])))
+        ring_period = ring_period_after(n3, falls[0])
+
+        # Arm injection and place REF so the first injection meets the settled error
         chosen = next_edge(n3, float(paired[0]), now, ring_period)
         if chosen - now < ARM_LEAD:
             raise spice.SimulationError(f"INJ_EN would rise only {(chosen - now) * 1e12:.0f} ps before "
                                         "the first injection")
         source = chosen - target - path_refd - SOURCE_MID
         run.alter("@vref[pulse]", ref_pulse(vdd, source, period))
-        run.alter("@vrun[pulse]", [0.0, vdd, now + SOURCE_LEAD, 15e-12, 15e-12, 1.0, 2.0])
         run.alter("@vinject[pulse]", [0.0, vdd, now + SOURCE_LEAD, 15e-12, 15e-12, 1.0, 2.0])
-        say(f"transistor: early DIV edge {(paired[0] - due) * 1e12:+.2f} ps from its prediction; "
-            f"pump and INJ_EN on at {now * 1e9:.3f} ns, first injection on the DIV edge due at "
-            f"{chosen * 1e9:.4f} ns with DIV {target * 1e12:+.2f} ps from REFD")
+        say(f"transistor: early DIV edge {(paired[0] - due) * 1e12:+.2f} ps from its prediction; pump on at "
+            f"{begin * 1e9:.3f} ns, ring period {ring_period * 1e12:.2f} ps after it; INJ_EN on at "
+            f"{now * 1e9:.3f} ns, first injection on the DIV edge due at {chosen * 1e9:.4f} ns with DIV "
+            f"{target * 1e12:+.2f} ps from REFD")
 
         # Step the REF phase while REF is low before the step edge
         run.run_to(source + (STEP_CYCLE - 0.25) * period)
@@ -224,7 +254,7 @@ def drive(corner, folder, text, name, path_refd, target, stepped, log=print):
             + (CYCLES - 1) * period + TAIL
         run.run_to(stop)
         return {"vectors": run.vectors(), "cpu_s": run.cpu_seconds(), "steps": run.steps(),
-                "source": source, "begin": now, "stop": stop}
+                "source": source, "begin": begin, "stop": stop}
 
 
 def cycles_of(found, corner):

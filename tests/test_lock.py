@@ -116,3 +116,17 @@ def test_next_edge_refuses_a_div_edge_it_cannot_place(count, div_edge, now):
     with pytest.raises(spice.SimulationError):
         lock.next_edge(ring_edges(1.0e-9, count), div_edge, now, RING)
 
+
+
+def test_ring_period_after_averages_an_even_number_of_alternating_periods():
+    # Periods alternate 213.5 / 214.5 ps; a 4 ps shift before since must not count
+    steps = np.tile([213.5e-12, 214.5e-12], 10)
+    steps[3] -= 4e-12
+    n3 = 1e-9 + np.concatenate([[0.0], np.cumsum(steps)])
+    assert lock.ring_period_after(n3, n3[5]) == pytest.approx(214e-12, abs=1e-16)
+
+
+def test_ring_period_after_needs_enough_edges():
+    n3 = 1e-9 + RING * np.arange(10)
+    with pytest.raises(spice.SimulationError):
+        lock.ring_period_after(n3, n3[6])
