@@ -30,13 +30,13 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. Figures in bold miss their row, and every such row is open in
-`signoff/pending` with its reason. The ring and the tt_25c and ss_125c loop figures come from a
-clean-clone run of `.ci/run` on commit ef98dac, which was stopped after its rows (so no fault ran)
+`signoff/pending` with its reason. The ring figures come from a clean-clone run of `.ci/run` on
+commit ef98dac, which was stopped after its rows (so no fault ran)
 because two benches failed in it: the blocks bench at tt_25c and ss_125c, where the detector's
 SDLY sweep ran past its 10-minute cap, and the loop bench at ff_m40c, which took a DIV crossing at
 power-up for the first divided edge. Both are mended in the commits after it, and no clean-clone
-run of those has completed yet. The ff_m40c loop figures come from `benches/run.py loop ff_m40c`
-on commit c4290ca, and the model rows from the runs named in the last column.
+run of those has completed yet. The loop figures come from `benches/run.py loop CORNER` on commit
+2253269, and the model rows from the runs named in the last column.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run |
 |---|---|---|---|---|---|
@@ -44,9 +44,9 @@ on commit c4290ca, and the model rows from the runs named in the last column.
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.51 | 10.19 | `ring`, ef98dac |
 | least band overlap (%) | ≥ 8 | 93.8 | 31.6 | 206.3 | `ring`, ef98dac |
 | lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, transistor run |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **10.95** | 4.02 | **21.0** | `loop`, transistor run |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.60 | | | `loop`, transistor run |
-| model against transistors, 20 ps REF step (%) | ≤ 20 | **87.6** | **99.1** | **108.9** | `loop`, transistor run against model |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **8.01** | 4.44 | **12.0** | `loop`, transistor run, 2253269 |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.60 | | | `loop`, transistor run, 2253269 |
+| model against transistors, 20 ps REF step (%) | ≤ 20 | 6.3 | 15.2 | 15.2 | `loop`, transistor run and twin against model, 2253269 |
 | tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.81 | **44.6** | `blocks`, model (tt and ff: CI run of 113700d; ss: `signoff sim` of 68b7f1a) |
 | supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 7.3 | 26.6 | 10.2 | `blocks`, model (as above) |
 | random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | **4.10** | `blocks`, noise budget, estimate (as above) |
@@ -59,10 +59,12 @@ on commit c4290ca, and the model rows from the runs named in the last column.
 The lock, DJ and power rows come from the specification's two-run form of the loop bench: a
 settling run with the pump, filter, bias, detector and reference path on transistors around a
 Verilog-A oscillator and divider fitted to the core, then ten REF cycles of the whole loop on
-transistors, started from the settled VCTRL and carrying a 20 ps REF step. The ten cycles do not
-start in lock yet, because the pump's first pulse moves VCTRL by about 0.5 mV more than the error
-asks, so their DJ, their loop gain and the step comparison with the model are not yet figures of
-the design (see the datasheet, The loop bench and its CPU cost). The whole transistor loop
+transistors, started from the settled VCTRL and carrying a 20 ps REF step. The loop's step
+response is the run less an unstepped twin of it. The lock, DJ, power and step rows come from
+`benches/run.py loop CORNER` on commit 2253269. At tt_25c the ten cycles start in lock, while at
+ss_125c and ff_m40c the core locks at a higher VCTRL than the settling run's fitted model, so
+their counted cycles still move and the step row stays open (see the datasheet, The loop bench
+and its CPU cost). The whole transistor loop
 (`make loop-full`) locks at every corner with DJ of 3.32, 1.18 and 5.59 ps at mid TRIM; the
 datasheet gives its figures.
 

@@ -314,11 +314,19 @@ the name of the run that made it.
    cycles, or after 40 cycles, and `settle_settled` says which. Its settled VCTRL and C1 voltage
    start the transistor run.
 3. Transistor run (`transistor_*` and the row figures). The whole core (benches/loop.sp with
-   circuits/mdll_core.sp) starts at the settled VCTRL with the pump and bias at their operating
-   point there. It runs free until DIV has risen, then INJ_EN rises, REF is placed so that the
-   first REFD edge comes 10 ps after the next DIV edge, and the pump starts half a REF cycle later.
-   Ten REF cycles follow: one to start, two counted, the 20 ps REF step (the corner's
-   phase_step_s) and six of response.
+   circuits/mdll_core.sp) starts at the settled VCTRL, held by the preset, with the pump and bias
+   at their operating point there. It runs free until DIV has risen. One short REF pulse then
+   lands 10 ps after a later DIV edge, no earlier than 4 ns, so that the PFD ends the pair idle,
+   and the pump starts 0.1 ns after that REFD edge. The ring is timed again 1.5 ns later, INJ_EN
+   rises, and REF is placed so that the first injection, one DIV cycle after the early pair, meets
+   the settled DIV − REFD. Ten REF cycles follow: one to start, two counted, the 20 ps REF step
+   (the corner's phase_step_s) and six of response. An unstepped twin of the run goes beside it
+   in a second ngspice process. The two are one transient up to the step, and the step response
+   is the stepped run less the twin.
+
+The pump does not start cleanly (see the failures page, Pump: start transient after CP_EN). The
+first pulse after the pump's start therefore comes 3 ns after it rather than 1.6 ns, and the
+twin takes the pump's settling and any drift of the loop out of the step response.
 
 Both runs are single transients in ngspice's pipe mode, paused to read the waveforms and to move
 REF, the preset and the enables, so no part of a run is simulated twice. The pump's matching loop
@@ -333,9 +341,11 @@ collapses. The transistor run keeps the whole loop's 2 ps step limit.
 | `count_ok`, `sign_ok` | transistor | the two parts of `locked` |
 | `dj_ps` | transistor | injected CLKOUT cycle against the mean cycle, over the counted cycles |
 | `power_mw` | transistor | supply power over the counted cycles |
-| `g_loop` | transistor | 1 − e[k+1]/e[k] over the six response cycles, e taken about the run's own pre-step DIV − REFD (least-squares ratio) |
+| `g_loop` | transistor and twin | 1 − e[k+1]/e[k] over the six response cycles, e taken as the stepped run's DIV − REFD less the twin's (least-squares ratio) |
 | `g_model` | model | the model's g at the same band and pump code |
-| `step_err_pct` | transistor against model | the larger of the VCTRL and DIV − REFD differences of the step responses, each over its transistor peak |
+| `step_err_pct` | transistor and twin against model | the larger of the VCTRL and DIV − REFD differences of the step responses, each over its transistor peak |
+| `transistor_counted_spread_ps` | transistor | the difference of the two counted cycles' DIV − REFD |
+| `transistor_twin_drift_ps` | twin | the twin's last DIV − REFD less the counted cycles' mean, the loop's own drift over the response |
 | `settle_error_ps`, `settle_vctrl_v` | settling | mean DIV − REFD over the settled cycles, and VCTRL a quarter REF cycle before the last REFD edge |
 
 The correction's sign is judged about the mean DIV − REFD of the two counted cycles. A REF step
@@ -343,38 +353,52 @@ that delays REFD takes DIV − REFD of the step cycle below that value, and a lo
 takes the next cycle above it. A loop that runs but does not lock prints `locked = 0`, and a
 simulation that fails ends the bench with an error.
 
-The table holds `make loop` runs of commit 1efcab7 (ff_m40c: `benches/run.py loop ff_m40c` of c4290ca, after the rest-point and first-edge repairs) on this machine (schematic, model where a
-figure says so), with other simulations sharing the cores.
+The table holds `benches/run.py loop CORNER` runs of commit 2253269 on this machine (schematic,
+model where a figure says so). The tt_25c run shared the machine with the ff_m40c run, and the
+ff_m40c run also with the ss_125c run, with no other simulation running.
 
 | figure | run | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|---|
 | lock band, PDAC (the bench's picks) | fitting | 01010, 1 | 00101, 6 | 10000, 0 |
-| core at 0.200 / 0.325 / 0.450 V (GHz) | fitting | 2.641 / 4.738 / 5.537 | 3.611 / 4.701 / 5.093 | 1.755 / 4.630 / 5.951 |
-| N = 15 lock point (V), K_f (/V) | fitting | 0.3204, 2.55 | 0.3225, 1.29 | 0.3281, 3.51 |
-| N = 8 lock point | fitting | band 11111 does not start | band 10111, window too short (see failures) | band 11111 does not start |
-| DIV after N3, mux REF path, SEL gate (ps) | fitting | 30.23, 21.92, 4.79 | 39.36, 22.94, 6.27 | 23.68, 22.34, 4.05 |
-| REF cycles, settled from cycle | settling | 12, 6 | 12, 4 | 16, 10 |
-| settled DIV − REFD (ps), VCTRL (V) | settling | 4.85, 0.3189 | −3.82, 0.3207 | 5.32, 0.3272 |
+| core at 0.200 / 0.325 / 0.450 V (GHz) | fitting | 2.643 / 4.738 / 5.537 | 3.617 / 4.701 / 5.093 | 1.755 / 4.630 / 5.951 |
+| N = 15 lock point (V), K_f (/V) | fitting | 0.3204, 2.55 | 0.3225, 1.28 | 0.3282, 3.51 |
+| N = 8 lock point | fitting | band 11111 does not start | band 10111, 0.3792 V, K_f 0.76 /V | band 11111 does not start |
+| DIV after N3, mux REF path, SEL gate (ps) | fitting | 30.23, 21.92, 4.94 | 40.04, 22.94, 6.31 | 23.68, 22.34, 4.05 |
+| REF cycles, settled from cycle | settling | 8, 2 | 12, 5 | 16, 10 |
+| settled DIV − REFD (ps), VCTRL (V) | settling | 4.45, 0.3189 | −3.85, 0.3208 | 5.32, 0.3272 |
 | locked (count, sign) | transistor | 1 (1, 1) | 1 (1, 1) | 1 (1, 1) |
-| DIV − REFD, start / counted / step / response (ps) | transistor | −5.5 / 7.1, 11.0 / −11.0 / 13.0, 10.9, 9.7, 8.6, 7.7, 6.9 | −4.4 / 0.5, −1.4 / −22.4 / 2.3, 0.5, −0.3, −1.0, −1.5, −1.9 | −7.4 / 13.3, 27.1 / 1.3 / 25.2, 18.3, 16.0, 13.2, 11.5, 10.0 |
-| DJ of the injected cycle, mid TRIM (ps) | transistor | 11.16 | 4.46 | 21.03 |
-| power (mW) | transistor | 0.600 | 0.521 | 0.771 |
-| g_loop, g_model | transistor, model | 0.452, 0.212 | 0.528, 0.230 | −0.036, 0.339 |
-| step_err_pct | transistor against model | 89.2 | 114.8 | 108.9 |
-| time steps, CPU (s), REF cycles | settling | 10,789, 189, 12 | 10,522, 108, 12 | 31,988, 301, 16 |
-| time steps, CPU (s), REF cycles | transistor | 17,612, 828, 11.0 | 17,612, 750, 11.0 | 17,581, 787, 11.0 |
-| minutes: search, fit, settling, transistor (model beside) | all | 2.9, 4.0, 3.4, 14.1 (12.3) | 2.8, 3.0, 1.9, 12.7 (11.5) | not split |
-| minutes in all | all | 24.3 | 20.3 | 28.4 |
+| DIV − REFD, start / counted / step (ps) | transistor | 7.11 / 5.48, 5.70 / −15.42 | −1.03 / −0.11, −0.85 / −22.21 | 6.69 / 13.50, 10.11 / −11.89 |
+| VCTRL before the start and counted cycles' REFD (mV) | transistor | 318.698 / 318.987, 318.981 | 320.708 / 320.792, 320.981 | 326.855 / 327.047, 327.360 |
+| twin's drift over the response (ps) | twin | −1.62 | −2.61 | −4.64 |
+| response against the twin, step / six cycles (ps) | transistor and twin | −21.00 / 3.92, 3.04, 2.54, 2.10, 1.77, 1.48 | −20.84 / 4.46, 2.94, 2.39, 1.94, 1.57, 1.27 | −20.67 / 5.84, 4.39, 2.91, 1.38, 0.49, 0.02 |
+| DJ of the injected cycle, mid TRIM (ps) | transistor | 8.01 | 4.44 | 12.00 |
+| power (mW) | transistor | 0.601 | 0.521 | 0.773 |
+| g_loop, g_model | transistor and twin, model | 0.189, 0.191 | 0.263, 0.204 | 0.326, 0.339 |
+| step_err_pct (VCTRL, DIV − REFD) | against model | 6.3 (5.3, 6.3) | 15.2 (3.2, 15.2) | 15.2 (13.6, 15.2) |
+| time steps, CPU (s), REF cycles | settling | 7,799, 40, 8 | 10,516, 45, 12 | 31,988, 139, 16 |
+| time steps, CPU (s) of run and twin, REF cycles | transistor | 18,655, 341 and 341, 11.6 | 18,685, 357 and 361, 11.7 | 18,605, 373 and 360, 11.6 |
+| minutes: search, fit, settling, transistor (model beside) | all | 0.99, 0.89, 0.70, 5.73 (1.25) | 1.18, 0.88, 0.78, 6.06 (1.22) | 1.67, 0.97, 2.75, 6.76 (1.41) |
+| minutes in all | all | 8.3 | 8.9 | 12.8 |
 
-The transistor run does not start in lock yet. At tt_25c the first pumped cycle after the pump
-starts moves VCTRL down by 0.6 mV, about 0.5 mV more than its 7 ps error would, so the counted
-cycles still rise (7.1 and 11.0 ps) and the response falls towards the settling run's 4.85 ps after
-the step. At ss_125c the counted cycles sit about 3.5 ps above the settling run's −3.82 ps and the
-response falls towards it in the same way. The count and the sign of the first correction hold, but
-`g_loop` is taken about a pre-step value that is still moving and reads 0.45 and 0.53 against the
-model's 0.21 and 0.23, and the step comparison misses by 89 % and 115 %. DJ follows DIV − REFD at
-mid TRIM and is not a trimmed figure. See the failures page (Transistor run: kick at the pump's
-start).
+At tt_25c the ten transistor cycles start in lock. The counted cycles read 5.48 and 5.70 ps,
+1.0 to 1.3 ps above the settling run, with VCTRL flat within 6 µV, and the response against the
+twin gives g_loop 0.189 against the model's 0.191. At ss_125c and ff_m40c the core locks at a
+VCTRL well above the settling run's, at least 0.7 mV and 0.4 mV (the twins end at 321.57 mV, still
+rising, and 327.64 mV, against 320.84 and 327.23 mV), so the run starts that far from its own lock
+point. The counted cycles
+then move (0.74 ps apart at ss_125c with VCTRL rising 0.19 mV a cycle, 3.4 ps apart at ff_m40c),
+and only the twin keeps the step response clean. The step comparison passes at every corner, but
+at ff_m40c it read 20.4 % when the first injection met DIV 4 ps off the settled error (commit
+140a990), so its margin there depends on the start. The response of the transistors at ss_125c
+is faster than the model's (g_loop 0.263 against 0.204). DJ follows DIV − REFD at mid TRIM and is
+not a trimmed figure.
+
+The bench took 20 to 28 minutes a corner before and now takes 8 to 13, in part because the
+machine was quieter. The paused runs kept every vector of the core (see the failures page, Paused
+runs kept every vector). With the deck's own saves the transistor run takes 341 s of CPU for 11.6
+REF cycles at tt_25c, against 828 s for 11.0 before, when other simulations shared the cores. The
+model's block figures take the fitting pass's mux, select and pump decks rather than running them
+again, and the fitting pass runs three decks at a time.
 
 `make loop-full` keeps the whole transistor loop at N = 15 from the tune pass on, at the 2 ps
 step limit, for 32 REF cycles, with the lock test on the last 16 (about an hour a corner, run

@@ -162,6 +162,21 @@ The pump bench's pulse charges differ by 18 % at tt_25c (0.346 against 0.410 fC)
 0.396 fC at ff_m40c, and the charge with both pulses on rose to 0.04 to 0.07 fC. Charge injection
 from the 24-fin steering switches is the likely cause. This is open.
 
+### Pump: start transient after CP_EN
+
+When tracking starts (PRESET falls, CP_EN rises), the gates of the I_cp mirrors are switched from
+the rails onto up_ref and down_gate, and up_ref charges the up mirror's 80 fins with about an eighth
+of I_cp. In a deck of the pump, bias, filter and PFD alone at tt_25c, PDAC 1 (schematic, circuits of
+fbc5e76, a diagnostic deck that is not kept), the replica fell to
+0 V, the dump node sagged by about 60 mV for 3 ns and down_gate dipped by 9 mV. A PFD pulse 1.6 ns
+after the start moved VCTRL by −0.43 mV besides −0.10 mV at the start itself, about 20 times the
+correction for a 1 ps error. A pulse 3 ns after the start took back the start's −0.13 mV, and the
+charge of the next pulses at a fixed error was short of its final value by 52, 45, 18, 7 and 3 µV
+as the matching loop settled. The same deck settles in about two cycles at ss_125c (PDAC 6) and
+four at ff_m40c (PDAC 0, 0.27 mV at the start). The loop takes this up as a start-up error, so lock
+is not at risk, but the first REF cycles after CP_EN rises are not tracking cycles yet. This is
+open.
+
 ## Divider and select generator
 
 ### Select generator: SEL gate with a series pull-up
@@ -494,11 +509,46 @@ The transistor run of `make loop` at tt_25c (1efcab7) holds the preset and keeps
 the ring runs free, and releases both half a REF cycle after the first injection. The first UP and
 DN pulse after that, 1.6 ns later, dropped VCTRL by 0.6 mV against about 0.02 mV for its 7 ps error,
 and the later pulses followed the pump's gain again. The counted cycles therefore still moved (7.1
-and 11.0 ps), g_loop read 0.45 against the model's 0.21 and step_err_pct 89 %. The pump's nodes
-that the preset and CP_EN switch (the I_cp legs' gates and the steering commons) are not at their
-running values when the first pulse comes. Open. The fix to try is to time a REF edge onto the
-first DIV edge from a short pass before the run, so the PFD is idle early and the pump can start
-at least one REF cycle before the first injection.
+and 11.0 ps), g_loop read 0.45 against the model's 0.21 and step_err_pct 89 %.
+
+The kick comes from the pump's own start (see Pump: start transient after CP_EN), not from the
+PFD, which was idle. A pulse 1.6 ns after the start meets the sagging dump node, and the pump's
+charge at a fixed error then settles for about five REF cycles. The run now pairs one REF edge with
+a free-run DIV edge while the pump is held, starts the pump 0.1 ns after that REFD edge, times the
+ring again 1.5 ns later, and places the first injection one DIV cycle after the pair at the settled
+DIV − REFD. The step response is taken against an unstepped twin of the run, because the pump's
+settling still moves the loop by about 0.3 ps a cycle after the counted cycles. In
+`benches/run.py loop CORNER` of 2253269 (schematic) the counted cycles at tt_25c read 5.48 and
+5.70 ps (settled 4.45 ps) with VCTRL flat within 6 µV, g_loop 0.189 against the model's 0.191 and
+step_err_pct 6.3 %. At ss_125c and ff_m40c step_err_pct is 15.2 %, but the counted cycles still
+move (see Two-run form: the core locks above the settling run's VCTRL).
+
+### Two-run form: the core locks above the settling run's VCTRL
+
+The unstepped twins of the transistor runs above end at a VCTRL 0.3 mV (tt_25c, still rising),
+at least 0.7 mV (ss_125c, still rising) and 0.41 mV (ff_m40c) above the settling run's, and
+DIV − REFD ends 0.5, 0.8 and 1.8 ps away from it. The fitted model oscillator therefore locks at a
+lower VCTRL than the core, and the transistor run starts that far from its own lock point. At
+ss_125c the counted cycles read −0.11 and −0.85 ps with VCTRL rising 0.19 mV a cycle, and at
+ff_m40c 13.50 and 10.11 ps. The twin takes this drift out of the step response, but at ff_m40c
+step_err_pct read 20.4 % in a start that met DIV 4 ps off the settled error (140a990) and 15.2 %
+in the run above. This is open. The fitting pass times the ring 1.0 to 3.0 ns after power-up, when
+the bias may still be settling, which is one place to look.
+
+### Paused runs kept every vector
+
+The settling and transistor runs pause ngspice and clear the last stop with `delete all`, which
+also drops the deck's `.save` lines. The first pause did the same before the run began, so ngspice
+kept all 3,813 vectors of the core (570 MB by the end of the transistor run) and wrote them out at
+every pause. The first stop now goes in without `delete all`, and at tt_25c the transistor run took
+393 s of CPU for 11.6 REF cycles, against 828 s for 11.0 before.
+
+### Pump rest point: shunted retry not taken
+
+The error pattern of benches/spice.py began with `^\s*`, which also matches a blank line, so an
+ngspice error that followed a blank line was reported as an empty line. The pump's rest point at
+ff_m40c, PDAC 0, then raised without the retry with 10 GOhm shunts, since "Transient op failed" was
+not in the message. The pattern now allows spaces and tabs only.
 
 ### Whole loop: lock run stopped by the run helper's cap
 
