@@ -214,7 +214,7 @@ def cpu_table(runs, base=None):
                   key=lambda row: -row[2])
 
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!: measure)|error:(?! measure))|simulation\(s\) aborted|"
+ERROR = re.compile(r"^[ \t]*((Error|ERROR|Fatal|FATAL)\b(?!: measure)|error:(?! measure))|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
 
