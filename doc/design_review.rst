@@ -247,8 +247,11 @@ yet, the part is on the open list in ``signoff/pending``.
        correction after the step, each about its own run's pre-step value. The transistor run is
        ten REF cycles: one to start, two counted, the step and six of response.
      - ``loop`` bench: ``step_err_pct``, ``vctrl_err_pct``, ``div_err_pct``, ``locked`` (count
-       and sign of the first correction) at every corner. The ten cycles do not yet start in
-       lock (the pump's first pulse moves VCTRL), so ``step_err_pct`` stays on the open list.
+       and sign of the first correction) at every corner. The pump now starts a REF cycle before
+       the first injection, and the response is the run less an unstepped twin of it, because
+       the pump's own start transient lasts two to five REF cycles. At ss_125c and ff_m40c the
+       ten cycles still start off the core's own lock point (``loop_start_lock`` on the open
+       list).
    * - DR-40
      - CI time unreachable as written
      - The faults run after the rows, one after another, so the plan's bench caps summed to about
@@ -261,8 +264,8 @@ yet, the part is on the open list in ``signoff/pending``.
        alone could be picked.
      - ``g_loop`` = 1 − e[k+1]/e[k] over the response beside the model's g at the same code; the
        larger of the two comparisons is the row's figure.
-     - ``loop`` bench: ``g_loop`` and ``g_model`` at every corner. ``g_loop`` reads about twice
-       the model's g while the transistor run starts off lock.
+     - ``loop`` bench: ``g_loop`` and ``g_model`` at every corner, both taken on the response
+       against the unstepped twin.
    * - DR-42
      - loop bench over its cap
      - Ten transistor cycles at N = 8 as well would double the bench.
