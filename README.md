@@ -29,44 +29,42 @@ loop keeps the ring centred on N times the reference.
 
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
-Random jitter is an estimate. Figures in bold miss their row, and every such row is open in
-`signoff/pending` with its reason. The ring figures come from a clean-clone run of `.ci/run` on
-commit ef98dac, which was stopped after its rows (so no fault ran)
-because two benches failed in it: the blocks bench at tt_25c and ss_125c, where the detector's
-SDLY sweep ran past its 10-minute cap, and the loop bench at ff_m40c, which took a DIV crossing at
-power-up for the first divided edge. Both are mended in the commits after it, and no clean-clone
-run of those has completed yet. The loop figures come from `benches/run.py loop CORNER` on commit
-2253269, and the model rows from the runs named in the last column.
+Random jitter is an estimate. Every figure comes from one clean-clone run of `.ci/run` on commit
+bd2bc5e, which ended `SIGNOFF OPEN`. Figures in bold miss their row, and every such row is open in
+`signoff/pending` with its reason.
 
-| row | limit | tt_25c | ss_125c | ff_m40c | run |
+| row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | 1.20 | `ring`, ef98dac |
-| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.51 | 10.19 | `ring`, ef98dac |
-| least band overlap (%) | ≥ 8 | 93.8 | 31.6 | 206.3 | `ring`, ef98dac |
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | 1.20 | `ring`, schematic |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.51 | 10.19 | `ring`, schematic |
+| least band overlap (%) | ≥ 8 | 93.8 | 31.6 | 206.3 | `ring`, schematic |
 | lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, transistor run |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **8.01** | 4.44 | **12.0** | `loop`, transistor run, 2253269 |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.60 | | | `loop`, transistor run, 2253269 |
-| model against transistors, 20 ps REF step (%) | ≤ 20 | 6.3 | 15.2 | 15.2 | `loop`, transistor run and twin against model, 2253269 |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.05 | 10.81 | **44.6** | `blocks`, model (tt and ff: CI run of 113700d; ss: `signoff sim` of 68b7f1a) |
-| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 7.3 | 26.6 | 10.2 | `blocks`, model (as above) |
-| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | **4.10** | `blocks`, noise budget, estimate (as above) |
-| logic bench failures | 0 | 0 | | | `logic`, CI run of ea77d58 |
-| unknown outputs after reset | 0 | 0 | | | `logic`, CI run of ea77d58 |
-| mdll_ctrl routing violations | 0 | 0 | | | `flow`, routed layout, CI run of ea77d58 |
-| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.060 / 0.365 | | | `flow`, extracted parasitics, CI run of ea77d58 |
-| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, extracted parasitics, CI run of ea77d58 |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **8.01** | 4.44 | **12.0** | `loop`, transistor run |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.60 | | | `loop`, transistor run |
+| model against transistors, 20 ps REF step (%) | ≤ 20 | 6.3 | 15.2 | 15.2 | `loop`, transistor run and twin against the model |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.26 | 10.52 | **44.5** | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 8.4 | 27.1 | 8.6 | `blocks`, model |
+| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | **4.10** | `blocks`, noise budget, estimate |
+| logic bench failures | 0 | 0 | | | `logic` |
+| unknown outputs after reset | 0 | 0 | | | `logic` |
+| mdll_ctrl routing violations | 0 | 0 | | | `flow`, routed layout |
+| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.060 / 0.365 | | | `flow`, extracted parasitics |
+| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, extracted parasitics |
 
-The lock, DJ and power rows come from the specification's two-run form of the loop bench: a
+The mismatch, spur and cold-start rows print no figure yet, because the model's trim and the
+co-simulated control logic are not built. They are open in `signoff/pending`.
+
+The lock, DJ, power and step rows come from the specification's two-run form of the loop bench: a
 settling run with the pump, filter, bias, detector and reference path on transistors around a
 Verilog-A oscillator and divider fitted to the core, then ten REF cycles of the whole loop on
-transistors, started from the settled VCTRL and carrying a 20 ps REF step. The loop's step
-response is the run less an unstepped twin of it. The lock, DJ, power and step rows come from
-`benches/run.py loop CORNER` on commit 2253269. At tt_25c the ten cycles start in lock, while at
-ss_125c and ff_m40c the core locks at a higher VCTRL than the settling run's fitted model, so
-their counted cycles still move and the step row stays open (see the datasheet, The loop bench
-and its CPU cost). The whole transistor loop
-(`make loop-full`) locks at every corner with DJ of 3.32, 1.18 and 5.59 ps at mid TRIM; the
-datasheet gives its figures.
+transistors, started from the settled VCTRL and carrying a 20 ps REF step. The pump starts a REF
+cycle before the first injection, and the loop's step response is the run less an unstepped twin
+of it, because the pump's own start transient lasts two to five REF cycles. At tt_25c the ten
+cycles start in lock. At ss_125c and ff_m40c the core locks at a VCTRL 0.4 to 0.7 mV above the
+settling run's fitted model, so their counted cycles still move (see the datasheet, The loop
+bench and its CPU cost). DJ is taken at mid TRIM, since the trim logic is not co-simulated with
+the circuits. The whole transistor loop (`make loop-full`) locks at every corner with DJ of 3.32,
+1.18 and 5.59 ps at mid TRIM, and the datasheet gives its figures.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -86,7 +84,7 @@ Python 3.11 and `signoff`, the project's sign-off command. Python packages, pinn
 requirements.txt, go into `.venv` on the first `make`.
 
 Run the main job, the loop bench at the typical corner (fitting pass, settling run and the ten
-transistor cycles, about 25 minutes):
+transistor cycles, about 10 minutes on a quiet machine):
 
 ```
 make loop
@@ -103,30 +101,39 @@ make test
 off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`,
 and `SIGNOFF FAIL` stops CI.
 
-CI aims at 30 minutes and must stay within 60 with every fault. The table gives each bench's
-wall minutes a corner in the stopped clean-clone run of ef98dac on 8 cores, where signoff ran
-eight bench jobs at once in the order of signoff/mdll.toml and the block benches still ran at a
-lower priority. The ff_m40c loop waited about ten minutes for a free job.
+CI aims at 30 minutes and must stay within 60 with every fault. The clean-clone run of commit
+bd2bc5e on 8 cores with an empty HOME took 28 minutes for `make test` (1,660 s): 9 s of
+measurement tests, 1,310 s for the sign-off's rows and 339 s for its three faults. signoff ran
+at most eight bench jobs at once, so the ff_m40c loop bench started when the first ring bench had
+ended, and the three faults ran at the same time. The table gives each bench's wall minutes in
+that run.
 
 | bench | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| `ring` | 11.6 | 9.6 | 15.5 |
-| `loop` | 31.4 | 31.2 | failed after about 26 |
-| `blocks` | failed after about 50 | failed after about 50 | stopped |
+| `ring` | 7.7 | 6.0 | 10.7 |
+| `blocks` | 11.5 | 11.5 | 12.5 |
+| `loop` | 15.9 | 16.1 | 15.8 |
+| `logic` | 0.1 | | |
+| `flow` | 9.8 | | |
 
-That run's rows took over 50 minutes before any fault, so CI as it stands misses the 60-minute
-aim. The faults were not reached in it. The ring fault (`ring_msb_units`, bit B4 of the ring
-stages built from 32 units) was run alone at ss_125c with `signoff sim` on commit 0717d37, where
-it opened a gap between bands 01111 and 10000 (band_overlap −4.41 %) in 5.2 minutes. The whole
-transistor loop (`make loop-full`) takes 63 to 69 minutes a corner.
+| fault | row that catches it | figure on the fault | minutes |
+|---|---|---|---|
+| `logic_force_off_acq` | logic_bench | 4 failures | 0.1 |
+| `flow_hold_margin_sign` | flow_hold_fast | −0.013 ns | 5.3 |
+| `ring_msb_units` | band_overlap | −4.41 % at ss_125c | 5.6 |
+
+Each bench's cap in signoff/mdll.toml guards against a hung run and stays well above these
+minutes, because the same benches of commit fbc5e76 took up to 34 minutes (ring) and 48 minutes
+(loop) beside other simulations. The whole transistor loop (`make loop-full`) takes 63 to 69
+minutes a corner and runs outside CI.
 
 Other targets:
 
 | target | what it runs |
 |---|---|
 | `make ring CORNER=ss_125c` | the ring tuning bench alone at one corner (the range rows) |
-| `make blocks CORNER=ss_125c` | the block figures that the model reads at one corner, then the model and the noise budget |
-| `make block-sweeps CORNER=ss_125c` | the block sweeps that feed no row at one corner: detector, select generator, delay line, divider, pump and prescaler (each also alone, for example `make ipd`) |
+| `make blocks CORNER=ss_125c` | the block figures that the model and the review's checks read at one corner, then the model and the noise budget |
+| `make block-sweeps CORNER=ss_125c` | the longer block sweeps at one corner: detector, select generator, the delay line's 64 codes, the divider's toggle sweep, the pump's pulse and match runs and the prescaler (each also alone, for example `make ipd`) |
 | `make loop-full CORNER=tt_25c` | the whole transistor loop at a 2 ps step limit, 32 REF cycles (about an hour a corner) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
 | `make startup` | the start-up bench (latched ring, bias ramp) with FORCE held N + 2 REF cycles, at every corner (about 15 minutes a corner) |
