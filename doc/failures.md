@@ -724,3 +724,14 @@ workaround:
 
 Raising the two resistors to 10 mOhm brings Newton back to 2 iterations a step. The kit cells that
 signoff supplies cannot be edited, so the benches keep BUFx2 and BUFx4 off switching nodes instead.
+
+### CI run of fbc5e76: a bench past its cap
+
+The landing CI of commit fbc5e76 ended in `SIGNOFF FAIL` after 94 minutes. The part of its log
+that was kept shows only rows on the open list, so the item that failed is not known. The same
+rows run here from a clean clone beside other simulations ended `SIGNOFF OPEN` in 56 minutes, with
+the ring bench at ff_m40c taking 34 minutes against its 40-minute cap and the loop bench 48
+minutes against its 60. A bench past its cap on a busier or slower CI machine is the likely cause,
+though it is not confirmed. The blocks bench now runs only the bands about the lock points and no
+sweep that no row or check reads, the loop bench's paused runs keep only their saved vectors, and
+the ring and loop caps are 60 and 90 minutes. The clean-clone run of bd2bc5e then took 28 minutes.
