@@ -557,6 +557,12 @@ ring bench tunes 5 bands at tt_25c and ff_m40c and 8 at ss_125c, where the first
 4.6875 GHz band is one band off. The ring is the longest bench (2.5 to 6.4 minutes), then the noise
 bench and selgen.
 
+Commit d85caf2 put the detector, start-up and prescaler benches and selgen's SKIP, FORCE and
+release runs back into the bench, because the review's checks read them at every corner. With
+them, `signoff sim` of the blocks bench at ss_125c took 14.6 CPU minutes (the tree committed as
+d85caf2), and in the clean-clone CI run of bd2bc5e the bench took 11.5 to 12.5 minutes of wall
+time a corner beside the other benches (schematic).
+
 ### Figures before and after the cut
 
 Every figure that a row or the model reads, at the commits of the table above
