@@ -161,7 +161,7 @@ def table_from(points, grids):
 def measure(corner_name):
     """The DC table of every code, as the model reads it."""
     started = time.time()
-    points, grids = run_static("cp_match.sp", corner_name, MATCH_PROBES)
+    points, grids = match_grid(corner_name)
     try:
         figures, _ = match_figures(points, grids)
     except waveforms.MeasureError as error:
@@ -194,7 +194,6 @@ def full(corner_name):
 
 
 if __name__ == "__main__":
-    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
-    action = full if "full" in sys.argv[1:] else measure
-    for name, value in action(arguments[0] if arguments else "tt_25c").items():
+    action, corner_name = spice.command_line(sys.argv[1:], measure, full)
+    for name, value in action(corner_name).items():
         print(f"{name} = {value:.6g}")

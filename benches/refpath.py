@@ -216,7 +216,6 @@ def full(corner_name=None):
 
 
 if __name__ == "__main__":
-    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
-    action = full if "full" in sys.argv[1:] else measure
-    for name, value in action(arguments[0] if arguments else None).items():
+    action, corner_name = spice.command_line(sys.argv[1:], measure, full, default=None)
+    for name, value in action(corner_name).items():
         print(f"{name} = {value:.4g}")

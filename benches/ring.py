@@ -402,6 +402,25 @@ def refined_control(target, control, point):
     return float(control + (target - nominal) / slope)
 
 
+def refine(target, band, control, point):
+    """The lock point in band from its lock run at control: control voltage and place in the window."""
+    try:
+        refined = refined_control(target, control, point)
+        place = window_place(refined)
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"band {band:05b} for {target / 1e9:.4g} GHz: {error}") from None
+    print(f"ring: {target / 1e9:.4g} GHz in band {band:05b} at {refined:.4f} V, place {place:.2f}, "
+          f"K_f {point['kf_per_v']:.2f} /V", flush=True)
+    return {"band": band, "vctrl": refined, "place": place}
+
+
+def lock_figures(divide, curve, point):
+    """The figures of one lock point, named for its divide ratio."""
+    return {f"n{divide}_band": float(curve["band"]), f"n{divide}_vctrl": curve["vctrl"],
+            f"n{divide}_place": curve["place"], f"n{divide}_kf_per_v": point["kf_per_v"],
+            f"n{divide}_ks_per_v": point["ks_per_v"], f"n{divide}_ghz": point["lock_ghz"],
+            f"n{divide}_power_mw": point["power_mw"]}
+
 def write_bands(path, table, measured):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -562,21 +581,16 @@ def model_figures(corner_name=None):
     band = chosen[top]
     try:
         control, _ = lock_control(targets[top], TUNE_VOLTS, measured[band])
-        point = lock_point(folders, band, control, supply, f"lock{top}", bias_start(folders, control))
-        refined = refined_control(targets[top], control, point)
-        place = window_place(refined)
     except waves.MeasureError as error:
         raise spice.SimulationError(f"band {band:05b} for {targets[top] / 1e9:.4g} GHz: {error}") from None
+    point = lock_point(folders, band, control, supply, f"lock{top}", bias_start(folders, control))
+    curve = refine(targets[top], band, control, point)
     skew, mux_delay = mux_skew(folders, band)
-    print(f"ring: {targets[top] / 1e9:.4g} GHz in band {band:05b} at {refined:.4f} V, place {place:.2f}, "
-          f"K_f {point['kf_per_v']:.2f} /V; {targets[DIVIDES[0]] / 1e9:.4g} GHz in band "
-          f"{chosen[DIVIDES[0]]:05b} ({time.time() - started:.0f} s)", flush=True)
+    print(f"ring: {targets[DIVIDES[0]] / 1e9:.4g} GHz in band {chosen[DIVIDES[0]]:05b} "
+          f"({time.time() - started:.0f} s)", flush=True)
 
-    figures = {"lock_band": float(band), "lock_vctrl": refined, **point,
-               f"n{top}_band": float(band), f"n{top}_vctrl": refined, f"n{top}_place": place,
-               f"n{top}_kf_per_v": point["kf_per_v"], f"n{top}_ks_per_v": point["ks_per_v"],
-               f"n{top}_ghz": point["lock_ghz"], f"n{top}_power_mw": point["power_mw"],
-               f"n{DIVIDES[0]}_band": float(chosen[DIVIDES[0]]),
+    figures = {"lock_band": float(band), "lock_vctrl": curve["vctrl"], **point,
+               **lock_figures(top, curve, point), f"n{DIVIDES[0]}_band": float(chosen[DIVIDES[0]]),
                "mux_skew_ps": skew, "mux_delay_ps": mux_delay, "bands_measured": float(len(measured))}
     for index in sorted(measured):
         for key, value in zip(("lo", "preset", "hi"), measured[index]):
@@ -761,17 +775,7 @@ def table_figures(folders, table, supply):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         points = dict(zip(targets, pool.map(point, targets)))
-    curves = {}
-    for divide, target in targets.items():
-        band, control = guesses[divide]
-        try:
-            control = refined_control(target, control, points[divide])
-            place = window_place(control)
-        except waves.MeasureError as error:
-            raise spice.SimulationError(f"band {band:05b} for {target / 1e9:.4g} GHz: {error}") from None
-        curves[divide] = {"band": band, "vctrl": control, "place": place}
-        print(f"ring: {target / 1e9:.4g} GHz in band {band:05b} at {control:.4f} V, place {place:.2f}, "
-              f"K_f {points[divide]['kf_per_v']:.2f} /V", flush=True)
+    curves = {divide: refine(target, *guesses[divide], points[divide]) for divide, target in targets.items()}
     skew, mux_delay = mux_skew(folders, curves[DIVIDES[-1]]["band"])
 
     try:
@@ -790,11 +794,7 @@ def table_figures(folders, table, supply):
         **points[top],
     }
     for divide in DIVIDES:
-        curve, point = curves[divide], points[divide]
-        figures |= {f"n{divide}_band": float(curve["band"]), f"n{divide}_vctrl": curve["vctrl"],
-                    f"n{divide}_place": curve["place"], f"n{divide}_kf_per_v": point["kf_per_v"],
-                    f"n{divide}_ks_per_v": point["ks_per_v"], f"n{divide}_ghz": point["lock_ghz"],
-                    f"n{divide}_power_mw": point["power_mw"]}
+        figures |= lock_figures(divide, curves[divide], points[divide])
     figures["mux_skew_ps"] = skew
     figures["mux_delay_ps"] = mux_delay
     for index, row in enumerate(table):

@@ -308,7 +308,6 @@ def full(corner_name, workers=1):
 
 
 if __name__ == "__main__":
-    arguments = [argument for argument in sys.argv[1:] if argument != "full"]
-    action = full if "full" in sys.argv[1:] else measure
-    for key, value in action(arguments[0] if arguments else "tt_25c").items():
+    action, corner_name = spice.command_line(sys.argv[1:], measure, full)
+    for key, value in action(corner_name).items():
         print(f"{key} = {value:.6g}")

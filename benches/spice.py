@@ -43,6 +43,11 @@ def rundir(corner_name=None):
     return Path(given) if given else ROOT / "build" / "runs" / (corner_name or corner()["name"])
 
 
+def command_line(arguments, measure, full, default="tt_25c"):
+    """A bench script's entry and corner from its arguments: a corner, and "full" for the long sweeps."""
+    corners = [argument for argument in arguments if argument != "full"]
+    return (full if "full" in arguments else measure), (corners[0] if corners else default)
+
 def workdir(name, corner_name=None):
     """A run folder: inside signoff's own where it gives one, else under build/runs."""
     folder = rundir(corner_name) / name

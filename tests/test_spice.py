@@ -261,3 +261,17 @@ def test_cpu_table_adds_runs_of_one_deck():
     assert rows[1] == ("cp-match", "cp_match", 5.0, 6.0, 1)
     assert rows[2][0] == "/elsewhere/x"
     assert spice.cpu_table([]) == []
+
+
+def test_command_line_picks_the_entry_and_the_corner():
+    def short(corner):
+        return corner
+
+    def long(corner):
+        return corner
+
+    assert spice.command_line(["ss_125c"], short, long) == (short, "ss_125c")
+    assert spice.command_line(["full", "ff_m40c"], short, long) == (long, "ff_m40c")
+    assert spice.command_line(["ff_m40c", "full"], short, long) == (long, "ff_m40c")
+    assert spice.command_line([], short, long) == (short, "tt_25c")
+    assert spice.command_line(["full"], short, long, default=None) == (long, None)
