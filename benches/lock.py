@@ -93,7 +93,7 @@ def edges(vectors, name, level, edge="rise"):
 
 # ---- transistor run
 
-def deck(folder, preset, stop):
+def deck(preset, stop):
     text = (spice.ROOT / "benches" / "loop.sp").read_text()
     params = {"vpre": f"{preset:.6f}", "max_step": STEP, "stop_time": f"{stop:g}"}
     lines = [f".param {key}={value}" for key, value in params.items()]
@@ -296,7 +296,7 @@ def transistor_run(corner, band, pump, settled, log=print):
     limit = PUMP_EARLIEST + (CYCLES + 4) * period
     path_refd = settled["settle_refd_path_ps"] * 1e-12
     target = settled["settle_error_ps"] * 1e-12
-    text = deck(folders[0], vctrl, limit)
+    text = deck(vctrl, limit)
 
     # Run the stepped run and its twin at once
     with ThreadPoolExecutor(2) as pool:
