@@ -30,7 +30,7 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. Every figure comes from one clean-clone run of `.ci/run` on commit
-bd2bc5e, which ended `SIGNOFF OPEN`. Figures in bold miss their row, and every such row is open in
+0399a9b, which ended `SIGNOFF OPEN` (a run of bd2bc5e gave the same figures). Figures in bold miss their row, and every such row is open in
 `signoff/pending` with its reason.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
@@ -102,25 +102,26 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list in `si
 and `SIGNOFF FAIL` stops CI.
 
 CI aims at 30 minutes and must stay within 60 with every fault. The clean-clone run of commit
-bd2bc5e on 8 cores with an empty HOME took 28 minutes for `make test` (1,660 s): 9 s of
-measurement tests, 1,310 s for the sign-off's rows and 339 s for its three faults. signoff ran
+0399a9b on 8 cores with an empty HOME took 30 minutes for `make test` (1,828 s): 9 s of
+measurement tests, 1,460 s for the sign-off's rows and 356 s for its three faults. A run of
+bd2bc5e took 1,660 s. signoff ran
 at most eight bench jobs at once, so the ff_m40c loop bench started when the first ring bench had
 ended, and the three faults ran at the same time. The table gives each bench's wall minutes in
 that run.
 
 | bench | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| `ring` | 7.7 | 6.0 | 10.7 |
-| `blocks` | 11.5 | 11.5 | 12.5 |
-| `loop` | 15.9 | 16.1 | 15.8 |
+| `ring` | 8.3 | 6.5 | 11.6 |
+| `blocks` | 12.1 | 12.6 | 13.5 |
+| `loop` | 17.4 | 17.4 | 17.7 |
 | `logic` | 0.1 | | |
-| `flow` | 9.8 | | |
+| `flow` | 10.4 | | |
 
 | fault | row that catches it | figure on the fault | minutes |
 |---|---|---|---|
 | `logic_force_off_acq` | logic_bench | 4 failures | 0.1 |
-| `flow_hold_margin_sign` | flow_hold_fast | −0.013 ns | 5.3 |
-| `ring_msb_units` | band_overlap | −4.41 % at ss_125c | 5.6 |
+| `flow_hold_margin_sign` | flow_hold_fast | −0.013 ns | 5.5 |
+| `ring_msb_units` | band_overlap | −4.41 % at ss_125c | 5.9 |
 
 Each bench's cap in signoff/mdll.toml guards against a hung run and stays well above these
 minutes, because the same benches of commit fbc5e76 took up to 34 minutes (ring) and 48 minutes
