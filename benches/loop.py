@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import behavioural  # noqa: E402
 import measure as waveforms  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
@@ -357,7 +358,14 @@ def measure(corner_name, folder=None, band=None, preset=None, injections=INJECTI
         gain_per_cycle = 1 - np.exp(np.mean(np.diff(np.log(left))))
     else:
         gain_per_cycle = (cost["free_error"] + offset - (error[1] - settled)) / (error[0] - settled)
-    figures["bandwidth_mhz"] = float(gain_per_cycle / period / (2 * np.pi) * 1e-6)
+    figures["pump_gain_loop"] = float(gain_per_cycle)
+    # Give the row's closed-loop -3 dB, and no bandwidth where the reading is not a stable loop
+    if 0 < gain_per_cycle < 2:
+        figures["bandwidth_mhz"] = float(behavioural.closed_loop_3db(gain_per_cycle, 1 / period) * 1e-6)
+    else:
+        print(f"loop: g = {gain_per_cycle:.3f} from the lock transient is not a stable loop, no bandwidth given",
+              file=sys.stderr, flush=True)
+        figures["bandwidth_mhz"] = float("nan")
     figures["path_offset_ps"] = float(offset * 1e12)
     figures["pass_drift_ps"] = float(drift * 1e12)
     figures["pass_drift_ref_ps"] = float(drift_late * 1e12)

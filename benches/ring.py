@@ -84,9 +84,9 @@ PRESET_SHARE = {"tt_25c": 0.97, "ss_125c": 0.75, "ff_m40c": 1.17}
 
 PHASES = {"p0": 0, "n1": 45, "p2": 90, "n3": 135, "n0": 180, "p1": 225, "n2": 270, "p3": 315}
 
-# Frequencies of the tt_25c band table at 0.325 V and 0.45 V, GHz, for the first guess of
-# lock_band and for the time step of each band, taken from the band sweep of
-# `benches/ring.py tt_25c` on this revision's circuits with the core's loads (schematic)
+# Search seeds: the tt_25c band table at 0.325 V and 0.45 V, GHz, from the band sweep of an
+# earlier revision (about 4 % off the present circuits). They set only the first guess of a band
+# search, scaled by the same run's probes, and each band's time step; no figure is read from them.
 TT_PRESET_GHZ = (7.54, 7.19, 6.85, 6.54, 6.26, 5.99, 5.73, 5.50, 5.28, 5.08, 4.88, 4.70, 4.53,
                  4.38, 4.23, 4.09, 3.95, 3.83, 3.71, 3.60, 3.49, 3.39, 3.30, 3.21, 3.13, 3.05,
                  2.96, 2.89, 2.82, 2.75, 2.69, 2.63)
