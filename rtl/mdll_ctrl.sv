@@ -71,7 +71,6 @@ module mdll_ctrl (
   localparam phase_t P_SETTLE = P_SAR;
   localparam phase_t P_DECIDE = P_NEAR;
   localparam phase_t P_JUDGE  = P_ENTRY;
-  localparam phase_t P_RETURN = P_SAR;
 
   typedef enum logic [1:0] {
     M_IDLE = 2'd0,
@@ -94,24 +93,30 @@ module mdll_ctrl (
   localparam int BIAS_CYCLES = 32;
   localparam int ACQ_TIMEOUT = 256;
   localparam int EDGE_CYCLES = 64;
-  localparam int SETTLE_CYCLES = 10;
+
+  // Settling before a TRIM decision, by the size of the move
+  // A 1-LSB move gets 10 cycles, which leave 20 % of it at g = 0.148, a quarter of a picosecond.
+  localparam logic [4:0] SETTLE_FIRST = 5'd2;
+  localparam logic [4:0] SETTLE_WALK  = 5'd25;
+  localparam logic [4:0] SETTLE_HALF  = 5'd20;
+  localparam logic [4:0] SETTLE_LAST  = 5'd10;
 
   // Gain thresholds
-  // Entry j is 4096 * (I_acq/I_cp) * 0.20 * 1.2^(j + 0.5) for j = -15 to 14, with I_acq/I_cp = 72/256
-  // from the pump's mirror ratio. A 32-cycle count change D beats entry j when 64 D >= N * entry,
+  // Entry j is 4096 * (I_gcal/I_cp) * 0.20 * 1.2^(j + 0.5) for j = -15 to 14, with I_gcal/I_cp = 11/40
+  // from the pump's calibration mirror. A 32-cycle count change D beats entry j when 64 D >= N * entry,
   // so the number of entries beaten, less 15, is how many 1.2x steps g sits above 0.20.
   function automatic logic [11:0] gain_step_at(input int j);
     case (j)
-      0: gain_step_at = 16;     1: gain_step_at = 20;     2: gain_step_at = 24;
-      3: gain_step_at = 28;     4: gain_step_at = 34;     5: gain_step_at = 41;
-      6: gain_step_at = 49;     7: gain_step_at = 59;     8: gain_step_at = 70;
-      9: gain_step_at = 85;     10: gain_step_at = 101;   11: gain_step_at = 122;
-      12: gain_step_at = 146;   13: gain_step_at = 175;   14: gain_step_at = 210;
-      15: gain_step_at = 252;   16: gain_step_at = 303;   17: gain_step_at = 363;
-      18: gain_step_at = 436;   19: gain_step_at = 523;   20: gain_step_at = 628;
-      21: gain_step_at = 754;   22: gain_step_at = 904;   23: gain_step_at = 1085;
-      24: gain_step_at = 1302;  25: gain_step_at = 1563;  26: gain_step_at = 1875;
-      27: gain_step_at = 2250;  28: gain_step_at = 2700;  default: gain_step_at = 3240;
+      0: gain_step_at = 16;     1: gain_step_at = 19;     2: gain_step_at = 23;
+      3: gain_step_at = 28;     4: gain_step_at = 33;     5: gain_step_at = 40;
+      6: gain_step_at = 48;     7: gain_step_at = 57;     8: gain_step_at = 69;
+      9: gain_step_at = 83;     10: gain_step_at = 99;    11: gain_step_at = 119;
+      12: gain_step_at = 143;   13: gain_step_at = 171;   14: gain_step_at = 206;
+      15: gain_step_at = 247;   16: gain_step_at = 296;   17: gain_step_at = 355;
+      18: gain_step_at = 426;   19: gain_step_at = 512;   20: gain_step_at = 614;
+      21: gain_step_at = 737;   22: gain_step_at = 884;   23: gain_step_at = 1061;
+      24: gain_step_at = 1273;  25: gain_step_at = 1528;  26: gain_step_at = 1834;
+      27: gain_step_at = 2200;  28: gain_step_at = 2640;  default: gain_step_at = 3168;
     endcase
   endfunction
 
@@ -122,7 +127,7 @@ module mdll_ctrl (
   logic [5:0] trim_override;
   logic [3:0] pdac_override;
   logic [3:0] lock_field, slip_limit;
-  logic       lol, cal_fail, cal_done;
+  logic       lol, cal_fail, cal_done, pdac_clamp;
 
   state_t     state;
   phase_t     phase;
@@ -160,7 +165,7 @@ module mdll_ctrl (
       band_override  <= 5'd16;
       trim_override  <= 6'd32;
       pdac_override  <= 4'd6;
-      lock_field     <= 4'd7;
+      lock_field     <= 4'd3;
       slip_limit     <= 4'd4;
     end else if (we) begin
       case (addr)
@@ -182,10 +187,11 @@ module mdll_ctrl (
       4'd1:    rdata = {5'd0, nsel};
       4'd2:    rdata = {3'd0, band_code};
       4'd3:    rdata = {2'd0, trim_code};
-      4'd4:    rdata = {state, cal_done, cal_fail, lol, LOCKED};
+      4'd4:    rdata = {3'd0, pdac_clamp, cal_done, cal_fail, lol, LOCKED};
       4'd5:    rdata = {lock_field, slip_limit};
       4'd6:    rdata = {4'd0, pdac_code};
       4'd7:    rdata = {3'd0, sdly_code};
+      4'd8:    rdata = {4'd0, state};
       default: rdata = 8'd0;
     endcase
   end
@@ -283,9 +289,11 @@ module mdll_ctrl (
   logic [10:0] best_count;
   logic [10:0] low_count;
   logic [11:0] gain_delta;
-  logic        second_pass, refine, retried;
-  logic [3:0]  pdac_first, pdac_next;
-  logic [5:0]  trim_bit;
+  logic        refining, at_lock, lock_pass, lock_up, retried, fell_back;
+  logic [5:0]  trim_last;
+  logic [3:0]  trim_step;
+  logic        trim_first, trim_up, walking;
+  logic [4:0]  settle_cycles;
   logic [5:0]  age;
   logic [4:0]  votes;
 
@@ -300,8 +308,9 @@ module mdll_ctrl (
   logic        count_better;
   logic [4:0]  gain_beaten;
   logic signed [5:0] gain_step, pdac_new;
+  logic [3:0]  pdac_clamped;
   logic [4:0]  early_votes;
-  logic        sdly_keep, trim_keep, last_trim_decision;
+  logic        sdly_keep, trim_early, last_trim_decision;
   logic [4:0]  band_edge;
   logic signed [11:0] edge_error;
 
@@ -313,26 +322,39 @@ module mdll_ctrl (
   always_comb begin
     gain_beaten = '0;
     for (int j = 0; j < 30; j++)
-      if (18'(gain_delta) * (second_pass ? 18'd32 : 18'd64) >= 18'(ratio) * 18'(gain_step_at(j)))
+      if (19'(gain_delta) * (at_lock ? 19'd128 : 19'd64) >= 19'(ratio) * 19'(gain_step_at(j)))
         gain_beaten = gain_beaten + 5'd1;
   end
 
-  assign gain_step = 6'sd15 - $signed({1'b0, gain_beaten});
-  assign pdac_new  = $signed({2'b00, pdac_code}) + gain_step;
+  assign gain_step    = 6'sd15 - $signed({1'b0, gain_beaten});
+  assign pdac_new     = $signed({2'b00, pdac_code}) + gain_step;
+  assign pdac_clamped = pdac_new < 0 ? 4'd0 : pdac_new > 15 ? 4'd15 : 4'(pdac_new);
 
-  // Keep a search bit on a majority of its decisions
+  // Decide a search step on a majority of its decisions
   // EARLY means the sampled edge came first. SDLY keeps a bit that leaves the sampler ahead of
-  // the injected edge, and TRIM keeps a bit while the ring's own edge is still early.
-  assign sdly_keep = early_votes <= 5'd8;
+  // the injected edge, and a TRIM trial counts as early while the ring's own edge still is.
+  assign sdly_keep = early_votes <= 5'd4;
 
-  // The last three TRIM bits take 24 decisions, the first three 8
-  assign last_trim_decision = (trim_bit > 6'd4) ? age == 6'd15 : age == 6'd47;
-  assign trim_keep = (trim_bit > 6'd4) ? early_votes > 5'd4 : early_votes > 5'd12;
+  // Walk steps take 8 decisions, the three halving steps 24
+  assign last_trim_decision = walking ? age == 6'd15 : age == 6'd47;
+  assign trim_early = walking ? early_votes > 5'd4 : early_votes > 5'd12;
 
   // A loop that times out with the ring two or more counts off target in 64 cycles has V_c pinned
   // at a window end, because a loop that is not pinned holds the count to N a cycle. The sign of the
   // error says which end, so the ring steps to the neighbouring band on that side.
   assign band_edge = edge_error[11] ? band_code - 5'd1 : band_code + 5'd1;
+
+  // Watch SLIP during the searches
+  // Under SKIP the injected edge after each skipped one carries the trial's whole offset, so only
+  // the skipped edges (odd ages, as for EARLY) count, and the first two settling cycles after the
+  // last skip are passed over too.
+  logic slip_watched, search_slip, odd_age;
+
+  assign odd_age      = age[0];
+  assign slip_watched = state == S_SDLY
+                        || (state == S_TRIM && (phase == P_SETTLE ? timer >= 9'd2 : odd_age));
+  assign search_slip = slip_watched && SLIP
+                       && ones({slip_history, 1'b1}) >= 5'(slip_threshold);
 
   task automatic go(input state_t s, input phase_t p);
     state <= s;
@@ -355,27 +377,27 @@ module mdll_ctrl (
 
   task automatic start_band();
     go(S_BAND, P_ENTRY);
-    cal_fail <= 1'b0;
-    cal_done <= 1'b0;
-    retried  <= 1'b0;
-    refine   <= 1'b0;
-    CNT_EN   <= 1'b0;
+    cal_fail   <= 1'b0;
+    cal_done   <= 1'b0;
+    pdac_clamp <= 1'b0;
+    retried    <= 1'b0;
+    lock_pass  <= 1'b0;
+    fell_back  <= 1'b0;
+    trim_code  <= 6'd32;
+    CNT_EN     <= 1'b0;
     if (meter_state == M_RUN) begin
       meter_state <= M_WAIT;
       meter_timer <= 7'd2;
     end
   endtask
 
-  // The second pass runs about the V_c that ACQ reached, at the first pass's code
-  task automatic start_gain(input logic at_lock);
+  // The first pass and its refine count about the preset V_c, the pass after a band step about
+  // the lock point that ACQ reached
+  task automatic start_gain(input logic refine, input logic about_lock);
     go(S_GAIN, P_PRE);
-    second_pass <= at_lock;
-    if (at_lock) begin
-      mode.preset <= 1'b0;
-      pdac_code   <= pdac_first;
-    end else begin
-      pdac_first  <= pdac_code;
-    end
+    refining <= refine;
+    at_lock  <= about_lock;
+    if (about_lock) mode.preset <= 1'b0;
   endtask
 
   task automatic start_acq(input logic from_preset);
@@ -384,10 +406,11 @@ module mdll_ctrl (
     if (!from_preset) mode.preset <= 1'b0;
   endtask
 
-  task automatic start_trim_step(input logic [5:0] code, input logic [5:0] bit_mask);
+  task automatic start_trim_step(input logic [5:0] code, input logic [4:0] settle);
     go(S_TRIM, P_SETTLE);
-    trim_code <= code;
-    trim_bit  <= bit_mask;
+    trim_last     <= trim_code;
+    trim_code     <= code;
+    settle_cycles <= settle;
   endtask
 
   task automatic start_lock();
@@ -396,40 +419,59 @@ module mdll_ctrl (
     slip_history <= '0;
   endtask
 
+  // Fall back to acquisition from the present V_c, once
+  task automatic fall_back();
+    if (fell_back) begin
+      fail();
+    end else begin
+      fell_back    <= 1'b1;
+      trim_code    <= 6'd32;
+      slip_history <= '0;
+      start_acq(1'b0);
+    end
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= S_RESET;
-      phase        <= P_ENTRY;
-      mode         <= mode_of(S_RESET);
-      band_code    <= 5'd16;
-      trim_code    <= 6'd32;
-      sdly_code    <= 5'd16;
-      pdac_code    <= 4'd6;
-      lol          <= 1'b0;
-      cal_fail     <= 1'b0;
-      cal_done     <= 1'b0;
-      meter_state  <= M_IDLE;
-      meter_timer  <= '0;
-      meter_base   <= '0;
-      CNT_EN       <= 1'b0;
-      timer        <= '0;
-      clear_count  <= '0;
-      slip_history <= '0;
-      sar_bit      <= '0;
-      near_step    <= '0;
-      near_center  <= '0;
-      best_band    <= '0;
-      best_count   <= '0;
-      low_count    <= '0;
-      gain_delta   <= '0;
-      second_pass  <= 1'b0;
-      refine       <= 1'b0;
-      retried      <= 1'b0;
-      pdac_first   <= '0;
-      pdac_next    <= '0;
-      trim_bit     <= '0;
-      age          <= '0;
-      votes        <= '0;
+      state         <= S_RESET;
+      phase         <= P_ENTRY;
+      mode          <= mode_of(S_RESET);
+      band_code     <= 5'd16;
+      trim_code     <= 6'd32;
+      sdly_code     <= 5'd16;
+      pdac_code     <= 4'd6;
+      lol           <= 1'b0;
+      cal_fail      <= 1'b0;
+      cal_done      <= 1'b0;
+      pdac_clamp    <= 1'b0;
+      meter_state   <= M_IDLE;
+      meter_timer   <= '0;
+      meter_base    <= '0;
+      CNT_EN        <= 1'b0;
+      timer         <= '0;
+      clear_count   <= '0;
+      slip_history  <= '0;
+      sar_bit       <= '0;
+      near_step     <= '0;
+      near_center   <= '0;
+      best_band     <= '0;
+      best_count    <= '0;
+      low_count     <= '0;
+      gain_delta    <= '0;
+      refining      <= 1'b0;
+      at_lock       <= 1'b0;
+      lock_pass     <= 1'b0;
+      lock_up       <= 1'b0;
+      retried       <= 1'b0;
+      fell_back     <= 1'b0;
+      trim_last     <= '0;
+      trim_step     <= '0;
+      trim_first    <= 1'b0;
+      trim_up       <= 1'b0;
+      walking       <= 1'b0;
+      settle_cycles <= '0;
+      age           <= '0;
+      votes         <= '0;
     end else begin
       timer <= timer + 9'd1;
 
@@ -451,6 +493,9 @@ module mdll_ctrl (
 
       if (lol_clear) lol <= 1'b0;
 
+      // Keep the watched SLIP history of the searches
+      if (slip_watched) slip_history <= {slip_history[13:0], SLIP};
+
       case (state)
         S_RESET:
           if (ctrl_start) go(S_BIAS, P_ENTRY);
@@ -459,8 +504,11 @@ module mdll_ctrl (
         S_BIAS:
           if (timer == 9'(BIAS_CYCLES - 1)) go(S_FORCE, P_ENTRY);
 
+        // Hold FORCE for N + 2 cycles of the divide ratio in use
+        // A write to NDIV starts the count again, so the ring sees the new ratio's whole hold.
         S_FORCE:
-          if (timer == 9'(ratio) + 9'd1) start_band();
+          if (write_ndiv) timer <= '0;
+          else if (timer >= 9'(ratio) + 9'd1) start_band();
 
         // Search the band on 8-cycle counts at the preset V_c
         S_BAND:
@@ -514,74 +562,65 @@ module mdll_ctrl (
                 end
               end
 
-            // Keep the winner; a rail band more than an eighth off target cannot reach it
+            // Keep the winner
+            // A rail band's reach is left to ACQ, because its tuning range about the preset differs
+            // by corner: at ff_m40c band 31 locks 2.5 GHz at 0.27 V from 3.2 GHz at the preset.
             default: begin
               band_code <= best_band;
-              if ((best_band == 5'd0 && best_count + target(7'd2, ratio) < target(7'd16, ratio))
-                  || (best_band == 5'd31 && best_count > target(7'd16, ratio) + target(7'd2, ratio)))
-                fail();
-              else
-                start_gain(1'b0);
+              start_gain(1'b0, 1'b0);
             end
           endcase
 
-        // Measure g from two counts about the preset V_c, or about the lock point
-        // The pass about the lock point counts over 64 cycles at the first pass's code, which keeps
-        // its V_c steps as small as the first pass's and doubles the count change.
+        // Measure g from two 32-cycle counts one V_c step below and above the preset
+        // About a lock point near a window end the steps are too wide to straddle it, so that pass
+        // counts at the lock point and one step towards the window's middle, and the count change
+        // stands for half the usual swing.
         S_GAIN:
           case (phase)
             P_PRE: begin
               phase       <= P_DOWN;
               mode.preset <= 1'b0;
-              mode.gcaldn <= 1'b1;
+              mode.gcaldn <= !at_lock;
             end
             P_DOWN: begin
               phase       <= P_LOW;
               mode.gcaldn <= 1'b0;
-              start_count(second_pass ? 7'd64 : 7'd32);
+              start_count(7'd32);
             end
             P_LOW:
               if (meter_done) begin
                 low_count   <= meter_value;
                 phase       <= P_UP;
                 timer       <= '0;
-                mode.gcalup <= 1'b1;
+                mode.gcalup <= !at_lock || lock_up;
+                mode.gcaldn <= at_lock && !lock_up;
               end
             P_UP:
-              if (timer == 9'd1) begin
+              if (timer == (at_lock ? 9'd0 : 9'd1)) begin
                 phase       <= P_HIGH;
                 mode.gcalup <= 1'b0;
-                start_count(second_pass ? 7'd64 : 7'd32);
+                mode.gcaldn <= 1'b0;
+                start_count(7'd32);
               end
             P_HIGH:
               if (meter_done) begin
-                gain_delta <= {1'b0, meter_value} - {1'b0, low_count};
+                gain_delta <= (at_lock && !lock_up) ? {1'b0, low_count} - {1'b0, meter_value}
+                                                    : {1'b0, meter_value} - {1'b0, low_count};
                 phase      <= P_JUDGE;
               end
 
-            // Step V_c back to the lock point at the measuring code, then take the new code
-            P_RETURN: begin
-              mode.gcaldn <= 1'b0;
-              pdac_code   <= pdac_next;
-              start_acq(1'b0);
-            end
-
             // Judge from the registered count change, which keeps the comparators off the meter's path
-            // K_f moves along the tuning curve, so the first pass is refined about the lock point when
-            // its reading is far off or when the kept band's count puts the lock point more than one
-            // V_c step from the preset.
+            // A reading more than one step off came from a code far from the target, so it is taken
+            // again at the new code; a code beyond 0 to 15 is clamped and flagged.
             default:
-              if (gain_delta[11] || gain_delta == '0 || pdac_new < 0 || pdac_new > 15) begin
+              if (gain_delta[11] || gain_delta == '0) begin
                 fail();
-              end else if (second_pass) begin
-                pdac_next   <= 4'(pdac_new);
-                phase       <= P_RETURN;
-                mode.gcaldn <= 1'b1;
               end else begin
-                pdac_code <= 4'(pdac_new);
-                refine    <= gain_step > 1 || gain_step < -1
-                             || 13'(distance(best_count, target(7'd16, ratio))) * 13'd4 > 13'(gain_delta);
-                start_acq(1'b1);
+                pdac_code  <= pdac_clamped;
+                pdac_clamp <= pdac_new < 0 || pdac_new > 15;
+                if (at_lock) start_acq(1'b0);
+                else if (!refining && (gain_step > 1 || gain_step < -1)) start_gain(1'b1, 1'b0);
+                else start_acq(1'b1);
               end
           endcase
 
@@ -597,25 +636,28 @@ module mdll_ctrl (
             P_RUN: begin
               clear_count <= SLIP ? 7'd0 : clear_count + 7'd1;
               if (!SLIP && clear_count + 7'd1 >= lock_cycles) begin
-                if (refine) begin
-                  refine <= 1'b0;
-                  start_gain(1'b1);
-                end else begin
-                  go(S_INJECT, P_ENTRY);
-                end
+                lock_pass <= 1'b0;
+                if (lock_pass) start_gain(1'b0, 1'b1);
+                else if (ctrl_force_off) go(S_PLL, P_ENTRY);
+                else go(S_INJECT, P_ENTRY);
               end else if (timer == 9'(ACQ_TIMEOUT - 1)) begin
                 phase <= P_EDGE;
                 start_count(7'(EDGE_CYCLES));
               end
             end
+
+            // Step one band, once, unless the codes are the user's own
+            // The new band locks near a window end, where K_f is far from its value at the preset,
+            // so g is measured again about the lock point once ACQ has reached it.
             default:
               if (meter_done) begin
-                if (!retried && (edge_error >= 2 || edge_error <= -2)
+                if (!ctrl_manual && !retried && (edge_error >= 2 || edge_error <= -2)
                     && !(band_code == 5'd0 && edge_error[11])
                     && !(band_code == 5'd31 && !edge_error[11])) begin
                   band_code <= band_edge;
                   retried   <= 1'b1;
-                  refine    <= 1'b1;
+                  lock_pass <= 1'b1;
+                  lock_up   <= edge_error[11];
                   start_acq(1'b1);
                 end else begin
                   fail();
@@ -630,58 +672,91 @@ module mdll_ctrl (
               start_lock();
             end else begin
               go(S_SDLY, P_ENTRY);
-              sdly_code <= 5'b10000;
-              sar_bit   <= 5'b10000;
-              age       <= '0;
-              votes     <= '0;
+              sdly_code    <= 5'b10000;
+              sar_bit      <= 5'b10000;
+              age          <= '0;
+              votes        <= '0;
+              slip_history <= '0;
             end
           end
 
-        // Search SDLY with injection every cycle
+        // Search SDLY with injection every cycle, 8 decisions a bit
         // EARLY answers for the sampler delay set two edges before, so the first sample is dropped.
-        S_SDLY: begin
-          age <= age + 6'd1;
-          if (age != 6'd0) votes <= early_votes;
-          if (age == 6'd16) begin
-            age   <= '0;
-            votes <= '0;
-            if (sar_bit == 5'b00001) begin
-              sdly_code <= sdly_keep ? sdly_code : sdly_code & ~sar_bit;
-              start_trim_step(6'b100000, 6'b100000);
-            end else begin
-              sdly_code <= (sdly_keep ? sdly_code : sdly_code & ~sar_bit) | (sar_bit >> 1);
-              sar_bit   <= sar_bit >> 1;
+        // The search ends one code past the last one kept, on the first code that samples after the
+        // injected edge, which cancels the TRIM search's rounding towards early.
+        S_SDLY:
+          if (search_slip) begin
+            fall_back();
+          end else begin
+            age <= age + 6'd1;
+            if (age != 6'd0) votes <= early_votes;
+            if (age == 6'd8) begin
+              age   <= '0;
+              votes <= '0;
+              if (sar_bit == 5'b00001) begin
+                if (sdly_keep && sdly_code == 5'd31) begin
+                  fail();
+                end else begin
+                  sdly_code  <= (sdly_keep ? sdly_code : sdly_code & ~sar_bit) + 5'd1;
+                  trim_first <= 1'b1;
+                  walking    <= 1'b1;
+                  start_trim_step(6'd32, SETTLE_FIRST);
+                end
+              end else begin
+                sdly_code <= (sdly_keep ? sdly_code : sdly_code & ~sar_bit) | (sar_bit >> 1);
+                sar_bit   <= sar_bit >> 1;
+              end
             end
           end
-        end
 
         // Search TRIM on the skipped cycles with V_c held
+        // From mid it walks in 8-LSB steps until EARLY flips, then halves 4, 2, 1 inside the last
+        // step, which keeps every trial within 8 LSB of a settled code. It ends on the last early
+        // code, and a walk that reaches a rail without a flip fails.
         S_TRIM:
-          case (phase)
-            P_SETTLE:
-              if (timer == 9'(SETTLE_CYCLES - 1)) begin
-                phase     <= P_DECIDE;
-                age       <= '0;
-                votes     <= '0;
-                mode.skip <= 1'b1;
-                mode.cp   <= 1'b0;
-              end
-            default: begin
-              // Only odd ages carry a skipped cycle's decision
-              age <= age + 6'd1;
-              if (age[0]) votes <= early_votes;
-              if (last_trim_decision) begin
-                if (trim_bit == 6'b000001) begin
-                  trim_code <= trim_keep ? trim_code : trim_code & ~trim_bit;
-                  cal_done  <= 1'b1;
-                  start_lock();
-                end else begin
-                  start_trim_step((trim_keep ? trim_code : trim_code & ~trim_bit) | (trim_bit >> 1),
-                                  trim_bit >> 1);
+          if (search_slip) begin
+            fall_back();
+          end else begin
+            case (phase)
+              P_SETTLE:
+                if (timer >= 9'(settle_cycles) - 9'd1) begin
+                  phase     <= P_DECIDE;
+                  age       <= '0;
+                  votes     <= '0;
+                  mode.skip <= 1'b1;
+                  mode.cp   <= 1'b0;
+                end
+              default: begin
+                // Only odd ages carry a skipped cycle's decision
+                age <= age + 6'd1;
+                if (age[0]) votes <= early_votes;
+                if (last_trim_decision) begin
+                  trim_first <= 1'b0;
+                  if (walking && (trim_first || trim_early == trim_up)) begin
+                    trim_up <= trim_early;
+                    if (trim_early ? trim_code == 6'd63 : trim_code == 6'd0)
+                      fail();
+                    else if (trim_early)
+                      start_trim_step(trim_code > 6'd55 ? 6'd63 : trim_code + 6'd8, SETTLE_WALK);
+                    else
+                      start_trim_step(trim_code < 6'd8 ? 6'd0 : trim_code - 6'd8, SETTLE_WALK);
+                  end else if (walking) begin
+                    walking   <= 1'b0;
+                    trim_step <= 4'd4;
+                    start_trim_step((trim_up ? trim_last : trim_code) + 6'd4, SETTLE_HALF);
+                  end else if (trim_step == 4'd1) begin
+                    trim_code <= trim_early ? trim_code : trim_code - 6'd1;
+                    cal_done  <= 1'b1;
+                    start_lock();
+                  end else begin
+                    trim_step <= trim_step >> 1;
+                    start_trim_step(trim_early ? trim_code + 6'(trim_step >> 1) : trim_code - 6'(trim_step >> 1),
+                                    trim_step == 4'd4 ? SETTLE_HALF : SETTLE_LAST);
+                  end
                 end
               end
-            end
-          endcase
+            endcase
+          end
 
         // Count clear cycles to lock, and watch for slips
         S_LOCK, S_LOCKED: begin

@@ -27,9 +27,8 @@ module mdll_plant (
 );
 
   localparam real T_REF = 3200.0;            // ps
-  localparam real F_REF = 0.3125;            // GHz
-  localparam real C_T = 275.0e-15;           // C1 + C2
-  localparam real R1 = 62.0e3;               // acquisition zero resistor
+  localparam real C_T = 275.0e-15;           // C1 + C2 at cscale = 1
+  localparam real R1 = 150.0e3;              // at rscale = 1
   localparam real V_PRESET = 0.325;
   localparam real V_LOW = 0.20;
   localparam real V_HIGH = 0.45;
@@ -38,40 +37,88 @@ module mdll_plant (
   localparam real SAMPLER_BASE_PS = 5.8;     // sampler clock at SDLY = 0
   localparam real SDLY_LSB_PS = 1.2;
   localparam real TRIM_LSB_PS = 1.2;
-  localparam real TRIM_MID_PS = -8.0;        // REFD against DIV at mid TRIM
+  localparam real GCAL_RATIO = 0.275;        // I_gcal / I_cp
+  localparam real ACQ_RATIO = 0.10;          // I_acq / I_cp
   localparam int  BIAS_SETTLE = 32;          // 100 ns
 
+  localparam int TT = 0;
+  localparam int SLOW = 1;
+  localparam int FAST = 2;
+
   // Ring tuning per band at V_c = 0.20, 0.325 and 0.45 V (GHz)
-  // Typed in from the ring bench at tt_25c in the last CI run (ring_bandNN_lo/preset/hi_ghz).
-  real ring_low [32] = '{
-    3.12224, 2.97294, 2.89592, 2.76465, 2.75636, 2.63522, 2.57295, 2.46515,
-    2.5123,  2.40907, 2.35627, 2.2636,  2.25875, 2.17279, 2.12963, 2.05164,
-    2.12773, 2.05015, 2.01099, 1.94054, 1.93738, 1.87154, 1.83772, 1.77755,
-    1.80525, 1.74707, 1.71729, 1.66394, 1.66186, 1.61205, 1.58632, 1.53991};
-  real ring_preset [32] = '{
-    5.0367,  4.80491, 4.68604, 4.48031, 4.4673,  4.27786, 4.1815,  4.01476,
-    4.08746, 3.92508, 3.84276, 3.69856, 3.69057, 3.55496, 3.48642, 3.36392,
-    3.48299, 3.36178, 3.29998, 3.1885,  3.18379, 3.08086, 3.02786, 2.93267,
-    2.97732, 2.88452, 2.83775, 2.75445, 2.75131, 2.67167, 2.63147, 2.55681};
-  real ring_high [32] = '{
-    5.94992, 5.67975, 5.53966, 5.30007, 5.28526, 5.06403, 4.95058, 4.7546,
-    4.84022, 4.65063, 4.55374, 4.38472, 4.37508, 4.21806, 4.13726, 3.9937,
-    4.13332, 3.99062, 3.918,   3.78817, 3.78295, 3.66175, 3.59863, 3.48837,
-    3.53943, 3.43276, 3.37673, 3.278,   3.27491, 3.18103, 3.13365, 3.04719};
+  // Typed in from the ring bench of the CI run of 0399a9b (bandNN_lo, _preset and _hi_ghz) at
+  // tt_25c, ss_125c (slow plant) and ff_m40c (fast plant).
+  real tt_low [32] = '{
+    4.12874, 3.9269, 3.75102, 3.57706, 3.39842, 3.24928, 3.11839, 2.98844,
+    2.86246, 2.74879, 2.64197, 2.54855, 2.44373, 2.3564, 2.2789, 2.20141,
+    2.12511, 2.05579, 1.99407, 1.93225, 1.86652, 1.81704, 1.76274, 1.71349,
+    1.66257, 1.61849, 1.57895, 1.53909, 1.49637, 1.46058, 1.42837, 1.39583};
+  real tt_preset [32] = '{
+    7.19115, 6.88316, 6.59123, 6.31808, 6.01902, 5.77876, 5.55068, 5.33789,
+    5.11729, 4.92821, 4.7377, 4.58079, 4.3941, 4.24662, 4.10585, 3.97453,
+    3.85204, 3.7335, 3.62024, 3.51463, 3.39588, 3.31655, 3.21291, 3.1292,
+    3.03718, 2.96271, 2.89121, 2.82423, 2.74874, 2.68898, 2.63154, 2.57761};
+  real tt_high [32] = '{
+    8.36666, 8.0003, 7.66232, 7.34103, 7.01241, 6.73144, 6.47115, 6.22345,
+    5.95619, 5.73815, 5.52764, 5.34217, 5.14108, 4.97036, 4.81093, 4.65865,
+    4.51273, 4.3755, 4.24707, 4.12427, 3.99516, 3.89588, 3.78282, 3.68422,
+    3.57219, 3.48417, 3.40133, 3.32171, 3.23756, 3.16584, 3.09819, 3.03304};
+
+  real ss_low [32] = '{
+    4.69838, 4.45967, 4.22927, 4.02296, 3.80623, 3.62841, 3.45611, 3.30218,
+    3.14062, 3.00628, 2.87193, 2.75889, 2.63292, 2.53178, 2.43282, 2.34424,
+    2.26006, 2.18069, 2.10286, 2.03323, 1.9569, 1.90532, 1.83597, 1.78207,
+    1.7198, 1.67245, 1.62563, 1.58345, 1.53688, 1.49946, 1.46238, 1.42887};
+  real ss_preset [32] = '{
+    6.03886, 5.74761, 5.45908, 5.20604, 4.91522, 4.69715, 4.48029, 4.2905,
+    4.09552, 3.92858, 3.76049, 3.61621, 3.44453, 3.31821, 3.19145, 3.08032,
+    2.9695, 2.86973, 2.76943, 2.68152, 2.57647, 2.50722, 2.42193, 2.35362,
+    2.27667, 2.21621, 2.15496, 2.10091, 2.03588, 1.98798, 1.93934, 1.89629};
+  real ss_high [32] = '{
+    6.51115, 6.18536, 5.87593, 5.59625, 5.31912, 5.07814, 4.84773, 4.63902,
+    4.43155, 4.24896, 4.07611, 3.91407, 3.75218, 3.6128, 3.47799, 3.3552,
+    3.23752, 3.12706, 3.0199, 2.92221, 2.8214, 2.73972, 2.65056, 2.57339,
+    2.48954, 2.42081, 2.35355, 2.29182, 2.22748, 2.17205, 2.11763, 2.06753};
+
+  real ff_low [32] = '{
+    3.19543, 3.06349, 2.90612, 2.79318, 2.68981, 2.59039, 2.4709, 2.38467,
+    2.28497, 2.20927, 2.13858, 2.05134, 1.9896, 1.93008, 1.85771, 1.80502,
+    1.75137, 1.70378, 1.64572, 1.60332, 1.56351, 1.52013, 1.47786, 1.44332,
+    1.40188, 1.37073, 1.33247, 1.30436, 1.27782, 1.25203, 1.22027, 1.19688};
+  real ff_preset [32] = '{
+    8.01982, 7.71421, 7.42388, 7.15163, 6.84626, 6.60563, 6.3764, 6.16139,
+    5.94093, 5.74846, 5.55743, 5.39211, 5.19621, 5.04267, 4.8956, 4.75731,
+    4.62788, 4.50225, 4.38174, 4.26834, 4.13869, 4.05134, 3.93939, 3.84726,
+    3.74947, 3.66626, 3.58613, 3.51044, 3.42367, 3.35535, 3.28949, 3.22716};
+  real ff_high [32] = '{
+    10.1851, 9.78622, 9.41287, 9.06296, 8.72356, 8.4154, 8.12524, 7.85202,
+    7.58477, 7.34142, 7.10537, 6.89352, 6.67955, 6.48444, 6.29903, 6.12316,
+    5.94944, 5.79005, 5.63811, 5.49363, 5.35033, 5.22259, 5.09379, 4.97423,
+    4.85341, 4.74435, 4.63979, 4.53986, 4.44018, 4.34857, 4.26055, 4.17625};
+
+  // I_cp per PDAC code at V_c = 0.325 V (uA)
+  // Typed in from the pump bench of the CI run of 0399a9b (cp_icp_codeNN_ua), same corners.
+  real tt_pump [16] = '{
+    5.48883, 6.57815, 7.84962, 9.40527, 11.3169, 13.5528, 16.1593, 19.3433,
+    23.4316, 28.0408, 33.403, 39.9346, 47.9098, 57.1505, 67.7699, 80.4397};
+  real ss_pump [16] = '{
+    5.4981, 6.57289, 7.83786, 9.36981, 11.2805, 13.4782, 16.0553, 19.1609,
+    23.3519, 27.8171, 33.0027, 39.158, 46.5847, 54.6638, 63.2968, 72.2342};
+  real ff_pump [16] = '{
+    6.15848, 7.38138, 8.8048, 10.5484, 12.6849, 15.1883, 18.099, 21.6606,
+    26.2423, 31.4082, 37.4107, 44.7489, 53.7187, 64.1959, 76.3267, 91.0784};
 
   // Case settings
+  integer corner = TT;
   real    frequency_scale = 1.0;   // every band
   real    tuning_scale = 1.0;      // V_c reach about the preset, so K_f too
   real    band_step = 0.0;         // above zero, bands in even steps in place of the table
-  // I_cp at PDAC = 0, each code 1.2x more
-  // With tuning scales of 1.85, 1 and 0.19 (K_f of 3.95, 2.13 and 0.40 /V, the ring bench's spread),
-  // 3 uA puts g = 0.20 near codes 2, 5 and 14.
-  real    pump_base = 3.0e-6;
-  real    acq_ratio = 0.27;        // I_acq / I_cp
+  real    path_offset_ps = -8.0;   // REFD against DIV at mid TRIM
   real    mux_mismatch_ps = 2.5;   // FB input against REF input
   real    sampler_offset_ps = 3.0;
   real    sdly_noise_fs = 300.0;   // REF jitter on an injected decision
   real    trim_noise_fs = 2000.0;  // REF and free-running ring jitter on a skipped decision
+  logic   force_slip = 1'b0;
   integer seed = 1;
 
   // Plant state
@@ -84,12 +131,19 @@ module mdll_plant (
   // Observed by the testbench
   real    residual_ps, gain, error_ps;
   logic   injected;
+  integer injections;
 
-  task automatic configure(input real f_scale, input real t_scale, input real step, input integer s);
+  task automatic configure(input integer plant_corner, input real f_scale, input real t_scale,
+                           input real step, input integer s);
+    corner = plant_corner;
     frequency_scale = f_scale;
     tuning_scale = t_scale;
     band_step = step;
     seed = s;
+    path_offset_ps = -8.0;
+    sdly_noise_fs = 300.0;
+    trim_noise_fs = 2000.0;
+    force_slip = 1'b0;
     mux_mismatch_ps = 2.0 + 0.5 * (s % 3);
     sampler_offset_ps = 3.0 - 1.5 * (s % 4);
   endtask
@@ -111,6 +165,7 @@ module mdll_plant (
     gain = 0.0;
     error_ps = 0.0;
     injected = 1'b0;
+    injections = 0;
     SLIP = 1'b0;
     EARLY = 1'b0;
     DIV = 1'b0;
@@ -126,18 +181,35 @@ module mdll_plant (
     return (x < low) ? low : (x > high) ? high : x;
   endfunction
 
+  // Passive spread of the corner
+  function automatic real passive_scale();
+    return (corner == SLOW) ? 1.2 : (corner == FAST) ? 0.8 : 1.0;
+  endfunction
+
+  function automatic real table_low(input integer band);
+    return (corner == SLOW) ? ss_low[band] : (corner == FAST) ? ff_low[band] : tt_low[band];
+  endfunction
+
+  function automatic real table_preset(input integer band);
+    return (corner == SLOW) ? ss_preset[band] : (corner == FAST) ? ff_preset[band] : tt_preset[band];
+  endfunction
+
+  function automatic real table_high(input integer band);
+    return (corner == SLOW) ? ss_high[band] : (corner == FAST) ? ff_high[band] : tt_high[band];
+  endfunction
+
   // Tuning points of a band
   // Even steps put the fastest band at the table's and give each band -8 % and +4 % of reach.
   function automatic real band_preset(input integer band);
-    return (band_step > 0.0) ? ring_preset[0] * (1.0 + band_step) ** (-band) : ring_preset[band];
+    return (band_step > 0.0) ? table_preset(0) * (1.0 + band_step) ** (-band) : table_preset(band);
   endfunction
 
   function automatic real band_low(input integer band);
-    return (band_step > 0.0) ? 0.92 * band_preset(band) : ring_low[band];
+    return (band_step > 0.0) ? 0.92 * band_preset(band) : table_low(band);
   endfunction
 
   function automatic real band_high(input integer band);
-    return (band_step > 0.0) ? 1.04 * band_preset(band) : ring_high[band];
+    return (band_step > 0.0) ? 1.04 * band_preset(band) : table_high(band);
   endfunction
 
   function automatic real frequency(input integer band, input real v);
@@ -163,7 +235,14 @@ module mdll_plant (
   endfunction
 
   function automatic real pump_current(input integer code);
-    return pump_base * (1.2 ** code);
+    real table_ua;
+    table_ua = (corner == SLOW) ? ss_pump[code] : (corner == FAST) ? ff_pump[code] : tt_pump[code];
+    return table_ua * 1.0e-6;
+  endfunction
+
+  // Loop gain a REF cycle at a band, V_c and pump code
+  function automatic real loop_gain(input integer band, input real v, input integer code);
+    return tuning_gain(band, v) * pump_current(code) * T_REF * 1.0e-12 / (C_T * passive_scale());
   endfunction
 
   function automatic real wrap(input real ps);
@@ -178,13 +257,13 @@ module mdll_plant (
   always @(posedge clk) begin : period
     integer n, crossing;
     logic running, bias_ok;
-    real f, ring_ps, offset, error, i_cp, kf, cycles, start, step, sampler, output_ps, noise_fs;
+    real f, ring_ps, offset, error, i_cp, kf, c_t, cycles, start, step, sampler, output_ps, noise_fs;
     real ring_free;
 
     #1;
 
     // Show the detector outputs of the edge just past
-    SLIP = slip_next;
+    SLIP = slip_next || force_slip;
     EARLY = early_next;
 
     n = 8 + NSEL;
@@ -205,7 +284,8 @@ module mdll_plant (
     ring_ps = 1000.0 / f;
     kf = tuning_gain(BAND, v_c);
     i_cp = pump_current(PDAC);
-    gain = kf * i_cp * T_REF * 1.0e-12 / C_T;
+    c_t = C_T * passive_scale();
+    gain = loop_gain(BAND, v_c, PDAC);
 
     // Every other injection dropped from the first edge after SKIP rises
     if (SKIP) skipped = skip_last ? !skipped : 1'b1;
@@ -216,11 +296,12 @@ module mdll_plant (
     ring_free = phase_ps + (n * ring_ps - T_REF) - jump_ps;
     jump_ps = 0.0;
     if (FORCE && bias_ok) ring_free = 0.0;
-    offset = TRIM_MID_PS + TRIM_LSB_PS * (TRIM - 32.0);
+    offset = path_offset_ps + TRIM_LSB_PS * (TRIM - 32.0);
     error = clamp(ring_free - offset, -0.95 * T_REF, 0.95 * T_REF);
     error_ps = error;
     injected = running && INJ_EN && !skipped && (wrap(ring_free) < ring_ps / 4.0)
                && (wrap(ring_free) > -ring_ps / 4.0);
+    if (injected) injections = injections + 1;
     residual_ps = mux_mismatch_ps + ring_free;
 
     // Detectors
@@ -240,13 +321,13 @@ module mdll_plant (
     if (PRESET) begin
       v_c = V_PRESET;
     end else if (GCALDN || GCALUP) begin
-      v_c = v_c + (GCALUP ? 1.0 : -1.0) * acq_ratio * i_cp * T_REF * 1.0e-12 / C_T;
+      v_c = v_c + (GCALUP ? 1.0 : -1.0) * GCAL_RATIO * i_cp * T_REF * 1.0e-12 / c_t;
     end else if (CP_EN && running) begin
       if (ACQ) begin
-        v_c = v_c + acq_ratio * i_cp * error * 1.0e-12 / C_T;
-        ring_free = ring_free - kf * acq_ratio * i_cp * R1 * error;
+        v_c = v_c + ACQ_RATIO * i_cp * error * 1.0e-12 / c_t;
+        ring_free = ring_free - kf * ACQ_RATIO * i_cp * R1 * passive_scale() * error;
       end else begin
-        v_c = v_c + i_cp * error * 1.0e-12 / C_T;
+        v_c = v_c + i_cp * error * 1.0e-12 / c_t;
       end
     end
     v_c = clamp(v_c, 0.05, 0.65);

@@ -6,15 +6,19 @@ import logic
 from logic import LogicError
 
 CASES = ["cold_n15", "registers"]
+LISTED = {"trim_low_n15": "an edge past SEL"}
 
 
-def bench_log(results=((12, 0), (27, 0)), failures=None, cases_run=None):
-    """A bench log with one line for each case of CASES, and its totals."""
+def bench_log(results=((12, 0), (27, 0)), failures=None, cases_run=None, misses=(), listed_total=None):
+    """A bench log with one line for each case of CASES, then the listed misses, and its totals."""
     lines = ["case cold_n15: start", "state cold_n15 BAND 114", "coldstart cold_n15 675 cycles"]
     for name, (passed, failed) in zip(CASES, results):
         lines.append(f"case {name}: {passed} passed, {failed} failed")
+    for name, (passed, failed) in misses:
+        lines.append(f"case {name}: {passed} passed, {failed} failed (listed miss)")
     total = sum(failed for _, failed in results) if failures is None else failures
-    lines.append(f"cases_run = {len(results) if cases_run is None else cases_run}")
+    lines.append(f"cases_run = {len(results) + len(misses) if cases_run is None else cases_run}")
+    lines.append(f"listed_misses = {len(misses) if listed_total is None else listed_total}")
     lines.append(f"failures = {total}")
     lines.append("tb/tb_logic.sv:315: $finish called at 33542401000 (1fs)")
     return "\n".join(lines) + "\n"
@@ -31,43 +35,97 @@ def reset_log(counts=(0, 0, 0, 0), total=None):
 # Self-checking bench
 
 def test_bench_known_answer():
-    failures, results = logic.bench_figures(bench_log(((12, 0), (20, 3))), CASES)
+    failures, results = logic.bench_figures(bench_log(((12, 0), (20, 3))), CASES, {})
     assert failures == 3
-    assert results == {"cold_n15": (12, 0), "registers": (20, 3)}
+    assert results == {"cold_n15": (12, 0, False), "registers": (20, 3, False)}
 
 
 def test_bench_failures_in_either_case_count():
-    assert logic.bench_figures(bench_log(((10, 2), (27, 0))), CASES)[0] == 2
-    assert logic.bench_figures(bench_log(((12, 0), (25, 2))), CASES)[0] == 2
+    assert logic.bench_figures(bench_log(((10, 2), (27, 0))), CASES, {})[0] == 2
+    assert logic.bench_figures(bench_log(((12, 0), (25, 2))), CASES, {})[0] == 2
+
+
+# Listed misses
+
+def test_listed_miss_counts_apart():
+    text = bench_log(((12, 0), (20, 1)), misses=[("trim_low_n15", (1, 4))])
+    failures, results = logic.bench_figures(text, CASES, LISTED)
+    assert failures == 1
+    assert results["trim_low_n15"] == (1, 4, True)
+
+
+def test_miss_that_is_not_listed_fails():
+    text = bench_log(misses=[("trim_high_n15", (1, 1))])
+    with pytest.raises(LogicError, match="not listed"):
+        logic.bench_figures(text, CASES, LISTED)
+
+
+def test_listed_case_that_the_bench_does_not_mark_fails():
+    text = bench_log().replace("cases_run = 2", "case trim_low_n15: 2 passed, 0 failed\ncases_run = 3")
+    with pytest.raises(LogicError, match="did not mark"):
+        logic.bench_figures(text, CASES, LISTED)
+
+
+def test_listed_total_that_disagrees_fails():
+    with pytest.raises(LogicError, match="disagree"):
+        logic.bench_figures(bench_log(misses=[("trim_low_n15", (1, 1))], listed_total=0), CASES, LISTED)
+
+
+def test_listed_miss_failures_never_reach_the_row():
+    text = bench_log(misses=[("trim_low_n15", (1, 1))], failures=1)
+    with pytest.raises(LogicError, match="disagree"):
+        logic.bench_figures(text, CASES, LISTED)
+
+
+# Cold-start summary
+
+def coldstart_log(starts):
+    return "".join(f"coldstart {name} {cycles} cycles (2.2 us) against a budget of 862\n" for name, cycles in starts)
+
+
+def test_coldstart_known_answer():
+    summary = logic.coldstart_summary(coldstart_log([("tt_n8_s30", 600), ("fast_n15_s31", 700)]))
+    assert summary == {"worst_cycles": 700, "worst_case": "fast_n15_s31", "mean_cycles": 650.0, "count": 2}
+
+
+def test_coldstart_worst_in_either_order():
+    assert logic.coldstart_summary(coldstart_log([("a", 940), ("b", 610)]))["worst_case"] == "a"
+    assert logic.coldstart_summary(coldstart_log([("b", 610), ("a", 940)]))["worst_case"] == "a"
+
+
+@pytest.mark.parametrize("text", ["", "coldstart tt_n8 many cycles\n", "state tt_n8 BAND 95\n"])
+def test_coldstart_garbled_fails(text):
+    with pytest.raises(LogicError):
+        logic.coldstart_summary(text)
 
 
 def test_bench_missing_case_fails():
     with pytest.raises(LogicError, match="did not run: registers"):
-        logic.bench_figures(bench_log(((12, 0),)), CASES)
+        logic.bench_figures(bench_log(((12, 0),)), CASES, {})
 
 
 def test_bench_total_that_disagrees_fails():
     with pytest.raises(LogicError, match="disagree"):
-        logic.bench_figures(bench_log(((12, 0), (20, 3)), failures=0), CASES)
+        logic.bench_figures(bench_log(((12, 0), (20, 3)), failures=0), CASES, {})
     with pytest.raises(LogicError, match="disagree"):
-        logic.bench_figures(bench_log(cases_run=5), CASES)
+        logic.bench_figures(bench_log(cases_run=5), CASES, {})
 
 
 def test_bench_case_without_checks_fails():
     with pytest.raises(LogicError, match="no checks"):
-        logic.bench_figures(bench_log(((0, 0), (27, 0))), CASES)
+        logic.bench_figures(bench_log(((0, 0), (27, 0))), CASES, {})
 
 
 def test_bench_cut_off_log_fails():
     text = bench_log()
     with pytest.raises(LogicError, match="failures"):
-        logic.bench_figures(text[: text.index("failures")], CASES)
+        logic.bench_figures(text[: text.index("failures")], CASES, {})
 
 
 @pytest.mark.parametrize("text", ["", "Segmentation fault\n", "failures = many\ncases_run = 2\n"])
 def test_bench_garbled_log_fails(text):
     with pytest.raises(LogicError):
-        logic.bench_figures(text, CASES)
+        logic.bench_figures(text, CASES, {})
 
 
 # Reset test
