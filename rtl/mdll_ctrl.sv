@@ -95,7 +95,8 @@ module mdll_ctrl (
   localparam int EDGE_CYCLES = 64;
 
   // Settling before a TRIM decision, by the size of the move
-  // A 1-LSB move gets 10 cycles, which leave 20 % of it at g = 0.148, a quarter of a picosecond.
+  // The first decision needs almost none, since the loop has settled at mid TRIM through the SDLY
+  // search. A 1-LSB move gets 10 cycles, which leave 20 % of it at g = 0.148, about 0.25 ps.
   localparam logic [4:0] SETTLE_FIRST = 5'd2;
   localparam logic [4:0] SETTLE_WALK  = 5'd25;
   localparam logic [4:0] SETTLE_HALF  = 5'd20;

@@ -735,3 +735,37 @@ minutes against its 60. A bench past its cap on a busier or slower CI machine is
 though it is not confirmed. The blocks bench now runs only the bands about the lock points and no
 sweep that no row or check reads, the loop bench's paused runs keep only their saved vectors, and
 the ring and loop caps are 60 and 90 minutes. The clean-clone run of bd2bc5e then took 28 minutes.
+
+### Logic: CAL_FAIL at every N around the ff_m40c plant
+
+The logic of 0399a9b ended in CAL_FAIL at every N around a plant built from the ff_m40c tables of
+its own CI run (`benches/logic.py`, the plant of c53ef58 with the RTL of 0399a9b). At N = 8 and 9
+the band search's rail rule failed it, because band 31 runs at 3.2 GHz at the preset and reaches
+2.5 GHz only at 0.27 V. At N = 10 to 15 GAIN asked for a pump code below 0 (DR-23). The band search
+now leaves a rail band's reach to the acquisition timeout, and GAIN clamps the code to 0 to 15 and
+sets STATUS bit 4.
+
+### Logic: DJ after trim on one side
+
+Around the same plant, with the decision noise off, the logic of 0399a9b gave a mean DJ of
+−1.22 ps over a 25-point sweep of the path offset, with 24 points below zero and the worst at
+3.40 ps, because both searches rounded towards an early edge (DR-26). SDLY now ends one code past
+its last kept code and TRIM on its last early code. The same sweep gives a mean of 0.12 ps, a worst
+of 1.10 ps, 9 points below zero and 16 above (c53ef58).
+
+### Logic: gain after a band step
+
+In the between-bands case the stepped band locks at 0.224 V, where K_f is 1.6 times its value at
+the preset. A gain pass at the preset gave g = 0.306, and the pass after ACQ of 0399a9b gave
+0.305. A pass that straddled the lock point dropped its lower count out of the window, since one
+calibration step is 0.11 V at that plant's K_f of 0.5 /V, and gave 0.439. After a band step the
+logic now counts at the lock point and one step towards the middle of the window, for half the
+usual swing, and reaches g = 0.257.
+
+### Logic: cold start near the limit with the gain pass after ACQ
+
+Around the tt_25c plant of the 0399a9b tables the logic of 0399a9b took 882 to 910 REF cycles
+(2.91 µs at N = 15), because the pump's reset code 6 lies far from the code 1 that tt_25c needs and
+the refine ran after ACQ on 64-cycle counts. The refine now runs before ACQ on 32-cycle counts, with
+8 SDLY decisions a step and a lock count of 16. The worst cold start over N = 8 to 15 and the three
+plants is 694 REF cycles (2.22 µs).
