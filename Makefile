@@ -71,7 +71,7 @@ model: venv
 logic: venv
 	$(PYTHON) benches/logic.py
 
-# Cold-start the logic at every N over three tuning gains
+# Cold-start the logic at every N on the three corners' plants
 logic-sweep: venv
 	$(PYTHON) benches/logic.py sweep
 

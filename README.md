@@ -141,7 +141,7 @@ Other targets:
 | `make pump-offset CORNER=tt_25c` | the PFD and pump at lock: net charge a REF cycle and the static offset at PDAC 0, 3, 7 and 15 |
 | `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
 | `make flow` | mdll_ctrl through the stock OpenROAD flow, its slack at both libraries, and its routed netlist in Icarus (about 20 minutes) |
-| `make logic-sweep` | 144 cold starts of the logic around its plant (N = 8 to 15, three tuning gains) |
+| `make logic-sweep` | 144 cold starts of the logic around its plant (N = 8 to 15 on the tt_25c, ss_125c and ff_m40c plants) |
 | `make model CORNER=ss_125c` | the behavioural model on the last sign-off run's block figures |
 | `make plots` | the plots in `doc/` from the last runs |
 

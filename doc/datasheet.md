@@ -84,37 +84,52 @@ transistor loop from tied-off codes (see The transistor loop and its CPU cost).
 
 ### Calibration and lock
 
-After reset mdll_ctrl steps through these states. Cycle counts are from the logic bench at N = 15,
-with its REF-cycle plant at the tt_25c tuning.
+After reset mdll_ctrl steps through these states. Cycle counts are from the logic bench at N = 15
+with its REF-cycle plant at the tt_25c ring and pump tables of the CI run of 0399a9b
+(`benches/logic.py` on c53ef58, plant model).
 
 | state | what happens | REF cycles |
 |---|---|---|
 | BIAS | bias on, VCTRL preset | 32 |
-| FORCE | SEL held open for N + 2 cycles, which starts a latched ring | 17 |
+| FORCE | SEL held open for N + 2 cycles, which starts a latched ring (a write to NDIV starts the count again) | 17 |
 | BAND | successive approximation on 8-cycle counts, then the band found and its neighbours counted over 16 cycles, the nearest kept | 114 |
-| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20 | 75 |
-| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 32 cycles; times out after 256 | 65 |
+| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20, clamped to 0 to 15 and flagged in STATUS; a second pass at the new code where the first was more than one step off | 150 |
+| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 16 cycles; times out after 256 | 63 |
 | INJECT | injection on and R1 shorted at a SEL boundary | 2 |
-| SDLY | SDLY searched with injection every cycle, 16 decisions a step | 85 |
-| TRIM | TRIM searched on the skipped cycles (SKIP on), 10 cycles of settling, then VCTRL held while 8 (first three steps) or 24 (last three) decisions are taken | 252 |
-| LOCK | SLIP clear for the lock count | 32 |
-| total | | 676 (2.16 µs) |
+| SDLY | SDLY searched with injection every cycle, 8 decisions a step; it ends one code past the last code kept | 45 |
+| TRIM | from mid TRIM in 8-LSB steps until EARLY flips, then steps of 4, 2 and 1, on the skipped cycles with VCTRL held; 25, 20 or 10 cycles of settling by the size of the move; 8 decisions a walk step, 24 a halving step | 253 |
+| LOCK | SLIP clear for the lock count | 16 |
+| total | | 694 (2.22 µs) |
 
-Where the first GAIN reading is far from the target, or the lock point lies more than one VCTRL
-step from the preset, a second GAIN pass runs after ACQ about the lock point with 64-cycle counts.
-This costs up to 889 cycles (2.84 µs) in the logic bench's sweep of N = 8 to 15 at K_f of 0.40
-and 3.95 /V. SLIP in 4 of 16 cycles sets LOL (sticky), and CTRL.relock starts again from BAND. A
-band search that ends short of the target on band 0 or 31, or an acquisition that times out twice,
-sets CAL_FAIL. Every path that turns injection off sets ACQ on the same REF edge, so the loop
-never runs as a second-order loop with R1 shorted.
+Over N = 8 to 15 at the tt_25c, ss_125c and ff_m40c plants the worst cold start is 694 cycles
+(`make logic-sweep`, 144 cold starts), and 777 cycles (2.49 µs) with the path offset at mid TRIM
+at its design bound of 21 ps. SDLY rounds towards a late sampler and TRIM towards an early edge,
+so the two roundings cancel. Over a path offset swept by ±18 ps the plant's DJ is 0.12 ps on
+average and at most 1.10 ps without decision noise, and −0.02 ps and 1.30 ps with it.
+
+SLIP is watched in SDLY and TRIM on every cycle but the one after a skip, which shows the trial's
+whole error by design. A first trip falls back to ACQ from the present VCTRL with TRIM at mid, and
+a second sets CAL_FAIL. SLIP in 4 of 16 cycles while locked sets LOL (sticky), and CTRL.relock
+starts again from BAND. After an acquisition timeout with VCTRL at a window end, the logic steps
+one band, runs ACQ, and measures g again at the lock point. CAL_FAIL is also set by a second
+timeout, a GAIN count change of zero or of the wrong sign, an SDLY search at its top code, and a
+TRIM walk that reaches a rail. A GAIN reading that asks for a code outside 0 to 15 is clamped
+and flagged, and the loop still locks with its bandwidth off the window. Every path that turns
+injection off sets ACQ on the same REF edge, so the loop never runs as a second-order loop with
+R1 shorted. In manual mode the written codes stand, with no band step and no GAIN pass. With
+inj_force_off set, ACQ hands over to PLL mode and injection never starts.
 
 The logic bench lints the logic with Verilator, synthesises it with Yosys (no latch), runs the
-Icarus reset test (no unknown output after reset) and twelve self-checking cases around the
-plant: cold starts at N = 15 and 8 from a latched ring, slow and fast tuning gains, a target
-between two bands' reach, two targets out of range (CAL_FAIL at band search and after the
-acquisition timeout), a reference phase jump (LOL, then a relock), inj_force_off while locked, a
-write to NDIV while locked, manual mode, and register writes. Every case passes (`logic` bench,
-`failures = 0`, `unknown_outputs = 0`).
+Icarus reset test (no unknown output after reset) and 47 self-checking cases around the plant:
+cold starts at N = 8 to 15 on the tt_25c, ss_125c and ff_m40c plants, the ff_m40c pump table of
+0399a9b (locks at code 0 with the clamp flagged), path offsets of ±21 ps at N = 15 and the TRIM
+range ends at N = 8, DJ over a swept path offset, a target between two bands' reach, two targets
+out of range, SLIP forced through TRIM (CAL_FAIL), a reference phase jump (LOL, then a relock),
+inj_force_off before and after lock, writes to NDIV during FORCE and while locked, manual codes
+kept, and register writes. Two cases are listed misses: a path offset of +33 or −36 ps at mid
+TRIM at N = 15 ends in CAL_FAIL, because the edge after the first skip lands twice the offset
+away, past SEL's T/4 of 53 ps (the same offsets lock at N = 8). Every other case passes
+(`logic` bench on f5459b5, `failures = 0`, `unknown_outputs = 0`, `listed_misses = 2`).
 
 ### Registers
 
@@ -124,12 +139,13 @@ write to NDIV while locked, manual mode, and register writes. Every case passes 
 | 1 | NDIV | NSEL[2:0], N = 8 + NSEL (resets to 7, N = 15) |
 | 2 | BAND | band in use (read), override (write, used in manual mode) |
 | 3 | TRIM | trim code in use (read), override (write, used in manual mode) |
-| 4 | STATUS | bit 0 locked, bit 1 lol (write 1 to clear), bit 2 cal_fail, bit 3 cal_done, bits 7:4 state |
-| 5 | LOCKCFG | bits 7:4 lock count, 4·(field + 1) REF cycles (resets to 7, 32 cycles); bits 3:0 slip limit in 16 cycles (resets to 4) |
+| 4 | STATUS | bit 0 locked, bit 1 lol (write 1 to clear), bit 2 cal_fail, bit 3 cal_done, bit 4 pdac_clamp |
+| 5 | LOCKCFG | bits 7:4 lock count, 4·(field + 1) REF cycles (resets to 3, 16 cycles); bits 3:0 slip limit in 16 cycles (resets to 4) |
 | 6 | PDAC | pump code in use (read), override (write, used in manual mode; resets to 6) |
 | 7 | SDLY | sampler delay code in use (read only) |
+| 8 | STATE | bits 3:0 sequencer state (read only) |
 
-Unmapped addresses read 0 and ignore writes, and read-only fields ignore writes. A write to
+Unmapped addresses (9 to 15) read 0 and ignore writes, and read-only fields ignore writes. A write to
 NDIV, a change of CTRL.manual, or a write to BAND, TRIM or PDAC in manual mode restarts the
 sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
