@@ -156,7 +156,7 @@ def ring_figures(corner_name, band, target_hz, log=print, mux_delay=None):
         raise spice.SimulationError(f"band {band:02d} does not reach {target_hz / 1e9:.4f} GHz between "
                                     f"{TUNING_VOLTS[0]:.3f} and {TUNING_VOLTS[-1]:.3f} V")
     if mux_delay is None:
-        _, mux_delay = ring.mux_skew(folders, band)
+        mux_delay = ring.mux_delay(folders, band)
 
     # The lock frequency is the target, which the fitted curve reaches at the lock voltage.
     figures |= {"ring_lock_band": float(band), "ring_lock_vctrl": control,

@@ -9,9 +9,12 @@ import measure as waveforms
 import spice
 
 FREQUENCY = 4.6875e9
-SWEEP_GHZ = [6.25, 7.5, 8.75, 10.0, 11.25]
 SWEEP_CODES = [0, 7]
 TOLERANCE = 0.05
+
+# Speed sweep in steps of the ring's own fmax, on until a code miscounts
+SPEED_STEPS = (1.0, 1.125, 1.25, 1.375, 1.5)
+SPEED_NEEDED = 1.25
 
 
 def progress(text):
@@ -55,15 +58,16 @@ def count_figures(vectors, vdd, period, divisor):
     return right, counts, power
 
 
-def run_code(folder, corner_name, code, frequency):
-    """Run the count deck for one code; return whether it counts right and the supply power."""
+def run_code(folder, corner_name, code, frequency, deck="div_count.sp"):
+    """Run a count deck for one code; return whether it counts right and the supply power."""
     divisor = 8 + code
-    name = f"count_{code}_{frequency / 1e9:.3f}ghz"
-    text, raw = spice.bench("div_count.sp", folder, name, freq=frequency,
+    name = f"{deck.split('.')[0].replace('div_', '')}_{code}_{frequency / 1e9:.3f}ghz"
+    text, raw = spice.bench(deck, folder, name, freq=frequency,
                             cycles=3 * divisor + 4, **code_bits(code))
     vdd = spice.corner(corner_name)["vdd"]
     try:
-        waveforms.require(spice.measures(text), ["supply"], name)
+        if deck == "div_count.sp":
+            waveforms.require(spice.measures(text), ["supply"], name)
         right, counts, power = count_figures(spice.read_raw(raw), vdd, 1 / frequency, divisor)
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"{name}: {error}") from error
@@ -87,23 +91,58 @@ def measure(corner_name):
     return {name: float(value) for name, value in counts(folder, corner_name).items()}
 
 
+def ring_fmax(corner_name):
+    """fmax (Hz) of the corner's last ring bench run, and the file it comes from."""
+    import ring
+
+    table, source = ring.saved_table(corner_name)
+    low, _, high = (np.array(column) for column in zip(*table))
+    try:
+        return waveforms.band_table(low, high)["fmax"], source
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"{source}: {error}") from error
+
+
+def speed_figures(ring_hz, passed):
+    """Highest sweep frequency that every code passed, against the ring's fmax.
+
+    passed holds one (frequency, every code counts right) pair a step, in sweep order; the sweep
+    stops at the first step that fails.
+    """
+    if not ring_hz > 0:
+        raise spice.SimulationError(f"ring fmax of {ring_hz!r} Hz")
+    if not passed:
+        raise spice.SimulationError("the speed sweep ran no step")
+    fastest = 0.0
+    for frequency, right in passed:
+        if not right:
+            break
+        fastest = frequency
+    return {"div_fmax_ghz": fastest / 1e9, "div_ring_fmax_ghz": ring_hz / 1e9,
+            "div_speed_ratio": fastest / ring_hz,
+            "div_speed_ok": float(fastest >= SPEED_NEEDED * ring_hz * (1 - 1e-9))}
+
+
 def full(corner_name):
-    """The count at every code, then the toggle sweep of codes 0 and 7."""
+    """The count at every code, then codes 0 and 7 on ring-shaped edges from the ring's fmax up."""
+    ring_hz, source = ring_fmax(corner_name)
+    progress(f"divider at {corner_name}: ring fmax {ring_hz / 1e9:.3f} GHz from {source}")
     folder = spice.prepare(spice.workdir("divider-full", corner_name), corner_name)
     figures = counts(folder, corner_name)
 
     # Raise the clock until a code miscounts
-    progress(f"divider at {corner_name}: toggle sweep, codes {SWEEP_CODES}")
-    fastest = 0.0
-    for gigahertz in SWEEP_GHZ:
+    progress(f"divider at {corner_name}: speed sweep on ring-shaped edges, codes {SWEEP_CODES}")
+    passed = []
+    for step in SPEED_STEPS:
+        frequency = step * ring_hz
         with ThreadPoolExecutor(2) as pool:
-            passed = list(pool.map(
-                lambda code: run_code(folder, corner_name, code, gigahertz * 1e9)[0],
+            results = list(pool.map(
+                lambda code: run_code(folder, corner_name, code, frequency, "div_speed.sp")[0],
                 SWEEP_CODES))
-        if not all(passed):
+        passed.append((frequency, all(results)))
+        if not all(results):
             break
-        fastest = gigahertz
-    figures["div_fmax_ghz"] = fastest
+    figures |= speed_figures(ring_hz, passed)
     return {name: float(value) for name, value in figures.items()}
 
 

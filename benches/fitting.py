@@ -130,7 +130,7 @@ def fitted_band(pool, corner, band, ratio, jobs):
 def mux_delay(corner, band):
     """The multiplexer's REF path delay (s) in the lock band, from the ring bench's mux deck."""
     folders = ring.Folders(["loop-fit-mux"], corner["name"])
-    _, delay_ps = ring.mux_skew(folders, band)
+    delay_ps = ring.mux_delay(folders, band)
     return delay_ps * 1e-12
 
 

@@ -27,6 +27,16 @@ EDGE_RESOLUTION_PS = 0.1
 SLIP_SPAN_PS = (10.0, 40.0)
 RESOLUTION_PS = 0.1
 MARGIN_PS = 5.0
+DIVIDES = (15, 8)
+
+# Lock band and VCTRL of each divide ratio, from the ring bench of the CI run of 0399a9b
+# The blocks bench shares no results between its benches, so these are typed in. `make ipd` takes
+# the lock bands and their neighbours from the same corner's own ring run instead.
+LOCK_POINTS = {
+    "tt_25c": {15: (10, 0.3206), 8: (31, 0.3113)},
+    "ss_125c": {15: (5, 0.3242), 8: (21, 0.3207)},
+    "ff_m40c": {15: (16, 0.3284), 8: (31, 0.2752)},
+}
 
 Sample = namedtuple("Sample", "bit mux_ps clock_ps")
 
@@ -139,11 +149,24 @@ def simulate(deck, folder, name, **params):
                 break
 
 
+def point_params(band, control, divide):
+    """Deck parameters of one lock point: band bits, VCTRL and the ring's divide ratio."""
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < CODES:
+        raise spice.SimulationError(f"band must be a whole number from 0 to {CODES - 1}, not {band!r}")
+    if not (np.isfinite(control) and 0.0 < control < 1.0):
+        raise spice.SimulationError(f"VCTRL of {control!r} V is outside 0 to 1 V")
+    if divide not in range(8, 16):
+        raise spice.SimulationError(f"divide ratio {divide!r} is outside 8 to 15")
+    return {**{f"bit{k}": (band >> k) & 1 for k in range(5)}, "control": f"{control:.4f}",
+            "divide": divide}
+
+
 class Detector:
-    def __init__(self, folder, vdd, tag):
+    def __init__(self, folder, vdd, tag, point=None):
         self.folder = folder
         self.tag = tag
         self.vdd = vdd
+        self.point = point or {}
         self.runs = 0
         self.samples = {}
 
@@ -155,7 +178,7 @@ class Detector:
         self.runs += 1
         name = f"{self.tag}_{'on' if inject else 'off'}{code}_{self.runs}"
         vectors = simulate("ipd_early.sp", self.folder, name, inject=inject, code=code,
-                           skew=f"{skew:.4f}", refshift=f"{shift_mv / 1000:.5f}")
+                           skew=f"{skew:.4f}", refshift=f"{shift_mv / 1000:.5f}", **self.point)
         mux, clock = stage_edges(vectors, self.vdd, 0.2e-9)
         fired(vectors, self.vdd, name, 0.2e-9)
         bit = level_bit(vectors.get("v(early)"), self.vdd, f"{name} EARLY")
@@ -340,27 +363,79 @@ def slip_edge(detector, sign):
     return edge, int(beyond == 1)
 
 
-def measure(corner_name):
+def range_margins(prefix, figures, low, high):
+    """Room left in SDLY's range below and above a split, in ps and in codes.
+
+    A split that was not found leaves no room, and reads NaN.
+    """
+    code, delay = figures[f"{prefix}_code"], figures[f"{prefix}_delay_ps"]
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise spice.SimulationError(f"SDLY range {low!r} to {high!r} ps")
+    if not (np.isfinite(code) and np.isfinite(delay)):
+        nan = float("nan")
+        return {f"{prefix}_below_margin_ps": nan, f"{prefix}_above_margin_ps": nan,
+                f"{prefix}_below_codes": nan, f"{prefix}_above_codes": nan}
+    return {f"{prefix}_below_margin_ps": delay - low, f"{prefix}_above_margin_ps": high - delay,
+            f"{prefix}_below_codes": code - 1, f"{prefix}_above_codes": CODES - 1 - code}
+
+
+def lock_split(folder, vdd, divide, band, control, cases):
+    """EARLY's split cases at one lock point, with SDLY's range measured there."""
+    detector = Detector(folder, vdd, f"n{divide}b{band}", point_params(band, control, divide))
+    figures = {}
+    for inject, shift_mv in cases:
+        prefix = f"n{divide}_{case_name(inject, shift_mv)}"
+        report(f"{prefix}: band {band:05b} at {control:.4f} V, injection {'on' if inject else 'off'}, "
+               f"{shift_mv:+g} mV on the mux")
+        found = early_split(detector, inject, shift_mv)
+        figures |= {name.replace("x_", prefix + "_", 1): value for name, value in found.items()}
+
+    # take the range from the runs that share REFP with the mux
+    low, high = detector.sample(1, 0).clock_ps, detector.sample(1, CODES - 1).clock_ps
+    prefix = f"n{divide}_early_on"
+    figures |= range_margins(prefix, figures, low, high)
+    figures |= {f"n{divide}_band": float(band), f"n{divide}_vctrl": control,
+                f"n{divide}_sdly_lo_ps": low, f"n{divide}_sdly_hi_ps": high}
+    report(f"N = {divide}: split at code {figures[prefix + '_code']:g}, "
+           f"{figures[prefix + '_below_margin_ps']:.2f} ps above the range's low end and "
+           f"{figures[prefix + '_above_margin_ps']:.2f} ps below its high end")
+    return figures
+
+
+def worst_margin(figures, divides=DIVIDES):
+    """Least room either side of the injection-on split over the lock points, in ps (NaN when one
+    split is missing)."""
+    sides = [figures[f"n{divide}_early_on_{side}_margin_ps"] for divide in divides
+             for side in ("below", "above")]
+    if not all(np.isfinite(side) for side in sides):
+        return float("nan")
+    return float(min(sides))
+
+
+def lock_points(corner_name):
+    if corner_name not in LOCK_POINTS:
+        raise spice.SimulationError(f"no lock points for corner {corner_name}")
+    return LOCK_POINTS[corner_name]
+
+
+def measure(corner_name, points=None):
     started = time.time()
     folder = spice.prepare(spice.workdir("ipd-detector", corner_name), corner_name)
     shift_edge_devices(folder)
     vdd = float(spice.corner(corner_name)["vdd"])
+    points = points or lock_points(corner_name)
     report(f"{corner_name} in {folder}")
 
     # sweep the sampler delay
     figures = sdly_sweep(folder, vdd)
 
-    # find EARLY's split with injection on and off, with each mux offset
-    detector = Detector(folder, vdd, "early")
-    for inject, shift_mv in CASES:
-        prefix = case_name(inject, shift_mv)
-        report(f"{prefix}: injection {'on' if inject else 'off'}, {shift_mv:+g} mV on the mux")
-        found = early_split(detector, inject, shift_mv)
-        figures |= {name.replace("x_", prefix + "_", 1): value for name, value in found.items()}
-
-    # take the range from the runs that share REFP with the mux
-    figures["sdly_range_lo_ps"] = detector.sample(1, 0).clock_ps
-    figures["sdly_range_hi_ps"] = detector.sample(1, CODES - 1).clock_ps
+    # find EARLY's split at both lock points, every case at N = 15
+    for divide in DIVIDES:
+        band, control = points[divide]
+        cases = CASES if divide == DIVIDES[0] else [(1, 0.0)]
+        figures |= lock_split(folder, vdd, divide, band, control, cases)
+    figures["sdly_margin_ps"] = worst_margin(figures)
+    report(f"least room in SDLY's range: {figures['sdly_margin_ps']:.2f} ps")
 
     # find the lock window on both sides
     window = Detector(folder, vdd, "slip")
@@ -376,9 +451,39 @@ def measure(corner_name):
     return figures
 
 
+def full(corner_name):
+    """The blocks bench's cases at the lock bands of the corner's own ring run, then the split in
+    each neighbouring band at the same lock frequency."""
+    import ring
+
+    table, source = ring.saved_table(corner_name)
+    report(f"lock bands from {source}")
+    reference = spice.corner(corner_name)["params"]["fref_hz"]
+    vdd = float(spice.corner(corner_name)["vdd"])
+    points, around = {}, {}
+    for divide in DIVIDES:
+        band, control = ring.table_guess(divide * reference, table)
+        points[divide] = (band, control)
+        for other in sorted(ring.neighbours(band)):
+            try:
+                around[(divide, other)] = ring.lock_control(divide * reference, ring.TUNE_VOLTS,
+                                                            table[other])[0]
+            except waveforms.MeasureError as error:
+                report(f"N = {divide}, band {other:05b} does not reach the lock point: {error}")
+    figures = measure(corner_name, points)
+
+    # split in each neighbour that reaches the lock frequency
+    folder = spice.workdir("ipd-detector", corner_name)
+    for (divide, band), control in around.items():
+        found = lock_split(folder, vdd, divide, band, control, [(1, 0.0)])
+        figures |= {name.replace(f"n{divide}_", f"n{divide}_b{band:02d}_", 1): value
+                    for name, value in found.items()}
+    return {name: float(value) for name, value in figures.items()}
+
+
 if __name__ == "__main__":
-    arguments = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
-    corner_name = arguments[0] if arguments else os.environ.get("SIGNOFF_CORNER", "tt_25c")
-    figures = measure(corner_name)
+    action, corner_name = spice.command_line(sys.argv[1:], measure, full,
+                                             os.environ.get("SIGNOFF_CORNER", "tt_25c"))
+    figures = action(corner_name)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

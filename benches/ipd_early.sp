@@ -4,8 +4,9 @@ IPD EARLY sampler bench
 .include cells.spice
 
 .param inject=1 code=0 skew=0 control=0.325 tstep_max=2p
+.param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 divide=15
 .param tref={1/fref_hz}
-.param tfb={tref/nmax}
+.param tfb={tref/divide}
 .param tedge=15p
 .param t0=300p
 
@@ -23,6 +24,18 @@ Vsel sel_src 0 {(1-inject)*vdd}
 Xsel vss vdd sel_src sel INVx2_ASAP7_75t_R
 Vselb selb_src 0 {inject*vdd}
 Xselb vss vdd selb_src selb INVx2_ASAP7_75t_R
+
+* band code through kit inverters
+Vb4 b4_src 0 {(1-bit4)*vdd}
+Vb3 b3_src 0 {(1-bit3)*vdd}
+Vb2 b2_src 0 {(1-bit2)*vdd}
+Vb1 b1_src 0 {(1-bit1)*vdd}
+Vb0 b0_src 0 {(1-bit0)*vdd}
+Xb4 vss vdd b4_src b4 INVx2_ASAP7_75t_R
+Xb3 vss vdd b3_src b3 INVx2_ASAP7_75t_R
+Xb2 vss vdd b2_src b2 INVx2_ASAP7_75t_R
+Xb1 vss vdd b1_src b1 INVx2_ASAP7_75t_R
+Xb0 vss vdd b0_src b0 INVx2_ASAP7_75t_R
 
 * SDLY code, bit k high where code has it
 Vs4 s4_src 0 {(1-floor(code/16)+2*floor(code/32))*vdd}
@@ -42,17 +55,28 @@ Vrefn_src refn_src 0 PULSE(0 {vdd} {t0} {tedge} {tedge} {tref/2-tedge} {tref})
 Xrefp vss vdd refp_src refp INVx2_ASAP7_75t_R
 Xrefn vss vdd refn_src refn INVx2_ASAP7_75t_R
 
-* ring edges at nmax times REF, FBP rising skew (ps) after REFP
+* ring edges at divide times REF, FBP rising skew (ps) after REFP
 Vfbp_src fbp_src 0 PULSE({vdd} 0 {t0+skew*1p-tfb} {tedge} {tedge} {tfb/2-tedge} {tfb})
 Vfbn_src fbn_src 0 PULSE(0 {vdd} {t0+skew*1p-tfb} {tedge} {tedge} {tfb/2-tedge} {tfb})
 Xfbp vss vdd fbp_src fbp INVx2_ASAP7_75t_R
 Xfbn vss vdd fbn_src fbn INVx2_ASAP7_75t_R
 
 * stage 0 and its next stage
-Xmux vdd vss fbp fbn refp refn sel selb p0 n0 vbp vbn low low low low low inj_mux
-Xnext vdd vss p0 n0 p1 n1 vbp vbn low low low low low ring_stage
+Xmux vdd vss fbp fbn refp refn sel selb p0 n0 vbp vbn b4 b3 b2 b1 b0 inj_mux
+Xnext vdd vss p0 n0 p1 n1 vbp vbn b4 b3 b2 b1 b0 ring_stage
 Cp0 p0 vss {cwire*wirescale}
 Cn0 n0 vss {cwire*wirescale}
+
+* the other loads on P0 and N0 in the core
+* The pairs copy selgen's balance load on P0 and N0; selgen itself has no operating point
+* with its phases held still.
+Nselp0p selp0 p0 vdd vdd pmos_slvt nfin=14
+Nselp0n selp0 p0 vss vss nmos_slvt nfin=12
+Nseln0p seln0 n0 vdd vdd pmos_slvt nfin=14
+Nseln0n seln0 n0 vss vss nmos_slvt nfin=12
+Xclkbuf vdd vss n0 clkout clkbuf
+Xroot vss vdd clkout tree BUFx24_ASAP7_75t_R
+Ctree tree vss {ctree}
 
 * REFD and DIV held low
 Xrefd vss vdd vdd refd INVx2_ASAP7_75t_R

@@ -44,6 +44,12 @@ KF_STEP = 0.025
 KS_STEP = 0.02
 LOCK_STEP = 2e-12
 
+# The mux run lets the bias and ring settle for MUX_SETTLE, measures the FB path over MUX_CYCLES
+# ring cycles less that, then raises FORCE and takes one REF rise and one fall in MUX_AFTER.
+MUX_SETTLE = 1.0e-9
+MUX_CYCLES = 3.5
+MUX_AFTER = 0.75e-9
+
 # Band sweep by the period law
 # Band 0 and the one-bit bands fix T0 and the bit weights, bands 15 and 31 the bends, and the
 # check bands test the law.
@@ -342,18 +348,104 @@ def lock_point(folders, band, control, supply, name="lock", start=()):
     return figures
 
 
-def mux_skew(folders, band):
-    """Largest difference between the reference and feedback path delays, in ps."""
-    text, _ = folders.bench("ring_mux.sp", "mux", **code_bits(band))
+def mux_delay(folders, band):
+    """REF path delay of a mux copy driven by kit inverters, output rising, in ps."""
+    text, _ = folders.bench("ring_mux_copy.sp", "muxcopy", **code_bits(band))
     values = spice.measures(text)
-    missing = [name for name in ("ref_rise", "fb_rise", "ref_fall", "fb_fall") if name not in values]
-    if missing:
-        raise spice.SimulationError(f"mux bench lost {', '.join(missing)}")
-    rise = values["ref_rise"] - values["fb_rise"]
-    fall = values["ref_fall"] - values["fb_fall"]
-    print(f"ring: mux delays ref {values['ref_rise'] * 1e12:.2f}/{values['ref_fall'] * 1e12:.2f} ps, "
-          f"fb {values['fb_rise'] * 1e12:.2f}/{values['fb_fall'] * 1e12:.2f} ps", flush=True)
-    return max(abs(rise), abs(fall)) * 1e12, values["ref_rise"] * 1e12
+    if "ref_rise" not in values:
+        raise spice.SimulationError("the mux copy run lost ref_rise")
+    return values["ref_rise"] * 1e12
+
+
+def path_delays(time_s, source, output, start, stop):
+    """Mean delay (s) from the zero crossings of a differential input inside [start, stop] to the
+    output's opposite crossing that follows, for the output falling and rising.
+
+    An input crossing whose output does not cross before the input's next crossing is refused.
+    """
+    crossings = {edge: edges_between(time_s, source, edge, start, stop) for edge in ("rise", "fall")}
+    everything = np.sort(np.concatenate(list(crossings.values())))
+    delays = {}
+    for edge, flipped in (("rise", "fall"), ("fall", "rise")):
+        found = crossings[edge]
+        if found.size == 0:
+            raise waves.MeasureError(f"no input {edge} between {start:.3g} and {stop:.3g} s")
+        answers = edges_between(time_s, output, flipped, start, time_s[-1])
+        spans = []
+        for edge_time in found:
+            later = answers[answers > edge_time]
+            following = everything[everything > edge_time]
+            if later.size == 0 or (following.size and later[0] > following[0]):
+                raise waves.MeasureError(f"no output {flipped} after the input {edge} at {edge_time:.4g} s")
+            spans.append(later[0] - edge_time)
+        delays[flipped] = float(np.mean(spans))
+    return delays
+
+
+def skew_figures(reference, feedback):
+    """REF path against FB path per output edge (ps, REF minus FB), and the larger of the two."""
+    figures = {}
+    for edge in ("fall", "rise"):
+        for name, values in (("reference", reference), ("feedback", feedback)):
+            if edge not in values or not np.isfinite(values[edge]) or values[edge] <= 0:
+                raise waves.MeasureError(f"no {name} path delay for the output {edge}")
+        figures[f"mux_ref_{edge}_ps"] = reference[edge] * 1e12
+        figures[f"mux_fb_{edge}_ps"] = feedback[edge] * 1e12
+        figures[f"mux_skew_{edge}_ps"] = (reference[edge] - feedback[edge]) * 1e12
+    figures["mux_skew_ps"] = max(abs(figures["mux_skew_fall_ps"]), abs(figures["mux_skew_rise_ps"]))
+    return figures
+
+
+def mux_skew(folders, band, control, frequency):
+    """The mux's REF path from refpath against its FB path from stage 3, in the ring at a lock point.
+
+    The ring runs with FORCE low for the FB path; then FORCE opens SEL and the REF edges pass.
+    """
+    period = 1 / frequency
+    force = MUX_SETTLE + MUX_CYCLES * period
+    params = {**code_bits(band), "control": f"{control:.4f}", "tforce": f"{force:g}",
+              "tstop": f"{force + MUX_AFTER:g}"}
+    start = bias_start(folders, control)
+    step = min(LOCK_STEP, STEP_CEILING.get(folders.corner_name, 1.0))
+    name = f"mux{band:02d}"
+    try:
+        _, raw = folders.bench("ring_mux.sp", name, lines=start, step=f"{step:g}", **params)
+    except spice.SimulationError as error:
+        where = spice.collapsed(error)
+        if where is None:
+            raise
+        step *= RETRY_STEP
+        print(f"  {name}: the time step collapsed{where}, running again at {step * 1e12:.2f} ps", flush=True)
+        _, raw = folders.bench("ring_mux.sp", name, lines=start, step=f"{step:g}", **params)
+    vectors = spice.read_raw(raw)
+    try:
+        waves.require(vectors, ["time", "v(p0)", "v(n0)", "v(p3)", "v(n3)", "v(refp)", "v(refn)"], name)
+        time_s = vectors["time"]
+        output = vectors["v(p0)"] - vectors["v(n0)"]
+        feedback = path_delays(time_s, vectors["v(n3)"] - vectors["v(p3)"], output, MUX_SETTLE, force)
+        reference = path_delays(time_s, vectors["v(refp)"] - vectors["v(refn)"], output, force,
+                                time_s[-1])
+        figures = skew_figures(reference, feedback)
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"mux run in band {band:05b}: {error}") from None
+    print(f"ring: mux in band {band:05b} at {control:.4f} V, REF path {figures['mux_ref_fall_ps']:.2f}/"
+          f"{figures['mux_ref_rise_ps']:.2f} ps, FB path {figures['mux_fb_fall_ps']:.2f}/"
+          f"{figures['mux_fb_rise_ps']:.2f} ps (output falling/rising)", flush=True)
+    return figures
+
+
+def lock_skews(folders, points):
+    """The mux skew at each lock point, two runs at once, and the worst of them.
+
+    points maps a divide ratio to its band, control voltage and frequency.
+    """
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(zip(points, pool.map(lambda divide: mux_skew(folders, *points[divide]), points)))
+    figures = {}
+    for divide, values in found.items():
+        figures |= {f"n{divide}_{name}": value for name, value in values.items()}
+    figures["mux_skew_ps"] = max(values["mux_skew_ps"] for values in found.values())
+    return figures
 
 
 def code_order(low, preset, high):
@@ -428,6 +520,49 @@ def write_bands(path, table, measured):
         for band, row in enumerate(table):
             writer.writerow([band, f"{band:05b}", int(band in measured)]
                             + [f"{value / 1e9:.4f}" for value in row])
+
+
+def read_bands(path):
+    """The band table that write_bands left, in Hz, band 0 first."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise waves.MeasureError(f"cannot read {path}: {error}") from None
+    columns = [f"f_{volt:.3f}v_ghz" for volt in TUNE_VOLTS]
+    if len(rows) != BANDS:
+        raise waves.MeasureError(f"{path} holds {len(rows)} bands, not {BANDS}")
+    table = []
+    for index, row in enumerate(rows):
+        try:
+            if int(row["band"]) != index:
+                raise waves.MeasureError(f"{path}: band {row['band']} where band {index} belongs")
+            values = tuple(float(row[column]) * 1e9 for column in columns)
+        except (KeyError, TypeError, ValueError):
+            raise waves.MeasureError(f"{path}: row {index} is garbled") from None
+        if not all(np.isfinite(value) and value > 0 for value in values):
+            raise waves.MeasureError(f"{path}: band {index} holds a frequency that is not positive")
+        table.append(values)
+    return table
+
+
+def saved_tables(corner_name):
+    """Where the ring bench leaves its band table: inside a sign-off run and in a direct run."""
+    return [spice.ROOT / "build" / "signoff" / "mdll" / "spec" / "ring" / corner_name / "ring-tune" / "ring_bands.csv",
+            spice.ROOT / "build" / "runs" / corner_name / "ring-tune" / "ring_bands.csv"]
+
+
+def saved_table(corner_name):
+    """The band table of the corner's newest ring bench run, and its path."""
+    found = [path for path in saved_tables(corner_name) if path.is_file()]
+    if not found:
+        raise spice.SimulationError(f"no ring bench run at {corner_name}; run `benches/run.py ring "
+                                    f"{corner_name}` first")
+    newest = max(found, key=lambda path: path.stat().st_mtime)
+    try:
+        return read_bands(newest), newest
+    except waves.MeasureError as error:
+        raise spice.SimulationError(str(error)) from None
 
 
 def corner_of(corner_name):
@@ -585,13 +720,20 @@ def model_figures(corner_name=None):
         raise spice.SimulationError(f"band {band:05b} for {targets[top] / 1e9:.4g} GHz: {error}") from None
     point = lock_point(folders, band, control, supply, f"lock{top}", bias_start(folders, control))
     curve = refine(targets[top], band, control, point)
-    skew, mux_delay = mux_skew(folders, band)
+    bottom = DIVIDES[0]
+    try:
+        low_control, _ = lock_control(targets[bottom], TUNE_VOLTS, measured[chosen[bottom]])
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"band {chosen[bottom]:05b} for {targets[bottom] / 1e9:.4g} GHz: {error}") from None
+    skews = lock_skews(folders, {top: (band, curve["vctrl"], targets[top]),
+                                 bottom: (chosen[bottom], low_control, targets[bottom])})
+    mux_delay_ps = mux_delay(folders, band)
     print(f"ring: {targets[DIVIDES[0]] / 1e9:.4g} GHz in band {chosen[DIVIDES[0]]:05b} "
           f"({time.time() - started:.0f} s)", flush=True)
 
     figures = {"lock_band": float(band), "lock_vctrl": curve["vctrl"], **point,
                **lock_figures(top, curve, point), f"n{DIVIDES[0]}_band": float(chosen[DIVIDES[0]]),
-               "mux_skew_ps": skew, "mux_delay_ps": mux_delay, "bands_measured": float(len(measured))}
+               **skews, "mux_delay_ps": mux_delay_ps, "bands_measured": float(len(measured))}
     for index in sorted(measured):
         for key, value in zip(("lo", "preset", "hi"), measured[index]):
             figures[f"band{index:02d}_{key}_ghz"] = value / 1e9
@@ -776,7 +918,9 @@ def table_figures(folders, table, supply):
     with ThreadPoolExecutor(WORKERS) as pool:
         points = dict(zip(targets, pool.map(point, targets)))
     curves = {divide: refine(target, *guesses[divide], points[divide]) for divide, target in targets.items()}
-    skew, mux_delay = mux_skew(folders, curves[DIVIDES[-1]]["band"])
+    skews = lock_skews(folders, {divide: (curves[divide]["band"], curves[divide]["vctrl"], targets[divide])
+                                 for divide in DIVIDES})
+    mux_delay_ps = mux_delay(folders, curves[DIVIDES[-1]]["band"])
 
     try:
         bands = waves.band_table(low, high)
@@ -795,8 +939,8 @@ def table_figures(folders, table, supply):
     }
     for divide in DIVIDES:
         figures |= lock_figures(divide, curves[divide], points[divide])
-    figures["mux_skew_ps"] = skew
-    figures["mux_delay_ps"] = mux_delay
+    figures |= skews
+    figures["mux_delay_ps"] = mux_delay_ps
     for index, row in enumerate(table):
         for key, value in zip(("lo", "preset", "hi"), row):
             figures[f"band{index:02d}_{key}_ghz"] = value / 1e9

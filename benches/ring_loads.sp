@@ -1,7 +1,7 @@
 * Ring loads of the core
 
 * The instance lines are those of the core, so the ring carries its real next stages.
-.subckt ring_loads VDD VSS P0 P1 P2 P3 N0 N1 N2 N3 REFP REFN SEL SELB
+.subckt ring_loads VDD VSS P0 P1 P2 P3 N0 N1 N2 N3 REFP REFN SEL SELB FORCE
 
 * divider, select logic, prescaler, injection detector and output, as in the core
 xdivider VDD VSS P2 N2 NSEL2 NSEL1 NSEL0 MOUT divider
@@ -14,14 +14,13 @@ xclkbuf VDD VSS N0 CLKOUT clkbuf
 xroot VSS VDD CLKOUT tree BUFx24_ASAP7_75t_R
 Ctree tree VSS {ctree}
 
-* tie N to 15, SDLY to mid code, and hold injection, SKIP, FORCE, the count and REFD low,
+* tie N to 15, SDLY to mid code, and hold injection, SKIP, the count and REFD low,
 * each through a kit inverter
 xnsel2 VSS VDD VSS NSEL2 INVx2_ASAP7_75t_R
 xnsel1 VSS VDD VSS NSEL1 INVx2_ASAP7_75t_R
 xnsel0 VSS VDD VSS NSEL0 INVx2_ASAP7_75t_R
 xinjen VSS VDD VDD INJ_EN INVx2_ASAP7_75t_R
 xskip VSS VDD VDD SKIP INVx2_ASAP7_75t_R
-xforce VSS VDD VDD FORCE INVx2_ASAP7_75t_R
 xcnten VSS VDD VDD CNT_EN INVx2_ASAP7_75t_R
 xrefd VSS VDD VDD REFD INVx2_ASAP7_75t_R
 xsdly4 VSS VDD VSS SDLY4 INVx2_ASAP7_75t_R

@@ -1,58 +1,67 @@
-Injection multiplexer path match
+Injection multiplexer paths in the ring
 .include header.spice
 .include cells.spice
+.include circuits/ring.sp
+.include circuits/divider.sp
+.include benches/ring_loads.sp
 
-.param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 control=0.325 period=400p edge=15p
+.param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 control=0.325 step=2p
+.param tforce=1.6n tref=0.8n tstop=2.8n
 
+* supplies, the ring's apart from the stimuli
 Vsupply vdd 0 {vdd}
+Vstimulus stimulus 0 {vdd}
 Vcontrol vctrl 0 {control}
-Ireference vdd iref 10u
 
-* band code and static levels through kit inverters
+* reference current and enable
+Ireference vdd iref 10u
+Xenable 0 stimulus 0 en INVx2_ASAP7_75t_R
+
+* band code through kit inverters
 Vb4 b4_in 0 {(1-bit4)*vdd}
 Vb3 b3_in 0 {(1-bit3)*vdd}
 Vb2 b2_in 0 {(1-bit2)*vdd}
 Vb1 b1_in 0 {(1-bit1)*vdd}
 Vb0 b0_in 0 {(1-bit0)*vdd}
-Xb4 0 vdd b4_in b4 INVx2_ASAP7_75t_R
-Xb3 0 vdd b3_in b3 INVx2_ASAP7_75t_R
-Xb2 0 vdd b2_in b2 INVx2_ASAP7_75t_R
-Xb1 0 vdd b1_in b1 INVx2_ASAP7_75t_R
-Xb0 0 vdd b0_in b0 INVx2_ASAP7_75t_R
-Xenable 0 vdd 0 en INVx2_ASAP7_75t_R
-Xhigh 0 vdd 0 high INVx2_ASAP7_75t_R
-Xlow 0 vdd vdd low INVx2_ASAP7_75t_R
+Xb4 0 stimulus b4_in b4 INVx2_ASAP7_75t_R
+Xb3 0 stimulus b3_in b3 INVx2_ASAP7_75t_R
+Xb2 0 stimulus b2_in b2 INVx2_ASAP7_75t_R
+Xb1 0 stimulus b1_in b1 INVx2_ASAP7_75t_R
+Xb0 0 stimulus b0_in b0 INVx2_ASAP7_75t_R
 
-* complementary edges, each through one kit inverter
-Vsource_p src_p 0 pulse(0 {vdd} 100p {edge} {edge} {period/2-edge} {period})
-Vsource_n src_n 0 pulse({vdd} 0 100p {edge} {edge} {period/2-edge} {period})
-Xdrive_p 0 vdd src_n inp INVx2_ASAP7_75t_R
-Xdrive_n 0 vdd src_p inn INVx2_ASAP7_75t_R
+* reference through two kit inverters, still until 0.2 ns after FORCE rises
+Vref ref_source 0 PULSE(0 {vdd} {tforce+200p} 15p 15p {tref/2-15p} {tref})
+Xref_first 0 stimulus ref_source ref_inverted INVx2_ASAP7_75t_R
+Xref_second 0 stimulus ref_inverted refin INVx2_ASAP7_75t_R
 
+* reference path at mid TRIM, REFD loaded by a gate
+Xt5 0 stimulus 0 t5 INVx2_ASAP7_75t_R
+Xt4 0 stimulus stimulus t4 INVx2_ASAP7_75t_R
+Xt3 0 stimulus stimulus t3 INVx2_ASAP7_75t_R
+Xt2 0 stimulus stimulus t2 INVx2_ASAP7_75t_R
+Xt1 0 stimulus stimulus t1 INVx2_ASAP7_75t_R
+Xt0 0 stimulus stimulus t0 INVx2_ASAP7_75t_R
+Xrefpath vdd 0 refin t5 t4 t3 t2 t1 t0 refp refn refd refpath
+Xrefd_load 0 vdd refd refd_load INVx2_ASAP7_75t_R
+Cwrefd refd 0 {cwire*wirescale}
+
+* FORCE low while the ring runs, then high
+* FORCE opens SEL directly, so stage 0 takes the REF edges through its REF branch alone.
+Vforce force_source 0 PWL(0 {vdd} {tforce} {vdd} {tforce+15p} 0)
+Xforce 0 stimulus force_source force INVx2_ASAP7_75t_R
+
+* bias, ring and its real next stages
 Xbias vdd 0 iref vctrl en vbp vbn vbpcp vbncp bias
+Xring vdd 0 refp refn sel selb vbp vbn b4 b3 b2 b1 b0 p0 p1 p2 p3 n0 n1 n2 n3 ring
+Xloads vdd 0 p0 p1 p2 p3 n0 n1 n2 n3 refp refn sel selb force ring_loads
 
-* reference path selected
-Xref vdd 0 low high inp inn high low ref_p ref_n vbp vbn b4 b3 b2 b1 b0 inj_mux
-Xref_next vdd 0 ref_p ref_n ref_next_p ref_next_n vbp vbn b4 b3 b2 b1 b0 ring_stage
-
-* feedback path selected
-Xfb vdd 0 inp inn low high low high fb_p fb_n vbp vbn b4 b3 b2 b1 b0 inj_mux
-Xfb_next vdd 0 fb_p fb_n fb_next_p fb_next_n vbp vbn b4 b3 b2 b1 b0 ring_stage
-
-* phase loads, the device pair of a kit INVx2
-Nload_refn load_ref ref_p 0 0 nmos_rvt nfin=6
-Nload_refp load_ref ref_p vdd vdd pmos_rvt nfin=6
-Nload_fbn load_fb fb_p 0 0 nmos_rvt nfin=6
-Nload_fbp load_fb fb_p vdd vdd pmos_rvt nfin=6
-
-* delays from the input crossing, both edges of both paths
-.meas tran ref_fall trig v(inp) val={vdd/2} rise=2 targ v(ref_p) val={vdd/2} fall=2
-.meas tran fb_fall trig v(inp) val={vdd/2} rise=2 targ v(fb_p) val={vdd/2} fall=2
-.meas tran ref_rise trig v(inp) val={vdd/2} fall=2 targ v(ref_p) val={vdd/2} rise=2
-.meas tran fb_rise trig v(inp) val={vdd/2} fall=2 targ v(fb_p) val={vdd/2} rise=2
+* Start from 0 V (uic) as the tuning runs do, with selgen disarmed and stage 0 kicked.
+.ic v(p0)=0 v(n0)={vdd}
+.ic v(xloads.xselgen.armedslave)=0 v(xloads.xselgen.armedb)={vdd} v(xloads.xselgen.armed)=0
+.ic v(sel)=0 v(selb)={vdd}
 
 * Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
 .options method=trap abstol=1e-10 vntol=1e-5 itl1=1000
-.save v(inp) v(inn) v(ref_p) v(ref_n) v(fb_p) v(fb_n)
-.tran 0.5p 1.1n
+.save v(p0) v(n0) v(p3) v(n3) v(refp) v(refn) v(sel) v(selb) v(force)
+.tran {step} {tstop} 0 {step} uic
 .end

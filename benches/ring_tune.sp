@@ -44,8 +44,9 @@ Xrefn 0 vdd 0 refn INVx2_ASAP7_75t_R
 Xbias vddbias 0 iref vctrl en vbp vbn vbpcp vbncp bias
 Xring vddring 0 refp refn sel selb vbp vbn b4 b3 b2 b1 b0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
-* real next stages, SEL and SELB from selgen with injection off
-Xloads vdd 0 p0 p1 p2 p3 n0 n1 n2 n3 refp refn sel selb ring_loads
+* real next stages, SEL and SELB from selgen with injection and FORCE off
+Xforce 0 vdd vdd force INVx2_ASAP7_75t_R
+Xloads vdd 0 p0 p1 p2 p3 n0 n1 n2 n3 refp refn sel selb force ring_loads
 
 * pump unit probes
 Ncpnprobe cpn_drain vbncp 0 0 nmos_rvt nfin=2

@@ -45,11 +45,8 @@ NAP a IN VDD VDD pmos_slvt nfin=1
 * as the loaded node and its drive
 NBN b a VSS VSS nmos_slvt nfin=3
 NBP b a VDD VDD pmos_slvt nfin=2
-* two codes of extra load put the split near code 5 at tt, leaving the codes above for
-* the slower bands' longer mux delay
-NEXTRA VDD b VDD VDD pmos_slvt nfin=12
-* code varactors held off, 155 fins as bits 4 to 0
-NOFF VSS b VSS VDD pmos_slvt nfin=155
+* code varactors held off, 186 fins as bits 4 to 0
+NOFF VSS b VSS VDD pmos_slvt nfin=186
 * as the last stage
 NCN OUT b VSS VSS nmos_slvt nfin=1
 NCP OUT b VDD VDD pmos_slvt nfin=1
@@ -113,25 +110,34 @@ NLOCAL4N local4 code4b VSS VSS nmos_rvt nfin=16
 NLOCAL4P local4 code4b VDD VDD pmos_rvt nfin=16
 
 * sampler delay, loaded node
-* Five fins a code keep the LSB under 1.5 ps at ss.
+* Six fins a code give the widest range that keeps the LSB under 1.5 ps at ss.
 * The varactors load only the rising node, where a pmos varactor with its code line high is
 * inverted over the first half of the swing. Three fins of pull-down empty the node within the
 * REF low phase, because a node left partly charged shortens the next delay.
 NLINEBN lineb linea VSS VSS nmos_slvt nfin=3
 NLINEBP lineb linea VDD VDD pmos_slvt nfin=2
-NLINEB4 local4 lineb local4 VDD pmos_slvt nfin=80
-NLINEB3 local3 lineb local3 VDD pmos_slvt nfin=40
-NLINEB2 local2 lineb local2 VDD pmos_slvt nfin=20
-NLINEB1 local1 lineb local1 VDD pmos_slvt nfin=10
-NLINEB0 local0 lineb local0 VDD pmos_slvt nfin=5
+NLINEB4 local4 lineb local4 VDD pmos_slvt nfin=96
+NLINEB3 local3 lineb local3 VDD pmos_slvt nfin=48
+NLINEB2 local2 lineb local2 VDD pmos_slvt nfin=24
+NLINEB1 local1 lineb local1 VDD pmos_slvt nfin=12
+NLINEB0 local0 lineb local0 VDD pmos_slvt nfin=6
 
 * sampler clock
 * one fin keeps the slow node's load small
 NLINECN linec lineb VSS VSS nmos_slvt nfin=1
 NLINECP linec lineb VDD VDD pmos_slvt nfin=1
+
+* fixed clock delay
+* The mux delay at the N = 15 lock point is about 28 ps at every corner. Two more stages in the
+* clock path take up part of it, so the code range starts near that split instead of far below.
+NLINEDN lined linec VSS VSS nmos_slvt nfin=1
+NLINEDP lined linec VDD VDD pmos_slvt nfin=1
+NLINEEN linee lined VSS VSS nmos_slvt nfin=2
+NLINEEP linee lined VDD VDD pmos_slvt nfin=2
+
 * four fins for the tail and the four reset devices
-NCKP clk linec VDD VDD pmos_rvt nfin=4
-NCKN clk linec VSS VSS nmos_rvt nfin=4
+NCKP clk linee VDD VDD pmos_rvt nfin=4
+NCKN clk linee VSS VSS nmos_rvt nfin=4
 
 * StrongARM sampler
 * tail as wide as one input device
@@ -233,6 +239,8 @@ Ccode4b code4b VSS {cwire*wirescale}
 Clocal4 local4 VSS {cwire*wirescale}
 Clineb lineb VSS {cwire*wirescale}
 Clinec linec VSS {cwire*wirescale}
+Clined lined VSS {cwire*wirescale}
+Clinee linee VSS {cwire*wirescale}
 Cclk clk VSS {cwire*wirescale}
 Ctail tail VSS {cwire*wirescale}
 Cdn dn VSS {cwire*wirescale}
