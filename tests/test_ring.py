@@ -657,3 +657,134 @@ def test_neighbours_stop_at_the_ends():
     assert ring.neighbours(0) == {1}
     assert ring.neighbours(31) == {30}
     assert ring.neighbours(10) == {9, 11}
+
+
+# Mux paths
+
+def path_record(period, fall_ps, rise_ps, start=0.1 * NS, stop=1.2 * NS, missing=None):
+    """A differential input toggling every half period, and an inverted output that follows its
+    rises after fall_ps and its falls after rise_ps."""
+    time_s = grid(stop + period)
+    rises = np.arange(start, stop, period)
+    falls = rises + period / 2
+    source = 2 * logic_wave(time_s, rises, falls, SUPPLY) - SUPPLY
+    out_falls = rises + fall_ps * PS
+    out_rises = falls + rise_ps * PS
+    if missing is not None:
+        out_falls = np.delete(out_falls, missing)
+        out_rises = np.delete(out_rises, missing)
+    output = 2 * logic_wave(time_s, out_rises, out_falls, SUPPLY) - SUPPLY
+    return time_s, source, output
+
+
+def logic_wave(time, rises, falls, swing, edge=8 * PS):
+    events = sorted([(t, swing) for t in rises] + [(t, 0.0) for t in falls])
+    level = swing if events and events[0][1] == 0.0 else 0.0
+    corners_time, corners_value = [time[0]], [level]
+    for moment, target in events:
+        corners_time += [moment - edge / 2, moment + edge / 2]
+        corners_value += [level, target]
+        level = target
+    corners_time.append(time[-1])
+    corners_value.append(level)
+    return np.interp(time, corners_time, corners_value)
+
+
+@pytest.mark.parametrize("fall_ps, rise_ps", [(25.0, 31.0), (31.0, 25.0)])
+def test_path_delays_known_answer(fall_ps, rise_ps):
+    time_s, source, output = path_record(213 * PS, fall_ps, rise_ps)
+    delays = ring.path_delays(time_s, source, output, 0.05 * NS, 1.2 * NS)
+    assert delays["fall"] == pytest.approx(fall_ps * PS, abs=0.05 * PS)
+    assert delays["rise"] == pytest.approx(rise_ps * PS, abs=0.05 * PS)
+
+
+def test_path_delays_use_only_the_window():
+    time_s, source, output = path_record(213 * PS, 25.0, 31.0)
+    late = time_s > 0.7 * NS
+    output = np.where(late, -output, output)
+    delays = ring.path_delays(time_s, source, output, 0.05 * NS, 0.6 * NS)
+    assert delays["fall"] == pytest.approx(25 * PS, abs=0.05 * PS)
+
+
+def test_path_delays_refuse_an_output_that_misses_an_edge():
+    time_s, source, output = path_record(213 * PS, 25.0, 31.0, missing=2)
+    with pytest.raises(MeasureError, match="no output"):
+        ring.path_delays(time_s, source, output, 0.05 * NS, 1.2 * NS)
+
+
+def test_path_delays_refuse_a_flat_input():
+    time_s, source, output = path_record(213 * PS, 25.0, 31.0)
+    with pytest.raises(MeasureError, match="no input"):
+        ring.path_delays(time_s, np.full(time_s.size, SUPPLY), output, 0.05 * NS, 1.2 * NS)
+
+
+def test_path_delays_see_a_non_inverting_output():
+    time_s, source, _ = path_record(213 * PS, 25.0, 31.0)
+    with pytest.raises(MeasureError, match="no output"):
+        ring.path_delays(time_s, source, np.roll(source, 20), 0.05 * NS, 1.2 * NS)
+
+
+@pytest.mark.parametrize("reference, feedback, worst", [
+    ({"fall": 25e-12, "rise": 25e-12}, {"fall": 32.5e-12, "rise": 30e-12}, 7.5),
+    ({"fall": 32.5e-12, "rise": 30e-12}, {"fall": 25e-12, "rise": 25e-12}, 7.5),
+    ({"fall": 20e-12, "rise": 31e-12}, {"fall": 22e-12, "rise": 27e-12}, 4.0),
+])
+def test_skew_figures_sign_and_worst(reference, feedback, worst):
+    figures = ring.skew_figures(reference, feedback)
+    assert figures["mux_skew_fall_ps"] == pytest.approx((reference["fall"] - feedback["fall"]) * 1e12)
+    assert figures["mux_skew_rise_ps"] == pytest.approx((reference["rise"] - feedback["rise"]) * 1e12)
+    assert figures["mux_skew_ps"] == pytest.approx(worst)
+    assert figures["mux_ref_fall_ps"] == pytest.approx(reference["fall"] * 1e12)
+
+
+@pytest.mark.parametrize("feedback", [{"fall": 30e-12}, {"fall": 30e-12, "rise": float("nan")},
+                                      {"fall": 30e-12, "rise": -1e-12}])
+def test_skew_figures_refuse_a_missing_delay(feedback):
+    with pytest.raises(MeasureError, match="feedback"):
+        ring.skew_figures({"fall": 25e-12, "rise": 25e-12}, feedback)
+
+
+# Saved band table
+
+def saved_rows(path, rows=ring.BANDS, garble=None):
+    table = [(4e9 - 50e6 * band, 6e9 - 80e6 * band, 7e9 - 90e6 * band) for band in range(rows)]
+    ring.write_bands(path, table, {0, 1})
+    if garble:
+        text = path.read_text().splitlines()
+        text[3] = text[3].replace(text[3].split(",")[4], garble)
+        path.write_text("\n".join(text) + "\n")
+    return table
+
+
+def test_read_bands_gives_back_the_table(tmp_path):
+    table = saved_rows(tmp_path / "ring_bands.csv")
+    found = ring.read_bands(tmp_path / "ring_bands.csv")
+    assert np.allclose(found, table, rtol=1e-4)
+
+
+@pytest.mark.parametrize("rows, garble, message", [(31, None, "31 bands"), (32, "fast", "garbled"),
+                                                   (32, "-1.0", "not positive")])
+def test_read_bands_refuses_a_short_or_garbled_table(tmp_path, rows, garble, message):
+    saved_rows(tmp_path / "ring_bands.csv", rows, garble)
+    with pytest.raises(MeasureError, match=message):
+        ring.read_bands(tmp_path / "ring_bands.csv")
+
+
+def test_saved_table_takes_the_newest_run(tmp_path, monkeypatch):
+    older, newer = tmp_path / "signoff.csv", tmp_path / "direct.csv"
+    saved_rows(older)
+    table = [(3e9, 5e9, 6e9)] * ring.BANDS
+    ring.write_bands(newer, table, set())
+    import os
+    os.utime(older, (1, 1))
+    monkeypatch.setattr(ring, "saved_tables", lambda corner_name: [older, newer])
+    found, source = ring.saved_table("tt_25c")
+    assert source == newer and found[0] == pytest.approx((3e9, 5e9, 6e9))
+    os.utime(newer, (0, 0))
+    assert ring.saved_table("tt_25c")[1] == older
+
+
+def test_saved_table_fails_without_a_ring_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "saved_tables", lambda corner_name: [tmp_path / "none.csv"])
+    with pytest.raises(spice.SimulationError, match="no ring bench run at ss_125c"):
+        ring.saved_table("ss_125c")
