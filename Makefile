@@ -37,10 +37,10 @@ blocks: venv
 # Run the block sweeps that feed no row or model figure, at one corner
 block-sweeps: ipd selgen refpath divider cp prescale
 
-ipd prescale: venv
+prescale: venv
 	$(PYTHON) benches/$@.py $(CORNER)
 
-selgen refpath divider cp: venv
+ipd selgen refpath divider cp: venv
 	$(PYTHON) benches/$@.py $(CORNER) full
 
 # Run the loop bench: the fitting pass, the settling run and ten transistor cycles

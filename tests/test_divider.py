@@ -103,3 +103,57 @@ def test_count_figures_refuse_a_missing_vector():
     del record["i(vdut)"]
     with pytest.raises(measure.MeasureError, match=r"i\(vdut\)"):
         divider.count_figures(record, VDD, T, 8)
+
+
+# Speed sweep against the ring's fmax
+
+def test_speed_figures_keep_the_last_step_before_a_miscount():
+    ring_hz = 10.2e9
+    passed = [(step * ring_hz, step < 1.3) for step in divider.SPEED_STEPS]
+    figures = divider.speed_figures(ring_hz, passed)
+    assert figures["div_fmax_ghz"] == pytest.approx(1.25 * 10.2)
+    assert figures["div_ring_fmax_ghz"] == pytest.approx(10.2)
+    assert figures["div_speed_ratio"] == pytest.approx(1.25)
+    assert figures["div_speed_ok"] == 1.0
+
+
+@pytest.mark.parametrize("passes", [(True, True, False, True, True), (True, False, True, True, True)])
+def test_speed_figures_stop_at_the_first_miscount(passes):
+    ring_hz = 8.37e9
+    passed = list(zip((step * ring_hz for step in divider.SPEED_STEPS), passes))
+    figures = divider.speed_figures(ring_hz, passed)
+    last = divider.SPEED_STEPS[passes.index(False) - 1]
+    assert figures["div_speed_ratio"] == pytest.approx(last)
+    assert figures["div_speed_ok"] == 0.0
+
+
+def test_speed_figures_of_a_divider_that_fails_at_once():
+    figures = divider.speed_figures(6.5e9, [(6.5e9, False)])
+    assert figures["div_fmax_ghz"] == 0.0 and figures["div_speed_ok"] == 0.0
+
+
+@pytest.mark.parametrize("ring_hz, passed", [(0.0, [(1e9, True)]), (float("nan"), [(1e9, True)]),
+                                             (8e9, [])])
+def test_speed_figures_refuse_a_missing_input(ring_hz, passed):
+    with pytest.raises(SimulationError):
+        divider.speed_figures(ring_hz, passed)
+
+
+def test_ring_fmax_from_the_saved_table(tmp_path, monkeypatch):
+    import ring
+
+    table = [(4e9 - 50e6 * band, 6e9 - 80e6 * band, 10.2e9 - 90e6 * band) for band in range(32)]
+    ring.write_bands(tmp_path / "ring_bands.csv", table, set())
+    monkeypatch.setattr(ring, "saved_tables", lambda corner: [tmp_path / "ring_bands.csv"])
+    fmax, source = divider.ring_fmax("ff_m40c")
+    assert fmax == pytest.approx(10.2e9, rel=1e-4)
+    assert source == tmp_path / "ring_bands.csv"
+
+
+def test_full_fails_without_a_ring_run(tmp_path, monkeypatch):
+    import ring
+
+    monkeypatch.setattr(ring, "saved_tables", lambda corner: [tmp_path / "none.csv"])
+    monkeypatch.setattr(divider, "counts", lambda *arguments: pytest.fail("ran before the check"))
+    with pytest.raises(SimulationError, match="no ring bench run at ff_m40c"):
+        divider.full("ff_m40c")

@@ -531,3 +531,137 @@ def test_cases_shift_the_mux_with_injection_on_only():
     assert sorted(shift for inject, shift in ipd.CASES if inject) == sorted(ipd.OFFSETS_MV)
     assert [shift for inject, shift in ipd.CASES if not inject] == [0.0]
     assert len({ipd.case_name(*case) for case in ipd.CASES}) == len(ipd.CASES)
+
+
+# Lock points
+
+@pytest.mark.parametrize("band, bits", [(21, (1, 0, 1, 0, 1)), (10, (0, 1, 0, 1, 0)), (16, (0, 0, 0, 0, 1))])
+def test_point_params_put_the_band_lsb_on_bit0(band, bits):
+    params = ipd.point_params(band, 0.3206, 15)
+    assert tuple(params[f"bit{k}"] for k in range(5)) == bits
+    assert params["control"] == "0.3206" and params["divide"] == 15
+
+
+@pytest.mark.parametrize("band, control, divide", [(32, 0.32, 15), (-1, 0.32, 8), (True, 0.32, 8),
+                                                   (5.0, 0.32, 8), (5, float("nan"), 8),
+                                                   (5, 1.3, 8), (5, 0.32, 7), (5, 0.32, 16)])
+def test_point_params_refuse_a_bad_point(band, control, divide):
+    with pytest.raises(SimulationError):
+        ipd.point_params(band, control, divide)
+
+
+def test_lock_points_cover_every_corner_at_both_ratios():
+    for corner in ("tt_25c", "ss_125c", "ff_m40c"):
+        points = ipd.lock_points(corner)
+        assert set(points) == set(ipd.DIVIDES)
+        for band, control in points.values():
+            ipd.point_params(band, control, 8)
+    with pytest.raises(SimulationError, match="nokit"):
+        ipd.lock_points("nokit_25c")
+
+
+# Room in SDLY's range
+
+def test_range_margins_known_answer():
+    figures = {"n8_early_on_code": 27.0, "n8_early_on_delay_ps": 84.1}
+    margins = ipd.range_margins("n8_early_on", figures, 49.5, 86.4)
+    assert margins["n8_early_on_below_margin_ps"] == pytest.approx(34.6)
+    assert margins["n8_early_on_above_margin_ps"] == pytest.approx(2.3)
+    assert margins["n8_early_on_below_codes"] == 26
+    assert margins["n8_early_on_above_codes"] == 4
+
+
+def test_range_margins_of_a_missing_split_are_nan():
+    figures = {"n8_early_on_code": float("nan"), "n8_early_on_delay_ps": float("nan")}
+    margins = ipd.range_margins("n8_early_on", figures, 49.5, 86.4)
+    assert all(np.isnan(value) for value in margins.values())
+
+
+@pytest.mark.parametrize("low, high", [(86.4, 49.5), (float("nan"), 86.4)])
+def test_range_margins_refuse_a_bad_range(low, high):
+    figures = {"n8_early_on_code": 27.0, "n8_early_on_delay_ps": 84.1}
+    with pytest.raises(SimulationError, match="range"):
+        ipd.range_margins("n8_early_on", figures, low, high)
+
+
+def margins(n15, n8):
+    return {"n15_early_on_below_margin_ps": n15[0], "n15_early_on_above_margin_ps": n15[1],
+            "n8_early_on_below_margin_ps": n8[0], "n8_early_on_above_margin_ps": n8[1]}
+
+
+@pytest.mark.parametrize("n15, n8, worst", [((8.1, 34.7), (29.8, 3.2), 3.2),
+                                            ((3.2, 34.7), (29.8, 8.1), 3.2),
+                                            ((8.1, 34.7), (29.8, -1.5), -1.5)])
+def test_worst_margin_in_either_order(n15, n8, worst):
+    assert ipd.worst_margin(margins(n15, n8)) == pytest.approx(worst)
+
+
+def test_worst_margin_of_a_missing_split_is_nan():
+    assert np.isnan(ipd.worst_margin(margins((8.1, 34.7), (float("nan"), float("nan")))))
+    with pytest.raises(KeyError):
+        ipd.worst_margin({"n15_early_on_below_margin_ps": 8.1})
+
+
+class PointDetector:
+    """A detector at one lock point whose mux delay grows with the band."""
+
+    made = []
+
+    def __init__(self, folder, vdd, tag, point=None):
+        self.point = point
+        self.mux = 25.0 + point["bit4"] * 24.0
+        PointDetector.made.append(self)
+
+    def sample(self, inject, code, skew=0.0, shift_mv=0.0):
+        mux = self.mux + 0.03 * shift_mv + skew
+        clock = 50.0 + 1.2 * code
+        return ipd.Sample(int(clock - mux < 33.0), mux, clock)
+
+
+@pytest.mark.parametrize("divide, band, code", [(15, 10, 7), (8, 31, 27)])
+def test_lock_split_at_a_lock_point(monkeypatch, divide, band, code):
+    monkeypatch.setattr(ipd, "Detector", PointDetector)
+    figures = ipd.lock_split("folder", VDD, divide, band, 0.32, [(1, 0.0)])
+    point = PointDetector.made[-1].point
+    assert point["divide"] == divide and point["control"] == "0.3200"
+    assert figures[f"n{divide}_early_on_code"] == code
+    mux = 25.0 + (band >> 4) * 24.0
+    assert figures[f"n{divide}_early_on_delay_ps"] == pytest.approx(mux + 33.0, abs=0.1)
+    assert figures[f"n{divide}_sdly_lo_ps"] == pytest.approx(50.0)
+    assert figures[f"n{divide}_sdly_hi_ps"] == pytest.approx(50.0 + 1.2 * 31)
+    assert figures[f"n{divide}_early_on_below_margin_ps"] == pytest.approx(mux + 33.0 - 50.0, abs=0.1)
+    assert figures[f"n{divide}_early_on_above_codes"] == 31 - code
+
+
+def test_lock_split_reads_a_split_beyond_the_range_as_nan(monkeypatch):
+    class SlowDetector(PointDetector):
+        def __init__(self, *arguments, **parameters):
+            super().__init__(*arguments, **parameters)
+            self.mux = 60.0
+
+    monkeypatch.setattr(ipd, "Detector", SlowDetector)
+    figures = ipd.lock_split("folder", VDD, 8, 31, 0.31, [(1, 0.0)])
+    assert np.isnan(figures["n8_early_on_code"])
+    assert np.isnan(figures["n8_early_on_above_margin_ps"])
+    assert figures["n8_early_on_ok"] == 0.0
+
+
+def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
+    calls = []
+
+    def lock_split(folder, vdd, divide, band, control, cases):
+        calls.append((divide, band, control, list(cases)))
+        room = {15: (8.0, 30.0), 8: (25.0, 4.5)}[divide]
+        return {f"n{divide}_early_on_below_margin_ps": room[0],
+                f"n{divide}_early_on_above_margin_ps": room[1]}
+
+    monkeypatch.setattr(ipd, "lock_split", lock_split)
+    monkeypatch.setattr(ipd, "sdly_sweep", lambda folder, vdd: {})
+    monkeypatch.setattr(ipd, "shift_edge_devices", lambda folder: None)
+    monkeypatch.setattr(ipd.spice, "prepare", lambda folder, corner: folder)
+    monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
+    monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
+    figures = ipd.measure("ss_125c")
+    assert calls == [(15, 5, 0.3242, ipd.CASES), (8, 21, 0.3207, [(1, 0.0)])]
+    assert figures["sdly_margin_ps"] == pytest.approx(4.5)
+    assert figures["slip_ok"] == 1.0
