@@ -48,7 +48,7 @@ LOCK_STEP = 2e-12
 # ring cycles less that, then raises FORCE and takes one REF rise and one fall in MUX_AFTER.
 MUX_SETTLE = 1.0e-9
 MUX_CYCLES = 3.5
-MUX_AFTER = 0.75e-9
+MUX_AFTER = 1.0e-9
 
 # Band sweep by the period law
 # Band 0 and the one-bit bands fix T0 and the bit weights, bands 15 and 31 the bends, and the

@@ -6,7 +6,7 @@ Injection multiplexer paths in the ring
 .include benches/ring_loads.sp
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 control=0.325 step=2p
-.param tforce=1.6n tref=0.8n tstop=2.8n
+.param tforce=1.6n tref=0.8n tstop=2.6n
 
 * supplies, the ring's apart from the stimuli
 Vsupply vdd 0 {vdd}
