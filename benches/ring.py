@@ -45,10 +45,12 @@ KS_STEP = 0.02
 LOCK_STEP = 2e-12
 
 # The mux run lets the bias and ring settle for MUX_SETTLE, measures the FB path over MUX_CYCLES
-# ring cycles less that, then raises FORCE and takes one REF rise and one fall in MUX_AFTER.
-MUX_SETTLE = 1.0e-9
-MUX_CYCLES = 3.5
-MUX_AFTER = 1.0e-9
+# ring cycles, then raises FORCE and takes one REF rise and one fall in MUX_AFTER. REFP follows
+# the REF source by about 0.18 ns at tt_25c, so the last output edge comes about 0.6 ns after
+# FORCE there.
+MUX_SETTLE = 0.8e-9
+MUX_CYCLES = 2.5
+MUX_AFTER = 0.8e-9
 
 # Band sweep by the period law
 # Band 0 and the one-bit bands fix T0 and the bit weights, bands 15 and 31 the bends, and the

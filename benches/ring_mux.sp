@@ -6,7 +6,7 @@ Injection multiplexer paths in the ring
 .include benches/ring_loads.sp
 
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 control=0.325 step=2p
-.param tforce=1.6n tref=0.8n tstop=2.6n
+.param tforce=1.6n tstop=2.4n
 
 * supplies, the ring's apart from the stimuli
 Vsupply vdd 0 {vdd}
@@ -29,8 +29,8 @@ Xb2 0 stimulus b2_in b2 INVx2_ASAP7_75t_R
 Xb1 0 stimulus b1_in b1 INVx2_ASAP7_75t_R
 Xb0 0 stimulus b0_in b0 INVx2_ASAP7_75t_R
 
-* reference through two kit inverters, still until 0.2 ns after FORCE rises
-Vref ref_source 0 PULSE(0 {vdd} {tforce+200p} 15p 15p {tref/2-15p} {tref})
+* one reference pulse through two kit inverters, 0.1 ns after FORCE rises
+Vref ref_source 0 PWL(0 0 {tforce+100p} 0 {tforce+115p} {vdd} {tforce+400p} {vdd} {tforce+415p} 0)
 Xref_first 0 stimulus ref_source ref_inverted INVx2_ASAP7_75t_R
 Xref_second 0 stimulus ref_inverted refin INVx2_ASAP7_75t_R
 
