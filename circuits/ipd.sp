@@ -61,12 +61,12 @@ Cout OUT VSS {cwire*wirescale}
 .subckt ipd VDD VSS P0 N0 REFP REFN REFD DIV SDLY4 SDLY3 SDLY2 SDLY1 SDLY0 EARLY SLIP
 
 * stage-0 input buffers
-* The devices and fins of a ring_stage input (pmos_lvt 5, nmos_lvt 5), so P0 and N0 see the
+* The devices and fins of a ring_stage input (pmos_lvt 8, nmos_lvt 8), so P0 and N0 see the
 * gate load of one more ring stage. They also keep the sampler's kickback off the ring.
-NBPP pb P0 VDD VDD pmos_lvt nfin=5
-NBPN pb P0 VSS VSS nmos_lvt nfin=5
-NBMP mb N0 VDD VDD pmos_lvt nfin=5
-NBMN mb N0 VSS VSS nmos_lvt nfin=5
+NBPP pb P0 VDD VDD pmos_lvt nfin=8
+NBPN pb P0 VSS VSS nmos_lvt nfin=8
+NBMP mb N0 VDD VDD pmos_lvt nfin=8
+NBMN mb N0 VSS VSS nmos_lvt nfin=8
 
 * data lines
 * The P0 line feeds the inm side, so EARLY is high when the delayed REFP comes before P0 falls.
