@@ -29,13 +29,13 @@ RESOLUTION_PS = 0.1
 MARGIN_PS = 5.0
 DIVIDES = (15, 8)
 
-# Lock band and VCTRL of each divide ratio, from the ring bench of the CI run of 0399a9b
+# Lock band and VCTRL of each divide ratio, from `benches/run.py ring CORNER` on commit 2a0f016
 # The blocks bench shares no results between its benches, so these are typed in. `make ipd` takes
 # the lock bands and their neighbours from the same corner's own ring run instead.
 LOCK_POINTS = {
-    "tt_25c": {15: (10, 0.3206), 8: (31, 0.3113)},
-    "ss_125c": {15: (5, 0.3242), 8: (21, 0.3207)},
-    "ff_m40c": {15: (16, 0.3284), 8: (31, 0.2752)},
+    "tt_25c": {15: (10, 0.3280), 8: (31, 0.3150)},
+    "ss_125c": {15: (5, 0.3414), 8: (21, 0.3300)},
+    "ff_m40c": {15: (15, 0.3247), 8: (31, 0.2768)},
 }
 
 Sample = namedtuple("Sample", "bit mux_ps clock_ps")

@@ -662,6 +662,6 @@ def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
     monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
     monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
     figures = ipd.measure("ss_125c")
-    assert calls == [(15, 5, 0.3242, ipd.CASES), (8, 21, 0.3207, [(1, 0.0)])]
+    assert calls == [(15, 5, 0.3414, ipd.CASES), (8, 21, 0.3300, [(1, 0.0)])]
     assert figures["sdly_margin_ps"] == pytest.approx(4.5)
     assert figures["slip_ok"] == 1.0

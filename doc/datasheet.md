@@ -149,7 +149,7 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 | prescale | 145 | EN retimed on ring edges, four static toggle flip-flops, CARRY |
 | selgen | 144 | ARM, SKIP, held-force, armed and DIV flip-flops, switched SEL/SELB rails, phase-load balance |
 | refpath | 116 | input buffer, REFP/REFN, copy of the DIV flip-flop, 6-bit varactor delay line |
-| ipd | 84 + 18 cells | ring-stage input copies, 5-bit sampler delay, StrongARM (EARLY), two-sided window (SLIP) |
+| ipd | 87 + 18 cells | ring-stage input copies, 5-bit sampler delay after a fixed clock delay, StrongARM (EARLY), two-sided window (SLIP) |
 | clkbuf | 4 | two inverters into the kit BUFx24 |
 
 ## Results
@@ -301,7 +301,7 @@ the name of the run that made it.
    0.200 V, where the ring can run below 2 GHz, and to 2.0 ns at the others). These
    points set flo, fpreset and fhi of the model oscillator (model/osc.va), and the DIV edges of the
    same runs give the DIV delay after N3 for the model divider (model/divider.va). The mux's REF
-   path delay comes from the ring bench's mux deck and the SEL gate delay from the select bench's
+   path delay comes from the ring bench's mux copy deck and the SEL gate delay from the select bench's
    deck, in the lock band at that corner. The pump code nearest g = 0.20 follows from the fitted
    K_f, the pump table and C_t. The N = 8 band is seeded from the search's probes and started from
    power-up the same way, beside the settling run, and its lock point is printed (`fit_n8_*`).
@@ -459,9 +459,9 @@ keep two decks running at a time of their own.
 
 | bench | what it runs in `blocks` | what the model or a row reads |
 |---|---|---|
-| ring | the bands about the lock points of 2.5 and 4.6875 GHz, each at 0.45, 0.325 and 0.20 V, then the lock run and the mux run in the 4.6875 GHz band | band table, lock band, K_s, lock frequency, mux delay |
+| ring | the bands about the lock points of 2.5 and 4.6875 GHz, each at 0.45, 0.325 and 0.20 V, the lock run in the 4.6875 GHz band, the mux paths in the ring at both lock points, and the mux copy run | band table, lock band, K_s, lock frequency, mux delay (copy); mux skew |
 | selgen | N = 8 (with SKIP) and 15 at 4.6875 GHz, N = 8 at 2.5 GHz, FORCE on a stopped ring and two releases | DIV flip-flop and SEL gate delays, the worst of the three runs; `skip_ok`, `force_open_ok`, release timing |
-| ipd | EARLY against SDLY with injection on and off and ±25 mV on the mux's REF devices, the SLIP window, the SDLY sweep | the review's checks (SLIP window, EARLY split, SDLY step) |
+| ipd | the SDLY sweep, EARLY against SDLY at the N = 15 lock point with injection on and off and ±25 mV on the mux's REF devices, at the N = 8 lock point with injection on, and the SLIP window | the review's checks (SLIP window, EARLY split and SDLY's room at both lock points, SDLY step) |
 | startup | the latched ring released by a two-cycle FORCE, and the bias ramp | `startup_ok` |
 | prescale | counts over gates of one REF cycle in three bands | `prescale_count_error_worst` |
 | noise | ISF kicks and .noise of the ring, pump, bias and reference path | `rj_ps` |
@@ -485,35 +485,26 @@ code just after REF falls, as the 64-code sweep does.
 ### Sweeps outside the blocks bench
 
 The sweeps that feed no row, no model figure and no review check are make targets: the delay
-line's 64 codes, the divider's toggle sweep and the pump's pulse and match runs. `make
+line's 64 codes, the divider's speed sweep and the pump's pulse and match runs. `make
 block-sweeps CORNER=...` runs them with the detector, select and prescaler benches, and each bench
 also runs alone (`make ipd`, `make selgen`, `make refpath`, `make divider`, `make cp`, `make
-prescale`). `make startup` holds FORCE for N + 2 cycles at every corner. The figures below come
-from the blocks bench of commit 7f83341, which ran every one of these (`benches/run.py blocks
-CORNER`, schematic).
+prescale`). `make startup` holds FORCE for N + 2 cycles at every corner. `make divider` and `make
+ipd` read the band table of the same corner's ring bench run, so run `benches/run.py ring CORNER`
+first. The figures below come from the blocks bench of commit 7f83341, which ran every one of
+these (`benches/run.py blocks CORNER`, schematic). The detector and divider figures of today's
+circuits are in Detector, mux and divider at the lock points.
 
 | figure | tt_25c | ss_125c | ff_m40c | bench |
 |---|---|---|---|---|
-| SLIP window W on both sides (ps), 12 to 26 | 17.5 | 23.8 | 13.3 | ipd |
-| SDLY step, least to largest (ps) | 0.98 to 1.14 | 1.20 to 1.24 | 0.92 to 1.01 | ipd |
-| EARLY's split inside one SDLY step, injection on at 0, +25 and −25 mV | 1, 1, 1 | 0, 1, 1 | 1, 1, 1 | ipd |
-| EARLY's split inside one SDLY step, injection off | 1 | 0 | 0 | ipd |
 | SKIP gives every other SEL pulse (skip_ok) | 1 | 1 | 1 | selgen |
 | FORCE opens SEL on a stopped ring (ps) | 49.6 | 68.2 | 38.0 | selgen |
 | FORCE's release retimed by P1 | 1 | 1 | 1 | selgen |
 | DCDL step, least to largest (ps) | 1.17 to 1.20 | 1.34 to 1.39 | 1.08 to 1.11 | refpath |
 | REFD path against the DIV path at mid TRIM (ps), within ±8 | −2.14 | −2.55 | −1.51 | refpath |
-| highest step of the toggle sweep that codes 0 and 7 pass (GHz) | 11.25 | 11.25 | 11.25 | divider |
 | pump up/down mismatch over the window (%) | 1.18 | 2.97 | 0.41 | cp |
 | least GCAL current against I_cp | 0.274 | 0.270 | 0.274 | cp |
 | prescaler count error, worst (counts) | −1 | −1 | 1 | prescale |
 | ring running after a two-cycle FORCE (startup_ok) | 1 | 1 | 1 | startup |
-
-The divider passed every step of its toggle sweep, so 11.25 GHz is a lower bound. EARLY's
-interpolated split fell below the delay of the code under its split code at ss_125c (by 0.25 ps
-with injection on at 0 mV and 0.31 ps with it off) and at ff_m40c (by 0.04 ps with injection
-off). At ss_125c the sampler's decision near the split depends on its state before the edge (see
-Known limits), and the ff_m40c case has not been examined.
 
 The prescaler bench counts as the core does. Its clear is tied low, CNT_EN is high for one REF
 period, and the count is the difference of the readings just before the gate and just before the
@@ -521,6 +512,44 @@ next. Each count is held against the ring's own frequency over the gate, and a c
 of it is the quantisation of a single gate. At ss_125c the fast band (6.72 GHz) counted 22 against
 21.5 cycles, band 10000 counted 10 against 9.67, and the kit clock at 8.40 GHz 27 and 26 against
 26.9, all within one count, with no output edge while stopped.
+
+### Detector, mux and divider at the lock points
+
+These benches load each block as the core does and run it where the loop runs: at the lock
+points of N = 8 and N = 15 of the corner, with the ring's own edges. All figures are from the
+schematic with wire loads ×1.
+
+**Mux paths.** The ring bench runs the ring with its real loads and the real reference path at
+each lock point. With FORCE low the ring runs and the FB path (stage 3 to stage 0) is timed. FORCE
+then opens SEL, and one REF pulse passes the REF path (refpath's REFP and REFN to stage 0). Each
+delay runs from the input's differential crossing to the P0/N0 crossing. The injected edge is REFP
+rising, which makes the output fall, so the falling column is the one that trim must take up. The
+figures come from `benches/run.py ring CORNER` on commit 2a0f016.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| N = 15 lock point: band, VCTRL (V) | 01010, 0.328 | 00101, 0.341 | 01111, 0.325 |
+| REF path, output falling / rising (ps) | 25.85 / 25.67 | 27.91 / 27.49 | 26.40 / 26.11 |
+| FB path, output falling / rising (ps) | 33.08 / 31.41 | 33.39 / 32.19 | 32.99 / 30.83 |
+| REF path less FB path, falling / rising (ps) | −7.23 / −5.74 | −5.48 / −4.71 | −6.58 / −4.72 |
+| N = 8 lock point: band, VCTRL (V) | 11111, 0.315 | 10101, 0.330 | 11111, 0.277 |
+| REF path, output falling / rising (ps) | 45.18 / 44.63 | 45.25 / 43.77 | 49.59 / 49.78 |
+| FB path, output falling / rising (ps) | 56.62 / 55.03 | 57.80 / 56.64 | 57.72 / 54.95 |
+| REF path less FB path, falling / rising (ps) | −11.44 / −10.41 | −12.55 / −12.87 | −8.13 / −5.18 |
+| `mux_skew_ps`, the largest of the four | 11.44 | 12.87 | 8.13 |
+| wall time of the two mux runs side by side (s) | 31 | 36 | 39 |
+
+REFP's edge is much sharper than stage 3's, so the REF path is 5 to 13 ps faster than the FB
+path, against the 2 ps that the two identical copies gave. TRIM's ±30 ps takes this up, but at
+N = 8 it spends up to 12.6 ps of that range. The mux copy run is kept for the delay that the
+model reads (`mux_delay_ps`), and its figure is unchanged.
+
+The ring bench's range figures moved when the detector's stage-0 inputs grew from 5 to 8 fins to
+match a ring-stage input: fmin 1.384, 1.417 and 1.184 GHz, fmax 8.193, 6.372 and 9.959 GHz and
+least overlap 94.8, 31.9 and 205.8 % at tt_25c, ss_125c and ff_m40c (against 1.396, 1.429 and
+1.197 GHz, 8.367, 6.511 and 10.185 GHz, and 93.8, 31.6 and 206.3 % before). The N = 15 lock point
+moved most at ss_125c, from 0.324 to 0.341 V, where K_f falls from 1.11 to 0.86 /V, and at
+ff_m40c it moved from band 10000 to 01111.
 
 ### Run time
 

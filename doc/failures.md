@@ -344,9 +344,28 @@ In this kit's BSIM-CMG a positive delvtrand raises the drive: a 1-fin nmos_lvt a
 
 ### Sampler input no longer a ring-stage copy
 
-The sampler's inputs on P0 and N0 copy the ring stage input as it was (5 fins), but the ring's
-stage inputs are now 8 fins. The stage-0 load is therefore 3 fins lighter than one stage input.
-This is open.
+The sampler's inputs on P0 and N0 copied the ring stage input as it was (5 fins), but the ring's
+stage inputs are now 8 fins, so the stage-0 load was 3 fins lighter than one stage input. The
+input buffers now have 8 fins.
+
+### Sampler delay range short of the N = 8 lock band
+
+With injection on, EARLY's split sat at SDLY codes 20 (tt_25c), 16 (ss_125c) and 27 (ff_m40c) at
+the N = 15 lock points, and beyond code 31 at the N = 8 lock points of all three corners (mux
+delay 51.1, 48.9 and 56.0 ps there against 27.2, 28.7 and 28.3 ps at N = 15). The range had only
+been tested in band 00000, where the mux takes about 14 ps. The mux delay at lock is set by the
+lock frequency and is nearly the same at every corner, while the SDLY step and the sampler's own
+offset scale with the corner, so one fixed offset cannot place both lock points inside 31 steps of
+at most 1.5 ps at every corner. The step was widened to 6 fins a code and two inverters were added
+to the clock path, which brings the N = 8 split inside the range at ss_125c but not at tt_25c or
+ff_m40c. This is open (ipd, attempt 2).
+
+### Ring bench: mux run ended before the REF fall's output edge
+
+The first mux run in the ring with the real reference path stopped 0.15 ns after FORCE's REF
+fall, and at N = 8 (band 11111, tt_25c) the mux output had not yet answered it, so the bench
+failed. REFP reaches the mux about 0.18 ns after the REF source there. The run now takes one REF
+pulse 0.1 ns after FORCE and lasts 0.8 ns after FORCE.
 
 ## Closed loop
 
