@@ -126,14 +126,14 @@ def run_deck(deck, folder, name, options="", **params):
     return spice.run(body, folder, name, 60)
 
 
-def simulate(deck, folder, name, **params):
+def simulate(deck, folder, name, steps=STEPS, **params):
     """Run a deck, retrying where the kit cells stall it.
 
     A failed operating point is run once more with noopiter, which goes straight to gmin
     stepping, and a transient that stops on a time step too small once more with a finer step.
     """
     options = ""
-    for step in STEPS:
+    for step in steps:
         while True:
             try:
                 text, raw = run_deck(deck, folder, name, options, tstep_max=step, **params)
@@ -143,7 +143,7 @@ def simulate(deck, folder, name, **params):
                     report(f"{name}: operating point failed, retrying with noopiter")
                     options = ".options noopiter"
                     continue
-                if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                if "Timestep too small" not in str(error) or step == steps[-1]:
                     raise
                 report(f"{name}: time step too small at {step}, retrying finer")
                 break
@@ -262,13 +262,27 @@ def split_figures(prefix, found, flip):
     }
 
 
-def early_split(detector, inject, shift_mv):
+def coarse_figures(prefix, found):
+    """Split code and the middle of its SDLY step, in ps, without the fine position."""
+    names = ("code", "delay_ps", "below_ps", "at_ps", "mux_ps")
+    if found is None:
+        return {f"{prefix}_{name}": float("nan") for name in names}
+    code, below, at = found
+    return {f"{prefix}_code": float(code), f"{prefix}_delay_ps": (below.clock_ps + at.clock_ps) / 2,
+            f"{prefix}_below_ps": below.clock_ps, f"{prefix}_at_ps": at.clock_ps,
+            f"{prefix}_mux_ps": at.mux_ps}
+
+
+def early_split(detector, inject, shift_mv, fine=True):
     """EARLY's split against SDLY, then its fine position from a knob on the edge alone.
 
     With injection on the knob is a further threshold shift on the mux's edge devices, so
-    REFP stays one net; with injection off it is the FB edge's own timing.
+    REFP stays one net; with injection off it is the FB edge's own timing. Without fine the
+    split is placed in the middle of its SDLY step.
     """
     found = split_code(lambda code: detector.sample(inject, code, shift_mv=shift_mv))
+    if not fine:
+        return coarse_figures("x", found)
     if found is None:
         return split_figures("x", None, None)
     code = found[0]
@@ -333,7 +347,7 @@ def code_delays(vectors, vdd):
 
 
 def sdly_sweep(folder, vdd):
-    vectors = simulate("ipd_sdly.sp", folder, "sdly_sweep")
+    vectors = simulate("ipd_sdly.sp", folder, "sdly_sweep", steps=STEPS[1:])
     delays = code_delays(vectors, vdd)
     try:
         figures = sdly_figures(delays)
@@ -379,7 +393,7 @@ def range_margins(prefix, figures, low, high):
             f"{prefix}_below_codes": code - 1, f"{prefix}_above_codes": CODES - 1 - code}
 
 
-def lock_split(folder, vdd, divide, band, control, cases):
+def lock_split(folder, vdd, divide, band, control, cases, fine=True):
     """EARLY's split cases at one lock point, with SDLY's range measured there."""
     detector = Detector(folder, vdd, f"n{divide}b{band}", point_params(band, control, divide))
     figures = {}
@@ -387,7 +401,7 @@ def lock_split(folder, vdd, divide, band, control, cases):
         prefix = f"n{divide}_{case_name(inject, shift_mv)}"
         report(f"{prefix}: band {band:05b} at {control:.4f} V, injection {'on' if inject else 'off'}, "
                f"{shift_mv:+g} mV on the mux")
-        found = early_split(detector, inject, shift_mv)
+        found = early_split(detector, inject, shift_mv, fine)
         figures |= {name.replace("x_", prefix + "_", 1): value for name, value in found.items()}
 
     # take the range from the runs that share REFP with the mux
@@ -418,7 +432,7 @@ def lock_points(corner_name):
     return LOCK_POINTS[corner_name]
 
 
-def measure(corner_name, points=None):
+def measure(corner_name, points=None, fine=False):
     started = time.time()
     folder = spice.prepare(spice.workdir("ipd-detector", corner_name), corner_name)
     shift_edge_devices(folder)
@@ -430,10 +444,11 @@ def measure(corner_name, points=None):
     figures = sdly_sweep(folder, vdd)
 
     # find EARLY's split at both lock points, every case at N = 15
+    # The N = 8 split is placed within its SDLY step only, unless fine, to keep the blocks bench short.
     for divide in DIVIDES:
         band, control = points[divide]
         cases = CASES if divide == DIVIDES[0] else [(1, 0.0)]
-        figures |= lock_split(folder, vdd, divide, band, control, cases)
+        figures |= lock_split(folder, vdd, divide, band, control, cases, fine or divide == DIVIDES[0])
     figures["sdly_margin_ps"] = worst_margin(figures)
     report(f"least room in SDLY's range: {figures['sdly_margin_ps']:.2f} ps")
 
@@ -470,12 +485,12 @@ def full(corner_name):
                                                             table[other])[0]
             except waveforms.MeasureError as error:
                 report(f"N = {divide}, band {other:05b} does not reach the lock point: {error}")
-    figures = measure(corner_name, points)
+    figures = measure(corner_name, points, fine=True)
 
     # split in each neighbour that reaches the lock frequency
     folder = spice.workdir("ipd-detector", corner_name)
     for (divide, band), control in around.items():
-        found = lock_split(folder, vdd, divide, band, control, [(1, 0.0)])
+        found = lock_split(folder, vdd, divide, band, control, [(1, 0.0)], fine=False)
         figures |= {name.replace(f"n{divide}_", f"n{divide}_b{band:02d}_", 1): value
                     for name, value in found.items()}
     return {name: float(value) for name, value in figures.items()}

@@ -649,8 +649,8 @@ def test_lock_split_reads_a_split_beyond_the_range_as_nan(monkeypatch):
 def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
     calls = []
 
-    def lock_split(folder, vdd, divide, band, control, cases):
-        calls.append((divide, band, control, list(cases)))
+    def lock_split(folder, vdd, divide, band, control, cases, fine):
+        calls.append((divide, band, control, list(cases), fine))
         room = {15: (8.0, 30.0), 8: (25.0, 4.5)}[divide]
         return {f"n{divide}_early_on_below_margin_ps": room[0],
                 f"n{divide}_early_on_above_margin_ps": room[1]}
@@ -662,6 +662,37 @@ def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
     monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
     monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
     figures = ipd.measure("ss_125c")
-    assert calls == [(15, 5, 0.3414, ipd.CASES), (8, 21, 0.3300, [(1, 0.0)])]
+    assert calls == [(15, 5, 0.3414, ipd.CASES, True), (8, 21, 0.3300, [(1, 0.0)], False)]
     assert figures["sdly_margin_ps"] == pytest.approx(4.5)
     assert figures["slip_ok"] == 1.0
+
+
+def test_coarse_figures_place_the_split_mid_step():
+    found = (27, ipd.Sample(1, 51.1, 82.9), ipd.Sample(0, 51.1, 84.1))
+    figures = ipd.coarse_figures("n8_early_on", found)
+    assert figures["n8_early_on_code"] == 27
+    assert figures["n8_early_on_delay_ps"] == pytest.approx(83.5)
+    assert figures["n8_early_on_mux_ps"] == pytest.approx(51.1)
+    assert "n8_early_on_ok" not in figures
+    assert all(np.isnan(value) for value in ipd.coarse_figures("n8_early_on", None).values())
+
+
+def test_early_split_without_the_fine_position_skips_the_knob():
+    detector = FakeDetector2()
+    figures = ipd.early_split(detector, 1, 0.0, fine=False)
+    assert figures["x_code"] == np.ceil((18.3 + 33.0 - 44.0) / 1.25)
+    assert all(call[3] == 0.0 for call in detector.calls)
+    assert len(detector.calls) <= 7
+
+
+def test_sdly_sweep_starts_at_the_finer_step(monkeypatch):
+    steps = []
+
+    def bench(deck, folder, name, minutes, tstep_max, **parameters):
+        steps.append(tstep_max)
+        raise SimulationError("run.sp: Timestep too small")
+
+    monkeypatch.setattr(ipd.spice, "bench", bench)
+    with pytest.raises(SimulationError, match="Timestep"):
+        ipd.sdly_sweep("folder", VDD)
+    assert steps == ["1p"]

@@ -551,6 +551,28 @@ least overlap 94.8, 31.9 and 205.8 % at tt_25c, ss_125c and ff_m40c (against 1.3
 moved most at ss_125c, from 0.324 to 0.341 V, where K_f falls from 1.11 to 0.86 /V, and at
 ff_m40c it moved from band 10000 to 01111.
 
+**Divider speed.** `make divider CORNER=...` first counts every code at 4.6875 GHz, then clocks
+codes 0 and 7 from the ring's fmax upwards in steps of an eighth of it, until a code miscounts or
+the sweep reaches 1.5 times fmax. fmax comes from the band table of the same corner's ring bench
+run, and the target fails plainly when there is none. P2 and N2 come from a copy of a ring stage
+in band 00000 at VCTRL = 0.45 V, driven by kit inverters and biased by the real bias block, so
+the divider sees the ring's own edge shape and drive. The stage is loaded as stage 2 is in the
+core: stage 3, the prescaler, selgen's balance pairs and the divider. The figures come from
+`benches/divider.py CORNER full` on commits 2a0f016 (tt_25c, ss_125c) and 3053e34 (ff_m40c),
+whose divider bench is the same, with fmax from the ring bench runs above.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| ring fmax (GHz) | 8.193 | 6.372 | 9.959 |
+| highest step that codes 0 and 7 pass (GHz) | 12.29 | 9.56 | 14.94 |
+| against fmax, target at least 1.25 | 1.5 | 1.5 | 1.5 |
+| P2's 20 to 80 % rise at the top step (ps) | 12.5 to 12.8 | 17.0 to 17.5 | 10.0 to 10.3 |
+| every code counts right at 4.6875 GHz | 1 | 1 | 1 |
+| wall time (min) | 5.4 | 6.1 | 4.6 |
+
+The divider passed every step, so 1.5 times fmax is a lower bound. P2 swings rail to rail at
+every step.
+
 ### Run time
 
 The table gives each bench's CPU seconds, summed over its own ngspice runs from the `cpu.csv`
@@ -681,6 +703,10 @@ at all three, ff_m40c included, so the run does not yet show FORCE breaking a he
 - The start-up bench does not yet hold the latched ring until FORCE (see Start-up).
 - At ss_125c the sampler's decision within about 1 ps of EARLY's split depends on its operating
   point before the edge (see ipd, attempt 1: EARLY's split on the real mux output at ss_125c).
+- SDLY's 31 steps do not hold EARLY's split at the N = 8 lock point at tt_25c and ff_m40c, so the
+  SDLY search would end at a rail there and calibration at N = 8 would fail. The N = 15 lock
+  point lies inside at every corner (see Detector, mux and divider at the lock points, and ipd,
+  attempt 2: SDLY's range at the lock bands). A fix needs a change of the detector's ports.
 - With I_acq = 0.10·I_cp the acquisition loop's worst phase margin over corners is about 38°
   with the PFD's half-period delay, against 55°. The figure comes from a calculation, not a
   simulation (see Acquisition margin with I_acq following PDAC).
