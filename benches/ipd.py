@@ -450,6 +450,7 @@ def measure(corner_name, points=None, fine=False):
         cases = CASES if divide == DIVIDES[0] else [(1, 0.0)]
         figures |= lock_split(folder, vdd, divide, band, control, cases, fine or divide == DIVIDES[0])
     figures["sdly_margin_ps"] = worst_margin(figures)
+    figures["sdly_split_inside"] = float(figures["sdly_margin_ps"] > 0)
     report(f"least room in SDLY's range: {figures['sdly_margin_ps']:.2f} ps")
 
     # find the lock window on both sides

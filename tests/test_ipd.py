@@ -664,6 +664,7 @@ def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
     figures = ipd.measure("ss_125c")
     assert calls == [(15, 5, 0.3414, ipd.CASES, True), (8, 21, 0.3300, [(1, 0.0)], False)]
     assert figures["sdly_margin_ps"] == pytest.approx(4.5)
+    assert figures["sdly_split_inside"] == 1.0
     assert figures["slip_ok"] == 1.0
 
 
@@ -696,3 +697,20 @@ def test_sdly_sweep_starts_at_the_finer_step(monkeypatch):
     with pytest.raises(SimulationError, match="Timestep"):
         ipd.sdly_sweep("folder", VDD)
     assert steps == ["1p"]
+
+
+def test_measure_flags_a_split_outside_the_range(monkeypatch):
+    def lock_split(folder, vdd, divide, band, control, cases, fine):
+        room = {15: (8.0, 30.0), 8: (float("nan"), float("nan"))}[divide]
+        return {f"n{divide}_early_on_below_margin_ps": room[0],
+                f"n{divide}_early_on_above_margin_ps": room[1]}
+
+    monkeypatch.setattr(ipd, "lock_split", lock_split)
+    monkeypatch.setattr(ipd, "sdly_sweep", lambda folder, vdd: {})
+    monkeypatch.setattr(ipd, "shift_edge_devices", lambda folder: None)
+    monkeypatch.setattr(ipd.spice, "prepare", lambda folder, corner: folder)
+    monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
+    monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
+    figures = ipd.measure("tt_25c")
+    assert np.isnan(figures["sdly_margin_ps"])
+    assert figures["sdly_split_inside"] == 0.0
