@@ -551,6 +551,42 @@ least overlap 94.8, 31.9 and 205.8 % at tt_25c, ss_125c and ff_m40c (against 1.3
 moved most at ss_125c, from 0.324 to 0.341 V, where K_f falls from 1.11 to 0.86 /V, and at
 ff_m40c it moved from band 10000 to 01111.
 
+**Sampler delay at the lock points.** SDLY must hold EARLY's split, with injection on, at the
+lock points of N = 8 and N = 15. The detector bench runs the split there with the real bias, the
+band code on the mux and its next stage, and P0 and N0 loaded as in the core. The blocks bench
+runs every case at N = 15 and the injection-on split at N = 8 (placed within its SDLY step), at
+lock points typed in from the ring bench of 2a0f016. `make ipd` takes the lock bands from the
+same corner's ring run instead, with VCTRL interpolated between its three tuning points (up to
+11 mV from the ring bench's refined lock point), adds the fine position at N = 8, and runs the
+split in each neighbouring band that reaches the lock frequency. The figures come from
+`benches/ipd.py CORNER full` on commit 3053e34.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| SDLY step, least to largest (ps), at most 1.5 | 1.16 to 1.23 | 1.32 to 1.46 | 1.05 to 1.12 |
+| SDLY range, REFP to the sampler clock (ps) | 49.5 to 86.4 | 67.3 to 110.1 | 37.5 to 71.6 |
+| N = 15 lock point: band, VCTRL (V) | 01010, 0.329 | 00101, 0.352 | 01111, 0.325 |
+| stage-0 delay after REFP at the split, N = 15 (ps) | 27.7 | 29.1 | 28.7 |
+| split code, N = 15 | 11 | 6 | 18 |
+| room below and above the split, N = 15 (ps) | 12.6, 24.4 | 8.1, 34.7 | 19.4, 14.7 |
+| split code in the neighbouring bands, N = 15 | 12 (01001), 10 (01011) | 6 (00100), 5 (00110) | 18 (01110), 17 (10000) |
+| split code with +25 and −25 mV on the mux's REF devices, N = 15 | 12, 10 | 7, 5 | 17, 18 |
+| split code with injection off, N = 15 | 10 | 5 | 17 |
+| fine split inside its step: injection on at 0, +25, −25 mV, then off | 1, 1, 1, 1 | 1, 1, 1, 0 | 1, 1, 1, 0 |
+| N = 8 lock point: band, VCTRL (V) | 11111, 0.319 | 10101, 0.336 | 11111, 0.282 |
+| stage-0 delay after REFP, N = 8 (ps) | 50.9 | 49.2 | 54.7 |
+| split code, N = 8 | 31 | 21 | above 31 |
+| room below and above the split, N = 8 (ps) | 36.4, 0.5 | 28.1, 14.8 | none |
+| split code in the neighbouring bands, N = 8 | 31 (11110) | 21 (10100), 20 (10110) | above 31 (11110) |
+| SLIP window W on both sides (ps), 12 to 26 | 17.5 | 23.8 | 13.3 |
+
+The N = 15 split lies inside the range at every corner, with at least 6.6 ps of room (band 00110
+at ss_125c). The N = 8 split does not: it sits on the last step at tt_25c and beyond it at
+ff_m40c. The blocks bench at tt_25c (commit 7c46ba3, 6.4 minutes) ran N = 8 at 0.315 V and found
+the split above code 31 there too. Known limits and ipd, attempt 2 give the cause. Where the
+interpolated split falls outside its step (`ok` 0, by at most 1.0 ps) the sampler's decision near
+the split depends on its state before the edge, as ipd, attempt 1 describes.
+
 **Divider speed.** `make divider CORNER=...` first counts every code at 4.6875 GHz, then clocks
 codes 0 and 7 from the ring's fmax upwards in steps of an eighth of it, until a code miscounts or
 the sweep reaches 1.5 times fmax. fmax comes from the band table of the same corner's ring bench
@@ -703,9 +739,9 @@ at all three, ff_m40c included, so the run does not yet show FORCE breaking a he
 - The start-up bench does not yet hold the latched ring until FORCE (see Start-up).
 - At ss_125c the sampler's decision within about 1 ps of EARLY's split depends on its operating
   point before the edge (see ipd, attempt 1: EARLY's split on the real mux output at ss_125c).
-- SDLY's 31 steps do not hold EARLY's split at the N = 8 lock point at tt_25c and ff_m40c, so the
-  SDLY search would end at a rail there and calibration at N = 8 would fail. The N = 15 lock
-  point lies inside at every corner (see Detector, mux and divider at the lock points, and ipd,
+- SDLY's 31 steps do not hold EARLY's split at the N = 8 lock point at ff_m40c (about 11 ps
+  beyond the range) and leave at most 0.5 ps at tt_25c, so the SDLY search would end at a rail
+  and calibration at N = 8 would fail there. The N = 15 lock point lies inside at every corner (see Detector, mux and divider at the lock points, and ipd,
   attempt 2: SDLY's range at the lock bands). A fix needs a change of the detector's ports.
 - With I_acq = 0.10·I_cp the acquisition loop's worst phase margin over corners is about 38°
   with the PFD's half-period delay, against 55°. The figure comes from a calculation, not a

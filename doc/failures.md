@@ -357,8 +357,9 @@ been tested in band 00000, where the mux takes about 14 ps. The mux delay at loc
 lock frequency and is nearly the same at every corner, while the SDLY step and the sampler's own
 offset scale with the corner, so one fixed offset cannot place both lock points inside 31 steps of
 at most 1.5 ps at every corner. The step was widened to 6 fins a code and two inverters were added
-to the clock path, which brings the N = 8 split inside the range at ss_125c but not at tt_25c or
-ff_m40c. This is open (ipd, attempt 2).
+to the clock path, which brings the N = 8 split inside the range at ss_125c (code 21) and onto
+its last step at tt_25c (0.5 ps of room), but leaves it about 11 ps beyond the range at ff_m40c.
+This is open (ipd, attempt 2).
 
 ### Ring bench: mux run ended before the REF fall's output edge
 

@@ -36,8 +36,10 @@ Two changes were made in the second design:
 - six varactor fins a code instead of five, which keeps the largest step under 1.5 ps at
   ss_125c;
 - two slvt inverters between the clock line and the clock driver, and the two codes of extra
-  load on the data line removed, so the range starts about 11 ps (tt_25c) later against the
-  data.
+  load on the data line removed, so the range starts later against the data (code 0 moved from
+  40.9 to 49.5 ps after REFP at tt_25c).
+
+The stage-0 inputs of the detector also grew from 5 to 8 fins, to match a ring-stage input.
 
 A third trial with a one-fin second inverter moved the range 1.7 ps further at tt_25c. It put the
 N = 15 split at code 4 (5.3 ps of room) at ss_125c and the N = 8 split at code 31 at tt_25c, on
@@ -45,14 +47,27 @@ the range's last step, so it was not kept.
 
 ## Figures of the second design
 
-The table is filled from `benches/ipd.py CORNER full` (schematic) at the commit given in the
-datasheet, section Sampler delay at the lock bands.
+From `benches/ipd.py CORNER full` on commit 3053e34 (schematic), at the lock bands of the same
+corner's ring bench run (commit 2a0f016). The datasheet gives the full table (Detector, mux and
+divider at the lock points).
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| SDLY step, least to largest (ps) | 1.16 to 1.23 | 1.32 to 1.46 | 1.05 to 1.12 |
+| split code at N = 15, room below and above (ps) | 11, 12.6, 24.4 | 6, 8.1, 34.7 | 18, 19.4, 14.7 |
+| split code at N = 8, room below and above (ps) | 31, 36.4, 0.5 | 21, 28.1, 14.8 | above 31 |
+| stage-0 delay at N = 8 (ps) | 50.9 | 49.2 | 54.7 |
+
+At ff_m40c the N = 8 split needs a clock about 11 ps beyond the last code (stage-0 delay 54.7 ps
+plus a sampler offset of about 28 ps, against 71.6 ps at code 31).
 
 ## Why it fell short
 
-With one offset and 31 steps no placement holds both lock points at every corner. Even an offset
-that stayed fixed in picoseconds over the corners would leave about 2.5 ps of room at N = 8 at
-ff_m40c, where the N = 8 lock point sits low in the window (0.275 V) and the mux is slowest.
+With one offset and 31 steps no placement holds both lock points at every corner. Moving the
+range later to help ff_m40c at N = 8 takes the N = 15 split at ss_125c below code 0 first. Even an
+offset that stayed fixed in picoseconds over the corners would leave only about 2.6 steps (3 ps)
+of room at N = 8 at ff_m40c, where the N = 8 lock point sits low in the window (0.28 V) and the
+mux is slowest.
 
 ## Next step
 
