@@ -68,15 +68,13 @@ Cp0 p0 vss {cwire*wirescale}
 Cn0 n0 vss {cwire*wirescale}
 
 * the other loads on P0 and N0 in the core
-* The pairs copy selgen's balance load on P0 and N0; selgen itself has no operating point
-* with its phases held still.
+* The pairs copy selgen's balance load, its whole load on P0 and N0. The clock buffer drives no
+* tree root here, because the extracted BUFx24 slows every run and does not load N0.
 Nselp0p selp0 p0 vdd vdd pmos_slvt nfin=14
 Nselp0n selp0 p0 vss vss nmos_slvt nfin=12
 Nseln0p seln0 n0 vdd vdd pmos_slvt nfin=14
 Nseln0n seln0 n0 vss vss nmos_slvt nfin=12
 Xclkbuf vdd vss n0 clkout clkbuf
-Xroot vss vdd clkout tree BUFx24_ASAP7_75t_R
-Ctree tree vss {ctree}
 
 * REFD and DIV held low
 Xrefd vss vdd vdd refd INVx2_ASAP7_75t_R
