@@ -582,8 +582,10 @@ split in each neighbouring band that reaches the lock frequency. The figures com
 
 The N = 15 split lies inside the range at every corner, with at least 6.6 ps of room (band 00110
 at ss_125c). The N = 8 split does not: it sits on the last step at tt_25c and beyond it at
-ff_m40c. The blocks bench at tt_25c (commit 7c46ba3, 6.4 minutes) ran N = 8 at 0.315 V and found
-the split above code 31 there too. Known limits and ipd, attempt 2 give the cause. Where the
+ff_m40c. The blocks bench's detector part (`benches/ipd.py CORNER` on commit bba0585, tt_25c and
+ff_m40c side by side) took 5.8 minutes at each corner, and at tt_25c it ran N = 8 at 0.315 V and
+found the split above code 31 there too. Commit bba0585 also leaves the tree root off the deck's
+clock buffer, which gives the same stage-0 delay (27.77 ps at tt_25c, N = 15). Known limits and ipd, attempt 2 give the cause. Where the
 interpolated split falls outside its step (`ok` 0, by at most 1.0 ps) the sampler's decision near
 the split depends on its state before the edge, as ipd, attempt 1 describes.
 
