@@ -22,6 +22,11 @@ RELEASE_CYCLES = 10
 FORCE_CODE = 0
 STOPPED_CYCLES = 10
 FORCE_AT = 1.5e-9
+# INJ_EN raised and dropped on DIV edges at N = 8: the request rises after this many REF cycles
+# and is held for ENABLE_CYCLES, and the record runs two REF cycles past its end.
+ENABLE_CODE = 0
+ENABLE_AFTER = 2.3
+ENABLE_CYCLES = 2
 FULL_WIDTH = 0.4
 LEAD = 20e-12
 OPEN_SETTLE = 100e-12
@@ -269,11 +274,95 @@ def release_run(folder, corner_name, label, release_cycles):
     return result
 
 
-def control_figures(skip, stopped, releases, gate_ps):
-    """SKIP and FORCE figures; a release counts as retimed when SEL closes one gate after P1."""
+def enable_windows(injen_rise, injen_fall, sel_rises, sel_falls, div_edges, period):
+    """SEL pulses while INJ_EN is high, when INJ_EN rises and falls on DIV edges.
+
+    Every DIV edge after INJ_EN rises and before it falls must be the end of a window holding
+    exactly one SEL rise (within the ring period before it), and no other SEL pulse may occur.
+    Widths are in ring periods.
+    """
+    rise = waveforms._number("injen_rise", injen_rise)
+    fall = waveforms._number("injen_fall", injen_fall)
+    if not fall > rise:
+        raise spice.SimulationError("INJ_EN does not fall after it rises")
+    divide = waveforms._edges("div_edges", div_edges, 2)
+    rises = waveforms._series("sel_rises", sel_rises, 0)
+    falls = waveforms._series("sel_falls", sel_falls, 0)
+    expected = divide[(divide > rise) & (divide < fall)]
+    if expected.size == 0:
+        raise spice.SimulationError("no DIV edge while INJ_EN is high")
+    hits = [int(np.count_nonzero((rises > edge - period) & (rises <= edge))) for edge in expected]
+    widths = waveforms.pulse_widths(rises, falls) / period if rises.size else np.array([])
+    if widths.size != rises.size:
+        raise spice.SimulationError(f"{rises.size} SEL rises but {widths.size} closed pulses")
+    first_rise = rises[rises > rise]
+    return {"pulses": int(rises.size), "windows": int(expected.size),
+            "ok": bool(rises.size == expected.size and all(count == 1 for count in hits)),
+            "min_width": float(widths.min()) if widths.size else 0.0,
+            "first_width": float(widths[rises > rise][0]) if first_rise.size else 0.0}
+
+
+def enable_run(folder, corner_name):
+    """INJ_EN from a flip-flop on DIV, raised inside a window and dropped inside another."""
+    period = 1 / FAST
+    divisor = 8 + ENABLE_CODE
+    request = ENABLE_AFTER * divisor * period
+    until = request + ENABLE_CYCLES * divisor * period
+    cycles = int(np.ceil(until / period)) + 2 * divisor
+    text, raw = spice.bench("sel_timing.sp", folder, "enable", freq=FAST, cycles=cycles, injen=0,
+                            request_at=f"{request:g}", request_until=f"{until:g}", maxstep=MAX_STEP,
+                            **code_bits(ENABLE_CODE))
+    vdd = spice.corner(corner_name)["vdd"]
+    try:
+        vectors = waveforms.require(spice.read_raw(raw), ["time", "v(injen)", "v(sel)", "v(selb)",
+                                                          "v(div)", "v(n3)", "v(p3)"], "enable")
+        time = vectors["time"]
+        level = vdd / 2
+        start = SETTLE_CYCLES * period
+
+        def edges(name, edge):
+            found = waveforms.crossings(time, vectors[f"v({name})"], level, edge)
+            return found[found > start]
+
+        injen_rise, injen_fall = edges("injen", "rise"), edges("injen", "fall")
+        if injen_rise.size != 1 or injen_fall.size != 1:
+            raise spice.SimulationError(f"INJ_EN rises {injen_rise.size} and falls {injen_fall.size} times")
+        result = enable_windows(injen_rise[0], injen_fall[0], edges("sel", "rise"), edges("sel", "fall"),
+                                edges("div", "rise"), period)
+        feedback = np.sort(np.concatenate([edges(net, edge) for net in ("n3", "p3")
+                                           for edge in ("rise", "fall")]))
+        select = np.concatenate([edges(net, edge) for net in ("sel", "selb") for edge in ("rise", "fall")])
+        result["clear"] = clearance(select, feedback) * 1e12
+        n3_rises = edges("n3", "rise")
+        result["injen_after_edge"] = float(injen_rise[0] - n3_rises[n3_rises < injen_rise[0]][-1]) * 1e12
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"enable: {error}") from error
+    result["target"] = (period / 4 - 10e-12) * 1e12
+    progress(f"  enable: INJ_EN rises {result['injen_after_edge']:.1f} ps after its N3 edge, "
+             f"{result['pulses']} SEL pulses in {result['windows']} windows, first "
+             f"{result['first_width']:.2f} T wide, clearance {result['clear']:.1f} ps against "
+             f"{result['target']:.1f} ps")
+    return result
+
+
+def control_figures(skip, stopped, releases, gate_ps, enable):
+    """SKIP, FORCE and INJ_EN figures; a release counts as retimed when SEL closes one gate after P1.
+
+    The first window after INJ_EN counts as full when the pulses match the windows, the first is
+    at least FULL_WIDTH of a period wide and its edges clear the FB edges by the target.
+    """
     retimed = all(entry["gate"] * 1e12 <= gate_ps + 5 and entry["delay"] > 0
                   for entry in releases)
-    return {"skip_pulses": float(skip["pulses"]),
+    full_window = (enable["ok"] and enable["first_width"] >= FULL_WIDTH
+                   and enable["clear"] >= enable["target"])
+    return {"enable_pulses": float(enable["pulses"]),
+            "enable_windows": float(enable["windows"]),
+            "enable_first_width_t": enable["first_width"],
+            "enable_clear_ps": enable["clear"],
+            "enable_margin_ps": enable["clear"] - enable["target"],
+            "enable_injen_after_edge_ps": enable["injen_after_edge"],
+            "enable_ok": float(full_window),
+            "skip_pulses": float(skip["pulses"]),
             "skip_ref_cycles": float(skip["cycles"]),
             "skip_ok": float(skip["ok"]),
             "force_open_ps": stopped["delay"] * 1e12,
@@ -292,18 +381,19 @@ def measure(corner_name):
 
 
 def full(corner_name, workers=1):
-    """The timing runs with SKIP in the N = 8 run, FORCE on a stopped ring and two releases."""
+    """The timing runs with SKIP in the N = 8 run, FORCE on a stopped ring, two releases and INJ_EN."""
     folder = spice.prepare(spice.workdir("selgen-full", corner_name), corner_name)
     progress(f"selgen at {corner_name}: {', '.join(label for label, _, _ in RUNS)}, skip, "
-             f"force_stopped, {', '.join(label for label, _ in RELEASES)} in {folder}")
+             f"force_stopped, {', '.join(label for label, _ in RELEASES)}, enable in {folder}")
     with ThreadPoolExecutor(workers) as pool:
         timed = pool.map(lambda entry: run(folder, corner_name, *entry, skip=entry[0] == SKIP_RUN), RUNS)
         stopped = pool.submit(force_stopped, folder, corner_name)
         releases = pool.map(lambda entry: release_run(folder, corner_name, *entry), RELEASES)
+        enable = pool.submit(enable_run, folder, corner_name)
         results = dict(zip([label for label, _, _ in RUNS], timed))
         figures = summary(results)
         figures.update(control_figures(results[SKIP_RUN]["skip"], stopped.result(),
-                                       list(releases), figures["sel_gate_ps"]))
+                                       list(releases), figures["sel_gate_ps"], enable.result()))
     return {name: float(value) for name, value in figures.items()}
 
 

@@ -26,6 +26,17 @@ BIAS_NODES = ["v(vbn)", "v(vbp)", "v(vbncp)", "v(vbpcp)", "v(iref)"]
 SHORT = {"hold_cycles": 2, "after_cycles": 2.5}
 FULL = {"hold_cycles": 17, "after_cycles": 3}
 
+# Power-up runs: the slowest and the fastest band at the tune pass's lowest V_c, REF static,
+# INJ_EN and FORCE low, and stage 0 kicked as the loop bench kicks it.
+POWER_UP_BANDS = ["11111", "00000"]
+POWER_UP_CONTROL = 0.25
+POWER_UP_STOP = 5e-9
+POWER_UP_JUDGED = 2e-9
+# Both supplies ramp from 0 V, and SELB, which follows the supply, is judged once it is up.
+POWER_UP_RAMP = 1e-9
+POWER_UP_SETTLE = POWER_UP_RAMP
+SEL_CLOSED = 0.2
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -108,6 +119,38 @@ def startup_figures(vectors, vdd, fref):
             "sel_closed": float(sel_closed)}
 
 
+def powerup_figures(vectors, vdd):
+    """SEL and SELB from power-up with INJ_EN and FORCE low, and the ring at the end of the record.
+
+    SEL must stay below a fifth of the supply over the whole record and SELB above four fifths
+    from POWER_UP_SETTLE on. The ring runs when, over the last POWER_UP_JUDGED, every stage's
+    differential output swings at least half the supply and stage 0 runs above 1 GHz.
+    """
+    waveforms.require(vectors, NEEDED + ["v(selb)", "v(injen)"], "startup.sp")
+    time = waveforms._time("time", vectors["time"])
+    if time[-1] < POWER_UP_JUDGED + POWER_UP_SETTLE:
+        raise waveforms.MeasureError("the power-up record is too short to judge")
+    for name in ("v(force)", "v(injen)"):
+        if float(np.max(vectors[name][time >= POWER_UP_SETTLE])) > 0.5 * vdd:
+            raise waveforms.MeasureError(f"{name} rises in the power-up run")
+    sel_peak = float(np.max(vectors["v(sel)"]))
+    selb_low = float(np.min(vectors["v(selb)"][time >= POWER_UP_SETTLE]))
+    closed = sel_peak < SEL_CLOSED * vdd and selb_low > (1 - SEL_CLOSED) * vdd
+
+    window = (time[-1] - POWER_UP_JUDGED, time[-1])
+    edges = ring_edges(time, vectors)
+    last = edges[(edges >= window[0]) & (edges <= window[1])]
+    frequency = (last.size - 1) / (last[-1] - last[0]) if last.size >= 2 else 0.0
+    swing = min(stage_swings(time, vectors, *window))
+    running = swing >= RUNNING_SWING * vdd and frequency >= MIN_RING_HZ
+    return {"ok": float(closed and running),
+            "sel_closed": float(closed),
+            "sel_peak_mv": sel_peak * 1e3,
+            "selb_low_mv": selb_low * 1e3,
+            "ring_ghz": frequency / 1e9,
+            "min_stage_swing_pct": swing / vdd * 100}
+
+
 def bias_start(folder):
     """An .ic line that starts the bias where its operating point at the ramp's first current is."""
     text, raw = spice.bench("startup_bias.sp", folder)
@@ -120,29 +163,64 @@ def bias_start(folder):
     return ".ic " + " ".join(f"{name}={value:.6g}" for name, value in sorted(nodes.items()))
 
 
-def deck(folder, timing):
-    """The start-up deck with the bias started at its operating point and the given timing."""
+def deck(lines, params):
+    """The start-up deck with extra lines and parameters ahead of its analysis."""
     text = (spice.ROOT / "benches" / "startup.sp").read_text()
-    lines = [bias_start(folder)] + [f".param {name}={value}" for name, value in timing.items()]
+    lines = list(lines) + [f".param {name}={value}" for name, value in params.items()]
     return re.sub(r"(?m)^\.tran ", lambda found: "\n".join(lines) + "\n.tran ", text, count=1)
+
+
+def band_params(band):
+    return {f"bit{4 - index}": bit for index, bit in enumerate(band)}
+
+
+def powerup_run(folder, entry, band):
+    """Power-up in one band with REF static and INJ_EN and FORCE low."""
+    params = {"latch": 0, "supply_start": 0, "supply_ramp": f"{POWER_UP_RAMP:g}", "ref_delay": 1,
+              "force_at": 1, "iref_start": "10u",
+              "control": POWER_UP_CONTROL, "stop_time": f"{POWER_UP_STOP:g}", **band_params(band)}
+    kick = ".ic v(p0)=0 v(n0)={vdd}"
+    label = f"powerup_{band}"
+    started = time.time()
+    text, raw = spice.run(deck([kick], params), folder, label)
+    try:
+        figures = powerup_figures(spice.read_raw(raw), entry["vdd"])
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"{label} at {entry['name']}: {error}") from error
+    log(f"  {label}: SEL peak {figures['sel_peak_mv']:.1f} mV, SELB low {figures['selb_low_mv']:.0f} mV, "
+        f"ring {figures['ring_ghz']:.3f} GHz, smallest swing {figures['min_stage_swing_pct']:.0f} %, "
+        f"{time.time() - started:.0f} s")
+    return {f"{label}_{name}": value for name, value in figures.items()}
+
+
+def force_run(folder, entry, timing):
+    """From the latched ring through FORCE, with the bias ramping and REF running."""
+    started = time.time()
+    text, raw = spice.run(deck([bias_start(folder)], timing), folder, "startup")
+    try:
+        figures = startup_figures(spice.read_raw(raw), entry["vdd"], entry["params"]["fref_hz"])
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"startup at {entry['name']}: {error}") from error
+    log(f"  latched: held before FORCE {figures['latched_before_force']:.0f}, first edge "
+        f"{figures['first_edge_after_force_ps']:.1f} ps after FORCE, ring "
+        f"{figures['ring_ghz_after_release']:.3f} GHz after the release, SEL closed "
+        f"{figures['sel_closed']:.0f}, {time.time() - started:.0f} s")
+    return figures
 
 
 def measure(corner_name=None, timing=SHORT):
     folder = spice.prepare(spice.workdir("startup", corner_name), corner_name)
     entry = spice.corner(corner_name)
-    log(f"startup at {entry['name']}: latched ring, bias ramp, FORCE for {timing['hold_cycles']} "
-        f"REF cycles, in {folder}")
+    log(f"startup at {entry['name']}: power-up in bands {', '.join(POWER_UP_BANDS)}, then the "
+        f"latched ring with the bias ramping and FORCE for {timing['hold_cycles']} REF cycles, in {folder}")
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    started = time.time()
-    text, raw = spice.run(deck(folder, timing), folder, "startup")
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-    log(f"startup: run took {time.time() - started:.0f} s")
-    try:
-        figures = startup_figures(spice.read_raw(raw), entry["vdd"], entry["params"]["fref_hz"])
-    except waveforms.MeasureError as error:
-        raise spice.SimulationError(f"startup at {entry['name']}: {error}") from error
+    figures = {}
+    for band in POWER_UP_BANDS:
+        figures.update(powerup_run(folder, entry, band))
+    figures["powerup_ok"] = float(all(figures[f"powerup_{band}_ok"] for band in POWER_UP_BANDS))
+    figures.update(force_run(folder, entry, timing))
     figures["force_cycles"] = float(timing["hold_cycles"])
-    figures["cpu_s"] = seconds
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     return figures
 
 

@@ -1,4 +1,4 @@
-Start-up from the latched ring with FORCE
+Start-up from power-up and from the latched ring with FORCE
 .include header.spice
 .include cells.spice
 .include circuits/ring.sp
@@ -8,10 +8,11 @@ Start-up from the latched ring with FORCE
 .param ref_delay=0.5n ramp=2n force_at=6.1n hold_cycles=2 after_cycles=2.5 step=2p
 .param release_at={force_at+hold_cycles/fref_hz} stop_time={release_at+after_cycles/fref_hz}
 .param iref_start=5u control=0.325 bit4=0 bit3=0 bit2=0 bit1=1 bit0=0
+.param latch=1 latch_until=1.3n supply_start={vdd} supply_ramp=1p
 
-* supplies, the IP apart from the stimuli
-Vsupply vdd 0 {vdd}
-Vstimulus stimulus 0 {vdd}
+* supplies, the IP apart from the stimuli, both ramped from supply_start at power-up
+Vsupply vdd 0 PWL(0 {supply_start} {supply_ramp} {vdd})
+Vstimulus stimulus 0 PWL(0 {supply_start} {supply_ramp} {vdd})
 
 * reference clock through two kit inverters
 Vref ref_source 0 PULSE(0 {vdd} {ref_delay} 15p 15p {0.5/fref_hz-15p} {1/fref_hz})
@@ -55,6 +56,21 @@ Vforce force_source 0 PWL(0 {vdd} {force_at} {vdd} {force_at+15p} 0 {release_at}
 + {release_at+15p} {vdd})
 Xforce 0 stimulus force_source force INVx2_ASAP7_75t_R
 
+* latched ring, held by switches to the rails until latch_until
+* Both outputs of every stage are held at the level that the main inverters keep in the latched
+* state, so every inner node settles there before the switches open and the ring holds the state
+* by itself.
+.model latchswitch sw(vt={vdd/2} vh=0 ron=100 roff=1e12)
+Vlatch latch_control 0 PWL(0 {latch*vdd} {latch_until} {latch*vdd} {latch_until+20p} 0)
+Sp0 p0 0 latch_control 0 latchswitch
+Sn0 n0 0 latch_control 0 latchswitch
+Sp1 p1 vdd latch_control 0 latchswitch
+Sn1 n1 vdd latch_control 0 latchswitch
+Sp2 p2 0 latch_control 0 latchswitch
+Sn2 n2 0 latch_control 0 latchswitch
+Sp3 p3 vdd latch_control 0 latchswitch
+Sn3 n3 vdd latch_control 0 latchswitch
+
 * reference path, bias, ring, divider and select generator
 Xrefpath vdd 0 refin t5 t4 t3 t2 t1 t0 refp refn refd refpath
 Xbias vdd 0 iref vctrl en vbp vbn vbpcp vbncp bias
@@ -67,18 +83,10 @@ Xpfd vdd 0 refd div up upb dn dnb pfd
 Xclkbuf vdd 0 n0 clkout clkbuf
 Xclkload 0 stimulus clkout clkout_load INVx2_ASAP7_75t_R
 
-* start from the state that the main inverters hold, both outputs of every stage equal
-.ic v(p0)=0 v(n0)=0 v(p1)={vdd} v(n1)={vdd} v(p2)=0 v(n2)=0 v(p3)={vdd} v(n3)={vdd}
-* Start the held force, the armed flip-flop and SEL low. With both outputs of P1 and P3 high,
-* those flip-flops pass a 0 V start through their nmos gates and would open SEL before FORCE.
-.ic v(xselgen.forcemaster)=0 v(xselgen.forcemasterb)={vdd} v(xselgen.forceslave)={vdd}
-+ v(xselgen.forced)=0 v(xselgen.directx)={vdd} v(xselgen.direct)=0 v(xselgen.directb)={vdd}
-+ v(xselgen.armedslave)=0 v(xselgen.armedb)={vdd} v(xselgen.armed)=0 v(sel)=0 v(selb)={vdd}
-
 * Loosen abstol and vntol, because the kit cells stall Newton at the defaults.
 * Start from zero (uic), because the divider's dynamic nodes leave no operating point.
 .options method=trap abstol=1e-10 vntol=1e-5
 .save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(sel) v(selb) v(force) v(refp) v(vbn)
-+ v(div)
++ v(div) v(injen) v(xselgen.busy)
 .tran {step} {stop_time} 0 {step} uic
 .end

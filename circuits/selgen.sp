@@ -117,6 +117,41 @@ Ndirectn direct directx VSS VSS nmos_lvt nfin=6
 * drives the gates of 24 and 12 fin rail switches
 Ndirectbp directb direct VDD VDD pmos_lvt nfin=6
 Ndirectbn directb direct VSS VSS nmos_lvt nfin=6
+* Tie DIRECTX and DIRECTB to the supply through small capacitors, so that they rise with it.
+* Below about 0.4 V the gates are too slow to follow a fast supply ramp, and DIRECT would come up
+* high and open SEL.
+Cdirectxup directx VDD {2f*cscale}
+Cdirectbup directb VDD {2f*cscale}
+
+* idle clear
+* While INJ_EN and FORCE have both been low for a few nanoseconds, the held force and the armed
+* flip-flop are cleared. A running ring has clocked the same levels in long before, so the clear
+* moves no SEL edge; it sets the state where no ring edge comes, at power-up or with the ring
+* latched. BUSY rises in a few hundred picoseconds, well before the next arming after INJ_EN.
+Nquietp1 quiet INJ_EN quietmid VDD pmos_rvt nfin=2
+Nquietp2 quietmid FORCE VDD VDD pmos_rvt nfin=2
+Nquietn1 quiet INJ_EN VSS VSS nmos_rvt nfin=1
+Nquietn2 quiet FORCE VSS VSS nmos_rvt nfin=1
+* charges the hold capacitor
+Nbusyp busy quiet VDD VDD pmos_lvt nfin=2
+* six in series for a slow fall
+Nbusyn1 busy quiet busylow1 VSS nmos_rvt nfin=1
+Nbusyn2 busylow1 quiet busylow2 VSS nmos_rvt nfin=1
+Nbusyn3 busylow2 quiet busylow3 VSS nmos_rvt nfin=1
+Nbusyn4 busylow3 quiet busylow4 VSS nmos_rvt nfin=1
+Nbusyn5 busylow4 quiet busylow5 VSS nmos_rvt nfin=1
+Nbusyn6 busylow5 quiet VSS VSS nmos_rvt nfin=1
+* Hold BUSY on a large capacitor, so it also stays low through the first picoseconds of a start
+* from 0 V.
+Cbusyhold busy VSS {50f*cscale}
+Nclearp clear busy VDD VDD pmos_rvt nfin=1
+Nclearn clear busy VSS VSS nmos_rvt nfin=1
+* clear the held force
+Nforcemasterclear forcemaster clear VSS VSS nmos_lvt nfin=1
+Nforceslaveclear forceslave busy VDD VDD pmos_lvt nfin=1
+* clear the armed flip-flop
+Narmedmasterclear armedmaster busy VDD VDD pmos_lvt nfin=1
+Narmedslaveclear armedslave clear VSS VSS nmos_lvt nfin=1
 
 * enabled mod pulse or held force, inverted
 * light load
@@ -379,6 +414,14 @@ Cselbsupply selbsupply VSS {cwire*wirescale}
 Cselbgroundhigh selbgroundhigh VSS {cwire*wirescale}
 Cselholdmid selholdmid VSS {cwire*wirescale}
 Cselbholdmid selbholdmid VSS {cwire*wirescale}
+Cquiet quiet VSS {cwire*wirescale}
+Cquietmid quietmid VSS {cwire*wirescale}
+Cbusylow1 busylow1 VSS {cwire*wirescale}
+Cbusylow2 busylow2 VSS {cwire*wirescale}
+Cbusylow3 busylow3 VSS {cwire*wirescale}
+Cbusylow4 busylow4 VSS {cwire*wirescale}
+Cbusylow5 busylow5 VSS {cwire*wirescale}
+Cclear clear VSS {cwire*wirescale}
 CSEL SEL VSS {cwire*wirescale}
 CSELB SELB VSS {cwire*wirescale}
 Cbalancep0 balancep0 VSS {cwire*wirescale}
