@@ -1,6 +1,7 @@
 # moth-inject
 PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
+N ?= 15
 CONFIG = signoff/mdll.toml
 
 .PHONY: all venv test unit signoff pending ring blocks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
@@ -49,7 +50,7 @@ loop: venv
 
 # Run the whole loop on transistors from the tune pass on, at the 2 ps step (about an hour a corner)
 loop-full: venv
-	$(PYTHON) benches/lock.py --full $(CORNER)
+	$(PYTHON) benches/lock.py --full --n=$(N) $(CORNER)
 
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv

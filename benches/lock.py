@@ -1,5 +1,7 @@
 """Loop lock bench"""
 
+import contextlib
+import functools
 import re
 import sys
 import threading
@@ -439,12 +441,45 @@ def measure(corner_name=None, with_model=True, log=print):
     return figures
 
 
-def full(corner_name=None):
+@contextlib.contextmanager
+def divided_by(ratio):
+    """Run the loop bench's passes at another N.
+
+    The loop bench takes N from its module constant, and its core writer binds it as a default,
+    so both are swapped for the run and restored after it.
+    """
+    saved_ratio, saved_writer = loop.NDIV, loop.write_core
+    loop.NDIV = ratio
+    loop.write_core = functools.partial(saved_writer, ratio=ratio)
+    try:
+        yield
+    finally:
+        loop.NDIV, loop.write_core = saved_ratio, saved_writer
+
+
+def ratio_argument(arguments):
+    """N from an --n=N argument, NDIV without one."""
+    given = [argument for argument in arguments if argument.startswith("--n=")]
+    if not given:
+        return NDIV
+    try:
+        ratio = int(given[-1].removeprefix("--n="))
+    except ValueError as error:
+        raise SystemExit(f"{given[-1]}: N must be a whole number") from error
+    if not 8 <= ratio <= 15:
+        raise SystemExit(f"{given[-1]}: N must be 8 to 15")
+    return ratio
+
+
+def full(corner_name=None, ratio=NDIV):
     """The whole transistor loop from the tune pass on, at the 2 ps step."""
     corner = spice.corner(corner_name)
     started = time.time()
-    folder = spice.workdir("loop-transistors", corner["name"])
-    figures = loop.measure(corner["name"], folder, step=STEP)
+    label = "loop-transistors" if ratio == NDIV else f"loop-transistors-n{ratio}"
+    folder = spice.workdir(label, corner["name"])
+    with divided_by(ratio):
+        figures = loop.measure(corner["name"], folder, step=STEP)
+    figures["ratio"] = float(ratio)
     figures["step_limit_ps"] = loop.picoseconds(STEP)
     figures["measure_s"] = time.time() - started
     return figures
@@ -454,9 +489,12 @@ if __name__ == "__main__":
     arguments = sys.argv[1:]
     whole = "--full" in arguments
     model_side = "--no-model" not in arguments
+    ratio = ratio_argument(arguments)
+    if ratio != NDIV and not whole:
+        raise SystemExit("--n applies to --full only")
     names = [argument for argument in arguments if not argument.startswith("--")]
     name = names[0] if names else "tt_25c"
-    result = full(name) if whole else measure(name, with_model=model_side)
+    result = full(name, ratio) if whole else measure(name, with_model=model_side)
     for key, value in result.items():
         if not isinstance(value, (list, tuple, dict)):
             print(f"{key} = {value:.6g}")
