@@ -123,8 +123,8 @@ def powerup_figures(vectors, vdd):
     """SEL and SELB from power-up with INJ_EN and FORCE low, and the ring at the end of the record.
 
     SEL must stay below a fifth of the supply over the whole record and SELB above four fifths
-    from POWER_UP_SETTLE on. The ring runs when, over the last POWER_UP_JUDGED, every stage's
-    differential output swings at least half the supply and stage 0 runs above 1 GHz.
+    from POWER_UP_SETTLE on. The ring runs when, in each half of the last POWER_UP_JUDGED, every
+    stage's differential output swings at least half the supply, and stage 0 runs above 1 GHz.
     """
     waveforms.require(vectors, NEEDED + ["v(selb)", "v(injen)"], "startup.sp")
     time = waveforms._time("time", vectors["time"])
@@ -141,7 +141,8 @@ def powerup_figures(vectors, vdd):
     edges = ring_edges(time, vectors)
     last = edges[(edges >= window[0]) & (edges <= window[1])]
     frequency = (last.size - 1) / (last[-1] - last[0]) if last.size >= 2 else 0.0
-    swing = min(stage_swings(time, vectors, *window))
+    middle = 0.5 * (window[0] + window[1])
+    swing = min(stage_swings(time, vectors, window[0], middle) + stage_swings(time, vectors, middle, window[1]))
     running = swing >= RUNNING_SWING * vdd and frequency >= MIN_RING_HZ
     return {"ok": float(closed and running),
             "sel_closed": float(closed),

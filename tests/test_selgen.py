@@ -260,7 +260,8 @@ def test_control_figures_take_the_worst_release(swap):
     if swap:
         releases.reverse()
     skip = {"pulses": 2, "cycles": 4, "ok": True}
-    figures = selgen.control_figures(skip, {"delay": 50 * PS, "held": True}, releases, 5.0)
+    figures = selgen.control_figures(skip, {"delay": 50 * PS, "held": True}, releases, 5.0,
+                                     enable_result())
     assert figures["release_delay_max_ps"] == pytest.approx(300)
     assert figures["release_gate_ps"] == pytest.approx(9)
     assert figures["release_retimed"] == 1.0
@@ -271,5 +272,89 @@ def test_control_figures_take_the_worst_release(swap):
 def test_control_figures_catch_a_release_off_p1():
     releases = [{"delay": 300 * PS, "gate": 4 * PS}, {"delay": 200 * PS, "gate": 60 * PS}]
     figures = selgen.control_figures({"pulses": 2, "cycles": 4, "ok": True},
-                                     {"delay": 50 * PS, "held": True}, releases, 5.0)
+                                     {"delay": 50 * PS, "held": True}, releases, 5.0, enable_result())
     assert figures["release_retimed"] == 0.0
+
+
+# INJ_EN on DIV edges
+
+def enable_edges(windows=(3, 4), extra=(), widths=None, divisor=8, cycles=8, delay=30 * PS):
+    """DIV edges every divisor periods, INJ_EN rising after edge 2 and falling after edge 4.
+
+    SEL rises a quarter period before each DIV edge listed in windows, and at each extra time.
+    """
+    divide = T * divisor * (1 + np.arange(cycles))
+    rise, fall = divide[1] + delay, divide[3] + delay
+    rises = np.sort(np.concatenate([divide[list(windows)] - T / 4, np.asarray(extra, dtype=float)]))
+    widths = np.full(rises.size, T / 2) if widths is None else np.asarray(widths)
+    return rise, fall, rises, rises + widths, divide
+
+
+def test_enable_windows_of_a_clean_pulse():
+    result = selgen.enable_windows(*enable_edges(windows=(2, 3)), T)
+    assert result["ok"] and result["pulses"] == 2 and result["windows"] == 2
+    assert result["first_width"] == pytest.approx(0.5)
+    assert result["min_width"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("widths", [[0.2 * T, 0.5 * T], [0.5 * T, 0.2 * T]])
+def test_enable_windows_take_the_narrowest_and_the_first(widths):
+    result = selgen.enable_windows(*enable_edges(windows=(2, 3), widths=widths), T)
+    assert result["min_width"] == pytest.approx(0.2)
+    assert result["first_width"] == pytest.approx(widths[0] / T)
+
+
+def test_enable_windows_catch_a_pulse_before_inj_en():
+    result = selgen.enable_windows(*enable_edges(windows=(1, 2, 3)), T)
+    assert not result["ok"] and result["pulses"] == 3
+
+
+def test_enable_windows_catch_a_pulse_after_inj_en_falls():
+    result = selgen.enable_windows(*enable_edges(windows=(2, 3, 4)), T)
+    assert not result["ok"]
+
+
+def test_enable_windows_catch_a_missing_window():
+    result = selgen.enable_windows(*enable_edges(windows=(3,)), T)
+    assert not result["ok"] and result["windows"] == 2
+
+
+def test_enable_windows_catch_a_stray_pulse_between_windows():
+    result = selgen.enable_windows(*enable_edges(windows=(2, 3), extra=(T * 8 * 3.5,)), T)
+    assert not result["ok"]
+
+
+def test_enable_windows_refuse_inj_en_that_does_not_fall():
+    rise, fall, rises, falls, divide = enable_edges()
+    with pytest.raises(SimulationError, match="does not fall"):
+        selgen.enable_windows(fall, rise, rises, falls, divide, T)
+
+
+def test_enable_windows_refuse_a_missing_div():
+    rise, fall, rises, falls, _ = enable_edges()
+    with pytest.raises(measure.MeasureError):
+        selgen.enable_windows(rise, fall, rises, falls, [], T)
+
+
+def enable_result(ok=True, first_width=0.5, clear=47.0, target=43.3):
+    return {"pulses": 2, "windows": 2, "ok": ok, "min_width": first_width,
+            "first_width": first_width, "clear": clear, "target": target, "injen_after_edge": 52.0}
+
+
+def control_with(enable):
+    return selgen.control_figures({"pulses": 2, "cycles": 4, "ok": True},
+                                  {"delay": 50 * PS, "held": True},
+                                  [{"delay": 300 * PS, "gate": 4 * PS}], 5.0, enable)
+
+
+def test_control_figures_pass_a_full_first_window():
+    figures = control_with(enable_result())
+    assert figures["enable_ok"] == 1.0
+    assert figures["enable_margin_ps"] == pytest.approx(47.0 - 43.3)
+    assert figures["enable_first_width_t"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("enable", [enable_result(ok=False), enable_result(first_width=0.3),
+                                    enable_result(clear=40.0)])
+def test_control_figures_fail_a_cut_first_window(enable):
+    assert control_with(enable)["enable_ok"] == 0.0

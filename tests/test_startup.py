@@ -117,3 +117,94 @@ def test_startup_figures_of_the_short_run():
 def test_startup_full_run_holds_force_for_n_plus_two():
     assert startup.FULL["hold_cycles"] == 15 + 2
     assert startup.SHORT["hold_cycles"] < startup.FULL["hold_cycles"]
+
+
+# Power-up
+
+def powerup_record(stop=5 * NS, sel_peak=0.05, selb_dip=None, ring_from=1.5 * NS, ring=RING,
+                   injen_at=None):
+    """A ring that starts from power-up with SEL held low and SELB high once the supply is up."""
+    time = np.arange(0.0, stop, 2 * PS)
+    ramp = np.clip(time / startup.POWER_UP_RAMP, 0.0, 1.0) * VDD
+    record = {"time": time, "v(vbn)": np.full(time.size, 0.3),
+              "v(force)": np.zeros(time.size),
+              "v(injen)": (logic_wave(time, [injen_at], [], VDD) if injen_at else np.zeros(time.size))}
+    record["v(sel)"] = np.where(np.abs(time - 0.4 * NS) < 50 * PS, sel_peak, 0.0)
+    record["v(selb)"] = ramp.copy()
+    if selb_dip is not None:
+        record["v(selb)"] = np.where(np.abs(time - selb_dip) < 20 * PS, 0.0, ramp)
+    for stage in range(4):
+        level = VDD if stage % 2 else 0.0
+        if ring is None:
+            record[f"v(p{stage})"] = np.full(time.size, level)
+            record[f"v(n{stage})"] = np.full(time.size, VDD - level)
+            continue
+        rises = ring_from + stage / (4 * ring) + np.arange(0, stop, 1 / ring)
+        wave = logic_wave(time, rises, rises + 0.5 / ring, VDD)
+        held = time < ring_from
+        record[f"v(p{stage})"] = np.where(held, level, wave)
+        record[f"v(n{stage})"] = np.where(held, VDD - level, VDD - wave)
+    return record
+
+
+def test_powerup_figures_of_a_clean_start():
+    figures = startup.powerup_figures(powerup_record(), VDD)
+    assert figures["ok"] == 1.0 and figures["sel_closed"] == 1.0
+    assert figures["sel_peak_mv"] == pytest.approx(50, abs=0.1)
+    assert figures["selb_low_mv"] == pytest.approx(700, abs=0.1)
+    assert figures["ring_ghz"] == pytest.approx(RING / 1e9, rel=1e-3)
+    assert figures["min_stage_swing_pct"] == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("ring", [2.0e9, 6.0e9])
+def test_powerup_figures_time_the_ring(ring):
+    figures = startup.powerup_figures(powerup_record(ring=ring), VDD)
+    assert figures["ring_ghz"] == pytest.approx(ring / 1e9, rel=1e-3)
+
+
+def test_powerup_figures_catch_sel_opening():
+    figures = startup.powerup_figures(powerup_record(sel_peak=0.6), VDD)
+    assert figures["ok"] == 0.0 and figures["sel_closed"] == 0.0
+    assert figures["sel_peak_mv"] == pytest.approx(600, abs=0.1)
+
+
+def test_powerup_figures_catch_selb_falling_after_the_ramp():
+    figures = startup.powerup_figures(powerup_record(selb_dip=3 * NS), VDD)
+    assert figures["sel_closed"] == 0.0 and figures["selb_low_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_powerup_figures_ignore_selb_during_the_ramp():
+    assert startup.powerup_figures(powerup_record(selb_dip=0.3 * NS), VDD)["sel_closed"] == 1.0
+
+
+def test_powerup_figures_catch_a_ring_that_never_runs():
+    figures = startup.powerup_figures(powerup_record(ring=None), VDD)
+    assert figures["ok"] == 0.0 and figures["ring_ghz"] == 0.0
+
+
+def test_powerup_figures_catch_a_ring_that_starts_too_late():
+    figures = startup.powerup_figures(powerup_record(ring_from=4.5 * NS), VDD)
+    assert figures["ok"] == 0.0
+
+
+def test_powerup_figures_refuse_inj_en_raised():
+    with pytest.raises(measure.MeasureError, match="injen"):
+        startup.powerup_figures(powerup_record(injen_at=2 * NS), VDD)
+
+
+def test_powerup_figures_refuse_a_short_record():
+    with pytest.raises(measure.MeasureError, match="too short"):
+        startup.powerup_figures(powerup_record(stop=2.5 * NS), VDD)
+
+
+def test_powerup_figures_refuse_a_missing_net():
+    record = powerup_record()
+    del record["v(selb)"]
+    with pytest.raises(measure.MeasureError, match="selb"):
+        startup.powerup_figures(record, VDD)
+
+
+def test_powerup_runs_cover_the_slowest_and_fastest_band():
+    assert set(startup.POWER_UP_BANDS) == {"11111", "00000"}
+    assert startup.band_params("10010") == {"bit4": "1", "bit3": "0", "bit2": "0", "bit1": "1",
+                                            "bit0": "0"}
