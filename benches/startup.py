@@ -14,7 +14,9 @@ STAGES = ["0", "1", "2", "3"]
 NEEDED = ["time", "v(force)", "v(sel)", "v(vbn)"] + [f"v({side}{stage})" for stage in STAGES
                                                    for side in "pn"]
 SETTLED = 0.02
-LATCHED_SWING = 0.2
+# A latched stage's outputs stay within a quarter of the supply of each other. REF edges kick the
+# latched stage 0 through the mux's REF branch by up to about 90 mV (tt_25c), which is no edge.
+LATCHED_LEVEL = 0.25
 RUNNING_SWING = 0.5
 MIN_RING_HZ = 1e9
 BIAS_NODES = ["v(vbn)", "v(vbp)", "v(vbncp)", "v(vbpcp)", "v(iref)"]
@@ -67,7 +69,8 @@ def startup_figures(vectors, vdd, fref):
 
     The start counts when, over the last REF cycle of the record, every stage's differential
     output swings at least half the supply, stage 0 runs above 1 GHz and SEL is closed. Whether
-    the ring still held its latch in the REF cycle before FORCE is a figure of its own.
+    the ring still held its latch in the REF cycle before FORCE is a figure of its own, and so is
+    the largest split of a stage's outputs in that cycle.
     """
     waveforms.require(vectors, NEEDED, "startup.sp")
     time = waveforms._time("time", vectors["time"])
@@ -90,16 +93,18 @@ def startup_figures(vectors, vdd, fref):
     drift = abs(float(np.interp(asserted, time, bias)) - final) / abs(final)
 
     # Check the ring is latched before FORCE
-    before = stage_swings(time, vectors, asserted - period, asserted)
-    latched = max(before) < LATCHED_SWING * vdd
+    before = (time >= asserted - period) & (time <= asserted)
+    if np.count_nonzero(before) < 2:
+        raise waveforms.MeasureError("no samples in the REF cycle before FORCE")
+    apart = max(float(np.max(np.abs(differential(vectors, stage)[before]))) for stage in STAGES)
+    latched = apart < LATCHED_LEVEL * vdd
 
-    # Time the first ring edge after FORCE, of either sign
-    edges = ring_edges(time, vectors)
-    both = np.sort(np.concatenate([edges, ring_edges(time, vectors, edge="fall")]))
-    following = both[both > asserted]
-    if following.size == 0:
+    # Time the first ring edge after FORCE, where stage 0's outputs part by a quarter supply
+    parted = np.flatnonzero((time > asserted) & (np.abs(differential(vectors, "0")) > LATCHED_LEVEL * vdd))
+    if parted.size == 0:
         raise waveforms.MeasureError("the ring makes no edge after FORCE")
-    first_edge = following[0] - asserted
+    first_edge = time[parted[0]] - asserted
+    edges = ring_edges(time, vectors)
 
     # Count ring cycles after the release and check every stage runs
     free = edges[edges > released]
@@ -111,6 +116,7 @@ def startup_figures(vectors, vdd, fref):
     running = (min(after) >= RUNNING_SWING * vdd and frequency >= MIN_RING_HZ and sel_closed)
     return {"startup_ok": float(running),
             "latched_before_force": float(latched),
+            "latched_split_mv": apart * 1e3,
             "bias_drift_pct": drift * 100,
             "first_edge_after_force_ps": first_edge * 1e12,
             "cycles_after_release": float(free.size),

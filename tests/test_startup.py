@@ -44,7 +44,9 @@ def test_startup_figures_of_a_clean_start():
     figures = startup.startup_figures(startup_record(), VDD, FREF)
     assert figures["startup_ok"] == 1.0
     assert figures["latched_before_force"] == 1.0
-    assert figures["first_edge_after_force_ps"] == pytest.approx(300, abs=1)
+    # The record's stage 0 leaves its latched levels a quarter ring period before its first rise
+    assert figures["first_edge_after_force_ps"] == pytest.approx(300 - 62.5, abs=2)
+    assert figures["latched_split_mv"] == pytest.approx(0.0)
     assert figures["ring_ghz_after_release"] == pytest.approx(4.0, rel=1e-3)
     assert figures["cycles_after_release"] == pytest.approx(12 * NS * RING, abs=1)
     assert figures["sel_closed"] == 1.0
@@ -54,7 +56,7 @@ def test_startup_figures_of_a_clean_start():
 @pytest.mark.parametrize("first_edge", [200 * PS, 700 * PS])
 def test_startup_figures_time_the_first_edge(first_edge):
     figures = startup.startup_figures(startup_record(first_edge=first_edge), VDD, FREF)
-    assert figures["first_edge_after_force_ps"] == pytest.approx(first_edge / PS, abs=1)
+    assert figures["first_edge_after_force_ps"] == pytest.approx(first_edge / PS - 62.5, abs=2)
 
 
 @pytest.mark.parametrize("stage", [0, 3])
@@ -72,6 +74,16 @@ def test_startup_figures_catch_a_latched_stage(stage):
 def test_startup_figures_catch_sel_left_open():
     figures = startup.startup_figures(startup_record(sel_stuck=True), VDD, FREF)
     assert figures["startup_ok"] == 0.0 and figures["sel_closed"] == 0.0
+
+
+@pytest.mark.parametrize("kick, latched", [(0.09, 1.0), (0.2, 0.0)])
+def test_startup_figures_take_a_ref_kick_as_latched(kick, latched):
+    record = startup_record()
+    bump = np.where(np.abs(record["time"] - 4 * NS) < 20 * PS, kick, 0.0)
+    record["v(p0)"] = record["v(p0)"] + bump
+    figures = startup.startup_figures(record, VDD, FREF)
+    assert figures["latched_before_force"] == latched
+    assert figures["latched_split_mv"] == pytest.approx(kick * 1e3, abs=0.1)
 
 
 def test_startup_figures_report_a_ring_running_before_force():
