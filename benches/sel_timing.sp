@@ -109,6 +109,7 @@ Nmuxnloadp vdrive muxn vdrive vdrive pmos_lvt nfin=8
 Xdivload 0 vdrive div divload INVx2_ASAP7_75t_R
 
 .save v(p1) v(n1) v(p2) v(p3) v(n3) v(mout) v(sel) v(selb) v(div) v(skip) v(force) v(injen)
++ v(xselgen.clear)
 + i(vdut)
 * Loosen abstol to 0.1 nA, because the default 1 pA stalls the first time steps with the kit cells.
 * Start from every node at 0 V (uic), because the first cell's dynamic nodes have no DC solution.

@@ -27,6 +27,11 @@ FORCE_AT = 1.5e-9
 ENABLE_CODE = 0
 ENABLE_AFTER = 2.3
 ENABLE_CYCLES = 2
+# The idle clear must assert later than two and a half periods of the slowest ring (about
+# 1.7 GHz, band 11111 at ss_125c), when the flip-flops have settled, and release sooner than
+# the next arming after INJ_EN rises (N - 1 ring periods after REFD, 2.8 ns at the REF period).
+CLEAR_DELAY_MIN = 1.5e-9
+CLEAR_RELEASE_MAX = 1.0e-9
 FULL_WIDTH = 0.4
 LEAD = 20e-12
 OPEN_SETTLE = 100e-12
@@ -302,6 +307,21 @@ def enable_windows(injen_rise, injen_fall, sel_rises, sel_falls, div_edges, peri
             "first_width": float(widths[rises > rise][0]) if first_rise.size else 0.0}
 
 
+def clear_timing(injen_rise, injen_fall, clear_rises, clear_falls):
+    """How long the idle clear takes to release after INJ_EN rises and to set after it falls."""
+    rises = waveforms._series("clear_rises", clear_rises, 0)
+    falls = waveforms._series("clear_falls", clear_falls, 0)
+    released = falls[(falls > injen_rise) & (falls < injen_fall)]
+    if released.size != 1:
+        raise spice.SimulationError(f"the idle clear releases {released.size} times while INJ_EN is high")
+    if np.any((rises > injen_rise) & (rises < injen_fall)):
+        raise spice.SimulationError("the idle clear sets while INJ_EN is high")
+    later = rises[rises > injen_fall]
+    if later.size == 0:
+        raise spice.SimulationError("the idle clear does not set after INJ_EN falls")
+    return {"clear_release": float(released[0] - injen_rise), "clear_delay": float(later[0] - injen_fall)}
+
+
 def enable_run(folder, corner_name):
     """INJ_EN from a flip-flop on DIV, raised inside a window and dropped inside another."""
     period = 1 / FAST
@@ -335,13 +355,16 @@ def enable_run(folder, corner_name):
         result["clear"] = clearance(select, feedback) * 1e12
         n3_rises = edges("n3", "rise")
         result["injen_after_edge"] = float(injen_rise[0] - n3_rises[n3_rises < injen_rise[0]][-1]) * 1e12
+        result.update(clear_timing(injen_rise[0], injen_fall[0], edges("xselgen.clear", "rise"),
+                                   edges("xselgen.clear", "fall")))
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"enable: {error}") from error
     result["target"] = (period / 4 - 10e-12) * 1e12
     progress(f"  enable: INJ_EN rises {result['injen_after_edge']:.1f} ps after its N3 edge, "
              f"{result['pulses']} SEL pulses in {result['windows']} windows, first "
              f"{result['first_width']:.2f} T wide, clearance {result['clear']:.1f} ps against "
-             f"{result['target']:.1f} ps")
+             f"{result['target']:.1f} ps; idle clear released {result['clear_release'] * 1e12:.0f} ps "
+             f"after INJ_EN rises, set {result['clear_delay'] * 1e12:.0f} ps after it falls")
     return result
 
 
@@ -349,18 +372,23 @@ def control_figures(skip, stopped, releases, gate_ps, enable):
     """SKIP, FORCE and INJ_EN figures; a release counts as retimed when SEL closes one gate after P1.
 
     The first window after INJ_EN counts as full when the pulses match the windows, the first is
-    at least FULL_WIDTH of a period wide and its edges clear the FB edges by the target.
+    at least FULL_WIDTH of a period wide and its edges clear the FB edges by the target; the idle
+    clear must also release and set within CLEAR_RELEASE_MAX and after CLEAR_DELAY_MIN.
     """
     retimed = all(entry["gate"] * 1e12 <= gate_ps + 5 and entry["delay"] > 0
                   for entry in releases)
     full_window = (enable["ok"] and enable["first_width"] >= FULL_WIDTH
-                   and enable["clear"] >= enable["target"])
+                   and enable["clear"] >= enable["target"]
+                   and enable["clear_release"] <= CLEAR_RELEASE_MAX
+                   and enable["clear_delay"] >= CLEAR_DELAY_MIN)
     return {"enable_pulses": float(enable["pulses"]),
             "enable_windows": float(enable["windows"]),
             "enable_first_width_t": enable["first_width"],
             "enable_clear_ps": enable["clear"],
             "enable_margin_ps": enable["clear"] - enable["target"],
             "enable_injen_after_edge_ps": enable["injen_after_edge"],
+            "enable_clear_release_ps": enable["clear_release"] * 1e12,
+            "enable_clear_delay_ps": enable["clear_delay"] * 1e12,
             "enable_ok": float(full_window),
             "skip_pulses": float(skip["pulses"]),
             "skip_ref_cycles": float(skip["cycles"]),
