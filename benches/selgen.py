@@ -307,8 +307,12 @@ def enable_windows(injen_rise, injen_fall, sel_rises, sel_falls, div_edges, peri
             "first_width": float(widths[rises > rise][0]) if first_rise.size else 0.0}
 
 
-def clear_timing(injen_rise, injen_fall, clear_rises, clear_falls):
-    """How long the idle clear takes to release after INJ_EN rises and to set after it falls."""
+def clear_timing(injen_rise, injen_fall, clear_rises, clear_falls, end):
+    """How long the idle clear takes to release after INJ_EN rises and to set after it falls.
+
+    Where the clear has not set by the end of the record, the delay is the time to the end, a
+    lower bound, and set is False.
+    """
     rises = waveforms._series("clear_rises", clear_rises, 0)
     falls = waveforms._series("clear_falls", clear_falls, 0)
     released = falls[(falls > injen_rise) & (falls < injen_fall)]
@@ -316,10 +320,12 @@ def clear_timing(injen_rise, injen_fall, clear_rises, clear_falls):
         raise spice.SimulationError(f"the idle clear releases {released.size} times while INJ_EN is high")
     if np.any((rises > injen_rise) & (rises < injen_fall)):
         raise spice.SimulationError("the idle clear sets while INJ_EN is high")
+    if not end > injen_fall:
+        raise spice.SimulationError("the record ends before INJ_EN falls")
     later = rises[rises > injen_fall]
-    if later.size == 0:
-        raise spice.SimulationError("the idle clear does not set after INJ_EN falls")
-    return {"clear_release": float(released[0] - injen_rise), "clear_delay": float(later[0] - injen_fall)}
+    return {"clear_release": float(released[0] - injen_rise),
+            "clear_delay": float((later[0] if later.size else end) - injen_fall),
+            "clear_set": bool(later.size)}
 
 
 def enable_run(folder, corner_name):
@@ -356,7 +362,7 @@ def enable_run(folder, corner_name):
         n3_rises = edges("n3", "rise")
         result["injen_after_edge"] = float(injen_rise[0] - n3_rises[n3_rises < injen_rise[0]][-1]) * 1e12
         result.update(clear_timing(injen_rise[0], injen_fall[0], edges("xselgen.clear", "rise"),
-                                   edges("xselgen.clear", "fall")))
+                                   edges("xselgen.clear", "fall"), float(time[-1])))
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"enable: {error}") from error
     result["target"] = (period / 4 - 10e-12) * 1e12
@@ -364,7 +370,9 @@ def enable_run(folder, corner_name):
              f"{result['pulses']} SEL pulses in {result['windows']} windows, first "
              f"{result['first_width']:.2f} T wide, clearance {result['clear']:.1f} ps against "
              f"{result['target']:.1f} ps; idle clear released {result['clear_release'] * 1e12:.0f} ps "
-             f"after INJ_EN rises, set {result['clear_delay'] * 1e12:.0f} ps after it falls")
+             f"after INJ_EN rises, " + (f"set {result['clear_delay'] * 1e12:.0f} ps after it falls"
+                                         if result["clear_set"] else
+                                         f"not set {result['clear_delay'] * 1e12:.0f} ps after it falls"))
     return result
 
 
@@ -373,7 +381,8 @@ def control_figures(skip, stopped, releases, gate_ps, enable):
 
     The first window after INJ_EN counts as full when the pulses match the windows, the first is
     at least FULL_WIDTH of a period wide and its edges clear the FB edges by the target; the idle
-    clear must also release and set within CLEAR_RELEASE_MAX and after CLEAR_DELAY_MIN.
+    clear must also release within CLEAR_RELEASE_MAX and stay released for CLEAR_DELAY_MIN after
+    INJ_EN falls.
     """
     retimed = all(entry["gate"] * 1e12 <= gate_ps + 5 and entry["delay"] > 0
                   for entry in releases)
@@ -389,6 +398,7 @@ def control_figures(skip, stopped, releases, gate_ps, enable):
             "enable_injen_after_edge_ps": enable["injen_after_edge"],
             "enable_clear_release_ps": enable["clear_release"] * 1e12,
             "enable_clear_delay_ps": enable["clear_delay"] * 1e12,
+            "enable_clear_set": float(enable["clear_set"]),
             "enable_ok": float(full_window),
             "skip_pulses": float(skip["pulses"]),
             "skip_ref_cycles": float(skip["cycles"]),

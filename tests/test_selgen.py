@@ -340,7 +340,7 @@ def enable_result(ok=True, first_width=0.5, clear=47.0, target=43.3, release=100
                   delay=3000 * PS):
     return {"pulses": 2, "windows": 2, "ok": ok, "min_width": first_width,
             "first_width": first_width, "clear": clear, "target": target, "injen_after_edge": 52.0,
-            "clear_release": release, "clear_delay": delay}
+            "clear_release": release, "clear_delay": delay, "clear_set": True}
 
 
 def control_with(enable):
@@ -354,6 +354,7 @@ def test_control_figures_pass_a_full_first_window():
     assert figures["enable_ok"] == 1.0
     assert figures["enable_clear_release_ps"] == pytest.approx(100)
     assert figures["enable_clear_delay_ps"] == pytest.approx(3000)
+    assert figures["enable_clear_set"] == 1.0
     assert figures["enable_margin_ps"] == pytest.approx(47.0 - 43.3)
     assert figures["enable_first_width_t"] == pytest.approx(0.5)
 
@@ -371,26 +372,33 @@ NS = 1e-9
 
 
 def test_clear_timing_measures_both_ways():
-    result = selgen.clear_timing(2 * NS, 6 * NS, [0.0, 8.5 * NS], [2.3 * NS])
+    result = selgen.clear_timing(2 * NS, 6 * NS, [0.0, 8.5 * NS], [2.3 * NS], 10 * NS)
     assert result["clear_release"] == pytest.approx(0.3 * NS)
+    assert result["clear_delay"] == pytest.approx(2.5 * NS)
+    assert result["clear_set"]
+
+
+def test_clear_timing_takes_the_first_setting():
+    result = selgen.clear_timing(2 * NS, 6 * NS, [0.0, 8.5 * NS], [2.3 * NS, 9.0 * NS], 10 * NS)
     assert result["clear_delay"] == pytest.approx(2.5 * NS)
 
 
-@pytest.mark.parametrize("rises, falls", [([0.0, 8.5 * NS], [2.3 * NS, 9.0 * NS]),
-                                          ([0.0, 4.0 * NS, 8.5 * NS], [2.3 * NS])])
-def test_clear_timing_takes_the_first_setting_and_refuses_a_set_while_enabled(rises, falls):
-    if 4.0 * NS in rises:
-        with pytest.raises(SimulationError, match="sets while INJ_EN is high"):
-            selgen.clear_timing(2 * NS, 6 * NS, rises, falls)
-    else:
-        assert selgen.clear_timing(2 * NS, 6 * NS, rises, falls)["clear_delay"] == pytest.approx(2.5 * NS)
+def test_clear_timing_refuses_a_set_while_enabled():
+    with pytest.raises(SimulationError, match="sets while INJ_EN is high"):
+        selgen.clear_timing(2 * NS, 6 * NS, [0.0, 4.0 * NS, 8.5 * NS], [2.3 * NS], 10 * NS)
 
 
 def test_clear_timing_refuses_a_clear_that_never_releases():
     with pytest.raises(SimulationError, match="releases 0 times"):
-        selgen.clear_timing(2 * NS, 6 * NS, [0.0], [])
+        selgen.clear_timing(2 * NS, 6 * NS, [0.0], [], 10 * NS)
 
 
-def test_clear_timing_refuses_a_clear_that_never_sets():
-    with pytest.raises(SimulationError, match="does not set"):
-        selgen.clear_timing(2 * NS, 6 * NS, [0.0], [2.3 * NS])
+def test_clear_timing_bounds_a_clear_not_set_by_the_end():
+    result = selgen.clear_timing(2 * NS, 6 * NS, [0.0], [2.3 * NS], 9 * NS)
+    assert result["clear_delay"] == pytest.approx(3 * NS)
+    assert not result["clear_set"]
+
+
+def test_clear_timing_refuses_a_record_ending_before_the_fall():
+    with pytest.raises(SimulationError, match="ends before"):
+        selgen.clear_timing(2 * NS, 6 * NS, [0.0], [2.3 * NS], 5 * NS)
