@@ -107,8 +107,10 @@ Nforceslavekeepn1 forceslavelow forced VSS VSS nmos_lvt nfin=1
 
 * direct force, FORCE or its held copy
 * FORCE reaches SEL without a ring edge, because a latched ring gives none.
-Ndirectxp1 directx FORCE directxmid VDD pmos_rvt nfin=2
-Ndirectxp2 directxmid forced VDD VDD pmos_rvt nfin=2
+* lvt, so that DIRECTX still rises within half a ring period of a release at ss with its
+* capacitor to the supply
+Ndirectxp1 directx FORCE directxmid VDD pmos_lvt nfin=2
+Ndirectxp2 directxmid forced VDD VDD pmos_lvt nfin=2
 Ndirectxn1 directx FORCE VSS VSS nmos_rvt nfin=1
 Ndirectxn2 directx forced VSS VSS nmos_rvt nfin=1
 * drives the gates of 24 and 12 fin rail switches
@@ -117,10 +119,10 @@ Ndirectn direct directx VSS VSS nmos_lvt nfin=6
 * drives the gates of 24 and 12 fin rail switches
 Ndirectbp directb direct VDD VDD pmos_lvt nfin=6
 Ndirectbn directb direct VSS VSS nmos_lvt nfin=6
-* Tie DIRECTX and DIRECTB to the supply through small capacitors, so that they rise with it.
+* Hold DIRECT to ground and DIRECTB to the supply through small capacitors during power-up.
 * Below about 0.4 V the gates are too slow to follow a fast supply ramp, and DIRECT would come up
-* high and open SEL.
-Cdirectxup directx VDD {2f*cscale}
+* high and open SEL. DIRECTX gets none, because it must rise within half a ring period of a release.
+Cdirectdown direct VSS {2f*cscale}
 Cdirectbup directb VDD {2f*cscale}
 
 * idle clear

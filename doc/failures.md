@@ -223,12 +223,51 @@ Releasing FORCE on P2 left 3/8 of a ring period for the flip-flop and the rail-s
 
 ### Start-up bench: the ring leaves the latched state before FORCE
 
-In the start-up bench the ring does not stay latched until FORCE at any corner. At tt_25c it
-leaves the latched state by itself within about 0.75 ns, and at ss_125c a 180 ps SEL pulse opens
-the mux early. The run with FORCE held 17 REF cycles (`make startup`) found the ring unlatched
-before FORCE at ff_m40c as well. The selgen bench shows FORCE opening SEL against a held latched ring, but the
-start-up bench does not yet show FORCE breaking a latch on its own. This is open
-(doc/attempts/startup-1.md).
+In the start-up bench the ring did not stay latched until FORCE at any corner. Only the stage
+outputs had initial conditions, so the heads, tails and band capacitors started at 0 V and
+pulled the outputs off the latched levels, and a 180 ps SEL pulse at ss_125c opened the mux early
+(see the next note). The deck now holds the eight phases at their latched rails through switches
+for the first 1.3 ns, so every inner node settles, and then lets the ring hold the state by
+itself. The latch was then judged by each stage's peak-to-peak swing (under 0.2 VDD), and REF's
+edges kick the latched stage 0 by about 90 mV through the mux's off REF branch, which read as a
+running ring. The bench now judges how far the two outputs of a stage part (under VDD/4), and
+times the first edge where stage 0's outputs part by VDD/4.
+
+### Select generator: SEL open at power-up
+
+From 0 V selgen came up with SEL open (0.69 to 0.73 V at 50 ps) whatever INJ_EN and FORCE were,
+because the held-force and armed flip-flops have no defined state while the ring gives them no
+clock, and a latched ring holds both clocks of each flip-flop at one level. With REF static the
+mux then held stage 0, and in band 11111 at tt_25c and ff_m40c the ring never started (DR-38).
+selgen now clears both flip-flops once INJ_EN and FORCE have both been low for a few nanoseconds.
+The clear is slow to set, so a running ring has already clocked the same levels in and no SEL edge
+moves when INJ_EN falls (DR-45), and fast to release, well before the next arming. Its timing
+node starts at 0 V, so the clear holds from power-up.
+
+### Select generator: DIRECT up before DIRECTX during a supply ramp
+
+With the clear in place, a 1 ns supply ramp still lifted SEL to 0.27 V at 0.34 V of supply
+(tt_25c, band 11111). Below about 0.4 V the NOR that makes DIRECTX was slower than the inverter
+after it, so DIRECT followed the supply up and opened SEL through its force device until the
+gates woke. DIRECTX and DIRECTB now have 2 fF to the supply, which carries them up with it, and SEL
+stays under 0.13 V through the ramp. lvt devices in the NOR alone changed nothing.
+
+### Select bench: the idle clear not set at the end of the INJ_EN record
+
+At ss_125c the selgen bench's INJ_EN run stopped with "the idle clear does not set after INJ_EN
+falls". The clear was still released 2.6 ns after INJ_EN fell, at the end of the record, which is
+the intended slow setting. The run now reports the time to the end of the record as a lower bound
+of the clear's delay and requires only that the clear stays released for 1.5 ns.
+
+### Divider: MOUT too narrow for selgen in band 11111 at tt_25c
+
+`make loop-full N=8 CORNER=tt_25c` stopped in its free run with "free run shows 0 DIV edges":
+the ring ran at 2.5 GHz in band 11111 but DIV never rose. MOUT was a 48 ps pulse there (start-up
+deck at N = 8, tt_25c), against one ring period (402 ps) in the select bench's N = 8 run at
+2.5 GHz with kit-driven phases and 264 ps in the core in band 10000. selgen's arm flip-flop samples
+MOUT on P3 and misses so short a pulse. The same loop at ff_m40c in band 11111 found DIV edges.
+This is open. The first 2/3 cell's output with the ring's slow band-11111 edges is the first place
+to look.
 
 ## Reference path
 
