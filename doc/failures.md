@@ -249,8 +249,12 @@ node starts at 0 V, so the clear holds from power-up.
 With the clear in place, a 1 ns supply ramp still lifted SEL to 0.27 V at 0.34 V of supply
 (tt_25c, band 11111). Below about 0.4 V the NOR that makes DIRECTX was slower than the inverter
 after it, so DIRECT followed the supply up and opened SEL through its force device until the
-gates woke. DIRECTX and DIRECTB now have 2 fF to the supply, which carries them up with it, and SEL
-stays under 0.13 V through the ramp. lvt devices in the NOR alone changed nothing.
+gates woke. lvt devices in the NOR alone changed nothing. With 2 fF from DIRECTX and DIRECTB to
+the supply, SEL stayed under 0.13 V through the ramp, but at ss_125c DIRECTX then rose 57 ps after
+the held force fell, DIRECTB came up after P1, and a released FORCE closed SEL 38 ps after P1
+instead of one gate after it. DIRECTX now carries no capacitor and has lvt pull-ups, and the 2 fF
+sit on DIRECT (to ground) and DIRECTB (to the supply), which holds SEL under 0.12 V through the
+ramp and closes SEL 6.7 ps after P1 at ss_125c.
 
 ### Select bench: the idle clear not set at the end of the INJ_EN record
 
