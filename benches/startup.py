@@ -34,7 +34,7 @@ POWER_UP_BANDS = ["11111", "00000"]
 POWER_UP_CONTROL = 0.25
 POWER_UP_STOP = 5e-9
 POWER_UP_JUDGED = 2e-9
-# Both supplies ramp from 0 V, and SELB, which follows the supply, is judged once it is up.
+# Both supplies ramp from 0 V, and SEL and SELB are judged once the supply is up.
 POWER_UP_RAMP = 1e-9
 POWER_UP_SETTLE = POWER_UP_RAMP
 SEL_CLOSED = 0.2
@@ -128,8 +128,9 @@ def startup_figures(vectors, vdd, fref):
 def powerup_figures(vectors, vdd):
     """SEL and SELB from power-up with INJ_EN and FORCE low, and the ring at the end of the record.
 
-    SEL must stay below a fifth of the supply over the whole record and SELB above four fifths
-    from POWER_UP_SETTLE on. The ring runs when, in each half of the last POWER_UP_JUDGED, every
+    Once the supply is up (from POWER_UP_SETTLE on), SEL must stay below a fifth of the supply
+    and SELB above four fifths. SEL's peak during the ramp, and when it comes, are figures of their
+    own, since below about 0.4 V the gates cannot follow a 1 ns ramp. The ring runs when, in each half of the last POWER_UP_JUDGED, every
     stage's differential output swings at least half the supply, and stage 0 runs above 1 GHz.
     """
     waveforms.require(vectors, NEEDED + ["v(selb)", "v(injen)"], "startup.sp")
@@ -139,9 +140,11 @@ def powerup_figures(vectors, vdd):
     for name in ("v(force)", "v(injen)"):
         if float(np.max(vectors[name][time >= POWER_UP_SETTLE])) > 0.5 * vdd:
             raise waveforms.MeasureError(f"{name} rises in the power-up run")
-    sel_peak = float(np.max(vectors["v(sel)"]))
-    selb_low = float(np.min(vectors["v(selb)"][time >= POWER_UP_SETTLE]))
+    up = time >= POWER_UP_SETTLE
+    sel_peak = float(np.max(vectors["v(sel)"][up]))
+    selb_low = float(np.min(vectors["v(selb)"][up]))
     closed = sel_peak < SEL_CLOSED * vdd and selb_low > (1 - SEL_CLOSED) * vdd
+    ramp = int(np.argmax(np.where(up, -np.inf, vectors["v(sel)"])))
 
     window = (time[-1] - POWER_UP_JUDGED, time[-1])
     edges = ring_edges(time, vectors)
@@ -153,6 +156,8 @@ def powerup_figures(vectors, vdd):
     return {"ok": float(closed and running),
             "sel_closed": float(closed),
             "sel_peak_mv": sel_peak * 1e3,
+            "sel_ramp_peak_mv": float(vectors["v(sel)"][ramp]) * 1e3,
+            "sel_ramp_peak_ps": float(time[ramp]) * 1e12,
             "selb_low_mv": selb_low * 1e3,
             "ring_ghz": frequency / 1e9,
             "min_stage_swing_pct": swing / vdd * 100}
@@ -194,7 +199,8 @@ def powerup_run(folder, entry, band):
         figures = powerup_figures(spice.read_raw(raw), entry["vdd"])
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"{label} at {entry['name']}: {error}") from error
-    log(f"  {label}: SEL peak {figures['sel_peak_mv']:.1f} mV, SELB low {figures['selb_low_mv']:.0f} mV, "
+    log(f"  {label}: SEL peak {figures['sel_ramp_peak_mv']:.1f} mV at {figures['sel_ramp_peak_ps']:.0f} ps "
+        f"in the ramp, {figures['sel_peak_mv']:.1f} mV after it, SELB low {figures['selb_low_mv']:.0f} mV, "
         f"ring {figures['ring_ghz']:.3f} GHz, smallest swing {figures['min_stage_swing_pct']:.0f} %, "
         f"{time.time() - started:.0f} s")
     return {f"{label}_{name}": value for name, value in figures.items()}

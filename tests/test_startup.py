@@ -133,15 +133,15 @@ def test_startup_full_run_holds_force_for_n_plus_two():
 
 # Power-up
 
-def powerup_record(stop=5 * NS, sel_peak=0.05, selb_dip=None, ring_from=1.5 * NS, ring=RING,
-                   injen_at=None):
+def powerup_record(stop=5 * NS, sel_peak=0.05, sel_at=0.4 * NS, selb_dip=None, ring_from=1.5 * NS,
+                   ring=RING, injen_at=None):
     """A ring that starts from power-up with SEL held low and SELB high once the supply is up."""
     time = np.arange(0.0, stop, 2 * PS)
     ramp = np.clip(time / startup.POWER_UP_RAMP, 0.0, 1.0) * VDD
     record = {"time": time, "v(vbn)": np.full(time.size, 0.3),
               "v(force)": np.zeros(time.size),
               "v(injen)": (logic_wave(time, [injen_at], [], VDD) if injen_at else np.zeros(time.size))}
-    record["v(sel)"] = np.where(np.abs(time - 0.4 * NS) < 50 * PS, sel_peak, 0.0)
+    record["v(sel)"] = np.where(np.abs(time - sel_at) < 50 * PS, sel_peak, 0.0)
     record["v(selb)"] = ramp.copy()
     if selb_dip is not None:
         record["v(selb)"] = np.where(np.abs(time - selb_dip) < 20 * PS, 0.0, ramp)
@@ -162,10 +162,18 @@ def powerup_record(stop=5 * NS, sel_peak=0.05, selb_dip=None, ring_from=1.5 * NS
 def test_powerup_figures_of_a_clean_start():
     figures = startup.powerup_figures(powerup_record(), VDD)
     assert figures["ok"] == 1.0 and figures["sel_closed"] == 1.0
-    assert figures["sel_peak_mv"] == pytest.approx(50, abs=0.1)
+    assert figures["sel_ramp_peak_mv"] == pytest.approx(50, abs=0.1)
+    assert figures["sel_ramp_peak_ps"] == pytest.approx(350, abs=3)
+    assert figures["sel_peak_mv"] == pytest.approx(0.0, abs=0.1)
     assert figures["selb_low_mv"] == pytest.approx(700, abs=0.1)
     assert figures["ring_ghz"] == pytest.approx(RING / 1e9, rel=1e-3)
     assert figures["min_stage_swing_pct"] == pytest.approx(200, abs=1)
+
+
+def test_powerup_figures_report_but_do_not_judge_the_ramp():
+    figures = startup.powerup_figures(powerup_record(sel_peak=0.3), VDD)
+    assert figures["sel_closed"] == 1.0
+    assert figures["sel_ramp_peak_mv"] == pytest.approx(300, abs=0.1)
 
 
 @pytest.mark.parametrize("ring", [2.0e9, 6.0e9])
@@ -175,7 +183,7 @@ def test_powerup_figures_time_the_ring(ring):
 
 
 def test_powerup_figures_catch_sel_opening():
-    figures = startup.powerup_figures(powerup_record(sel_peak=0.6), VDD)
+    figures = startup.powerup_figures(powerup_record(sel_peak=0.6, sel_at=3 * NS), VDD)
     assert figures["ok"] == 0.0 and figures["sel_closed"] == 0.0
     assert figures["sel_peak_mv"] == pytest.approx(600, abs=0.1)
 
