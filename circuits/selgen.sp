@@ -136,13 +136,15 @@ Nquietn1 quiet INJ_EN VSS VSS nmos_rvt nfin=1
 Nquietn2 quiet FORCE VSS VSS nmos_rvt nfin=1
 * charges the hold capacitor
 Nbusyp busy quiet VDD VDD pmos_lvt nfin=2
-* six in series for a slow fall
+* eight in series for a slow fall, 1.5 ns at ff_m40c with six
 Nbusyn1 busy quiet busylow1 VSS nmos_rvt nfin=1
 Nbusyn2 busylow1 quiet busylow2 VSS nmos_rvt nfin=1
 Nbusyn3 busylow2 quiet busylow3 VSS nmos_rvt nfin=1
 Nbusyn4 busylow3 quiet busylow4 VSS nmos_rvt nfin=1
 Nbusyn5 busylow4 quiet busylow5 VSS nmos_rvt nfin=1
-Nbusyn6 busylow5 quiet VSS VSS nmos_rvt nfin=1
+Nbusyn6 busylow5 quiet busylow6 VSS nmos_rvt nfin=1
+Nbusyn7 busylow6 quiet busylow7 VSS nmos_rvt nfin=1
+Nbusyn8 busylow7 quiet VSS VSS nmos_rvt nfin=1
 * Hold BUSY on a large capacitor, so it also stays low through the first picoseconds of a start
 * from 0 V.
 Cbusyhold busy VSS {50f*cscale}
@@ -423,6 +425,8 @@ Cbusylow2 busylow2 VSS {cwire*wirescale}
 Cbusylow3 busylow3 VSS {cwire*wirescale}
 Cbusylow4 busylow4 VSS {cwire*wirescale}
 Cbusylow5 busylow5 VSS {cwire*wirescale}
+Cbusylow6 busylow6 VSS {cwire*wirescale}
+Cbusylow7 busylow7 VSS {cwire*wirescale}
 Cclear clear VSS {cwire*wirescale}
 CSEL SEL VSS {cwire*wirescale}
 CSELB SELB VSS {cwire*wirescale}
