@@ -147,7 +147,7 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 | tspc23 | 41 | first 2/3 cell, improved TSPC flip-flops |
 | div23 | 52 | 2/3 cells two and three, static flip-flops |
 | prescale | 145 | EN retimed on ring edges, four static toggle flip-flops, CARRY |
-| selgen | 144 | ARM, SKIP, held-force, armed and DIV flip-flops, switched SEL/SELB rails, phase-load balance |
+| selgen | 161 | ARM, SKIP, held-force, armed and DIV flip-flops, idle clear, switched SEL/SELB rails, phase-load balance |
 | refpath | 116 | input buffer, REFP/REFN, copy of the DIV flip-flop, 6-bit varactor delay line |
 | ipd | 84 + 18 cells | ring-stage input copies, 5-bit sampler delay, StrongARM (EARLY), two-sided window (SLIP) |
 | clkbuf | 4 | two inverters into the kit BUFx24 |
@@ -426,6 +426,34 @@ The first attempt at these runs failed at every corner. The lock run stopped aft
 wall time, the run helper's default cap, while the three corners and seven other simulations
 shared the eight cores. The lock run now has a cap of four hours.
 
+`make loop-full N=8 CORNER=...` runs the same loop at N = 8, in the band that the ring bench's
+search picks for 2.5 GHz (DR-42). The table holds its runs at tt_25c and ff_m40c
+(`benches/lock.py --full --n=8 CORNER`, schematic). The ff_m40c run started on commit db4eb8c,
+whose selgen differs from today's only in the capacitors of its force path and the length of the
+idle clear's discharge stack, which are idle in this loop (FORCE is low). Other simulations shared
+the machine.
+
+| figure | tt_25c | ff_m40c |
+|---|---|---|
+| band, PDAC, g of the pump choice | 11111, 3, 0.216 | 11111, 0, 0.270 |
+| locked (lock test on the last 16 cycles) | stopped in the free run | 1 |
+| settled DIV − REFD (ps) | – | +8.19 |
+| largest \|DIV − REFD\| over the judged cycles (ps) | – | 8.20 |
+| cycles to settle within 1 ps | – | 11 |
+| DJ of the injected cycle, mid TRIM (ps) | – | 4.79 |
+| shortest CLKOUT half period (ring periods), at least 0.4 | – | 0.475 |
+| power (mW) | – | 0.587 |
+| time steps, CPU (s), all passes | – | 75,047, 2,091 |
+| wall time (min) | TT_WALL | 56.0 |
+
+At ff_m40c DIV − REFD swung from +14.2 ps at the first injection to −49.4 ps in the sixth cycle
+before it settled, so the bench's bandwidth estimate from the first cycles (−44 MHz) does not
+describe this response. PDAC 0 still gives g = 0.27 there, above the 0.259 of the window (see
+Known limits). At tt_25c the ring ran at 2.5 GHz in band 11111 but DIV never rose, and the run
+stopped in its free run with "free run shows 0 DIV edges". MOUT is a 48 ps pulse there, too short
+for selgen's arm flip-flop, against a full ring period in the select bench and in band 10000 (see
+the failures page, Divider: MOUT too narrow for selgen in band 11111 at tt_25c).
+
 Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
 85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
 about 100 s of CPU a REF cycle, so the whole loop and the transistor run use a 2 ps limit. The
@@ -460,9 +488,9 @@ keep two decks running at a time of their own.
 | bench | what it runs in `blocks` | what the model or a row reads |
 |---|---|---|
 | ring | the bands about the lock points of 2.5 and 4.6875 GHz, each at 0.45, 0.325 and 0.20 V, then the lock run and the mux run in the 4.6875 GHz band | band table, lock band, K_s, lock frequency, mux delay |
-| selgen | N = 8 (with SKIP) and 15 at 4.6875 GHz, N = 8 at 2.5 GHz, FORCE on a stopped ring and two releases | DIV flip-flop and SEL gate delays, the worst of the three runs; `skip_ok`, `force_open_ok`, release timing |
+| selgen | N = 8 (with SKIP) and 15 at 4.6875 GHz, N = 8 at 2.5 GHz, FORCE on a stopped ring, two releases, and INJ_EN raised and dropped on DIV edges, with the real inj_mux on SEL, SELB and the FB pair | DIV flip-flop and SEL gate delays, the worst of the three runs; `skip_ok`, `force_open_ok`, release timing, `enable_ok` |
 | ipd | EARLY against SDLY with injection on and off and ±25 mV on the mux's REF devices, the SLIP window, the SDLY sweep | the review's checks (SLIP window, EARLY split, SDLY step) |
-| startup | the latched ring released by a two-cycle FORCE, and the bias ramp | `startup_ok` |
+| startup | power-up in bands 11111 and 00000 with REF static, then the latched ring released by a two-cycle FORCE with the bias ramping | `powerup_ok`, `startup_ok`, `latched_before_force` |
 | prescale | counts over gates of one REF cycle in three bands | `prescale_count_error_worst` |
 | noise | ISF kicks and .noise of the ring, pump, bias and reference path | `rj_ps` |
 | divider | eight codes at 4.6875 GHz | count check |
@@ -521,6 +549,36 @@ next. Each count is held against the ring's own frequency over the gate, and a c
 of it is the quantisation of a single gate. At ss_125c the fast band (6.72 GHz) counted 22 against
 21.5 cycles, band 10000 counted 10 against 9.67, and the kit clock at 8.40 GHz 27 and 26 against
 26.9, all within one count, with no output edge while stopped.
+
+### Select generator against the real multiplexer
+
+The select bench loads SEL and SELB with the real inj_mux (52 fins of select gates), biased by the
+bias cell, and puts the mux's FB pair on P3 and N3 and a stage input of 8 fins on every other
+phase (DR-30). Its INJ_EN run raises INJ_EN through a flip-flop on DIV, as the sequencer does on
+REFD in lock, so the edge lands inside a SEL window, and drops it the same way two REF cycles
+later (N = 8 at 4.6875 GHz). The run passes (`enable_ok`) when the first window is full width
+(at least 0.4 T, its edges T/4 − 10 ps clear of every FB edge), SEL pulses in exactly the REF
+cycles in which INJ_EN was high, and the idle clear releases within 1 ns of INJ_EN rising and
+stays released for at least 1.5 ns after it falls. The figures come from `benches/selgen.py
+CORNER full` of commit bc8e2dc, on the schematic.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| SEL clearance, N = 8 and 15 at 4.6875 GHz (ps), target 43.3 | TT_CLEAR | 44.6 | 48.2 |
+| SEL gate delay (ps) | TT_GATE | 7.69 | 5.10 |
+| DIV flip-flop delay (ps) | TT_TFF | 40.2 | 23.0 |
+| INJ_EN edge after the replaced N3 edge (ps) | TT_INJ | 67.4 | 41.0 |
+| first window after INJ_EN (T), and its clearance (ps) | TT_FIRST | 0.507, 44.6 | 0.503, 48.2 |
+| idle clear released after INJ_EN rises (ps) | TT_REL | 546 | 174 |
+| idle clear set after INJ_EN falls (ps) | TT_SET | at least 2,598 | 1,983 |
+| FORCE opens SEL on a stopped ring (ps) | TT_FORCE | 89.6 | 45.6 |
+| SEL closes after P1 on FORCE's release (ps) | TT_RELGATE | 7.49 | 4.61 |
+| wall time (s), beside other simulations | TT_WALL | 532 | 403 |
+
+Where the clear had not set by the end of the record, the figure is the time to the end, a lower
+bound. The mux's load raised the SEL gate delay by about 1 ps at every corner (4.94, 6.37 and 4.05
+ps with two kit inverters as the load, CI run of 0399a9b), and FORCE's opening delay grew from 38
+to 68 ps to the figures above.
 
 ### Run time
 
@@ -603,19 +661,53 @@ ff_m40c bandwidth misses its row before and after the cut (see Known limits).
 ## Start-up
 
 At power-up the ring can settle with both outputs of every stage equal, alternating low and high
-round the ring, and then it gives selgen no edge. FORCE opens SEL directly, so stage 0 follows
-REF and the ring leaves that state, and only FORCE's release is retimed by the ring. The selgen
-bench shows FORCE opening SEL against a held latched ring at every corner (38 to 68 ps), and the
-start-up bench shows the ring running after the release with the bias ramping and selgen in the
-loop. The start-up bench does not yet hold the latched state until FORCE, though: the ring leaves
-it by itself at tt_25c, and a short SEL pulse at power-up opens the mux at ss_125c. The loop
-benches start the ring from a kick on P0 and N0, with selgen's flip-flops started disarmed.
+round the ring, and then it gives selgen no edge. FORCE opens SEL directly, so stage 0 follows REF
+and the ring leaves that state, and only FORCE's release is retimed by the ring.
 
-The short start-up run (`benches/startup.py CORNER`) holds FORCE for two REF cycles, because stage
-0 follows REF from the first edge on, and judges the ring over the last of 2.5 REF cycles after the
-release. `make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner. That
-longer run was made once at each corner, on the schematic (`.venv/bin/python benches/startup.py
-CORNER full`, start-up bench of commit 5cb9f94):
+selgen holds SEL closed from power-up while INJ_EN and FORCE are low, so only FORCE opens it
+before the first injection. A latched ring gives the held-force and armed flip-flops no clock, so
+an idle clear sets both to rest once INJ_EN and FORCE have both been low for a while. The clear's
+timing node starts at 0 V, so the clear holds from the first moment of power-up. It releases
+within 0.55 ns of INJ_EN or FORCE rising, well before the next arming (N − 1 ring periods after
+REFD, about 2.8 ns). It sets no sooner than 2.0 ns after both fall (ff_m40c, later at the other
+corners), by when a running ring has clocked the same levels into both flip-flops, so it never
+moves a SEL edge. SEL opens only through the armed flip-flop, which the ring clocks, and never
+follows the REF-domain INJ_EN line itself (DR-45).
+
+You can run the start-up bench alone with `.venv/bin/python benches/startup.py CORNER`. It makes
+three runs on the reference path, bias, ring, divider, select generator, PFD and clock buffer:
+
+| run | start | stimulus | passes when |
+|---|---|---|---|
+| powerup_11111, powerup_00000 | both supplies ramped from 0 V over 1 ns, stage 0 kicked as in the loop benches | REF static, INJ_EN and FORCE low, V_c at 0.25 V, band 11111 or 00000 | from the end of the ramp SEL stays below 0.2 VDD and SELB above 0.8 VDD, and in each half of the last 2 ns every stage's differential output swings at least half the supply with stage 0 above 1 GHz |
+| latched | the eight phases held at their latched levels by switches for 1.3 ns, then free, with the bias ramping from half its current and REF running | FORCE at 6.1 ns for two REF cycles (N + 2 = 17 under `make startup`) | the ring runs over the last of 2.5 REF cycles after the release with SEL closed |
+
+The latched run also reports whether the ring held its latch through the REF cycle before FORCE,
+that is whether the two outputs of every stage stayed within VDD/4 of each other. REF's edges
+kick the latched stage 0 through the mux's off REF branch by 79 to 97 mV, which is no edge. The
+figures below come from `benches/startup.py CORNER` of commit bc8e2dc, on the schematic.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| power-up: SEL closed and ring running, bands 11111 and 00000 (`powerup_ok`) | 1 | 1 | 1 |
+| ring after power-up, bands 11111 and 00000 (GHz) | 2.01, 5.90 | 1.70, 5.62 | 2.11, 5.58 |
+| SEL's peak after the ramp, bands 11111 and 00000 (mV) | 13.8, 19.9 | 9.5, 18.0 | 17.8, 20.5 |
+| SEL's peak within the ramp, bands 11111 and 00000 (mV) | 116, 119 | 61, 59 | 160, 176 |
+| ring latched until FORCE (largest split of a stage, mV) | 1 (87.7) | 1 (78.9) | 1 (97.1) |
+| first edge after FORCE (ps) | 57.4 | 76.4 | 44.3 |
+| ring after the release (GHz), band 00010 at 0.325 V | 6.86 | 5.65 | 7.73 |
+| SEL closed after the release (`startup_ok`) | 1 | 1 | 1 |
+| CPU (s), four ngspice runs | 203 | 186 | 204 |
+
+Within the 1 ns supply ramp, below about 0.4 V of supply, the gates cannot follow and SEL rises a
+little before it closes for good. At ff_m40c it reaches 160 to 176 mV at 0.34 to 0.37 V of
+supply, which is more than the 0.2 VDD that the run holds it to once the supply is up. Nothing in
+the ring runs at that supply (see SEL through a fast supply ramp, attempt 1).
+
+`make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner. That
+longer run was last made on the start-up bench of commit 5cb9f94, which did not yet hold the latch
+(`.venv/bin/python benches/startup.py CORNER full`, schematic). It has not been repeated on the
+present bench.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
@@ -626,8 +718,8 @@ CORNER full`, start-up bench of commit 5cb9f94):
 | bias drift between FORCE and its release (%) | 0.075 | 0.023 | 0.141 |
 | wall time, CPU (s) | 888, 779 | 750, 742 | 782, 772 |
 
-The ring runs after the release at every corner, but it had left the latched state before FORCE
-at all three, ff_m40c included, so the run does not yet show FORCE breaking a held latch.
+The ring ran after the release at every corner, but that bench had let it leave the latched
+state before FORCE at all three corners.
 
 ## Known limits
 
@@ -649,7 +741,9 @@ at all three, ff_m40c included, so the run does not yet show FORCE breaking a he
 - The bias V-to-I's noise through K_f dominates the random-jitter estimate at tt_25c (1.71 ps
   against its 1.0 ps budget, 1.80 ps in all, CI run of 113700d), inside the 2.1 ps total budget
   and the 3 ps stretch row there.
-- The start-up bench does not yet hold the latched ring until FORCE (see Start-up).
+- At N = 8 in band 11111 at tt_25c the core's DIV never rises, because MOUT is a 48 ps pulse
+  that selgen's arm flip-flop misses, so the whole loop does not run at N = 8 there (`make
+  loop-full N=8`, see The loop bench and its CPU cost).
 - At ss_125c the sampler's decision within about 1 ps of EARLY's split depends on its operating
   point before the edge (see ipd, attempt 1: EARLY's split on the real mux output at ss_125c).
 - With I_acq = 0.10·I_cp the acquisition loop's worst phase margin over corners is about 38°

@@ -18,15 +18,15 @@ ff_m40c.
 - At ff_m40c, 4 fF on DIRECT and DIRECTB (0.172 V) and then 2 fF from ARMEDB to the supply
   (0.168 V), band 00000. Neither was kept.
 
-Figures are from the start-up bench's power-up runs on the schematic (commits 9dde325 and the
-uncommitted variants of it named above).
+Figures are from the start-up bench's power-up runs on the schematic (`benches/startup.py
+CORNER`, commits 9dde325 and bc8e2dc, and the uncommitted variants named above).
 
 ## Why it fell short
 
 At ff_m40c both the force path and the armed supply path are partly on below 0.4 V: ARMEDB and
 DIRECTB lag the supply, and the slvt supply switch and SEL driver conduct at those gate levels.
 Every gate in the IP is below threshold there, the ring does not run, and SEL closes by 0.41 V of
-supply (0.55 ns into the ramp). With the supply up, SEL stays below 4 mV at every corner.
+supply (0.55 ns into the ramp). With the supply up, SEL stays below 21 mV at every corner.
 
 ## Next step
 
