@@ -430,8 +430,8 @@ shared the eight cores. The lock run now has a cap of four hours.
 search picks for 2.5 GHz (DR-42). The table holds its runs at tt_25c and ff_m40c
 (`benches/lock.py --full --n=8 CORNER`, schematic). The ff_m40c run started on commit db4eb8c,
 whose selgen differs from today's only in the capacitors of its force path and the length of the
-idle clear's discharge stack, which are idle in this loop (FORCE is low). Other simulations shared
-the machine.
+idle clear's discharge stack, which are idle in this loop (FORCE is low). The tt_25c run stopped
+the same way on commits 580c186 and bc8e2dc. Other simulations shared the machine.
 
 | figure | tt_25c | ff_m40c |
 |---|---|---|
@@ -444,7 +444,7 @@ the machine.
 | shortest CLKOUT half period (ring periods), at least 0.4 | – | 0.475 |
 | power (mW) | – | 0.587 |
 | time steps, CPU (s), all passes | – | 75,047, 2,091 |
-| wall time (min) | TT_WALL | 56.0 |
+| wall time (min) | 10.7, to the stop | 56.0 |
 
 At ff_m40c DIV − REFD swung from +14.2 ps at the first injection to −49.4 ps in the sixth cycle
 before it settled, so the bench's bandwidth estimate from the first cycles (−44 MHz) does not
@@ -564,21 +564,22 @@ CORNER full` of commit bc8e2dc, on the schematic.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| SEL clearance, N = 8 and 15 at 4.6875 GHz (ps), target 43.3 | TT_CLEAR | 44.6 | 48.2 |
-| SEL gate delay (ps) | TT_GATE | 7.69 | 5.10 |
-| DIV flip-flop delay (ps) | TT_TFF | 40.2 | 23.0 |
-| INJ_EN edge after the replaced N3 edge (ps) | TT_INJ | 67.4 | 41.0 |
-| first window after INJ_EN (T), and its clearance (ps) | TT_FIRST | 0.507, 44.6 | 0.503, 48.2 |
-| idle clear released after INJ_EN rises (ps) | TT_REL | 546 | 174 |
-| idle clear set after INJ_EN falls (ps) | TT_SET | at least 2,598 | 1,983 |
-| FORCE opens SEL on a stopped ring (ps) | TT_FORCE | 89.6 | 45.6 |
-| SEL closes after P1 on FORCE's release (ps) | TT_RELGATE | 7.49 | 4.61 |
-| wall time (s), beside other simulations | TT_WALL | 532 | 403 |
+| SEL clearance, N = 8 and 15 at 4.6875 GHz (ps), target 43.3 | 47.0 | 44.6 | 48.2 |
+| SEL gate delay (ps) | 6.06 | 7.69 | 5.10 |
+| DIV flip-flop delay (ps) | 30.0 | 40.2 | 23.0 |
+| INJ_EN edge after the replaced N3 edge (ps) | 52.1 | 67.4 | 41.0 |
+| first window after INJ_EN (T), and its clearance (ps) | 0.504, 47.0 | 0.507, 44.6 | 0.503, 48.2 |
+| idle clear released after INJ_EN rises (ps) | 311 | 546 | 174 |
+| idle clear set after INJ_EN falls (ps) | at least 2,619 | at least 2,598 | 1,983 |
+| FORCE opens SEL on a stopped ring (ps) | 62.2 | 89.6 | 45.6 |
+| SEL closes after P1 on FORCE's release (ps) | 5.62 | 7.49 | 4.61 |
+| wall time (s), beside other simulations | 636 | 532 | 403 |
 
 Where the clear had not set by the end of the record, the figure is the time to the end, a lower
 bound. The mux's load raised the SEL gate delay by about 1 ps at every corner (4.94, 6.37 and 4.05
 ps with two kit inverters as the load, CI run of 0399a9b), and FORCE's opening delay grew from 38
-to 68 ps to the figures above.
+to 68 ps to the figures above. At ss_125c the clearance now leaves 1.3 ps over its target, against
+3.3 ps with the lighter load.
 
 ### Run time
 
