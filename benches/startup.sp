@@ -26,7 +26,10 @@ Xrefsecond 0 stimulus ref_inverted refin INVx2_ASAP7_75t_R
 Ireference vdd iref PWL(0 {iref_start} {ramp} 10u)
 Xenable 0 stimulus 0 en INVx2_ASAP7_75t_R
 * V_c held at the preset level, as the pump holds it before the band search
-Vcontrol vctrl 0 {control}
+* It reaches the bias through 200 Ohm, because the run with FORCE held 17 REF cycles stopped at
+* 22.9 ns (tt_25c) with the time step collapsed on the ideal source's branch current.
+Vcontrol vctrl_source 0 {control}
+Rcontrol vctrl_source vctrl 200
 
 * codes through kit inverters: mid TRIM, N = 15, band 00010, no injection, no skip
 Xt5 0 stimulus 0 t5 INVx2_ASAP7_75t_R
