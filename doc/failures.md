@@ -233,6 +233,12 @@ edges kick the latched stage 0 by about 90 mV through the mux's off REF branch, 
 running ring. The bench now judges how far the two outputs of a stage part (under VDD/4), and
 times the first edge where stage 0's outputs part by VDD/4.
 
+### Start-up bench: the 17-cycle FORCE run stalled on V_c's source
+
+`benches/startup.py tt_25c full` stopped at 22.9 ns with "Timestep too small" on the branch of the
+ideal source that holds V_c, with FORCE held and the ring running. The two-cycle run ends at
+20.5 ns and never met it. V_c now reaches the bias through 200 Ω, as the loop deck's preset does.
+
 ### Select generator: SEL open at power-up
 
 From 0 V selgen came up with SEL open (0.69 to 0.73 V at 50 ps) whatever INJ_EN and FORCE were,
