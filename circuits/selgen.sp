@@ -107,8 +107,7 @@ Nforceslavekeepn1 forceslavelow forced VSS VSS nmos_lvt nfin=1
 
 * direct force, FORCE or its held copy
 * FORCE reaches SEL without a ring edge, because a latched ring gives none.
-* lvt, so that DIRECTX still rises within half a ring period of a release at ss with its
-* capacitor to the supply
+* lvt, so that DIRECTX rises well within half a ring period of a release at ss
 Ndirectxp1 directx FORCE directxmid VDD pmos_lvt nfin=2
 Ndirectxp2 directxmid forced VDD VDD pmos_lvt nfin=2
 Ndirectxn1 directx FORCE VSS VSS nmos_rvt nfin=1
