@@ -686,7 +686,8 @@ three runs on the reference path, bias, ring, divider, select generator, PFD and
 The latched run also reports whether the ring held its latch through the REF cycle before FORCE,
 that is whether the two outputs of every stage stayed within VDD/4 of each other. REF's edges
 kick the latched stage 0 through the mux's off REF branch by 79 to 97 mV, which is no edge. The
-figures below come from `benches/startup.py CORNER` of commit bc8e2dc, on the schematic.
+figures below come from `benches/startup.py CORNER` of commit a02da56, on the schematic, with the
+three corners run at once beside other simulations.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
@@ -698,7 +699,7 @@ figures below come from `benches/startup.py CORNER` of commit bc8e2dc, on the sc
 | first edge after FORCE (ps) | 57.4 | 76.4 | 44.3 |
 | ring after the release (GHz), band 00010 at 0.325 V | 6.86 | 5.65 | 7.73 |
 | SEL closed after the release (`startup_ok`) | 1 | 1 | 1 |
-| CPU (s), four ngspice runs | 203 | 186 | 204 |
+| CPU (s), four ngspice runs | 219 | 212 | 219 |
 
 Within the 1 ns supply ramp, below about 0.4 V of supply, the gates cannot follow and SEL rises a
 little before it closes for good. At ff_m40c it reaches 160 to 176 mV at 0.34 to 0.37 V of
