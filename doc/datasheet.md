@@ -706,22 +706,20 @@ little before it closes for good. At ff_m40c it reaches 160 to 176 mV at 0.34 to
 supply, which is more than the 0.2 VDD that the run holds it to once the supply is up. Nothing in
 the ring runs at that supply (see SEL through a fast supply ramp, attempt 1).
 
-`make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner. That
-longer run was last made on the start-up bench of commit 5cb9f94, which did not yet hold the latch
-(`.venv/bin/python benches/startup.py CORNER full`, schematic). It has not been repeated on the
-present bench.
+`make startup` holds FORCE for N + 2 = 17 cycles, as the sequencer does, at every corner, after
+the same two power-up runs. It was run on commit a02da56 at the three corners at once, beside other
+simulations (`.venv/bin/python benches/startup.py CORNER full`, schematic):
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| ring running after the release (startup_ok) | 1 | 1 | 1 |
-| ring still latched in the REF cycle before FORCE | 0 | 0 | 0 |
-| ring frequency after the release (GHz), band 00010 at 0.325 V | 6.84 | 5.65 | 7.71 |
+| power-up runs pass (`powerup_ok`) | 1 | 1 | 1 |
+| ring latched until FORCE (largest split of a stage, mV) | 1 (87.7) | 1 (78.9) | 1 (97.1) |
+| first edge after FORCE (ps) | 57.4 | 76.4 | 44.3 |
+| ring running after the release (`startup_ok`) | 1 | 1 | 1 |
+| ring frequency after the release (GHz), band 00010 at 0.325 V | 6.86 | 5.65 | 7.71 |
 | SEL closed after the release | 1 | 1 | 1 |
-| bias drift between FORCE and its release (%) | 0.075 | 0.023 | 0.141 |
-| wall time, CPU (s) | 888, 779 | 750, 742 | 782, 772 |
-
-The ring ran after the release at every corner, but that bench had let it leave the latched
-state before FORCE at all three corners.
+| bias drift between FORCE and its release (%) | 0.0091 | 0.0090 | 0.0123 |
+| wall time, CPU (s) | 756, 480 | 723, 462 | 750, 484 |
 
 ## Known limits
 
