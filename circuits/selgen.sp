@@ -107,8 +107,9 @@ Nforceslavekeepn1 forceslavelow forced VSS VSS nmos_lvt nfin=1
 
 * direct force, FORCE or its held copy
 * FORCE reaches SEL without a ring edge, because a latched ring gives none.
-Ndirectxp1 directx FORCE directxmid VDD pmos_rvt nfin=2
-Ndirectxp2 directxmid forced VDD VDD pmos_rvt nfin=2
+* lvt, so that DIRECTX rises well within half a ring period of a release at ss
+Ndirectxp1 directx FORCE directxmid VDD pmos_lvt nfin=2
+Ndirectxp2 directxmid forced VDD VDD pmos_lvt nfin=2
 Ndirectxn1 directx FORCE VSS VSS nmos_rvt nfin=1
 Ndirectxn2 directx forced VSS VSS nmos_rvt nfin=1
 * drives the gates of 24 and 12 fin rail switches
@@ -117,6 +118,43 @@ Ndirectn direct directx VSS VSS nmos_lvt nfin=6
 * drives the gates of 24 and 12 fin rail switches
 Ndirectbp directb direct VDD VDD pmos_lvt nfin=6
 Ndirectbn directb direct VSS VSS nmos_lvt nfin=6
+* Hold DIRECT to ground and DIRECTB to the supply through small capacitors during power-up.
+* Below about 0.4 V the gates are too slow to follow a fast supply ramp, and DIRECT would come up
+* high and open SEL. DIRECTX gets none, because it must rise within half a ring period of a release.
+Cdirectdown direct VSS {2f*cscale}
+Cdirectbup directb VDD {2f*cscale}
+
+* idle clear
+* While INJ_EN and FORCE have both been low for a few nanoseconds, the held force and the armed
+* flip-flop are cleared. A running ring has clocked the same levels in long before, so the clear
+* moves no SEL edge; it sets the state where no ring edge comes, at power-up or with the ring
+* latched. BUSY rises in a few hundred picoseconds, well before the next arming after INJ_EN.
+Nquietp1 quiet INJ_EN quietmid VDD pmos_rvt nfin=2
+Nquietp2 quietmid FORCE VDD VDD pmos_rvt nfin=2
+Nquietn1 quiet INJ_EN VSS VSS nmos_rvt nfin=1
+Nquietn2 quiet FORCE VSS VSS nmos_rvt nfin=1
+* charges the hold capacitor
+Nbusyp busy quiet VDD VDD pmos_lvt nfin=2
+* eight in series for a slow fall, 1.5 ns at ff_m40c with six
+Nbusyn1 busy quiet busylow1 VSS nmos_rvt nfin=1
+Nbusyn2 busylow1 quiet busylow2 VSS nmos_rvt nfin=1
+Nbusyn3 busylow2 quiet busylow3 VSS nmos_rvt nfin=1
+Nbusyn4 busylow3 quiet busylow4 VSS nmos_rvt nfin=1
+Nbusyn5 busylow4 quiet busylow5 VSS nmos_rvt nfin=1
+Nbusyn6 busylow5 quiet busylow6 VSS nmos_rvt nfin=1
+Nbusyn7 busylow6 quiet busylow7 VSS nmos_rvt nfin=1
+Nbusyn8 busylow7 quiet VSS VSS nmos_rvt nfin=1
+* Hold BUSY on a large capacitor, so it also stays low through the first picoseconds of a start
+* from 0 V.
+Cbusyhold busy VSS {50f*cscale}
+Nclearp clear busy VDD VDD pmos_rvt nfin=1
+Nclearn clear busy VSS VSS nmos_rvt nfin=1
+* clear the held force
+Nforcemasterclear forcemaster clear VSS VSS nmos_lvt nfin=1
+Nforceslaveclear forceslave busy VDD VDD pmos_lvt nfin=1
+* clear the armed flip-flop
+Narmedmasterclear armedmaster busy VDD VDD pmos_lvt nfin=1
+Narmedslaveclear armedslave clear VSS VSS nmos_lvt nfin=1
 
 * enabled mod pulse or held force, inverted
 * light load
@@ -379,6 +417,16 @@ Cselbsupply selbsupply VSS {cwire*wirescale}
 Cselbgroundhigh selbgroundhigh VSS {cwire*wirescale}
 Cselholdmid selholdmid VSS {cwire*wirescale}
 Cselbholdmid selbholdmid VSS {cwire*wirescale}
+Cquiet quiet VSS {cwire*wirescale}
+Cquietmid quietmid VSS {cwire*wirescale}
+Cbusylow1 busylow1 VSS {cwire*wirescale}
+Cbusylow2 busylow2 VSS {cwire*wirescale}
+Cbusylow3 busylow3 VSS {cwire*wirescale}
+Cbusylow4 busylow4 VSS {cwire*wirescale}
+Cbusylow5 busylow5 VSS {cwire*wirescale}
+Cbusylow6 busylow6 VSS {cwire*wirescale}
+Cbusylow7 busylow7 VSS {cwire*wirescale}
+Cclear clear VSS {cwire*wirescale}
 CSEL SEL VSS {cwire*wirescale}
 CSELB SELB VSS {cwire*wirescale}
 Cbalancep0 balancep0 VSS {cwire*wirescale}
