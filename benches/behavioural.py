@@ -469,13 +469,32 @@ def step_response(corner, figures, folder=None, log=print):
     return reference_step(folder, model, n, band, code, step)["errors_s"]
 
 
-def measure(corner_name, figures, folder=None, log=print):
-    """bw_mhz, supply_pp_ps and the per-case figures of the model at one corner."""
+def lock_points(model, cases):
+    """Band, VCTRL, K_f, PDAC, g and pump currents of the kept band at each N, as calibrated."""
+    found = {}
+    for n in RATIOS:
+        band = lock_band(model, n)
+        voltage = fit.lock_bands(model, n)[band]
+        code = cases[(n, band)]["code"]
+        found[n] = {"band": band, "vctrl": voltage, "kf": fit.gain(model["bands"][band]["curve"], voltage),
+                    "code": code, "g": cases[(n, band)]["g"], "icp_up": float(model["pump"]["up"][code]),
+                    "icp_down": float(model["pump"]["down"][code]), "pfd_reset": model["pfd_reset"],
+                    "c1": model["c1"], "c2": model["c2"], "fref": model["fref"]}
+    return found
+
+
+def measure(corner_name, figures, folder=None, log=print, points=None):
+    """bw_mhz, supply_pp_ps and the per-case figures of the model at one corner.
+
+    points, where given, receives the calibrated point of each N (lock_points).
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner, model, folder = prepare(corner_name, figures, folder, log)
     log(f"model: {corner['name']} in {folder}")
 
     result, cases = bandwidth(folder, model, log)
+    if points is not None:
+        points.update(lock_points(model, cases))
     n = int(corner["params"]["nmax"])
     band = lock_band(model, n)
     code = cases[(n, band)]["code"] if (n, band) in cases else calibrate(folder, model, n, band)[0]

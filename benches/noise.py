@@ -5,25 +5,21 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import behavioural  # noqa: E402
 import measure as waves  # noqa: E402
-import ring  # noqa: E402
 import spice  # noqa: E402
+from model import fit  # noqa: E402
 from model import noise as budget  # noqa: E402
 
-TARGET_HZ = 4.6875e9
-NMAX = 15
+RATIOS = (8, 15)
 STEP = 1e-12
-
-# lock point search
-CURVE_VOLTS = (0.25, 0.35, 0.45)
-CURVE_SEGMENTS = ((1.0e-9, 0.5e-9), (1.2e-9, 0.5e-9), (1.1e-9, 0.5e-9))
-SEARCHES = 4
 
 # Kicks of 0.5 fC, 2 ps wide. A node holds about 3 fC over its swing, so a few fC would move it
 # out of the linear range. Four kicks a node, folded by stage type, give 24 points of the delay
@@ -39,7 +35,9 @@ SETTLE_CYCLES = 0.8
 # evenly over the cycle.
 SPACING_CYCLES = 1.53125
 CLKBUF_MARGIN_S = 10e-12
+# buffer kick offsets before a CLKOUT rise at 4.6875 GHz, stretched with the period
 CLKBUF_OFFSETS_S = (-36e-12, -30e-12, -25e-12, -20e-12, -16e-12, -12e-12, -8e-12, -4e-12, 0.0, 5e-12)
+CLKBUF_AT_HZ = 4.6875e9
 
 # bias points of the cycle for .noise
 NOISE_PHASES = 12
@@ -49,16 +47,32 @@ NOISE_SWEEP = (1e3, 1e10, 4)
 FLICKER_AT_HZ = 1e4
 CONTROL_WHITE_AT_HZ = 1e7
 
-# Tracking gain that calibration sets with the pump code, taken as given because the code is the
-# logic's choice and not this bench's.
-TRACKING_GAIN = 0.20
-# Both pump switches conduct for the PFD's reset pulse each REF cycle, at most 40 ps.
-PUMP_ON_S = 40e-12
-# The reference path is not kicked here. Its edge is taken as this many ring-stage transitions
-# (input inverter, four balance stages, split and output), and the mux's REF branch as one more,
-# a copy of the FB branch whose transition the kicks do measure.
-REFPATH_STAGES = 7
-STAGES_PER_CYCLE = 8
+# The model's lock point must match the one the transistor runs used, or they run again.
+VCTRL_TOLERANCE = 2e-3
+
+# Injected edge and REFD edge. The deck clocks REF at 1 GHz, as the delay line sweep does, so
+# one kicked edge costs a nanosecond. Kicks of 0.1 fC, because the reference path's nodes hold
+# about 1 fF.
+EDGE_PERIOD = 1e-9
+EDGE_START = 2e-9
+EDGE_KICK_C = 0.1e-15
+# kick times about each node's own mid-supply crossing, in units of its 20 to 80 % time
+EDGE_OFFSETS = (-2.5, -1.5, -0.5, 0.5, 1.5, 3.0)
+# one in UNKICKED_EVERY cycles carries no kick and gives the undisturbed delays
+UNKICKED_EVERY = 6
+EDGE_SPOT_HZ = 1e9
+EDGE_STEP = 3e-12
+REFIN = "refin"
+SHARED_NODES = ("refbar",)
+INJECTED_NODES = ("balance1", "balancea", "balanceb", "balancec", "passed", "split", "refp", "refn",
+                  "outp", "outn")
+REFD_NODES = ("phasepassed", "phase", "ckb", "ckd", "slave", "q", "linea", "lineb", "linec", "refd")
+# Every other switching net of the reference path is held at its level too, stack nodes apart.
+HELD_NODES = ("master", "masterb") + tuple(f"reset{k}" for k in range(1, 10)) + ("resetb",)
+REFPATH_PORTS = ("refbar", "balance1", "balancea", "balanceb", "balancec", "passed", "split",
+                 "phasepassed", "phase", "ckb", "ckd", "master", "masterb", "slave", "q", "linea",
+                 "lineb", "linec") + HELD_NODES[2:]
+SOURCES = ("ring", "mux", "refpath", "pump", "filter", "bias", "bias_rg", "clkbuf")
 
 
 def log(message):
@@ -85,92 +99,70 @@ def cells_text(folder):
     return text + "".join(Path(path).read_text() for path in included)
 
 
-def pump_line(text):
-    """The pump with both switches on, tracking mode, mid pump code."""
+def pump_line(text, code):
+    """The pump with both switches on, in tracking mode, at a PDAC code."""
     levels = {"VDD": "vdd", "VSS": "0", "UP": "high", "UPB": "low", "DN": "high", "DNB": "low",
               "VBPCP": "vbpcp", "VBNCP": "vbncp", "ACQ": "low", "PRESET": "low", "VPRE": "vpre",
-              "EN": "high", "CP_EN": "high", "VCTRL": "vctrl", "PDAC3": "high"}
-    pins = [levels.get(port.upper(), "low") for port in subckt_ports(text, "cp")]
+              "EN": "high", "CP_EN": "high", "VCTRL": "vctrl"}
+    ports = subckt_ports(text, "cp")
+    bits = [int(found[1]) for found in (re.fullmatch(r"PDAC(\d+)", port, re.I) for port in ports) if found]
+    if not bits:
+        raise spice.SimulationError("the pump has no PDAC pins")
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** (max(bits) + 1):
+        raise spice.SimulationError(f"PDAC code {code!r} does not fit the pump's {max(bits) + 1} bits")
+    pins = []
+    for port in ports:
+        found = re.fullmatch(r"PDAC(\d+)", port, re.I)
+        if found:
+            pins.append("high" if (code >> int(found[1])) & 1 else "low")
+        else:
+            pins.append(levels.get(port.upper(), "low"))
     return f"Xcp {' '.join(pins)} cp\n"
 
 
-def filter_capacitance(corner):
-    """C1 + C2 of the loop filter from its netlist, scaled by the corner's cscale."""
-    text = (spice.ROOT / "circuits" / "lpf.sp").read_text()
-    values = re.findall(r"(?im)^C(?!w)\w*\s+\S+\s+\S+\s+\{([\d.eE+-]+f?)\*cscale\}", text)
-    if len(values) < 2:
-        raise spice.SimulationError("lpf.sp does not give C1 and C2 as {value*cscale}")
-    total = 0.0
-    for value in values:
-        total += float(value.rstrip("f")) * (1e-15 if value.endswith("f") else 1.0)
-    return total * corner["params"]["cscale"]
+def probe_cell(text, name, ports):
+    """A copy of a cell, named NAME_probe, with internal nets brought out as extra ports."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise spice.SimulationError(f"no subcircuit {name} in the cells")
+    lines = found[0].split("\n")
+    count = 1
+    while count < len(lines) and lines[count].startswith("+"):
+        count += 1
+    listed = " ".join(line.lstrip("+") for line in lines[:count]).split()[2:]
+    body = lines[count:-1]
+    nets = {word.lower() for line in body if line.strip() and line.lstrip()[0] not in "*.+"
+            for word in line.split()[1:]}
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise spice.SimulationError(f"{name} has no net {', '.join(missing)}")
+    return "\n".join([f".subckt {name}_probe {' '.join(listed + list(ports))}"] + body
+                     + [f".ends {name}_probe", ""])
 
 
 def code_bits(band):
     return {f"bit{k}": (band >> k) & 1 for k in range(5)}
 
 
-# Lock point
+# Lock points
 
-def curve(folder, band):
-    params = {**ring.segment_params(CURVE_SEGMENTS, CURVE_VOLTS), **code_bits(band), "step": f"{2 * STEP:g}"}
-    (folder / "kicks.spice").write_text("* no kicks\n")
-    _, raw = spice.bench("noise_ring.sp", folder, f"curve{band:02d}", **params)
-    vectors = spice.read_raw(raw)
-    try:
-        return ring.segment_frequencies(vectors, CURVE_SEGMENTS)
-    except waves.MeasureError as error:
-        raise spice.SimulationError(f"band {band:05b}: {error}") from None
+def operating_points(figures, corner):
+    """Band, VCTRL and K_f at each N from the ring bench's tuning table, as band search keeps them.
 
-
-def quadratic_lock(target, volts, frequencies):
-    """VCTRL where the parabola through three tuning points reaches target, and K_f there.
-
-    A chord between two points of the bent curve misses the target by about 1 %.
+    The model takes the same table and the same choice, and its calibration adds PDAC and g.
     """
-    volts = np.asarray(volts, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if volts.shape != (3,) or frequencies.shape != (3,):
-        raise waves.MeasureError("three tuning points are needed")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(frequencies))):
-        raise waves.MeasureError("the tuning points hold NaN or infinite values")
-    if np.any(np.diff(volts) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise waves.MeasureError("the tuning points do not rise with VCTRL")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise waves.MeasureError(f"{target / 1e9:.4g} GHz lies outside the tuning points")
-    curve = np.polynomial.Polynomial.fit(volts, frequencies, 2).convert()
-    slope = curve.deriv()
-    roots = [root.real for root in (curve - target).roots()
-             if abs(root.imag) < 1e-12 and volts[0] - 1e-9 <= root.real <= volts[-1] + 1e-9]
-    roots = [root for root in roots if slope(root) > 0]
-    if len(roots) != 1:
-        raise waves.MeasureError("the tuning parabola does not cross the target once")
-    return float(roots[0]), float(slope(roots[0]) / target)
-
-
-def lock_point(folder):
-    """Band and VCTRL for 4.6875 GHz with this bench's loads, and K_f there."""
-    band = ring.nearest_band(TARGET_HZ / 1e9, ring.TT_PRESET_GHZ)
-    tried = {}
-    for _ in range(SEARCHES):
-        found = curve(folder, band)
-        tried[band] = found
-        log(f"band {band:05b} at {', '.join(f'{v:.3f}' for v in CURVE_VOLTS)} V: "
-            + " / ".join(f"{value / 1e9:.3f}" for value in found) + " GHz")
-        if found[0] <= TARGET_HZ <= found[-1]:
-            control, gain = quadratic_lock(TARGET_HZ, CURVE_VOLTS, found)
-            return band, control, gain
-
-        # step towards the target by the tt table's spacing
-        scale = found[1] / (ring.TT_PRESET_GHZ[band] * 1e9)
-        guess = ring.nearest_band(TARGET_HZ, scale * np.array(ring.TT_PRESET_GHZ) * 1e9)
-        if guess in tried:
-            guess = band + (1 if found[0] > TARGET_HZ else -1)
-        if not 0 <= guess < ring.BANDS:
-            break
-        band = guess
-    raise spice.SimulationError(f"no band reaches {TARGET_HZ / 1e9:g} GHz inside "
-                                f"{CURVE_VOLTS[0]} to {CURVE_VOLTS[-1]} V")
+    try:
+        table = fit.tuning_table(figures)
+    except fit.FitError as error:
+        raise waves.MeasureError(str(error)) from None
+    model = {"bands": table, "fref": float(corner["params"]["fref_hz"]),
+             "lock_band": int(figures["ring_lock_band"]) if "ring_lock_band" in figures else None}
+    points = {}
+    for n in RATIOS:
+        band = behavioural.lock_band(model, n)
+        voltage = fit.lock_bands(model, n)[band]
+        points[n] = {"band": band, "vctrl": voltage, "kf": fit.gain(table[band]["curve"], voltage)}
+    return points
 
 
 # Kick run
@@ -192,11 +184,13 @@ def kick_source(name, node, times, charge):
     return f"Ikick_{name} 0 {node} pwl({' '.join(points)})\n"
 
 
-def kick_file(folder, times, nodes, clkbuf_times):
-    lines = ["* charge kicks\n"]
+def kick_file(folder, times, nodes, clkbuf_times, save_all=False):
+    # Keep every node of the kick run, so the noise runs can start from its levels
+    lines = ["* charge kicks\n", ".save all\n" if save_all else ""]
     for node in RING_NODES:
         chosen = [time_s for time_s, name in zip(times, nodes) if name == node]
-        lines.append(kick_source(node, node, chosen, KICK_C))
+        if chosen:
+            lines.append(kick_source(node, node, chosen, KICK_C))
     if len(clkbuf_times):
         lines.append(kick_source("clkout", "clkout", clkbuf_times, KICK_C))
     (folder / "kicks.spice").write_text("".join(lines))
@@ -229,24 +223,32 @@ def node_offsets(vectors, supply, start, period):
     return anchor, offsets
 
 
-def run_kicks(folder, band, control, period, supply):
+def run_kicks(folder, band, control, target, supply):
     """The kick run: phase shift per kick, ring ISF by node, CLKOUT edge response."""
+
+    # Time the ring at the lock point without kicks
+    kick_file(folder, [], [], [])
+    probe_stop = START_S + 5.5 / target
+    _, raw = spice.bench("noise_ring.sp", folder, "probe", seg1=f"{probe_stop:g}",
+                         vc1=f"{control:g}", step=f"{STEP:g}", **code_bits(band))
+    probe = spice.read_raw(raw)
+    waves.require(probe, ["time", "v(clkout)"], "probe run")
+    rises = waves.crossings(probe["time"], probe["v(clkout)"], supply / 2, "rise")
+    rises = rises[rises > START_S - 1 / target]
+    if rises.size < 4:
+        raise spice.SimulationError(f"{rises.size} CLKOUT edges in the probe run, at least 4 are needed")
+    period = float(np.median(np.diff(rises)))
+    log(f"probe: band {band:02d} at {control:.4f} V runs at {1e-9 / period:.4f} GHz "
+        f"(model {target / 1e9:.4f} GHz)")
     times, nodes = kick_schedule(period)
 
     # Put CLKOUT kicks at set offsets before a CLKOUT rising edge that falls in the quiet stretch
-    # between two ring kicks, predicted from a short run without kicks. The first gaps are used
-    # because the ring kicks' own phase shifts add up later on.
+    # between two ring kicks. The first gaps are used because the ring kicks' own phase shifts
+    # add up later on.
     stop = times[-1] + period * (SPACING_CYCLES + 0.5)
-    kick_file(folder, times, nodes, [])
-    _, raw = spice.bench("noise_ring.sp", folder, "probe", seg1=f"{START_S + 1.5 * period:g}",
-                         vc1=f"{control:g}", step=f"{STEP:g}", **code_bits(band))
-    probe = spice.read_raw(raw)
-    rises = waves.crossings(probe["time"], probe["v(clkout)"], supply / 2, "rise")
-    rises = rises[rises > START_S - period]
-    if rises.size < 1:
-        raise spice.SimulationError("no CLKOUT edge in the probe run")
     clkbuf_times = []
-    offsets = iter(CLKBUF_OFFSETS_S)
+    stretch = period * CLKBUF_AT_HZ
+    offsets = iter(np.array(CLKBUF_OFFSETS_S) * stretch)
     offset = next(offsets)
     for ring_kick, next_kick in zip(times[:-1], times[1:]):
         earliest = ring_kick + (SETTLE_CYCLES + 0.1) * period - min(offset, 0.0)
@@ -261,7 +263,7 @@ def run_kicks(folder, band, control, period, supply):
         raise spice.SimulationError("too few quiet CLKOUT edges for the buffer kicks")
     clkbuf_times = np.array(clkbuf_times)
 
-    kick_file(folder, times, nodes, clkbuf_times)
+    kick_file(folder, times, nodes, clkbuf_times, save_all=True)
     log(f"kick run: {times.size} ring kicks and {clkbuf_times.size} CLKOUT kicks over {stop * 1e9:.1f} ns")
     _, raw = spice.bench("noise_ring.sp", folder, "kicks", seg1=f"{stop:g}", vc1=f"{control:g}",
                          step=f"{STEP:g}", **code_bits(band))
@@ -344,24 +346,25 @@ def sweep_block(commands):
     return ".control\n" + "\n".join(commands) + "\nquit\n.endc\n"
 
 
-def noise_commands(runs, source, spot=None, first=0):
+def noise_commands(runs, source, spot=None):
     """ngspice commands for a list of (alters, output, file) noise runs.
 
     With a spot frequency each run takes two points only, FLICKER_AT_HZ and the spot, because
-    every point costs each device's noise and the ring runs are many.
+    every point costs each device's noise and the runs are many. Each run's plots are destroyed
+    once written, because a run of a hundred kept plots grew ngspice to 20 GB; the next run's
+    plots then start again at noise1.
     """
     start, stop, per_decade = NOISE_SWEEP
     sweep = f"lin 2 {FLICKER_AT_HZ:g} {spot:.6e}" if spot else f"dec {per_decade} {start:g} {stop:g}"
     commands = []
-    for number, (alters, output, name) in enumerate(runs):
+    for alters, output, name in runs:
         commands += [f"alter {device} dc = {value:.6f}" for device, value in alters]
-        commands.append(f"noise v({output}) {source} {sweep} 1")
-        commands.append(f"write {name} noise{2 * (first + number) + 1}.all")
+        commands += [f"noise v({output}) {source} {sweep} 1", f"write {name} noise1.all", "destroy all"]
     return commands
 
 
 def read_noise(path):
-    """Frequencies and each device's white and flicker density (A^2/Hz) from a noise raw file."""
+    """Frequencies and each device's and resistor's total and flicker density (A^2/Hz) from a raw file."""
     if not Path(path).exists():
         raise spice.SimulationError(f"no noise file {Path(path).name}")
     vectors = spice.read_raw(path)
@@ -370,7 +373,7 @@ def read_noise(path):
     devices = {}
     for name, values in vectors.items():
         flicker = vectors.get(f"{name}_1overf")
-        if name.startswith("onoise_n.") and flicker is not None:
+        if name.startswith(("onoise_n.", "onoise_r.")) and flicker is not None:
             devices[name[len("onoise_"):]] = (values ** 2, flicker ** 2)
     total = vectors["onoise_spectrum"] ** 2
     summed = sum(value[0] for value in devices.values())
@@ -382,6 +385,10 @@ def read_noise(path):
 def group_of(device):
     """Budget group of a device by its instance path."""
     path = device.split(".")
+    if "xrefpath" in path:
+        return "refpath"
+    if "xmux" in path:
+        return "mux"
     if "xclkbuf" in path:
         return "clkbuf"
     if "xring" in path:
@@ -432,6 +439,48 @@ def node_levels(vectors, anchor, period, phases, nodes):
     return {node: np.interp(anchor + phases * period, time_s, vectors[f"v({node})"]) for node in nodes}
 
 
+
+def nodeset_lines(vectors, at, skip):
+    """.nodeset of every saved bias, ring and buffer net at a time of the kick run."""
+    lines = []
+    for name, values in vectors.items():
+        found = re.fullmatch(r"v\(((?:xbias|xring|xclkbuf)\.[\w.]+|iref|vbn|vbp|vbncp|vbpcp)\)", name)
+        if found and found[1] not in skip:
+            lines.append(f".nodeset v({found[1]})={float(np.interp(at, vectors['time'], values)):.5f}")
+    return lines
+
+
+def noise_points(folder, deck, points, starts, label, source, spot_hz, together=False, **params):
+    """Run each bias point of a noise deck on its own, trying each way of finding its operating point.
+
+    points holds (label, runs, time), and each of starts gives the lines that start the
+    operating point at a time.
+    """
+    if together:
+        # All points in one run first, each point on its own where that fails
+        commands = noise_commands([run for _, runs, _ in points for run in runs], source, spot=spot_hz)
+        (folder / "sweeps.spice").write_text("\n".join(starts[0](None)) + "\n" + sweep_block(commands))
+        try:
+            spice.bench(deck, folder, f"{label}_all", **params)
+            return
+        except spice.SimulationError:
+            log(f"  {label}: an operating point failed, rerun one point at a time")
+    for name, runs, at in points:
+        spot = [run for run in runs if run[1] not in ("vbn", "vbp")]
+        swept = [run for run in runs if run[1] in ("vbn", "vbp")]
+        commands = noise_commands(spot, source, spot=spot_hz)
+        commands += noise_commands(swept, source)
+        for attempt, start in enumerate(starts):
+            (folder / "sweeps.spice").write_text("\n".join(start(at)) + "\n" + sweep_block(commands))
+            try:
+                spice.bench(deck, folder, f"{label}_{name}", **params)
+                break
+            except spice.SimulationError:
+                if attempt + 1 == len(starts):
+                    raise
+                log(f"  {name}: the operating point failed, rerun from other start levels")
+
+
 def run_node_noise(folder, band, control, kicks):
     """Short-circuit noise into every ring node and CLKOUT at bias points of the cycle."""
     period, anchor = kicks["period"], kicks["anchor"]
@@ -460,35 +509,27 @@ def run_node_noise(folder, band, control, kicks):
                 files.append(("assign", node, name))
         if index == 0:
             runs += [([], "vbn", "bias_vbn.raw"), ([], "vbp", "bias_vbp.raw")]
-        points.append((f"ring{index:02d}", runs))
+        points.append((f"ring{index:02d}", runs, anchor + phases[index] * period))
     for index in range(clk_times.size):
         alters = [(f"vforce_{node}", clk_levels[node][index]) for node in nodes]
         name = f"clkbuf_{index:02d}.raw"
-        points.append((f"clkbuf{index:02d}", [(alters, "sense_clkout", name)]))
+        points.append((f"clkbuf{index:02d}", [(alters, "sense_clkout", name)], clk_times[index]))
         files.append(("clkbuf", index, name))
 
-    # Run each bias point on its own, from gmin stepping first and from the kick run's bias
-    # levels with Newton where that fails, because at ff_m40c each way fails at some points.
-    quiet = (kicks["vectors"]["time"] > anchor) & (kicks["vectors"]["time"] < anchor + period)
-    starts = " ".join(f"v({net})={kicks['vectors'][f'v({net})'][quiet].mean():.4f}" for net in BIAS_NETS)
-    ways = (".options noopiter\n", f".options itl1=200\n.nodeset {starts}\n")
+    # Start each bias point from every net's level in the kick run at that time, then by gmin
+    # stepping, then from the bias nets' mean levels, because at ff_m40c in band 16 one bias
+    # point failed both of the latter two.
+    vectors = kicks["vectors"]
+    quiet = (vectors["time"] > anchor) & (vectors["time"] < anchor + period)
+    means = " ".join(f"v({net})={vectors[f'v({net})'][quiet].mean():.4f}" for net in BIAS_NETS)
+    starts = (lambda at: [".options itl1=200"] + nodeset_lines(vectors, at, nodes),
+              lambda at: [".options noopiter"],
+              lambda at: [".options itl1=200", f".nodeset {means}"])
     log(f"node noise: {len(files)} noise runs at {NOISE_PHASES} ring and {clk_times.size} CLKOUT bias points")
-    for label, runs in points:
-        for attempt, way in enumerate(ways):
-            spot = [run for run in runs if run[1] not in ("vbn", "vbp")]
-            swept = [run for run in runs if run[1] in ("vbn", "vbp")]
-            commands = noise_commands(spot, "vcontrol", spot=1 / period)
-            commands += noise_commands(swept, "vcontrol", first=len(spot))
-            (folder / "sweeps.spice").write_text(way + sweep_block(commands))
-            try:
-                spice.bench("noise_nodes.sp", folder, f"nodes_{label}", vc=f"{control:g}", **code_bits(band))
-                break
-            except spice.SimulationError as error:
-                if attempt + 1 == len(ways):
-                    raise
-                log(f"  {label}: the operating point failed, rerun from the bias levels")
+    noise_points(folder, "noise_nodes.sp", points, starts, "nodes", "vcontrol", 1 / period,
+                 vc=f"{control:g}", **code_bits(band))
 
-    # collect white and flicker densities by group, node and phase
+    # collect white and flicker densities by device and phase
     f0 = 1 / period
     sums, fed, clkbuf_noise = {}, {}, []
     for kind, key, name in files:
@@ -505,19 +546,16 @@ def run_node_noise(folder, band, control, kicks):
     ring_noise = {}
     for index, (freq, devices) in sums.items():
         for device, values in devices.items():
-            group = group_of(device)
-            if group not in ("stage", "mux"):
+            if group_of(device) not in ("stage", "mux"):
                 continue
-            white, flicker = device_density(freq, values, f0)
-            entry = ring_noise.setdefault((group, owner[device]), np.zeros((NOISE_PHASES, 2)))
-            entry[index] += (white, flicker)
-    bias = bias_referred(folder)
-    return {"phases": phases, "ring": ring_noise, "clkbuf": np.array(clkbuf_noise), "bias": bias,
-            "owner": owner}
+            entry = ring_noise.setdefault(device, np.zeros((NOISE_PHASES, 2)))
+            entry[index] = device_density(freq, values, f0)
+    return {"phases": phases, "ring": ring_noise, "clkbuf": np.array(clkbuf_noise),
+            "bias": bias_referred(folder), "owner": owner}
 
 
 def bias_referred(folder):
-    """Bias noise referred to VCTRL (V^2/Hz by frequency), each device from its larger output."""
+    """Bias noise referred to VCTRL (V^2/Hz by frequency) of each device, from its larger output."""
     referred = None
     for output in ("vbn", "vbp"):
         path = folder / f"bias_{output}.raw"
@@ -533,28 +571,264 @@ def bias_referred(folder):
             referred = per_device
         else:
             referred = {device: np.maximum(referred[device], value) for device, value in per_device.items()}
-    return freq, sum(referred.values())
+    return freq, referred
 
 
-def run_control_noise(folder, control):
-    """Short-circuit noise current into VCTRL with both pump switches on."""
-    (folder / "pump.spice").write_text(pump_line(cells_text(folder)))
+def run_control_noise(folder, control, code):
+    """Short-circuit noise current into VCTRL with both pump switches on, at a PDAC code."""
+    (folder / "pump.spice").write_text(pump_line(cells_text(folder), code))
     runs = [([], "sense", "control.raw")]
     (folder / "sweeps.spice").write_text(sweep_block(noise_commands(runs, "vforce")))
     spice.bench("noise_control.sp", folder, "control", vc=f"{control:g}")
-    freq, devices = read_noise(folder / "control.raw")
-    return freq, devices
+    return read_noise(folder / "control.raw")
+
+
+# Injected and REFD edges
+
+def edge_cells(folder):
+    """The reference path's probe copy, written beside the cells."""
+    text = probe_cell(cells_text(folder), "refpath", REFPATH_PORTS)
+    (folder / "probe.spice").write_text(text)
+
+
+def edge_nets():
+    """Every net that the edge deck's noise runs hold, with the reference input first."""
+    return (REFIN,) + REFPATH_PORTS + ("refp", "refn", "refd", "outp", "outn")
+
+
+def crossings_or_none(time_s, values, level, edge):
+    """Crossings of a level, an empty array where there are none."""
+    try:
+        return waves.crossings(time_s, values, level, edge)
+    except waves.MeasureError:
+        return np.array([])
+
+
+def edge_crossings(vectors, supply, starts, stops):
+    """Each net's mid-supply crossing and 20 to 80 % time in every REF cycle's window."""
+    found = {}
+    for net in edge_nets()[1:]:
+        values = vectors[f"v({net})"]
+        crossing, width = [], []
+        for start, stop in zip(starts, stops):
+            inside = (vectors["time"] >= start) & (vectors["time"] <= stop)
+            times, levels = vectors["time"][inside], values[inside]
+            moved = [crossings_or_none(times, levels, supply / 2, edge) for edge in ("rise", "fall")]
+            moved = np.sort(np.concatenate(moved))
+            if moved.size == 0:
+                crossing.append(np.nan)
+                width.append(np.nan)
+                continue
+            at = moved[0]
+            low = [crossings_or_none(times, levels, supply * share, edge)
+                   for share in (0.2, 0.8) for edge in ("rise", "fall")]
+            near = [row[np.argmin(np.abs(row - at))] if row.size else np.nan for row in low]
+            span = [abs(a - b) for a, b in ((near[0], near[2]), (near[1], near[3])) if np.isfinite(a - b)]
+            crossing.append(at)
+            width.append(min(span) if span else np.nan)
+        found[net] = (np.array(crossing), np.array(width))
+    return found
+
+
+def edge_delays(vectors, supply, refin_rises):
+    """Delay of the injected edge (mux output, differential) and of REFD after each REF rise."""
+    time_s = vectors["time"]
+    injected = crossings_or_none(time_s, vectors["v(outp)"] - vectors["v(outn)"], 0.0, "fall")
+    refd = crossings_or_none(time_s, vectors["v(refd)"], supply / 2, "rise")
+    delays = {}
+    for name, edges in (("injected", injected), ("refd", refd)):
+        following = waves.following(refin_rises, edges, EDGE_PERIOD / 2)
+        if not np.all(np.isfinite(following)):
+            raise spice.SimulationError(f"the {name} edge is missing after a REF rise")
+        delays[name] = following - refin_rises
+    return delays
+
+
+def edge_schedule(crossing, width):
+    """Kick times, the kicked nets, and the cycle of each kick.
+
+    Each kicked cycle takes one net of the injected path and one of the REFD path, which do not
+    reach each other's output, and the shared input inverter's net takes cycles of its own.
+    """
+    pairs = [(net,) for net in SHARED_NODES]
+    pairs += list(zip(INJECTED_NODES, REFD_NODES))
+    plan = []
+    cycle = 1
+    for group in pairs:
+        for offset in EDGE_OFFSETS:
+            if cycle % UNKICKED_EVERY == 0:
+                cycle += 1
+            plan.append((cycle, [(net, crossing[net] + offset * width[net]) for net in group]))
+            cycle += 1
+    return plan, cycle + 1
+
+
+def edge_file(folder, kicks=(), held=None):
+    """Kick sources for a transient, or holding sources and the summed sense for noise runs."""
+    lines = ["* edge kicks or held nets\n"]
+    by_net = {}
+    for net, at in kicks:
+        by_net.setdefault(net, []).append(at)
+    for net, times in by_net.items():
+        lines.append(kick_source(net, net, sorted(times), EDGE_KICK_C))
+    if held is not None:
+        nets = edge_nets()
+        for net in nets:
+            lines.append(f"Vforce_{net} {net} 0 {held.get(net, 0.0):.6f}\n")
+            lines.append(f"Hsense_{net} sense_{net} 0 Vforce_{net} 1\n")
+        previous = "0"
+        for index, net in enumerate(nets[1:], 2):
+            node = "sense_edge" if index == len(nets) else f"sum_{net}"
+            lines.append(f"Hsum_{net} {node} {previous} Vforce_{net} 1\n")
+            previous = node
+    (folder / "edge.spice").write_text("".join(lines))
+
+
+def run_edge(folder, band, kicks, supply):
+    """Jitter of the injected edge and of REFD from the reference path's and the mux's devices."""
+    vectors = kicks["vectors"]
+    quiet = (vectors["time"] > kicks["anchor"]) & (vectors["time"] < kicks["anchor"] + kicks["period"])
+    bias = {net: f"{vectors[f'v({net})'][quiet].mean():.5f}" for net in ("vbp", "vbn")}
+    edge_cells(folder)
+
+    # Time every net's edge in a run without kicks
+    edge_file(folder)
+    _, raw = spice.bench("noise_edge.sp", folder, "edge_probe", cycles="3", step=f"{EDGE_STEP:g}",
+                         **bias, **code_bits(band))
+    probe = spice.read_raw(raw)
+    waves.require(probe, ["time"] + [f"v({net})" for net in edge_nets()], "edge probe run")
+    rises = waves.crossings(probe["time"], probe[f"v({REFIN})"], supply / 2, "rise")
+    rises = rises[rises > EDGE_START]
+    if rises.size < 2:
+        raise spice.SimulationError("the edge probe run has fewer than two REF rises")
+    crossings = edge_crossings(probe, supply, rises, rises + EDGE_PERIOD / 2)
+    crossing, width = {}, {}
+    for net in SHARED_NODES + INJECTED_NODES + REFD_NODES:
+        at, span = crossings[net]
+        if not (np.isfinite(at[-1]) and np.isfinite(span[-1]) and span[-1] > 0):
+            raise spice.SimulationError(f"{net} does not switch after a REF rise")
+        crossing[net], width[net] = at[-1] - rises[-1], span[-1]
+
+    # Kick one net of each path a cycle
+    plan, cycles = edge_schedule(crossing, width)
+    first = rises[0]
+    kicks_at = [(net, first + cycle * EDGE_PERIOD + at) for cycle, group in plan for net, at in group]
+    edge_file(folder, kicks_at)
+    log(f"edge run: {len(kicks_at)} kicks over {cycles} REF cycles")
+    _, raw = spice.bench("noise_edge.sp", folder, "edge_kicks", cycles=str(cycles), step=f"{EDGE_STEP:g}",
+                         **bias, **code_bits(band))
+    record = spice.read_raw(raw)
+    waves.require(record, ["time", "v(outp)", "v(outn)", "v(refd)", f"v({REFIN})"], "edge kick run")
+    refin = waves.crossings(record["time"], record[f"v({REFIN})"], supply / 2, "rise")
+    refin = refin[refin > EDGE_START]
+    delays = edge_delays(record, supply, refin)
+    kicked = {cycle for cycle, _ in plan}
+    plain = [cycle for cycle in range(1, min(cycles, refin.size)) if cycle not in kicked]
+    if len(plain) < 3:
+        raise spice.SimulationError(f"{len(plain)} unkicked REF cycles in the edge run")
+    baseline = {name: float(np.median(values[plain])) for name, values in delays.items()}
+    scatter = max(float(np.ptp(values[plain])) for values in delays.values())
+
+    # edge shift per unit charge of each net at its kick offsets
+    response = {}
+    for cycle, group in plan:
+        if cycle >= refin.size:
+            raise spice.SimulationError("the edge run ended before its last kick")
+        for net, at in group:
+            output = "refd" if net in REFD_NODES else "injected"
+            shift = (delays[output][cycle] - baseline[output]) / EDGE_KICK_C
+            entry = response.setdefault(net, {"times": [], "h": [], "output": output})
+            entry["times"].append(at)
+            entry["h"].append(shift)
+            if net in SHARED_NODES:
+                other = (delays["refd"][cycle] - baseline["refd"]) / EDGE_KICK_C
+                response.setdefault(f"{net}:refd", {"times": [], "h": [], "output": "refd"})
+                response[f"{net}:refd"]["times"].append(at)
+                response[f"{net}:refd"]["h"].append(other)
+    log(f"edge run: undisturbed edges scatter by {scatter * 1e15:.1f} fs")
+
+    # Hold every net at its level at each kick time, and take the summed noise current there;
+    # one time also takes each net alone, to find the net that each device feeds.
+    times = np.unique(np.concatenate([np.array(entry["times"]) for entry in response.values()]))
+    cycle_start = rises[-1]
+    levels = {net: np.interp(cycle_start + times, probe["time"], probe[f"v({net})"]) for net in edge_nets()}
+    points, files = [], []
+    middle = times.size // 2
+    for index, at in enumerate(times):
+        held = {net: levels[net][index] for net in edge_nets()}
+        alters = [(f"vforce_{net}", value) for net, value in held.items()]
+        runs = [(alters, "sense_edge", f"edge_{index:02d}.raw")]
+        files.append(("sum", index, f"edge_{index:02d}.raw"))
+        if index == middle:
+            for net in edge_nets()[1:]:
+                runs.append(([], f"sense_{net}", f"edge_assign_{net}.raw"))
+                files.append(("assign", net, f"edge_assign_{net}.raw"))
+        points.append((f"edge{index:02d}", runs, at))
+    edge_file(folder, held={net: levels[net][0] for net in edge_nets()})
+    starts = (lambda at: [".options itl1=200"], lambda at: [".options noopiter"])
+    log(f"edge noise: {len(files)} noise runs at {times.size} bias points")
+    noise_points(folder, "noise_edge_nodes.sp", points, starts, "edge", "vbp", EDGE_SPOT_HZ, together=True,
+                 **bias, **code_bits(band))
+
+    sums, fed = {}, {}
+    for kind, key, name in files:
+        freq, devices = read_noise(folder / name)
+        if kind == "sum":
+            sums[key] = {device: device_density(freq, values, EDGE_SPOT_HZ) for device, values in devices.items()
+                         if group_of(device) in ("refpath", "mux")}
+        else:
+            fed[key] = {device: float(values[0].max()) for device, values in devices.items()}
+    owner = feeding_node(fed)
+    return {"times": times, "response": response, "sums": sums, "owner": owner, "baseline": baseline,
+            "scatter_s": scatter}
+
+
+def edge_budget(edge):
+    """White variance and flicker (s^2, at 1 Hz) of the injected edge and of REFD, by group."""
+    times = edge["times"]
+    terms = {}
+    for device in edge["sums"][0]:
+        net = edge["owner"].get(device)
+        if net is None:
+            raise spice.SimulationError(f"{device} feeds no held net")
+        white = np.array([edge["sums"][index][device][0] for index in range(times.size)])
+        flicker = np.array([edge["sums"][index][device][1] for index in range(times.size)])
+        for key in (net, f"{net}:refd"):
+            entry = edge["response"].get(key)
+            if entry is None:
+                continue
+            order = np.argsort(entry["times"])
+            kick_times = np.array(entry["times"])[order]
+            h = np.array(entry["h"])[order]
+            # The response falls to nothing one kick spacing beyond the outer kicks.
+            spacing = np.diff(kick_times).mean()
+            grid = np.concatenate([[kick_times[0] - spacing], kick_times, [kick_times[-1] + spacing]])
+            values = np.concatenate([[0.0], h, [0.0]])
+            inside = (times >= grid[0]) & (times <= grid[-1])
+            if inside.sum() < 2:
+                continue
+            weights = np.interp(times[inside], grid, values)
+            variance, flicker_part = budget.edge_terms(times[inside], weights, white[inside], flicker[inside])
+            slot = terms.setdefault((group_of(device), entry["output"]), [0.0, 0.0])
+            slot[0] += variance
+            slot[1] += flicker_part
+    return terms
 
 
 # Budget
 
 def ring_sources(kicks, nodes_noise):
-    """White FM (rad^2 Hz) and flicker FM (rad^2 Hz^2) coefficients of S_phi by group."""
+    """White FM (rad^2 Hz) and flicker FM (rad^2 Hz^2) coefficients of S_phi by group.
+
+    Each device is projected on the ISF of the node it feeds before the devices are summed.
+    """
     coefficients = {}
     phases = nodes_noise["phases"]
-    for (group, node), values in nodes_noise["ring"].items():
-        if group not in ("stage", "mux"):
-            continue
+    for device, values in nodes_noise["ring"].items():
+        group = group_of(device)
+        node = nodes_noise["owner"].get(device)
+        if node is None:
+            raise spice.SimulationError(f"{device} feeds no ring node")
         folded = kicks["folded"]["mux" if node in MUX_NODES else "stage"]
         # The folded ISF is relative to each node's own rising edge.
         shifted = (phases - kicks["offsets"][node]) % 1.0
@@ -565,8 +839,8 @@ def ring_sources(kicks, nodes_noise):
         flicker = 2 * (scaled[0] - scaled[1])
         white = scaled[0] - flicker
         entry = coefficients.setdefault(group, [0.0, 0.0])
-        entry[0] += white
-        entry[1] += flicker
+        entry[0] += max(white, 0.0)
+        entry[1] += max(flicker, 0.0)
     return coefficients
 
 
@@ -579,71 +853,105 @@ def clkbuf_jitter(kicks, nodes_noise):
     return float(np.sqrt(np.trapezoid(white / 2 * h ** 2, offsets)))
 
 
-def combine(corner, f0, kf, ring_coefficients, control, bias, clkbuf_sigma, capacitance):
-    """Output phase noise by source on a frequency grid, rad^2/Hz at f0."""
+def control_terms(control, capacitance, duty):
+    """White and flicker noise on VCTRL (V^2/Hz, flicker at 1 Hz) of the pump and the filter.
+
+    The pump's noise reaches VCTRL only while its switches conduct. Gating by a duty d scales a
+    white density by d but a slow (flicker) one by d^2. The filter's devices and R1 sit in series
+    with C1, so their short-circuit current rises with frequency and is taken as the voltage it
+    leaves on VCTRL at CONTROL_WHITE_AT_HZ.
+    """
+    freq, devices = control
+    omega = 2 * np.pi * CONTROL_WHITE_AT_HZ * capacitance
+    terms = {"pump": [0.0, 0.0], "filter": [0.0, 0.0]}
+    for device, values in devices.items():
+        group = group_of(device)
+        if group not in ("cp", "lpf"):
+            continue
+        white, flicker = device_density(freq, values, CONTROL_WHITE_AT_HZ)
+        if group == "lpf":
+            terms["filter"][0] += white / omega ** 2
+        else:
+            terms["pump"][0] += duty * white
+            terms["pump"][1] += duty ** 2 * flicker
+    return terms
+
+
+def bias_terms(bias):
+    """White and flicker noise on VCTRL (V^2/Hz, flicker at 1 Hz) of the bias devices and of R_G."""
+    freq, devices = bias
+    terms = {}
+    for device, volts in devices.items():
+        key = "bias_rg" if device.startswith("r.") else "bias"
+        white = float(np.interp(np.log(CONTROL_WHITE_AT_HZ), np.log(freq), volts))
+        low = float(np.interp(np.log(FLICKER_AT_HZ), np.log(freq), volts))
+        entry = terms.setdefault(key, [0.0, 0.0])
+        entry[0] += white
+        entry[1] += max(low - white, 0.0) * FLICKER_AT_HZ
+    terms.setdefault("bias_rg", [0.0, 0.0])
+    if "bias" not in terms:
+        raise spice.SimulationError("no bias device in the bias noise runs")
+    return terms
+
+
+def combine(corner, point, f0, ring_coefficients, control, bias, edge_terms_found, clkbuf_sigma):
+    """Output phase noise by source on a frequency grid, rad^2/Hz at f0, at one calibrated point."""
     params = corner["params"]
     f_ref = params["fref_hz"]
     low, high = params["rj_lo_hz"], params["rj_hi_hz"]
     freq = np.logspace(np.log10(low), np.log10(high), 161)
-    loop = budget.tracking_highpass(freq, TRACKING_GAIN, f_ref)
+    gain = point["g"]
+    loop = budget.tracking_highpass(freq, gain, f_ref)
+    kf = point["kf"]
+    capacitance = point["c1"] + point["c2"]
 
-    # ring: free running, through the tracking loop and the injection reset
-    white = sum(value[0] for value in ring_coefficients.values())
-    flicker = sum(value[1] for value in ring_coefficients.values())
+    # ring and mux in the free-running cycles, through the tracking loop and the injection reset
+    sources = {}
+    for group, name in (("stage", "ring"), ("mux", "mux")):
+        white, flicker = ring_coefficients.get(group, (0.0, 0.0))
 
-    def ring_free(f):
-        return (white + flicker / f) / (2 * np.pi * f) ** 2
+        def free(f, white=white, flicker=flicker):
+            return (white + flicker / f) / (2 * np.pi * f) ** 2
 
-    ring_out = loop * budget.reset_transfer(freq, ring_free, f_ref)
+        sources[name] = loop * budget.reset_transfer(freq, free, f_ref)
 
-    # control voltage: pump and filter current on C_t, bias referred to VCTRL
-    control_freq, control_devices = control
-    # The pump's noise reaches VCTRL only while its switches conduct. Gating by a duty d scales
-    # a white density by d but a slow (flicker) one by d^2.
-    duty = PUMP_ON_S * f_ref
-    current = {"cp": [0.0, 0.0], "lpf": [0.0, 0.0]}
-    for device, values in control_devices.items():
-        key = "lpf" if group_of(device) == "lpf" else "cp"
-        white_weight, flicker_weight = (1.0, 1.0) if key == "lpf" else (duty, duty ** 2)
-        white_part, flicker_part = device_density(control_freq, values, CONTROL_WHITE_AT_HZ)
-        current[key][0] += white_weight * white_part
-        current[key][1] += flicker_weight * flicker_part
-    bias_freq, bias_volts = bias
-    bias_white = float(np.interp(np.log(CONTROL_WHITE_AT_HZ), np.log(bias_freq), bias_volts))
-    bias_low = float(np.interp(np.log(FLICKER_AT_HZ), np.log(bias_freq), bias_volts))
-    bias_flicker = max(bias_low - bias_white, 0.0) * FLICKER_AT_HZ
-    pump_white = current["cp"][0] + current["lpf"][0]
-    pump_flicker = current["cp"][1] + current["lpf"][1]
+    # VCTRL: pump current on C_t, filter and bias as voltages
+    pump = control_terms(control, capacitance, point["pfd_reset"] * f_ref)
+    volts = {"filter": pump["filter"], **bias_terms(bias)}
+    current = pump["pump"]
 
     def pump_free(f):
-        volts = (pump_white + pump_flicker / f) / (2 * np.pi * f * capacitance) ** 2
-        return (kf * f0) ** 2 * volts / f ** 2
+        return (kf * f0) ** 2 * (current[0] + current[1] / f) / (2 * np.pi * f * capacitance) ** 2 / f ** 2
 
-    def bias_free(f):
-        return (kf * f0) ** 2 * (bias_white + bias_flicker / f) / f ** 2
+    sources["pump"] = loop * budget.reset_transfer(freq, pump_free, f_ref)
+    for name, (white, flicker) in volts.items():
 
-    pump_out = loop * budget.reset_transfer(freq, pump_free, f_ref)
-    bias_out = loop * budget.reset_transfer(freq, bias_free, f_ref)
+        def volt_free(f, white=white, flicker=flicker):
+            return (kf * f0) ** 2 * (white + flicker / f) / f ** 2
 
-    # reference path and mux, held for a REF period; buffer, on every edge
-    sigma_c = budget.cycle_jitter(white, f0) if white > 0 else 0.0
-    sigma_stage = sigma_c / np.sqrt(STAGES_PER_CYCLE)
-    sigma_ref = np.sqrt((REFPATH_STAGES + 1) * sigma_stage ** 2 + budget.REFERENCE_SOURCE_JITTER_S ** 2)
+        sources[name] = loop * budget.reset_transfer(freq, volt_free, f_ref)
+
+    # Reference path and mux at injection: the injected edge holds for a REF period, and both
+    # edges reach the phase detector, which the tracking loop follows.
     radians = (2 * np.pi * f0) ** 2
-    reference_out = radians * budget.held_jitter(freq, sigma_ref, f_ref)
-    clkbuf_out = radians * budget.edge_jitter(freq, clkbuf_sigma, f0)
+    for group, name in (("refpath", "refpath"), ("mux", "mux")):
+        injected = edge_terms_found.get((group, "injected"), (0.0, 0.0))
+        refd = edge_terms_found.get((group, "refd"), (0.0, 0.0))
+        sources[name] = sources.get(name, 0.0) + budget.reference_edges(freq, injected, refd, gain, f_ref, f0)
 
-    sources = {"ring": ring_out, "refpath": reference_out, "pump": pump_out, "bias": bias_out,
-               "clkbuf": clkbuf_out}
-    # every white FM source gathers in the free-running cycles that a TRIM decision sees
-    bias_fm = (2 * np.pi * kf * f0) ** 2 * bias_white
-    sigma_all = budget.cycle_jitter(white + bias_fm, f0)
-    decision = budget.decision_jitter(sigma_all, sigma_ref, NMAX)
-    return freq, sources, {"sigma_c": sigma_c, "sigma_ref": float(sigma_ref),
-                           "sigma_all": sigma_all, "decision": decision,
-                           "ring_white": white, "ring_flicker": flicker,
-                           "pump_white": pump_white, "pump_flicker": pump_flicker,
-                           "bias_white": bias_white, "bias_flicker": bias_flicker}
+    sources["clkbuf"] = radians * budget.edge_jitter(freq, clkbuf_sigma, f0)
+    ring_white = sum(value[0] for value in ring_coefficients.values())
+    sigma_c = budget.cycle_jitter(ring_white, f0)
+    injected = [edge_terms_found.get((group, "injected"), (0.0, 0.0))[0] for group in ("refpath", "mux")]
+    sigma_ref = float(np.sqrt(sum(injected)))
+    bias_fm = (2 * np.pi * kf * f0) ** 2 * sum(value[0] for value in volts.values())
+    sigma_all = budget.cycle_jitter(ring_white + bias_fm, f0)
+    return freq, sources, {"sigma_c": sigma_c, "sigma_ref": sigma_ref, "sigma_all": sigma_all,
+                           "ring_white": ring_white,
+                           "ring_flicker": sum(value[1] for value in ring_coefficients.values()),
+                           "pump_white": current[0], "pump_flicker": current[1],
+                           "bias_white": volts["bias"][0], "bias_rg_white": volts["bias_rg"][0],
+                           "filter_white": volts["filter"][0]}
 
 
 # Entry points
@@ -652,79 +960,97 @@ def corner_of(corner_name):
     return corner_name or os.environ.get("SIGNOFF_CORNER", "tt_25c")
 
 
-def measure(corner_name=None, plot_path=None):
-    corner_name = corner_of(corner_name)
+def transistor_run(corner_name, n, point):
+    """Kick runs and noise runs of the ring and the edges at one N's lock point."""
     corner = spice.corner(corner_name)
     supply = corner["vdd"]
-    started, cpu_started = time.time(), cpu_seconds()
-    folder = spice.prepare(spice.workdir("noise", corner_name), corner_name)
+    folder = spice.prepare(spice.workdir(f"noise-n{n}", corner_name), corner_name)
+    log(f"N = {n}: band {point['band']:02d}, VCTRL {point['vctrl']:.4f} V, K_f {point['kf']:.2f} /V")
+    target = n * corner["params"]["fref_hz"]
+    kicks = run_kicks(folder, point["band"], point["vctrl"], target, supply)
+    nodes_noise = run_node_noise(folder, point["band"], point["vctrl"], kicks)
+    edge = run_edge(folder, point["band"], kicks, supply)
+    kicks.pop("vectors")
+    return {"folder": folder, "point": dict(point), "kicks": kicks, "nodes": nodes_noise, "edge": edge}
+
+
+def transistor_runs(corner_name, figures):
+    """The transistor runs at both N, two at a time, from the ring bench's tuning table."""
+    corner_name = corner_of(corner_name)
+    points = operating_points(figures, spice.corner(corner_name))
     log(f"random-jitter estimate at {corner_name} (ISF kicks and .noise, not a noise transient)")
+    with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
+        jobs = {n: pool.submit(transistor_run, corner_name, n, points[n]) for n in RATIOS}
+        return {n: job.result() for n, job in jobs.items()}
 
-    band, control, kf = lock_point(folder)
-    log(f"lock point band {band:05b}, VCTRL {control:.4f} V, K_f {kf:.2f} /V")
-    kicks = run_kicks(folder, band, control, 1 / TARGET_HZ, supply)
-    nodes_noise = run_node_noise(folder, band, control, kicks)
-    control_noise = run_control_noise(folder, control)
 
-    f0 = 1 / kicks["period"]
-    coefficients = ring_sources(kicks, nodes_noise)
-    clkbuf_sigma = clkbuf_jitter(kicks, nodes_noise)
-    capacitance = filter_capacitance(corner)
-    freq, sources, parts = combine(corner, f0, kf, coefficients, control_noise,
-                                   nodes_noise["bias"], clkbuf_sigma, capacitance)
+def same_point(ran, calibrated):
+    return ran["band"] == calibrated["band"] and abs(ran["vctrl"] - calibrated["vctrl"]) <= VCTRL_TOLERANCE
+
+
+def measure(corner_name, runs, points, plot_path=None):
+    """rj_ps and each source's share at N = 8 and 15, at the model's calibrated points."""
+    corner_name = corner_of(corner_name)
+    corner = spice.corner(corner_name)
     params = corner["params"]
-    jitter = budget.rj_ps(freq, sources, f0, params["rj_lo_hz"], params["rj_hi_hz"])
-    if plot_path:
-        budget.plot(freq, sources, plot_path,
-                    f"MDLL output phase noise by source, {corner_name}, N = {NMAX}\n"
-                    "estimate from schematic kicks and .noise (noise bench)")
+    started = time.time()
+    figures, totals = {}, {}
+    for n in RATIOS:
+        if n not in points:
+            raise spice.SimulationError(f"the model gave no calibrated point at N = {n}")
+        point = points[n]
+        run = runs[n]
+        if not same_point(run["point"], point):
+            log(f"N = {n}: the model keeps band {point['band']:02d} at {point['vctrl']:.4f} V, "
+                f"not band {run['point']['band']:02d} at {run['point']['vctrl']:.4f} V, so the runs start again")
+            run = transistor_run(corner_name, n, point)
+        folder = run["folder"]
+        control = run_control_noise(folder, point["vctrl"], point["code"])
+        f0 = 1 / run["kicks"]["period"]
+        coefficients = ring_sources(run["kicks"], run["nodes"])
+        clkbuf_sigma = clkbuf_jitter(run["kicks"], run["nodes"])
+        edge_found = edge_budget(run["edge"])
+        freq, sources, parts = combine(corner, point, f0, coefficients, control, run["nodes"]["bias"],
+                                       edge_found, clkbuf_sigma)
+        jitter = budget.rj_ps(freq, sources, f0, params["rj_lo_hz"], params["rj_hi_hz"])
+        totals[n] = jitter["total"]
+        log(f"N = {n}: {jitter['total']:.3f} ps rms, band {point['band']:02d}, PDAC {point['code']}, "
+            f"g {point['g']:.3f}: " + ", ".join(f"{name} {value:.3f}" for name, value in jitter.items()
+                                                 if name != "total"))
+        tag = f"n{n}"
+        figures[f"{tag}_rj_ps"] = jitter["total"]
+        for name, value in jitter.items():
+            if name != "total":
+                figures[f"{tag}_{name}_ps"] = value
+        figures.update({
+            f"{tag}_band": float(point["band"]), f"{tag}_vctrl": point["vctrl"], f"{tag}_kf_per_v": point["kf"],
+            f"{tag}_pdac": float(point["code"]), f"{tag}_g": point["g"], f"{tag}_f0_ghz": f0 / 1e9,
+            f"{tag}_sigma_c_fs": parts["sigma_c"] * 1e15, f"{tag}_sigma_ref_fs": parts["sigma_ref"] * 1e15,
+            f"{tag}_clkbuf_edge_fs": clkbuf_sigma * 1e15,
+            f"{tag}_kick_residual_fs": run["kicks"]["fit"]["residual_s"] * 1e15,
+            f"{tag}_edge_scatter_fs": run["edge"]["scatter_s"] * 1e15,
+            f"{tag}_ring_white_rad2hz": parts["ring_white"], f"{tag}_ring_flicker_rad2hz2": parts["ring_flicker"],
+            f"{tag}_pump_white_a2hz": parts["pump_white"], f"{tag}_bias_white_v2hz": parts["bias_white"],
+            f"{tag}_bias_rg_white_v2hz": parts["bias_rg_white"], f"{tag}_filter_white_v2hz": parts["filter_white"],
+            f"{tag}_l1mhz_dbc": float(budget.spot_dbc(np.interp(1e6, freq, sum(sources.values())))),
+        })
+        if n == max(RATIOS):
+            # Every white FM source gathers in the free-running cycles that a TRIM decision sees.
+            figures["decision_ps"] = budget.decision_jitter(parts["sigma_all"], parts["sigma_ref"], n) * 1e12
+            if plot_path:
+                budget.plot(freq, sources, plot_path,
+                            f"MDLL output phase noise by source, {corner_name}, N = {n}, band {point['band']:02d}\n"
+                            "estimate from .noise and the ISF (kicks), not a noise transient")
+    worst = max(totals, key=totals.get)
+    figures["rj_ps"] = totals[worst]
+    figures["rj_worst_n"] = float(worst)
 
-    # Gamma on the usual scale, q_max = C*V_DD, from h and the node capacitance the kicks show
-    stage = kicks["folded"]["stage"]
-    mux = kicks["folded"]["mux"]
-    charge_stage = supply * np.median([kicks["capacitance"][n] for n in RING_NODES if n not in MUX_NODES])
-    charge_mux = supply * np.median([kicks["capacitance"][n] for n in MUX_NODES])
-    figures = {
-        "rj_ps": jitter["total"],
-        "noise_ring_ps": jitter["ring"],
-        "noise_refpath_ps": jitter["refpath"],
-        "noise_vc_ps": float(np.hypot(jitter["pump"], jitter["bias"])),
-        "noise_vc_pump_ps": jitter["pump"],
-        "noise_vc_bias_ps": jitter["bias"],
-        "noise_clkbuf_ps": jitter["clkbuf"],
-        "noise_sigma_c_fs": parts["sigma_c"] * 1e15,
-        "noise_sigma_ref_fs": parts["sigma_ref"] * 1e15,
-        "noise_sigma_c_all_fs": parts["sigma_all"] * 1e15,
-        "noise_decision_ps": parts["decision"] * 1e12,
-        "noise_clkbuf_edge_fs": clkbuf_sigma * 1e15,
-        "isf_rms": charge_stage * float(np.sqrt(budget.cycle_mean(stage["phases"], stage["h"] ** 2))),
-        "isf_dc": charge_stage * budget.cycle_mean(stage["phases"], stage["h"]),
-        "isf_mux_rms": charge_mux * float(np.sqrt(budget.cycle_mean(mux["phases"], mux["h"] ** 2))),
-        "isf_mux_dc": charge_mux * budget.cycle_mean(mux["phases"], mux["h"]),
-        "noise_node_c_ff": charge_stage / supply * 1e15,
-        "noise_kick_residual_fs": kicks["fit"]["residual_s"] * 1e15,
-        "noise_f0_ghz": f0 / 1e9,
-        "noise_band": float(band),
-        "noise_vctrl": control,
-        "noise_kf_per_v": kf,
-        "noise_ring_white_rad2hz": parts["ring_white"],
-        "noise_ring_flicker_rad2hz2": parts["ring_flicker"],
-        "noise_pump_white_a2hz": parts["pump_white"],
-        "noise_bias_white_v2hz": parts["bias_white"],
-        "noise_l1mhz_dbc": float(budget.spot_dbc(np.interp(1e6, freq, sum(sources.values())))),
-    }
-    # cycle-mean density into one ring node, by device group
-    for group in ("stage", "mux", "bias"):
-        found = [values for (name, node), values in nodes_noise["ring"].items() if name == group]
-        if found:
-            figures[f"noise_{group}_white_a2hz"] = float(np.mean([value[:, 0].mean() for value in found]))
-            figures[f"noise_{group}_flicker_a2"] = float(np.mean([value[:, 1].mean() for value in found]))
-    for node, values in kicks["response"].items():
-        scale = supply * kicks["capacitance"][node]
-        figures[f"isf_{node}_rms"] = scale * values["h_rms"]
-        figures[f"isf_{node}_dc"] = scale * values["h_dc"]
-    figures["noise_cpu_s"] = cpu_seconds() - cpu_started
-    figures["measure_s"] = time.time() - started
+    # the worst N's sources under the names the review reads
+    for name in SOURCES:
+        figures[f"{name}_ps"] = figures[f"n{worst}_{name}_ps"]
+    control = [figures[f"n{worst}_{name}_ps"] for name in ("pump", "filter", "bias", "bias_rg")]
+    figures["vc_ps"] = float(np.sqrt(np.sum(np.square(control))))
+    figures["budget_s"] = time.time() - started
     return figures
 
 
@@ -733,11 +1059,10 @@ if __name__ == "__main__":
     plotting = bool(arguments) and arguments[0] == "plot"
     if plotting:
         arguments.pop(0)
-    corner_name = arguments[0] if arguments else None
+    corner_name = corner_of(arguments[0] if arguments else None)
+    os.environ["SIGNOFF_CORNER"] = corner_name
+    import run as benches
+
+    # The budget needs the same run's calibration, so the whole blocks bench runs.
     target = spice.ROOT / "doc" / "phase_noise.png" if plotting else None
-    result = measure(corner_name, target)
-    print("# random jitter and phase noise are estimates from simulated kick responses and "
-          ".noise densities, not from a noise transient")
-    print("# isf figures are Gamma with q_max = C_node * VDD, C_node from each kick's voltage step")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    sys.exit(benches.main(["run.py", "blocks", corner_name], plot=target))

@@ -18,7 +18,7 @@ import spice  # noqa: E402
 # (ipd, startup and prescale from 7f83341, selgen's control runs added)
 # The pool starts them longest first, so the short ones fill in at the end. The ring and divider
 # benches run two decks at a time of their own.
-BLOCK_MINUTES = {"ring": 6, "noise": 6, "ipd": 6, "selgen": 5, "startup": 3, "divider": 2, "prescale": 2,
+BLOCK_MINUTES = {"ring": 6, "ipd": 6, "selgen": 5, "startup": 3, "divider": 2, "prescale": 2,
                  "cp": 1, "refpath": 1, "pfd": 1}
 BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
 
@@ -75,26 +75,46 @@ def cpu_report(corner, runs, path):
     print(f"# cpu all: {total:.0f} s ({total / 60:.1f} min), table in {path}", file=sys.stderr, flush=True)
 
 
-def blocks(corner, printed):
-    # Run the block benches, then the model on their figures
+def noise_runs(corner, ring_job):
+    """The noise bench's transistor runs, started as soon as the ring bench's band table is in."""
+    figures = ring_job.result()
+    started = time.time()
+    print(f"# noise runs at {corner}", file=sys.stderr, flush=True)
+    runs = importlib.import_module("noise").transistor_runs(corner, figures)
+    print(f"# noise runs done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return runs
+
+
+def blocks(corner, printed, plot=None):
+    # Run the block benches, then the model on their figures, then the noise budget at the
+    # model's calibrated points
     began = time.time()
     collected = {}
     try:
         with contextlib.redirect_stdout(sys.stderr):
-            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-                jobs = [pool.submit(block, name, corner) for name in BLOCK_BENCHES]
-                for job in jobs:
+            with ThreadPoolExecutor(max_workers=WORKERS) as pool, ThreadPoolExecutor(max_workers=1) as side:
+                jobs = {name: pool.submit(block, name, corner) for name in BLOCK_BENCHES}
+                noise_job = side.submit(noise_runs, corner, jobs["ring"])
+                for job in jobs.values():
                     found = job.result()
                     if set(found) & set(collected):
                         raise spice.SimulationError(f"figures {sorted(set(found) & set(collected))} come from two benches")
                     collected.update(found)
+                started = time.time()
+                print(f"# model at {corner}", file=sys.stderr, flush=True)
+                points = {}
+                model = importlib.import_module("behavioural").measure(
+                    corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True), points=points)
+                print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+                runs = noise_job.result()
             started = time.time()
-            print(f"# model at {corner}", file=sys.stderr, flush=True)
-            model = importlib.import_module("behavioural").measure(
-                corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True))
-            print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+            print(f"# noise budget at {corner}", file=sys.stderr, flush=True)
+            found = importlib.import_module("noise").measure(corner, runs, points, plot)
+            noise = {named("noise", key): value for key, value in found.items()}
+            print(f"# noise budget done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
         show(collected, printed)
         show(model, printed)
+        show(noise, printed)
     finally:
         print(f"# blocks ended after {time.time() - began:.0f} s", file=sys.stderr, flush=True)
         cpu_report(corner, spice.RUNS, spice.rundir(corner) / "cpu.csv")
@@ -118,7 +138,7 @@ def ring(corner, printed):
     print(f"# ring done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
 
-def main(argv):
+def main(argv, plot=None):
     if len(argv) < 2 or argv[1] not in ("blocks", "loop", "ring"):
         print("usage: run.py blocks|loop|ring [corner]", file=sys.stderr)
         return 2
@@ -127,7 +147,10 @@ def main(argv):
 
     printed = set()
     try:
-        {"blocks": blocks, "loop": loop, "ring": ring}[argv[1]](corner, printed)
+        if argv[1] == "blocks":
+            blocks(corner, printed, plot)
+        else:
+            {"loop": loop, "ring": ring}[argv[1]](corner, printed)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

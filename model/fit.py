@@ -175,14 +175,8 @@ def trim_steps(figures):
 
 # Everything
 
-def parameters(figures, corner):
-    """Model parameters from the block figures of one corner."""
-    values = {name: _figure(figures, name) for name in REQUIRED}
-    for name in ("ring_mux_delay_ps", "ring_lock_ghz", "pfd_reset_ps", "selgen_div_tff_ps",
-                 "refpath_clkbuf_delay_rise_ps"):
-        _positive(figures, name)
-
-    # Tuning table per band
+def tuning_table(figures):
+    """Three tuning points and the parabola through them for every band the ring figures give."""
     bands = {}
     for band in range(BANDS):
         names = [f"ring_band{band:02d}_{point}_ghz" for point in ("lo", "preset", "hi")]
@@ -196,6 +190,17 @@ def parameters(figures, corner):
         bands[band] = {"points": frequencies, "volts": volts, "curve": quadratic(volts, frequencies)}
     if not bands:
         raise FitError("no band of the ring's tuning table is given")
+    return bands
+
+
+def parameters(figures, corner):
+    """Model parameters from the block figures of one corner."""
+    values = {name: _figure(figures, name) for name in REQUIRED}
+    for name in ("ring_mux_delay_ps", "ring_lock_ghz", "pfd_reset_ps", "selgen_div_tff_ps",
+                 "refpath_clkbuf_delay_rise_ps"):
+        _positive(figures, name)
+
+    bands = tuning_table(figures)
 
     # Filter at the corner's passive spread
     params = corner["params"]

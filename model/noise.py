@@ -288,6 +288,71 @@ def voltage_phase_noise(freq, voltage_noise, kf, f0):
     return (_scalar("kf", kf) * _scalar("f0", f0)) ** 2 * voltage_noise / freq ** 2
 
 
+# Driven edges
+
+def edge_terms(times, h, white, flicker):
+    """Jitter that one device gives a driven edge: white variance (s^2) and flicker (s^2 at 1 Hz).
+
+    h is the edge's shift per unit charge (s/C) injected at each time, white and flicker the
+    device's current density (A^2/Hz, flicker at 1 Hz) at the same times. A white source of
+    one-sided density S gives the edge S/2 * h^2 over the time it acts. A flicker source varies
+    slowly against the edge, so its modulated density adds up in amplitude: the delay's density
+    is (integral of h * sqrt(F))^2 / f.
+    """
+    times = _array("times", times, 2)
+    h = _array("h", h, 2)
+    white = _array("white", white, 2)
+    flicker = _array("flicker", flicker, 2)
+    if not times.shape == h.shape == white.shape == flicker.shape:
+        raise MeasureError("times, h, white and flicker differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must rise strictly")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise MeasureError("noise densities must not be negative")
+    variance = float(np.trapezoid(h ** 2 * white / 2, times))
+    gain = float(np.trapezoid(h * np.sqrt(flicker), times))
+    return variance, gain ** 2
+
+
+def _sampled(name, freq, variance, flicker, f_ref):
+    """Two-sided density of a per-edge timing noise sampled once a REF cycle (s^2 per cycle)."""
+    variance = _scalar(f"{name} variance", variance, positive=False)
+    flicker = _scalar(f"{name} flicker", flicker, positive=False)
+    if variance < 0 or flicker < 0:
+        raise MeasureError(f"{name}: variance and flicker must not be negative")
+    return variance + f_ref * flicker / (2 * freq)
+
+
+def reference_edges(freq, injected, refd, gain, f_ref, f0):
+    """Output S_phi (rad^2/Hz) from the timing noise of the injected edge and of REFD.
+
+    Each is a (white variance per edge in s^2, flicker in s^2 at 1 Hz) pair. The injected edge
+    sets the output for the whole REF cycle. Both edges reach the phase detector (DIV carries the
+    injected edge), and each REF cycle the tracking loop moves the ring's frequency by g times
+    the error, so the frequency follows g/(z - 1 + g) of REFD minus the injected edge and leaves
+    a ramp within the next cycle. The held step and the ramp of the injected edge add coherently:
+    a slow offset of either edge moves the output by half of it.
+    """
+    freq = _frequencies(freq)
+    gain = _scalar("gain", gain)
+    if gain >= 2:
+        raise MeasureError(f"a tracking gain of {gain:g} is unstable")
+    f_ref, f0 = _scalar("f_ref", f_ref), _scalar("f0", f0)
+    if injected is None or refd is None or len(injected) != 2 or len(refd) != 2:
+        raise MeasureError("each edge needs a white variance and a flicker term")
+    period = 1 / f_ref
+    z = np.exp(2j * np.pi * freq * period)
+    response = gain / (z - 1 + gain)
+    s = 2j * np.pi * freq
+    held = (1 - np.exp(-s * period)) / s
+    ramp = (1 - np.exp(-s * period) * (1 + s * period)) / s ** 2 / period
+    through_injected = np.abs(held - response * ramp) ** 2
+    through_refd = np.abs(response * ramp) ** 2
+    density = (through_injected * _sampled("injected", freq, *injected, f_ref)
+               + through_refd * _sampled("refd", freq, *refd, f_ref))
+    return 2 * (2 * np.pi * f0) ** 2 / period * density
+
+
 # Integration
 
 def integrate(freq, density, low, high):

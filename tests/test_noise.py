@@ -1,5 +1,6 @@
 """Random-jitter budget tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -266,11 +267,58 @@ def test_ports_and_pump_levels():
     print("bench: subcircuit ports and the pump's static levels")
     text = ".subckt cp VDD VSS UP UPB DN DNB VBPCP VBNCP\n+ ACQ PRESET VPRE EN VCTRL PDAC3 PDAC0\n"
     assert bench.subckt_ports(text, "cp")[-3:] == ["VCTRL", "PDAC3", "PDAC0"]
-    line = bench.pump_line(text)
+    line = bench.pump_line(text, 8)
     assert line.split()[1:-1] == ["vdd", "0", "high", "low", "high", "low", "vbpcp", "vbncp",
                                   "low", "low", "vpre", "high", "vctrl", "high", "low"]
     with pytest.raises(spice.SimulationError):
         bench.subckt_ports(text, "pfd")
+
+
+def test_pump_line_sets_each_code_bit():
+    print("bench: PDAC pins follow the code, most significant first or last")
+    text = ".subckt cp VDD VSS UP UPB DN DNB VBPCP VBNCP PDAC3 PDAC2 PDAC1 PDAC0 GCALUP GCALDN\n+ ACQ PRESET VPRE EN VCTRL\n"
+    pins = bench.pump_line(text, 6).split()[9:13]
+    assert pins == ["low", "high", "high", "low"]
+    assert bench.pump_line(text, 9).split()[9:13] == ["high", "low", "low", "high"]
+    reordered = text.replace("PDAC3 PDAC2 PDAC1 PDAC0", "PDAC0 PDAC1 PDAC2 PDAC3")
+    assert bench.pump_line(reordered, 6).split()[9:13] == ["low", "high", "high", "low"][::-1]
+    five = text.replace("PDAC3 PDAC2", "PDAC4 PDAC3 PDAC2")
+    assert bench.pump_line(five, 17).split()[9:14] == ["high", "low", "low", "low", "high"]
+    for code in (16, -1, 2.0, True, None):
+        with pytest.raises(spice.SimulationError):
+            bench.pump_line(text, code)
+    with pytest.raises(spice.SimulationError):
+        bench.pump_line(".subckt cp VDD VSS UP\n", 0)
+
+
+def test_probe_cell_brings_out_internal_nets():
+    print("bench: a probe copy of a cell with two internal nets as ports")
+    text = ("* cells\n.subckt inv2 VDD VSS IN\n+ OUT\nNa mid IN VSS VSS nmos_lvt nfin=1\n"
+            "Nb OUT mid VSS VSS nmos_lvt nfin=1\nCw mid VSS 1f\n.ends inv2\n.subckt other A\n.ends\n")
+    cell = bench.probe_cell(text, "inv2", ("mid",))
+    lines = cell.strip().split("\n")
+    assert lines[0] == ".subckt inv2_probe VDD VSS IN OUT mid"
+    assert lines[-1] == ".ends inv2_probe"
+    assert "Nb OUT mid VSS VSS nmos_lvt nfin=1" in lines
+    assert ".subckt other" not in cell
+    with pytest.raises(spice.SimulationError):
+        bench.probe_cell(text, "inv2", ("nowhere",))
+    with pytest.raises(spice.SimulationError):
+        bench.probe_cell(text, "missing", ("mid",))
+
+
+def test_probe_cell_of_the_reference_path_has_every_port():
+    print("bench: the reference path carries every net the edge deck holds")
+    text = (ROOT / "circuits" / "refpath.sp").read_text()
+    cell = bench.probe_cell(text, "refpath", bench.REFPATH_PORTS)
+    ports = cell.split("\n", 1)[0].split()[2:]
+    assert ports[:12] == ["VDD", "VSS", "REFIN", "T5", "T4", "T3", "T2", "T1", "T0", "REFP", "REFN", "REFD"]
+    assert ports[12:] == list(bench.REFPATH_PORTS)
+    deck = (ROOT / "benches" / "noise_edge_circuit.sp").read_text()
+    instance = re.search(r"(?m)^Xrefpath (.*(?:\n\+.*)*)", deck)[1].replace("\n+", " ").split()
+    assert instance[-1] == "refpath_probe"
+    assert len(instance) - 1 == len(ports)
+    assert [net.lower() for net in instance[12:-1]] == [port.lower() for port in bench.REFPATH_PORTS]
 
 
 def test_read_noise_refuses_a_missing_file(tmp_path):
@@ -287,22 +335,6 @@ def test_clkbuf_jitter_against_a_box_response():
     kicks = {"clkbuf": {"offsets": offsets, "h": h}}
     sigma = bench.clkbuf_jitter(kicks, {"clkbuf": np.column_stack([white, np.zeros(41)])})
     assert sigma == pytest.approx(np.sqrt(1e-22 * 1e6 * 40e-12), rel=1e-9)
-
-
-def test_quadratic_lock_on_a_known_parabola():
-    print("bench: lock point and K_f on a known parabola")
-    volts = np.array([0.25, 0.325, 0.40])
-    frequencies = 4e9 + 8e9 * (volts - 0.3) - 6e9 * (volts - 0.3) ** 2
-    target = 4e9 + 8e9 * 0.05 - 6e9 * 0.05 ** 2
-    control, gain = bench.quadratic_lock(target, volts, frequencies)
-    assert control == pytest.approx(0.35, abs=1e-9)
-    assert gain == pytest.approx((8e9 - 12e9 * 0.05) / target, rel=1e-9)
-    with pytest.raises(MeasureError):
-        bench.quadratic_lock(6e9, volts, frequencies)
-    with pytest.raises(MeasureError):
-        bench.quadratic_lock(target, volts, frequencies[::-1])
-    with pytest.raises(MeasureError):
-        bench.quadratic_lock(target, volts[:2], frequencies[:2])
 
 
 def test_feeding_node_picks_the_larger_share_in_either_order():
@@ -359,3 +391,269 @@ def test_differential_edges_of_a_four_stage_sine():
     rises = np.sort(edges[classes == "1rise"])
     assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, PERIOD), rel=1e-6)
     assert rises[0] == pytest.approx(PERIOD / 8, rel=1e-4)
+
+
+# Driven edges
+
+def test_edge_terms_of_a_box_response():
+    print("edge: white and flicker terms of a box-shaped response")
+    times = np.linspace(0, 20e-12, 21)
+    h = np.full(21, 2e15)
+    white = np.full(21, 4e-24)
+    flicker = np.full(21, 9e-20)
+    variance, flicker_part = noise.edge_terms(times, h, white, flicker)
+    assert variance == pytest.approx(4e30 * 2e-24 * 20e-12, rel=1e-9)
+    assert flicker_part == pytest.approx((2e15 * 3e-10 * 20e-12) ** 2, rel=1e-9)
+    doubled = noise.edge_terms(times, 2 * h, white, flicker)
+    assert doubled[0] == pytest.approx(4 * variance, rel=1e-9)
+    assert doubled[1] == pytest.approx(4 * flicker_part, rel=1e-9)
+    # a response of both signs cancels for flicker but not for white noise
+    signed = noise.edge_terms(times, np.where(times < 10e-12, 2e15, -2e15), white, flicker)
+    assert signed[0] == pytest.approx(variance, rel=1e-9)
+    assert signed[1] < 0.05 * flicker_part
+
+
+def test_edge_terms_refuse_bad_input():
+    print("edge: missing, garbled, negative and unordered input")
+    times = np.linspace(0, 20e-12, 5)
+    ones = np.ones(5)
+    with pytest.raises(MeasureError):
+        noise.edge_terms(None, ones, ones, ones)
+    with pytest.raises(MeasureError):
+        noise.edge_terms(times, ones[:4], ones, ones)
+    with pytest.raises(MeasureError):
+        noise.edge_terms(times, ones, -ones, ones)
+    with pytest.raises(MeasureError):
+        noise.edge_terms(times[::-1], ones, ones, ones)
+    with pytest.raises(MeasureError):
+        noise.edge_terms(times, [1, 2, "x", 4, 5], ones, ones)
+
+
+def test_reference_edges_limits():
+    print("reference edges: held above the loop, half of a slow offset below it")
+    f0 = 4.6875e9
+    sigma = 0.2e-12
+    radians = (2 * np.pi * f0) ** 2
+    low = np.array([1e3, 2e3])
+    # a slow offset of either edge moves the output by half of it
+    for injected, refd in (((sigma ** 2, 0.0), (0.0, 0.0)), ((0.0, 0.0), (sigma ** 2, 0.0))):
+        found = noise.reference_edges(low, injected, refd, 0.2, F_REF, f0)
+        held = 2 * sigma ** 2 / F_REF * radians
+        assert found[0] == pytest.approx(held / 4, rel=1e-3)
+    # far above the loop's bandwidth the injected edge is held whole and REFD hardly counts
+    high = np.array([0.3 * F_REF, 0.31 * F_REF])
+    found = noise.reference_edges(high, (sigma ** 2, 0.0), (0.0, 0.0), 0.01, F_REF, f0)
+    held = radians * noise.held_jitter(high, sigma, F_REF)
+    assert found == pytest.approx(held, rel=0.02)
+    refd_only = noise.reference_edges(high, (0.0, 0.0), (sigma ** 2, 0.0), 0.01, F_REF, f0)
+    assert np.all(refd_only < 1e-3 * held)
+    # flicker of either edge: (2 pi f0)^2 F / (4 f) at low offsets
+    flicker = noise.reference_edges(low, (0.0, 1e-26), (0.0, 0.0), 0.2, F_REF, f0)
+    assert flicker == pytest.approx(radians * 1e-26 / (4 * low), rel=1e-3)
+    # a wider loop follows REFD further up
+    narrow = noise.reference_edges([5e6, 6e6], (0.0, 0.0), (sigma ** 2, 0.0), 0.1, F_REF, f0)
+    wide = noise.reference_edges([5e6, 6e6], (0.0, 0.0), (sigma ** 2, 0.0), 0.4, F_REF, f0)
+    assert np.all(wide > narrow)
+    with pytest.raises(MeasureError):
+        noise.reference_edges(low, (-1.0, 0.0), (0.0, 0.0), 0.2, F_REF, f0)
+    with pytest.raises(MeasureError):
+        noise.reference_edges(low, (1.0,), (0.0, 0.0), 0.2, F_REF, f0)
+    with pytest.raises(MeasureError):
+        noise.reference_edges(low, (0.0, 0.0), None, 0.2, F_REF, f0)
+    with pytest.raises(MeasureError):
+        noise.reference_edges(low, (0.0, 0.0), (0.0, 0.0), 2.5, F_REF, f0)
+
+
+def ring_table(corner_name="tt_25c"):
+    """Ring figures of three bands about each lock point, curves made up for the test."""
+    figures = {"ring_lock_band": 10.0}
+    for band in range(8, 13):
+        base = 5.9 - 0.12 * band
+        figures.update({f"ring_band{band:02d}_lo_ghz": base - 0.9, f"ring_band{band:02d}_preset_ghz": base,
+                        f"ring_band{band:02d}_hi_ghz": base + 0.5})
+    for band in range(28, 32):
+        base = 2.9 - 0.03 * (band - 28)
+        figures.update({f"ring_band{band:02d}_lo_ghz": base - 0.6, f"ring_band{band:02d}_preset_ghz": base,
+                        f"ring_band{band:02d}_hi_ghz": base + 0.3})
+    return figures
+
+
+def test_operating_points_follow_band_search():
+    print("bench: lock bands, VCTRL and K_f at N = 8 and 15 from the ring's table")
+    corner = spice.corner("tt_25c")
+    figures = ring_table()
+    points = bench.operating_points(figures, corner)
+    assert set(points) == {8, 15}
+    assert points[15]["band"] == 10
+    curve = np.polyfit([0.2, 0.325, 0.45], [figures[f"ring_band10_{k}_ghz"] * 1e9 for k in ("lo", "preset", "hi")], 2)
+    assert np.polyval(curve, points[15]["vctrl"]) == pytest.approx(15 * F_REF, rel=1e-9)
+    assert points[15]["kf"] == pytest.approx(np.polyval(np.polyder(curve), points[15]["vctrl"]) / (15 * F_REF), rel=1e-9)
+    assert points[8]["band"] in range(28, 32)
+    del figures["ring_band10_hi_ghz"]
+    with pytest.raises(MeasureError):
+        bench.operating_points(figures, corner)
+
+
+def test_same_point_needs_the_band_and_vctrl():
+    print("bench: transistor runs are reused only at the model's band and VCTRL")
+    ran = {"band": 16, "vctrl": 0.3286}
+    assert bench.same_point(ran, {"band": 16, "vctrl": 0.3286 + 0.5e-3})
+    assert not bench.same_point(ran, {"band": 17, "vctrl": 0.3286})
+    assert not bench.same_point(ran, {"band": 16, "vctrl": 0.3286 + 5e-3})
+    assert not bench.same_point(ran, {"band": 16, "vctrl": 0.3286 - 5e-3})
+
+
+def test_edge_schedule_pairs_the_two_paths():
+    print("bench: one net of each path a kicked cycle, unkicked cycles between")
+    nets = bench.SHARED_NODES + bench.INJECTED_NODES + bench.REFD_NODES
+    crossing = {net: 10e-12 * (index + 1) for index, net in enumerate(nets)}
+    width = {net: 4e-12 for net in nets}
+    plan, cycles = bench.edge_schedule(crossing, width)
+    count = len(bench.EDGE_OFFSETS)
+    assert len(plan) == count * (len(bench.SHARED_NODES) + len(bench.INJECTED_NODES))
+    used = [cycle for cycle, _ in plan]
+    assert len(set(used)) == len(used) and max(used) < cycles
+    assert all(cycle % bench.UNKICKED_EVERY for cycle in used)
+    for cycle, group in plan:
+        names = [net for net, _ in group]
+        if names[0] in bench.SHARED_NODES:
+            assert names == [names[0]]
+        else:
+            assert names[0] in bench.INJECTED_NODES and names[1] in bench.REFD_NODES
+    times = sorted(at for _, group in plan for net, at in group if net == "lineb")
+    expected = crossing["lineb"] + 4e-12 * np.array(bench.EDGE_OFFSETS)
+    assert times == pytest.approx(sorted(expected), abs=1e-18)
+
+
+def test_edge_delays_after_each_reference_rise():
+    print("bench: injected and REFD delays measured from the REF rise")
+    time_s = np.linspace(0, 4e-9, 40001)
+    rises = np.array([1e-9, 2e-9, 3e-9])
+    vdd = 0.7
+
+    def step(at, rising):
+        level = np.zeros_like(time_s)
+        for start in at:
+            level += np.clip((time_s - start) / 10e-12 + 0.5, 0, 1) * (1 if rising else -1)
+            level -= np.clip((time_s - start - 0.5e-9) / 10e-12 + 0.5, 0, 1) * (1 if rising else -1)
+        return vdd * (level if rising else 1 + level)
+
+    vectors = {"time": time_s, "v(outp)": step(rises + 30e-12, False), "v(outn)": step(rises + 30e-12, True),
+               "v(refd)": step(rises + np.array([60e-12, 62e-12, 58e-12]), True)}
+    delays = bench.edge_delays(vectors, vdd, rises)
+    assert delays["injected"] == pytest.approx([30e-12] * 3, abs=1e-14)
+    assert delays["refd"] == pytest.approx([60e-12, 62e-12, 58e-12], abs=1e-14)
+    vectors["v(refd)"] = np.zeros_like(time_s)
+    with pytest.raises(spice.SimulationError):
+        bench.edge_delays(vectors, vdd, rises)
+    vectors["v(refd)"] = step(rises[:2] + 60e-12, True)
+    with pytest.raises(spice.SimulationError):
+        bench.edge_delays(vectors, vdd, rises)
+
+
+def test_edge_budget_weighs_each_device_by_its_net():
+    print("bench: edge budget of two devices on nets of unequal response")
+    times = np.linspace(0, 40e-12, 9)
+    response = {"balanceb": {"times": [10e-12, 15e-12, 20e-12], "h": [1e15, 1e15, 1e15], "output": "injected"},
+                "lineb": {"times": [20e-12, 25e-12, 30e-12], "h": [3e15, 3e15, 3e15], "output": "refd"}}
+    sums = [{"n.xrefpath.nbalanceon": (2e-24, 0.0), "n.xrefpath.nlinebn": (2e-24, 0.0)} for _ in times]
+    owner = {"n.xrefpath.nbalanceon": "balanceb", "n.xrefpath.nlinebn": "lineb"}
+    found = bench.edge_budget({"times": times, "response": response, "sums": sums, "owner": owner})
+    injected = found[("refpath", "injected")][0]
+    refd = found[("refpath", "refd")][0]
+    assert refd == pytest.approx(9 * injected, rel=1e-9)
+    swapped = {"n.xrefpath.nbalanceon": "lineb", "n.xrefpath.nlinebn": "balanceb"}
+    again = bench.edge_budget({"times": times, "response": response, "sums": sums, "owner": swapped})
+    assert again[("refpath", "refd")][0] == pytest.approx(refd, rel=1e-9)
+    del owner["n.xrefpath.nlinebn"]
+    with pytest.raises(spice.SimulationError):
+        bench.edge_budget({"times": times, "response": response, "sums": sums, "owner": owner})
+
+
+# Control voltage and bias
+
+def test_control_terms_gate_the_pump_and_refer_the_filter():
+    print("bench: pump noise gated by its duty, filter noise as a voltage on VCTRL")
+    freq = np.array([1e3, 1e4, 1e7, 1e10])
+    pump_flicker = 1e-20 / freq
+    filter_current = 4e-27 * (freq / 1e7) ** 2
+    devices = {"n.xcp.nup": (pump_flicker + 2e-24, pump_flicker),
+               "r.xlpf.r1": (filter_current, np.zeros(4)),
+               "n.xbias.nvi": (np.full(4, 1.0), np.zeros(4))}
+    terms = bench.control_terms((freq, devices), 275e-15, 0.0125)
+    assert terms["pump"][0] == pytest.approx(0.0125 * 2e-24, rel=1e-6)
+    assert terms["pump"][1] == pytest.approx(0.0125 ** 2 * 1e-20, rel=1e-6)
+    omega = 2 * np.pi * 1e7 * 275e-15
+    assert terms["filter"][0] == pytest.approx(4e-27 / omega ** 2, rel=1e-6)
+    assert terms["filter"][1] == 0.0
+    doubled = bench.control_terms((freq, devices), 275e-15, 0.025)
+    assert doubled["pump"][0] == pytest.approx(2 * terms["pump"][0], rel=1e-9)
+    assert doubled["pump"][1] == pytest.approx(4 * terms["pump"][1], rel=1e-9)
+
+
+def test_bias_terms_keep_the_gain_resistor_apart():
+    print("bench: R_G's noise counted on its own, bias devices with their flicker")
+    freq = np.array([1e3, 1e4, 1e7, 1e10])
+    devices = {"n.xbias.nvi": 1e-16 + 1e-12 / freq, "r.xbias.rgain": np.full(4, 3e-17)}
+    terms = bench.bias_terms((freq, devices))
+    assert terms["bias_rg"] == pytest.approx([3e-17, 0.0], abs=1e-30)
+    assert terms["bias"][0] == pytest.approx(1e-16 + 1e-19, rel=1e-9)
+    assert terms["bias"][1] == pytest.approx(1e-12 * (1 - 1e-3), rel=1e-6)
+    with pytest.raises(spice.SimulationError):
+        bench.bias_terms((freq, {"r.xbias.rgain": np.full(4, 3e-17)}))
+
+
+def test_read_noise_keeps_resistors(tmp_path, monkeypatch):
+    print("bench: resistor noise is read beside the transistors'")
+    freq = np.array([1e4, 1e9])
+    vectors = {"frequency": freq, "onoise_spectrum": np.sqrt(np.array([5e-24, 5e-24])),
+               "onoise_n.xbias.nvi": np.sqrt([2e-24, 2e-24]), "onoise_n.xbias.nvi_1overf": np.sqrt([1e-24, 1e-27]),
+               "onoise_n.xbias.nvi_id": np.sqrt([1e-24, 2e-24]),
+               "onoise_r.xbias.rgain": np.sqrt([3e-24, 3e-24]), "onoise_r.xbias.rgain_1overf": np.zeros(2),
+               "onoise_r.xbias.rgain_thermal": np.sqrt([3e-24, 3e-24])}
+    path = tmp_path / "control.raw"
+    path.write_text("")
+    monkeypatch.setattr(spice, "read_raw", lambda _: vectors)
+    _, devices = bench.read_noise(path)
+    assert set(devices) == {"n.xbias.nvi", "r.xbias.rgain"}
+    assert devices["r.xbias.rgain"][0] == pytest.approx([3e-24, 3e-24])
+    vectors["onoise_spectrum"] = np.sqrt(np.array([1e-24, 1e-24]))
+    with pytest.raises(spice.SimulationError):
+        bench.read_noise(path)
+
+
+def test_nodeset_lines_take_the_kick_run_levels():
+    print("bench: start levels for a bias point from the kick run, held nets left out")
+    vectors = {"time": np.array([0.0, 1e-9]), "v(xring.xstage1.headp)": np.array([0.5, 0.7]),
+               "v(vbn)": np.array([0.3, 0.3]), "v(p0)": np.array([0.0, 0.7]),
+               "v(xb4.x_pm_invx2_asap7_75t_r%a)": np.array([0.1, 0.1])}
+    lines = bench.nodeset_lines(vectors, 0.5e-9, ("p0",))
+    assert ".nodeset v(xring.xstage1.headp)=0.60000" in lines
+    assert ".nodeset v(vbn)=0.30000" in lines
+    assert len(lines) == 2
+
+
+def test_model_hands_over_the_kept_band_and_its_code():
+    print("model: calibrated point of each N for the noise budget")
+    import behavioural
+    from model import fit
+
+    figures = ring_table()
+    model = {"bands": fit.tuning_table(figures), "lock_band": 10, "fref": F_REF,
+             "pump": {"up": np.arange(1, 17) * 1e-6, "down": np.arange(1, 17) * 1.1e-6},
+             "pfd_reset": 30e-12, "c1": 250e-15, "c2": 25e-15}
+    kept = {n: behavioural.lock_band(model, n) for n in (8, 15)}
+    cases = {(8, kept[8]): {"code": 3, "g": 0.21}, (15, kept[15]): {"code": 7, "g": 0.19},
+             (15, kept[15] + 1): {"code": 2, "g": 0.5}}
+    points = behavioural.lock_points(model, cases)
+    assert points[15]["band"] == 10 and points[15]["code"] == 7 and points[15]["g"] == 0.19
+    assert points[15]["icp_up"] == pytest.approx(8e-6) and points[15]["icp_down"] == pytest.approx(8.8e-6)
+    assert points[8]["code"] == 3 and points[8]["icp_up"] == pytest.approx(4e-6)
+    expected = bench.operating_points(figures, spice.corner("tt_25c"))
+    for n in (8, 15):
+        assert points[n]["band"] == expected[n]["band"]
+        assert points[n]["vctrl"] == pytest.approx(expected[n]["vctrl"], abs=1e-12)
+        assert points[n]["kf"] == pytest.approx(expected[n]["kf"], rel=1e-12)
+    del cases[(8, kept[8])]
+    with pytest.raises(KeyError):
+        behavioural.lock_points(model, cases)

@@ -735,3 +735,14 @@ minutes against its 60. A bench past its cap on a busier or slower CI machine is
 though it is not confirmed. The blocks bench now runs only the bands about the lock points and no
 sweep that no row or check reads, the loop bench's paused runs keep only their saved vectors, and
 the ring and loop caps are 60 and 90 minutes. The clean-clone run of bd2bc5e then took 28 minutes.
+
+### Noise budget at the calibrated point: the edge deck's noise runs
+
+The new deck that holds the reference path and the mux at bias points of the injected edge
+(benches/noise_edge_nodes.sp) first stopped every noise run with "ac input not found", because the
+source named as the noise input had no AC value. The source holding VBP now carries `ac 1`.
+
+All 105 bias points of that deck were then run in one ngspice call, and ngspice grew towards its
+20 GB data limit and stopped after 117 of the 138 noise runs, because it kept every run's plots
+(about 4,000 device vectors each). Each noise run's plots are now destroyed once written, so every
+run writes noise1, and a run that fails its operating point is retried one bias point at a time.
