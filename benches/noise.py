@@ -61,7 +61,10 @@ EDGE_OFFSETS = (-2.5, -1.5, -0.5, 0.5, 1.5, 3.0)
 # one in UNKICKED_EVERY cycles carries no kick and gives the undisturbed delays
 UNKICKED_EVERY = 6
 EDGE_SPOT_HZ = 1e9
-EDGE_STEP = 3e-12
+EDGE_STEP = 1e-12
+# The reference path's own noise does not depend on N, so it is kicked at N = 15 only, and the
+# mux, whose band and bias follow N, at both.
+MUX_OUTPUTS = ("outp", "outn")
 REFIN = "refin"
 SHARED_NODES = ("refbar",)
 INJECTED_NODES = ("balance1", "balancea", "balanceb", "balancec", "passed", "split", "refp", "refn",
@@ -644,14 +647,17 @@ def edge_delays(vectors, supply, refin_rises):
     return delays
 
 
-def edge_schedule(crossing, width):
+def edge_schedule(crossing, width, full=True):
     """Kick times, the kicked nets, and the cycle of each kick.
 
     Each kicked cycle takes one net of the injected path and one of the REFD path, which do not
     reach each other's output, and the shared input inverter's net takes cycles of its own.
+    Without full, only the mux outputs are kicked.
     """
-    pairs = [(net,) for net in SHARED_NODES]
-    pairs += list(zip(INJECTED_NODES, REFD_NODES))
+    if full:
+        pairs = [(net,) for net in SHARED_NODES] + list(zip(INJECTED_NODES, REFD_NODES))
+    else:
+        pairs = [(net,) for net in MUX_OUTPUTS]
     plan = []
     cycle = 1
     for group in pairs:
@@ -684,8 +690,11 @@ def edge_file(folder, kicks=(), held=None):
     (folder / "edge.spice").write_text("".join(lines))
 
 
-def run_edge(folder, band, kicks, supply):
-    """Jitter of the injected edge and of REFD from the reference path's and the mux's devices."""
+def run_edge(folder, band, kicks, supply, full=True):
+    """Jitter of the injected edge and of REFD from the reference path's and the mux's devices.
+
+    Without full, only the mux outputs are kicked (the mux's share at another N).
+    """
     vectors = kicks["vectors"]
     quiet = (vectors["time"] > kicks["anchor"]) & (vectors["time"] < kicks["anchor"] + kicks["period"])
     bias = {net: f"{vectors[f'v({net})'][quiet].mean():.5f}" for net in ("vbp", "vbn")}
@@ -710,13 +719,20 @@ def run_edge(folder, band, kicks, supply):
         crossing[net], width[net] = at[-1] - rises[-1], span[-1]
 
     # Kick one net of each path a cycle
-    plan, cycles = edge_schedule(crossing, width)
+    plan, cycles = edge_schedule(crossing, width, full)
     first = rises[0]
     kicks_at = [(net, first + cycle * EDGE_PERIOD + at) for cycle, group in plan for net, at in group]
     edge_file(folder, kicks_at)
     log(f"edge run: {len(kicks_at)} kicks over {cycles} REF cycles")
-    _, raw = spice.bench("noise_edge.sp", folder, "edge_kicks", cycles=str(cycles), step=f"{EDGE_STEP:g}",
-                         **bias, **code_bits(band))
+    try:
+        _, raw = spice.bench("noise_edge.sp", folder, "edge_kicks", cycles=str(cycles), step=f"{EDGE_STEP:g}",
+                             **bias, **code_bits(band))
+    except spice.SimulationError as error:
+        if "too small" not in str(error):
+            raise
+        log(f"edge run: time step too small at {EDGE_STEP * 1e12:g} ps, rerun at {EDGE_STEP * 0.5e12:g} ps")
+        _, raw = spice.bench("noise_edge.sp", folder, "edge_kicks", cycles=str(cycles), step=f"{EDGE_STEP / 2:g}",
+                             **bias, **code_bits(band))
     record = spice.read_raw(raw)
     waves.require(record, ["time", "v(outp)", "v(outn)", "v(refd)", f"v({REFIN})"], "edge kick run")
     refin = waves.crossings(record["time"], record[f"v({REFIN})"], supply / 2, "rise")
@@ -962,6 +978,7 @@ def corner_of(corner_name):
 
 def transistor_run(corner_name, n, point):
     """Kick runs and noise runs of the ring and the edges at one N's lock point."""
+    full = n == max(RATIOS)
     corner = spice.corner(corner_name)
     supply = corner["vdd"]
     folder = spice.prepare(spice.workdir(f"noise-n{n}", corner_name), corner_name)
@@ -969,9 +986,10 @@ def transistor_run(corner_name, n, point):
     target = n * corner["params"]["fref_hz"]
     kicks = run_kicks(folder, point["band"], point["vctrl"], target, supply)
     nodes_noise = run_node_noise(folder, point["band"], point["vctrl"], kicks)
-    edge = run_edge(folder, point["band"], kicks, supply)
+    edge = run_edge(folder, point["band"], kicks, supply, full)
     kicks.pop("vectors")
-    return {"folder": folder, "point": dict(point), "kicks": kicks, "nodes": nodes_noise, "edge": edge}
+    return {"folder": folder, "point": dict(point), "kicks": kicks, "nodes": nodes_noise, "edge": edge,
+            "full": full}
 
 
 def transistor_runs(corner_name, figures):
@@ -1010,6 +1028,9 @@ def measure(corner_name, runs, points, plot_path=None):
         coefficients = ring_sources(run["kicks"], run["nodes"])
         clkbuf_sigma = clkbuf_jitter(run["kicks"], run["nodes"])
         edge_found = edge_budget(run["edge"])
+        if not run["full"]:
+            reference = edge_budget(runs[max(RATIOS)]["edge"])
+            edge_found.update({key: value for key, value in reference.items() if key[0] == "refpath"})
         freq, sources, parts = combine(corner, point, f0, coefficients, control, run["nodes"]["bias"],
                                        edge_found, clkbuf_sigma)
         jitter = budget.rj_ps(freq, sources, f0, params["rj_lo_hz"], params["rj_hi_hz"])

@@ -5,16 +5,17 @@
 
 * supplies, and the ring's bias levels at the lock point held by sources
 Vsupply vdd 0 {vdd}
-Vstimulus stimulus 0 {vdd}
 Vbp vbp 0 {vbp} ac 1
 Vbn vbn 0 {vbn}
 
-* reference through a kit inverter, one cycle ahead so the flip-flop copy has been reset
-Vref ref_source 0 pulse({vdd} 0 {start-tref} {edge} {edge} {tref/2-edge} {tref})
-Xrefbuffer 0 stimulus ref_source refin INVx2_ASAP7_75t_R
+* Drive the reference from a source with 15 ps edges, one cycle ahead so the flip-flop copy has
+* been reset. A kit inverter here stopped the 3 ps kick run with "Timestep too small". The 1 Ohm
+* lets the noise runs hold REFIN at its level in the edge.
+Vref ref_source 0 pulse(0 {vdd} {start-tref} {edge} {edge} {tref/2-edge} {tref})
+Rref ref_source refin 1
 
-* Static codes and select levels come from sources: a kit cell carries about fifty parasitic
-* resistors, and fifteen of them on static lines took most of the kick run's time and noise runs.
+* Hold the codes and select levels with sources, because each kit cell's fifty parasitic
+* resistors slowed the kick run and the noise runs by a third.
 * mid trim code
 Vt5 t5 0 {vdd}
 Vt4 t4 0 0

@@ -657,3 +657,15 @@ def test_model_hands_over_the_kept_band_and_its_code():
     del cases[(8, kept[8])]
     with pytest.raises(KeyError):
         behavioural.lock_points(model, cases)
+
+
+def test_edge_schedule_of_the_mux_alone():
+    print("bench: at the other N only the mux outputs are kicked")
+    nets = bench.SHARED_NODES + bench.INJECTED_NODES + bench.REFD_NODES
+    crossing = {net: 10e-12 for net in nets}
+    width = {net: 4e-12 for net in nets}
+    plan, cycles = bench.edge_schedule(crossing, width, full=False)
+    kicked = sorted({net for _, group in plan for net, _ in group})
+    assert kicked == sorted(bench.MUX_OUTPUTS)
+    assert len(plan) == len(bench.MUX_OUTPUTS) * len(bench.EDGE_OFFSETS)
+    assert all(len(group) == 1 for _, group in plan) and max(cycle for cycle, _ in plan) < cycles
