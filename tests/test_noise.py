@@ -669,3 +669,26 @@ def test_edge_schedule_of_the_mux_alone():
     assert kicked == sorted(bench.MUX_OUTPUTS)
     assert len(plan) == len(bench.MUX_OUTPUTS) * len(bench.EDGE_OFFSETS)
     assert all(len(group) == 1 for _, group in plan) and max(cycle for cycle, _ in plan) < cycles
+
+
+def test_combine_names_every_source_and_scales_the_control_paths():
+    print("bench: every source named; VCTRL paths scale with K_f squared, the others do not")
+    corner = spice.corner("tt_25c")
+    freq = np.array([1e3, 1e4, 1e7, 1e10])
+    control = (freq, {"n.xcp.nup": (1e-20 / freq + 2e-24, 1e-20 / freq), "r.xlpf.r1": (4e-27 * (freq / 1e7) ** 2, 0 * freq)})
+    bias = (freq, {"n.xbias.nvi": 1e-16 + 1e-12 / freq, "r.xbias.rgain": np.full(4, 3e-17)})
+    edges = {("refpath", "injected"): (1e-25, 1e-28), ("refpath", "refd"): (1.5e-25, 1e-28),
+             ("mux", "injected"): (3e-27, 0.0)}
+    ring = {"stage": [5e5, 3e8], "mux": [2e5, 1e8]}
+    results = {}
+    for kf in (2.0, 4.0):
+        point = {"g": 0.2, "kf": kf, "c1": 250e-15, "c2": 25e-15, "pfd_reset": 30e-12}
+        _, sources, parts = bench.combine(corner, point, 4.6875e9, ring, control, bias, edges, 16e-15)
+        assert set(sources) == set(bench.SOURCES)
+        results[kf] = sources
+    for name in ("pump", "filter", "bias", "bias_rg"):
+        assert results[4.0][name] == pytest.approx(4 * results[2.0][name], rel=1e-9)
+    for name in ("ring", "mux", "refpath", "clkbuf"):
+        assert results[4.0][name] == pytest.approx(results[2.0][name], rel=1e-9)
+    assert parts["bias_rg_white"] == pytest.approx(3e-17, rel=1e-9)
+    assert np.all(results[2.0]["bias_rg"] > 0)
