@@ -1,8 +1,10 @@
 """Random-jitter bench"""
 
 import os
+import csv
 import re
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -976,6 +978,56 @@ def corner_of(corner_name):
     return corner_name or os.environ.get("SIGNOFF_CORNER", "tt_25c")
 
 
+def commit():
+    """The checked-out commit, or "unknown" outside a git work tree."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                              text=True, timeout=30)
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown"
+
+
+def write_spectra(path, freq, sources, corner_name, n, point):
+    """Output phase noise by source (rad^2/Hz), one row a frequency, for the datasheet's plot."""
+    names = list(sources)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# benches/run.py blocks {corner_name} at {commit()}, N = {n}, band {point['band']:02d}, "
+                     f"PDAC {point['code']}, estimate from .noise and ISF kicks\n")
+        writer = csv.writer(handle)
+        writer.writerow(["freq_hz"] + names)
+        for index, value in enumerate(freq):
+            writer.writerow([f"{value:.6e}"] + [f"{float(sources[name][index]):.6e}" for name in names])
+
+
+def read_spectra(path):
+    """The header line, frequencies and sources of a phase_noise.csv."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# "):
+        raise waves.MeasureError(f"{path} is not a phase-noise table")
+    rows = list(csv.reader(lines[1:]))
+    names = rows[0][1:]
+    if rows[0][0] != "freq_hz" or not names:
+        raise waves.MeasureError(f"{path} has no frequency and source columns")
+    try:
+        values = np.array([[float(cell) for cell in row] for row in rows[1:]])
+    except ValueError:
+        raise waves.MeasureError(f"{path} holds a value that is not a number") from None
+    if values.ndim != 2 or values.shape[1] != len(names) + 1:
+        raise waves.MeasureError(f"{path} has rows of unequal length")
+    return lines[0][2:], values[:, 0], {name: values[:, index + 1] for index, name in enumerate(names)}
+
+
+def plot(corner_name, target):
+    """Draw the phase noise by source of the last blocks run at a corner, at N = 15."""
+    path = spice.rundir(corner_name) / f"noise-n{max(RATIOS)}" / "phase_noise.csv"
+    if not path.exists():
+        raise SystemExit(f"no {path}: run benches/run.py blocks {corner_name} first")
+    header, freq, sources = read_spectra(path)
+    print(f"noise: phase noise from {path}", flush=True)
+    budget.plot(freq, sources, target, f"MDLL output phase noise by source, not a noise transient\n{header}")
+
+
 def transistor_run(corner_name, n, point):
     """Kick runs and noise runs of the ring and the edges at one N's lock point."""
     full = n == max(RATIOS)
@@ -1006,7 +1058,7 @@ def same_point(ran, calibrated):
     return ran["band"] == calibrated["band"] and abs(ran["vctrl"] - calibrated["vctrl"]) <= VCTRL_TOLERANCE
 
 
-def measure(corner_name, runs, points, plot_path=None):
+def measure(corner_name, runs, points):
     """rj_ps and each source's share at N = 8 and 15, at the model's calibrated points."""
     corner_name = corner_of(corner_name)
     corner = spice.corner(corner_name)
@@ -1055,13 +1107,10 @@ def measure(corner_name, runs, points, plot_path=None):
             f"{tag}_bias_rg_white_v2hz": parts["bias_rg_white"], f"{tag}_filter_white_v2hz": parts["filter_white"],
             f"{tag}_l1mhz_dbc": float(budget.spot_dbc(np.interp(1e6, freq, sum(sources.values())))),
         })
+        write_spectra(folder / "phase_noise.csv", freq, sources, corner_name, n, point)
         if n == max(RATIOS):
             # Every white FM source gathers in the free-running cycles that a TRIM decision sees.
             figures["decision_ps"] = budget.decision_jitter(parts["sigma_all"], parts["sigma_ref"], n) * 1e12
-            if plot_path:
-                budget.plot(freq, sources, plot_path,
-                            f"MDLL output phase noise by source, {corner_name}, N = {n}, band {point['band']:02d}\n"
-                            "estimate from .noise and the ISF (kicks), not a noise transient")
     worst = max(totals, key=totals.get)
     figures["rj_ps"] = totals[worst]
     figures["rj_worst_n"] = float(worst)
@@ -1081,9 +1130,12 @@ if __name__ == "__main__":
     if plotting:
         arguments.pop(0)
     corner_name = corner_of(arguments[0] if arguments else None)
+    if plotting:
+        plot(corner_name, spice.ROOT / "doc" / "phase_noise.png")
+        sys.exit(0)
+
+    # The budget needs the same run's calibration, so the whole blocks bench runs.
     os.environ["SIGNOFF_CORNER"] = corner_name
     import run as benches
 
-    # The budget needs the same run's calibration, so the whole blocks bench runs.
-    target = spice.ROOT / "doc" / "phase_noise.png" if plotting else None
-    sys.exit(benches.main(["run.py", "blocks", corner_name], plot=target))
+    sys.exit(benches.main(["run.py", "blocks", corner_name]))

@@ -85,7 +85,7 @@ def noise_runs(corner, ring_job):
     return runs
 
 
-def blocks(corner, printed, plot=None):
+def blocks(corner, printed):
     # Run the block benches, then the model on their figures, then the noise budget at the
     # model's calibrated points
     began = time.time()
@@ -109,7 +109,7 @@ def blocks(corner, printed, plot=None):
                 runs = noise_job.result()
             started = time.time()
             print(f"# noise budget at {corner}", file=sys.stderr, flush=True)
-            found = importlib.import_module("noise").measure(corner, runs, points, plot)
+            found = importlib.import_module("noise").measure(corner, runs, points)
             noise = {named("noise", key): value for key, value in found.items()}
             print(f"# noise budget done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
         show(collected, printed)
@@ -138,7 +138,7 @@ def ring(corner, printed):
     print(f"# ring done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
 
-def main(argv, plot=None):
+def main(argv):
     if len(argv) < 2 or argv[1] not in ("blocks", "loop", "ring"):
         print("usage: run.py blocks|loop|ring [corner]", file=sys.stderr)
         return 2
@@ -147,10 +147,7 @@ def main(argv, plot=None):
 
     printed = set()
     try:
-        if argv[1] == "blocks":
-            blocks(corner, printed, plot)
-        else:
-            {"loop": loop, "ring": ring}[argv[1]](corner, printed)
+        {"blocks": blocks, "loop": loop, "ring": ring}[argv[1]](corner, printed)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -692,3 +692,22 @@ def test_combine_names_every_source_and_scales_the_control_paths():
         assert results[4.0][name] == pytest.approx(results[2.0][name], rel=1e-9)
     assert parts["bias_rg_white"] == pytest.approx(3e-17, rel=1e-9)
     assert np.all(results[2.0]["bias_rg"] > 0)
+
+
+def test_spectra_table_round_trip(tmp_path):
+    print("bench: the phase-noise table reads back as written, a garbled one fails")
+    freq = np.array([1e4, 1e6, 1.5625e8])
+    sources = {"ring": np.array([1e-9, 2e-11, 3e-14]), "pump": np.array([4e-8, 5e-12, 6e-16])}
+    path = tmp_path / "phase_noise.csv"
+    bench.write_spectra(path, freq, sources, "tt_25c", 15, {"band": 10, "code": 1})
+    header, found_freq, found = bench.read_spectra(path)
+    assert header.startswith("benches/run.py blocks tt_25c at ") and "N = 15, band 10, PDAC 1" in header
+    assert found_freq == pytest.approx(freq, rel=1e-6)
+    assert set(found) == {"ring", "pump"}
+    assert found["pump"] == pytest.approx(sources["pump"], rel=1e-6)
+    path.write_text(path.read_text().replace("5.000000e-12", "five"))
+    with pytest.raises(MeasureError):
+        bench.read_spectra(path)
+    path.write_text("freq_hz,ring\n1,2\n")
+    with pytest.raises(MeasureError):
+        bench.read_spectra(path)
