@@ -228,16 +228,14 @@ def node_offsets(vectors, supply, start, period):
     return anchor, offsets
 
 
-def run_kicks(folder, band, control, target, supply):
-    """The kick run: phase shift per kick, ring ISF by node, CLKOUT edge response."""
-
-    # Time the ring at the lock point without kicks
+def probe_ring(folder, band, control, target, supply):
+    """Period, CLKOUT rises and mean VBP and VBN of the ring at the lock point, without kicks."""
     kick_file(folder, [], [], [])
     probe_stop = START_S + 5.5 / target
     _, raw = spice.bench("noise_ring.sp", folder, "probe", seg1=f"{probe_stop:g}",
                          vc1=f"{control:g}", step=f"{STEP:g}", **code_bits(band))
     probe = spice.read_raw(raw)
-    waves.require(probe, ["time", "v(clkout)"], "probe run")
+    waves.require(probe, ["time", "v(clkout)", "v(vbp)", "v(vbn)"], "probe run")
     rises = waves.crossings(probe["time"], probe["v(clkout)"], supply / 2, "rise")
     rises = rises[rises > START_S - 1 / target]
     if rises.size < 4:
@@ -245,6 +243,14 @@ def run_kicks(folder, band, control, target, supply):
     period = float(np.median(np.diff(rises)))
     log(f"probe: band {band:02d} at {control:.4f} V runs at {1e-9 / period:.4f} GHz "
         f"(model {target / 1e9:.4f} GHz)")
+    last = (probe["time"] >= rises[-2]) & (probe["time"] <= rises[-1])
+    bias = {net: float(probe[f"v({net})"][last].mean()) for net in ("vbp", "vbn")}
+    return {"period": period, "rises": rises, "bias": bias}
+
+
+def run_kicks(folder, band, control, probe, supply):
+    """The kick run: phase shift per kick, ring ISF by node, CLKOUT edge response."""
+    period, rises = probe["period"], probe["rises"]
     times, nodes = kick_schedule(period)
 
     # Put CLKOUT kicks at set offsets before a CLKOUT rising edge that falls in the quiet stretch
@@ -692,14 +698,13 @@ def edge_file(folder, kicks=(), held=None):
     (folder / "edge.spice").write_text("".join(lines))
 
 
-def run_edge(folder, band, kicks, supply, full=True):
+def run_edge(folder, band, levels, supply, full=True):
     """Jitter of the injected edge and of REFD from the reference path's and the mux's devices.
 
-    Without full, only the mux outputs are kicked (the mux's share at another N).
+    levels holds the ring's VBP and VBN at the lock point. Without full, only the mux outputs
+    are kicked (the mux's share at another N).
     """
-    vectors = kicks["vectors"]
-    quiet = (vectors["time"] > kicks["anchor"]) & (vectors["time"] < kicks["anchor"] + kicks["period"])
-    bias = {net: f"{vectors[f'v({net})'][quiet].mean():.5f}" for net in ("vbp", "vbn")}
+    bias = {net: f"{levels[net]:.5f}" for net in ("vbp", "vbn")}
     edge_cells(folder)
 
     # Time every net's edge in a run without kicks
@@ -1036,9 +1041,15 @@ def transistor_run(corner_name, n, point):
     folder = spice.prepare(spice.workdir(f"noise-n{n}", corner_name), corner_name)
     log(f"N = {n}: band {point['band']:02d}, VCTRL {point['vctrl']:.4f} V, K_f {point['kf']:.2f} /V")
     target = n * corner["params"]["fref_hz"]
-    kicks = run_kicks(folder, point["band"], point["vctrl"], target, supply)
-    nodes_noise = run_node_noise(folder, point["band"], point["vctrl"], kicks)
-    edge = run_edge(folder, point["band"], kicks, supply, full)
+    probe = probe_ring(folder, point["band"], point["vctrl"], target, supply)
+
+    # Run the edge deck in its own folder beside the ring's kick and noise runs
+    edge_folder = spice.prepare(spice.workdir(f"noise-n{n}-edge", corner_name), corner_name)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        edge_job = side.submit(run_edge, edge_folder, point["band"], probe["bias"], supply, full)
+        kicks = run_kicks(folder, point["band"], point["vctrl"], probe, supply)
+        nodes_noise = run_node_noise(folder, point["band"], point["vctrl"], kicks)
+        edge = edge_job.result()
     kicks.pop("vectors")
     return {"folder": folder, "point": dict(point), "kicks": kicks, "nodes": nodes_noise, "edge": edge,
             "full": full}
