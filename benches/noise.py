@@ -1,9 +1,8 @@
 """Random-jitter bench"""
 
-import os
 import csv
+import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -82,11 +81,6 @@ SOURCES = ("ring", "mux", "refpath", "pump", "filter", "bias", "bias_rg", "clkbu
 
 def log(message):
     print(f"noise: {message}", flush=True)
-
-
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(
-        resource.RUSAGE_CHILDREN).ru_stime
 
 
 # Netlist helpers
