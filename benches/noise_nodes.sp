@@ -69,7 +69,8 @@ Hsum_n1 sum_n1 sum_n0 Vforce_n1 1
 Hsum_n2 sum_n2 sum_n1 Vforce_n2 1
 Hsum_n3 sense_ring sum_n2 Vforce_n3 1
 
-* A 1 TOhm shunt on every node adds 1.6e-32 A^2/Hz, far below the devices, and helps the
-* operating points at ff_m40c. The solver options come with each run (sweeps.spice).
-.options abstol=1e-10 vntol=1e-5 rshunt=1e12
+* A 100 GOhm shunt on every node adds 1.6e-31 A^2/Hz, far below the devices, and helps the
+* operating points: at ff_m40c in band 16 one CLKOUT bias point found none with 1 TOhm from any
+* start. The solver options come with each run (sweeps.spice).
+.options abstol=1e-10 vntol=1e-5 rshunt=1e11
 .end

@@ -746,3 +746,10 @@ All 105 bias points of that deck were then run in one ngspice call, and ngspice 
 20 GB data limit and stopped after 117 of the 138 noise runs, because it kept every run's plots
 (about 4,000 device vectors each). Each noise run's plots are now destroyed once written, so every
 run writes noise1, and a run that fails its operating point is retried one bias point at a time.
+
+At ff_m40c the calibrated points (band 16 at N = 15, band 31 at N = 8) left the ring deck's
+CLKOUT bias point 5 without an operating point from each of its three starts (the kick run's
+levels, gmin stepping, the bias nets' mean levels), and the edge deck's first bias point at N = 8
+ran on in source stepping and a transient operating point for 14 minutes. Both decks found every
+point once the shunt on each node went from 1 TOhm to 100 GOhm, which adds 1.6e-31 A^2/Hz a node
+against device densities near 1e-23 A^2/Hz.
