@@ -1024,7 +1024,9 @@ def plot(corner_name, target):
         raise SystemExit(f"no {path}: run benches/run.py blocks {corner_name} first")
     header, freq, sources = read_spectra(path)
     print(f"noise: phase noise from {path}", flush=True)
-    budget.plot(freq, sources, target, f"MDLL output phase noise by source, not a noise transient\n{header}")
+    run = header.split(", estimate")[0]
+    budget.plot(freq, sources, target,
+                f"Phase noise by source: estimate from .noise and ISF kicks, not a noise transient\n{run}")
 
 
 def transistor_run(corner_name, n, point):
