@@ -117,6 +117,7 @@ def pump_figures(points, grids, code):
     figures = {"cp_icp_up_ua": float(up[code]), "cp_icp_dn_ua": float(down[code]),
                "cp_iacq_ua": float(acquire[code])}
     figures |= {f"cp_icp_code{index:02d}_ua": float(value) for index, value in enumerate((up + down) / 2)}
+    figures |= {f"cp_{name}": value for name, value in cp.level_figures(points, grids, (up + down) / 2).items()}
     return figures
 
 

@@ -125,6 +125,20 @@ def worst_case(widths, window=BANDWIDTH):
     return max(distance, key=distance.get)
 
 
+def tuning(model, n, band):
+    """The band's tuning at N: its local curve about the lock point where K_f was corrected."""
+    entry = model["bands"][band]
+    return entry.get("local", {}).get(n, entry)
+
+
+def case_currents(model, n, band):
+    """I_cp up (A) at every code at the case's lock point, and that VCTRL."""
+    voltage = fit.lock_voltage(tuning(model, n, band)["curve"], equilibrium(model, n), (0.0, 0.7))
+    if voltage is None:
+        raise spice.SimulationError(f"band {band:02d} does not reach N = {n}")
+    return fit.pump_at(model["pump"], voltage)["up"], voltage
+
+
 def pick_code(g, code, currents, target=TARGET_G):
     """The PDAC code whose g, scaled from g read at code, lies nearest the target."""
     scaled = g * np.asarray(currents) / currents[code]
@@ -150,7 +164,7 @@ def equilibrium(model, n):
 def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple=0.0, ripple_hz=2e7,
                outputs=0, trim=0.0, max_step=MAX_STEP):
     """The model deck of one case, its parameters at the end."""
-    entry = model["bands"][band]
+    entry = tuning(model, n, band)
     target = equilibrium(model, n)
     start_voltage = fit.lock_voltage(entry["curve"], target, (0.0, 0.7))
     if start_voltage is None:
@@ -159,7 +173,7 @@ def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple
 
     # Start the ring where the first REF edge finds it at the loop's settled offset
     start = 0.5 - model["mux"] - frequency * (REF_FIRST - model["div_flop"] + model["refd_delay"] + trim)
-    pump = model["pump"]
+    pump = fit.pump_at(model["pump"], start_voltage)
     lo, preset, hi = entry["points"]
     volt_lo, volt_preset, volt_hi = entry["volts"]
     values = {
@@ -171,6 +185,7 @@ def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple
         "clkbuf_delay": model["clkbuf_delay"], "phase_start": start, "outputs": outputs,
         "div_flop": model["div_flop"], "sel_gate": model["sel_gate"], "pfd_reset": model["pfd_reset"],
         "icp_up": pump["up"][code], "icp_dn": pump["down"][code], "iacq": pump["acquire"][code],
+        "pump_leak": fit.pump_charge(model["pump"], code) * model["fref"],
         "c1": model["c1"], "c2": model["c2"], "r1": model["r1"], "ron": model["ron"],
         "stop_time": REF_FIRST + (cycles + 0.3) / model["fref"], "max_step": max_step,
     }
@@ -233,7 +248,7 @@ def calibrate(folder, model, n, band):
     The first reading is taken at PDAC 0. g is lowest there, so the error decays steadily and
     the reading holds even where code 4 would put g near 1 or beyond.
     """
-    currents = model["pump"]["up"]
+    currents, _ = case_currents(model, n, band)
     code = 0
     readings, methods = {}, {}
     for _ in range(3):
@@ -304,8 +319,13 @@ def bandwidth(folder, model, log=print):
             figures[f"model_g_{tag}"] = g
             figures[f"model_bw_{tag}_mhz"] = width * 1e-6
             cases[(n, band)] = {"code": code, "g": g, "bw": width}
-            kf = fit.gain(model["bands"][band]["curve"], voltage)
-            log(f"  N = {n} band {band:02d}: lock {voltage:.3f} V, K_f {kf:.2f} /V, readings "
+            kf = fit.gain(tuning(model, n, band)["curve"], voltage)
+            parabola = fit.gain(model["bands"][band]["curve"], voltage)
+            currents, _ = case_currents(model, n, band)
+            figures[f"model_icp_{tag}_ua"] = float(currents[code]) * 1e6
+            figures[f"model_kf_{tag}_per_v"] = kf
+            log(f"  N = {n} band {band:02d}: lock {voltage:.3f} V, K_f {kf:.2f} /V (parabola {parabola:.2f}), "
+                f"I_cp {currents[code] * 1e6:.2f} uA at PDAC {code} there, readings "
                 + ", ".join(f"PDAC {c} g {value}" for c, value in readings.items())
                 + f"; PDAC {code}, g {g:.3f}, {width * 1e-6:.2f} MHz")
     worst = worst_case({key: case["bw"] for key, case in cases.items()})

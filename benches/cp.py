@@ -10,6 +10,9 @@ import spice
 
 CENTRE = 0.325
 WINDOW_ENDS = (0.20, 0.45)
+# A quartic through these five points follows I_cp(VCTRL) within 0.2 % over the window
+# (ff_m40c), where a parabola through the ends and centre missed by 2 % near 0.25 V.
+TABLE_VOLTS = (0.20, 0.25, 0.325, 0.40, 0.45)
 CODES = 16
 SHUNT_OHM = 1e10
 MATCH_PROBES = ["up", "down", "acq_up", "acq_down"]
@@ -39,8 +42,8 @@ def probe_grid(vectors, probes, vdd, deck, codes=range(CODES)):
     """Probe currents in uA as (code, control point) grids, the shunt's share taken off.
 
     Positive is current delivered into the pump's VCTRL pin from the probe. Each of the codes
-    must appear at the window ends and the centre, read back from the PDAC lines themselves, and
-    the rows of codes not swept stay NaN.
+    must appear at every control voltage of the table, read back from the PDAC lines themselves,
+    and the rows of codes not swept stay NaN.
     """
     needed = ["v(control)"] + [f"v(pdac{bit})" for bit in range(4)] + [f"i(vsense_{name})" for name in probes]
     waveforms.require(vectors, needed, deck)
@@ -52,7 +55,7 @@ def probe_grid(vectors, probes, vdd, deck, codes=range(CODES)):
     control = np.asarray(vectors["v(control)"], dtype=float)
     code = sum((np.asarray(vectors[f"v(pdac{bit})"]) > vdd / 2).astype(int) << bit for bit in range(4))
     points = sorted(set(np.round(control, 4)))
-    for level in (WINDOW_ENDS[0], CENTRE, WINDOW_ENDS[1]):
+    for level in TABLE_VOLTS:
         if not any(abs(point - level) < 1e-4 for point in points):
             raise spice.SimulationError(f"{deck} has no point at {level} V")
     grids = {name: np.full((CODES, len(points)), np.nan) for name in probes}
@@ -67,9 +70,30 @@ def probe_grid(vectors, probes, vdd, deck, codes=range(CODES)):
     return np.array(points), grids
 
 
-def at_centre(points, grid):
-    column = int(np.argmin(np.abs(points - CENTRE)))
+def at_level(points, grid, level):
+    """The grid's column at a swept control voltage."""
+    column = int(np.argmin(np.abs(points - level)))
+    if abs(points[column] - level) > 1e-4:
+        raise spice.SimulationError(f"the sweep has no point at {level} V")
     return grid[:, column]
+
+
+def at_centre(points, grid):
+    return at_level(points, grid, CENTRE)
+
+
+def table_at(points, grids, voltage):
+    """I_cp in uA at each code, up and down averaged, interpolated to a control voltage.
+
+    The lock point of a band lies anywhere in the window, and I_cp follows it through the bias's
+    V-to-I, so the table is read there rather than at the centre.
+    """
+    points = np.asarray(points, dtype=float)
+    voltage = waveforms._number("voltage", voltage)
+    if not points[0] - 1e-4 <= voltage <= points[-1] + 1e-4:
+        raise spice.SimulationError(f"{voltage:.4f} V lies outside the swept {points[0]:.3f} to {points[-1]:.3f} V")
+    mean = (-grids["up"] + grids["down"]) / 2
+    return [float(np.interp(voltage, points, row)) for row in mean]
 
 
 def step_figures(table):
@@ -88,6 +112,7 @@ def match_figures(points, grids):
     table = (at_centre(points, -up) + at_centre(points, down)) / 2
     figures = {f"icp_code{code:02d}_ua": float(value) for code, value in enumerate(table)}
     figures.update(step_figures(table))
+    figures.update(level_figures(points, grids, table))
     acquisition = (at_centre(points, -grids["acq_up"]) + at_centre(points, grids["acq_down"])) / 2
     ratio = acquisition / table
     figures["iacq_icp_ratio"] = float(ratio.min())
@@ -101,6 +126,27 @@ def match_figures(points, grids):
     figures["iacq_mismatch_pct"] = max(mismatch_pct(-grids["acq_up"][code], grids["acq_down"][code])
                                        for code in (0, PULSE_CODE, CODES - 1))
     return figures, table
+
+
+def level_figures(points, grids, table):
+    """I_cp at every code at the table's other control voltages, and its ratio to the centre's.
+
+    The least and largest ratio over the codes are given at the window ends.
+    """
+    figures = {}
+    for level in TABLE_VOLTS:
+        if abs(level - CENTRE) < 1e-9:
+            continue
+        currents = (at_level(points, -grids["up"], level) + at_level(points, grids["down"], level)) / 2
+        if np.any(currents <= 0):
+            raise spice.SimulationError(f"a pump current at {level} V is not positive")
+        label = f"v{round(level * 1000):03d}"
+        figures |= {f"icp_code{code:02d}_{label}_ua": float(value) for code, value in enumerate(currents)}
+        if level in WINDOW_ENDS:
+            ratio = currents / np.asarray(table, dtype=float)
+            figures[f"icp_{label}_ratio_min"] = float(ratio.min())
+            figures[f"icp_{label}_ratio_max"] = float(ratio.max())
+    return figures
 
 
 def gcal_figures(points, grids, table, codes=GCAL_CODES):

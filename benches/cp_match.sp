@@ -51,6 +51,6 @@ Xacq_down vdd 0 low high high low vbpcp vbncp pdac3 pdac2 pdac1 pdac0 low low
 .options rshunt=1e10 noopiter
 
 .save i(vsense_up) i(vsense_down) i(vsense_acq_up) i(vsense_acq_down) v(control) v(pdac3) v(pdac2) v(pdac1) v(pdac0)
-* Sweep VCTRL over the window ends and centre inside, the code outside
-.dc Vcontrol 0.2 0.45 0.125 Vcode 0 15 1
+* Sweep VCTRL across the window in 25 mV steps inside, the code outside
+.dc Vcontrol 0.2 0.45 0.025 Vcode 0 15 1
 .end

@@ -9,11 +9,9 @@
 * Supply
 Vsupply vdd 0 {vdd}
 
-* Bias the pump from unit diodes
-Ibias_n vdd vbncp 5u
-Nbias_n vbncp vbncp 0 0 nmos_rvt nfin=2
-Ibias_p vbpcp 0 5u
-Nbias_p vbpcp vbpcp vdd vdd pmos_rvt nfin=2
+* Bias the pump from the bias block on the loop's own VCTRL, as in the core
+Ireference vdd iref 10u
+Xbias vdd 0 iref vctrl en vbp vbn vbpcp vbncp bias
 
 * Drive the controls through kit cells
 Ven_in en_in 0 {vdd}

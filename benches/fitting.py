@@ -185,9 +185,10 @@ def measure(corner_name, search=None):
         grid = pool.submit(cp.match_grid, corner["name"])
         fast = fitted_band(pool, corner, band, 15, jobs)
         select, mux, grid = select.result(), mux.result(), grid.result()
-    gate, table, mux_band = select["gate"] * 1e-12, cp.table_from(*grid), band
+    gate, mux_band = select["gate"] * 1e-12, band
     if not fast["runs"]:
         raise spice.SimulationError(f"the core's ring does not run in the N = 15 band {band:05b}")
+    table = cp.table_at(*grid, fast["lock_v"])
     if fast["band"] != band:
         print(f"fit: the core reaches N = 15 in band {fast['band']:05b}, not in the search's "
               f"{band:05b}, and keeps it", flush=True)
@@ -198,6 +199,8 @@ def measure(corner_name, search=None):
     flop = float(np.mean(flops))
 
     figures = band_figures(fast)
+    print(f"fit: I_cp at the lock point's {fast['lock_v']:.4f} V, PDAC 0 to 15 (uA): "
+          + " ".join(f"{value:.2f}" for value in table), flush=True)
     print(f"fit: DIV {flop * 1e12:.2f} ps after N3 (core), mux REF path {mux * 1e12:.2f} ps "
           f"(mux deck), select gate {gate * 1e12:.2f} ps (select deck)", flush=True)
     figures.update({"fit_div_flop_ps": flop * 1e12, "fit_mux_ps": mux * 1e12,

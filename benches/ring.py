@@ -39,6 +39,8 @@ STEP_CEILING = {"ff_m40c": 2.25e-12}
 TUNE_VOLTS = (WINDOW[0], PRESET, WINDOW[1])
 CURVE_SEGMENTS = ((2.2e-9, 0.8e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
 LOCK_SEGMENTS = ((1.6e-9, 1.0e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9), (1.4e-9, 0.7e-9))
+# At N = 8 the ring runs near 2.5 GHz, so each window holds three periods rather than 1.7.
+SLOW_LOCK_SEGMENTS = ((2.0e-9, 1.2e-9), (1.9e-9, 1.2e-9), (1.9e-9, 1.2e-9), (1.9e-9, 1.2e-9))
 PROBE_SEGMENTS = ((2.0e-9, 0.8e-9),)
 KF_STEP = 0.025
 KS_STEP = 0.02
@@ -316,15 +318,15 @@ def tune(folders, band, volts, segments, label="tune", start=()):
     return found
 
 
-def lock_point(folders, band, control, supply, name="lock", start=()):
+def lock_point(folders, band, control, supply, name="lock", start=(), segments=LOCK_SEGMENTS):
     """Gain, supply sensitivity, power, pump current and phases at a band's lock voltage."""
     volts = (control, control, control - KF_STEP, control + KF_STEP)
     raw, _ = run_tune(folders, name, LOCK_STEP, start, dvdd=KS_STEP,
-                      **segment_params(LOCK_SEGMENTS, volts), **code_bits(band))
+                      **segment_params(segments, volts), **code_bits(band))
     vectors = spice.read_raw(raw)
     try:
-        nominal, raised, below, above = segment_frequencies(vectors, LOCK_SEGMENTS)
-        start, stop = segment_windows(LOCK_SEGMENTS)[0]
+        nominal, raised, below, above = segment_frequencies(vectors, segments)
+        start, stop = segment_windows(segments)[0]
         time_s = vectors["time"]
         figures = {
             "kf_per_v": (above - below) / (2 * KF_STEP) / nominal,
@@ -576,22 +578,32 @@ def model_figures(corner_name=None):
             raise spice.SimulationError(f"no band reaches {target / 1e9:.4g} GHz inside the window")
         chosen[divide] = band
 
-    # lock run and mux run at N = 15
+    # lock runs at N = 8 and 15, two at once, then the mux run at N = 15
+    # The model takes K_f at each lock point from these runs, because a parabola through the
+    # window's ends and centre misses it by up to 13 %.
+    def locked(divide):
+        band = chosen[divide]
+        try:
+            control, _ = lock_control(targets[divide], TUNE_VOLTS, measured[band])
+        except waves.MeasureError as error:
+            raise spice.SimulationError(f"band {band:05b} for {targets[divide] / 1e9:.4g} GHz: {error}") from None
+        segments = SLOW_LOCK_SEGMENTS if divide == DIVIDES[0] else LOCK_SEGMENTS
+        point = lock_point(folders, band, control, supply, f"lock{divide}", bias_start(folders, control), segments)
+        return control, point, refine(targets[divide], band, control, point)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = dict(zip(DIVIDES, pool.map(locked, DIVIDES)))
     top = DIVIDES[-1]
     band = chosen[top]
-    try:
-        control, _ = lock_control(targets[top], TUNE_VOLTS, measured[band])
-    except waves.MeasureError as error:
-        raise spice.SimulationError(f"band {band:05b} for {targets[top] / 1e9:.4g} GHz: {error}") from None
-    point = lock_point(folders, band, control, supply, f"lock{top}", bias_start(folders, control))
-    curve = refine(targets[top], band, control, point)
+    _, point, curve = runs[top]
     skew, mux_delay = mux_skew(folders, band)
     print(f"ring: {targets[DIVIDES[0]] / 1e9:.4g} GHz in band {chosen[DIVIDES[0]]:05b} "
           f"({time.time() - started:.0f} s)", flush=True)
 
     figures = {"lock_band": float(band), "lock_vctrl": curve["vctrl"], **point,
-               **lock_figures(top, curve, point), f"n{DIVIDES[0]}_band": float(chosen[DIVIDES[0]]),
                "mux_skew_ps": skew, "mux_delay_ps": mux_delay, "bands_measured": float(len(measured))}
+    for divide, (control, found, fitted) in runs.items():
+        figures |= lock_figures(divide, fitted, found) | {f"n{divide}_kf_vctrl": control}
     for index in sorted(measured):
         for key, value in zip(("lo", "preset", "hi"), measured[index]):
             figures[f"band{index:02d}_{key}_ghz"] = value / 1e9

@@ -97,7 +97,7 @@ Ndiode_a1 diode_a_mid diode_a VSS VSS nmos_rvt nfin=76
 Ndiode_a2 diode_a diode_a diode_a_mid VSS nmos_rvt nfin=76
 
 * Multiply by 31/21 on PDAC1
-* 21 plus ten fins, a quarter of the diode's density, sets code 0 near 3.8 uA
+* 21 plus ten fins, a quarter of the diode's density
 Nscale1_a1 scale1_mid diode_a VSS VSS nmos_rvt nfin=21
 Nscale1_a2 diode_b diode_a scale1_mid VSS nmos_rvt nfin=21
 Nscale1_b1 scale1_extra_mid scale1_gate VSS VSS nmos_rvt nfin=10
@@ -131,16 +131,18 @@ Nscale3_pass_p diode_c pdacb3 scale3_gate VDD pmos_rvt nfin=1
 Nscale3_off scale3_gate pdacb3 VSS VSS nmos_rvt nfin=1
 
 * Reference diodes
-* up_ref carries an eighth of I_cp; tail_ref copies it for the NMOS tails
-Nup_ref1 up_ref_mid up_ref VDD VDD pmos_rvt nfin=5
-Nup_ref2 up_ref up_ref up_ref_mid VDD pmos_rvt nfin=5
-Ntail_copy1 tail_copy_mid up_ref VDD VDD pmos_rvt nfin=5
-Ntail_copy2 tail_ref up_ref tail_copy_mid VDD pmos_rvt nfin=5
+* up_ref carries a quarter of I_cp, one reference unit; tail_ref copies it for the NMOS tails
+* Ten fins rather than five halve every current of the pump against the chain, which moves
+* PDAC 0 down to about 3 uA at ff_m40c.
+Nup_ref1 up_ref_mid up_ref VDD VDD pmos_rvt nfin=10
+Nup_ref2 up_ref up_ref up_ref_mid VDD pmos_rvt nfin=10
+Ntail_copy1 tail_copy_mid up_ref VDD VDD pmos_rvt nfin=10
+Ntail_copy2 tail_ref up_ref tail_copy_mid VDD pmos_rvt nfin=10
 Ntail_ref1 tail_ref_mid tail_ref VSS VSS nmos_rvt nfin=5
 Ntail_ref2 tail_ref tail_ref tail_ref_mid VSS nmos_rvt nfin=5
 
 * Mirror the up current
-* I_cp eight times up_ref, 1.5 uA a fin at the top code to keep headroom at 0.45 V.
+* I_cp four times up_ref, about 1 uA a fin at the top code to keep headroom at 0.45 V.
 * I_acq is a tenth of I_cp, because the acquisition loop's worst phase margin over corners
 * and the g window peaks near that ratio with the present R1, C1 and C2.
 Nup_big1 up_big_mid up_big_gate VDD VDD pmos_rvt nfin=40
@@ -175,14 +177,14 @@ Ndown_small_pass_p down_gate smallb down_small_gate VDD pmos_rvt nfin=2
 Ndown_small_off down_small_gate smallb VSS VSS nmos_rvt nfin=2
 
 * Steer the currents
-* low-threshold switches of eight fins, eight times the replica's: at 24 fins the PFD's 2-fin
-* outputs drove 48 fins a line, and the slow edges left 0.15 fC a REF cycle on VCTRL at lock
-* (22 ps of static offset at code 3, tt_25c); eight fins leave 0.017 fC and still pass the top
-* code at the window ends
-Nup_out VCTRL UPB up_common VDD pmos_slvt nfin=8
-Nup_dump dump UP up_common VDD pmos_slvt nfin=8
-Ndown_out VCTRL DN down_common VSS nmos_slvt nfin=8
-Ndown_dump dump DNB down_common VSS nmos_slvt nfin=8
+* low-threshold switches of four fins, four times the replica's, at the current density that
+* eight fins had before the DAC was halved: their charge scales with I_cp, so the static offset
+* (switch charge over I_cp) holds at the low codes. At 24 fins the PFD's 2-fin outputs left
+* 0.15 fC a REF cycle on VCTRL at lock (22 ps of static offset at code 3, tt_25c).
+Nup_out VCTRL UPB up_common VDD pmos_slvt nfin=4
+Nup_dump dump UP up_common VDD pmos_slvt nfin=4
+Ndown_out VCTRL DN down_common VSS nmos_slvt nfin=4
+Ndown_dump dump DNB down_common VSS nmos_slvt nfin=4
 
 * Mirror the calibration currents
 * I_gcal is 11/40 = 0.275 of I_cp, just above the 0.26 that the gain count needs at N = 8,
@@ -200,20 +202,20 @@ Ngcal_down_off gcal_down_gate caldnb VSS VSS nmos_rvt nfin=2
 
 * Steer the calibration currents
 * whole REF periods, so the steering switch sets the charge and the gate enables only
-* move the idle leg; switches scaled from the main ones (0.275 of eight fins)
-Ngcal_up_out VCTRL gcalupb gcal_up_common VDD pmos_slvt nfin=2
-Ngcal_up_dump dump GCALUP gcal_up_common VDD pmos_slvt nfin=2
-Ngcal_down_out VCTRL GCALDN gcal_down_common VSS nmos_slvt nfin=2
-Ngcal_down_dump dump gcaldnb gcal_down_common VSS nmos_slvt nfin=2
+* move the idle leg; one fin, near 0.275 of the main switches' four
+Ngcal_up_out VCTRL gcalupb gcal_up_common VDD pmos_slvt nfin=1
+Ngcal_up_dump dump GCALUP gcal_up_common VDD pmos_slvt nfin=1
+Ngcal_down_out VCTRL GCALDN gcal_down_common VSS nmos_slvt nfin=1
+Ngcal_down_dump dump gcaldnb gcal_down_common VSS nmos_slvt nfin=1
 
 * Replicate the I_cp path
-* an eighth of the big mirrors, switches at the same density, output switches closed
-Nreplica_up1 replica_up_mid up_ref VDD VDD pmos_rvt nfin=5
-Nreplica_up2 replica_up up_ref replica_up_mid VDD pmos_rvt nfin=5
+* a quarter of the big mirrors, switches at the same density, output switches closed
+Nreplica_up1 replica_up_mid up_ref VDD VDD pmos_rvt nfin=10
+Nreplica_up2 replica_up up_ref replica_up_mid VDD pmos_rvt nfin=10
 Nreplica_up_out replica VSS replica_up VDD pmos_slvt nfin=1
 Nreplica_down_out replica VDD replica_down VSS nmos_slvt nfin=1
-Nreplica_down1 replica_down_mid down_gate VSS VSS nmos_rvt nfin=5
-Nreplica_down2 replica_down down_gate replica_down_mid VSS nmos_rvt nfin=5
+Nreplica_down1 replica_down_mid down_gate VSS VSS nmos_rvt nfin=10
+Nreplica_down2 replica_down down_gate replica_down_mid VSS nmos_rvt nfin=10
 
 * Hold the replica at VCTRL
 * one reference unit of tail current a half, low-threshold pairs for input range
@@ -221,14 +223,16 @@ Nreplica_down2 replica_down down_gate replica_down_mid VSS nmos_rvt nfin=5
 * 0.20 to 0.45 V at 0.665 V. The tails follow the code, so the loop's two poles move
 * together and its margin holds from code 0 to code 15. Four-fin loads carry the top code's
 * tail without leaving saturation. The diode side of each half is the + input.
+* The N pair is lvt rather than slvt. At ss_125c, PDAC 0 and 0.45 V the down mirror needs a
+* gate below what an slvt pair's tail allows, and the pump's down current ran 5.4 % high.
 Nmatch_ntail1 match_ntail_mid tail_ref VSS VSS nmos_rvt nfin=5
 Nmatch_ntail2 match_ntail tail_ref match_ntail_mid VSS nmos_rvt nfin=5
-Nmatch_nplus match_nmirror replica match_ntail VSS nmos_slvt nfin=2
-Nmatch_nminus down_gate VCTRL match_ntail VSS nmos_slvt nfin=2
+Nmatch_nplus match_nmirror replica match_ntail VSS nmos_lvt nfin=2
+Nmatch_nminus down_gate VCTRL match_ntail VSS nmos_lvt nfin=2
 Nmatch_nload_diode match_nmirror match_nmirror VDD VDD pmos_rvt nfin=4
 Nmatch_nload down_gate match_nmirror VDD VDD pmos_rvt nfin=4
-Nmatch_ptail1 match_ptail_mid up_ref VDD VDD pmos_rvt nfin=5
-Nmatch_ptail2 match_ptail up_ref match_ptail_mid VDD pmos_rvt nfin=5
+Nmatch_ptail1 match_ptail_mid up_ref VDD VDD pmos_rvt nfin=10
+Nmatch_ptail2 match_ptail up_ref match_ptail_mid VDD pmos_rvt nfin=10
 Nmatch_pplus match_pmirror replica match_ptail VDD pmos_slvt nfin=2
 Nmatch_pminus down_gate VCTRL match_ptail VDD pmos_slvt nfin=2
 Nmatch_pload_diode match_pmirror match_pmirror VSS VSS nmos_rvt nfin=4
@@ -238,10 +242,10 @@ Nmatch_pload down_gate match_pmirror VSS VSS nmos_rvt nfin=4
 Cmatch down_gate VSS {200f*cscale}
 
 * Hold the dump node at VCTRL
-* four reference units of tail current a half, so that it can source or sink I_cp
+* two reference units of tail current a half, so that both halves together can source or sink I_cp
 * Split into N-input and P-input halves as above, connected as a unity-gain follower.
-Ndump_ntail1 dump_ntail_mid tail_ref VSS VSS nmos_rvt nfin=20
-Ndump_ntail2 dump_ntail tail_ref dump_ntail_mid VSS nmos_rvt nfin=20
+Ndump_ntail1 dump_ntail_mid tail_ref VSS VSS nmos_rvt nfin=10
+Ndump_ntail2 dump_ntail tail_ref dump_ntail_mid VSS nmos_rvt nfin=10
 Ndump_nplus dump_nmirror VCTRL dump_ntail VSS nmos_slvt nfin=4
 Ndump_nminus dump dump dump_ntail VSS nmos_slvt nfin=4
 Ndump_nload_diode dump_nmirror dump_nmirror VDD VDD pmos_slvt nfin=4

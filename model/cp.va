@@ -32,6 +32,8 @@ module cp(VDD, VSS, UP, DN, ACQ, PRESET, VPRE, EN, VCTRL);
         preset = level(V(PRESET, VSS), vnominal);
 
         // Push and pull VCTRL, with the acquisition currents while ACQ is high
+        // leak is the transistor pump's net charge a REF cycle at lock times f_ref, spread over
+        // the cycle, so the loop settles with DIV off REFD by as much as the transistor loop.
         I(VSS, VCTRL) <+ on * ((1 - acq) * (iup * up - idn * dn) + acq * (iacq_up * up - iacq_dn * dn));
         I(VSS, VCTRL) <+ leak;
 

@@ -14,6 +14,8 @@ RESET_CODE = 4
 DAC_STEP = 1.2
 WINDOW = (0.20, 0.45)
 POINTS = (0.200, 0.325, 0.450)
+PUMP_LEVEL = re.compile(r"cp_icp_code\d{2}_v(\d{3})_ua")
+PUMP_CHARGE = re.compile(r"cp_q_cycle_code(\d{2})_fc")
 
 REQUIRED = ["ring_ks_per_v", "ring_mux_delay_ps", "ring_lock_ghz", "cp_icp_up_ua", "cp_icp_dn_ua",
             "cp_iacq_ua", "pfd_reset_ps", "selgen_div_tff_ps", "selgen_sel_gate_ps",
@@ -108,6 +110,49 @@ def gain(coefficients, voltage):
     return float(np.polyval(np.polyder(coefficients), voltage) / np.polyval(coefficients, voltage))
 
 
+def local_curve(coefficients, voltage, kf, step=0.025):
+    """A parabola through the band's frequency at voltage with slope K_f there, its curvature kept.
+
+    Returns the points (Hz) and voltages at voltage - step, voltage and voltage + step, and the
+    coefficients, for the model oscillator's three tuning points.
+    """
+    coefficients = np.asarray(coefficients, dtype=float)
+    frequency = float(np.polyval(coefficients, voltage))
+    if not frequency > 0 or not math.isfinite(kf) or kf <= 0:
+        raise FitError(f"no local tuning at {voltage:.4f} V with K_f {kf!r} /V")
+    bend = float(np.polyval(np.polyder(coefficients, 2), voltage)) / 2
+    volts = [voltage - step, voltage, voltage + step]
+    points = [frequency * (1 + kf * (v - voltage)) + bend * (v - voltage) ** 2 for v in volts]
+    return {"points": points, "volts": volts, "curve": quadratic(volts, points)}
+
+
+def kf_ratios(figures, bands):
+    """Measured K_f at each lock run over the band parabola's K_f at the same voltage, by N.
+
+    The ring bench times the lock band 25 mV either side of its lock point at N = 8 and 15. A
+    parabola through 0.200, 0.325 and 0.450 V misses that slope by up to about 13 %, so the ratio
+    is kept to correct every band of the same N.
+    """
+    ratios = {}
+    for n in (8, 15):
+        names = [f"ring_n{n}_band", f"ring_n{n}_kf_per_v", f"ring_n{n}_kf_vctrl"]
+        given = [name for name in names if name in figures]
+        if not given:
+            continue
+        if len(given) < len(names):
+            raise FitError(f"lock run at N = {n} incomplete, missing "
+                           + ", ".join(name for name in names if name not in figures))
+        band = int(_figure(figures, names[0]))
+        if band not in bands:
+            raise FitError(f"the lock run at N = {n} is in band {band:02d}, which has no tuning points")
+        measured = _positive(figures, names[1])
+        parabola = gain(bands[band]["curve"], _figure(figures, names[2]))
+        if not parabola > 0:
+            raise FitError(f"band {band:02d}'s parabola falls at the lock run's VCTRL")
+        ratios[n] = {"band": band, "ratio": measured / parabola, "measured": measured, "parabola": parabola}
+    return ratios
+
+
 # Loop filter
 
 def _value(text):
@@ -132,7 +177,11 @@ def filter_values(corner_params, path=FILTER):
 # Pump DAC
 
 def pump_table(figures):
-    """I_cp up, down and I_acq (A) for every PDAC code, and a note on where they came from."""
+    """I_cp up, down and I_acq (A) for every PDAC code at 0.325 V, their shape in VCTRL, and a note.
+
+    The shape holds each code's current at the other control voltages over its current at the
+    centre, so that pump_at can read the table at a lock point's VCTRL.
+    """
     up = _positive(figures, "cp_icp_up_ua") * 1e-6
     down = _positive(figures, "cp_icp_dn_ua") * 1e-6
     acquire = _positive(figures, "cp_iacq_ua") * 1e-6
@@ -141,20 +190,103 @@ def pump_table(figures):
     if given and len(given) < CODES:
         missing = sorted(set(names) - set(given))
         raise FitError(f"pump DAC figures incomplete, missing {', '.join(missing)}")
+    shape = None
     if given:
         currents = np.array([_positive(figures, name) for name in names]) * 1e-6
         if np.any(np.diff(currents) <= 0):
             raise FitError("pump DAC currents do not rise with the code")
+        shape = pump_shape(figures, currents)
         # The single up, down and I_acq figures come from one code, so keep their ratios to
         # the mean of up and down, and take the currents from the code table.
         scale = currents / ((up + down) / 2)
-        note = "pump: I_cp per PDAC code from the pump bench's code figures"
+        note = "pump: I_cp per PDAC code from the pump bench's code figures, read at each lock point's VCTRL"
     else:
         scale = DAC_STEP ** (np.arange(CODES) - RESET_CODE)
         note = (f"pump: no PDAC figures, so I_cp = {up * 1e6:.2f} uA (up) and {down * 1e6:.2f} uA "
-                f"(down) is taken as code {RESET_CODE} and scaled by {DAC_STEP} a code")
+                f"(down) is taken as code {RESET_CODE} and scaled by {DAC_STEP} a code, "
+                "the same at every VCTRL")
+    charges = pump_charges(figures)
+    if charges:
+        note += (", with a net charge a REF cycle at lock of "
+                 + ", ".join(f"{value * 1e15:.4f} fC (PDAC {code})" for code, value in charges.items()))
+    else:
+        note += ", with no net charge a REF cycle at lock (no pump offset figure)"
     # Up and down keep the measured ratio, and I_acq follows the code.
-    return {"up": up * scale, "down": down * scale, "acquire": acquire * scale, "note": note}
+    return {"up": up * scale, "down": down * scale, "acquire": acquire * scale, "shape": shape,
+            "charges": charges, "note": note}
+
+
+def pump_shape(figures, currents):
+    """Voltages and each code's current over its current at 0.325 V, from cp_icp_codeNN_vMMM_ua.
+
+    Every voltage given must hold all codes, and both window ends must be among them.
+    """
+    found = sorted({int(match[1]) for name in figures if (match := PUMP_LEVEL.fullmatch(name))})
+    volts = [millivolts / 1000 for millivolts in found]
+    if not any(abs(volt - WINDOW[0]) < 1e-9 for volt in volts) or not any(abs(volt - WINDOW[1]) < 1e-9 for volt in volts):
+        raise FitError("pump DAC figures lack the window ends (cp_icp_codeNN_v200_ua and _v450_ua)")
+    columns = []
+    for millivolts in found:
+        wanted = [f"cp_icp_code{code:02d}_v{millivolts:03d}_ua" for code in range(CODES)]
+        missing = [name for name in wanted if name not in figures]
+        if missing:
+            raise FitError(f"pump DAC figures at {millivolts} mV incomplete, missing {', '.join(missing)}")
+        columns.append(np.array([_positive(figures, name) for name in wanted]) * 1e-6 / currents)
+    if not any(abs(volt - POINTS[1]) < 1e-9 for volt in volts):
+        volts.append(POINTS[1])
+        columns.append(np.ones(CODES))
+    order = np.argsort(volts)
+    return {"volts": np.array(volts)[order], "ratio": np.column_stack(columns)[:, order]}
+
+
+def pump_charges(figures):
+    """The pump bench's net charge a REF cycle at lock (C), by PDAC code, from cp_q_cycle_codeNN_fc."""
+    charges = {}
+    for name in figures:
+        found = PUMP_CHARGE.fullmatch(name)
+        if found:
+            code = int(found[1])
+            if not 0 <= code < CODES:
+                raise FitError(f"{name} names a code outside 0 to {CODES - 1}")
+            charges[code] = _figure(figures, name) * 1e-15
+    return dict(sorted(charges.items()))
+
+
+def pump_charge(pump, code):
+    """Net charge a REF cycle (C) at a code, linear in the code between the measured ones.
+
+    Beyond the measured codes the nearest one holds; with none measured the charge is zero.
+    """
+    charges = pump.get("charges") or {}
+    if not charges:
+        return 0.0
+    codes = np.array(list(charges))
+    return float(np.interp(code, codes, np.array(list(charges.values()))))
+
+
+def pump_at(pump, voltage):
+    """The pump table at a control voltage, through each code's points in VCTRL.
+
+    The curve through the points is a polynomial of one degree less than their count, at most 4.
+
+    Up, down and I_acq share a code's shape, since one mirror chain sets all three. Outside the
+    window the table is not known, so a voltage there is refused.
+    """
+    try:
+        voltage = float(voltage)
+    except (TypeError, ValueError):
+        raise FitError(f"the control voltage {voltage!r} is not a number") from None
+    if not WINDOW[0] - 1e-9 <= voltage <= WINDOW[1] + 1e-9:
+        raise FitError(f"{voltage:.4f} V lies outside the pump table's {WINDOW[0]} to {WINDOW[1]} V")
+    shape = pump.get("shape")
+    if shape is None:
+        factor = np.ones(len(pump["up"]))
+    else:
+        degree = min(len(shape["volts"]) - 1, 4)
+        factor = np.array([np.polyval(np.polyfit(shape["volts"], row, degree), voltage) for row in shape["ratio"]])
+        if np.any(factor <= 0):
+            raise FitError(f"the pump table reaches zero current at {voltage:.4f} V")
+    return {name: np.asarray(pump[name]) * factor for name in ("up", "down", "acquire")}
 
 
 # Reference path trim
@@ -213,7 +345,7 @@ def parameters(figures, corner):
     for name in ("divider_div_count_ok", "selgen_sel_div_count_ok"):
         if name in figures and _figure(figures, name) != 1:
             notes.append(f"{name} = {figures[name]:g}: the transistor divider miscounts here, the model's does not")
-    return {
+    model = {
         "bands": bands,
         "ks": values["ring_ks_per_v"],
         "kf_bench": figures.get("ring_kf_per_v"),
@@ -232,6 +364,22 @@ def parameters(figures, corner):
         "fref": float(params["fref_hz"]),
         "notes": notes,
     }
+
+    # Correct K_f at every lock point by the lock runs' ratios
+    ratios = kf_ratios(figures, bands)
+    model["kf_ratio"] = {n: found["ratio"] for n, found in ratios.items()}
+    for n, found in ratios.items():
+        notes.append(f"K_f at N = {n}: the lock run in band {found['band']:02d} gives {found['measured']:.3f} /V "
+                     f"against its parabola's {found['parabola']:.3f} /V, so every band's K_f at its "
+                     f"lock point is scaled by {found['ratio']:.3f}")
+        for band, voltage in lock_bands(model, n).items():
+            entry = bands[band]
+            kf = found["ratio"] * gain(entry["curve"], voltage)
+            entry.setdefault("local", {})[n] = local_curve(entry["curve"], voltage, kf)
+    for n in (8, 15):
+        if n not in ratios:
+            notes.append(f"K_f at N = {n}: no lock run, so each band's parabola gives it")
+    return model
 
 
 def lock_bands(model, n, window=WINDOW):

@@ -28,7 +28,7 @@ Ndiv vdd 0 pf fx inj_en sel selb div divmodel
 Npfd vdd 0 refd div up upb dn dnb pfdmodel
 .model pfdmodel pfd reset={pfd_reset} vnominal={vdd}
 Ncp vdd 0 up dn acq preset vpre cp_en vctrl cpmodel
-.model cpmodel cp iup={icp_up} idn={icp_dn} iacq_up={iacq} iacq_dn={iacq} vnominal={vdd}
+.model cpmodel cp iup={icp_up} idn={icp_dn} iacq_up={iacq} iacq_dn={iacq} leak={pump_leak} vnominal={vdd}
 Nlpf 0 vctrl zero acq lpfmodel
 .model lpfmodel lpf c1={c1} c2={c2} r1={r1} ron={ron} vnominal={vdd}
 

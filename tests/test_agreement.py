@@ -196,9 +196,9 @@ def test_band_figures_refuse_a_short_or_garbled_tuning(frequencies):
 
 def pump_grids():
     """Probe currents in uA as the pump bench reads them: up and acquisition up flow out of VCTRL."""
-    points = np.array([0.2, 0.325, 0.45])
+    points = np.round(np.arange(0.2, 0.4501, 0.025), 3)
     table = 5.0 * 1.2 ** np.arange(16)
-    spread = np.array([0.95, 1.0, 1.05])
+    spread = 1 + 0.4 * (points - 0.325)
     grids = {"up": -1.02 * np.outer(table, spread), "down": 0.98 * np.outer(table, spread),
              "acq_up": -0.1 * np.outer(table, spread), "acq_down": 0.1 * np.outer(table, spread)}
     return points, grids, table

@@ -8,7 +8,9 @@ import measure
 from spice import SimulationError
 
 VDD = 0.7
-POINTS = np.array([0.20, 0.325, 0.45])
+POINTS = np.round(np.arange(0.20, 0.4501, 0.025), 3)
+CENTRE = 5
+HIGH = POINTS.size - 1
 TABLE = 4.0 * 1.2 ** np.arange(16)
 
 
@@ -75,7 +77,7 @@ def test_mismatch_refuses_bad_input(up, down, message):
 def test_probe_grid_takes_off_the_shunt_and_sorts_codes():
     points, grids = cp.probe_grid(match_vectors(), cp.MATCH_PROBES, VDD, "cp_match")
     assert points == pytest.approx(POINTS)
-    assert grids["down"][:, 1] == pytest.approx(TABLE, rel=1e-9)
+    assert grids["down"][:, CENTRE] == pytest.approx(TABLE, rel=1e-9)
     assert grids["up"][5, 0] == pytest.approx(-TABLE[5], rel=1e-9)
 
 
@@ -83,7 +85,7 @@ def test_probe_grid_reads_the_code_from_the_pdac_lines():
     vectors = match_vectors()
     vectors["v(pdac3)"] = VDD - vectors["v(pdac3)"]
     points, grids = cp.probe_grid(vectors, cp.MATCH_PROBES, VDD, "cp_match")
-    assert grids["down"][0, 1] == pytest.approx(TABLE[8], rel=1e-9)
+    assert grids["down"][0, CENTRE] == pytest.approx(TABLE[8], rel=1e-9)
 
 
 def test_probe_grid_refuses_a_missing_probe():
@@ -169,7 +171,7 @@ def test_match_figures_read_the_centre_of_the_window():
 @pytest.mark.parametrize("code, label", [(0, "low"), (8, "mid"), (15, "high")])
 def test_match_figures_take_mismatch_at_each_checked_code(code, label):
     points, grids = cp.probe_grid(match_vectors(), cp.MATCH_PROBES, VDD, "cp_match")
-    grids["down"][code, 2] *= 1.04
+    grids["down"][code, HIGH] *= 1.04
     figures, _ = cp.match_figures(points, grids)
     assert figures[f"mismatch_{label}_pct"] == pytest.approx(100 * 0.04 / 1.02)
     assert figures["mismatch_pct"] == pytest.approx(100 * 0.04 / 1.02)
@@ -244,3 +246,56 @@ def test_pulse_figures_refuse_a_missing_measure():
     del values["q_both"]
     with pytest.raises(measure.MeasureError, match="q_both"):
         cp.pulse_figures(values, 0.325, 0.7)
+
+
+# Table across the window
+
+def test_table_at_interpolates_in_vctrl():
+    print("I_cp rising 2 %/10 mV about 0.325 V, read at 0.31 V")
+    points, grids = cp.probe_grid(match_vectors(slope=2.0, down_scale=0.98), cp.MATCH_PROBES, VDD, "cp_match")
+    found = cp.table_at(points, grids, 0.31)
+    assert found == pytest.approx(TABLE * 0.99 * (1 + 2.0 * (0.31 - 0.325)), rel=1e-9)
+    assert cp.table_at(points, grids, 0.45) == pytest.approx(TABLE * 0.99 * 1.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("voltage", [0.15, 0.5, None, "low"])
+def test_table_at_refuses_a_voltage_off_the_sweep(voltage):
+    points, grids = cp.probe_grid(match_vectors(), cp.MATCH_PROBES, VDD, "cp_match")
+    with pytest.raises((SimulationError, measure.MeasureError)):
+        cp.table_at(points, grids, voltage)
+
+
+def test_level_figures_give_every_code_at_every_table_voltage():
+    points, grids = cp.probe_grid(match_vectors(slope=-1.0), cp.MATCH_PROBES, VDD, "cp_match")
+    figures, table = cp.match_figures(points, grids)
+    assert figures["icp_code07_v200_ua"] == pytest.approx(TABLE[7] * 1.125)
+    assert figures["icp_code07_v450_ua"] == pytest.approx(TABLE[7] * 0.875)
+    assert figures["icp_code15_v250_ua"] == pytest.approx(TABLE[15] * 1.075)
+    assert "icp_code07_v325_ua" not in figures
+    assert figures["icp_v200_ratio_min"] == pytest.approx(1.125)
+    assert figures["icp_v450_ratio_max"] == pytest.approx(0.875)
+
+
+@pytest.mark.parametrize("where, label", [(2, "min"), (13, "max")])
+def test_level_figures_take_the_least_and_largest_ratio(where, label):
+    points, grids = cp.probe_grid(match_vectors(), cp.MATCH_PROBES, VDD, "cp_match")
+    grids["up"][where, 0] *= 0.9 if label == "min" else 1.1
+    grids["down"][where, 0] *= 0.9 if label == "min" else 1.1
+    figures, _ = cp.match_figures(points, grids)
+    assert figures[f"icp_v200_ratio_{label}"] == pytest.approx(0.9 if label == "min" else 1.1)
+    assert figures[f"icp_v200_ratio_{'max' if label == 'min' else 'min'}"] == pytest.approx(1.0)
+
+
+def test_level_figures_refuse_a_current_that_flows_the_wrong_way():
+    points, grids = cp.probe_grid(match_vectors(), cp.MATCH_PROBES, VDD, "cp_match")
+    grids["up"][4, -1] = -grids["up"][4, -1]
+    grids["down"][4, -1] = -grids["down"][4, -1]
+    with pytest.raises(SimulationError, match="0.45"):
+        cp.match_figures(points, grids)
+
+
+def test_probe_grid_refuses_a_sweep_without_an_inner_table_voltage():
+    vectors = match_vectors()
+    vectors["v(control)"] = np.where(np.isclose(vectors["v(control)"], 0.25), 0.2375, vectors["v(control)"])
+    with pytest.raises(SimulationError, match="0.25"):
+        cp.probe_grid(vectors, cp.MATCH_PROBES, VDD, "cp_match")

@@ -1,6 +1,7 @@
 """Behavioural loop model tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -185,8 +186,17 @@ def test_passives_follow_the_corner_scales():
     assert model_parameters["r1"] == pytest.approx(180e3)
 
 
+def dac_figures(base=5.0, levels=None):
+    """PDAC figures at 0.325 V and at the table's other voltages, each level a share of the centre."""
+    levels = levels or {200: 0.5, 250: 0.7, 400: 1.3, 450: 1.45}
+    codes = {f"cp_icp_code{code:02d}_ua": base * 1.2 ** code for code in range(16)}
+    for millivolts, share in levels.items():
+        codes |= {f"cp_icp_code{code:02d}_v{millivolts:03d}_ua": share * base * 1.2 ** code for code in range(16)}
+    return codes
+
+
 def test_pump_dac_figures_are_used_when_given():
-    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** code for code in range(16)}
+    codes = dac_figures()
     model_parameters = fit.parameters(figures(**codes), CORNER)
     assert model_parameters["pump"]["up"][9] == pytest.approx(5e-6 * 1.2 ** 9 * 19.6 / 19.59, rel=1e-9)
     assert model_parameters["pump"]["down"][0] == pytest.approx(5e-6 * 19.58 / 19.59, rel=1e-9)
@@ -194,7 +204,7 @@ def test_pump_dac_figures_are_used_when_given():
 
 
 def test_pump_dac_table_does_not_depend_on_the_code_of_the_single_figures():
-    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** code for code in range(16)}
+    codes = dac_figures()
     at_eight = 5.0 * 1.2 ** 8
     model_parameters = fit.parameters(figures(cp_icp_up_ua=at_eight, cp_icp_dn_ua=at_eight,
                                               cp_iacq_ua=0.1 * at_eight, **codes), CORNER)
@@ -203,12 +213,161 @@ def test_pump_dac_table_does_not_depend_on_the_code_of_the_single_figures():
 
 
 def test_pump_dac_figures_must_be_whole_and_rising():
-    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** code for code in range(15)}
+    codes = dac_figures()
+    del codes["cp_icp_code15_ua"]
     with pytest.raises(fit.FitError, match="code15"):
         fit.parameters(figures(**codes), CORNER)
-    codes = {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** (15 - code) for code in range(16)}
+    codes = dac_figures() | {f"cp_icp_code{code:02d}_ua": 5.0 * 1.2 ** (15 - code) for code in range(16)}
     with pytest.raises(fit.FitError, match="rise"):
         fit.parameters(figures(**codes), CORNER)
+
+
+# Pump table in VCTRL
+
+def test_pump_table_is_read_at_the_lock_voltage():
+    print("a quartic through shares 0.5, 0.7, 1, 1.3 and 1.45 at 0.20, 0.25, 0.325, 0.40 and 0.45 V")
+    pump = fit.parameters(figures(**dac_figures()), CORNER)["pump"]
+    levels = [0.2, 0.25, 0.325, 0.4, 0.45]
+    for volt, share in zip(levels, [0.5, 0.7, 1.0, 1.3, 1.45]):
+        assert fit.pump_at(pump, volt)["up"] == pytest.approx(pump["up"] * share, rel=1e-9)
+    curve = np.polyfit(levels, [0.5, 0.7, 1.0, 1.3, 1.45], 4)
+    found = fit.pump_at(pump, 0.27)
+    assert found["down"][6] == pytest.approx(pump["down"][6] * np.polyval(curve, 0.27), rel=1e-9)
+    assert found["acquire"][12] == pytest.approx(pump["acquire"][12] * np.polyval(curve, 0.27), rel=1e-9)
+
+
+def test_pump_table_follows_each_code_on_its_own():
+    codes = dac_figures()
+    codes["cp_icp_code15_v450_ua"] = 0.9 * codes["cp_icp_code15_ua"]
+    pump = fit.parameters(figures(**codes), CORNER)["pump"]
+    found = fit.pump_at(pump, 0.45)
+    assert found["up"][15] / pump["up"][15] == pytest.approx(0.9)
+    assert found["up"][14] / pump["up"][14] == pytest.approx(1.45)
+
+
+@pytest.mark.parametrize("voltage", [0.15, 0.5, None, "high"])
+def test_pump_table_refuses_a_voltage_outside_the_window(voltage):
+    pump = fit.parameters(figures(**dac_figures()), CORNER)["pump"]
+    with pytest.raises(fit.FitError):
+        fit.pump_at(pump, voltage)
+
+
+@pytest.mark.parametrize("dropped", ["cp_icp_code04_v250_ua", "cp_icp_code00_v450_ua"])
+def test_pump_table_needs_every_code_at_every_voltage(dropped):
+    codes = dac_figures()
+    del codes[dropped]
+    with pytest.raises(fit.FitError, match=dropped[-10:-3] if "v450" in dropped else "250 mV"):
+        fit.parameters(figures(**codes), CORNER)
+
+
+def test_pump_table_needs_both_window_ends():
+    codes = dac_figures(levels={250: 0.7, 400: 1.3, 450: 1.45})
+    with pytest.raises(fit.FitError, match="window ends"):
+        fit.parameters(figures(**codes), CORNER)
+
+
+def test_pump_table_without_codes_is_flat_and_says_so():
+    model_parameters = fit.parameters(figures(), CORNER)
+    pump = model_parameters["pump"]
+    assert fit.pump_at(pump, 0.2)["up"] == pytest.approx(pump["up"])
+    assert "the same at every VCTRL" in model_parameters["notes"][0]
+
+
+# Pump charge at lock
+
+def test_pump_charge_is_linear_in_the_code_between_measured_codes():
+    charges = {"cp_q_cycle_code00_fc": -0.008, "cp_q_cycle_code08_fc": 0.016}
+    pump = fit.parameters(figures(**dac_figures(), **charges), CORNER)["pump"]
+    assert fit.pump_charge(pump, 0) == pytest.approx(-0.008e-15)
+    assert fit.pump_charge(pump, 2) == pytest.approx(-0.002e-15)
+    assert fit.pump_charge(pump, 8) == pytest.approx(0.016e-15)
+    assert fit.pump_charge(pump, 15) == pytest.approx(0.016e-15)
+
+
+def test_pump_charge_is_zero_without_a_figure_and_noted():
+    model_parameters = fit.parameters(figures(**dac_figures()), CORNER)
+    assert fit.pump_charge(model_parameters["pump"], 5) == 0.0
+    assert "no net charge" in model_parameters["notes"][0]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cp_q_cycle_code16_fc": 0.01}, "outside"), ({"cp_q_cycle_code03_fc": float("nan")}, "not finite"),
+    ({"cp_q_cycle_code03_fc": "small"}, "not a number"),
+])
+def test_pump_charge_refuses_garbled_figures(changes, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.parameters(figures(**dac_figures(), **changes), CORNER)
+
+
+def test_the_model_deck_carries_the_charge_as_a_current(tmp_path):
+    charges = {"cp_q_cycle_code00_fc": -0.01, "cp_q_cycle_code15_fc": -0.01}
+    model_parameters = fit.parameters(figures(**dac_figures(), **charges), CORNER) | {"ron": 500.0}
+    deck = model.write_deck(model_parameters, 15, 2, 3, 10)
+    leak = float(re.search(r"\.param pump_leak=(\S+)", deck)[1])
+    assert leak == pytest.approx(-0.01e-15 * FREF)
+    assert "leak={pump_leak}" in deck
+
+
+# K_f at the lock point
+
+def lock_run(n=15, band=2, kf=2.0, vctrl=0.32):
+    return {f"ring_n{n}_band": band, f"ring_n{n}_kf_per_v": kf, f"ring_n{n}_kf_vctrl": vctrl}
+
+
+def test_local_curve_has_the_given_slope_and_the_band_curvature():
+    curve = np.array([-20e9, 20e9, 0.5e9])
+    local = fit.local_curve(curve, 0.3, 1.5)
+    frequency = np.polyval(curve, 0.3)
+    assert np.polyval(local["curve"], 0.3) == pytest.approx(frequency)
+    assert fit.gain(local["curve"], 0.3) == pytest.approx(1.5)
+    assert np.polyder(local["curve"], 2)[0] == pytest.approx(np.polyder(curve, 2)[0])
+    assert local["volts"] == pytest.approx([0.275, 0.3, 0.325])
+
+
+@pytest.mark.parametrize("kf", [0.0, -1.0, float("nan")])
+def test_local_curve_refuses_a_slope_that_is_not_positive(kf):
+    with pytest.raises(fit.FitError):
+        fit.local_curve(np.array([-20e9, 20e9, 0.5e9]), 0.3, kf)
+
+
+def test_lock_run_scales_k_f_of_every_band_of_its_n():
+    base = fit.parameters(figures(), CORNER)
+    parabola = fit.gain(base["bands"][2]["curve"], 0.32)
+    voltage = fit.lock_bands(base, 15)[2]
+    model_parameters = fit.parameters(figures(**lock_run(kf=0.88 * parabola)), CORNER)
+    assert model_parameters["kf_ratio"][15] == pytest.approx(0.88)
+    local = model_parameters["bands"][2]["local"][15]
+    assert fit.gain(local["curve"], voltage) == pytest.approx(0.88 * fit.gain(base["bands"][2]["curve"], voltage))
+    assert model.tuning(model_parameters, 15, 2) is local
+    assert model.tuning(model_parameters, 8, 31) is model_parameters["bands"][31]
+    assert any("no lock run" in note and "N = 8" in note for note in model_parameters["notes"])
+
+
+@pytest.mark.parametrize("ratio", [0.8, 1.1])
+def test_lock_run_ratio_keeps_its_sign_of_error(ratio):
+    base = fit.parameters(figures(), CORNER)
+    parabola = fit.gain(base["bands"][31]["curve"], 0.31)
+    found = fit.parameters(figures(**lock_run(8, 31, ratio * parabola, 0.31)), CORNER)
+    assert found["kf_ratio"][8] == pytest.approx(ratio)
+    assert 15 not in found["kf_ratio"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"ring_n15_kf_vctrl": None}, "incomplete"), ({"ring_n15_band": 7}, "no tuning"),
+    ({"ring_n15_kf_per_v": -1.0}, "positive"), ({"ring_n15_kf_per_v": "steep"}, "not a number"),
+])
+def test_lock_run_figures_must_be_whole_and_sound(changes, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.parameters(figures(**(lock_run() | changes)), CORNER)
+
+
+def test_case_currents_are_read_at_the_case_lock_point():
+    model_parameters = fit.parameters(figures(**dac_figures()), CORNER)
+    currents, voltage = model.case_currents(model_parameters, 15, 2)
+    expected = fit.lock_voltage(model_parameters["bands"][2]["curve"], model.equilibrium(model_parameters, 15),
+                                (0.0, 0.7))
+    assert voltage == pytest.approx(expected)
+    assert currents == pytest.approx(fit.pump_at(model_parameters["pump"], voltage)["up"])
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -311,7 +470,7 @@ def test_worst_case_refuses_missing_bandwidths(widths):
 def test_parameters_note_a_miscounting_divider():
     notes = fit.parameters(figures(divider_div_count_ok=0), CORNER)["notes"]
     assert any("divider_div_count_ok" in note for note in notes)
-    assert len(fit.parameters(figures(divider_div_count_ok=1), CORNER)["notes"]) == 1
+    assert not any("divider" in note for note in fit.parameters(figures(divider_div_count_ok=1), CORNER)["notes"])
 
 
 # Bands judged for the bandwidth
