@@ -15,6 +15,7 @@ import behavioural  # noqa: E402
 import cp  # noqa: E402
 import measure  # noqa: E402
 import pfd  # noqa: E402
+import pump_offset  # noqa: E402
 import refpath  # noqa: E402
 import ring  # noqa: E402
 import selgen  # noqa: E402
@@ -184,6 +185,13 @@ def pump_currents(corner_name, code, log=print, grid=None):
     return figures
 
 
+def pump_charge(corner_name, code, vctrl, log=print):
+    """The pump's net charge a REF cycle at lock, at the code and the lock point's VCTRL."""
+    charge = pump_offset.cycle_charge(corner_name, code, vctrl)
+    log(f"agreement: PDAC {code} at {vctrl:.4f} V leaves {charge * 1e15:.4f} fC a REF cycle at lock")
+    return {f"cp_q_cycle_code{code:02d}_fc": charge * 1e15}
+
+
 def detector_reset(corner_name, log=print):
     entry = spice.corner(corner_name)
     folder = spice.prepare(spice.workdir("agree-pfd", corner_name), corner_name)
@@ -265,8 +273,10 @@ def model_figures(corner_name, band, pump_code, log=print, fitted=None):
 
     # Run the blocks one after another
     figures = {}
+    control = fitted.get("lock_v", pump_offset.CENTRE)
     steps = [("ring", lambda: ring_figures(corner["name"], band, target, log, mux)),
              ("cp", lambda: pump_currents(corner["name"], pump_code, log, grid)),
+             ("cp offset", lambda: pump_charge(corner["name"], pump_code, control, log)),
              ("pfd", lambda: detector_reset(corner["name"], log)),
              ("selgen", lambda: select_delays(corner["name"], log, select)),
              ("refpath", lambda: reference_path(corner["name"], log))]

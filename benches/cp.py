@@ -6,6 +6,7 @@ import time
 import numpy as np
 
 import measure as waveforms
+import pump_offset
 import spice
 
 CENTRE = 0.325
@@ -205,11 +206,17 @@ def table_from(points, grids):
 
 
 def measure(corner_name):
-    """The DC table of every code, as the model reads it."""
+    """The DC table of every code and the net charge a REF cycle at lock, as the model reads them."""
     started = time.time()
     points, grids = match_grid(corner_name)
     try:
-        figures, _ = match_figures(points, grids)
+        figures, table = match_figures(points, grids)
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"cp at {corner_name}: {error}") from error
+
+    # Run the PFD and pump at lock with the bias block
+    try:
+        figures |= pump_offset.measure(corner_name, table)
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"cp at {corner_name}: {error}") from error
     log(f"{corner_name}: done in {time.time() - started:.0f} s")
@@ -217,7 +224,7 @@ def measure(corner_name):
 
 
 def full(corner_name):
-    """The DC table, the calibration currents and the pulse transient."""
+    """The DC table, the calibration currents, the pulse transient and the net charge at lock."""
     started = time.time()
     log(f"{corner_name}: static sweeps, then the pulse transient at code {PULSE_CODE}")
 
@@ -233,6 +240,7 @@ def full(corner_name):
         figures, table = match_figures(points, grids)
         figures.update(gcal_figures(gcal_points, gcal_grids, table))
         figures.update(pulse_figures(spice.measures(text), CENTRE, spice.corner(corner_name)["vdd"]))
+        figures.update(pump_offset.measure(corner_name, table))
     except waveforms.MeasureError as error:
         raise spice.SimulationError(f"cp at {corner_name}: {error}") from error
     log(f"{corner_name}: done in {time.time() - started:.0f} s")

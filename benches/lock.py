@@ -434,7 +434,11 @@ def measure(corner_name=None, with_model=True, log=print):
                         "vctrl_err_pct": compared["vctrl_err_pct"],
                         "div_err_pct": compared["div_err_pct"],
                         "g_model": float(side["step"]["g"]),
+                        "model_pre_error_ps": float(side["step"]["pre_error_s"]) * 1e12,
                         "model_minutes": side["minutes"]})
+        log(f"loop: settled DIV - REFD {figures['model_pre_error_ps']:+.2f} ps in the model, "
+            f"{figures['settle_error_ps']:+.2f} ps in the settling run, "
+            f"{figures['transistor_pre_error_ps']:+.2f} ps in the transistor run")
     figures["minutes"] = (time.time() - started) / 60
     return figures
 

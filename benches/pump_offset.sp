@@ -4,7 +4,7 @@
 
 .param vpre=0.325 vstart=0.45 edge=10p acq=0
 .param pdac3=1 pdac2=0 pdac1=0 pdac0=0
-.param tpreset=2n tfirst=4n period={1/fref_hz} divhigh=0.5n cycles=20 judged=6
+.param tpreset=2n tfirst=4n period={1/fref_hz} divhigh=0.5n cycles=20 judged=6 tstep=0.5p
 
 * Supply
 Vsupply vdd 0 {vdd}
@@ -69,5 +69,5 @@ Xfilter vdd 0 vctrl acq lpf
 .meas tran vctrl_end find v(vctrl) at={tend}
 .save v(vctrl) i(vsense) v(up) v(dn)
 * Start from 0 V, because ff_m40c finds no operating point with the PFD's inverters in the deck
-.tran 0.5p {tend} uic
+.tran {tstep} {tend} uic
 .end

@@ -253,15 +253,23 @@ def pump_charges(figures):
 
 
 def pump_charge(pump, code):
-    """Net charge a REF cycle (C) at a code, linear in the code between the measured ones.
+    """Net charge a REF cycle (C) at a code, on a straight line in I_cp through the measured codes.
 
-    Beyond the measured codes the nearest one holds; with none measured the charge is zero.
+    The switches leave a fixed charge and the PFD's unequal UP and DN widths one in proportion to
+    I_cp, so two codes fix the line. One measured code gives its charge at every code, and none
+    gives zero.
     """
     charges = pump.get("charges") or {}
     if not charges:
         return 0.0
-    codes = np.array(list(charges))
-    return float(np.interp(code, codes, np.array(list(charges.values()))))
+    if code in charges:
+        return float(charges[code])
+    if len(charges) == 1:
+        return float(next(iter(charges.values())))
+    currents = (np.asarray(pump["up"]) + np.asarray(pump["down"])) / 2
+    codes = list(charges)
+    line = np.polyfit(currents[codes], [charges[measured] for measured in codes], 1)
+    return float(np.polyval(line, currents[code]))
 
 
 def pump_at(pump, voltage):

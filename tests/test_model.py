@@ -275,13 +275,22 @@ def test_pump_table_without_codes_is_flat_and_says_so():
 
 # Pump charge at lock
 
-def test_pump_charge_is_linear_in_the_code_between_measured_codes():
+def test_pump_charge_lies_on_a_line_in_i_cp_through_the_measured_codes():
+    print("-0.008 fC at 5 uA and 0.016 fC at 21.5 uA: 0.0016 fC a uA")
     charges = {"cp_q_cycle_code00_fc": -0.008, "cp_q_cycle_code08_fc": 0.016}
     pump = fit.parameters(figures(**dac_figures(), **charges), CORNER)["pump"]
+    currents = 5.0 * 1.2 ** np.arange(16)
+    slope = 0.024 / (currents[8] - currents[0])
     assert fit.pump_charge(pump, 0) == pytest.approx(-0.008e-15)
-    assert fit.pump_charge(pump, 2) == pytest.approx(-0.002e-15)
     assert fit.pump_charge(pump, 8) == pytest.approx(0.016e-15)
-    assert fit.pump_charge(pump, 15) == pytest.approx(0.016e-15)
+    assert fit.pump_charge(pump, 3) == pytest.approx((-0.008 + slope * (currents[3] - 5.0)) * 1e-15, rel=1e-6)
+    assert fit.pump_charge(pump, 15) == pytest.approx((-0.008 + slope * (currents[15] - 5.0)) * 1e-15, rel=1e-6)
+
+
+def test_one_measured_charge_holds_at_every_code():
+    pump = fit.parameters(figures(**dac_figures(), cp_q_cycle_code04_fc=0.01), CORNER)["pump"]
+    assert fit.pump_charge(pump, 4) == pytest.approx(0.01e-15)
+    assert fit.pump_charge(pump, 11) == pytest.approx(0.01e-15)
 
 
 def test_pump_charge_is_zero_without_a_figure_and_noted():
