@@ -77,7 +77,18 @@ def cycle_charge(corner_name, code, vctrl=CENTRE):
     vdd = spice.corner(corner_name)["vdd"]
     folder = spice.prepare(spice.workdir(f"pump-offset-{code:02d}", corner_name), corner_name)
     codes = " ".join("high" if code >> bit & 1 else "low" for bit in (3, 2, 1, 0))
-    text, _ = spice.run(REST_PROBE.format(vctrl=f"{vctrl:.6f}", codes=codes), folder, "rest", minutes=5)
+    probe = REST_PROBE.format(vctrl=f"{vctrl:.6f}", codes=codes)
+    try:
+        text, _ = spice.run(probe, folder, "rest", minutes=5)
+    except spice.SimulationError as error:
+        if "Transient op failed" not in str(error):
+            raise
+
+        # Shunt every node by 10 GOhm and try once more
+        # At ff_m40c Newton finds no operating point of the pump without the shunts.
+        log(f"{corner_name} code {code}: no operating point at rest, running again with 10 GOhm shunts")
+        probe = probe.replace(".options itl1=1000", ".options itl1=1000 abstol=1e-10 vntol=1e-5 rshunt=1e10")
+        text, _ = spice.run(probe, folder, "rest-shunted", minutes=5)
     bits = {f"pdac{bit}": code >> bit & 1 for bit in range(4)}
     text, _ = spice.bench("pump_offset.sp", folder, lines=rest_lines(text, code, vdd), cycles=CYCLES,
                           judged=JUDGED, vpre=f"{vctrl:.6f}", vstart=f"{vctrl:.6f}", tpreset=TPRESET,

@@ -15,11 +15,12 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 # Block benches and their wall minutes, the most of the three corners in the runs of dfb9d4a
-# (ipd, startup and prescale from 7f83341, selgen's control runs added)
+# (ipd, startup and prescale from 7f83341, selgen's control runs added, cp with its two net-charge
+# runs at lock from 8c4c389)
 # The pool starts them longest first, so the short ones fill in at the end. The ring and divider
 # benches run two decks at a time of their own.
 BLOCK_MINUTES = {"ring": 6, "noise": 6, "ipd": 6, "selgen": 5, "startup": 3, "divider": 2, "prescale": 2,
-                 "cp": 1, "refpath": 1, "pfd": 1}
+                 "cp": 5, "refpath": 1, "pfd": 1}
 BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
 
 # The ring bench's own entry tunes every band for the range rows, while the model needs only

@@ -177,6 +177,23 @@ four at ff_m40c (PDAC 0, 0.27 mV at the start). The loop takes this up as a star
 is not at risk, but the first REF cycles after CP_EN rises are not tracking cycles yet. This is
 open.
 
+### Pump: down current high at the halved DAC's lowest code
+
+With every pump current halved (PDAC 0 at 2.8 uA), the down current ran 5.4 % above the up current
+at ss_125c, PDAC 0 and VCTRL = 0.45 V (pump bench, 25 mV sweep). The replica sat 78 mV below VCTRL.
+The down mirror at half its former density needs a gate near 0.24 V there, which is as low as the
+slvt N pair of the matching amplifier can pull down_gate with its tail below it. The N pair is now
+lvt and both amplifier tails carry a quarter of I_cp, which gives 1.9 % at ss_125c, 0.46 % at
+tt_25c and 0.31 % at ff_m40c (2.97, 0.88 and 0.33 % before the DAC was halved).
+
+### Pump bench: net charge at lock from a cold start
+
+The net-charge deck started from 0 V with ideal bias sources and took 20 REF cycles, 400 s of CPU a
+code at tt_25c, because the pump's matching loop needs about 12 cycles to settle from a cold start.
+A 5 ps step limit read the charge 56 % high. The deck now starts the pump and bias from their
+operating point at the same VCTRL, runs 10 cycles at a 1 ps limit and judges the last 4, within
+4 % of the long run (about 110 s at tt_25c).
+
 ## Divider and select generator
 
 ### Select generator: SEL gate with a series pull-up
