@@ -156,23 +156,32 @@ def compile_models(folder):
             raise spice.SimulationError(f"openvaf failed on {name}.va: {done.stdout}{done.stderr}")
 
 
-def equilibrium(model, n):
-    """Ring frequency that puts DIV on REFD when the REF edge replaces the ring's edge."""
-    return n / (1 / model["fref"] + model["refd_delay"] - model["div_flop"])
+def equilibrium(model, n, offset=0.0):
+    """Ring frequency that puts DIV offset (s) after REFD when the REF edge replaces the ring's edge."""
+    return n / (1 / model["fref"] + model["refd_delay"] - model["div_flop"] + offset)
+
+
+def static_offset(model, n, band, code):
+    """DIV - REFD (s) at which the pump's UP and DN take back its net charge a REF cycle."""
+    currents, _ = case_currents(model, n, band)
+    return -fit.pump_charge(model["pump"], code) / currents[code]
 
 
 def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple=0.0, ripple_hz=2e7,
                outputs=0, trim=0.0, max_step=MAX_STEP):
     """The model deck of one case, its parameters at the end."""
     entry = tuning(model, n, band)
-    target = equilibrium(model, n)
+    offset = static_offset(model, n, band, code)
+    target = equilibrium(model, n, offset)
     start_voltage = fit.lock_voltage(entry["curve"], target, (0.0, 0.7))
     if start_voltage is None:
         raise spice.SimulationError(f"band {band:02d} does not reach {target * 1e-9:.4f} GHz")
     frequency = float(np.polyval(entry["curve"], start_voltage))
 
     # Start the ring where the first REF edge finds it at the loop's settled offset
-    start = 0.5 - model["mux"] - frequency * (REF_FIRST - model["div_flop"] + model["refd_delay"] + trim)
+    # The pump's net charge a cycle moves that offset by 6 ps at ff_m40c, PDAC 0, which the loop
+    # would otherwise still be taking up when the gain step comes.
+    start = 0.5 - model["mux"] - frequency * (REF_FIRST - model["div_flop"] + model["refd_delay"] + trim + offset)
     pump = fit.pump_at(model["pump"], start_voltage)
     lo, preset, hi = entry["points"]
     volt_lo, volt_preset, volt_hi = entry["volts"]
