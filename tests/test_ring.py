@@ -657,3 +657,10 @@ def test_neighbours_stop_at_the_ends():
     assert ring.neighbours(0) == {1}
     assert ring.neighbours(31) == {30}
     assert ring.neighbours(10) == {9, 11}
+
+
+def test_slow_lock_windows_hold_three_periods_at_n_8():
+    print("each window of the N = 8 lock run against three periods of 2.5 GHz")
+    windows = ring.segment_windows(ring.SLOW_LOCK_SEGMENTS)
+    assert len(windows) == len(ring.LOCK_SEGMENTS)
+    assert all(stop - start >= 3 / 2.5e9 - 1e-15 for start, stop in windows)
