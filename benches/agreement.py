@@ -15,6 +15,7 @@ import behavioural  # noqa: E402
 import cp  # noqa: E402
 import measure  # noqa: E402
 import pfd  # noqa: E402
+import pump_offset  # noqa: E402
 import refpath  # noqa: E402
 import ring  # noqa: E402
 import selgen  # noqa: E402
@@ -117,6 +118,7 @@ def pump_figures(points, grids, code):
     figures = {"cp_icp_up_ua": float(up[code]), "cp_icp_dn_ua": float(down[code]),
                "cp_iacq_ua": float(acquire[code])}
     figures |= {f"cp_icp_code{index:02d}_ua": float(value) for index, value in enumerate((up + down) / 2)}
+    figures |= {f"cp_{name}": value for name, value in cp.level_figures(points, grids, (up + down) / 2).items()}
     return figures
 
 
@@ -181,6 +183,13 @@ def pump_currents(corner_name, code, log=print, grid=None):
     log(f"agreement: PDAC {code}, I_cp up {figures['cp_icp_up_ua']:.2f} uA, down "
         f"{figures['cp_icp_dn_ua']:.2f} uA, I_acq {figures['cp_iacq_ua']:.2f} uA")
     return figures
+
+
+def pump_charge(corner_name, code, vctrl, log=print):
+    """The pump's net charge a REF cycle at lock, at the code and the lock point's VCTRL."""
+    charge = pump_offset.cycle_charge(corner_name, code, vctrl)
+    log(f"agreement: PDAC {code} at {vctrl:.4f} V leaves {charge * 1e15:.4f} fC a REF cycle at lock")
+    return {f"cp_q_cycle_code{code:02d}_fc": charge * 1e15}
 
 
 def detector_reset(corner_name, log=print):
@@ -264,8 +273,10 @@ def model_figures(corner_name, band, pump_code, log=print, fitted=None):
 
     # Run the blocks one after another
     figures = {}
+    control = fitted.get("lock_v", pump_offset.CENTRE)
     steps = [("ring", lambda: ring_figures(corner["name"], band, target, log, mux)),
              ("cp", lambda: pump_currents(corner["name"], pump_code, log, grid)),
+             ("cp offset", lambda: pump_charge(corner["name"], pump_code, control, log)),
              ("pfd", lambda: detector_reset(corner["name"], log)),
              ("selgen", lambda: select_delays(corner["name"], log, select)),
              ("refpath", lambda: reference_path(corner["name"], log))]

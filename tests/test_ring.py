@@ -788,3 +788,10 @@ def test_saved_table_fails_without_a_ring_run(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "saved_tables", lambda corner_name: [tmp_path / "none.csv"])
     with pytest.raises(spice.SimulationError, match="no ring bench run at ss_125c"):
         ring.saved_table("ss_125c")
+
+
+def test_slow_lock_windows_hold_three_periods_at_n_8():
+    print("each window of the N = 8 lock run against three periods of 2.5 GHz")
+    windows = ring.segment_windows(ring.SLOW_LOCK_SEGMENTS)
+    assert len(windows) == len(ring.LOCK_SEGMENTS)
+    assert all(stop - start >= 3 / 2.5e9 - 1e-15 for start, stop in windows)
