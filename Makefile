@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_25c
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending ring blocks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
+.PHONY: all venv test unit signoff pending ring blocks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check droop startup pump-offset logic logic-sweep flow layout model plots lock
 
 all: test
 
@@ -50,6 +50,10 @@ loop: venv
 # Run the whole loop on transistors from the tune pass on, at the 2 ps step (about an hour a corner)
 loop-full: venv
 	$(PYTHON) benches/lock.py --full $(CORNER)
+
+# Run the locked transistor loop with the ipd through 20 mV supply steps at every corner (about an hour)
+droop: venv
+	$(PYTHON) benches/droop.py --hold
 
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv

@@ -346,8 +346,26 @@ def supply(folder, model, corner, band, code, log=print):
     pp = tie_pp(clock, start, start + window)
     log(f"model: ripple {ripple * 1e3:g} mV at {ripple_hz * 1e-6:g} MHz, K_s {model['ks']:.3f} /V, "
         f"TIE {pp * 1e12:.2f} ps pp over {RIPPLE_PERIODS} ripple periods")
+
+    # Drop the supply by 20 mV just after a REFD edge, as the droop bench does
+    droop_v, after_refd = -0.02, 20e-12
+    moment = REF_FIRST + RIPPLE_SETTLE * period + model["refd_delay"] + shift + after_refd
+    deck = write_deck(model, n, band, code, RIPPLE_SETTLE + 4, trim=shift, max_step=EDGE_STEP)
+    deck, found = re.subn(r"(?m)^VDD vdd 0 .*$", f"VDD vdd 0 PWL(0 {{vdd}} {moment:.6e} {{vdd}} "
+                          f"{moment + 100e-12:.6e} {{vdd{droop_v:+g}}})", deck, count=1)
+    if not found:
+        raise spice.SimulationError("model/loop.sp has no VDD line to step")
+    _, raw = spice.run(deck, folder, "droop", minutes=10)
+    vectors = waveforms.require(spice.read_raw(raw), ["time", "v(refd)", "v(div)"], "droop")
+    errors, refd = cycle_errors(vectors["time"], vectors["v(refd)"], vectors["v(div)"], model["vdd"] / 2)
+    first = int(np.searchsorted(refd, moment))
+    if first < 2 or first >= errors.size:
+        raise spice.SimulationError(f"the droop run has {errors.size} REFD edges about the step")
+    droop = float(errors[first] - errors[first - 1])
+    log(f"model: {droop_v * 1e3:+g} mV supply step, DIV - REFD moves {droop * 1e12:+.2f} ps in the "
+        "first REF cycle")
     return {"supply_pp_ps": pp * 1e12, "model_dj_mid_trim_ps": offset * 1e12,
-            "model_trim_steps": float(steps)}
+            "model_trim_steps": float(steps), "model_droop_first_ps": droop * 1e12}
 
 
 BYPASS_PROBE = """loop filter bypass at {voltage} V
