@@ -110,6 +110,22 @@ def per_cycle_ks(cycles, pre, step_v):
     return (cycles[pre:] / reference - 1) / step_v
 
 
+def drift_corrected(ks, vctrl_shift, kf, step_v):
+    """Per-cycle K_s less the part that VCTRL's own drift gives through K_f.
+
+    The pump in hold lets VCTRL drift by a few tenths of a millivolt a REF cycle whether or not
+    the supply moves, so that part is taken off rather than counted as supply response.
+    """
+    ks = waveforms._series("ks", ks)
+    shift = waveforms._series("vctrl_shift", vctrl_shift, ks.size)
+    if shift.size != ks.size:
+        raise MeasureError(f"{shift.size} VCTRL samples for {ks.size} cycles")
+    step_v = waveforms._number("step_v", step_v)
+    if step_v == 0:
+        raise MeasureError("the supply step is zero")
+    return ks - waveforms._number("kf", kf) * shift / step_v
+
+
 def largest(values):
     """The value of largest magnitude, with its sign."""
     values = waveforms._series("values", values)
@@ -150,10 +166,11 @@ def settled_from_log(path):
     text = Path(path).read_text()
     figures = {name: float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({spice.NUMBER})\s*$", text)}
     wanted = ("lock_band", "pump_code", "settle_vctrl_v", "settle_zero_v", "settle_refd_path_ps",
-              "settle_error_ps")
+              "settle_error_ps", "fit_n15_kf_per_v")
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise spice.SimulationError(f"{path} lacks " + ", ".join(missing))
+    figures["kf_per_v"] = figures["fit_n15_kf_per_v"]
     return int(figures["lock_band"]), int(figures["pump_code"]), figures
 
 
@@ -164,21 +181,21 @@ def settle(corner_name, log=print):
     _, fitted = fitting.measure(corner["name"], search)
     pump, _ = loop.choose_pump(corner, fitted["kf_per_v"], fitted["pump_table_ua"])
     settled, _ = settling.measure(corner["name"], fitted, pump, log=log)
-    return int(fitted["band"]), pump, settled
+    return int(fitted["band"]), pump, {**settled, "kf_per_v": fitted["kf_per_v"]}
 
 
-def write_run(corner_name, label, band, pump, settled, controls):
+def write_run(corner_name, label, band, pump, settled, controls, codes="vdd"):
     folder = spice.prepare(spice.workdir(label, corner_name), corner_name)
     state = settling.rest_state(corner_name, pump, settled["settle_vctrl_v"])
     loop.write_cells(folder)
     loop.write_core(folder, f"{band:05b}", pump, NDIV, controls,
-                    control_sources() + [SAVES, f".ic v(xcore.vctrl)={settled['settle_vctrl_v']:.6f} "
+                    control_sources(codes) + [SAVES, f".ic v(xcore.vctrl)={settled['settle_vctrl_v']:.6f} "
                                     f"v(xcore.xlpf.zero)={settled['settle_zero_v']:.6f}"]
                     + settling.initial_lines(state, "xcore."))
     return folder
 
 
-def droop_deck(preset, stop):
+def droop_deck(preset, stop, codes="vdd"):
     """The loop deck with its supply on a pulse source, so the droop can be placed while paused.
 
     The static code levels move onto the stepped supply, because mdll_ctrl drives them from the
@@ -189,6 +206,8 @@ def droop_deck(preset, stop):
     text, found = re.subn(r"(?m)^VDD vdd 0 \{vdd\}\s*$", "VDD vdd 0 PULSE({vdd} {vdd} 1 100p 100p 1 2)", text)
     if not found:
         raise spice.SimulationError("loop.sp has no VDD line to step")
+    if codes == "stimulus":
+        return text
     text, levels = re.subn(r"(?m)^(xhigh|xlow) 0 stimulus (\S+) (high|low) ",
                            lambda match: f"{match[1]} 0 vdd {'vdd' if match[2] == 'stimulus' else match[2]} "
                                          f"{match[3]} ", text)
@@ -197,8 +216,10 @@ def droop_deck(preset, stop):
     return text
 
 
-def control_sources():
+def control_sources(codes="vdd"):
     """The loop bench's control sources, their inverters on the IP's supply like the code levels."""
+    if codes == "stimulus":
+        return list(lock.SOURCES)
     lines = [re.sub(r"^(x\w+) 0 stimulus ", r"\1 0 vdd ", line) for line in lock.SOURCES]
     if sum(line.startswith("x") and " 0 vdd " in line for line in lines) != 4:
         raise spice.SimulationError("the loop bench's control inverters are not where expected")
@@ -211,7 +232,7 @@ def supply_step(vdd, start, step_v):
 
 # ---- the droop in the locked loop
 
-def droop_run(corner, folder, name, band, pump, settled, step_v, log=print):
+def droop_run(corner, folder, name, band, pump, settled, step_v, codes="vdd", log=print):
     """The locked core on transistors with the ipd, through a supply step held AFTER cycles."""
     vdd = corner["vdd"]
     half = 0.5 * vdd
@@ -220,7 +241,7 @@ def droop_run(corner, folder, name, band, pump, settled, step_v, log=print):
     target = settled["settle_error_ps"] * 1e-12
     cycles = PRE + AFTER
     limit = lock.PUMP_EARLIEST + (cycles + 6) * period
-    text = droop_deck(settled["settle_vctrl_v"], limit)
+    text = droop_deck(settled["settle_vctrl_v"], limit, codes)
     started = time.time()
     with session.Session(text, folder, name, minutes=150) as run:
         # Start in lock as the loop bench's transistor run does
@@ -307,7 +328,7 @@ def judge(corner, result, step_v):
 
 # ---- the supply response at fixed V_c
 
-def hold_run(corner, folder, name, band, pump, settled, step_v, log=print):
+def hold_run(corner, folder, name, band, pump, settled, step_v, codes="vdd", log=print):
     """The core with the pump in hold and injection off, through a supply step held HOLD_AFTER cycles."""
     vdd = corner["vdd"]
     half = 0.5 * vdd
@@ -317,7 +338,7 @@ def hold_run(corner, folder, name, band, pump, settled, step_v, log=print):
     moment = source + lock.SOURCE_MID + path_refd + (HOLD_PRE + 1) * period + STEP_AFTER_REFD
     moment = max(moment, RELEASE + FOLLOW + (HOLD_PRE + 0.5) * period)
     stop = moment + (HOLD_AFTER + 0.6) * period
-    text = droop_deck(settled["settle_vctrl_v"], stop + period)
+    text = droop_deck(settled["settle_vctrl_v"], stop + period, codes)
     started = time.time()
     with session.Session(text, folder, name, minutes=150) as run:
         run.run_to(1.0e-9)
@@ -333,10 +354,10 @@ def hold_run(corner, folder, name, band, pump, settled, step_v, log=print):
         run.run_to(stop)
         vectors = run.vectors()
         cpu = run.cpu_seconds()
-    return hold_figures(corner, vectors, source, moment, path_refd, step_v, cpu, started)
+    return hold_figures(corner, vectors, source, moment, path_refd, step_v, settled["kf_per_v"], cpu, started)
 
 
-def hold_figures(corner, vectors, source, moment, path_refd, step_v, cpu, started):
+def hold_figures(corner, vectors, source, moment, path_refd, step_v, kf, cpu, started):
     vdd = corner["vdd"]
     half = 0.5 * vdd
     period = 1 / corner["params"]["fref_hz"]
@@ -365,10 +386,13 @@ def hold_figures(corner, vectors, source, moment, path_refd, step_v, cpu, starte
     vbn = np.interp(sample, time_s, vectors["v(xcore.vbn)"])
     vbp = np.interp(sample, time_s, vectors["v(xcore.vbp)"]) - np.interp(sample, time_s, vectors["v(vdd)"])
     pre = slice(0, HOLD_PRE)
+    held = drift_corrected(ks, vctrl[HOLD_PRE:] - vctrl[pre].mean(), kf, step_v)
     figures = {
-        "ks_first_per_v": float(ks[0]),
-        "ks_largest_per_v": largest(ks),
-        "ks_last_per_v": float(ks[-1]),
+        "ks_first_per_v": float(held[0]),
+        "ks_largest_per_v": largest(held),
+        "ks_last_per_v": float(held[-1]),
+        "ks_uncorrected_largest_per_v": largest(ks),
+        "vctrl_drift_mv_per_cycle": float(np.polyfit(np.arange(HOLD_PRE), vctrl[pre], 1)[0] * 1e3),
         "ks_pre_spread_per_v": float(np.ptp(cycles[:HOLD_PRE]) / cycles[:HOLD_PRE].mean() / abs(step_v)),
         "refd_path_shift_ps": float((refd_path[HOLD_PRE + 2] - refd_path[:HOLD_PRE].mean()) * 1e12),
         "div_flop_shift_ps": float((flop[-1] - flop[:2].mean()) * 1e12) if flop.size > 3 else float("nan"),
@@ -378,7 +402,7 @@ def hold_figures(corner, vectors, source, moment, path_refd, step_v, cpu, starte
         "cpu_s": cpu,
         "minutes": (time.time() - started) / 60,
     }
-    trace = {"ks": ks, "vctrl_mv": (vctrl - vctrl[pre].mean()) * 1e3, "vbn_mv": (vbn - vbn[pre].mean()) * 1e3,
+    trace = {"ks": held, "vctrl_mv": (vctrl - vctrl[pre].mean()) * 1e3, "vbn_mv": (vbn - vbn[pre].mean()) * 1e3,
              "vbp_mv": (vbp - vbp[pre].mean()) * 1e3, "refd_ps": (refd_path - refd_path[pre].mean()) * 1e12,
              "flop_ps": (flop - flop[:2].mean()) * 1e12}
     return figures, trace
@@ -397,13 +421,13 @@ def corner_jobs(corner_name, source, hold):
     return corner, band, pump, settled, jobs
 
 
-def run_job(corner, band, pump, settled, kind, step_v):
-    label = f"droop-{kind}-{'down' if step_v < 0 else 'up'}"
+def run_job(corner, band, pump, settled, kind, step_v, codes="vdd"):
+    label = f"droop-{kind}-{'down' if step_v < 0 else 'up'}" + ("" if codes == "vdd" else f"-{codes}")
     controls = HOLD_CONTROLS if kind == "hold" else LOOP_CONTROLS
-    folder = write_run(corner["name"], label, band, pump, settled, controls)
+    folder = write_run(corner["name"], label, band, pump, settled, controls, codes)
     if kind == "hold":
-        return hold_run(corner, folder, label, band, pump, settled, step_v)
-    return droop_run(corner, folder, label, band, pump, settled, step_v)
+        return hold_run(corner, folder, label, band, pump, settled, step_v, codes)
+    return droop_run(corner, folder, label, band, pump, settled, step_v, codes)
 
 
 def report(corner, band, pump, kind, step_v, outcome):
@@ -413,7 +437,7 @@ def report(corner, band, pump, kind, step_v, outcome):
         return {"failed": 1.0}
     if kind == "hold":
         figures, trace = outcome
-        print(f"{name}: band {band:05b}, PDAC {pump}; per-cycle K_s (/V) "
+        print(f"{name}: band {band:05b}, PDAC {pump}; per-cycle K_s less VCTRL's drift (/V) "
               + " ".join(f"{k:.3f}" for k in trace["ks"]), flush=True)
         print(f"{name}: VCTRL (mV) " + " ".join(f"{v:.2f}" for v in trace["vctrl_mv"])
               + "; VBN (mV) " + " ".join(f"{v:.2f}" for v in trace["vbn_mv"])
@@ -436,6 +460,8 @@ def main(arguments=None):
     parser.add_argument("--hold", nargs="*", help="also run the fixed-V_c supply response, at these corners "
                         "or at every corner given")
     parser.add_argument("--only", choices=("droop", "hold"), help="run one kind of run only")
+    parser.add_argument("--codes", choices=("vdd", "stimulus"), default="vdd",
+                        help="supply of the static code levels: the stepped one, or the loop deck's stimulus supply")
     parser.add_argument("--model", help="a blocks bench log with the model's droop error, {corner} in its path")
     options = parser.parse_args(arguments)
     started = time.time()
@@ -450,7 +476,7 @@ def main(arguments=None):
               for kind, step in [jobs[index]] if options.only in (None, kind)]
     failed = 0
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(run_job, *job) for job in queued]
+        futures = [pool.submit(run_job, *job, options.codes) for job in queued]
         for job, future in zip(queued, futures):
             corner, band, pump, _, kind, step = job
             try:

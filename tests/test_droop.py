@@ -122,10 +122,12 @@ def test_droop_error_from_ks():
 def test_settled_from_log_reads_the_figures(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("loop: band 01010\nlock_band = 10\npump_code = 1\nsettle_error_ps = 4.44653\n"
-                   "settle_vctrl_v = 0.31891\nsettle_zero_v = 0.31891\nsettle_refd_path_ps = 204.952\n")
+                   "settle_vctrl_v = 0.31891\nsettle_zero_v = 0.31891\nsettle_refd_path_ps = 204.952\n"
+                   "fit_n15_kf_per_v = 2.55251\n")
     band, pump, settled = droop.settled_from_log(log)
     assert (band, pump) == (10, 1)
     assert settled["settle_refd_path_ps"] == pytest.approx(204.952)
+    assert settled["kf_per_v"] == pytest.approx(2.55251)
 
 
 def test_settled_from_log_fails_on_a_missing_figure(tmp_path):
@@ -154,3 +156,13 @@ def test_model_figure_must_be_there(tmp_path):
     log.write_text("supply_pp_ps = 8.4\n")
     with pytest.raises(spice.SimulationError):
         droop.model_figure(log)
+
+
+def test_drift_corrected_takes_off_vctrl_drift():
+    # 2.5 /V of K_f and VCTRL 0.4 mV low under a 20 mV droop look like 0.05 /V more K_s
+    assert droop.drift_corrected([1.6, 1.65], [0.0, -0.4e-3], 2.5, -0.02) == pytest.approx([1.6, 1.6])
+    assert droop.drift_corrected([1.6], [0.4e-3], 2.5, 0.02) == pytest.approx([1.55])
+    with pytest.raises(MeasureError):
+        droop.drift_corrected([1.6, 1.6], [0.0], 2.5, -0.02)
+    with pytest.raises(MeasureError):
+        droop.drift_corrected([1.6], [0.0], 2.5, 0.0)
