@@ -49,7 +49,8 @@ LOOP_CONTROLS = lock.CONTROLS
 # The fixed-V_c run keeps INJ_EN and CP_EN low and releases PRESET: the pump is in hold and the
 # filter alone holds VCTRL.
 HOLD_CONTROLS = "low low low low low low low run_preset low high"
-SAVES = ".save v(xcore.slip) v(xcore.vbn) v(xcore.vbp) v(vdd) v(xcore.xlpf.zero)"
+# SLIP is a port of the core, so its node is the top-level net, not xcore's.
+SAVES = ".save v(slip) v(xcore.vbn) v(xcore.vbp) v(vdd) v(xcore.xlpf.zero)"
 
 
 # ---- measurements
@@ -291,17 +292,85 @@ def droop_run(corner, folder, name, band, pump, settled, step_v, codes="vdd", lo
         vectors = run.vectors()
         cpu, steps = run.cpu_seconds(), run.steps()
 
-    # Read each cycle's DIV - REFD, SLIP after both samples, and VCTRL
-    refd = lock.edges(vectors, "v(xcore.refd)", half)
+    result = droop_cycles(corner, vectors, source, vectors.get("v(slip)"))
+    return {**result, "cpu_s": cpu, "steps": steps, "minutes": (time.time() - started) / 60}
+
+
+def droop_cycles(corner, vectors, source, slip):
+    """Each cycle's DIV - REFD, SLIP read after both of its samples, and VCTRL, from the first injection on."""
+    vdd = corner["vdd"]
+    period = 1 / corner["params"]["fref_hz"]
+    cycles = PRE + AFTER
+    refd = lock.edges(vectors, "v(xcore.refd)", 0.5 * vdd)
     refd = refd[refd > source][:cycles]
     if refd.size < cycles:
         raise spice.SimulationError(f"{refd.size} REFD edges of {cycles}")
-    div = lock.edges(vectors, "v(xcore.div)", half)
+    div = lock.edges(vectors, "v(xcore.div)", 0.5 * vdd)
     errors = lockcheck.cycle_errors(refd, div, 0.5 * period)
-    slips = level_bits(vectors["time"], vectors["v(xcore.slip)"], refd + 0.5 * period, vdd)
+    if slip is None:
+        raise spice.SimulationError("the run saved no SLIP")
+    slips = level_bits(vectors["time"], slip, refd + 0.5 * period, vdd)
     vctrl = np.interp(refd - 0.25 * period, vectors["time"], vectors["v(xcore.vctrl)"])
-    return {"errors": errors, "slips": slips, "vctrl": vctrl, "cpu_s": cpu, "steps": steps,
-            "minutes": (time.time() - started) / 60}
+    return {"errors": errors, "slips": slips, "vctrl": vctrl}
+
+
+# ---- SLIP of a recorded run
+
+REPLAY = """ipd replay of a droop run
+.include header.spice
+.include cells.spice
+VDD vdd 0 PWL({supply})
+VREFD refd 0 PWL({refd})
+VDIV div 0 PWL({div})
+* stage-0 outputs and REF held still, SDLY at 0
+xp0 0 vdd vdd p0 INVx2_ASAP7_75t_R
+xn0 0 vdd 0 n0 INVx2_ASAP7_75t_R
+xrefp 0 vdd vdd refp INVx2_ASAP7_75t_R
+xrefn 0 vdd 0 refn INVx2_ASAP7_75t_R
+xcode 0 vdd vdd low INVx2_ASAP7_75t_R
+xdut vdd 0 p0 n0 refp refn refd div low low low low low early slip ipd
+xslip_load 0 vdd slip slip_load INVx2_ASAP7_75t_R
+.options abstol=1e-9 vntol=1e-5 itl1=1000
+.save v(refd) v(div) v(slip) v(vdd)
+.tran 1p {stop:.6e} 0 2p uic
+.end
+"""
+
+
+def pwl(time_s, values, begin):
+    """PWL pairs of a waveform from begin on, shifted to start at zero."""
+    kept = time_s >= begin
+    pairs = [f"{moment - begin:.6e} {value:.6f}" for moment, value in zip(time_s[kept], values[kept])]
+    return "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+
+
+def recorded_source(log_path):
+    """Start of the REF pulse train that a droop run placed, from its session log."""
+    found = re.findall(r"alter @vref\[pulse\] = \[ ([^\]]+) \]", Path(log_path).read_text())
+    if not found:
+        raise spice.SimulationError(f"{log_path} records no placed REF pulse")
+    return float(found[-1].split()[2])
+
+
+def replay(corner, label):
+    """A finished droop run's cycles, with SLIP from the transistor ipd driven by its recorded REFD, DIV and supply.
+
+    Runs whose SLIP was not saved get it this way. The ipd sees the same node waveforms, so its
+    decisions are the core's up to its own loading of the two lines.
+    """
+    folder = spice.workdir(label, corner["name"])
+    vectors = spice.read_raw(folder / f"{label}.raw")
+    source = recorded_source(folder / f"{label}.log")
+    begin = source - 1.0e-9
+    time_s = vectors["time"]
+    deck = REPLAY.format(supply=pwl(time_s, vectors["v(vdd)"], begin),
+                         refd=pwl(time_s, vectors["v(xcore.refd)"], begin),
+                         div=pwl(time_s, vectors["v(xcore.div)"], begin), stop=time_s[-1] - begin)
+    probe = spice.prepare(folder / "replay", corner["name"])
+    _, raw = spice.run(deck, probe, "replay", minutes=30)
+    replayed = spice.read_raw(raw)
+    slip = np.interp(time_s, replayed["time"] + begin, replayed["v(slip)"])
+    return droop_cycles(corner, vectors, source, slip)
 
 
 def judge(corner, result, step_v):
@@ -453,6 +522,29 @@ def report(corner, band, pump, kind, step_v, outcome):
     return figures
 
 
+def show(job, outcome, model_path):
+    """Print one run's figures and, for the droop, the model's first-cycle error beside it; the failures."""
+    corner, band, pump, _, kind, step = job
+    failed = 0
+    figures = report(corner, band, pump, kind, step, outcome)
+    failed += int(figures.pop("failed", 0))
+    for key, value in figures.items():
+        print(f"{corner['name']}.{key} = {value:.6g}", flush=True)
+
+    # Hold the model's first-cycle error against the transistors' for the droop
+    if model_path and kind == "droop" and step < 0 and "down20mv_first_ps" in figures:
+        try:
+            model = model_figure(model_path.format(corner=corner["name"]))
+            miss = agreement_pct(model, figures["down20mv_first_ps"])
+        except (spice.SimulationError, MeasureError, OSError) as error:
+            print(f"{corner['name']}: model comparison FAILED: {error}", flush=True)
+            return failed + 1
+        verdict = "within 20 %" if abs(miss) <= 20 else "MISS, beyond 20 %"
+        print(f"{corner['name']}: first-cycle droop error, model {model:+.2f} ps, transistors "
+              f"{figures['down20mv_first_ps']:+.2f} ps, {miss:+.1f} % ({verdict})", flush=True)
+    return failed
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Supply droop in the locked transistor loop")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
@@ -463,43 +555,48 @@ def main(arguments=None):
     parser.add_argument("--codes", choices=("vdd", "stimulus"), default="vdd",
                         help="supply of the static code levels: the stepped one, or the loop deck's stimulus supply")
     parser.add_argument("--model", help="a blocks bench log with the model's droop error, {corner} in its path")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once")
+    parser.add_argument("--replay", action="store_true",
+                        help="read the droop runs already in the run folders, SLIP from the ipd replayed")
     options = parser.parse_args(arguments)
     started = time.time()
+
+    # Read finished droop runs again, each with its ipd replayed
+    if options.replay:
+        if not options.settled:
+            parser.error("--replay needs --settled for the bands and codes")
+        jobs = [(spice.corner(name), *settled_from_log(options.settled.format(corner=name)), "droop", step)
+                for step in STEPS_V for name in options.corners]
+        failed = 0
+        with ThreadPoolExecutor(options.workers) as pool:
+            futures = [pool.submit(replay, job[0], f"droop-droop-{'down' if job[5] < 0 else 'up'}") for job in jobs]
+            for job, future in zip(jobs, futures):
+                try:
+                    outcome = {**future.result(), "cpu_s": float("nan"), "minutes": float("nan")}
+                except (spice.SimulationError, MeasureError, OSError) as error:
+                    outcome = error
+                failed += show(job, outcome, options.model)
+        print(f"droop: {len(jobs)} runs read again, {failed} failed, {(time.time() - started) / 60:.1f} min", flush=True)
+        return 1 if failed else 0
 
     # Settle every corner, then queue their runs on the workers
     holds = options.corners if options.hold == [] or options.only == "hold" else (options.hold or [])
     plans = [corner_jobs(name, options.settled, name in holds) for name in options.corners]
+
     # Queue the fixed-V_c runs first, as the longest, then the droops of every corner, then the rises
     queued = [(corner, band, pump, settled, kind, step)
               for index in range(max(len(jobs) for *_, jobs in plans))
               for corner, band, pump, settled, jobs in plans if index < len(jobs)
               for kind, step in [jobs[index]] if options.only in (None, kind)]
     failed = 0
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(options.workers) as pool:
         futures = [pool.submit(run_job, *job, options.codes) for job in queued]
         for job, future in zip(queued, futures):
-            corner, band, pump, _, kind, step = job
             try:
                 outcome = future.result()
-            except (spice.SimulationError, MeasureError) as error:
+            except (spice.SimulationError, MeasureError, KeyError) as error:
                 outcome = error
-            figures = report(corner, band, pump, kind, step, outcome)
-            failed += int(figures.pop("failed", 0))
-            for key, value in figures.items():
-                print(f"{corner['name']}.{key} = {value:.6g}", flush=True)
-
-            # Hold the model's first-cycle error against the transistors' for the droop
-            if options.model and kind == "droop" and step < 0 and "down20mv_first_ps" in figures:
-                try:
-                    model = model_figure(options.model.format(corner=corner["name"]))
-                    miss = agreement_pct(model, figures["down20mv_first_ps"])
-                except (spice.SimulationError, MeasureError, OSError) as error:
-                    print(f"{corner['name']}: model comparison FAILED: {error}", flush=True)
-                    failed += 1
-                    continue
-                verdict = "within 20 %" if abs(miss) <= 20 else "MISS, beyond 20 %"
-                print(f"{corner['name']}: first-cycle droop error, model {model:+.2f} ps, transistors "
-                      f"{figures['down20mv_first_ps']:+.2f} ps, {miss:+.1f} % ({verdict})", flush=True)
+            failed += show(job, outcome, options.model)
     print(f"droop: {len(queued)} runs, {failed} failed, {(time.time() - started) / 60:.1f} min", flush=True)
     return 1 if failed else 0
 

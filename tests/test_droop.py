@@ -166,3 +166,24 @@ def test_drift_corrected_takes_off_vctrl_drift():
         droop.drift_corrected([1.6, 1.6], [0.0], 2.5, -0.02)
     with pytest.raises(MeasureError):
         droop.drift_corrected([1.6], [0.0], 2.5, 0.0)
+
+
+# Replay of a recorded run
+
+def test_pwl_shifts_to_zero_and_keeps_later_points():
+    time_s = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    text = droop.pwl(time_s, np.array([0.0, 0.7, 0.7, 0.0]), 1e-9)
+    pairs = text.split()
+    assert pairs[0] == f"{0.0:.6e}" and float(pairs[1]) == pytest.approx(0.7)
+    assert float(pairs[-2]) == pytest.approx(2e-9) and float(pairs[-1]) == pytest.approx(0.0)
+    assert len(pairs) == 6
+
+
+def test_recorded_source_reads_the_last_placed_ref_pulse(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ngspice 5 -> alter @vref[pulse] = [ 0.000000e+00 7.000000e-01 5.100000e-09 1.5e-11 ]\n"
+                   "ngspice 9 -> alter @vref[pulse] = [ 0.000000e+00 7.000000e-01 7.965248e-09 1.5e-11 ]\n")
+    assert droop.recorded_source(log) == pytest.approx(7.965248e-09)
+    log.write_text("ngspice 5 -> alter @vrun[pulse] = [ 0 0.7 4e-09 ]\n")
+    with pytest.raises(spice.SimulationError):
+        droop.recorded_source(log)

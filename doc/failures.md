@@ -105,6 +105,22 @@ budget. At ss the head current rises with VDD about three times as fast as the t
 ff the fixed share from IREF carries most of the current and does not follow VDD. This is open
 (doc/attempts/ring-1.md).
 
+### Whole loop: a 20 mV droop read as 1.1 to 1.6 /V of supply sensitivity
+
+A 20 mV droop in the locked whole transistor loop at tt_25c moved DIV - REFD by +69.6 ps in its
+first REF cycle (DR-39), and with the pump in hold the same core read 1.54 /V at tt_25c, 1.63 /V
+at ss_125c and 1.12 /V at ff_m40c in the first cycle after the step, against the ring bench's
+0.28, 0.92 and -0.32 /V. The response was flat over 30 REF cycles once VCTRL's own drift was taken
+off, so no slow path in the bias caused it. The loop deck drives the static code levels from its
+stimulus supply, which the droop did not move. Each band capacitor hangs on a one-fin NMOS switch
+whose gate is the code level, so it follows the ring node only up to that level less a threshold,
+and with the code held while VDD falls a larger share of the swing is loaded. A ring bench lock
+run at -20 mV read 0.36 /V at tt_25c with the code on the stepped supply and 1.59 /V with it on a
+fixed 0.7 V supply (1.20 /V at ff_m40c), which accounts for the core's figures. mdll_ctrl drives
+the codes from the IP's own supply, so the droop bench moves the code and control levels with the
+stepped supply. Note that the band switch makes K_s depend on where the code level comes from, by
+about 1.2 /V at tt_25c in band 01010.
+
 ## Charge pump and filter
 
 ### Charge pump: up/down mismatch from the steering switches
@@ -176,6 +192,16 @@ as the matching loop settled. The same deck settles in about two cycles at ss_12
 four at ff_m40c (PDAC 0, 0.27 mV at the start). The loop takes this up as a start-up error, so lock
 is not at risk, but the first REF cycles after CP_EN rises are not tracking cycles yet. This is
 open.
+
+### Pump in hold: VCTRL drifts
+
+With EN and PRESET low and no calibration pulse (the pump's hold, as during the TRIM decisions),
+VCTRL fell by 0.22 mV a REF cycle at tt_25c, 0.18 mV at ss_125c and 0.34 mV at ff_m40c in the
+whole core, before and after a supply step alike (droop bench, fixed-V_c runs, CI codes of
+0399a9b). That is about 19 nA onto C1 + C2 at tt_25c, and through K_f it moves the ring by 0.05 %
+a cycle there. The drift is larger cold than hot, so junction leakage is not its cause. Its
+source in the pump (the calibration legs, which this mode enables, or the dump follower) has not
+been isolated, and it is open. The droop bench takes K_f times VCTRL's shift off each cycle's K_s.
 
 ## Divider and select generator
 
