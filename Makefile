@@ -51,9 +51,10 @@ loop: venv
 loop-full: venv
 	$(PYTHON) benches/lock.py --full $(CORNER)
 
-# Run the locked transistor loop with the ipd through 20 mV supply steps at every corner (about an hour)
+# Run the locked transistor loop with the ipd through 20 mV supply steps at every corner, and the
+# fixed-V_c supply response, against the model of the last sign-off run (about two hours)
 droop: venv
-	$(PYTHON) benches/droop.py --hold
+	$(PYTHON) benches/droop.py --hold --model 'build/signoff/mdll/spec/blocks/{corner}/command.log'
 
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv

@@ -531,6 +531,15 @@ def show(job, outcome, model_path):
     for key, value in figures.items():
         print(f"{corner['name']}.{key} = {value:.6g}", flush=True)
 
+    # Judge the droop against T/8 and the lock detector's rule
+    tag = f"{'down' if step < 0 else 'up'}{abs(step) * 1e3:.0f}mv"
+    if kind == "droop" and f"{tag}_lol" in figures:
+        missed = [text for text, bad in (("beyond T/8", not figures[f"{tag}_within_t8"]),
+                                         ("LOL set", figures[f"{tag}_lol"])) if bad]
+        print(f"{corner['name']} droop {step * 1e3:+.0f} mV: " + (f"FAIL, {' and '.join(missed)}" if missed else "pass"),
+              flush=True)
+        failed += int(bool(missed))
+
     # Hold the model's first-cycle error against the transistors' for the droop
     if model_path and kind == "droop" and step < 0 and "down20mv_first_ps" in figures:
         try:
@@ -542,6 +551,7 @@ def show(job, outcome, model_path):
         verdict = "within 20 %" if abs(miss) <= 20 else "MISS, beyond 20 %"
         print(f"{corner['name']}: first-cycle droop error, model {model:+.2f} ps, transistors "
               f"{figures['down20mv_first_ps']:+.2f} ps, {miss:+.1f} % ({verdict})", flush=True)
+        failed += int(abs(miss) > 20)
     return failed
 
 

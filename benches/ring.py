@@ -44,6 +44,16 @@ KF_STEP = 0.025
 KS_STEP = 0.02
 LOCK_STEP = 2e-12
 
+# Supply response at the N = 15 lock point: a 20 mV droop held 30 REF cycles with VCTRL fixed,
+# read a REF cycle at a time. The whole core with the pump in hold read the same K_s as this deck
+# with the codes on the same supply (1.54 against 1.59 /V at tt_25c, 1.12 against 1.20 /V at
+# ff_m40c), so the ring, its bias and its loads carry the IP's supply response. A 4 ps step still
+# gives 50 points a cycle at 4.7 GHz and halves the run's cost.
+SUPPLY_STEP_V = -0.02
+SUPPLY_CYCLES = 30
+SUPPLY_EDGE = 100e-12
+SUPPLY_TIME_STEP = 4e-12
+
 # Band sweep by the period law
 # Band 0 and the one-bit bands fix T0 and the bit weights, bands 15 and 31 the bends, and the
 # check bands test the law.
@@ -342,6 +352,45 @@ def lock_point(folders, band, control, supply, name="lock", start=()):
     return figures
 
 
+def cycle_ks(time_s, differential, reference, first, period, cycles, step_v):
+    """Supply sensitivity (/V) of each REF cycle from first on, against the reference window's frequency."""
+    step_v = waves._number("step_v", step_v)
+    period = waves._number("period", period)
+    if step_v == 0 or period <= 0 or cycles < 1:
+        raise waves.MeasureError(f"no per-cycle K_s for a {step_v:g} V step, {period:g} s cycles, {cycles} cycles")
+    nominal = window_frequency(time_s, differential, *reference)
+    found = [window_frequency(time_s, differential, first + k * period, first + (k + 1) * period)
+             for k in range(cycles)]
+    return (np.array(found) / nominal - 1) / step_v
+
+
+def largest_ks(ks):
+    """The per-cycle K_s of largest magnitude, with its sign."""
+    ks = waves._series("ks", ks)
+    return float(ks[int(np.argmax(np.abs(ks)))])
+
+
+def supply_response(folders, band, control, period, start=()):
+    """Per-cycle K_s at fixed VCTRL, the supply dropped by 20 mV for SUPPLY_CYCLES REF cycles."""
+    held = SUPPLY_CYCLES * period
+    segments = ((1.6e-9, 1.0e-9), (held + SUPPLY_EDGE + 0.1e-9, held), (0.2e-9, 0.1e-9))
+    raw, _ = run_tune(folders, f"supply{band:02d}", SUPPLY_TIME_STEP, start, dvdd=SUPPLY_STEP_V,
+                      tramp=f"{SUPPLY_EDGE:g}", **segment_params(segments, (control,) * 3),
+                      **code_bits(band))
+    vectors = spice.read_raw(raw)
+    reference = segment_windows(segments)[0]
+    try:
+        ks = cycle_ks(vectors["time"], vectors["v(p0)"] - vectors["v(n0)"], reference,
+                      segments[0][0] + SUPPLY_EDGE, period, SUPPLY_CYCLES, SUPPLY_STEP_V)
+    except waves.MeasureError as error:
+        raise spice.SimulationError(f"supply run: {error}") from None
+    largest = largest_ks(ks)
+    print(f"ring: supply {SUPPLY_STEP_V * 1e3:+.0f} mV held {SUPPLY_CYCLES} REF cycles in band {band:05b} at "
+          f"{control:.4f} V, K_s per cycle (/V) " + " ".join(f"{value:.3f}" for value in ks), flush=True)
+    return {"supply_ks_first_per_v": float(ks[0]), "supply_ks_last_per_v": float(ks[-1]),
+            "supply_ks_largest_per_v": largest}
+
+
 def mux_skew(folders, band):
     """Largest difference between the reference and feedback path delays, in ps."""
     text, _ = folders.bench("ring_mux.sp", "mux", **code_bits(band))
@@ -583,13 +632,19 @@ def model_figures(corner_name=None):
         control, _ = lock_control(targets[top], TUNE_VOLTS, measured[band])
     except waves.MeasureError as error:
         raise spice.SimulationError(f"band {band:05b} for {targets[top] / 1e9:.4g} GHz: {error}") from None
-    point = lock_point(folders, band, control, supply, f"lock{top}", bias_start(folders, control))
-    curve = refine(targets[top], band, control, point)
-    skew, mux_delay = mux_skew(folders, band)
+    start = bias_start(folders, control)
+    with ThreadPoolExecutor(1) as pool:
+        response = pool.submit(supply_response, folders, band, control, 1 / reference, start)
+        point = lock_point(folders, band, control, supply, f"lock{top}", start)
+        curve = refine(targets[top], band, control, point)
+        skew, mux_delay = mux_skew(folders, band)
+        held = response.result()
     print(f"ring: {targets[DIVIDES[0]] / 1e9:.4g} GHz in band {chosen[DIVIDES[0]]:05b} "
           f"({time.time() - started:.0f} s)", flush=True)
 
+    # The model's K_s is the largest per-cycle one of the held droop, not the short step's
     figures = {"lock_band": float(band), "lock_vctrl": curve["vctrl"], **point,
+               "ks_short_per_v": point["ks_per_v"], **held, "ks_per_v": held["supply_ks_largest_per_v"],
                **lock_figures(top, curve, point), f"n{DIVIDES[0]}_band": float(chosen[DIVIDES[0]]),
                "mux_skew_ps": skew, "mux_delay_ps": mux_delay, "bands_measured": float(len(measured))}
     for index in sorted(measured):
