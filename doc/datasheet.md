@@ -629,6 +629,99 @@ CORNER full`, start-up bench of commit 5cb9f94):
 The ring runs after the release at every corner, but it had left the latched state before FORCE
 at all three, ff_m40c included, so the run does not yet show FORCE breaking a held latch.
 
+## Supply droop
+
+The IP shares its supply with the core it clocks, so a droop moves the ring's frequency while the
+loop is locked. With injection on, the first REF cycle after a droop of ΔV carries
+T_ref·K_s·ΔV of error in DIV − REFD (64 ps × K_s[1/V] for 20 mV), and the tracking loop then
+removes the frequency error over the following cycles. Each cycle's error must stay within T/8
+(26.7 ps at N = 15) to keep injection, and SLIP must not be set in 4 of any 16 cycles, or the lock
+detector sets LOL. SLIP is set when DIV and REFD are more than W apart (W from the ipd bench:
+17.5, 23.8 and 13.3 ps at tt_25c, ss_125c and ff_m40c in the CI run of 0399a9b).
+
+### The droop bench
+
+`make droop` runs `benches/droop.py`, which takes the whole core on transistors, with the ipd,
+from a locked start as the loop bench's transistor run does. It settles each corner first (ring
+search, fit and settling run, as in the loop bench), then runs N = 15 at every corner with the
+supply dropped and raised by 20 mV (100 ps edge) 20 ps after a REFD edge and held for 18 REF
+cycles, three runs at a time. It prints each cycle's DIV − REFD, SLIP and VCTRL, and for each run
+the first cycle's change, the largest error, whether every cycle is within T/8, the SLIP count and
+whether LOL would be set. Failures are printed and make the script exit non-zero. The static code
+levels and the control lines follow the stepped supply, because mdll_ctrl drives them from the
+IP's own supply (see Supply response below for why that matters).
+
+You can start from a loop bench's log instead of settling again (`--settled LOG`, `{corner}` in
+the path), compare the model's first-cycle error from a blocks bench log (`--model LOG`), and add
+the fixed-V_c run (`--hold`). A droop run takes about 30 to 45 minutes on a shared machine.
+
+### Results
+
+The runs below started from the settling run of the CI run of 0399a9b (`benches/droop.py
+--settled`) on commit 322eb12, schematic, 2 ps step limit, 30 to 33 minutes each beside other
+simulations. SLIP comes from the transistor ipd driven by each run's recorded REFD, DIV and supply
+(`--replay`), because those runs did not save the core's SLIP line. The model column is the
+model's first-cycle change for the 20 mV droop with the blocks bench figures of the CI run of
+0399a9b (`model_droop_first_ps`), which still took K_s from the ring bench's 1.4 ns step. It lies
+within 20 % of the transistors at every corner (by 9.0, 16.7 and 4.6 %). With the held droop's
+K_s at tt_25c (0.364 /V, below) the model gives +22.8 ps, 17.0 % above the transistors.
+
+| corner | step | DIV − REFD before (ps) | first-cycle change (ps) | largest after the step (ps) | within T/8 | SLIP cycles of 18 | LOL | model, first cycle (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt_25c | −20 mV | +5.6 | +19.5 | +25.1 | yes | 6 | set | +17.7 |
+| tt_25c | +20 mV | +5.6 | −13.0 | −7.6 | yes | 0 | clear | |
+| ss_125c | −20 mV | −0.5 | +49.5 | +49.0 | no | 14 | set | +57.8 |
+| ss_125c | +20 mV | −0.5 | −43.5 | −44.0 | no | 6 | set | |
+| ff_m40c | −20 mV | +11.8 | −19.2 | −7.4 | yes | 0 | clear | −20.0 |
+| ff_m40c | +20 mV | +11.8 | +18.2 | +30.0 | no | 5 | set | |
+
+The droop limit is met at ff_m40c for the droop and at tt_25c for the rise only. At ss_125c the
+droop breaks injection: the first cycle ends 49 ps late, and the loop then settles into an
+alternation of about +30 and −30 ps with injection on every other cycle, which does not relock
+within the run. The rise at ss_125c stays injected but needs five cycles to come back within T/8.
+At tt_25c the droop keeps every cycle within T/8, but the loop removes the error by only about 9 %
+a cycle, so six cycles set SLIP. The ff_m40c runs start while DIV − REFD still moves (6.7, 13.5
+and 10.0 ps in the cycles before the step, 6.8 ps at the end), as the loop bench's start does
+there, and that adds about 5 ps to the rise's first cycle. These results are a missed limit
+(Supply droop, first attempt).
+
+### Supply response
+
+The table gives K_s at each corner's N = 15 lock point. The ring bench steps the supply by 20 mV
+for 1.4 ns with VCTRL on an ideal source. The droop bench's fixed-V_c run holds the pump (EN and
+PRESET low) with the real filter holding VCTRL, turns injection off and drops the supply by 20 mV
+for 30 REF cycles. Its K_s is read a REF cycle at a time from the ring's phase, less the part that
+VCTRL's own drift in hold gives through K_f.
+
+| K_s (1/V) | tt_25c | ss_125c | ff_m40c | run |
+|---|---|---|---|---|
+| ring bench, +20 mV, codes on the stepped supply | 0.28 | 0.90 | −0.32 | `ring`, CI run of 0399a9b |
+| ring bench lock run, −20 mV, codes on the stepped supply | 0.36 | | | ring_tune.sp of that run, once |
+| ring bench lock run, −20 mV, codes on a fixed 0.7 V supply | 1.59 | | 1.20 | ring_tune.sp of that run, once |
+| whole core, pump in hold, codes on a fixed supply, first cycle | 1.54 | 1.63 | 1.12 | `droop.py --only hold --codes stimulus` |
+| the same, largest of 30 cycles | 1.66 | 1.84 | 1.24 | the same run |
+| whole loop, first cycle of the −20 mV droop | 0.30 | 0.77 | −0.30 | `droop.py`, results above |
+
+The whole core's response is flat over 30 REF cycles once VCTRL's drift is taken off, so the bias
+has no slow path. It comes from the ring and its bias, and its size depends on where the code
+levels come from. Each band capacitor is switched by a one-fin NMOS whose gate is the code level,
+so it follows the ring node only up to that level less a threshold. The code level's share of K_s
+is about −1.2 /V in band 01010, and it grows with the number of units switched in, which is why
+K_s falls from ss_125c (band 00101) to ff_m40c (band 10000). The other blocks add a fixed shift in
+the first cycle only:
+
+| shift for a 20 mV droop (ps) | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| REFD after its REF source (refpath) | +5.4 | +8.2 | +2.9 |
+| DIV after its N3 edge (divider and selgen) | −0.3 | −0.5 | −0.5 |
+| VCTRL drift with the pump in hold (mV a REF cycle) | −0.22 | −0.18 | −0.34 |
+
+The REFD shift puts the first cycle's DIV − REFD a few picoseconds below T_ref·K_s·ΔV, and the
+pump's hold drift is a separate open item of the pump (see the failures list). The fixed-V_c runs
+were made on the working copy of 6d82627 with the droop bench (`benches/droop.py --only hold
+--codes stimulus`, about 45 minutes a corner), and their figures were read again from the raw
+files with the bench's committed measurement.
+
 ## Known limits
 
 - At ff_m40c the pump DAC's lowest code is too strong. It leaves g = 0.57 at N = 8 and 0.31 at
