@@ -664,7 +664,8 @@ simulations. SLIP comes from the transistor ipd driven by each run's recorded RE
 model's first-cycle change for the 20 mV droop with the blocks bench figures of the CI run of
 0399a9b (`model_droop_first_ps`), which still took K_s from the ring bench's 1.4 ns step. It lies
 within 20 % of the transistors at every corner (by 9.0, 16.7 and 4.6 %). With the held droop's
-K_s at tt_25c (0.364 /V, below) the model gives +22.8 ps, 17.0 % above the transistors.
+K_s (0.364, 0.898 and −0.288 /V, below) the model gives +22.8, +56.6 and −18.0 ps, off the
+transistors by 17.0, 14.3 and 6.3 %, and supply_pp_ps becomes 10.8, 26.5 and 7.7 ps.
 
 | corner | step | DIV − REFD before (ps) | first-cycle change (ps) | largest after the step (ps) | within T/8 | SLIP cycles of 18 | LOL | model, first cycle (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -697,13 +698,19 @@ VCTRL's own drift in hold gives through K_f.
 |---|---|---|---|---|
 | ring bench, +20 mV, codes on the stepped supply | 0.28 | 0.90 | −0.32 | `ring`, CI run of 0399a9b |
 | ring bench lock run, −20 mV, codes on the stepped supply | 0.36 | | | ring_tune.sp of that run, once |
+| ring deck, −20 mV held 30 REF cycles, first cycle | 0.360 | 0.887 | −0.275 | `ring.supply_response`, d10ee28 |
+| the same, largest of 30 cycles (the model's K_s) | 0.364 | 0.898 | −0.288 | the same run |
 | ring bench lock run, −20 mV, codes on a fixed 0.7 V supply | 1.59 | | 1.20 | ring_tune.sp of that run, once |
 | whole core, pump in hold, codes on a fixed supply, first cycle | 1.54 | 1.63 | 1.12 | `droop.py --only hold --codes stimulus` |
 | the same, largest of 30 cycles | 1.66 | 1.84 | 1.24 | the same run |
 | whole loop, first cycle of the −20 mV droop | 0.30 | 0.77 | −0.30 | `droop.py`, results above |
 
-The whole core's response is flat over 30 REF cycles once VCTRL's drift is taken off, so the bias
-has no slow path. It comes from the ring and its bias, and its size depends on where the code
+The blocks bench now runs the held droop on the ring deck at the N = 15 lock point beside the
+lock and mux runs, and the model takes the largest per-cycle K_s from it (`ring_ks_per_v`). The
+ring deck's runs above were made once each with `ring.supply_response` of d10ee28 at the CI run's
+lock points, 9 to 12 minutes each beside other simulations (the tt_25c run before its tail segment
+grew from 0.1 to 0.2 ns, which lies after the last window). The whole core's response is flat over 30 REF cycles once
+VCTRL's drift is taken off, so the bias has no slow path. It comes from the ring and its bias, and its size depends on where the code
 levels come from. Each band capacitor is switched by a one-fin NMOS whose gate is the code level,
 so it follows the ring node only up to that level less a threshold. The code level's share of K_s
 is about −1.2 /V in band 01010, and it grows with the number of units switched in, which is why
