@@ -4,7 +4,7 @@ CORNER ?= tt_25c
 N ?= 15
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending ring blocks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check startup pump-offset logic logic-sweep flow layout model plots lock
+.PHONY: all venv test unit signoff pending ring blocks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check droop startup pump-offset logic logic-sweep flow layout model plots lock
 
 all: test
 
@@ -51,6 +51,11 @@ loop: venv
 # Run the whole loop on transistors from the tune pass on, at the 2 ps step (about an hour a corner)
 loop-full: venv
 	$(PYTHON) benches/lock.py --full --n=$(N) $(CORNER)
+
+# Run the locked transistor loop with the ipd through 20 mV supply steps at every corner, and the
+# fixed-V_c supply response, against the model of the last sign-off run (about two hours)
+droop: venv
+	$(PYTHON) benches/droop.py --hold --model 'build/signoff/mdll/spec/blocks/{corner}/command.log'
 
 # Hold the CI loop's coarser step limit against the 1 ps run (about an hour)
 step-check: venv
