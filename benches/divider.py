@@ -16,6 +16,13 @@ TOLERANCE = 0.05
 SPEED_STEPS = (1.0, 1.125, 1.25, 1.375, 1.5)
 SPEED_NEEDED = 1.25
 
+# Slowest band at the tt N = 8 lock point, where P2 and N2 cross well below mid-supply
+BAND_FREQUENCY = 2.5e9
+BAND_CONTROL = 0.315
+BAND_DIVISOR = 8
+# selgen's arm flip-flop needs MOUT high for one whole ring period
+WIDTH_TOLERANCE = 0.1
+
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
@@ -56,6 +63,36 @@ def count_figures(vectors, vdd, period, divisor):
     if len(edges) >= 2:
         power = waveforms.power_mw(time, vectors["i(vdut)"], vdd, edges[-2], edges[-1]) / 1e3
     return right, counts, power
+
+
+def crossing_levels(time, p, n):
+    """P's voltage at each crossing of P and N, interpolated between samples."""
+    time, p, n = (np.asarray(values, dtype=float) for values in (time, p, n))
+    difference = p - n
+    index = np.nonzero(np.signbit(difference[1:]) != np.signbit(difference[:-1]))[0]
+    if index.size == 0:
+        raise waveforms.MeasureError("P and N never cross")
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    return p[index] + fraction * (p[index + 1] - p[index])
+
+
+def band_figures(vectors, vdd, period, divisor=BAND_DIVISOR):
+    """Count, MOUT's high time in ring periods and the P2/N2 crossing, from the second MOUT rise on."""
+    waveforms.require(vectors, ["time", "v(p2)", "v(n2)", "v(mout)", "i(vdut)"], "div_band.sp")
+    time = vectors["time"]
+    right, counts, _ = count_figures(vectors, vdd, period, divisor)
+    try:
+        rises = waveforms.crossings(time, vectors["v(mout)"], vdd / 2, "rise")
+        falls = waveforms.crossings(time, vectors["v(mout)"], vdd / 2, "fall")
+        widths = waveforms.pulse_widths(rises, falls)
+    except waveforms.MeasureError:
+        widths = np.array([0.0])
+    settled = time > (rises[1] if right else time[time.size // 2])
+    levels = crossing_levels(time[settled], vectors["v(p2)"][settled], vectors["v(n2)"][settled])
+    high = float(np.median(widths)) / period
+    return {"div_band_count_ok": float(right), "div_band_mout_periods": high,
+            "div_band_crossing_v": float(np.median(levels)),
+            "div_band_ok": float(right and abs(high - 1) <= WIDTH_TOLERANCE)}, counts
 
 
 def run_code(folder, corner_name, code, frequency, deck="div_count.sp"):
@@ -146,7 +183,29 @@ def full(corner_name):
     return {name: float(value) for name, value in figures.items()}
 
 
+def band(corner_name):
+    """N = 8 in the slowest band at its tt lock voltage, on two ring-stage copies."""
+    folder = spice.prepare(spice.workdir("divider-band", corner_name), corner_name)
+    progress(f"divider at {corner_name}: N = {BAND_DIVISOR} in band 11111 at {BAND_FREQUENCY / 1e9} GHz, "
+             f"VCTRL = {BAND_CONTROL} V, in {folder}")
+    _, raw = spice.bench("div_band.sp", folder, "band", freq=BAND_FREQUENCY, control=BAND_CONTROL,
+                         cycles=3 * BAND_DIVISOR + 4, **code_bits(BAND_DIVISOR - 8))
+    vdd = spice.corner(corner_name)["vdd"]
+    try:
+        figures, counts = band_figures(spice.read_raw(raw), vdd, 1 / BAND_FREQUENCY)
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"div_band.sp: {error}") from error
+    progress(f"  counts {counts}, MOUT high {figures['div_band_mout_periods']:.3f} ring periods, "
+             f"P2 and N2 cross at {figures['div_band_crossing_v'] * 1e3:.0f} mV")
+    return figures
+
+
 if __name__ == "__main__":
-    action, corner_name = spice.command_line(sys.argv[1:], measure, full)
+    arguments = sys.argv[1:]
+    if "band" in arguments:
+        names = [argument for argument in arguments if argument != "band"]
+        action, corner_name = band, (names[0] if names else "tt_25c")
+    else:
+        action, corner_name = spice.command_line(arguments, measure, full)
     for key, value in action(corner_name).items():
         print(f"{key} = {value:.6g}")

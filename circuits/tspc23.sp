@@ -4,7 +4,9 @@
 
 * first flip-flop, pseudo-NMOS stage
 * weak clocked load, sets the ratioed low level
-Nload1 x1 CKP VDD VDD pmos_lvt nfin=1
+* Use rvt for the load, because in band 11111 P2 and N2 cross near 0.28 V. An lvt load stayed on
+* for tens of picoseconds after CKN had cut the pull-down and charged x above the evaluate threshold.
+Nload1 x1 CKP VDD VDD pmos_rvt nfin=1
 * Put the CKN device on top, so x1 is cut from the whole pull-down network while CKP is high.
 * Below x1 it would let q1 and q2, which change just after the edge, move x1 by charge sharing before y1 has settled.
 * carries both branches
@@ -45,8 +47,8 @@ Nfall3 q1tail xb1 VSS VSS nmos_lvt nfin=3
 Nshare1 q1mid xb1 VDD VDD pmos_lvt nfin=1
 
 * second flip-flop, pseudo-NMOS stage
-* weak clocked load
-Nload2 x2 CKP VDD VDD pmos_lvt nfin=1
+* weak clocked load, rvt as in the first flip-flop
+Nload2 x2 CKP VDD VDD pmos_rvt nfin=1
 * cuts x2 from its pull-down while CKP is high
 Ncut2 x2 CKN pull2 VSS nmos_lvt nfin=4
 * four times the load with the cut device

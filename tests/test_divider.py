@@ -157,3 +157,51 @@ def test_full_fails_without_a_ring_run(tmp_path, monkeypatch):
     monkeypatch.setattr(divider, "counts", lambda *arguments: pytest.fail("ran before the check"))
     with pytest.raises(SimulationError, match="no ring bench run at ff_m40c"):
         divider.full("ff_m40c")
+
+
+# Slow band
+
+def band_record(width=1.0, offset=0.0):
+    """The N = 8 record with N2 as P2's complement moved down by offset, and MOUT width periods wide."""
+    record = divider_record(8, 28)
+    time = record["time"]
+    rises = measure.crossings(time, record["v(mout)"], VDD / 2, "rise")
+    record["v(mout)"] = logic_wave(time, rises, rises + width * T, VDD)
+    record["v(n2)"] = VDD - record["v(p2)"] - offset
+    return record
+
+
+def test_crossing_levels_of_a_complementary_pair():
+    record = band_record(offset=0.14)
+    levels = divider.crossing_levels(record["time"], record["v(p2)"], record["v(n2)"])
+    assert levels.size >= 40
+    assert levels == pytest.approx(np.full(levels.size, (VDD - 0.14) / 2), abs=1e-6)
+
+
+def test_crossing_levels_refuse_a_pair_that_never_crosses():
+    time = np.linspace(0.0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError, match="never cross"):
+        divider.crossing_levels(time, np.full(100, 0.6), np.full(100, 0.1))
+
+
+def test_band_figures_of_a_full_period_pulse():
+    figures, counts = divider.band_figures(band_record(), VDD, T)
+    assert counts == [8, 8, 8]
+    assert figures["div_band_mout_periods"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["div_band_crossing_v"] == pytest.approx(VDD / 2, abs=1e-6)
+    assert figures["div_band_count_ok"] == 1.0 and figures["div_band_ok"] == 1.0
+
+
+def test_band_figures_fail_a_narrow_pulse_that_counts_right():
+    figures, _ = divider.band_figures(band_record(width=0.1, offset=0.14), VDD, T)
+    assert figures["div_band_count_ok"] == 1.0
+    assert figures["div_band_mout_periods"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["div_band_crossing_v"] == pytest.approx(0.28, abs=1e-6)
+    assert figures["div_band_ok"] == 0.0
+
+
+def test_band_figures_fail_a_silent_output():
+    record = band_record()
+    record["v(mout)"] = np.zeros(record["time"].size)
+    figures, counts = divider.band_figures(record, VDD, T)
+    assert counts == [] and figures["div_band_ok"] == 0.0
