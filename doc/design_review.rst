@@ -7,9 +7,8 @@ before the first circuit was drawn. A second reading of the plan and the specifi
 found four more cases (SR-1 to SR-4), each checked here by the shortest simulation that could
 show it. The first transistor loop was then reviewed with its netlists and runs, which gave
 DR-9 to DR-16, and a reader of the revised plan found DR-17 to DR-21. The review of the
-calibrated loop gave DR-22 to DR-46. Those that the split benches and the two-run loop bench
-cover are below; the others wait on the pump, trim, noise and start-up repairs and are listed
-in ``signoff/pending`` through the rows and parts they affect.
+calibrated loop gave DR-22 to DR-46. Those below carry the bench or run that covers each today,
+and what is still missed stands on the open list in ``signoff/pending``.
 
 The last column names the bench or run that covers each finding today. Where nothing covers it
 yet, the part is on the open list in ``signoff/pending``.
@@ -60,13 +59,14 @@ yet, the part is on the open list in ``signoff/pending``.
        timeout.
      - Count both neighbours and keep the nearest. Time out acquisition, step one band, retry
        once, then CAL_FAIL.
-     - Logic bench cases ``between_bands``, ``out_of_range`` and ``out_of_range_acq``.
+     - Logic bench cases ``between_bands``, ``out_of_range``, ``out_of_range_acq``,
+       ``slip_in_trim`` and ``manual_kept``.
    * - DR-6
      - breaks the fail-safe state
      - Clearing INJ_EN without setting ACQ leaves a type-II loop with R1 shorted, which
        oscillates near 23 MHz.
      - Every path that clears INJ_EN sets ACQ at the same SEL boundary or parks the loop.
-     - Logic bench case ``inj_force_off`` and a check on every REF edge that injection is never
+     - Logic bench cases ``inj_force_off`` and ``force_off_early``, and a check on every REF edge that injection is never
        off with the pump on and R1 shorted. The planted bug ``logic_force_off_acq`` is caught by
        it.
    * - DR-7
@@ -98,8 +98,8 @@ yet, the part is on the open list in ``signoff/pending``.
        same bench. selgen still needs a force input for the sequencer's BIAS state.
      - selgen bench (also ``make selgen``; ``force_open_ok``: FORCE opens SEL against a held latched
        ring, every corner), start-up bench (``startup_ok``, every corner), logic bench (cold
-       starts from a latched ring in the plant). The start-up bench does not yet hold the latch
-       until FORCE (see DR-18).
+       starts from a latched ring in the plant). The start-up bench holds the latch until FORCE
+       (``latched_before_force`` at every corner).
    * - SR-2
      - breaks the spur or the bandwidth
      - A switched-capacitor V-to-I draws one packet a REF cycle. A smoothing pole low enough for
@@ -180,8 +180,9 @@ yet, the part is on the open list in ``signoff/pending``.
      - risks random jitter
      - The ring draws 0.1 mW of its 2 mW share.
      - The noise budget decides.
-     - ``rj_ps`` with its share by source (``noise_ring_ps``, ``noise_vc_ps``,
-       ``noise_refpath_ps``, ``noise_clkbuf_ps``), estimate, blocks bench, every corner.
+     - ``rj_ps`` with its share by source (``noise_ring_ps``, ``noise_mux_ps``, ``noise_vc_ps``,
+       ``noise_refpath_ps``, ``noise_clkbuf_ps``, at the worse N), estimate, blocks bench, every
+       corner.
    * - DR-17
      - breaks loop bandwidth at ss or ff
      - A 3-bit DAC in ×1.25 steps spans 4.8, and the measured spread needs 7.9.
@@ -194,8 +195,8 @@ yet, the part is on the open list in ``signoff/pending``.
      - FORCE opens SEL directly, only its release is retimed; held N + 2 REF cycles after the
        bias settles.
      - selgen bench (also ``make selgen``; ``force_open_ok``, release timing), start-up bench
-       (``startup_ok``), logic bench (FORCE held N + 2 cycles after BIAS in every cold start, and
-       the plant's ring stays latched until then).
+       (``startup_ok`` and ``latched_before_force``, also with FORCE held 17 cycles in ``make
+       startup``), logic bench (FORCE held N + 2 cycles after BIAS in every cold start).
    * - DR-19
      - breaks loop bandwidth at ss
      - A DIV count changes too little at ss for ten counts, and REF duty moves a half-period pulse.
@@ -232,6 +233,119 @@ yet, the part is on the open list in ``signoff/pending``.
        (``make block-sweeps``).
      - CI time and each bench's and fault's minutes in the README, from the CI run named there;
        the ring fault ``ring_msb_units`` caught by ``band_overlap``.
+   * - DR-23
+     - breaks lock at ff (CAL_FAIL)
+     - At ff_m40c the lowest pump code gave 6.2 µA, GAIN at the reset code read g of about 0.93
+       and asked for a code below 0, and the logic failed.
+     - PDAC clamped to 0 to 15 and flagged in STATUS (bit 4); CAL_FAIL only for a count change
+       of zero or of the wrong sign. The plant takes the ring and pump tables of a CI run at
+       each corner.
+     - ``logic`` bench cases ``ff_pump`` (locks at code 0, clamp flagged) and ``fast_n8`` to
+       ``fast_n15`` on the ff_m40c tables of the CI run of 0399a9b.
+   * - DR-24
+     - breaks loop_bandwidth, injected_dj and random_jitter at ff
+     - The pump table was read at VCTRL = 0.325 V only, while I_cp follows the bias's V-to-I,
+       and PDAC 0 gave g = 0.31 at N = 15 at ff_m40c.
+     - The pump's currents and steering switches halved (PDAC 0 at 2.8 to 3.1 µA); the cp bench
+       sweeps VCTRL in 25 mV steps and the model reads I_cp at each lock point's VCTRL, with
+       K_f taken from the ring bench's lock runs at N = 8 and 15.
+     - cp bench (I_cp at every code at 0.20, 0.25, 0.325, 0.40 and 0.45 V, every corner);
+       ``bw_mhz`` (row ``loop_bandwidth``) at every corner in CI.
+   * - DR-25
+     - breaks lock for a large path offset
+     - Trial codes 16 and 8 LSB from the settled one put the skipped REF edge outside SEL, and
+       SLIP was not watched in SDLY or TRIM.
+     - TRIM walks from mid in settled 8-LSB steps until EARLY flips, then halves; SLIP is
+       watched in SDLY and TRIM and falls back to ACQ.
+     - ``logic`` bench cases ``path_low_n15`` and ``path_high_n15`` (±21 ps), ``trim_low_n8`` and
+       ``trim_high_n8``. ``trim_low_n15`` (+33 ps) and ``trim_high_n15`` (−36 ps) are listed
+       misses that end in CAL_FAIL (``trim_range_n15`` on the open list).
+   * - DR-26
+     - thins injected_dj
+     - Both searches kept a bit while the edge was early, so DJ lay between −2 LSB and 0.
+     - SDLY ends one code past its last kept code and TRIM on its last early code, so the two
+       roundings cancel; 25 REF cycles of settling after moves of 8 LSB.
+     - ``logic`` bench cases ``dj_sweep`` (every point of a ±18 ps sweep within one LSB, mean
+       0.12 ps) and ``dj_noise`` (with decision noise, mean −0.02 ps, worst 1.30 ps).
+   * - DR-27
+     - random_jitter measured at the wrong point
+     - The noise bench ran its own band from a typed tt table, N = 15 only, with g fixed, the
+       reference path's share set equal to the ring's, no resistor noise, and flicker summed
+       before the ISF projection.
+     - The budget runs at the model's calibrated band, VCTRL, K_f, PDAC and g at N = 8 and 15;
+       the reference path and mux from their own kicks and .noise; R_G, R1 and the band bleed
+       resistors included; each ring device projected on its own node's ISF.
+     - ``blocks`` bench: ``rj_ps``, the worse of ``noise_n8_rj_ps`` and ``noise_n15_rj_ps``, with
+       each source by name, at every corner (estimate).
+   * - DR-28
+     - model misses the loop's static offset
+     - The model's pump carried only mismatch times the reset width, while the transistor loop
+       settled at −4.2 ps (ss) and +5.0 ps (ff).
+     - The pump bench measures the net charge a REF cycle at lock with the real bias block, at
+       PDAC 0 and 12 in the blocks bench and at the loop's own code and lock point in the loop
+       bench; the model's pump carries it as a steady current and starts at its settled offset.
+     - loop bench: ``model_pre_error_ps`` beside ``settle_error_ps`` and
+       ``transistor_pre_error_ps`` at every corner. At ff_m40c the transistor run still reads
+       +9.0 ps against +2.9 ps in the model (``loop_start_lock``).
+   * - DR-29
+     - CAL_FAIL at N = 8 (likely)
+     - SDLY's range was tested in band 00000 only, where the mux delay is about 18 ps.
+     - The ipd bench runs EARLY's split at the N = 8 and N = 15 lock bands; SDLY has 6 fins a
+       code after a fixed clock delay. The N = 15 split lies inside the range at every corner;
+       the N = 8 split does not at ff_m40c, and sits on the last code at tt_25c, so the
+       detector needs a range bit from N or a ring-biased SDLY (a port change, not made).
+     - ``blocks`` bench (ipd part) and ``make ipd``: split code and room at both lock points;
+       ``sdly_range_n8`` on the open list.
+   * - DR-30
+     - block figures from light loads
+     - SEL drove 24 fins against the mux's 52, the divider's sweep stopped below 1.25 × fmax on
+       kit-buffer edges, and the mux skew compared two identical copies.
+     - The selgen bench drives the real inj_mux; the divider is swept from the ring bench's own
+       fmax on edges from a ring-stage copy; the mux skew is taken between refpath's REFP/REFN
+       and stage 3 in the ring at both lock points; the detector's P0/N0 inputs are 8 fins.
+     - selgen bench (clearance 47.0, 44.6 and 48.2 ps against 43.3 ps); ``make divider`` (1.5 ×
+       fmax passed at every corner); ``ring`` bench ``mux_skew_ps``. The REF path is 5 to 13 ps
+       faster than the FB path, which TRIM takes up.
+   * - DR-31
+     - logic edge cases
+     - A write to NDIV during FORCE could miss the exit test, manual codes were replaced by the
+       retry and the refine, inj_force_off before lock still gave one injection, and one bench
+       check read the plant before the logic acted.
+     - FORCE restarts on an NDIV write; no band step or GAIN pass in manual mode; ACQ hands over
+       to PLL mode under inj_force_off; the plant check removed.
+     - ``logic`` bench cases ``ndiv_in_force``, ``manual_kept`` and ``force_off_early``.
+   * - DR-32
+     - figures that mislead
+     - A typed tt band table was said to come from this revision, the datasheet gave a PDAC
+       range its table did not hold, the whole loop's bandwidth was g/(2πT) under the row's
+       name, and flow figures named two runs.
+     - The tt table is labelled a search seed, scaled by the same run's probes; ``make
+       loop-full`` gives the closed-loop −3 dB; the datasheet's PDAC range and every flow figure
+       come from the CI run named beside them.
+     - Reading of the README, the datasheet and the benches.
+   * - DR-33
+     - breaks cold start and lock at N = 15
+     - With SLIP watched through TRIM, the cycle after a skip shows the trial's whole error and
+       trips SLIP, so TRIM repeats the same trial.
+     - SLIP masked on the cycle after a skip; CAL_FAIL on a second fallback; 20 REF cycles of
+       settling after moves of 2 and 4 LSB.
+     - ``logic`` bench cases ``path_low_n15``, ``path_high_n15`` and ``slip_in_trim`` (two TRIM
+       visits, one fallback, then CAL_FAIL with VCTRL settled).
+   * - DR-34
+     - breaks cold_start at ff
+     - The gain refine after a second ACQ added about 280 REF cycles.
+     - Refine before ACQ on 32-cycle counts; 8 SDLY decisions a step; lock count 16.
+     - ``logic`` bench cold starts at N = 8 to 15 on the three plants, worst 694 REF cycles
+       (2.22 µs); ``make logic-sweep`` (144 cold starts). ``coldstart_us`` in the model waits on
+       the co-simulation.
+   * - DR-35
+     - breaks loop_bandwidth at ss
+     - Cutting the floor to a third with four bits in ×1.2 steps would drop the top code below
+       the 41 µA that ss needed.
+     - The ×15 range moved down by half, four bits kept: PDAC 0 at 2.8, 2.8 and 3.1 µA and PDAC
+       15 at 41, 39 and 46 µA at 0.325 V; ss uses up to PDAC 13. The CAL_FAIL clause for an
+       out-of-range reading is struck (clamp and STATUS flag, DR-23).
+     - cp bench at every corner; ``bw_mhz`` at N = 8 and 15 in the bands used.
    * - DR-36
      - four binding rows fail on a split
      - The range rows read ``blocks.*``, so a separate ring bench would leave them without a
@@ -252,6 +366,28 @@ yet, the part is on the open list in ``signoff/pending``.
        the pump's own start transient lasts two to five REF cycles. At ss_125c and ff_m40c the
        ten cycles still start off the core's own lock point (``loop_start_lock`` on the open
        list).
+   * - DR-38
+     - breaks start-up in the slowest bands
+     - selgen powered up with SEL open, so with REF static the mux held stage 0 and the ring
+       never started in band 11111 at tt_25c and ff_m40c.
+     - An idle clear, from a NOR of INJ_EN and FORCE with a slow fall, holds the held-force
+       and armed flip-flops at rest while both are low, and its timing node starts at 0 V, so
+       SEL stays closed from power-up until FORCE.
+     - ``blocks`` bench (start-up part): ``powerup_ok`` in bands 11111 and 00000 at every corner,
+       then ``latched_before_force`` and ``startup_ok``. ``make loop-full N=8`` locks at ff_m40c;
+       tt_25c is recorded with ``loop_full_n8``. Within a 1 ns supply ramp SEL still peaks at
+       160 to 176 mV at ff_m40c (``powerup_ramp``).
+   * - DR-39
+     - breaks lock on a supply droop
+     - A 20 mV droop in the locked transistor loop read about 1.1 /V of supply sensitivity in
+       the first cycle, against 0.245 /V in the ring bench.
+     - Most of it came from the loop deck, which held the band codes on a stimulus supply that
+       the droop did not move; each band capacitor's switch then follows the ring node only up
+       to the code level. With the codes on the IP's supply the whole core reads the ring
+       bench's K_s, and no slow path shows over 30 REF cycles. The design for a droop is not
+       met yet (DR-43).
+     - ``make droop`` (``benches/droop.py``) at ±20 mV at every corner with the transistor ipd,
+       recorded in the datasheet with its failures; ``supply_droop`` on the open list.
    * - DR-40
      - CI time unreachable as written
      - The faults run after the rows, one after another, so the plan's bench caps summed to about
@@ -271,5 +407,39 @@ yet, the part is on the open list in ``signoff/pending``.
      - Ten transistor cycles at N = 8 as well would double the bench.
      - The fitting pass starts the core in the N = 8 and N = 15 lock bands; the ten transistor
        cycles stay at N = 15.
-     - ``loop`` bench log (fitting figures at N = 8 and 15). ``make loop-full`` at N = 8 waits on
-       the start-up repair of DR-38 and is on the open list.
+     - ``loop`` bench log (fitting figures at N = 8 and 15). ``make loop-full N=8`` locks at
+       ff_m40c; at tt_25c it first stopped on a 48 ps MOUT pulse in band 11111, now mended in the
+       first 2/3 cell, and the whole run there is on the open list (``loop_full_n8``).
+   * - DR-43
+     - the droop budget keeps injection but not lock
+     - At ss_125c the first cycle after a 20 mV droop is already beyond T/8 and injection is
+       lost; at tt_25c SLIP in six cycles sets LOL.
+     - A lower K_s rather than a lock rule that rides through a droop, because no lock rule
+       keeps injection once the first cycle passes T/8. The band switches make K_s run from
+       +0.90 to −0.29 /V over the lock bands, so the bias alone cannot reach 0.25 /V in every
+       band; not met (Supply droop, first attempt).
+     - ``make droop`` with SLIP per cycle at every corner; ``supply_droop`` on the open list.
+   * - DR-44
+     - the supply row could be eased
+     - A settled K_s from a long closed-loop run tends to zero.
+     - ``ring_ks_per_v``, which the model reads, is the largest per-cycle K_s of a 20 mV droop
+       held 30 REF cycles at the N = 15 lock point with VCTRL held. VCTRL is held by the bench's
+       source rather than the real filter, because the whole core with the pump in hold read the
+       same K_s (1.54 against 1.59 /V at tt_25c, codes on a fixed supply). The model's first-cycle
+       droop error lies within 20 % of make droop's at every corner (17.0, 14.3 and 6.3 %).
+     - ``blocks`` bench: ``ring_supply_ks_*`` and ``supply_pp_ps``; ``model_droop_first_ps``
+       against make droop.
+   * - DR-45
+     - DR-38's fix could cut SEL short
+     - A SEL gated by the REF-domain INJ_EN would change inside SEL's window.
+     - SEL opens only through selgen's ring-clocked armed flip-flop; the idle clear only forces
+       levels that the ring would clock in, so it moves no SEL edge.
+     - selgen bench: ``enable_ok`` at every corner, INJ_EN raised on a DIV-timed edge, first window
+       0.50 T wide with its edges at least T/4 − 10 ps from every FB edge.
+   * - DR-46
+     - the model-row fault cannot be caught yet
+     - loop_bandwidth failed at ff, and calibration re-centres a pump mirror of the wrong ratio.
+     - With loop_bandwidth met at every corner, the fault ``filter_c1_decade`` types C1 as 25 fF
+       instead of 250 fF: g grows 5.5 times, the pump code asked for at tt_25c and ff_m40c lies
+       below 0 and is clamped, and the bandwidth leaves the window.
+     - faults check: ``filter_c1_decade`` caught by ``loop_bandwidth``.
