@@ -276,8 +276,33 @@ the ring ran at 2.5 GHz in band 11111 but DIV never rose. MOUT was a 48 ps pulse
 deck at N = 8, tt_25c), against one ring period (402 ps) in the select bench's N = 8 run at
 2.5 GHz with kit-driven phases and 264 ps in the core in band 10000. selgen's arm flip-flop samples
 MOUT on P3 and misses so short a pulse. The same loop at ff_m40c in band 11111 found DIV edges.
-This is open. The first 2/3 cell's output with the ring's slow band-11111 edges is the first place
-to look.
+
+In band 11111 each ring output falls quickly to about 0.33 V and then waits for its partner to
+rise, so P2 and N2 cross near 0.28 V and both stay below mid-supply for about 25 ps at every edge.
+CKN had then already cut the pull-down of the first cell's pseudo-NMOS stages while their lvt loads
+on CKP were still on, so x2 (and to a lesser degree x1) rose before the evaluate edge. y2
+discharged during evaluation and q2 fell again about 35 ps after it rose. MOUT is q2 gated by the
+second cell's modulus output, so it had the same width. The select bench's phases come from kit
+inverters and cross near mid-supply, which is why it showed a full period. Both loads are now rvt,
+which turns them off earlier on the rising CKP and passes less current while both clocks are low.
+
+The divider bench's band run (`benches/divider.py CORNER band`, schematic) clocks the divider at
+N = 8 from two ring-stage copies in band 11111 at 2.5 GHz and VCTRL = 0.315 V, and requires MOUT
+to stay high for one ring period within 10 %.
+
+| tt_25c | lvt loads (0354c5b) | rvt loads (f18a188) |
+|---|---|---|
+| P2 and N2 crossing (mV) | 289 | 288 |
+| x2 before the evaluate edge (V) | 0.10 to 0.30 | 0.08 to 0.10 |
+| MOUT high (ring periods) | 0.31 | 1.01 |
+
+On f18a188 the run gives a crossing at 276 mV and MOUT 1.02 ring periods wide at ss_125c, and
+312 mV and 1.01 ring periods at ff_m40c. On f18a188 `make loop-full N=8 CORNER=tt_25c` finds four
+DIV edges in its free run and locks in band 11111 (preset 0.3186 V, DIV − REFD within 0.25 ps after
+13 cycles, DJ 2.65 ps, schematic). The divider bench still counts every code at 4.6875 GHz at all
+three corners, and benches/div_speed.sp still counts codes 0 and 7 right at 1.25 and 1.5 times the
+ring fmax of Detector, mux and divider at the lock points in the datasheet. The ring's low crossing
+itself is unchanged.
 
 ## Reference path
 
