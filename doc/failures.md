@@ -340,11 +340,12 @@ to stay high for one ring period within 10 %.
 | MOUT high (ring periods) | 0.31 | 1.01 |
 
 On f18a188 the run gives a crossing at 276 mV and MOUT 1.02 ring periods wide at ss_125c, and
-312 mV and 1.01 ring periods at ff_m40c. On f18a188 the free run of `make loop-full N=8 CORNER=tt_25c`
-finds four DIV edges (preset 0.3186 V, ring period 397.1 ps). The divider bench still counts every
-code at 4.6875 GHz at all three corners, and benches/div_speed.sp still counts codes 0 and 7 right
-at 1.25 and 1.5 times the ring fmax of Detector, mux and divider at the lock points in the
-datasheet. The ring's low crossing itself is unchanged.
+312 mV and 1.01 ring periods at ff_m40c. On f18a188 `make loop-full N=8 CORNER=tt_25c` finds four
+DIV edges in its free run and locks in band 11111 (preset 0.3186 V, DIV − REFD within 0.25 ps after
+13 cycles, DJ 2.65 ps, schematic). The divider bench still counts every code at 4.6875 GHz at all
+three corners, and benches/div_speed.sp still counts codes 0 and 7 right at 1.25 and 1.5 times the
+ring fmax of Detector, mux and divider at the lock points in the datasheet. The ring's low crossing
+itself is unchanged.
 
 ## Reference path
 
