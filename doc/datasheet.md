@@ -446,29 +446,32 @@ shared the eight cores. The lock run now has a cap of four hours.
 search picks for 2.5 GHz (DR-42). The table holds its runs at tt_25c and ff_m40c
 (`benches/lock.py --full --n=8 CORNER`, schematic). The ff_m40c run started on commit db4eb8c,
 whose selgen differs from today's only in the capacitors of its force path and the length of the
-idle clear's discharge stack, which are idle in this loop (FORCE is low). The tt_25c run stopped
-the same way on commits 580c186 and bc8e2dc. Other simulations shared the machine.
+idle clear's discharge stack, which are idle in this loop (FORCE is low). The tt_25c run ran on
+commit f18a188, after the first 2/3 cell's loads were made rvt (below). Both runs used the pump
+before its currents were halved, and other simulations shared the machine.
 
 | figure | tt_25c | ff_m40c |
 |---|---|---|
 | band, PDAC, g of the pump choice | 11111, 3, 0.216 | 11111, 0, 0.270 |
-| locked (lock test on the last 16 cycles) | stopped in the free run | 1 |
-| settled DIV − REFD (ps) | – | +8.19 |
-| largest \|DIV − REFD\| over the judged cycles (ps) | – | 8.20 |
-| cycles to settle within 1 ps | – | 11 |
-| DJ of the injected cycle, mid TRIM (ps) | – | 4.79 |
-| shortest CLKOUT half period (ring periods), at least 0.4 | – | 0.475 |
-| power (mW) | – | 0.587 |
-| time steps, CPU (s), all passes | – | 75,047, 2,091 |
-| wall time (min) | 10.7, to the stop | 56.0 |
+| locked (lock test on the last 16 cycles) | 1 | 1 |
+| settled DIV − REFD (ps) | +0.22 | +8.19 |
+| largest \|DIV − REFD\| over the judged cycles (ps) | 0.25 | 8.20 |
+| cycles to settle within 1 ps | 13 | 11 |
+| DJ of the injected cycle, mid TRIM (ps) | 2.65 | 4.79 |
+| shortest CLKOUT half period (ring periods), at least 0.4 | not kept | 0.475 |
+| power (mW) | 0.528 | 0.587 |
+| time steps, CPU (s), all passes | not kept | 75,047, 2,091 |
+| wall time (min) | 30 | 56.0 |
 
 At ff_m40c DIV − REFD swung from +14.2 ps at the first injection to −49.4 ps in the sixth cycle
 before it settled, so the bench's bandwidth estimate from the first cycles (−44 MHz) does not
 describe this response. PDAC 0 still gives g = 0.27 there, above the 0.259 of the window (see
-Known limits). At tt_25c the ring ran at 2.5 GHz in band 11111 but DIV never rose, and the run
-stopped in its free run with "free run shows 0 DIV edges". MOUT is a 48 ps pulse there, too short
-for selgen's arm flip-flop, against a full ring period in the select bench and in band 10000 (see
-the failures page, Divider: MOUT too narrow for selgen in band 11111 at tt_25c).
+Known limits). At tt_25c the first runs (commits 580c186 and bc8e2dc) stopped in the free run
+with "free run shows 0 DIV edges": in band 11111 P2 and N2 cross near 0.28 V, and the first 2/3
+cell's lvt loads shrank MOUT to a 48 ps pulse that selgen's arm flip-flop missed (see the
+failures page, Divider: MOUT too narrow for selgen in band 11111 at tt_25c). With rvt loads MOUT
+is one ring period wide, and the run locks and settles within 0.25 ps of REFD. Its CLKOUT half
+period and step count were not kept.
 
 Nearly all of ngspice's time goes into evaluating the BSIM-CMG devices (about 28 ms a time step,
 85 % of it device evaluation), and the step limit sets the number of steps. A 1 ps limit costs
