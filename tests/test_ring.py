@@ -8,6 +8,7 @@ import pytest
 import ring
 import spice
 from measure import MeasureError
+from test_blocks import logic_wave
 
 PS = 1e-12
 NS = 1e-9
@@ -667,27 +668,14 @@ def path_record(period, fall_ps, rise_ps, start=0.1 * NS, stop=1.2 * NS, missing
     time_s = grid(stop + period)
     rises = np.arange(start, stop, period)
     falls = rises + period / 2
-    source = 2 * logic_wave(time_s, rises, falls, SUPPLY) - SUPPLY
+    source = 2 * logic_wave(time_s, rises, falls, SUPPLY, 8 * PS) - SUPPLY
     out_falls = rises + fall_ps * PS
     out_rises = falls + rise_ps * PS
     if missing is not None:
         out_falls = np.delete(out_falls, missing)
         out_rises = np.delete(out_rises, missing)
-    output = 2 * logic_wave(time_s, out_rises, out_falls, SUPPLY) - SUPPLY
+    output = 2 * logic_wave(time_s, out_rises, out_falls, SUPPLY, 8 * PS) - SUPPLY
     return time_s, source, output
-
-
-def logic_wave(time, rises, falls, swing, edge=8 * PS):
-    events = sorted([(t, swing) for t in rises] + [(t, 0.0) for t in falls])
-    level = swing if events and events[0][1] == 0.0 else 0.0
-    corners_time, corners_value = [time[0]], [level]
-    for moment, target in events:
-        corners_time += [moment - edge / 2, moment + edge / 2]
-        corners_value += [level, target]
-        level = target
-    corners_time.append(time[-1])
-    corners_value.append(level)
-    return np.interp(time, corners_time, corners_value)
 
 
 @pytest.mark.parametrize("fall_ps, rise_ps", [(25.0, 31.0), (31.0, 25.0)])
