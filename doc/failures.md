@@ -765,20 +765,6 @@ after injection fell to -30 ps, and at g of about 0.2 the error was still moving
 a cycle at cycle 12 of 24. The old loop's g of 0.49 had settled within 24 cycles. The run now lasts
 32 REF cycles.
 
-### Loop bench: the model's first correction short at ss_125c
-
-In the loop bench of ee7772a's parent, 080f924, the model's agreement at ss_125c read 23.7 %
-against 20 % (4.5 % at tt_25c). The transistor loop's first correction after the 20 ps REF step was
-4.41 ps and the model's 3.36 ps, while VCTRL's deviation agreed within 5 % (−1.115 against
-−1.08 mV) and every later cycle followed the model within 0.3 ps. In the transistor run DIV − REFD
-moves 3.96 ps a mV of VCTRL in the first cycle after the step and 3.23 ps in each later one, so
-about 0.8 ps of the first correction comes from a path that the model does not carry. A kick of
-the pump's long DN pulse (53 ps against 34 ps) into the ring or its bias is the first place to
-look. The CI run of 0399a9b had the same transistor response (4.46 ps) and read 15.2 %. Since then
-the detector's stage-0 inputs grew to 8 fins, the ring slowed by 2 %, and the ss_125c lock point
-moved from 0.324 to 0.342 V, where band 00101's K_f is 0.90 instead of 1.11 /V, so the model's
-first correction fell from 3.78 to 3.36 ps. This is open.
-
 ### PFD: the reset node leaked up at ss_125c
 
 At ss_125c the whole loop ran VCTRL to the supply, with DIV settling 321 ps ahead of REFD. The
@@ -938,3 +924,17 @@ levels, gmin stepping, the bias nets' mean levels), and the edge deck's first bi
 ran on in source stepping and a transient operating point for 14 minutes. Both decks found every
 point once the shunt on each node went from 1 TOhm to 100 GOhm, which adds 1.6e-31 A^2/Hz a node
 against device densities near 1e-23 A^2/Hz.
+
+### Loop bench: the model's first correction short at ss_125c
+
+In the loop bench of 080f924, the model's agreement at ss_125c read 23.7 %
+against 20 % (4.5 % at tt_25c). The transistor loop's first correction after the 20 ps REF step was
+4.41 ps and the model's 3.36 ps, while VCTRL's deviation agreed within 5 % (−1.115 against
+−1.08 mV) and every later cycle followed the model within 0.3 ps. In the transistor run DIV − REFD
+moves 3.96 ps a mV of VCTRL in the first cycle after the step and 3.23 ps in each later one, so
+about 0.8 ps of the first correction comes from a path that the model does not carry. A kick of
+the pump's long DN pulse (53 ps against 34 ps) into the ring or its bias is the first place to
+look. The CI run of 0399a9b had the same transistor response (4.46 ps) and read 15.2 %. Since then
+the detector's stage-0 inputs grew to 8 fins, the ring slowed by 2 %, and the ss_125c lock point
+moved from 0.324 to 0.342 V, where band 00101's K_f is 0.90 instead of 1.11 /V, so the model's
+first correction fell from 3.78 to 3.36 ps. This is open.
