@@ -134,10 +134,11 @@ Other targets:
 |---|---|
 | `make ring CORNER=ss_125c` | the ring tuning bench alone at one corner (the range rows) |
 | `make blocks CORNER=ss_125c` | the block figures that the model and the review's checks read at one corner, then the model and the noise budget |
-| `make block-sweeps CORNER=ss_125c` | the longer block sweeps at one corner: detector, select generator, the delay line's 64 codes, the divider's toggle sweep, the pump's pulse and match runs and the prescaler (each also alone, for example `make ipd`) |
-| `make loop-full CORNER=tt_25c` | the whole transistor loop at a 2 ps step limit, 32 REF cycles (about an hour a corner) |
+| `make block-sweeps CORNER=ss_125c` | the longer block sweeps at one corner: detector at the lock bands and their neighbours, select generator, the delay line's 64 codes, the divider's speed sweep on ring-stage edges up to 1.5 × the ring bench's fmax, the pump's pulse and match runs and the prescaler (each also alone, for example `make ipd`); `make ipd` and `make divider` read the same corner's ring run, so run `make ring` first |
+| `make loop-full CORNER=tt_25c N=8` | the whole transistor loop at a 2 ps step limit, 32 REF cycles, at N = 15 unless N is given (about an hour a corner) |
+| `make droop` | the locked transistor loop with the detector through +20 and −20 mV supply steps at N = 15 at every corner, each cycle's DIV − REFD and SLIP, the fixed-VCTRL supply response, and the model's first-cycle error against it (about two hours) |
 | `make step-check` | the whole loop at 1 ps and 2 ps side by side, compared cycle by cycle (about an hour) |
-| `make startup` | the start-up bench (latched ring, bias ramp) with FORCE held N + 2 REF cycles, at every corner (about 15 minutes a corner) |
+| `make startup` | the start-up bench (power-up with REF static in bands 11111 and 00000, then the latched ring with the bias ramping) with FORCE held N + 2 REF cycles, at every corner (about 15 minutes a corner) |
 | `make pump-offset CORNER=tt_25c` | the PFD and pump at lock: net charge a REF cycle and the static offset at PDAC 0, 3, 7 and 15 |
 | `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
 | `make flow` | mdll_ctrl through the stock OpenROAD flow, its slack at both libraries, and its routed netlist in Icarus (about 20 minutes) |
