@@ -363,9 +363,10 @@ yet, the part is on the open list in ``signoff/pending``.
      - ``loop`` bench: ``step_err_pct``, ``vctrl_err_pct``, ``div_err_pct``, ``locked`` (count
        and sign of the first correction) at every corner. The pump now starts a REF cycle before
        the first injection, and the response is the run less an unstepped twin of it, because
-       the pump's own start transient lasts two to five REF cycles. At ss_125c and ff_m40c the
-       ten cycles still start off the core's own lock point (``loop_start_lock`` on the open
-       list).
+       the pump's own start transient lasts two to five REF cycles. At ff_m40c the ten cycles
+       still start off the core's own lock point (``loop_start_lock`` on the open list). At
+       ss_125c the model's first correction after the step falls short of the transistors' by
+       about 0.8 ps, 23.7 % (``model_agreement`` on the open list).
    * - DR-38
      - breaks start-up in the slowest bands
      - selgen powered up with SEL open, so with REF static the mux held stage 0 and the ring
