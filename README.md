@@ -29,27 +29,29 @@ loop keeps the ring centred on N times the reference.
 
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
-Random jitter is an estimate. Every figure comes from one clean-clone run of `.ci/run` on commit
-0399a9b, which ended `SIGNOFF OPEN` (a run of bd2bc5e gave the same figures). Figures in bold miss their row, and every such row is open in
-`signoff/pending` with its reason.
+Random jitter is an estimate. The figures come from the clean-clone run of `.ci/run` on commit
+ee7772a, whose rows had ended at every corner when the figures were read (the flow row and the
+faults were still running, and the logic and flow figures come from the runs named in the
+datasheet). Figures in bold miss their row, and every such row is open in `signoff/pending` with
+its reason.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.40 | 1.43 | 1.20 | `ring`, schematic |
-| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.37 | 6.51 | 10.19 | `ring`, schematic |
-| least band overlap (%) | ≥ 8 | 93.8 | 31.6 | 206.3 | `ring`, schematic |
-| lock at N = 15 | 1 | 1 | 1 | 1 | `loop`, transistor run |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **8.01** | 4.44 | **12.0** | `loop`, transistor run |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.60 | | | `loop`, transistor run |
-| model against transistors, 20 ps REF step (%) | ≤ 20 | 6.3 | 15.2 | 15.2 | `loop`, transistor run and twin against the model |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.26 | 10.52 | **44.5** | `blocks`, model |
-| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 8.4 | 27.1 | 8.6 | `blocks`, model |
-| random jitter, 10 kHz to 156 MHz (ps rms) | ≤ 4 | 1.80 | 1.14 | **4.10** | `blocks`, noise budget, estimate |
-| logic bench failures | 0 | 0 | | | `logic` |
-| unknown outputs after reset | 0 | 0 | | | `logic` |
-| mdll_ctrl routing violations | 0 | 0 | | | `flow`, routed layout |
-| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.060 / 0.365 | | | `flow`, extracted parasitics |
-| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.019 | | | `flow`, extracted parasitics |
+| lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.38 | 1.42 | 1.18 | `ring`, schematic |
+| highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.19 | 6.37 | 9.96 | `ring`, schematic |
+| least band overlap (%) | ≥ 8 | 94.9 | 32.0 | 205.7 | `ring`, schematic |
+| lock at N = 15 | 1 | 1 | 1 | **0** | `loop`, transistor run |
+| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **8.87** | **8.31** | **10.9** | `loop`, transistor run |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.62 | | | `loop`, transistor run |
+| model against transistors, 20 ps REF step (%) | ≤ 20 | 4.5 | **23.7** | **24.6** | `loop`, transistor run and twin against the model |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.23 | 10.14 | 13.70 | `blocks`, model |
+| supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 12.2 | 30.1 | 9.5 | `blocks`, model from the held droop's largest per-cycle K_s |
+| random jitter, 10 kHz to 156 MHz, worse of N = 8 and 15 (ps rms) | ≤ 4 | 1.71 | 1.36 | 2.77 | `blocks`, noise budget at the model's calibrated points, estimate |
+| logic bench failures | 0 | 0 | | | `logic` on f5459b5 |
+| unknown outputs after reset | 0 | 0 | | | `logic` on f5459b5 |
+| mdll_ctrl routing violations | 0 | 0 | | | `flow` on c53ef58, routed layout |
+| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.073 / 0.369 | | | `flow` on c53ef58, extracted parasitics |
+| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.063 / 0.019 | | | `flow` on c53ef58, extracted parasitics |
 
 The mismatch, spur and cold-start rows print no figure yet, because the model's trim and the
 co-simulated control logic are not built. They are open in `signoff/pending`.
@@ -59,12 +61,14 @@ settling run with the pump, filter, bias, detector and reference path on transis
 Verilog-A oscillator and divider fitted to the core, then ten REF cycles of the whole loop on
 transistors, started from the settled VCTRL and carrying a 20 ps REF step. The pump starts a REF
 cycle before the first injection, and the loop's step response is the run less an unstepped twin
-of it, because the pump's own start transient lasts two to five REF cycles. At tt_25c the ten
-cycles start in lock. At ss_125c and ff_m40c the core locks at a VCTRL 0.4 to 0.7 mV above the
-settling run's fitted model, so their counted cycles still move (see the datasheet, The loop
-bench and its CPU cost). DJ is taken at mid TRIM, since the trim logic is not co-simulated with
-the circuits. The whole transistor loop (`make loop-full`) locks at every corner with DJ of 3.32,
-1.18 and 5.59 ps at mid TRIM, and the datasheet gives its figures.
+of it, because the pump's own start transient lasts two to five REF cycles. At tt_25c and ss_125c the ten
+cycles start near lock. At ff_m40c they start about 10 ps off the core's own lock point, which
+masks the sign of the first correction, so the lock row reads 0 there, and the model's agreement
+misses at ss_125c and ff_m40c (both open in `signoff/pending`). DJ is taken at mid TRIM, since the
+trim logic is not co-simulated with the circuits. The whole transistor loop (`make loop-full`)
+locked at every corner at N = 15 on the circuits before the pump's repair (DJ 3.32, 1.18 and
+5.59 ps at mid TRIM), and at N = 8 it locks at tt_25c (commit f18a188, DJ 2.65 ps) and ff_m40c
+(commit db4eb8c, DJ 4.79 ps). The datasheet gives its figures.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -102,31 +106,29 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list in `si
 and `SIGNOFF FAIL` stops CI.
 
 CI aims at 30 minutes and must stay within 60 with every fault. The clean-clone run of commit
-0399a9b on 8 cores with an empty HOME took 30 minutes for `make test` (1,828 s): 9 s of
-measurement tests, 1,460 s for the sign-off's rows and 356 s for its three faults. A run of
-bd2bc5e took 1,660 s. signoff ran
-at most eight bench jobs at once, so the ff_m40c loop bench started when the first ring bench had
-ended, and the three faults ran at the same time. The table gives each bench's wall minutes in
-that run.
+0399a9b on 8 cores with an empty HOME took 30 minutes for `make test` (1,828 s). The run of
+ee7772a takes much longer: its `blocks` bench took 36 to 45 minutes a corner, because the ring
+part now holds a 20 mV droop for 30 REF cycles at the N = 15 lock point, and the noise runs wait
+for it, and the planted filter fault reruns that bench at every corner. CI therefore runs past
+its 60 minutes, and the time is not yet recorded. The table gives each bench's wall minutes in
+that run as far as it had gone.
 
 | bench | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| `ring` | 8.3 | 6.5 | 11.6 |
-| `blocks` | 12.1 | 12.6 | 13.5 |
-| `loop` | 17.4 | 17.4 | 17.7 |
-| `logic` | 0.1 | | |
-| `flow` | 10.4 | | |
+| `ring` | 13.1 | 10.7 | 18.0 |
+| `blocks` | 37.6 | 36.2 | 45.4 |
+| `loop` | 32.7 | 32.6 | 31.2 |
 
-| fault | row that catches it | figure on the fault | minutes |
-|---|---|---|---|
-| `logic_force_off_acq` | logic_bench | 4 failures | 0.1 |
-| `flow_hold_margin_sign` | flow_hold_fast | −0.013 ns | 5.5 |
-| `ring_msb_units` | band_overlap | −4.41 % at ss_125c | 5.9 |
+| fault | row that catches it |
+|---|---|
+| `logic_force_off_acq` | logic_bench |
+| `flow_hold_margin_sign` | flow_hold_fast |
+| `ring_msb_units` | band_overlap |
+| `filter_c1_decade` | loop_bandwidth (model at ff_m40c: 156 MHz on the patched copy, `benches/behavioural.py` on the blocks figures of a `signoff sim` run) |
 
 Each bench's cap in signoff/mdll.toml guards against a hung run and stays well above these
-minutes, because the same benches of commit fbc5e76 took up to 34 minutes (ring) and 48 minutes
-(loop) beside other simulations. The whole transistor loop (`make loop-full`) takes 63 to 69
-minutes a corner and runs outside CI.
+minutes. The whole transistor loop (`make loop-full`) takes 63 to 69 minutes a corner and runs
+outside CI.
 
 Other targets:
 

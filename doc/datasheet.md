@@ -33,7 +33,8 @@ paths into the PFD match at mid TRIM.
 
 In tracking mode R1 is shorted and the loop is sampled and of first order. Each REF cycle removes
 the fraction g = K_f·I_cp·T_ref/C_t of the frequency error, with K_f = (1/f)·df/dVCTRL and
-C_t = C1 + C2 = 275 fF. PDAC[3:0] sets I_cp in ×1.2 steps over ×15 (4 to 60 µA at tt_25c), and
+C_t = C1 + C2 = 275 fF. PDAC[3:0] sets I_cp in ×1.2 steps over ×14 to ×15 (2.79 to 41.2 µA at
+VCTRL = 0.325 V at tt_25c, pump bench in the clean-clone CI run of ee7772a), and
 the calibration keeps the code nearest g = 0.20, an 11.1 MHz closed-loop bandwidth. In
 acquisition mode (ACQ = 1) R1 is in and the pump runs at I_acq = 0.10·I_cp.
 
@@ -170,11 +171,11 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
 ## Results
 
-The table below holds the rows at each corner as the whole transistor loop and the single blocks
-bench gave them, in the CI sign-off run of commit 113700d. Since then the range rows come from
-their own `ring` bench and the loop rows from the two-run form of the `loop` bench, and the
-README gives those figures. The whole loop's figures are unchanged in `make loop-full` on this
-revision (The loop bench and its CPU cost).
+The README's results table holds every row at each corner from the clean-clone CI run of
+commit ee7772a, with the pump DAC halved, the noise budget at the calibrated points and the
+held-droop supply row. The tables of this section come from the earlier runs that they name
+(113700d, ea77d58) and have not been redrawn from ee7772a. The bandwidth, supply and random-jitter
+figures there describe the circuits before the pump's repair.
 
 The rows of the specification at each corner, from the CI sign-off run of commit 113700d. Ring,
 model and jitter figures are from its `blocks` bench, and lock, DJ and power from its `loop`
@@ -283,25 +284,30 @@ law's miss.
 
 ## Random jitter by source
 
-The jitter bench estimates random jitter from the ring's impulse sensitivity (32 charge kicks of
-0.5 fC in one transient of the ring at its lock point) and .noise device densities at 12 bias
-points of the cycle. Injection resets the ring's phase every REF cycle and the tracking loop
-high-passes VCTRL noise, and the sum is integrated from 10 kHz to 156 MHz. The reference
-source's own jitter is taken as zero, since it belongs to the user, while the reference path
-and the mux are counted. Every figure is an estimate from the `blocks` bench of the CI run of
-113700d. At ff_m40c that run's bench locked its ring in band 11 (K_f 5.3 /V) rather than in band
-16, where band search settles (see Results).
+The noise budget runs at the points that the model's calibration keeps at N = 8 and N = 15 (the
+band, VCTRL, K_f, PDAC and g of the same blocks run). The ring's sensitivity comes from 32 charge
+kicks of 0.5 fC in one transient, and each ring device's .noise density at 12 bias points of the
+cycle is projected on the sensitivity of the node it feeds before anything is summed. The
+reference path and the mux are kicked on every switching net around the injected edge and the
+REFD edge, and their .noise is taken at each kick time. The pump counts while its switches
+conduct for the PFD's reset pulse, and the filter's R1 and bypass and the bias (R_G shown apart)
+count as voltages on VCTRL. The reference source's own jitter is taken as zero. Every figure is
+an estimate from the `blocks` bench of the clean-clone CI run of ee7772a, not a noise transient.
 
-| source (ps rms) | budget | tt_25c | ss_125c | ff_m40c |
-|---|---|---|---|---|
-| ring | 1.5 | 0.52 | 0.70 | 0.53 |
-| reference path and mux | 1.0 | 0.21 | 0.29 | 0.21 |
-| pump, filter and bias, through VCTRL | 1.0 | 1.71 | 0.85 | 4.06 |
-| clock buffer | 0.5 | 0.004 | 0.02 | 0.008 |
-| total | 2.1 | 1.80 | 1.14 | 4.10 |
+| source (ps rms), N = 8 / 15 | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| ring | 0.49 / 0.47 | 0.64 / 0.60 | 0.54 / 0.41 |
+| mux | 0.30 / 0.27 | 0.43 / 0.37 | 0.30 / 0.23 |
+| reference path | 0.29 / 0.29 | 0.47 / 0.47 | 0.19 / 0.19 |
+| pump | 0.51 / 0.49 | 0.41 / 0.37 | 0.65 / 0.53 |
+| filter | 0.19 / 0.16 | 0.12 / 0.10 | 0.31 / 0.18 |
+| bias | 1.37 / 1.19 | 0.87 / 0.74 | 2.39 / 1.45 |
+| R_G | 0.57 / 0.49 | 0.34 / 0.28 | 1.00 / 0.59 |
+| clock buffer | 0.020 / 0.013 | 0.027 / 0.024 | 0.015 / 0.006 |
+| total | 1.71 / 1.52 | 1.36 / 1.22 | 2.77 / 1.74 |
 
-The ring's share stays inside its budget at a tenth of its power share (DR-16), so power is
-better spent on a quieter bias V-to-I, whose noise through K_f sets the total at tt_25c.
+The bias V-to-I's noise through K_f sets the total at every corner. The plot below is drawn from
+the tt_25c run of the noise bench on e613c4b at N = 15 (`benches/noise.py plot tt_25c`).
 
 ![phase noise by source](phase_noise.png)
 
@@ -931,33 +937,35 @@ files with the bench's committed measurement.
 
 ## Known limits
 
-- At ff_m40c the pump DAC's lowest code is too strong. It leaves g = 0.57 at N = 8 and 0.31 at
-  N = 15, so the model's bandwidth is 44.6 MHz (limit 15), and the loop's random-jitter share
-  through VCTRL is the largest there (CI run of 113700d). The DAC must reach about three times
-  lower, which the codes unused at ss_125c allow.
-- DJ at mid TRIM is 5.59 ps at ff_m40c (3.32 ps at tt_25c, 1.18 ps at ss_125c, `loop` bench,
-  CI run of 113700d), where PDAC 0 still gives g = 0.26 and DIV settles 5.0 ps behind REFD.
-  mdll_ctrl searches SDLY and TRIM with the sampler on the mux output, but the logic and the
-  circuits are not simulated together, so the loop bench runs at mid TRIM.
-- The random-jitter estimate at ff_m40c was 4.10 ps in the CI run of 113700d, with the jitter
-  bench's ring locked in band 11 (K_f 5.3 /V at 0.29 V). Locked in band 16, where band search settles
-  (K_f 3.85 /V), the bench's node-noise run at one bias point finds no operating point, so the
-  bench keeps band 11 for now (see Random jitter, attempt 1).
-- K_s misses its 0.6 /V budget at the N = 15 lock point at ss_125c (0.83 /V; 0.25 /V at tt_25c and
-  −0.38 /V at ff_m40c, ring bench, CI run of 113700d). The bench's attempt is in Ring
-  supply sensitivity, first attempt.
-- The bias V-to-I's noise through K_f dominates the random-jitter estimate at tt_25c (1.71 ps
-  against its 1.0 ps budget, 1.80 ps in all, CI run of 113700d), inside the 2.1 ps total budget
-  and the 3 ps stretch row there.
-- At N = 8 in band 11111 at tt_25c the core's DIV never rises, because MOUT is a 48 ps pulse
-  that selgen's arm flip-flop misses, so the whole loop does not run at N = 8 there (`make
-  loop-full N=8`, see The loop bench and its CPU cost).
-- At ss_125c the sampler's decision within about 1 ps of EARLY's split depends on its operating
-  point before the edge (see ipd, attempt 1: EARLY's split on the real mux output at ss_125c).
+- The model's agreement with the transistor loop misses at ss_125c (23.7 %) and ff_m40c (24.6 %)
+  in the CI run of ee7772a, and the lock row's sign test reads 0 at ff_m40c. At ss_125c the
+  transistors' first correction after the step carries about 0.8 ps that the model does not. At
+  ff_m40c the ten transistor cycles start about 10 ps off the core's own lock point, and the drift
+  masks the first correction. Both are open (see the failures page, Loop bench: the model's first
+  correction short at ss_125c).
+- DJ at mid TRIM is 8.87, 8.31 and 10.9 ps in the loop bench (CI run of ee7772a). mdll_ctrl
+  searches SDLY and TRIM with the sampler on the mux output, but the logic and the circuits are
+  not simulated together, so the loop bench runs at mid TRIM.
+- A 20 mV supply droop or rise at N = 15 breaks injection at ss_125c and sets LOL at tt_25c and
+  ff_m40c (`make droop`, see Supply droop). The largest per-cycle K_s of the held droop is 0.41,
+  1.02 and −0.32 /V at tt_25c, ss_125c and ff_m40c, against 0.42 /V, and the band switches make it differ from
+  band to band, so the bias alone cannot bring every band to 0.25 /V.
+- At ss_125c, N = 15, band 00110 needs PDAC 15, the top code (g = 0.184), and at ff_m40c, N = 8,
+  PDAC 0 is the lowest code that gives g within the window.
 - SDLY's 31 steps do not hold EARLY's split at the N = 8 lock point at ff_m40c (about 11 ps
   beyond the range) and leave at most 0.5 ps at tt_25c, so the SDLY search would end at a rail
-  and calibration at N = 8 would fail there. The N = 15 lock point lies inside at every corner (see Detector, mux and divider at the lock points, and ipd,
-  attempt 2: SDLY's range at the lock bands). A fix needs a change of the detector's ports.
+  and calibration at N = 8 would fail there. The N = 15 lock point lies inside at every corner
+  (see Detector, mux and divider at the lock points, and ipd, attempt 2). A fix needs a change of
+  the detector's ports.
+- A path offset at mid TRIM beyond about T/8 (26 ps) at N = 15 ends TRIM in CAL_FAIL, because
+  the edge after the first skip leaves SEL (TRIM search at the ends of its range, attempt 1).
+- inj_mux's REF path is 5 to 13 ps faster than its FB path in the ring, against 2 ps, which
+  spends up to 12.6 ps of TRIM's range at N = 8.
+- The sampler's decision within about 1 ps of EARLY's split depends on its operating point before
+  the edge (ipd, attempt 1).
+- With the pump in hold VCTRL falls 0.18 to 0.34 mV a REF cycle, and TRIM takes its decisions in
+  that state.
+- Within a 1 ns supply ramp SEL reaches 160 to 176 mV at ff_m40c before it closes.
 - With I_acq = 0.10·I_cp the acquisition loop's worst phase margin over corners is about 38°
   with the PFD's half-period delay, against 55°. The figure comes from a calculation, not a
   simulation (see Acquisition margin with I_acq following PDAC).
