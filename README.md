@@ -30,9 +30,8 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. The figures come from the clean-clone run of `.ci/run` on commit
-ee7772a, whose rows had ended at every corner when the figures were read (the flow row and the
-faults were still running, and the logic and flow figures come from the runs named in the
-datasheet). Figures in bold miss their row, and every such row is open in `signoff/pending` with
+ee7772a. Its rows took 2,727 s and ended with lock_corners failing at ff_m40c, which is now on the
+open list as a regression; its faults were still running when the figures were read. Figures in bold miss their row, and every such row is open in `signoff/pending` with
 its reason.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
@@ -47,11 +46,11 @@ its reason.
 | tracking bandwidth, worst case (MHz) | 8 to 15 | 10.23 | 10.14 | 13.70 | `blocks`, model |
 | supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 12.2 | 30.1 | 9.5 | `blocks`, model from the held droop's largest per-cycle K_s |
 | random jitter, 10 kHz to 156 MHz, worse of N = 8 and 15 (ps rms) | ≤ 4 | 1.71 | 1.36 | 2.77 | `blocks`, noise budget at the model's calibrated points, estimate |
-| logic bench failures | 0 | 0 | | | `logic` on f5459b5 |
-| unknown outputs after reset | 0 | 0 | | | `logic` on f5459b5 |
-| mdll_ctrl routing violations | 0 | 0 | | | `flow` on c53ef58, routed layout |
-| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.073 / 0.369 | | | `flow` on c53ef58, extracted parasitics |
-| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.063 / 0.019 | | | `flow` on c53ef58, extracted parasitics |
+| logic bench failures | 0 | 0 | | | `logic` |
+| unknown outputs after reset | 0 | 0 | | | `logic` |
+| mdll_ctrl routing violations | 0 | 0 | | | `flow`, routed layout |
+| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.073 / 0.369 | | | `flow`, extracted parasitics |
+| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.063 / 0.019 | | | `flow`, extracted parasitics |
 
 The mismatch, spur and cold-start rows print no figure yet, because the model's trim and the
 co-simulated control logic are not built. They are open in `signoff/pending`.
@@ -109,8 +108,8 @@ CI aims at 30 minutes and must stay within 60 with every fault. The clean-clone 
 0399a9b on 8 cores with an empty HOME took 30 minutes for `make test` (1,828 s). The run of
 ee7772a takes much longer: its `blocks` bench took 36 to 45 minutes a corner, because the ring
 part now holds a 20 mV droop for 30 REF cycles at the N = 15 lock point, and the noise runs wait
-for it, and the planted filter fault reruns that bench at every corner. CI therefore runs past
-its 60 minutes, and the time is not yet recorded. The table gives each bench's wall minutes in
+for it, and the planted filter fault reruns that bench at every corner. The rows alone took 2,727 s, so CI
+runs past its 60 minutes with the faults, and the whole time is not yet recorded. The table gives each bench's wall minutes in
 that run as far as it had gone.
 
 | bench | tt_25c | ss_125c | ff_m40c |
