@@ -732,7 +732,8 @@ def model_figures(corner_name=None):
     supply = spice.corner(corner_name)["vdd"]
     reference = spice.corner(corner_name)["params"]["fref_hz"]
     started = time.time()
-    folders = Folders(["ring-model", "ring-model-2"], corner_name)
+    # Give the held droop a folder of its own, so that the two lock runs still run side by side
+    folders = Folders(["ring-model", "ring-model-2", "ring-model-3"], corner_name)
     start = bias_start(folders, SWEEP_VOLTS[0])
     targets = {divide: divide * reference for divide in DIVIDES}
 

@@ -77,7 +77,7 @@ def cpu_report(corner, runs, path):
 
 
 def noise_runs(corner, ring_job):
-    """The noise bench's transistor runs, started as soon as the ring bench's band table is in."""
+    """The noise bench's transistor runs, started once the ring bench's part (lock runs and held droop) has ended."""
     figures = ring_job.result()
     started = time.time()
     print(f"# noise runs at {corner}", file=sys.stderr, flush=True)
