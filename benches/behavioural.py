@@ -517,15 +517,19 @@ def step_response(corner, figures, folder=None, log=print):
 
 
 def lock_points(model, cases):
-    """Band, VCTRL, K_f, PDAC, g and pump currents of the kept band at each N, as calibrated."""
+    """Band, VCTRL, K_f, PDAC, g and pump currents of the kept band at each N, as calibrated.
+
+    K_f and I_cp are the lock point's, as the model's own cases take them.
+    """
     found = {}
     for n in RATIOS:
         band = lock_band(model, n)
         voltage = fit.lock_bands(model, n)[band]
         code = cases[(n, band)]["code"]
-        found[n] = {"band": band, "vctrl": voltage, "kf": fit.gain(model["bands"][band]["curve"], voltage),
-                    "code": code, "g": cases[(n, band)]["g"], "icp_up": float(model["pump"]["up"][code]),
-                    "icp_down": float(model["pump"]["down"][code]), "pfd_reset": model["pfd_reset"],
+        pump = fit.pump_at(model["pump"], voltage)
+        found[n] = {"band": band, "vctrl": voltage, "kf": fit.gain(tuning(model, n, band)["curve"], voltage),
+                    "code": code, "g": cases[(n, band)]["g"], "icp_up": float(pump["up"][code]),
+                    "icp_down": float(pump["down"][code]), "pfd_reset": model["pfd_reset"],
                     "c1": model["c1"], "c2": model["c2"], "fref": model["fref"]}
     return found
 

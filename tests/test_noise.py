@@ -640,7 +640,8 @@ def test_model_hands_over_the_kept_band_and_its_code():
 
     figures = ring_table()
     model = {"bands": fit.tuning_table(figures), "lock_band": 10, "fref": F_REF,
-             "pump": {"up": np.arange(1, 17) * 1e-6, "down": np.arange(1, 17) * 1.1e-6},
+             "pump": {"up": np.arange(1, 17) * 1e-6, "down": np.arange(1, 17) * 1.1e-6,
+                      "acquire": np.arange(1, 17) * 1e-7},
              "pfd_reset": 30e-12, "c1": 250e-15, "c2": 25e-15}
     kept = {n: behavioural.lock_band(model, n) for n in (8, 15)}
     cases = {(8, kept[8]): {"code": 3, "g": 0.21}, (15, kept[15]): {"code": 7, "g": 0.19},
@@ -654,6 +655,9 @@ def test_model_hands_over_the_kept_band_and_its_code():
         assert points[n]["band"] == expected[n]["band"]
         assert points[n]["vctrl"] == pytest.approx(expected[n]["vctrl"], abs=1e-12)
         assert points[n]["kf"] == pytest.approx(expected[n]["kf"], rel=1e-12)
+    model["pump"]["shape"] = {"volts": [0.2, 0.325, 0.45], "ratio": [[2.0, 2.0, 2.0]] * 16}
+    shaped = behavioural.lock_points(model, cases)
+    assert shaped[15]["icp_up"] == pytest.approx(16e-6) and shaped[8]["icp_down"] == pytest.approx(8.8e-6)
     del cases[(8, kept[8])]
     with pytest.raises(KeyError):
         behavioural.lock_points(model, cases)
