@@ -646,6 +646,16 @@ def test_lock_split_reads_a_split_beyond_the_range_as_nan(monkeypatch):
     assert figures["n8_early_on_ok"] == 0.0
 
 
+def stub_detector(monkeypatch, lock_split):
+    """Replace the detector's simulations so that measure() runs on lock_split's rooms alone."""
+    monkeypatch.setattr(ipd, "lock_split", lock_split)
+    monkeypatch.setattr(ipd, "sdly_sweep", lambda folder, vdd: {})
+    monkeypatch.setattr(ipd, "shift_edge_devices", lambda folder: None)
+    monkeypatch.setattr(ipd.spice, "prepare", lambda folder, corner: folder)
+    monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
+    monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
+
+
 def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
     calls = []
 
@@ -655,12 +665,7 @@ def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
         return {f"n{divide}_early_on_below_margin_ps": room[0],
                 f"n{divide}_early_on_above_margin_ps": room[1]}
 
-    monkeypatch.setattr(ipd, "lock_split", lock_split)
-    monkeypatch.setattr(ipd, "sdly_sweep", lambda folder, vdd: {})
-    monkeypatch.setattr(ipd, "shift_edge_devices", lambda folder: None)
-    monkeypatch.setattr(ipd.spice, "prepare", lambda folder, corner: folder)
-    monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
-    monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
+    stub_detector(monkeypatch, lock_split)
     figures = ipd.measure("ss_125c")
     assert calls == [(15, 5, 0.3414, ipd.CASES, True), (8, 21, 0.3300, [(1, 0.0)], False)]
     assert figures["sdly_margin_ps"] == pytest.approx(4.5)
@@ -705,12 +710,7 @@ def test_measure_flags_a_split_outside_the_range(monkeypatch):
         return {f"n{divide}_early_on_below_margin_ps": room[0],
                 f"n{divide}_early_on_above_margin_ps": room[1]}
 
-    monkeypatch.setattr(ipd, "lock_split", lock_split)
-    monkeypatch.setattr(ipd, "sdly_sweep", lambda folder, vdd: {})
-    monkeypatch.setattr(ipd, "shift_edge_devices", lambda folder: None)
-    monkeypatch.setattr(ipd.spice, "prepare", lambda folder, corner: folder)
-    monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
-    monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
+    stub_detector(monkeypatch, lock_split)
     figures = ipd.measure("tt_25c")
     assert np.isnan(figures["sdly_margin_ps"])
     assert figures["sdly_split_inside"] == 0.0
