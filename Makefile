@@ -4,7 +4,7 @@ CORNER ?= tt_25c
 N ?= 15
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending ring blocks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check droop startup pump-offset logic logic-sweep flow layout model plots lock
+.PHONY: all venv test unit signoff pending ring blocks checks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check droop startup pump-offset logic logic-sweep flow layout model plots lock
 
 all: test
 
@@ -34,6 +34,9 @@ ring: venv
 
 blocks: venv
 	$(PYTHON) benches/run.py blocks $(CORNER)
+
+checks: venv
+	$(PYTHON) benches/run.py checks $(CORNER)
 
 # Run the block sweeps that feed no row or model figure, at one corner
 block-sweeps: ipd selgen refpath divider cp prescale

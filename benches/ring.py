@@ -722,11 +722,12 @@ def table_scale(measured):
     return float(np.median([measured[band][1] / (TT_PRESET_GHZ[band] * 1e9) for band in measured]))
 
 
-def model_figures(corner_name=None):
+def model_figures(corner_name=None, on_table=None):
     """The band table near the N = 8 and N = 15 lock points, and the lock run and mux at N = 15.
 
     These are the ring figures that the model reads. The bands are tuned as the ring bench tunes
-    them, and the lock run and mux run are the ring bench's own at N = 15.
+    them, and the lock run and mux run are the ring bench's own at N = 15. on_table, where given,
+    receives the band table and the N = 15 band as soon as they are known.
     """
     corner_name = corner_of(corner_name)
     supply = spice.corner(corner_name)["vdd"]
@@ -765,6 +766,8 @@ def model_figures(corner_name=None):
         if band is None:
             raise spice.SimulationError(f"no band reaches {target / 1e9:.4g} GHz inside the window")
         chosen[divide] = band
+    if on_table is not None:
+        on_table(band_table(measured) | {"lock_band": float(chosen[DIVIDES[-1]])})
 
     # lock runs at N = 8 and 15, two at once, then the mux paths at both and the mux copy
     # The model takes K_f at each lock point from these runs, because a parabola through the
@@ -806,10 +809,17 @@ def model_figures(corner_name=None):
                **skews, "mux_delay_ps": mux_delay_ps, "bands_measured": float(len(measured))}
     for divide, (control, found, fitted) in runs.items():
         figures |= lock_figures(divide, fitted, found) | {f"n{divide}_kf_vctrl": control}
+    figures |= band_table(measured)
+    figures["measure_s"] = time.time() - started
+    return figures
+
+
+def band_table(measured):
+    """Each tuned band's three points in GHz."""
+    figures = {}
     for index in sorted(measured):
         for key, value in zip(("lo", "preset", "hi"), measured[index]):
             figures[f"band{index:02d}_{key}_ghz"] = value / 1e9
-    figures["measure_s"] = time.time() - started
     return figures
 
 

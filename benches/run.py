@@ -6,7 +6,7 @@ import importlib
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -15,17 +15,20 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 # Block benches and their wall minutes, the most of the three corners in the runs of dfb9d4a
-# (prescale from 7f83341, ipd from bba0585, cp with its two net-charge runs at lock from 8c4c389,
-# selgen on the real mux from bc8e2dc, startup with its power-up runs from a02da56)
+# (cp with its two net-charge runs at lock from 8c4c389, selgen on the real mux from bc8e2dc)
 # The pool starts them longest first, so the short ones fill in at the end. The ring and divider
 # benches run two decks at a time of their own.
-BLOCK_MINUTES = {"selgen": 9, "ring": 6, "ipd": 6, "cp": 5, "startup": 4, "divider": 2, "prescale": 2,
-                 "refpath": 1, "pfd": 1}
+BLOCK_MINUTES = {"selgen": 9, "ring": 6, "cp": 5, "divider": 2, "refpath": 1, "pfd": 1}
 BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
 
+# The detector, start-up and prescaler runs give no figure that the model reads, so they run in
+# a bench of their own, which the model-row fault does not run again. Minutes as above (prescale
+# from 7f83341, ipd from bba0585, startup with its power-up runs from a02da56).
+CHECK_MINUTES = {"ipd": 6, "startup": 4, "prescale": 2}
+
 # The ring bench's own entry tunes every band for the range rows, while the model needs only
-# the bands about its two lock points. The detector, prescaler, start-up and select control runs
-# stay in, since the review's checks read them at every corner.
+# the bands about its two lock points. The select control runs stay in, since the model reads
+# the select run's figures and the review's checks read the others at every corner.
 BLOCK_ENTRY = {"ring": "model_figures", "selgen": "full"}
 
 WORKERS = 3
@@ -48,10 +51,10 @@ def show(figures, printed):
         print(f"{name} = {float(value):.6g}", flush=True)
 
 
-def block(name, corner):
+def block(name, corner, **options):
     started = time.time()
     print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
-    figures = getattr(importlib.import_module(name), BLOCK_ENTRY.get(name, "measure"))(corner)
+    figures = getattr(importlib.import_module(name), BLOCK_ENTRY.get(name, "measure"))(corner, **options)
     print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
     return {named(name, key): value for key, value in figures.items()}
 
@@ -76,12 +79,15 @@ def cpu_report(corner, runs, path):
     print(f"# cpu all: {total:.0f} s ({total / 60:.1f} min), table in {path}", file=sys.stderr, flush=True)
 
 
-def noise_runs(corner, ring_job):
-    """The noise bench's transistor runs, started once the ring bench's part (lock runs and held droop) has ended."""
-    figures = ring_job.result()
+def noise_runs(corner, table, ring_job):
+    """The noise bench's transistor runs, started once the ring part has its band table."""
+    wait([table, ring_job], return_when=FIRST_COMPLETED)
+    if not table.done():
+        ring_job.result()
+        raise spice.SimulationError("the ring part ended without a band table")
     started = time.time()
     print(f"# noise runs at {corner}", file=sys.stderr, flush=True)
-    runs = importlib.import_module("noise").transistor_runs(corner, figures)
+    runs = importlib.import_module("noise").transistor_runs(corner, table.result())
     print(f"# noise runs done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
     return runs
 
@@ -94,8 +100,12 @@ def blocks(corner, printed):
     try:
         with contextlib.redirect_stdout(sys.stderr):
             with ThreadPoolExecutor(max_workers=WORKERS) as pool, ThreadPoolExecutor(max_workers=1) as side:
-                jobs = {name: pool.submit(block, name, corner) for name in BLOCK_BENCHES}
-                noise_job = side.submit(noise_runs, corner, jobs["ring"])
+                table = Future()
+                handed = lambda found: table.set_result({named("ring", key): value  # noqa: E731
+                                                         for key, value in found.items()})
+                jobs = {name: pool.submit(block, name, corner, **({"on_table": handed} if name == "ring" else {}))
+                        for name in BLOCK_BENCHES}
+                noise_job = side.submit(noise_runs, corner, table, jobs["ring"])
                 for job in jobs.values():
                     found = job.result()
                     if set(found) & set(collected):
@@ -121,6 +131,23 @@ def blocks(corner, printed):
         cpu_report(corner, spice.RUNS, spice.rundir(corner) / "cpu.csv")
 
 
+def checks(corner, printed):
+    # Run the detector, start-up and prescaler benches
+    began = time.time()
+    collected = {}
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+                names = sorted(CHECK_MINUTES, key=lambda name: -CHECK_MINUTES[name])
+                jobs = [pool.submit(block, name, corner) for name in names]
+                for job in jobs:
+                    collected.update(job.result())
+        show(collected, printed)
+    finally:
+        print(f"# checks ended after {time.time() - began:.0f} s", file=sys.stderr, flush=True)
+        cpu_report(corner, spice.RUNS, spice.rundir(corner) / "cpu.csv")
+
+
 def loop(corner, printed):
     started = time.time()
     print(f"# loop bench at {corner}", file=sys.stderr, flush=True)
@@ -139,16 +166,19 @@ def ring(corner, printed):
     print(f"# ring done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
 
+BENCHES = {"blocks": blocks, "checks": checks, "loop": loop, "ring": ring}
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("blocks", "loop", "ring"):
-        print("usage: run.py blocks|loop|ring [corner]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print("usage: run.py blocks|checks|loop|ring [corner]", file=sys.stderr)
         return 2
     corner = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_CORNER", "tt_25c")
     os.environ["SIGNOFF_CORNER"] = corner
 
     printed = set()
     try:
-        {"blocks": blocks, "loop": loop, "ring": ring}[argv[1]](corner, printed)
+        BENCHES[argv[1]](corner, printed)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -43,3 +43,37 @@ def test_every_block_entry_exists():
         module = importlib.import_module(name)
         assert callable(getattr(module, run.BLOCK_ENTRY.get(name, "measure"))), name
     assert set(run.BLOCK_ENTRY) <= set(run.BLOCK_BENCHES)
+
+
+def test_check_benches_exist_apart_from_the_model_inputs():
+    assert not set(run.CHECK_MINUTES) & set(run.BLOCK_MINUTES)
+    for name in run.CHECK_MINUTES:
+        assert callable(getattr(importlib.import_module(name), "measure")), name
+
+
+def test_noise_runs_start_on_the_band_table(monkeypatch):
+    from concurrent.futures import Future
+
+    seen = {}
+    fake = type("Noise", (), {"transistor_runs": staticmethod(lambda corner, figures: seen.update(figures) or "runs")})
+    monkeypatch.setattr(run.importlib, "import_module", lambda name: fake)
+    table, ring_job = Future(), Future()
+    table.set_result({"ring_band05_lo_ghz": 4.1})
+    assert run.noise_runs("tt_25c", table, ring_job) == "runs"
+    assert seen == {"ring_band05_lo_ghz": 4.1}
+
+
+def test_noise_runs_fail_when_the_ring_part_ends_without_a_table():
+    from concurrent.futures import Future
+
+    import pytest
+    import spice
+
+    table, ring_job = Future(), Future()
+    ring_job.set_result({"ring_fmax_ghz": 9.0})
+    with pytest.raises(spice.SimulationError, match="without a band table"):
+        run.noise_runs("tt_25c", table, ring_job)
+    failed = Future()
+    failed.set_exception(spice.SimulationError("band table: out of order"))
+    with pytest.raises(spice.SimulationError, match="out of order"):
+        run.noise_runs("tt_25c", Future(), failed)
