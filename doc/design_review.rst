@@ -294,7 +294,7 @@ yet, the part is on the open list in ``signoff/pending``.
        code after a fixed clock delay. The N = 15 split lies inside the range at every corner;
        the N = 8 split does not at ff_m40c, and sits on the last code at tt_25c, so the
        detector needs a range bit from N or a ring-biased SDLY (a port change, not made).
-     - ``blocks`` bench (ipd part) and ``make ipd``: split code and room at both lock points;
+     - ``checks`` bench (ipd part) and ``make ipd``: split code and room at both lock points;
        ``sdly_range_n8`` on the open list.
    * - DR-30
      - block figures from light loads
@@ -374,7 +374,7 @@ yet, the part is on the open list in ``signoff/pending``.
      - An idle clear, from a NOR of INJ_EN and FORCE with a slow fall, holds the held-force
        and armed flip-flops at rest while both are low, and its timing node starts at 0 V, so
        SEL stays closed from power-up until FORCE.
-     - ``blocks`` bench (start-up part): ``powerup_ok`` in bands 11111 and 00000 at every corner,
+     - ``checks`` bench (start-up part): ``powerup_ok`` in bands 11111 and 00000 at every corner,
        then ``latched_before_force`` and ``startup_ok``. ``make loop-full N=8`` locks at ff_m40c;
        tt_25c is recorded with ``loop_full_n8``. Within a 1 ns supply ramp SEL still peaks at
        160 to 176 mV at ff_m40c (``powerup_ramp``).

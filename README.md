@@ -134,7 +134,8 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make ring CORNER=ss_125c` | the ring tuning bench alone at one corner (the range rows) |
-| `make blocks CORNER=ss_125c` | the block figures that the model and the review's checks read at one corner, then the model and the noise budget |
+| `make blocks CORNER=ss_125c` | the block figures that the model reads at one corner, then the model and the noise budget |
+| `make checks CORNER=ss_125c` | the detector, start-up and prescaler benches that the review's checks read at one corner |
 | `make block-sweeps CORNER=ss_125c` | the longer block sweeps at one corner: detector at the lock bands and their neighbours, select generator, the delay line's 64 codes, the divider's speed sweep on ring-stage edges up to 1.5 × the ring bench's fmax, the pump's pulse and match runs and the prescaler (each also alone, for example `make ipd`); `make ipd` and `make divider` read the same corner's ring run, so run `make ring` first |
 | `make loop-full CORNER=tt_25c N=8` | the whole transistor loop at a 2 ps step limit, 32 REF cycles, at N = 15 unless N is given (about an hour a corner) |
 | `make droop` | the locked transistor loop with the detector through +20 and −20 mV supply steps at N = 15 at every corner, each cycle's DIV − REFD and SLIP, the fixed-VCTRL supply response, and the model's first-cycle error against it (about two hours) |
