@@ -163,8 +163,10 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 | pfd | 32 | two dynamic resettable flip-flops, reset through five gate delays |
 | tspc23 | 41 | first 2/3 cell, improved TSPC flip-flops |
 | div23 | 52 | 2/3 cells two and three, static flip-flops |
+| prescale | 145 | EN retimed on ring edges, four static toggle flip-flops, CARRY |
 | selgen | 161 | ARM, SKIP, held-force, armed and DIV flip-flops, idle clear, switched SEL/SELB rails, phase-load balance |
 | refpath | 116 | input buffer, REFP/REFN, copy of the DIV flip-flop, 6-bit varactor delay line |
+| ipd | 87 + 18 cells | ring-stage input copies, 5-bit sampler delay after a fixed clock delay, StrongARM (EARLY), two-sided window (SLIP) |
 | clkbuf | 4 | two inverters into the kit BUFx24 |
 
 ## Results
@@ -514,16 +516,14 @@ start-up benches give no figure that the model reads, so they run in the `checks
 |---|---|---|
 | ring | the bands about the lock points of 2.5 and 4.6875 GHz, each at 0.45, 0.325 and 0.20 V, the lock run in the 4.6875 GHz band, the mux paths in the ring at both lock points, and the mux copy run | band table, lock band, K_s, lock frequency, mux delay (copy); mux skew |
 | selgen | N = 8 (with SKIP) and 15 at 4.6875 GHz, N = 8 at 2.5 GHz, FORCE on a stopped ring, two releases, and INJ_EN raised and dropped on DIV edges, with the real inj_mux on SEL, SELB and the FB pair | DIV flip-flop and SEL gate delays, the worst of the three runs; `skip_ok`, `force_open_ok`, release timing, `enable_ok` |
-| ipd | the SDLY sweep, EARLY against SDLY at the N = 15 lock point with injection on and off and ±25 mV on the mux's REF devices, at the N = 8 lock point with injection on, and the SLIP window | the review's checks (SLIP window, EARLY split and SDLY's room at both lock points, SDLY step) |
-| prescale | counts over gates of one REF cycle in three bands | `prescale_count_error_worst` |
 | noise | ISF kicks and .noise of the ring, pump, bias and reference path | `rj_ps` |
 | divider | eight codes at 4.6875 GHz | count check |
 | cp | DC table of the 16 codes | I_cp at every code, I_acq |
 | refpath | the delay line at codes 0, 32 and 63 in one run at 1 GHz, and the clock buffer | DCDL step and range, REFD after REFP at the mid code, buffer delay |
 | pfd | phase sweep | reset pulse at zero error |
-| prescale (`checks`) | 145 | EN retimed on ring edges, four static toggle flip-flops, CARRY |
+| ipd (`checks`) | the SDLY sweep, EARLY against SDLY at the N = 15 lock point with injection on and off and ±25 mV on the mux's REF devices, at the N = 8 lock point with injection on, and the SLIP window | the review's checks (SLIP window, EARLY split and SDLY's room at both lock points, SDLY step) |
 | startup (`checks`) | power-up in bands 11111 and 00000 with REF static, then the latched ring released by a two-cycle FORCE with the bias ramping | `powerup_ok`, `startup_ok`, `latched_before_force` |
-| ipd (`checks`) | 87 + 18 cells | ring-stage input copies, 5-bit sampler delay after a fixed clock delay, StrongARM (EARLY), two-sided window (SLIP) |
+| prescale (`checks`) | counts over gates of one REF cycle in three bands | `prescale_count_error_worst` |
 
 The ring bench first tunes one guessed band for each lock point, read from the tt_25c table
 scaled to the corner. It then tunes the neighbours of the band that band search would keep among
