@@ -6,7 +6,7 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -68,6 +68,12 @@ TAIL = PAIR_WINDOW + 50e-12
 # The stepped run and its twin are one transient up to the step, so their cycles before it agree
 # to well within this.
 TWIN_MATCH = 0.05e-12
+
+# The probes find the core's own lock point from the cycle after the first injection. They are
+# placed as DIV - REFD offsets at the fitted K_f above the settling run's preset, because the
+# core has run 7.5 to 8.8 ps late against the settling run at every corner.
+PROBE_CYCLES = 2
+PROBE_OFFSETS = (0.0, 10e-12)
 
 CONTROLS = "inject low low low low low low run_preset run_start high"
 SOURCES = [
@@ -187,11 +193,11 @@ def next_edge(n3, div_edge, now, ring_period):
     return float(latest + left * ring_period + flop)
 
 
-def drive(corner, folder, text, name, path_refd, target, stepped, log=print):
+def drive(corner, folder, text, name, path_refd, target, stepped, log=print, cycles=CYCLES):
     """One transient of the whole core from power-up, started in lock, with or without the REF step.
 
     The stepped run and its twin make the same pauses and the same plan from the same waveforms,
-    so they are one run up to the step.
+    so they are one run up to the step. A probe stops after its first cycles, before the step.
     """
     vdd = corner["vdd"]
     half = 0.5 * vdd
@@ -247,19 +253,22 @@ def drive(corner, folder, text, name, path_refd, target, stepped, log=print):
             f"{target * 1e12:+.2f} ps from REFD")
 
         # Step the REF phase while REF is low before the step edge
-        run.run_to(source + (STEP_CYCLE - 0.25) * period)
-        if stepped:
-            run.alter("@vref[pulse]", ref_pulse(vdd, source + step_size, period))
+        if cycles > STEP_CYCLE:
+            run.run_to(source + (STEP_CYCLE - 0.25) * period)
+            if stepped:
+                run.alter("@vref[pulse]", ref_pulse(vdd, source + step_size, period))
+            stop = source + SOURCE_MID + path_refd + float(corner["params"]["phase_step_s"]) \
+                + (cycles - 1) * period + TAIL
+        else:
+            stop = source + SOURCE_MID + path_refd + (cycles - 1) * period + TAIL
 
         # Run the response to just after the last DIV edge
-        stop = source + SOURCE_MID + path_refd + float(corner["params"]["phase_step_s"]) \
-            + (CYCLES - 1) * period + TAIL
         run.run_to(stop)
         return {"vectors": run.vectors(), "cpu_s": run.cpu_seconds(), "steps": run.steps(),
                 "source": source, "begin": begin, "stop": stop}
 
 
-def cycles_of(found, corner):
+def cycles_of(found, corner, count=CYCLES):
     """REFP and REFD edges, DIV - REFD and VCTRL of each REF cycle from the first injection on."""
     half = 0.5 * corner["vdd"]
     period = 1 / corner["params"]["fref_hz"]
@@ -268,37 +277,118 @@ def cycles_of(found, corner):
     refd = edges(vectors, "v(xcore.refd)", half)
     div = edges(vectors, "v(xcore.div)", half)
     refp, refd = refp[refp > source], refd[refd > source]
-    if refd.size < CYCLES or refp.size < CYCLES:
-        raise spice.SimulationError(f"{refd.size} REFD edges in a run of {CYCLES} REF cycles")
-    refp, refd = refp[:CYCLES], refd[:CYCLES]
+    if refd.size < count or refp.size < count:
+        raise spice.SimulationError(f"{refd.size} REFD edges in a run of {count} REF cycles")
+    refp, refd = refp[:count], refd[:count]
     errors = lockcheck.cycle_errors(refd, div, PAIR_WINDOW)
     vctrl = behavioural.vctrl_samples(vectors["time"], vectors["v(xcore.vctrl)"], refd, period)
     return refp, refd, errors, vctrl
 
 
-def transistor_run(corner, band, pump, settled, log=print):
-    """Ten REF cycles of the whole core on transistors, started in lock from the settling run.
+def core_folder(corner, name, band, pump, vctrl, zero, state):
+    """A run folder with the core at the given codes, VCTRL and pump state."""
+    folder = spice.prepare(spice.workdir(name, corner["name"]), corner["name"])
+    loop.write_cells(folder)
+    loop.write_core(folder, f"{band:05b}", pump, NDIV, CONTROLS,
+                    SOURCES + [f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={zero:.6f}"]
+                    + settling.initial_lines(state, "xcore."))
+    return folder
 
-    An unstepped twin runs beside, and the step response is the stepped run less the twin, so the
-    pump's settling after its start and any drift of the loop from the settled point drop out.
+
+def run_limit(corner):
+    return PUMP_EARLIEST + (CYCLES + 4) / corner["params"]["fref_hz"]
+
+
+# ---- the core's own lock point
+
+def probe(corner, band, pump, volt, path_refd, label, log=print):
+    """The first two cycles of the transistor run, started from volt.
+
+    The first injection meets DIV on REFD. The mux puts the REF edge in place of the ring's own,
+    so the next cycle's DIV - REFD does not depend on where that injection landed, only on the
+    ring's speed and the injection path.
+    """
+    state = settling.rest_state(corner["name"], pump, volt, f"loop-rest-probe-{label}")
+    folder = core_folder(corner, f"loop-probe-{label}", band, pump, volt, volt, state)
+    found = drive(corner, folder, deck(volt, run_limit(corner)), f"probe-{label}", path_refd, 0.0,
+                  False, log, cycles=PROBE_CYCLES)
+    _, _, errors, vctrl_at = cycles_of(found, corner, PROBE_CYCLES)
+    log(f"probe: started at {volt * 1e3:.3f} mV, DIV - REFD (ps) "
+        + " ".join(f"{e * 1e12:.2f}" for e in errors) + ", VCTRL before REFD (mV) "
+        + " ".join(f"{v * 1e3:.3f}" for v in vctrl_at) + f", {found['cpu_s']:.0f} s CPU")
+    return {"volt": volt, "errors": errors, "vctrl": vctrl_at, "cpu_s": found["cpu_s"]}
+
+
+def lock_start(probes, target):
+    """The starting VCTRL at which the cycle after the first injection meets target.
+
+    Each probe gives the VCTRL before its first and second REFD edges and the second cycle's
+    DIV - REFD. The second cycle's error is taken as a straight line in the VCTRL it ran at, and
+    the pump's start moves VCTRL by the same step in every run from its preset, so the step is
+    taken off the point where the line meets target.
+    """
+    if len(probes) != 2:
+        raise waveforms.MeasureError(f"{len(probes)} probes, two are needed")
+    volts, firsts, seconds, errors = [], [], [], []
+    for found in probes:
+        vctrl = np.asarray(found["vctrl"], dtype=float)
+        error = np.asarray(found["errors"], dtype=float)
+        if vctrl.size < 2 or error.size < 2:
+            raise waveforms.MeasureError("a probe holds fewer than two cycles")
+        values = [float(found["volt"]), vctrl[0], vctrl[1], error[1]]
+        if not np.all(np.isfinite(values)):
+            raise waveforms.MeasureError("a probe holds a value that is not a number")
+        for kept, value in zip((volts, firsts, seconds, errors), values):
+            kept.append(value)
+    target = waveforms._number("target", target)
+    spread = seconds[1] - seconds[0]
+    if abs(spread) < 1e-6:
+        raise waveforms.MeasureError(f"the probes ran {spread * 1e3:.4f} mV apart, too close for a slope")
+    slope = (errors[1] - errors[0]) / spread
+    if not slope < 0:
+        raise waveforms.MeasureError(f"DIV - REFD rises with VCTRL ({slope * 1e9:+.3f} ps/mV) in the probes")
+    locked = seconds[0] + (target - errors[0]) / slope
+    step = float(np.mean(np.array(firsts) - np.array(volts)))
+    return {"vctrl_v": locked - step, "locked_v": locked, "start_step_v": step, "slope_s_per_v": slope}
+
+
+def probe_volts(preset, period, kf_per_v):
+    """The probes' VCTRL: the settling run's preset and the settling run's preset moved up."""
+    return [preset + offset / (period * kf_per_v) for offset in PROBE_OFFSETS]
+
+
+def start_probes(corner, band, pump, kf_per_v, planned, log=print):
+    """Both probes, once the settling run has timed the REF path and set its preset."""
+    period = 1 / corner["params"]["fref_hz"]
+    _, path_refd, preset = planned.result()
+    volts = probe_volts(preset, period, kf_per_v)
+    with ThreadPoolExecutor(len(volts)) as pool:
+        jobs = [pool.submit(probe, corner, band, pump, volt, path_refd, f"{k}", log)
+                for k, volt in enumerate(volts)]
+        return [job.result() for job in jobs]
+
+
+def transistor_run(corner, band, pump, settled, start=None, log=print):
+    """Ten REF cycles of the whole core on transistors, started in lock.
+
+    VCTRL starts from start where the probes have placed the core's own lock point, else from the
+    settling run's. An unstepped twin runs beside, and the step response is the stepped run less
+    the twin, so the pump's settling after its start and any drift of the loop from the settled
+    point drop out.
     """
     started = time.time()
     vdd = corner["vdd"]
     half = 0.5 * vdd
     period = 1 / corner["params"]["fref_hz"]
     vctrl, zero = settled["settle_vctrl_v"], settled["settle_zero_v"]
+    if start is not None:
+        vctrl, zero = start, start + zero - vctrl
     state = settling.rest_state(corner["name"], pump, vctrl)
-    folders = [spice.prepare(spice.workdir(name, corner["name"]), corner["name"])
+    folders = [core_folder(corner, name, band, pump, vctrl, zero, state)
                for name in ("loop-transistor", "loop-transistor-twin")]
-    for folder in folders:
-        loop.write_cells(folder)
-        loop.write_core(folder, f"{band:05b}", pump, NDIV, CONTROLS,
-                        SOURCES + [f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={zero:.6f}"]
-                        + settling.initial_lines(state, "xcore."))
-    limit = PUMP_EARLIEST + (CYCLES + 4) * period
     path_refd = settled["settle_refd_path_ps"] * 1e-12
     target = settled["settle_error_ps"] * 1e-12
-    text = deck(vctrl, limit)
+    text = deck(vctrl, run_limit(corner))
 
     # Run the stepped run and its twin at once
     with ThreadPoolExecutor(2) as pool:
@@ -363,6 +453,8 @@ def transistor_run(corner, band, pump, settled, log=print):
         "transistor_pre_vctrl_v": pre_vctrl,
         "transistor_pump_start_vctrl_v": pump_start_vctrl,
         "transistor_twin_drift_ps": float((twin_errors[-1] - pre) * 1e12),
+        "transistor_twin_spread_ps": float(np.ptp(twin_errors[1:]) * 1e12),
+        "transistor_start_vctrl_v": vctrl,
         "transistor_refp_path_ps": float((refp[0] - found["source"] - SOURCE_MID) * 1e12),
         "transistor_steps": float(found["steps"]),
         "transistor_cpu_s": found["cpu_s"],
@@ -377,6 +469,18 @@ def transistor_run(corner, band, pump, settled, log=print):
         + f", g_loop {gain:.3f}, DJ {jitter['dj_ps']:.2f} ps, {power:.3f} mW, {found['steps']} steps, "
         f"{found['cpu_s']:.0f} s CPU")
     return figures, response
+
+
+def start_figures(start, probes, settled):
+    """Printed figures of the probes and the start they give."""
+    return {
+        "probe_lock_vctrl_v": start["locked_v"],
+        "probe_start_step_mv": start["start_step_v"] * 1e3,
+        "probe_slope_ps_per_mv": start["slope_s_per_v"] * 1e9,
+        "probe_settle_offset_mv": (start["locked_v"] - settled["settle_vctrl_v"]) * 1e3,
+        "probe_first_error_ps": float(probes[0]["errors"][1] * 1e12),
+        "probe_cpu_s": float(sum(found["cpu_s"] for found in probes)),
+    }
 
 
 # ---- the two runs and the model
@@ -417,11 +521,37 @@ def measure(corner_name=None, with_model=True, log=print):
     worker = threading.Thread(target=beside)
     worker.start()
 
-    # Settle on the model's oscillator, then run the transistors from there
+    # Settle on the model's oscillator while the probes find the core's own lock point
+    planned = Future()
+
+    def plan(path_refp, path_refd, preset):
+        if not planned.done():
+            planned.set_result((path_refp, path_refd, preset))
+
+    def settle():
+        try:
+            return settling.measure(corner["name"], fitted, pump, log=log, planned=plan)
+        finally:
+            if not planned.done():
+                planned.set_exception(spice.SimulationError("the settling run stopped before its preset"))
+
     try:
-        settled, _ = settling.measure(corner["name"], fitted, pump, log=log)
+        with ThreadPoolExecutor(2) as pool:
+            settling_job = pool.submit(settle)
+            probing_job = pool.submit(start_probes, corner, band, pump, fitted["kf_per_v"], planned, log)
+            settled, _ = settling_job.result()
+            probes = probing_job.result()
         figures.update(settled)
-        transistor, response = transistor_run(corner, band, pump, settled, log=log)
+        start = lock_start(probes, settled["settle_error_ps"] * 1e-12)
+        figures.update(start_figures(start, probes, settled))
+        log(f"probe: the core meets the settled {settled['settle_error_ps']:+.2f} ps at "
+            f"{start['locked_v'] * 1e3:.3f} mV ({start['slope_s_per_v'] * 1e9:.2f} ps/mV), against the "
+            f"settling run's {settled['settle_vctrl_v'] * 1e3:.3f} mV; the pump's start moves VCTRL by "
+            f"{start['start_step_v'] * 1e3:+.3f} mV, so the transistor run starts at "
+            f"{start['vctrl_v'] * 1e3:.3f} mV")
+
+        # Run the transistors from the core's own lock point
+        transistor, response = transistor_run(corner, band, pump, settled, start["vctrl_v"], log=log)
         figures.update(transistor)
     finally:
         worker.join()

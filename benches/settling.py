@@ -56,13 +56,13 @@ print all
 STATE = re.compile(rf"(?m)^\s*(x(?:cp|bias)\.[\w.]+)\s*=\s*({spice.NUMBER})\s*$")
 
 
-def rest_state(corner_name, pump, vctrl):
+def rest_state(corner_name, pump, vctrl, label="loop-rest"):
     """Node voltages of the pump and bias at rest with VCTRL held, from an operating point.
 
     The pump's matching loop rings for about 30 ns from a cold start, far longer than the loop
     settles, so both runs start the pump's and bias's nodes from these values.
     """
-    folder = spice.prepare(spice.workdir("loop-rest", corner_name), corner_name)
+    folder = spice.prepare(spice.workdir(label, corner_name), corner_name)
     deck = STATE_PROBE.format(vctrl=f"{vctrl:.6f}", codes=loop.bits(pump, 4))
     try:
         text, _ = spice.run(deck, folder, "rest", minutes=5)
@@ -158,20 +158,24 @@ def sample(vectors, moment, name):
     return float(np.interp(moment, vectors["time"], vectors[name]))
 
 
-def measure(corner_name, fitted, pump, log=print):
-    """The settling run, run once more at a finer step limit where its time step collapses."""
+def measure(corner_name, fitted, pump, log=print, planned=None):
+    """The settling run, run once more at a finer step limit where its time step collapses.
+
+    planned, where given, is called with the REF path's delays to REFP and REFD and the VCTRL
+    preset as soon as the run has timed them, so other runs can start on them.
+    """
     try:
-        return settle(corner_name, fitted, pump, MAX_STEP, log)
+        return settle(corner_name, fitted, pump, MAX_STEP, log, planned)
     except spice.SimulationError as error:
         where = spice.collapsed(error)
         if where is None:
             raise
         log(f"settle: the time step collapsed{where} under a {MAX_STEP * 1e12:g} ps limit, "
             f"running again at {FINER_STEP * 1e12:g} ps")
-        return settle(corner_name, fitted, pump, FINER_STEP, log)
+        return settle(corner_name, fitted, pump, FINER_STEP, log, planned)
 
 
-def settle(corner_name, fitted, pump, max_step, log=print):
+def settle(corner_name, fitted, pump, max_step, log=print, planned=None):
     """Settle the transistor pump, filter, bias, PFD and reference path around the fitted model.
 
     The codes are the bench's picks (band from the ring bench's search, PDAC from the pump code
@@ -204,6 +208,8 @@ def settle(corner_name, fitted, pump, max_step, log=print):
         curve = fit.quadratic(fitted["volts"], fitted["frequencies"])
         preset = fit.lock_voltage(curve, target) or preset
         run.alter("@vpre[dc]", preset)
+        if planned is not None:
+            planned(path_refp, path_refd, preset)
 
         # Pair a REF edge with a DIV edge once C1 has followed, with the pump and injection off
         edges = next_div(vectors, FIRST_PAUSE + PRESET_FOLLOW, fitted, f0, 2)

@@ -130,3 +130,59 @@ def test_ring_period_after_needs_enough_edges():
     n3 = 1e-9 + RING * np.arange(10)
     with pytest.raises(spice.SimulationError):
         lock.ring_period_after(n3, n3[6])
+
+
+SLOPE = -11.65e-12 / 1e-3
+STEP = -0.25e-3
+
+
+def probe_record(volt, error_at, locked=0.3245, target=1.6e-12, drift=0.02e-3):
+    """A probe whose second cycle meets target at locked, after the pump's start step."""
+    first = volt + STEP
+    second = first + drift
+    error = target + SLOPE * (second - locked)
+    return {"volt": volt, "vctrl": [first, second], "errors": [error_at, error]}
+
+
+def test_lock_start_finds_the_lock_point_and_takes_off_the_start_step():
+    probes = [probe_record(0.3238, 0.0), probe_record(0.32466, 0.1e-12)]
+    start = lock.lock_start(probes, 1.6e-12)
+    assert start["locked_v"] == pytest.approx(0.3245, abs=1e-7)
+    assert start["start_step_v"] == pytest.approx(STEP, abs=1e-9)
+    assert start["vctrl_v"] == pytest.approx(0.3245 - STEP, abs=1e-7)
+    assert start["slope_s_per_v"] == pytest.approx(SLOPE, rel=1e-6)
+
+
+def test_lock_start_does_not_depend_on_the_probes_order():
+    probes = [probe_record(0.3238, 0.0), probe_record(0.32466, 0.0)]
+    forward = lock.lock_start(probes, -5.3e-12)
+    backward = lock.lock_start(probes[::-1], -5.3e-12)
+    assert forward["vctrl_v"] == pytest.approx(backward["vctrl_v"], abs=1e-9)
+    # A target 6.9 ps lower asks for about 0.59 mV more
+    assert forward["locked_v"] - 0.3245 == pytest.approx(6.9e-12 / -SLOPE, abs=1e-7)
+
+
+def test_lock_start_moves_down_for_a_core_that_runs_early():
+    # Both probes 4 ps below target at the same VCTRL: the lock point lies below them
+    probes = [probe_record(0.3238, 0.0, locked=0.3236), probe_record(0.32466, 0.0, locked=0.3236)]
+    start = lock.lock_start(probes, 1.6e-12)
+    assert start["locked_v"] == pytest.approx(0.3236, abs=1e-7)
+
+
+@pytest.mark.parametrize("probes", [
+    [probe_record(0.3238, 0.0)],
+    [probe_record(0.3238, 0.0), probe_record(0.3238, 0.0)],
+    [probe_record(0.3238, 0.0), {"volt": 0.3247, "vctrl": [0.3245], "errors": [0.0, 1e-12]}],
+    [probe_record(0.3238, 0.0), {"volt": 0.3247, "vctrl": [0.3245, np.nan], "errors": [0.0, 1e-12]}],
+    [probe_record(0.3238, 0.0), {"volt": 0.3247, "vctrl": [0.3245, 0.3246], "errors": [0.0, 20e-12]}],
+])
+def test_lock_start_refuses_a_missing_garbled_or_rising_probe(probes):
+    # one probe, two at the same VCTRL, a short record, a NaN, an error that rises with VCTRL
+    with pytest.raises(lock.waveforms.MeasureError):
+        lock.lock_start(probes, 1.6e-12)
+
+
+def test_probe_volts_step_by_the_error_offsets_at_the_fitted_gain():
+    volts = lock.probe_volts(0.3238, 3.2e-9, 3.64)
+    assert volts[0] == pytest.approx(0.3238, abs=1e-9)
+    assert volts[1] - volts[0] == pytest.approx(10e-12 / (3.2e-9 * 3.64), rel=1e-9)
