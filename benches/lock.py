@@ -319,35 +319,37 @@ def probe(corner, band, pump, volt, path_refd, label, log=print):
     return {"volt": volt, "errors": errors, "vctrl": vctrl_at, "cpu_s": found["cpu_s"]}
 
 
-def lock_start(probes, target):
+def lock_start(probes, target, gain):
     """The starting VCTRL at which the cycle after the first injection meets target.
 
-    Each probe gives the VCTRL before its first and second REFD edges and the second cycle's
-    DIV - REFD. The second cycle's error is taken as a straight line in the VCTRL it ran at, and
+    Each probe gives the VCTRL before its first REFD edge and DIV - REFD of its first two cycles.
+    The second cycle's error is a straight line in that VCTRL, less gain times the first cycle's
+    error, which the pump corrects in between. The line is taken at a first error of target, and
     the pump's start moves VCTRL by the same step in every run from its preset, so the step is
     taken off the point where the line meets target.
     """
     if len(probes) != 2:
         raise waveforms.MeasureError(f"{len(probes)} probes, two are needed")
-    volts, firsts, seconds, errors = [], [], [], []
+    volts, firsts, errors = [], [], []
     for found in probes:
         vctrl = np.asarray(found["vctrl"], dtype=float)
         error = np.asarray(found["errors"], dtype=float)
         if vctrl.size < 2 or error.size < 2:
             raise waveforms.MeasureError("a probe holds fewer than two cycles")
-        values = [float(found["volt"]), vctrl[0], vctrl[1], error[1]]
+        values = [float(found["volt"]), vctrl[0], error[0], error[1]]
         if not np.all(np.isfinite(values)):
             raise waveforms.MeasureError("a probe holds a value that is not a number")
-        for kept, value in zip((volts, firsts, seconds, errors), values):
-            kept.append(value)
+        volts.append(values[0])
+        firsts.append(values[1])
+        errors.append(values[3] + gain * (values[2] - target))
     target = waveforms._number("target", target)
-    spread = seconds[1] - seconds[0]
+    spread = firsts[1] - firsts[0]
     if abs(spread) < 1e-6:
         raise waveforms.MeasureError(f"the probes ran {spread * 1e3:.4f} mV apart, too close for a slope")
     slope = (errors[1] - errors[0]) / spread
     if not slope < 0:
         raise waveforms.MeasureError(f"DIV - REFD rises with VCTRL ({slope * 1e9:+.3f} ps/mV) in the probes")
-    locked = seconds[0] + (target - errors[0]) / slope
+    locked = firsts[0] + (target - errors[0]) / slope
     step = float(np.mean(np.array(firsts) - np.array(volts)))
     return {"vctrl_v": locked - step, "locked_v": locked, "start_step_v": step, "slope_s_per_v": slope}
 
@@ -542,10 +544,11 @@ def measure(corner_name=None, with_model=True, log=print):
             settled, _ = settling_job.result()
             probes = probing_job.result()
         figures.update(settled)
-        start = lock_start(probes, settled["settle_error_ps"] * 1e-12)
+        start = lock_start(probes, settled["settle_error_ps"] * 1e-12, pump_gain)
         figures.update(start_figures(start, probes, settled))
         log(f"probe: the core meets the settled {settled['settle_error_ps']:+.2f} ps at "
-            f"{start['locked_v'] * 1e3:.3f} mV ({start['slope_s_per_v'] * 1e9:.2f} ps/mV), against the "
+            f"{start['locked_v'] * 1e3:.3f} mV before the first injection ({start['slope_s_per_v'] * 1e9:.2f} "
+            f"ps/mV, g {pump_gain:.3f}), against the "
             f"settling run's {settled['settle_vctrl_v'] * 1e3:.3f} mV; the pump's start moves VCTRL by "
             f"{start['start_step_v'] * 1e3:+.3f} mV, so the transistor run starts at "
             f"{start['vctrl_v'] * 1e3:.3f} mV")

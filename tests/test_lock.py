@@ -133,39 +133,46 @@ def test_ring_period_after_needs_enough_edges():
 
 
 SLOPE = -11.65e-12 / 1e-3
-STEP = -0.25e-3
+STEP = -0.26e-3
+GAIN = 0.2
 
 
-def probe_record(volt, error_at, locked=0.3245, target=1.6e-12, drift=0.02e-3):
-    """A probe whose second cycle meets target at locked, after the pump's start step."""
+def probe_record(volt, first_error, locked=0.3245, target=1.6e-12):
+    """A probe whose second cycle meets target at locked for a first cycle at target."""
     first = volt + STEP
-    second = first + drift
-    error = target + SLOPE * (second - locked)
-    return {"volt": volt, "vctrl": [first, second], "errors": [error_at, error]}
+    error = target + SLOPE * (first - locked) - GAIN * (first_error - target)
+    return {"volt": volt, "vctrl": [first, first + 0.08e-3], "errors": [first_error, error]}
 
 
 def test_lock_start_finds_the_lock_point_and_takes_off_the_start_step():
-    probes = [probe_record(0.3238, 0.0), probe_record(0.32466, 0.1e-12)]
-    start = lock.lock_start(probes, 1.6e-12)
+    probes = [probe_record(0.3238, 1.1e-12), probe_record(0.32466, 1.6e-12)]
+    start = lock.lock_start(probes, 1.6e-12, GAIN)
     assert start["locked_v"] == pytest.approx(0.3245, abs=1e-7)
     assert start["start_step_v"] == pytest.approx(STEP, abs=1e-9)
     assert start["vctrl_v"] == pytest.approx(0.3245 - STEP, abs=1e-7)
     assert start["slope_s_per_v"] == pytest.approx(SLOPE, rel=1e-6)
 
 
+def test_lock_start_takes_the_first_cycles_correction_with_its_sign():
+    # Both probes' first cycles 6.9 ps above a target of -5.3 ps: without the pump's correction,
+    # or with its sign swapped, the answer moves by 0.12 or 0.24 mV
+    probes = [probe_record(0.3238, 1.6e-12, target=-5.3e-12), probe_record(0.32466, 1.6e-12, target=-5.3e-12)]
+    start = lock.lock_start(probes, -5.3e-12, GAIN)
+    assert start["locked_v"] == pytest.approx(0.3245, abs=1e-7)
+    assert lock.lock_start(probes, -5.3e-12, 0.0)["locked_v"] == pytest.approx(0.3245 - 0.1185e-3, abs=2e-6)
+
+
 def test_lock_start_does_not_depend_on_the_probes_order():
-    probes = [probe_record(0.3238, 0.0), probe_record(0.32466, 0.0)]
-    forward = lock.lock_start(probes, -5.3e-12)
-    backward = lock.lock_start(probes[::-1], -5.3e-12)
+    probes = [probe_record(0.3238, 0.0), probe_record(0.32466, 2e-12)]
+    forward = lock.lock_start(probes, 1.6e-12, GAIN)
+    backward = lock.lock_start(probes[::-1], 1.6e-12, GAIN)
     assert forward["vctrl_v"] == pytest.approx(backward["vctrl_v"], abs=1e-9)
-    # A target 6.9 ps lower asks for about 0.59 mV more
-    assert forward["locked_v"] - 0.3245 == pytest.approx(6.9e-12 / -SLOPE, abs=1e-7)
+    assert forward["locked_v"] == pytest.approx(0.3245, abs=1e-7)
 
 
 def test_lock_start_moves_down_for_a_core_that_runs_early():
-    # Both probes 4 ps below target at the same VCTRL: the lock point lies below them
-    probes = [probe_record(0.3238, 0.0, locked=0.3236), probe_record(0.32466, 0.0, locked=0.3236)]
-    start = lock.lock_start(probes, 1.6e-12)
+    probes = [probe_record(0.3238, 1.6e-12, locked=0.3236), probe_record(0.32466, 1.6e-12, locked=0.3236)]
+    start = lock.lock_start(probes, 1.6e-12, GAIN)
     assert start["locked_v"] == pytest.approx(0.3236, abs=1e-7)
 
 
@@ -173,13 +180,13 @@ def test_lock_start_moves_down_for_a_core_that_runs_early():
     [probe_record(0.3238, 0.0)],
     [probe_record(0.3238, 0.0), probe_record(0.3238, 0.0)],
     [probe_record(0.3238, 0.0), {"volt": 0.3247, "vctrl": [0.3245], "errors": [0.0, 1e-12]}],
-    [probe_record(0.3238, 0.0), {"volt": 0.3247, "vctrl": [0.3245, np.nan], "errors": [0.0, 1e-12]}],
+    [probe_record(0.3238, 0.0), {"volt": 0.3247, "vctrl": [0.3245, np.nan], "errors": [np.nan, 1e-12]}],
     [probe_record(0.3238, 0.0), {"volt": 0.3247, "vctrl": [0.3245, 0.3246], "errors": [0.0, 20e-12]}],
 ])
 def test_lock_start_refuses_a_missing_garbled_or_rising_probe(probes):
     # one probe, two at the same VCTRL, a short record, a NaN, an error that rises with VCTRL
     with pytest.raises(lock.waveforms.MeasureError):
-        lock.lock_start(probes, 1.6e-12)
+        lock.lock_start(probes, 1.6e-12, GAIN)
 
 
 def test_probe_volts_step_by_the_error_offsets_at_the_fitted_gain():
