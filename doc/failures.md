@@ -938,3 +938,42 @@ look. The CI run of 0399a9b had the same transistor response (4.46 ps) and read 
 the detector's stage-0 inputs grew to 8 fins, the ring slowed by 2 %, and the ss_125c lock point
 moved from 0.324 to 0.342 V, where band 00101's K_f is 0.90 instead of 1.11 /V, so the model's
 first correction fell from 3.78 to 3.36 ps. This is open.
+
+### Transistor run: started below the core's own lock point
+
+In the loop bench of the CI run of ee7772a, the first injection of every transistor run met the
+settled error, but the next cycle's DIV − REFD came about 8 ps later (tt_25c −0.69 to 7.22 ps,
+ss_125c −2.50 to 4.96 ps, ff_m40c 2.88 to 11.72 ps), and the unstepped twin then drifted back. At
+ff_m40c the drift of about −1 ps a cycle hid the first correction after the step, and the sign test
+read 0. The core locks at a higher VCTRL than the settling run for three reasons, which the same
+run's waveforms show at ff_m40c:
+
+- The settling run's REFP drives only the model oscillator's input, while the core's REFP also
+  drives the mux's REF inputs and the detector's sampler clock. REFP comes 140.7 ps after the REF
+  source in the core against 135.8 ps in the settling run, and REFD 165.4 against 165.0 ps, so the
+  core's injected edge lands 4.5 ps later against REFD than the model's (0.30 ps a ring period).
+- The pump's start moves VCTRL by −0.26 mV from the preset before the first injection, about 3 ps
+  of DIV − REFD at ff_m40c.
+- The fitting pass times the ring 1.0 to 2.0 ns after power-up, when the bias is still settling.
+  At a fixed VCTRL the core's ring ran 213.8 ps there and 213.95 to 214.0 ps from 2 to 5 ns, so the
+  fitted oscillator is about 0.15 ps a period fast.
+
+The transistor run now finds the core's own lock point. Beside the settling run, two short runs
+of the whole core start from the settling run's preset and from a VCTRL 10 ps of DIV − REFD higher
+at the fitted K_f, and stop after the cycle that follows the first injection. The mux replaces
+the ring's edge with REF, so that cycle's DIV − REFD depends on the VCTRL it ran at and on the
+pump's correction of the first cycle (g times its error), not on where the injection landed. The
+line through the two runs gives the VCTRL before the first injection that meets the settling run's
+error, and the pump's start step seen in both is taken off it for the preset. The settling run's
+REFP load and the fitting window are left as they are, and the probes cover both.
+
+The first version took the start step only up to the first REFD and left out the first cycle's
+correction, so the ff_m40c twin started 1.4 ps off (0.25 ps against 1.60 ps) and drifted back by
+1.39 ps (64d0e4a). With the correction (5cb61df, `benches/run.py loop CORNER`, schematic) the
+twins start and stay as below, and every corner locks with the right sign.
+
+| corner | core's lock above the settling run (mV) | twin, cycles 1 to 9 (ps) | twin drift (ps) | first correction (ps) | DJ (ps) |
+|---|---|---|---|---|---|
+| tt_25c | 1.36 | −3.21 to −2.77 | 0.34 | +3.85 | 0.70 |
+| ss_125c | 3.14 | −5.56 to −5.46 | 0.04 | +4.12 | 0.30 |
+| ff_m40c | 0.63 | 1.41 to 2.37 | 1.33 | +3.90 | 2.27 |
