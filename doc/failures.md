@@ -976,4 +976,4 @@ twins start and stay as below, and every corner locks with the right sign.
 |---|---|---|---|---|---|
 | tt_25c | 1.36 | −3.21 to −2.77 | 0.34 | +3.85 | 0.70 |
 | ss_125c | 3.14 | −5.56 to −5.46 | 0.04 | +4.12 | 0.30 |
-| ff_m40c | 0.63 | 1.41 to 2.37 | 1.33 | +3.90 | 2.27 |
+| ff_m40c | 0.63 | not printed (the stepped run reads 2.37, 1.41, 1.06 before the step) | 1.33 | +3.90 | 2.27 |
