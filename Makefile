@@ -4,7 +4,7 @@ CORNER ?= tt_25c
 N ?= 15
 CONFIG = signoff/mdll.toml
 
-.PHONY: all venv test unit signoff pending ring blocks checks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check droop startup pump-offset logic logic-sweep flow layout model plots lock
+.PHONY: all venv test unit signoff pending ring blocks checks block-sweeps ipd selgen refpath divider cp prescale loop loop-full step-check droop startup pump-offset logic logic-sweep flow layout model model-rerun plots lock
 
 all: test
 
@@ -72,8 +72,12 @@ flow: venv
 layout:
 	$(PYTHON_EXE) flow/layout_png.py
 
-# Run the model on the block figures of the last sign-off run
+# Run the model bench: the blocks that the model reads, then the model
 model: venv
+	$(PYTHON) benches/run.py model $(CORNER)
+
+# Run the model again on the block figures of the last sign-off run's blocks bench
+model-rerun: venv
 	$(PYTHON) benches/behavioural.py $(CORNER) build/signoff/mdll/spec/blocks/$(CORNER)/command.log
 
 # Lint, synthesise and simulate the control logic

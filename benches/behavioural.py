@@ -185,12 +185,13 @@ def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple
     pump = fit.pump_at(model["pump"], start_voltage)
     lo, preset, hi = entry["points"]
     volt_lo, volt_preset, volt_hi = entry["volts"]
+    # K_s acts only on a moving supply, and supply() refuses a model without it
     values = {
         "vdd": model["vdd"], "ripple_v": ripple, "ripple_hz": ripple_hz, "fref_hz": model["fref"],
         "ref_first": REF_FIRST, "refd_delay": model["refd_delay"] + trim, "ref_step": ref_step,
         "step_at": step_at, "vctrl_start": start_voltage, "ndiv": n, "band_lo": lo,
         "band_preset": preset, "band_hi": hi, "band_vlo": volt_lo, "band_vpreset": volt_preset,
-        "band_vhi": volt_hi, "ks": model["ks"], "mux": model["mux"],
+        "band_vhi": volt_hi, "ks": model["ks"] or 0.0, "mux": model["mux"],
         "clkbuf_delay": model["clkbuf_delay"], "phase_start": start, "outputs": outputs,
         "div_flop": model["div_flop"], "sel_gate": model["sel_gate"], "pfd_reset": model["pfd_reset"],
         "icp_up": pump["up"][code], "icp_dn": pump["down"][code], "iacq": pump["acquire"][code],
@@ -360,6 +361,8 @@ def trim_offset(folder, model, n, band, code, log=print):
 
 def supply(folder, model, corner, band, code, log=print):
     """TIE peak-to-peak at CLKOUT with the supply ripple, N = 15, trimmed."""
+    if model["ks"] is None:
+        raise fit.FitError("figure ring_ks_per_v is missing, so the model has no supply response")
     params = corner["params"]
     ripple, ripple_hz = float(params["ripple_v"]), float(params["ripple_hz"])
     n = int(params["nmax"])
@@ -534,12 +537,17 @@ def lock_points(model, cases):
     return found
 
 
-def measure(corner_name, figures, folder=None, log=print, points=None):
+def measure(corner_name, figures, folder=None, log=print, points=None, ripple=True):
     """bw_mhz, supply_pp_ps and the per-case figures of the model at one corner.
 
-    points, where given, receives the calibrated point of each N (lock_points).
+    points, where given, receives the calibrated point of each N (lock_points). Without ripple the
+    supply runs are left out, and K_s is not needed.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        fit.complete(figures)
+    except fit.FitError as error:
+        raise waveforms.MeasureError(str(error)) from None
     corner, model, folder = prepare(corner_name, figures, folder, log)
     log(f"model: {corner['name']} in {folder}")
 
@@ -548,8 +556,9 @@ def measure(corner_name, figures, folder=None, log=print, points=None):
         points.update(lock_points(model, cases))
     n = int(corner["params"]["nmax"])
     band = lock_band(model, n)
-    code = cases[(n, band)]["code"] if (n, band) in cases else calibrate(folder, model, n, band)[0]
-    result.update(supply(folder, model, corner, band, code, log))
+    if ripple:
+        code = cases[(n, band)]["code"] if (n, band) in cases else calibrate(folder, model, n, band)[0]
+        result.update(supply(folder, model, corner, band, code, log))
     result["model_lock_band"] = float(band)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -722,12 +722,13 @@ def table_scale(measured):
     return float(np.median([measured[band][1] / (TT_PRESET_GHZ[band] * 1e9) for band in measured]))
 
 
-def model_figures(corner_name=None, on_table=None):
+def model_figures(corner_name=None, on_table=None, droop=True):
     """The band table near the N = 8 and N = 15 lock points, and the lock run and mux at N = 15.
 
     These are the ring figures that the model reads. The bands are tuned as the ring bench tunes
     them, and the lock run and mux run are the ring bench's own at N = 15. on_table, where given,
-    receives the band table and the N = 15 band as soon as they are known.
+    receives the band table and the N = 15 band as soon as they are known. With droop, a 20 mV
+    droop is held at the N = 15 lock point for the supply figures.
     """
     corner_name = corner_of(corner_name)
     supply = spice.corner(corner_name)["vdd"]
@@ -791,7 +792,7 @@ def model_figures(corner_name=None, on_table=None):
         raise spice.SimulationError(f"band {band:05b} for {targets[top] / 1e9:.4g} GHz: {error}") from None
     with ThreadPoolExecutor(1) as side:
         response = side.submit(supply_response, folders, band, control, 1 / reference,
-                               bias_start(folders, control))
+                               bias_start(folders, control)) if droop else None
         with ThreadPoolExecutor(WORKERS) as pool:
             runs = dict(zip(DIVIDES, pool.map(locked, DIVIDES)))
         _, point, curve = runs[top]
@@ -799,14 +800,18 @@ def model_figures(corner_name=None, on_table=None):
         skews = lock_skews(folders, {top: (band, curve["vctrl"], targets[top]),
                                      bottom: (chosen[bottom], runs[bottom][2]["vctrl"], targets[bottom])})
         mux_delay_ps = mux_delay(folders, band)
-        held = response.result()
+        held = response.result() if droop else {}
     print(f"ring: {targets[DIVIDES[0]] / 1e9:.4g} GHz in band {chosen[DIVIDES[0]]:05b} "
           f"({time.time() - started:.0f} s)", flush=True)
 
     # The model's K_s is the largest per-cycle one of the held droop, not the short step's
     figures = {"lock_band": float(band), "lock_vctrl": curve["vctrl"], **point,
-               "ks_short_per_v": point["ks_per_v"], **held, "ks_per_v": held["supply_ks_largest_per_v"],
+               "ks_short_per_v": point["ks_per_v"], **held,
                **skews, "mux_delay_ps": mux_delay_ps, "bands_measured": float(len(measured))}
+    if droop:
+        figures["ks_per_v"] = held["supply_ks_largest_per_v"]
+    else:
+        del figures["ks_per_v"]
     for divide, (control, found, fitted) in runs.items():
         figures |= lock_figures(divide, fitted, found) | {f"n{divide}_kf_vctrl": control}
     figures |= band_table(measured)

@@ -15,21 +15,24 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 # Block benches and their wall minutes, the most of the three corners in the runs of dfb9d4a
-# (cp with its two net-charge runs at lock from 8c4c389, selgen on the real mux from bc8e2dc)
+# (cp with its two net-charge runs at lock from 8c4c389, selgen's timing runs from bc8e2dc)
 # The pool starts them longest first, so the short ones fill in at the end. The ring and divider
 # benches run two decks at a time of their own.
-BLOCK_MINUTES = {"selgen": 9, "ring": 6, "cp": 5, "divider": 2, "refpath": 1, "pfd": 1}
-BLOCK_BENCHES = sorted(BLOCK_MINUTES, key=lambda name: -BLOCK_MINUTES[name])
+MODEL_MINUTES = {"ring": 6, "cp": 5, "selgen": 3, "divider": 2, "refpath": 1, "pfd": 1}
 
-# The detector, start-up and prescaler runs give no figure that the model reads, so they run in
-# a bench of their own, which the model-row fault does not run again. Minutes as above (prescale
-# from 7f83341, ipd from bba0585, startup with its power-up runs from a02da56).
-CHECK_MINUTES = {"ipd": 6, "startup": 4, "prescale": 2}
+# The supply and noise figures need the same blocks and the model's calibration, with the ring's
+# held droop on top (about 17 minutes, ff4b40f)
+BLOCK_MINUTES = MODEL_MINUTES | {"ring": 17}
+
+# The detector, start-up, prescaler and select control runs give no figure that the model reads,
+# so they run in a bench of their own. Minutes as above (prescale from 7f83341, ipd from bba0585,
+# startup with its power-up runs from a02da56, selgen's SKIP, FORCE and release runs from bc8e2dc).
+CHECK_MINUTES = {"selgen": 9, "ipd": 6, "startup": 4, "prescale": 2}
 
 # The ring bench's own entry tunes every band for the range rows, while the model needs only
-# the bands about its two lock points. The select control runs stay in, since the model reads
-# the select run's figures and the review's checks read the others at every corner.
-BLOCK_ENTRY = {"ring": "model_figures", "selgen": "full"}
+# the bands about its two lock points. The select control runs go with the checks.
+BLOCK_ENTRY = {"ring": "model_figures"}
+CHECK_ENTRY = {"selgen": "full"}
 
 WORKERS = 3
 ROW_FIGURES = {"fmin_ghz", "fmax_ghz", "overlap_pct", "bw_mhz", "dj_seed_ps", "spur_dbc", "rj_ps",
@@ -51,12 +54,26 @@ def show(figures, printed):
         print(f"{name} = {float(value):.6g}", flush=True)
 
 
-def block(name, corner, **options):
+def block(name, corner, entry="measure", **options):
     started = time.time()
     print(f"# {name} bench at {corner}", file=sys.stderr, flush=True)
-    figures = getattr(importlib.import_module(name), BLOCK_ENTRY.get(name, "measure"))(corner, **options)
+    figures = getattr(importlib.import_module(name), entry)(corner, **options)
     print(f"# {name} done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
     return {named(name, key): value for key, value in figures.items()}
+
+
+def longest_first(minutes):
+    """Bench names by their minutes, longest first."""
+    return sorted(minutes, key=lambda name: -minutes[name])
+
+
+def gather(jobs, collected):
+    """Add each job's figures to collected, in the order given."""
+    for job in jobs:
+        found = job.result()
+        if set(found) & set(collected):
+            raise spice.SimulationError(f"figures {sorted(set(found) & set(collected))} come from two benches")
+        collected.update(found)
 
 
 def cpu_report(corner, runs, path):
@@ -92,6 +109,28 @@ def noise_runs(corner, table, ring_job):
     return runs
 
 
+def model(corner, printed):
+    # Run the blocks that the model reads, then the model
+    began = time.time()
+    collected = {}
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+                names = longest_first(MODEL_MINUTES)
+                gather([pool.submit(block, name, corner, BLOCK_ENTRY.get(name, "measure"),
+                                    **({"droop": False} if name == "ring" else {})) for name in names], collected)
+            started = time.time()
+            print(f"# model at {corner}", file=sys.stderr, flush=True)
+            found = importlib.import_module("behavioural").measure(
+                corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True), ripple=False)
+            print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+        show(collected, printed)
+        show(found, printed)
+    finally:
+        print(f"# model bench ended after {time.time() - began:.0f} s", file=sys.stderr, flush=True)
+        cpu_report(corner, spice.RUNS, spice.rundir(corner) / "cpu.csv")
+
+
 def blocks(corner, printed):
     # Run the block benches, then the model on their figures, then the noise budget at the
     # model's calibrated points
@@ -103,28 +142,28 @@ def blocks(corner, printed):
                 table = Future()
                 handed = lambda found: table.set_result({named("ring", key): value  # noqa: E731
                                                          for key, value in found.items()})
-                jobs = {name: pool.submit(block, name, corner, **({"on_table": handed} if name == "ring" else {}))
-                        for name in BLOCK_BENCHES}
+                names = longest_first(BLOCK_MINUTES)
+                jobs = {name: pool.submit(block, name, corner, BLOCK_ENTRY.get(name, "measure"),
+                                          **({"on_table": handed} if name == "ring" else {}))
+                        for name in names}
                 noise_job = side.submit(noise_runs, corner, table, jobs["ring"])
-                for job in jobs.values():
-                    found = job.result()
-                    if set(found) & set(collected):
-                        raise spice.SimulationError(f"figures {sorted(set(found) & set(collected))} come from two benches")
-                    collected.update(found)
+                gather(jobs.values(), collected)
                 started = time.time()
                 print(f"# model at {corner}", file=sys.stderr, flush=True)
                 points = {}
-                model = importlib.import_module("behavioural").measure(
+                found = importlib.import_module("behavioural").measure(
                     corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True), points=points)
                 print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
                 runs = noise_job.result()
             started = time.time()
             print(f"# noise budget at {corner}", file=sys.stderr, flush=True)
-            found = importlib.import_module("noise").measure(corner, runs, points)
-            noise = {named("noise", key): value for key, value in found.items()}
+            noise = importlib.import_module("noise").measure(corner, runs, points)
+            noise = {named("noise", key): value for key, value in noise.items()}
             print(f"# noise budget done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+        # The model bench prints the bandwidth row, so its figure is not printed twice
+        found.pop("bw_mhz")
         show(collected, printed)
-        show(model, printed)
+        show(found, printed)
         show(noise, printed)
     finally:
         print(f"# blocks ended after {time.time() - began:.0f} s", file=sys.stderr, flush=True)
@@ -132,16 +171,15 @@ def blocks(corner, printed):
 
 
 def checks(corner, printed):
-    # Run the detector, start-up and prescaler benches
+    # Run the detector, start-up, prescaler and select control benches
     began = time.time()
     collected = {}
     try:
         with contextlib.redirect_stdout(sys.stderr):
             with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-                names = sorted(CHECK_MINUTES, key=lambda name: -CHECK_MINUTES[name])
-                jobs = [pool.submit(block, name, corner) for name in names]
-                for job in jobs:
-                    collected.update(job.result())
+                names = longest_first(CHECK_MINUTES)
+                gather([pool.submit(block, name, corner, CHECK_ENTRY.get(name, "measure")) for name in names],
+                       collected)
         show(collected, printed)
     finally:
         print(f"# checks ended after {time.time() - began:.0f} s", file=sys.stderr, flush=True)
@@ -166,12 +204,12 @@ def ring(corner, printed):
     print(f"# ring done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
 
-BENCHES = {"blocks": blocks, "checks": checks, "loop": loop, "ring": ring}
+BENCHES = {"blocks": blocks, "checks": checks, "loop": loop, "model": model, "ring": ring}
 
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in BENCHES:
-        print("usage: run.py blocks|checks|loop|ring [corner]", file=sys.stderr)
+        print("usage: run.py blocks|checks|loop|model|ring [corner]", file=sys.stderr)
         return 2
     corner = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_CORNER", "tt_25c")
     os.environ["SIGNOFF_CORNER"] = corner

@@ -17,7 +17,7 @@ POINTS = (0.200, 0.325, 0.450)
 PUMP_LEVEL = re.compile(r"cp_icp_code\d{2}_v(\d{3})_ua")
 PUMP_CHARGE = re.compile(r"cp_q_cycle_code(\d{2})_fc")
 
-REQUIRED = ["ring_ks_per_v", "ring_mux_delay_ps", "ring_lock_ghz", "cp_icp_up_ua", "cp_icp_dn_ua",
+REQUIRED = ["ring_mux_delay_ps", "ring_lock_ghz", "cp_icp_up_ua", "cp_icp_dn_ua",
             "cp_iacq_ua", "pfd_reset_ps", "selgen_div_tff_ps", "selgen_sel_gate_ps",
             "refpath_refd_minus_refp_mid_ps", "refpath_clkbuf_delay_rise_ps"]
 TRIM = ["refpath_dcdl_lsb_mean_ps", "refpath_dcdl_range_lo_ps", "refpath_dcdl_range_hi_ps"]
@@ -315,6 +315,26 @@ def trim_steps(figures):
 
 # Everything
 
+def complete(figures):
+    """Refuse block figures that lack what a calibrated model needs, naming each missing input.
+
+    parameters() alone takes a partial set (the loop bench's step comparison has one band and
+    one pump code); the model's own rows need the whole pump DAC, its net charge at lock, the
+    trim line and dividers that count right.
+    """
+    missing = [f"cp_icp_code{code:02d}_ua" for code in range(CODES) if f"cp_icp_code{code:02d}_ua" not in figures]
+    if not any(PUMP_CHARGE.fullmatch(name) for name in figures):
+        missing.append("cp_q_cycle_codeNN_fc")
+    missing += [name for name in TRIM if name not in figures]
+    missing += [name for name in ("divider_div_count_ok", "selgen_sel_div_count_ok") if name not in figures]
+    if missing:
+        raise FitError(f"the model lacks {', '.join(missing)}")
+    for name in ("divider_div_count_ok", "selgen_sel_div_count_ok"):
+        if _figure(figures, name) != 1:
+            raise FitError(f"{name} = {figures[name]:g}: the transistor divider miscounts, so the model's "
+                           "divider would not stand for it")
+
+
 def tuning_table(figures):
     """Three tuning points and the parabola through them for every band the ring figures give."""
     bands = {}
@@ -360,7 +380,7 @@ def parameters(figures, corner):
             notes.append(f"{name} = {figures[name]:g}: the transistor divider miscounts here, the model's does not")
     model = {
         "bands": bands,
-        "ks": values["ring_ks_per_v"],
+        "ks": _figure(figures, "ring_ks_per_v") if "ring_ks_per_v" in figures else None,
         "kf_bench": figures.get("ring_kf_per_v"),
         "lock_band": int(figures["ring_lock_band"]) if "ring_lock_band" in figures else None,
         "mux": mux,

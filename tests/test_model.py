@@ -505,3 +505,44 @@ def test_used_bands_are_the_kept_band_and_its_inner_neighbours():
 @pytest.mark.parametrize("presets", [[3.0, 2.5, 2.05], [2.05, 2.5, 3.0]])
 def test_used_bands_leave_out_a_neighbour_near_a_window_end(presets):
     assert sorted(model.used_bands(ladder(presets), 8)) == [1]
+
+
+# Inputs of the calibrated model
+
+def whole_set(**changes):
+    """Block figures with every input that the model's rows need."""
+    extra = dac_figures() | {"cp_q_cycle_code00_fc": -0.008, "cp_q_cycle_code12_fc": 0.11,
+                             "divider_div_count_ok": 1, "selgen_sel_div_count_ok": 1}
+    return figures(**(extra | changes))
+
+
+def test_a_whole_set_of_figures_is_complete():
+    fit.complete(whole_set())
+
+
+@pytest.mark.parametrize("dropped", ["cp_icp_code07_ua", "refpath_dcdl_lsb_mean_ps", "divider_div_count_ok",
+                                     "selgen_sel_div_count_ok"])
+def test_the_model_names_a_missing_input(dropped):
+    with pytest.raises(fit.FitError, match=dropped):
+        fit.complete(whole_set(**{dropped: None}))
+
+
+def test_the_model_needs_a_net_charge_figure():
+    with pytest.raises(fit.FitError, match="cp_q_cycle_codeNN_fc"):
+        fit.complete(whole_set(cp_q_cycle_code00_fc=None, cp_q_cycle_code12_fc=None))
+
+
+@pytest.mark.parametrize("name", ["divider_div_count_ok", "selgen_sel_div_count_ok"])
+def test_a_miscounting_divider_stops_the_model(name):
+    with pytest.raises(fit.FitError, match="miscounts"):
+        fit.complete(whole_set(**{name: 0}))
+
+
+def test_k_s_is_needed_only_for_the_supply_figures():
+    import behavioural
+
+    model_parameters = fit.parameters(figures(ring_ks_per_v=None), CORNER)
+    assert model_parameters["ks"] is None
+    assert fit.parameters(figures(), CORNER)["ks"] == pytest.approx(0.104)
+    with pytest.raises(fit.FitError, match="ring_ks_per_v"):
+        behavioural.supply(None, model_parameters, CORNER, 2, 4)

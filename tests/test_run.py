@@ -1,4 +1,4 @@
-"""Block bench schedule tests"""
+"""Bench schedule tests"""
 
 import importlib
 import importlib.util
@@ -6,16 +6,21 @@ import importlib.util
 import run
 
 
-def test_block_benches_start_longest_first():
-    minutes = [run.BLOCK_MINUTES[name] for name in run.BLOCK_BENCHES]
-    assert minutes == sorted(minutes, reverse=True)
-    assert run.BLOCK_BENCHES[0] == max(run.BLOCK_MINUTES, key=run.BLOCK_MINUTES.get)
+def test_benches_start_longest_first():
+    assert run.longest_first({"pfd": 1, "ring": 6, "cp": 5}) == ["ring", "cp", "pfd"]
+    assert run.longest_first({"ring": 6, "pfd": 1, "cp": 5}) == ["ring", "cp", "pfd"]
+    assert run.longest_first(run.BLOCK_MINUTES)[0] == "ring"
 
 
-def test_every_block_bench_runs_once_and_exists():
-    assert sorted(run.BLOCK_BENCHES) == sorted(set(run.BLOCK_MINUTES))
-    for name in run.BLOCK_BENCHES:
-        assert importlib.util.find_spec(name) is not None, name
+def test_every_block_bench_exists():
+    for minutes in (run.MODEL_MINUTES, run.BLOCK_MINUTES, run.CHECK_MINUTES):
+        for name in minutes:
+            assert importlib.util.find_spec(name) is not None, name
+
+
+def test_blocks_run_what_the_model_reads_and_more():
+    assert set(run.MODEL_MINUTES) == set(run.BLOCK_MINUTES)
+    assert run.BLOCK_MINUTES["ring"] > run.MODEL_MINUTES["ring"]
 
 
 def test_named_keeps_row_figures_and_prefixes_the_rest():
@@ -39,16 +44,35 @@ def test_cpu_report_sums_each_bench(tmp_path, monkeypatch, capsys):
 
 
 def test_every_block_entry_exists():
-    for name in run.BLOCK_BENCHES:
-        module = importlib.import_module(name)
-        assert callable(getattr(module, run.BLOCK_ENTRY.get(name, "measure"))), name
-    assert set(run.BLOCK_ENTRY) <= set(run.BLOCK_BENCHES)
+    for minutes, entries in ((run.BLOCK_MINUTES, run.BLOCK_ENTRY), (run.CHECK_MINUTES, run.CHECK_ENTRY)):
+        for name in minutes:
+            module = importlib.import_module(name)
+            assert callable(getattr(module, entries.get(name, "measure"))), name
+        assert set(entries) <= set(minutes)
 
 
-def test_check_benches_exist_apart_from_the_model_inputs():
-    assert not set(run.CHECK_MINUTES) & set(run.BLOCK_MINUTES)
-    for name in run.CHECK_MINUTES:
-        assert callable(getattr(importlib.import_module(name), "measure")), name
+def test_the_ring_part_can_leave_out_its_held_droop():
+    import inspect
+
+    import ring
+
+    assert inspect.signature(ring.model_figures).parameters["droop"].default is True
+
+
+def test_gather_refuses_a_figure_from_two_benches():
+    from concurrent.futures import Future
+
+    import pytest
+    import spice
+
+    first, second = Future(), Future()
+    first.set_result({"cp_icp_up_ua": 10.0})
+    second.set_result({"cp_icp_up_ua": 11.0})
+    collected = {}
+    run.gather([first], collected)
+    assert collected == {"cp_icp_up_ua": 10.0}
+    with pytest.raises(spice.SimulationError, match="two benches"):
+        run.gather([second], collected)
 
 
 def test_noise_runs_start_on_the_band_table(monkeypatch):
