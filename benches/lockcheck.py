@@ -8,6 +8,8 @@ from measure import MeasureError
 SETTLE_BAND = 0.5e-12
 SETTLE_HOLD = 6
 NOISE_FLOOR = 0.05e-12
+# no CLKOUT half period under 0.4 of the ring period (DR-3)
+HALF_PERIOD_LIMIT = 0.4
 
 
 def cycle_errors(refd_edges, div_edges, window):
@@ -87,3 +89,75 @@ def first_correction(step_error, next_error, pre_error, floor=NOISE_FLOOR):
         return 0.0
     return float(np.sign(after) == -np.sign(step))
 
+
+
+def half_periods(clock_rise, clock_fall, begin, end, ring_period):
+    """CLKOUT high and low times between begin and end, over the ring period."""
+    rise = waveforms._edges("clock_rise", clock_rise, 1)
+    fall = waveforms._edges("clock_fall", clock_fall, 1)
+    begin, end = waveforms._number("begin", begin), waveforms._number("end", end)
+    ring_period = waveforms._number("ring_period", ring_period)
+    if not ring_period > 0 or not end > begin:
+        raise MeasureError(f"no span to time: {begin:g} to {end:g} s at a ring period of {ring_period:g} s")
+    merged = np.sort(np.concatenate([rise, fall]))
+    merged = merged[(merged > begin) & (merged < end)]
+    if merged.size < 2:
+        raise MeasureError("fewer than two CLKOUT edges in the span")
+    return np.diff(merged) / ring_period
+
+
+def window_offsets(errors, target, window):
+    """Each cycle's DIV - REFD less the settled target, and whether every one is within window."""
+    errors = waveforms._series("errors", errors, 1)
+    target = waveforms._number("target", target)
+    window = waveforms._number("window", window)
+    if not window > 0:
+        raise MeasureError(f"the SLIP window must be positive, not {window * 1e12:g} ps")
+    offsets = errors - target
+    return offsets, bool(np.all(np.abs(offsets) <= window))
+
+
+def judge_lock(clock_rise, clock_fall, refp, n, errors, twin_errors, target, window,
+               step_cycle, limit=HALF_PERIOD_LIMIT):
+    """Lock verdict of the stepped transistor run and its unstepped twin.
+
+    refp holds one REFP edge more than there are cycles, so every cycle has both ends. The N count
+    and the half periods are judged on the stepped run, the window about the settled target on the
+    twin, because the step cycle carries the step that injection passes straight through, and the
+    first correction on the stepped run less the twin.
+    """
+    refp = waveforms._edges("refp", refp, 3)
+    errors = waveforms._series("errors", errors, 2)
+    twin_errors = waveforms._series("twin_errors", twin_errors, 2)
+    cycles = refp.size - 1
+    if errors.size != cycles or twin_errors.size != cycles:
+        raise MeasureError(f"{errors.size} stepped and {twin_errors.size} twin cycles against "
+                           f"{cycles} REFP cycles")
+    if not isinstance(step_cycle, (int, np.integer)) or not 0 < step_cycle < cycles - 1:
+        raise MeasureError(f"step cycle {step_cycle!r} leaves no cycle after it in {cycles}")
+    n = waveforms._ratio(n)
+
+    # Count ring edges in every cycle
+    counts = cycle_counts(clock_rise, refp, n)
+
+    # Time every CLKOUT half period over the same cycles
+    ring_period = (refp[-1] - refp[0]) / cycles / n
+    halves = half_periods(clock_rise, clock_fall, refp[0], refp[-1], ring_period)
+
+    # Bound the twin about the settled target
+    offsets, window_ok = window_offsets(twin_errors, target, window)
+
+    # Read the first correction on the run less its twin
+    response = errors - twin_errors
+    sign = first_correction(response[step_cycle], response[step_cycle + 1], 0.0)
+
+    verdict = {
+        "count_ok": count_ok(counts, n),
+        "window_ok": window_ok,
+        "half_period_ok": bool(halves.min() >= limit),
+        "sign_ok": sign == 1.0,
+    }
+    verdict["locked"] = all(verdict.values())
+    verdict.update({"counts": counts, "offsets": offsets, "response": response,
+                    "shortest": float(halves.min()), "longest": float(halves.max())})
+    return verdict

@@ -164,3 +164,166 @@ def test_settled_at_refuses_garbled_input():
         lockcheck.settled_at(settling(0.2), hold=1)
     with pytest.raises(MeasureError):
         lockcheck.settled_at(None)
+
+
+# Lock verdict of the stepped run and its twin
+
+CYCLES = 10
+STEP_CYCLE = 3
+TARGET = 1.6 * PS
+WINDOW = 13.3 * PS
+RING = T_REF / N
+
+
+def stepped_refp(step=20 * PS, start=1e-9):
+    """REFP edges of ten cycles and the edge that closes the last, REF delayed from the step cycle on."""
+    return start + T_REF * np.arange(CYCLES + 1) + np.where(np.arange(CYCLES + 1) >= STEP_CYCLE, step, 0.0)
+
+
+def clock_edges(refp, counts=None, offset=3 * PS, short=None):
+    """CLKOUT rises and falls, counts[k] evenly spaced in cycle k, duty 50 %.
+
+    short, where given as (cycle, ratio), puts the falling edge after that cycle's fifth rise at
+    ratio ring periods instead of half a period.
+    """
+    counts = [N] * (refp.size - 1) if counts is None else counts
+    rise, fall = [], []
+    for k, count in enumerate(counts):
+        spacing = (refp[k + 1] - refp[k]) / count
+        rises = refp[k] + offset + spacing * np.arange(count)
+        falls = rises + spacing / 2
+        if short is not None and short[0] == k:
+            falls[5] = rises[5] + short[1] * RING
+        rise += list(rises)
+        fall += list(falls)
+    tail = refp[-1] + offset + RING * np.arange(4)
+    return np.array(rise + list(tail)), np.array(fall + list(tail + RING / 2))
+
+
+def twin_run(drift=0.0, shift=0.0):
+    """Twin DIV - REFD: the settled target, drifting by drift a cycle, plus a steady shift."""
+    return TARGET + shift + drift * np.arange(CYCLES)
+
+
+def step_response(g=0.19, step=-21 * PS, flip=False):
+    """Stepped run less twin: zero before the step, the step passed through, then the corrections."""
+    after = -step * g * (1 - g) ** np.arange(CYCLES - STEP_CYCLE - 1)
+    if flip:
+        after = -after
+    return np.concatenate([np.zeros(STEP_CYCLE), [step], after])
+
+
+def judge(refp=None, clock=None, errors=None, twin=None, window=WINDOW, target=TARGET):
+    refp = stepped_refp() if refp is None else refp
+    rise, fall = clock_edges(refp) if clock is None else clock
+    twin = twin_run() if twin is None else twin
+    errors = twin + step_response() if errors is None else errors
+    return lockcheck.judge_lock(rise, fall, refp, N, errors, twin, target, window, STEP_CYCLE)
+
+
+def test_judge_lock_passes_a_healthy_run_whose_step_cycle_is_beyond_the_window():
+    verdict = judge()
+    assert verdict["locked"]
+    assert verdict["counts"].tolist() == [N] * CYCLES
+    # the stepped run's step cycle sits 21 ps off the target, past W = 13.3 ps
+    assert verdict["response"][STEP_CYCLE] == pytest.approx(-21 * PS)
+    assert abs(twin_run()[STEP_CYCLE] + step_response()[STEP_CYCLE] - TARGET) > WINDOW
+    assert verdict["shortest"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_judge_lock_fails_a_steady_error_beyond_the_window_in_either_direction():
+    for shift in (80 * PS, -80 * PS):
+        twin = twin_run(shift=shift)
+        verdict = judge(twin=twin, errors=twin + step_response())
+        assert not verdict["locked"]
+        assert not verdict["window_ok"]
+        assert verdict["count_ok"] and verdict["sign_ok"] and verdict["half_period_ok"]
+        assert verdict["offsets"] == pytest.approx(np.full(CYCLES, shift))
+
+
+def test_judge_lock_window_edge_on_either_side_and_in_one_late_cycle():
+    # 0.5 ps inside W passes and 0.5 ps beyond it fails, on both sides and in cycle 8 alone
+    for sign in (1, -1):
+        inside = twin_run(shift=sign * (WINDOW - 0.5 * PS))
+        assert judge(twin=inside, errors=inside + step_response())["locked"]
+        beyond = twin_run()
+        beyond[8] += sign * (WINDOW + 0.5 * PS)
+        assert not judge(twin=beyond, errors=beyond + step_response())["locked"]
+
+
+def test_judge_lock_fails_a_miscount_in_cycle_seven():
+    for count in (N - 1, N + 1):
+        counts = [N] * CYCLES
+        counts[7] = count
+        refp = stepped_refp()
+        verdict = judge(refp=refp, clock=clock_edges(refp, counts))
+        assert not verdict["locked"]
+        assert not verdict["count_ok"]
+        assert verdict["counts"].tolist() == counts
+
+
+def test_judge_lock_counts_the_first_and_last_cycles():
+    for cycle in (0, CYCLES - 1):
+        counts = [N] * CYCLES
+        counts[cycle] = N - 1
+        refp = stepped_refp()
+        assert not judge(refp=refp, clock=clock_edges(refp, counts))["count_ok"]
+
+
+def test_judge_lock_fails_a_wrong_sign_first_correction():
+    twin = twin_run()
+    verdict = judge(twin=twin, errors=twin + step_response(flip=True))
+    assert not verdict["locked"]
+    assert not verdict["sign_ok"]
+    assert verdict["window_ok"] and verdict["count_ok"]
+
+
+def raw_sign(errors):
+    """The first correction judged on the raw errors about the counted cycles' mean."""
+    pre = np.mean(errors[1:STEP_CYCLE])
+    return lockcheck.first_correction(errors[STEP_CYCLE], errors[STEP_CYCLE + 1], pre)
+
+
+def test_judge_lock_reads_the_sign_on_the_run_less_its_twin():
+    # A twin drifting 3 ps a cycle takes the raw first correction to the other side of the
+    # pre-step value; the verdict follows the difference, in both directions.
+    falling = twin_run(drift=-3 * PS)
+    assert raw_sign(falling + step_response()) == 0.0
+    assert judge(twin=falling, errors=falling + step_response())["sign_ok"]
+    rising = twin_run(drift=3 * PS)
+    assert raw_sign(rising + step_response(flip=True)) == 1.0
+    assert not judge(twin=rising, errors=rising + step_response(flip=True))["sign_ok"]
+
+
+def test_judge_lock_fails_a_short_half_period():
+    refp = stepped_refp()
+    assert not judge(refp=refp, clock=clock_edges(refp, short=(5, 0.38)))["half_period_ok"]
+    assert not judge(refp=refp, clock=clock_edges(refp, short=(5, 0.38)))["locked"]
+    verdict = judge(refp=refp, clock=clock_edges(refp, short=(5, 0.42)))
+    assert verdict["locked"]
+    assert verdict["shortest"] == pytest.approx(0.42, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", ["no twin", "short twin", "nan error", "short refp", "no step",
+                                    "no window", "no clock"])
+def test_judge_lock_refuses_a_missing_or_garbled_input(change):
+    refp = stepped_refp()
+    rise, fall = clock_edges(refp)
+    errors, twin = twin_run() + step_response(), twin_run()
+    window, step_cycle = WINDOW, STEP_CYCLE
+    if change == "no twin":
+        twin = None
+    elif change == "short twin":
+        twin = twin[:-1]
+    elif change == "nan error":
+        errors[6] = np.nan
+    elif change == "short refp":
+        refp = refp[:-1]
+    elif change == "no step":
+        errors = twin.copy()
+    elif change == "no window":
+        window = None
+    elif change == "no clock":
+        rise = rise[rise < refp[6]]
+    with pytest.raises(MeasureError):
+        lockcheck.judge_lock(rise, fall, refp, N, errors, twin, TARGET, window, step_cycle)
