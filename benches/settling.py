@@ -150,6 +150,41 @@ def refd_delay(vectors, source_edge, vdd):
     return refp[0] - (source_edge + SOURCE_MID), refd[0] - (source_edge + SOURCE_MID)
 
 
+def lock_preset(fitted, target):
+    """VCTRL at which the fitted oscillator runs at target (Hz).
+
+    A fitted band without a lock voltage, or a curve that misses target inside the window, ends
+    the bench, because a preset taken from elsewhere would settle a run at another point.
+    """
+    for name in ("volts", "frequencies"):
+        if name not in fitted:
+            raise spice.SimulationError(f"the fitted oscillator has no {name}, so no lock voltage")
+    if not np.isfinite(fitted.get("lock_v", np.nan)):
+        raise spice.SimulationError("the fitted oscillator has no lock voltage")
+    try:
+        curve = fit.quadratic(fitted["volts"], fitted["frequencies"])
+    except fit.FitError as error:
+        raise spice.SimulationError(f"no lock voltage: {error}") from error
+    preset = fit.lock_voltage(curve, target)
+    if preset is None:
+        raise spice.SimulationError(f"no lock voltage: the fitted curve misses {target * 1e-9:.4f} GHz "
+                                    f"between {fit.WINDOW[0]:.3f} and {fit.WINDOW[1]:.3f} V")
+    return float(preset)
+
+
+def settled_cycle(errors):
+    """The cycle from which DIV - REFD has settled; a run that has not settled fails."""
+    errors = waveforms._series("errors", errors, 2)
+    settled = lockcheck.settled_at(errors)
+    if settled is None:
+        raise spice.SimulationError(
+            f"the settling run has not settled in {errors.size} REF cycles (settle_settled = 0): the last "
+            f"{min(lockcheck.SETTLE_HOLD, errors.size)} DIV - REFD (ps) "
+            + " ".join(f"{error * 1e12:.2f}" for error in errors[-lockcheck.SETTLE_HOLD:])
+            + f", not inside a {lockcheck.SETTLE_BAND * 1e12:g} ps band")
+    return settled
+
+
 def pulse(vdd, delay, width=1.0, period=2.0):
     return [0.0, vdd, delay, 15e-12, 15e-12, width, period]
 
@@ -188,6 +223,8 @@ def settle(corner_name, fitted, pump, max_step, log=print, planned=None):
     f0 = NDIV / period
     folder = spice.prepare(spice.workdir("loop-settle", corner["name"]), corner["name"])
     compile_models(folder)
+    if not np.isfinite(fitted.get("lock_v", np.nan)):
+        raise spice.SimulationError("the fitted oscillator has no lock voltage")
     preset = fitted["lock_v"]
     state = rest_state(corner["name"], pump, preset)
     write_blocks(folder, fitted, corner, pump, initial_lines(state))
@@ -205,8 +242,7 @@ def settle(corner_name, fitted, pump, max_step, log=print, planned=None):
         vectors = run.vectors()
         path_refp, path_refd = refd_delay(vectors, PROBE, vdd)
         target = equilibrium(period, path_refd - path_refp, fitted["flop"])
-        curve = fit.quadratic(fitted["volts"], fitted["frequencies"])
-        preset = fit.lock_voltage(curve, target) or preset
+        preset = lock_preset(fitted, target)
         run.alter("@vpre[dc]", preset)
         if planned is not None:
             planned(path_refp, path_refd, preset)
@@ -248,18 +284,19 @@ def settle(corner_name, fitted, pump, max_step, log=print, planned=None):
             if settled is not None:
                 break
         cpu, steps = run.cpu_seconds(), run.steps()
+    settled = settled_cycle(errors)
 
     # Take VCTRL and the filter's inner node in the quiet time before the last REFD edge
     quiet = refd[-1] - 0.25 * period
-    held = errors[settled:] if settled is not None else errors[-lockcheck.SETTLE_HOLD:]
+    held = errors[settled:]
     figures = {
         "settle_error_ps": float(np.mean(held) * 1e12),
         "settle_first_error_ps": float(errors[0] * 1e12),
         "settle_vctrl_v": sample(vectors, quiet, "v(vctrl)"),
         "settle_zero_v": sample(vectors, quiet, "v(xlpf.zero)"),
         "settle_preset_v": preset,
-        "settle_settled": float(settled is not None),
-        "settle_cycles": float(settled if settled is not None else errors.size),
+        "settle_settled": 1.0,
+        "settle_cycles": float(settled),
         "settle_ref_cycles": float(errors.size),
         "settle_refp_path_ps": path_refp * 1e12,
         "settle_refd_path_ps": path_refd * 1e12,
@@ -268,7 +305,7 @@ def settle(corner_name, fitted, pump, max_step, log=print, planned=None):
         "settle_cpu_s": cpu,
         "settle_minutes": (time.time() - started) / 60,
     }
-    log(f"settle: {'settled' if settled is not None else 'not settled'} after {errors.size} REF cycles, "
+    log(f"settle: settled after {errors.size} REF cycles, "
         f"DIV - REFD {figures['settle_error_ps']:.2f} ps, VCTRL {figures['settle_vctrl_v']:.4f} V "
         f"(preset {preset:.4f} V), {steps} steps, {cpu:.0f} s CPU")
     return figures, {"errors": errors}
