@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import behavioural  # noqa: E402
 import fitting  # noqa: E402
+import ipd  # noqa: E402
 import lockcheck  # noqa: E402
 import loop  # noqa: E402
 import measure as waveforms  # noqa: E402
@@ -65,6 +66,9 @@ SOURCE_MID = settling.SOURCE_MID
 PAIR_WINDOW = 200e-12
 # The run ends this long after the last REFD edge, which leaves room for its DIV edge.
 TAIL = PAIR_WINDOW + 50e-12
+# The stepped run and its twin go one REF cycle past the last one judged, so the REFP edge that
+# closes it and the CLKOUT edges after that are in the record for the N count.
+CLOSING = 1
 # The stepped run and its twin are one transient up to the step, so their cycles before it agree
 # to well within this.
 TWIN_MATCH = 0.05e-12
@@ -258,7 +262,7 @@ def drive(corner, folder, text, name, path_refd, target, stepped, log=print, cyc
             if stepped:
                 run.alter("@vref[pulse]", ref_pulse(vdd, source + step_size, period))
             stop = source + SOURCE_MID + path_refd + float(corner["params"]["phase_step_s"]) \
-                + (cycles - 1) * period + TAIL
+                + (cycles - 1 + CLOSING) * period + TAIL
         else:
             stop = source + SOURCE_MID + path_refd + (cycles - 1) * period + TAIL
 
@@ -296,7 +300,7 @@ def core_folder(corner, name, band, pump, vctrl, zero, state):
 
 
 def run_limit(corner):
-    return PUMP_EARLIEST + (CYCLES + 4) / corner["params"]["fref_hz"]
+    return PUMP_EARLIEST + (CYCLES + CLOSING + 4) / corner["params"]["fref_hz"]
 
 
 # ---- the core's own lock point
@@ -370,13 +374,13 @@ def start_probes(corner, band, pump, kf_per_v, planned, log=print):
         return [job.result() for job in jobs]
 
 
-def transistor_run(corner, band, pump, settled, start=None, log=print):
+def transistor_run(corner, band, pump, settled, window, start=None, log=print):
     """Ten REF cycles of the whole core on transistors, started in lock.
 
     VCTRL starts from start where the probes have placed the core's own lock point, else from the
     settling run's. An unstepped twin runs beside, and the step response is the stepped run less
     the twin, so the pump's settling after its start and any drift of the loop from the settled
-    point drop out.
+    point drop out. window is SLIP's window (s), or a future that gives it.
     """
     started = time.time()
     vdd = corner["vdd"]
@@ -418,35 +422,53 @@ def transistor_run(corner, band, pump, settled, start=None, log=print):
     log("transistor: twin DIV - REFD (ps) " + " ".join(f"{e * 1e12:.2f}" for e in twin_errors)
         + "; VCTRL (mV) " + " ".join(f"{value * 1e3:.3f}" for value in twin_vctrl))
 
-    # Count ring edges and time the injected cycle over the counted cycles
+    # Judge lock on all ten cycles, the window on the twin and the sign against it
+    refp_all = edges(vectors, "v(xcore.refp)", half)
+    refp_all = refp_all[refp_all > found["source"]][:CYCLES + CLOSING]
+    if refp_all.size < CYCLES + CLOSING:
+        raise spice.SimulationError(f"{refp_all.size} REFP edges, {CYCLES + CLOSING} are needed to "
+                                    f"count {CYCLES} REF cycles")
     rise = edges(vectors, "v(clkout)", half)
     fall = edges(vectors, "v(clkout)", half, "fall")
+    width = window.result() if hasattr(window, "result") else window
+    target = settled["settle_error_ps"] * 1e-12
+    verdict = lockcheck.judge_lock(rise, fall, refp_all, NDIV, errors, twin_errors, target, width, STEP_CYCLE)
+    log("transistor: CLKOUT rises per REF cycle " + " ".join(str(count) for count in verdict["counts"])
+        + f"; half periods {verdict['shortest']:.3f} to {verdict['longest']:.3f} of the ring period "
+        f"(at least {lockcheck.HALF_PERIOD_LIMIT}); twin less the settled {target * 1e12:+.2f} ps (ps) "
+        + " ".join(f"{offset * 1e12:+.2f}" for offset in verdict["offsets"])
+        + f" against W = {width * 1e12:.2f} ps")
+
+    # Time the injected cycle and the power over the counted cycles
     bounds = refp[COUNTED[0]:COUNTED[-1] + 2]
-    counts = lockcheck.cycle_counts(rise, bounds, NDIV)
-    count_ok = lockcheck.count_ok(counts, NDIV)
     jitter = waveforms.injected_cycle_dj(rise, bounds[:-1], NDIV, delay=0.0)
     power = waveforms.power_mw(vectors["time"], vectors["i(vdd)"], vdd, bounds[0], bounds[-1])
-    merged = np.sort(np.concatenate([rise, fall]))
-    merged = merged[(merged > bounds[0]) & (merged < bounds[-1])]
-    shortest = float(np.diff(merged).min() / (period / NDIV))
 
-    # Judge the first correction about the pre-step value, and take the response against the twin
+    # Take the response against the twin
     pre = float(np.mean(errors[COUNTED[0]:COUNTED[-1] + 1]))
     pre_vctrl = float(np.mean(vctrl_at[COUNTED[0]:COUNTED[-1] + 1]))
-    sign = lockcheck.first_correction(errors[STEP_CYCLE], errors[STEP_CYCLE + 1], pre)
-    response = {"errors_s": (errors - twin_errors)[STEP_CYCLE:], "vctrl_v": (vctrl_at - twin_vctrl)[STEP_CYCLE:],
+    response = {"errors_s": verdict["response"][STEP_CYCLE:], "vctrl_v": (vctrl_at - twin_vctrl)[STEP_CYCLE:],
                 "pre_error_s": 0.0, "pre_vctrl_v": 0.0}
     gain = agreement.loop_gain(response["errors_s"], 0.0)
 
     figures = {
-        "locked": float(count_ok and sign == 1.0),
-        "count_ok": float(count_ok),
-        "sign_ok": sign,
+        "locked": float(verdict["locked"]),
+        "count_ok": float(verdict["count_ok"]),
+        "window_ok": float(verdict["window_ok"]),
+        "half_period_ok": float(verdict["half_period_ok"]),
+        "sign_ok": float(verdict["sign_ok"]),
         "dj_ps": jitter["dj_ps"],
         "dj_signed_ps": jitter["dj_signed_ps"],
         "power_mw": power,
         "g_loop": gain,
-        "min_half_period_ratio": shortest,
+        "min_half_period_ratio": verdict["shortest"],
+        "max_half_period_ratio": verdict["longest"],
+        "count_min": float(verdict["counts"].min()),
+        "count_max": float(verdict["counts"].max()),
+        "lock_window_ps": width * 1e12,
+        "twin_worst_offset_ps": float(verdict["offsets"][np.argmax(np.abs(verdict["offsets"]))] * 1e12),
+        "transistor_sign_step_ps": float(verdict["response"][STEP_CYCLE] * 1e12),
+        "transistor_sign_next_ps": float(verdict["response"][STEP_CYCLE + 1] * 1e12),
         "transistor_start_error_ps": float(errors[0] * 1e12),
         "transistor_pre_error_ps": float(pre * 1e12),
         "transistor_counted_spread_ps": float(np.ptp(errors[COUNTED[0]:COUNTED[-1] + 1]) * 1e12),
@@ -465,7 +487,7 @@ def transistor_run(corner, band, pump, settled, start=None, log=print):
         "transistor_minutes": (time.time() - started) / 60,
     }
     log("transistor: DIV - REFD (ps) " + " ".join(f"{e * 1e12:.2f}" for e in errors)
-        + f"; counts {counts.tolist()}, first correction {figures['transistor_first_correction_ps']:+.2f} ps "
+        + f"; first correction {figures['transistor_first_correction_ps']:+.2f} ps "
         f"after a {figures['transistor_step_error_ps'] - figures['transistor_pre_error_ps']:+.2f} ps step cycle; "
         "against the twin (ps) " + " ".join(f"{e * 1e12:.2f}" for e in response["errors_s"])
         + f", g_loop {gain:.3f}, DJ {jitter['dj_ps']:.2f} ps, {power:.3f} mW, {found['steps']} steps, "
@@ -483,6 +505,28 @@ def start_figures(start, probes, settled):
         "probe_first_error_ps": float(probes[0]["errors"][1] * 1e12),
         "probe_cpu_s": float(sum(found["cpu_s"] for found in probes)),
     }
+
+
+# ---- SLIP's window
+
+def slip_window(corner_name, log=print):
+    """SLIP's window from the ipd's own deck at this corner: the narrower side (s) and the figures.
+
+    The loop bench bounds the twin with it, and shares no results with the checks bench, so it
+    runs the ipd's window search again.
+    """
+    started = time.time()
+    folder = spice.prepare(spice.workdir("loop-slip", corner_name), corner_name)
+    detector = ipd.Detector(folder, float(spice.corner(corner_name)["vdd"]), "slip")
+    (high, high_ok), (low, low_ok) = ipd.slip_edge(detector, +1), ipd.slip_edge(detector, -1)
+    if not (np.isfinite(high) and np.isfinite(low)):
+        raise waveforms.MeasureError(f"SLIP's window was not found (DIV late {high:.2f} ps, early {low:.2f} ps)")
+    figures = {"lock_window_late_ps": high, "lock_window_early_ps": low,
+               "lock_window_closes": float(high_ok and low_ok),
+               "lock_window_minutes": (time.time() - started) / 60}
+    log(f"loop: SLIP's window {high:.2f} ps with DIV late and {low:.2f} ps with DIV early, "
+        f"{detector.runs} ipd runs; the twin is held within {min(high, low):.2f} ps of the settled target")
+    return min(high, low) * 1e-12, figures
 
 
 # ---- the two runs and the model
@@ -506,11 +550,16 @@ def measure(corner_name=None, with_model=True, log=print):
         "not co-simulated with the circuits")
     figures.update({"lock_band": float(band), "pump_code": float(pump), "pump_gain": pump_gain})
 
-    # Run the N = 8 start and the model's side beside the two runs, one simulation at a time
+    # Run SLIP's window, the N = 8 start and the model's side beside the two runs, one simulation
+    # at a time
     side = {}
+    window = Future()
 
     def beside():
         try:
+            width, found = slip_window(corner["name"])
+            window.set_result(width)
+            side["window"] = found
             side["slow"] = fitting.slow_check(corner["name"], search)
             if with_model:
                 begun = time.time()
@@ -519,6 +568,8 @@ def measure(corner_name=None, with_model=True, log=print):
                 side["minutes"] = (time.time() - begun) / 60
         except Exception as error:  # noqa: BLE001
             side["error"] = error
+            if not window.done():
+                window.set_exception(error)
 
     worker = threading.Thread(target=beside)
     worker.start()
@@ -554,12 +605,13 @@ def measure(corner_name=None, with_model=True, log=print):
             f"{start['vctrl_v'] * 1e3:.3f} mV")
 
         # Run the transistors from the core's own lock point
-        transistor, response = transistor_run(corner, band, pump, settled, start["vctrl_v"], log=log)
+        transistor, response = transistor_run(corner, band, pump, settled, window, start["vctrl_v"], log=log)
         figures.update(transistor)
     finally:
         worker.join()
     if "error" in side:
         raise side["error"]
+    figures.update(side["window"])
     figures.update(side["slow"])
 
     # Compare the step responses
@@ -571,6 +623,10 @@ def measure(corner_name=None, with_model=True, log=print):
                         "g_model": float(side["step"]["g"]),
                         "model_pre_error_ps": float(side["step"]["pre_error_s"]) * 1e12,
                         "model_minutes": side["minutes"]})
+        log(f"loop: g_loop {figures['g_loop']:.3f} on transistors beside the model's g "
+            f"{figures['g_model']:.3f} at band {band:05b} and PDAC {pump}; step_err_pct "
+            f"{figures['step_err_pct']:.1f} (VCTRL {figures['vctrl_err_pct']:.1f}, DIV - REFD "
+            f"{figures['div_err_pct']:.1f})")
         log(f"loop: settled DIV - REFD {figures['model_pre_error_ps']:+.2f} ps in the model, "
             f"{figures['settle_error_ps']:+.2f} ps in the settling run, "
             f"{figures['transistor_pre_error_ps']:+.2f} ps in the transistor run")

@@ -193,3 +193,37 @@ def test_probe_volts_step_by_the_error_offsets_at_the_fitted_gain():
     volts = lock.probe_volts(0.3238, 3.2e-9, 3.64)
     assert volts[0] == pytest.approx(0.3238, abs=1e-9)
     assert volts[1] - volts[0] == pytest.approx(10e-12 / (3.2e-9 * 3.64), rel=1e-9)
+
+
+# SLIP's window for the twin's bound
+
+class WindowDetector:
+    """SLIP set beyond late ps with DIV late and beyond early ps with DIV early."""
+
+    def __init__(self, late, early):
+        self.late, self.early, self.runs = late, early, 0
+
+    def slip(self, skew):
+        self.runs += 1
+        return skew, int(skew > self.late or -skew > self.early)
+
+
+def fake_window(monkeypatch, tmp_path, late, early):
+    monkeypatch.setattr(lock.ipd, "Detector", lambda *arguments: WindowDetector(late, early))
+    monkeypatch.setattr(lock.spice, "prepare", lambda folder, corner=None: tmp_path)
+    monkeypatch.setattr(lock.spice, "workdir", lambda name, corner=None: tmp_path)
+    return lock.slip_window("tt_25c", log=lambda text: None)
+
+
+@pytest.mark.parametrize("late, early", [(17.5, 23.8), (23.8, 17.5)])
+def test_slip_window_takes_the_narrower_side(monkeypatch, tmp_path, late, early):
+    width, figures = fake_window(monkeypatch, tmp_path, late, early)
+    assert width == pytest.approx(17.5e-12, abs=0.1e-12)
+    assert figures["lock_window_late_ps"] == pytest.approx(late, abs=0.1)
+    assert figures["lock_window_early_ps"] == pytest.approx(early, abs=0.1)
+
+
+def test_slip_window_fails_where_a_side_is_not_found(monkeypatch, tmp_path):
+    # a window wider than the search's 40 ps on the early side
+    with pytest.raises(lock.waveforms.MeasureError):
+        fake_window(monkeypatch, tmp_path, 17.5, 60.0)
