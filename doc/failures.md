@@ -977,3 +977,42 @@ twins start and stay as below, and every corner locks with the right sign.
 | tt_25c | 1.36 | −3.21 to −2.77 | 0.34 | +3.85 | 0.70 |
 | ss_125c | 3.14 | −5.56 to −5.46 | 0.04 | +4.12 | 0.30 |
 | ff_m40c | 0.63 | not printed (the stepped run reads 2.37, 1.41, 1.06 before the step) | 1.33 | +3.90 | 2.27 |
+
+### Loop bench: the transistor loop's g against the model's at ss_125c and ff_m40c
+
+With the stricter lock test of e161856 (`signoff sim signoff/mdll.toml loop`, schematic), every
+corner reads `locked = 1`, but the transistor loop's g against the model's is 0.184 against 0.188
+at tt_25c, 0.254 against 0.183 at ss_125c and 0.180 against 0.215 at ff_m40c, where
+model_agreement reads 20.9 % against 20 %. The stepped run and its twin were split edge by edge
+from their saved waveforms (P0, REFP, REFD, DIV and VCTRL). Each cycle's DIV − REFD against the
+twin is the shift of the injected P0 edge, less the shift of REFD, plus the ring's own drift over
+the cycle. The drift follows K_f times the integral of VCTRL's deviation over the cycle in every
+cycle, the first one included.
+
+| figure (against the twin) | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| injected P0 edge in the step cycle, for a 20 ps REF step (ps) | not split | 20.31 | 19.70 |
+| REFP edge in the step cycle (ps) | not split | 20.74 | 20.17 |
+| VCTRL a ps of the step cycle's error, transistors / model (uV) | 24.4 / 25.5 | 52.6 / 54.0 | 16.6 / 17 |
+| core's K_f from the drift / the probes' slope / the model's band (/V) | 2.24 / 2.21 / 2.11 | 0.99 to 1.01 / 1.06 / 0.90 | 3.59 to 3.78 / 3.73 / 3.76 |
+| first correction, transistors / model (ps) | 3.60 / 3.60 | 4.08 / 3.36 | 3.50 / 4.23 |
+
+The pump and filter are not the cause, because VCTRL moves within 3 % of the model's step at
+every corner, so I_cp at the lock point's VCTRL is right. Two paths move the transistor loop's
+first correction:
+
+- The mux does not replace the ring's edge exactly. When the ring's own edge comes 20 ps ahead of
+  REF, the injected edge moves 0.31 ps more than the step at ss_125c and 0.31 ps less at ff_m40c.
+  The model's oscillator takes the REF edge exactly, so it lacks this path. The REFP edge itself
+  moves 0.74 and 0.17 ps more than the step, so the mux's state loads REFP back as well.
+- At ss_125c the core's K_f at its lock point is 1.0 to 1.06 /V. The model takes 0.90 /V from the
+  ring bench's band parabola over 0.300 to 0.350 V at its own lock point (0.342 V), while the core
+  locks at 0.340 V. This scales every correction by about 1.11 and accounts for the later cycles'
+  decay (0.826 a cycle against the model's 0.846).
+
+g_loop is a least-squares ratio in which the first two corrections weigh most, so the 0.31 ps of
+the injected edge and the 11 % of K_f together give 0.254 at ss_125c. At ff_m40c K_f agrees, and
+the 0.31 ps that the injected edge loses, with 10 % less drift in the first cycle than the model,
+accounts for 0.180 against 0.215. The model needs the mux's delay against the ring edge's lead
+over REF and the core's K_f at its lock point. The model's files are not changed here, and the
+failure is open.
