@@ -1,0 +1,427 @@
+"""Cold start of the model with mdll_ctrl co-simulated"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+LOGIC = ROOT / "rtl" / "mdll_ctrl.sv"
+WRAPPER = MODEL / "ctrl_wrap.v"
+DECK = MODEL / "coldstart.sp"
+SOURCES = ("coldring", "coldpump")
+DIVIDES = (8, 15)
+
+# Wrapper ports, most significant bit first, as d_cosim lists them
+INPUTS = (["clk", "rst_n", "CARRY", "DIV", "EARLY", "SLIP"] + [f"Q{bit}" for bit in range(3, -1, -1)]
+          + ["we"] + [f"addr{bit}" for bit in range(3, -1, -1)] + [f"wdata{bit}" for bit in range(7, -1, -1)])
+OUTPUTS = {
+    "out": (["LOCKED", "LOL", "CAL_FAIL", "BIAS_EN", "FORCE", "PRESET", "ACQ", "CP_EN", "INJ_EN", "SKIP",
+             "GCALUP", "GCALDN", "CNT_EN"]
+            + [f"NSEL{bit}" for bit in range(2, -1, -1)] + [f"BAND{bit}" for bit in range(4, -1, -1)]
+            + [f"PDAC{bit}" for bit in range(3, -1, -1)] + [f"SDLY{bit}" for bit in range(4, -1, -1)]),
+    "readout": [f"TRIM{bit}" for bit in range(5, -1, -1)] + [f"rdata{bit}" for bit in range(7, -1, -1)],
+}
+
+# Deck nodes of the wrapper's signals
+# DIV is tied low because mdll_ctrl never reads it. The register port writes NDIV on the first
+# clock after reset release (addr 1) and otherwise reads STATUS's state (addr 8).
+INPUT_NODES = {"clk": "dclk", "rst_n": "drstn", "CARRY": "dcarry", "DIV": "dlo", "EARLY": "dearly",
+               "SLIP": "dslip", "we": "dwr", "addr3": "drd", "addr2": "dlo", "addr1": "dlo", "addr0": "dwr",
+               "wdata2": "ds2", "wdata1": "ds1", "wdata0": "ds0"}
+INPUT_NODES |= {f"Q{bit}": f"dq{bit}" for bit in range(4)} | {f"wdata{bit}": "dlo" for bit in range(3, 8)}
+OUTPUT_NODES = {"LOCKED": "dlocked", "LOL": "dlol", "CAL_FAIL": "dcalfail", "BIAS_EN": "dbiasen",
+                "FORCE": "dforce", "PRESET": "dpreset", "ACQ": "dacq", "CP_EN": "dcpen", "INJ_EN": "dinjen",
+                "SKIP": "dskip", "GCALUP": "dgcalup", "GCALDN": "dgcaldn", "CNT_EN": "dcnten"}
+for _field, _node, _width in (("NSEL", "dn", 3), ("BAND", "db", 5), ("PDAC", "dp", 4), ("SDLY", "dd", 5),
+                              ("TRIM", "dt", 6), ("rdata", "dr", 8)):
+    OUTPUT_NODES |= {f"{_field}{bit}": f"{_node}{bit}" for bit in range(_width)}
+PORT = re.compile(r"^\s*VL_DATA\(\s*\w*\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)\s*$")
+
+# Sequencer states as STATUS reads them
+STATES = {0: "RESET", 1: "BIAS", 2: "FORCE", 3: "BAND", 4: "GAIN", 5: "ACQ", 6: "INJECT", 7: "SDLY",
+          8: "TRIM", 9: "LOCK", 10: "LOCKED", 11: "LOL", 12: "FAIL", 13: "PLL"}
+
+# Cycle budget of one run
+# The specification's limit is 937 REF cycles; the budget runs well past it so that a slow
+# start is measured rather than cut off.
+BUDGET_CYCLES = 1500
+RELEASE_CYCLES = 2.5
+FIRST_EDGE = 1e-9
+CLOCK_AT = 60e-12
+PUMP_WINDOW = 400e-12
+MAX_STEP = 100e-12
+EDGE = 5e-12
+
+# Detector and calibration values that the blocks bench does not print
+# The model takes them from the model dictionary where present, else these.
+DEFAULTS = {"sdly_base": 5.8e-12, "sdly_lsb": 1.2e-12, "slip_window": 19e-12, "gcal_ratio": 0.275,
+            "mux_skew": 0.0, "bias_settle": 20e-9}
+
+
+class ColdStartError(RuntimeError):
+    pass
+
+
+def report(message):
+    print(f"# coldstart: {message}", file=sys.stderr, flush=True)
+
+
+# Band table
+
+def band_table(model):
+    """Frequencies (Hz) at fit.POINTS for all 32 bands, and how they were found.
+
+    Bands that the figures give are read from their own parabolas. The others come from the
+    period at each control voltage as a parabola in the band code through the given bands,
+    since the switched capacitance, and so the period, rises almost linearly with the code.
+    """
+    bands = model.get("bands") or {}
+    if len(bands) < 3:
+        raise ColdStartError(f"{len(bands)} bands in the tuning table, at least 3 are needed")
+    given = {band: [float(np.polyval(entry["curve"], volt)) for volt in fit.POINTS]
+             for band, entry in sorted(bands.items())}
+    for band, row in given.items():
+        if not all(np.isfinite(row)) or min(row) <= 0:
+            raise ColdStartError(f"band {band:02d} has no positive frequency at every tuning point")
+    if len(given) == fit.BANDS:
+        return given, "every band from its own tuning points"
+    codes = np.array(list(given), dtype=float)
+    periods = 1 / np.array(list(given.values()))
+    degree = min(2, len(codes) - 1)
+    law = [np.polyfit(codes, periods[:, column], degree) for column in range(len(fit.POINTS))]
+    table = {}
+    for band in range(fit.BANDS):
+        if band in given:
+            table[band] = given[band]
+            continue
+        row = [1 / float(np.polyval(law[column], band)) for column in range(len(fit.POINTS))]
+        if min(row) <= 0:
+            raise ColdStartError(f"the period law gives band {band:02d} no positive frequency")
+        table[band] = row
+    note = (f"bands {', '.join(f'{band:02d}' for band in given)} from their tuning points, the rest from "
+            "a period parabola in the band code through them")
+    return table, note
+
+
+# Pump
+
+def pump_point(model, n):
+    """The control voltage of the lock band nearest the preset at N, or the preset."""
+    found = fit.lock_bands(model, n)
+    if not found:
+        return fit.POINTS[1]
+    return min(found.values(), key=lambda volt: abs(volt - fit.POINTS[1]))
+
+
+def pump_values(model, n):
+    """Per-code I_cp up, and the down, I_acq and net charge terms, at N's lock point."""
+    voltage = pump_point(model, n)
+    table = fit.pump_at(model["pump"], voltage)
+    up = np.asarray(table["up"], dtype=float)
+    if up.shape != (fit.CODES,) or np.any(up <= 0):
+        raise ColdStartError("the pump table has no positive current at every code")
+    charges = [fit.pump_charge(model["pump"], code) for code in range(fit.CODES)]
+    line = np.polyfit(up, charges, 1)
+    values = {f"i{code:02d}": up[code] for code in range(fit.CODES)}
+    values |= {"down": float(np.mean(np.asarray(table["down"]) / up)),
+               "acquire": float(np.mean(np.asarray(table["acquire"]) / up)),
+               "charge1": float(line[0]), "charge0": float(line[1])}
+    return values, voltage
+
+
+# Deck
+
+def setting(model, name):
+    value = model.get(name)
+    return DEFAULTS[name] if value is None else float(value)
+
+
+def trim_range(model):
+    span = model.get("trim_range")
+    if span is None:
+        raise ColdStartError("the model has no TRIM range, so it cannot be trimmed")
+    low, high = span
+    if not low < 0 < high:
+        raise ColdStartError(f"the TRIM range {low * 1e12:.2f} to {high * 1e12:.2f} ps does not span zero")
+    return low, high
+
+
+def write_deck(model, n, instance):
+    """The cold-start deck at N, with the logic's d_cosim instance, its parameters and control."""
+    if n not in range(8, 16):
+        raise ColdStartError(f"N = {n} lies outside 8 to 15")
+    table, _ = band_table(model)
+    pump, _ = pump_values(model, n)
+    low, high = trim_range(model)
+    tref = 1 / model["fref"]
+    release = FIRST_EDGE + RELEASE_CYCLES * tref
+    stop = release + BUDGET_CYCLES * tref
+    nsel = n - 8
+    vdd = model["vdd"]
+
+    ring = {f"{kind}{band:02d}": table[band][column] for band in table
+            for column, kind in enumerate(("lo", "pr", "hi"))}
+    ring |= {"vlo": fit.POINTS[0], "vpr": fit.POINTS[1], "vhi": fit.POINTS[2], "fref": model["fref"],
+             "vnominal": vdd, "mux": model["mux"], "muxskew": setting(model, "mux_skew") * 1e12,
+             "divflop": model["div_flop"] * 1e12, "refd": model["refd_delay"] * 1e12,
+             "trimlo": low * 1e12, "trimhi": high * 1e12, "sdlybase": setting(model, "sdly_base") * 1e12,
+             "sdlylsb": setting(model, "sdly_lsb") * 1e12, "window": setting(model, "slip_window") * 1e12,
+             "biastau": setting(model, "bias_settle")}
+    filter_values = {"c1": model["c1"], "c2": model["c2"], "r1": model["r1"], "ron": model.get("ron") or 2e3}
+    pump |= filter_values | {"calibrate": setting(model, "gcal_ratio"), "fref": model["fref"],
+                             "width": PUMP_WINDOW, "limit": 0.95e12 * tref, "vpre": fit.POINTS[1],
+                             "vnominal": vdd}
+
+    params = {"vdd": vdd, "tref": tref, "t0": FIRST_EDGE, "clk_at": CLOCK_AT, "edge": EDGE,
+              "width": PUMP_WINDOW, "release": release, "write": 1 if n != 15 else 0,
+              "s2": (nsel >> 2) & 1, "s1": (nsel >> 1) & 1, "s0": nsel & 1}
+    lines = [instance]
+    lines += [f".param {key}={value:.10g}" for key, value in params.items()]
+    lines += model_card("ringmodel", "coldring", ring)
+    lines += model_card("pumpmodel", "coldpump", pump)
+    saved = " ".join(f"v({name})" for name in SAVED)
+    half = vdd / 2
+    lines += [".control", "pre_osdi " + " ".join(f"{name}.osdi" for name in SOURCES),
+              f"save {saved}", f"stop when v(locked) > {half:.4g}", f"stop when v(calfail) > {half:.4g}",
+              f"tran {MAX_STEP:.4g} {stop:.10g} 0 {MAX_STEP:.4g} uic",
+              "set filetype=binary", "write coldstart.raw", "echo coldstart deck ended", "quit", ".endc"]
+    text = DECK.read_text()
+    body, found = re.subn(r"(?im)^\.end\s*$", "\n".join(lines) + "\n.end", text, count=1)
+    if not found:
+        raise ColdStartError(f"{DECK.name} has no .end line")
+    return body, release, stop
+
+
+SAVED = ["locked", "calfail", "r3", "r2", "r1", "r0", "vctrl", "err", "run", "b4", "b3", "b2", "b1", "b0",
+         "p3", "p2", "p1", "p0", "d4", "d3", "d2", "d1", "d0", "t5", "t4", "t3", "t2", "t1", "t0"]
+
+
+def model_card(name, module, values):
+    items = [f"{key}={value:.10g}" for key, value in values.items()]
+    lines = [f".model {name} {module}"]
+    for start in range(0, len(items), 6):
+        lines.append("+ " + " ".join(items[start:start + 6]))
+    return lines
+
+
+# Wrapper ports
+
+def ports(text):
+    """(name, width) of each port in a vlnggen port list, in its order."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.strip().startswith("/*"):
+            continue
+        match = PORT.match(line)
+        if not match:
+            raise ColdStartError(f"port list line {number} is not a VL_DATA entry: {line.strip()}")
+        msb, lsb = int(match[2]), int(match[3])
+        if lsb != 0 or msb < lsb:
+            raise ColdStartError(f"port {match[1]} runs from {msb} to {lsb}, not down to 0")
+        if msb >= 32:
+            raise ColdStartError(f"port {match[1]} is {msb + 1} bits wide, and the shim reads at most 32")
+        found.append((match[1], msb + 1))
+    if not found:
+        raise ColdStartError("the port list is empty")
+    return found
+
+
+def cosim_line(inputs_text, outputs_text):
+    """The d_cosim instance, its nodes in the built library's port order."""
+    inputs = ports(inputs_text)
+    if inputs != [("in", len(INPUTS))]:
+        raise ColdStartError(f"the wrapper's inputs are {inputs}, not one vector of {len(INPUTS)} bits")
+    outputs = ports(outputs_text)
+    expected = {name: len(signals) for name, signals in OUTPUTS.items()}
+    if dict(outputs) != expected or len(outputs) != len(expected):
+        raise ColdStartError(f"the wrapper's outputs are {outputs}, not {expected}")
+    sides = [[INPUT_NODES[name] for name in INPUTS],
+             [OUTPUT_NODES[name] for port, _ in outputs for name in OUTPUTS[port]]]
+    return "Actrl [" + " ".join(sides[0]) + "]\n+ [" + " ".join(sides[1]) + "] control"
+
+
+# Build
+
+def build(folder):
+    """Compile the Verilog-A and the co-simulated logic into the run folder."""
+    folder = Path(folder)
+    for name in SOURCES:
+        done = subprocess.run(["openvaf", str(MODEL / f"{name}.va"), "-o", str(folder / f"{name}.osdi")],
+                              capture_output=True, text=True)
+        if done.returncode != 0 or not (folder / f"{name}.osdi").exists():
+            raise ColdStartError(f"openvaf failed on {name}.va: {done.stdout}{done.stderr}")
+
+    # vlnggen names the library after the .v source, so the wrapper goes first
+    shutil.copy(WRAPPER, folder / WRAPPER.name)
+    shutil.copy(LOGIC, folder / LOGIC.name)
+    library = folder / "ctrl_wrap.so"
+    if library.exists():
+        library.unlink()
+    done = subprocess.run(["ngspice", "vlnggen", WRAPPER.name, LOGIC.name], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not library.exists():
+        raise ColdStartError(f"the wrapper did not build, see {folder / 'vlnggen.log'}")
+
+
+def simulate(model, n, folder):
+    """Run one cold start at N; its vectors and the reset release time."""
+    folder = Path(folder).resolve()
+    built = folder / "ctrl_wrap_obj_dir"
+    try:
+        instance = cosim_line((built / "inputs.h").read_text(), (built / "outputs.h").read_text())
+    except OSError as error:
+        raise ColdStartError(f"the wrapper's port lists cannot be read: {error}") from None
+    deck, release, stop = write_deck(model, n, instance)
+    name = f"coldstart_n{n}"
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    raw = folder / "coldstart.raw"
+    if raw.exists():
+        raw.unlink()
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    started = time.monotonic()
+    stdout, stderr, code, cpu = spice._execute(["ngspice", "-b", path.name], folder, environment, 60)
+    spice._account(folder, name, cpu, time.monotonic() - started)
+    text = stdout + stderr
+    (folder / f"{name}.log").write_text(text)
+    if code is None:
+        raise ColdStartError(f"{path} ran out of time")
+    found = spice.ERROR.search(text)
+    if found:
+        raise ColdStartError(f"{path}: {text[found.start():].split(chr(10), 1)[0].strip()}")
+    if code != 0 or "coldstart deck ended" not in text or not raw.exists():
+        raise ColdStartError(f"{path}: the transient did not reach its end (exit {code})")
+    vectors = spice.read_raw(raw)
+    raw.rename(folder / f"{name}.raw")
+    return vectors, release, stop, cpu
+
+
+# State log
+
+def bits(vectors, names, vdd):
+    """Whole codes from bit vectors, most significant first."""
+    code = np.zeros(len(vectors["time"]), dtype=int)
+    for name in names:
+        key = f"v({name})"
+        if key not in vectors:
+            raise ColdStartError(f"the run saved no {key}")
+        code = 2 * code + (np.asarray(vectors[key]) > vdd / 2)
+    return code
+
+
+def cycle_samples(vectors, names, vdd, first, tref, count):
+    """A code at the middle of each REF cycle from first on, read from the step it holds."""
+    times = np.asarray(vectors["time"], dtype=float)
+    codes = bits(vectors, names, vdd)
+    middles = first + (np.arange(count) + 0.5) * tref
+    places = np.searchsorted(times, middles, side="right") - 1
+    if np.any(places < 0):
+        raise ColdStartError("a cycle lies before the run's first point")
+    return codes[places]
+
+
+def state_runs(states):
+    """(state name, REF cycles) for each stretch of one state, in order."""
+    runs = []
+    for code in states:
+        name = STATES.get(int(code), f"state {int(code)}")
+        if runs and runs[-1][0] == name:
+            runs[-1][1] += 1
+        else:
+            runs.append([name, 1])
+    return [(name, cycles) for name, cycles in runs]
+
+
+def outcome(vectors, release, stop, model):
+    """The cold start read from one run: its end, time from release, cycles by state and codes."""
+    vdd, tref = model["vdd"], 1 / model["fref"]
+    times = np.asarray(vectors["time"], dtype=float)
+    if times.size < 2:
+        raise ColdStartError("the run holds no transient")
+    end = float(times[-1])
+    count = int(np.floor((end - release) / tref))
+    if count < 1:
+        raise ColdStartError("the run ended before the first cycle after reset release")
+    first = release
+    states = cycle_samples(vectors, ["r3", "r2", "r1", "r0"], vdd, first, tref, count)
+    locked = np.asarray(vectors["v(locked)"]) > vdd / 2
+    failed = np.asarray(vectors["v(calfail)"]) > vdd / 2
+    if np.any(locked):
+        ending, when = "LOCKED", float(times[np.argmax(locked)])
+    elif np.any(failed):
+        ending, when = "CAL_FAIL", float(times[np.argmax(failed)])
+    else:
+        last = STATES.get(int(states[-1]), f"state {int(states[-1])}")
+        reached = "its cycle budget" if end >= stop * (1 - 1e-6) else f"{end * 1e6:.3f} us"
+        raise ColdStartError(f"no LOCKED or CAL_FAIL by {reached}, stopped in {last}")
+    codes = {}
+    for field, names in (("band", ["b4", "b3", "b2", "b1", "b0"]), ("pdac", ["p3", "p2", "p1", "p0"]),
+                         ("sdly", ["d4", "d3", "d2", "d1", "d0"]), ("trim", ["t5", "t4", "t3", "t2", "t1", "t0"])):
+        codes[field] = int(bits(vectors, names, vdd)[-1])
+    return {"ending": ending, "time": when - release, "cycles": (when - release) / tref,
+            "runs": state_runs(states), "codes": codes, "vctrl": float(np.asarray(vectors["v(vctrl)"])[-1])}
+
+
+# Measurement
+
+def measure(corner_name, model, folder, log=report):
+    """Cold start from a latched ring to LOCKED at N = 8 and 15; coldstart_us is the worst."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _, note = band_table(model)
+    log(f"{corner_name}: {note}")
+    missing = [name for name in DEFAULTS if model.get(name) is None]
+    if missing:
+        log(f"{corner_name}: not in the figures, so taken as " + ", ".join(
+            f"{name} = {DEFAULTS[name]:.4g}" for name in missing))
+    log(f"{corner_name}: building the wrapper of mdll_ctrl with vlnggen")
+    build(folder)
+
+    figures = {}
+    for n in DIVIDES:
+        log(f"{corner_name}: cold start at N = {n}")
+        vectors, release, stop, cpu = simulate(model, n, folder)
+        found = outcome(vectors, release, stop, model)
+        for name, cycles in found["runs"]:
+            log(f"  N = {n}: {name} {cycles} REF cycles")
+        log(f"  N = {n}: {found['ending']} after {found['cycles']:.0f} REF cycles, {found['time'] * 1e6:.3f} us, "
+            f"band {found['codes']['band']}, PDAC {found['codes']['pdac']}, SDLY {found['codes']['sdly']}, "
+            f"TRIM {found['codes']['trim']}, VCTRL {found['vctrl']:.4f} V, {cpu:.0f} s of CPU")
+        if found["ending"] != "LOCKED":
+            raise ColdStartError(f"N = {n} ended in {found['ending']} after {found['cycles']:.0f} REF cycles")
+        figures[f"coldstart_n{n}_us"] = found["time"] * 1e6
+        figures[f"coldstart_n{n}_cycles"] = found["cycles"]
+        for field, value in found["codes"].items():
+            figures[f"coldstart_n{n}_{field}"] = float(value)
+    figures["coldstart_us"] = max(figures[f"coldstart_n{n}_us"] for n in DIVIDES)
+    return figures
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: coldstart.py CORNER BLOCKS_LOG", file=sys.stderr)
+        return 2
+    corner_name, path = arguments
+    model = fit.parameters(fit.read_figures(Path(path).read_text()), spice.corner(corner_name))
+    folder = ROOT / "build" / "coldstart" / corner_name
+    figures = measure(corner_name, model, folder)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
