@@ -12,12 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/mdll_ctrl.sv"]
 BENCH = ["tb/tb_logic.sv", "tb/mdll_plant.sv"]
 RESET = ["tb/tb_reset.sv"]
+STATES = ["tb/tb_states.sv"]
+STATE_CASES = ["unused_states"]
 
 CASES = (["cold_n15", "cold_n8"] + [f"tt_n{n}" for n in range(9, 15)]
          + [f"{plant}_n{n}" for n in range(8, 16) for plant in ["slow", "fast"]]
          + ["slow_kf", "fast_kf", "ff_pump", "path_low_n15", "path_high_n15", "trim_low_n8", "trim_high_n8",
             "trim_low_n15", "trim_high_n15", "dj_sweep", "dj_noise", "between_bands", "out_of_range",
-            "out_of_range_acq", "slip_in_trim", "phase_jump", "inj_force_off", "force_off_early", "ndiv_write",
+            "out_of_range_acq", "slip_in_trim", "detector_sense"]
+         + [f"phase1_{plant}_n{n}" for plant in ["tt", "slow", "fast"] for n in [15, 8]]
+         + ["phase_jump", "inj_force_off", "force_off_early", "ndiv_write",
             "ndiv_in_force", "manual", "manual_kept", "registers"])
 
 # Cases that fail and stay in the bench, printed apart from its failures
@@ -31,6 +35,9 @@ ACCEPTED = [
     ("verilator", "UNUSEDSIGNAL", "'DIV'",
      "every count is the prescaler's and selgen retimes every handover to its SEL boundary, "
      "so DIV is not sampled; the port stays in the architecture's list"),
+    ("verilator", "DECLFILENAME", "PACKAGE name: 'mdll_ctrl_states'",
+     "the state package sits in mdll_ctrl's own file, so the flow and the co-simulation build read "
+     "one source, and a testbench can force an unused state code"),
     ("yosys", "ABC", "The network is combinational",
      "ABC's note on the purely combinational part that it maps, not a fault of the netlist"),
 ]
@@ -129,6 +136,11 @@ def bench_figures(log, cases=CASES, listed=LISTED_MISSES):
     return failures, results
 
 
+def states_failures(log):
+    """Failures of the unused-state test, which runs on the RTL alone since it forces the state."""
+    return bench_figures(log, STATE_CASES, {})[0]
+
+
 def coldstart_summary(log):
     """Worst and mean cold start in REF cycles over the cases that printed one."""
     starts = [(int(cycles), name) for name, cycles in
@@ -198,6 +210,12 @@ def measure(corner_name=None, sweep=False):
         unknown = reset_figures(log)
         progress(f"logic: reset test, {unknown} unknown output bits")
 
+        # Unused state codes
+        run(["iverilog", "-g2012", "-o", str(folder / "states.vvp"), *RTL, *STATES], folder, "states_build.log")
+        log = run(["vvp", "-n", str(folder / "states.vvp")], folder, "states.log")
+        state_failures = states_failures(log)
+        progress(f"logic: unused state codes, {state_failures} failed checks")
+
     # Self-checking bench
     run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), *BENCH, *RTL], folder, "bench_build.log")
     command = ["vvp", "-n", str(folder / "bench.vvp")] + (["+sweep"] if sweep else [])
@@ -216,7 +234,7 @@ def measure(corner_name=None, sweep=False):
                  f"({starts['worst_cycles'] * 3.2e-3:.2f} us) in {starts['worst_case']}, "
                  f"mean {starts['mean_cycles']:.0f} over {starts['count']} cold starts")
         return {"sweep_failures": float(failures), "sweep_worst_coldstart_cycles": float(starts["worst_cycles"])}
-    return {"failures": float(failures), "unknown_outputs": float(unknown),
+    return {"failures": float(failures + state_failures), "unknown_outputs": float(unknown),
             "listed_misses": float(sum(miss for _, _, miss in results.values()))}
 
 

@@ -1,9 +1,33 @@
 // MDLL control logic
 
+// Sequencer states, as read in STATUS
+package mdll_ctrl_states;
+
+  typedef enum logic [3:0] {
+    S_RESET  = 4'd0,
+    S_BIAS   = 4'd1,
+    S_FORCE  = 4'd2,
+    S_BAND   = 4'd3,
+    S_GAIN   = 4'd4,
+    S_ACQ    = 4'd5,
+    S_INJECT = 4'd6,
+    S_SDLY   = 4'd7,
+    S_TRIM   = 4'd8,
+    S_LOCK   = 4'd9,
+    S_LOCKED = 4'd10,
+    S_LOL    = 4'd11,
+    S_FAIL   = 4'd12,
+    S_PLL    = 4'd13
+  } state_t;
+
+endpackage
+
 module mdll_ctrl (
   input  logic       clk,
   input  logic       rst_n,
 
+  // EARLY is high when the delayed REFP reaches the sampler before the stage-0 edge. The ipd
+  // retimes EARLY and SLIP on REFD's falling edge, so each is read one REF edge after its comparison.
   input  logic       DIV,
   input  logic       EARLY,
   input  logic       SLIP,
@@ -36,23 +60,7 @@ module mdll_ctrl (
   output logic [7:0] rdata
 );
 
-  // Sequencer states, as read in STATUS
-  typedef enum logic [3:0] {
-    S_RESET  = 4'd0,
-    S_BIAS   = 4'd1,
-    S_FORCE  = 4'd2,
-    S_BAND   = 4'd3,
-    S_GAIN   = 4'd4,
-    S_ACQ    = 4'd5,
-    S_INJECT = 4'd6,
-    S_SDLY   = 4'd7,
-    S_TRIM   = 4'd8,
-    S_LOCK   = 4'd9,
-    S_LOCKED = 4'd10,
-    S_LOL    = 4'd11,
-    S_FAIL   = 4'd12,
-    S_PLL    = 4'd13
-  } state_t;
+  import mdll_ctrl_states::*;
 
   typedef enum logic [2:0] {
     P_ENTRY = 3'd0,
@@ -332,13 +340,13 @@ module mdll_ctrl (
   assign pdac_clamped = pdac_new < 0 ? 4'd0 : pdac_new > 15 ? 4'd15 : 4'(pdac_new);
 
   // Decide a search step on a majority of its decisions
-  // EARLY means the sampled edge came first. SDLY keeps a bit that leaves the sampler ahead of
-  // the injected edge, and a TRIM trial counts as early while the ring's own edge still is.
-  assign sdly_keep = early_votes <= 5'd4;
+  // SDLY keeps a bit while the sampler still fires ahead of the injected edge, and a TRIM trial
+  // counts as early while the ring's own edge still comes ahead of the sampler.
+  assign sdly_keep = early_votes >= 5'd4;
 
   // Walk steps take 8 decisions, the three halving steps 24
   assign last_trim_decision = walking ? age == 6'd15 : age == 6'd47;
-  assign trim_early = walking ? early_votes > 5'd4 : early_votes > 5'd12;
+  assign trim_early = walking ? early_votes < 5'd4 : early_votes < 5'd12;
 
   // A loop that times out with the ring two or more counts off target in 64 cycles has V_c pinned
   // at a window end, because a loop that is not pinned holds the count to N a cycle. The sign of the
@@ -774,6 +782,8 @@ module mdll_ctrl (
         S_LOL:
           if (ctrl_relock) start_band();
 
+        S_FAIL: ;
+
         // Injection returns only on a clear cycle
         S_PLL:
           if (!ctrl_force_off && !SLIP) begin
@@ -781,7 +791,8 @@ module mdll_ctrl (
             else go(S_INJECT, P_ENTRY);
           end
 
-        default: ;
+        // Codes 14 and 15 are never entered, so one that appears is a fault
+        default: fail();
       endcase
 
       // Turn injection off on request, with ACQ from the same edge

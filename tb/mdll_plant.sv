@@ -119,14 +119,17 @@ module mdll_plant (
   real    sdly_noise_fs = 300.0;   // REF jitter on an injected decision
   real    trim_noise_fs = 2000.0;  // REF and free-running ring jitter on a skipped decision
   logic   force_slip = 1'b0;
+  logic   skip_phase_start = 1'b0;   // selgen's skip phase at power-up
+  logic   skip_phase_held = 1'b1;    // skip phase held in reset while SKIP is low
   integer seed = 1;
 
   // Plant state
   logic   latched;
   integer bias_cycles, force_cycles;
-  logic   skip_last, skipped;
+  logic   skip_phase, skipped;
   real    v_c, phase_ps, count, jump_ps;
-  logic   slip_next, early_next;
+  logic   slip_next, early_next, slip_edge, early_edge;
+  integer edges, detector_edge;
 
   // Observed by the testbench
   real    residual_ps, gain, error_ps;
@@ -153,7 +156,7 @@ module mdll_plant (
     latched = 1'b1;
     bias_cycles = 0;
     force_cycles = 0;
-    skip_last = 1'b0;
+    skip_phase = skip_phase_start;
     skipped = 1'b0;
     v_c = V_PRESET;
     phase_ps = 0.0;
@@ -161,6 +164,10 @@ module mdll_plant (
     jump_ps = 0.0;
     slip_next = 1'b0;
     early_next = 1'b0;
+    slip_edge = 1'b0;
+    early_edge = 1'b0;
+    edges = 0;
+    detector_edge = -1;
     residual_ps = 0.0;
     gain = 0.0;
     error_ps = 0.0;
@@ -262,9 +269,10 @@ module mdll_plant (
 
     #1;
 
-    // Show the detector outputs of the edge just past
-    SLIP = slip_next || force_slip;
-    EARLY = early_next;
+    // Take the comparisons of this edge, which the ipd shows on REFD's falling edge
+    edges = edges + 1;
+    slip_edge = slip_next;
+    early_edge = early_next;
 
     n = 8 + NSEL;
     bias_cycles = BIAS_EN ? bias_cycles + 1 : 0;
@@ -287,10 +295,12 @@ module mdll_plant (
     c_t = C_T * passive_scale();
     gain = loop_gain(BAND, v_c, PDAC);
 
-    // Every other injection dropped from the first edge after SKIP rises
-    if (SKIP) skipped = skip_last ? !skipped : 1'b1;
-    else skipped = 1'b0;
-    skip_last = SKIP;
+    // Skip phase
+    // SKIP is retimed at the arm edge, and the phase toggles as ARM falls on every running cycle.
+    // Held in reset while SKIP is low, it makes the first armed cycle after SKIP rises the skipped one.
+    skipped = SKIP && skip_phase;
+    if (running) skip_phase = !skip_phase;
+    if (skip_phase_held && !SKIP) skip_phase = 1'b1;
 
     // Own edge of the ring at the next REF edge
     ring_free = phase_ps + (n * ring_ps - T_REF) - jump_ps;
@@ -315,7 +325,7 @@ module mdll_plant (
       noise_fs = trim_noise_fs;
     end
     early_next = running
-                 && (output_ps + $dist_normal(seed, 0, integer'(noise_fs)) * 1.0e-3 < sampler);
+                 && (sampler + $dist_normal(seed, 0, integer'(noise_fs)) * 1.0e-3 <= output_ps);
 
     // Pump and filter
     if (PRESET) begin
@@ -349,6 +359,13 @@ module mdll_plant (
       end
       Q = 4'($rtoi(count) % 16);
     end
+  end
+
+  // Show the comparisons of the edge just past, retimed on REFD's falling edge
+  always @(negedge clk) begin
+    SLIP = slip_edge || force_slip;
+    EARLY = early_edge;
+    detector_edge = edges;
   end
 
   // DIV follows the ring's own or injected edge

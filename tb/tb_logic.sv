@@ -42,6 +42,9 @@ module tb_logic;
   integer state_cycles [16];
   integer state_entries [16];
   integer dr6_violations, injection_enables;
+  integer detector_violations, parity_violations, skip_rises;
+  logic   power_up_phase = 1'b0;
+  logic   skip_seen = 1'b0;
   integer worst_start = 0;
   string  worst_start_case = "none";
   real    v_c_history [64];
@@ -63,6 +66,22 @@ module tb_logic;
     if (rst_n && INJ_EN) injection_enables = injection_enables + 1;
   end
 
+  // Watch the first armed cycle after each rise of SKIP
+  // The plant has just stepped on the SKIP that the logic set at this edge, so its skipped flag
+  // belongs to the next REF edge, the first one armed after the rise.
+  always @(posedge clk) begin
+    #2;
+    if (rst_n && SKIP && !skip_seen && INJ_EN && !plant.latched) begin
+      skip_rises = skip_rises + 1;
+      if (!plant.skipped) parity_violations = parity_violations + 1;
+    end
+    skip_seen = SKIP;
+  end
+
+  // Watch that EARLY and SLIP change only on the falling edge of clk
+  always @(EARLY or SLIP)
+    if (rst_n && clk === 1'b1) detector_violations = detector_violations + 1;
+
   task automatic check(input logic ok, input string what);
     if (ok) begin
       passes = passes + 1;
@@ -79,6 +98,7 @@ module tb_logic;
     rst_n = 1'b0;
     we = 1'b0;
     plant.configure(corner, f_scale, t_scale, step, seed);
+    plant.skip_phase_start = power_up_phase;
     plant.power_up();
     repeat (4) @(posedge clk);
     @(negedge clk);
@@ -98,12 +118,19 @@ module tb_logic;
     passes = 0;
     fails = 0;
     dr6_violations = 0;
+    detector_violations = 0;
+    parity_violations = 0;
+    skip_rises = 0;
     power_on(corner, f_scale, t_scale, step, seed);
     $display("case %s: start", name);
   endtask
 
   task automatic end_case();
     check(dr6_violations == 0, "injection off with the pump on and R1 shorted");
+    check(detector_violations == 0, $sformatf("EARLY and SLIP change only as clk falls (%0d changes while high)",
+                                              detector_violations));
+    check(parity_violations == 0, $sformatf("first armed cycle after SKIP rises is skipped (%0d of %0d rises not)",
+                                            parity_violations, skip_rises));
     if (listed_miss) begin
       $display("case %s: %0d passed, %0d failed (listed miss)", case_name, passes, fails);
       misses = misses + 1;
@@ -546,6 +573,62 @@ module tb_logic;
     end_case();
   endtask
 
+  // Sense and latency of the detectors at lock
+  // Manual codes lock without either search, so the plant's sense is judged apart from the
+  // logic's. SDLY 0 puts the sampler ahead of the injected edge and SDLY 31 after it. Each
+  // comparison is read at the second rising edge after the code changes, and a jump's SLIP likewise.
+  task automatic detector_sense();
+    logic first, second;
+    begin_case("detector_sense", TT, 1.0, 1.0, 0.0, 61);
+    write_register(4'd2, 8'd11);
+    write_register(4'd6, 8'd2);
+    write_register(4'd3, 8'd36);
+    write_register(4'd0, 8'b0000_0011);
+    wait_settled(3000);
+    check(LOCKED === 1'b1, "locks on manual codes");
+
+    // Hold SDLY at 0, then move it to 31
+    @(negedge clk);
+    force plant.SDLY = 5'd0;
+    repeat (4) @(posedge clk);
+    check(EARLY === 1'b1, "SDLY 0 reads EARLY = 1 on injected edges");
+    @(negedge clk);
+    force plant.SDLY = 5'd31;
+    @(posedge clk);
+    @(posedge clk);
+    first = EARLY;
+    @(posedge clk);
+    second = EARLY;
+    check(first === 1'b1, "EARLY read one edge after SDLY moves still belongs to SDLY 0");
+    check(second === 1'b0, "SDLY 31 reads EARLY = 0 at the second edge");
+    repeat (3) @(posedge clk);
+    check(EARLY === 1'b0, "SDLY 31 keeps EARLY = 0");
+    @(negedge clk);
+    release plant.SDLY;
+
+    // Jump the reference by more than W but less than T/4
+    wait_cycles(10);
+    @(negedge clk);
+    plant.jump(40.0);
+    @(posedge clk);
+    @(posedge clk);
+    first = SLIP;
+    @(posedge clk);
+    second = SLIP;
+    check(first === 1'b0, "SLIP read one edge after the jump's step is still clear");
+    check(second === 1'b1, "SLIP of the jumped edge read at the second edge");
+    wait_cycles(40);
+    check(LOCKED === 1'b1 && LOL === 1'b0, "one slip keeps LOCKED");
+    end_case();
+  endtask
+
+  // Cold starts with selgen's skip phase powered up the other way
+  task automatic skip_phase_one(input string name, input integer corner, input integer nsel);
+    power_up_phase = 1'b1;
+    cold_start(name, corner, nsel, 1.0, 90 + nsel + 8 * corner, 1'b1);
+    power_up_phase = 1'b0;
+  endtask
+
   // Cold starts at every N over the three plants and six seeds (+sweep, outside CI)
   task automatic sweep();
     for (int n = 0; n < 8; n++)
@@ -584,6 +667,13 @@ module tb_logic;
       out_of_range("out_of_range", 4.6875 / (plant.table_high(0) * 1.1), 0.0);
       out_of_range("out_of_range_acq", 4.6875 / (plant.table_preset(0) * 1.06), 0.12);
       slip_in_trim();
+      detector_sense();
+      skip_phase_one("phase1_tt_n15", TT, 7);
+      skip_phase_one("phase1_tt_n8", TT, 0);
+      skip_phase_one("phase1_slow_n15", SLOW, 7);
+      skip_phase_one("phase1_slow_n8", SLOW, 0);
+      skip_phase_one("phase1_fast_n15", FAST, 7);
+      skip_phase_one("phase1_fast_n8", FAST, 0);
       phase_jump();
       force_off();
       force_off_early();

@@ -128,6 +128,30 @@ def test_bench_garbled_log_fails(text):
         logic.bench_figures(text, CASES, {})
 
 
+# Unused state codes
+
+def states_log(passed=8, failed=0, total=None):
+    lines = ["case unused_states: start", f"case unused_states: {passed} passed, {failed} failed",
+             "cases_run = 1", "listed_misses = 0", f"failures = {failed if total is None else total}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_states_known_answer():
+    assert logic.states_failures(states_log()) == 0
+    assert logic.states_failures(states_log(6, 2)) == 2
+
+
+def test_states_total_that_disagrees_fails():
+    with pytest.raises(LogicError, match="disagree"):
+        logic.states_failures(states_log(6, 2, total=0))
+
+
+@pytest.mark.parametrize("text", ["", "case unused_states: start\n", "tb/tb_states.sv:51: syntax error\n"])
+def test_states_garbled_log_fails(text):
+    with pytest.raises(LogicError):
+        logic.states_failures(text)
+
+
 # Reset test
 
 def test_reset_known_answer():
