@@ -158,7 +158,7 @@ def trim_range(model):
     return low, high
 
 
-def write_deck(model, n, instance):
+def write_deck(model, n, instance, budget=BUDGET_CYCLES):
     """The cold-start deck at N, with the logic's d_cosim instance, its parameters and control."""
     if n not in range(8, 16):
         raise ColdStartError(f"N = {n} lies outside 8 to 15")
@@ -167,7 +167,9 @@ def write_deck(model, n, instance):
     low, high = trim_range(model)
     tref = 1 / model["fref"]
     release = FIRST_EDGE + RELEASE_CYCLES * tref
-    stop = release + BUDGET_CYCLES * tref
+    if budget < 1:
+        raise ColdStartError(f"a budget of {budget} REF cycles is too short")
+    stop = release + budget * tref
     nsel = n - 8
     vdd = model["vdd"]
 
@@ -276,15 +278,15 @@ def build(folder):
         raise ColdStartError(f"the wrapper did not build, see {folder / 'vlnggen.log'}")
 
 
-def simulate(model, n, folder):
-    """Run one cold start at N; its vectors and the reset release time."""
+def simulate(model, n, folder, budget=BUDGET_CYCLES):
+    """Run one cold start at N; its vectors, the reset release, the budget's end and the CPU time."""
     folder = Path(folder).resolve()
     built = folder / "ctrl_wrap_obj_dir"
     try:
         instance = cosim_line((built / "inputs.h").read_text(), (built / "outputs.h").read_text())
     except OSError as error:
         raise ColdStartError(f"the wrapper's port lists cannot be read: {error}") from None
-    deck, release, stop = write_deck(model, n, instance)
+    deck, release, stop = write_deck(model, n, instance, budget)
     name = f"coldstart_n{n}"
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -311,14 +313,18 @@ def simulate(model, n, folder):
 
 # State log
 
+def vector(vectors, name):
+    key = f"v({name})"
+    if key not in vectors:
+        raise ColdStartError(f"the run saved no {key}")
+    return np.asarray(vectors[key], dtype=float)
+
+
 def bits(vectors, names, vdd):
     """Whole codes from bit vectors, most significant first."""
     code = np.zeros(len(vectors["time"]), dtype=int)
     for name in names:
-        key = f"v({name})"
-        if key not in vectors:
-            raise ColdStartError(f"the run saved no {key}")
-        code = 2 * code + (np.asarray(vectors[key]) > vdd / 2)
+        code = 2 * code + (vector(vectors, name) > vdd / 2)
     return code
 
 
@@ -348,17 +354,21 @@ def state_runs(states):
 def outcome(vectors, release, stop, model):
     """The cold start read from one run: its end, time from release, cycles by state and codes."""
     vdd, tref = model["vdd"], 1 / model["fref"]
+    if "time" not in vectors:
+        raise ColdStartError("the run saved no time")
     times = np.asarray(vectors["time"], dtype=float)
-    if times.size < 2:
-        raise ColdStartError("the run holds no transient")
+    if times.size < 2 or np.any(np.diff(times) < 0):
+        raise ColdStartError("the run holds no rising time axis")
     end = float(times[-1])
-    count = int(np.floor((end - release) / tref))
+
+    # Read the state half a cycle after each logic clock from the first one after release
+    first = FIRST_EDGE + CLOCK_AT + np.ceil((release - FIRST_EDGE - CLOCK_AT) / tref) * tref
+    count = int(np.floor((end - first) / tref))
     if count < 1:
         raise ColdStartError("the run ended before the first cycle after reset release")
-    first = release
     states = cycle_samples(vectors, ["r3", "r2", "r1", "r0"], vdd, first, tref, count)
-    locked = np.asarray(vectors["v(locked)"]) > vdd / 2
-    failed = np.asarray(vectors["v(calfail)"]) > vdd / 2
+    locked = vector(vectors, "locked") > vdd / 2
+    failed = vector(vectors, "calfail") > vdd / 2
     if np.any(locked):
         ending, when = "LOCKED", float(times[np.argmax(locked)])
     elif np.any(failed):
@@ -372,13 +382,13 @@ def outcome(vectors, release, stop, model):
                          ("sdly", ["d4", "d3", "d2", "d1", "d0"]), ("trim", ["t5", "t4", "t3", "t2", "t1", "t0"])):
         codes[field] = int(bits(vectors, names, vdd)[-1])
     return {"ending": ending, "time": when - release, "cycles": (when - release) / tref,
-            "runs": state_runs(states), "codes": codes, "vctrl": float(np.asarray(vectors["v(vctrl)"])[-1])}
+            "runs": state_runs(states), "codes": codes, "vctrl": float(vector(vectors, "vctrl")[-1])}
 
 
 # Measurement
 
-def measure(corner_name, model, folder, log=report):
-    """Cold start from a latched ring to LOCKED at N = 8 and 15; coldstart_us is the worst."""
+def measure(corner_name, model, folder, log=report, budget=BUDGET_CYCLES):
+    """Cold start from a latched ring to LOCKED at N = 8 and 15; coldstart_us is the worse."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     _, note = band_table(model)
@@ -390,23 +400,33 @@ def measure(corner_name, model, folder, log=report):
     log(f"{corner_name}: building the wrapper of mdll_ctrl with vlnggen")
     build(folder)
 
-    figures = {}
+    results = {}
     for n in DIVIDES:
         log(f"{corner_name}: cold start at N = {n}")
-        vectors, release, stop, cpu = simulate(model, n, folder)
+        vectors, release, stop, cpu = simulate(model, n, folder, budget)
         found = outcome(vectors, release, stop, model)
         for name, cycles in found["runs"]:
             log(f"  N = {n}: {name} {cycles} REF cycles")
-        log(f"  N = {n}: {found['ending']} after {found['cycles']:.0f} REF cycles, {found['time'] * 1e6:.3f} us, "
+        log(f"  N = {n}: {found['ending']} after {found['cycles']:.1f} REF cycles, {found['time'] * 1e6:.3f} us, "
             f"band {found['codes']['band']}, PDAC {found['codes']['pdac']}, SDLY {found['codes']['sdly']}, "
             f"TRIM {found['codes']['trim']}, VCTRL {found['vctrl']:.4f} V, {cpu:.0f} s of CPU")
+        results[n] = found
+    return figures_of(results)
+
+
+def figures_of(results):
+    """Figures of the runs by N, with coldstart_us the slowest; a run that did not lock fails."""
+    if not results:
+        raise ColdStartError("no cold start was run")
+    figures = {}
+    for n, found in sorted(results.items()):
         if found["ending"] != "LOCKED":
             raise ColdStartError(f"N = {n} ended in {found['ending']} after {found['cycles']:.0f} REF cycles")
         figures[f"coldstart_n{n}_us"] = found["time"] * 1e6
         figures[f"coldstart_n{n}_cycles"] = found["cycles"]
         for field, value in found["codes"].items():
             figures[f"coldstart_n{n}_{field}"] = float(value)
-    figures["coldstart_us"] = max(figures[f"coldstart_n{n}_us"] for n in DIVIDES)
+    figures["coldstart_us"] = max(found["time"] for found in results.values()) * 1e6
     return figures
 
 

@@ -35,7 +35,7 @@ Aslip dslipraw dret NULL NULL dslip NULL flop
 
 * control logic
 * The bench adds the d_cosim line, its ports in the order that the built library lists them.
-.model control d_cosim simulation="./ctrl_wrap.so"
+.model control d_cosim simulation="./ctrl_wrap.so" delay=1p
 
 * skip phase, held in reset while SKIP is low, so the first armed cycle is skipped
 Askipn dskip dskipn inverter
