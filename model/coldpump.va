@@ -38,15 +38,24 @@ module coldpump(VSS, VCTRL, ZERO, ERR, PW, P3, P2, P1, P0, ACQ, PRESET, CPEN, GU
     parameter real vpre = 0.325;
     parameter real gpre = 1e-3;
     parameter real vnominal = 0.7;
+    parameter real headroom = 0.05;
 
     integer code;
-    real unit, scale, acq, enable, window, error, current, drive, preset, gcal;
+    real room, unit, scale, acq, enable, window, error, current, drive, preset, gcal;
 
     analog function real level;
         input v, vdd;
         real v, vdd;
         begin
             level = (v > 0.5 * vdd) ? 1.0 : 0.0;
+        end
+    endfunction
+
+    analog function real rising;
+        input x, width;
+        real x, width;
+        begin
+            rising = 0.5 * (1 + tanh(x / width));
         end
     endfunction
 
@@ -84,6 +93,12 @@ module coldpump(VSS, VCTRL, ZERO, ERR, PW, P3, P2, P1, P0, ACQ, PRESET, CPEN, GU
 
         // Calibration current for whole REF periods
         gcal = calibrate * unit * (gate(V(GUP, VSS), vnominal) - gate(V(GDN, VSS), vnominal));
+
+        // Let the pump's sources run out of headroom 50 mV from either rail
+        room = (drive + gcal > 0) ? rising(vnominal - headroom - V(VCTRL, VSS), 0.01)
+                                  : rising(V(VCTRL, VSS) - headroom, 0.01);
+        drive = drive * room;
+        gcal = gcal * room;
 
         // Filter, R1 shorted while ACQ is low, both plates preset
         preset = gate(V(PRESET, VSS), vnominal);

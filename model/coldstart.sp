@@ -15,7 +15,7 @@ VRET ret 0 PULSE(0 {vdd} {t0 + clk_at + tref / 2} {edge} {edge} {tref / 2 - edge
 * reset release and the NDIV write on the first clock after it
 VRSTN rstn 0 PWL(0 0 {release} 0 {release + edge} {vdd})
 VWR wr 0 PWL(0 0 {release + 0.2 * tref} 0 {release + 0.2 * tref + edge} {write * vdd}
-+ {release + 1.2 * tref} {write * vdd} {release + 1.2 * tref + edge} 0)
++ {release + 0.75 * tref} {write * vdd} {release + 0.75 * tref + edge} 0)
 ERD rd 0 vdd wr 1
 VDD vdd 0 {vdd}
 VLO lo 0 0

@@ -1,0 +1,308 @@
+# Cold-start bench tests
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import coldstart  # noqa: E402
+from model import fit  # noqa: E402
+
+VDD = 0.7
+FREF = 312.5e6
+TREF = 1 / FREF
+TOOLS = all(shutil.which(tool) for tool in ("ngspice", "verilator", "openvaf"))
+
+
+# A model with a period law in the band code and a pump DAC in 1.2x steps
+
+def band_curve(band, scale=1.0):
+    preset = scale / (0.125e-9 + band * 0.0085e-9)
+    points = [0.557 * preset, preset, 1.166 * preset]
+    return {"points": points, "volts": list(fit.POINTS), "curve": fit.quadratic(fit.POINTS, points)}
+
+
+def synthetic_model(scale=1.0, bands=(0, 10, 20, 31)):
+    up = 2.79e-6 * 1.2 ** np.arange(fit.CODES)
+    return {
+        "bands": {band: band_curve(band, scale) for band in bands},
+        "pump": {"up": up, "down": up.copy(), "acquire": 0.1 * up, "shape": None, "charges": {}},
+        "mux": 0.103, "div_flop": 30e-12, "refd_delay": 31.5e-12, "trim_lsb": 1.18e-12,
+        "trim_range": (-38e-12, 36.5e-12), "c1": 250e-15, "c2": 25e-15, "r1": 150e3,
+        "vdd": VDD, "fref": FREF,
+    }
+
+
+# Wrapper bit order
+
+def wrapper_text():
+    return (ROOT / "model" / "ctrl_wrap.v").read_text()
+
+
+def connections():
+    return {name: (vector, int(bit)) for name, vector, bit
+            in re.findall(r"\.(\w+)\s*\((in|out|readout)\[(\d+)(?::\d+)?\]\)", wrapper_text())}
+
+
+def check_order(names, ports):
+    """Every signal's place in the bench's list against its bit in the wrapper."""
+    found = connections()
+    width = len(names)
+    for place, name in enumerate(names):
+        field = re.fullmatch(r"([A-Za-z_]+?)(\d+)", name)
+        if field and field[1] in found:
+            vector, top = found[field[1]]
+            bit = top - (max(int(n[len(field[1]):]) for n in names if re.fullmatch(field[1] + r"\d+", n))
+                         - int(field[2]))
+        else:
+            vector, bit = found[name]
+        assert vector in ports and bit == width - 1 - place, name
+
+
+def test_wrapper_ports_follow_the_bench_order():
+    print("checking each signal's bit in the wrapper against the bench's order")
+    check_order(coldstart.INPUTS, ("in",))
+    for port, names in coldstart.OUTPUTS.items():
+        check_order(names, (port,))
+
+
+def run_icarus(tmp_path, steps):
+    """Drive the wrapper with input words by name; the out and readout words after each step."""
+    lines = ["`timescale 1ns/1ps", "module bench;", "  reg [22:0] in;", "  wire [29:0] out;",
+             "  wire [13:0] readout;", "  ctrl_wrap dut(.in(in), .out(out), .readout(readout));",
+             "  initial begin"]
+    for word in steps:
+        value = 0
+        for name in coldstart.INPUTS:
+            value = 2 * value + int(word.get(name, 0))
+        lines += [f"    in = 23'd{value};", "    #1;", '    $display("%b %b", out, readout);']
+    lines += ["    $finish;", "  end", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(ROOT / "model" / "ctrl_wrap.v"),
+                    str(ROOT / "rtl" / "mdll_ctrl.sv")], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    words = [line.split() for line in done.stdout.splitlines() if re.fullmatch(r"[01]{30} [01]{14}", line)]
+    assert len(words) == len(steps)
+    return words
+
+
+def decode(words):
+    """Signals by name from an out and a readout word, through the bench's order."""
+    bits = {}
+    for port, word in zip(("out", "readout"), words):
+        names = coldstart.OUTPUTS[port]
+        assert len(word) == len(names)
+        bits |= {name: int(bit) for name, bit in zip(names, word)}
+
+    def field(prefix, width):
+        return sum(bits[f"{prefix}{bit}"] << bit for bit in range(width))
+
+    return bits | {"BAND": field("BAND", 5), "PDAC": field("PDAC", 4), "SDLY": field("SDLY", 5),
+                   "TRIM": field("TRIM", 6), "NSEL": field("NSEL", 3), "state": field("rdata", 4)}
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus Verilog is not installed")
+def test_wrapper_carries_a_known_vector(tmp_path):
+    print("driving the wrapper in Icarus: reset, an NDIV write of 3, then a read of the state")
+    status = {"addr3": 1}
+    write = {"rst_n": 1, "we": 1, "addr0": 1, "wdata1": 1, "wdata0": 1}
+    steps = [status, status | {"rst_n": 1}, write, write | {"clk": 1}, status | {"rst_n": 1},
+             status | {"rst_n": 1, "clk": 1}]
+    words = [decode(word) for word in run_icarus(tmp_path, steps)]
+
+    # Reset values
+    after_reset = words[0]
+    assert (after_reset["BAND"], after_reset["PDAC"], after_reset["SDLY"], after_reset["TRIM"]) == (16, 6, 16, 32)
+    assert after_reset["NSEL"] == 7 and after_reset["state"] == 0
+    assert after_reset["PRESET"] == 1 and after_reset["ACQ"] == 1
+    assert after_reset["BIAS_EN"] == 0 and after_reset["LOCKED"] == 0 and after_reset["CNT_EN"] == 0
+
+    # The write lands on the clock, and the sequencer leaves RESET on the same edge
+    assert words[3]["NSEL"] == 3
+    assert words[4]["state"] == 1 and words[4]["BIAS_EN"] == 1
+    assert words[5]["state"] == 1 and words[5]["FORCE"] == 0
+
+
+def test_cosim_line_follows_the_built_port_order():
+    print("checking the d_cosim nodes against the port lists that vlnggen writes")
+    inputs = "/* Generated code: do not edit. */\nVL_DATA(,in,22,0)\n"
+    outputs = "/* Generated code: do not edit. */\nVL_DATA(,out,29,0)\nVL_DATA(,readout,13,0)\n"
+    line = coldstart.cosim_line(inputs, outputs)
+    ins, outs = re.findall(r"\[([^\]]*)\]", line)
+    assert ins.split()[0] == "dclk" and ins.split()[1] == "drstn" and len(ins.split()) == 23
+    assert outs.split()[0] == "dlocked" and outs.split()[29] == "dd0" and outs.split()[-1] == "dr0"
+
+    swapped = "VL_DATA(,readout,13,0)\nVL_DATA(,out,29,0)\n"
+    outs = re.findall(r"\[([^\]]*)\]", coldstart.cosim_line(inputs, swapped))[1].split()
+    assert outs[0] == "dt5" and outs[14] == "dlocked"
+
+
+@pytest.mark.parametrize("outputs", [
+    "VL_DATA(64,out,43,0)\n",
+    "VL_DATA(,out,29,0)\n",
+    "VL_DATA(,out,29,0)\nVL_DATA(,readout,13,1)\n",
+    "VL_DATA(,out,29,0)\nreadout 13 0\n",
+    "",
+])
+def test_cosim_line_refuses_a_wrong_port_list(outputs):
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.cosim_line("VL_DATA(,in,22,0)\n", outputs)
+
+
+def test_cosim_line_refuses_a_wrong_input_width():
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.cosim_line("VL_DATA(,in,24,0)\n", "VL_DATA(,out,29,0)\nVL_DATA(,readout,13,0)\n")
+
+
+# Band table
+
+def test_band_table_fills_the_bands_from_the_period_law():
+    print("filling 28 bands from 4 on a straight period law")
+    table, note = coldstart.band_table(synthetic_model())
+    assert sorted(table) == list(range(32)) and "period" in note
+    for band in (1, 5, 17, 30):
+        expected = band_curve(band)["points"]
+        assert np.allclose(table[band], expected, rtol=1e-9), band
+    assert table[0][1] > 2.5 * table[31][1]
+
+
+def test_band_table_keeps_every_given_band():
+    model = synthetic_model(bands=range(32))
+    model["bands"][7] = band_curve(3)
+    table, note = coldstart.band_table(model)
+    assert np.allclose(table[7], band_curve(3)["points"]) and "own" in note
+
+
+@pytest.mark.parametrize("bands", [(), (4, 9)])
+def test_band_table_refuses_too_few_bands(bands):
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.band_table(synthetic_model(bands=bands))
+
+
+def test_pump_values_read_the_code_table():
+    model = synthetic_model()
+    model["pump"]["down"] = 0.9 * model["pump"]["up"]
+    values, _ = coldstart.pump_values(model, 15)
+    assert values["i00"] == pytest.approx(2.79e-6) and values["i10"] == pytest.approx(2.79e-6 * 1.2 ** 10)
+    assert values["down"] == pytest.approx(0.9) and values["acquire"] == pytest.approx(0.1)
+    assert values["charge0"] == pytest.approx(0.0, abs=1e-24) and values["charge1"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_deck_refuses_a_model_without_trim():
+    model = synthetic_model()
+    model["trim_range"] = None
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.write_deck(model, 15, "Actrl [a] [b] control")
+
+
+# State log
+
+def state_vectors(runs, ending="locked", extra=0.0):
+    """Vectors of a run whose state holds each (code, cycles) in turn from the first logic clock."""
+    release = coldstart.FIRST_EDGE + coldstart.RELEASE_CYCLES * TREF
+    first = coldstart.FIRST_EDGE + 3 * TREF + coldstart.CLOCK_AT
+    edges, codes, time = [0.0], [0], first
+    for code, cycles in runs:
+        edges.append(time)
+        codes.append(code)
+        time += cycles * TREF
+    end = time + extra
+    flagged = edges[-1]
+    times = np.sort(np.concatenate([np.linspace(0, end, 4001), np.array(edges[1:]) + 2e-12]))
+    state = np.array(codes)[np.searchsorted(edges, times, side="right") - 1]
+    vectors = {"time": times}
+    for bit in range(4):
+        vectors[f"v(r{bit})"] = VDD * ((state >> bit) & 1)
+    flag = (times >= flagged) * VDD
+    vectors["v(locked)"] = flag if ending == "locked" else 0 * times
+    vectors["v(calfail)"] = flag if ending == "calfail" else 0 * times
+    for name in ["vctrl"] + [f"{kind}{bit}" for kind, width in (("b", 5), ("p", 4), ("d", 5), ("t", 6))
+                             for bit in range(width)]:
+        vectors[f"v({name})"] = 0.0 * times
+    vectors["v(b4)"] = VDD + 0 * times
+    vectors["v(t0)"] = VDD + 0 * times
+    return vectors, release, end
+
+
+def test_outcome_counts_each_state():
+    print("reading a known state log: BIAS 32, FORCE 17, BAND 112, GAIN 74, ACQ 40, then LOCKED")
+    runs = [(1, 32), (2, 17), (3, 112), (4, 74), (5, 40), (6, 2), (7, 45), (8, 250), (9, 16), (10, 5)]
+    vectors, release, end = state_vectors(runs)
+    found = coldstart.outcome(vectors, release, end + 100 * TREF, {"vdd": VDD, "fref": FREF})
+    assert found["ending"] == "LOCKED"
+    assert found["runs"][:9] == [(coldstart.STATES[code], cycles) for code, cycles in runs[:9]]
+    expected = sum(cycles for _, cycles in runs[:9]) + 0.5 + coldstart.CLOCK_AT / TREF
+    assert found["cycles"] == pytest.approx(expected, abs=0.01)
+    assert found["time"] == pytest.approx(expected * TREF, rel=1e-4)
+    assert found["codes"]["band"] == 16 and found["codes"]["trim"] == 1
+
+
+def test_outcome_reports_cal_fail():
+    vectors, release, when = state_vectors([(1, 32), (2, 17), (3, 60), (12, 3)], ending="calfail", extra=0.6 * TREF)
+    found = coldstart.outcome(vectors, release, when + 10 * TREF, {"vdd": VDD, "fref": FREF})
+    assert found["ending"] == "CAL_FAIL" and found["runs"][-1] == ("FAIL", 3)
+    with pytest.raises(coldstart.ColdStartError, match="CAL_FAIL"):
+        coldstart.figures_of({8: found})
+
+
+def test_outcome_fails_a_run_that_never_locks():
+    print("a run that stays in ACQ to its budget must fail, naming ACQ")
+    vectors, release, end = state_vectors([(1, 32), (2, 17), (5, 300)], ending="none")
+    with pytest.raises(coldstart.ColdStartError, match="stopped in ACQ"):
+        coldstart.outcome(vectors, release, end, {"vdd": VDD, "fref": FREF})
+
+
+@pytest.mark.parametrize("missing", ["v(locked)", "v(r2)", "time"])
+def test_outcome_fails_without_a_vector(missing):
+    vectors, release, end = state_vectors([(1, 32), (10, 5)])
+    del vectors[missing]
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.outcome(vectors, release, end, {"vdd": VDD, "fref": FREF})
+
+
+@pytest.mark.parametrize("order", [(8, 15), (15, 8)])
+def test_figures_take_the_slower_divide(order):
+    times = dict(zip(order, (1.2e-6, 2.4e-6)))
+    results = {n: {"ending": "LOCKED", "time": time, "cycles": time * FREF,
+                   "codes": {"band": 1, "pdac": 2, "sdly": 3, "trim": 4}} for n, time in times.items()}
+    figures = coldstart.figures_of(results)
+    assert figures["coldstart_us"] == pytest.approx(2.4)
+    assert figures[f"coldstart_n{order[1]}_us"] == pytest.approx(2.4)
+
+
+# Whole runs
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    if not TOOLS:
+        pytest.skip("ngspice, Verilator or OpenVAF is not installed")
+    folder = tmp_path_factory.mktemp("coldstart")
+    coldstart.build(folder)
+    return folder
+
+
+def test_run_that_cannot_calibrate_fails(built):
+    print("running a ring a third as fast as the target, which band search cannot reach")
+    model = synthetic_model(scale=0.3)
+    vectors, release, stop, _ = coldstart.simulate(model, 15, built, budget=900)
+    found = coldstart.outcome(vectors, release, stop, model)
+    assert found["ending"] == "CAL_FAIL"
+    with pytest.raises(coldstart.ColdStartError, match="CAL_FAIL"):
+        coldstart.figures_of({15: found})
+
+
+def test_run_out_of_budget_fails_with_its_state(built):
+    print("running a healthy model with a 150-cycle budget, which ends in band search")
+    model = synthetic_model()
+    vectors, release, stop, _ = coldstart.simulate(model, 15, built, budget=150)
+    with pytest.raises(coldstart.ColdStartError, match="stopped in BAND"):
+        coldstart.outcome(vectors, release, stop, model)
