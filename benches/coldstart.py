@@ -66,8 +66,8 @@ EDGE = 5e-12
 
 # Detector and calibration values that the blocks bench does not print
 # The model takes them from the model dictionary where present, else these.
-DEFAULTS = {"sdly_base": 5.8e-12, "sdly_lsb": 1.2e-12, "slip_window": 19e-12, "gcal_ratio": 0.275,
-            "mux_skew": 0.0, "bias_settle": 20e-9}
+DEFAULTS = {"sdly_base": 5.8e-12, "sdly_lsb": 1.2e-12, "slip_window_pos": 19e-12, "slip_window_neg": 19e-12,
+            "gcal_ratio": 0.275, "mux_skew": 0.0, "bias_settle": 20e-9}
 
 
 class ColdStartError(RuntimeError):
@@ -78,14 +78,61 @@ def report(message):
     print(f"# coldstart: {message}", file=sys.stderr, flush=True)
 
 
+# Detector and calibration settings
+
+def detector_settings(figures, n):
+    """The settings at N that the ipd, cp and ring benches give, in seconds and ratios.
+
+    SDLY runs on a straight line from its code-0 to its code-31 delay. The mux's FB path lags
+    its REF path by the ring bench's skew, which is printed as REF less FB.
+    """
+    found = {}
+    ends = [f"ipd_n{n}_sdly_lo_ps", f"ipd_n{n}_sdly_hi_ps"]
+    given = [name for name in ends if name in figures]
+    if given and len(given) < 2:
+        raise ColdStartError(f"SDLY's range at N = {n} lacks {', '.join(set(ends) - set(given))}")
+    if given:
+        low, high = (float(figures[name]) for name in ends)
+        if not high > low:
+            raise ColdStartError(f"SDLY's range at N = {n} runs from {low:.2f} to {high:.2f} ps")
+        found["sdly_base"] = low * 1e-12
+        found["sdly_lsb"] = (high - low) / 31 * 1e-12
+    for side in ("pos", "neg"):
+        name = f"ipd_slip_w_{side}_ps"
+        if name in figures:
+            width = abs(float(figures[name]))
+            if not 0 < width < 1e3:
+                raise ColdStartError(f"{name} = {figures[name]} is no window")
+            found[f"slip_window_{side}"] = width * 1e-12
+    if "cp_gcal_icp_ratio" in figures:
+        ratio = float(figures["cp_gcal_icp_ratio"])
+        if not 0 < ratio < 1:
+            raise ColdStartError(f"cp_gcal_icp_ratio = {ratio} lies outside 0 to 1")
+        found["gcal_ratio"] = ratio
+    if f"ring_n{n}_mux_skew_rise_ps" in figures:
+        found["mux_skew"] = -float(figures[f"ring_n{n}_mux_skew_rise_ps"]) * 1e-12
+    return found
+
+
+def with_settings(model, figures):
+    """A copy of the model carrying the detector settings at each N."""
+    return model | {"coldstart": {n: detector_settings(figures, n) for n in DIVIDES}}
+
+
+def setting(model, name, n):
+    value = (model.get("coldstart") or {}).get(n, {}).get(name)
+    return DEFAULTS[name] if value is None else float(value)
+
+
 # Band table
 
-def band_table(model):
+def band_table(model, n=None):
     """Frequencies (Hz) at fit.POINTS for all 32 bands, and how they were found.
 
     Bands that the figures give are read from their own parabolas. The others come from the
     period at each control voltage as a parabola in the band code through the given bands,
     since the switched capacitance, and so the period, rises almost linearly with the code.
+    A band that locks at N takes the curve about its lock point that carries the lock run's K_f.
     """
     bands = model.get("bands") or {}
     if len(bands) < 3:
@@ -95,8 +142,10 @@ def band_table(model):
     for band, row in given.items():
         if not all(np.isfinite(row)) or min(row) <= 0:
             raise ColdStartError(f"band {band:02d} has no positive frequency at every tuning point")
+    local = {band: [float(np.polyval(entry["local"][n]["curve"], volt)) for volt in fit.POINTS]
+             for band, entry in bands.items() if n in (entry.get("local") or {})}
     if len(given) == fit.BANDS:
-        return given, "every band from its own tuning points"
+        return given | local, "every band from its own tuning points"
     codes = np.array(list(given), dtype=float)
     periods = 1 / np.array(list(given.values()))
     degree = min(2, len(codes) - 1)
@@ -104,7 +153,7 @@ def band_table(model):
     table = {}
     for band in range(fit.BANDS):
         if band in given:
-            table[band] = given[band]
+            table[band] = local.get(band, given[band])
             continue
         row = [1 / float(np.polyval(law[column], band)) for column in range(len(fit.POINTS))]
         if min(row) <= 0:
@@ -112,6 +161,8 @@ def band_table(model):
         table[band] = row
     note = (f"bands {', '.join(f'{band:02d}' for band in given)} from their tuning points, the rest from "
             "a period parabola in the band code through them")
+    if local:
+        note += f", and bands {', '.join(f'{band:02d}' for band in local)} with the lock run's K_f at N = {n}"
     return table, note
 
 
@@ -143,11 +194,6 @@ def pump_values(model, n):
 
 # Deck
 
-def setting(model, name):
-    value = model.get(name)
-    return DEFAULTS[name] if value is None else float(value)
-
-
 def trim_range(model):
     span = model.get("trim_range")
     if span is None:
@@ -162,7 +208,7 @@ def write_deck(model, n, instance, budget=BUDGET_CYCLES):
     """The cold-start deck at N, with the logic's d_cosim instance, its parameters and control."""
     if n not in range(8, 16):
         raise ColdStartError(f"N = {n} lies outside 8 to 15")
-    table, _ = band_table(model)
+    table, _ = band_table(model, n)
     pump, _ = pump_values(model, n)
     low, high = trim_range(model)
     tref = 1 / model["fref"]
@@ -176,13 +222,14 @@ def write_deck(model, n, instance, budget=BUDGET_CYCLES):
     ring = {f"{kind}{band:02d}": table[band][column] for band in table
             for column, kind in enumerate(("lo", "pr", "hi"))}
     ring |= {"vlo": fit.POINTS[0], "vpr": fit.POINTS[1], "vhi": fit.POINTS[2], "fref": model["fref"],
-             "vnominal": vdd, "mux": model["mux"], "muxskew": setting(model, "mux_skew") * 1e12,
+             "vnominal": vdd, "mux": model["mux"], "muxskew": setting(model, "mux_skew", n) * 1e12,
              "divflop": model["div_flop"] * 1e12, "refd": model["refd_delay"] * 1e12,
-             "trimlo": low * 1e12, "trimhi": high * 1e12, "sdlybase": setting(model, "sdly_base") * 1e12,
-             "sdlylsb": setting(model, "sdly_lsb") * 1e12, "window": setting(model, "slip_window") * 1e12,
-             "biastau": setting(model, "bias_settle")}
+             "trimlo": low * 1e12, "trimhi": high * 1e12, "sdlybase": setting(model, "sdly_base", n) * 1e12,
+             "sdlylsb": setting(model, "sdly_lsb", n) * 1e12,
+             "windowpos": setting(model, "slip_window_pos", n) * 1e12,
+             "windowneg": setting(model, "slip_window_neg", n) * 1e12, "biastau": setting(model, "bias_settle", n)}
     filter_values = {"c1": model["c1"], "c2": model["c2"], "r1": model["r1"], "ron": model.get("ron") or 2e3}
-    pump |= filter_values | {"calibrate": setting(model, "gcal_ratio"), "fref": model["fref"],
+    pump |= filter_values | {"calibrate": setting(model, "gcal_ratio", n), "fref": model["fref"],
                              "width": PUMP_WINDOW, "limit": 0.95e12 * tref, "vpre": fit.POINTS[1],
                              "vnominal": vdd}
 
@@ -391,12 +438,14 @@ def measure(corner_name, model, folder, log=report, budget=BUDGET_CYCLES):
     """Cold start from a latched ring to LOCKED at N = 8 and 15; coldstart_us is the worse."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    _, note = band_table(model)
-    log(f"{corner_name}: {note}")
-    missing = [name for name in DEFAULTS if model.get(name) is None]
-    if missing:
-        log(f"{corner_name}: not in the figures, so taken as " + ", ".join(
-            f"{name} = {DEFAULTS[name]:.4g}" for name in missing))
+    for n in DIVIDES:
+        _, note = band_table(model, n)
+        log(f"{corner_name}: N = {n}: {note}")
+        given = (model.get("coldstart") or {}).get(n, {})
+        missing = [name for name in DEFAULTS if given.get(name) is None]
+        if missing:
+            log(f"{corner_name}: N = {n}: not in the figures, so taken as " + ", ".join(
+                f"{name} = {DEFAULTS[name]:.4g}" for name in missing))
     log(f"{corner_name}: building the wrapper of mdll_ctrl with vlnggen")
     build(folder)
 
@@ -435,10 +484,11 @@ def main(arguments):
         print("usage: coldstart.py CORNER BLOCKS_LOG", file=sys.stderr)
         return 2
     corner_name, path = arguments
-    model = fit.parameters(fit.read_figures(Path(path).read_text()), spice.corner(corner_name))
+    figures = fit.read_figures(Path(path).read_text())
+    model = with_settings(fit.parameters(figures, spice.corner(corner_name)), figures)
     folder = ROOT / "build" / "coldstart" / corner_name
-    figures = measure(corner_name, model, folder)
-    for key, value in figures.items():
+    results = measure(corner_name, model, folder)
+    for key, value in results.items():
         print(f"{key} = {value:.6g}")
     return 0
 

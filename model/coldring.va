@@ -126,7 +126,8 @@ module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
     parameter real trimhi = 36.5;
     parameter real sdlybase = 5.8;
     parameter real sdlylsb = 1.2;
-    parameter real window = 19.0;
+    parameter real windowpos = 19.0;
+    parameter real windowneg = 19.0;
     parameter real biastau = 20e-9;
     parameter real cap = 1e-15;
     parameter real track = 2e-12;
@@ -274,7 +275,7 @@ module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
         sampler = sdlybase + sdlylsb * sdly;
         stage0 = inject * skew + (1 - inject) * (V(tau) + skew + muxskew);
         early_now = running * rising(stage0 - sampler, sharp);
-        slip_now = running * rising(abs(error) - window, sharp);
+        slip_now = running * (rising(error - windowpos, sharp) + rising(-error - windowneg, sharp));
 
         I(own) <+ cap * ddt(V(own));
         I(own) <+ cap * sample * (V(own) - V(tau)) / track;
