@@ -65,9 +65,10 @@ MAX_STEP = 100e-12
 EDGE = 5e-12
 
 # Detector and calibration values that the blocks bench does not print
-# The model takes them from the model dictionary where present, else these.
+# with_settings takes them from the figures where given, else these stand. A REF path delay of
+# zero through the mux means the ring bench's delay as a share of the cycle.
 DEFAULTS = {"sdly_base": 5.8e-12, "sdly_lsb": 1.2e-12, "slip_window_pos": 19e-12, "slip_window_neg": 19e-12,
-            "gcal_ratio": 0.275, "mux_skew": 0.0, "bias_settle": 20e-9}
+            "gcal_ratio": 0.275, "mux_skew": 0.0, "mux_ref": 0.0, "bias_settle": 20e-9}
 
 
 class ColdStartError(RuntimeError):
@@ -80,11 +81,21 @@ def report(message):
 
 # Detector and calibration settings
 
+def finite(figures, name):
+    """A figure that is given and finite, or None."""
+    value = figures.get(name)
+    if value is None or not np.isfinite(float(value)):
+        return None
+    return float(value)
+
+
 def detector_settings(figures, n):
     """The settings at N that the ipd, cp and ring benches give, in seconds and ratios.
 
-    SDLY runs on a straight line from its code-0 to its code-31 delay. The mux's FB path lags
-    its REF path by the ring bench's skew, which is printed as REF less FB.
+    SDLY runs on a straight line from its code-0 to its code-31 clock delay. The sampler
+    decides its aperture later than its clock edge, so the model's sampler time is the clock
+    delay less that aperture, taken at N or, where the split at N was not found, at the other
+    N. The mux's FB path lags its REF path by the ring bench's skew, printed as REF less FB.
     """
     found = {}
     ends = [f"ipd_n{n}_sdly_lo_ps", f"ipd_n{n}_sdly_hi_ps"]
@@ -92,25 +103,36 @@ def detector_settings(figures, n):
     if given and len(given) < 2:
         raise ColdStartError(f"SDLY's range at N = {n} lacks {', '.join(set(ends) - set(given))}")
     if given:
-        low, high = (float(figures[name]) for name in ends)
-        if not high > low:
-            raise ColdStartError(f"SDLY's range at N = {n} runs from {low:.2f} to {high:.2f} ps")
-        found["sdly_base"] = low * 1e-12
+        low, high = (finite(figures, name) for name in ends)
+        if low is None or high is None or not high > low:
+            raise ColdStartError(f"SDLY's range at N = {n} runs from {figures[ends[0]]} to {figures[ends[1]]} ps")
+        places = [n] + [other for other in DIVIDES if other != n]
+        apertures = [finite(figures, f"ipd_n{place}_early_on_sampler_ps") for place in places]
+        aperture = next((value for value in apertures if value is not None), None)
+        if aperture is None:
+            raise ColdStartError("SDLY's range is given without the sampler's aperture (ipd_nN_early_on_sampler_ps)")
+        found["sdly_base"] = (low - aperture) * 1e-12
         found["sdly_lsb"] = (high - low) / 31 * 1e-12
     for side in ("pos", "neg"):
         name = f"ipd_slip_w_{side}_ps"
         if name in figures:
-            width = abs(float(figures[name]))
-            if not 0 < width < 1e3:
+            width = finite(figures, name)
+            if width is None or not 0 < abs(width) < 1e3:
                 raise ColdStartError(f"{name} = {figures[name]} is no window")
-            found[f"slip_window_{side}"] = width * 1e-12
+            found[f"slip_window_{side}"] = abs(width) * 1e-12
     if "cp_gcal_icp_ratio" in figures:
-        ratio = float(figures["cp_gcal_icp_ratio"])
-        if not 0 < ratio < 1:
-            raise ColdStartError(f"cp_gcal_icp_ratio = {ratio} lies outside 0 to 1")
+        ratio = finite(figures, "cp_gcal_icp_ratio")
+        if ratio is None or not 0 < ratio < 1:
+            raise ColdStartError(f"cp_gcal_icp_ratio = {figures['cp_gcal_icp_ratio']} lies outside 0 to 1")
         found["gcal_ratio"] = ratio
-    if f"ring_n{n}_mux_skew_rise_ps" in figures:
-        found["mux_skew"] = -float(figures[f"ring_n{n}_mux_skew_rise_ps"]) * 1e-12
+    skew = finite(figures, f"ring_n{n}_mux_skew_rise_ps")
+    if skew is not None:
+        found["mux_skew"] = -skew * 1e-12
+    reference = finite(figures, f"ring_n{n}_mux_ref_rise_ps")
+    if reference is not None:
+        if not reference > 0:
+            raise ColdStartError(f"ring_n{n}_mux_ref_rise_ps = {reference} is not positive")
+        found["mux_ref"] = reference * 1e-12
     return found
 
 
@@ -223,6 +245,7 @@ def write_deck(model, n, instance, budget=BUDGET_CYCLES):
             for column, kind in enumerate(("lo", "pr", "hi"))}
     ring |= {"vlo": fit.POINTS[0], "vpr": fit.POINTS[1], "vhi": fit.POINTS[2], "fref": model["fref"],
              "vnominal": vdd, "mux": model["mux"], "muxskew": setting(model, "mux_skew", n) * 1e12,
+             "muxref": setting(model, "mux_ref", n) * 1e12,
              "divflop": model["div_flop"] * 1e12, "refd": model["refd_delay"] * 1e12,
              "trimlo": low * 1e12, "trimhi": high * 1e12, "sdlybase": setting(model, "sdly_base", n) * 1e12,
              "sdlylsb": setting(model, "sdly_lsb", n) * 1e12,
@@ -480,11 +503,15 @@ def figures_of(results):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: coldstart.py CORNER BLOCKS_LOG", file=sys.stderr)
+    if len(arguments) < 2:
+        print("usage: coldstart.py CORNER BENCH_LOG [BENCH_LOG ...]", file=sys.stderr)
         return 2
-    corner_name, path = arguments
-    figures = fit.read_figures(Path(path).read_text())
+    corner_name, paths = arguments[0], arguments[1:]
+
+    # Merge the logs, the first one's figures standing where names repeat
+    figures = {}
+    for path in reversed(paths):
+        figures |= fit.read_figures(Path(path).read_text())
     model = with_settings(fit.parameters(figures, spice.corner(corner_name)), figures)
     folder = ROOT / "build" / "coldstart" / corner_name
     results = measure(corner_name, model, folder)

@@ -120,6 +120,7 @@ module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
     parameter real vnominal = 0.7;
     parameter real mux = 0.1;
     parameter real muxskew = 0.0;
+    parameter real muxref = 0.0;
     parameter real divflop = 30.0;
     parameter real refd = 31.5;
     parameter real trimlo = -38.0;
@@ -271,7 +272,7 @@ module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
         // TRIM moves REFD along the delay line's measured range about its middle code.
         shift = (trim < 32) ? trimlo * (32 - trim) / 32.0 : trimhi * (trim - 32) / 31.0;
         error = V(tau) + divflop - refd - shift;
-        skew = mux * period;
+        skew = (muxref > 0) ? muxref : mux * period;
         sampler = sdlybase + sdlylsb * sdly;
         stage0 = inject * skew + (1 - inject) * (V(tau) + skew + muxskew);
         early_now = running * rising(stage0 - sampler, sharp);

@@ -314,19 +314,24 @@ def test_detector_settings_read_the_bench_figures():
     print("reading SDLY's range, SLIP's window, the GCAL ratio and the mux skew at N = 15")
     figures = {"ipd_n15_sdly_lo_ps": 6.0, "ipd_n15_sdly_hi_ps": 52.5, "ipd_slip_w_pos_ps": 17.5,
                "ipd_slip_w_neg_ps": -13.0, "cp_gcal_icp_ratio": 0.3, "ring_n15_mux_skew_rise_ps": -5.8,
-               "ipd_n8_sdly_lo_ps": 9.0, "ipd_n8_sdly_hi_ps": 40.0}
+               "ipd_n15_early_on_sampler_ps": 34.0, "ring_n15_mux_ref_rise_ps": 25.7,
+               "ipd_n8_sdly_lo_ps": 9.0, "ipd_n8_sdly_hi_ps": 40.0, "ipd_n8_early_on_sampler_ps": float("nan")}
     found = coldstart.detector_settings(figures, 15)
-    assert found["sdly_base"] == pytest.approx(6.0e-12) and found["sdly_lsb"] == pytest.approx(1.5e-12)
+    assert found["sdly_base"] == pytest.approx(-28.0e-12) and found["sdly_lsb"] == pytest.approx(1.5e-12)
     assert found["slip_window_pos"] == pytest.approx(17.5e-12) and found["slip_window_neg"] == pytest.approx(13e-12)
     assert found["gcal_ratio"] == pytest.approx(0.3) and found["mux_skew"] == pytest.approx(5.8e-12)
+    assert found["mux_ref"] == pytest.approx(25.7e-12)
     model = coldstart.with_settings(synthetic_model(), figures)
-    assert coldstart.setting(model, "sdly_base", 8) == pytest.approx(9.0e-12)
+    assert coldstart.setting(model, "sdly_base", 8) == pytest.approx(-25.0e-12)
     assert coldstart.setting(model, "mux_skew", 8) == coldstart.DEFAULTS["mux_skew"]
 
 
 @pytest.mark.parametrize("figures", [
     {"ipd_n15_sdly_lo_ps": 6.0},
-    {"ipd_n15_sdly_lo_ps": 52.5, "ipd_n15_sdly_hi_ps": 6.0},
+    {"ipd_n15_sdly_lo_ps": 6.0, "ipd_n15_sdly_hi_ps": 52.5},
+    {"ipd_n15_sdly_lo_ps": float("nan"), "ipd_n15_sdly_hi_ps": 52.5, "ipd_n15_early_on_sampler_ps": 34.0},
+    {"ring_n15_mux_ref_rise_ps": -3.0},
+    {"ipd_n15_sdly_lo_ps": 52.5, "ipd_n15_sdly_hi_ps": 6.0, "ipd_n15_early_on_sampler_ps": 34.0},
     {"cp_gcal_icp_ratio": 1.5},
     {"ipd_slip_w_pos_ps": 0.0},
 ])
