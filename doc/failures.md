@@ -977,3 +977,28 @@ twins start and stay as below, and every corner locks with the right sign.
 | tt_25c | 1.36 | −3.21 to −2.77 | 0.34 | +3.85 | 0.70 |
 | ss_125c | 3.14 | −5.56 to −5.46 | 0.04 | +4.12 | 0.30 |
 | ff_m40c | 0.63 | not printed (the stepped run reads 2.37, 1.41, 1.06 before the step) | 1.33 | +3.90 | 2.27 |
+
+### Cold-start model: outputs above bit 31 of the wrapper
+
+The first co-simulation wrapper gave mdll_ctrl one 44-bit output vector. Every run sat in FAIL
+with CAL_FAIL low and BIAS_EN, FORCE and PRESET never set, while the state bits read back
+correctly. The shim that `ngspice vlnggen` builds tests an output bit as `1 << i` in a 32-bit
+int, so bits 32 to 43 read bits 0 to 11 again. The wrapper now has two output ports of 30 and 14
+bits, and the bench takes their order from the `outputs.h` that vlnggen writes into the run
+folder, refusing any port wider than 32 bits.
+
+### Cold-start model: ACQ settled 21 ps off at tt_25c
+
+The first co-simulated run at N = 8 (tt_25c) timed out in ACQ and set CAL_FAIL: the PLL settled
+with DIV 21 ps before REFD, beyond the 19 ps SLIP window. The pump bench's net charge a REF cycle
+at lock, measured at I_cp, was carried at full size in ACQ, where the pump runs at I_acq (a tenth
+of I_cp), so the static offset grew tenfold. The switches scale with I_acq, so the model now scales
+the net charge with the current in use. Its pump also lacked headroom: a ring that band search
+could not bring to the target drove VCTRL to 4 V and locked there. The pump's current now fades
+50 mV from either rail.
+
+### Cold-start model: logic outputs 1 ns after the clock
+
+The cold-start deck first left the d_cosim instance at its default delay of 1 ns, so every code
+and mode from mdll_ctrl changed 1 ns after its REFD edge, past the pump window that opens 100 ps
+after REF. The model card now gives `delay=1p`.
