@@ -363,7 +363,8 @@ def simulate(model, n, folder, budget=BUDGET_CYCLES):
     raw = folder / "coldstart.raw"
     if raw.exists():
         raw.unlink()
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    # One thread a run, from the project's own start-up file
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(spice._init_dir(folder, name)), "OMP_NUM_THREADS": "1"}
     started = time.monotonic()
     stdout, stderr, code, cpu = spice._execute(["ngspice", "-b", path.name], folder, environment, 60)
     spice._account(folder, name, cpu, time.monotonic() - started)
