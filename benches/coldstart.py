@@ -326,14 +326,20 @@ def cosim_line(inputs_text, outputs_text):
 
 # Build
 
-def build(folder):
-    """Compile the Verilog-A and the co-simulated logic into the run folder."""
+def compile_models(folder):
+    """Compile the Verilog-A modules into the run folder."""
     folder = Path(folder)
     for name in SOURCES:
         done = subprocess.run(["openvaf", str(MODEL / f"{name}.va"), "-o", str(folder / f"{name}.osdi")],
                               capture_output=True, text=True)
         if done.returncode != 0 or not (folder / f"{name}.osdi").exists():
             raise ColdStartError(f"openvaf failed on {name}.va: {done.stdout}{done.stderr}")
+
+
+def build(folder):
+    """Compile the Verilog-A and the co-simulated logic into the run folder."""
+    folder = Path(folder)
+    compile_models(folder)
 
     # vlnggen names the library after the .v source, so the wrapper goes first
     shutil.copy(WRAPPER, folder / WRAPPER.name)

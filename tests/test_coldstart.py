@@ -348,3 +348,78 @@ def test_band_table_takes_the_lock_runs_curve():
     assert np.allclose(table[10], local["points"]) and "lock run" in note
     table, _ = coldstart.band_table(model, 8)
     assert np.allclose(table[10], band_curve(10)["points"])
+
+
+# Plant alone
+
+def plant_run(folder, frequency, inject, sdly, name, window=100.1e-9):
+    """Run the ring module with fixed inputs: bias up, FORCE from 80 to 100 ns, counting from 110 ns."""
+    params = {f"{kind}{band:02d}": frequency * ratio for band in range(32)
+              for kind, ratio in (("lo", 0.56), ("pr", 1.0), ("hi", 1.17))}
+    params |= {"vlo": 0.2, "vpr": 0.325, "vhi": 0.45, "fref": FREF, "vnominal": VDD, "mux": 0.103,
+               "divflop": 30.0, "refd": 31.5, "trimlo": -38.0, "trimhi": 36.5, "sdlybase": 5.8,
+               "sdlylsb": 1.2, "windowpos": 19.0, "windowneg": 19.0, "biastau": 20e-9}
+    codes = " ".join("hi" if (sdly >> bit) & 1 else "lo" for bit in range(4, -1, -1))
+    start = 110e-9
+    stop = start + window + 40e-9
+    lines = [
+        "plant check",
+        f"VHI hi 0 {VDD}", "VLO lo 0 0", "VC vctrl 0 0.325", f"VBIAS biasen 0 {VDD}",
+        f"VF force 0 PWL(0 0 80n 0 80.005n {VDD} 100n {VDD} 100.005n 0)",
+        f"VCNT cnten 0 PWL(0 0 {start} 0 {start + 5e-12} {VDD} {start + window} {VDD} {start + window + 5e-12} 0)",
+        f"VINJ inj 0 {inject * VDD}",
+        f"VS samp 0 PULSE(0 {VDD} {1e-9 - 40e-12} 5p 5p 30p {TREF})",
+        f"VR rst 0 PULSE(0 {VDD} {1e-9 + 5e-12} 5p 5p 30p {TREF})",
+        "Nring 0 lo lo lo lo lo hi hi hi hi lo lo lo lo lo " + codes
+        + " vctrl biasen force cnten inj samp rst err early slip q3 q2 q1 q0 carry run ringmodel",
+    ]
+    lines += coldstart.model_card("ringmodel", "coldring", params)
+    lines += [".options method=trap reltol=1e-4 abstol=1e-15 vntol=1e-6", ".control", "pre_osdi coldring.osdi",
+              f"tran 1p {stop} 0 20p uic", "set filetype=binary", f"write {name}.raw", "quit", ".endc", ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True, text=True)
+    return coldstart.spice.read_raw(folder / f"{name}.raw")
+
+
+def held(vectors, name, cycles):
+    """A held detector value 1 ns after each of the given REF edges."""
+    times = vectors["time"]
+    return np.array([np.interp(1e-9 + cycle * TREF + 1e-9, times, vectors[f"v({name})"]) for cycle in cycles])
+
+
+@pytest.fixture(scope="module")
+def plant(tmp_path_factory):
+    if not TOOLS:
+        pytest.skip("ngspice, Verilator or OpenVAF is not installed")
+    folder = tmp_path_factory.mktemp("plant")
+    coldstart.compile_models(folder)
+    return folder
+
+
+def test_plant_counts_ring_cycles(plant):
+    print("counting a 4.5 GHz ring for 100.1 ns: 450 counts, 28 CARRY rises and Q = 2")
+    vectors = plant_run(plant, 4.5e9, 0, 0, "count")
+    carry = vectors["v(carry)"] > VDD / 2
+    rises = int(np.count_nonzero(carry[1:] & ~carry[:-1]))
+    q = sum(int(vectors[f"v(q{bit})"][-1] > VDD / 2) << bit for bit in range(4))
+    assert (rises, q) == (28, 2)
+    assert 16 * rises + q == 450
+
+
+def test_plant_slow_ring_slips_late(plant):
+    print("a ring 4 % slow for N = 15 without injection: DIV falls 133 ps later each cycle")
+    vectors = plant_run(plant, 4.5e9, 0, 0, "slow", window=10e-9)
+    errors = held(vectors, "err", range(36, 40))
+    steps = np.diff(errors)
+    assert np.allclose(steps, TREF * (15 * FREF / 4.5e9 - 1) * 1e12, rtol=0.01)
+    assert np.all(held(vectors, "slip", range(36, 40)) > 0.9 * VDD)
+
+
+@pytest.mark.parametrize("sdly, early", [(0, 1), (31, 0)])
+def test_plant_early_follows_the_sampler(plant, sdly, early):
+    print(f"injected ring at 4.6875 GHz, SDLY {sdly}: the sampler fires "
+          f"{'before' if early else 'after'} the 22 ps mux edge")
+    vectors = plant_run(plant, 4.6875e9, 1, sdly, f"early{sdly}", window=10e-9)
+    assert np.all(np.abs(held(vectors, "err", range(36, 40)) + 1.5) < 0.1)
+    assert np.all(held(vectors, "slip", range(36, 40)) < 0.1 * VDD)
+    assert np.all((held(vectors, "early", range(36, 40)) > VDD / 2) == bool(early))
