@@ -423,3 +423,62 @@ def test_plant_early_follows_the_sampler(plant, sdly, early):
     assert np.all(np.abs(held(vectors, "err", range(36, 40)) + 1.5) < 0.1)
     assert np.all(held(vectors, "slip", range(36, 40)) < 0.1 * VDD)
     assert np.all((held(vectors, "early", range(36, 40)) > VDD / 2) == bool(early))
+
+
+def test_healthy_model_locks_through_every_state(built):
+    print("running the synthetic model at N = 15 to LOCKED")
+    model = synthetic_model()
+    vectors, release, stop, _ = coldstart.simulate(model, 15, built)
+    found = coldstart.outcome(vectors, release, stop, model)
+    print(found["runs"], found["codes"])
+    assert found["ending"] == "LOCKED"
+    order = [name for name, _ in found["runs"]]
+    assert order[:9] == ["BIAS", "FORCE", "BAND", "GAIN", "ACQ", "INJECT", "SDLY", "TRIM", "LOCK"]
+    assert dict(found["runs"])["BIAS"] == 32 and dict(found["runs"])["FORCE"] == 17
+    assert found["codes"]["band"] == 10
+    figures = coldstart.figures_of({15: found})
+    assert figures["coldstart_us"] == pytest.approx(found["time"] * 1e6)
+
+
+def pump_run(folder, error_ps, name, gcal_up=0.0, acq=0.0):
+    """The filter's charge over C1 + C2 (V) gained in ten REF cycles after a 5 ns preset, at PDAC 5 (10 uA)."""
+    params = {f"i{code:02d}": 10e-6 if code == 5 else 1e-6 for code in range(16)}
+    params |= {"down": 0.8, "acquire": 0.1, "calibrate": 0.275, "charge0": 0.0, "charge1": 0.0, "fref": FREF,
+               "width": 400e-12, "limit": 3000.0, "c1": 250e-15, "c2": 25e-15, "r1": 150e3, "ron": 2e3,
+               "vpre": 0.325, "vnominal": VDD}
+    lines = [
+        "pump check",
+        f"VHI hi 0 {VDD}", "VLO lo 0 0", f"VE err 0 {error_ps}", f"VACQ acq 0 {acq * VDD}",
+        f"VP preset 0 PWL(0 {VDD} 5n {VDD} 5.005n 0)",
+        f"VG gup 0 PWL(0 0 {5e-9 + TREF} 0 {5e-9 + TREF + 5e-12} {gcal_up * VDD} "
+        f"{5e-9 + 3 * TREF} {gcal_up * VDD} {5e-9 + 3 * TREF + 5e-12} 0)",
+        f"VW pw 0 PULSE(0 {VDD} {6e-9} 5p 5p 395p {TREF})",
+        "Npump 0 vctrl zero err pw lo hi lo hi acq preset hi gup lo hi pumpmodel",
+    ]
+    lines += coldstart.model_card("pumpmodel", "coldpump", params)
+    lines += [".options method=trap reltol=1e-4 abstol=1e-15 vntol=1e-6", ".control", "pre_osdi coldpump.osdi",
+              f"tran 1p {5e-9 + 10 * TREF} 0 20p uic", "set filetype=binary", f"write {name}.raw", "quit",
+              ".endc", ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True, text=True)
+    vectors = coldstart.spice.read_raw(folder / f"{name}.raw")
+
+    # Take the charge on both plates, which R1 only moves between them
+    level = (25e-15 * vectors["v(vctrl)"] + 250e-15 * vectors["v(zero)"]) / 275e-15
+    return level[-1] - np.interp(5.5e-9, vectors["time"], level)
+
+
+@pytest.mark.parametrize("error_ps, rise_mv", [(20.0, 7.27), (-20.0, -5.82)])
+def test_pump_charges_in_proportion_to_the_error(plant, error_ps, rise_mv):
+    print(f"ten pump windows at {error_ps:+g} ps and 10 uA into 275 fF")
+    assert pump_run(plant, error_ps, f"pump{error_ps:+.0f}") * 1e3 == pytest.approx(rise_mv, rel=0.02)
+
+
+def test_pump_calibration_current_for_two_periods(plant):
+    print("GCALUP for two REF periods at 0.275 of 10 uA into 275 fF: 64 mV")
+    assert pump_run(plant, 0.0, "gcal", gcal_up=1.0) * 1e3 == pytest.approx(64.0, rel=0.02)
+
+
+def test_pump_acquires_at_a_tenth(plant):
+    print("ten pump windows at +20 ps in ACQ, I_acq a tenth of I_cp")
+    assert pump_run(plant, 20.0, "acq", acq=1.0) * 1e3 == pytest.approx(0.727, rel=0.05)
