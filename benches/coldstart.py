@@ -510,8 +510,17 @@ def figures_of(results):
 
 
 def main(arguments):
+    options = [argument for argument in arguments if argument.startswith("--")]
+    arguments = [argument for argument in arguments if not argument.startswith("--")]
+    skew = None
+    for option in options:
+        found = re.fullmatch(r"--mux-skew=([-+]?\d+(?:\.\d*)?)", option)
+        if not found:
+            print(f"unknown option {option}", file=sys.stderr)
+            return 2
+        skew = float(found[1]) * 1e-12
     if len(arguments) < 2:
-        print("usage: coldstart.py CORNER BENCH_LOG [BENCH_LOG ...]", file=sys.stderr)
+        print("usage: coldstart.py [--mux-skew=PS] CORNER BENCH_LOG [BENCH_LOG ...]", file=sys.stderr)
         return 2
     corner_name, paths = arguments[0], arguments[1:]
 
@@ -521,6 +530,14 @@ def main(arguments):
         figures |= fit.read_figures(Path(path).read_text())
     model = with_settings(fit.parameters(figures, spice.corner(corner_name)), figures)
     folder = ROOT / "build" / "coldstart" / corner_name
+
+    # Set the FB path's lag at both N in place of the ring bench's
+    if skew is not None:
+        for n in DIVIDES:
+            model["coldstart"][n]["mux_skew"] = skew
+        folder = folder.with_name(f"{corner_name}_skew{skew * 1e12:+.1f}")
+        report(f"{corner_name}: mux FB path {skew * 1e12:+.1f} ps after the REF path at both N")
+
     results = measure(corner_name, model, folder)
     for key, value in results.items():
         print(f"{key} = {value:.6g}")

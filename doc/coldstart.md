@@ -69,7 +69,9 @@ Run the cold start at one corner from the logs of the blocks and checks benches:
 .venv/bin/python benches/coldstart.py tt_25c BLOCKS_LOG CHECKS_LOG
 ```
 
-The run folder is build/coldstart/CORNER. The bench prints each state's REF cycles at N = 8 and
+The run folder is build/coldstart/CORNER. `--mux-skew=PS` sets the lag of the mux's FB path
+behind its REF path at both N in place of the ring bench's, to move the ring's own edge against
+the injected one, and runs in its own folder. The bench prints each state's REF cycles at N = 8 and
 15, then the figures. `measure(corner_name, model, folder, log)` gives the same figures to a
 bench that already holds the model, and `with_settings(model, figures)` adds the detector
 settings to it. A run that does not reach LOCKED or CAL_FAIL within 1,500 REF cycles fails and
@@ -95,7 +97,21 @@ cycles).
 | to LOCKED | 577.5 (1.848 µs) | 602.5 (1.928 µs) |
 | codes at lock | band 31, PDAC 5, SDLY 25, TRIM 24 | band 10, PDAC 6, SDLY 9, TRIM 28 |
 
-`coldstart_us` is 1.928 µs at tt_25c. The bands and pump codes match those that the blocks
+`coldstart_us` is 1.928 µs at tt_25c, 334 REF cycles inside the limit.
+
+TRIM's walk is the only part whose length depends on the offsets, so the nominal run is not the
+slowest one. The mux's FB-path lag was set, in place of the ring bench's, to put the ring's own
+edge 21 ps either side of the injected edge at mid TRIM, the largest |e(mid)| that the design
+allows. These runs are model, on commit 6d66f8d with the same tt_25c figures, made with
+`--mux-skew`.
+
+| FB path after REF path (ps) | TRIM (REF cycles) | N = 8 | N = 15 |
+|---|---|---|---|
+| −22.5 (own edge 21 ps early) | 335 | 660.5 cycles, 2.114 µs, TRIM 52 | 685.5 cycles, 2.194 µs, TRIM 52 |
+| +19.5 (own edge 21 ps late) | 294 | 619.5 cycles, 1.982 µs, TRIM 16 | 644.5 cycles, 2.062 µs, TRIM 16 |
+
+A lag of +26.8 ps at N = 15 (the ring bench's 5.8 ps and 21 ps more, so about 28 ps late at mid
+TRIM and beyond the design's bound) ended in CAL_FAIL after two SLIP fallbacks in TRIM. The bands and pump codes match those that the blocks
 bench's own model picks (band 31 at PDAC 5 for N = 8, band 10 at PDAC 6 for N = 15). The slow and
 fast corners have not been run, because no block figures of theirs were at hand.
 
