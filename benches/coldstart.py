@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import fit  # noqa: E402
+from model import fit, noise  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,7 +68,10 @@ EDGE = 5e-12
 # with_settings takes them from the figures where given, else these stand. A REF path delay of
 # zero through the mux means the ring bench's delay as a share of the cycle.
 DEFAULTS = {"sdly_base": 5.8e-12, "sdly_lsb": 1.2e-12, "slip_window_pos": 19e-12, "slip_window_neg": 19e-12,
-            "gcal_ratio": 0.275, "mux_skew": 0.0, "mux_ref": 0.0, "bias_settle": 20e-9}
+            "gcal_ratio": 0.275, "mux_skew": 0.0, "mux_ref": 0.0, "bias_settle": 20e-9, "decision_sigma": 0.0}
+
+# Seed of the decision jitter, one stream a divide ratio
+SEED = 7
 
 
 class ColdStartError(RuntimeError):
@@ -96,6 +99,7 @@ def detector_settings(figures, n):
     decides its aperture later than its clock edge, so the model's sampler time is the clock
     delay less that aperture, taken at N or, where the split at N was not found, at the other
     N. The mux's FB path lags its REF path by the ring bench's skew, printed as REF less FB.
+    An own-edge decision carries the REF jitter and N cycles of the free-running ring's.
     """
     found = {}
     ends = [f"ipd_n{n}_sdly_lo_ps", f"ipd_n{n}_sdly_hi_ps"]
@@ -128,6 +132,11 @@ def detector_settings(figures, n):
     skew = finite(figures, f"ring_n{n}_mux_skew_rise_ps")
     if skew is not None:
         found["mux_skew"] = -skew * 1e-12
+    jitter = [finite(figures, f"noise_n{n}_sigma_{kind}_fs") for kind in ("c", "ref")]
+    if any(value is not None for value in jitter):
+        if any(value is None or value < 0 for value in jitter):
+            raise ColdStartError(f"the decision jitter at N = {n} needs noise_n{n}_sigma_c_fs and _sigma_ref_fs")
+        found["decision_sigma"] = noise.decision_jitter(jitter[0] * 1e-15, jitter[1] * 1e-15, n)
     reference = finite(figures, f"ring_n{n}_mux_ref_rise_ps")
     if reference is not None:
         if not reference > 0:
@@ -259,7 +268,7 @@ def write_deck(model, n, instance, budget=BUDGET_CYCLES):
     params = {"vdd": vdd, "tref": tref, "t0": FIRST_EDGE, "clk_at": CLOCK_AT, "edge": EDGE,
               "width": PUMP_WINDOW, "release": release, "write": 1 if n != 15 else 0,
               "s2": (nsel >> 2) & 1, "s1": (nsel >> 1) & 1, "s0": nsel & 1}
-    lines = [instance]
+    lines = [instance, jitter_source(setting(model, "decision_sigma", n), n, tref, budget)]
     lines += [f".param {key}={value:.10g}" for key, value in params.items()]
     lines += model_card("ringmodel", "coldring", ring)
     lines += model_card("pumpmodel", "coldpump", pump)
@@ -274,6 +283,19 @@ def write_deck(model, n, instance, budget=BUDGET_CYCLES):
     if not found:
         raise ColdStartError(f"{DECK.name} has no .end line")
     return body, release, stop
+
+
+def jitter_source(sigma, n, tref, cycles):
+    """A PWL source of one seeded draw (ps) a REF cycle, changing half a cycle after each edge."""
+    draws = np.random.default_rng(SEED + n).normal(0.0, sigma * 1e12, cycles + 8) if sigma > 0 else None
+    if draws is None:
+        return "VJIT jit 0 0"
+    points = []
+    for cycle, value in enumerate(draws):
+        at = FIRST_EDGE + cycle * tref + tref / 2
+        points.append(f"{at:.6e} 0 {at + EDGE:.6e} {value:.4f}" if cycle == 0 else
+                      f"{at:.6e} {draws[cycle - 1]:.4f} {at + EDGE:.6e} {value:.4f}")
+    return "VJIT jit 0 PWL(0 0\n" + "\n".join(f"+ {point}" for point in points) + ")"
 
 
 SAVED = ["locked", "calfail", "r3", "r2", "r1", "r0", "vctrl", "err", "run", "b4", "b3", "b2", "b1", "b0",

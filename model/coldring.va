@@ -5,13 +5,13 @@
 
 module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
                 D4, D3, D2, D1, D0, VCTRL, BIASEN, FORCE, CNT, INJ, SAMP, RST,
-                ERR, EARLY, SLIP, Q3, Q2, Q1, Q0, CARRY, RUN);
+                ERR, EARLY, SLIP, Q3, Q2, Q1, Q0, CARRY, RUN, JIT);
     inout VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
           D4, D3, D2, D1, D0, VCTRL, BIASEN, FORCE, CNT, INJ, SAMP, RST,
-          ERR, EARLY, SLIP, Q3, Q2, Q1, Q0, CARRY, RUN;
+          ERR, EARLY, SLIP, Q3, Q2, Q1, Q0, CARRY, RUN, JIT;
     electrical VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
                D4, D3, D2, D1, D0, VCTRL, BIASEN, FORCE, CNT, INJ, SAMP, RST,
-               ERR, EARLY, SLIP, Q3, Q2, Q1, Q0, CARRY, RUN;
+               ERR, EARLY, SLIP, Q3, Q2, Q1, Q0, CARRY, RUN, JIT;
 
     // tau: the ring's own edge after the REF edge (ps); own, err, early and slip are held
     // at each REF edge; count is in ring cycles; bias and free are the start-up states
@@ -274,7 +274,9 @@ module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
         error = V(tau) + divflop - refd - shift;
         skew = (muxref > 0) ? muxref : mux * period;
         sampler = sdlybase + sdlylsb * sdly;
-        stage0 = inject * skew + (1 - inject) * (V(tau) + skew + muxskew);
+        // JIT carries the REF and free-running ring jitter of an own-edge decision (ps), a new
+        // draw each REF cycle; an injected edge moves with the sampler's clock.
+        stage0 = inject * skew + (1 - inject) * (V(tau) + skew + muxskew + V(JIT, VSS));
         early_now = running * rising(stage0 - sampler, sharp);
         slip_now = running * (rising(error - windowpos, sharp) + rising(-error - windowneg, sharp));
 

@@ -54,8 +54,9 @@ Aout [dlocked dcalfail dbiasen dforce dpreset dacq dcpen dgcalup dgcaldn dcnten 
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p
 
 * ring, prescaler and detectors
+* The bench adds VJIT, the seeded decision jitter of each REF cycle.
 Nring 0 b4 b3 b2 b1 b0 n2 n1 n0 t5 t4 t3 t2 t1 t0 d4 d3 d2 d1 d0 vctrl biasen force cnten inj
-+ samp rst err earlyraw slipraw aq3 aq2 aq1 aq0 acarry run ringmodel
++ samp rst err earlyraw slipraw aq3 aq2 aq1 aq0 acarry run jit ringmodel
 
 * pump and filter
 Npump 0 vctrl zero err pw p3 p2 p1 p0 acq preset cpen gcalup gcaldn run pumpmodel

@@ -371,7 +371,7 @@ def plant_run(folder, frequency, inject, sdly, name, window=100.1e-9):
         f"VS samp 0 PULSE(0 {VDD} {1e-9 - 40e-12} 5p 5p 30p {TREF})",
         f"VR rst 0 PULSE(0 {VDD} {1e-9 + 5e-12} 5p 5p 30p {TREF})",
         "Nring 0 lo lo lo lo lo hi hi hi hi lo lo lo lo lo " + codes
-        + " vctrl biasen force cnten inj samp rst err early slip q3 q2 q1 q0 carry run ringmodel",
+        + " vctrl biasen force cnten inj samp rst err early slip q3 q2 q1 q0 carry run lo ringmodel",
     ]
     lines += coldstart.model_card("ringmodel", "coldring", params)
     lines += [".options method=trap reltol=1e-4 abstol=1e-15 vntol=1e-6", ".control", "pre_osdi coldring.osdi",
@@ -482,3 +482,22 @@ def test_pump_calibration_current_for_two_periods(plant):
 def test_pump_acquires_at_a_tenth(plant):
     print("ten pump windows at +20 ps in ACQ, I_acq a tenth of I_cp")
     assert pump_run(plant, 20.0, "acq", acq=1.0) * 1e3 == pytest.approx(0.727, rel=0.05)
+
+
+def test_jitter_source_draws_the_decision_sigma():
+    print("a 1.5 ps decision jitter over 4000 REF cycles, seeded")
+    text = coldstart.jitter_source(1.5e-12, 15, TREF, 4000)
+    values = np.array([float(point.split()[3].rstrip(")")) for point in re.findall(r"^\+ (.*)$", text, re.M)])
+    times = np.array([float(point.split()[0]) for point in re.findall(r"^\+ (.*)$", text, re.M)])
+    assert values.size == 4008 and np.std(values) == pytest.approx(1.5, rel=0.05)
+    assert np.all(np.diff(times) > 0) and times[0] > 0
+    assert text == coldstart.jitter_source(1.5e-12, 15, TREF, 4000)
+    assert coldstart.jitter_source(0.0, 15, TREF, 10) == "VJIT jit 0 0"
+
+
+def test_decision_sigma_adds_the_ring_cycles():
+    print("REF 0.32 ps and 15 ring cycles of 0.24 ps: 1.0 ps")
+    found = coldstart.detector_settings({"noise_n15_sigma_c_fs": 243.0, "noise_n15_sigma_ref_fs": 321.0}, 15)
+    assert found["decision_sigma"] == pytest.approx(np.sqrt(0.321 ** 2 + 15 * 0.243 ** 2) * 1e-12, rel=1e-6)
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.detector_settings({"noise_n15_sigma_c_fs": 243.0}, 15)
