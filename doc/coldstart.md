@@ -57,6 +57,7 @@ changes at the same count, and CARRY rises as Q wraps to zero.
 | SLIP window | `ipd_slip_w_pos_ps` and `ipd_slip_w_neg_ps`, else 19 ps each side |
 | mux delays | REF path `ring_nN_mux_ref_rise_ps`, FB path later by −`ring_nN_mux_skew_rise_ps` |
 | DIV − REFD at zero tau | `selgen_div_tff_ps` less `refpath_refd_minus_refp_mid_ps`, with TRIM moving REFD over the delay line's measured range |
+| decision jitter | an own-edge EARLY decision carries one seeded Gaussian draw a REF cycle of σ² = σ_ref² + N·σ_c², from `noise_nN_sigma_ref_fs` and `noise_nN_sigma_c_fs`; an injected edge moves with the sampler's clock and carries none |
 | bias | settles with a 20 ns time constant from BIAS_EN, and the ring stays latched until FORCE has run with the bias up |
 
 The bench prints every value that it takes as a default rather than from the figures.
@@ -79,7 +80,7 @@ names the state it stopped in, and a run that ends in CAL_FAIL fails too.
 
 ## Results
 
-Model, on commit 386404e with mdll_ctrl of that commit, from the blocks and checks bench figures
+Model, on commit 5d5b64c with mdll_ctrl of that commit, from the blocks and checks bench figures
 of `signoff sim` at tt_25c on commit 39c5e32 (schematic blocks). The limit is 3 µs (937 REF
 cycles).
 
@@ -102,12 +103,12 @@ cycles).
 TRIM's walk is the only part whose length depends on the offsets, so the nominal run is not the
 slowest one. The mux's FB-path lag was set, in place of the ring bench's, to put the ring's own
 edge 21 ps either side of the injected edge at mid TRIM, the largest |e(mid)| that the design
-allows. These runs are model, on commit 6d66f8d with the same tt_25c figures, made with
+allows. These runs are model, on commit 5d5b64c with the same tt_25c figures, made with
 `--mux-skew`.
 
 | FB path after REF path (ps) | TRIM (REF cycles) | N = 8 | N = 15 |
 |---|---|---|---|
-| −22.5 (own edge 21 ps early) | 335 | 660.5 cycles, 2.114 µs, TRIM 52 | 685.5 cycles, 2.194 µs, TRIM 52 |
+| −22.5 (own edge 21 ps early) | 335 | 660.5 cycles, 2.114 µs, TRIM 51 | 685.5 cycles, 2.194 µs, TRIM 52 |
 | +19.5 (own edge 21 ps late) | 294 | 619.5 cycles, 1.982 µs, TRIM 16 | 644.5 cycles, 2.062 µs, TRIM 16 |
 
 A lag of +26.8 ps at N = 15 (the ring bench's 5.8 ps and 21 ps more, so about 28 ps late at mid
@@ -117,8 +118,8 @@ fast corners have not been run, because no block figures of theirs were at hand.
 
 ## What it leaves out
 
-- The decisions carry no random timing, and no mismatch seed is drawn, so the run gives the
-  nominal path and not the worst seed.
+- No mismatch seed is drawn, so the run gives the nominal offsets and not the worst seed. The
+  runs with `--mux-skew` stand in for the offsets at the design's bound.
 - DIV is tied low at the logic, which never reads it.
 - The GCAL ratio and the bias settling time are defaults until a bench prints them.
 - With only five bands in the blocks bench's figures, 27 bands come from the period law. Band
