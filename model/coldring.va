@@ -13,9 +13,9 @@ module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
                D4, D3, D2, D1, D0, VCTRL, BIASEN, FORCE, CNT, INJ, SAMP, RST,
                ERR, EARLY, SLIP, Q3, Q2, Q1, Q0, CARRY, RUN, JIT;
 
-    // tau: the ring's own edge after the REF edge (ps); own, err, early and slip are held
+    // tau: the ring's own edge after the REF edge (ps); err, early and slip are held
     // at each REF edge; count is in ring cycles; bias and free are the start-up states
-    electrical tau, own, err, early, slip, count, bias, free;
+    electrical tau, err, early, slip, count, bias, free;
 
     parameter real lo00 = 2e9;
     parameter real pr00 = 3e9;
@@ -280,8 +280,6 @@ module coldring(VSS, B4, B3, B2, B1, B0, S2, S1, S0, T5, T4, T3, T2, T1, T0,
         early_now = running * rising(stage0 - sampler, sharp);
         slip_now = running * (rising(error - windowpos, sharp) + rising(-error - windowneg, sharp));
 
-        I(own) <+ cap * ddt(V(own));
-        I(own) <+ cap * sample * (V(own) - V(tau)) / track;
         I(err) <+ cap * ddt(V(err));
         I(err) <+ cap * sample * (V(err) - error) / track;
         I(early) <+ cap * ddt(V(early));

@@ -1,10 +1,8 @@
 moth-inject cold start, behavioural model with mdll_ctrl co-simulated
 
-* REF edges fall at t0 + k * tref. Every timing pulse is a train at the REF period, placed
-* about those edges: the detectors sample just before an edge, injection resets the ring just
-* after it, the logic clocks after that, and the pump charges in a window of its own.
-
 * timing trains
+* The REF edges fall at t0 + k * tref. The detectors sample just before each edge and injection
+* resets the ring just after it, so the logic clock and the pump window come later in the cycle.
 VCLK clk 0 PULSE(0 {vdd} {t0 + clk_at} {edge} {edge} {tref / 2 - edge} {tref})
 VSAMP samp 0 PULSE(0 {vdd} {t0 - 40p} {edge} {edge} {35p - edge} {tref})
 VRST rst 0 PULSE(0 {vdd} {t0 + 5p} {edge} {edge} {35p - edge} {tref})
