@@ -115,6 +115,10 @@ def detector_settings(figures, n):
         aperture = next((value for value in apertures if value is not None), None)
         if aperture is None:
             raise ColdStartError("SDLY's range is given without the sampler's aperture (ipd_nN_early_on_sampler_ps)")
+        if apertures[0] is None:
+            other = places[apertures.index(aperture)]
+            found["note"] = (f"the ipd bench found no EARLY split at N = {n}, so the sampler's aperture "
+                             f"comes from N = {other} and SDLY's split from the ring bench's REF-path delay")
         found["sdly_base"] = (low - aperture) * 1e-12
         found["sdly_lsb"] = (high - low) / 31 * 1e-12
     for side in ("pos", "neg"):
@@ -494,6 +498,8 @@ def measure(corner_name, model, folder, log=report, budget=BUDGET_CYCLES):
         _, note = band_table(model, n)
         log(f"{corner_name}: N = {n}: {note}")
         given = (model.get("coldstart") or {}).get(n, {})
+        if given.get("note"):
+            log(f"{corner_name}: N = {n}: {given['note']}")
         missing = [name for name in DEFAULTS if given.get(name) is None]
         if missing:
             log(f"{corner_name}: N = {n}: not in the figures, so taken as " + ", ".join(

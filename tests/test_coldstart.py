@@ -324,6 +324,7 @@ def test_detector_settings_read_the_bench_figures():
     model = coldstart.with_settings(synthetic_model(), figures)
     assert coldstart.setting(model, "sdly_base", 8) == pytest.approx(-25.0e-12)
     assert coldstart.setting(model, "mux_skew", 8) == coldstart.DEFAULTS["mux_skew"]
+    assert "N = 15" in model["coldstart"][8]["note"] and "note" not in found
 
 
 @pytest.mark.parametrize("figures", [

@@ -120,6 +120,11 @@ fast corners have not been run, because no block figures of theirs were at hand.
 
 - No mismatch seed is drawn, so the run gives the nominal offsets and not the worst seed. The
   runs with `--mux-skew` stand in for the offsets at the design's bound.
+- At N = 8 the checks bench's ipd runs at tt_25c found no EARLY split inside SDLY's range, so the
+  model places the split from the ring bench's REF-path delay (44.6 ps) and the sampler's
+  aperture at N = 15, which puts it at code 25. A split beyond code 31 would end SDLY's search on
+  its rail and the cold start at N = 8 in CAL_FAIL, so the N = 8 figure stands only as far as
+  that placement does.
 - DIV is tied low at the logic, which never reads it.
 - The GCAL ratio and the bias settling time are defaults until a bench prints them.
 - With only five bands in the blocks bench's figures, 27 bands come from the period law. Band
