@@ -80,7 +80,7 @@ names the state it stopped in, and a run that ends in CAL_FAIL fails too.
 
 ## Results
 
-Model, on commit 5d5b64c with mdll_ctrl of that commit, from the blocks and checks bench figures
+Model, on commit 98ded85 with mdll_ctrl of that commit, from the blocks and checks bench figures
 of `signoff sim` at tt_25c on commit 39c5e32 (schematic blocks). The limit is 3 µs (937 REF
 cycles).
 
@@ -103,7 +103,7 @@ cycles).
 TRIM's walk is the only part whose length depends on the offsets, so the nominal run is not the
 slowest one. The mux's FB-path lag was set, in place of the ring bench's, to put the ring's own
 edge 21 ps either side of the injected edge at mid TRIM, the largest |e(mid)| that the design
-allows. These runs are model, on commit 5d5b64c with the same tt_25c figures, made with
+allows. These runs are model, on commit 98ded85 with the same tt_25c figures, made with
 `--mux-skew`.
 
 | FB path after REF path (ps) | TRIM (REF cycles) | N = 8 | N = 15 |
