@@ -1016,3 +1016,28 @@ the 0.31 ps that the injected edge loses, with 10 % less drift in the first cycl
 accounts for 0.180 against 0.215. The model needs the mux's delay against the ring edge's lead
 over REF and the core's K_f at its lock point. The model's files are not changed here, and the
 failure is open.
+
+### Cold-start model: outputs above bit 31 of the wrapper
+
+The first co-simulation wrapper gave mdll_ctrl one 44-bit output vector. Every run sat in FAIL
+with CAL_FAIL low and BIAS_EN, FORCE and PRESET never set, while the state bits read back
+correctly. The shim that `ngspice vlnggen` builds tests an output bit as `1 << i` in a 32-bit
+int, so bits 32 to 43 read bits 0 to 11 again. The wrapper now has two output ports of 30 and 14
+bits, and the bench takes their order from the `outputs.h` that vlnggen writes into the run
+folder, refusing any port wider than 32 bits.
+
+### Cold-start model: ACQ settled 21 ps off at tt_25c
+
+The first co-simulated run at N = 8 (tt_25c) timed out in ACQ and set CAL_FAIL: the PLL settled
+with DIV 21 ps before REFD, beyond the 19 ps SLIP window. The pump bench's net charge a REF cycle
+at lock, measured at I_cp, was carried at full size in ACQ, where the pump runs at I_acq (a tenth
+of I_cp), so the static offset grew tenfold. The switches scale with I_acq, so the model now scales
+the net charge with the current in use. Its pump also lacked headroom: a ring that band search
+could not bring to the target drove VCTRL to 4 V and locked there. The pump's current now fades
+50 mV from either rail.
+
+### Cold-start model: logic outputs 1 ns after the clock
+
+The cold-start deck first left the d_cosim instance at its default delay of 1 ns, so every code
+and mode from mdll_ctrl changed 1 ns after its REFD edge, past the pump window that opens 100 ps
+after REF. The model card now gives `delay=1p`.
