@@ -28,6 +28,11 @@ SLIP_SPAN_PS = (10.0, 40.0)
 RESOLUTION_PS = 0.1
 MARGIN_PS = 5.0
 DIVIDES = (15, 8)
+# The retiming run takes two REF edges at SDLY 0 and then 31, with DIV on REFD and then
+# RETIME_DIV_LATE_PS after it. Each change of EARLY and SLIP must come after REFD's falling edge
+# and within a quarter of the REF period of it, so the logic reads it at the next REFD rise.
+RETIME_CODES = (0, CODES - 1)
+RETIME_DIV_LATE_PS = 40.0
 
 # Lock band and VCTRL of each divide ratio, from `benches/run.py ring CORNER` on commit 2a0f016
 # The blocks bench shares no results between its benches, so these are typed in. `make ipd` takes
@@ -181,7 +186,8 @@ class Detector:
                            skew=f"{skew:.4f}", refshift=f"{shift_mv / 1000:.5f}", **self.point)
         mux, clock = stage_edges(vectors, self.vdd, 0.2e-9)
         fired(vectors, self.vdd, name, 0.2e-9)
-        bit = level_bit(vectors.get("v(early)"), self.vdd, f"{name} EARLY")
+        # The run ends before REFD falls, so read the decision ahead of the retiming flip-flop
+        bit = level_bit(vectors.get("v(xdut.q)"), self.vdd, f"{name} EARLY")
         report(f"{name}: stage 0 at {mux:.2f} ps, clock at {clock:.2f} ps, EARLY = {bit}")
         self.samples[key] = Sample(bit, mux, clock)
         return self.samples[key]
@@ -192,7 +198,7 @@ class Detector:
         name = f"{self.tag}_slip_{self.runs}"
         vectors = simulate("ipd_slip.sp", self.folder, name, skew=f"{skew:.4f}")
         measured = -edge_skew(vectors, self.vdd, "refd", "div", 0.2e-9) * 1e12
-        bit = level_bit(vectors["v(slip)"], self.vdd, f"{name} SLIP")
+        bit = level_bit(vectors.get("v(xdut.slip_now)"), self.vdd, f"{name} SLIP")
         report(f"{name}: DIV {measured:+.2f} ps after REFD, SLIP = {bit}")
         return measured, bit
 
@@ -426,6 +432,88 @@ def worst_margin(figures, divides=DIVIDES):
     return float(min(sides))
 
 
+def retime_figures(time, refp, refd, early, slip, vdd, period):
+    """EARLY and SLIP at the logic's clock edges and the time each settles after REFD falls.
+
+    The record holds two REF cycles, each a REFP edge and a REFD pulse. EARLY and SLIP may change
+    at most once a cycle, and only from the first REFP edge on, because the outputs start from
+    whatever state the operating point gives. A change is timed from the REFD fall of the REF cycle
+    in which it occurs, so a change ahead of that fall reads negative. Levels are read at the
+    second REFD rise and at the end of the record, which stands for the third.
+    """
+    try:
+        time = waveforms._time("time", time)
+        level = vdd / 2
+        edges = waveforms.crossings(time, refp, level, "rise")
+        rises = waveforms.crossings(time, refd, level, "rise")
+        falls = waveforms.crossings(time, refd, level, "fall")
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"retiming run: {error}") from error
+    if edges.size != 2 or rises.size != 2 or falls.size != 2 or np.any(falls <= rises):
+        raise spice.SimulationError(f"the retiming run has {edges.size} REFP edges and REFD rises "
+                                    f"{rises.size} and falls {falls.size} times, two of each are needed")
+
+    def settles(wave, name):
+        try:
+            wave = waveforms._series(name, wave, time.size)
+        except waveforms.MeasureError as error:
+            raise spice.SimulationError(f"retiming run: {error}") from error
+        above = wave >= level
+        flips = np.flatnonzero(above[1:] != above[:-1])
+        moments = time[flips] + (level - wave[flips]) / (wave[flips + 1] - wave[flips]) * (
+            time[flips + 1] - time[flips])
+        moments = moments[moments > edges[0]]
+        cycles = np.searchsorted(edges, moments, "right") - 1
+        if moments.size == 0 or np.unique(cycles).size != cycles.size:
+            raise spice.SimulationError(f"{name} changes {moments.size} times in REF cycles "
+                                        f"{cycles.tolist()}, once a cycle at most and at least once "
+                                        f"are expected")
+        return (moments - falls[cycles]) * 1e12
+
+    def read(wave, moment, name):
+        return float(level_bit(np.interp([moment], time, np.asarray(wave, dtype=float)), vdd, name))
+
+    early_settle = settles(early, "EARLY")
+    slip_settle = settles(slip, "SLIP")
+    every = np.concatenate([early_settle, slip_settle])
+    figures = {
+        "retime_early_code0": read(early, rises[1], "EARLY at the second REFD rise"),
+        "retime_early_code31": read(early, time[-1], "EARLY at the end"),
+        "retime_slip_aligned": read(slip, rises[1], "SLIP at the second REFD rise"),
+        "retime_slip_late": read(slip, time[-1], "SLIP at the end"),
+        "retime_early_settle_ps": float(early_settle.max()),
+        "retime_slip_settle_ps": float(slip_settle.max()),
+        "retime_settle_min_ps": float(every.min()),
+    }
+    inside = bool(every.min() > 0 and every.max() < period / 4 * 1e12)
+    figures["retime_ok"] = float(inside and figures["retime_early_code0"] == 1
+                                 and figures["retime_early_code31"] == 0
+                                 and figures["retime_slip_aligned"] == 0
+                                 and figures["retime_slip_late"] == 1)
+    return figures
+
+
+def retime_check(folder, vdd, point, period):
+    """EARLY at SDLY 0 and 31 and SLIP on and off its window, as the logic reads them."""
+    first, second = RETIME_CODES
+    vectors = simulate("ipd_retime.sp", folder, "retime", first=first, second=second,
+                       div_late=f"{RETIME_DIV_LATE_PS:g}p", **point)
+    try:
+        waveforms.require(vectors, ["time", "v(refp)", "v(refd)", "v(early)", "v(slip)"],
+                          "the retiming run")
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(str(error)) from error
+    figures = retime_figures(vectors["time"], vectors["v(refp)"], vectors["v(refd)"],
+                             vectors["v(early)"], vectors["v(slip)"], vdd, period)
+    report(f"retiming: EARLY {figures['retime_early_code0']:g} at SDLY {first} and "
+           f"{figures['retime_early_code31']:g} at SDLY {second}, settled "
+           f"{figures['retime_early_settle_ps']:.1f} ps after REFD falls; SLIP "
+           f"{figures['retime_slip_aligned']:g} on REFD and {figures['retime_slip_late']:g} "
+           f"{RETIME_DIV_LATE_PS:g} ps late, settled {figures['retime_slip_settle_ps']:.1f} ps after "
+           f"REFD falls; earliest change {figures['retime_settle_min_ps']:.1f} ps after its fall")
+    return figures
+
+
 def lock_points(corner_name):
     if corner_name not in LOCK_POINTS:
         raise spice.SimulationError(f"no lock points for corner {corner_name}")
@@ -452,6 +540,11 @@ def measure(corner_name, points=None, fine=False):
     figures["sdly_margin_ps"] = worst_margin(figures)
     figures["sdly_split_inside"] = float(figures["sdly_margin_ps"] > 0)
     report(f"least room in SDLY's range: {figures['sdly_margin_ps']:.2f} ps")
+
+    # read EARLY and SLIP after the retiming, at the N = 15 lock point
+    band, control = points[DIVIDES[0]]
+    period = 1 / float(spice.corner(corner_name)["params"]["fref_hz"])
+    figures |= retime_check(folder, vdd, point_params(band, control, DIVIDES[0]), period)
 
     # find the lock window on both sides
     window = Detector(folder, vdd, "slip")

@@ -96,6 +96,6 @@ Xslip_load vss vdd slip slip_load INVx2_ASAP7_75t_R
 .nodeset v(xdut.outp)={vdd} v(xdut.outn)={vdd} v(xdut.dn)={vdd} v(xdut.dp)={vdd}
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
 
-.save v(refp) v(fbp) v(p0) v(n0) v(early) v(xdut.clk) v(xdut.outp) v(xdut.outn)
+.save v(refp) v(fbp) v(p0) v(n0) v(early) v(xdut.q) v(xdut.clk) v(xdut.outp) v(xdut.outn)
 .tran 1p {t0+300p} 0 {tstep_max}
 .end

@@ -39,6 +39,7 @@ Xslip_load vss vdd slip slip_load INVx2_ASAP7_75t_R
 
 * The kit cells' operating point does not converge, so start from zero (uic).
 .options abstol=1e-9 vntol=1e-5 itl1=1000
-.save v(refd) v(div) v(slip) v(xdut.ck_ref) v(xdut.ck_div) v(xdut.div_seen) v(xdut.ref_seen)
+.save v(refd) v(div) v(slip) v(xdut.slip_now) v(xdut.ck_ref) v(xdut.ck_div) v(xdut.div_seen)
++ v(xdut.ref_seen)
 .tran 1p {t0+400p} 0 {tstep_max} uic
 .end

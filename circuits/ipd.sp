@@ -186,15 +186,31 @@ NSB3 qb outn sb VSS nmos_rvt nfin=1
 * minimum NAND latch
 NSB4 sb q VSS VSS nmos_rvt nfin=1
 
-* drive EARLY to the logic
+* isolate the latch
 * one fin, isolates the latch
 NEP early_b q VDD VDD pmos_rvt nfin=1
 * one fin, isolates the latch
 NEN early_b q VSS VSS nmos_rvt nfin=1
+
+* retiming clock, rising as REFD falls
+* One fin, the least load on REFD. It drives two flip-flop clock inverters (0.55 fF with the
+* wire), about 12 ps at tt in the kit's INVx1 table at a third of its drive.
+Xrefd_fall VDD VSS REFD refd_fall ipd_inv
+
+* retime EARLY and SLIP on REFD's falling edge
+* The decision settles 60 to 150 ps after REFP and the DIV-side flip-flop can change anywhere in
+* the REF cycle, so both are taken half a REF period after REFD rises. The logic then reads every
+* decision at the next REFD rising edge, exactly one REF edge late. The flip-flop is near the
+* kit's DFFHQNx1 (50 ps clock to output at tt and 77 ps at ss in its tables), far inside the
+* 1.5 ns left before REFD rises.
+Xearly_retime VDD VSS early_b refd_fall early_held_b ipd_dff
+Xslip_retime VDD VSS slip_now_b refd_fall slip_held_b ipd_dff
+
+* drive EARLY to the logic
 * two fins for a logic input and its wire
-NOP EARLY early_b VDD VDD pmos_rvt nfin=2
+NOP EARLY early_held_b VDD VDD pmos_rvt nfin=2
 * two fins for a logic input and its wire
-NON EARLY early_b VSS VSS nmos_rvt nfin=2
+NON EARLY early_held_b VSS VSS nmos_rvt nfin=2
 
 * lock window delays
 Xwr1 VDD VSS REFD wr1 ipd_inv
@@ -211,14 +227,22 @@ Xdiv_seen VDD VSS DIV ck_ref div_seen ipd_dff
 Xref_seen VDD VSS REFD ck_div ref_seen ipd_dff
 
 * flag a missed edge
-* two fins for a logic input and its wire
-NSL1 SLIP div_seen VDD VDD pmos_rvt nfin=2
-* two fins for a logic input and its wire
-NSL2 SLIP ref_seen VDD VDD pmos_rvt nfin=2
-* two fins, stacked pull-down
-NSL3 SLIP div_seen sl VSS nmos_rvt nfin=2
-* two fins, stacked pull-down
+* one fin, drives an inverter gate
+NSL1 slip_now div_seen VDD VDD pmos_rvt nfin=1
+* one fin, drives an inverter gate
+NSL2 slip_now ref_seen VDD VDD pmos_rvt nfin=1
+* two fins, stacked pull-down as fast as one fin alone
+NSL3 slip_now div_seen sl VSS nmos_rvt nfin=2
+* two fins, stacked pull-down as fast as one fin alone
 NSL4 sl ref_seen VSS VSS nmos_rvt nfin=2
+* one fin, drives a flip-flop input
+Xslip_inv VDD VSS slip_now slip_now_b ipd_inv
+
+* drive SLIP to the logic
+* two fins for a logic input and its wire
+NSLP SLIP slip_held_b VDD VDD pmos_rvt nfin=2
+* two fins for a logic input and its wire
+NSLN SLIP slip_held_b VSS VSS nmos_rvt nfin=2
 
 * wire loads
 Cpb pb VSS {cwire*wirescale}
@@ -252,6 +276,8 @@ Cqb qb VSS {cwire*wirescale}
 Csa sa VSS {cwire*wirescale}
 Csb sb VSS {cwire*wirescale}
 Cearly_b early_b VSS {cwire*wirescale}
+Crefd_fall refd_fall VSS {cwire*wirescale}
+Cearly_held_b early_held_b VSS {cwire*wirescale}
 CEARLY EARLY VSS {cwire*wirescale}
 Cwr1 wr1 VSS {cwire*wirescale}
 Cck_ref ck_ref VSS {cwire*wirescale}
@@ -260,5 +286,8 @@ Cck_div ck_div VSS {cwire*wirescale}
 Cdiv_seen div_seen VSS {cwire*wirescale}
 Cref_seen ref_seen VSS {cwire*wirescale}
 Csl sl VSS {cwire*wirescale}
+Cslip_now slip_now VSS {cwire*wirescale}
+Cslip_now_b slip_now_b VSS {cwire*wirescale}
+Cslip_held_b slip_held_b VSS {cwire*wirescale}
 CSLIP SLIP VSS {cwire*wirescale}
 .ends ipd

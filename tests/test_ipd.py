@@ -127,7 +127,7 @@ def detector_vectors(first, second, bit, names):
 
 
 def test_detector_slip_reads_div_after_refd(monkeypatch):
-    vectors = detector_vectors(500 * PS, 520 * PS, 1, ("refd", "div", "slip"))
+    vectors = detector_vectors(500 * PS, 520 * PS, 1, ("refd", "div", "xdut.slip_now"))
     monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: vectors)
     skew, bit = ipd.Detector("folder", VDD, "test").slip(20.0)
     assert skew == pytest.approx(20.0, abs=1e-6)
@@ -379,7 +379,7 @@ def decided(record, side="v(xdut.outn)"):
 
 def test_detector_sample_reads_and_caches(monkeypatch):
     record = decided(stage_record(400 * PS, 418.3 * PS, 450 * PS))
-    record["v(early)"] = np.full(record["time"].size, VDD)
+    record["v(xdut.q)"] = np.full(record["time"].size, VDD)
     runs = []
 
     def simulate(deck, folder, name, **parameters):
@@ -397,7 +397,7 @@ def test_detector_sample_reads_and_caches(monkeypatch):
 
 def test_detector_sample_refuses_an_undecided_early(monkeypatch):
     record = decided(stage_record(400 * PS, 418.3 * PS, 450 * PS), "v(xdut.outp)")
-    record["v(early)"] = np.full(record["time"].size, VDD / 2)
+    record["v(xdut.q)"] = np.full(record["time"].size, VDD / 2)
     monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: record)
     with pytest.raises(SimulationError, match="EARLY"):
         ipd.Detector("folder", VDD, "test").sample(0, 3)
@@ -410,7 +410,7 @@ def test_fired_sees_either_output(monkeypatch):
 
 def test_fired_refuses_a_sampler_that_never_decides(monkeypatch):
     record = decided(stage_record(400 * PS, 418 * PS, 450 * PS), None)
-    record["v(early)"] = np.zeros(record["time"].size)
+    record["v(xdut.q)"] = np.zeros(record["time"].size)
     monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: record)
     with pytest.raises(SimulationError, match="did not decide"):
         ipd.Detector("folder", VDD, "test").sample(1, 3)
@@ -654,6 +654,7 @@ def stub_detector(monkeypatch, lock_split):
     monkeypatch.setattr(ipd.spice, "prepare", lambda folder, corner: folder)
     monkeypatch.setattr(ipd.spice, "workdir", lambda name, corner: "folder")
     monkeypatch.setattr(ipd, "slip_edge", lambda detector, sign: (17.0, 1))
+    monkeypatch.setattr(ipd, "retime_check", lambda folder, vdd, point, period: {"retime_ok": 1.0})
 
 
 def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
@@ -671,6 +672,7 @@ def test_measure_runs_every_case_at_n15_and_injection_on_at_n8(monkeypatch):
     assert figures["sdly_margin_ps"] == pytest.approx(4.5)
     assert figures["sdly_split_inside"] == 1.0
     assert figures["slip_ok"] == 1.0
+    assert figures["retime_ok"] == 1.0
 
 
 def test_coarse_figures_place_the_split_mid_step():
@@ -714,3 +716,146 @@ def test_measure_flags_a_split_outside_the_range(monkeypatch):
     figures = ipd.measure("tt_25c")
     assert np.isnan(figures["sdly_margin_ps"])
     assert figures["sdly_split_inside"] == 0.0
+
+
+# Retimed EARLY and SLIP
+
+REF = 3200 * PS
+
+
+def level_wave(time, start, changes):
+    """A logic level that starts at start (0 or 1) and flips at each change, crossing half swing there."""
+    corners_time, corners_value, level = [time[0]], [start * VDD], start
+    for change in changes:
+        corners_time += [change - 5 * PS, change + 5 * PS]
+        corners_value += [level * VDD, (1 - level) * VDD]
+        level = 1 - level
+    corners_time.append(time[-1])
+    corners_value.append(level * VDD)
+    return np.interp(time, corners_time, corners_value)
+
+
+def retime_record(early_at=(None, 1700), slip_at=(None, 1710), early_start=1, slip_start=0,
+                  refd_lag=90, width=1600):
+    """Two REF cycles from 300 ps: REFP, REFD refd_lag ps later and width ps wide, and EARLY and
+    SLIP flipping at the given times (ps after each cycle's REFP edge, None for no change)."""
+    time = np.arange(0.0, 5600 * PS, 0.5 * PS)
+    edges = 300 * PS + REF * np.arange(2)
+    record = {"time": time,
+              "refp": logic_wave(time, edges, edges + REF / 2, VDD),
+              "refd": logic_wave(time, edges + refd_lag * PS, edges + (refd_lag + width) * PS, VDD)}
+    for name, moments, start in (("early", early_at, early_start), ("slip", slip_at, slip_start)):
+        changes = [edge + moment * PS for edge, moment in zip(edges, moments) if moment is not None]
+        record[name] = level_wave(time, start, changes)
+    return record
+
+
+def retime(record):
+    return ipd.retime_figures(record["time"], record["refp"], record["refd"], record["early"],
+                              record["slip"], VDD, REF)
+
+
+def test_retime_figures_of_a_clean_record():
+    figures = retime(retime_record())
+    assert figures["retime_early_code0"] == 1 and figures["retime_early_code31"] == 0
+    assert figures["retime_slip_aligned"] == 0 and figures["retime_slip_late"] == 1
+    assert figures["retime_early_settle_ps"] == pytest.approx(10.0, abs=0.01)
+    assert figures["retime_slip_settle_ps"] == pytest.approx(20.0, abs=0.01)
+    assert figures["retime_settle_min_ps"] == pytest.approx(10.0, abs=0.01)
+    assert figures["retime_ok"] == 1
+
+
+def test_retime_figures_time_a_change_in_each_cycle():
+    figures = retime(retime_record(early_at=(1750, 1700), early_start=0))
+    assert figures["retime_early_settle_ps"] == pytest.approx(60.0, abs=0.01)
+    assert figures["retime_settle_min_ps"] == pytest.approx(10.0, abs=0.01)
+    assert figures["retime_ok"] == 1
+
+
+@pytest.mark.parametrize("early_at, slip_at", [((None, 150), (None, 1710)),
+                                               ((None, 1700), (None, 140))])
+def test_retime_figures_catch_a_change_before_refd_falls(early_at, slip_at):
+    figures = retime(retime_record(early_at=early_at, slip_at=slip_at))
+    assert figures["retime_settle_min_ps"] < -1000
+    assert figures["retime_ok"] == 0
+
+
+def test_retime_figures_catch_a_change_too_late():
+    figures = retime(retime_record(early_start=0, early_at=(1690 + 900, 1700)))
+    assert figures["retime_early_settle_ps"] == pytest.approx(900.0, abs=0.01)
+    assert figures["retime_ok"] == 0
+
+
+def test_retime_figures_catch_an_inverted_early():
+    figures = retime(retime_record(early_start=0, early_at=(None, 1700)))
+    assert figures["retime_early_code0"] == 0 and figures["retime_early_code31"] == 1
+    assert figures["retime_ok"] == 0
+
+
+def test_retime_figures_catch_an_inverted_slip():
+    figures = retime(retime_record(slip_start=1))
+    assert figures["retime_slip_aligned"] == 1 and figures["retime_slip_late"] == 0
+    assert figures["retime_ok"] == 0
+
+
+def test_retime_figures_refuse_two_changes_in_a_cycle():
+    record = retime_record()
+    time = record["time"]
+    edge = 300 * PS + REF
+    record["early"] = logic_wave(time, [edge + 1900 * PS], [edge + 1700 * PS], VDD)
+    with pytest.raises(SimulationError, match="EARLY changes 2 times"):
+        retime(record)
+
+
+def test_retime_figures_refuse_an_output_that_never_changes():
+    record = retime_record()
+    record["slip"] = np.zeros(record["time"].size)
+    with pytest.raises(SimulationError, match="SLIP changes 0 times"):
+        retime(record)
+
+
+def test_retime_figures_refuse_a_missing_refd_pulse():
+    record = retime_record()
+    record["refd"] = np.where(record["time"] > 2000 * PS, 0.0, record["refd"])
+    with pytest.raises(SimulationError, match="REFD rises 1"):
+        retime(record)
+
+
+def test_retime_figures_refuse_a_garbled_output():
+    record = retime_record()
+    record["early"] = record["early"][:-5]
+    with pytest.raises(SimulationError, match="EARLY"):
+        retime(record)
+
+
+def test_retime_figures_refuse_an_undecided_level():
+    record = retime_record()
+    record["early"] = np.where(record["time"] > 5500 * PS, 0.4 * VDD, record["early"])
+    with pytest.raises(SimulationError, match="EARLY at the end"):
+        retime(record)
+
+
+def test_retime_check_reads_the_ports(monkeypatch):
+    record = retime_record()
+    vectors = {"time": record["time"], "v(refp)": record["refp"], "v(refd)": record["refd"],
+               "v(early)": record["early"], "v(slip)": record["slip"]}
+    runs = []
+
+    def simulate(deck, folder, name, **parameters):
+        runs.append((deck, parameters))
+        return vectors
+
+    monkeypatch.setattr(ipd, "simulate", simulate)
+    figures = ipd.retime_check("folder", VDD, {"divide": 15}, REF)
+    assert figures["retime_ok"] == 1
+    assert runs[0][0] == "ipd_retime.sp"
+    assert runs[0][1]["first"] == 0 and runs[0][1]["second"] == 31
+
+
+def test_retime_check_refuses_a_missing_port(monkeypatch):
+    record = retime_record()
+    vectors = {"time": record["time"], "v(refp)": record["refp"], "v(refd)": record["refd"],
+               "v(early)": record["early"]}
+    monkeypatch.setattr(ipd, "simulate", lambda *arguments, **parameters: vectors)
+    with pytest.raises(SimulationError, match="slip"):
+        ipd.retime_check("folder", VDD, {"divide": 15}, REF)
