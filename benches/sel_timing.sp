@@ -5,7 +5,8 @@ Select timing from eight ring phases
 
 .param freq=4.6875e9 period={1/freq} edge=20p
 .param nsel2=1 nsel1=1 nsel0=1 injen=1 stopped=0 stop_after=3
-.param skip_at=1 force_at=1 release_at=1 request_at=1 request_until=2
+.param skip_at=1 skip_off=2 skip_on2=3 skip_off2=4
+.param force_at=1 release_at=1 request_at=1 request_until=2
 .param cycles=40 step=1p maxstep=1p
 
 * supplies
@@ -58,8 +59,10 @@ Xnsel1 0 vdrive nsel1src nsel1 INVx2_ASAP7_75t_R
 Xnsel0 0 vdrive nsel0src nsel0 INVx2_ASAP7_75t_R
 Xinjenlevel 0 vdrive injensrc injenlevel INVx2_ASAP7_75t_R
 
-* SKIP rises at skip_at, FORCE is high from force_at to release_at
-Vskip skipsrc 0 PWL(0 {vdd} {skip_at} {vdd} {skip_at+edge} 0)
+* SKIP is high from skip_at to skip_off and from skip_on2 to skip_off2, FORCE from force_at to
+* release_at
+Vskip skipsrc 0 PWL(0 {vdd} {skip_at} {vdd} {skip_at+edge} 0 {skip_off} 0 {skip_off+edge} {vdd}
++ {skip_on2} {vdd} {skip_on2+edge} 0 {skip_off2} 0 {skip_off2+edge} {vdd})
 Vforce forcesrc 0 PWL(0 {vdd} {force_at} {vdd} {force_at+edge} 0 {release_at} 0 {release_at+edge} {vdd})
 Xskip 0 vdrive skipsrc skip INVx2_ASAP7_75t_R
 Xforce 0 vdrive forcesrc force INVx2_ASAP7_75t_R

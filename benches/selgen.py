@@ -33,6 +33,14 @@ ENABLE_CYCLES = 2
 CLEAR_DELAY_MIN = 1.5e-9
 CLEAR_RELEASE_MAX = 1.0e-9
 FULL_WIDTH = 0.4
+# SKIP launched after DIV, which stands for REFD since the loop holds the two together in lock.
+# Each run raises SKIP twice, SKIP_SPACING REF cycles apart, for SKIP_HELD REF cycles each time.
+# The spacing is odd, so the two rises meet opposite states of a skip phase that toggles freely.
+SKIP_FIRST_RUNS = {"skip_n8": ("n8_slow", (0.0, 800e-12)), "skip_n15": ("n15", (800e-12, 0.0))}
+SKIP_START = 1
+SKIP_SPACING = 3
+SKIP_HELD = 2
+LAUNCH_TOLERANCE = 60e-12
 LEAD = 20e-12
 OPEN_SETTLE = 100e-12
 # At a 2 ps step limit the n15 run's gate and flip-flop delays moved by under 0.2 ps against
@@ -102,6 +110,7 @@ def timing(vectors, period, vdd, divisor):
             "div_path": float(np.mean(delays)) * 1e12,
             "count_ok": bool(np.all(counts == divisor)),
             "counts": counts.tolist(),
+            "div_edges": divide.tolist(),
             "power": power / 1e3}
 
 
@@ -202,6 +211,129 @@ def skip_result(vectors, period, vdd):
     result["ok"] = (result["ok"] and result["before_every_cycle"]
                     and result["min_width"] >= FULL_WIDTH)
     return result
+
+
+def skip_schedule(div_edges, divisor, period, launches, edge=20e-12):
+    """Times at which the SKIP source starts to fall and rise (its inverter raises SKIP), one pair
+    per launch, from the DIV edges of the same deck without SKIP."""
+    divide = waveforms._edges("div_edges", div_edges, 1)
+    reference = divisor * period
+    schedule = []
+    for index, launch in enumerate(launches):
+        start = divide[0] + (SKIP_START + index * SKIP_SPACING) * reference + launch - edge / 2
+        schedule.append((start, start + SKIP_HELD * reference))
+    return schedule
+
+
+def first_skips(div_edges, sel_rises, skip_rises, skip_falls, period):
+    """Which armed cycles are dropped around each SKIP pulse.
+
+    A REF cycle counts as injected when a SEL rising edge falls in the ring period before its DIV
+    edge. For every pulse the cycle before SKIP rises must be injected, the cycles while it is
+    high must alternate starting with a skipped one, and the first cycle after it falls must be
+    injected.
+    """
+    divide = waveforms._edges("div_edges", div_edges, 2)
+    rises = waveforms._series("sel_rises", sel_rises, 0)
+    on = waveforms._edges("skip_rises", skip_rises, 1)
+    off = waveforms._edges("skip_falls", skip_falls, 1)
+    if on.size != off.size or np.any(off <= on) or np.any(on[1:] <= off[:-1]):
+        raise spice.SimulationError(f"{on.size} SKIP rises and {off.size} falls do not pair up")
+
+    def injected(edge):
+        return bool(np.any((rises > edge - period) & (rises <= edge)))
+
+    first, ok = [], []
+    for rise, fall in zip(on, off):
+        before = divide[divide <= rise]
+        during = divide[(divide > rise) & (divide <= fall)]
+        after = divide[divide > fall]
+        if before.size == 0 or during.size == 0 or after.size == 0:
+            raise spice.SimulationError(f"no DIV edge before, during or after the SKIP pulse at "
+                                        f"{rise * 1e9:.3f} ns")
+        pattern = [injected(edge) for edge in during]
+        first.append(not pattern[0])
+        ok.append(injected(before[-1]) and injected(after[0])
+                  and pattern == [index % 2 == 1 for index in range(len(during))])
+    return {"pulses": len(first), "first_skipped": [bool(value) for value in first],
+            "ok": bool(all(ok))}
+
+
+def next_margins(events, clock_edges):
+    """Time from each event to the first clock edge after it."""
+    events = waveforms._series("events", events)
+    clock = waveforms._edges("clock_edges", clock_edges, 1)
+    index = np.searchsorted(clock, events, "right")
+    if np.any(index >= clock.size):
+        raise spice.SimulationError("an event has no clock edge after it")
+    return clock[index] - events
+
+
+def skip_first_run(folder, corner_name, label, timed, launches, frequency, code):
+    """SKIP launched after DIV at each of the launches; which armed cycle it drops first."""
+    divisor = 8 + code
+    period = 1 / frequency
+    schedule = skip_schedule(timed["div_edges"], divisor, period, launches)
+    end = schedule[-1][1] + (1 + 1 / 4) * divisor * period
+    times = {"skip_at": schedule[0][0], "skip_off": schedule[0][1],
+             "skip_on2": schedule[1][0], "skip_off2": schedule[1][1]}
+    text, raw = spice.bench("sel_timing.sp", folder, label, freq=frequency,
+                            cycles=int(np.ceil(end / period)), maxstep=MAX_STEP,
+                            lines=[".save v(xselgen.arm) v(xselgen.skipheld)"],
+                            **{name: f"{value:g}" for name, value in times.items()},
+                            **code_bits(code))
+    vdd = spice.corner(corner_name)["vdd"]
+    try:
+        vectors = waveforms.require(spice.read_raw(raw), ["time", "v(sel)", "v(div)", "v(skip)"], label)
+        time = vectors["time"]
+        level = vdd / 2
+
+        def edges(name, edge):
+            found = waveforms.crossings(time, vectors[f"v({name})"], level, edge)
+            return found[found > SETTLE_CYCLES * period]
+
+        divide = edges("div", "rise")
+        skip_rises, skip_falls = edges("skip", "rise"), edges("skip", "fall")
+        result = first_skips(divide, edges("sel", "rise"), skip_rises, skip_falls, period)
+
+        # Time each SKIP edge from its DIV edge and to the arm edge that samples it
+        skip_edges = np.sort(np.concatenate([skip_rises, skip_falls]))
+        launched = waveforms.delays_after(skip_edges, divide)
+        targets = np.repeat(launches, 2)
+        if launched.size != targets.size or np.any(np.abs(launched - targets) > LAUNCH_TOLERANCE):
+            raise spice.SimulationError(f"SKIP launched {np.round(launched * 1e12, 1).tolist()} ps "
+                                        f"after DIV, not within {LAUNCH_TOLERANCE * 1e12:.0f} ps of "
+                                        f"{np.round(targets * 1e12).tolist()}")
+        waveforms.require(vectors, ["v(xselgen.arm)", "v(xselgen.skipheld)"], label)
+        arm_rises, arm_falls = edges("xselgen.arm", "rise"), edges("xselgen.arm", "fall")
+        held = np.sort(np.concatenate([edges("xselgen.skipheld", "rise"),
+                                       edges("xselgen.skipheld", "fall")]))
+        if held.size != skip_edges.size:
+            raise spice.SimulationError(f"the retimed SKIP changes {held.size} times for "
+                                        f"{skip_edges.size} SKIP edges")
+        result["launch_min"] = float(launched.min())
+        result["launch_max"] = float(launched.max())
+        result["arm_margin"] = float(next_margins(skip_edges, arm_rises).min())
+        result["release_margin"] = float(next_margins(held, arm_falls).min())
+    except waveforms.MeasureError as error:
+        raise spice.SimulationError(f"{label}: {error}") from error
+    progress(f"  {label}: SKIP launched {result['launch_min'] * 1e12:.0f} to "
+             f"{result['launch_max'] * 1e12:.0f} ps after DIV, first armed cycle skipped "
+             f"{result['first_skipped']}, pattern {result['ok']}, arm edge "
+             f"{result['arm_margin'] * 1e12:.0f} ps after SKIP, retimed SKIP "
+             f"{result['release_margin'] * 1e12:.0f} ps before ARM falls")
+    return result
+
+
+def skip_first_figures(results):
+    """The skip-first figures over every run: 1 only where each pulse drops its first cycle."""
+    waveforms.require(results, list(SKIP_FIRST_RUNS), "the skip-first runs")
+    entries = [results[label] for label in SKIP_FIRST_RUNS]
+    return {"skip_first_ok": float(all(entry["ok"] and all(entry["first_skipped"]) for entry in entries)),
+            "skip_launch_min_ps": min(entry["launch_min"] for entry in entries) * 1e12,
+            "skip_launch_max_ps": max(entry["launch_max"] for entry in entries) * 1e12,
+            "skip_arm_margin_ps": min(entry["arm_margin"] for entry in entries) * 1e12,
+            "skip_release_margin_ps": min(entry["release_margin"] for entry in entries) * 1e12}
 
 
 def force_open(time, force, sel, selb, vdd):
@@ -419,7 +551,8 @@ def measure(corner_name):
 
 
 def full(corner_name, workers=1):
-    """The timing runs with SKIP in the N = 8 run, FORCE on a stopped ring, two releases and INJ_EN."""
+    """The timing runs with SKIP in the N = 8 run, FORCE on a stopped ring, two releases and INJ_EN,
+    then SKIP launched 0 and 800 ps after DIV at N = 8 and 15."""
     folder = spice.prepare(spice.workdir("selgen-full", corner_name), corner_name)
     progress(f"selgen at {corner_name}: {', '.join(label for label, _, _ in RUNS)}, skip, "
              f"force_stopped, {', '.join(label for label, _ in RELEASES)}, enable in {folder}")
@@ -432,6 +565,13 @@ def full(corner_name, workers=1):
         figures = summary(results)
         figures.update(control_figures(results[SKIP_RUN]["skip"], stopped.result(),
                                        list(releases), figures["sel_gate_ps"], enable.result()))
+
+    # Launch SKIP on the DIV edges of the timing runs at the same N and frequency
+    settings = {label: (frequency, code) for label, frequency, code in RUNS}
+    skipped = {label: skip_first_run(folder, corner_name, label, results[source], launches,
+                                     *settings[source])
+               for label, (source, launches) in SKIP_FIRST_RUNS.items()}
+    figures.update(skip_first_figures(skipped))
     return {name: float(value) for name, value in figures.items()}
 
 

@@ -42,10 +42,10 @@ Narmslavekeepn1 armslavelow arm VSS VSS nmos_lvt nfin=1
 * skip phase, toggled as ARM falls
 * ARM falls one ring cycle after the armed flip-flop has sampled, so the phase is steady long
 * before the next mod pulse.
-* light clock load on ARM
-Narmbp armb arm VDD VDD pmos_lvt nfin=1
-* light clock load on ARM
-Narmbn armb arm VSS VSS nmos_lvt nfin=1
+* two fins, drives the eight clock gates of the skip phase and the skip request
+Narmbp armb arm VDD VDD pmos_lvt nfin=2
+* two fins, drives the eight clock gates of the skip phase and the skip request
+Narmbn armb arm VSS VSS nmos_lvt nfin=2
 * minimum transmission gate
 Nskipmastergaten skipmaster arm phaseb VSS nmos_lvt nfin=1
 * minimum transmission gate
@@ -68,9 +68,54 @@ Nskipslavekeepp1 skipslavehigh phase VDD VDD pmos_lvt nfin=1
 Nskipslavekeepp2 skipslave armb skipslavehigh VDD pmos_lvt nfin=1
 Nskipslavekeepn2 skipslave arm skipslavelow VSS nmos_lvt nfin=1
 Nskipslavekeepn1 skipslavelow phase VSS VSS nmos_lvt nfin=1
-* feeds the toggle
+* feed the toggle, held at the skip state while the retimed SKIP is low
+* The phase reads 1 after the first fall of ARM with the retimed SKIP low, so the first armed
+* cycle after SKIP rises is skipped whatever the cycles since power-up.
+* one fin, drives a transmission gate
 Nphasebp phaseb phase VDD VDD pmos_rvt nfin=1
-Nphasebn phaseb phase VSS VSS nmos_rvt nfin=1
+* one fin, drives a transmission gate
+Nphasebp2 phaseb skipheld VDD VDD pmos_rvt nfin=1
+* two fins, stacked pull-down as fast as one fin alone
+Nphasebn phaseb phase phasebmid VSS nmos_rvt nfin=2
+* two fins, stacked pull-down as fast as one fin alone
+Nphasebn2 phasebmid skipheld VSS VSS nmos_rvt nfin=2
+
+* skip request, retimed as ARM rises
+* SKIP comes from the REF domain up to 800 ps after REFD, while the phase toggles half a ring
+* period after the replaced edge. Only this copy, taken at the arm edge that also samples
+* INJ_EN, releases the phase, so SKIP never races the toggle.
+* minimum transmission gate
+Nskipreqmastergaten skipreqmaster armb SKIP VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nskipreqmastergatep skipreqmaster arm SKIP VDD pmos_lvt nfin=1
+* drives the slave gate and keeper
+Nskipreqmasterinvp skipreqmasterb skipreqmaster VDD VDD pmos_lvt nfin=1
+* drives the slave gate and keeper
+Nskipreqmasterinvn skipreqmasterb skipreqmaster VSS VSS nmos_lvt nfin=1
+* weak keeper
+Nskipreqmasterkeepp1 skipreqmasterhigh skipreqmasterb VDD VDD pmos_lvt nfin=1
+* weak keeper
+Nskipreqmasterkeepp2 skipreqmaster armb skipreqmasterhigh VDD pmos_lvt nfin=1
+* weak keeper
+Nskipreqmasterkeepn2 skipreqmaster arm skipreqmasterlow VSS nmos_lvt nfin=1
+* weak keeper
+Nskipreqmasterkeepn1 skipreqmasterlow skipreqmasterb VSS VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nskipreqslavegaten skipreqslave arm skipreqmasterb VSS nmos_lvt nfin=1
+* minimum transmission gate
+Nskipreqslavegatep skipreqslave armb skipreqmasterb VDD pmos_lvt nfin=1
+* one fin, drives the two phase gates
+Nskipreqslaveinvp skipheld skipreqslave VDD VDD pmos_lvt nfin=1
+* one fin, drives the two phase gates
+Nskipreqslaveinvn skipheld skipreqslave VSS VSS nmos_lvt nfin=1
+* weak keeper
+Nskipreqslavekeepp1 skipreqslavehigh skipheld VDD VDD pmos_lvt nfin=1
+* weak keeper
+Nskipreqslavekeepp2 skipreqslave arm skipreqslavehigh VDD pmos_lvt nfin=1
+* weak keeper
+Nskipreqslavekeepn2 skipreqslave armb skipreqslavelow VSS nmos_lvt nfin=1
+* weak keeper
+Nskipreqslavekeepn1 skipreqslavelow skipheld VSS VSS nmos_lvt nfin=1
 
 * allow, low on the skipped cycles
 Nallowp1 allow SKIP VDD VDD pmos_rvt nfin=1
@@ -386,6 +431,15 @@ Cskipslavehigh skipslavehigh VSS {cwire*wirescale}
 Cskipslavelow skipslavelow VSS {cwire*wirescale}
 Cphase phase VSS {cwire*wirescale}
 Cphaseb phaseb VSS {cwire*wirescale}
+Cphasebmid phasebmid VSS {cwire*wirescale}
+Cskipreqmaster skipreqmaster VSS {cwire*wirescale}
+Cskipreqmasterb skipreqmasterb VSS {cwire*wirescale}
+Cskipreqmasterhigh skipreqmasterhigh VSS {cwire*wirescale}
+Cskipreqmasterlow skipreqmasterlow VSS {cwire*wirescale}
+Cskipreqslave skipreqslave VSS {cwire*wirescale}
+Cskipreqslavehigh skipreqslavehigh VSS {cwire*wirescale}
+Cskipreqslavelow skipreqslavelow VSS {cwire*wirescale}
+Cskipheld skipheld VSS {cwire*wirescale}
 Callow allow VSS {cwire*wirescale}
 Callowmid allowmid VSS {cwire*wirescale}
 Cforcemaster forcemaster VSS {cwire*wirescale}

@@ -402,3 +402,134 @@ def test_clear_timing_bounds_a_clear_not_set_by_the_end():
 def test_clear_timing_refuses_a_record_ending_before_the_fall():
     with pytest.raises(SimulationError, match="ends before"):
         selgen.clear_timing(2 * NS, 6 * NS, [0.0], [2.3 * NS], 5 * NS)
+
+
+# SKIP launched after DIV
+
+def pulse_record(patterns, period=T, divisor=8, launch=5 * PS):
+    """DIV edges, SEL rises a quarter period ahead where injected, and one SKIP pulse for each
+    pattern (the cycles while SKIP is high), with an injected cycle before and after each."""
+    injected, on, off = [True], [], []
+    for pattern in patterns:
+        on.append(len(injected) - 1)
+        injected += [bool(value) for value in pattern]
+        off.append(len(injected) - 1)
+        injected.append(True)
+    divide = period * divisor * (1 + np.arange(len(injected)))
+    rises = divide[np.asarray(injected)] - period / 4
+    return divide, rises, divide[on] + launch, divide[off] + launch
+
+
+@pytest.mark.parametrize("patterns", [[[0, 1], [0, 1]], [[0, 1, 0], [0]]])
+def test_first_skips_of_a_clean_run(patterns):
+    divide, rises, on, off = pulse_record(patterns)
+    result = selgen.first_skips(divide, rises, on, off, T)
+    assert result == {"pulses": 2, "first_skipped": [True, True], "ok": True}
+
+
+@pytest.mark.parametrize("patterns, first", [([[1, 0], [0, 1]], [False, True]),
+                                             ([[0, 1], [1, 0]], [True, False])])
+def test_first_skips_catch_an_injected_first_cycle(patterns, first):
+    divide, rises, on, off = pulse_record(patterns)
+    result = selgen.first_skips(divide, rises, on, off, T)
+    assert result["first_skipped"] == first and not result["ok"]
+
+
+def test_first_skips_catch_a_repeated_skip():
+    divide, rises, on, off = pulse_record([[0, 0, 1], [0, 1]])
+    result = selgen.first_skips(divide, rises, on, off, T)
+    assert result["first_skipped"] == [True, True] and not result["ok"]
+
+
+def test_first_skips_catch_a_skip_after_the_fall():
+    divide, rises, on, off = pulse_record([[0, 1], [0, 1]])
+    later = divide[divide > off[0]][0]
+    result = selgen.first_skips(divide, rises[rises != later - T / 4], on, off, T)
+    assert not result["ok"]
+
+
+def test_first_skips_judge_the_cycle_by_its_own_div_edge():
+    divide, rises, on, off = pulse_record([[0, 1], [0, 1]])
+    on[1] -= 10 * PS
+    early = selgen.first_skips(divide, rises, on, off, T)
+    assert early["first_skipped"] == [True, False] and not early["ok"]
+
+
+@pytest.mark.parametrize("on, off", [([1.0], [0.5]), ([1.0, 2.0], [1.5]), ([1.0, 1.2], [1.5, 2.0])])
+def test_first_skips_refuse_unpaired_pulses(on, off):
+    divide, rises, _, _ = pulse_record([[0, 1]])
+    with pytest.raises(SimulationError, match="do not pair up"):
+        selgen.first_skips(divide, rises, np.array(on) * 1e-9, np.array(off) * 1e-9, T)
+
+
+def test_first_skips_refuse_a_pulse_past_the_last_div_edge():
+    divide, rises, on, off = pulse_record([[0, 1], [0, 1]])
+    with pytest.raises(SimulationError, match="no DIV edge"):
+        selgen.first_skips(divide[divide <= off[-1]], rises, on, off, T)
+
+
+def test_first_skips_refuse_a_garbled_div():
+    divide, rises, on, off = pulse_record([[0, 1]])
+    with pytest.raises(measure.MeasureError, match="div_edges"):
+        selgen.first_skips(divide[::-1], rises, on, off, T)
+
+
+def test_skip_schedule_places_each_launch_after_its_div_edge():
+    reference = 8 * T
+    schedule = selgen.skip_schedule([1e-9, 1e-9 + reference], 8, T, (0.0, 800 * PS), edge=20 * PS)
+    first = 1e-9 + selgen.SKIP_START * reference - 10 * PS
+    second = 1e-9 + (selgen.SKIP_START + selgen.SKIP_SPACING) * reference + 790 * PS
+    assert schedule[0] == pytest.approx((first, first + selgen.SKIP_HELD * reference), abs=1e-15)
+    assert schedule[1] == pytest.approx((second, second + selgen.SKIP_HELD * reference), abs=1e-15)
+
+
+def test_skip_schedule_spaces_the_pulses_by_an_odd_count():
+    assert selgen.SKIP_SPACING % 2 == 1 and selgen.SKIP_HELD < selgen.SKIP_SPACING
+
+
+def test_skip_schedule_refuses_no_div_edge():
+    with pytest.raises(measure.MeasureError, match="div_edges"):
+        selgen.skip_schedule([], 8, T, (0.0,))
+
+
+def test_next_margins_take_the_following_edge():
+    margins = selgen.next_margins([1.0, 2.5], [0.5, 1.2, 3.0, 4.0])
+    assert margins == pytest.approx([0.2, 0.5])
+
+
+def test_next_margins_refuse_an_event_after_the_last_edge():
+    with pytest.raises(SimulationError, match="no clock edge after"):
+        selgen.next_margins([1.0, 3.5], [0.5, 1.2, 3.0])
+
+
+def skip_entry(ok=True, first=(True, True), launch=(5e-12, 805e-12), arm=2.2e-9, release=1.9e-10):
+    return {"ok": ok, "first_skipped": list(first), "launch_min": launch[0], "launch_max": launch[1],
+            "arm_margin": arm, "release_margin": release}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_skip_first_figures_take_the_worst_run(swap):
+    entries = [skip_entry(arm=2.2e-9, release=3.8e-10, launch=(5e-12, 806e-12)),
+               skip_entry(arm=2.3e-9, release=1.9e-10, launch=(4e-12, 805e-12))]
+    if swap:
+        entries.reverse()
+    figures = selgen.skip_first_figures(dict(zip(selgen.SKIP_FIRST_RUNS, entries)))
+    assert figures["skip_first_ok"] == 1.0
+    assert figures["skip_arm_margin_ps"] == pytest.approx(2200.0)
+    assert figures["skip_release_margin_ps"] == pytest.approx(190.0)
+    assert figures["skip_launch_min_ps"] == pytest.approx(4.0)
+    assert figures["skip_launch_max_ps"] == pytest.approx(806.0)
+
+
+@pytest.mark.parametrize("bad", [skip_entry(ok=False), skip_entry(first=(True, False))])
+@pytest.mark.parametrize("swap", [False, True])
+def test_skip_first_figures_fail_on_one_run(bad, swap):
+    entries = [skip_entry(), bad]
+    if swap:
+        entries.reverse()
+    assert selgen.skip_first_figures(dict(zip(selgen.SKIP_FIRST_RUNS, entries)))["skip_first_ok"] == 0.0
+
+
+def test_skip_first_figures_refuse_a_missing_run():
+    with pytest.raises(measure.MeasureError, match="skip_n15"):
+        selgen.skip_first_figures({"skip_n8": skip_entry()})
