@@ -347,6 +347,20 @@ three corners, and benches/div_speed.sp still counts codes 0 and 7 right at 1.25
 ring fmax of Detector, mux and divider at the lock points in the datasheet. The ring's low crossing
 itself is unchanged.
 
+### Select generator: first skipped cycle set by the cycles since power-up
+
+The skip phase toggled on every fall of ARM and had no reset, so the first armed cycle after SKIP
+rose was skipped or injected depending on how many REF cycles had passed since power-up. The
+selgen bench's skip-first runs (`benches/selgen.py tt_25c full`, schematic), which raise SKIP
+twice an odd number of REF cycles apart, found the first cycle of the first pulse injected at
+N = 8 (2.5 GHz) and N = 15 (4.6875 GHz) on the circuit of 39c5e32. Releasing the phase with the
+REF-domain SKIP itself would race the toggle, which comes half a ring period after the replaced
+edge while SKIP may arrive up to 800 ps after REFD (DR-48, DR-67). SKIP is now retimed by a
+flip-flop on ARM's rising edge, the arm edge that also samples INJ_EN, and the toggle's input is
+a NAND of the phase and the retimed SKIP, so the phase sits at its skip state from the first fall
+of ARM with the retimed SKIP low. Every pulse now drops its first armed cycle at both launches
+and both N.
+
 ## Reference path
 
 ### Reference path: replica flip-flop with floating nodes
@@ -484,6 +498,15 @@ The first mux run in the ring with the real reference path stopped 0.15 ns after
 fall, and at N = 8 (band 11111, tt_25c) the mux output had not yet answered it, so the bench
 failed. REFP reaches the mux about 0.18 ns after the REF source there. The run now takes one REF
 pulse 0.1 ns after FORCE and lasts 0.8 ns after FORCE.
+
+### EARLY and SLIP read in the REF cycle of their decision
+
+EARLY resolved 60 to 150 ps after REFP and SLIP's DIV-side flip-flop could change anywhere in the
+REF cycle, while the logic is clocked by REFD about 90 ps after REFP, so a decision was read on
+the same REFD edge or the next one depending on the corner (DR-52, DR-67). In the ipd bench's
+retiming run (`benches/ipd.py tt_25c`, schematic) the circuit of 39c5e32 changed EARLY and SLIP
+1.55 to 1.60 ns before the REFD fall of their own REF cycle. Both are now taken by a flip-flop
+pair on REFD's falling edge, so the logic reads every decision exactly one REF edge late.
 
 ## Closed loop
 
