@@ -41,6 +41,9 @@ SKIP_START = 1
 SKIP_SPACING = 3
 SKIP_HELD = 2
 LAUNCH_TOLERANCE = 60e-12
+# The skip-first runs judge which cycles are dropped and margins of over 100 ps, so they take a
+# 4 ps step limit, which halves their CPU time against the timing runs' 2 ps.
+SKIP_MAX_STEP = "4p"
 LEAD = 20e-12
 OPEN_SETTLE = 100e-12
 # At a 2 ps step limit the n15 run's gate and flip-flop delays moved by under 0.2 ps against
@@ -278,7 +281,7 @@ def skip_first_run(folder, corner_name, label, timed, launches, frequency, code)
     times = {"skip_at": schedule[0][0], "skip_off": schedule[0][1],
              "skip_on2": schedule[1][0], "skip_off2": schedule[1][1]}
     text, raw = spice.bench("sel_timing.sp", folder, label, freq=frequency,
-                            cycles=int(np.ceil(end / period)), maxstep=MAX_STEP,
+                            cycles=int(np.ceil(end / period)), maxstep=SKIP_MAX_STEP,
                             lines=[".save v(xselgen.arm) v(xselgen.skipheld)"],
                             **{name: f"{value:g}" for name, value in times.items()},
                             **code_bits(code))
