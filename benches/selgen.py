@@ -42,7 +42,8 @@ SKIP_SPACING = 3
 SKIP_HELD = 2
 LAUNCH_TOLERANCE = 60e-12
 # The skip-first runs judge which cycles are dropped and margins of over 100 ps, so they take a
-# 4 ps step limit, which halves their CPU time against the timing runs' 2 ps.
+# 4 ps step limit, which halves their CPU time against the timing runs' 2 ps. A run that stops on
+# a time step too small (seen at ff_m40c, N = 8) is run once more at the 2 ps limit.
 SKIP_MAX_STEP = "4p"
 LEAD = 20e-12
 OPEN_SETTLE = 100e-12
@@ -280,11 +281,16 @@ def skip_first_run(folder, corner_name, label, timed, launches, frequency, code)
     end = schedule[-1][1] + (1 + 1 / 4) * divisor * period
     times = {"skip_at": schedule[0][0], "skip_off": schedule[0][1],
              "skip_on2": schedule[1][0], "skip_off2": schedule[1][1]}
-    text, raw = spice.bench("sel_timing.sp", folder, label, freq=frequency,
-                            cycles=int(np.ceil(end / period)), maxstep=SKIP_MAX_STEP,
-                            lines=[".save v(xselgen.arm) v(xselgen.skipheld)"],
-                            **{name: f"{value:g}" for name, value in times.items()},
-                            **code_bits(code))
+    settings = dict(freq=frequency, cycles=int(np.ceil(end / period)),
+                    lines=[".save v(xselgen.arm) v(xselgen.skipheld)"],
+                    **{name: f"{value:g}" for name, value in times.items()}, **code_bits(code))
+    try:
+        text, raw = spice.bench("sel_timing.sp", folder, label, maxstep=SKIP_MAX_STEP, **settings)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        progress(f"  {label}: time step too small at {SKIP_MAX_STEP}, rerun once at {MAX_STEP}")
+        text, raw = spice.bench("sel_timing.sp", folder, label, maxstep=MAX_STEP, **settings)
     vdd = spice.corner(corner_name)["vdd"]
     try:
         vectors = waveforms.require(spice.read_raw(raw), ["time", "v(sel)", "v(div)", "v(skip)"], label)

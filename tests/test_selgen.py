@@ -533,3 +533,31 @@ def test_skip_first_figures_fail_on_one_run(bad, swap):
 def test_skip_first_figures_refuse_a_missing_run():
     with pytest.raises(measure.MeasureError, match="skip_n15"):
         selgen.skip_first_figures({"skip_n8": skip_entry()})
+
+
+def skip_first_stub(monkeypatch, failures):
+    steps = []
+
+    def bench(deck, folder, name, maxstep, **parameters):
+        steps.append(maxstep)
+        if len(steps) <= failures:
+            raise SimulationError(f"{name}.sp: Timestep too small; time = 1.3e-09")
+        raise RuntimeError("stop after the step choice")
+
+    monkeypatch.setattr(selgen.spice, "bench", bench)
+    timed = {"div_edges": [1e-9, 1e-9 + 8 / 2.5e9]}
+    with pytest.raises((RuntimeError, SimulationError)) as caught:
+        selgen.skip_first_run("folder", "tt_25c", "skip_n8", timed, (0.0, 800 * PS), 2.5e9, 0)
+    return steps, caught.value
+
+
+def test_skip_first_run_reruns_once_at_the_finer_step(monkeypatch):
+    steps, error = skip_first_stub(monkeypatch, 1)
+    assert steps == [selgen.SKIP_MAX_STEP, selgen.MAX_STEP]
+    assert isinstance(error, RuntimeError)
+
+
+def test_skip_first_run_fails_when_the_rerun_stops_too(monkeypatch):
+    steps, error = skip_first_stub(monkeypatch, 2)
+    assert steps == [selgen.SKIP_MAX_STEP, selgen.MAX_STEP]
+    assert isinstance(error, SimulationError) and "Timestep too small" in str(error)
