@@ -358,8 +358,9 @@ REF-domain SKIP itself would race the toggle, which comes half a ring period aft
 edge while SKIP may arrive up to 800 ps after REFD (DR-48, DR-67). SKIP is now retimed by a
 flip-flop on ARM's rising edge, the arm edge that also samples INJ_EN, and the toggle's input is
 a NAND of the phase and the retimed SKIP, so the phase sits at its skip state from the first fall
-of ARM with the retimed SKIP low. Every pulse now drops its first armed cycle at both launches
-and both N.
+of ARM with the retimed SKIP low. On c703abb every pulse drops its first armed cycle at both
+launches and both N at tt_25c, ss_125c and ff_m40c, and the retimed SKIP settles 186 to 385 ps
+before the fall of ARM that toggles the phase.
 
 ## Reference path
 
@@ -506,7 +507,8 @@ REF cycle, while the logic is clocked by REFD about 90 ps after REFP, so a decis
 the same REFD edge or the next one depending on the corner (DR-52, DR-67). In the ipd bench's
 retiming run (`benches/ipd.py tt_25c`, schematic) the circuit of 39c5e32 changed EARLY and SLIP
 1.55 to 1.60 ns before the REFD fall of their own REF cycle. Both are now taken by a flip-flop
-pair on REFD's falling edge, so the logic reads every decision exactly one REF edge late.
+pair on REFD's falling edge, so the logic reads every decision exactly one REF edge late. On
+3319834 both settle 50.8, 70.7 and 37.3 ps after REFD falls at tt_25c, ss_125c and ff_m40c.
 
 ## Closed loop
 
