@@ -75,7 +75,6 @@ module mdll_ctrl (
 
   // ACQ and TRIM reuse a few phase codes
   localparam phase_t P_RUN    = P_SAR;
-  localparam phase_t P_EDGE   = P_NEAR;
   localparam phase_t P_SETTLE = P_SAR;
   localparam phase_t P_DECIDE = P_NEAR;
   localparam phase_t P_JUDGE  = P_ENTRY;
@@ -100,7 +99,15 @@ module mdll_ctrl (
 
   localparam int BIAS_CYCLES = 32;
   localparam int ACQ_TIMEOUT = 256;
-  localparam int EDGE_CYCLES = 64;
+  localparam int PIN_CYCLES = 32;
+
+  // TRIM decisions
+  // Each decision comes from one skipped edge in a frame of REF cycles, with the pump running on
+  // every cycle. The injected edges of the frame let the loop recover from the kick that the edge
+  // after the skip gives it, so the skipped edge shows nearly the whole offset of the trial code.
+  localparam logic [3:0] FRAME_CYCLES   = 4'd6;
+  localparam logic [5:0] STEP_DECISIONS = 6'd8;
+  localparam logic [5:0] LAST_DECISIONS = 6'd16;
 
   // Settling before a TRIM decision, by the size of the move
   // The first decision needs almost none, since the loop has settled at mid TRIM through the SDLY
@@ -298,13 +305,16 @@ module mdll_ctrl (
   logic [10:0] best_count;
   logic [10:0] low_count;
   logic [11:0] gain_delta;
-  logic        refining, at_lock, lock_pass, lock_up, retried, fell_back;
+  logic        refining, at_lock, lock_pass, lock_up, retried, fell_back, resuming, resume_trim;
+  logic signed [11:0] pin_last;
+  logic        pin_valid;
   logic [5:0]  trim_last;
   logic [3:0]  trim_step;
   logic        trim_first, trim_up, walking;
   logic [4:0]  settle_cycles;
   logic [5:0]  age;
-  logic [4:0]  votes;
+  logic [5:0]  votes;
+  logic [3:0]  frame;
 
   logic        meter_done;
   logic [10:0] meter_value;
@@ -318,15 +328,16 @@ module mdll_ctrl (
   logic [4:0]  gain_beaten;
   logic signed [5:0] gain_step, pdac_new;
   logic [3:0]  pdac_clamped;
-  logic [4:0]  early_votes;
+  logic [5:0]  early_votes;
   logic        sdly_keep, trim_early, last_trim_decision;
   logic [4:0]  band_edge;
-  logic signed [11:0] edge_error;
+  logic signed [11:0] pin_error;
+  logic        pinned;
 
   assign count_error  = distance(meter_value, target(7'd16, ratio));
   assign count_better = count_error < distance(best_count, target(7'd16, ratio));
-  assign early_votes  = votes + 5'(EARLY);
-  assign edge_error   = $signed({1'b0, meter_value}) - $signed({1'b0, target(7'(EDGE_CYCLES), ratio)});
+  assign early_votes  = votes + 6'(EARLY);
+  assign pin_error    = $signed({1'b0, meter_value}) - $signed({1'b0, target(7'(PIN_CYCLES), ratio)});
 
   always_comb begin
     gain_beaten = '0;
@@ -342,26 +353,44 @@ module mdll_ctrl (
   // Decide a search step on a majority of its decisions
   // SDLY keeps a bit while the sampler still fires ahead of the injected edge, and a TRIM trial
   // counts as early while the ring's own edge still comes ahead of the sampler.
-  assign sdly_keep = early_votes >= 5'd4;
+  assign sdly_keep = early_votes >= 6'd4;
 
-  // Walk steps take 8 decisions, the three halving steps 24
-  assign last_trim_decision = walking ? age == 6'd15 : age == 6'd47;
-  assign trim_early = walking ? early_votes < 5'd4 : early_votes < 5'd12;
+  // Every step takes 8 decisions, and the last 1-LSB step twice as many
+  logic [5:0] trim_decisions;
+  assign trim_decisions = (!walking && trim_step == 4'd1) ? LAST_DECISIONS : STEP_DECISIONS;
 
-  // A loop that times out with the ring two or more counts off target in 64 cycles has V_c pinned
-  // at a window end, because a loop that is not pinned holds the count to N a cycle. The sign of the
-  // error says which end, so the ring steps to the neighbouring band on that side.
-  assign band_edge = edge_error[11] ? band_code - 5'd1 : band_code + 5'd1;
+  // A step ends as soon as its majority is settled, which gives the same decision as the whole count
+  logic [5:0] trim_count, trim_late;
+  assign trim_count = age + 6'd1;
+  assign trim_late  = trim_count - 6'(early_votes);
+  assign last_trim_decision = frame == 4'd1 && (trim_count == 6'(trim_decisions)
+                                                || early_votes > (trim_decisions >> 1)
+                                                || trim_late > 6'(trim_decisions >> 1));
+
+  // A tie goes the way of the last decision, so that ties pull neither way
+  assign trim_early = early_votes < (trim_decisions >> 1) || (early_votes == (trim_decisions >> 1) && !EARLY);
+
+  // Find a pinned V_c from two 32-cycle counts in ACQ
+  // Two counts in a row three or more off target on the same side, and within two of each other,
+  // show a ring that no longer moves, so V_c sits at a window end. R1 lets the slipping phase move
+  // a pinned ring's count by one either way, and a loop pulling in changes its count by more. The
+  // sign says which end, and the ring steps to the neighbouring band on that side. A pinned loop
+  // also slips, so a run of clear cycles vetoes the step.
+  logic signed [11:0] pin_change;
+  assign pin_change = pin_error - pin_last;
+  assign pinned = pin_valid && clear_count < 7'd4
+                  && (pin_error >= 3 || pin_error <= -3) && pin_error[11] == pin_last[11]
+                  && (pin_last >= 3 || pin_last <= -3) && pin_change <= 2 && pin_change >= -2;
+  assign band_edge = pin_error[11] ? band_code - 5'd1 : band_code + 5'd1;
 
   // Watch SLIP during the searches
-  // Under SKIP the injected edge after each skipped one carries the trial's whole offset, so only
-  // the skipped edges (odd ages, as for EARLY) count, and the first two settling cycles after the
-  // last skip are passed over too.
-  logic slip_watched, search_slip, odd_age;
+  // The injected edge after each skipped one carries twice the trial's offset, so its SLIP is
+  // passed over, in a frame and in the first settling cycle after the last frame.
+  logic slip_watched, search_slip, after_skip;
 
-  assign odd_age      = age[0];
+  assign after_skip   = FRAME_CYCLES == 4'd2 ? frame == 4'd0 : frame == 4'd2;
   assign slip_watched = state == S_SDLY
-                        || (state == S_TRIM && (phase == P_SETTLE ? timer >= 9'd2 : odd_age));
+                        || (state == S_TRIM && (phase == P_SETTLE ? timer >= 9'd1 : !after_skip));
   assign search_slip = slip_watched && SLIP
                        && ones({slip_history, 1'b1}) >= 5'(slip_threshold);
 
@@ -370,6 +399,14 @@ module mdll_ctrl (
     phase <= p;
     mode  <= mode_of(s);
     timer <= '0;
+  endtask
+
+  task automatic stop_count();
+    CNT_EN <= 1'b0;
+    if (meter_state == M_RUN) begin
+      meter_state <= M_WAIT;
+      meter_timer <= 7'd2;
+    end
   endtask
 
   task automatic start_count(input logic [6:0] cycles);
@@ -392,12 +429,9 @@ module mdll_ctrl (
     retried    <= 1'b0;
     lock_pass  <= 1'b0;
     fell_back  <= 1'b0;
+    resuming   <= 1'b0;
     trim_code  <= 6'd32;
-    CNT_EN     <= 1'b0;
-    if (meter_state == M_RUN) begin
-      meter_state <= M_WAIT;
-      meter_timer <= 7'd2;
-    end
+    stop_count();
   endtask
 
   // The first pass and its refine count about the preset V_c, the pass after a band step about
@@ -412,6 +446,7 @@ module mdll_ctrl (
   task automatic start_acq(input logic from_preset);
     go(S_ACQ, P_PRE);
     clear_count <= '0;
+    pin_valid   <= 1'b0;
     if (!from_preset) mode.preset <= 1'b0;
   endtask
 
@@ -429,12 +464,16 @@ module mdll_ctrl (
   endtask
 
   // Fall back to acquisition from the present V_c, once
+  // The search then resumes from its last settled codes: SDLY at the bit it was deciding, TRIM
+  // walking again from the code before the trial that slipped.
   task automatic fall_back();
     if (fell_back) begin
       fail();
     end else begin
       fell_back    <= 1'b1;
-      trim_code    <= 6'd32;
+      resuming     <= 1'b1;
+      resume_trim  <= state == S_TRIM;
+      if (state == S_TRIM) trim_code <= trim_last;
       slip_history <= '0;
       start_acq(1'b0);
     end
@@ -473,6 +512,10 @@ module mdll_ctrl (
       lock_up       <= 1'b0;
       retried       <= 1'b0;
       fell_back     <= 1'b0;
+      resuming      <= 1'b0;
+      resume_trim   <= 1'b0;
+      pin_last      <= '0;
+      pin_valid     <= 1'b0;
       trim_last     <= '0;
       trim_step     <= '0;
       trim_first    <= 1'b0;
@@ -481,6 +524,7 @@ module mdll_ctrl (
       settle_cycles <= '0;
       age           <= '0;
       votes         <= '0;
+      frame         <= '0;
     end else begin
       timer <= timer + 9'd1;
 
@@ -586,11 +630,13 @@ module mdll_ctrl (
         // stands for half the usual swing.
         S_GAIN:
           case (phase)
-            P_PRE: begin
-              phase       <= P_DOWN;
-              mode.preset <= 1'b0;
-              mode.gcaldn <= !at_lock;
-            end
+            // Wait for the meter, which ACQ may have left counting
+            P_PRE:
+              if (meter_state == M_IDLE) begin
+                phase       <= P_DOWN;
+                mode.preset <= 1'b0;
+                mode.gcaldn <= !at_lock;
+              end
             P_DOWN: begin
               phase       <= P_LOW;
               mode.gcaldn <= 1'b0;
@@ -636,42 +682,47 @@ module mdll_ctrl (
         // Acquire as a PLL until SLIP stays clear
         S_ACQ:
           case (phase)
-            P_PRE: begin
-              phase       <= P_RUN;
-              timer       <= '0;
-              mode.preset <= 1'b0;
-              mode.cp     <= 1'b1;
-            end
-            P_RUN: begin
+            P_PRE:
+              if (meter_state == M_IDLE || meter_done) begin
+                phase       <= P_RUN;
+                timer       <= '0;
+                mode.preset <= 1'b0;
+                mode.cp     <= 1'b1;
+                start_count(7'(PIN_CYCLES));
+              end
+
+            // Step one band on a pinned V_c, once, unless the codes are the user's own
+            // The new band locks near a window end, where K_f is far from its value at the preset,
+            // so g is measured again about the lock point once ACQ has reached it. A loop that is
+            // not pinned but never clears SLIP fails at the timeout.
+            default: begin
               clear_count <= SLIP ? 7'd0 : clear_count + 7'd1;
               if (!SLIP && clear_count + 7'd1 >= lock_cycles) begin
                 lock_pass <= 1'b0;
+                stop_count();
                 if (lock_pass) start_gain(1'b0, 1'b1);
                 else if (ctrl_force_off) go(S_PLL, P_ENTRY);
                 else go(S_INJECT, P_ENTRY);
-              end else if (timer == 9'(ACQ_TIMEOUT - 1)) begin
-                phase <= P_EDGE;
-                start_count(7'(EDGE_CYCLES));
-              end
-            end
-
-            // Step one band, once, unless the codes are the user's own
-            // The new band locks near a window end, where K_f is far from its value at the preset,
-            // so g is measured again about the lock point once ACQ has reached it.
-            default:
-              if (meter_done) begin
-                if (!ctrl_manual && !retried && (edge_error >= 2 || edge_error <= -2)
-                    && !(band_code == 5'd0 && edge_error[11])
-                    && !(band_code == 5'd31 && !edge_error[11])) begin
+              end else if (meter_done && pinned) begin
+                if (!ctrl_manual && !retried && !(band_code == 5'd0 && pin_error[11])
+                    && !(band_code == 5'd31 && !pin_error[11])) begin
                   band_code <= band_edge;
                   retried   <= 1'b1;
                   lock_pass <= 1'b1;
-                  lock_up   <= edge_error[11];
+                  lock_up   <= pin_error[11];
                   start_acq(1'b1);
                 end else begin
                   fail();
                 end
+              end else if (timer == 9'(ACQ_TIMEOUT - 1)) begin
+                stop_count();
+                fail();
+              end else if (meter_done) begin
+                pin_last  <= pin_error;
+                pin_valid <= 1'b1;
+                start_count(7'(PIN_CYCLES));
               end
+            end
           endcase
 
         // Injection and R1 shorted from the same edge
@@ -679,6 +730,17 @@ module mdll_ctrl (
           if (timer == 9'd1) begin
             if (ctrl_manual) begin
               start_lock();
+            end else if (resuming && resume_trim) begin
+              resuming   <= 1'b0;
+              walking    <= 1'b1;
+              trim_first <= 1'b1;
+              start_trim_step(trim_code, SETTLE_WALK);
+            end else if (resuming) begin
+              resuming     <= 1'b0;
+              go(S_SDLY, P_ENTRY);
+              age          <= '0;
+              votes        <= '0;
+              slip_history <= '0;
             end else begin
               go(S_SDLY, P_ENTRY);
               sdly_code    <= 5'b10000;
@@ -718,7 +780,7 @@ module mdll_ctrl (
             end
           end
 
-        // Search TRIM on the skipped cycles with V_c held
+        // Search TRIM on skipped edges with the pump running
         // From mid it walks in 8-LSB steps until EARLY flips, then halves 4, 2, 1 inside the last
         // step, which keeps every trial within 8 LSB of a settled code. It ends on the last early
         // code, and a walk that reaches a rail without a flip fails.
@@ -732,13 +794,18 @@ module mdll_ctrl (
                   phase     <= P_DECIDE;
                   age       <= '0;
                   votes     <= '0;
+                  frame     <= '0;
                   mode.skip <= 1'b1;
-                  mode.cp   <= 1'b0;
                 end
+
+              // Pulse SKIP once a frame and take EARLY two edges later, when it shows the skipped edge
               default: begin
-                // Only odd ages carry a skipped cycle's decision
-                age <= age + 6'd1;
-                if (age[0]) votes <= early_votes;
+                frame     <= (frame == FRAME_CYCLES - 4'd1) ? 4'd0 : frame + 4'd1;
+                mode.skip <= frame == FRAME_CYCLES - 4'd1;
+                if (frame == 4'd1) begin
+                  age   <= age + 6'd1;
+                  votes <= early_votes;
+                end
                 if (last_trim_decision) begin
                   trim_first <= 1'b0;
                   if (walking && (trim_first || trim_early == trim_up)) begin
@@ -759,8 +826,11 @@ module mdll_ctrl (
                     start_lock();
                   end else begin
                     trim_step <= trim_step >> 1;
-                    start_trim_step(trim_early ? trim_code + 6'(trim_step >> 1) : trim_code - 6'(trim_step >> 1),
-                                    trim_step == 4'd4 ? SETTLE_HALF : SETTLE_LAST);
+                    start_trim_step(trim_early ? (trim_code > 6'd63 - 6'(trim_step >> 1) ? 6'd63
+                                                               : trim_code + 6'(trim_step >> 1))
+                                               : (trim_code < 6'(trim_step >> 1) ? 6'd0
+                                                                                : trim_code - 6'(trim_step >> 1)),
+                                    trim_step >= 4'd4 ? SETTLE_HALF : SETTLE_LAST);
                   end
                 end
               end

@@ -32,7 +32,6 @@ module mdll_plant (
   localparam real V_PRESET = 0.325;
   localparam real V_LOW = 0.20;
   localparam real V_HIGH = 0.45;
-  localparam real WINDOW_PS = 19.0;          // SLIP window W
   localparam real MUX_PS = 25.0;             // REF input of the mux to its output
   localparam real SAMPLER_BASE_PS = 5.8;     // sampler clock at SDLY = 0
   localparam real SDLY_LSB_PS = 1.2;
@@ -118,6 +117,7 @@ module mdll_plant (
   real    sampler_offset_ps = 3.0;
   real    sdly_noise_fs = 300.0;   // REF jitter on an injected decision
   real    trim_noise_fs = 2000.0;  // REF and free-running ring jitter on a skipped decision
+  real    acq_error_ps = 3.0;   // static DIV - REFD in ACQ from the pump's net charge
   logic   force_slip = 1'b0;
   logic   skip_phase_start = 1'b0;   // selgen's skip phase at power-up
   logic   skip_phase_held = 1'b1;    // skip phase held in reset while SKIP is low
@@ -147,9 +147,22 @@ module mdll_plant (
     sdly_noise_fs = 300.0;
     trim_noise_fs = 2000.0;
     force_slip = 1'b0;
+    acq_error_ps = 3.0;
     mux_mismatch_ps = 2.0 + 0.5 * (s % 3);
     sampler_offset_ps = 3.0 - 1.5 * (s % 4);
   endtask
+
+  // SLIP window W (ps) and VCTRL's fall a REF cycle with the pump in hold (V)
+  // W at tt is the checks bench's (ipd_slip_w_pos_ps) and at ff the design review's, both from CI
+  // runs of the schematic; the slow plant keeps the earlier 19 ps. The hold drift is the droop
+  // bench's fixed-VCTRL figure for the whole core at each corner.
+  function automatic real window_ps();
+    return (corner == SLOW) ? 19.0 : (corner == FAST) ? 13.3 : 17.47;
+  endfunction
+
+  function automatic real hold_drift();
+    return (corner == SLOW) ? 0.18e-3 : (corner == FAST) ? 0.34e-3 : 0.22e-3;
+  endfunction
 
   // Start from a latched ring with no bias
   task automatic power_up();
@@ -315,7 +328,7 @@ module mdll_plant (
     residual_ps = mux_mismatch_ps + ring_free;
 
     // Detectors
-    slip_next = running && (error > WINDOW_PS || error < -WINDOW_PS);
+    slip_next = running && (error > window_ps() || error < -window_ps());
     sampler = SAMPLER_BASE_PS + SDLY_LSB_PS * SDLY + sampler_offset_ps;
     if (injected) begin
       output_ps = MUX_PS;
@@ -333,13 +346,16 @@ module mdll_plant (
     end else if (GCALDN || GCALUP) begin
       v_c = v_c + (GCALUP ? 1.0 : -1.0) * GCAL_RATIO * i_cp * T_REF * 1.0e-12 / c_t;
     end else if (CP_EN && running) begin
+      // The pump's net charge in ACQ balances I_acq at a static error
       if (ACQ) begin
-        v_c = v_c + ACQ_RATIO * i_cp * error * 1.0e-12 / c_t;
-        ring_free = ring_free - kf * ACQ_RATIO * i_cp * R1 * passive_scale() * error;
+        v_c = v_c + ACQ_RATIO * i_cp * (error - acq_error_ps) * 1.0e-12 / c_t;
+        ring_free = ring_free - kf * ACQ_RATIO * i_cp * R1 * passive_scale() * (error - acq_error_ps);
       end else begin
         v_c = v_c + i_cp * error * 1.0e-12 / c_t;
       end
     end
+    // Leak with the pump in hold
+    if (!PRESET && !CP_EN) v_c = v_c - hold_drift();
     v_c = clamp(v_c, 0.05, 0.65);
     phase_ps = (injected || (FORCE && bias_ok)) ? 0.0 : clamp(ring_free, -0.95 * T_REF, 0.95 * T_REF);
 

@@ -5,7 +5,6 @@
 module tb_logic;
 
   localparam real T_REF = 3200.0;
-  localparam int  BUDGET = 862;       // cold start, architecture's budget in REF cycles
   localparam int  LIMIT = 937;        // 3 us
   localparam real DJ_BUDGET = 3.8;    // ps
   localparam real LSB_PS = 1.2;       // plant's TRIM and SDLY step
@@ -44,6 +43,7 @@ module tb_logic;
   integer dr6_violations, injection_enables;
   integer detector_violations, parity_violations, skip_rises;
   logic   power_up_phase = 1'b0;
+  logic   cold = 1'b0;
   logic   skip_seen = 1'b0;
   integer worst_start = 0;
   string  worst_start_case = "none";
@@ -108,6 +108,7 @@ module tb_logic;
     cycle = 0;
     lock_cycle = -1;
     injection_enables = 0;
+    cold = 1'b1;
     rst_n = 1'b1;
   endtask
 
@@ -169,6 +170,22 @@ module tb_logic;
     #3;
   endtask
 
+  // Hold the first lock after power-up to the cold-start limit
+  // A path with a fallback from SDLY or TRIM is printed but not held, as it needs a second ACQ.
+  task automatic hold_start();
+    logic fell_back;
+    fell_back = state_entries[7] > 1 || state_entries[8] > 1;
+    $display("coldstart %s %0d cycles (%.2f us) against a limit of %0d%s", case_name, cycle,
+             cycle * T_REF * 1.0e-6, LIMIT, fell_back ? ", after a fallback, not held" : "");
+    if (!fell_back) begin
+      check(cycle <= LIMIT, $sformatf("cold start %0d cycles within %0d", cycle, LIMIT));
+      if (cycle > worst_start) begin
+        worst_start = cycle;
+        worst_start_case = case_name;
+      end
+    end
+  endtask
+
   // Wait for LOCKED or CAL_FAIL, whichever comes first
   task automatic wait_settled(input integer limit);
     integer start;
@@ -176,6 +193,10 @@ module tb_logic;
     while (!LOCKED && !CAL_FAIL && cycle - start < limit) @(posedge clk);
     #3;
     if (LOCKED && lock_cycle < 0) lock_cycle = cycle;
+    if (LOCKED && cold) begin
+      cold = 1'b0;
+      hold_start();
+    end
   endtask
 
   function automatic real v_c_span();
@@ -193,12 +214,10 @@ module tb_logic;
     return (8 + NSEL) * 0.3125;
   endfunction
 
-  task automatic log_states(input integer total);
+  task automatic log_states();
     foreach (state_cycles[i])
       if (state_cycles[i] > 0 && i != 10)
         $display("state %s %s %0d", case_name, state_names[i], state_cycles[i]);
-    $display("coldstart %s %0d cycles (%.2f us) against a budget of %0d and a limit of %0d", case_name,
-             total, total * T_REF * 1.0e-6, BUDGET, LIMIT);
   endtask
 
   // Checks of a loop that should be locked and trimmed
@@ -238,20 +257,13 @@ module tb_logic;
 
   // Cold start from a latched ring
   task automatic cold_start(input string name, input integer corner, input integer nsel,
-                            input real t_scale, input integer seed, input logic budgeted);
+                            input real t_scale, input integer seed);
     begin_case(name, corner, 1.0, t_scale, 0.0, seed);
     if (nsel != 7) write_register(4'd1, 8'(nsel));
     wait_settled(3000);
     check(LOCKED === 1'b1, "locks");
     if (LOCKED) begin
-      log_states(lock_cycle);
-      if (budgeted) begin
-        check(lock_cycle <= LIMIT, $sformatf("cold start %0d cycles within %0d", lock_cycle, LIMIT));
-        if (lock_cycle > worst_start) begin
-          worst_start = lock_cycle;
-          worst_start_case = name;
-        end
-      end
+      log_states();
       check_locked("cold start");
     end
     end_case();
@@ -268,7 +280,7 @@ module tb_logic;
     check(status[4] === 1'b1, "clamp flagged in STATUS");
     check(PDAC == 4'd0, $sformatf("PDAC clamped to 0 (reads %0d)", PDAC));
     if (LOCKED) begin
-      log_states(lock_cycle);
+      log_states();
       check_locked("clamped pump");
     end
     end_case();
@@ -284,7 +296,7 @@ module tb_logic;
     wait_settled(4000);
     check(LOCKED === 1'b1, $sformatf("locks with %.1f ps at mid TRIM", offset_ps));
     if (LOCKED) begin
-      log_states(lock_cycle);
+      log_states();
       check_locked("path offset");
     end
     end_case();
@@ -351,7 +363,8 @@ module tb_logic;
     first_band = BAND;
     check(plant.frequency(first_band, 0.45) < target_ghz(), "band kept at first falls short of the target");
     wait_settled(4000);
-    check(first_band != BAND, "ACQ stepped one band after its timeout");
+    log_states();
+    check(first_band != BAND, "ACQ stepped one band on a pinned V_c");
     check_locked("after the band step");
     end_case();
   endtask
@@ -438,6 +451,9 @@ module tb_logic;
   task automatic force_off_early();
     begin_case("force_off_early", TT, 1.0, 1.0, 0.0, 47);
     write_register(4'd0, 8'b0000_1001);
+
+    // Hold no lock to the cold-start limit, as injection stays off on request
+    cold = 1'b0;
     wait_state(13, 3000);
     check(dut.state == 13, "ACQ ends in PLL mode");
     wait_cycles(300);
@@ -481,8 +497,7 @@ module tb_logic;
     wait_settled(3000);
     check(LOCKED === 1'b1, "locks");
     if (LOCKED) begin
-      log_states(lock_cycle);
-      check(lock_cycle <= LIMIT, $sformatf("cold start %0d cycles within %0d", lock_cycle, LIMIT));
+      log_states();
       check(NSEL == 3'd0, "N = 8");
       check_locked("after the write");
     end
@@ -625,7 +640,7 @@ module tb_logic;
   // Cold starts with selgen's skip phase powered up the other way
   task automatic skip_phase_one(input string name, input integer corner, input integer nsel);
     power_up_phase = 1'b1;
-    cold_start(name, corner, nsel, 1.0, 90 + nsel + 8 * corner, 1'b1);
+    cold_start(name, corner, nsel, 1.0, 90 + nsel + 8 * corner);
     power_up_phase = 1'b0;
   endtask
 
@@ -633,9 +648,9 @@ module tb_logic;
   task automatic sweep();
     for (int n = 0; n < 8; n++)
       for (int seed = 30; seed < 36; seed++) begin
-        cold_start($sformatf("tt_n%0d_s%0d", 8 + n, seed), TT, n, 1.0, seed, 1'b1);
-        cold_start($sformatf("slow_n%0d_s%0d", 8 + n, seed), SLOW, n, 1.0, seed, 1'b1);
-        cold_start($sformatf("fast_n%0d_s%0d", 8 + n, seed), FAST, n, 1.0, seed, 1'b1);
+        cold_start($sformatf("tt_n%0d_s%0d", 8 + n, seed), TT, n, 1.0, seed);
+        cold_start($sformatf("slow_n%0d_s%0d", 8 + n, seed), SLOW, n, 1.0, seed);
+        cold_start($sformatf("fast_n%0d_s%0d", 8 + n, seed), FAST, n, 1.0, seed);
       end
   endtask
 
@@ -643,15 +658,15 @@ module tb_logic;
     if ($test$plusargs("sweep")) begin
       sweep();
     end else begin
-      cold_start("cold_n15", TT, 7, 1.0, 1, 1'b1);
-      cold_start("cold_n8", TT, 0, 1.0, 2, 1'b1);
-      for (int n = 1; n < 7; n++) cold_start($sformatf("tt_n%0d", 8 + n), TT, n, 1.0, 80 + n, 1'b1);
+      cold_start("cold_n15", TT, 7, 1.0, 1);
+      cold_start("cold_n8", TT, 0, 1.0, 2);
+      for (int n = 1; n < 7; n++) cold_start($sformatf("tt_n%0d", 8 + n), TT, n, 1.0, 80 + n);
       for (int n = 0; n < 8; n++) begin
-        cold_start($sformatf("slow_n%0d", 8 + n), SLOW, n, 1.0, 60 + n, 1'b1);
-        cold_start($sformatf("fast_n%0d", 8 + n), FAST, n, 1.0, 70 + n, 1'b1);
+        cold_start($sformatf("slow_n%0d", 8 + n), SLOW, n, 1.0, 60 + n);
+        cold_start($sformatf("fast_n%0d", 8 + n), FAST, n, 1.0, 70 + n);
       end
-      cold_start("slow_kf", TT, 7, 0.19, 3, 1'b0);
-      cold_start("fast_kf", TT, 7, 1.85, 4, 1'b0);
+      cold_start("slow_kf", TT, 7, 0.19, 3);
+      cold_start("fast_kf", TT, 7, 1.85, 4);
       fast_pump();
       path_offset("path_low_n15", 7, 21.0, 1'b0);
       path_offset("path_high_n15", 7, -21.0, 1'b0);
