@@ -23,11 +23,11 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 4.0 [all_outputs]
 
 # Sampler decisions
-# EARLY and SLIP come from ipd flip-flops clocked by REFP and REFD, which lead clk by at most
-# the REFD path and the clock buffer, taken as 100 ps. A sampler near its split resolves slowly,
-# so a quarter of the period is allowed for the decision.
-set_input_delay -clock clk -max [expr {0.25 * $period}] [get_ports {EARLY SLIP}]
-set_input_delay -clock clk -min -100.0 [get_ports {EARLY SLIP}]
+# The ipd retimes EARLY and SLIP on REFD's falling edge, which leads clk's by at most the clock
+# buffer, taken as 100 ps. A tenth of the period covers the retiming flop and its wire, and the
+# slow resolution of a sampler near its split stays inside the ipd.
+set_input_delay -clock clk -clock_fall -max [expr {0.10 * $period}] [get_ports {EARLY SLIP}]
+set_input_delay -clock clk -clock_fall -min -100.0 [get_ports {EARLY SLIP}]
 
 # DIV follows the replaced ring edge, which the loop holds on REFD within the trim range
 set_input_delay -clock clk -max [expr {0.25 * $period}] [get_ports DIV]
