@@ -19,7 +19,8 @@ CASES = (["cold_n15", "cold_n8"] + [f"tt_n{n}" for n in range(9, 15)]
          + [f"{plant}_n{n}" for n in range(8, 16) for plant in ["slow", "fast"]]
          + ["slow_kf", "fast_kf", "ff_pump", "path_low_n15", "path_high_n15", "trim_low_n8", "trim_high_n8",
             "trim_low_n15", "trim_high_n15", "dj_sweep", "dj_noise", "between_bands", "out_of_range",
-            "out_of_range_acq", "slip_in_trim", "detector_sense"]
+            "out_of_range_acq", "slip_in_trim", "fallback_resume", "acq_error_fast_n15", "acq_50ps_fast_n15",
+            "detector_sense"]
          + [f"phase1_{plant}_n{n}" for plant in ["tt", "slow", "fast"] for n in [15, 8]]
          + ["phase_jump", "inj_force_off", "force_off_early", "ndiv_write",
             "ndiv_in_force", "manual", "manual_kept", "registers"])
@@ -28,6 +29,8 @@ CASES = (["cold_n15", "cold_n8"] + [f"tt_n{n}" for n in range(9, 15)]
 LISTED_MISSES = {
     "trim_low_n15": "a path offset of 33 ps at mid TRIM puts the edge after the first skip past SEL's T/4",
     "trim_high_n15": "a path offset of -36 ps at mid TRIM puts the edge after the first skip past SEL's T/4",
+    "acq_50ps_fast_n15": "the pump's net charge in ACQ gives +50 ps of static error at the fast plant, beyond "
+                         "W (13.3 ps), so SLIP never clears and ACQ times out to CAL_FAIL; the pump must bound it",
 }
 
 # Warnings that are read and accepted, by tool, code and a piece of the message

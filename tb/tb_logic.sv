@@ -383,6 +383,53 @@ module tb_logic;
     end_case();
   endtask
 
+  // Static ACQ error from the pump's net charge at the fast plant, N = 15
+  task automatic acq_error(input string name, input real error_ps, input logic miss);
+    begin_case(name, FAST, 1.0, 1.0, 0.0, 67);
+    listed_miss = miss;
+    plant.acq_error_ps = error_ps;
+    wait_settled(3000);
+    check(LOCKED === 1'b1, $sformatf("locks with %.1f ps of ACQ error", error_ps));
+    if (LOCKED) begin
+      log_states();
+      check_locked("ACQ error");
+    end else begin
+      wait_cycles(100);
+      check(INJ_EN === 1'b0 && v_c_span() < 1.0e-4, "parked without injection after CAL_FAIL");
+    end
+    end_case();
+  endtask
+
+  // One fallback from TRIM, which resumes at the last settled code
+  // A 21 ps path offset walks TRIM down from 32 through 24 and 16. SLIP held for a few cycles of
+  // the trial at 16 sends the loop back to ACQ, and TRIM must return at 24 without a new SDLY search.
+  task automatic fallback_resume();
+    integer start;
+    logic [5:0] resumed;
+    begin_case("fallback_resume", TT, 1.0, 1.0, 0.0, 71);
+    plant.path_offset_ps = 21.0;
+    wait_state(8, 2000);
+    start = cycle;
+    while (TRIM != 6'd16 && cycle - start < 1000) @(posedge clk);
+    repeat (8) @(posedge clk);
+    #3;
+    plant.force_slip = 1'b1;
+    wait_state(5, 40);
+    plant.force_slip = 1'b0;
+    check(dut.state == 5, "SLIP in TRIM falls back to ACQ");
+    wait_state(8, 1000);
+    resumed = TRIM;
+    check(resumed == 6'd24, $sformatf("TRIM resumes at 24, the last settled code (%0d)", resumed));
+    check(state_entries[7] == 1, $sformatf("no second SDLY search (%0d entries)", state_entries[7]));
+    wait_settled(2000);
+    check(LOCKED === 1'b1, "locks after the fallback");
+    if (LOCKED) begin
+      log_states();
+      check_locked("after the fallback");
+    end
+    end_case();
+  endtask
+
   // SLIP held through every TRIM visit
   task automatic slip_in_trim();
     integer start;
@@ -682,6 +729,11 @@ module tb_logic;
       out_of_range("out_of_range", 4.6875 / (plant.table_high(0) * 1.1), 0.0);
       out_of_range("out_of_range_acq", 4.6875 / (plant.table_preset(0) * 1.06), 0.12);
       slip_in_trim();
+      fallback_resume();
+      acq_error("acq_error_fast_n15", 10.0, 1'b0);
+      // The pump's net charge in ACQ at the review's +50 ps puts DIV - REFD beyond W for good, so
+      // ACQ never ends on a clear SLIP and times out to CAL_FAIL.
+      acq_error("acq_50ps_fast_n15", 50.0, 1'b1);
       detector_sense();
       skip_phase_one("phase1_tt_n15", TT, 7);
       skip_phase_one("phase1_tt_n8", TT, 0);
