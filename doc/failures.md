@@ -907,6 +907,41 @@ the refine ran after ACQ on 64-cycle counts. The refine now runs before ACQ on 3
 8 SDLY decisions a step and a lock count of 16. The worst cold start over N = 8 to 15 and the three
 plants is 694 REF cycles (2.22 µs).
 
+### Logic: CAL_FAIL with the pump in hold during TRIM
+
+With the measured hold drift in the plant (VCTRL falls 0.22, 0.18 and 0.34 mV a REF cycle at the
+tt, slow and fast plants), the logic of 6d77a4c, which held the pump while each TRIM step took its
+decisions, ended in CAL_FAIL at N = 15 around all three plants (logic bench of 4cc5e34 run on the
+RTL of 6d77a4c, 130 failed checks), as DR-49 predicted. TRIM now decides with the pump running on
+every cycle.
+
+### Logic: TRIM biased by a running pump under SKIP
+
+With the pump running and SKIP held high, the loop re-centres on each pair of skipped and injected
+edges, so a skipped edge shows about two thirds of the trial's offset, and the split that TRIM
+finds moves by half the mux's FB-to-REF mismatch. Around a copy of the plant with a mismatch of 7
+to 11 ps (the blocks bench of the current design reads 6.5 ps at N = 15 and 10.9 ps at N = 8 at
+tt_25c), the noise-free DJ sweep gave a mean of −4.26 ps and a worst of 6.10 ps. Each decision now
+comes from one skipped edge in a frame of 6 REF cycles. A one-cycle SKIP pulse gives exactly one
+skipped edge, since selgen holds its skip phase in reset while SKIP is low, and the five injected
+cycles let the loop recover from the kick of the edge after the skip. With frames of 4 cycles the
+same copy still gave a mean of −1.67 ps. With frames of 6 and a fixed mismatch of 6.5 or 10.9 ps,
+the sweep gives a mean of 0.02 or 0.24 ps and a worst of 0.80 or 0.70 ps (RTL of f005274).
+
+Decision noise spreads the trimmed DJ more than it did with the held pump: over 200 seeded points
+of the noisy sweep the spread is about 0.95 ps rms and 9 points lie beyond 2.0 ps, against
+0.74 ps and 1 point with the held pump and 24 decisions a halving step. More decisions a step
+(up to 8, 16 and 32 on the three halving steps) did not bring it below 0.85 ps and cost up to 190
+cycles, so every step takes 8 decisions and the last step 16, and a step ends as soon as its
+majority is settled.
+
+### Logic: band step past the cold-start limit
+
+After the ACQ timeout of 256 cycles and a 64-cycle count, the band step put the between-bands case
+at 1,069 REF cycles against the 937 of the limit (DR-51). A pinned V_c is now found from two
+32-cycle counts in ACQ, three or more off target on the same side and within two of each other,
+and the case takes 914 cycles.
+
 ### Noise budget at the calibrated point: the edge deck's noise runs
 
 The new deck that holds the reference path and the mux at bias points of the injected edge
