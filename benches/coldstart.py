@@ -522,18 +522,25 @@ def measure(corner_name, model, folder, log=report, budget=BUDGET_CYCLES):
 
 
 def figures_of(results):
-    """Figures of the runs by N, with coldstart_us the slowest; a run that did not lock fails."""
+    """Figures of the runs by N, with coldstart_us the slowest.
+
+    A run that ends in CAL_FAIL is a result, so it gives its cycles and coldstart_nN_locked = 0,
+    and coldstart_us is then left out, which fails the cold-start row.
+    """
     if not results:
         raise ColdStartError("no cold start was run")
     figures = {}
     for n, found in sorted(results.items()):
+        figures[f"coldstart_n{n}_locked"] = float(found["ending"] == "LOCKED")
         if found["ending"] != "LOCKED":
-            raise ColdStartError(f"N = {n} ended in {found['ending']} after {found['cycles']:.0f} REF cycles")
+            figures[f"coldstart_n{n}_cycles"] = found["cycles"]
+            continue
         figures[f"coldstart_n{n}_us"] = found["time"] * 1e6
         figures[f"coldstart_n{n}_cycles"] = found["cycles"]
         for field, value in found["codes"].items():
             figures[f"coldstart_n{n}_{field}"] = float(value)
-    figures["coldstart_us"] = max(found["time"] for found in results.values()) * 1e6
+    if all(found["ending"] == "LOCKED" for found in results.values()):
+        figures["coldstart_us"] = max(found["time"] for found in results.values()) * 1e6
     return figures
 
 

@@ -18,11 +18,12 @@ import spice  # noqa: E402
 # (cp with its two net-charge runs at lock from 8c4c389, selgen's timing runs from bc8e2dc)
 # The pool starts them longest first, so the short ones fill in at the end. The ring and divider
 # benches run two decks at a time of their own.
-MODEL_MINUTES = {"ring": 6, "cp": 5, "selgen": 3, "divider": 2, "refpath": 1, "pfd": 1}
+# The detector gives the cold start EARLY's split and SLIP's window (ipd from bba0585).
+MODEL_MINUTES = {"ring": 6, "ipd": 6, "cp": 5, "selgen": 3, "divider": 2, "refpath": 1, "pfd": 1}
 
-# The supply and noise figures need the same blocks and the model's calibration, with the ring's
-# held droop on top (about 17 minutes, ff4b40f)
-BLOCK_MINUTES = MODEL_MINUTES | {"ring": 17}
+# The supply and noise figures need the model's calibration, with the ring's held droop on top
+# (about 17 minutes, ff4b40f), and no detector
+BLOCK_MINUTES = {"ring": 17, "cp": 5, "selgen": 3, "divider": 2, "refpath": 1, "pfd": 1}
 
 # The detector, start-up, prescaler and select control runs give no figure that the model reads,
 # so they run in a bench of their own. Minutes as above (prescale from 7f83341, ipd from bba0585,
@@ -124,11 +125,28 @@ def model(corner, printed):
             found = importlib.import_module("behavioural").measure(
                 corner, collected, log=lambda text: print(text, file=sys.stderr, flush=True), ripple=False)
             print(f"# model done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+            started = time.time()
+            print(f"# cold start at {corner}", file=sys.stderr, flush=True)
+            cold = cold_start(corner, collected)
+            print(f"# cold start done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
         show(collected, printed)
         show(found, printed)
+        show(cold, printed)
     finally:
         print(f"# model bench ended after {time.time() - began:.0f} s", file=sys.stderr, flush=True)
         cpu_report(corner, spice.RUNS, spice.rundir(corner) / "cpu.csv")
+
+
+def cold_start(corner, figures):
+    """The co-simulated cold start on the model bench's figures."""
+    behavioural = importlib.import_module("behavioural")
+    coldstart = importlib.import_module("coldstart")
+    log = lambda text: print(text, file=sys.stderr, flush=True)  # noqa: E731
+    _, model, folder = behavioural.prepare(corner, figures, spice.workdir("coldstart", corner), log)
+    try:
+        return coldstart.measure(corner, coldstart.with_settings(model, figures), folder)
+    except coldstart.ColdStartError as error:
+        raise spice.SimulationError(f"cold start: {error}") from None
 
 
 def blocks(corner, printed):

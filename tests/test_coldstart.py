@@ -250,8 +250,8 @@ def test_outcome_reports_cal_fail():
     vectors, release, when = state_vectors([(1, 32), (2, 17), (3, 60), (12, 3)], ending="calfail", extra=0.6 * TREF)
     found = coldstart.outcome(vectors, release, when + 10 * TREF, {"vdd": VDD, "fref": FREF})
     assert found["ending"] == "CAL_FAIL" and found["runs"][-1] == ("FAIL", 3)
-    with pytest.raises(coldstart.ColdStartError, match="CAL_FAIL"):
-        coldstart.figures_of({8: found})
+    figures = coldstart.figures_of({8: found})
+    assert figures["coldstart_n8_locked"] == 0 and "coldstart_us" not in figures
 
 
 def test_outcome_fails_a_run_that_never_locks():
@@ -276,6 +276,7 @@ def test_figures_take_the_slower_divide(order):
                    "codes": {"band": 1, "pdac": 2, "sdly": 3, "trim": 4}} for n, time in times.items()}
     figures = coldstart.figures_of(results)
     assert figures["coldstart_us"] == pytest.approx(2.4)
+    assert figures["coldstart_n8_locked"] == figures["coldstart_n15_locked"] == 1
     assert figures[f"coldstart_n{order[1]}_us"] == pytest.approx(2.4)
 
 
@@ -296,8 +297,8 @@ def test_run_that_cannot_calibrate_fails(built):
     vectors, release, stop, _ = coldstart.simulate(model, 15, built, budget=900)
     found = coldstart.outcome(vectors, release, stop, model)
     assert found["ending"] == "CAL_FAIL"
-    with pytest.raises(coldstart.ColdStartError, match="CAL_FAIL"):
-        coldstart.figures_of({15: found})
+    figures = coldstart.figures_of({15: found})
+    assert figures["coldstart_n15_locked"] == 0 and "coldstart_us" not in figures
 
 
 def test_run_out_of_budget_fails_with_its_state(built):
@@ -502,3 +503,12 @@ def test_decision_sigma_adds_the_ring_cycles():
     assert found["decision_sigma"] == pytest.approx(np.sqrt(0.321 ** 2 + 15 * 0.243 ** 2) * 1e-12, rel=1e-6)
     with pytest.raises(coldstart.ColdStartError):
         coldstart.detector_settings({"noise_n15_sigma_c_fs": 243.0}, 15)
+
+
+def test_one_divide_that_fails_leaves_no_cold_start_figure():
+    locked = {"ending": "LOCKED", "time": 1.9e-6, "cycles": 600.0, "codes": {"band": 1, "pdac": 2, "sdly": 3, "trim": 4}}
+    failed = {"ending": "CAL_FAIL", "time": 2.5e-6, "cycles": 790.0, "codes": {}}
+    for results in ({8: locked, 15: failed}, {8: failed, 15: locked}):
+        figures = coldstart.figures_of(results)
+        assert "coldstart_us" not in figures
+        assert sorted(figures[f"coldstart_n{n}_locked"] for n in (8, 15)) == [0.0, 1.0]

@@ -18,8 +18,8 @@ def test_every_block_bench_exists():
             assert importlib.util.find_spec(name) is not None, name
 
 
-def test_blocks_run_what_the_model_reads_and_more():
-    assert set(run.MODEL_MINUTES) == set(run.BLOCK_MINUTES)
+def test_blocks_run_what_the_model_reads_but_the_detector():
+    assert set(run.MODEL_MINUTES) - set(run.BLOCK_MINUTES) == {"ipd"}
     assert run.BLOCK_MINUTES["ring"] > run.MODEL_MINUTES["ring"]
 
 
@@ -44,7 +44,8 @@ def test_cpu_report_sums_each_bench(tmp_path, monkeypatch, capsys):
 
 
 def test_every_block_entry_exists():
-    for minutes, entries in ((run.BLOCK_MINUTES, run.BLOCK_ENTRY), (run.CHECK_MINUTES, run.CHECK_ENTRY)):
+    for minutes, entries in ((run.MODEL_MINUTES, run.BLOCK_ENTRY), (run.BLOCK_MINUTES, run.BLOCK_ENTRY),
+                             (run.CHECK_MINUTES, run.CHECK_ENTRY)):
         for name in minutes:
             module = importlib.import_module(name)
             assert callable(getattr(module, entries.get(name, "measure"))), name
