@@ -28,10 +28,11 @@ BIAS_NODES = ["v(vbn)", "v(vbp)", "v(vbncp)", "v(vbpcp)", "v(iref)"]
 SHORT = {"hold_cycles": 2, "after_cycles": 2.5}
 FULL = {"hold_cycles": 17, "after_cycles": 3}
 
-# Power-up runs: the slowest and the fastest band at the tune pass's lowest V_c, REF static,
-# INJ_EN and FORCE low, and stage 0 kicked as the loop bench kicks it.
+# Power-up runs: the slowest and the fastest band at both ends of the control window, REF
+# static, INJ_EN and FORCE low, and stage 0 kicked as the loop bench kicks it.
 POWER_UP_BANDS = ["11111", "00000"]
-POWER_UP_CONTROL = 0.25
+WINDOW_ENDS = [0.20, 0.45]
+POWER_UP_POINTS = [(band, control) for band in POWER_UP_BANDS for control in WINDOW_ENDS]
 POWER_UP_STOP = 5e-9
 POWER_UP_JUDGED = 2e-9
 # Both supplies ramp from 0 V, and SEL and SELB are judged once the supply is up.
@@ -163,9 +164,9 @@ def powerup_figures(vectors, vdd):
             "min_stage_swing_pct": swing / vdd * 100}
 
 
-def bias_start(folder):
+def bias_start(folder, control, label):
     """An .ic line that starts the bias where its operating point at the ramp's first current is."""
-    text, raw = spice.bench("startup_bias.sp", folder)
+    text, raw = spice.bench("startup_bias.sp", folder, f"{label}_bias", control=control)
     vectors = spice.read_raw(raw)
     nodes = {name: values[-1] for name, values in vectors.items()
              if name.startswith("v(xbias.") or name in BIAS_NODES}
@@ -182,17 +183,26 @@ def deck(lines, params):
     return re.sub(r"(?m)^\.tran ", lambda found: "\n".join(lines) + "\n.tran ", text, count=1)
 
 
+# Latched runs: the slowest band at the bottom of the window and the fastest at the top, where
+# the starved stages are weakest and strongest.
+LATCHED_POINTS = [("11111", 0.20), ("00000", 0.45)]
+
+
+def point_name(band, control):
+    return f"{band}_{round(control * 1000):d}mv"
+
+
 def band_params(band):
     return {f"bit{4 - index}": bit for index, bit in enumerate(band)}
 
 
-def powerup_run(folder, entry, band):
-    """Power-up in one band with REF static and INJ_EN and FORCE low."""
+def powerup_run(folder, entry, band, control):
+    """Power-up in one band at one VCTRL with REF static and INJ_EN and FORCE low."""
     params = {"latch": 0, "supply_start": 0, "supply_ramp": f"{POWER_UP_RAMP:g}", "ref_delay": 1,
               "force_at": 1, "iref_start": "10u",
-              "control": POWER_UP_CONTROL, "stop_time": f"{POWER_UP_STOP:g}", **band_params(band)}
+              "control": control, "stop_time": f"{POWER_UP_STOP:g}", **band_params(band)}
     kick = ".ic v(p0)=0 v(n0)={vdd}"
-    label = f"powerup_{band}"
+    label = f"powerup_{point_name(band, control)}"
     started = time.time()
     text, raw = spice.run(deck([kick], params), folder, label)
     try:
@@ -206,34 +216,54 @@ def powerup_run(folder, entry, band):
     return {f"{label}_{name}": value for name, value in figures.items()}
 
 
-def force_run(folder, entry, timing):
+def force_run(folder, entry, timing, band, control):
     """From the latched ring through FORCE, with the bias ramping and REF running."""
+    label = f"latched_{point_name(band, control)}"
+    params = {**timing, "control": control, **band_params(band)}
     started = time.time()
-    text, raw = spice.run(deck([bias_start(folder)], timing), folder, "startup")
+    text, raw = spice.run(deck([bias_start(folder, control, label)], params), folder, label)
     try:
         figures = startup_figures(spice.read_raw(raw), entry["vdd"], entry["params"]["fref_hz"])
     except waveforms.MeasureError as error:
-        raise spice.SimulationError(f"startup at {entry['name']}: {error}") from error
-    log(f"  latched: held before FORCE {figures['latched_before_force']:.0f}, first edge "
+        raise spice.SimulationError(f"{label} at {entry['name']}: {error}") from error
+    log(f"  {label}: held before FORCE {figures['latched_before_force']:.0f}, first edge "
         f"{figures['first_edge_after_force_ps']:.1f} ps after FORCE, ring "
         f"{figures['ring_ghz_after_release']:.3f} GHz after the release, SEL closed "
         f"{figures['sel_closed']:.0f}, {time.time() - started:.0f} s")
-    return figures
+    return {f"{label}_{name}": value for name, value in figures.items()}
+
+
+def summary(figures):
+    """Every power-up point and every latched point must pass."""
+    powerup = [figures[f"powerup_{point_name(*point)}_ok"] for point in POWER_UP_POINTS]
+    started = [figures[f"latched_{point_name(*point)}_startup_ok"] for point in LATCHED_POINTS]
+    held = [figures[f"latched_{point_name(*point)}_latched_before_force"] for point in LATCHED_POINTS]
+    return {"powerup_ok": float(all(powerup)), "startup_ok": float(all(started)),
+            "latched_before_force": float(all(held))}
 
 
 def measure(corner_name=None, timing=SHORT):
     folder = spice.prepare(spice.workdir("startup", corner_name), corner_name)
     entry = spice.corner(corner_name)
-    log(f"startup at {entry['name']}: power-up in bands {', '.join(POWER_UP_BANDS)}, then the "
-        f"latched ring with the bias ramping and FORCE for {timing['hold_cycles']} REF cycles, in {folder}")
+    points = ", ".join(f"{band} at {control:.2f} V" for band, control in POWER_UP_POINTS)
+    log(f"startup at {entry['name']}: power-up in {points}, then the latched ring with the bias "
+        f"ramping and FORCE for {timing['hold_cycles']} REF cycles, in {folder}")
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # Power up at each band and window end
     figures = {}
-    for band in POWER_UP_BANDS:
-        figures.update(powerup_run(folder, entry, band))
-    figures["powerup_ok"] = float(all(figures[f"powerup_{band}_ok"] for band in POWER_UP_BANDS))
-    figures.update(force_run(folder, entry, timing))
+    for band, control in POWER_UP_POINTS:
+        figures.update(powerup_run(folder, entry, band, control))
+
+    # Release the latched ring at both window ends
+    for band, control in LATCHED_POINTS:
+        figures.update(force_run(folder, entry, timing, band, control))
+
+    figures.update(summary(figures))
     figures["force_cycles"] = float(timing["hold_cycles"])
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    log(f"  startup at {entry['name']}: power-up {figures['powerup_ok']:.0f}, FORCE from the latch "
+        f"{figures['startup_ok']:.0f}, {figures['cpu_s']:.0f} CPU s")
     return figures
 
 

@@ -31,7 +31,7 @@ Xenable 0 stimulus 0 en INVx2_ASAP7_75t_R
 Vcontrol vctrl_source 0 {control}
 Rcontrol vctrl_source vctrl 200
 
-* codes through kit inverters: mid TRIM, N = 15, band 00010, no injection, no skip
+* codes through kit inverters: mid TRIM, N = 15, band from bit4..bit0, no injection, no skip
 Xt5 0 stimulus 0 t5 INVx2_ASAP7_75t_R
 Xt4 0 stimulus stimulus t4 INVx2_ASAP7_75t_R
 Xt3 0 stimulus stimulus t3 INVx2_ASAP7_75t_R

@@ -224,7 +224,55 @@ def test_powerup_figures_refuse_a_missing_net():
         startup.powerup_figures(record, VDD)
 
 
-def test_powerup_runs_cover_the_slowest_and_fastest_band():
-    assert set(startup.POWER_UP_BANDS) == {"11111", "00000"}
+def test_powerup_runs_cover_the_slowest_and_fastest_band_at_both_window_ends():
+    assert set(startup.POWER_UP_POINTS) == {("11111", 0.20), ("11111", 0.45), ("00000", 0.20),
+                                            ("00000", 0.45)}
     assert startup.band_params("10010") == {"bit4": "1", "bit3": "0", "bit2": "0", "bit1": "1",
                                             "bit0": "0"}
+
+
+def test_latched_runs_take_the_weakest_and_strongest_corner_of_the_window():
+    assert startup.LATCHED_POINTS == [("11111", 0.20), ("00000", 0.45)]
+
+
+@pytest.mark.parametrize("control, name", [(0.20, "11111_200mv"), (0.45, "11111_450mv"),
+                                           (0.325, "11111_325mv")])
+def test_point_names_carry_vctrl_in_millivolts(control, name):
+    assert startup.point_name("11111", control) == name
+
+
+def passing_figures():
+    figures = {f"powerup_{startup.point_name(*point)}_ok": 1.0 for point in startup.POWER_UP_POINTS}
+    for point in startup.LATCHED_POINTS:
+        figures[f"latched_{startup.point_name(*point)}_startup_ok"] = 1.0
+        figures[f"latched_{startup.point_name(*point)}_latched_before_force"] = 1.0
+    return figures
+
+
+def test_summary_passes_when_every_point_passes():
+    assert startup.summary(passing_figures()) == {"powerup_ok": 1.0, "startup_ok": 1.0,
+                                                  "latched_before_force": 1.0}
+
+
+@pytest.mark.parametrize("point", startup.POWER_UP_POINTS)
+def test_summary_fails_on_any_power_up_point(point):
+    figures = passing_figures()
+    figures[f"powerup_{startup.point_name(*point)}_ok"] = 0.0
+    found = startup.summary(figures)
+    assert found["powerup_ok"] == 0.0 and found["startup_ok"] == 1.0
+
+
+@pytest.mark.parametrize("point", startup.LATCHED_POINTS)
+def test_summary_fails_on_either_latched_point(point):
+    for key in ("startup_ok", "latched_before_force"):
+        figures = passing_figures()
+        figures[f"latched_{startup.point_name(*point)}_{key}"] = 0.0
+        found = startup.summary(figures)
+        assert found[key] == 0.0 and found["powerup_ok"] == 1.0
+
+
+def test_summary_refuses_a_missing_point():
+    figures = passing_figures()
+    del figures["powerup_11111_200mv_ok"]
+    with pytest.raises(KeyError):
+        startup.summary(figures)
