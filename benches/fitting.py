@@ -26,13 +26,19 @@ BAND_TRIES = 3
 # because after a preset step C1 follows for over 2 ns. The ring is timed once the bias is up.
 WINDOW = (1.0e-9, 2.0e-9)
 # At 0.200 V a band can run below 2 GHz (ff_m40c, where the V-to-I is nearly off), so that point
-# is timed over 2 ns. The slow N = 8 bands can also start late, since SEL may open at power-up
-# (DR-38), so their window is later and longer still.
+# is timed over 2 ns.
 LOW_WINDOW = (1.0e-9, 3.0e-9)
-SLOW_WINDOW = (2.0e-9, 3.5e-9)
 # The divider's first DIV edge after power-up comes near 1.4 ns at 0.45 V and 1.7 ns at 0.325 V
 # (tt_25c), so the fastest point runs on to give the flip-flop delay.
 LONG = 2.6e-9
+
+# The N = 8 points start as the sequencer starts the core: FORCE once the bias has settled, held
+# for N + 2 REF cycles, and the free ring timed after the release. Band 11111 runs near 1.2 GHz at
+# 0.200 V (ff_m40c), so the window holds about three of its periods.
+FORCE_AT = 2.0e-9
+REF_START = 0.5e-9
+RELEASED_WINDOW = (0.5e-9, 3.0e-9)
+FORCE_CONTROLS = "start low force low low low low preset start high"
 
 
 def tuning(vectors, vdd, window=WINDOW):
@@ -63,23 +69,52 @@ def tuning(vectors, vdd, window=WINDOW):
     return {"frequency": 1 / float(np.mean(periods)), "volt": float(np.mean(control)), "flops": flops}
 
 
-def core_run(corner, band, ratio, volt, label, stop=WINDOW[1], window=WINDOW):
-    """The core from power-up in one band with VCTRL preset to volt."""
+def force_lines(corner, ratio):
+    """FORCE from FORCE_AT for N + 2 REF cycles through a kit inverter, and its release time."""
+    release = FORCE_AT + (ratio + 2) / corner["params"]["fref_hz"]
+    lines = ["* FORCE after the bias has settled, held for N + 2 REF cycles",
+             f"VFORCE force_source 0 PWL(0 {{vdd}} {FORCE_AT:.6g} {{vdd}} {FORCE_AT + 15e-12:.6g} 0 "
+             f"{release:.6g} 0 {release + 15e-12:.6g} {{vdd}})",
+             "XFORCE 0 stimulus force_source force INVx2_ASAP7_75t_R"]
+    return lines, release
+
+
+def released_window(release, window=RELEASED_WINDOW):
+    """The timing window after FORCE's release, and the run's stop time."""
+    if not release > FORCE_AT:
+        raise spice.SimulationError(f"FORCE released at {release:g} s, before it is asserted")
+    return (release + window[0], release + window[1]), release + window[1]
+
+
+def core_run(corner, band, ratio, volt, label, stop=WINDOW[1], window=WINDOW, force=False):
+    """The core from power-up in one band with VCTRL preset to volt, started by FORCE if asked."""
     folder = spice.prepare(spice.workdir(f"loop-fit-{label}", corner["name"]), corner["name"])
     loop.write_cells(folder)
-    loop.write_core(folder, f"{band:05b}", ratio=ratio,
-                    extra=[f".ic v(xcore.vctrl)={volt} v(xcore.xlpf.zero)={volt}"])
-    vectors, cpu = loop.run(folder, "fit", STEP, vpre=volt, stop_time=stop)
+    extra = [f".ic v(xcore.vctrl)={volt} v(xcore.xlpf.zero)={volt}"]
+    params = {"vpre": volt, "stop_time": stop}
+    controls = loop.CONTROLS
+    if force:
+        lines, release = force_lines(corner, ratio)
+        window, params["stop_time"] = released_window(release)
+        extra += lines
+        params["ref_delay"] = REF_START
+        controls = FORCE_CONTROLS
+    loop.write_core(folder, f"{band:05b}", ratio=ratio, controls=controls, extra=extra)
+    vectors, cpu = loop.run(folder, "fit", STEP, **params)
     found = tuning(vectors, corner["vdd"], window)
+    start = "after FORCE" if force else "from power-up"
     if found is None:
-        print(f"  fit: the core's ring does not run in band {band:05b} at {volt:.3f} V "
+        print(f"  fit: the core's ring does not run {start} in band {band:05b} at {volt:.3f} V "
               f"(N = {ratio}, {label})", flush=True)
+    else:
+        print(f"  fit: band {band:05b} at {volt:.3f} V runs at {found['frequency'] * 1e-9:.4f} GHz "
+              f"{start} (N = {ratio}, {label}, {cpu:.0f} CPU s)", flush=True)
     return found, {"cpu_s": cpu, "steps": len(vectors["time"])}
 
 
 def submit_points(pool, corner, band, ratio):
     if ratio == 8:
-        return [pool.submit(core_run, corner, band, ratio, volt, f"n{ratio}-{k}", SLOW_WINDOW[1], SLOW_WINDOW)
+        return [pool.submit(core_run, corner, band, ratio, volt, f"n{ratio}-{k}", force=True)
                 for k, volt in enumerate(VOLTS)]
     windows = (LOW_WINDOW, WINDOW, WINDOW)
     return [pool.submit(core_run, corner, band, ratio, volt, f"n{ratio}-{k}",
@@ -154,7 +189,8 @@ def band_figures(result):
     tag = f"fit_n{ratio}"
     figures = {f"{tag}_band": float(result["band"]), f"{tag}_ring_runs": float(result["runs"])}
     if not result["runs"]:
-        print(f"fit: N = {ratio}, band {result['band']:05b}: the ring does not start from power-up",
+        start = "after FORCE" if ratio == 8 else "from power-up"
+        print(f"fit: N = {ratio}, band {result['band']:05b}: the ring does not start {start}",
               flush=True)
         return figures
     points = ", ".join(f"{p['volt']:.4f} V {p['frequency'] * 1e-9:.4f} GHz" for p in result["points"])
@@ -213,12 +249,15 @@ def measure(corner_name, search=None):
     return figures, model
 
 
-def slow_check(corner_name, search):
-    """The core from power-up in the N = 8 band, one point at a time, and its lock point."""
+def slow_check(corner_name, search=None, band=None):
+    """The core started by FORCE in the N = 8 band, one point at a time, and its lock point."""
     corner = spice.corner(corner_name)
     started = time.time()
-    band = slow_band(corner, search)
-    print(f"fit: N = 8 in band {band:05b}, seeded from the search's probes", flush=True)
+    if band is None:
+        band = slow_band(corner, search)
+        print(f"fit: N = 8 in band {band:05b}, seeded from the search's probes", flush=True)
+    else:
+        print(f"fit: N = 8 in band {band:05b}, as given", flush=True)
     with ThreadPoolExecutor(1) as pool:
         result = fitted_band(pool, corner, band, 8, submit_points(pool, corner, band, 8))
     figures = band_figures(result)
@@ -227,7 +266,11 @@ def slow_check(corner_name, search):
 
 
 if __name__ == "__main__":
+    # Fit N = 15 from the ring bench's search, or N = 8 alone from a given band (slow BAND)
     name = sys.argv[1] if len(sys.argv) > 1 else "tt_25c"
-    found, _ = measure(name)
+    if len(sys.argv) > 3 and sys.argv[2] == "slow":
+        found = slow_check(name, band=int(sys.argv[3], 2))
+    else:
+        found, _ = measure(name)
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
