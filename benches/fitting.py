@@ -33,8 +33,9 @@ LOW_WINDOW = (1.0e-9, 3.0e-9)
 LONG = 2.6e-9
 
 # The N = 8 points start as the sequencer starts the core: FORCE once the bias has settled, held
-# for N + 2 REF cycles, and the free ring timed after the release. Band 11111 runs near 1.2 GHz at
-# 0.200 V (ff_m40c), so the window holds about three of its periods.
+# for N + 2 REF cycles, and the free ring timed from SEL's close. The ring retimes the release and
+# follows REF while FORCE is high, so SEL can close up to a REF period after FORCE falls. Band
+# 11111 runs near 1.2 GHz at 0.200 V (ff_m40c), so the window holds about three of its periods.
 FORCE_AT = 2.0e-9
 REF_START = 0.5e-9
 RELEASED_WINDOW = (0.5e-9, 3.0e-9)
@@ -79,11 +80,27 @@ def force_lines(corner, ratio):
     return lines, release
 
 
-def released_window(release, window=RELEASED_WINDOW):
-    """The timing window after FORCE's release, and the run's stop time."""
+def released_stop(corner, release):
+    """Stop time of a FORCE run: a REF period for SEL to close, then the timing window."""
     if not release > FORCE_AT:
         raise spice.SimulationError(f"FORCE released at {release:g} s, before it is asserted")
-    return (release + window[0], release + window[1]), release + window[1]
+    return release + 1 / corner["params"]["fref_hz"] + RELEASED_WINDOW[1]
+
+
+def released_window(vectors, vdd, release, stop):
+    """The timing window from SEL's first close after FORCE's release, or None if it stays open."""
+    try:
+        closes = waveforms.crossings(vectors["time"], vectors["v(xcore.sel)"], 0.5 * vdd, "fall")
+    except waveforms.MeasureError:
+        closes = np.array([])
+    closes = closes[closes > release]
+    if closes.size == 0:
+        return None
+    start = closes[0] + RELEASED_WINDOW[0]
+    if stop - start < RELEASED_WINDOW[1] - RELEASED_WINDOW[0]:
+        raise spice.SimulationError(f"SEL closes at {closes[0]:g} s, too late to time the ring "
+                                    f"before {stop:g} s")
+    return (start, stop)
 
 
 def core_run(corner, band, ratio, volt, label, stop=WINDOW[1], window=WINDOW, force=False):
@@ -95,14 +112,19 @@ def core_run(corner, band, ratio, volt, label, stop=WINDOW[1], window=WINDOW, fo
     controls = loop.CONTROLS
     if force:
         lines, release = force_lines(corner, ratio)
-        window, params["stop_time"] = released_window(release)
+        params["stop_time"] = released_stop(corner, release)
         extra += lines
         params["ref_delay"] = REF_START
         controls = FORCE_CONTROLS
     loop.write_core(folder, f"{band:05b}", ratio=ratio, controls=controls, extra=extra)
     vectors, cpu = loop.run(folder, "fit", STEP, **params)
-    found = tuning(vectors, corner["vdd"], window)
     start = "after FORCE" if force else "from power-up"
+    if force:
+        window = released_window(vectors, corner["vdd"], release, params["stop_time"])
+        if window is None:
+            print(f"  fit: SEL stays open after FORCE in band {band:05b} at {volt:.3f} V (N = {ratio}, {label})",
+                  flush=True)
+    found = tuning(vectors, corner["vdd"], window) if window else None
     if found is None:
         print(f"  fit: the core's ring does not run {start} in band {band:05b} at {volt:.3f} V "
               f"(N = {ratio}, {label})", flush=True)
