@@ -1,9 +1,9 @@
 """Start-up bench"""
 
 import re
-import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -242,13 +242,21 @@ def summary(figures):
             "latched_before_force": float(all(held))}
 
 
+def folder_cpu(runs, folder):
+    """CPU seconds of the ngspice runs in one folder.
+
+    The checks bench runs its benches as threads of one process, so the process's child time
+    would hold every bench's runs.
+    """
+    return float(sum(cpu for place, _, cpu, _ in runs if Path(place) == Path(folder)))
+
+
 def measure(corner_name=None, timing=SHORT):
     folder = spice.prepare(spice.workdir("startup", corner_name), corner_name)
     entry = spice.corner(corner_name)
     points = ", ".join(f"{band} at {control:.2f} V" for band, control in POWER_UP_POINTS)
     log(f"startup at {entry['name']}: power-up in {points}, then the latched ring with the bias "
         f"ramping and FORCE for {timing['hold_cycles']} REF cycles, in {folder}")
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # Power up at each band and window end
     figures = {}
@@ -261,7 +269,7 @@ def measure(corner_name=None, timing=SHORT):
 
     figures.update(summary(figures))
     figures["force_cycles"] = float(timing["hold_cycles"])
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    figures["cpu_s"] = folder_cpu(spice.RUNS, folder)
     log(f"  startup at {entry['name']}: power-up {figures['powerup_ok']:.0f}, FORCE from the latch "
         f"{figures['startup_ok']:.0f}, {figures['cpu_s']:.0f} CPU s")
     return figures

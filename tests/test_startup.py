@@ -276,3 +276,12 @@ def test_summary_refuses_a_missing_point():
     del figures["powerup_11111_200mv_ok"]
     with pytest.raises(KeyError):
         startup.summary(figures)
+
+
+def test_folder_cpu_adds_only_the_runs_of_its_own_folder():
+    runs = [("/runs/tt/startup", "powerup_11111_200mv", 30.0, 31.0),
+            ("/runs/tt/ipd-detector", "slip_slip_1", 5.0, 5.0),
+            ("/runs/tt/startup/", "latched_11111_200mv", 100.0, 104.0)]
+    assert startup.folder_cpu(runs, "/runs/tt/startup") == pytest.approx(130.0)
+    assert startup.folder_cpu(list(reversed(runs)), "/runs/tt/startup") == pytest.approx(130.0)
+    assert startup.folder_cpu(runs, "/runs/tt/prescale") == 0.0
