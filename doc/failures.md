@@ -977,3 +977,17 @@ twins start and stay as below, and every corner locks with the right sign.
 | tt_25c | 1.36 | −3.21 to −2.77 | 0.34 | +3.85 | 0.70 |
 | ss_125c | 3.14 | −5.56 to −5.46 | 0.04 | +4.12 | 0.30 |
 | ff_m40c | 0.63 | not printed (the stepped run reads 2.37, 1.41, 1.06 before the step) | 1.33 | +3.90 | 2.27 |
+
+### Fitting pass: the N = 8 ring reported dead at ff_m40c
+
+In the CI run of 39c5e32 the fitting pass reported that the core did not start at N = 8 in band
+11111 at 0.200 V at ff_m40c (`fit_n8_ring_runs` = 0). The ring did run. The same start timed over
+6 ns ran at 1.18 GHz, with N3 rising at 2.66 and 3.51 ns, so the 2.0 to 3.5 ns window held one
+rising edge, and the timing asks for two of each. The start-up bench's power-up and latched runs
+in band 11111 at 0.20 V also run at every corner (1.22 GHz at ff_m40c).
+
+The N = 8 points now start as the sequencer starts the core: REF runs, FORCE rises 2 ns after
+power-up and is held for N + 2 REF cycles, and the ring is timed for 2.5 ns from SEL's close.
+SEL closes up to a REF period after FORCE falls, because the ring retimes the release and only
+moves on REF edges while FORCE is high (36.07 ns against a release at 34.0 ns at ff_m40c, 0.200 V).
+A window fixed to the release would take in the held ring.
