@@ -991,3 +991,13 @@ power-up and is held for N + 2 REF cycles, and the ring is timed for 2.5 ns from
 SEL closes up to a REF period after FORCE falls, because the ring retimes the release and only
 moves on REF edges while FORCE is high (36.07 ns against a release at 34.0 ns at ff_m40c, 0.200 V).
 A window fixed to the release would take in the held ring.
+
+### Fitting pass: the time step collapses during FORCE
+
+With REF running through the N + 2 cycles of FORCE, the N = 8 runs at a 2 ps step limit stopped
+on "Timestep too small" at every point at tt_25c and at one of three at ss_125c. At tt_25c, band
+11111 and 0.200 V, the run stopped at 19.70 ns, on a REF source edge, with the trouble on the
+branch of the stimulus supply. The run is repeated once at the 0.7 ps limit, as the loop bench
+repeats its own runs, and the log says so. Each repeated point costs about 900 to 1,000 CPU
+seconds against about 300 for one that runs through, so the N = 8 fit took 938 CPU seconds at
+ff_m40c and 1,548 at ss_125c, against about 100 from power-up without FORCE.
