@@ -1000,4 +1000,5 @@ on "Timestep too small" at every point at tt_25c and at one of three at ss_125c.
 branch of the stimulus supply. The run is repeated once at the 0.7 ps limit, as the loop bench
 repeats its own runs, and the log says so. Each repeated point costs about 900 to 1,000 CPU
 seconds against about 300 for one that runs through, so the N = 8 fit took 938 CPU seconds at
-ff_m40c and 1,548 at ss_125c, against about 100 from power-up without FORCE.
+ff_m40c and 1,548 at ss_125c. The three 3.5 ns runs from power-up without FORCE would take about
+100 CPU seconds at ff_m40c, where the core ran at about 9 CPU seconds a nanosecond.
