@@ -999,6 +999,8 @@ on "Timestep too small" at every point at tt_25c and at one of three at ss_125c.
 11111 and 0.200 V, the run stopped at 19.70 ns, on a REF source edge, with the trouble on the
 branch of the stimulus supply. The run is repeated once at the 0.7 ps limit, as the loop bench
 repeats its own runs, and the log says so. Each repeated point costs about 900 to 1,000 CPU
-seconds against about 300 for one that runs through, so the N = 8 fit took 938 CPU seconds at
-ff_m40c and 1,548 at ss_125c. The three 3.5 ns runs from power-up without FORCE would take about
+seconds against about 300 for one that runs through, so the N = 8 fit took 2,870 CPU seconds
+(48 minutes) at tt_25c, 1,548 (26 minutes) at ss_125c and 939 (16 minutes) at ff_m40c, one run at a
+time. That is longer than the settling and transistor runs beside it, so the loop bench now ends
+later by up to about half an hour at tt_25c. The three 3.5 ns runs from power-up without FORCE would take about
 100 CPU seconds at ff_m40c, where the core ran at about 9 CPU seconds a nanosecond.
