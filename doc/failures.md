@@ -1002,5 +1002,5 @@ repeats its own runs, and the log says so. Each repeated point costs about 900 t
 seconds against about 300 for one that runs through, so the N = 8 fit took 2,870 CPU seconds
 (48 minutes) at tt_25c, 1,548 (26 minutes) at ss_125c and 939 (16 minutes) at ff_m40c, one run at a
 time. That is longer than the settling and transistor runs beside it, so the loop bench now ends
-later by up to about half an hour at tt_25c. The three 3.5 ns runs from power-up without FORCE would take about
+later, by up to about 40 minutes at tt_25c where the bench took 8 to 13 minutes in all. The three 3.5 ns runs from power-up without FORCE would take about
 100 CPU seconds at ff_m40c, where the core ran at about 9 CPU seconds a nanosecond.
