@@ -1101,3 +1101,30 @@ could not bring to the target drove VCTRL to 4 V and locked there. The pump's cu
 The cold-start deck first left the d_cosim instance at its default delay of 1 ns, so every code
 and mode from mdll_ctrl changed 1 ns after its REFD edge, past the pump window that opens 100 ps
 after REF. The model card now gives `delay=1p`.
+
+### Fitting pass: the N = 8 ring reported dead at ff_m40c
+
+In the CI run of 39c5e32 the fitting pass reported that the core did not start at N = 8 in band
+11111 at 0.200 V at ff_m40c (`fit_n8_ring_runs` = 0). The ring did run. The same start timed over
+6 ns ran at 1.18 GHz, with N3 rising at 2.66 and 3.51 ns, so the 2.0 to 3.5 ns window held one
+rising edge, and the timing asks for two of each. The start-up bench's power-up and latched runs
+in band 11111 at 0.20 V also run at every corner (1.22 GHz at ff_m40c).
+
+The N = 8 points now start as the sequencer starts the core: REF runs, FORCE rises 2 ns after
+power-up and is held for N + 2 REF cycles, and the ring is timed for 2.5 ns from SEL's close.
+SEL closes up to a REF period after FORCE falls, because the ring retimes the release and only
+moves on REF edges while FORCE is high (36.07 ns against a release at 34.0 ns at ff_m40c, 0.200 V).
+A window fixed to the release would take in the held ring.
+
+### Fitting pass: the time step collapses during FORCE
+
+With REF running through the N + 2 cycles of FORCE, the N = 8 runs at a 2 ps step limit stopped
+on "Timestep too small" at every point at tt_25c and at one of three at ss_125c. At tt_25c, band
+11111 and 0.200 V, the run stopped at 19.70 ns, on a REF source edge, with the trouble on the
+branch of the stimulus supply. The run is repeated once at the 0.7 ps limit, as the loop bench
+repeats its own runs, and the log says so. Each repeated point costs about 900 to 1,000 CPU
+seconds against about 300 for one that runs through, so the N = 8 fit took 2,870 CPU seconds
+(48 minutes) at tt_25c, 1,548 (26 minutes) at ss_125c and 939 (16 minutes) at ff_m40c, one run at a
+time. That is longer than the settling and transistor runs beside it, so the loop bench now ends
+later, by up to about 40 minutes at tt_25c where the bench took 8 to 13 minutes in all. The three 3.5 ns runs from power-up without FORCE would take about
+100 CPU seconds at ff_m40c, where the core ran at about 9 CPU seconds a nanosecond.
