@@ -27,8 +27,8 @@ BLOCK_MINUTES = {"ring": 17, "cp": 5, "selgen": 3, "divider": 2, "refpath": 1, "
 
 # The detector, start-up, prescaler and select control runs give no figure that the model reads,
 # so they run in a bench of their own. Minutes as above (prescale from 7f83341, ipd from bba0585,
-# startup with its power-up runs from a02da56, selgen's SKIP, FORCE and release runs from bc8e2dc).
-CHECK_MINUTES = {"selgen": 9, "ipd": 6, "startup": 4, "prescale": 2}
+# startup at both window ends from 55bd5c9, selgen with its SKIP launch runs from c703abb).
+CHECK_MINUTES = {"selgen": 13, "startup": 6, "ipd": 6, "prescale": 2}
 
 # The ring bench's own entry tunes every band for the range rows, while the model needs only
 # the bands about its two lock points. The select control runs go with the checks.
