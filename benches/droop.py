@@ -309,7 +309,8 @@ def droop_cycles(corner, vectors, source, slip):
     errors = lockcheck.cycle_errors(refd, div, 0.5 * period)
     if slip is None:
         raise spice.SimulationError("the run saved no SLIP")
-    slips = level_bits(vectors["time"], slip, refd + 0.5 * period, vdd)
+    # Read SLIP before the next REFD edge, since the detector retimes it on REFD's fall
+    slips = level_bits(vectors["time"], slip, refd + 0.9 * period, vdd)
     vctrl = np.interp(refd - 0.25 * period, vectors["time"], vectors["v(xcore.vctrl)"])
     return {"errors": errors, "slips": slips, "vctrl": vctrl}
 
