@@ -7,7 +7,8 @@ before the first circuit was drawn. A second reading of the plan and the specifi
 found four more cases (SR-1 to SR-4), each checked here by the shortest simulation that could
 show it. The first transistor loop was then reviewed with its netlists and runs, which gave
 DR-9 to DR-16, and a reader of the revised plan found DR-17 to DR-21. The review of the
-calibrated loop gave DR-22 to DR-46. Those below carry the bench or run that covers each today,
+calibrated loop gave DR-22 to DR-46, and a reading of the logic against its own circuits gave
+DR-47 to DR-71. Those below carry the bench or run that covers each today,
 and what is still missed stands on the open list in ``signoff/pending``.
 
 The last column names the bench or run that covers each finding today. Where nothing covers it
@@ -444,3 +445,128 @@ yet, the part is on the open list in ``signoff/pending``.
        instead of 250 fF: g grows 5.5 times, the pump code asked for at tt_25c and ff_m40c lies
        below 0 and is clamped, and the bandwidth leaves the window.
      - faults check: ``filter_c1_decade`` caught by ``loop_bandwidth``.
+   * - DR-47
+     - breaks calibration at every corner
+     - EARLY's sense differed between the ipd, which reads 1 at SDLY 0, and the logic and its plant.
+     - One sense, given in the port table: EARLY = 1 when the delayed REFP reaches the sampler before the stage-0 edge. The logic and the plant read it so.
+     - ipd bench ``retime_ok`` (EARLY 1 at SDLY 0, 0 at SDLY 31, every corner, checks bench row ``detector_retimed``); logic bench ``detector_sense`` and every cold start.
+   * - DR-48
+     - breaks TRIM on half of all power-ups
+     - selgen's skip phase ran free, so the first skipped cycle after SKIP depended on the cycles since power-up.
+     - The skip phase is held at its skip state while the retimed SKIP is low, so the first armed cycle after SKIP is skipped.
+     - selgen bench ``skip_first_ok`` with SKIP launched 0 and 800 ps after DIV at N = 8 and 15 (checks bench row ``skip_first_cycle``); logic bench skip-parity check in every case and cold starts from both power-up phases.
+   * - DR-49
+     - breaks TRIM at ff, biases GAIN
+     - TRIM decided with the pump in hold, which drifts 0.18 to 0.34 mV a cycle.
+     - TRIM decides with the pump running (DR-68). GAIN's counts are still taken in hold.
+     - logic bench plant with the measured hold drift; ``pump_hold_drift`` on the open list for GAIN.
+   * - DR-50
+     - may hang ACQ
+     - With I_acq a tenth of I_cp, a net charge leaves a static error that SLIP never clears.
+     - ACQ still ends on SLIP clear; a pinned V_c is found by two short counts and the timeout fails directly.
+     - logic bench ``acq_error_fast_n15`` (+10 ps) locks; ``acq_50ps_fast_n15`` is a listed miss and ``acq_net_charge`` is open.
+   * - DR-51
+     - breaks cold_start on some paths
+     - Some successful paths took 1,010 to 1,665 REF cycles against 937.
+     - A pinned V_c found by short counts, a fallback that resumes from the last settled codes, and every path without a fallback held to 937 cycles.
+     - logic bench (each case's cycles printed beside 937, worst 914 on between_bands); ``coldstart_us`` in the model bench, worst of N = 8 and 15.
+   * - DR-52
+     - intermittent decisions
+     - SLIP and EARLY reached next-state logic unsynchronised, and two state codes hung.
+     - EARLY and SLIP retimed in the ipd on REFD's falling edge; codes 14 and 15 go to S_FAIL; the SDC times both from clk's falling edge.
+     - ipd bench ``retime_settle_min_ps`` (checks row ``detector_retime_after_fall``); ``tb/tb_states.sv`` in the logic bench; flow rows.
+   * - DR-53
+     - the logic bench proves little
+     - The plant's tables were typed by hand.
+     - ``tb/plant_tables.py`` writes the tables from a corner's bench logs, and the co-simulated model judges the cold start.
+     - Partly: the script and its tests; the plant does not include its output yet (``plant_tables`` on the open list). The model bench's cold start reads the benches of its own run.
+   * - DR-54
+     - breaks injection on a droop at ss
+     - Top-plate band switches make the band capacitance follow the supply.
+     - Bottom-plate switching.
+     - Not built: ``band_switches`` on the open list.
+   * - DR-55
+     - sets K_s at ss
+     - The bias's mirror copy and V-to-I run short of headroom, and its fixed share does not follow VDD.
+     - A replica-feedback bias or a regulated ring supply.
+     - Not built: ``bias_supply`` and ``supply_droop`` on the open list.
+   * - DR-56
+     - costs random-jitter margin
+     - The bias and R_G set most of the random-jitter estimate.
+     - Low gm/ID or degenerated mirrors and a filtered fixed share.
+     - Not built: ``bias_noise`` on the open list; ``rj_ps`` by source in the blocks bench.
+   * - DR-57
+     - breaks PDAC under mismatch
+     - Weak-inversion mirrors can make the codes non-monotonic at a 25 mV threshold offset.
+     - Strong-inversion mirrors or unit cells from one mirror.
+     - Not built: ``pdac_matching`` on the open list.
+   * - DR-58
+     - hides a short top code at ss
+     - PDAC 15 falls at the top of the window at ss_125c.
+     - The up stack sized for the top code at 0.665 V.
+     - Not built: ``pump_headroom`` on the open list.
+   * - DR-59
+     - start-up rests on one path
+     - selgen's power-up state rests on small capacitors.
+     - A reset from the logic in place of ramp-rate capacitors.
+     - Not built. ``benches/supply_sweep.sp`` (no row) keeps SEL at or below 7.3 mV at tt_25c with the ring latched; ``powerup_ramp`` on the open list.
+   * - DR-60
+     - a row shown met that is not built
+     - injected_dj left the open list while the transistor run used the bench's TRIM and SDLY.
+     - Open until the transistor run starts from the co-simulated model's codes.
+     - ``injected_dj_codes`` on the open list.
+   * - DR-61
+     - lock judged on two cycles
+     - The N count covered two cycles and no cycle's error was bounded.
+     - Every cycle counted, the twin within W of the settled target, the half period at least 0.4 T, the sign on the run less its twin.
+     - ``tests/test_lockcheck.py`` (a steady ±80 ps, a miscount in cycle 7, a wrong sign and a short half period fail); loop bench ``count_ok``, ``window_ok``, ``half_period_ok``, ``sign_ok`` at every corner.
+   * - DR-62
+     - an unsettled run can pass
+     - The settling run stopped after 40 cycles whether settled or not, and the preset fell back silently.
+     - An unsettled run or a missing lock voltage fails the loop bench.
+     - ``tests/test_settling.py``.
+   * - DR-63
+     - the model passes on missing inputs
+     - The model filled a missing pump table, net charge or divider count with a typed law, zero or a note.
+     - The model's rows refuse a set without the whole pump DAC, a net charge, the trim line and right divider counts, naming the input.
+     - ``tests/test_model.py`` (each input removed). The loop bench's step comparison still takes a partial set by design.
+   * - DR-64
+     - checks that never run
+     - The checks bench had no row, so signoff never ran it.
+     - Rows of the project's own configuration on its pass figures.
+     - checks bench rows at every corner in CI.
+   * - DR-65
+     - N = 8 start at ff
+     - The fitting pass could not start N = 8 at ff_m40c, and the start-up bench tried 0.25 V only.
+     - Start-up checks at both ends of the window in the slowest and fastest bands. The fitting pass's N = 8 start with FORCE works, but costs up to 48 minutes a corner, so it is not merged.
+     - checks bench rows ``powerup_*`` and ``force_*`` at every corner; ``fitting_force_start`` on the open list.
+   * - DR-66
+     - the model's loop gain off at ss
+     - g_loop is 0.254 at ss_125c against the model's 0.183.
+     - Found: the model's K_f at ss (0.90 against the core's 1.0 to 1.06 /V) and the injected edge's own slope against REF (±0.31 ps for 20 ps), a path the model lacks.
+     - loop bench log: g_loop beside the model's g at every corner; ``model_agreement`` on the open list.
+   * - DR-67
+     - breaks TRIM at some N or corner
+     - SKIP and EARLY raced the edges that retime them.
+     - SKIP retimed at the arm edge before it releases the skip phase; EARLY and SLIP retimed on REFD's fall.
+     - selgen bench with SKIP launched 0 and 800 ps after DIV (``skip_release_margin_ps``, checks row ``skip_release_margin``); ipd retiming run.
+   * - DR-68
+     - biases TRIM, breaks DJ
+     - A pump held only on the skipped cycles leaves an offset that TRIM zeroes.
+     - TRIM takes each decision on one skipped edge in a frame of 6 REF cycles with the pump running; 8 decisions a step, 16 on the last.
+     - logic bench ``dj_sweep`` (mean 0.02 ps, worst 1.10 ps) and ``dj_noise`` (mean −0.31 ps, worst 1.80 ps).
+   * - DR-69
+     - cold start ends in CAL_FAIL at ff
+     - Ending ACQ on frequency hands INJECT a large static error.
+     - ACQ ends on SLIP clear; the net charge in ACQ must keep the error inside W.
+     - logic bench ``acq_error_fast_n15`` and the listed miss ``acq_50ps_fast_n15``; ``acq_net_charge`` on the open list.
+   * - DR-70
+     - CI within 60 minutes unreachable
+     - Every model row was in the blocks bench, so a model-row fault reran the noise budget and the held droop.
+     - A model bench carries bw_mhz, spur_dbc, coldstart_us and dj_seed_ps; blocks keeps supply_pp_ps and rj_ps.
+     - signoff lock; ``filter_c1_decade`` reruns the model bench only; CI time by bench in the README.
+   * - DR-71
+     - lock rows would fail
+     - A W bound on the step cycle itself would read a healthy loop as unlocked.
+     - The W bound on every cycle of the unstepped twin.
+     - ``tests/test_lockcheck.py`` (a healthy run whose step cycle lies beyond W passes); loop bench at every corner.
