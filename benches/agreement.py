@@ -4,6 +4,7 @@ import contextlib
 import sys
 import time
 from collections.abc import Mapping
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,14 @@ PATH_CYCLES = 3
 # the model's parabola has the local K_f. Through 0.200, 0.325 and 0.450 V it came out 11 to 13 %
 # steeper at the lock point, at tt_25c and ss_125c.
 TUNING_VOLTS = (0.300, 0.325, 0.350)
+
+# The core runs that time the injected edge and K_f move the first injection's DIV - REFD by
+# INJECTION_STEP and the ring by about CORE_DRIFT over a REF cycle, with the pump off.
+INJECTION_STEP = -20e-12
+CORE_DRIFT = 10e-12
+SMALLEST_LEAD = 5e-12
+SMALLEST_VOLTS = 0.5e-3
+CORE_CONTROLS = "inject low low low low low low run_preset low high"
 
 # One ring run gives the tuning points and K_s. The first segment starts from 0 V and waits for
 # the bias, the later ones for VBP after a VCTRL step.
@@ -91,6 +100,83 @@ def step_error(transistor, model):
     vctrl = difference_pct(transistor_vctrl, model_vctrl, "VCTRL")
     div = difference_pct(transistor_div, model_div, "DIV - REFD")
     return {"vctrl_err_pct": vctrl, "div_err_pct": div, "step_err_pct": max(vctrl, div)}
+
+
+# Injection on the core
+
+def core_injection(base, late, raised, period):
+    """Mux slope and K_f at the lock point from three core runs with the pump off.
+
+    Each run gives DIV - REFD of the first injection's cycle and of the next, and VCTRL. With
+    the pump off the second cycle is e2 = c - s e1 - T K_f V, where e1 is the ring's own edge
+    against REF at the injection and s the injected edge's shift a ps of the ring's lead. base
+    and late differ in where REF meets the ring, base and raised in VCTRL.
+    """
+    values = {}
+    for name, found in (("base", base), ("late", late), ("raised", raised)):
+        if not isinstance(found, Mapping) or "errors" not in found or "vctrl" not in found:
+            raise measure.MeasureError(f"the {name} core run lacks its errors or VCTRL")
+        errors = measure._series(f"{name} errors", found["errors"], 2)
+        vctrl = measure._series(f"{name} vctrl", found["vctrl"], 1)
+        values[name] = (float(errors[0]), float(errors[1]), float(np.mean(vctrl)))
+    period = measure._number("period", period)
+    if not period > 0:
+        raise measure.MeasureError(f"the REF period must be positive, not {period:g}")
+    (first, second, volts), (late_first, late_second, _), (raised_first, raised_second, raised_volts) = \
+        values["base"], values["late"], values["raised"]
+    if abs(late_first - first) < SMALLEST_LEAD:
+        raise measure.MeasureError(f"the injections lie {(late_first - first) * 1e12:.2f} ps apart, "
+                                   f"too close for a slope")
+    slope = -(late_second - second) / (late_first - first)
+    if abs(raised_volts - volts) < SMALLEST_VOLTS:
+        raise measure.MeasureError(f"the runs' VCTRL lie {(raised_volts - volts) * 1e3:.3f} mV apart, "
+                                   "too close for K_f")
+    kf = -((raised_second - second) + slope * (raised_first - first)) / (period * (raised_volts - volts))
+    if not kf > 0:
+        raise measure.MeasureError(f"the ring slows as VCTRL rises (K_f {kf:.3f} /V)")
+    return {"core_mux_slope": slope, "core_kf_per_v": kf}
+
+
+def core_run(corner, band, pump, volt, target, path_refd, label, log=print):
+    """The core from power-up, pump off, to the cycle after its first injection at target."""
+    import lock
+    import loop
+    import settling
+    state = settling.rest_state(corner["name"], pump, volt, f"agree-rest-{label}")
+    folder = spice.prepare(spice.workdir(f"agree-core-{label}", corner["name"]), corner["name"])
+    loop.write_cells(folder)
+    loop.write_core(folder, f"{band:05b}", pump, lock.NDIV, CORE_CONTROLS,
+                    lock.SOURCES + [f".ic v(xcore.vctrl)={volt:.6f} v(xcore.xlpf.zero)={volt:.6f}"]
+                    + settling.initial_lines(state, "xcore."))
+    found = lock.drive(corner, folder, lock.deck(volt, lock.run_limit(corner)), f"core-{label}", path_refd,
+                       target, False, log, cycles=lock.PROBE_CYCLES)
+    _, refd, errors, vctrl = lock.cycles_of(found, corner, lock.PROBE_CYCLES)
+    path = float(refd[0] - found["source"] - lock.SOURCE_MID)
+    log(f"agreement: core {label} at {volt * 1e3:.3f} mV, pump off, DIV - REFD (ps) "
+        + " ".join(f"{e * 1e12:.2f}" for e in errors) + ", VCTRL (mV) "
+        + " ".join(f"{v * 1e3:.3f}" for v in vctrl) + f", REFD path {path * 1e12:.1f} ps")
+    return {"errors": errors, "vctrl": vctrl, "path": path}
+
+
+def injection_figures(corner_name, band, pump, volt, kf_guess, path_guess, log=print):
+    """The injected edge's slope and K_f at the core's lock point, from three core runs.
+
+    The first run finds the REF path, so the other two meet the ring where the step cycle does.
+    """
+    corner = spice.corner(corner_name)
+    period = 1 / float(corner["params"]["fref_hz"])
+    base = core_run(corner, band, pump, volt, 0.0, path_guess, "base", log)
+    target = float(base["errors"][0]) + INJECTION_STEP
+    raised = volt + CORE_DRIFT / (period * kf_guess)
+    with ThreadPoolExecutor(2) as pool:
+        late = pool.submit(core_run, corner, band, pump, volt, target, base["path"], "late", log)
+        faster = pool.submit(core_run, corner, band, pump, raised, float(base["errors"][0]), base["path"],
+                             "raised", log)
+        late, faster = late.result(), faster.result()
+    figures = core_injection(base, late, faster, period)
+    log(f"agreement: injected edge {figures['core_mux_slope'] * 1e3:+.1f} fs a ps of the ring's lead, "
+        f"K_f {figures['core_kf_per_v']:.3f} /V at {volt:.4f} V (core, pump off)")
+    return figures
 
 
 # Block figures
@@ -216,8 +302,11 @@ def select_delays(corner_name, log=print, found=None):
             "selgen_sel_div_count_ok": float(found["count_ok"])}
 
 
-def code_path(vectors, vdd, period=refpath.SWEEP_PERIOD, cycles=PATH_CYCLES):
-    """REFD's delay less REFP's (ps), each the mean over the measured REF edges of a run at one code."""
+def code_path(vectors, vdd, period=refpath.SWEEP_PERIOD, cycles=PATH_CYCLES, after_input=False):
+    """REFD's delay less REFP's (ps), each the mean over the measured REF edges of a run at one code.
+
+    With after_input, REFD's delay after the reference input is given as well.
+    """
     measure.require(vectors, ["time", "v(refin)", "v(refd)", "v(refp)"], "refpath_code.sp")
     stamp = vectors["time"]
     half = vdd / 2
@@ -230,7 +319,10 @@ def code_path(vectors, vdd, period=refpath.SWEEP_PERIOD, cycles=PATH_CYCLES):
     refp = measure.following(first, measure.crossings(stamp, vectors["v(refp)"], half), period / 2)
     if not (np.all(np.isfinite(refd)) and np.all(np.isfinite(refp))):
         raise measure.MeasureError("REFD or REFP misses a reference edge")
-    return float(np.mean(refd - first) - np.mean(refp - first)) * 1e12
+    difference = float(np.mean(refd - first) - np.mean(refp - first)) * 1e12
+    if after_input:
+        return difference, float(np.mean(refd - first)) * 1e12
+    return difference
 
 
 def reference_path(corner_name, log=print):
@@ -242,11 +334,11 @@ def reference_path(corner_name, log=print):
     folder = spice.prepare(spice.workdir("agree-refpath", corner_name), corner_name)
     bits = {f"bit{bit}": refpath.MID_CODE >> bit & 1 for bit in range(6)}
     _, raw = spice.bench("refpath_code.sp", folder, cycles=PATH_CYCLES, **bits)
-    path = code_path(spice.read_raw(raw), vdd)
+    path, after_input = code_path(spice.read_raw(raw), vdd, after_input=True)
     text, _ = spice.bench("clkbuf_drive.sp", folder, cycles=CLOCK_CYCLES)
     clock = refpath.clock_figures(spice.measures(text), vdd)
     log(f"agreement: REFD after REFP {path:.2f} ps at mid TRIM, clock buffer {clock['clkbuf_delay_rise_ps']:.2f} ps")
-    return {"refpath_refd_minus_refp_mid_ps": path,
+    return {"refpath_refd_minus_refp_mid_ps": path, "refpath_refd_after_input_ps": after_input,
             "refpath_clkbuf_delay_rise_ps": clock["clkbuf_delay_rise_ps"]}
 
 
@@ -287,6 +379,23 @@ def model_figures(corner_name, band, pump_code, log=print, fitted=None):
         except measure.MeasureError as error:
             raise spice.SimulationError(f"{name} for the model at {corner['name']}: {error}") from error
         log(f"agreement: {name} done in {time.time() - began:.0f} s")
+
+    # Time the injected edge and K_f on the core at its lock point
+    # The core's REF input passes two inverters ahead of the reference path, so the first run is
+    # aimed from the path deck alone and the other two from the path that the first run shows.
+    if "lock_v" in fitted and "kf_per_v" in fitted:
+        began = time.time()
+        try:
+            found = injection_figures(corner["name"], band, pump_code, float(fitted["lock_v"]),
+                                      float(fitted["kf_per_v"]), figures["refpath_refd_after_input_ps"] * 1e-12, log)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"core injection for the model at {corner['name']}: {error}") from error
+        figures |= found | {"ring_n15_band": float(band), "ring_n15_kf_per_v": found["core_kf_per_v"],
+                            "ring_n15_kf_vctrl": float(fitted["lock_v"])}
+        log(f"agreement: core injection done in {time.time() - began:.0f} s")
+    else:
+        log("agreement: no fitted lock point, so the model keeps the ring bench's K_f and an injected "
+            "edge that follows REF exactly")
 
     # Check that the fit takes them
     try:

@@ -192,6 +192,7 @@ def write_deck(model, n, band, code, cycles, ref_step=0.0, step_at=10**6, ripple
         "step_at": step_at, "vctrl_start": start_voltage, "ndiv": n, "band_lo": lo,
         "band_preset": preset, "band_hi": hi, "band_vlo": volt_lo, "band_vpreset": volt_preset,
         "band_vhi": volt_hi, "ks": model["ks"] or 0.0, "mux": model["mux"],
+        "mux_slope": model.get("mux_slope", 0.0),
         "clkbuf_delay": model["clkbuf_delay"], "phase_start": start, "outputs": outputs,
         "div_flop": model["div_flop"], "sel_gate": model["sel_gate"], "pfd_reset": model["pfd_reset"],
         "icp_up": pump["up"][code], "icp_dn": pump["down"][code], "iacq": pump["acquire"][code],

@@ -384,6 +384,7 @@ def parameters(figures, corner):
         "kf_bench": figures.get("ring_kf_per_v"),
         "lock_band": int(figures["ring_lock_band"]) if "ring_lock_band" in figures else None,
         "mux": mux,
+        "mux_slope": _figure(figures, "core_mux_slope") if "core_mux_slope" in figures else 0.0,
         "div_flop": values["selgen_div_tff_ps"] * 1e-12,
         "sel_gate": values["selgen_sel_gate_ps"] * 1e-12,
         "refd_delay": values["refpath_refd_minus_refp_mid_ps"] * 1e-12,

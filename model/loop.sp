@@ -19,7 +19,7 @@ VEN cp_en 0 {vdd}
 Nosc vdd 0 refp sel vctrl p0 p1 p2 p3 n0 n1 n2 n3 clkout pf fx oscmodel
 .model oscmodel osc f0={ndiv*fref_hz} flo={band_lo} fpreset={band_preset} fhi={band_hi}
 + vlo={band_vlo} vpreset={band_vpreset} vhi={band_vhi}
-+ ks={ks} vnominal={vdd} mux={mux} clkbuf={clkbuf_delay} start={phase_start} outputs={outputs}
++ ks={ks} vnominal={vdd} mux={mux} muxslope={mux_slope} clkbuf={clkbuf_delay} start={phase_start} outputs={outputs}
 Ndiv vdd 0 pf fx inj_en sel selb div divmodel
 .model divmodel divider n={ndiv} f0={ndiv*fref_hz} start={phase_start} mux={mux} flop={div_flop}
 + gate={sel_gate} vnominal={vdd}

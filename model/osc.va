@@ -8,7 +8,7 @@ module osc(VDD, VSS, REFP, SEL, VCTRL, P0, P1, P2, P3, N0, N1, N2, N3, CLKOUT, P
     electrical VDD, VSS, REFP, SEL, VCTRL, P0, P1, P2, P3, N0, N1, N2, N3, CLKOUT, PF, FX;
 
     // excess phases in cycles against f0 * t, and the REFP slope per ps
-    electrical front, back, slope;
+    electrical front, back, own, slope;
 
     parameter real f0 = 4.6875e9;
     parameter real flo = 3.0e9;
@@ -20,6 +20,7 @@ module osc(VDD, VSS, REFP, SEL, VCTRL, P0, P1, P2, P3, N0, N1, N2, N3, CLKOUT, P
     parameter real ks = 0.0;
     parameter real vnominal = 0.7;
     parameter real mux = 0.086;
+    parameter real muxslope = 0.0;
     parameter real clkbuf = 40e-12;
     parameter real start = 0.0;
     parameter real risetime = 15e-12;
@@ -30,7 +31,7 @@ module osc(VDD, VSS, REFP, SEL, VCTRL, P0, P1, P2, P3, N0, N1, N2, N3, CLKOUT, P
 
     real vc, frequency, fbase, slope_lo, slope_hi, stage;
     real phase, backphase, level, x, rate, pulse, lead, error, gate, window;
-    real sharp, held;
+    real sharp, held, free, track;
 
     analog function real quad;
         input v, x0, x1, x2, y0, y1, y2;
@@ -102,9 +103,21 @@ module osc(VDD, VSS, REFP, SEL, VCTRL, P0, P1, P2, P3, N0, N1, N2, N3, CLKOUT, P
         pulse = 0.5 * (pulse + sqrt(pulse * pulse + 1e-30));
         lead = x * V(slope) / (V(slope) * V(slope) + 1e-6) * 1e-12;
         error = phase - frequency * lead + mux - 0.5;
-        rate = 1e12 * pull * level * pulse * sin(2 * `M_PI * error) / (2 * `M_PI);
+
+        // Land the injected edge later by muxslope times the ring's own lead over REF
+        // The ring's own phase is held apart from the pull through each REFP edge, so the lead
+        // that it gives stays fixed while the pull moves the phase. The lead is wrapped into
+        // half a cycle either side, where it jumps only while REFP is flat and the pull is off.
+        free = error + V(own) - V(front);
+        free = free - floor(free + 0.5);
+        rate = 1e12 * pull * level * pulse * sin(2 * `M_PI * (error + muxslope * free)) / (2 * `M_PI);
         I(front) <+ 1e-9 * ddt(V(front));
         I(front) <+ -1e-9 * ((frequency - f0) - rate);
+
+        // Track the own phase away from REFP edges
+        track = 0.5 * (1 + tanh(200 * (x * x - 0.2025)));
+        I(own) <+ 1e-9 * ddt(V(own));
+        I(own) <+ -1e-9 * ((frequency - f0) + track * (V(front) - V(own)) / catchup);
 
         // Let stage 3 follow while its outputs are flat
         window = span(phase, 0.69, 0.26, 40);

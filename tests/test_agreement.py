@@ -294,6 +294,18 @@ def test_model_step_answers_the_reference_step(tmp_path):
     assert agreement.step_error(found, found)["step_err_pct"] == 0.0
 
 
+@pytest.mark.parametrize("slope", [0.02, -0.02])
+def test_the_model_mux_follows_the_ring_lead(tmp_path, slope):
+    print(f"injected edge {slope * 1e3:+.0f} fs a ps of the ring's lead, against one that follows REF")
+    plain = agreement.model_step("tt_25c", figures(), 10, 3, log=print, folder=tmp_path / "plain")
+    moved = agreement.model_step("tt_25c", figures() | {"core_mux_slope": slope}, 10, 3, log=print,
+                                 folder=tmp_path / "moved")
+    first = [(found["errors_s"][1] - found["pre_error_s"]) for found in (plain, moved)]
+
+    # The ring leads REF by the 20 ps step, so the injected edge lands slope x 20 ps later
+    assert first[1] - first[0] == pytest.approx(slope * 20 * PS, rel=0.3)
+
+
 def test_model_step_refuses_a_band_without_tuning(tmp_path):
     with pytest.raises(agreement.spice.SimulationError, match="band 11"):
         agreement.model_step("tt_25c", figures(), 11, 3, log=print, folder=tmp_path)
@@ -320,6 +332,12 @@ def test_code_path_is_refd_less_refp(refd, refp):
     assert found == pytest.approx(refd - refp, abs=1.0)
 
 
+def test_code_path_gives_refd_after_the_input_as_well():
+    difference, after_input = agreement.code_path(path_vectors(45.0, 13.0), 0.7, after_input=True)
+    assert difference == pytest.approx(32.0, abs=1.0)
+    assert after_input == pytest.approx(45.0, abs=1.0)
+
+
 def test_code_path_needs_every_measured_cycle():
     with pytest.raises(MeasureError, match="reference edges"):
         agreement.code_path(path_vectors(45.0, 13.0, cycles=1), 0.7)
@@ -334,6 +352,83 @@ def test_code_path_refuses_a_missing_or_stuck_output():
     vectors["v(refd)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
         agreement.code_path(vectors, 0.7)
+
+
+# Injection on the core
+
+PERIOD = 3.2e-9
+
+
+def core_record(first, volt, slope, kf, offset=2 * PS):
+    """DIV - REFD of the injection cycle and the next, pump off, with VCTRL held at volt."""
+    second = offset - slope * first - PERIOD * kf * (volt - 0.34)
+    return {"errors": np.array([first, second]), "vctrl": np.array([volt, volt])}
+
+
+def core_records(slope, kf, base=1.5 * PS, late=-18.5 * PS, raised=0.343):
+    return (core_record(base, 0.34, slope, kf), core_record(late, 0.34, slope, kf),
+            core_record(base + 0.4 * PS, raised, slope, kf))
+
+
+@pytest.mark.parametrize("slope, kf", [(0.0155, 1.06), (-0.015, 3.73), (0.0, 2.2)])
+def test_core_injection_gives_a_known_slope_and_kf(slope, kf):
+    print(f"injected edge {slope * 1e3:+.1f} fs/ps, K_f {kf} /V")
+    found = agreement.core_injection(*core_records(slope, kf), PERIOD)
+    assert found["core_mux_slope"] == pytest.approx(slope, abs=1e-6)
+    assert found["core_kf_per_v"] == pytest.approx(kf, rel=1e-6)
+
+
+def test_core_injection_keeps_the_sign_of_the_slope():
+    early = agreement.core_injection(*core_records(0.015, 1.0), PERIOD)["core_mux_slope"]
+    late = agreement.core_injection(*core_records(-0.015, 1.0), PERIOD)["core_mux_slope"]
+    assert early > 0 > late
+
+
+def test_core_injection_takes_either_order_of_the_injections():
+    print("the late run meets the ring 20 ps after the base run, and then 20 ps before it")
+    ahead = agreement.core_injection(*core_records(0.012, 1.1, late=-18.5 * PS), PERIOD)
+    behind = agreement.core_injection(*core_records(0.012, 1.1, late=21.5 * PS), PERIOD)
+    assert ahead["core_mux_slope"] == pytest.approx(behind["core_mux_slope"], abs=1e-6)
+    assert ahead["core_kf_per_v"] == pytest.approx(behind["core_kf_per_v"], rel=1e-6)
+
+
+def test_core_injection_takes_the_slope_off_kf():
+    base, late, raised = core_records(0.02, 1.0)
+    raised["errors"][0] += 10 * PS
+    raised["errors"][1] -= 0.02 * 10 * PS
+    assert agreement.core_injection(base, late, raised, PERIOD)["core_kf_per_v"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_core_injection_catches_a_factor_of_two_in_kf():
+    base, late, raised = core_records(0.0, 1.0)
+    found = agreement.core_injection(base, late, raised, 2 * PERIOD)["core_kf_per_v"]
+    assert found == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "short", "close", "same_volts", "slower", "record"])
+def test_core_injection_refuses_a_missing_or_garbled_run(damage):
+    base, late, raised = core_records(0.015, 1.0)
+    if damage == "missing":
+        del late["errors"]
+    elif damage == "nan":
+        raised["vctrl"][0] = np.nan
+    elif damage == "short":
+        base["errors"] = base["errors"][:1]
+    elif damage == "close":
+        late["errors"][0] = base["errors"][0] + 1 * PS
+    elif damage == "same_volts":
+        raised["vctrl"] = base["vctrl"].copy()
+    elif damage == "slower":
+        raised["errors"][1] += 40 * PS
+    else:
+        late = [1.0, 2.0]
+    with pytest.raises(MeasureError):
+        agreement.core_injection(base, late, raised, PERIOD)
+
+
+def test_core_injection_refuses_a_bad_period():
+    with pytest.raises(MeasureError):
+        agreement.core_injection(*core_records(0.015, 1.0), 0.0)
 
 
 # VCTRL samples

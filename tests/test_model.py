@@ -179,6 +179,16 @@ def test_parameters_from_figures():
     assert "scaled by 1.2" in model_parameters["notes"][0]
 
 
+def test_the_mux_follows_ref_exactly_without_a_core_slope():
+    assert fit.parameters(figures(), CORNER)["mux_slope"] == 0.0
+    values = figures()
+    values["core_mux_slope"] = -0.015
+    assert fit.parameters(values, CORNER)["mux_slope"] == pytest.approx(-0.015)
+    values["core_mux_slope"] = "fast"
+    with pytest.raises(fit.FitError, match="core_mux_slope"):
+        fit.parameters(values, CORNER)
+
+
 def test_passives_follow_the_corner_scales():
     corner = {"name": "ss", "vdd": 0.665, "params": {"rscale": 1.2, "cscale": 0.8, "fref_hz": FREF}}
     model_parameters = fit.parameters(figures(), corner)
