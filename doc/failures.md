@@ -1016,3 +1016,21 @@ the 0.31 ps that the injected edge loses, with 10 % less drift in the first cycl
 accounts for 0.180 against 0.215. The model needs the mux's delay against the ring edge's lead
 over REF and the core's K_f at its lock point. The model's files are not changed here, and the
 failure is open.
+
+### Model: the injected edge's lead term grew with time
+
+The first version of the model's lead-dependent mux took the ring's own phase error at the REFP
+edge without wrapping it. The phase error counts whole cycles since the start, so the term grew
+with time and the model's DIV − REFD moved by 45 to 86 ps a cycle before the step (the model
+step tests at tt_25c with a slope of ±0.02). The lead is now wrapped into half a cycle either
+side, which jumps only while REFP is flat and the pull is off. The same tests then read a first
+correction 0.40 ps later and 0.39 ps earlier than with the slope at 0, as 20 ps of lead gives.
+
+### Loop bench: model_agreement at ff_m40c
+
+model_agreement read 20.9 % at ff_m40c on e161856 because the model's mux took the REF edge
+exactly, while the core's injected edge moves less than REF when the ring's own edge leads it.
+The loop bench now times the injected edge's slope and K_f on the core at its lock point with the
+pump off, and the model uses both (104b805, `signoff sim signoff/mdll.toml loop --corner ff_m40c`,
+schematic). It reads 14.9 % there (VCTRL 8.0 %, DIV − REFD 14.9 %), with g_loop 0.186 beside the
+model's 0.197. The attempt record for model_agreement has the figures of each corner.

@@ -1,0 +1,55 @@
+# Model agreement, first attempt
+
+## Result
+
+The model's mux now lands the injected edge later by a measured slope times the ring's own lead
+over REF, and the model's K_f at N = 15 is the core's own at its lock point. Both figures come
+from three short runs of the whole core in the same loop bench run. At ff_m40c model_agreement
+went from 20.9 % to 14.9 % (loop bench, ff_m40c, commit 104b805, schematic).
+
+| figure | ff_m40c before (e161856) | ff_m40c after (104b805) | ss_125c after (104b805) |
+|---|---|---|---|
+| step_err_pct (VCTRL, DIV − REFD) | 20.90 (6.9, 20.9) | 14.93 (8.0, 14.9) | see below |
+| g_loop / model's g | 0.180 / 0.215 | 0.186 / 0.197 | see below |
+| first correction, transistors / model (ps) | 3.50 / 4.23 | 3.49 / 4.02 | see below |
+| injected edge a ps of the ring's lead (fs) | not in the model | −7.6 | see below |
+| K_f at the core's lock point (/V) | 3.76 (ring bench band) | 3.71 (core, pump off) | see below |
+
+tt_25c was not run with this change, so its 4.3 % from e161856 stands unconfirmed.
+
+## What was tried
+
+The loop bench's edge-by-edge split of e161856 showed two paths that the model lacked: the
+injected P0 edge moves 20.31 ps (ss_125c) and 19.70 ps (ff_m40c) for a 20 ps REF step, and the
+core's K_f at ss_125c is about 11 % above the ring bench's band curve.
+
+Both are now measured on the core itself. Three runs of the whole core from power-up start at the
+fitting pass's lock voltage with the pump off (CP_EN low), inject once, and stop after the next
+cycle. The second run meets the ring 20 ps later in REF than the first, so the change in the next
+cycle's DIV − REFD over the change in the first gives the injected edge's slope. The third run
+starts a few millivolts higher (10 ps of drift a cycle at the fitted K_f), which gives K_f once
+the slope's share is taken off. With the pump off the pump's correction does not enter either
+difference. The runs take about 5 minutes beside the settling run and do not lengthen the bench.
+
+In the model (model/osc.va) the ring's own phase is kept apart from the pull through each REFP
+edge, and the pull aims the injected edge at REF plus muxslope times that own phase's lead. With
+muxslope at 0 the oscillator is unchanged, so the model bench, which does not give the slope,
+prints the same bw_mhz as before.
+
+## Runs
+
+| run | command | commit |
+|---|---|---|
+| ff_m40c | `signoff sim signoff/mdll.toml loop --corner ff_m40c` | 104b805 |
+| ss_125c | `signoff sim signoff/mdll.toml loop --corner ss_125c` | 104b805 |
+
+At ff_m40c the core runs read DIV − REFD −6.40 then 7.69 ps (base), −24.22 then 7.56 ps (REF
+later) and −5.56 then −2.65 ps (VCTRL 0.86 mV higher). The first run was aimed with the reference
+path deck's REFD delay, which is 6.4 ps short of the core's, so the slope was taken over a ring
+lead of 6.4 to 24.2 ps, not 0 to 20 ps as in the step. This gives −7.6 fs a ps against the
+split's −15, and the model's first correction is still 0.53 ps above the transistors'.
+
+## Open
+
+The remaining difference at ff_m40c is in the first correction. A fourth run aimed with the path
+that the first run measured would take the slope over the step's own range.
