@@ -1033,4 +1033,5 @@ exactly, while the core's injected edge moves less than REF when the ring's own 
 The loop bench now times the injected edge's slope and K_f on the core at its lock point with the
 pump off, and the model uses both (104b805, `signoff sim signoff/mdll.toml loop --corner ff_m40c`,
 schematic). It reads 14.9 % there (VCTRL 8.0 %, DIV − REFD 14.9 %), with g_loop 0.186 beside the
-model's 0.197. The attempt record for model_agreement has the figures of each corner.
+model's 0.197. At ss_125c the same commit reads 4.3 %, with g_loop 0.254 beside the model's
+0.264 (DR-66). The attempt record for model_agreement has the figures of each corner.

@@ -4,18 +4,17 @@
 
 The model's mux now lands the injected edge later by a measured slope times the ring's own lead
 over REF, and the model's K_f at N = 15 is the core's own at its lock point. Both figures come
-from three short runs of the whole core in the same loop bench run. At ff_m40c model_agreement
-went from 20.9 % to 14.9 % (loop bench, ff_m40c, commit 104b805, schematic).
+from three short runs of the whole core in the same loop bench run. model_agreement went from
+20.9 % to 14.9 % at ff_m40c and from 17.5 % to 4.3 % at ss_125c (loop bench, commit 104b805,
+schematic), and the model's g now lies within 6 % of g_loop at both corners.
 
-| figure | ff_m40c before (e161856) | ff_m40c after (104b805) | ss_125c after (104b805) |
-|---|---|---|---|
-| step_err_pct (VCTRL, DIV − REFD) | 20.90 (6.9, 20.9) | 14.93 (8.0, 14.9) | see below |
-| g_loop / model's g | 0.180 / 0.215 | 0.186 / 0.197 | see below |
-| first correction, transistors / model (ps) | 3.50 / 4.23 | 3.49 / 4.02 | see below |
-| injected edge a ps of the ring's lead (fs) | not in the model | −7.6 | see below |
-| K_f at the core's lock point (/V) | 3.76 (ring bench band) | 3.71 (core, pump off) | see below |
-
-tt_25c was not run with this change, so its 4.3 % from e161856 stands unconfirmed.
+| figure | ff_m40c, e161856 | ff_m40c, 104b805 | ss_125c, e161856 | ss_125c, 104b805 |
+|---|---|---|---|---|
+| step_err_pct (VCTRL, DIV − REFD) | 20.90 (6.9, 20.9) | 14.93 (8.0, 14.9) | 17.55 (5.3, 17.5) | 4.26 (2.1, 4.3) |
+| g_loop / model's g | 0.180 / 0.215 | 0.186 / 0.197 | 0.254 / 0.183 | 0.254 / 0.264 |
+| first correction, transistors / model (ps) | 3.50 / 4.23 | 3.49 / 4.02 | 4.08 / 3.36 | 4.08 / 4.15 |
+| injected edge a ps of the ring's lead (fs) | not in the model | −7.6 | not in the model | +26.8 |
+| model's K_f at N = 15 (/V) | 3.76 (ring bench band) | 3.71 (core) | 0.90 (ring bench band) | 1.017 (core) |
 
 ## What was tried
 
@@ -42,6 +41,7 @@ prints the same bw_mhz as before.
 |---|---|---|
 | ff_m40c | `signoff sim signoff/mdll.toml loop --corner ff_m40c` | 104b805 |
 | ss_125c | `signoff sim signoff/mdll.toml loop --corner ss_125c` | 104b805 |
+| tt_25c | not run | |
 
 At ff_m40c the core runs read DIV − REFD −6.40 then 7.69 ps (base), −24.22 then 7.56 ps (REF
 later) and −5.56 then −2.65 ps (VCTRL 0.86 mV higher). The first run was aimed with the reference
@@ -49,7 +49,19 @@ path deck's REFD delay, which is 6.4 ps short of the core's, so the slope was ta
 lead of 6.4 to 24.2 ps, not 0 to 20 ps as in the step. This gives −7.6 fs a ps against the
 split's −15, and the model's first correction is still 0.53 ps above the transistors'.
 
+At ss_125c the runs read −8.36 then 0.79 ps (base), −25.99 then 1.26 ps (REF later) and −5.58
+then −8.35 ps (VCTRL 2.79 mV higher), over a ring lead of 8.4 to 26.0 ps. The slope came out
++26.8 fs a ps against the split's +16, and the core's K_f 1.017 /V against the ring bench band's
+0.948 /V at the same voltage, so the model's K_f at its lock point was scaled by 1.073.
+
 ## Open
 
-The remaining difference at ff_m40c is in the first correction. A fourth run aimed with the path
-that the first run measured would take the slope over the step's own range.
+The remaining difference at ff_m40c is in the first correction. Both corners took the slope over
+a lead 6 to 8 ps beyond the step's, because the first run is aimed with a path that leaves out
+the core's two REF input inverters. Aiming the raised run first, and the base and later runs
+from the path that it measures, would put the slope over the step's own range at the same cost.
+
+tt_25c was not run on 104b805 within the time given to this attempt, so its figure there is
+unconfirmed. The model bench was not rerun, because the model bench gives no slope and its model
+is unchanged (bw_mhz stays 13.65 MHz at ff_m40c, 10.21 at ss_125c and 10.20 at tt_25c from the
+earlier runs).
