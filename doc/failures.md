@@ -1128,3 +1128,22 @@ seconds against about 300 for one that runs through, so the N = 8 fit took 2,870
 time. That is longer than the settling and transistor runs beside it, so the loop bench now ends
 later, by up to about 40 minutes at tt_25c where the bench took 8 to 13 minutes in all. The three 3.5 ns runs from power-up without FORCE would take about
 100 CPU seconds at ff_m40c, where the core ran at about 9 CPU seconds a nanosecond.
+
+### Model: the injected edge's lead term grew with time
+
+The first version of the model's lead-dependent mux took the ring's own phase error at the REFP
+edge without wrapping it. The phase error counts whole cycles since the start, so the term grew
+with time and the model's DIV − REFD moved by 45 to 86 ps a cycle before the step (the model
+step tests at tt_25c with a slope of ±0.02). The lead is now wrapped into half a cycle either
+side, which jumps only while REFP is flat and the pull is off. The same tests then read a first
+correction 0.40 ps later and 0.39 ps earlier than with the slope at 0, as 20 ps of lead gives.
+
+### Loop bench: model_agreement at ff_m40c
+
+model_agreement read 20.9 % at ff_m40c on e161856 because the model's mux took the REF edge
+exactly, while the core's injected edge moves less than REF when the ring's own edge leads it.
+The loop bench now times the injected edge's slope and K_f on the core at its lock point with the
+pump off, and the model uses both (104b805, `signoff sim signoff/mdll.toml loop --corner ff_m40c`,
+schematic). It reads 14.9 % there (VCTRL 8.0 %, DIV − REFD 14.9 %), with g_loop 0.186 beside the
+model's 0.197. At ss_125c the same commit reads 4.3 %, with g_loop 0.254 beside the model's
+0.264 (DR-66). The attempt record for model_agreement has the figures of each corner.
