@@ -123,7 +123,7 @@ that run as far as it had gone.
 | `logic_force_off_acq` | logic_bench |
 | `flow_hold_margin_sign` | flow_hold_fast |
 | `ring_msb_units` | band_overlap |
-| `filter_c1_decade` | loop_bandwidth (model at ff_m40c: 156 MHz on the patched copy, `benches/behavioural.py` on the blocks figures of a `signoff sim` run) |
+| `filter_c1_decade` | loop_bandwidth (the model bench alone; 156.25 MHz at ff_m40c on the patched copy, `signoff sim` of the model bench on 868cc8d) |
 
 Each bench's cap in signoff/mdll.toml guards against a hung run and stays well above these
 minutes. The whole transistor loop (`make loop-full`) takes 63 to 69 minutes a corner and runs
@@ -134,8 +134,9 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make ring CORNER=ss_125c` | the ring tuning bench alone at one corner (the range rows) |
-| `make blocks CORNER=ss_125c` | the block figures that the model reads at one corner, then the model and the noise budget |
-| `make checks CORNER=ss_125c` | the detector, start-up and prescaler benches that the review's checks read at one corner |
+| `make model CORNER=ss_125c` | the model bench at one corner: the blocks that the model reads at both lock points, the model's bandwidth and the cold start with mdll_ctrl co-simulated |
+| `make blocks CORNER=ss_125c` | the same blocks with the ring's held droop, then the model's supply runs and the noise budget |
+| `make checks CORNER=ss_125c` | the detector, start-up, prescaler and select control benches at one corner, whose pass figures are rows of `signoff/mdll.toml` |
 | `make block-sweeps CORNER=ss_125c` | the longer block sweeps at one corner: detector at the lock bands and their neighbours, select generator, the delay line's 64 codes, the divider's speed sweep on ring-stage edges up to 1.5 × the ring bench's fmax, the pump's pulse and match runs and the prescaler (each also alone, for example `make ipd`); `make ipd` and `make divider` read the same corner's ring run, so run `make ring` first |
 | `make loop-full CORNER=tt_25c N=8` | the whole transistor loop at a 2 ps step limit, 32 REF cycles, at N = 15 unless N is given (about an hour a corner) |
 | `make droop` | the locked transistor loop with the detector through +20 and −20 mV supply steps at N = 15 at every corner, each cycle's DIV − REFD and SLIP, the fixed-VCTRL supply response, and the model's first-cycle error against it (about two hours) |
@@ -145,7 +146,7 @@ Other targets:
 | `make logic` | lint, synthesis, the reset test and the self-checking bench of mdll_ctrl |
 | `make flow` | mdll_ctrl through the stock OpenROAD flow, its slack at both libraries, and its routed netlist in Icarus (about 20 minutes) |
 | `make logic-sweep` | 144 cold starts of the logic around its plant (N = 8 to 15 on the tt_25c, ss_125c and ff_m40c plants) |
-| `make model CORNER=ss_125c` | the behavioural model on the last sign-off run's block figures |
+| `make model-rerun CORNER=ss_125c` | the behavioural model on the last sign-off run's `blocks` figures |
 | `make plots` | the plots in `doc/` from the last runs |
 
 ## Documents
