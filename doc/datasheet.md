@@ -65,8 +65,8 @@ REFP delayed by SDLY, and SLIP flags DIV and REFD more than a window W apart.
 | CP_EN | in | pump's loop path on |
 | BIAS_EN | in | bias on; at 0 the ring and pump stop |
 | CLKOUT | out | clock to the clock-tree root (kit BUFx24) |
-| EARLY | out | 1 when REFP delayed by SDLY reaches the sampler before the stage-0 edge |
-| SLIP | out | 1 when DIV and REFD are more than W apart |
+| EARLY | out | 1 when REFP delayed by SDLY reaches the sampler before the stage-0 edge; retimed on REFD's falling edge (valid 37 to 71 ps after it), so the logic reads it one REF edge late |
+| SLIP | out | 1 when DIV and REFD are more than W apart; retimed with EARLY |
 | Q3..Q0, CARRY | out | prescaler count; CARRY rises once every 16 counts |
 
 The control window of VCTRL is 0.20 to 0.45 V at every corner. The prescaler's clear input is
@@ -79,15 +79,16 @@ band, trim, sampler delay and pump codes, N, and the mode lines INJ_EN, SKIP, FO
 GCALDN, CNT_EN, ACQ, PRESET, CP_EN and BIAS_EN, and reads EARLY, SLIP and the prescaler (CARRY
 and Q[3:0]). Each of these lines has its port on mdll_core. The logic has a DIV input too, but
 it does not sample it, because every count comes from the prescaler and selgen retimes every
-handover to its SEL boundary. The logic and the core are not yet simulated together. The logic is
-verified around a REF-cycle plant in its own bench (`make logic`), and the loop bench runs the
-transistor loop from tied-off codes (see The transistor loop and its CPU cost).
+handover to its SEL boundary. The logic is verified around a REF-cycle plant in its own bench
+(`make logic`), and it is co-simulated through Verilator with a REF-cycle model of the ring and
+pump in the model bench for the cold start (see Cold start). The loop bench still runs the
+transistor loop from tied-off TRIM and SDLY codes (see The transistor loop and its CPU cost).
 
 ### Calibration and lock
 
-After reset mdll_ctrl steps through these states. Cycle counts are from the logic bench at N = 15
-with its REF-cycle plant at the tt_25c ring and pump tables of the CI run of 0399a9b
-(`benches/logic.py` on c53ef58, plant model).
+After reset mdll_ctrl steps through these states. Cycle counts are from the co-simulated cold
+start of the model bench at N = 15, tt_25c (`signoff sim` of the model bench on c12360d, model).
+The table describes the logic of that commit.
 
 | state | what happens | REF cycles |
 |---|---|---|
@@ -95,22 +96,24 @@ with its REF-cycle plant at the tt_25c ring and pump tables of the CI run of 039
 | FORCE | SEL held open for N + 2 cycles, which starts a latched ring (a write to NDIV starts the count again) | 17 |
 | BAND | successive approximation on 8-cycle counts, then the band found and its neighbours counted over 16 cycles, the nearest kept | 114 |
 | GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20, clamped to 0 to 15 and flagged in STATUS; a second pass at the new code where the first was more than one step off | 150 |
-| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 16 cycles; times out after 256 | 63 |
+| ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 16 cycles; back-to-back 32-cycle counts find a V_c pinned at a window end; times out after 256 | 48 |
 | INJECT | injection on and R1 shorted at a SEL boundary | 2 |
 | SDLY | SDLY searched with injection every cycle, 8 decisions a step; it ends one code past the last code kept | 45 |
-| TRIM | from mid TRIM in 8-LSB steps until EARLY flips, then steps of 4, 2 and 1, on the skipped cycles with VCTRL held; 25, 20 or 10 cycles of settling by the size of the move; 8 decisions a walk step, 24 a halving step | 253 |
+| TRIM | from mid TRIM in 8-LSB steps until EARLY flips, then steps of 4, 2 and 1; each decision is taken on one skipped edge in a frame of 6 REF cycles with the pump running; 8 decisions a step and 16 on the last, a step ending once its majority is settled | 253 |
 | LOCK | SLIP clear for the lock count | 16 |
-| total | | 694 (2.22 µs) |
+| total | | 580.5 (1.86 µs) |
 
-Over N = 8 to 15 at the tt_25c, ss_125c and ff_m40c plants the worst cold start is 694 cycles
-(`make logic-sweep`, 144 cold starts), and 777 cycles (2.49 µs) with the path offset at mid TRIM
-at its design bound of 21 ps. SDLY rounds towards a late sampler and TRIM towards an early edge,
-so the two roundings cancel. Over a path offset swept by ±18 ps the plant's DJ is 0.12 ps on
-average and at most 1.10 ps without decision noise, and −0.02 ps and 1.30 ps with it.
+In the logic bench (`benches/logic.py` on 8b02a6d, plant model) every path without a fallback
+is held to 937 REF cycles and printed beside that limit. The worst is 914 cycles (2.92 µs, a
+target between two bands' reach with a band step on a pinned V_c), and the plain cold starts
+take 601 to 722. SDLY rounds towards a late sampler and TRIM towards an early edge, so the two
+roundings cancel. Over a path offset swept by ±18 ps the plant's DJ is 0.02 ps on average and at
+most 1.10 ps without decision noise, and −0.31 ps and 1.80 ps with it.
 
 SLIP is watched in SDLY and TRIM on every cycle but the one after a skip, which shows the trial's
-whole error by design. A first trip falls back to ACQ from the present VCTRL with TRIM at mid, and
-a second sets CAL_FAIL. SLIP in 4 of 16 cycles while locked sets LOL (sticky), and CTRL.relock
+whole error by design. After a trip the search resumes from the last settled codes (TRIM walks
+again from the code before the trial that slipped, and SDLY decides its present bit again), and a
+second trip sets CAL_FAIL. Unused state codes (14 and 15) go to FAIL. SLIP in 4 of 16 cycles while locked sets LOL (sticky), and CTRL.relock
 starts again from BAND. After an acquisition timeout with VCTRL at a window end, the logic steps
 one band, runs ACQ, and measures g again at the lock point. CAL_FAIL is also set by a second
 timeout, a GAIN count change of zero or of the wrong sign, an SDLY search at its top code, and a
@@ -164,9 +167,9 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 | tspc23 | 41 | first 2/3 cell, improved TSPC flip-flops |
 | div23 | 52 | 2/3 cells two and three, static flip-flops |
 | prescale | 145 | EN retimed on ring edges, four static toggle flip-flops, CARRY |
-| selgen | 161 | ARM, SKIP, held-force, armed and DIV flip-flops, idle clear, switched SEL/SELB rails, phase-load balance |
+| selgen | 179 | ARM, SKIP, held-force, armed and DIV flip-flops, SKIP retimed on ARM with the skip phase held while it is low, idle clear, switched SEL/SELB rails, phase-load balance |
 | refpath | 116 | input buffer, REFP/REFN, copy of the DIV flip-flop, 6-bit varactor delay line |
-| ipd | 87 + 18 cells | ring-stage input copies, 5-bit sampler delay after a fixed clock delay, StrongARM (EARLY), two-sided window (SLIP) |
+| ipd | 131 + 18 cells | ring-stage input copies, 5-bit sampler delay after a fixed clock delay, StrongARM (EARLY), two-sided window (SLIP), EARLY and SLIP flip-flops on REFD's falling edge |
 | clkbuf | 4 | two inverters into the kit BUFx24 |
 
 ## Results
@@ -774,6 +777,48 @@ law before, so its lock run sits 3.6 mV higher, K_s moves by 1.5 % and the lock 
 0.4 %. The model's g in that band moves by 2.4 % and the worst bandwidth by 2.7 %, against the
 10 % allowed for g's measurement in the bandwidth budget. No pump code changed at any corner. The
 ff_m40c bandwidth misses its row before and after the cut (see Known limits).
+
+## Cold start
+
+The model bench runs mdll_ctrl, as written in rtl/mdll_ctrl.sv, through Verilator's d_cosim
+inside an ngspice deck, around a REF-cycle model of the ring, prescaler, detectors, pump and
+filter in Verilog-A (doc/coldstart.md). Its parameters come from the block benches of the same
+run: all 32 bands from the tuned bands and a period law in the band code, the pump table by code
+at the lock point, SDLY's and TRIM's steps, the mux's REF and FB paths and SLIP's window. The
+GCAL current (0.275 of I_cp) and 20 ns of bias settling are typed, because no bench prints them,
+and the model bench's decisions carry no timing noise. The run starts from power-up with the
+ring latched and ends at LOCKED or CAL_FAIL (`signoff sim` of the model bench on c12360d, model).
+
+| corner | N = 8 | N = 15 | coldstart_us |
+|---|---|---|---|
+| tt_25c | 612.5 cycles, LOCKED | 580.5 cycles, LOCKED | 1.96 |
+| ss_125c | 712.5 cycles, LOCKED | 646.5 cycles, LOCKED | 2.28 |
+| ff_m40c | CAL_FAIL after 412.5 cycles at SDLY 31 | 752.5 cycles, LOCKED | none |
+
+At ff_m40c the ipd bench finds EARLY's N = 8 split beyond SDLY's range, and the co-simulated
+logic ends there in CAL_FAIL, so the cold-start row is open. At tt_25c the ipd bench finds no
+N = 8 split either, and the model places it from the ring bench's REF-path delay (SDLY 25).
+
+## Rows of the checks bench
+
+The checks bench's pass figures are rows of the project's own configuration, so signoff runs the
+bench at every corner (`signoff sim` of the checks bench on c12360d, schematic).
+
+| row | limit | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|---|
+| power-up, bands 11111 and 00000 at VCTRL 0.20 and 0.45 V (SEL closed, ring running) | 1 | 1 | 1 | 1 |
+| latched ring held until FORCE, then started by a two-cycle FORCE | 1 | 1 | 1 | 1 |
+| SLIP window W, late and early (ps) | 12 to 26 | 17.5 | 23.8 to 24.0 | 13.3 |
+| SLIP clear at 10 ps and set at W + 5 ps | 1 | 1 | 1 | 1 |
+| EARLY's split inside SDLY's range at both lock points | 1 | **0** | 1 | **0** |
+| prescaler count error over one REF period (counts) | −1 to 1 | −1 | −1 | 1 |
+| prescaler edges while CNT_EN is low | 0 | 0 | 0 | 0 |
+| first armed cycle skipped after SKIP, launched 0 and 800 ps after DIV, N = 8 and 15 | 1 | 1 | 1 | 1 |
+| retimed SKIP ahead of ARM's fall (ps) | ≥ 30 | 194 | 186 | 198 |
+| EARLY and SLIP retimed on REFD's fall (EARLY 1 at SDLY 0, 0 at SDLY 31) | 1 | 1 | 1 | 1 |
+| least time from REFD's fall to a change of EARLY or SLIP (ps) | ≥ 0 | 47.8 | 66.9 | 35.2 |
+
+EARLY's N = 8 split is the open item sdly_range_n8: one SDLY offset cannot hold both lock points.
 
 ## Start-up
 
