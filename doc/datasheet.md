@@ -808,7 +808,7 @@ bench at every corner (`signoff sim` of the checks bench on c12360d, schematic).
 |---|---|---|---|---|
 | power-up, bands 11111 and 00000 at VCTRL 0.20 and 0.45 V (SEL closed, ring running) | 1 | 1 | 1 | 1 |
 | latched ring held until FORCE, then started by a two-cycle FORCE | 1 | 1 | 1 | 1 |
-| SLIP window W, late and early (ps) | 12 to 26 | 17.5 | 23.8 to 24.0 | 13.3 |
+| SLIP window W, late and early (ps) | 12 to 26 | 17.6, 17.4 | 24.0, 23.8 | 13.4, 13.3 |
 | SLIP clear at 10 ps and set at W + 5 ps | 1 | 1 | 1 | 1 |
 | EARLY's split inside SDLY's range at both lock points | 1 | **0** | 1 | **0** |
 | prescaler count error over one REF period (counts) | −1 to 1 | −1 | −1 | 1 |
