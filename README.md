@@ -58,16 +58,15 @@ co-simulated control logic are not built. They are open in `signoff/pending`.
 The lock, DJ, power and step rows come from the specification's two-run form of the loop bench: a
 settling run with the pump, filter, bias, detector and reference path on transistors around a
 Verilog-A oscillator and divider fitted to the core, then ten REF cycles of the whole loop on
-transistors, started from the settled VCTRL and carrying a 20 ps REF step. The pump starts a REF
-cycle before the first injection, and the loop's step response is the run less an unstepped twin
-of it, because the pump's own start transient lasts two to five REF cycles. At tt_25c and ss_125c the ten
-cycles start near lock. At ff_m40c they start about 10 ps off the core's own lock point, which
-masks the sign of the first correction, so the lock row reads 0 there, and the model's agreement
-misses at ss_125c and ff_m40c (both open in `signoff/pending`). DJ is taken at mid TRIM, since the
-trim logic is not co-simulated with the circuits. The whole transistor loop (`make loop-full`)
-locked at every corner at N = 15 on the circuits before the pump's repair (DJ 3.32, 1.18 and
-5.59 ps at mid TRIM), and at N = 8 it locks at tt_25c (commit f18a188, DJ 2.65 ps) and ff_m40c
-(commit db4eb8c, DJ 4.79 ps). The datasheet gives its figures.
+transistors, started at the core's own lock point and carrying a 20 ps REF step. The loop's step
+response is the run less an unstepped twin of it, because the pump's own start transient lasts
+two to five REF cycles. Lock needs exactly N CLKOUT edges in each of the ten cycles, every cycle
+of the twin within SLIP's window of the settled target, no half period under 0.4 of the ring
+period, and a first correction of the right sign. DJ is taken at the bench's TRIM and SDLY codes,
+not at the codes that the co-simulated calibration reaches, so that part stays open. The whole
+transistor loop (`make loop-full`) locked at every corner at N = 15 on the circuits before the
+pump's repair (DJ 3.32, 1.18 and 5.59 ps at mid TRIM), and at N = 8 it locks at tt_25c (commit
+f18a188, DJ 2.65 ps) and ff_m40c (commit db4eb8c, DJ 4.79 ps). The datasheet gives its figures.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
