@@ -65,3 +65,10 @@ tt_25c was not run on 104b805 within the time given to this attempt, so its figu
 unconfirmed. The model bench was not rerun, because the model bench gives no slope and its model
 is unchanged (bw_mhz stays 13.65 MHz at ff_m40c, 10.21 at ss_125c and 10.20 at tt_25c from the
 earlier runs).
+
+## After the merge
+
+In the clean-clone run of `.ci/run` on cfff102, which also carries the detector's and the select
+generator's retiming, the loop bench read 7.7 % at tt_25c, 4.6 % at ss_125c and 20.1 % at
+ff_m40c (schematic). The ff_m40c figure is back over the 20 % limit, and the row is open again.
+What moved between 104b805 and cfff102 at ff_m40c has not been traced.
