@@ -30,30 +30,31 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. The figures come from the clean-clone run of `.ci/run` on commit
-ee7772a. Its rows took 2,727 s and ended with lock_corners failing at ff_m40c, which is now on the
-open list as a regression; its faults were still running when the figures were read. Figures in bold miss their row, and every such row is open in `signoff/pending` with
-its reason.
+cfff102. Figures in bold miss their row, and every such row is open in `signoff/pending` with its
+reason. A cell reading "none" printed no figure.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
 |---|---|---|---|---|---|
 | lowest frequency, slowest band (GHz) | ≤ 2.5 | 1.38 | 1.42 | 1.18 | `ring`, schematic |
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.19 | 6.37 | 9.96 | `ring`, schematic |
 | least band overlap (%) | ≥ 8 | 94.9 | 32.0 | 205.7 | `ring`, schematic |
-| lock at N = 15 | 1 | 1 | 1 | **0** | `loop`, transistor run |
-| DJ of the injected cycle, mid TRIM (ps) | ≤ 5 | **8.87** | **8.31** | **10.9** | `loop`, transistor run |
-| power at 4.6875 GHz (mW) | ≤ 8 | 0.62 | | | `loop`, transistor run |
-| model against transistors, 20 ps REF step (%) | ≤ 20 | 4.5 | **23.7** | **24.6** | `loop`, transistor run and twin against the model |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.23 | 10.14 | 13.70 | `blocks`, model |
+| lock at N = 15 (every cycle counted, twin within W, sign on the run less its twin) | 1 | 1 | 1 | 1 | `loop`, transistor run and twin |
+| DJ of the injected cycle, bench TRIM and SDLY (ps) | ≤ 5 | 1.08 | 0.75 | 2.75 | `loop`, transistor run |
+| power at 4.6875 GHz (mW) | ≤ 8 | 0.62 |  |  | `loop`, transistor run |
+| model against transistors, 20 ps REF step (%) | ≤ 20 | 7.7 | 4.6 | **20.1** | `loop`, transistor run and twin against the model |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.21 | 10.25 | 13.66 | `model`, model |
+| cold start, worse of N = 8 and 15 (µs) | ≤ 3 | 1.96 | 2.28 | none | `model`, model with mdll_ctrl co-simulated |
 | supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 12.2 | 30.1 | 9.5 | `blocks`, model from the held droop's largest per-cycle K_s |
-| random jitter, 10 kHz to 156 MHz, worse of N = 8 and 15 (ps rms) | ≤ 4 | 1.71 | 1.36 | 2.77 | `blocks`, noise budget at the model's calibrated points, estimate |
-| logic bench failures | 0 | 0 | | | `logic` |
-| unknown outputs after reset | 0 | 0 | | | `logic` |
-| mdll_ctrl routing violations | 0 | 0 | | | `flow`, routed layout |
-| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.073 / 0.369 | | | `flow`, extracted parasitics |
-| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.063 / 0.019 | | | `flow`, extracted parasitics |
+| random jitter, 10 kHz to 156 MHz, worse of N = 8 and 15 (ps rms) | ≤ 4 | 1.57 | 1.27 | 3.00 | `blocks`, noise budget at the model's calibrated points, estimate |
+| logic bench failures (listed misses apart) | 0 | 0 | | | `logic`, commit 8b02a6d |
+| unknown outputs after reset | 0 | 0 | | | `logic`, commit 8b02a6d |
+| mdll_ctrl routing violations | 0 | 0 | | | `flow` on b2687e9, routed layout |
+| mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.107 / 0.386 | | | `flow` on b2687e9, extracted parasitics |
+| mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.018 | | | `flow` on b2687e9, extracted parasitics |
 
-The mismatch, spur and cold-start rows print no figure yet, because the model's trim and the
-co-simulated control logic are not built. They are open in `signoff/pending`.
+The mismatch and spur rows print no figure yet, because the model's trim and mismatch seeds are
+not built. The cold start at ff_m40c prints none, because the co-simulated logic ends in CAL_FAIL
+at N = 8 there (EARLY's N = 8 split lies beyond SDLY's range). Both are open in `signoff/pending`.
 
 The lock, DJ, power and step rows come from the specification's two-run form of the loop bench: a
 settling run with the pump, filter, bias, detector and reference path on transistors around a
@@ -103,19 +104,19 @@ make test
 off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`,
 and `SIGNOFF FAIL` stops CI.
 
-CI aims at 30 minutes and must stay within 60 with every fault. The clean-clone run of commit
-0399a9b on 8 cores with an empty HOME took 30 minutes for `make test` (1,828 s). The run of
-ee7772a takes much longer: its `blocks` bench took 36 to 45 minutes a corner, because the ring
-part now holds a 20 mV droop for 30 REF cycles at the N = 15 lock point, and the noise runs wait
-for it, and the planted filter fault reruns that bench at every corner. The rows alone took 2,727 s, so CI
-runs past its 60 minutes with the faults, and the whole time is not yet recorded. The table gives each bench's wall minutes in
-that run as far as it had gone.
+CI aims at 30 minutes and must stay within 60 with every fault. It does not yet: the clean-clone
+run of cfff102 on 8 cores with an empty HOME took 3,795 s (63 minutes) for the sign-off's rows alone, before its faults ran. signoff ran up to twelve bench
+runs at once, so the machine carried a load of 20 to 24 for most of the run; the model bench, for
+example, takes 3.5 minutes a corner alone (`signoff sim` on 868cc8d) and 19 to 24 here. The table gives each bench's wall minutes a corner in that
+run, with its CPU minutes in brackets where the bench counts them.
 
 | bench | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| `ring` | 13.1 | 10.7 | 18.0 |
-| `blocks` | 37.6 | 36.2 | 45.4 |
-| `loop` | 32.7 | 32.6 | 31.2 |
+| `ring` | 13.9 | 11.1 | 18.6 |
+| `model` | 24.1 (26) | 19.3 (24) | 24.1 (27) |
+| `blocks` | 38.8 (39) | 36.1 (38) | 43.9 (48) |
+| `checks` | 28.6 (27) | 14.2 (23) | 14.3 (26) |
+| `loop` | 48.8 | 46.6 | 48.8 |
 
 | fault | row that catches it |
 |---|---|
