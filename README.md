@@ -106,8 +106,9 @@ and `SIGNOFF FAIL` stops CI.
 
 CI aims at 30 minutes and must stay within 60 with every fault. It does not yet: the clean-clone
 run of cfff102 on 8 cores with an empty HOME took 3,795 s (63 minutes) for the sign-off's rows alone, before its faults ran. signoff ran up to twelve bench
-runs at once, so the machine carried a load of 20 to 24 for most of the run; the model bench, for
-example, takes 3.5 minutes a corner alone (`signoff sim` on 868cc8d) and 19 to 24 here. The table gives each bench's wall minutes a corner in that
+runs at once, so the machine carried a load of 20 to 24 for most of the run; the model bench of 868cc8d,
+before the detector and the cold start joined it, took 3.5 minutes a corner alone (`signoff sim`),
+and this one 19 to 24 minutes here. The table gives each bench's wall minutes a corner in that
 run, with its CPU minutes in brackets where the bench counts them.
 
 | bench | tt_25c | ss_125c | ff_m40c |
