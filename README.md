@@ -105,7 +105,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list in `si
 and `SIGNOFF FAIL` stops CI.
 
 CI aims at 30 minutes and must stay within 60 with every fault. It does not yet: the clean-clone
-run of cfff102 on 8 cores with an empty HOME took 3,795 s (63 minutes) for the sign-off's rows alone, before its faults ran. signoff ran up to twelve bench
+run of cfff102 on 8 cores with an empty HOME took 82 minutes (4,913 s wall, 596 CPU minutes): 3,795 s for the sign-off's rows, then 1,045 s for the four faults run together, each caught. It ended SIGNOFF FAIL, because model_agreement read 20.1 % at ff_m40c and was not on the open list then; it is listed now. signoff ran up to twelve bench
 runs at once, so the machine carried a load of 20 to 24 for most of the run; the model bench of 868cc8d,
 before the detector and the cold start joined it, took 3.5 minutes a corner alone (`signoff sim`),
 and this one 19 to 24 minutes here. The table gives each bench's wall minutes a corner in that
