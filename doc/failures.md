@@ -1147,3 +1147,12 @@ pump off, and the model uses both (104b805, `signoff sim signoff/mdll.toml loop 
 schematic). It reads 14.9 % there (VCTRL 8.0 %, DIV − REFD 14.9 %), with g_loop 0.186 beside the
 model's 0.197. At ss_125c the same commit reads 4.3 %, with g_loop 0.254 beside the model's
 0.264 (DR-66). The attempt record for model_agreement has the figures of each corner.
+
+## CI: model_agreement taken off the open list before the merged circuits were run at ff_m40c
+
+model_agreement came under 20 % at every corner once the model took the injected edge's slope and
+the core's K_f (14.9 % at ff_m40c on 104b805), and the row left the open list after a tt_25c run
+of the merged tree. The clean-clone run of cfff102, which also carries the retimed detector and
+select generator, read 20.1 % at ff_m40c, so the sign-off failed on an unlisted row. The row is
+listed again with that figure. A row leaves the open list only after a run of the merged tree at
+every corner.
