@@ -64,8 +64,10 @@ response is the run less an unstepped twin of it, because the pump's own start t
 two to five REF cycles. Lock needs exactly N CLKOUT edges in each of the ten cycles, every cycle
 of the twin within SLIP's window of the settled target, no half period under 0.4 of the ring
 period, and a first correction of the right sign. DJ is taken at the bench's TRIM and SDLY codes,
-not at the codes that the co-simulated calibration reaches, so that part stays open. The whole
-transistor loop (`make loop-full`) locked at every corner at N = 15 on the circuits before the
+not at the codes that the co-simulated calibration reaches, so that part stays open. At ff_m40c
+the counted cycles do not start at the settled point (2.4 ps above it in the loop bench on
+5cb61df, loop_start_lock in `signoff/pending`), so the 2.75 ps there is not a settled figure.
+The whole transistor loop (`make loop-full`) locked at every corner at N = 15 on the circuits before the
 pump's repair (DJ 3.32, 1.18 and 5.59 ps at mid TRIM), and at N = 8 it locks at tt_25c (commit
 f18a188, DJ 2.65 ps) and ff_m40c (commit db4eb8c, DJ 4.79 ps). The datasheet gives its figures.
 

@@ -87,19 +87,20 @@ transistor loop from tied-off TRIM and SDLY codes (see The transistor loop and i
 ### Calibration and lock
 
 After reset mdll_ctrl steps through these states. Cycle counts are from the co-simulated cold
-start of the model bench at N = 15, tt_25c (`signoff sim` of the model bench on c12360d, model).
-The table describes the logic of that commit.
+start of the model bench at N = 15, tt_25c (`signoff sim` of the model bench on da95cce, model).
+The logic has not changed since c12360d, whose run gave the same totals at both N.
 
 | state | what happens | REF cycles |
 |---|---|---|
+| RESET | reset released half a REF cycle before the logic's first clock | 0.5 |
 | BIAS | bias on, VCTRL preset | 32 |
 | FORCE | SEL held open for N + 2 cycles, which starts a latched ring (a write to NDIV starts the count again) | 17 |
 | BAND | successive approximation on 8-cycle counts, then the band found and its neighbours counted over 16 cycles, the nearest kept | 114 |
-| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20, clamped to 0 to 15 and flagged in STATUS; a second pass at the new code where the first was more than one step off | 150 |
+| GAIN | one REF period of GCALDN, then two of GCALUP, counted over 32 cycles each; PDAC nearest g = 0.20, clamped to 0 to 15 and flagged in STATUS; a second pass at the new code where the first was more than one step off (one pass here) | 75 |
 | ACQ | type-II PLL (R1 in, I_acq) until SLIP stays clear for 16 cycles; back-to-back 32-cycle counts find a V_c pinned at a window end; times out after 256 | 48 |
 | INJECT | injection on and R1 shorted at a SEL boundary | 2 |
 | SDLY | SDLY searched with injection every cycle, 8 decisions a step; it ends one code past the last code kept | 45 |
-| TRIM | from mid TRIM in 8-LSB steps until EARLY flips, then steps of 4, 2 and 1; each decision is taken on one skipped edge in a frame of 6 REF cycles with the pump running; 8 decisions a step and 16 on the last, a step ending once its majority is settled | 253 |
+| TRIM | from mid TRIM in 8-LSB steps until EARLY flips, then steps of 4, 2 and 1; each decision is taken on one skipped edge in a frame of 6 REF cycles with the pump running; 8 decisions a step and 16 on the last, a step ending once its majority is settled | 231 |
 | LOCK | SLIP clear for the lock count | 16 |
 | total | | 580.5 (1.86 µs) |
 
@@ -174,11 +175,10 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 
 ## Results
 
-The README's results table holds every row at each corner from the clean-clone CI run of
-commit ee7772a, with the pump DAC halved, the noise budget at the calibrated points and the
-held-droop supply row. The tables of this section come from the earlier runs that they name
-(113700d, ea77d58) and have not been redrawn from ee7772a. The bandwidth, supply and random-jitter
-figures there describe the circuits before the pump's repair.
+The README's results table gives the rows at each corner from the clean-clone CI run of commit
+cfff102. The tables of this section come from the earlier runs that they name (113700d,
+ea77d58) and have not been redrawn since. The bandwidth, supply and random-jitter figures there
+describe the circuits before the pump's repair.
 
 The rows of the specification at each corner, from the CI sign-off run of commit 113700d. Ring,
 model and jitter figures are from its `blocks` bench, and lock, DJ and power from its `loop`
@@ -984,15 +984,16 @@ files with the bench's committed measurement.
 
 ## Known limits
 
-- The model's agreement with the transistor loop misses at ss_125c (23.7 %) and ff_m40c (24.6 %)
-  in the CI run of ee7772a, and the lock row's sign test reads 0 at ff_m40c. At ss_125c the
-  transistors' first correction after the step carries about 0.8 ps that the model does not. At
-  ff_m40c the ten transistor cycles start about 10 ps off the core's own lock point, and the drift
-  masks the first correction. Both are open (see the failures page, Loop bench: the model's first
-  correction short at ss_125c).
-- DJ at mid TRIM is 8.87, 8.31 and 10.9 ps in the loop bench (CI run of ee7772a). mdll_ctrl
-  searches SDLY and TRIM with the sampler on the mux output, but the logic and the circuits are
-  not simulated together, so the loop bench runs at mid TRIM.
+- In the clean-clone CI run of cfff102 the loop bench locks at every corner, and the model's step
+  response lies within 7.7 % of the transistor loop's at tt_25c and 4.6 % at ss_125c but misses
+  at ff_m40c, 20.1 % against 20 %. The ff_m40c loop bench has not been run again on the merged
+  circuits to find what moved that figure (see the failures page, Loop bench: model_agreement at
+  ff_m40c).
+- DJ of the injected cycle is 1.08, 0.75 and 2.75 ps in the same run, at mid TRIM and SDLY 10000.
+  These are the loop bench's own codes, not those that the co-simulated calibration reaches. The
+  ff_m40c transistor run does not start at the settled point (2.4 ps above it, with the
+  unstepped twin drifting 1.33 ps over the ten cycles, in the loop bench on 5cb61df), so the
+  2.75 ps there is not a settled figure.
 - A 20 mV supply droop or rise at N = 15 breaks injection at ss_125c and sets LOL at tt_25c and
   ff_m40c (`make droop`, see Supply droop). The largest per-cycle K_s of the held droop is 0.41,
   1.02 and −0.32 /V at tt_25c, ss_125c and ff_m40c, against 0.42 /V, and the band switches make it differ from
