@@ -64,11 +64,14 @@ The bench prints every value that it takes as a default rather than from the fig
 
 ## Running it
 
-Run the cold start at one corner from the logs of the blocks and checks benches:
+Run the cold start at one corner from the model bench's log, which holds every figure it reads
+and lies in build/signoff/mdll/spec/model/CORNER after `signoff run` or `signoff sim`:
 
 ```
-.venv/bin/python benches/coldstart.py tt_25c BLOCKS_LOG CHECKS_LOG
+.venv/bin/python benches/coldstart.py tt_25c build/signoff/mdll/spec/model/tt_25c/command.log
 ```
+
+More than one log can be given, and where a figure repeats the first log's stands.
 
 The run folder is build/coldstart/CORNER. `--mux-skew=PS` sets the lag of the mux's FB path
 behind its REF path at both N in place of the ring bench's, to move the ring's own edge against
@@ -80,12 +83,14 @@ names the state it stopped in, and a run that ends in CAL_FAIL fails too.
 
 ## Results
 
-Model, on commit 98ded85 with mdll_ctrl of that commit, from the blocks and checks bench figures
-of `signoff sim` at tt_25c on commit 39c5e32 (schematic blocks). The limit is 3 µs (937 REF
-cycles).
+The runs below are model, on commit da95cce, from the figures of `signoff sim` of the model bench
+at tt_25c on the same commit (schematic blocks). The nominal run is the model bench's own cold
+start, and `benches/coldstart.py` on that bench's log gives the same cycles. The limit is 3 µs
+(937 REF cycles). Reset is released half a REF cycle before the logic's first clock.
 
 | state | N = 8 (REF cycles) | N = 15 (REF cycles) |
 |---|---|---|
+| RESET | 0.5 | 0.5 |
 | BIAS | 32 | 32 |
 | FORCE | 10 | 17 |
 | BAND | 95 | 114 |
@@ -93,28 +98,39 @@ cycles).
 | ACQ | 49 | 48 |
 | INJECT | 2 | 2 |
 | SDLY | 45 | 45 |
-| TRIM | 253 | 253 |
+| TRIM | 288 | 231 |
 | LOCK | 16 | 16 |
-| to LOCKED | 577.5 (1.848 µs) | 602.5 (1.928 µs) |
-| codes at lock | band 31, PDAC 5, SDLY 25, TRIM 24 | band 10, PDAC 6, SDLY 9, TRIM 28 |
+| to LOCKED | 612.5 (1.960 µs) | 580.5 (1.858 µs) |
+| codes at lock | band 31, PDAC 5, SDLY 25, TRIM 22 | band 10, PDAC 6, SDLY 9, TRIM 27 |
 
-`coldstart_us` is 1.928 µs at tt_25c, 334 REF cycles inside the limit.
+`coldstart_us` is 1.960 µs at tt_25c, set by N = 8, 324.5 REF cycles inside the limit.
 
 TRIM's walk is the only part whose length depends on the offsets, so the nominal run is not the
-slowest one. The mux's FB-path lag was set, in place of the ring bench's, to put the ring's own
-edge 21 ps either side of the injected edge at mid TRIM, the largest |e(mid)| that the design
-allows. These runs are model, on commit 98ded85 with the same tt_25c figures, made with
-`--mux-skew`.
+slowest one. The runs below set the mux's FB-path lag behind its REF path at both N
+(`--mux-skew`), in place of the ring bench's 10.4 ps at N = 8 and 5.8 ps at N = 15. The nominal
+runs end 10 and 5 codes below mid TRIM (about 12 and 6 ps), so the ring's own edge at mid TRIM
+lies 0 to 1.5 ps later than the lag. A lag of +19.2 ps therefore puts it about 20 ps late and
+−22.8 ps about 22 ps early, near the 21 ps that the design allows either side.
 
-| FB path after REF path (ps) | TRIM (REF cycles) | N = 8 | N = 15 |
-|---|---|---|---|
-| −22.5 (own edge 21 ps early) | 335 | 660.5 cycles, 2.114 µs, TRIM 51 | 685.5 cycles, 2.194 µs, TRIM 52 |
-| +19.5 (own edge 21 ps late) | 294 | 619.5 cycles, 1.982 µs, TRIM 16 | 644.5 cycles, 2.062 µs, TRIM 16 |
+| FB path after REF path (ps) | N = 8 | N = 15 |
+|---|---|---|
+| −22.8 | 676.5 cycles, 2.165 µs, TRIM 54 (351 cycles of TRIM) | 695.5 cycles, 2.226 µs, TRIM 54 (345) |
+| +13.0 | 612.5 cycles, 1.960 µs, TRIM 20 (288) | 637.5 cycles, 2.040 µs, TRIM 20 (288) |
+| +15.0 | 612.5 cycles, 1.960 µs, TRIM 18 (288) | 649.5 cycles, 2.078 µs, TRIM 18 (300) |
+| +17.0 | 618.5 cycles, 1.979 µs, TRIM 16 (294) | 650.5 cycles, 2.082 µs, TRIM 16 (300) |
+| +19.2 | 670.5 cycles, 2.146 µs, TRIM 14 (345) | CAL_FAIL after 630.5 cycles at TRIM 8 |
 
-A lag of +26.8 ps at N = 15 (the ring bench's 5.8 ps and 21 ps more, so about 28 ps late at mid
-TRIM and beyond the design's bound) ended in CAL_FAIL after two SLIP fallbacks in TRIM. The bands and pump codes match those that the blocks
-bench's own model picks (band 31 at PDAC 5 for N = 8, band 10 at PDAC 6 for N = 15). The slow and
-fast corners have not been run, because no block figures of theirs were at hand.
+At N = 15 with a lag of +19.2 ps (and +19.5 ps, which gives the same cycles) the walk does not
+stop at TRIM 16 and takes its next 8-LSB step to TRIM 8, although DIV − REFD on the skipped cycle
+has already moved from −11 ps at TRIM 24 to +2.5 ps at TRIM 16. At TRIM 8 it reads −32 ps on the
+first skipped cycle and −56 to −68 ps on the three after it, so SLIP trips and the fallback runs
+ACQ again. The retry walks from TRIM 16 to 8 once more, and the second trip sets CAL_FAIL. N = 8
+takes the same walk and locks at TRIM 14. The cause is not yet known, and the case is open in
+`signoff/pending` (trim_late_n15).
+
+The bands and pump codes match those that the model bench's bandwidth calibration picks (band 31
+at PDAC 5 for N = 8, band 10 at PDAC 6 for N = 15). The slow and fast corners were run with the
+nominal lag only (see the datasheet's Cold start).
 
 ## What it leaves out
 
@@ -127,7 +143,7 @@ fast corners have not been run, because no block figures of theirs were at hand.
   that placement does.
 - DIV is tied low at the logic, which never reads it.
 - The GCAL ratio and the bias settling time are defaults until a bench prints them.
-- With only five bands in the blocks bench's figures, 27 bands come from the period law. Band
+- With only five bands in the model bench's figures, 27 bands come from the period law. Band
   search passes through them but ends on measured bands at tt_25c.
 - The supply is steady, so K_s plays no part.
 - The pump bench gives the net charge a REF cycle at I_cp only, and ACQ scales it with I_acq.

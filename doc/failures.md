@@ -1102,6 +1102,18 @@ The cold-start deck first left the d_cosim instance at its default delay of 1 ns
 and mode from mdll_ctrl changed 1 ns after its REFD edge, past the pump window that opens 100 ps
 after REF. The model card now gives `delay=1p`.
 
+### Cold-start model: TRIM walks past EARLY's flip at N = 15 with the own edge 20 ps late
+
+With the mux's FB path set 19.2 ps behind its REF path (`benches/coldstart.py --mux-skew=19.2` on
+the model bench figures of da95cce at tt_25c, model), which puts the ring's own edge about 20 ps
+late at mid TRIM, the cold start at N = 15 ends in CAL_FAIL. The walk steps from TRIM 16 to 8,
+although DIV − REFD on the skipped cycle already reads +2.5 ps at TRIM 16 against −11 ps at
+TRIM 24. At TRIM 8 the skipped cycle reads −32 ps and the next three −56 to −68 ps, so SLIP trips,
+and the retry repeats the step. A lag of 17 ps locks at TRIM 16, and N = 8 locks at TRIM 14 with
+the same 19.2 ps. The cause is not yet known. With the pump running, the split that TRIM finds
+moves with the mux's FB-to-REF mismatch (Logic: TRIM biased by a running pump under SKIP), and
+here that mismatch is the whole offset, so that is the first place to look. No fix is made yet.
+
 ### Fitting pass: the N = 8 ring reported dead at ff_m40c
 
 In the CI run of 39c5e32 the fitting pass reported that the core did not start at N = 8 in band
