@@ -67,8 +67,10 @@ period, and a first correction of the right sign. DJ is taken at the bench's TRI
 not at the codes that the co-simulated calibration reaches, so that part stays open. At ff_m40c
 the counted cycles do not start at the settled point (2.4 ps above it in the loop bench on
 5cb61df, loop_start_lock in `signoff/pending`), so the 2.75 ps there is not a settled figure.
-The whole transistor loop (`make loop-full`) locked at every corner at N = 15 on the circuits before the
-pump's repair (DJ 3.32, 1.18 and 5.59 ps at mid TRIM), and at N = 8 it locks at tt_25c (commit
+On the present circuits the whole transistor loop at ff_m40c (`make loop-full`, 32 REF cycles,
+commit da95cce, schematic) settles DIV − REFD to +1.43 ps and reads 2.62 ps of DJ at mid TRIM
+over its last 16 cycles. On the circuits before the pump's repair the whole loop locked at every
+corner at N = 15 (DJ 3.32, 1.18 and 5.59 ps at mid TRIM), and at N = 8 it locked at tt_25c (commit
 f18a188, DJ 2.65 ps) and ff_m40c (commit db4eb8c, DJ 4.79 ps). The datasheet gives its figures.
 
 ![tuning curves](doc/tuning_curves.png)

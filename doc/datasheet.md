@@ -430,8 +430,8 @@ step limit, for 32 REF cycles, with the lock test on the last 16 (about an hour 
 outside CI). It picks its band from the ring bench's search and its pump code from the core's K_f
 and the pump table, and runs at mid TRIM and SDLY 10000. The table holds its runs at every corner
 (`benches/lock.py CORNER` of commit 145e077 at the 2 ps step, the whole loop that `make loop-full`
-now runs, on the circuits of this revision; schematic). The three corners ran at once beside other
-simulations, so wall and CPU times are those of a shared machine.
+now runs, on the circuits of that commit, before the pump's repair; schematic). The three corners
+ran at once beside other simulations, so wall and CPU times are those of a shared machine.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
@@ -450,6 +450,12 @@ simulations, so wall and CPU times are those of a shared machine.
 The first attempt at these runs failed at every corner. The lock run stopped after 60 minutes of
 wall time, the run helper's default cap, while the three corners and seven other simulations
 shared the eight cores. The lock run now has a cap of four hours.
+
+On the present circuits `make loop-full CORNER=ff_m40c` (commit da95cce, schematic) picks band
+01111 and PDAC 2 (g = 0.192) and locks. DIV − REFD settles to +1.43 ps and moves by less than
+0.01 ps a cycle from the 20th REF cycle after the first injection, and over the last 16 cycles
+the largest |DIV − REFD| is 1.46 ps, DJ at mid TRIM is 2.62 ps and the power is 0.770 mW. The run
+took 73,724 time steps and 2,223 s of CPU, and 79 minutes of wall time beside a CI run.
 
 `make loop-full N=8 CORNER=...` runs the same loop at N = 8, in the band that the ring bench's
 search picks for 2.5 GHz (DR-42). The table holds its runs at tt_25c and ff_m40c
@@ -993,7 +999,8 @@ files with the bench's committed measurement.
   These are the loop bench's own codes, not those that the co-simulated calibration reaches. The
   ff_m40c transistor run does not start at the settled point (2.4 ps above it, with the
   unstepped twin drifting 1.33 ps over the ten cycles, in the loop bench on 5cb61df), so the
-  2.75 ps there is not a settled figure.
+  2.75 ps there is not a settled figure. The whole transistor loop at ff_m40c settles and reads
+  2.62 ps (`make loop-full` on da95cce, see The loop bench and its CPU cost).
 - A 20 mV supply droop or rise at N = 15 breaks injection at ss_125c and sets LOL at tt_25c and
   ff_m40c (`make droop`, see Supply droop). The largest per-cycle K_s of the held droop is 0.41,
   1.02 and −0.32 /V at tt_25c, ss_125c and ff_m40c, against 0.42 /V, and the band switches make it differ from
