@@ -176,7 +176,7 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 ## Results
 
 The README's results table gives the rows at each corner from the clean-clone CI run of commit
-cfff102. The tables of this section come from the earlier runs that they name (113700d,
+440f029. The tables of this section come from the earlier runs that they name (113700d,
 ea77d58) and have not been redrawn since. The bandwidth, supply and random-jitter figures there
 describe the circuits before the pump's repair.
 
@@ -990,17 +990,18 @@ files with the bench's committed measurement.
 
 ## Known limits
 
-- In the clean-clone CI run of cfff102 the loop bench locks at every corner, and the model's step
-  response lies within 7.7 % of the transistor loop's at tt_25c and 4.6 % at ss_125c but misses
-  at ff_m40c, 20.1 % against 20 %. The ff_m40c loop bench has not been run again on the merged
-  circuits to find what moved that figure (see the failures page, Loop bench: model_agreement at
-  ff_m40c).
-- DJ of the injected cycle is 1.08, 0.75 and 2.75 ps in the same run, at mid TRIM and SDLY 10000.
+- In the clean-clone CI run of 440f029 the loop bench locks at every corner, and the model's step
+  response lies within 7.8, 4.6 and 19.4 % of the transistor loop's at tt_25c, ss_125c and
+  ff_m40c, against 20 %. The ff_m40c figure has no margin. The clean-clone run of cfff102 read
+  20.1 % there with the same circuits and benches on another machine (see the failures page, CI:
+  model_agreement at ff_m40c moves with the machine). At ff_m40c the transistors' first
+  correction after the step is 3.42 ps against the model's 4.09 ps.
+- DJ of the injected cycle is 1.11, 0.75 and 2.63 ps in the same run, at mid TRIM and SDLY 10000.
   These are the loop bench's own codes, not those that the co-simulated calibration reaches. The
-  ff_m40c transistor run does not start at the settled point (2.4 ps above it, with the
-  unstepped twin drifting 1.33 ps over the ten cycles, in the loop bench on 5cb61df), so the
-  2.75 ps there is not a settled figure. The whole transistor loop at ff_m40c settles and reads
-  2.62 ps (`make loop-full` on da95cce, see The loop bench and its CPU cost).
+  ff_m40c counted cycles are not settled. They read +1.38 and +1.11 ps while the unstepped twin
+  goes on to settle at +2.43 ps, so the 2.63 ps there is not a settled figure. The whole
+  transistor loop at ff_m40c settles and reads 2.62 ps (`make loop-full` on da95cce, see The loop
+  bench and its CPU cost).
 - A 20 mV supply droop or rise at N = 15 breaks injection at ss_125c and sets LOL at tt_25c and
   ff_m40c (`make droop`, see Supply droop). The largest per-cycle K_s of the held droop is 0.41,
   1.02 and −0.32 /V at tt_25c, ss_125c and ff_m40c, against 0.42 /V, and the band switches make it differ from
