@@ -30,8 +30,8 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. The figures come from the clean-clone run of `.ci/run` on commit
-440f029. Figures in bold miss their row, and every such row is open in `signoff/pending` with its
-reason. A cell reading "none" printed no figure.
+440f029, and the run of 596d1fa printed the same. Figures in bold miss their row, and every such
+row is open in `signoff/pending` with its reason. A cell reading "none" printed no figure.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
 |---|---|---|---|---|---|
@@ -115,19 +115,21 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list in `si
 and `SIGNOFF FAIL` stops CI.
 
 CI aims at 30 minutes and must stay within 60 with every fault. It does not yet: the clean-clone
-run of cfff102 on 8 cores with an empty HOME took 82 minutes (4,913 s wall, 596 CPU minutes): 3,795 s for the sign-off's rows, then 1,045 s for the four faults run together, each caught. It ended SIGNOFF FAIL, because model_agreement read 20.1 % at ff_m40c and was not on the open list then; it is listed now. signoff ran up to twelve bench
-runs at once, so the machine carried a load of 20 to 24 for most of the run; the model bench of 868cc8d,
-before the detector and the cold start joined it, took 3.5 minutes a corner alone (`signoff sim`),
-and this one 19 to 24 minutes here. The table gives each bench's wall minutes a corner in that
-run, with its CPU minutes in brackets where the bench counts them.
+run of 596d1fa on 8 cores with an empty HOME took 67 minutes (4,019 s wall, 491 CPU minutes),
+3,091 s for the sign-off's rows and then 887 s for the four faults run together, each caught. It
+ended SIGNOFF OPEN. signoff runs up to twelve bench runs at once, so the machine is loaded well
+beyond its eight cores for most of the run (a load of 14 to 20 when read once). The model bench
+of 868cc8d, before the detector and the cold start joined it, took 3.5 minutes a corner alone
+(`signoff sim`), and this one 17 to 22 minutes here. The table gives each bench's wall minutes a
+corner in that run, with its CPU minutes in brackets where the bench counts them.
 
 | bench | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| `ring` | 13.9 | 11.1 | 18.6 |
-| `model` | 24.1 (26) | 19.3 (24) | 24.1 (27) |
-| `blocks` | 38.8 (39) | 36.1 (38) | 43.9 (48) |
-| `checks` | 28.6 (27) | 14.2 (23) | 14.3 (26) |
-| `loop` | 48.8 | 46.6 | 48.8 |
+| `ring` | 12.6 | 9.9 | 16.3 |
+| `model` | 22.4 (23) | 17.2 (22) | 21.9 (25) |
+| `blocks` | 30.5 (31) | 27.4 (29) | 34.3 (38) |
+| `checks` | 21.3 (20) | 10.9 (17) | 11.1 (20) |
+| `loop` | 40.0 | 38.5 | 38.5 |
 
 | fault | row that catches it |
 |---|---|
