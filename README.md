@@ -54,8 +54,8 @@ row is open in `signoff/pending` with its reason. A cell reading "none" printed 
 
 The model's agreement at ff_m40c has no margin. The clean-clone run of cfff102, with the same
 circuits and benches on another machine, read 20.1 % there (and DJ 2.75 ps at ff_m40c, bandwidth
-10.25 MHz at ss_125c), because the loop bench's long transients move by a few tenths of a percent
-from machine to machine. That margin is open in `signoff/pending` (model_agreement_margin).
+10.25 MHz at ss_125c), because the long transients of the loop and model benches move by a few
+tenths of a percent from machine to machine. That margin is open in `signoff/pending` (model_agreement_margin).
 
 The mismatch and spur rows print no figure yet, because the model's trim and mismatch seeds are
 not built. The cold start at ff_m40c prints none, because the co-simulated logic ends in CAL_FAIL

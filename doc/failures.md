@@ -1174,9 +1174,9 @@ every corner.
 The clean-clone run of 440f029 read model_agreement 19.45 % at ff_m40c, and two `signoff sim`
 runs of the loop bench at ff_m40c on fc50b1b read exactly the same. The circuits, benches, model
 and pinned packages are those of cfff102, whose clean-clone run on another machine read 20.1 %.
-The sign-off failed, because the open row for model_agreement had nothing under it to fail. The
-same pair of runs also moved DJ at ff_m40c from 2.75 to 2.63 ps and the model bench's bandwidth at
-ss_125c from 10.25 to 10.21 MHz, while the ring, blocks and checks figures agree to every printed
+The sign-off failed, because the open row for model_agreement had nothing under it to fail. From
+the cfff102 run to the 440f029 run DJ at ff_m40c also moved from 2.75 to 2.63 ps and the model
+bench's bandwidth at ss_125c from 10.25 to 10.21 MHz, while the ring, blocks and checks figures agree to every printed
 digit. The long transients of the loop and model benches therefore differ by a few tenths of a
 percent from machine to machine, and model_agreement at ff_m40c lies within that spread of its
 limit. The row left the open list, and its missing margin is listed as model_agreement_margin.

@@ -77,6 +77,6 @@ On this machine the same circuits and benches read 7.8, 4.6 and 19.4 % in the cl
 440f029, and 19.45 % at ff_m40c in two `signoff sim` runs of the loop bench on fc50b1b, so
 0.65 % of the 20.1 % comes from the machine (see the failures page, CI: model_agreement at ff_m40c
 moves with the machine). The rise from 14.9 % on 104b805 to about 19.5 % after the merge has not
-been traced. At ff_m40c the response against the twin reads −19.90 then
-3.42, 2.96, 2.01, 1.56, 1.44 and 1.33 ps, and the model's −19.99 then 4.09, 3.23, 2.57, 2.05, 1.64
-and 1.31 ps, so the whole difference lies in the first correction.
+been traced. At ff_m40c the response against the twin reads −19.90 then 3.42, 2.96, 2.01, 1.56,
+1.44 and 1.33 ps, and the model's −19.99 then 4.09, 3.23, 2.57, 2.05, 1.64 and 1.31 ps, so the
+whole difference lies in the first correction.
