@@ -260,7 +260,8 @@ yet, the part is on the open list in ``signoff/pending``.
        watched in SDLY and TRIM and falls back to ACQ.
      - ``logic`` bench cases ``path_low_n15`` and ``path_high_n15`` (±21 ps), ``trim_low_n8`` and
        ``trim_high_n8``. ``trim_low_n15`` (+33 ps) and ``trim_high_n15`` (−36 ps) are listed
-       misses that end in CAL_FAIL (``trim_range_n15`` on the open list).
+       misses that end in CAL_FAIL (``trim_range_n15`` on the open list). The co-simulated
+       cold start at N = 15 ends in CAL_FAIL at a 19.2 ps FB-path lag (``trim_late_n15``).
    * - DR-26
      - thins injected_dj
      - Both searches kept a bit while the edge was early, so DJ lay between −2 LSB and 0.

@@ -1013,8 +1013,13 @@ files with the bench's committed measurement.
   and calibration at N = 8 would fail there. The N = 15 lock point lies inside at every corner
   (see Detector, mux and divider at the lock points, and ipd, attempt 2). A fix needs a change of
   the detector's ports.
-- A path offset at mid TRIM beyond about T/8 (26 ps) at N = 15 ends TRIM in CAL_FAIL, because
-  the edge after the first skip leaves SEL (TRIM search at the ends of its range, attempt 1).
+- At N = 15 TRIM ends in CAL_FAIL with the ring's own edge about 20 ps late at mid TRIM, inside
+  the 21 ps that the design allows: in the co-simulated cold start at tt_25c a mux FB path 19.2 ps
+  behind its REF path fails and 17 ps locks (`benches/coldstart.py --mux-skew` on the model bench
+  figures of da95cce, model). The cause is not yet known (trim_late_n15 on the open list). On the
+  early side a lag of −22.8 ps (edge about 22 ps early) locks. There the bound is about T/8
+  (26 ps), past which the edge after the first skip leaves SEL, and the logic bench's −36 ps ends
+  in CAL_FAIL (TRIM search at the ends of its range, attempt 1).
 - inj_mux's REF path is 5 to 13 ps faster than its FB path in the ring, against 2 ps, which
   spends up to 12.6 ps of TRIM's range at N = 8.
 - The sampler's decision within about 1 ps of EARLY's split depends on its operating point before
