@@ -545,7 +545,7 @@ yet, the part is on the open list in ``signoff/pending``.
      - the model's loop gain off at ss
      - g_loop is 0.254 at ss_125c against the model's 0.183.
      - The model's K_f at ss was 0.90 against the core's 1.0 to 1.06 /V, and the injected edge moves with the ring's own lead against REF (±0.31 ps for 20 ps), a path the model lacked. The loop bench now times both on three pump-off core runs, and the model takes them.
-     - loop bench log: g_loop beside the model's g at every corner (ss_125c 0.254 / 0.264, ff_m40c 0.186 / 0.197 on 104b805); ``model_agreement`` 7.8, 4.6 and 19.4 % at tt_25c, ss_125c and ff_m40c in the clean-clone run of 440f029, and 20.1 % at ff_m40c in that of cfff102 on another machine, so its margin is open (``model_agreement_margin``).
+     - loop bench log: g_loop beside the model's g at every corner (ss_125c 0.254 / 0.264, ff_m40c 0.186 / 0.197 on 104b805); ``model_agreement`` 7.7, 4.6 and 20.1 % at tt_25c, ss_125c and ff_m40c in the clean-clone run of 0002a8c, and 19.4 % at ff_m40c in that of 440f029 on another machine, so the row is open.
    * - DR-67
      - breaks TRIM at some N or corner
      - SKIP and EARLY raced the edges that retime them.

@@ -30,8 +30,8 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. The figures come from the clean-clone run of `.ci/run` on commit
-440f029, and the run of 596d1fa printed the same. Figures in bold miss their row, and every such
-row is open in `signoff/pending` with its reason. A cell reading "none" printed no figure.
+0002a8c on an AMD EPYC machine. Figures in bold miss their row, and every such row is open in
+`signoff/pending` with its reason. A cell reading "none" printed no figure.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
 |---|---|---|---|---|---|
@@ -39,10 +39,10 @@ row is open in `signoff/pending` with its reason. A cell reading "none" printed 
 | highest frequency, fastest band (GHz) | ≥ 4.6875 | 8.19 | 6.37 | 9.96 | `ring`, schematic |
 | least band overlap (%) | ≥ 8 | 94.9 | 32.0 | 205.7 | `ring`, schematic |
 | lock at N = 15 (every cycle counted, twin within W, sign on the run less its twin) | 1 | 1 | 1 | 1 | `loop`, transistor run and twin |
-| DJ of the injected cycle, bench TRIM and SDLY (ps) | ≤ 5 | 1.11 | 0.75 | 2.63 | `loop`, transistor run |
+| DJ of the injected cycle, bench TRIM and SDLY (ps) | ≤ 5 | 1.08 | 0.75 | 2.75 | `loop`, transistor run |
 | power at 4.6875 GHz (mW) | ≤ 8 | 0.62 |  |  | `loop`, transistor run |
-| model against transistors, 20 ps REF step (%) | ≤ 20 | 7.8 | 4.6 | 19.4 | `loop`, transistor run and twin against the model |
-| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.21 | 10.21 | 13.67 | `model`, model |
+| model against transistors, 20 ps REF step (%) | ≤ 20 | 7.7 | 4.6 | **20.1** | `loop`, transistor run and twin against the model |
+| tracking bandwidth, worst case (MHz) | 8 to 15 | 10.21 | 10.25 | 13.66 | `model`, model |
 | cold start, worse of N = 8 and 15 (µs) | ≤ 3 | 1.96 | 2.28 | none | `model`, model with mdll_ctrl co-simulated |
 | supply jitter, 5 mV at 20 MHz (ps pk-pk) | ≤ 50 | 12.2 | 30.1 | 9.5 | `blocks`, model from the held droop's largest per-cycle K_s |
 | random jitter, 10 kHz to 156 MHz, worse of N = 8 and 15 (ps rms) | ≤ 4 | 1.57 | 1.27 | 3.00 | `blocks`, noise budget at the model's calibrated points, estimate |
@@ -52,10 +52,12 @@ row is open in `signoff/pending` with its reason. A cell reading "none" printed 
 | mdll_ctrl setup slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.107 / 0.386 | | | `flow` on b2687e9, extracted parasitics |
 | mdll_ctrl hold slack, slow / fast library, 5 % derate (ns) | ≥ 0 | 0.064 / 0.018 | | | `flow` on b2687e9, extracted parasitics |
 
-The model's agreement at ff_m40c has no margin. The clean-clone run of cfff102, with the same
-circuits and benches on another machine, read 20.1 % there (and DJ 2.75 ps at ff_m40c, bandwidth
-10.25 MHz at ss_125c), because the long transients of the loop and model benches move by a few
-tenths of a percent from machine to machine. That margin is open in `signoff/pending` (model_agreement_margin).
+The model's agreement at ff_m40c has no margin, and the machine decides which side of 20 % it
+falls. The clean-clone run of 440f029, with the same circuits and benches on a Xeon machine, read
+19.4 % there (and DJ 1.11 and 2.63 ps at tt_25c and ff_m40c, bandwidth 10.21 and 13.67 MHz at
+ss_125c and ff_m40c), because the long transients of the loop and model benches move by a few
+tenths of a percent from machine to machine. The row is open in `signoff/pending`. On a machine
+that reads it below 20 %, nothing fails under that open row, and the sign-off fails on the row.
 
 The mismatch and spur rows print no figure yet, because the model's trim and mismatch seeds are
 not built. The cold start at ff_m40c prints none, because the co-simulated logic ends in CAL_FAIL
@@ -70,9 +72,9 @@ two to five REF cycles. Lock needs exactly N CLKOUT edges in each of the ten cyc
 of the twin within SLIP's window of the settled target, no half period under 0.4 of the ring
 period, and a first correction of the right sign. DJ is taken at the bench's TRIM and SDLY codes,
 not at the codes that the co-simulated calibration reaches, so that part stays open. At ff_m40c
-the counted cycles are not settled. They read +1.38 and +1.11 ps while the unstepped twin goes on
-to settle at +2.43 ps (loop_start_lock in `signoff/pending`), so the 2.63 ps there is not a
-settled figure.
+the counted cycles are not settled. In the run of 440f029 they read +1.38 and +1.11 ps while the
+unstepped twin goes on to settle at +2.43 ps (loop_start_lock in `signoff/pending`), so the DJ
+there is not a settled figure.
 On the present circuits the whole transistor loop at ff_m40c (`make loop-full`, 32 REF cycles,
 commit da95cce, schematic) settles DIV − REFD to +1.43 ps and reads 2.62 ps of DJ at mid TRIM
 over its last 16 cycles. On the circuits before the pump's repair the whole loop locked at every

@@ -176,7 +176,7 @@ sequence from BAND. Manual mode skips band search, GAIN, SDLY and TRIM.
 ## Results
 
 The README's results table gives the rows at each corner from the clean-clone CI run of commit
-440f029. The tables of this section come from the earlier runs that they name (113700d,
+0002a8c. The tables of this section come from the earlier runs that they name (113700d,
 ea77d58) and have not been redrawn since. The bandwidth, supply and random-jitter figures there
 describe the circuits before the pump's repair.
 
@@ -990,16 +990,19 @@ files with the bench's committed measurement.
 
 ## Known limits
 
-- In the clean-clone CI run of 440f029 the loop bench locks at every corner, and the model's step
-  response lies within 7.8, 4.6 and 19.4 % of the transistor loop's at tt_25c, ss_125c and
-  ff_m40c, against 20 %. The ff_m40c figure has no margin. The clean-clone run of cfff102 read
-  20.1 % there with the same circuits and benches on another machine (see the failures page, CI:
-  model_agreement at ff_m40c moves with the machine). At ff_m40c the transistors' first
-  correction after the step is 3.42 ps against the model's 4.09 ps.
-- DJ of the injected cycle is 1.11, 0.75 and 2.63 ps in the same run, at mid TRIM and SDLY 10000.
-  These are the loop bench's own codes, not those that the co-simulated calibration reaches. The
-  ff_m40c counted cycles are not settled. They read +1.38 and +1.11 ps while the unstepped twin
-  goes on to settle at +2.43 ps, so the 2.63 ps there is not a settled figure. The whole
+- In the clean-clone CI run of 0002a8c the loop bench locks at every corner, and the model's step
+  response lies within 7.7 and 4.6 % of the transistor loop's at tt_25c and ss_125c but 20.1 %
+  at ff_m40c, against 20 %, so the row is open. The same circuits and benches read 19.4 % there
+  on a Xeon machine (clean-clone run of 440f029; see the failures page, CI: model_agreement at
+  ff_m40c moves with the machine). At ff_m40c the transistors' first correction after the step
+  is 3.40 ps against the model's 4.09 ps. Over that REF cycle VCTRL moves 0.317 mV on transistors
+  against the model's 0.341 mV, and the transistors turn it into 10.7 ps/mV against 12.2 ps/mV in
+  the next cycle. Neither cause is found yet (model agreement, attempt 1).
+- DJ of the injected cycle is 1.08, 0.75 and 2.75 ps in the same run (1.11, 0.75 and 2.63 ps in
+  that of 440f029), at mid TRIM and SDLY 10000. These are the loop bench's own codes, not those
+  that the co-simulated calibration reaches. The ff_m40c counted cycles are not settled. In the
+  run of 440f029 they read +1.38 and +1.11 ps while the unstepped twin goes on to settle at
+  +2.43 ps, so the DJ there is not a settled figure. The whole
   transistor loop at ff_m40c settles and reads 2.62 ps (`make loop-full` on da95cce, see The loop
   bench and its CPU cost).
 - A 20 mV supply droop or rise at N = 15 breaks injection at ss_125c and sets LOL at tt_25c and

@@ -1176,9 +1176,14 @@ runs of the loop bench at ff_m40c on fc50b1b read exactly the same. The circuits
 and pinned packages are those of cfff102, whose clean-clone run on another machine read 20.1 %.
 The sign-off failed, because the open row for model_agreement had nothing under it to fail. From
 the cfff102 run to the 440f029 run DJ at ff_m40c also moved from 2.75 to 2.63 ps and the model
-bench's bandwidth at ss_125c from 10.25 to 10.21 MHz, while the ring, blocks and checks figures agree to every printed
-digit. The long transients of the loop and model benches therefore differ by a few tenths of a
+bench's bandwidth at ss_125c from 10.25 to 10.21 MHz, while the ring, blocks and checks figures
+agree to every printed digit. The long transients of the loop and model benches therefore differ by a few tenths of a
 percent from machine to machine, and model_agreement at ff_m40c lies within that spread of its
-limit. The row left the open list, and its missing margin is listed as model_agreement_margin.
-The fix is a model that follows the transistors' first correction after the step (3.42 ps against
-the model's 4.09 ps at ff_m40c), which is not made yet.
+limit. The row left the open list, and its missing margin was listed as a project row.
+
+The next clean-clone run, of 0002a8c on an AMD EPYC machine, read 20.1133 % at ff_m40c, with DJ
+2.75 ps there and 10.25 MHz at ss_125c, the figures of cfff102's run, and the sign-off failed on
+the unlisted row. The row is open again. Listing it cannot hold CI on both machines, because a
+machine that reads below 20 % fails the open row instead. The fix is a model that follows the
+transistors' first correction after the step (3.40 ps against the model's 4.09 ps at ff_m40c),
+which is not made yet.

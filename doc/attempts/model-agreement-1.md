@@ -73,10 +73,38 @@ generator's retiming, the loop bench read 7.7 % at tt_25c, 4.6 % at ss_125c and 
 ff_m40c (schematic). The ff_m40c figure is back over the 20 % limit, and the row is open again.
 What moved between 104b805 and cfff102 at ff_m40c has not been traced.
 
-On this machine the same circuits and benches read 7.8, 4.6 and 19.4 % in the clean-clone run of
+On a Xeon machine the same circuits and benches read 7.8, 4.6 and 19.4 % in the clean-clone run of
 440f029, and 19.45 % at ff_m40c in two `signoff sim` runs of the loop bench on fc50b1b, so
 0.65 % of the 20.1 % comes from the machine (see the failures page, CI: model_agreement at ff_m40c
 moves with the machine). The rise from 14.9 % on 104b805 to about 19.5 % after the merge has not
 been traced. At ff_m40c the response against the twin reads −19.90 then 3.42, 2.96, 2.01, 1.56,
 1.44 and 1.33 ps, and the model's −19.99 then 4.09, 3.23, 2.57, 2.05, 1.64 and 1.31 ps, so the
 whole difference lies in the first correction.
+
+The clean-clone run of 0002a8c on an AMD EPYC machine read 7.7, 4.6 and 20.1 % again, the
+figures of cfff102's run, so the row is open once more.
+
+## The first cycle at ff_m40c
+
+Read from the raw files of the loop bench at ff_m40c in the clean-clone run of 0002a8c (the
+transistor run less its twin, schematic, and the model's step run less its cycle before the step,
+model), averaged from 0.1 to 3.15 ns after the step cycle's REFD edge:
+
+| REF cycle after the step | VCTRL, transistors (mV) | VCTRL, model (mV) | DIV − REFD over VCTRL, transistors (ps/mV) | the same, model (ps/mV) |
+|---|---|---|---|---|
+| first | −0.317 | −0.341 | 10.7 | 12.0 |
+| second | −0.241 | −0.271 | 12.2 | 11.9 |
+| third | −0.162 | −0.217 | 12.2 | 11.8 |
+
+The core's probes give 11.93 ps/mV with the pump off, so from the second cycle on the transistors
+turn VCTRL into phase as the model does, and the first cycle's 3.40 ps against 4.09 ps splits
+into two parts of about the same size: VCTRL moves 7 % less on transistors, and that move turns
+into 12 % less phase.
+
+The node's capacitance does not explain the first part. An AC run at ff_m40c of the bias, the
+pump at PDAC 1 with UP and DN off and the filter in tracking (R1 bypassed), held at 0.325 V
+through 1 MOhm with 1 A of AC into VCTRL, reads 223.0 fF at 100 MHz against the model's
+C1 + C2 = 220 fF; the deck was a one-off and is not committed. The pump's charge for the 19.7 ps
+longer DN pulse of the step cycle, and the bias's response within the first cycle, are the next
+places to look. With the pump off, the model's own injection leaves 0.04 ps of a 20 ps lead
+(three runs of the model's step deck at REF steps of 0, 10 and 20 ps), as its mux slope gives.
