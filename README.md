@@ -30,7 +30,7 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. The figures come from the clean-clone run of `.ci/run` on commit
-0002a8c on an AMD EPYC machine. Figures in bold miss their row, and every such row is open in
+0002a8c on an AMD EPYC machine, and that of c7abdc5 printed the same. Figures in bold miss their row, and every such row is open in
 `signoff/pending` with its reason. A cell reading "none" printed no figure.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
@@ -117,21 +117,22 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list in `si
 and `SIGNOFF FAIL` stops CI.
 
 CI aims at 30 minutes and must stay within 60 with every fault. It does not yet: the clean-clone
-run of 596d1fa on 8 cores with an empty HOME took 67 minutes (4,019 s wall, 491 CPU minutes),
-3,091 s for the sign-off's rows and then 887 s for the four faults run together, each caught. It
-ended SIGNOFF OPEN. signoff runs up to twelve bench runs at once, so the machine is loaded well
-beyond its eight cores for most of the run (a load of 14 to 20 when read once). The model bench
-of 868cc8d, before the detector and the cold start joined it, took 3.5 minutes a corner alone
-(`signoff sim`), and this one 17 to 22 minutes here. The table gives each bench's wall minutes a
-corner in that run, with its CPU minutes in brackets where the bench counts them.
+run of c7abdc5 on an 8-core AMD EPYC machine with an empty HOME took 100 minutes (6,020 s wall,
+734 CPU minutes), 4,492 s for the sign-off's rows and then 1,472 s for the four faults run
+together, each caught. It ended SIGNOFF OPEN. On the Xeon machine the clean-clone run of 596d1fa
+took 67 minutes (4,019 s wall, 491 CPU minutes). signoff runs up to twelve bench runs at once, so
+the machine is loaded well beyond its eight cores for most of the run (a load of 14 to 30 when
+read). The model bench of 868cc8d, before the detector and the cold start joined it, took 3.5
+minutes a corner alone (`signoff sim`). The table gives each bench's wall minutes a corner in the
+run of c7abdc5, from its run folder's start and end.
 
 | bench | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| `ring` | 12.6 | 9.9 | 16.3 |
-| `model` | 22.4 (23) | 17.2 (22) | 21.9 (25) |
-| `blocks` | 30.5 (31) | 27.4 (29) | 34.3 (38) |
-| `checks` | 21.3 (20) | 10.9 (17) | 11.1 (20) |
-| `loop` | 40.0 | 38.5 | 38.5 |
+| `ring` | 15.1 | 12.4 | 19.8 |
+| `model` | 26.2 | 20.6 | 25.4 |
+| `blocks` | 48.2 | 44.6 | 54.2 |
+| `checks` | 36.8 | 15.9 | 16.3 |
+| `loop` | 57.5 | 56.6 | 59.2 |
 
 | fault | row that catches it |
 |---|---|
