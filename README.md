@@ -30,8 +30,9 @@ loop keeps the ring centred on N times the reference.
 Every figure is a schematic simulation in ngspice on the ASAP7 models with 0.15 fF on every local
 net, the behavioural model fed by block benches of the same run, or the control logic's own bench.
 Random jitter is an estimate. The figures come from the clean-clone run of `.ci/run` on commit
-0002a8c on an AMD EPYC machine, and that of c7abdc5 printed the same. Figures in bold miss their row, and every such row is open in
-`signoff/pending` with its reason. A cell reading "none" printed no figure.
+0002a8c on an AMD EPYC machine, and that of c7abdc5 printed the same. Figures in bold miss their
+row, and every such row is open in `signoff/pending` with its reason. A cell reading "none"
+printed no figure.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | bench and run |
 |---|---|---|---|---|---|
