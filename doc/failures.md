@@ -1171,15 +1171,16 @@ every corner.
 
 ## CI: model_agreement at ff_m40c moves with the machine
 
-The clean-clone run of 440f029 read model_agreement 19.45 % at ff_m40c, and two `signoff sim`
-runs of the loop bench at ff_m40c on fc50b1b read exactly the same. The circuits, benches, model
-and pinned packages are those of cfff102, whose clean-clone run on another machine read 20.1 %.
-The sign-off failed, because the open row for model_agreement had nothing under it to fail. From
-the cfff102 run to the 440f029 run DJ at ff_m40c also moved from 2.75 to 2.63 ps and the model
-bench's bandwidth at ss_125c from 10.25 to 10.21 MHz, while the ring, blocks and checks figures
-agree to every printed digit. The long transients of the loop and model benches therefore differ by a few tenths of a
-percent from machine to machine, and model_agreement at ff_m40c lies within that spread of its
-limit. The row left the open list, and its missing margin was listed as a project row.
+The clean-clone run of 440f029 read model_agreement 19.45 % at ff_m40c, and two `signoff sim` runs
+of the loop bench at ff_m40c on fc50b1b read exactly the same. The circuits, benches, model and
+pinned packages are those of cfff102, whose clean-clone run on another machine read 20.1 %. The
+sign-off failed, because the open row for model_agreement had nothing under it to fail. From the
+cfff102 run to the 440f029 run DJ at ff_m40c also moved from 2.75 to 2.63 ps and the model bench's
+bandwidth at ss_125c from 10.25 to 10.21 MHz, while the ring, blocks and checks figures agree to
+every printed digit. The long transients of the loop and model benches therefore differ by a few
+tenths of a percent from machine to machine, and model_agreement at ff_m40c lies within that
+spread of its limit. The row left the open list, and its missing margin was listed as a project
+row.
 
 The next clean-clone run, of 0002a8c on an AMD EPYC machine, read 20.1133 % at ff_m40c, with DJ
 2.75 ps there and 10.25 MHz at ss_125c, the figures of cfff102's run, and the sign-off failed on
